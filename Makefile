@@ -1,0 +1,36 @@
+# Receive slice: netlists, lane run and tests
+
+PYTHON ?= python3
+CORNER ?= tt_25c
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+
+# xschem wants a writable ~/.xschem, which an empty HOME lacks
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+
+.PHONY: all netlists lane test unit signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+lane: netlists
+	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+unit: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/rx.toml
+
+test: unit signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

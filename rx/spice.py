@@ -1,0 +1,144 @@
+"""Corners, cell netlists and ngspice runs for the project's own benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+BUILD = ROOT / "build"
+KIT_CELLS = "asap7sc7p5t_28_R.sp"
+DEVICE = re.compile(r"[np]mos_(lvt|rvt|slvt|sram)", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SimulationError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner(name):
+    known = corners()
+    if name not in known:
+        raise SimulationError(f"no corner {name}; there are {', '.join(known)}")
+    return known[name]
+
+
+def header(name, wire_scale=None):
+    """The lines that signoff's $SIGNOFF_HEADER holds, for runs made outside signoff."""
+    entry = corner(name)
+    params = dict(entry.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    lines = [f".include {pdk_root()}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    """ngspice start-up file with the BSIM-CMG model, one thread."""
+    folder = BUILD / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+
+
+# netlists
+
+def restore_top(text):
+    """xschem comments out its top cell's .subckt and .ends lines."""
+    text = re.sub(r"(?m)^\*\*\.subckt (.*(?:\n\*\+.*)*)", lambda m: ".subckt " + m[1].replace("\n*+", " "), text)
+    return re.sub(r"(?m)^\*\*\.ends", ".ends", text)
+
+
+def for_ngspice(text):
+    """The kit's devices as OSDI instances: names start with N, no w, no layout coordinates."""
+    lines = []
+    for line in restore_top(text).split("\n"):
+        words = line.split()
+        if words and words[0][0] in "MmNn" and len(words) > 5 and DEVICE.fullmatch(words[5]):
+            name = words[0] if words[0][0] in "Nn" else "N" + words[0]
+            kept = [word for word in words[6:] if not re.match(r"(?i)(w=|\$)", word)]
+            line = " ".join([name, *words[1:6], *kept])
+        elif words and words[0].lower() == ".end":
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def kit_cells(names):
+    """The named standard cells from the kit's SPICE netlist, with the subcircuits under them, in ngspice form."""
+    text = (pdk_root() / "asap7" / "netlist" / KIT_CELLS).read_text()
+    bodies = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends", text)}
+    found, todo = {}, [name.lower() for name in names]
+    while todo:
+        name = todo.pop(0)
+        if name in found:
+            continue
+        if name not in bodies:
+            raise SimulationError(f"the kit has no cell {name}")
+        body = re.sub(r"\n\+", " ", bodies[name])
+        found[name] = for_ngspice(body)
+        todo += [words[-1].lower() for words in map(str.split, body.split("\n"))
+                 if words and words[0][0] in "Xx" and len(words) > 1]
+    return "\n".join(reversed(list(found.values()))) + "\n"
+
+
+def cell_netlist(names, folder=BUILD / "cells"):
+    """The leaf cells as xschem netlisted them (make netlists), ready for ngspice."""
+    parts = []
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing: run make netlists")
+        parts.append(for_ngspice(path.read_text()))
+    return "\n".join(parts) + "\n"
+
+
+# runs
+
+def run(deck_path, log_path=None, timeout=None):
+    """Run ngspice in batch mode. A run that errs or stops early raises SimulationError."""
+    deck_path = Path(deck_path)
+    log_path = Path(log_path or deck_path.with_suffix(".log"))
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=deck_path.parent, env=environment(), timeout=timeout)
+    text = log_path.read_text(errors="replace")
+    problems = errors(text)
+    if done.returncode != 0:
+        problems.append(f"exit code {done.returncode}")
+    if problems:
+        raise SimulationError(f"{deck_path.name}: {problems[0]} (see {log_path})")
+    return text
+
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|no such command|Unable to open input file|^Too (few|many) parameters")
+
+
+def errors(text):
+    return [line.strip() for line in text.split("\n") if _ERROR.search(line)]
+
+
+def measures(text):
+    """{name: value} of the 'name = number' lines of a log; failed measures are left out."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", text):
+        found[name.lower()] = float(value)
+    return found
