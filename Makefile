@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists lane test unit signoff clean
+.PHONY: all netlists channel lane test unit signoff clean
 
 all: netlists
 
@@ -18,6 +18,11 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# The channel's SPICE and its plot are generated from channel/photodiode.toml and committed
+channel:
+	$(PYTHON) -m rx.channel spice
+	$(PYTHON) -m rx.channel plot
 
 lane: netlists
 	$(PYTHON) benches/lane.py --corner $(CORNER)

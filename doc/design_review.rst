@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the plan, and each finding below came with a failing case worked by hand. A second reading of the plan and the specification added S1 to S5. Where a part is not built yet, the covering test is the key under which it waits in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - serious
+     - ss_105c: the trained CTLE lifts TIA noise about 2.5 times above a few GHz, so 2 uA rms at the TIA becomes about 5 uA at the slicer, and a 100 mVppd eye gives a Q of about 3.
+     - Noise is budgeted at the slicer. The TIA is designed for 1.5 uA rms and the noise-free eye for 170 mVppd; the model integrates the TIA's noise spectrum through the trained VGA and CTLE.
+     - tia_noise at both slow corners; the model's log10_ber (pending: model)
+   * - R2
+     - serious
+     - ss_105c: a weak-inversion gm cell still passes 12 % of its current at twice its threshold, so the slope loop settles near 8 ps at 105 C and 16 ps at -20 C and rails the weight code.
+     - Four-input preamps of gain about 4 ahead of the gm cells, with the threshold at their input.
+     - slope_det sweep bench at every corner (pending: slope_det)
+   * - R3
+     - serious
+     - ss_m20c: the level slicer's StrongARM output holds only 20 to 25 ps and reaches the logic unretimed, so the gain loop walks the VGA to its top.
+     - SR latch on every slicer (built on the data slicers); a 1:4 level branch in the demux beside the data; outputs launched half a cycle from the capture edge (built on the data word).
+     - slicer benches at ss and ff; level branch (pending: level_slicer, demux_level_branch)
+   * - R4
+     - serious
+     - Every corner: the lane's operating point balances the offset loop against the bit at t = 0, leaving 50 uA of error that decays only 21 % over 600 bits.
+     - The photocurrent is held at its average through the operating point and the first nanosecond, and the trim capacitor starts from an operating point of the front end at that corner.
+     - lane, s2d_offset_mv at every corner
+   * - R5
+     - serious
+     - Every corner: steering one tail between flat and boost pairs bulges the CTLE's DC gain 1.2 to 3 dB at mid code, which moves the measured slope 13 to 29 % and couples the loops.
+     - ctle_mix is segmented: binary-weighted unit segments whose tails switch whole between equal flat and boost pairs.
+     - eq_ac at every eighth code, dc_spread_db printed
+   * - R6
+     - serious
+     - tt and ff, cold start through the low-bias photodiode: with a flat weight the gain loop asks 7 to 8 dB above nominal, clamps and raises the time-out on a good input.
+     - Level decisions only on 1s equal to their two predecessors; weight starts at mid code; gain and slope passes alternate; only the last gain pass raises the time-out (Training and adaptation).
+     - logic bench at both photodiode biases and 15 uApp (pending: logic)
+   * - R7
+     - serious
+     - ss corners, cold start: the offset loop starts 150 uA out of balance and takes about 5 us to settle against a 1 us phase.
+     - A 7-bit coarse sink DAC in the s2d carries the average photocurrent; the analog loop only trims +-5 uA (built). The offset phase gets 2 us and its own time-out.
+     - front-end benches; logic offset phase and wake bench (pending: logic, model)
+   * - R8
+     - serious
+     - Every corner: idle dropped the clock buffer, which stops clk_2g and clk_500m, so the slice never wakes.
+     - clkbuf keeps a small always-on divider feed (ckdiv); the divider chain runs in idle, and only the slicer drivers and the demux data flip-flops are gated.
+     - lane idle_power_pct at ff_105c; logic idle case (pending: logic)
+   * - R9
+     - serious
+     - ff_105c: 1 nA of leakage on the trim capacitor uses up the offset budget in 22 us of idle; one clean word at a high error rate can declare ready.
+     - offset_code is kept digitally, so droop moves only the +-5 uA trim; the trim capacitor sits behind a T-switch with a buffered middle node; the tia_ref filter is isolated too; ready needs 16 clean words.
+     - wake bench from the worst drooped trim at ff_105c (pending: model, make_wake)
+   * - R10
+     - serious
+     - Every corner: four pairs set the slope window, and at 32 fins the 37.5 mV limit is 2.4 sigma, so one seed in three fails.
+     - Window input and reference devices of 72 fins or more; the ladder's current source of 64 fins at a gm/I of 5 or less.
+     - slope_mismatch, 30 seeds (pending: slope_det, ref_ladder)
+   * - R11
+     - serious
+     - CI: a circuit fault caught by a lane row reruns five lane decks, so two such faults break the 30-minute aim.
+     - Circuit faults aim at block benches only; the CI budget is counted in runs and CPU seconds.
+     - .ci/run prints its wall time and the lane runs' CPU seconds
+   * - S1
+     - serious
+     - High-bias photodiode: the eye is open by about 30 uA before equalisation, so the ones density stays at one half over about 15 codes and the offset search can stop 15 uA from centre, leaving 10 uA that the trim cannot remove.
+     - The search takes the midpoint of the two codes at which the density leaves one half, and the remaining offset must lie within the trim range (Training and adaptation, offset search).
+     - logic bench with the high-bias photodiode (pending: offset_search_midpoint)
+   * - S2
+     - serious
+     - A 64-fin slicer pair has 5.5 mV of offset sigma, 16 mV at 3 sigma, which takes the Q of a 170 mVppd eye from 7 to 5.7. Two slicers have independent offsets, which one shared code cannot null.
+     - Each data slicer has its own 5-bit offset trim (built). Its training, the fixed-seed mismatch runs and the offset term in log10_ber are not built.
+     - slicer trim bench (built); training and mismatch (pending: slicer_offset_training)
+   * - S3
+     - serious
+     - sref chosen per corner from a sweep: a part does not know its corner, so with one written value the slope loop settles at the wrong weight at the outer corners.
+     - One sref code per data rate at every corner, in the lane, the model and the logic; a replica-tracked reference if no single code serves (Training and adaptation, slope reference).
+     - slope loop at every corner with one code (pending: sref_fixed)
+   * - S4
+     - serious
+     - Idle with the light on: every tail is off, so 150 uA charges about 250 fF at 0.6 V/ns and the TIA input rises above vdd until a junction conducts.
+     - The TIA shunts its input to vss whenever it is disabled.
+     - front-end idle bench; lane idle window with the light on (idle_pad_v printed)
+   * - S5
+     - serious
+     - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
+     - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
+     - tia_ref wake bench from a rail; wake bench (pending: model, make_wake)

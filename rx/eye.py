@@ -1,0 +1,57 @@
+"""Eye opening of a sampled NRZ waveform whose bits are known."""
+
+import numpy as np
+
+
+def fold(time, volts, start, unit, bits):
+    """Sample volts at each bit's phases: a (bits, phases) array, phase p at start + (k + p / phases) * unit.
+
+    time must rise, and the window start .. start + len(bits) * unit must lie inside it.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.size < 2 or time.size != volts.size:
+        raise ValueError("time and volts must be equal arrays of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise")
+    if not np.all(np.isfinite(volts)):
+        raise ValueError("the waveform holds a value that is not finite")
+    count = len(bits)
+    if start < time[0] or start + count * unit > time[-1]:
+        raise ValueError("the bits reach outside the waveform")
+    phases = max(16, int(round(unit / np.min(np.diff(time)))))
+    grid = start + (np.arange(count)[:, None] + np.arange(phases)[None, :] / phases) * unit
+    return np.interp(grid, time, volts)
+
+
+def opening(samples, bits):
+    """Eye height at each phase: the lowest 1 less the highest 0 (negative where closed)."""
+    bits = np.asarray(bits, dtype=bool)
+    if bits.all() or not bits.any():
+        raise ValueError("the pattern needs both ones and zeros")
+    return samples[bits].min(axis=0) - samples[~bits].max(axis=0)
+
+
+def measure(time, volts, start, unit, bits, threshold=0.0):
+    """(height, width in UI, best phase in UI) of the eye of volts, bit k starting at start + k * unit.
+
+    The height is taken at the best phase. The width is the share of the unit interval over which every 1
+    lies above the threshold and every 0 below it, counted around the best phase. The window does not wrap,
+    so start should put the eye's centre well inside the unit interval.
+    """
+    samples = fold(time, volts, start, unit, bits)
+    heights = opening(samples, bits)
+    phases = heights.size
+    best = int(np.argmax(heights))
+    bits = np.asarray(bits, dtype=bool)
+    above = (samples[bits] > threshold).all(axis=0) & (samples[~bits] < threshold).all(axis=0)
+    width = 0
+    if above[best]:
+        low = best
+        while low > 0 and above[low - 1]:
+            low -= 1
+        high = best
+        while high < phases - 1 and above[high + 1]:
+            high += 1
+        width = high - low + 1
+    return float(heights[best]), width / phases, best / phases

@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix.
