@@ -66,7 +66,7 @@ Xw63_3 vss vdd vss w63_3 INVx1_ASAP7_75t_R
 Xw63_4 vss vdd vss w63_4 INVx1_ASAP7_75t_R
 Xw63_5 vss vdd vss w63_5 INVx1_ASAP7_75t_R
 
-* one ctle a code, each with its own bias sources and 8 fF loads standing in for the comparators
+* one ctle a code, each with its own bias sources, 8 fF loads standing in for the comparators and a differential probe
 X0 inp inn outp0 outn0 w0_5 w0_4 w0_3 w0_2 w0_1 w0_0 en b0_flat1 b0_flat2 b0_boost1 b0_boost2 b0_mix vdd vss ctle
 Ib0_flat1 vdd b0_flat1 {0.35/(17.5k*rscale)}
 Ib0_flat2 vdd b0_flat2 {0.35/(17.5k*rscale)}
@@ -149,6 +149,9 @@ Cl63p outp63 vss 8f
 Cl63n outn63 vss 8f
 Eprobe63 diff63 0 outp63 outn63 1
 
+* Every vector is kept, because with only the measured ones saved the operating point
+* of the OSDI devices fails to converge.
+.save all
 .ac dec 40 1e6 20e9
 
 .meas ac dc0 find vdb(diff0) at=1e6

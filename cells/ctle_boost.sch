@@ -88,11 +88,11 @@ T {middle zero, near 1.7 GHz} 1830 1280 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1600 0 0 {name=C2 value="\{0.115p*cscale\}"}
 C {lab_pin.sym} 1800 1570 0 0 {name=l49 lab=zero2}
 C {lab_pin.sym} 1800 1630 0 0 {name=l50 lab=sn}
-C {res.sym} 2200 1300 0 0 {name=R6 value="\{300*rscale\}"}
+C {res.sym} 2200 1300 0 0 {name=R6 value="\{150*rscale\}"}
 C {lab_pin.sym} 2200 1270 0 0 {name=l51 lab=sp}
 C {lab_pin.sym} 2200 1330 0 0 {name=l52 lab=zero3}
 T {top zero, near 5.5 GHz} 2230 1280 0 0 0.2 0.2 {}
-C {capa.sym} 2200 1600 0 0 {name=C3 value="\{0.095p*cscale\}"}
+C {capa.sym} 2200 1600 0 0 {name=C3 value="\{0.19p*cscale\}"}
 C {lab_pin.sym} 2200 1570 0 0 {name=l53 lab=zero3}
 C {lab_pin.sym} 2200 1630 0 0 {name=l54 lab=sn}
 C {capa.sym} 200 1900 0 0 {name=Cw1 value="\{0.15f*wire_scale\}"}

@@ -73,22 +73,26 @@ C {lab_pin.sym} 600 1330 0 0 {name=l40 lab=outn}
 C {res.sym} 1000 1300 0 0 {name=R3 value="\{1333*rscale\}"}
 C {lab_pin.sym} 1000 1270 0 0 {name=l41 lab=sp}
 C {lab_pin.sym} 1000 1330 0 0 {name=l42 lab=sn}
-T {DC degeneration, gm Rs/2 near 4} 1030 1280 0 0 0.2 0.2 {}
+T {same DC degeneration as ctle_boost, so both paths keep one DC gain at every corner} 1030 1280 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1300 0 0 {name=C1 value="\{6f*cscale\}"}
+C {lab_pin.sym} 1400 1270 0 0 {name=l43 lab=sp}
+C {lab_pin.sym} 1400 1330 0 0 {name=l44 lab=sn}
+T {small zero that cancels the parasitic poles of the flat path} 1430 1280 0 0 0.2 0.2 {}
 C {capa.sym} 200 1900 0 0 {name=Cw1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 200 1870 0 0 {name=l43 lab=outp}
-C {lab_pin.sym} 200 1930 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 200 1870 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 200 1930 0 0 {name=l46 lab=vss}
 C {capa.sym} 280 1900 0 0 {name=Cw2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 280 1870 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 280 1930 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 280 1870 0 0 {name=l47 lab=outn}
+C {lab_pin.sym} 280 1930 0 0 {name=l48 lab=vss}
 C {capa.sym} 360 1900 0 0 {name=Cw3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 360 1870 0 0 {name=l47 lab=sp}
-C {lab_pin.sym} 360 1930 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 360 1870 0 0 {name=l49 lab=sp}
+C {lab_pin.sym} 360 1930 0 0 {name=l50 lab=vss}
 C {capa.sym} 440 1900 0 0 {name=Cw4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 440 1870 0 0 {name=l49 lab=sn}
-C {lab_pin.sym} 440 1930 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 440 1870 0 0 {name=l51 lab=sn}
+C {lab_pin.sym} 440 1930 0 0 {name=l52 lab=vss}
 C {capa.sym} 520 1900 0 0 {name=Cw5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 520 1870 0 0 {name=l51 lab=bias}
-C {lab_pin.sym} 520 1930 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 520 1870 0 0 {name=l53 lab=bias}
+C {lab_pin.sym} 520 1930 0 0 {name=l54 lab=vss}
 C {capa.sym} 600 1900 0 0 {name=Cw6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 600 1870 0 0 {name=l53 lab=enb}
-C {lab_pin.sym} 600 1930 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 600 1870 0 0 {name=l55 lab=enb}
+C {lab_pin.sym} 600 1930 0 0 {name=l56 lab=vss}

@@ -54,28 +54,29 @@ C {lab_pin.sym} 180 700 0 0 {name=l21 lab=bias}
 C {lab_pin.sym} 220 670 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 220 700 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 220 730 0 0 {name=l24 lab=vss}
-T {feeds the bleed mirror} 260 680 0 0 0.2 0.2 {}
+T {40 uA into the bleed mirror} 260 680 0 0 0.2 0.2 {}
 C {pmos4.sym} 600 700 0 0 {name=M7 model=pmos_lvt l=21n extra="nfin=10"}
 C {lab_pin.sym} 580 700 0 0 {name=l25 lab=pbias}
 C {lab_pin.sym} 620 670 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 620 700 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 730 0 0 {name=l28 lab=pbias}
-C {pmos4.sym} 1000 700 0 0 {name=M8 model=pmos_lvt l=21n extra="nfin=120"}
+T {4 uA a fin like the nmos mirrors} 660 680 0 0 0.2 0.2 {}
+C {pmos4.sym} 1000 700 0 0 {name=M8 model=pmos_lvt l=21n extra="nfin=178"}
 C {lab_pin.sym} 980 700 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 1020 670 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 1020 700 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 730 0 0 {name=l32 lab=outp}
-T {bleed carries part of the tail current, so the load resistor and the gain can be larger at the same common mode} 1060 680 0 0 0.2 0.2 {}
-C {pmos4.sym} 1400 700 0 0 {name=M9 model=pmos_lvt l=21n extra="nfin=120"}
+T {bleed supplies about 70 % of the tail current, so the load resistor and the gain are about 3x larger at the same 160 mV drop} 1060 680 0 0 0.2 0.2 {}
+C {pmos4.sym} 1400 700 0 0 {name=M9 model=pmos_lvt l=21n extra="nfin=178"}
 C {lab_pin.sym} 1380 700 0 0 {name=l33 lab=pbias}
 C {lab_pin.sym} 1420 670 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1420 700 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1420 730 0 0 {name=l36 lab=outn}
-C {res.sym} 1800 700 0 0 {name=R1 value="\{303*rscale\}"}
+C {res.sym} 1800 700 0 0 {name=R1 value="\{420*rscale\}"}
 C {lab_pin.sym} 1800 670 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1800 730 0 0 {name=l38 lab=outp}
 T {load for 160 mV drop with the bleed} 1830 680 0 0 0.2 0.2 {}
-C {res.sym} 2200 700 0 0 {name=R2 value="\{303*rscale\}"}
+C {res.sym} 2200 700 0 0 {name=R2 value="\{420*rscale\}"}
 C {lab_pin.sym} 2200 670 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 2200 730 0 0 {name=l40 lab=outn}
 C {pmos4.sym} 200 1100 0 0 {name=M10 model=pmos_lvt l=21n extra="nfin=2"}
@@ -122,24 +123,24 @@ C {lab_pin.sym} 580 1400 0 0 {name=l69 lab=gate_boost0}
 C {lab_pin.sym} 620 1370 0 0 {name=l70 lab=tail_boost0}
 C {lab_pin.sym} 620 1400 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 620 1430 0 0 {name=l72 lab=vss}
-C {nmos4.sym} 1000 1400 0 0 {name=M18 model=nmos_slvt l=21n extra="nfin=3"}
+C {nmos4.sym} 1000 1400 0 0 {name=M18 model=nmos_slvt l=21n extra="nfin=4"}
 C {lab_pin.sym} 980 1400 0 0 {name=l73 lab=fp}
 C {lab_pin.sym} 1020 1370 0 0 {name=l74 lab=outn}
 C {lab_pin.sym} 1020 1400 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1020 1430 0 0 {name=l76 lab=tail_flat0}
 T {flat pair, same size as the boost pair} 1060 1380 0 0 0.2 0.2 {}
-C {nmos4.sym} 1400 1400 0 0 {name=M19 model=nmos_slvt l=21n extra="nfin=3"}
+C {nmos4.sym} 1400 1400 0 0 {name=M19 model=nmos_slvt l=21n extra="nfin=4"}
 C {lab_pin.sym} 1380 1400 0 0 {name=l77 lab=fn}
 C {lab_pin.sym} 1420 1370 0 0 {name=l78 lab=outp}
 C {lab_pin.sym} 1420 1400 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1420 1430 0 0 {name=l80 lab=tail_flat0}
-C {nmos4.sym} 1800 1400 0 0 {name=M20 model=nmos_slvt l=21n extra="nfin=3"}
+C {nmos4.sym} 1800 1400 0 0 {name=M20 model=nmos_slvt l=21n extra="nfin=4"}
 C {lab_pin.sym} 1780 1400 0 0 {name=l81 lab=bp}
 C {lab_pin.sym} 1820 1370 0 0 {name=l82 lab=outn}
 C {lab_pin.sym} 1820 1400 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1820 1430 0 0 {name=l84 lab=tail_boost0}
 T {boost pair} 1860 1380 0 0 0.2 0.2 {}
-C {nmos4.sym} 2200 1400 0 0 {name=M21 model=nmos_slvt l=21n extra="nfin=3"}
+C {nmos4.sym} 2200 1400 0 0 {name=M21 model=nmos_slvt l=21n extra="nfin=4"}
 C {lab_pin.sym} 2180 1400 0 0 {name=l85 lab=bn}
 C {lab_pin.sym} 2220 1370 0 0 {name=l86 lab=outp}
 C {lab_pin.sym} 2220 1400 0 0 {name=l87 lab=vss}
@@ -185,22 +186,22 @@ C {lab_pin.sym} 580 2100 0 0 {name=l117 lab=gate_boost1}
 C {lab_pin.sym} 620 2070 0 0 {name=l118 lab=tail_boost1}
 C {lab_pin.sym} 620 2100 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 620 2130 0 0 {name=l120 lab=vss}
-C {nmos4.sym} 1000 2100 0 0 {name=M30 model=nmos_slvt l=21n extra="nfin=6"}
+C {nmos4.sym} 1000 2100 0 0 {name=M30 model=nmos_slvt l=21n extra="nfin=8"}
 C {lab_pin.sym} 980 2100 0 0 {name=l121 lab=fp}
 C {lab_pin.sym} 1020 2070 0 0 {name=l122 lab=outn}
 C {lab_pin.sym} 1020 2100 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1020 2130 0 0 {name=l124 lab=tail_flat1}
-C {nmos4.sym} 1400 2100 0 0 {name=M31 model=nmos_slvt l=21n extra="nfin=6"}
+C {nmos4.sym} 1400 2100 0 0 {name=M31 model=nmos_slvt l=21n extra="nfin=8"}
 C {lab_pin.sym} 1380 2100 0 0 {name=l125 lab=fn}
 C {lab_pin.sym} 1420 2070 0 0 {name=l126 lab=outp}
 C {lab_pin.sym} 1420 2100 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 1420 2130 0 0 {name=l128 lab=tail_flat1}
-C {nmos4.sym} 1800 2100 0 0 {name=M32 model=nmos_slvt l=21n extra="nfin=6"}
+C {nmos4.sym} 1800 2100 0 0 {name=M32 model=nmos_slvt l=21n extra="nfin=8"}
 C {lab_pin.sym} 1780 2100 0 0 {name=l129 lab=bp}
 C {lab_pin.sym} 1820 2070 0 0 {name=l130 lab=outn}
 C {lab_pin.sym} 1820 2100 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 1820 2130 0 0 {name=l132 lab=tail_boost1}
-C {nmos4.sym} 2200 2100 0 0 {name=M33 model=nmos_slvt l=21n extra="nfin=6"}
+C {nmos4.sym} 2200 2100 0 0 {name=M33 model=nmos_slvt l=21n extra="nfin=8"}
 C {lab_pin.sym} 2180 2100 0 0 {name=l133 lab=bn}
 C {lab_pin.sym} 2220 2070 0 0 {name=l134 lab=outp}
 C {lab_pin.sym} 2220 2100 0 0 {name=l135 lab=vss}
@@ -246,22 +247,22 @@ C {lab_pin.sym} 580 2800 0 0 {name=l165 lab=gate_boost2}
 C {lab_pin.sym} 620 2770 0 0 {name=l166 lab=tail_boost2}
 C {lab_pin.sym} 620 2800 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 620 2830 0 0 {name=l168 lab=vss}
-C {nmos4.sym} 1000 2800 0 0 {name=M42 model=nmos_slvt l=21n extra="nfin=12"}
+C {nmos4.sym} 1000 2800 0 0 {name=M42 model=nmos_slvt l=21n extra="nfin=16"}
 C {lab_pin.sym} 980 2800 0 0 {name=l169 lab=fp}
 C {lab_pin.sym} 1020 2770 0 0 {name=l170 lab=outn}
 C {lab_pin.sym} 1020 2800 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 1020 2830 0 0 {name=l172 lab=tail_flat2}
-C {nmos4.sym} 1400 2800 0 0 {name=M43 model=nmos_slvt l=21n extra="nfin=12"}
+C {nmos4.sym} 1400 2800 0 0 {name=M43 model=nmos_slvt l=21n extra="nfin=16"}
 C {lab_pin.sym} 1380 2800 0 0 {name=l173 lab=fn}
 C {lab_pin.sym} 1420 2770 0 0 {name=l174 lab=outp}
 C {lab_pin.sym} 1420 2800 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 1420 2830 0 0 {name=l176 lab=tail_flat2}
-C {nmos4.sym} 1800 2800 0 0 {name=M44 model=nmos_slvt l=21n extra="nfin=12"}
+C {nmos4.sym} 1800 2800 0 0 {name=M44 model=nmos_slvt l=21n extra="nfin=16"}
 C {lab_pin.sym} 1780 2800 0 0 {name=l177 lab=bp}
 C {lab_pin.sym} 1820 2770 0 0 {name=l178 lab=outn}
 C {lab_pin.sym} 1820 2800 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 1820 2830 0 0 {name=l180 lab=tail_boost2}
-C {nmos4.sym} 2200 2800 0 0 {name=M45 model=nmos_slvt l=21n extra="nfin=12"}
+C {nmos4.sym} 2200 2800 0 0 {name=M45 model=nmos_slvt l=21n extra="nfin=16"}
 C {lab_pin.sym} 2180 2800 0 0 {name=l181 lab=bn}
 C {lab_pin.sym} 2220 2770 0 0 {name=l182 lab=outp}
 C {lab_pin.sym} 2220 2800 0 0 {name=l183 lab=vss}
@@ -307,22 +308,22 @@ C {lab_pin.sym} 580 3500 0 0 {name=l213 lab=gate_boost3}
 C {lab_pin.sym} 620 3470 0 0 {name=l214 lab=tail_boost3}
 C {lab_pin.sym} 620 3500 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 620 3530 0 0 {name=l216 lab=vss}
-C {nmos4.sym} 1000 3500 0 0 {name=M54 model=nmos_slvt l=21n extra="nfin=24"}
+C {nmos4.sym} 1000 3500 0 0 {name=M54 model=nmos_slvt l=21n extra="nfin=32"}
 C {lab_pin.sym} 980 3500 0 0 {name=l217 lab=fp}
 C {lab_pin.sym} 1020 3470 0 0 {name=l218 lab=outn}
 C {lab_pin.sym} 1020 3500 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 1020 3530 0 0 {name=l220 lab=tail_flat3}
-C {nmos4.sym} 1400 3500 0 0 {name=M55 model=nmos_slvt l=21n extra="nfin=24"}
+C {nmos4.sym} 1400 3500 0 0 {name=M55 model=nmos_slvt l=21n extra="nfin=32"}
 C {lab_pin.sym} 1380 3500 0 0 {name=l221 lab=fn}
 C {lab_pin.sym} 1420 3470 0 0 {name=l222 lab=outp}
 C {lab_pin.sym} 1420 3500 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 1420 3530 0 0 {name=l224 lab=tail_flat3}
-C {nmos4.sym} 1800 3500 0 0 {name=M56 model=nmos_slvt l=21n extra="nfin=24"}
+C {nmos4.sym} 1800 3500 0 0 {name=M56 model=nmos_slvt l=21n extra="nfin=32"}
 C {lab_pin.sym} 1780 3500 0 0 {name=l225 lab=bp}
 C {lab_pin.sym} 1820 3470 0 0 {name=l226 lab=outn}
 C {lab_pin.sym} 1820 3500 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 1820 3530 0 0 {name=l228 lab=tail_boost3}
-C {nmos4.sym} 2200 3500 0 0 {name=M57 model=nmos_slvt l=21n extra="nfin=24"}
+C {nmos4.sym} 2200 3500 0 0 {name=M57 model=nmos_slvt l=21n extra="nfin=32"}
 C {lab_pin.sym} 2180 3500 0 0 {name=l229 lab=bn}
 C {lab_pin.sym} 2220 3470 0 0 {name=l230 lab=outp}
 C {lab_pin.sym} 2220 3500 0 0 {name=l231 lab=vss}
@@ -368,22 +369,22 @@ C {lab_pin.sym} 580 4200 0 0 {name=l261 lab=gate_boost4}
 C {lab_pin.sym} 620 4170 0 0 {name=l262 lab=tail_boost4}
 C {lab_pin.sym} 620 4200 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 620 4230 0 0 {name=l264 lab=vss}
-C {nmos4.sym} 1000 4200 0 0 {name=M66 model=nmos_slvt l=21n extra="nfin=48"}
+C {nmos4.sym} 1000 4200 0 0 {name=M66 model=nmos_slvt l=21n extra="nfin=64"}
 C {lab_pin.sym} 980 4200 0 0 {name=l265 lab=fp}
 C {lab_pin.sym} 1020 4170 0 0 {name=l266 lab=outn}
 C {lab_pin.sym} 1020 4200 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 1020 4230 0 0 {name=l268 lab=tail_flat4}
-C {nmos4.sym} 1400 4200 0 0 {name=M67 model=nmos_slvt l=21n extra="nfin=48"}
+C {nmos4.sym} 1400 4200 0 0 {name=M67 model=nmos_slvt l=21n extra="nfin=64"}
 C {lab_pin.sym} 1380 4200 0 0 {name=l269 lab=fn}
 C {lab_pin.sym} 1420 4170 0 0 {name=l270 lab=outp}
 C {lab_pin.sym} 1420 4200 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 1420 4230 0 0 {name=l272 lab=tail_flat4}
-C {nmos4.sym} 1800 4200 0 0 {name=M68 model=nmos_slvt l=21n extra="nfin=48"}
+C {nmos4.sym} 1800 4200 0 0 {name=M68 model=nmos_slvt l=21n extra="nfin=64"}
 C {lab_pin.sym} 1780 4200 0 0 {name=l273 lab=bp}
 C {lab_pin.sym} 1820 4170 0 0 {name=l274 lab=outn}
 C {lab_pin.sym} 1820 4200 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 1820 4230 0 0 {name=l276 lab=tail_boost4}
-C {nmos4.sym} 2200 4200 0 0 {name=M69 model=nmos_slvt l=21n extra="nfin=48"}
+C {nmos4.sym} 2200 4200 0 0 {name=M69 model=nmos_slvt l=21n extra="nfin=64"}
 C {lab_pin.sym} 2180 4200 0 0 {name=l277 lab=bn}
 C {lab_pin.sym} 2220 4170 0 0 {name=l278 lab=outp}
 C {lab_pin.sym} 2220 4200 0 0 {name=l279 lab=vss}
@@ -429,22 +430,22 @@ C {lab_pin.sym} 580 4900 0 0 {name=l309 lab=gate_boost5}
 C {lab_pin.sym} 620 4870 0 0 {name=l310 lab=tail_boost5}
 C {lab_pin.sym} 620 4900 0 0 {name=l311 lab=vss}
 C {lab_pin.sym} 620 4930 0 0 {name=l312 lab=vss}
-C {nmos4.sym} 1000 4900 0 0 {name=M78 model=nmos_slvt l=21n extra="nfin=96"}
+C {nmos4.sym} 1000 4900 0 0 {name=M78 model=nmos_slvt l=21n extra="nfin=128"}
 C {lab_pin.sym} 980 4900 0 0 {name=l313 lab=fp}
 C {lab_pin.sym} 1020 4870 0 0 {name=l314 lab=outn}
 C {lab_pin.sym} 1020 4900 0 0 {name=l315 lab=vss}
 C {lab_pin.sym} 1020 4930 0 0 {name=l316 lab=tail_flat5}
-C {nmos4.sym} 1400 4900 0 0 {name=M79 model=nmos_slvt l=21n extra="nfin=96"}
+C {nmos4.sym} 1400 4900 0 0 {name=M79 model=nmos_slvt l=21n extra="nfin=128"}
 C {lab_pin.sym} 1380 4900 0 0 {name=l317 lab=fn}
 C {lab_pin.sym} 1420 4870 0 0 {name=l318 lab=outp}
 C {lab_pin.sym} 1420 4900 0 0 {name=l319 lab=vss}
 C {lab_pin.sym} 1420 4930 0 0 {name=l320 lab=tail_flat5}
-C {nmos4.sym} 1800 4900 0 0 {name=M80 model=nmos_slvt l=21n extra="nfin=96"}
+C {nmos4.sym} 1800 4900 0 0 {name=M80 model=nmos_slvt l=21n extra="nfin=128"}
 C {lab_pin.sym} 1780 4900 0 0 {name=l321 lab=bp}
 C {lab_pin.sym} 1820 4870 0 0 {name=l322 lab=outn}
 C {lab_pin.sym} 1820 4900 0 0 {name=l323 lab=vss}
 C {lab_pin.sym} 1820 4930 0 0 {name=l324 lab=tail_boost5}
-C {nmos4.sym} 2200 4900 0 0 {name=M81 model=nmos_slvt l=21n extra="nfin=96"}
+C {nmos4.sym} 2200 4900 0 0 {name=M81 model=nmos_slvt l=21n extra="nfin=128"}
 C {lab_pin.sym} 2180 4900 0 0 {name=l325 lab=bn}
 C {lab_pin.sym} 2220 4870 0 0 {name=l326 lab=outp}
 C {lab_pin.sym} 2220 4900 0 0 {name=l327 lab=vss}
