@@ -1,0 +1,93 @@
+# Front end: tia, tia_ref and s2d
+
+The photocurrent enters a three-stage inverter TIA with shunt feedback. A quarter-scale replica of the TIA, low-pass filtered, gives the DC reference, and the s2d compares the two and turns the single-ended signal into a CML pair for the VGA. The average photocurrent is carried by a 7-bit sink DAC at the TIA input, and a slow analog trim loop around the s2d removes what the DAC leaves. The first-order TIA model and the dummy-path idea follow "A 2-Gb/s, 850 nm Optical Receiver with a Bandwidth-Enhanced Photo-Diode in 0.18 um CMOS Technology", sections 3.4.1, 3.4.2 and 3.4.6.
+
+## Ports
+
+| Cell | Ports |
+|---|---|
+| tia | in out en vdd vss |
+| tia_ref | out hold en vdd vss |
+| s2d | inp inref outp outn isink offset_code6 to offset_code0 hold en ibias vdd vss |
+
+## tia
+
+Each of the three stages is an nmos_slvt and pmos_slvt inverter with equal fin counts, loaded by a diode-connected inverter of the same flavours. A stage's gain is then the fin ratio of driver to load (about 4.9, 4 and 4.4), so the loop gain stays between 25 and 33 from ss_105c to ff_m20c. Plain inverters give an intrinsic gain of 12 to 40 per stage on this kit, and with three of them the loop rings at the fast corners and is too slow at ss_105c.
+
+| Stage | Driver fins | Load fins | Reason |
+|---|---|---|---|
+| 1 | 176 | 36 | most of the current, because its gm sets the noise |
+| 2 | 64 | 16 | small, to keep the pole at o1 high |
+| 3 | 88 | 20 | drives R_F, the s2d follower and the wiring |
+
+R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. A 4 fF C_F across R_F damps the loop at the fast corners. The 0.3 nH bond wire and the 100 fF junction resonate near 31 GHz, and that peak (2.4 dB at ff_m20c) is left alone because it sits at twice the bit rate.
+
+An 800-fin pmos_lvt header (gate en_b) cuts every stage off when en = 0. A 24-fin nmos_slvt switch then shorts the input to vss, because light may stay on in idle and 150 uA into the input capacitance would otherwise lift it above vdd within a nanosecond. With the header off and the input grounded, no path from vdd remains, so R_F carries nothing. A footer does not work here: the diode loads pull the middle node up, the last stage drives out high, and R_F then feeds up to 280 uA into the grounded input. The header is lvt because an slvt switch of this size leaks about 200 uA at ff_105c. The output DC equals the input DC, which is the trip point of the first stage less the header drop (0.30 to 0.33 V over corners).
+
+## tia_ref
+
+The replica has the same devices at a quarter of the fins, R_F of 6.4 kOhm, C_F of 1 fF, a 200-fin header and a 6-fin input switch, so its output matches the TIA at zero input current. Its output goes through a 100 kOhm resistor and a T-switch to a 0.5 pF capacitor (3 MHz corner). The switch logic is as follows.
+
+| en | hold | T-switch | Bypass across the 100 kOhm | State |
+|---|---|---|---|---|
+| 1 | 0 | closed | open | normal filtering |
+| 0 | 1 | open | open | idle, capacitor held |
+| 1 | 1 | closed | closed | wake window, capacitor recharged through the bypass |
+| 0 | 0 | closed | open | disabled, capacitor not held |
+
+In idle, a small pmos lifts the middle node of the T to vdd, so the capacitor-side nmos sees a negative gate drive and leaks very little. The bypass charges a capacitor that leaked to either rail within a few nanoseconds, and when hold falls the filter resumes with a step below 1 mV.
+
+## s2d
+
+The TIA output sits near the inverter trip point, 0.30 V at ss_105c. At 0.665 V an nmos pair there leaves no room for its tail, and a pmos pair leaves about 40 mV for its own, so we shift both inputs up first. Each input drives a 48-fin pmos_slvt source follower, biased at 120 uA from a pmos mirror, which lifts the level by about 0.2 V. Then an nmos_slvt pair (28 fins a side) with a 400 uA tail and 800 Ohm loads gives the CML output at vdd - 0.16 V. The follower on inp drives the device whose drain is outp, so outp - outn = A (inref - inp). Because the tail follows iref and the loads follow rscale, the common mode does not move with the resistor spread.
+
+The coarse DAC mirrors the 20 uA ibias from a 10-fin nmos_lvt diode into binary-weighted sinks of 1 to 64 fins (2 uA a fin). Each segment has an nmos_slvt series switch of equal fins, driven by offset_code AND en, which also acts as a cascode. The DAC gate line is filtered (50 kOhm, 0.4 pF) so that the diode's noise, mirrored with a gain of up to 12.7, does not reach the TIA input.
+
+The trim loop senses outp and outn with a 5-transistor gm cell (nmos_rvt pair, two devices in series on each side for output resistance, 8 uA tail). Its output charges Ctrim (7 pF, node xs2d.trim) through a T-switch. The trim voltage drives a pair with a 5 uA tail against a reference at 0.63 vdd, and side b is mirrored back, so the current into isink spans +-5 uA about zero. The rvt pair keeps the gm cell's tail low enough for its output to reach the trim range at ff, where the s2d common mode is highest.
+
+With hold = 1 both switches of the T open, and a unity-gain buffer (nmos pair, 2 fins, about 0.4 uA from a 1 MOhm resistor) drives the middle node to the trim voltage, so the switch next to Ctrim sees no voltage. The buffer runs only while hold is high and needs no ibias, because the bias cell may be off in idle.
+
+## Offset code and corners
+
+The DAC step follows iref, so it is 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff. Code 75 carries 150 uA only at tt, and the codes that carry it at ss and ff are 90 and 60. The benches use round(75 x rscale), which is what the offset search would land on. With code 75 at ss or ff the error (25 to 37 uA) is far outside the +-5 uA trim. The DAC also sinks slightly more than its nominal current, because its segments run at a higher drain voltage than the diode, and the trim takes up the difference (about 1 uA at tt, settling 16 mV below the trim reference).
+
+## Results
+
+All figures are from schematic simulation (pre-layout, with wire loads). The photodiode is the low-bias channel model. Transimpedance and bandwidth are referred to the current at the junction, so the photodiode's own roll-off is left out.
+
+| Figure | tt_25c | ss_105c | ss_m20c | ff_m20c | ff_105c | Bench |
+|---|---|---|---|---|---|---|
+| Offset code for 150 uA | 75 | 90 | 90 | 60 | 60 | all |
+| TIA input-referred noise to 12 GHz (uA rms) | 1.08 | 1.48 | 1.02 | | | tia_noise |
+| TIA transimpedance (Ohm) | 1550 | 1846 | 1869 | 1242 | 1225 | frontend_op |
+| TIA bandwidth (GHz) | 20.3 | 10.1 | 15.3 | 41.8 | 20.7 | frontend_op |
+| s2d output per input current (Ohm) | 2233 | 2220 | 2690 | 1997 | 1585 | frontend_op |
+| s2d gain (V/V) | 1.44 | 1.20 | 1.44 | 1.61 | 1.29 | frontend_op |
+| s2d bandwidth (GHz) | 15.8 | 9.2 | 12.6 | 39.8 | 17.0 | frontend_op |
+| Trim loop corner (MHz) | 0.34 | 0.15 | 0.29 | 0.73 | 0.33 | frontend_op |
+| s2d output common mode (mV) | 543 | 511 | 510 | 576 | 576 | frontend_op |
+| Settled trim voltage (V) | 0.421 | 0.405 | 0.425 | 0.441 | 0.425 | frontend_op |
+| Residual s2d offset (mV) | 0.72 | 0.36 | 1.79 | 0.77 | -1.94 | frontend_op |
+| tia_ref output minus tia input (mV) | 0.04 | 0.87 | -0.03 | -0.01 | 1.18 | frontend_op |
+| Supply current of the three cells and bench inverters (mA) | 4.74 | 3.47 | 3.02 | 6.83 | 7.24 | frontend_op |
+| TIA swing, PRBS7 (mVpp) | 111 | 132 | 134 | 90 | | frontend_tran |
+| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 141 | | frontend_tran |
+| s2d common mode, PRBS7 (mV) | 543 | 511 | 510 | 576 | | frontend_tran |
+| Trim drift over the 6 ns transient (mV) | -0.87 | -0.51 | -0.71 | -1.41 | | frontend_tran |
+| Supply current of the three cells, active (mA) | 4.72 | | | | 7.22 | frontend_idle |
+| Supply current of the three cells, idle (uA) | 1.6 | | | | 8.6 | frontend_idle |
+| TIA input in idle with 150 uA of light (mV) | 32 | | | | 29 | frontend_idle |
+| Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | | | 2.5, 3.0 | frontend_wake |
+| Step at out when hold falls (mV) | | | | | 0.74 | frontend_wake |
+
+At ff_m20c the response stays flat up to the 31 GHz channel resonance, so the bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail. The trim drift over the transient comes from the unbalanced ones density of the 80-bit pattern.
+
+At tt the active current splits as about 3.1 mA in tia, 0.8 mA in tia_ref and 0.6 mA in s2d, against budgets of 5 mA and 2 mA. When en falls the TIA input briefly reaches 0.33 V, its active level, and then settles near 30 mV on the input switch. The frontend_tran rows at ss and ff were run before the enable switch of the trim reference moved from the bottom to the top of its divider, which shifts the trim reference by about 10 mV and changes neither swing nor common mode. The tt row was rerun after the change.
+
+## Open points
+
+- The trim loop's DC gain is modest (a 5-transistor gm cell), which leaves up to 2 mV of offset at the s2d output. A cascoded gm cell would cut it.
+- The s2d gain falls to 1.2 at ss_105c, where the followers and the pair have the least overdrive. The VGA range covers it.
+- The loop corner spreads from 0.15 MHz (ss_105c) to 0.73 MHz (ff_m20c), because the gm cell runs in weak inversion. Ctrim is set by the fast corner.
+- The sink DAC's own noise at the TIA input (150 uA of sink current in weak inversion, about 0.7 uA rms to 12 GHz) and the photodiode shot noise are not in the tia_noise figure, which uses an ideal bench sink.
+- tia_noise was run at tt_25c and both slow corners only, frontend_tran at four corners (not ff_105c), frontend_idle at tt_25c and ff_105c, and frontend_wake at ff_105c only. Droop of the held trim and filter capacitors over a long idle was not simulated with the final cells.
