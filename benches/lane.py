@@ -21,25 +21,28 @@ AVERAGE = 150e-6
 SWING = 100e-6
 OPTICAL_RISE = 15e-12
 SETTLE = 1e-9
-PREAMBLE = 64
+PREAMBLE = 16
 COUNTED = 512
 TAIL = 64
-IDLE = 3e-9
+LATENCY = 1e-9
+IDLE = 2.5e-9
+PROBE = 48
 STEP = 1e-12
 
-LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "bias"]
+LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
 DRIVER = "INVx1_ASAP7_75t_R"
 
 # Fixed codes until the training logic sets them. The sampling phase is taken from the eye.
 CODES = {
     "tt_25c": {"offset": 75, "gain": 12, "weight": 40},
-    "ss_105c": {"offset": 75, "gain": 14, "weight": 44},
-    "ss_m20c": {"offset": 75, "gain": 14, "weight": 44},
-    "ff_105c": {"offset": 75, "gain": 10, "weight": 36},
-    "ff_m20c": {"offset": 75, "gain": 10, "weight": 36},
+    "ss_105c": {"offset": 90, "gain": 14, "weight": 44},
+    "ss_m20c": {"offset": 90, "gain": 14, "weight": 44},
+    "ff_105c": {"offset": 60, "gain": 10, "weight": 36},
+    "ff_m20c": {"offset": 60, "gain": 10, "weight": 36},
 }
-TRIM_NODE = "xafe.xs2d.trim"
+TRIM_NODE = "xafe.xfront.xs2d.trim"
+FRONT_TRIM_NODE = "xafe.xs2d.trim"
 
 
 class LaneError(RuntimeError):
@@ -103,14 +106,36 @@ def enables(idle_at):
     return "\n".join(lines)
 
 
+def code_ports():
+    ports = [f"offset_code{n}" for n in reversed(range(7))] + [f"gain{n}" for n in reversed(range(5))]
+    return ports + [f"weight{n}" for n in reversed(range(6))]
+
+
+def trim_ports(side):
+    return [f"trim_{side}{n}" for n in reversed(range(5))]
+
+
 def afe_instance():
-    ports = ["pad", "iref", "ckp", "ckn"]
-    ports += [f"offset_code{n}" for n in reversed(range(7))] + [f"gain{n}" for n in reversed(range(5))]
-    ports += [f"weight{n}" for n in reversed(range(6))]
-    ports += [f"trim_even{n}" for n in reversed(range(5))] + [f"trim_odd{n}" for n in reversed(range(5))]
+    ports = ["pad", "iref", "ckp", "ckn", *code_ports(), *trim_ports("even"), *trim_ports("odd")]
     ports += ["en_bias", "en_fe", "en_eq", "en_clk", "hold"]
     ports += [f"data{n}" for n in reversed(range(8))] + ["clk_2g", "clk_500m", "vdd", "0"]
-    return "xafe " + " ".join(ports) + " rx_afe"
+    return "\n".join([
+        "xafe " + " ".join(ports) + " rx_afe",
+        *(f"cl_data{n} data{n} 0 2f" for n in range(8)),
+        "cl_clk2g clk_2g 0 5f",
+        "cl_clk500m clk_500m 0 5f",
+    ])
+
+
+def front_instance():
+    """The analog path with the clock buffer and both slicers, but no demux: the short run for the sampling phase."""
+    front = ["pad", "iref", *code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
+    return "\n".join([
+        "xafe " + " ".join(front) + " rx_front",
+        "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
+        "xeven ctle_outp ctle_outn ck0 d0 d0b " + " ".join(trim_ports("even")) + " en_clk vdd 0 slicer",
+        "xodd ctle_outp ctle_outn ck180 d180 d180b " + " ".join(trim_ports("odd")) + " en_clk vdd 0 slicer",
+    ])
 
 
 class Setup:
@@ -138,23 +163,20 @@ class Setup:
         return path
 
 
-def common(setup, codes):
+def common(codes, instance):
     return "\n".join([
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
-        afe_instance(),
+        instance,
         drivers(codes),
-        *(f"cl_data{n} data{n} 0 2f" for n in range(8)),
-        "cl_clk2g clk_2g 0 5f",
-        "cl_clk500m clk_500m 0 5f",
     ])
 
 
 def settle(setup, codes):
     """Operating point of the front end with the photocurrent at its average: the trim capacitor's start."""
-    body = "\n".join([common(setup, codes), f"iph light 0 {AVERAGE}", enables(None),
+    body = "\n".join([common(codes, afe_instance()), f"iph light 0 {AVERAGE}", enables(None),
                       "vckp ckp 0 0", "vckn ckn 0 0",
                       ".control", "op", f"print v({TRIM_NODE})", ".endc"])
     text = spice.run(setup.deck("settle", body))
@@ -164,12 +186,17 @@ def settle(setup, codes):
     return float(found[1])
 
 
-def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop):
-    probes = ["v(xafe.ctle_outp)", "v(xafe.ctle_outn)", "v(xafe.s2d_outp)", "v(xafe.s2d_outn)", "v(xafe.ck0)",
-              "v(clk_2g)", "v(pad)", *(f"v(data{n})" for n in range(8)), "i(vsup)"]
+def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole=True):
+    if whole:
+        probes = ["v(xafe.ctle_outp)", "v(xafe.ctle_outn)", "v(xafe.xfront.s2d_outp)", "v(xafe.xfront.s2d_outn)",
+                  "v(xafe.ck0)", "v(clk_2g)", "v(pad)", *(f"v(data{n})" for n in range(8)), "i(vsup)"]
+        instance, trim_node = afe_instance(), TRIM_NODE
+    else:
+        probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)"]
+        instance, trim_node = front_instance(), FRONT_TRIM_NODE
     body = "\n".join([
-        common(setup, codes), photocurrent(bits, SETTLE), clock_sources(clock_delay, tstop), enables(idle_at),
-        f".ic v({TRIM_NODE})={trim:.6g}",
+        common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay, tstop), enables(idle_at),
+        f".ic v({trim_node})={trim:.6g}",
         ".control",
         f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
         f"linearize {' '.join(probes)}",
@@ -191,13 +218,13 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     trim = settle(setup, codes)
 
     # Short run for the sampling phase
-    probe_bits = prbs.prbs(7, 96)
-    probe_stop = SETTLE + len(probe_bits) * UNIT + 0.5e-9
-    wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop)
-    diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
-    delay = waves.delay(wave["time"], diff, probe_bits[16:], SETTLE + 16 * UNIT, UNIT, 8 * UNIT)
-    _, _, phase = eye.measure(wave["time"], diff, SETTLE + 16 * UNIT + delay, UNIT, probe_bits[16:80])
-    ck0_rise = waves.rising_edges(wave["time"], wave["v(xafe.ck0)"], setup.vdd / 2, SETTLE)
+    probe_bits = prbs.prbs(7, PROBE + 16)
+    probe_stop = SETTLE + len(probe_bits) * UNIT + 0.3e-9
+    wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop, whole=False)
+    diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
+    delay = waves.delay(wave["time"], diff, probe_bits[8:], SETTLE + 8 * UNIT, UNIT, 8 * UNIT)
+    _, _, phase = eye.measure(wave["time"], diff, SETTLE + 8 * UNIT + delay, UNIT, probe_bits[8:8 + PROBE])
+    ck0_rise = waves.rising_edges(wave["time"], wave["v(ck0)"], setup.vdd / 2, SETTLE)
     if ck0_rise.size == 0:
         raise LaneError("ck0 never rises")
     buffer_delay = ck0_rise[0] % CLOCK
@@ -215,14 +242,16 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, counted_bits)
 
     received, _ = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
-                                     setup.vdd / 2, first, idle_at)
-    usable = received[:counted - counted % 8]
+                                     setup.vdd / 2, first + LATENCY, idle_at)
+    if received.size < counted:
+        raise LaneError(f"only {received.size} bits came out of the demux, short of {counted}")
+    usable = received[:counted]
     lag, errors = prbs.align(usable, bits, len(bits) - len(usable))
     window = (wave["time"] > first) & (wave["time"] < first + counted * UNIT)
     active = -setup.vdd * wave["i(vsup)"][window].mean()
-    quiet = wave["time"] > idle_at + 1.5e-9
+    quiet = wave["time"] > idle_at + 1.2e-9
     idle = -setup.vdd * wave["i(vsup)"][quiet].mean()
-    s2d = wave["v(xafe.s2d_outp)"] - wave["v(xafe.s2d_outn)"]
+    s2d = wave["v(xafe.xfront.s2d_outp)"] - wave["v(xafe.xfront.s2d_outn)"]
     period = (wave["time"] > first) & (wave["time"] < first + 127 * UNIT)
 
     return {

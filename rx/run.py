@@ -49,6 +49,8 @@ def main(argv=None):
     folder = Path(args.folder or spice.BUILD / "run" / deck.stem / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / deck.name
+    if path.resolve() == deck.resolve():
+        parser.error("the run folder must not be the deck's own folder")
     path.write_text(compose(deck, args.corner, args.wire_scale))
     try:
         text = spice.run(path)

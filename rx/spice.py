@@ -139,6 +139,6 @@ def errors(text):
 def measures(text):
     """{name: value} of the 'name = number' lines of a log; failed measures are left out."""
     found = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", text):
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?!\s*bytes)(?:\s|$)", text):
         found[name.lower()] = float(value)
     return found
