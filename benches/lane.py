@@ -27,7 +27,7 @@ TAIL = 64
 LATENCY = 1e-9
 IDLE = 2.5e-9
 PROBE = 48
-STEP = 1e-12
+STEP = float(os.environ.get("LANE_STEP", "1e-12"))
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
@@ -74,7 +74,9 @@ def photocurrent(bits, start):
         target = AVERAGE + (SWING / 2 if bit else -SWING / 2)
         edge = start + index * UNIT
         if target != level:
-            points += [(edge, level), (edge + ramp, target)]
+            if edge > points[-1][0]:
+                points.append((edge, level))
+            points.append((edge + ramp, target))
             level = target
     text = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
     return f"iph light 0 pwl({text})"
@@ -164,7 +166,9 @@ class Setup:
 
 
 def common(codes, instance):
+    # Every node gets 1 GOhm to ground: without it the operating point fails at ss_m20c (singular internal nodes).
     return "\n".join([
+        ".options rshunt=1e9",
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         "iref vdd iref {0.35/(17.5k*rscale)}",
@@ -199,6 +203,7 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         f".ic v({trim_node})={trim:.6g}",
         ".control",
         f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
+        "rusage traniter trantime tranpoints",
         f"linearize {' '.join(probes)}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {setup.folder / (name + '.txt')} {' '.join(probes)}",
@@ -271,6 +276,20 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     }
 
 
+def front_eye(corner, folder, codes, count=127):
+    """Eye at the slicer input from the analog path alone, for choosing a corner's fixed codes."""
+    setup = Setup(corner, folder, False)
+    trim = settle(setup, codes)
+    bits = prbs.prbs(7, count + 16)
+    wave = transient(setup, codes, "front", bits, 0.0, trim, None, SETTLE + len(bits) * UNIT + 0.3e-9, whole=False)
+    diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
+    delay = waves.delay(wave["time"], diff, bits[8:], SETTLE + 8 * UNIT, UNIT, 8 * UNIT)
+    height, width, phase = eye.measure(wave["time"], diff, SETTLE + 16 * UNIT + delay, UNIT, bits[16:16 + count])
+    swing = np.percentile(diff[wave["time"] > SETTLE + 16 * UNIT], [1, 99])
+    return {"front_eye_height_mv": height * 1e3, "front_eye_width_ui": width, "front_phase_ui": phase,
+            "front_swing_mvppd": (swing[1] - swing[0]) * 1e3}
+
+
 def children_cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -283,7 +302,15 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float)
     parser.add_argument("--bits", type=int, default=COUNTED)
     parser.add_argument("--folder")
+    parser.add_argument("--front", metavar="GAIN,WEIGHT", help="eye of the analog path alone at these codes")
     args = parser.parse_args(argv)
+    if args.front:
+        gain, weight = map(int, args.front.split(","))
+        codes = dict(CODES[args.corner], gain=gain, weight=weight)
+        folder = args.folder or spice.BUILD / "front" / args.corner
+        for name, value in front_eye(args.corner, folder, codes).items():
+            print(f"{name} = {value:.6g}")
+        return 0
     corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
     folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "lane" / corner)
     if args.bits % 8 or args.bits < 8:
