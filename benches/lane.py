@@ -27,7 +27,7 @@ TAIL = 64
 LATENCY = 1e-9
 IDLE = 2.5e-9
 PROBE = 48
-STEP = float(os.environ.get("LANE_STEP", "1e-12"))
+STEP = 1e-12
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
@@ -37,8 +37,8 @@ DRIVER = "INVx1_ASAP7_75t_R"
 CODES = {
     "tt_25c": {"offset": 75, "gain": 12, "weight": 40},
     "ss_105c": {"offset": 90, "gain": 14, "weight": 44},
-    "ss_m20c": {"offset": 90, "gain": 14, "weight": 44},
-    "ff_105c": {"offset": 60, "gain": 10, "weight": 36},
+    "ss_m20c": {"offset": 90, "gain": 10, "weight": 44},
+    "ff_105c": {"offset": 60, "gain": 24, "weight": 40},
     "ff_m20c": {"offset": 60, "gain": 10, "weight": 36},
 }
 TRIM_NODE = "xafe.xfront.xs2d.trim"
