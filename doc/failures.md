@@ -1,3 +1,41 @@
 # Design failures
 
 Each entry gives what failed, the cause and the fix.
+
+## Channel
+
+- **Photocurrent sign.** The first channel took its current into `light`, so the lane's source (`iph light 0`) would have pulled 150 uA out of the TIA input. The sense source was reversed, and the pulse-response test now catches a flip.
+- **11 dB out of reach.** With equal tail shares and the fastest diffusion section near 8 GHz, the low-bias loss topped out near 10.7 dB. The sections were moved to 6.4, 1.1 and 0.2 GHz with more weight on the slowest.
+
+## Front end
+
+- **TIA ringing and slow corner.** Three plain inverter stages (intrinsic gain 12 to 40 each) rang at ff and were too slow at ss_105c. Each stage now has a diode-connected inverter load, so its gain is a fin ratio, and C_F was added across R_F.
+- **Idle input pulled up.** A footer switch let the last stage drive its output high in idle, and R_F fed 280 uA into the grounded input. An slvt footer also leaked about 200 uA at ff_105c. The stages now have an lvt header.
+- **Trim range at ff.** The high s2d common mode lifted the gm cell's tail, so its output could not reach the trim range and the offset reached 9 mV. The gm cell moved to an rvt pair with two devices in series a side.
+- **Trim reference in idle.** The trim reference floated to vdd in idle and drew about 60 uA through the trim pair into isink. Its enable switch moved to the top of the divider.
+- **Trim loop too fast.** The loop's unity-gain frequency reached 1.55 MHz at ff_m20c. The trim capacitor went to 7 pF and the pair to 28 fins a side.
+- **Offset code per corner.** The sink DAC's step follows iref, which scales as 1/rscale, so code 75 carries 150 uA only at tt and leaves 25 to 37 uA at the other corners, far beyond the trim range. The lane uses round(75 x rscale): 75, 90 and 60.
+
+## VGA and bias
+
+- **Gain far too low.** Resistor loads on the first stage took most of the signal current (-19 to +0.7 dB). They became PMOS current-source loads with a resistive common-mode sense.
+- **Loads in triode.** The PMOS loads sat near triode, and their output conductance swamped the feedback stage's input. The loads were stacked and their current density lowered.
+- **Level shift backwards.** A misread sign starved the second tail (0.07 V at ss_m20c). The shift was raised.
+- **Uneven steps.** A bank that is linear in conductance gave dB steps varying 4:1. Two opposing banks now move together, which keeps the steps within 2:1.
+- **Bias enable switch.** A 1-fin switch pushed the NMOS copy of iref into triode and the outputs fell 6 to 11 % low. It is 4 fins.
+
+## CTLE
+
+- **Operating point.** With only the measured vectors saved, ngspice 45 failed to converge on the CTLE's operating point. Every CTLE deck keeps `.save all`.
+- **Flat path drifting from the boost path.** An undegenerated flat stage would drift about 1.5 dB a stage from the degenerated boost stage between tt and ss, which is the DC bulge the segmented mix avoids. ctle_flat carries the same source resistor as ctle_boost, with 6 fF across it to keep code 0 flat at 8 GHz.
+
+## Slicer and clock buffer
+
+- **Trim by metal capacitors.** The 0.15 fF wire load alone is larger than one trim step needs, so switched metal capacitors could not give a fine step. MOS capacitors of 2 to 16 fins on the integrating nodes are used instead.
+- **Trim by extra input fins.** Through a 2 kOhm source they moved the trip point only 1.8 mV, and in the wrong direction. Dropped.
+- **Operating point at -20 C.** Trim capacitors with gate, drain and source at one voltage left singular internal nodes. Each has 1 kOhm x rscale between source and drain.
+
+## Lane
+
+- **Operating point at ss_m20c.** The whole lane's operating point failed at ss_m20c (gmin and source stepping, then the transient fallback, all failed) on singular internal device nodes. The lane decks set `.options rshunt=1e9`, 1 GOhm from every node to ground, which leaks at most 0.7 nA a node.
+- **CPU time.** The first lane took about 70 CPU seconds for each simulated nanosecond, four times the planned second a bit. The sampling-phase run now carries only the analog path, the clock buffer and the slicers (no demux), and the whole run is 592 bits. The demux is about half of the lane's devices, so its flip-flops are where more time can be saved.
