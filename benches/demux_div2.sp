@@ -23,24 +23,24 @@ cg3 g3 0 1f
 
 .control
 set wr_singlescale
-let half = vdd/2
 foreach f 8e9 10e9 12e9 14e9 16e9 18e9
   alterparam freq = $f
   reset
   tran 0.5p 3n
+  let half = v(vdd)[0]/2
   let expect = 2/$f
-  meas tran tq1 when v(q)=half rise=6
-  meas tran tq2 when v(q)=half rise=8
-  meas tran tm when v(qm)=half rise=1 from=tq1
-  meas tran tc when v(ck)=half rise=1 from=tq1-0.7/$f
-  let period = (tq2 - tq1)/2
-  let ratio = period/expect
-  let lag = tm - tq1
-  let tcq = tq1 - tc
-  echo "freq_ghz = $&f" 
+  meas tran tq1 when v(q)=$&half rise=6
+  meas tran tq2 when v(q)=$&half rise=8
+  meas tran tm when v(qm)=$&half rise=1 from=$&tq1
+  let tstart = tq1 - 0.7/$f
+  meas tran tc when v(ck)=$&half rise=1 from=$&tstart
+  let ratio = (tq2 - tq1)/2/expect
+  let lag_ps = (tm - tq1)*1e12
+  let tcq_ps = (tq1 - tc)*1e12
+  echo "freq = $f"
   echo "div2_period_ratio = $&ratio"
-  echo "div2_qm_lag_ps = {$&lag*1e12}"
-  echo "div2_ck_to_q_ps = {$&tcq*1e12}"
+  echo "div2_qm_lag_ps = $&lag_ps"
+  echo "div2_ck_to_q_ps = $&tcq_ps"
 end
 .endc
 .end

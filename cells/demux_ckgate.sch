@@ -21,6 +21,7 @@ C {lab_pin.sym} 440 30 0 0 {name=l5 lab=yb}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 440 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=vdd}
+T {as MAP} 460 -60 0 0 0.15 0.15 {}
 C {nmos4.sym} 840 0 0 0 {name=MAN model=nmos_lvt l=21n extra="nfin=4"}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=yb}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=ck}
@@ -32,6 +33,7 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=stack}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=vss}
+T {as MAN} 1300 -60 0 0 0.15 0.15 {}
 T {driver} -20 110 0 0 0.25 0.25 {}
 C {pmos4.sym} 0 220 0 0 {name=MDP model=pmos_lvt l=21n extra="nfin=6"}
 C {lab_pin.sym} 20 250 0 0 {name=l17 lab=y}

@@ -95,6 +95,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l57 lab=s1}
 C {lab_pin.sym} -20 660 0 0 {name=l58 lab=cki}
 C {lab_pin.sym} 20 690 0 0 {name=l59 lab=m2}
 C {lab_pin.sym} 20 660 0 0 {name=l60 lab=vss}
+T {as T1} 40 600 0 0 0.15 0.15 {}
 C {pmos4.sym} 420 660 0 0 {name=MT2P model=pmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 440 690 0 0 {name=l61 lab=s1}
 C {lab_pin.sym} 400 660 0 0 {name=l62 lab=ckb}
@@ -105,6 +106,7 @@ C {lab_pin.sym} 860 690 0 0 {name=l65 lab=s2}
 C {lab_pin.sym} 820 660 0 0 {name=l66 lab=s1}
 C {lab_pin.sym} 860 630 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 860 660 0 0 {name=l68 lab=vdd}
+T {loaded by the keeper and the q buffer only} 880 600 0 0 0.15 0.15 {}
 C {nmos4.sym} 1260 660 0 0 {name=MSN model=nmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 1280 630 0 0 {name=l69 lab=s2}
 C {lab_pin.sym} 1240 660 0 0 {name=l70 lab=s1}

@@ -28,6 +28,7 @@ C {lab_pin.sym} 860 30 0 0 {name=l9 lab=cki}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=ckb}
 C {lab_pin.sym} 860 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=vdd}
+T {drives four TG gates and two keepers at 8 GHz} 880 -60 0 0 0.15 0.15 {}
 C {nmos4.sym} 1260 0 0 0 {name=MC2N model=nmos_lvt l=21n extra="nfin=3"}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=cki}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ckb}
@@ -39,6 +40,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l17 lab=m1}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=ckb}
 C {lab_pin.sym} 20 250 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 20 220 0 0 {name=l20 lab=vss}
+T {two fins settle m1 well inside 62.5 ps at ss_105c} 40 160 0 0 0.15 0.15 {}
 C {pmos4.sym} 420 220 0 0 {name=MT1P model=pmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 440 250 0 0 {name=l21 lab=m1}
 C {lab_pin.sym} 400 220 0 0 {name=l22 lab=cki}
@@ -49,6 +51,7 @@ C {lab_pin.sym} 860 250 0 0 {name=l25 lab=m2}
 C {lab_pin.sym} 820 220 0 0 {name=l26 lab=m1}
 C {lab_pin.sym} 860 190 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 860 220 0 0 {name=l28 lab=vdd}
+T {drives the slave TG and the qm buffer} 880 160 0 0 0.15 0.15 {}
 C {nmos4.sym} 1260 220 0 0 {name=MMN model=nmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 1280 190 0 0 {name=l29 lab=m2}
 C {lab_pin.sym} 1240 220 0 0 {name=l30 lab=m1}
@@ -82,6 +85,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l49 lab=s1}
 C {lab_pin.sym} -20 660 0 0 {name=l50 lab=cki}
 C {lab_pin.sym} 20 690 0 0 {name=l51 lab=m2}
 C {lab_pin.sym} 20 660 0 0 {name=l52 lab=vss}
+T {as T1} 40 600 0 0 0.15 0.15 {}
 C {pmos4.sym} 420 660 0 0 {name=MT2P model=pmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 440 690 0 0 {name=l53 lab=s1}
 C {lab_pin.sym} 400 660 0 0 {name=l54 lab=ckb}
@@ -92,6 +96,7 @@ C {lab_pin.sym} 860 690 0 0 {name=l57 lab=s2}
 C {lab_pin.sym} 820 660 0 0 {name=l58 lab=s1}
 C {lab_pin.sym} 860 630 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 860 660 0 0 {name=l60 lab=vdd}
+T {as the master inverter} 880 600 0 0 0.15 0.15 {}
 C {nmos4.sym} 1260 660 0 0 {name=MSN model=nmos_lvt l=21n extra="nfin=2"}
 C {lab_pin.sym} 1280 630 0 0 {name=l61 lab=s2}
 C {lab_pin.sym} 1240 660 0 0 {name=l62 lab=s1}
@@ -103,6 +108,7 @@ C {lab_pin.sym} 20 910 0 0 {name=l65 lab=ks_p}
 C {lab_pin.sym} -20 880 0 0 {name=l66 lab=s2}
 C {lab_pin.sym} 20 850 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 880 0 0 {name=l68 lab=vdd}
+T {as the master keeper} 40 820 0 0 0.15 0.15 {}
 C {pmos4.sym} 420 880 0 0 {name=MKSP2 model=pmos_lvt l=21n extra="nfin=1"}
 C {lab_pin.sym} 440 910 0 0 {name=l69 lab=s1}
 C {lab_pin.sym} 400 880 0 0 {name=l70 lab=cki}
@@ -135,6 +141,7 @@ C {lab_pin.sym} 860 1130 0 0 {name=l89 lab=qb}
 C {lab_pin.sym} 820 1100 0 0 {name=l90 lab=s1}
 C {lab_pin.sym} 860 1070 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 860 1100 0 0 {name=l92 lab=vdd}
+T {as q, so all four phases see one delay} 880 1040 0 0 0.15 0.15 {}
 C {nmos4.sym} 1260 1100 0 0 {name=MQBN model=nmos_lvt l=21n extra="nfin=3"}
 C {lab_pin.sym} 1280 1070 0 0 {name=l93 lab=qb}
 C {lab_pin.sym} 1240 1100 0 0 {name=l94 lab=s1}
@@ -145,6 +152,7 @@ C {lab_pin.sym} 1700 1130 0 0 {name=l97 lab=qm}
 C {lab_pin.sym} 1660 1100 0 0 {name=l98 lab=m2}
 C {lab_pin.sym} 1700 1070 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1700 1100 0 0 {name=l100 lab=vdd}
+T {as q} 1720 1040 0 0 0.15 0.15 {}
 C {nmos4.sym} 2100 1100 0 0 {name=MQMN model=nmos_lvt l=21n extra="nfin=3"}
 C {lab_pin.sym} 2120 1070 0 0 {name=l101 lab=qm}
 C {lab_pin.sym} 2080 1100 0 0 {name=l102 lab=m2}
@@ -155,6 +163,7 @@ C {lab_pin.sym} 2540 1130 0 0 {name=l105 lab=qmb}
 C {lab_pin.sym} 2500 1100 0 0 {name=l106 lab=m1}
 C {lab_pin.sym} 2540 1070 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 2540 1100 0 0 {name=l108 lab=vdd}
+T {as q} 2560 1040 0 0 0.15 0.15 {}
 C {nmos4.sym} 2940 1100 0 0 {name=MQMBN model=nmos_lvt l=21n extra="nfin=3"}
 C {lab_pin.sym} 2960 1070 0 0 {name=l109 lab=qmb}
 C {lab_pin.sym} 2920 1100 0 0 {name=l110 lab=m1}
