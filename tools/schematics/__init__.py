@@ -1,8 +1,8 @@
 """Generators of the xschem leaf cells."""
 
-from . import ctle, frontend, slicer, vga
+from . import ctle, demux, frontend, slicer, vga
 
-MODULES = (frontend, vga, ctle, slicer)
+MODULES = (frontend, vga, ctle, slicer, demux)
 CELLS = {name: module for module in MODULES for name in module.CELLS}
 
 
