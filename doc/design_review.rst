@@ -86,9 +86,9 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - Idle with the light on: every tail is off, so 150 uA charges about 250 fF at 0.6 V/ns and the TIA input rises above vdd until a junction conducts.
      - The TIA shunts its input to vss whenever it is disabled.
-     - front-end idle bench; lane idle window with the light on (idle_pad_v printed)
+     - row idle_input (frontend_idle at every corner); the lane's idle window with the light on (idle_pad_v printed)
    * - S5
      - serious
      - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
      - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
-     - tia_ref wake bench from a rail; wake bench (pending: model, make_wake)
+     - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
