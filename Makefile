@@ -37,9 +37,10 @@ unit: netlists
 signoff: netlists
 	signoff run signoff/rx.toml
 
-test: unit signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# signoff's verdict decides, and the open items are printed whatever it is
+test: unit
+	@status=0; signoff run signoff/rx.toml || status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
