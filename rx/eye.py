@@ -2,20 +2,15 @@
 
 import numpy as np
 
+from rx.wave import checked
+
 
 def fold(time, volts, start, unit, bits):
     """Sample volts at each bit's phases: a (bits, phases) array, phase p at start + (k + p / phases) * unit.
 
     time must rise, and the window start .. start + len(bits) * unit must lie inside it.
     """
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.size < 2 or time.size != volts.size:
-        raise ValueError("time and volts must be equal arrays of two points or more")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must rise")
-    if not np.all(np.isfinite(volts)):
-        raise ValueError("the waveform holds a value that is not finite")
+    time, volts = checked(time, volts)
     count = len(bits)
     if start < time[0] or start + count * unit > time[-1]:
         raise ValueError("the bits reach outside the waveform")

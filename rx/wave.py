@@ -3,7 +3,8 @@
 import numpy as np
 
 
-def _check(time, volts):
+def checked(time, volts):
+    """time and volts as float arrays, or ValueError where they are unequal, not rising or not finite."""
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if time.size < 2 or time.size != volts.size:
@@ -17,7 +18,7 @@ def _check(time, volts):
 
 def rising_edges(time, volts, level, after=-np.inf, before=np.inf):
     """Times at which volts rises through level, interpolated, within (after, before)."""
-    time, volts = _check(time, volts)
+    time, volts = checked(time, volts)
     above = volts > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
@@ -30,7 +31,7 @@ def delay(time, volts, bits, start, unit, longest):
 
     Delays from 0 to longest are tried in steps of unit / 32.
     """
-    time, volts = _check(time, volts)
+    time, volts = checked(time, volts)
     bits = np.asarray(bits)
     if bits.size == 0:
         raise ValueError("no bits")
