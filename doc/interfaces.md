@@ -44,6 +44,7 @@ Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn a
 | ck0, ck180 | rail to rail from clkbuf, in phase with ckp and ckn, gated by en |
 | ckdiv | rail to rail from clkbuf, in phase with ckp, always on |
 | slicer q, qb | rail to rail; the StrongARM evaluates while ck is high, and its SR latch holds q for the whole 125 ps |
+| slicer trim4 to trim0 | each slicer's own offset trim: trim4 the sign, trim3 to trim0 the magnitude, about 1.7 to 1.9 mV a step |
 | data7 to data0 | rail to rail at 2 GHz, data0 the earliest bit of the eight; they change on the falling edge of clk_2g so the logic captures on its rising edge |
 | clk_2g, clk_500m | divided from ckdiv, never stopped in idle |
 
