@@ -1,0 +1,83 @@
+# meiopticeqrx: 16 Gb/s optical receive slice
+
+meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which will train the lane and hand a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser is meant to adapt itself by measuring edge slope; the slope detector and the training logic are not built yet.
+
+```
+            +-----------+   +-----+   +-----+   +-----+   +------+   +---------+   +--------+
+ light  --> | photodiode|-->| TIA |-->| S2D |-->| VGA |-->| CTLE |-->| slicers |-->|  2:8   |--> data7..0, clk_2g
+ (PRBS7)    | bond, pad |   +-----+   +-----+   +-----+   +------+   | ck0,180 |   | demux  |    clk_500m
+            +-----------+      ^    +-------+ |    ^          ^      +---------+   +--------+
+             (channel)         |    |tia_ref|-+    |          |           ^             ^
+                   isink: 7-bit sink DAC and        gain     weight     clkbuf  <--  ckp, ckn (8 GHz)
+                   +-5 uA trim loop (s2d)
+```
+
+## Results
+
+Every figure below is from a pre-layout transistor netlist (the xschem cells, no extraction) in ngspice 45 with the kit's BSIM-CMG models, except where the table says otherwise. The statistical eye model, the slope detector and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
+
+| Row (specification's limit) | Figure | Corner | Run |
+|---|---|---|---|
+| PRBS7 errors, transistor lane (0) | 0 errors in 64 bits | tt_25c | lane with 64 counted bits (`--bits 64`), 1 ps step |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 378 mVppd | tt_25c | the same 64-bit lane run |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.76 UI | tt_25c | the same 64-bit lane run |
+| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW) | tt_25c | the same 64-bit lane run |
+| Idle power (<= 10 % of active) | 0.68 % | tt_25c | the same 64-bit lane run, idle with the light on |
+| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.48 and 1.02 uA rms | ss_105c, ss_m20c | tia_noise, schematic .noise, in signoff |
+| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
+| Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
+| CTLE DC gain spread over the weight codes | 0.0003 dB at worst | all five | eq_ac, in signoff |
+| TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
+| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns | ff_105c | frontend_wake |
+| Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |
+| Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
+| Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
+
+The 64-bit lane run used today's cells and codes, before the lane bench gained its 1 GOhm node shunt and its shorter tail; the figures of the 512-bit runs at every corner come from CI's `signoff run`, whose table is left in build/signoff/rx/spec/table.md. A 64-bit run took 865 CPU s, and a 512-bit run about an hour, which is why the lane's time-out in signoff/rx.toml is 110 minutes.
+
+## The lane bench
+
+benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has three steps:
+
+1. An operating point of the whole lane with the photocurrent at its average gives the trim capacitor's starting voltage.
+2. A short run of the analog path with the clock buffer and the slicers finds the delay of the slicer input behind the light and the centre of its eye, and from that the phase of the clock.
+3. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 592 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and 512 bits of the 2 GHz word, sampled at the rising edge of clk_2g, are compared with those sent. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
+
+The training logic does not exist yet, so the codes are fixed for each corner. The offset code follows the sink DAC's step, which scales with iref (round(75 x rscale)); the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`).
+
+| Corner | offset_code | gain | weight | slicer trims |
+|---|---|---|---|---|
+| tt_25c | 75 | 12 | 40 | 0, 0 |
+| ss_105c | 90 | 14 | 44 | 0, 0 |
+| ss_m20c | 90 | 10 | 44 | 0, 0 |
+| ff_105c | 60 | 24 | 40 | 0, 0 |
+| ff_m20c | 60 | 10 | 36 | 0, 0 |
+
+ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
+
+## Set-up
+
+On a fresh machine, from the project's root:
+
+| What | Command |
+|---|---|
+| Run the lane at the typical corner | `make lane` |
+| Pass the tests | `make test` |
+
+Both need ngspice, xschem, the ASAP7 kit under `PDK_ROOT`, and a Python with the packages of requirements.txt (.ci/run makes a virtual environment and installs them). `make test` runs the unit tests, then `signoff run signoff/rx.toml`, then prints the open items.
+
+The project needs `signoff`, the team's sign-off command, which is installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, one block a file, generated by `make schematics` from tools/schematics |
+| spice/ | the levels above the leaves: ctle, demux28 and rx_afe |
+| channel/ | the photodiode channel, generated from photodiode.toml by `make channel` |
+| benches/ | ngspice decks and the lane bench |
+| rx/ | Python: corner headers, the channel's network, PRBS, eye and waveform measurements |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | unit tests; tests/cases holds inputs written for them |
+| tools/ | schematic generators and the CI's CPU report |
+| doc/ | block notes, the interfaces, training rules, the design review table and the failure log |
