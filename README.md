@@ -18,11 +18,11 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 
 | Row (specification's limit) | Figure | Corner | Run |
 |---|---|---|---|
-| PRBS7 errors, transistor lane (0) | 0 errors in 64 bits | tt_25c | lane with 64 counted bits (`--bits 64`), 1 ps step |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 378 mVppd | tt_25c | the same 64-bit lane run |
-| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.76 UI | tt_25c | the same 64-bit lane run |
-| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW) | tt_25c | the same 64-bit lane run |
-| Idle power (<= 10 % of active) | 0.68 % | tt_25c | the same 64-bit lane run, idle with the light on |
+| PRBS7 errors, transistor lane (0) | 0 in 512 bits; 0 in 512 at ff_105c; 17 in 512 at ss_105c (open) | tt_25c | `make lane` and the same bench at the other corners |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 180 mVppd at ss_105c; 330 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.70 UI at ss_105c; 0.73 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
+| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW); 0.91 at ff_105c | tt_25c, ff_105c | lane, 512 bits |
+| Idle power (<= 10 % of active) | 0.69 %; 0.82 % at ff_105c; 2.3 % at ss_105c | tt_25c, ff_105c, ss_105c | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.48 and 1.02 uA rms | ss_105c, ss_m20c | tia_noise, schematic .noise, in signoff |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
 | Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
@@ -33,7 +33,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
 | Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
 
-The 64-bit lane run used today's cells and codes, before the lane bench gained its 1 GOhm node shunt and its shorter tail; the figures of the 512-bit runs at every corner come from CI's `signoff run`, whose table is left in build/signoff/rx/spec/table.md. A 64-bit run took 865 CPU s, and a 512-bit run about an hour, which is why the lane's time-out in signoff/rx.toml is 110 minutes.
+The lane figures are from runs of benches/lane.py outside signoff at tt_25c, ss_105c and ff_105c, 512 bits each; CI's `signoff run` repeats them at all five corners and leaves its table in build/signoff/rx/spec/table.md. One lane run took about 3,700 CPU s, which is why the lane's time-out in signoff/rx.toml is 110 minutes. At ss_105c the slicer input's eye is wide open but 17 of 512 bits come out wrong, so the slicer-to-demux timing at the slow hot corner is still open.
 
 ## The lane bench
 

@@ -39,3 +39,4 @@ Each entry gives what failed, the cause and the fix.
 
 - **Operating point at ss_m20c.** The whole lane's operating point failed at ss_m20c (gmin and source stepping, then the transient fallback, all failed) on singular internal device nodes. The lane decks set `.options rshunt=1e9`, 1 GOhm from every node to ground, which leaks at most 0.7 nA a node.
 - **CPU time.** The first lane took about 70 CPU seconds for each simulated nanosecond, four times the planned second a bit. The sampling-phase run now carries only the analog path, the clock buffer and the slicers (no demux), and the whole run is 592 bits. The demux is about half of the lane's devices, so its flip-flops are where more time can be saved.
+- **Errors at ss_105c.** The 512-bit lane at ss_105c gave 17 errors with a 180 mVppd, 0.70 UI eye at the slicer input, while tt_25c and ff_105c were error-free. The analog path is not the cause. The demux's first rank samples the slicer outputs at a fixed phase of the divided clock, planned for a 50 ps slicer delay at the slow corners, and the sampling phase of the lane is set from the analog eye alone. The cause is not yet found, and the row stays open.
