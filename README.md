@@ -35,13 +35,17 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 
 The lane figures are from runs of benches/lane.py outside signoff at tt_25c, ss_105c and ff_105c, 512 bits each; CI's `signoff run` repeats them at all five corners and leaves its table in build/signoff/rx/spec/table.md. One lane run took about 3,700 CPU s, which is why the lane's time-out in signoff/rx.toml is 110 minutes. At ss_105c the slicer input's eye is wide open but 17 of 512 bits come out wrong, so the slicer-to-demux timing at the slow hot corner is still open.
 
+![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
+
+The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the tt_25c lane run's waveform file.
+
 ## The lane bench
 
 benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has three steps:
 
 1. An operating point of the whole lane with the photocurrent at its average gives the trim capacitor's starting voltage.
 2. A short run of the analog path with the clock buffer and the slicers finds the delay of the slicer input behind the light and the centre of its eye, and from that the phase of the clock.
-3. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 592 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and 512 bits of the 2 GHz word, sampled at the rising edge of clk_2g, are compared with those sent. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
+3. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 568 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and 512 bits of the 2 GHz word, sampled at the rising edge of clk_2g, are compared with those sent. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
 
 The training logic does not exist yet, so the codes are fixed for each corner. The offset code follows the sink DAC's step, which scales with iref (round(75 x rscale)); the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`).
 
