@@ -29,8 +29,24 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+# Crossed corners, for runs outside signoff only: the specification's ranges allow these too, but
+# the locked corners tie the passives and the supply to the process.
+CROSSED = {
+    "ff_105c_lowv": {"process": "ff", "vdd": 0.665, "temp": 105,
+                     "params": {"rscale": 0.8, "cscale": 0.8, "wire_scale": 1}},
+    "ss_m20c_fastrc": {"process": "ss", "vdd": 0.665, "temp": -20,
+                       "params": {"rscale": 0.8, "cscale": 0.8, "wire_scale": 1}},
+    "ss_105c_fastrc": {"process": "ss", "vdd": 0.665, "temp": 105,
+                       "params": {"rscale": 0.8, "cscale": 0.8, "wire_scale": 1}},
+    "ff_m20c_slowrc": {"process": "ff", "vdd": 0.735, "temp": -20,
+                       "params": {"rscale": 1.2, "cscale": 1.2, "wire_scale": 1}},
+    "ff_105c_slowrc": {"process": "ff", "vdd": 0.735, "temp": 105,
+                       "params": {"rscale": 1.2, "cscale": 1.2, "wire_scale": 1}},
+}
+
+
 def corner(name):
-    known = corners()
+    known = corners() | {key: {"name": key, **entry} for key, entry in CROSSED.items()}
     if name not in known:
         raise SimulationError(f"no corner {name}; there are {', '.join(known)}")
     return known[name]
@@ -48,28 +64,36 @@ def header(name, wire_scale=None):
     return "\n".join(lines) + "\n"
 
 
-def environment():
-    """ngspice start-up file with the BSIM-CMG model, one thread."""
-    folder = BUILD / "spiceinit"
+def environment(folder):
+    """Environment of one ngspice run, with its own start-up file in its own run folder.
+
+    Runs started together must never share a start-up file: one that another run rewrites can be read
+    half written, and the run then starts without the BSIM-CMG model. The file is written to a temporary
+    name and renamed, so a reader sees either nothing or the whole file.
+    """
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              f"osdi {pdk_root()}/asap7/models/osdi/bsimcmg.osdi"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    target = folder / ".spiceinit"
+    if not target.is_file() or target.read_text() != text:
+        partial = folder / f".spiceinit.{os.getpid()}"
+        partial.write_text(text)
+        os.replace(partial, target)
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
 
 # netlists
 
-def restore_top(text):
-    """xschem comments out its top cell's .subckt and .ends lines."""
-    text = re.sub(r"(?m)^\*\*\.subckt (.*(?:\n\*\+.*)*)", lambda m: ".subckt " + m[1].replace("\n*+", " "), text)
-    return re.sub(r"(?m)^\*\*\.ends", ".ends", text)
-
-
 def for_ngspice(text):
-    """The kit's devices as OSDI instances: names start with N, no w, no layout coordinates."""
+    """The kit's devices as OSDI instances: names start with N, no w, no layout coordinates.
+
+    The project's own cells already netlist in this form (cells/nfet.sym, cells/pfet.sym); the kit's
+    standard-cell netlist does not.
+    """
     lines = []
-    for line in restore_top(text).split("\n"):
+    for line in text.split("\n"):
         words = line.split()
         if words and words[0][0] in "MmNn" and len(words) > 5 and DEVICE.fullmatch(words[5]):
             name = words[0] if words[0][0] in "Nn" else "N" + words[0]
@@ -118,7 +142,7 @@ def run(deck_path, log_path=None, timeout=None):
     log_path = Path(log_path or deck_path.with_suffix(".log"))
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                              cwd=deck_path.parent, env=environment(), timeout=timeout)
+                              cwd=deck_path.parent, env=environment(deck_path.parent), timeout=timeout)
     text = log_path.read_text(errors="replace")
     problems = errors(text)
     if done.returncode != 0:
