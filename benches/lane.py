@@ -2,6 +2,7 @@
 """Transistor lane: PRBS7 at 16 Gb/s through the low-bias photodiode to the 2 GHz data word."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -20,20 +21,33 @@ CLOCK = 2 * UNIT
 AVERAGE = 150e-6
 SWING = 100e-6
 OPTICAL_RISE = 15e-12
+CLOCK_EDGE = 15e-12
 SETTLE = 1e-9
 PREAMBLE = 16
 COUNTED = 512
-TAIL = 40
+TAIL = 32
 LATENCY = 1e-9
 IDLE = 2.0e-9
 PROBE = 48
-STEP = 1e-12
+OUTPUT_STEP = 1e-12
+REPLAY_STEP = 2e-12
+
+# Transient settings: a 4 ps largest step with KLU, sources without breakpoints and only the probes
+# saved cost a third of the iterations of a 1 ps step with pulse and PWL sources, and kept the slicer
+# input within 5 mV of it with the same decisions.
+MAX_STEP = 4e-12
+TRAN_OPTIONS = ".options klu"
+
+# Clock delay search on the slicers' own decisions
+GUESS_APERTURE = 15e-12
+SEARCH_REACH = 0.48 * UNIT
+SEARCH_STEPS = 5
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
 DRIVER = "INVx1_ASAP7_75t_R"
 
-# Fixed codes until the training logic sets them. The sampling phase is taken from the eye.
+# Fixed codes until the training logic sets them
 CODES = {
     "tt_25c": {"offset": 75, "gain": 12, "weight": 40},
     "ss_105c": {"offset": 90, "gain": 14, "weight": 44},
@@ -65,8 +79,16 @@ def drivers(codes, vdd_node="vdrv"):
     return "\n".join(lines)
 
 
-def photocurrent(bits, start):
-    """PWL of the photocurrent: held at its average, then the bits with the optical edge (10-90 %)."""
+def pwl_expression(points, per_line=6):
+    """Points of a pwl() function of a B source, over continuation lines, held flat after the last."""
+    points = [*points, (points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{t:.6e},{v:.6e}" for t, v in points]
+    lines = [",".join(pairs[index:index + per_line]) for index in range(0, len(pairs), per_line)]
+    return "pwl(time,\n+ " + ",\n+ ".join(lines) + ")"
+
+
+def photocurrent_points(bits, start):
+    """Corners of the photocurrent: held at its average, then the bits with the optical edge (10-90 %)."""
     ramp = OPTICAL_RISE / 0.8
     points = [(0.0, AVERAGE), (start, AVERAGE)]
     level = AVERAGE
@@ -78,17 +100,24 @@ def photocurrent(bits, start):
                 points.append((edge, level))
             points.append((edge + ramp, target))
             level = target
-    text = " ".join(f"{t:.6e} {i:.6e}" for t, i in points)
-    return f"iph light 0 pwl({text})"
+    return points
 
 
-def clock_sources(delay, tstop):
-    """ckp and ckn from the bench: 0 to vdd with 15 ps edges, each through 50 Ohm."""
-    edge = 15e-12 / 0.8
-    high = CLOCK / 2 - edge
+def photocurrent(bits, start):
+    # A B source's pwl() sets no breakpoints, where a PWL source stops the step at every corner.
+    return "bph light 0 i = " + pwl_expression(photocurrent_points(bits, start))
+
+
+def clock_sources(delay):
+    """ckp and ckn from the bench, 0 to vdd through 50 Ohm, ckp rising through vdd/2 at delay.
+
+    Each is vdd/2 (1 + tanh(k sin)), whose 10 to 90 % edge is CLOCK_EDGE and which sets no breakpoints.
+    """
+    sharpness = math.atanh(0.8) / math.sin(math.pi * CLOCK_EDGE / CLOCK)
+    phase = f"2*pi*(time-{delay:.6e})/{CLOCK:.6e}"
     return "\n".join([
-        f"vckp ckp_src 0 pulse(0 {{vdd}} {delay:.6e} {edge:.4e} {edge:.4e} {high:.4e} {CLOCK:.4e})",
-        f"vckn ckn_src 0 pulse(0 {{vdd}} {delay + CLOCK / 2:.6e} {edge:.4e} {edge:.4e} {high:.4e} {CLOCK:.4e})",
+        f"bckp ckp_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*sin({phase})))",
+        f"bckn ckn_src 0 v = {{vdd}}/2*(1-tanh({sharpness:.5f}*sin({phase})))",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
     ])
@@ -129,15 +158,19 @@ def afe_instance():
     ])
 
 
+def slicers(prefix=""):
+    """The clock buffer and both data slicers on ctle_outp and ctle_outn, as rx_afe has them."""
+    return "\n".join([
+        f"xclk{prefix} ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
+        f"xeven{prefix} ctle_outp ctle_outn ck0 d0 d0b " + " ".join(trim_ports("even")) + " en_clk vdd 0 slicer",
+        f"xodd{prefix} ctle_outp ctle_outn ck180 d180 d180b " + " ".join(trim_ports("odd")) + " en_clk vdd 0 slicer",
+    ])
+
+
 def front_instance():
     """The analog path with the clock buffer and both slicers, but no demux: the short run for the sampling phase."""
     front = ["pad", "iref", *code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
-    return "\n".join([
-        "xafe " + " ".join(front) + " rx_front",
-        "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
-        "xeven ctle_outp ctle_outn ck0 d0 d0b " + " ".join(trim_ports("even")) + " en_clk vdd 0 slicer",
-        "xodd ctle_outp ctle_outn ck180 d180 d180b " + " ".join(trim_ports("odd")) + " en_clk vdd 0 slicer",
-    ])
+    return "\n".join(["xafe " + " ".join(front) + " rx_front", slicers()])
 
 
 class Setup:
@@ -165,17 +198,45 @@ class Setup:
         return path
 
 
-def common(codes, instance):
+def supplies(codes):
     # Every node gets 1 GOhm to ground: without it the operating point fails at ss_m20c (singular internal nodes).
     return "\n".join([
         ".options rshunt=1e9",
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
+        drivers(codes),
+    ])
+
+
+def common(codes, instance):
+    return "\n".join([
+        supplies(codes),
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
         instance,
-        drivers(codes),
     ])
+
+
+def tran_lines(tstop, probes, table):
+    return [
+        TRAN_OPTIONS,
+        ".save " + " ".join(probes),
+        ".control",
+        f"tran {OUTPUT_STEP:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
+        "rusage traniter trantime tranpoints",
+        f"linearize {' '.join(probes)}",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {table} {' '.join(probes)}",
+        ".endc",
+    ]
+
+
+def read_table(path, probes, tstop, name):
+    table = np.loadtxt(path, skiprows=1)
+    if table.ndim != 2 or table.shape[1] != len(probes) + 1 or table[-1, 0] < tstop * 0.999:
+        end = table[-1, 0] if table.ndim == 2 and table.size else 0
+        raise LaneError(f"{name}: the waveform ends at {end:.3e} s, short of {tstop:.3e} s")
+    return {"time": table[:, 0], **{probe: table[:, index + 1] for index, probe in enumerate(probes)}}
 
 
 def settle(setup, codes):
@@ -196,24 +257,182 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
                   "v(xafe.ck0)", "v(clk_2g)", "v(pad)", *(f"v(data{n})" for n in range(8)), "i(vsup)"]
         instance, trim_node = afe_instance(), TRIM_NODE
     else:
-        probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)"]
+        probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
+    table = setup.folder / f"{name}.txt"
     body = "\n".join([
-        common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay, tstop), enables(idle_at),
+        common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
         f".ic v({trim_node})={trim:.6g}",
-        ".control",
-        f"tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
-        "rusage traniter trantime tranpoints",
-        f"linearize {' '.join(probes)}",
-        "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {setup.folder / (name + '.txt')} {' '.join(probes)}",
-        ".endc",
+        *tran_lines(tstop, probes, table),
     ])
     spice.run(setup.deck(name, body))
-    table = np.loadtxt(setup.folder / f"{name}.txt", skiprows=1)
-    if table.ndim != 2 or table.shape[1] != len(probes) + 1 or table[-1, 0] < tstop * 0.999:
-        raise LaneError(f"{name}: the waveform ends at {table[-1, 0] if table.size else 0:.3e} s, short of {tstop:.3e} s")
-    return {"time": table[:, 0], **{probe: table[:, index + 1] for index, probe in enumerate(probes)}}
+    return read_table(table, probes, tstop, name)
+
+
+# sampling phase
+
+def decisions(time, ck0, ck180, d0, d180, level, after, before):
+    """(edge times, decided bits) of both slicers in time order, each read half a clock period after its edge."""
+    edges, values = [], []
+    for ck, q in ((ck0, d0), (ck180, d180)):
+        rising = waves.rising_edges(time, ck, level, after, before - CLOCK / 2)
+        edges.append(rising)
+        values.append(np.interp(rising + CLOCK / 2, time, q) > level)
+    edges = np.concatenate(edges)
+    order = np.argsort(edges)
+    return edges[order], np.concatenate(values)[order].astype(np.uint8)
+
+
+def decision_errors(edges, decided, bits, bit_start, offset):
+    """Errors of decisions whose bit is the one at round((edge - bit_start) / UNIT + offset)."""
+    index = np.rint((edges - bit_start) / UNIT + offset).astype(int)
+    inside = (index >= 0) & (index < len(bits))
+    if inside.sum() < len(bits) // 2:
+        raise LaneError("fewer than half the probe bits were decided in the clock delay search")
+    return int(np.count_nonzero(decided[inside] != np.asarray(bits)[index[inside]])), int(inside.sum())
+
+
+def replay(setup, codes, name, window, clock_delay):
+    """The slicer input of the phase run, replayed into the clock buffer and both slicers at another clock delay.
+
+    The recorded node voltages drive the slicer inputs through 10 Ohm, so the slicers see the waveform that
+    the lane's own slicers saw. Time is shifted by whole clock periods to keep the clock's phase.
+    """
+    time, plus, minus = window
+    shift = math.floor(time[0] / CLOCK) * CLOCK
+    grid = np.arange(time[0], time[-1], REPLAY_STEP)
+    sources = []
+    for node, volts in (("ctle_outp", plus), ("ctle_outn", minus)):
+        points = list(zip(grid - shift, np.interp(grid, time, volts)))
+        sources += [f"br_{node} {node}_src 0 v = " + pwl_expression(points), f"rr_{node} {node}_src {node} 10"]
+    tstop = time[-1] - shift
+    probes = ["v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
+    table = setup.folder / f"{name}.txt"
+    body = "\n".join([
+        supplies(codes), *sources, clock_sources(clock_delay - shift), "venb enb 0 0",
+        f"xd_en_clk 0 vdrv enb en_clk {DRIVER}", slicers(),
+        *tran_lines(tstop, probes, table),
+    ])
+    spice.run(setup.deck(name, body))
+    wave = read_table(table, probes, tstop, name)
+    wave["time"] = wave["time"] + shift
+    return wave
+
+
+def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
+    """Middle of the range of clock delay over which both slicers decide every probe bit right.
+
+    bit k of bits sits at the slicer input from bit_start + k UNIT. Each edge of the range is found by
+    bisection on replays of the phase run's slicer input, from a first guess that puts the sampling instant
+    GUESS_APERTURE after ck0 at the middle of the eye.
+    """
+    time = phase_wave["time"]
+    keep = (time > bit_start - 0.3e-9) & (time < bit_start + len(bits) * UNIT + 0.2e-9)
+    window = (time[keep], phase_wave["v(ctle_outp)"][keep], phase_wave["v(ctle_outn)"][keep])
+    diff = window[1] - window[2]
+    _, width, middle = eye.centre(window[0], diff, bit_start, UNIT, bits)
+    ck0_rise = waves.rising_edges(time, phase_wave["v(ck0)"], setup.vdd / 2, SETTLE)
+    if ck0_rise.size == 0:
+        raise LaneError("ck0 never rises in the phase run")
+    buffer_delay = ck0_rise[0] % CLOCK
+    guess = (bit_start + middle * UNIT - GUESS_APERTURE - buffer_delay) % CLOCK
+    after, before = bit_start + 2 * UNIT, bit_start + (len(bits) - 2) * UNIT
+    runs = []
+
+    def errors_at(delay, offset=None):
+        wave = replay(setup, codes, f"replay{len(runs)}", window, delay)
+        edges, decided = decisions(wave["time"], wave["v(ck0)"], wave["v(ck180)"], wave["v(d0)"], wave["v(d180)"],
+                                   setup.vdd / 2, after, before)
+        if offset is None:
+            offset = GUESS_APERTURE / UNIT - 0.5
+        count, compared = decision_errors(edges, decided, bits, bit_start, offset)
+        runs.append((delay, count, compared))
+        return count, edges, decided
+
+    # first guess, then the guess moved a quarter UI either way
+    for start in (guess, guess - UNIT / 4, guess + UNIT / 4):
+        count, edges, decided = errors_at(start)
+        if count == 0:
+            break
+    else:
+        raise LaneError(f"no error-free clock delay near {guess * 1e12:.1f} ps: {runs}")
+    offset = float(np.median(np.rint((edges - bit_start) / UNIT + GUESS_APERTURE / UNIT - 0.5)
+                             - (edges - bit_start) / UNIT))
+
+    def edge(direction):
+        good, bad = start, start + direction * SEARCH_REACH
+        if errors_at(bad, offset)[0] == 0:
+            return bad, False
+        for _ in range(SEARCH_STEPS):
+            trial = (good + bad) / 2
+            if errors_at(trial, offset)[0] == 0:
+                good = trial
+            else:
+                bad = trial
+        return good, True
+
+    early, early_found = edge(-1)
+    late, late_found = edge(+1)
+    return {
+        "clock_delay": ((early + late) / 2) % CLOCK,
+        "early_ps": early * 1e12,
+        "late_ps": late * 1e12,
+        "delay_range_ps": (late - early) * 1e12,
+        "range_closed": early_found and late_found,
+        "eye_middle_ui": middle,
+        "eye_width_probe_ui": width,
+        "buffer_delay_ps": buffer_delay * 1e12,
+        "replays": len(runs),
+    }
+
+
+# figures
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power over start .. stop of a supply current that flows out of the source (negative)."""
+    time, current = waves.checked(time, current)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError("the power window holds fewer than two points")
+    t, i = time[inside], current[inside]
+    return -vdd * np.trapezoid(i, t) / (t[-1] - t[0])
+
+
+def compare_bits(received, sent, first, count, lags):
+    """(errors, compared bits, lag) of the received stream against sent[first:first + count].
+
+    received[i] is taken as sent[i + lag] at the lag in lags that matches best; lags must span fewer than
+    127 bits, because PRBS7 matches itself again after a period. Only received bits that land in the
+    counted window are compared, so a short or late word stream gives fewer compared bits.
+    """
+    received = np.asarray(received, dtype=np.uint8)
+    sent = np.asarray(sent, dtype=np.uint8)
+    if received.size == 0:
+        raise LaneError("no bits came out of the demux")
+    if len(lags) == 0 or max(lags) - min(lags) >= 127:
+        raise ValueError("the lags must span 1 to 127 bits")
+    best = None
+    for lag in lags:
+        index = np.arange(received.size) + lag
+        inside = (index >= 0) & (index < sent.size)
+        if not inside.any():
+            continue
+        mismatch = np.count_nonzero(received[inside] != sent[index[inside]]) / inside.sum()
+        if best is None or mismatch < best[0]:
+            best = (mismatch, lag)
+    if best is None:
+        raise LaneError("the received bits overlap the sent pattern at no lag")
+    lag = best[1]
+    index = np.arange(received.size) + lag
+    counted = (index >= first) & (index < first + count)
+    errors = int(np.count_nonzero(received[counted] != sent[index[counted]]))
+    return errors, int(counted.sum()), lag
+
+
+def causal_lags(first_edge, bit_zero):
+    """Lags that let the first sampled word carry a bit sent at most 126 bits before it."""
+    newest = int(math.floor((first_edge - bit_zero) / UNIT))
+    return range(newest - 126, newest + 1)
 
 
 def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
@@ -222,46 +441,36 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     started = clock.process_time()
     trim = settle(setup, codes)
 
-    # Short run for the sampling phase
+    # short run of the analog path and slicers, then the clock delay from the slicers' decisions
     probe_bits = prbs.prbs(7, PROBE + 16)
     probe_stop = SETTLE + len(probe_bits) * UNIT + 0.3e-9
     wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop, whole=False)
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
     delay = waves.delay(wave["time"], diff, probe_bits[8:], SETTLE + 8 * UNIT, UNIT, 8 * UNIT)
-    _, _, phase = eye.measure(wave["time"], diff, SETTLE + 8 * UNIT + delay, UNIT, probe_bits[8:8 + PROBE])
-    ck0_rise = waves.rising_edges(wave["time"], wave["v(ck0)"], setup.vdd / 2, SETTLE)
-    if ck0_rise.size == 0:
-        raise LaneError("ck0 never rises")
-    buffer_delay = ck0_rise[0] % CLOCK
-    sample_at = SETTLE + delay + phase * UNIT
-    clock_delay = (sample_at - buffer_delay) % CLOCK
+    search = clock_delay_search(setup, codes, wave, probe_bits[8:8 + PROBE], SETTLE + 8 * UNIT + delay)
 
-    # Whole run
+    # whole run
     bits = prbs.prbs(7, PREAMBLE + counted + TAIL)
     idle_at = SETTLE + len(bits) * UNIT
     tstop = idle_at + IDLE
-    wave = transient(setup, codes, "lane", bits, clock_delay, trim, idle_at, tstop)
+    wave = transient(setup, codes, "lane", bits, search["clock_delay"], trim, idle_at, tstop)
     first = SETTLE + PREAMBLE * UNIT + delay
-    counted_bits = bits[PREAMBLE:PREAMBLE + counted]
     diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
-    height, width, _ = eye.measure(wave["time"], diff, first, UNIT, counted_bits)
+    height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])
 
-    received, _ = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
-                                     setup.vdd / 2, first + LATENCY, idle_at)
-    if received.size < counted:
-        raise LaneError(f"only {received.size} bits came out of the demux, short of {counted}")
-    usable = received[:counted]
-    lag, errors = prbs.align(usable, bits, len(bits) - len(usable))
-    window = (wave["time"] > first) & (wave["time"] < first + counted * UNIT)
-    active = -setup.vdd * wave["i(vsup)"][window].mean()
+    received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
+                                         setup.vdd / 2, first + LATENCY, idle_at)
+    lags = causal_lags(edges[0], SETTLE + delay)
+    errors, compared, lag = compare_bits(received, bits, PREAMBLE, counted, lags)
+    active = average_power(wave["time"], wave["i(vsup)"], setup.vdd, first, first + counted * UNIT)
+    idle = average_power(wave["time"], wave["i(vsup)"], setup.vdd, idle_at + 1.2e-9, tstop)
     quiet = wave["time"] > idle_at + 1.2e-9
-    idle = -setup.vdd * wave["i(vsup)"][quiet].mean()
     s2d = wave["v(xafe.xfront.s2d_outp)"] - wave["v(xafe.xfront.s2d_outn)"]
     period = (wave["time"] > first) & (wave["time"] < first + 127 * UNIT)
 
     return {
         "errors": errors,
-        "bits": len(usable),
+        "bits": compared,
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "energy_pj_per_bit": active / 16e9 * 1e12,
@@ -271,7 +480,15 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "idle_pad_v": wave["v(pad)"][quiet].max(),
         "word_lag_bits": lag,
         "trim_start_v": trim,
-        "sampling_phase_ui": phase,
+        "clock_delay_ps": search["clock_delay"] * 1e12,
+        "clock_delay_early_ps": search["early_ps"],
+        "clock_delay_late_ps": search["late_ps"],
+        "clock_delay_range_ps": search["delay_range_ps"],
+        "clock_delay_range_closed": int(search["range_closed"]),
+        "probe_eye_middle_ui": search["eye_middle_ui"],
+        "probe_eye_width_ui": search["eye_width_probe_ui"],
+        "clock_buffer_delay_ps": search["buffer_delay_ps"],
+        "replays": search["replays"],
         "cpu_seconds": clock.process_time() - started + children_cpu(),
     }
 

@@ -27,6 +27,21 @@ def opening(samples, bits):
     return samples[bits].min(axis=0) - samples[~bits].max(axis=0)
 
 
+def _open_span(samples, bits, threshold, best):
+    """First and last phase of the run of phases around best where every bit is on its own side."""
+    bits = np.asarray(bits, dtype=bool)
+    above = (samples[bits] > threshold).all(axis=0) & (samples[~bits] < threshold).all(axis=0)
+    if not above[best]:
+        return None
+    low = best
+    while low > 0 and above[low - 1]:
+        low -= 1
+    high = best
+    while high < above.size - 1 and above[high + 1]:
+        high += 1
+    return low, high
+
+
 def measure(time, volts, start, unit, bits, threshold=0.0):
     """(height, width in UI, best phase in UI) of the eye of volts, bit k starting at start + k * unit.
 
@@ -38,15 +53,21 @@ def measure(time, volts, start, unit, bits, threshold=0.0):
     heights = opening(samples, bits)
     phases = heights.size
     best = int(np.argmax(heights))
-    bits = np.asarray(bits, dtype=bool)
-    above = (samples[bits] > threshold).all(axis=0) & (samples[~bits] < threshold).all(axis=0)
-    width = 0
-    if above[best]:
-        low = best
-        while low > 0 and above[low - 1]:
-            low -= 1
-        high = best
-        while high < phases - 1 and above[high + 1]:
-            high += 1
-        width = high - low + 1
+    span = _open_span(samples, bits, threshold, best)
+    width = 0 if span is None else span[1] - span[0] + 1
     return float(heights[best]), width / phases, best / phases
+
+
+def centre(time, volts, start, unit, bits, threshold=0.0):
+    """(height, width in UI, middle of the open span in UI): as measure, but the phase is the middle of the width.
+
+    Where the eye is closed at every phase, the middle is the best phase.
+    """
+    samples = fold(time, volts, start, unit, bits)
+    heights = opening(samples, bits)
+    phases = heights.size
+    best = int(np.argmax(heights))
+    span = _open_span(samples, bits, threshold, best)
+    if span is None:
+        return float(heights[best]), 0.0, best / phases
+    return float(heights[best]), (span[1] - span[0] + 1) / phases, (span[0] + span[1] + 1) / 2 / phases

@@ -2,7 +2,10 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from rx import prbs, wave
 
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).resolve().parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -10,7 +13,8 @@ spec.loader.exec_module(lane)
 
 
 def pwl_points(line):
-    numbers = [float(word) for word in re.search(r"pwl\((.*)\)", line)[1].split()]
+    inner = re.search(r"pwl\(time,(.*)\)", line.replace("\n+", ""), re.S)[1]
+    numbers = [float(word) for word in inner.replace(",", " ").split()]
     return list(zip(numbers[0::2], numbers[1::2]))
 
 
@@ -25,6 +29,93 @@ def test_photocurrent_levels_and_edges():
     rise = lane.OPTICAL_RISE / 0.8
     assert points[2] == (pytest.approx(1e-9 + rise), pytest.approx(200e-6))
     assert (pytest.approx(1e-9 + 2 * lane.UNIT + rise), pytest.approx(100e-6)) in points
+    # held at the last level long after the last edge, since pwl() extrapolates its last segment
+    assert points[-1][0] > 1e-6 and points[-1][1] == pytest.approx(200e-6)
+
+
+def clock_volts(line, time, vdd=0.7):
+    expression = line.split("v = ", 1)[1].replace("{vdd}", str(vdd))
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "pi": np.pi, "time": time})
+
+
+def test_clock_pair_crosses_at_the_delay_with_15_ps_edges():
+    time = np.arange(0, 500e-12, 0.01e-12)
+    lines = lane.clock_sources(40e-12).split("\n")
+    ckp, ckn = clock_volts(lines[0], time), clock_volts(lines[1], time)
+    rising = wave.rising_edges(time, ckp, 0.35)
+    assert rising[0] == pytest.approx(40e-12, abs=0.02e-12)
+    assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, lane.CLOCK), abs=0.02e-12)
+    ten = wave.rising_edges(time, ckp, 0.07)[0]
+    ninety = wave.rising_edges(time, ckp, 0.63)[0]
+    assert ninety - ten == pytest.approx(15e-12, abs=0.1e-12)
+    assert wave.rising_edges(time, ckn, 0.35)[0] == pytest.approx(40e-12 + lane.UNIT, abs=0.02e-12)
+    assert ckp.max() == pytest.approx(0.7, abs=0.005) and ckp.min() == pytest.approx(0.0, abs=0.005)
+
+
+def test_average_power_of_a_known_current():
+    time = np.arange(0, 4e-9, 1e-12)
+    current = np.where((time % 1e-9) < 0.25e-9, -8e-3, 0.0)
+    assert lane.average_power(time, current, 0.7, 0.0, 4e-9 - 1e-12) == pytest.approx(0.7 * 2e-3, rel=2e-3)
+    assert lane.average_power(time, current, 0.7, 0.5e-9, 0.9e-9) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        lane.average_power(time, current, 0.7, 5e-9, 6e-9)
+    with pytest.raises(ValueError):
+        lane.average_power(time, current[:-1], 0.7, 0.0, 1e-9)
+
+
+def test_compare_bits_counts_only_the_window_that_came_out():
+    sent = prbs.prbs(7, 600)
+    received = sent[30:30 + 400].copy()
+    received[[10, 200]] ^= 1
+    assert lane.compare_bits(received, sent, 16, 512, range(0, 100)) == (2, 400, 30)
+    # a stream that stops early is short of the counted window, and that shows in the count
+    errors, compared, lag = lane.compare_bits(received[:100], sent, 16, 512, range(0, 100))
+    assert (errors, compared, lag) == (1, 100, 30)
+    # the preamble is never counted
+    assert lane.compare_bits(sent[0:200], sent, 16, 64, range(0, 5)) == (0, 64, 0)
+
+
+def test_compare_bits_takes_the_lag_inside_the_range_given():
+    sent = prbs.prbs(7, 600)
+    received = sent[150:150 + 300]
+    assert lane.compare_bits(received, sent, 16, 512, range(100, 200))[2] == 150
+    assert lane.compare_bits(received, sent, 16, 512, range(0, 100))[2] == 23
+    with pytest.raises(ValueError):
+        lane.compare_bits(received, sent, 16, 512, range(0, 200))
+
+
+def test_causal_lags_span_one_period():
+    lags = lane.causal_lags(first_edge=3.01e-9, bit_zero=1e-9)
+    assert max(lags) == 32 and min(lags) == 32 - 126
+
+
+def test_decisions_of_both_slicers_in_time_order():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ck0 = np.where((time % lane.CLOCK) < lane.UNIT, 0.7, 0.0)
+    ck180 = np.where(((time + lane.UNIT) % lane.CLOCK) < lane.UNIT, 0.7, 0.0)
+    even = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 0]
+    odd = [0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1]
+    d0 = 0.7 * np.array(even)[np.clip(((time - 10e-12) // lane.CLOCK).astype(int), 0, 15)]
+    d180 = 0.7 * np.array(odd)[np.clip(((time - lane.UNIT - 10e-12) // lane.CLOCK).astype(int), 0, 15)]
+    edges, decided = lane.decisions(time, ck0, ck180, d0, d180, 0.35, 0.1e-9, 1.9e-9)
+    assert np.all(np.diff(edges) == pytest.approx(lane.UNIT, abs=1e-12))
+    expected = [bit for pair in zip(even, odd) for bit in pair]
+    first = int(round(edges[0] / lane.UNIT))
+    assert list(decided) == expected[first:first + decided.size]
+
+
+def test_decision_errors_map_edges_to_bits():
+    bits = prbs.prbs(7, 40)
+    edges = 1e-9 + np.arange(40) * lane.UNIT + 5e-12
+    errors, compared = lane.decision_errors(edges, bits.copy(), bits, 1e-9, 0.0)
+    assert (errors, compared) == (0, 40)
+    flipped = bits.copy()
+    flipped[[3, 17]] ^= 1
+    assert lane.decision_errors(edges, flipped, bits, 1e-9, 0.0) == (2, 40)
+    # a decision read one bit late is compared with its neighbour
+    assert lane.decision_errors(edges, bits.copy(), bits, 1e-9, 1.0)[0] > 5
+    with pytest.raises(lane.LaneError):
+        lane.decision_errors(edges[:5], bits[:5], bits, 1e-9, 0.0)
 
 
 def test_code_bits_msb_first():

@@ -120,3 +120,26 @@ def test_eye_rejects_garbled_input():
         eye.measure(np.arange(5.0), np.zeros(5), 0, 2, bits)
     with pytest.raises(ValueError):
         eye.measure(np.arange(10.0), np.zeros(10), 0, 1, [1, 1, 1])
+
+
+def test_eye_centre_is_the_middle_of_the_open_span():
+    unit = 62.5e-12
+    bits = prbs.prbs(7, 127)
+    jitter = 0.2 * unit
+    # edges all late by 0.2 UI: the open span runs from 0.2 to 1.0 UI, so its middle is 0.6 UI
+    shifts = np.full(len(bits), jitter)
+    time, volts = nrz(bits, unit, 0.15, shifts=shifts)
+    height, width, middle = eye.centre(time, volts, 0.0, unit, bits)
+    assert width == pytest.approx(0.8, abs=0.03)
+    assert middle == pytest.approx(0.6, abs=0.03)
+    # and early by 0.2 UI: open from 0 to 0.8 UI
+    time, volts = nrz(bits, unit, 0.15, shifts=-shifts)
+    assert eye.centre(time, volts, 0.0, unit, bits)[2] == pytest.approx(0.4, abs=0.03)
+
+
+def test_eye_centre_of_a_closed_eye_has_no_width():
+    unit = 62.5e-12
+    bits = prbs.prbs(7, 127)
+    time, volts = nrz(bits, unit, 0.15)
+    height, width, middle = eye.centre(time, -volts, 0.0, unit, bits)
+    assert height < 0 and width == 0

@@ -62,3 +62,30 @@ def test_garbled_waveforms_fail():
         wave.rising_edges([0, 0, 1], [0, 1, 2], 0.5)
     with pytest.raises(ValueError):
         wave.delay([0, 1, 2], [0, np.nan, 1], [1, 0], 0, 1, 1)
+
+
+def test_sample_words_follow_changing_data():
+    # Words change on the falling edge of a 2 GHz clock and are read on its rising edge.
+    period = 500e-12
+    time = np.arange(0, 6 * period, 1e-12)
+    clock = np.where((time % period) < period / 2, 0.0, 0.7)
+    words = [[1, 0, 0, 1, 1, 1, 0, 1], [0, 1, 1, 0, 0, 0, 1, 1], [1, 1, 0, 0, 1, 0, 1, 0],
+             [0, 0, 0, 1, 0, 1, 1, 1], [1, 0, 1, 0, 1, 0, 1, 0], [0, 1, 0, 1, 0, 1, 0, 1]]
+    word_index = (time // period).astype(int)
+    data = [0.7 * np.array([word[lane] for word in words])[word_index] for lane in range(8)]
+    bits, edges = wave.sample_words(time, clock, data, 0.35, 0, time[-1])
+    assert edges.size == 6
+    assert list(bits) == [bit for word in words for bit in word]
+    bits, edges = wave.sample_words(time, clock, data, 0.35, 1.0e-9, time[-1])
+    assert list(bits) == [bit for word in words[2:] for bit in word]
+
+
+def test_sample_words_swapped_lanes_are_seen():
+    period = 500e-12
+    time = np.arange(0, 3 * period, 1e-12)
+    clock = np.where((time % period) < period / 2, 0.0, 0.7)
+    data = [np.full(time.size, 0.7 * bit) for bit in [1, 0, 0, 0, 0, 0, 0, 0]]
+    bits, _ = wave.sample_words(time, clock, data, 0.35, 0, time[-1])
+    assert list(bits[:8]) == [1, 0, 0, 0, 0, 0, 0, 0]
+    bits, _ = wave.sample_words(time, clock, data[::-1], 0.35, 0, time[-1])
+    assert list(bits[:8]) == [0, 0, 0, 0, 0, 0, 0, 1]

@@ -38,5 +38,6 @@ Each entry gives what failed, the cause and the fix.
 ## Lane
 
 - **Operating point at ss_m20c.** The whole lane's operating point failed at ss_m20c (gmin and source stepping, then the transient fallback, all failed) on singular internal device nodes. The lane decks set `.options rshunt=1e9`, 1 GOhm from every node to ground, which leaks at most 0.7 nA a node.
-- **CPU time.** The first lane took about 70 CPU seconds for each simulated nanosecond, four times the planned second a bit. The sampling-phase run now carries only the analog path, the clock buffer and the slicers (no demux), and the whole run is 592 bits. The demux is about half of the lane's devices, so its flip-flops are where more time can be saved.
-- **Errors at ss_105c.** The 512-bit lane at ss_105c gave 17 errors with a 180 mVppd, 0.70 UI eye at the slicer input, while tt_25c and ff_105c were error-free. The analog path is not the cause. The demux's first rank samples the slicer outputs at a fixed phase of the divided clock, planned for a 50 ps slicer delay at the slow corners, and the sampling phase of the lane is set from the analog eye alone. The cause is not yet found, and the row stays open.
+- **CPU time.** The first lane took about 70 CPU seconds for each simulated nanosecond standalone and about 100 with other runs beside it, six times its budget. Device evaluation is most of it, so the cost goes as devices x time points x iterations. The step was held at 1 ps, and every corner of the PWL light and the pulse clocks forced more points. The lane now runs with a 4 ps largest step, KLU, only its probes saved, the clock pair as vdd/2 (1 + tanh(k sin)) and the light as a B source's pwl(), none of which set breakpoints. On a 2.5 ns run of the whole lane at tt_25c this took the Newton iterations from 8,775 to 2,854 with the same slicer decisions and the slicer input within 4.6 mV. A 5 ps step gave 7 mV and an 8 ps step 15 mV and one wrong decision, so 4 ps was kept. The demux, about half of the devices, was made lighter (see Demux).
+- **Shared start-up file.** Every run rewrote one build/spiceinit/.spiceinit, and in a clean-clone CI run the ff_m20c lane read it half written, started without the BSIM-CMG model and failed. Each run now writes its own start-up file into its own run folder, through a temporary file and a rename. tests/test_spice.py starts six runs at once and checks that each one loads the model.
+- **Errors at ss_105c.** The 512-bit lane at ss_105c gave 17 errors with a 180 mVppd, 0.70 UI eye at the slicer input. The sampling phase was put at the tallest point of the eye, but the slicer decides some 19 ps after the ck0 edge at ss_105c (14 ps at tt_25c), and there the tallest point lay 17.9 ps before the eye's right edge. The slicer therefore sampled 0.9 ps past the edge, on the single-UI bits that close the eye. Replaying the lane's own slicer input through the clock buffer and the slicers gave exactly those errors, the same replay 19 ps earlier gave none, and the demux output matched the slicer decisions in 512 of 512 bits, so the demux was not at fault. The lane now finds the range of clock delay over which the slicers themselves decide every probe bit right, by bisection on replays of its phase run, and runs at the middle of that range. The slicer's own clock gate, redundant behind the gated clock buffer, was removed (see Slicer and clock buffer).
