@@ -5,22 +5,34 @@ import re
 import sys
 from pathlib import Path
 
+# A whole lane run at tt_25c must fit this, so that CI's lane runs fit a 2-core machine in 120 minutes.
+TYPICAL_BUDGET = 1200
+
 
 def main(folder):
     logs = sorted(Path(folder, "spec", "lane").glob("*/command.log"))
     if not logs:
         print(f"lane CPU: no lane run under {folder}")
         return 1
-    total = 0.0
+    total, status, typical = 0.0, 0, None
     for log in logs:
         found = re.search(r"(?m)^cpu_seconds = (\S+)", log.read_text(errors="replace"))
         if found:
-            total += float(found[1])
-            print(f"lane CPU: {log.parent.name}: {float(found[1]):.0f} s")
+            seconds = float(found[1])
+            total += seconds
+            print(f"lane CPU: {log.parent.name}: {seconds:.0f} s")
+            if log.parent.name == "tt_25c":
+                typical = seconds
         else:
             print(f"lane CPU: {log.parent.name}: the run printed no CPU time (it failed; see {log})")
     print(f"lane CPU: {total:.0f} s in {len(logs)} runs")
-    return 0
+    if typical is None:
+        print("lane CPU: no tt_25c lane run printed its CPU time")
+        status = 1
+    elif typical > TYPICAL_BUDGET:
+        print(f"lane CPU: the tt_25c run took {typical:.0f} s, over its budget of {TYPICAL_BUDGET} s")
+        status = 1
+    return status
 
 
 if __name__ == "__main__":
