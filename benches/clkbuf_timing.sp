@@ -21,34 +21,31 @@ vlow low 0 0
 xone 0 vdd low one INVx1_ASAP7_75t_R
 xzero 0 vdd high zero INVx1_ASAP7_75t_R
 
-* enabled buffer and its loads
+* enabled buffer, each phase loaded with a data slicer and a level slicer, ckdiv with the first divider
 xbuf_on ckp ckn ck0 ck180 ckdiv one supply_on 0 clkbuf
-xd0 inp inn ck0 qd0 qbd0 zero zero zero zero zero one vdd 0 slicer
-xl0 inp inn ck0 ql0 qbl0 zero zero zero zero zero one vdd 0 slicer
-xd1 inp inn ck180 qd1 qbd1 zero zero zero zero zero one vdd 0 slicer
-xl1 inp inn ck180 ql1 qbl1 zero zero zero zero zero one vdd 0 slicer
-cff0 ck0 0 15f
-cff1 ck180 0 15f
-cdiv ckdiv 0 10f
+xd0 inp inn ck0 qd0 qbd0 zero zero zero zero zero vdd 0 slicer
+xl0 inp inn ck0 ql0 qbl0 zero zero zero zero zero vdd 0 slicer
+xd1 inp inn ck180 qd1 qbd1 zero zero zero zero zero vdd 0 slicer
+xl1 inp inn ck180 ql1 qbl1 zero zero zero zero zero vdd 0 slicer
+xdiv ckdiv c4 c4b c4m c4mb vdd 0 div2
 
 * idle buffer and its loads
 xbuf_off ckp ckn ck0_off ck180_off ckdiv_off zero supply_off 0 clkbuf
-xd0_off inp inn ck0_off qd0_off qbd0_off zero zero zero zero zero zero vdd 0 slicer
-xl0_off inp inn ck0_off ql0_off qbl0_off zero zero zero zero zero zero vdd 0 slicer
-xd1_off inp inn ck180_off qd1_off qbd1_off zero zero zero zero zero zero vdd 0 slicer
-xl1_off inp inn ck180_off ql1_off qbl1_off zero zero zero zero zero zero vdd 0 slicer
-cff0_off ck0_off 0 15f
-cff1_off ck180_off 0 15f
-cdiv_off ckdiv_off 0 10f
+xd0_off inp inn ck0_off qd0_off qbd0_off zero zero zero zero zero vdd 0 slicer
+xl0_off inp inn ck0_off ql0_off qbl0_off zero zero zero zero zero vdd 0 slicer
+xd1_off inp inn ck180_off qd1_off qbd1_off zero zero zero zero zero vdd 0 slicer
+xl1_off inp inn ck180_off ql1_off qbl1_off zero zero zero zero zero vdd 0 slicer
+xdiv_off ckdiv_off c4_off c4b_off c4m_off c4mb_off vdd 0 div2
 
-* slicer inputs, 20 mV through 2 kOhm a side
+* slicer inputs, 20 mV through the CTLE's 420 Ohm loads
 vinp inp_source 0 {vcm+0.01}
 vinn inn_source 0 {vcm-0.01}
-rinp inp_source inp 2k
-rinn inn_source inn 2k
+rinp inp_source inp {420*rscale}
+rinn inn_source inn {420*rscale}
 
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
 * Every figure is taken after 475 ps, long after the start has settled.
+.ic v(qd0)=0 v(qbd0)={vdd} v(ql0)=0 v(qbl0)={vdd} v(qd1)=0 v(qbd1)={vdd} v(ql1)=0 v(qbl1)={vdd}
 .tran 0.5p 1.1n uic
 
 .control
@@ -56,16 +53,21 @@ run
 let half = v(vdd)[0]/2
 let low20 = v(vdd)[0]*0.2
 let high80 = v(vdd)[0]*0.8
-meas tran delay_ck0 trig v(ckp) val=$&half rise=4 targ v(ck0) val=$&half rise=4
-meas tran delay_ck180 trig v(ckn) val=$&half rise=4 targ v(ck180) val=$&half rise=4
-meas tran delay_ckdiv trig v(ckp) val=$&half rise=4 targ v(ckdiv) val=$&half rise=4
-meas tran high_ck0 trig v(ck0) val=$&half rise=4 targ v(ck0) val=$&half fall=4
-meas tran high_ck180 trig v(ck180) val=$&half rise=4 targ v(ck180) val=$&half fall=4
-meas tran spacing trig v(ck0) val=$&half rise=4 targ v(ck180) val=$&half rise=4
-meas tran rise_ck0 trig v(ck0) val=$&low20 rise=4 targ v(ck0) val=$&high80 rise=4
-meas tran fall_ck0 trig v(ck0) val=$&high80 fall=4 targ v(ck0) val=$&low20 fall=4
-meas tran rise_ck180 trig v(ck180) val=$&low20 rise=4 targ v(ck180) val=$&high80 rise=4
-meas tran fall_ck180 trig v(ck180) val=$&high80 fall=4 targ v(ck180) val=$&low20 fall=4
+meas tran delay_ck0 trig v(ckp) val=$&half rise=1 td=475p targ v(ck0) val=$&half rise=1 td=475p
+meas tran delay_ck180 trig v(ckn) val=$&half rise=1 td=475p targ v(ck180) val=$&half rise=1 td=475p
+meas tran delay_ckdiv trig v(ckp) val=$&half rise=1 td=475p targ v(ckdiv) val=$&half rise=1 td=475p
+meas tran up_ck0 when v(ck0)=$&half rise=1 from=475p
+meas tran down_ck0 when v(ck0)=$&half fall=1 from=$&up_ck0
+meas tran up_ck180 when v(ck180)=$&half rise=1 from=475p
+meas tran down_ck180 when v(ck180)=$&half fall=1 from=$&up_ck180
+let high_ck0 = down_ck0 - up_ck0
+let high_ck180 = down_ck180 - up_ck180
+meas tran up180_after_ck0 when v(ck180)=$&half rise=1 from=$&up_ck0
+let spacing = up180_after_ck0 - up_ck0
+meas tran rise_ck0 trig v(ck0) val=$&low20 rise=1 td=475p targ v(ck0) val=$&high80 rise=1 td=475p
+meas tran fall_ck0 trig v(ck0) val=$&high80 fall=1 td=475p targ v(ck0) val=$&low20 fall=1 td=475p
+meas tran rise_ck180 trig v(ck180) val=$&low20 rise=1 td=475p targ v(ck180) val=$&high80 rise=1 td=475p
+meas tran fall_ck180 trig v(ck180) val=$&high80 fall=1 td=475p targ v(ck180) val=$&low20 fall=1 td=475p
 meas tran current_on avg i(vdd_on) from=475p to=975p
 meas tran current_off avg i(vdd_off) from=475p to=975p
 meas tran ck0_idle_max max v(ck0_off) from=475p to=975p
@@ -81,9 +83,10 @@ let fall_ck180_ps = fall_ck180*1e12
 let delay_ck0_ps = delay_ck0*1e12
 let delay_ckdiv_ps = delay_ckdiv*1e12
 let current_on_ua = -current_on*1e6
+let ck0_idle_mv = ck0_idle_max*1e3
 let current_off_ua = -current_off*1e6
 print duty_ck0_pct duty_ck180_pct skew_ps spacing_error_ps
 print rise_ck0_ps fall_ck0_ps rise_ck180_ps fall_ck180_ps delay_ck0_ps delay_ckdiv_ps
-print current_on_ua current_off_ua
+print current_on_ua current_off_ua ck0_idle_mv
 .endc
 .end

@@ -2,15 +2,17 @@
 * and the slope detector's preamps until those cells are built. The level slicer is a third slicer
 * on ck0. Each preamp is a 72-fin pair with its own tail and loads, sized for a gain near 4.
 
+* en is no longer used, because the slicers have no enable of their own. It stays in the port
+* list so that the benches which instantiate this load need no change.
 .subckt ctle_load inp inn ck0 ck180 en vdd vss
 
 * data slicers, trims at zero
-xeven inp inn ck0 d0 d0b tlo tlo tlo tlo tlo en vdd vss slicer
-xodd inp inn ck180 d180 d180b tlo tlo tlo tlo tlo en vdd vss slicer
+xeven inp inn ck0 d0 d0b tlo tlo tlo tlo tlo vdd vss slicer
+xodd inp inn ck180 d180 d180b tlo tlo tlo tlo tlo vdd vss slicer
 xtrim vss vdd vdd tlo INVx1_ASAP7_75t_R
 
 * level slicer stand-in
-xlevel inp inn ck0 lq lqb tlo tlo tlo tlo tlo en vdd vss slicer
+xlevel inp inn ck0 lq lqb tlo tlo tlo tlo tlo vdd vss slicer
 
 * preamp stand-ins, junctions by the rule of cells/nfet.sym
 rpb vdd pbias {35k*rscale}

@@ -11,6 +11,8 @@ xckgate ck_source vdd ck vdd vss demux_ckgate
 vd d_source 0 pwl(0 {(1-rising)*vdd} 1p {(1-rising)*vdd} 16p {rising*vdd}) td={450p+skew}
 xdgate d_source vdd d vdd vss demux_ckgate
 xff d ck q qb vdd vss dff
+* Runs start from zero, because the operating point fails at ss_m20c. The clock's first edge
+* comes at 200 ps, and setup and hold are taken at its second.
 cq q 0 2f
 
 .control
@@ -23,7 +25,7 @@ foreach polarity 1 0
   alterparam rising = $polarity
   alterparam skew = -150p
   reset
-  tran 0.5p 800p
+  tran 0.5p 800p uic
   let half = v(vdd)[0]/2
   set half = "$&half"
   meas tran tck when v(ck)=$half rise=2
@@ -42,9 +44,9 @@ foreach polarity 1 0
     let offset = -90e-12 + $step*2e-12
     alterparam skew = $&offset
     reset
-    tran 0.5p 800p
+    tran 0.5p 800p uic
     meas tran tck when v(ck)=$half rise=2
-    meas tran td when v(d)=$half cross=1
+    meas tran td when v(d)=$half cross=1 from=300p
     let late = tck + 150p
     meas tran final find v(q) at=$&late
     let tq = 1

@@ -1,14 +1,18 @@
-* div2 toggle speed: ck from 8 to 16 GHz, the chain's next divider and four clock gates as load
+* div2 toggle speed behind the clkbuf, with the chain's next divider and four clock gates as load
 .param freq=8g
 .param tper={1/freq}
+.options klu
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ven en 0 {vdd}
 
-* clock through 50 Ohm, 15 ps edges
-vck ckraw 0 pulse(0 {vdd} 0 15p 15p {tper/2-15p} {tper})
-rck ckraw ck 50
+* complementary clocks through 50 Ohm with 15 ps edges (10 to 90 %), into the clkbuf's ckdiv path
+vckp ckp_source 0 pulse(0 {vdd} 0 18.75p 18.75p {tper/2-18.75p} {tper})
+vckn ckn_source 0 pulse(0 {vdd} {tper/2} 18.75p 18.75p {tper/2-18.75p} {tper})
+rckp ckp_source ckp 50
+rckn ckn_source ckn 50
+xbuf ckp ckn ck0 ck180 ck en vdd vss clkbuf
 
 xdiv ck q qb qm qmb vdd vss div2
 xnext q q2 q2b q2m q2mb vdd vss div2
@@ -16,31 +20,45 @@ xg0 q en g0 vdd vss demux_ckgate
 xg1 qb en g1 vdd vss demux_ckgate
 xg2 qm en g2 vdd vss demux_ckgate
 xg3 qmb en g3 vdd vss demux_ckgate
-cg0 g0 0 1f
-cg1 g1 0 1f
-cg2 g2 0 1f
-cg3 g3 0 1f
 
 .control
-set wr_singlescale
-foreach f 8e9 10e9 12e9 14e9 16e9 18e9
-  alterparam freq = $f
-  reset
-  tran 0.5p 3n
-  let half = v(vdd)[0]/2
-  let expect = 2/$f
-  meas tran tq1 when v(q)=$&half rise=6
-  meas tran tq2 when v(q)=$&half rise=8
-  meas tran tm when v(qm)=$&half rise=1 from=$&tq1
-  let tstart = tq1 - 0.7/$f
-  meas tran tc when v(ck)=$&half rise=1 from=$&tstart
-  let ratio = (tq2 - tq1)/2/expect
-  let lag_ps = (tm - tq1)*1e12
-  let tcq_ps = (tq1 - tc)*1e12
-  echo "freq = $f"
-  echo "div2_period_ratio = $&ratio"
-  echo "div2_qm_lag_ps = $&lag_ps"
-  echo "div2_ck_to_q_ps = $&tcq_ps"
+* highest clock of the sweep at which q divides by two and qm lags q by half a clock period
+let fmax = 0
+let failed = 0
+foreach f 8e9 10e9 12e9 14e9
+  if failed < 1
+    alterparam freq = $f
+    reset
+    tran 0.5p 2n uic
+    let half = v(vdd)[0]/2
+    let period = 1/$f
+    let tq1 = 0
+    let tq2 = 0
+    let tm = 0
+    * A failed measure would keep an old value, so each one runs only where its crossing exists.
+    meas tran qswing pp v(q) from=0.3n
+    if qswing > half
+      meas tran tq1 when v(q)=$&half rise=4
+      meas tran tq2 when v(q)=$&half rise=6
+      meas tran qmswing pp v(qm) from=$&tq1
+      if qmswing > half
+        meas tran tm when v(qm)=$&half rise=1 from=$&tq1
+      end
+    end
+    let ratio = (tq2 - tq1)/4/period
+    let lag = (tm - tq1)/period
+    if abs(ratio - 1) < 0.01
+      if abs(lag - 0.5) < 0.15
+        let fmax = $f
+      else
+        let failed = 1
+      end
+    else
+      let failed = 1
+    end
+  end
 end
+let div2_fmax_ghz = fmax/1e9
+echo "div2_fmax_ghz = $&div2_fmax_ghz"
 .endc
 .end

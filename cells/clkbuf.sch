@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ckp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ck0_b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {NAND with en holds the output low in idle, so the slicers precharge and stop} 40 -70 0 0 0.2 0.2 {}
+T {NAND with en holds the output low in idle, so the slicers stay in precharge. This is the only clock gate of the slicers} 40 -70 0 0 0.2 0.2 {}
 C {pfet.sym} 400 0 0 0 {name=NB0 model=pmos_lvt l=21n nfin=6}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=en}
@@ -36,15 +36,15 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=ck0_mid}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-C {pfet.sym} 1600 0 0 0 {name=NE0 model=pmos_lvt l=21n nfin=24}
+C {pfet.sym} 1600 0 0 0 {name=NE0 model=pmos_lvt l=21n nfin=40}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ck0_b}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ck0_s3}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=ck0}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-T {drives two slicers and the demux flip-flops, about 18 fF, with 20 to 80 % edges of 15 to 18 ps at ss} 1640 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 0 0 0 {name=NF0 model=nmos_lvt l=21n nfin=20}
+T {drives the tails and precharge devices of two slicers (160 fins) directly, so its edge sets the slicer's aperture} 1640 -70 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 0 0 0 {name=NF0 model=nmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=ck0}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ck0_b}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ck0_s3}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
 T {ck180 driver} -20 270 0 0 0.3 0.3 {}
@@ -68,14 +68,14 @@ C {lab_pin.sym} 1220 370 0 0 {name=l37 lab=ck180_mid}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=en}
 C {lab_pin.sym} 1220 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l40 lab=vss}
-C {pfet.sym} 1600 400 0 0 {name=NE1 model=pmos_lvt l=21n nfin=24}
+C {pfet.sym} 1600 400 0 0 {name=NE1 model=pmos_lvt l=21n nfin=40}
 C {lab_pin.sym} 1620 370 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=ck180_b}
+C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=ck180_s3}
 C {lab_pin.sym} 1620 430 0 0 {name=l43 lab=ck180}
 C {lab_pin.sym} 1620 400 0 0 {name=l44 lab=vdd}
-C {nfet.sym} 2000 400 0 0 {name=NF1 model=nmos_lvt l=21n nfin=20}
+C {nfet.sym} 2000 400 0 0 {name=NF1 model=nmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 2020 370 0 0 {name=l45 lab=ck180}
-C {lab_pin.sym} 1980 400 0 0 {name=l46 lab=ck180_b}
+C {lab_pin.sym} 1980 400 0 0 {name=l46 lab=ck180_s3}
 C {lab_pin.sym} 2020 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 400 0 0 {name=l48 lab=vss}
 T {ckdiv buffer, always on} -20 670 0 0 0.3 0.3 {}
@@ -125,3 +125,57 @@ C {lab_pin.sym} 960 1230 0 0 {name=l78 lab=vss}
 C {capa.sym} 1120 1200 0 0 {name=CW7 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1120 1170 0 0 {name=l79 lab=ckdiv}
 C {lab_pin.sym} 1120 1230 0 0 {name=l80 lab=vss}
+C {capa.sym} 1280 1200 0 0 {name=CW8 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1280 1170 0 0 {name=l240 lab=ck0_s2}
+C {lab_pin.sym} 1280 1230 0 0 {name=l241 lab=vss}
+C {capa.sym} 1440 1200 0 0 {name=CW9 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1440 1170 0 0 {name=l242 lab=ck0_s3}
+C {lab_pin.sym} 1440 1230 0 0 {name=l243 lab=vss}
+C {capa.sym} 1600 1200 0 0 {name=CW10 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1600 1170 0 0 {name=l244 lab=ck180_s2}
+C {lab_pin.sym} 1600 1230 0 0 {name=l245 lab=vss}
+C {capa.sym} 1760 1200 0 0 {name=CW11 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1760 1170 0 0 {name=l246 lab=ck180_s3}
+C {lab_pin.sym} 1760 1230 0 0 {name=l247 lab=vss}
+T {ck0 and ck180 tapers} -20 1370 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1500 0 0 {name=NT0AP model=pmos_lvt l=21n nfin=10}
+C {lab_pin.sym} 20 1470 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l201 lab=ck0_b}
+C {lab_pin.sym} 20 1530 0 0 {name=l202 lab=ck0_s2}
+C {lab_pin.sym} 20 1500 0 0 {name=l203 lab=vdd}
+T {two stages between the NAND and the final inverter keep the ckp load small and delay ck0 behind ckdiv, which centers the demux's first rank on the slicer outputs} 40 1430 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1500 0 0 {name=NT0AN model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 420 1470 0 0 {name=l204 lab=ck0_s2}
+C {lab_pin.sym} 380 1500 0 0 {name=l205 lab=ck0_b}
+C {lab_pin.sym} 420 1530 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 420 1500 0 0 {name=l207 lab=vss}
+C {pfet.sym} 800 1500 0 0 {name=NT0BP model=pmos_lvt l=21n nfin=20}
+C {lab_pin.sym} 820 1470 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 780 1500 0 0 {name=l211 lab=ck0_s2}
+C {lab_pin.sym} 820 1530 0 0 {name=l212 lab=ck0_s3}
+C {lab_pin.sym} 820 1500 0 0 {name=l213 lab=vdd}
+C {nfet.sym} 1200 1500 0 0 {name=NT0BN model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1220 1470 0 0 {name=l214 lab=ck0_s3}
+C {lab_pin.sym} 1180 1500 0 0 {name=l215 lab=ck0_s2}
+C {lab_pin.sym} 1220 1530 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 1220 1500 0 0 {name=l217 lab=vss}
+C {pfet.sym} 0 1800 0 0 {name=NT1AP model=pmos_lvt l=21n nfin=10}
+C {lab_pin.sym} 20 1770 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l221 lab=ck180_b}
+C {lab_pin.sym} 20 1830 0 0 {name=l222 lab=ck180_s2}
+C {lab_pin.sym} 20 1800 0 0 {name=l223 lab=vdd}
+C {nfet.sym} 400 1800 0 0 {name=NT1AN model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 420 1770 0 0 {name=l224 lab=ck180_s2}
+C {lab_pin.sym} 380 1800 0 0 {name=l225 lab=ck180_b}
+C {lab_pin.sym} 420 1830 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 420 1800 0 0 {name=l227 lab=vss}
+C {pfet.sym} 800 1800 0 0 {name=NT1BP model=pmos_lvt l=21n nfin=20}
+C {lab_pin.sym} 820 1770 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 780 1800 0 0 {name=l231 lab=ck180_s2}
+C {lab_pin.sym} 820 1830 0 0 {name=l232 lab=ck180_s3}
+C {lab_pin.sym} 820 1800 0 0 {name=l233 lab=vdd}
+C {nfet.sym} 1200 1800 0 0 {name=NT1BN model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1220 1770 0 0 {name=l234 lab=ck180_s3}
+C {lab_pin.sym} 1180 1800 0 0 {name=l235 lab=ck180_s2}
+C {lab_pin.sym} 1220 1830 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 1220 1800 0 0 {name=l237 lab=vss}

@@ -4,197 +4,124 @@ K {}
 V {}
 S {}
 E {}
-T {dff} -600 -300 0 0 0.4 0.4 {}
-C {ipin.sym} -600 0 0 0 {name=p1 lab=d}
-C {ipin.sym} -600 20 0 0 {name=p2 lab=ck}
-C {opin.sym} -600 40 0 0 {name=p3 lab=q}
-C {opin.sym} -600 60 0 0 {name=p4 lab=qb}
-C {iopin.sym} -600 80 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -600 100 0 0 {name=p6 lab=vss}
-T {local clock} -20 -130 0 0 0.3 0.3 {}
-C {pfet.sym} 0 0 0 0 {name=NC1P model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ckb}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {one fin pair per side keeps the ck pin light} 40 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 400 0 0 0 {name=NC1N model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=ckb}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ck}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {pfet.sym} 800 0 0 0 {name=NC2P model=pmos_lvt l=21n nfin=3}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ckb}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=cki}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {drives four TG gates and two keepers} 840 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 0 0 0 {name=NC2N model=nmos_lvt l=21n nfin=3}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=cki}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ckb}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {master latch, open while ck is low} -20 270 0 0 0.3 0.3 {}
-C {pfet.sym} 0 400 0 0 {name=NIP model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 20 370 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=d}
-C {lab_pin.sym} 20 430 0 0 {name=l19 lab=dn}
-C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
-T {isolates d from the TG} 40 330 0 0 0.2 0.2 {}
-C {nfet.sym} 400 400 0 0 {name=NIN model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 420 370 0 0 {name=l21 lab=dn}
-C {lab_pin.sym} 380 400 0 0 {name=l22 lab=d}
-C {lab_pin.sym} 420 430 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 420 400 0 0 {name=l24 lab=vss}
-C {nfet.sym} 800 400 0 0 {name=NT1N model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 820 370 0 0 {name=l25 lab=m1}
-C {lab_pin.sym} 780 400 0 0 {name=l26 lab=ckb}
-C {lab_pin.sym} 820 430 0 0 {name=l27 lab=dn}
-C {lab_pin.sym} 820 400 0 0 {name=l28 lab=vss}
-T {two fins for setup at 0.665 V} 840 330 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 400 0 0 {name=NT1P model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1220 370 0 0 {name=l29 lab=dn}
-C {lab_pin.sym} 1180 400 0 0 {name=l30 lab=cki}
-C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=m1}
-C {lab_pin.sym} 1220 400 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 1600 400 0 0 {name=NMP model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1620 370 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l34 lab=m1}
-C {lab_pin.sym} 1620 430 0 0 {name=l35 lab=m2}
-C {lab_pin.sym} 1620 400 0 0 {name=l36 lab=vdd}
-T {drives the slave TG} 1640 330 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 400 0 0 {name=NMN model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 2020 370 0 0 {name=l37 lab=m2}
-C {lab_pin.sym} 1980 400 0 0 {name=l38 lab=m1}
-C {lab_pin.sym} 2020 430 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 2020 400 0 0 {name=l40 lab=vss}
-T {master keeper} -20 670 0 0 0.3 0.3 {}
-C {pfet.sym} 0 800 0 0 {name=NKMP1 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 20 770 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l42 lab=m2}
-C {lab_pin.sym} 20 830 0 0 {name=l43 lab=km_p}
-C {lab_pin.sym} 20 800 0 0 {name=l44 lab=vdd}
-T {single fins, weak so the TG wins} 40 730 0 0 0.2 0.2 {}
-C {pfet.sym} 400 800 0 0 {name=NKMP2 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 420 770 0 0 {name=l45 lab=km_p}
-C {lab_pin.sym} 380 800 0 0 {name=l46 lab=ckb}
-C {lab_pin.sym} 420 830 0 0 {name=l47 lab=m1}
-C {lab_pin.sym} 420 800 0 0 {name=l48 lab=vdd}
-C {nfet.sym} 800 800 0 0 {name=NKMN2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 820 770 0 0 {name=l49 lab=m1}
-C {lab_pin.sym} 780 800 0 0 {name=l50 lab=cki}
-C {lab_pin.sym} 820 830 0 0 {name=l51 lab=km_n}
-C {lab_pin.sym} 820 800 0 0 {name=l52 lab=vss}
-C {nfet.sym} 1200 800 0 0 {name=NKMN1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1220 770 0 0 {name=l53 lab=km_n}
-C {lab_pin.sym} 1180 800 0 0 {name=l54 lab=m2}
-C {lab_pin.sym} 1220 830 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1220 800 0 0 {name=l56 lab=vss}
-T {slave latch, open while ck is high} -20 1070 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1200 0 0 {name=NT2N model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 20 1170 0 0 {name=l57 lab=s1}
-C {lab_pin.sym} -20 1200 0 0 {name=l58 lab=cki}
-C {lab_pin.sym} 20 1230 0 0 {name=l59 lab=m2}
-C {lab_pin.sym} 20 1200 0 0 {name=l60 lab=vss}
-T {as T1} 40 1130 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1200 0 0 {name=NT2P model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 420 1170 0 0 {name=l61 lab=m2}
-C {lab_pin.sym} 380 1200 0 0 {name=l62 lab=ckb}
-C {lab_pin.sym} 420 1230 0 0 {name=l63 lab=s1}
-C {lab_pin.sym} 420 1200 0 0 {name=l64 lab=vdd}
-C {pfet.sym} 800 1200 0 0 {name=NSP model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 820 1170 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l66 lab=s1}
-C {lab_pin.sym} 820 1230 0 0 {name=l67 lab=s2}
-C {lab_pin.sym} 820 1200 0 0 {name=l68 lab=vdd}
-T {loaded by the keeper and the q buffer only} 840 1130 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1200 0 0 {name=NSN model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1220 1170 0 0 {name=l69 lab=s2}
-C {lab_pin.sym} 1180 1200 0 0 {name=l70 lab=s1}
-C {lab_pin.sym} 1220 1230 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1220 1200 0 0 {name=l72 lab=vss}
-T {slave keeper} -20 1470 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1600 0 0 {name=NKSP1 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 20 1570 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} -20 1600 0 0 {name=l74 lab=s2}
-C {lab_pin.sym} 20 1630 0 0 {name=l75 lab=ks_p}
-C {lab_pin.sym} 20 1600 0 0 {name=l76 lab=vdd}
-T {single fins, weak so the TG wins} 40 1530 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1600 0 0 {name=NKSP2 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 420 1570 0 0 {name=l77 lab=ks_p}
-C {lab_pin.sym} 380 1600 0 0 {name=l78 lab=cki}
-C {lab_pin.sym} 420 1630 0 0 {name=l79 lab=s1}
-C {lab_pin.sym} 420 1600 0 0 {name=l80 lab=vdd}
-C {nfet.sym} 800 1600 0 0 {name=NKSN2 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 820 1570 0 0 {name=l81 lab=s1}
-C {lab_pin.sym} 780 1600 0 0 {name=l82 lab=ckb}
-C {lab_pin.sym} 820 1630 0 0 {name=l83 lab=ks_n}
-C {lab_pin.sym} 820 1600 0 0 {name=l84 lab=vss}
-C {nfet.sym} 1200 1600 0 0 {name=NKSN1 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1220 1570 0 0 {name=l85 lab=ks_n}
-C {lab_pin.sym} 1180 1600 0 0 {name=l86 lab=s2}
-C {lab_pin.sym} 1220 1630 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1220 1600 0 0 {name=l88 lab=vss}
-T {outputs} -20 1870 0 0 0.3 0.3 {}
-C {pfet.sym} 0 2000 0 0 {name=NQP model=pmos_lvt l=21n nfin=3}
-C {lab_pin.sym} 20 1970 0 0 {name=l89 lab=vdd}
-C {lab_pin.sym} -20 2000 0 0 {name=l90 lab=s2}
-C {lab_pin.sym} 20 2030 0 0 {name=l91 lab=q}
-C {lab_pin.sym} 20 2000 0 0 {name=l92 lab=vdd}
-T {drives 2 fF and a wire out of the level} 40 1930 0 0 0.2 0.2 {}
-C {nfet.sym} 400 2000 0 0 {name=NQN model=nmos_lvt l=21n nfin=3}
-C {lab_pin.sym} 420 1970 0 0 {name=l93 lab=q}
-C {lab_pin.sym} 380 2000 0 0 {name=l94 lab=s2}
-C {lab_pin.sym} 420 2030 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 420 2000 0 0 {name=l96 lab=vss}
-C {pfet.sym} 800 2000 0 0 {name=NQBP model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 820 1970 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 780 2000 0 0 {name=l98 lab=s1}
-C {lab_pin.sym} 820 2030 0 0 {name=l99 lab=qb}
-C {lab_pin.sym} 820 2000 0 0 {name=l100 lab=vdd}
-T {qb is lightly loaded} 840 1930 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 2000 0 0 {name=NQBN model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1220 1970 0 0 {name=l101 lab=qb}
-C {lab_pin.sym} 1180 2000 0 0 {name=l102 lab=s1}
-C {lab_pin.sym} 1220 2030 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1220 2000 0 0 {name=l104 lab=vss}
-T {wire loads} -20 2270 0 0 0.3 0.3 {}
-C {capa.sym} 0 2400 0 0 {name=C1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 2370 0 0 {name=l105 lab=ckb}
-C {lab_pin.sym} 0 2430 0 0 {name=l106 lab=vss}
-C {capa.sym} 160 2400 0 0 {name=C2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 2370 0 0 {name=l107 lab=cki}
-C {lab_pin.sym} 160 2430 0 0 {name=l108 lab=vss}
-C {capa.sym} 320 2400 0 0 {name=C3 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 2370 0 0 {name=l109 lab=dn}
-C {lab_pin.sym} 320 2430 0 0 {name=l110 lab=vss}
-C {capa.sym} 480 2400 0 0 {name=C4 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 480 2370 0 0 {name=l111 lab=m1}
-C {lab_pin.sym} 480 2430 0 0 {name=l112 lab=vss}
-C {capa.sym} 640 2400 0 0 {name=C5 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 2370 0 0 {name=l113 lab=m2}
-C {lab_pin.sym} 640 2430 0 0 {name=l114 lab=vss}
-C {capa.sym} 800 2400 0 0 {name=C6 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 800 2370 0 0 {name=l115 lab=s1}
-C {lab_pin.sym} 800 2430 0 0 {name=l116 lab=vss}
-C {capa.sym} 960 2400 0 0 {name=C7 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 960 2370 0 0 {name=l117 lab=s2}
-C {lab_pin.sym} 960 2430 0 0 {name=l118 lab=vss}
-C {capa.sym} 1120 2400 0 0 {name=C8 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1120 2370 0 0 {name=l119 lab=q}
-C {lab_pin.sym} 1120 2430 0 0 {name=l120 lab=vss}
-C {capa.sym} 1280 2400 0 0 {name=C9 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1280 2370 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 1280 2430 0 0 {name=l122 lab=vss}
-C {capa.sym} 1440 2400 0 0 {name=C10 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1440 2370 0 0 {name=l123 lab=km_p}
-C {lab_pin.sym} 1440 2430 0 0 {name=l124 lab=vss}
-C {capa.sym} 0 2560 0 0 {name=C11 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 2530 0 0 {name=l125 lab=km_n}
-C {lab_pin.sym} 0 2590 0 0 {name=l126 lab=vss}
-C {capa.sym} 160 2560 0 0 {name=C12 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 2530 0 0 {name=l127 lab=ks_p}
-C {lab_pin.sym} 160 2590 0 0 {name=l128 lab=vss}
-C {capa.sym} 320 2560 0 0 {name=C13 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 2530 0 0 {name=l129 lab=ks_n}
-C {lab_pin.sym} 320 2590 0 0 {name=l130 lab=vss}
+T {dff: true single-phase clock flip-flop, rising edge} -100 -420 0 0 0.4 0.4 {}
+T {qb is the dynamic stage-3 node, unbuffered. With ck parked low it floats, so a gated flip-flop loses its bit in idle} -100 -370 0 0 0.2 0.2 {}
+C {ipin.sym} -100 -120 0 0 {name=p1 lab=d}
+C {ipin.sym} -100 60 0 0 {name=p2 lab=ck}
+C {opin.sym} 700 -160 0 0 {name=p3 lab=q}
+C {opin.sym} 520 -300 0 0 {name=p4 lab=qb}
+C {iopin.sym} -100 160 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -100 190 0 0 {name=p6 lab=vss}
+T {input stage, transparent while ck is low} -20 -300 0 0 0.25 0.25 {}
+C {pfet.sym} 0 -200 0 0 {name=NDP model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -200 2 0 {name=l2 lab=vdd}
+T {two stacked pmos set the setup time for a falling d} 40 -250 0 0 0.15 0.15 {}
+C {pfet.sym} 0 -120 0 0 {name=NCP1 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 -120 2 0 {name=l3 lab=vdd}
+C {nfet.sym} 0 -40 0 0 {name=NDN model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 -10 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 20 -40 2 0 {name=l5 lab=vss}
+T {one fin pulls x down as fast as the stack pulls it up} 40 -30 0 0 0.15 0.15 {}
+N 20 -170 20 -160 {lab=stack1}
+N 20 -160 20 -150 {lab=stack1}
+C {lab_wire.sym} 20 -160 0 0 {name=l6 lab=stack1}
+N 20 -90 20 -80 {lab=x}
+N 20 -80 20 -70 {lab=x}
+C {lab_wire.sym} 50 -80 0 0 {name=l7 lab=x}
+N -100 -120 -60 -120 {lab=d}
+N -60 -200 -60 -120 {lab=d}
+N -60 -120 -60 -40 {lab=d}
+N -60 -200 -20 -200 {lab=d}
+N -60 -40 -20 -40 {lab=d}
+T {precharged evaluation stage} 180 -300 0 0 0.25 0.25 {}
+C {pfet.sym} 200 -200 0 0 {name=NCP2 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 220 -230 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 220 -200 2 0 {name=l9 lab=vdd}
+T {restores y within the low half of ck at ss} 240 -250 0 0 0.15 0.15 {}
+C {nfet.sym} 200 -120 0 0 {name=NXN model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 220 -120 2 0 {name=l10 lab=vss}
+C {nfet.sym} 200 -40 0 0 {name=NCN2 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 220 -10 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 220 -40 2 0 {name=l12 lab=vss}
+T {two fins a device so y falls before d can move x, which sets the hold time} 240 -30 0 0 0.15 0.15 {}
+N 220 -170 220 -160 {lab=y}
+N 220 -160 220 -150 {lab=y}
+N 220 -90 220 -80 {lab=stack2}
+N 220 -80 220 -70 {lab=stack2}
+C {lab_wire.sym} 270 -160 0 0 {name=l13 lab=y}
+C {lab_wire.sym} 220 -80 0 0 {name=l14 lab=stack2}
+N 20 -80 70 -80 {lab=x}
+N 70 -80 120 -80 {lab=x}
+N 120 -80 120 -120 {lab=x}
+N 120 -120 180 -120 {lab=x}
+T {output stage} 380 -300 0 0 0.25 0.25 {}
+C {pfet.sym} 400 -200 0 0 {name=NYP model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 420 -230 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 420 -200 2 0 {name=l16 lab=vdd}
+C {nfet.sym} 400 -120 0 0 {name=NYN model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 420 -120 2 0 {name=l17 lab=vss}
+C {nfet.sym} 400 -40 0 0 {name=NCN3 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 420 -10 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 420 -40 2 0 {name=l19 lab=vss}
+T {equal pull-up and pull-down for the output inverter and a wire} 440 -250 0 0 0.15 0.15 {}
+N 420 -170 420 -160 {lab=qb}
+N 420 -160 420 -150 {lab=qb}
+N 420 -90 420 -80 {lab=stack3}
+N 420 -80 420 -70 {lab=stack3}
+C {lab_wire.sym} 420 -80 0 0 {name=l20 lab=stack3}
+N 220 -160 270 -160 {lab=y}
+N 270 -160 320 -160 {lab=y}
+N 320 -160 320 -200 {lab=y}
+N 320 -200 380 -200 {lab=y}
+N 320 -160 320 -120 {lab=y}
+N 320 -120 380 -120 {lab=y}
+T {output inverter} 580 -300 0 0 0.25 0.25 {}
+C {pfet.sym} 600 -200 0 0 {name=NQP model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 620 -230 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 620 -200 2 0 {name=l22 lab=vdd}
+C {nfet.sym} 600 -120 0 0 {name=NQN model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 620 -90 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 620 -120 2 0 {name=l24 lab=vss}
+T {drives two flip-flop inputs or a data pin with 2 fF} 640 -250 0 0 0.15 0.15 {}
+N 620 -170 620 -160 {lab=q}
+N 620 -160 620 -150 {lab=q}
+N 620 -160 660 -160 {lab=q}
+N 660 -160 700 -160 {lab=q}
+N 420 -160 470 -160 {lab=qb}
+N 470 -160 520 -160 {lab=qb}
+N 520 -160 520 -200 {lab=qb}
+N 520 -200 580 -200 {lab=qb}
+N 520 -160 520 -120 {lab=qb}
+N 520 -120 580 -120 {lab=qb}
+N 520 -200 520 -300 {lab=qb}
+T {clock} -100 30 0 0 0.2 0.2 {}
+N -100 60 -40 60 {lab=ck}
+N -40 60 160 60 {lab=ck}
+N 160 60 360 60 {lab=ck}
+N -40 60 -40 -120 {lab=ck}
+N -40 -120 -20 -120 {lab=ck}
+N 160 60 160 -40 {lab=ck}
+N 160 -40 180 -40 {lab=ck}
+N 160 -40 160 -200 {lab=ck}
+N 160 -200 180 -200 {lab=ck}
+N 360 60 360 -40 {lab=ck}
+N 360 -40 380 -40 {lab=ck}
+T {wire loads} 40 100 0 0 0.2 0.2 {}
+N 20 -160 60 -160 {lab=stack1}
+C {capa.sym} 60 -130 0 0 {name=C1 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 60 -100 0 0 {name=l25 lab=vss}
+C {capa.sym} 70 -50 0 0 {name=C2 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 70 -20 0 0 {name=l26 lab=vss}
+C {capa.sym} 270 -130 0 0 {name=C3 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 270 -100 0 0 {name=l27 lab=vss}
+N 220 -80 260 -80 {lab=stack2}
+C {capa.sym} 260 -50 0 0 {name=C4 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 260 -20 0 0 {name=l28 lab=vss}
+C {capa.sym} 470 -130 0 0 {name=C5 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 470 -100 0 0 {name=l29 lab=vss}
+N 420 -80 460 -80 {lab=stack3}
+C {capa.sym} 460 -50 0 0 {name=C6 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 460 -20 0 0 {name=l30 lab=vss}
+C {capa.sym} 660 -130 0 0 {name=C7 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 660 -100 0 0 {name=l31 lab=vss}

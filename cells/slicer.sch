@@ -15,52 +15,20 @@ C {ipin.sym} -600 120 0 0 {name=p7 lab=trim3}
 C {ipin.sym} -600 140 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -600 160 0 0 {name=p9 lab=trim1}
 C {ipin.sym} -600 180 0 0 {name=p10 lab=trim0}
-C {ipin.sym} -600 200 0 0 {name=p11 lab=en}
 C {iopin.sym} -600 220 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -600 240 0 0 {name=p13 lab=vss}
-T {clock gate} -20 -130 0 0 0.3 0.3 {}
-C {pfet.sym} 0 0 0 0 {name=NG1 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ck}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=clock_b}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {NAND of ck and en, so en = 0 holds the latch in precharge with no clocked current. Small, so the ck pin is a light load for the clkbuf} 40 -70 0 0 0.2 0.2 {}
-C {pfet.sym} 400 0 0 0 {name=NG2 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=clock_b}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdd}
-C {nfet.sym} 800 0 0 0 {name=NG3 model=nmos_lvt l=21n nfin=6}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=clock_b}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ck}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=gate_mid}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {nfet.sym} 1200 0 0 0 {name=NG4 model=nmos_lvt l=21n nfin=6}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=gate_mid}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-C {pfet.sym} 1600 0 0 0 {name=NG5 model=pmos_lvt l=21n nfin=20}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=clock_b}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=clock}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-T {drives the tail and four precharge gates (80 fins) with an edge near 10 ps at ss} 1640 -70 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 0 0 0 {name=NG6 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=clock}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=clock_b}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
 T {StrongARM latch} -20 270 0 0 0.3 0.3 {}
+T {ck drives the tail and the four precharge devices directly. The clkbuf already gates ck0 and ck180, and a second gate here only delayed the sampling instant} -20 300 0 0 0.2 0.2 {}
 C {pfet.sym} 0 400 0 0 {name=NP1 model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l26 lab=clock}
+C {lab_pin.sym} -20 400 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=outn}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vdd}
 T {output precharge, complete within the low half of ck at ss} 40 330 0 0 0.2 0.2 {}
 C {pfet.sym} 400 400 0 0 {name=NP2 model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 420 370 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 380 400 0 0 {name=l30 lab=clock}
+C {lab_pin.sym} 380 400 0 0 {name=l30 lab=ck}
 C {lab_pin.sym} 420 430 0 0 {name=l31 lab=outp}
 C {lab_pin.sym} 420 400 0 0 {name=l32 lab=vdd}
 C {pfet.sym} 800 400 0 0 {name=NP5 model=pmos_lvt l=21n nfin=16}
@@ -86,13 +54,13 @@ C {lab_pin.sym} 2020 430 0 0 {name=l47 lab=intn}
 C {lab_pin.sym} 2020 400 0 0 {name=l48 lab=vss}
 C {pfet.sym} 0 700 0 0 {name=NP3 model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 20 670 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} -20 700 0 0 {name=l50 lab=clock}
+C {lab_pin.sym} -20 700 0 0 {name=l50 lab=ck}
 C {lab_pin.sym} 20 730 0 0 {name=l51 lab=intp}
 C {lab_pin.sym} 20 700 0 0 {name=l52 lab=vdd}
 T {integrating-node precharge, so no charge is left from the last decision} 40 630 0 0 0.2 0.2 {}
 C {pfet.sym} 400 700 0 0 {name=NP4 model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 420 670 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 380 700 0 0 {name=l54 lab=clock}
+C {lab_pin.sym} 380 700 0 0 {name=l54 lab=ck}
 C {lab_pin.sym} 420 730 0 0 {name=l55 lab=intn}
 C {lab_pin.sym} 420 700 0 0 {name=l56 lab=vdd}
 C {nfet.sym} 800 700 0 0 {name=NN1 model=nmos_lvt l=21n nfin=64}
@@ -108,7 +76,7 @@ C {lab_pin.sym} 1220 730 0 0 {name=l63 lab=tail}
 C {lab_pin.sym} 1220 700 0 0 {name=l64 lab=vss}
 C {nfet.sym} 1600 700 0 0 {name=NN0 model=nmos_lvt l=21n nfin=48}
 C {lab_pin.sym} 1620 670 0 0 {name=l65 lab=tail}
-C {lab_pin.sym} 1580 700 0 0 {name=l66 lab=clock}
+C {lab_pin.sym} 1580 700 0 0 {name=l66 lab=ck}
 C {lab_pin.sym} 1620 730 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1620 700 0 0 {name=l68 lab=vss}
 T {tail switch, strong enough that the pair integrates fast at ss with the input common mode at 0.45 V} 1640 630 0 0 0.2 0.2 {}
@@ -177,7 +145,7 @@ C {lab_pin.sym} 1980 1400 0 0 {name=l114 lab=q}
 C {lab_pin.sym} 2020 1430 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 2020 1400 0 0 {name=l116 lab=vss}
 T {offset trim} -20 1670 0 0 0.3 0.3 {}
-T {trim4 = 1 loads intp and moves the trip point positive. The select logic is minimum size because it is static} -20 1700 0 0 0.2 0.2 {}
+T {trim4 = 1 adds current to intn and moves the trip point positive. The select logic is minimum size because it is static} -20 1700 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1800 0 0 {name=NT1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 1770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} -20 1800 0 0 {name=l118 lab=trim4}
@@ -248,27 +216,22 @@ C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=selp0}
 C {lab_pin.sym} 380 2400 0 0 {name=l170 lab=sign_b}
 C {lab_pin.sym} 420 2430 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l172 lab=vss}
-C {pfet.sym} 800 2400 0 0 {name=NEp0 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 820 2370 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 780 2400 0 0 {name=l174 lab=selp0}
-C {lab_pin.sym} 820 2430 0 0 {name=l175 lab=selp0_b}
-C {lab_pin.sym} 820 2400 0 0 {name=l176 lab=vdd}
-T {one inverter drives each capacitor on both sides, sized with it, so a side never sees a weaker hold} 840 2330 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 2400 0 0 {name=NFp0 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1220 2370 0 0 {name=l177 lab=selp0_b}
-C {lab_pin.sym} 1180 2400 0 0 {name=l178 lab=selp0}
-C {lab_pin.sym} 1220 2430 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 1220 2400 0 0 {name=l180 lab=vss}
-C {nfet.sym} 1600 2400 0 0 {name=NVp0 model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1620 2370 0 0 {name=l181 lab=selp0_b}
-C {lab_pin.sym} 1580 2400 0 0 {name=l182 lab=intp}
-C {lab_pin.sym} 1620 2430 0 0 {name=l183 lab=selp0_b_source}
-C {lab_pin.sym} 1620 2400 0 0 {name=l184 lab=vss}
-T {MOS capacitor on the integrating node: its channel is there while source and drain sit at 0 and gone at vdd. Two fins a step give about 1.7 mV at ss_105c} 1640 2330 0 0 0.2 0.2 {}
-C {res.sym} 2000 2400 0 0 {name=RVp0 value="\{1k*rscale\}"}
-C {lab_pin.sym} 2000 2370 0 0 {name=l185 lab=selp0_b}
-C {lab_pin.sym} 2000 2430 0 0 {name=l186 lab=selp0_b_source}
-T {source reaches the drain through 1 kOhm, because with them tied the model leaves a singular matrix at ss_m20c} 2020 2330 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 2400 0 0 {name=NVp0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1620 2370 0 0 {name=l601 lab=intn}
+C {lab_pin.sym} 1580 2400 0 0 {name=l602 lab=selp0}
+C {lab_pin.sym} 1620 2430 0 0 {name=l603 lab=trimp0_top}
+C {lab_pin.sym} 1620 2400 0 0 {name=l604 lab=vss}
+T {three in series a bit: the stack conducts about a third of one device, so binary fins of 1 to 8 give a step near 1.8 mV} 1640 2330 0 0 0.2 0.2 {}
+C {nfet.sym} 800 2400 0 0 {name=NWp0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 820 2370 0 0 {name=l605 lab=trimp0_top}
+C {lab_pin.sym} 780 2400 0 0 {name=l606 lab=selp0}
+C {lab_pin.sym} 820 2430 0 0 {name=l607 lab=trimp0_bottom}
+C {lab_pin.sym} 820 2400 0 0 {name=l608 lab=vss}
+C {nfet.sym} 1200 2400 0 0 {name=NXp0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1220 2370 0 0 {name=l609 lab=trimp0_bottom}
+C {lab_pin.sym} 1180 2400 0 0 {name=l610 lab=selp0}
+C {lab_pin.sym} 1220 2430 0 0 {name=l611 lab=tail}
+C {lab_pin.sym} 1220 2400 0 0 {name=l612 lab=vss}
 C {pfet.sym} 0 2700 0 0 {name=NAp1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 2670 0 0 {name=l187 lab=vdd}
 C {lab_pin.sym} -20 2700 0 0 {name=l188 lab=trim1_b}
@@ -289,24 +252,21 @@ C {lab_pin.sym} 1220 2670 0 0 {name=l199 lab=selp1}
 C {lab_pin.sym} 1180 2700 0 0 {name=l200 lab=sign_b}
 C {lab_pin.sym} 1220 2730 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1220 2700 0 0 {name=l202 lab=vss}
-C {pfet.sym} 1600 2700 0 0 {name=NEp1 model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1620 2670 0 0 {name=l203 lab=vdd}
-C {lab_pin.sym} 1580 2700 0 0 {name=l204 lab=selp1}
-C {lab_pin.sym} 1620 2730 0 0 {name=l205 lab=selp1_b}
-C {lab_pin.sym} 1620 2700 0 0 {name=l206 lab=vdd}
-C {nfet.sym} 2000 2700 0 0 {name=NFp1 model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 2020 2670 0 0 {name=l207 lab=selp1_b}
-C {lab_pin.sym} 1980 2700 0 0 {name=l208 lab=selp1}
-C {lab_pin.sym} 2020 2730 0 0 {name=l209 lab=vss}
-C {lab_pin.sym} 2020 2700 0 0 {name=l210 lab=vss}
-C {nfet.sym} 0 3000 0 0 {name=NVp1 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 20 2970 0 0 {name=l211 lab=selp1_b}
-C {lab_pin.sym} -20 3000 0 0 {name=l212 lab=intp}
-C {lab_pin.sym} 20 3030 0 0 {name=l213 lab=selp1_b_source}
-C {lab_pin.sym} 20 3000 0 0 {name=l214 lab=vss}
-C {res.sym} 400 3000 0 0 {name=RVp1 value="\{1k*rscale\}"}
-C {lab_pin.sym} 400 2970 0 0 {name=l215 lab=selp1_b}
-C {lab_pin.sym} 400 3030 0 0 {name=l216 lab=selp1_b_source}
+C {nfet.sym} 0 3000 0 0 {name=NVp1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 2970 0 0 {name=l613 lab=intn}
+C {lab_pin.sym} -20 3000 0 0 {name=l614 lab=selp1}
+C {lab_pin.sym} 20 3030 0 0 {name=l615 lab=trimp1_top}
+C {lab_pin.sym} 20 3000 0 0 {name=l616 lab=vss}
+C {nfet.sym} 1600 2700 0 0 {name=NWp1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1620 2670 0 0 {name=l617 lab=trimp1_top}
+C {lab_pin.sym} 1580 2700 0 0 {name=l618 lab=selp1}
+C {lab_pin.sym} 1620 2730 0 0 {name=l619 lab=trimp1_bottom}
+C {lab_pin.sym} 1620 2700 0 0 {name=l620 lab=vss}
+C {nfet.sym} 2000 2700 0 0 {name=NXp1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2020 2670 0 0 {name=l621 lab=trimp1_bottom}
+C {lab_pin.sym} 1980 2700 0 0 {name=l622 lab=selp1}
+C {lab_pin.sym} 2020 2730 0 0 {name=l623 lab=tail}
+C {lab_pin.sym} 2020 2700 0 0 {name=l624 lab=vss}
 C {pfet.sym} 800 3000 0 0 {name=NAp2 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 820 2970 0 0 {name=l217 lab=vdd}
 C {lab_pin.sym} 780 3000 0 0 {name=l218 lab=trim2_b}
@@ -327,24 +287,21 @@ C {lab_pin.sym} 2020 2970 0 0 {name=l229 lab=selp2}
 C {lab_pin.sym} 1980 3000 0 0 {name=l230 lab=sign_b}
 C {lab_pin.sym} 2020 3030 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 2020 3000 0 0 {name=l232 lab=vss}
-C {pfet.sym} 0 3300 0 0 {name=NEp2 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 20 3270 0 0 {name=l233 lab=vdd}
-C {lab_pin.sym} -20 3300 0 0 {name=l234 lab=selp2}
-C {lab_pin.sym} 20 3330 0 0 {name=l235 lab=selp2_b}
-C {lab_pin.sym} 20 3300 0 0 {name=l236 lab=vdd}
-C {nfet.sym} 400 3300 0 0 {name=NFp2 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 420 3270 0 0 {name=l237 lab=selp2_b}
-C {lab_pin.sym} 380 3300 0 0 {name=l238 lab=selp2}
-C {lab_pin.sym} 420 3330 0 0 {name=l239 lab=vss}
-C {lab_pin.sym} 420 3300 0 0 {name=l240 lab=vss}
-C {nfet.sym} 800 3300 0 0 {name=NVp2 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 820 3270 0 0 {name=l241 lab=selp2_b}
-C {lab_pin.sym} 780 3300 0 0 {name=l242 lab=intp}
-C {lab_pin.sym} 820 3330 0 0 {name=l243 lab=selp2_b_source}
-C {lab_pin.sym} 820 3300 0 0 {name=l244 lab=vss}
-C {res.sym} 1200 3300 0 0 {name=RVp2 value="\{1k*rscale\}"}
-C {lab_pin.sym} 1200 3270 0 0 {name=l245 lab=selp2_b}
-C {lab_pin.sym} 1200 3330 0 0 {name=l246 lab=selp2_b_source}
+C {nfet.sym} 800 3300 0 0 {name=NVp2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 820 3270 0 0 {name=l625 lab=intn}
+C {lab_pin.sym} 780 3300 0 0 {name=l626 lab=selp2}
+C {lab_pin.sym} 820 3330 0 0 {name=l627 lab=trimp2_top}
+C {lab_pin.sym} 820 3300 0 0 {name=l628 lab=vss}
+C {nfet.sym} 0 3300 0 0 {name=NWp2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 20 3270 0 0 {name=l629 lab=trimp2_top}
+C {lab_pin.sym} -20 3300 0 0 {name=l630 lab=selp2}
+C {lab_pin.sym} 20 3330 0 0 {name=l631 lab=trimp2_bottom}
+C {lab_pin.sym} 20 3300 0 0 {name=l632 lab=vss}
+C {nfet.sym} 400 3300 0 0 {name=NXp2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 420 3270 0 0 {name=l633 lab=trimp2_bottom}
+C {lab_pin.sym} 380 3300 0 0 {name=l634 lab=selp2}
+C {lab_pin.sym} 420 3330 0 0 {name=l635 lab=tail}
+C {lab_pin.sym} 420 3300 0 0 {name=l636 lab=vss}
 C {pfet.sym} 1600 3300 0 0 {name=NAp3 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1620 3270 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 1580 3300 0 0 {name=l248 lab=trim3_b}
@@ -365,24 +322,21 @@ C {lab_pin.sym} 420 3570 0 0 {name=l259 lab=selp3}
 C {lab_pin.sym} 380 3600 0 0 {name=l260 lab=sign_b}
 C {lab_pin.sym} 420 3630 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 420 3600 0 0 {name=l262 lab=vss}
-C {pfet.sym} 800 3600 0 0 {name=NEp3 model=pmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 820 3570 0 0 {name=l263 lab=vdd}
-C {lab_pin.sym} 780 3600 0 0 {name=l264 lab=selp3}
-C {lab_pin.sym} 820 3630 0 0 {name=l265 lab=selp3_b}
-C {lab_pin.sym} 820 3600 0 0 {name=l266 lab=vdd}
-C {nfet.sym} 1200 3600 0 0 {name=NFp3 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 1220 3570 0 0 {name=l267 lab=selp3_b}
-C {lab_pin.sym} 1180 3600 0 0 {name=l268 lab=selp3}
-C {lab_pin.sym} 1220 3630 0 0 {name=l269 lab=vss}
-C {lab_pin.sym} 1220 3600 0 0 {name=l270 lab=vss}
-C {nfet.sym} 1600 3600 0 0 {name=NVp3 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 1620 3570 0 0 {name=l271 lab=selp3_b}
-C {lab_pin.sym} 1580 3600 0 0 {name=l272 lab=intp}
-C {lab_pin.sym} 1620 3630 0 0 {name=l273 lab=selp3_b_source}
-C {lab_pin.sym} 1620 3600 0 0 {name=l274 lab=vss}
-C {res.sym} 2000 3600 0 0 {name=RVp3 value="\{1k*rscale\}"}
-C {lab_pin.sym} 2000 3570 0 0 {name=l275 lab=selp3_b}
-C {lab_pin.sym} 2000 3630 0 0 {name=l276 lab=selp3_b_source}
+C {nfet.sym} 1600 3600 0 0 {name=NVp3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 1620 3570 0 0 {name=l637 lab=intn}
+C {lab_pin.sym} 1580 3600 0 0 {name=l638 lab=selp3}
+C {lab_pin.sym} 1620 3630 0 0 {name=l639 lab=trimp3_top}
+C {lab_pin.sym} 1620 3600 0 0 {name=l640 lab=vss}
+C {nfet.sym} 800 3600 0 0 {name=NWp3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 820 3570 0 0 {name=l641 lab=trimp3_top}
+C {lab_pin.sym} 780 3600 0 0 {name=l642 lab=selp3}
+C {lab_pin.sym} 820 3630 0 0 {name=l643 lab=trimp3_bottom}
+C {lab_pin.sym} 820 3600 0 0 {name=l644 lab=vss}
+C {nfet.sym} 1200 3600 0 0 {name=NXp3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 1220 3570 0 0 {name=l645 lab=trimp3_bottom}
+C {lab_pin.sym} 1180 3600 0 0 {name=l646 lab=selp3}
+C {lab_pin.sym} 1220 3630 0 0 {name=l647 lab=tail}
+C {lab_pin.sym} 1220 3600 0 0 {name=l648 lab=vss}
 C {pfet.sym} 0 3900 0 0 {name=NAn0 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 3870 0 0 {name=l277 lab=vdd}
 C {lab_pin.sym} -20 3900 0 0 {name=l278 lab=trim0_b}
@@ -403,24 +357,21 @@ C {lab_pin.sym} 1220 3870 0 0 {name=l289 lab=seln0}
 C {lab_pin.sym} 1180 3900 0 0 {name=l290 lab=trim4}
 C {lab_pin.sym} 1220 3930 0 0 {name=l291 lab=vss}
 C {lab_pin.sym} 1220 3900 0 0 {name=l292 lab=vss}
-C {pfet.sym} 1600 3900 0 0 {name=NEn0 model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1620 3870 0 0 {name=l293 lab=vdd}
-C {lab_pin.sym} 1580 3900 0 0 {name=l294 lab=seln0}
-C {lab_pin.sym} 1620 3930 0 0 {name=l295 lab=seln0_b}
-C {lab_pin.sym} 1620 3900 0 0 {name=l296 lab=vdd}
-C {nfet.sym} 2000 3900 0 0 {name=NFn0 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 2020 3870 0 0 {name=l297 lab=seln0_b}
-C {lab_pin.sym} 1980 3900 0 0 {name=l298 lab=seln0}
-C {lab_pin.sym} 2020 3930 0 0 {name=l299 lab=vss}
-C {lab_pin.sym} 2020 3900 0 0 {name=l300 lab=vss}
-C {nfet.sym} 0 4200 0 0 {name=NVn0 model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 20 4170 0 0 {name=l301 lab=seln0_b}
-C {lab_pin.sym} -20 4200 0 0 {name=l302 lab=intn}
-C {lab_pin.sym} 20 4230 0 0 {name=l303 lab=seln0_b_source}
-C {lab_pin.sym} 20 4200 0 0 {name=l304 lab=vss}
-C {res.sym} 400 4200 0 0 {name=RVn0 value="\{1k*rscale\}"}
-C {lab_pin.sym} 400 4170 0 0 {name=l305 lab=seln0_b}
-C {lab_pin.sym} 400 4230 0 0 {name=l306 lab=seln0_b_source}
+C {nfet.sym} 0 4200 0 0 {name=NVn0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 4170 0 0 {name=l649 lab=intp}
+C {lab_pin.sym} -20 4200 0 0 {name=l650 lab=seln0}
+C {lab_pin.sym} 20 4230 0 0 {name=l651 lab=trimn0_top}
+C {lab_pin.sym} 20 4200 0 0 {name=l652 lab=vss}
+C {nfet.sym} 1600 3900 0 0 {name=NWn0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1620 3870 0 0 {name=l653 lab=trimn0_top}
+C {lab_pin.sym} 1580 3900 0 0 {name=l654 lab=seln0}
+C {lab_pin.sym} 1620 3930 0 0 {name=l655 lab=trimn0_bottom}
+C {lab_pin.sym} 1620 3900 0 0 {name=l656 lab=vss}
+C {nfet.sym} 2000 3900 0 0 {name=NXn0 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 2020 3870 0 0 {name=l657 lab=trimn0_bottom}
+C {lab_pin.sym} 1980 3900 0 0 {name=l658 lab=seln0}
+C {lab_pin.sym} 2020 3930 0 0 {name=l659 lab=tail}
+C {lab_pin.sym} 2020 3900 0 0 {name=l660 lab=vss}
 C {pfet.sym} 800 4200 0 0 {name=NAn1 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 820 4170 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 780 4200 0 0 {name=l308 lab=trim1_b}
@@ -441,24 +392,21 @@ C {lab_pin.sym} 2020 4170 0 0 {name=l319 lab=seln1}
 C {lab_pin.sym} 1980 4200 0 0 {name=l320 lab=trim4}
 C {lab_pin.sym} 2020 4230 0 0 {name=l321 lab=vss}
 C {lab_pin.sym} 2020 4200 0 0 {name=l322 lab=vss}
-C {pfet.sym} 0 4500 0 0 {name=NEn1 model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 20 4470 0 0 {name=l323 lab=vdd}
-C {lab_pin.sym} -20 4500 0 0 {name=l324 lab=seln1}
-C {lab_pin.sym} 20 4530 0 0 {name=l325 lab=seln1_b}
-C {lab_pin.sym} 20 4500 0 0 {name=l326 lab=vdd}
-C {nfet.sym} 400 4500 0 0 {name=NFn1 model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 420 4470 0 0 {name=l327 lab=seln1_b}
-C {lab_pin.sym} 380 4500 0 0 {name=l328 lab=seln1}
-C {lab_pin.sym} 420 4530 0 0 {name=l329 lab=vss}
-C {lab_pin.sym} 420 4500 0 0 {name=l330 lab=vss}
-C {nfet.sym} 800 4500 0 0 {name=NVn1 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 820 4470 0 0 {name=l331 lab=seln1_b}
-C {lab_pin.sym} 780 4500 0 0 {name=l332 lab=intn}
-C {lab_pin.sym} 820 4530 0 0 {name=l333 lab=seln1_b_source}
-C {lab_pin.sym} 820 4500 0 0 {name=l334 lab=vss}
-C {res.sym} 1200 4500 0 0 {name=RVn1 value="\{1k*rscale\}"}
-C {lab_pin.sym} 1200 4470 0 0 {name=l335 lab=seln1_b}
-C {lab_pin.sym} 1200 4530 0 0 {name=l336 lab=seln1_b_source}
+C {nfet.sym} 800 4500 0 0 {name=NVn1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 820 4470 0 0 {name=l661 lab=intp}
+C {lab_pin.sym} 780 4500 0 0 {name=l662 lab=seln1}
+C {lab_pin.sym} 820 4530 0 0 {name=l663 lab=trimn1_top}
+C {lab_pin.sym} 820 4500 0 0 {name=l664 lab=vss}
+C {nfet.sym} 0 4500 0 0 {name=NWn1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 4470 0 0 {name=l665 lab=trimn1_top}
+C {lab_pin.sym} -20 4500 0 0 {name=l666 lab=seln1}
+C {lab_pin.sym} 20 4530 0 0 {name=l667 lab=trimn1_bottom}
+C {lab_pin.sym} 20 4500 0 0 {name=l668 lab=vss}
+C {nfet.sym} 400 4500 0 0 {name=NXn1 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 420 4470 0 0 {name=l669 lab=trimn1_bottom}
+C {lab_pin.sym} 380 4500 0 0 {name=l670 lab=seln1}
+C {lab_pin.sym} 420 4530 0 0 {name=l671 lab=tail}
+C {lab_pin.sym} 420 4500 0 0 {name=l672 lab=vss}
 C {pfet.sym} 1600 4500 0 0 {name=NAn2 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1620 4470 0 0 {name=l337 lab=vdd}
 C {lab_pin.sym} 1580 4500 0 0 {name=l338 lab=trim2_b}
@@ -479,24 +427,21 @@ C {lab_pin.sym} 420 4770 0 0 {name=l349 lab=seln2}
 C {lab_pin.sym} 380 4800 0 0 {name=l350 lab=trim4}
 C {lab_pin.sym} 420 4830 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 420 4800 0 0 {name=l352 lab=vss}
-C {pfet.sym} 800 4800 0 0 {name=NEn2 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 820 4770 0 0 {name=l353 lab=vdd}
-C {lab_pin.sym} 780 4800 0 0 {name=l354 lab=seln2}
-C {lab_pin.sym} 820 4830 0 0 {name=l355 lab=seln2_b}
-C {lab_pin.sym} 820 4800 0 0 {name=l356 lab=vdd}
-C {nfet.sym} 1200 4800 0 0 {name=NFn2 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 1220 4770 0 0 {name=l357 lab=seln2_b}
-C {lab_pin.sym} 1180 4800 0 0 {name=l358 lab=seln2}
-C {lab_pin.sym} 1220 4830 0 0 {name=l359 lab=vss}
-C {lab_pin.sym} 1220 4800 0 0 {name=l360 lab=vss}
-C {nfet.sym} 1600 4800 0 0 {name=NVn2 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 1620 4770 0 0 {name=l361 lab=seln2_b}
-C {lab_pin.sym} 1580 4800 0 0 {name=l362 lab=intn}
-C {lab_pin.sym} 1620 4830 0 0 {name=l363 lab=seln2_b_source}
-C {lab_pin.sym} 1620 4800 0 0 {name=l364 lab=vss}
-C {res.sym} 2000 4800 0 0 {name=RVn2 value="\{1k*rscale\}"}
-C {lab_pin.sym} 2000 4770 0 0 {name=l365 lab=seln2_b}
-C {lab_pin.sym} 2000 4830 0 0 {name=l366 lab=seln2_b_source}
+C {nfet.sym} 1600 4800 0 0 {name=NVn2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 1620 4770 0 0 {name=l673 lab=intp}
+C {lab_pin.sym} 1580 4800 0 0 {name=l674 lab=seln2}
+C {lab_pin.sym} 1620 4830 0 0 {name=l675 lab=trimn2_top}
+C {lab_pin.sym} 1620 4800 0 0 {name=l676 lab=vss}
+C {nfet.sym} 800 4800 0 0 {name=NWn2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 820 4770 0 0 {name=l677 lab=trimn2_top}
+C {lab_pin.sym} 780 4800 0 0 {name=l678 lab=seln2}
+C {lab_pin.sym} 820 4830 0 0 {name=l679 lab=trimn2_bottom}
+C {lab_pin.sym} 820 4800 0 0 {name=l680 lab=vss}
+C {nfet.sym} 1200 4800 0 0 {name=NXn2 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 1220 4770 0 0 {name=l681 lab=trimn2_bottom}
+C {lab_pin.sym} 1180 4800 0 0 {name=l682 lab=seln2}
+C {lab_pin.sym} 1220 4830 0 0 {name=l683 lab=tail}
+C {lab_pin.sym} 1220 4800 0 0 {name=l684 lab=vss}
 C {pfet.sym} 0 5100 0 0 {name=NAn3 model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 5070 0 0 {name=l367 lab=vdd}
 C {lab_pin.sym} -20 5100 0 0 {name=l368 lab=trim3_b}
@@ -517,34 +462,25 @@ C {lab_pin.sym} 1220 5070 0 0 {name=l379 lab=seln3}
 C {lab_pin.sym} 1180 5100 0 0 {name=l380 lab=trim4}
 C {lab_pin.sym} 1220 5130 0 0 {name=l381 lab=vss}
 C {lab_pin.sym} 1220 5100 0 0 {name=l382 lab=vss}
-C {pfet.sym} 1600 5100 0 0 {name=NEn3 model=pmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 1620 5070 0 0 {name=l383 lab=vdd}
-C {lab_pin.sym} 1580 5100 0 0 {name=l384 lab=seln3}
-C {lab_pin.sym} 1620 5130 0 0 {name=l385 lab=seln3_b}
-C {lab_pin.sym} 1620 5100 0 0 {name=l386 lab=vdd}
-C {nfet.sym} 2000 5100 0 0 {name=NFn3 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 2020 5070 0 0 {name=l387 lab=seln3_b}
-C {lab_pin.sym} 1980 5100 0 0 {name=l388 lab=seln3}
-C {lab_pin.sym} 2020 5130 0 0 {name=l389 lab=vss}
-C {lab_pin.sym} 2020 5100 0 0 {name=l390 lab=vss}
-C {nfet.sym} 0 5400 0 0 {name=NVn3 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 20 5370 0 0 {name=l391 lab=seln3_b}
-C {lab_pin.sym} -20 5400 0 0 {name=l392 lab=intn}
-C {lab_pin.sym} 20 5430 0 0 {name=l393 lab=seln3_b_source}
-C {lab_pin.sym} 20 5400 0 0 {name=l394 lab=vss}
-C {res.sym} 400 5400 0 0 {name=RVn3 value="\{1k*rscale\}"}
-C {lab_pin.sym} 400 5370 0 0 {name=l395 lab=seln3_b}
-C {lab_pin.sym} 400 5430 0 0 {name=l396 lab=seln3_b_source}
+C {nfet.sym} 0 5400 0 0 {name=NVn3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 20 5370 0 0 {name=l685 lab=intp}
+C {lab_pin.sym} -20 5400 0 0 {name=l686 lab=seln3}
+C {lab_pin.sym} 20 5430 0 0 {name=l687 lab=trimn3_top}
+C {lab_pin.sym} 20 5400 0 0 {name=l688 lab=vss}
+C {nfet.sym} 1600 5100 0 0 {name=NWn3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 1620 5070 0 0 {name=l689 lab=trimn3_top}
+C {lab_pin.sym} 1580 5100 0 0 {name=l690 lab=seln3}
+C {lab_pin.sym} 1620 5130 0 0 {name=l691 lab=trimn3_bottom}
+C {lab_pin.sym} 1620 5100 0 0 {name=l692 lab=vss}
+C {nfet.sym} 2000 5100 0 0 {name=NXn3 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 2020 5070 0 0 {name=l693 lab=trimn3_bottom}
+C {lab_pin.sym} 1980 5100 0 0 {name=l694 lab=seln3}
+C {lab_pin.sym} 2020 5130 0 0 {name=l695 lab=tail}
+C {lab_pin.sym} 2020 5100 0 0 {name=l696 lab=vss}
 T {wire loads} -20 5670 0 0 0.3 0.3 {}
-C {capa.sym} 0 5800 0 0 {name=CW0 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 5770 0 0 {name=l397 lab=clock_b}
-C {lab_pin.sym} 0 5830 0 0 {name=l398 lab=vss}
 C {capa.sym} 160 5800 0 0 {name=CW1 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 160 5770 0 0 {name=l399 lab=clock}
+C {lab_pin.sym} 160 5770 0 0 {name=l399 lab=ck}
 C {lab_pin.sym} 160 5830 0 0 {name=l400 lab=vss}
-C {capa.sym} 320 5800 0 0 {name=CW2 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 5770 0 0 {name=l401 lab=gate_mid}
-C {lab_pin.sym} 320 5830 0 0 {name=l402 lab=vss}
 C {capa.sym} 480 5800 0 0 {name=CW3 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 480 5770 0 0 {name=l403 lab=outp}
 C {lab_pin.sym} 480 5830 0 0 {name=l404 lab=vss}
@@ -573,97 +509,97 @@ C {capa.sym} 160 5960 0 0 {name=CW11 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 160 5930 0 0 {name=l419 lab=selp0}
 C {lab_pin.sym} 160 5990 0 0 {name=l420 lab=vss}
 C {capa.sym} 320 5960 0 0 {name=CW12 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 5930 0 0 {name=l421 lab=selp0_b}
+C {lab_pin.sym} 320 5930 0 0 {name=l421 lab=trimp0_top}
 C {lab_pin.sym} 320 5990 0 0 {name=l422 lab=vss}
 C {capa.sym} 480 5960 0 0 {name=CW13 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 480 5930 0 0 {name=l423 lab=selp0_mid}
 C {lab_pin.sym} 480 5990 0 0 {name=l424 lab=vss}
 C {capa.sym} 640 5960 0 0 {name=CW14 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 5930 0 0 {name=l425 lab=selp0_b_source}
+C {lab_pin.sym} 640 5930 0 0 {name=l425 lab=trimp0_bottom}
 C {lab_pin.sym} 640 5990 0 0 {name=l426 lab=vss}
 C {capa.sym} 800 5960 0 0 {name=CW15 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 800 5930 0 0 {name=l427 lab=selp1}
 C {lab_pin.sym} 800 5990 0 0 {name=l428 lab=vss}
 C {capa.sym} 960 5960 0 0 {name=CW16 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 960 5930 0 0 {name=l429 lab=selp1_b}
+C {lab_pin.sym} 960 5930 0 0 {name=l429 lab=trimp1_top}
 C {lab_pin.sym} 960 5990 0 0 {name=l430 lab=vss}
 C {capa.sym} 1120 5960 0 0 {name=CW17 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1120 5930 0 0 {name=l431 lab=selp1_mid}
 C {lab_pin.sym} 1120 5990 0 0 {name=l432 lab=vss}
 C {capa.sym} 1280 5960 0 0 {name=CW18 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1280 5930 0 0 {name=l433 lab=selp1_b_source}
+C {lab_pin.sym} 1280 5930 0 0 {name=l433 lab=trimp1_bottom}
 C {lab_pin.sym} 1280 5990 0 0 {name=l434 lab=vss}
 C {capa.sym} 1440 5960 0 0 {name=CW19 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1440 5930 0 0 {name=l435 lab=selp2}
 C {lab_pin.sym} 1440 5990 0 0 {name=l436 lab=vss}
 C {capa.sym} 0 6120 0 0 {name=CW20 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 6090 0 0 {name=l437 lab=selp2_b}
+C {lab_pin.sym} 0 6090 0 0 {name=l437 lab=trimp2_top}
 C {lab_pin.sym} 0 6150 0 0 {name=l438 lab=vss}
 C {capa.sym} 160 6120 0 0 {name=CW21 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 160 6090 0 0 {name=l439 lab=selp2_mid}
 C {lab_pin.sym} 160 6150 0 0 {name=l440 lab=vss}
 C {capa.sym} 320 6120 0 0 {name=CW22 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 6090 0 0 {name=l441 lab=selp2_b_source}
+C {lab_pin.sym} 320 6090 0 0 {name=l441 lab=trimp2_bottom}
 C {lab_pin.sym} 320 6150 0 0 {name=l442 lab=vss}
 C {capa.sym} 480 6120 0 0 {name=CW23 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 480 6090 0 0 {name=l443 lab=selp3}
 C {lab_pin.sym} 480 6150 0 0 {name=l444 lab=vss}
 C {capa.sym} 640 6120 0 0 {name=CW24 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 6090 0 0 {name=l445 lab=selp3_b}
+C {lab_pin.sym} 640 6090 0 0 {name=l445 lab=trimp3_top}
 C {lab_pin.sym} 640 6150 0 0 {name=l446 lab=vss}
 C {capa.sym} 800 6120 0 0 {name=CW25 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 800 6090 0 0 {name=l447 lab=selp3_mid}
 C {lab_pin.sym} 800 6150 0 0 {name=l448 lab=vss}
 C {capa.sym} 960 6120 0 0 {name=CW26 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 960 6090 0 0 {name=l449 lab=selp3_b_source}
+C {lab_pin.sym} 960 6090 0 0 {name=l449 lab=trimp3_bottom}
 C {lab_pin.sym} 960 6150 0 0 {name=l450 lab=vss}
 C {capa.sym} 1120 6120 0 0 {name=CW27 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1120 6090 0 0 {name=l451 lab=seln0}
 C {lab_pin.sym} 1120 6150 0 0 {name=l452 lab=vss}
 C {capa.sym} 1280 6120 0 0 {name=CW28 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1280 6090 0 0 {name=l453 lab=seln0_b}
+C {lab_pin.sym} 1280 6090 0 0 {name=l453 lab=trimn0_top}
 C {lab_pin.sym} 1280 6150 0 0 {name=l454 lab=vss}
 C {capa.sym} 1440 6120 0 0 {name=CW29 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1440 6090 0 0 {name=l455 lab=seln0_mid}
 C {lab_pin.sym} 1440 6150 0 0 {name=l456 lab=vss}
 C {capa.sym} 0 6280 0 0 {name=CW30 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 6250 0 0 {name=l457 lab=seln0_b_source}
+C {lab_pin.sym} 0 6250 0 0 {name=l457 lab=trimn0_bottom}
 C {lab_pin.sym} 0 6310 0 0 {name=l458 lab=vss}
 C {capa.sym} 160 6280 0 0 {name=CW31 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 160 6250 0 0 {name=l459 lab=seln1}
 C {lab_pin.sym} 160 6310 0 0 {name=l460 lab=vss}
 C {capa.sym} 320 6280 0 0 {name=CW32 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 6250 0 0 {name=l461 lab=seln1_b}
+C {lab_pin.sym} 320 6250 0 0 {name=l461 lab=trimn1_top}
 C {lab_pin.sym} 320 6310 0 0 {name=l462 lab=vss}
 C {capa.sym} 480 6280 0 0 {name=CW33 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 480 6250 0 0 {name=l463 lab=seln1_mid}
 C {lab_pin.sym} 480 6310 0 0 {name=l464 lab=vss}
 C {capa.sym} 640 6280 0 0 {name=CW34 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 640 6250 0 0 {name=l465 lab=seln1_b_source}
+C {lab_pin.sym} 640 6250 0 0 {name=l465 lab=trimn1_bottom}
 C {lab_pin.sym} 640 6310 0 0 {name=l466 lab=vss}
 C {capa.sym} 800 6280 0 0 {name=CW35 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 800 6250 0 0 {name=l467 lab=seln2}
 C {lab_pin.sym} 800 6310 0 0 {name=l468 lab=vss}
 C {capa.sym} 960 6280 0 0 {name=CW36 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 960 6250 0 0 {name=l469 lab=seln2_b}
+C {lab_pin.sym} 960 6250 0 0 {name=l469 lab=trimn2_top}
 C {lab_pin.sym} 960 6310 0 0 {name=l470 lab=vss}
 C {capa.sym} 1120 6280 0 0 {name=CW37 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1120 6250 0 0 {name=l471 lab=seln2_mid}
 C {lab_pin.sym} 1120 6310 0 0 {name=l472 lab=vss}
 C {capa.sym} 1280 6280 0 0 {name=CW38 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 1280 6250 0 0 {name=l473 lab=seln2_b_source}
+C {lab_pin.sym} 1280 6250 0 0 {name=l473 lab=trimn2_bottom}
 C {lab_pin.sym} 1280 6310 0 0 {name=l474 lab=vss}
 C {capa.sym} 1440 6280 0 0 {name=CW39 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1440 6250 0 0 {name=l475 lab=seln3}
 C {lab_pin.sym} 1440 6310 0 0 {name=l476 lab=vss}
 C {capa.sym} 0 6440 0 0 {name=CW40 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 0 6410 0 0 {name=l477 lab=seln3_b}
+C {lab_pin.sym} 0 6410 0 0 {name=l477 lab=trimn3_top}
 C {lab_pin.sym} 0 6470 0 0 {name=l478 lab=vss}
 C {capa.sym} 160 6440 0 0 {name=CW41 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 160 6410 0 0 {name=l479 lab=seln3_mid}
 C {lab_pin.sym} 160 6470 0 0 {name=l480 lab=vss}
 C {capa.sym} 320 6440 0 0 {name=CW42 value="\{0.15f*wire_scale\}"}
-C {lab_pin.sym} 320 6410 0 0 {name=l481 lab=seln3_b_source}
+C {lab_pin.sym} 320 6410 0 0 {name=l481 lab=trimn3_bottom}
 C {lab_pin.sym} 320 6470 0 0 {name=l482 lab=vss}
 C {capa.sym} 480 6440 0 0 {name=CW43 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 480 6410 0 0 {name=l483 lab=trim0_b}

@@ -1,15 +1,14 @@
 * 2:8 demux with its 8 -> 4 -> 2 GHz dividers and the 500 MHz word clock
 
-.subckt demux28 d0 d180 ckdiv ck0 ck180 en data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss
-
-* ck0 and ck180 are not used. Every sampling clock is divided from ckdiv, which is in phase
-* with ck0 and keeps running in idle, so the word alignment survives idle.
+.subckt demux28 d0 d180 ckdiv en data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss
 
 * dividers, never gated
 * qm of a div2 follows q by half an input period, so c4m is c4 delayed by 62.5 ps and c2m is
 * c2 delayed by 125 ps.
 xdiv4 ckdiv c4 c4b c4m c4mb vdd vss div2
-xdiv2 c4 c2 c2b c2m c2mb vdd vss div2
+* The 2 GHz divider runs on c4mb, which rises 62.5 ps before c4. Every 2 GHz phase moves
+* with it, so the second rank samples nearer the middle of the first rank's outputs.
+xdiv2 c4mb c2 c2b c2m c2mb vdd vss div2
 
 * 500 MHz from a two-stage Johnson counter on c2, so its edges sit one flip-flop delay after c2's
 xjohnson1 j2b c2 j1 j1b vdd vss dff
@@ -19,9 +18,9 @@ xjohnson2 j1 c2 j2 j2b vdd vss dff
 xout2g c2 vdd clk_2g vdd vss demux_ckgate
 xout500m j2 vdd clk_500m vdd vss demux_ckgate
 
-* first rank at 4 GHz, gated
-* d0 changes about 35 ps after a ck0 edge, so it is sampled on c4m and c4mb, half an 8 GHz period
-* after the edge. d180 is sampled on c4 and c4b for the same reason.
+* first rank at 4 GHz
+* d0 changes shortly after a ck0 edge, so it is sampled on c4m and c4mb, half an 8 GHz period
+* later. d180 is sampled on c4 and c4b for the same reason.
 xgate_a c4m en ck_a vdd vss demux_ckgate
 xgate_b c4b en ck_b vdd vss demux_ckgate
 xgate_c c4mb en ck_c vdd vss demux_ckgate
@@ -31,33 +30,31 @@ xrank1_b d180 ck_b s_b s_bb vdd vss dff
 xrank1_c d0 ck_c s_c s_cb vdd vss dff
 xrank1_e d180 ck_e s_e s_eb vdd vss dff
 
-* second rank at 2 GHz, gated
-* s_a and s_b hold consecutive bits (d0 then d180) and are sampled together on c2 and c2b;
-* s_c and s_e are the next pair and go on c2m and c2mb.
+* second rank at 2 GHz
+* Each pair holds a d0 bit and the d180 bit after it. In time order the pairs are taken on
+* ck_375, ck_0, ck_125 and ck_250, which is also the output clock.
 xgate_0 c2 en ck_0 vdd vss demux_ckgate
 xgate_250 c2b en ck_250 vdd vss demux_ckgate
 xgate_125 c2m en ck_125 vdd vss demux_ckgate
 xgate_375 c2mb en ck_375 vdd vss demux_ckgate
-xrank2_a0 s_a ck_0 t_a0 t_a0b vdd vss dff
-xrank2_b0 s_b ck_0 t_b0 t_b0b vdd vss dff
-xrank2_a1 s_a ck_250 t_a1 t_a1b vdd vss dff
-xrank2_b1 s_b ck_250 t_b1 t_b1b vdd vss dff
-xrank2_c0 s_c ck_125 t_c0 t_c0b vdd vss dff
-xrank2_e0 s_e ck_125 t_e0 t_e0b vdd vss dff
 xrank2_c1 s_c ck_375 t_c1 t_c1b vdd vss dff
 xrank2_e1 s_e ck_375 t_e1 t_e1b vdd vss dff
+xrank2_a0 s_a ck_0 t_a0 t_a0b vdd vss dff
+xrank2_b0 s_b ck_0 t_b0 t_b0b vdd vss dff
+xrank2_c0 s_c ck_125 t_c0 t_c0b vdd vss dff
+xrank2_e0 s_e ck_125 t_e0 t_e0b vdd vss dff
+xrank2_a1 s_a ck_250 data6 data6b vdd vss dff
+xrank2_b1 s_b ck_250 data7 data7b vdd vss dff
 
-* output rank on c2b, so the word changes on the falling edge of clk_2g
-* The ck_250 pair of the second rank shares this clock net and is held for a full word, which
-* is a same-edge hold path, so both ranks must stay on one gate.
-xout0 t_a1 ck_250 data0 data0b vdd vss dff
-xout1 t_b1 ck_250 data1 data1b vdd vss dff
-xout2 t_c1 ck_250 data2 data2b vdd vss dff
-xout3 t_e1 ck_250 data3 data3b vdd vss dff
-xout4 t_a0 ck_250 data4 data4b vdd vss dff
-xout5 t_b0 ck_250 data5 data5b vdd vss dff
-xout6 t_c0 ck_250 data6 data6b vdd vss dff
-xout7 t_e0 ck_250 data7 data7b vdd vss dff
+* output rank on ck_250
+* The pair taken on ck_250 already changes on this edge, so it goes out without retiming and
+* is the newest pair of the word.
+xout0 t_c1 ck_250 data0 data0b vdd vss dff
+xout1 t_e1 ck_250 data1 data1b vdd vss dff
+xout2 t_a0 ck_250 data2 data2b vdd vss dff
+xout3 t_b0 ck_250 data3 data3b vdd vss dff
+xout4 t_c0 ck_250 data4 data4b vdd vss dff
+xout5 t_e0 ck_250 data5 data5b vdd vss dff
 
 * wire loads
 cw_c4 c4 vss {0.15f*wire_scale}
@@ -83,14 +80,12 @@ cw_ck_0 ck_0 vss {0.15f*wire_scale}
 cw_ck_250 ck_250 vss {0.15f*wire_scale}
 cw_ck_125 ck_125 vss {0.15f*wire_scale}
 cw_ck_375 ck_375 vss {0.15f*wire_scale}
-cw_t_a0 t_a0 vss {0.15f*wire_scale}
-cw_t_b0 t_b0 vss {0.15f*wire_scale}
-cw_t_a1 t_a1 vss {0.15f*wire_scale}
-cw_t_b1 t_b1 vss {0.15f*wire_scale}
-cw_t_c0 t_c0 vss {0.15f*wire_scale}
-cw_t_e0 t_e0 vss {0.15f*wire_scale}
 cw_t_c1 t_c1 vss {0.15f*wire_scale}
 cw_t_e1 t_e1 vss {0.15f*wire_scale}
+cw_t_a0 t_a0 vss {0.15f*wire_scale}
+cw_t_b0 t_b0 vss {0.15f*wire_scale}
+cw_t_c0 t_c0 vss {0.15f*wire_scale}
+cw_t_e0 t_e0 vss {0.15f*wire_scale}
 cw_data0 data0 vss {0.15f*wire_scale}
 cw_data1 data1 vss {0.15f*wire_scale}
 cw_data2 data2 vss {0.15f*wire_scale}

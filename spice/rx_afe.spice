@@ -16,11 +16,11 @@ xfront in iref
 
 * clocks and slicers
 xclk ckp ckn ck0 ck180 ckdiv en_clk vdd vss clkbuf
-xeven ctle_outp ctle_outn ck0 d0 d0b trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 en_clk vdd vss slicer
-xodd ctle_outp ctle_outn ck180 d180 d180b trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 en_clk vdd vss slicer
+xeven ctle_outp ctle_outn ck0 d0 d0b trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 vdd vss slicer
+xodd ctle_outp ctle_outn ck180 d180 d180b trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 vdd vss slicer
 
 * demux
-xdemux d0 d180 ckdiv ck0 ck180 en_clk data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss demux28
+xdemux d0 d180 ckdiv en_clk data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss demux28
 
 * wire loads between blocks
 cw_ctlep ctle_outp vss {0.15f*wire_scale}
