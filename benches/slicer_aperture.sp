@@ -3,7 +3,8 @@
 * A differential step of 100 mVppd crosses zero at a different time in each of ten cycles. The
 * sampling instant lies between the last step that still gives q = 1 and the first that gives
 * q = 0, measured at the slicer pins against ck0 at mid-rail. A coarse run finds the bracket and
-* a fine run splits it into steps of 0.78 ps.
+* a fine run steps by 1 ps from 1 ps before the bracket to 1 ps after it, so that a decision that
+* differs between runs at the bracket's edge cannot leave the fine run without a change.
 .param vcm={vdd-0.16}
 .param swing=0.1
 .param o0=0 o1=0 o2=0 o3=0 o4=0 o5=0 o6=0 o7=0 o8=0 o9=0
@@ -119,8 +120,8 @@ while pass <= 2
   end
   let before = first - 1
   let aperture = (crossings[before] + crossings[first])/2
-  let base = offsets[before]
-  let step = 7p/9
+  let base = offsets[before] - 1p
+  let step = 1p
   let pass = pass + 1
 end
 let aperture_ps = aperture*1e12

@@ -105,5 +105,8 @@ let offset_p15_mv = servo_p15*1000
 print offset_p15_mv
 let trim_step_mv = (servo_p15-servo_m15)*1000/30
 print trim_step_mv
+* the negative reach as a positive figure, for a row with a lower bound
+let trim_reach_negative_mv = -servo_m15*1000
+print trim_reach_negative_mv
 .endc
 .end

@@ -17,7 +17,7 @@ T {toggle, rising edge} -20 -360 0 0 0.25 0.25 {}
 C {pfet.sym} 0 -200 0 0 {name=NDP model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -200 2 0 {name=l2 lab=vdd}
-T {input stage fed from its own s3, so the flip-flop toggles} 40 -250 0 0 0.15 0.15 {}
+T {fed from its own s3, so it toggles. Two fins a pmos let x rise within 62.5 ps at ss} 40 -250 0 0 0.15 0.15 {}
 C {pfet.sym} 0 -120 0 0 {name=NCP1 model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 -120 2 0 {name=l3 lab=vdd}
 C {nfet.sym} 0 -40 0 0 {name=NDN model=nmos_lvt l=21n nfin=1}
@@ -131,7 +131,7 @@ N -60 180 -60 300 {lab=q}
 C {pfet.sym} 0 300 0 0 {name=NMDP model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 270 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 20 300 2 0 {name=l31 lab=vdd}
-T {transparent while ck is high} 40 250 0 0 0.15 0.15 {}
+T {dual of the toggle stage, transparent while ck is high. Two fins a device, as in the toggle} 40 250 0 0 0.15 0.15 {}
 C {nfet.sym} 0 380 0 0 {name=NMCN1 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 380 2 0 {name=l32 lab=vss}
 C {nfet.sym} 0 460 0 0 {name=NMDN model=nmos_lvt l=21n nfin=2}
@@ -151,7 +151,7 @@ N -40 380 -20 380 {lab=ck}
 C {pfet.sym} 200 300 0 0 {name=NMCP2 model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 220 270 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 220 300 2 0 {name=l38 lab=vdd}
-T {two stacked pmos pull my up after ck falls} 240 250 0 0 0.15 0.15 {}
+T {two stacked pmos of two fins pull my up within half an 8 GHz period at ss} 240 250 0 0 0.15 0.15 {}
 C {pfet.sym} 200 380 0 0 {name=NMXP model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 220 380 2 0 {name=l39 lab=vdd}
 C {nfet.sym} 200 460 0 0 {name=NMCN2 model=nmos_lvt l=21n nfin=2}
@@ -194,6 +194,7 @@ N 320 460 380 460 {lab=my}
 N 360 560 360 300 {lab=ck}
 N 360 300 380 300 {lab=ck}
 C {pfet.sym} 600 300 0 0 {name=NMQP model=pmos_lvt l=21n nfin=3}
+T {qm and qmb buffers sized as q and qb, for the same edge on every phase} 640 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 270 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 300 2 0 {name=l52 lab=vdd}
 C {nfet.sym} 600 380 0 0 {name=NMQN model=nmos_lvt l=21n nfin=3}

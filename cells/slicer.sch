@@ -216,15 +216,15 @@ C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=selp0}
 C {lab_pin.sym} 380 2400 0 0 {name=l170 lab=sign_b}
 C {lab_pin.sym} 420 2430 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l172 lab=vss}
-C {nfet.sym} 1600 2400 0 0 {name=NVp0 model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 1600 2400 0 0 {name=NVp0 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 1620 2370 0 0 {name=l601 lab=intn}
-C {lab_pin.sym} 1580 2400 0 0 {name=l602 lab=selp0}
+C {lab_pin.sym} 1580 2400 0 0 {name=l602 lab=vdd}
 C {lab_pin.sym} 1620 2430 0 0 {name=l603 lab=trimp0_top}
 C {lab_pin.sym} 1620 2400 0 0 {name=l604 lab=vss}
-T {three in series a bit: the stack conducts about a third of one device, so binary fins of 1 to 8 give a step near 1.8 mV} 1640 2330 0 0 0.2 0.2 {}
+T {three in series a bit, switched at the bottom. The upper two stay on with every code, so their nodes load intp and intn alike, and the top one has twice the fins, so a stack conducts about 0.4 of its switch} 1640 2330 0 0 0.2 0.2 {}
 C {nfet.sym} 800 2400 0 0 {name=NWp0 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 820 2370 0 0 {name=l605 lab=trimp0_top}
-C {lab_pin.sym} 780 2400 0 0 {name=l606 lab=selp0}
+C {lab_pin.sym} 780 2400 0 0 {name=l606 lab=vdd}
 C {lab_pin.sym} 820 2430 0 0 {name=l607 lab=trimp0_bottom}
 C {lab_pin.sym} 820 2400 0 0 {name=l608 lab=vss}
 C {nfet.sym} 1200 2400 0 0 {name=NXp0 model=nmos_lvt l=21n nfin=1}
@@ -252,14 +252,14 @@ C {lab_pin.sym} 1220 2670 0 0 {name=l199 lab=selp1}
 C {lab_pin.sym} 1180 2700 0 0 {name=l200 lab=sign_b}
 C {lab_pin.sym} 1220 2730 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1220 2700 0 0 {name=l202 lab=vss}
-C {nfet.sym} 0 3000 0 0 {name=NVp1 model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 0 3000 0 0 {name=NVp1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 2970 0 0 {name=l613 lab=intn}
-C {lab_pin.sym} -20 3000 0 0 {name=l614 lab=selp1}
+C {lab_pin.sym} -20 3000 0 0 {name=l614 lab=vdd}
 C {lab_pin.sym} 20 3030 0 0 {name=l615 lab=trimp1_top}
 C {lab_pin.sym} 20 3000 0 0 {name=l616 lab=vss}
 C {nfet.sym} 1600 2700 0 0 {name=NWp1 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 1620 2670 0 0 {name=l617 lab=trimp1_top}
-C {lab_pin.sym} 1580 2700 0 0 {name=l618 lab=selp1}
+C {lab_pin.sym} 1580 2700 0 0 {name=l618 lab=vdd}
 C {lab_pin.sym} 1620 2730 0 0 {name=l619 lab=trimp1_bottom}
 C {lab_pin.sym} 1620 2700 0 0 {name=l620 lab=vss}
 C {nfet.sym} 2000 2700 0 0 {name=NXp1 model=nmos_lvt l=21n nfin=2}
@@ -287,14 +287,14 @@ C {lab_pin.sym} 2020 2970 0 0 {name=l229 lab=selp2}
 C {lab_pin.sym} 1980 3000 0 0 {name=l230 lab=sign_b}
 C {lab_pin.sym} 2020 3030 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 2020 3000 0 0 {name=l232 lab=vss}
-C {nfet.sym} 800 3300 0 0 {name=NVp2 model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 800 3300 0 0 {name=NVp2 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 820 3270 0 0 {name=l625 lab=intn}
-C {lab_pin.sym} 780 3300 0 0 {name=l626 lab=selp2}
+C {lab_pin.sym} 780 3300 0 0 {name=l626 lab=vdd}
 C {lab_pin.sym} 820 3330 0 0 {name=l627 lab=trimp2_top}
 C {lab_pin.sym} 820 3300 0 0 {name=l628 lab=vss}
 C {nfet.sym} 0 3300 0 0 {name=NWp2 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 3270 0 0 {name=l629 lab=trimp2_top}
-C {lab_pin.sym} -20 3300 0 0 {name=l630 lab=selp2}
+C {lab_pin.sym} -20 3300 0 0 {name=l630 lab=vdd}
 C {lab_pin.sym} 20 3330 0 0 {name=l631 lab=trimp2_bottom}
 C {lab_pin.sym} 20 3300 0 0 {name=l632 lab=vss}
 C {nfet.sym} 400 3300 0 0 {name=NXp2 model=nmos_lvt l=21n nfin=4}
@@ -322,14 +322,14 @@ C {lab_pin.sym} 420 3570 0 0 {name=l259 lab=selp3}
 C {lab_pin.sym} 380 3600 0 0 {name=l260 lab=sign_b}
 C {lab_pin.sym} 420 3630 0 0 {name=l261 lab=vss}
 C {lab_pin.sym} 420 3600 0 0 {name=l262 lab=vss}
-C {nfet.sym} 1600 3600 0 0 {name=NVp3 model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 1600 3600 0 0 {name=NVp3 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1620 3570 0 0 {name=l637 lab=intn}
-C {lab_pin.sym} 1580 3600 0 0 {name=l638 lab=selp3}
+C {lab_pin.sym} 1580 3600 0 0 {name=l638 lab=vdd}
 C {lab_pin.sym} 1620 3630 0 0 {name=l639 lab=trimp3_top}
 C {lab_pin.sym} 1620 3600 0 0 {name=l640 lab=vss}
 C {nfet.sym} 800 3600 0 0 {name=NWp3 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 820 3570 0 0 {name=l641 lab=trimp3_top}
-C {lab_pin.sym} 780 3600 0 0 {name=l642 lab=selp3}
+C {lab_pin.sym} 780 3600 0 0 {name=l642 lab=vdd}
 C {lab_pin.sym} 820 3630 0 0 {name=l643 lab=trimp3_bottom}
 C {lab_pin.sym} 820 3600 0 0 {name=l644 lab=vss}
 C {nfet.sym} 1200 3600 0 0 {name=NXp3 model=nmos_lvt l=21n nfin=8}
@@ -357,14 +357,14 @@ C {lab_pin.sym} 1220 3870 0 0 {name=l289 lab=seln0}
 C {lab_pin.sym} 1180 3900 0 0 {name=l290 lab=trim4}
 C {lab_pin.sym} 1220 3930 0 0 {name=l291 lab=vss}
 C {lab_pin.sym} 1220 3900 0 0 {name=l292 lab=vss}
-C {nfet.sym} 0 4200 0 0 {name=NVn0 model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 0 4200 0 0 {name=NVn0 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 4170 0 0 {name=l649 lab=intp}
-C {lab_pin.sym} -20 4200 0 0 {name=l650 lab=seln0}
+C {lab_pin.sym} -20 4200 0 0 {name=l650 lab=vdd}
 C {lab_pin.sym} 20 4230 0 0 {name=l651 lab=trimn0_top}
 C {lab_pin.sym} 20 4200 0 0 {name=l652 lab=vss}
 C {nfet.sym} 1600 3900 0 0 {name=NWn0 model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1620 3870 0 0 {name=l653 lab=trimn0_top}
-C {lab_pin.sym} 1580 3900 0 0 {name=l654 lab=seln0}
+C {lab_pin.sym} 1580 3900 0 0 {name=l654 lab=vdd}
 C {lab_pin.sym} 1620 3930 0 0 {name=l655 lab=trimn0_bottom}
 C {lab_pin.sym} 1620 3900 0 0 {name=l656 lab=vss}
 C {nfet.sym} 2000 3900 0 0 {name=NXn0 model=nmos_lvt l=21n nfin=1}
@@ -392,14 +392,14 @@ C {lab_pin.sym} 2020 4170 0 0 {name=l319 lab=seln1}
 C {lab_pin.sym} 1980 4200 0 0 {name=l320 lab=trim4}
 C {lab_pin.sym} 2020 4230 0 0 {name=l321 lab=vss}
 C {lab_pin.sym} 2020 4200 0 0 {name=l322 lab=vss}
-C {nfet.sym} 800 4500 0 0 {name=NVn1 model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 800 4500 0 0 {name=NVn1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 820 4470 0 0 {name=l661 lab=intp}
-C {lab_pin.sym} 780 4500 0 0 {name=l662 lab=seln1}
+C {lab_pin.sym} 780 4500 0 0 {name=l662 lab=vdd}
 C {lab_pin.sym} 820 4530 0 0 {name=l663 lab=trimn1_top}
 C {lab_pin.sym} 820 4500 0 0 {name=l664 lab=vss}
 C {nfet.sym} 0 4500 0 0 {name=NWn1 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 4470 0 0 {name=l665 lab=trimn1_top}
-C {lab_pin.sym} -20 4500 0 0 {name=l666 lab=seln1}
+C {lab_pin.sym} -20 4500 0 0 {name=l666 lab=vdd}
 C {lab_pin.sym} 20 4530 0 0 {name=l667 lab=trimn1_bottom}
 C {lab_pin.sym} 20 4500 0 0 {name=l668 lab=vss}
 C {nfet.sym} 400 4500 0 0 {name=NXn1 model=nmos_lvt l=21n nfin=2}
@@ -427,14 +427,14 @@ C {lab_pin.sym} 420 4770 0 0 {name=l349 lab=seln2}
 C {lab_pin.sym} 380 4800 0 0 {name=l350 lab=trim4}
 C {lab_pin.sym} 420 4830 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 420 4800 0 0 {name=l352 lab=vss}
-C {nfet.sym} 1600 4800 0 0 {name=NVn2 model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 1600 4800 0 0 {name=NVn2 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 1620 4770 0 0 {name=l673 lab=intp}
-C {lab_pin.sym} 1580 4800 0 0 {name=l674 lab=seln2}
+C {lab_pin.sym} 1580 4800 0 0 {name=l674 lab=vdd}
 C {lab_pin.sym} 1620 4830 0 0 {name=l675 lab=trimn2_top}
 C {lab_pin.sym} 1620 4800 0 0 {name=l676 lab=vss}
 C {nfet.sym} 800 4800 0 0 {name=NWn2 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 820 4770 0 0 {name=l677 lab=trimn2_top}
-C {lab_pin.sym} 780 4800 0 0 {name=l678 lab=seln2}
+C {lab_pin.sym} 780 4800 0 0 {name=l678 lab=vdd}
 C {lab_pin.sym} 820 4830 0 0 {name=l679 lab=trimn2_bottom}
 C {lab_pin.sym} 820 4800 0 0 {name=l680 lab=vss}
 C {nfet.sym} 1200 4800 0 0 {name=NXn2 model=nmos_lvt l=21n nfin=4}
@@ -462,14 +462,14 @@ C {lab_pin.sym} 1220 5070 0 0 {name=l379 lab=seln3}
 C {lab_pin.sym} 1180 5100 0 0 {name=l380 lab=trim4}
 C {lab_pin.sym} 1220 5130 0 0 {name=l381 lab=vss}
 C {lab_pin.sym} 1220 5100 0 0 {name=l382 lab=vss}
-C {nfet.sym} 0 5400 0 0 {name=NVn3 model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 0 5400 0 0 {name=NVn3 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 20 5370 0 0 {name=l685 lab=intp}
-C {lab_pin.sym} -20 5400 0 0 {name=l686 lab=seln3}
+C {lab_pin.sym} -20 5400 0 0 {name=l686 lab=vdd}
 C {lab_pin.sym} 20 5430 0 0 {name=l687 lab=trimn3_top}
 C {lab_pin.sym} 20 5400 0 0 {name=l688 lab=vss}
 C {nfet.sym} 1600 5100 0 0 {name=NWn3 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 1620 5070 0 0 {name=l689 lab=trimn3_top}
-C {lab_pin.sym} 1580 5100 0 0 {name=l690 lab=seln3}
+C {lab_pin.sym} 1580 5100 0 0 {name=l690 lab=vdd}
 C {lab_pin.sym} 1620 5130 0 0 {name=l691 lab=trimn3_bottom}
 C {lab_pin.sym} 1620 5100 0 0 {name=l692 lab=vss}
 C {nfet.sym} 2000 5100 0 0 {name=NXn3 model=nmos_lvt l=21n nfin=8}

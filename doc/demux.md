@@ -11,7 +11,7 @@ The demux takes the two 8 Gb/s slicer streams (d0 from the ck0 slicer, d180 from
 | clk_2g, clk_500m | out | word clocks, never stopped |
 | vdd, vss | supply | |
 
-The level holds 336 devices: 20 flip-flops of 11, two dividers of 26 and ten clock gates of 6. The first version, with static transmission-gate flip-flops of 26 devices, held 688, more than half of the lane. The simulation cost follows the device count, since BSIM-CMG evaluation dominates: the same 4 ns transient of three slicers, the clkbuf and the demux at tt_25c took 194.7 CPU s with the old cells and 128.7 CPU s with the new ones.
+The level holds 332 devices: 20 flip-flops of 11, two dividers of 26 and ten clock gates of 6. The first version, with static transmission-gate flip-flops of 26 devices, held 688, more than half of the lane. The simulation cost follows the device count, since BSIM-CMG evaluation dominates: the same 4 ns transient of three slicers, the clkbuf and the demux at tt_25c took 198.2 CPU s with the old cells and 121.3 CPU s with the new ones (the two decks run side by side, 1 ps steps, KLU).
 
 ## Leaf cells
 
@@ -23,7 +23,7 @@ The level holds 336 devices: 20 flip-flops of 11, two dividers of 26 and ten clo
 
 The flip-flop has no local clock buffers, so each clock net has exactly one driver, its gate. Its clock pin is 8 fins. The worst setup and hold at its pins are given in the results below.
 
-Note that qb of a dff is a dynamic node. While ck is low it is held only by its own capacitance, so a flip-flop whose clock is parked in idle loses its bit. We accept this because the words after wake are not used until the logic has seen 16 clean ones. The node drifts towards one rail under leakage, and the demux's idle current stays near the dividers' own (0.05 to 0.10 mA over the corners), so the output inverters draw no noticeable crowbar current.
+Note that qb of a dff is a dynamic node. While ck is low it is held only by its own capacitance, so a flip-flop whose clock is parked in idle loses its bit. We accept this because the words after wake are not used until the logic has seen 16 clean ones. After a long idle the node sits where the leakage of its pull-up and pull-down balance. At ff_105c, where leakage is largest, every parked node ends within 13.4 % of vdd of a rail and the whole level draws 6.3 uA with its clocks held (benches/demux_idle.sp), so the output inverters draw no noticeable crowbar current.
 
 ## Clocks
 
@@ -62,7 +62,7 @@ en is not synchronised to the clocks, so a clock pulse can be cut short as en ch
 
 ## Interface timing for the logic
 
-The logic samples data7 to data0 on the rising edge of clk_2g. The word changes 8 to 48 ps after clk_2g falls, which leaves the logic more than 190 ps of setup and 275 ps of hold at every corner. clk_500m rises 13 to 22 ps after a clk_2g rising edge.
+The logic samples data7 to data0 on the rising edge of clk_2g. The word changes 20 to 48 ps after clk_2g falls, which leaves the logic at least 193 ps of setup and 275 ps of hold at its pins (the results give each corner). clk_500m rises 13 to 22 ps after a clk_2g rising edge.
 
 ## Testbenches
 
@@ -70,6 +70,59 @@ benches/demux_words.sp drives the demux from the real slicers and the real clkbu
 
 benches/demux_dff.sp sweeps a data edge across the clock edge at the pins of one dff, both polarities, with the clock and data arriving through demux_ckgate. Setup is the earliest data time that still gives a clean capture (clock-to-q within 10 % of its settled value), and hold is the latest time at which a data change still disturbs q.
 
+benches/demux_idle.sp takes the operating point of the level with every clock held and en = 0, which is where the parked dynamic nodes end after a long idle, and prints the supply current and how far the worst parked node sits from its rail. It runs at ff_105c only and is not in signoff, because the operating point does not converge at tt_25c and ss_m20c.
+
 benches/demux_div2.sp drives a div2 from the clkbuf's ckdiv, loaded by the next divider and four clock gates, at 8, 10, 12 and 14 GHz and reports the highest clock at which q divides by two and qm lags q by half a clock period.
 
 ## Results
+All figures come from schematic transistor runs in ngspice, each deck run with `python -m rx.run DECK --corner CORNER` on the cells as they stand. The table below is from benches/demux_words.sp. A window is the smallest over every flip-flop of the rank and every clock edge from 2 to 7 ns.
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| bits checked | 88 | 88 | 88 | 88 | 88 |
+| bit errors | 0 | 0 | 0 | 0 | 0 |
+| first bit of a word from d0 | yes | yes | yes | yes | yes |
+| rank 1 setup / hold window (ps) | 57.8 / 45.3 | 57.7 / 48.1 | 58.8 / 50.8 | 59.9 / 52.1 | 60.2 / 53.3 |
+| rank 2 setup / hold window (ps) | 57.1 / 87.6 | 57.6 / 91.8 | 59.0 / 96.4 | 60.1 / 98.8 | 60.5 / 101.6 |
+| rank 3 setup / hold window (ps) | 102.5 / 128.0 | 105.6 / 128.2 | 109.8 / 126.4 | 113.0 / 124.9 | 114.8 / 125.0 |
+| data setup to clk_2g rising (ps) | 193.0 | 199.5 | 207.9 | 213.2 | 217.3 |
+| data hold after clk_2g rising (ps) | 293.4 | 288.9 | 282.3 | 277.9 | 275.1 |
+| clk_2g falling to data change (ps) | 34.5 to 47.7 | 31.3 to 42.6 | 25.9 to 35.5 | 22.4 to 31.0 | 20.3 to 27.6 |
+| newest bit at the slicer input to its sampling clk_2g edge (ps) | 473.8 | 464.5 | 450.5 | 441.6 | 435.2 |
+| clk_500m rising after clk_2g rising (ps) | 22.0 | 20.6 | 16.5 | 13.5 | 12.7 |
+| clk_2g period in idle (ps) | 499.8 | 499.9 | 499.9 | 499.9 | 499.9 |
+| clk_500m period ending in idle (ps) | 1998.6 | 1998.7 | 1998.8 | 1998.9 | 1999.0 |
+| demux and dividers, en = 1 (mA) | 0.152 | 0.137 | 0.161 | 0.204 | 0.179 |
+| demux and dividers, en = 0 (mA) | 0.073 | 0.053 | 0.070 | 0.104 | 0.071 |
+
+The word clocks' periods around the step into idle differ from 500 and 2000 ps by up to 1.4 ps, because the supply load changes as the data clocks stop. The level draws about a twentieth of its 3.5 mA budget, because only the 8 GHz divider and the 4 GHz clocks run at high rate.
+
+Flip-flop figures from benches/demux_dff.sp:
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| setup (ps) | 15.8 | 14.0 | 11.9 | 9.9 | 9.9 |
+| hold (ps) | 6.3 | 4.4 | 4.5 | 4.5 | 2.6 |
+| clock to q into 2 fF (ps) | 38.6 | 34.6 | 28.1 | 23.8 | 21.2 |
+
+The smallest window of any rank, 45.3 ps of hold at rank 1 at ss_105c, leaves 39 ps above the flip-flop's 6.3 ps of hold there, and the smallest setup window, 57.1 ps at rank 2, leaves 41 ps above its 15.8 ps of setup. Rank 1 depends on the slicer delay and on the skew between ckdiv and ck0, since a later ckdiv eats into hold there and an earlier one into setup.
+
+From benches/demux_div2.sp the divider behind the clkbuf divides correctly up to 12 GHz at ss_105c and ss_m20c and up to 14 GHz, the top of the sweep, at tt_25c, ff_105c and ff_m20c.
+
+## Crossed corners
+
+demux_words, demux_dff and demux_div2 were run once at the crossed corners, outside signoff. Every word came out right and every rank kept its margin.
+
+| Figure | ff_105c_lowv | ss_m20c_fastrc | ss_105c_fastrc | ff_m20c_slowrc | ff_105c_slowrc |
+|---|---|---|---|---|---|
+| bit errors in 88 bits | 0 | 0 | 0 | 0 | 0 |
+| rank 1 setup / hold window (ps) | 59.4 / 51.3 | 57.9 / 47.9 | 57.9 / 45.2 | 60.1 / 53.3 | 59.7 / 52.2 |
+| rank 2 setup / hold window (ps) | 60.2 / 96.6 | 57.6 / 91.8 | 57.1 / 87.6 | 60.5 / 101.6 | 60.1 / 98.8 |
+| rank 3 setup / hold window (ps) | 111.1 / 125.6 | 105.6 / 128.2 | 102.5 / 128.0 | 114.8 / 125.0 | 113.0 / 124.9 |
+| data setup / hold at clk_2g rising (ps) | 209.5 / 280.8 | 199.5 / 288.9 | 193.0 / 293.4 | 217.3 / 275.1 | 213.2 / 277.9 |
+| flip-flop setup / hold (ps) | 12.0 / 4.5 | 14.0 / 4.4 | 15.8 / 6.3 | 9.9 / 2.6 | 9.9 / 4.5 |
+| divider, highest good clock (GHz) | 14 | 12 | 12 | 14 | 14 |
+
+## Not covered
+
+The 1:4 branch for the level slicer (level[3:0] beside data[7:0]) is not in this level yet. It would copy the d0 path: two rank-1 flip-flops on ck_a and ck_c, four in rank 2 and three more in rank 3. The doubled wire loads were not run, and no mismatch was applied.

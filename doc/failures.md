@@ -34,12 +34,14 @@ Each entry gives what failed, the cause and the fix.
 - **Trim by metal capacitors.** The 0.15 fF wire load alone is larger than one trim step needs, so switched metal capacitors could not give a fine step. MOS capacitors of 2 to 16 fins on the integrating nodes are used instead.
 - **Trim by extra input fins.** Through a 2 kOhm source they moved the trip point only 1.8 mV, and in the wrong direction. Dropped.
 - **Operating point at -20 C.** Trim capacitors with gate, drain and source at one voltage left singular internal nodes. Each has 1 kOhm x rscale between source and drain.
-- **Sampling instant late and corner dependent.** The slicer sampled 14.1 ps (tt_25c) to 18.8 ps (ss_105c) after ck0, because its own NAND with en and an inverter sat between ck and the tail, and at ss_105c the lane's clock phase put the sampling instant past the eye. The clkbuf already gates ck0 and ck180, so the slicer's gate and its en port were removed and ck drives the tail and precharge devices directly. The sampling instant is now 3.5 to 7.4 ps after ck0 over the five corners (slicer_aperture).
+- **Sampling instant late and corner dependent.** The slicer sampled 14.1 ps (tt_25c) to 18.8 ps (ss_105c) after ck0, because its own NAND with en and an inverter sat between ck and the tail, and at ss_105c the lane's clock phase put the sampling instant past the eye. The clkbuf already gates ck0 and ck180, so the slicer's gate and its en port were removed and ck drives the tail and precharge devices directly. The sampling instant is now 4.1 to 7.8 ps after ck0 over the five corners (slicer_aperture).
+- **Trim range with junction capacitance.** With junction areas on every device the MOS-capacitor trim moved the trip point by only 8.5 mV at code 15 (ss_105c, slicer_offset), against the 22 mV that 4 sigma of the input pair's offset needs. The previous slicer, with its clock gate, gave the same 8 mV in the same deck with a 2 kOhm or a 420 Ohm source, so the loss came with the junction capacitance on the integrating nodes. A capacitor's effect also follows the pair's overdrive, which is smallest at ss. Three times the capacitance gave 15.5 mV and low-threshold capacitors 14.2 mV. The trim now steers current from one integrating node into the tail through stacks of three devices, which gives 23.5 to 30.7 mV at code 15 and a mean step of 1.6 to 2.0 mV at every corner.
+- **Trim stacks loading one side.** In the first current trim every device of a stack was switched, so an enabled stack added its inner nodes to one integrating node only. At ff_m20c that capacitance almost cancelled the current and code 15 gave 2.8 mV. The upper two devices of each stack now have their gates at vdd, so the inner nodes load both sides with every code.
 - **Heavier ck0 load.** Without the internal gate each slicer puts 80 fins on its clock. The clkbuf's final inverter went from 24/20 to 40/32 fins, with two taper stages (10/8 and 20/16) behind the NAND so that ckp and ckn stay lightly loaded. The taper also delays ck0 about 10 ps behind ckdiv, which the demux's first rank needs (see Demux).
 
 ## Demux
 
-- **Simulation cost.** The demux held 688 of the lane's 1,278 devices, 22 static transmission-gate flip-flops of 26 devices each, and cost about as much per time point as the whole analog path. The flip-flops became TSPC cells of 11 devices, the dividers TSPC cells of 26, and the two rank-2 flip-flops on the output clock now drive data6 and data7 without retiming. The level holds 336 devices, and a 4 ns transient of three slicers, the clkbuf and the demux at tt_25c fell from 194.7 to 128.7 CPU s.
+- **Simulation cost.** The demux held 688 of the lane's 1,278 devices, 22 static transmission-gate flip-flops of 26 devices each, and cost about as much per time point as the whole analog path. The flip-flops became TSPC cells of 11 devices, the dividers TSPC cells of 26, and the two rank-2 flip-flops on the output clock now drive data6 and data7 without retiming. The level holds 332 devices, and a 4 ns transient of three slicers, the clkbuf and the demux at tt_25c fell from 198.2 to 121.3 CPU s.
 - **First rank sampling late.** With the TSPC flip-flops and the old static divider, the first rank sampled 15 to 25 ps after the middle of each slicer bit, and the hold window at ss_105c was 26.5 ps. Two causes added up: the slicer without its gate launches d0 earlier, and the static divider's complementary outputs were 10 to 19 ps apart. The divider became a TSPC cell with equal output buffers, and the clkbuf's taper puts ck0 about 10 ps behind ckdiv. The smallest first-rank window is now 43.3 ps (hold, ss_105c).
 - **Second rank sampling late.** The second rank sampled the d0 streams 31 to 38 ps before they changed while the d180 streams had more than 110 ps of setup. The 2 GHz divider now runs on c4mb instead of c4, which moves every 2 GHz phase 62.5 ps earlier, and the smallest second-rank window is 57.1 ps (setup, ss_105c).
 

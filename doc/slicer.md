@@ -4,7 +4,7 @@ Two slicers take the CTLE output at half rate. The one on ck0 decides the even b
 
 ## Slicer
 
-The slicer is a StrongARM latch with an SR latch behind it. While ck is low the latch is precharged: outp, outn and the integrating nodes intp and intn sit at vdd. When ck rises, the tail switch turns on, the input pair discharges intp and intn at rates set by inp and inn, and the cross-coupled pairs regenerate. outn falls when inp > inn. The SR latch then drives q high and qb low, and holds them until the next decision, so q changes once a cycle, about 25 to 40 ps after the rising edge of ck.
+The slicer is a StrongARM latch with an SR latch behind it. While ck is low the latch is precharged: outp, outn and the integrating nodes intp and intn sit at vdd. When ck rises, the tail switch turns on, the input pair discharges intp and intn at rates set by inp and inn, and the cross-coupled pairs regenerate. outn falls when inp > inn. The SR latch then drives q high and qb low, and holds them until the next decision, so q changes once a cycle, about 20 to 42 ps after the rising edge of ck.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -19,7 +19,7 @@ The slicer has no enable of its own. In idle the clkbuf holds ck0 and ck180 low,
 
 ### Clock input
 
-ck drives the tail switch and the four precharge devices directly, 80 fins in all. An earlier version had its own NAND with en and an inverter between ck and the tail. That gate repeated the clkbuf's gate and put two more stage delays between the ck0 edge and the sampling instant (14.1 ps at tt_25c, 18.8 ps at ss_105c). Without it the slicer samples 3.5 to 7.4 ps after ck0 crosses mid-rail, and the sampling instant moves by only 3.9 ps over the five corners. Because one clock phase serves a part at every temperature, this spread is what the lane's eye width pays for.
+ck drives the tail switch and the four precharge devices directly, 80 fins in all. An earlier version had its own NAND with en and an inverter between ck and the tail. That gate repeated the clkbuf's gate and put two more stage delays between the ck0 edge and the sampling instant (14.1 ps at tt_25c, 18.8 ps at ss_105c). Without it the slicer samples 4.1 to 7.8 ps after ck0 crosses mid-rail, and the sampling instant moves by only 3.7 ps over the five corners. Because one clock phase serves a part at every temperature, this spread is what the lane's eye width pays for.
 
 ### Sizes
 
@@ -31,20 +31,24 @@ ck drives the tail switch and the four precharge devices directly, 80 fins in al
 | precharge NP1 to NP4 | 8 each | Full precharge within the low half of ck at ss |
 | SR latch inverters NS1 to NS4 | 2 | Isolation (see below) |
 | SR latch drivers NS5 to NS8 | 4 | Two demux flip-flop inputs and wire |
+| trim stacks NV, NW, NX | 2/1/1 to 16/8/8 | Step near 1.5 mV and a range beyond 4 sigma (see Offset trim) |
 | keepers NK1 to NK4 | 1 | Overpowered by the drivers, hold q through precharge |
 
 The SR latch is built so that outp and outn see the same load at every evaluation. q is pulled up by a pmos on outn and pulled down by an nmos on reset (outp inverted), qb the other way round, and weak keepers hold the state. Every gate on outp and outn is either a pmos that is off at the start of evaluation or an inverter whose output is low after precharge. A NAND SR latch on outp and outn would load them with nmos gates whose capacitance depends on the state held, so each decision could pull the next one.
 
 ### Offset trim
 
-Each slicer has its own 5-bit code. A code adds MOS capacitors to one integrating node, which slows that side and moves the trip point. trim4 = 1 loads intp, so a positive code moves the trip point positive. The capacitors are nmos_lvt devices with the gate on intp or intn and 2, 4, 8 and 16 fins for trim0 to trim3. An inverter drives source and drain of each capacitor. At 0 the channel is present while the integrating node falls from vdd and the capacitor counts. At vdd the channel never forms and only the overlap remains, which is the same on both sides. The code is static, so the select logic is minimum size, but the final inverter of each bit has half as many fins as its capacitor, on both sides alike. With NAND gates driving the capacitors directly, the off-state coupling bounced the select nodes by up to 0.25 V, and because a NAND holds its output with one or two pmos depending on the sign bit, code 0 showed 4.7 mV of offset at tt_25c.
+Each slicer has its own 5-bit code. A code switches extra current from one integrating node into the tail during evaluation, which acts like a differential input on that side. trim4 = 1 draws the current from intn, so a positive code moves the trip point positive. Each magnitude bit is a stack of three nmos_lvt devices from intp or intn to the tail: the bottom one is the switch (1, 2, 4 and 8 fins for trim0 to trim3), the middle one has the same fins and the top one twice as many, and the upper two have their gates at vdd. A stack conducts about 0.4 of its switch alone, which sets the step near 1.5 mV. Because the extra current and the input pair's current both follow the same threshold, the trip point of a code moves little with process and temperature (see the results).
 
-Note that each capacitor's source reaches its drain through 1 kOhm (x rscale). With source and drain tied, the operating point at ss_m20c hits a singular matrix at the devices' internal nodes. The resistor changes nothing else, since the channel charge it carries is a fraction of a femtocoulomb.
+The upper two devices stay on with every code, so the stack's inner nodes load intp and intn alike whatever the code is. In a first version every device of the stack was switched. The enabled stack then added its inner nodes to one integrating node only, and at ff_m20c that capacitance almost cancelled the current, so code 15 moved the trip point by only 2.5 mV.
 
-Two other mechanisms were tried and dropped:
+The select logic is static and minimum size. Its output for a bit is high when the bit is set and the sign selects that side.
 
+Earlier mechanisms were dropped:
+
+- MOS capacitors on the integrating nodes (2 to 16 fins). With junction capacitance in every device, the integrating nodes are heavier, and code 15 moved the trip point by only 8.5 mV at ss_105c against the 22 mV needed. Three times the capacitance gave 15.5 mV and a low-threshold version 14.2 mV, because the effect of a capacitor falls as the node grows and follows the input pair's overdrive, which is smallest at ss.
 - Switched metal capacitors. The 0.15 fF wire load of the switched node alone is larger than the roughly 0.06 fF that a 1.5 mV step needs.
-- Extra input fins behind switches. Through 2 kOhm the extra gate charge of the enabled fins kicks its own input down and cancels the trim, so 15 fins moved the trip point by only 1.8 mV, the wrong way.
+- Extra input fins behind switches. Through 2 kOhm the extra gate charge of the enabled fins kicks its own input down and cancels the trim, so 15 fins moved the trip point by only 1.8 mV, the wrong way. The current trim has its gates on static nodes, so it puts no charge on the inputs.
 
 ### Kickback
 
@@ -70,13 +74,82 @@ Every bench drives the clocks as the lane does (ckp and ckn through 50 Ohm with 
 
 | Deck | What it does | Figures |
 |---|---|---|
-| benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps steps finds the bracket and a fine run splits it into 0.78 ps steps | aperture_ps |
+| benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps steps finds the bracket and a fine run crosses it in 1 ps steps | aperture_ps |
 | benches/slicer_clock_to_q.sp | Slicers at 2 and 10 mV on ck0 and at 150 mV on ck180 whose input changes sign every cycle, and a fourth on ck180 at a steady 10 mV for kickback | ckq2_ps, ckq10_ps, ckq150_ps (worse of q rising and falling, from the slicer's own clock at mid-rail), kickback_diff_mv, kickback_common_mv, slicer_current_ua |
 | benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over the last 12 cycles | offset_CODE_mv, trim_step_mv |
 | benches/clkbuf_timing.sp | One clkbuf enabled and one with en = 0, each phase loaded with a data slicer and a level slicer, ckdiv with the first divider | duty_ck0_pct, duty_ck180_pct, skew_ps, rise and fall (20 to 80 %), delays, current_on_ua, current_off_ua, ck0_idle_mv, ckdiv_idle_swing |
 
 The two slicers at 16 Gb/s are checked bit by bit through the demux in benches/demux_words.sp (see the demux notes), which replaced the earlier half-rate deck with ideal sources. The offset bench uses B sources for the servo and the input, on the bench side only.
 
-The slicer's operating point is metastable (q = qb at mid-rail), so every deck sets .ic on q and qb. The clock-to-q, aperture and clkbuf decks start from zero (uic) and settle before any figure is taken, because the operating point at the -20 C corners fails with some of these cells.
+The slicer's operating point is metastable (q = qb at mid-rail), so every deck sets .ic on q and qb. Every deck starts from zero (uic) and settles before any figure is taken, because the operating point fails at the -20 C corners and, with the flip-flop loads, in the offset deck.
 
 ## Results
+
+Every figure below comes from the deck named, run with `python -m rx.run DECK --corner CORNER` on the cells as they stand.
+
+The sampling instant, from benches/slicer_aperture.sp, is measured at the slicer pins against ck0 at mid-rail:
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| sampling instant after ck0 (ps) | 7.3 | 7.8 | 6.1 | 4.2 | 4.1 |
+
+From benches/slicer_clock_to_q.sp (clock-to-q from the slicer's own clock at mid-rail to q at mid-rail, worse of q rising and falling):
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| clock-to-q at 2 mV (ps) | 41.6 | 41.5 | 34.2 | 29.3 | 26.5 |
+| clock-to-q at 10 mV (ps) | 38.8 | 37.0 | 30.3 | 26.0 | 23.2 |
+| clock-to-q at 150 mV (ps) | 31.2 | 29.8 | 24.6 | 21.1 | 19.0 |
+| differential kickback (mV) | 1.7 | 2.0 | 2.3 | 2.7 | 2.9 |
+| common-mode kickback (mV) | 27.9 | 30.9 | 37.8 | 42.3 | 47.1 |
+| supply current of one slicer at 150 mV (uA) | 182.9 | 183.3 | 214.7 | 253.0 | 244.5 |
+
+The trip point of each trim code, from benches/slicer_offset.sp (input-referred, inp - inn at which q changes):
+
+| Code | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| -15 (mV) | -23.46 | -30.67 | -29.08 | -27.62 | -28.77 |
+| -1 (mV) | 0.46 | -1.30 | -2.02 | -1.43 | -2.08 |
+| 0 (mV) | 0.97 | 0.19 | -0.02 | -0.14 | -0.11 |
+| +1 (mV) | 1.75 | 1.65 | 1.46 | 1.24 | 1.96 |
+| +15 (mV) | 24.61 | 29.64 | 29.41 | 26.76 | 28.37 |
+| mean step (mV) | 1.60 | 2.01 | 1.95 | 1.81 | 1.90 |
+
+The range covers the 22 mV that 4 sigma of the pair's offset needs at every corner, and the mean step stays between 1.6 and 2.0 mV, so a trained code leaves at most about 1 mV. The servo settles in 0.5 mV steps, so a single code's trip point is good to about 0.3 mV, and the small steps around code 0 at ss_105c (0.5 and 0.8 mV) are within that and the stack's own nonlinearity.
+
+From benches/clkbuf_timing.sp (each phase loaded with two slicers, ckdiv with the first divider). Skew is the ckn-to-ck180 delay less the ckp-to-ck0 delay, and rise and fall run from 20 to 80 % of vdd:
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| ck0 duty cycle (%) | 50.74 | 50.48 | 50.50 | 50.45 | 50.44 |
+| ck180 duty cycle (%) | 50.73 | 50.48 | 50.49 | 50.45 | 50.44 |
+| skew (ps) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| ck0 rise / fall (ps) | 7.7 / 6.9 | 6.1 / 5.8 | 5.6 / 5.2 | 5.5 / 5.1 | 4.4 / 4.3 |
+| ckp to ck0 delay (ps) | 31.6 | 28.9 | 24.6 | 21.9 | 20.0 |
+| ckp to ckdiv delay (ps) | 16.5 | 15.6 | 13.4 | 11.9 | 11.1 |
+| supply with en = 1 (uA) | 280 | 272 | 320 | 393 | 379 |
+| supply with en = 0 (uA) | 16.5 | 15.5 | 18.0 | 22.8 | 20.8 |
+| ck0 with en = 0, highest (mV) | 0.15 | 0.11 | 0.16 | 0.24 | 0.22 |
+| ckdiv swing with en = 0 (V) | 0.70 | 0.71 | 0.74 | 0.77 | 0.77 |
+
+The two paths are identical and no mismatch was applied, so the skew only shows that the bench is symmetric. At 16 Gb/s in benches/demux_words.sp the clkbuf draws 0.30 mA and the three slicers (data, data and the level slicer's stand-in) 0.63 mA at tt_25c, against the 3 mA budget of slicers and clock buffer.
+
+## Crossed corners
+
+The shortest bench of each block was run once at the crossed corners, outside signoff. Every figure stays within the rows that hold at the locked corners.
+
+| Figure | ff_105c_lowv | ss_m20c_fastrc | ss_105c_fastrc | ff_m20c_slowrc | ff_105c_slowrc |
+|---|---|---|---|---|---|
+| sampling instant after ck0 (ps), slicer_aperture | 5.5 | 7.0 | 7.4 | 5.0 | 5.1 |
+| ck0 duty cycle (%), clkbuf_timing | 50.42 | 50.48 | 50.74 | 50.44 | 50.45 |
+| ck0 rise (ps), clkbuf_timing | 5.8 | 6.1 | 7.7 | 4.4 | 5.5 |
+| ckp to ck0 / ckdiv delay (ps), clkbuf_timing | 24.0 / 12.8 | 28.9 / 15.6 | 31.6 / 16.5 | 20.0 / 11.1 | 21.9 / 11.9 |
+| clkbuf supply with en = 1 (uA), clkbuf_timing | 343 | 272 | 280 | 379 | 393 |
+| ck0 with en = 0, highest (mV), clkbuf_timing | 0.21 | 0.10 | 0.15 | 0.23 | 0.25 |
+| ckdiv swing with en = 0 (V), clkbuf_timing | 0.70 | 0.71 | 0.70 | 0.77 | 0.77 |
+
+## Not done
+
+- No mismatch was applied. The trim range is sized from the offset sigma above, not from a seeded run.
+- The doubled wire loads were not run.
+- The slicers are checked at 16 Gb/s through the demux with 88 bits of PRBS7 per corner, noise free. That shows that the decisions are right, not a bit error rate.
