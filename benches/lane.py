@@ -26,7 +26,6 @@ SETTLE = 1e-9
 PREAMBLE = 16
 COUNTED = 512
 TAIL = 32
-LATENCY = 1e-9
 IDLE = 2.0e-9
 PROBE = 48
 OUTPUT_STEP = 1e-12
@@ -39,8 +38,8 @@ MAX_STEP = 4e-12
 TRAN_OPTIONS = ".options klu"
 
 # Clock delay search on the slicers' own decisions
-GUESS_APERTURE = 15e-12
-SEARCH_REACH = 0.48 * UNIT
+GUESS_APERTURE = 6e-12
+SEARCH_REACH = 0.6 * UNIT
 SEARCH_STEPS = 5
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
@@ -162,8 +161,8 @@ def slicers(prefix=""):
     """The clock buffer and both data slicers on ctle_outp and ctle_outn, as rx_afe has them."""
     return "\n".join([
         f"xclk{prefix} ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
-        f"xeven{prefix} ctle_outp ctle_outn ck0 d0 d0b " + " ".join(trim_ports("even")) + " en_clk vdd 0 slicer",
-        f"xodd{prefix} ctle_outp ctle_outn ck180 d180 d180b " + " ".join(trim_ports("odd")) + " en_clk vdd 0 slicer",
+        f"xeven{prefix} ctle_outp ctle_outn ck0 d0 d0b " + " ".join(trim_ports("even")) + " vdd 0 slicer",
+        f"xodd{prefix} ctle_outp ctle_outn ck180 d180 d180b " + " ".join(trim_ports("odd")) + " vdd 0 slicer",
     ])
 
 
@@ -283,9 +282,13 @@ def decisions(time, ck0, ck180, d0, d180, level, after, before):
     return edges[order], np.concatenate(values)[order].astype(np.uint8)
 
 
-def decision_errors(edges, decided, bits, bit_start, offset):
-    """Errors of decisions whose bit is the one at round((edge - bit_start) / UNIT + offset)."""
-    index = np.rint((edges - bit_start) / UNIT + offset).astype(int)
+def decision_errors(edges, decided, bits, bit_start, offset, shift=0.0):
+    """Errors of decisions whose bit is the one at round((edge - shift - bit_start) / UNIT + offset).
+
+    shift is how much later the clock runs than in the run that fixed offset, so each clock edge keeps
+    its bit however far the clock moves, and a decision made past the eye's edge counts as an error.
+    """
+    index = np.rint((edges - shift - bit_start) / UNIT + offset).astype(int)
     inside = (index >= 0) & (index < len(bits))
     if inside.sum() < len(bits) // 2:
         raise LaneError("fewer than half the probe bits were decided in the clock delay search")
@@ -339,13 +342,13 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     after, before = bit_start + 2 * UNIT, bit_start + (len(bits) - 2) * UNIT
     runs = []
 
-    def errors_at(delay, offset=None):
+    def errors_at(delay, offset=None, reference=0.0):
         wave = replay(setup, codes, f"replay{len(runs)}", window, delay)
         edges, decided = decisions(wave["time"], wave["v(ck0)"], wave["v(ck180)"], wave["v(d0)"], wave["v(d180)"],
                                    setup.vdd / 2, after, before)
         if offset is None:
             offset = GUESS_APERTURE / UNIT - 0.5
-        count, compared = decision_errors(edges, decided, bits, bit_start, offset)
+        count, compared = decision_errors(edges, decided, bits, bit_start, offset, delay - reference)
         runs.append((delay, count, compared))
         return count, edges, decided
 
@@ -356,16 +359,16 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
             break
     else:
         raise LaneError(f"no error-free clock delay near {guess * 1e12:.1f} ps: {runs}")
-    offset = float(np.median(np.rint((edges - bit_start) / UNIT + GUESS_APERTURE / UNIT - 0.5)
-                             - (edges - bit_start) / UNIT))
+    position = (edges - bit_start) / UNIT
+    offset = float(np.median(np.rint(position + GUESS_APERTURE / UNIT - 0.5) - position))
 
     def edge(direction):
         good, bad = start, start + direction * SEARCH_REACH
-        if errors_at(bad, offset)[0] == 0:
+        if errors_at(bad, offset, start)[0] == 0:
             return bad, False
         for _ in range(SEARCH_STEPS):
             trial = (good + bad) / 2
-            if errors_at(trial, offset)[0] == 0:
+            if errors_at(trial, offset, start)[0] == 0:
                 good = trial
             else:
                 bad = trial
@@ -459,7 +462,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
-                                         setup.vdd / 2, first + LATENCY, idle_at)
+                                         setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
     lags = causal_lags(edges[0], SETTLE + delay)
     errors, compared, lag = compare_bits(received, bits, PREAMBLE, counted, lags)
     active = average_power(wave["time"], wave["i(vsup)"], setup.vdd, first, first + counted * UNIT)

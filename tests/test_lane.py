@@ -134,3 +134,13 @@ def test_drivers_tie_each_inverter_input_to_the_opposite_rail():
 def test_every_corner_has_codes():
     from rx import spice
     assert set(lane.CODES) == set(spice.corners())
+
+
+def test_decision_errors_keep_each_clock_edge_on_its_bit_when_the_clock_moves():
+    bits = prbs.prbs(7, 40)
+    edges = 1e-9 + np.arange(40) * lane.UNIT + 5e-12
+    moved = edges + 0.8 * lane.UNIT
+    # with the clock 0.8 UI later each edge reads the next bit, which is an error against its own bit
+    later = np.append(bits[1:], bits[-1])
+    assert lane.decision_errors(moved, later, bits, 1e-9, 0.0, 0.8 * lane.UNIT)[0] > 5
+    assert lane.decision_errors(moved, bits.copy(), bits, 1e-9, 0.0, 0.8 * lane.UNIT) == (0, 40)
