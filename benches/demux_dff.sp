@@ -25,7 +25,7 @@ foreach polarity 1 0
   alterparam rising = $polarity
   alterparam skew = -150p
   reset
-  tran 0.5p 800p uic
+  tran 0.5p 800p 0 1p uic
   let half = v(vdd)[0]/2
   set half = "$&half"
   meas tran tck when v(ck)=$half rise=2
@@ -44,7 +44,7 @@ foreach polarity 1 0
     let offset = -90e-12 + $step*2e-12
     alterparam skew = $&offset
     reset
-    tran 0.5p 800p uic
+    tran 0.5p 800p 0 1p uic
     meas tran tck when v(ck)=$half rise=2
     meas tran td when v(d)=$half cross=1 from=300p
     let late = tck + 150p

@@ -109,7 +109,7 @@ vground vss 0 0
 .ic v(d0)=0 v(d0b)={vdd} v(d180)=0 v(d180b)={vdd} v(level)=0 v(levelb)={vdd}
 
 .control
-tran 1p 10n 0 1p uic
+tran 1p 10n 0 2p uic
 rusage totcputime
 let half = v(vdd)[0]/2
 let ui = 62.5e-12

@@ -84,7 +84,7 @@ xloadn_p15 qb_p15 0 loadn_p15 loadnb_p15 vdd 0 dff
 * Start from zero with every latch set, because the operating point fails with these loads.
 .ic v(q_m15)=0 v(qb_m15)={vdd} v(q_m1)=0 v(qb_m1)={vdd} v(q_p0)=0 v(qb_p0)={vdd} v(q_p1)=0 v(qb_p1)={vdd}
 + v(q_p15)=0 v(qb_p15)={vdd}
-.tran 0.5p 4.6n uic
+.tran 0.5p 4.6n 0 1p uic
 
 .control
 run
