@@ -22,6 +22,7 @@ AVERAGE = 150e-6
 SWING = 100e-6
 OPTICAL_RISE = 15e-12
 CLOCK_EDGE = 15e-12
+CLOCK_START = 0.1e-9
 SETTLE = 1e-9
 PREAMBLE = 16
 COUNTED = 512
@@ -110,13 +111,16 @@ def photocurrent(bits, start):
 def clock_sources(delay):
     """ckp and ckn from the bench, 0 to vdd through 50 Ohm, ckp rising through vdd/2 at delay.
 
-    Each is vdd/2 (1 + tanh(k sin)), whose 10 to 90 % edge is CLOCK_EDGE and which sets no breakpoints.
+    Each is vdd/2 (1 + tanh(k s)), s = u sin(phase) - (1 - u), whose 10 to 90 % edge is CLOCK_EDGE and which
+    sets no breakpoints. u rises from 0 to 1 over CLOCK_START, so the operating point sees ckp low and ckn
+    high whatever the delay: a clock caught at mid-supply leaves the slicers' operating point without a solution.
     """
     sharpness = math.atanh(0.8) / math.sin(math.pi * CLOCK_EDGE / CLOCK)
-    phase = f"2*pi*(time-{delay:.6e})/{CLOCK:.6e}"
+    ramp = f"min(time/{CLOCK_START:.3e},1)"
+    swing = f"({ramp}*sin(2*pi*(time-({delay:.6e}))/{CLOCK:.6e})-(1-{ramp}))"
     return "\n".join([
-        f"bckp ckp_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*sin({phase})))",
-        f"bckn ckn_src 0 v = {{vdd}}/2*(1-tanh({sharpness:.5f}*sin({phase})))",
+        f"bckp ckp_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*{swing}))",
+        f"bckn ckn_src 0 v = {{vdd}}/2*(1-tanh({sharpness:.5f}*{swing}))",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
     ])
@@ -342,12 +346,13 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     after, before = bit_start + 2 * UNIT, bit_start + (len(bits) - 2) * UNIT
     runs = []
 
-    def errors_at(delay, offset=None, reference=0.0):
+    def errors_at(delay, offset=None, reference=None):
         wave = replay(setup, codes, f"replay{len(runs)}", window, delay)
         edges, decided = decisions(wave["time"], wave["v(ck0)"], wave["v(ck180)"], wave["v(d0)"], wave["v(d180)"],
                                    setup.vdd / 2, after, before)
         if offset is None:
-            offset = GUESS_APERTURE / UNIT - 0.5
+            # a first guess: each edge decides the bit whose middle lies GUESS_APERTURE after it
+            offset, reference = GUESS_APERTURE / UNIT - 0.5, delay
         count, compared = decision_errors(edges, decided, bits, bit_start, offset, delay - reference)
         runs.append((delay, count, compared))
         return count, edges, decided

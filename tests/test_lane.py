@@ -35,20 +35,22 @@ def test_photocurrent_levels_and_edges():
 
 def clock_volts(line, time, vdd=0.7):
     expression = line.split("v = ", 1)[1].replace("{vdd}", str(vdd))
-    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "pi": np.pi, "time": time})
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "pi": np.pi, "min": np.minimum, "time": time})
 
 
 def test_clock_pair_crosses_at_the_delay_with_15_ps_edges():
-    time = np.arange(0, 500e-12, 0.01e-12)
+    time = np.arange(0, 700e-12, 0.01e-12)
     lines = lane.clock_sources(40e-12).split("\n")
     ckp, ckn = clock_volts(lines[0], time), clock_volts(lines[1], time)
-    rising = wave.rising_edges(time, ckp, 0.35)
-    assert rising[0] == pytest.approx(40e-12, abs=0.02e-12)
+    # the operating point sees ckp low and ckn high
+    assert ckp[0] == pytest.approx(0.0, abs=0.005) and ckn[0] == pytest.approx(0.7, abs=0.005)
+    rising = wave.rising_edges(time, ckp, 0.35, 2 * lane.CLOCK_START)
+    assert rising[0] == pytest.approx(40e-12 + 2 * lane.CLOCK, abs=0.02e-12)
     assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, lane.CLOCK), abs=0.02e-12)
-    ten = wave.rising_edges(time, ckp, 0.07)[0]
-    ninety = wave.rising_edges(time, ckp, 0.63)[0]
+    ten = wave.rising_edges(time, ckp, 0.07, 2 * lane.CLOCK_START)[0]
+    ninety = wave.rising_edges(time, ckp, 0.63, 2 * lane.CLOCK_START)[0]
     assert ninety - ten == pytest.approx(15e-12, abs=0.1e-12)
-    assert wave.rising_edges(time, ckn, 0.35)[0] == pytest.approx(40e-12 + lane.UNIT, abs=0.02e-12)
+    assert wave.rising_edges(time, ckn, 0.35, 2 * lane.CLOCK_START)[0] == pytest.approx(40e-12 + lane.CLOCK + lane.UNIT, abs=0.02e-12)
     assert ckp.max() == pytest.approx(0.7, abs=0.005) and ckp.min() == pytest.approx(0.0, abs=0.005)
 
 
