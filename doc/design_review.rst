@@ -92,3 +92,33 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
      - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
      - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
+
+Lane review
+===========
+
+The first transistor lane was reviewed after it landed: CI was rerun on a clean clone, every cell and bench was read, and the lane's own waveforms were replayed through the cells. Each finding below came with the failing case that was seen. Figures in the last column are from the CI run named in the README's results table unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - serious
+     - Clean-clone CI: the ff_m20c lane read the shared ngspice start-up file while another run rewrote it, started without the BSIM-CMG model ("Unknown model type bsimcmg_va") and failed, which failed prbs_bits, energy and idle_power there.
+     - Each run writes its own start-up file into its own run folder, through a temporary file and a rename (rx/spice.py).
+     - tests/test_spice.py starts six runs at once and checks that every one loads the models
+   * - L2
+     - serious
+     - tt_25c: the whole lane took about 103 CPU s per simulated ns, about 4,000 CPU s a run, so seven lane runs cannot finish on a 2-core machine in 120 minutes.
+     - 4 ps largest step with KLU and only the probes saved; clock pair and light as B sources that set no breakpoints; TSPC demux of 332 devices instead of 688; a 32-bit tail. Each lever was measured on a 2.5 ns run against the old deck (same decisions, slicer input within 4.6 mV).
+     - tools/lane_cpu.py in .ci/run prints each lane run's CPU seconds and fails CI if the tt_25c run is missing or above 1,200 s; tests/test_lane_cpu.py
+   * - L3
+     - serious
+     - ss_105c: the clock phase was put at the tallest point of the eye, but the slicer decides 18.8 ps after ck0 there, 0.9 ps past the eye's right edge, which gave 17 errors in 512 bits.
+     - The lane replays its phase run's slicer input through clkbuf and both slicers and bisects for the range of clock delay over which the slicers decide every probe bit right, then runs at its middle. The slicer's own clock gate was removed. The failure log and the README no longer blame the demux.
+     - lane prints clock_delay_ps and the error-free range at every corner; row slicer_aperture (aperture bench at every corner); tests/test_lane.py (decision_errors with a shifted clock)

@@ -4,7 +4,8 @@ Every leaf cell is an xschem schematic in cells/, netlisted by `make netlists` i
 
 ## Schematic conventions
 
-- Transistors are the generic `nmos4.sym` and `pmos4.sym` with `model=nmos_lvt` (or `pmos_lvt`, `nmos_slvt`, `nmos_rvt` and so on), `l=21n` and `extra="nfin=N"`. Width comes from the fin count alone.
+- Transistors are the project's own symbols cells/nfet.sym and cells/pfet.sym, named N..., with `model=nmos_lvt` (or `pmos_lvt`, `nmos_slvt`, `nmos_rvt` and so on), `l=21n` and `nfin=N`. Width comes from the fin count alone.
+- Every device carries source and drain junctions, written by the symbol from its fin count by one rule: each fin's source or drain region is one fin pitch (27 nm) by the contacted gate pitch less the gate (54 - 21 = 33 nm), so asej = adej = 8.91e-16 m² x nfin, and its perimeter is 93 nm, so psej = pdej = 9.3e-8 m x nfin. The kit's model cards leave the junction parameters at the BSIM-CMG defaults (CJS 5e-4 F/m², CJSWS 5e-10 F/m), which gives about 0.04 fF a fin at 0.35 V of reverse bias.
 - Resistors and capacitors are ideal and follow the corner's spread: `value="{1.5k*rscale}"`, `value="{40f*cscale}"`.
 - Every local net (internal and output nets of the cell, not the supplies) carries `0.15f*wire_scale` to vss.
 - Ports are `ipin`, `opin` and `iopin` instances, placed in the file in the port order of the table below. A netlist's port order is the file order.
@@ -44,7 +45,7 @@ Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn a
 | ck0, ck180 | rail to rail from clkbuf, in phase with ckp and ckn, gated by en |
 | ckdiv | rail to rail from clkbuf, in phase with ckp, always on |
 | slicer q, qb | rail to rail; the StrongARM evaluates while ck is high, and its SR latch holds q for the whole 125 ps |
-| slicer trim4 to trim0 | each slicer's own offset trim: trim4 the sign, trim3 to trim0 the magnitude, about 1.7 to 1.9 mV a step |
+| slicer trim4 to trim0 | each slicer's own offset trim: trim4 the sign, trim3 to trim0 the magnitude, 1.6 to 2.0 mV a step (slicer_offset, mean step over the five corners) |
 | data7 to data0 | rail to rail at 2 GHz, data0 the earliest bit of the eight; they change on the falling edge of clk_2g so the logic captures on its rising edge |
 | clk_2g, clk_500m | divided from ckdiv, never stopped in idle |
 
