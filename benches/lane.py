@@ -111,16 +111,17 @@ def photocurrent(bits, start):
 def clock_sources(delay):
     """ckp and ckn from the bench, 0 to vdd through 50 Ohm, ckp rising through vdd/2 at delay.
 
-    Each is vdd/2 (1 + tanh(k s)), s = u sin(phase) - (1 - u), whose 10 to 90 % edge is CLOCK_EDGE and which
-    sets no breakpoints. u rises from 0 to 1 over CLOCK_START, so the operating point sees ckp low and ckn
-    high whatever the delay: a clock caught at mid-supply leaves the slicers' operating point without a solution.
+    Each is vdd/2 (1 + tanh(k s)), whose 10 to 90 % edge is CLOCK_EDGE and which sets no breakpoints, with
+    s = u sin(phase) - (1 - u) for ckp and -u sin(phase) - (1 - u) for ckn. u rises from 0 to 1 over
+    CLOCK_START, so the operating point sees both clocks low, as the settling run does, whatever the delay:
+    with either clock high or at mid-supply the slicers' operating point fails at the cold corners.
     """
     sharpness = math.atanh(0.8) / math.sin(math.pi * CLOCK_EDGE / CLOCK)
     ramp = f"min(time/{CLOCK_START:.3e},1)"
-    swing = f"({ramp}*sin(2*pi*(time-({delay:.6e}))/{CLOCK:.6e})-(1-{ramp}))"
+    sine = f"sin(2*pi*(time-({delay:.6e}))/{CLOCK:.6e})"
     return "\n".join([
-        f"bckp ckp_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*{swing}))",
-        f"bckn ckn_src 0 v = {{vdd}}/2*(1-tanh({sharpness:.5f}*{swing}))",
+        f"bckp ckp_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*({ramp}*{sine}-(1-{ramp}))))",
+        f"bckn ckn_src 0 v = {{vdd}}/2*(1+tanh({sharpness:.5f}*(-{ramp}*{sine}-(1-{ramp}))))",
         "rckp ckp_src ckp 50",
         "rckn ckn_src ckn 50",
     ])

@@ -42,8 +42,8 @@ def test_clock_pair_crosses_at_the_delay_with_15_ps_edges():
     time = np.arange(0, 700e-12, 0.01e-12)
     lines = lane.clock_sources(40e-12).split("\n")
     ckp, ckn = clock_volts(lines[0], time), clock_volts(lines[1], time)
-    # the operating point sees ckp low and ckn high
-    assert ckp[0] == pytest.approx(0.0, abs=0.005) and ckn[0] == pytest.approx(0.7, abs=0.005)
+    # the operating point sees both clocks low
+    assert ckp[0] == pytest.approx(0.0, abs=0.005) and ckn[0] == pytest.approx(0.0, abs=0.005)
     rising = wave.rising_edges(time, ckp, 0.35, 2 * lane.CLOCK_START)
     assert rising[0] == pytest.approx(40e-12 + 2 * lane.CLOCK, abs=0.02e-12)
     assert np.diff(rising) == pytest.approx(np.full(rising.size - 1, lane.CLOCK), abs=0.02e-12)

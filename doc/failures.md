@@ -52,4 +52,4 @@ Each entry gives what failed, the cause and the fix.
 - **Shared start-up file.** Every run rewrote one build/spiceinit/.spiceinit, and in a clean-clone CI run the ff_m20c lane read it half written, started without the BSIM-CMG model and failed. Each run now writes its own start-up file into its own run folder, through a temporary file and a rename. tests/test_spice.py starts six runs at once and checks that each one loads the model.
 - **Errors at ss_105c.** The 512-bit lane at ss_105c gave 17 errors with a 180 mVppd, 0.70 UI eye at the slicer input. The sampling phase was put at the tallest point of the eye, but the slicer decides some 19 ps after the ck0 edge at ss_105c (14 ps at tt_25c), and there the tallest point lay 17.9 ps before the eye's right edge. The slicer therefore sampled 0.9 ps past the edge, on the single-UI bits that close the eye. Replaying the lane's own slicer input through the clock buffer and the slicers gave exactly those errors, the same replay 19 ps earlier gave none, and the demux output matched the slicer decisions in 512 of 512 bits, so the demux was not at fault. The lane now finds the range of clock delay over which the slicers themselves decide every probe bit right, by bisection on replays of its phase run, and runs at the middle of that range. The slicer's own clock gate, redundant behind the gated clock buffer, was removed (see Slicer and clock buffer).
 - **Clock delay search judged its first guess on the wrong bits.** In the first clean-clone CI run of the search, every corner's lane stopped with 21 errors in 43 probe bits at all three first guesses. The first guess took its bit offset for edges at their own delay, but then subtracted that delay once more as a shift, which moved each edge onto a bit about one UI away. The first guess is now judged at its own delay (no shift), and only the bisection steps shift against it. At tt_25c the search then found a 43.4 ps error-free range centred at 76.3 ps in 13 replays.
-- **Replay operating point with the clock at mid-supply.** A replay whose clock delay put ckp near its midpoint at t = 0 failed its operating point (singular nodes in the slicer latches, then "timestep too small"). The clock pair now starts from ckp low and ckn high and blends into the sine over the first 0.1 ns, so every run begins from the same state whatever the delay.
+- **Operating point with a clock high or at mid-supply.** A replay whose clock delay put ckp near its midpoint at t = 0 failed its operating point at tt_25c (singular nodes in the slicer latches, then "timestep too small"), and with ckp low and ckn high the phase run failed its operating point at ff_m20c and a replay at ss_m20c. Both clocks now start low, as in the settling run, and blend into the sine over the first 0.1 ns, so every run begins from the same state whatever the delay. The phase run and the delay search then completed at ss_m20c and ff_m20c (error-free ranges of 41.0 and 50.4 ps).
