@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Chain bench: photocurrent through the photodiode, front end, VGA and CTLE into the CTLE's lane load."""
+
+import argparse
+import importlib.util
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx import prbs, spice  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lane)
+
+UNIT = lane.UNIT
+AVERAGE = lane.AVERAGE
+SETTLE = lane.SETTLE
+PREAMBLE = 16
+COUNTED = 127
+TOP = 31
+BOTTOM = 0
+
+# Each case is (name, photocurrent in Ap-p, gain code). The compression reference is a tenth of the
+# large input at the same code, scaled back up by ten.
+CASES = [
+    ("top60", 60e-6, TOP),
+    ("top15", 15e-6, TOP),
+    ("bottom160", 160e-6, BOTTOM),
+    ("bottom16", 16e-6, BOTTOM),
+]
+REFERENCE_RATIO = 10.0
+TRIM_NODE = "xfront.xs2d.trim"
+PROBES = ["v(ctle_outp)", "v(ctle_outn)", "v(xfront.vga_outp)", "v(xfront.vga_outn)",
+          "v(xfront.s2d_outp)", "v(xfront.s2d_outn)"]
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+def photocurrent(bits, start, swing):
+    """B source of the photocurrent: average until start, then the bits at swing peak to peak."""
+    ramp = lane.OPTICAL_RISE / 0.8
+    points = [(0.0, AVERAGE), (start, AVERAGE)]
+    level = AVERAGE
+    for index, bit in enumerate(bits):
+        target = AVERAGE + (swing / 2 if bit else -swing / 2)
+        edge = start + index * UNIT
+        if target != level:
+            if edge > points[-1][0]:
+                points.append((edge, level))
+            points.append((edge + ramp, target))
+            level = target
+    return "bph light 0 i = " + lane.pwl_expression(points)
+
+
+def front(codes):
+    ports = ["pad", "iref", *lane.code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
+    return "\n".join([
+        "xfront " + " ".join(ports) + " rx_front",
+        "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
+        "xload ctle_outp ctle_outn ck0 ck180 en_eq vdd 0 ctle_load",
+        "cw_ck0 ck0 0 {0.15f*wire_scale}",
+        "cw_ck180 ck180 0 {0.15f*wire_scale}",
+    ])
+
+
+def body(codes, *lines):
+    return "\n".join([
+        f".include {ROOT / 'benches' / 'ctle_load.spice'}",
+        lane.supplies(codes),
+        "iref vdd iref {0.35/(17.5k*rscale)}",
+        "xpd light pad 0 photodiode_low",
+        front(codes),
+        lane.enables(None),
+        *lines,
+    ])
+
+
+def settle(setup, codes):
+    """Trim capacitor voltage at the operating point with the photocurrent at its average."""
+    deck = body(codes, f"iph light 0 {AVERAGE}", "vckp ckp 0 0", "vckn ckn 0 {vdd}",
+                ".control", "op", f"print v({TRIM_NODE})", ".endc")
+    text = spice.run(setup.deck("settle", deck))
+    found = re.search(rf"(?m)^v\({re.escape(TRIM_NODE)}\)\s*=\s*(\S+)", text)
+    if not found:
+        raise ChainError("the operating point printed no trim voltage")
+    return float(found[1])
+
+
+def transient(setup, codes, name, bits, swing, trim):
+    tstop = SETTLE + len(bits) * UNIT + 0.2e-9
+    table = setup.folder / f"{name}.txt"
+    deck = body(codes, photocurrent(bits, SETTLE, swing), lane.clock_sources(0.0),
+                f".ic v({TRIM_NODE})={trim:.6g}", *lane.tran_lines(tstop, PROBES, table))
+    spice.run(setup.deck(name, deck))
+    return lane.read_table(table, PROBES, tstop, name)
+
+
+# measurements
+
+def swing(time, volts, start):
+    """Peak-to-peak of volts after start, from its 1st to its 99th percentile."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.size != volts.size or not np.all(np.isfinite(volts)):
+        raise ValueError("time and volts must be equal, finite arrays")
+    kept = volts[time >= start]
+    if kept.size < 100:
+        raise ValueError("fewer than 100 points after the start")
+    low, high = np.percentile(kept, [1, 99])
+    return float(high - low)
+
+
+def compression_db(large, small, ratio=REFERENCE_RATIO):
+    """Gain lost by the large swing against the small one scaled by ratio, in dB (positive when compressed)."""
+    if large <= 0 or small <= 0 or ratio <= 0:
+        raise ValueError("swings and ratio must be positive")
+    return float(20 * np.log10(ratio * small / large))
+
+
+def chain(corner, folder, signoff):
+    codes = lane.CODES[corner]
+    setup = lane.Setup(corner, folder, signoff)
+    trim = settle(setup, dict(codes, gain=TOP))
+    bits = prbs.prbs(7, PREAMBLE + COUNTED)
+    start = SETTLE + PREAMBLE * UNIT
+    swings, inner = {}, {}
+    for name, current, gain in CASES:
+        wave = transient(setup, dict(codes, gain=gain), name, bits, current, trim)
+        swings[name] = swing(wave["time"], wave["v(ctle_outp)"] - wave["v(ctle_outn)"], start)
+        inner[name] = [swing(wave["time"], wave[f"v(xfront.{node}p)"] - wave[f"v(xfront.{node}n)"], start)
+                       for node in ("vga_out", "s2d_out")]
+    top = swings["top15"] / 15e-6
+    return {
+        "swing_60u_top_mvppd": swings["top60"] * 1e3,
+        "swing_15u_top_mvppd": swings["top15"] * 1e3,
+        "swing_160u_bottom_mvppd": swings["bottom160"] * 1e3,
+        "swing_16u_bottom_mvppd": swings["bottom16"] * 1e3,
+        "compression_160u_db": compression_db(swings["bottom160"], swings["bottom16"]),
+        "vga_swing_60u_top_mvppd": inner["top60"][0] * 1e3,
+        "vga_swing_15u_top_mvppd": inner["top15"][0] * 1e3,
+        "vga_swing_160u_bottom_mvppd": inner["bottom160"][0] * 1e3,
+        "vga_swing_16u_bottom_mvppd": inner["bottom16"][0] * 1e3,
+        "s2d_swing_160u_mvppd": inner["bottom160"][1] * 1e3,
+        "s2d_swing_16u_mvppd": inner["bottom16"][1] * 1e3,
+        "top_gain_mv_per_ua": top * 1e-3,
+        "weight_code": codes["weight"],
+        "trim_start_v": trim,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
+    folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "chain" / corner)
+    try:
+        figures = chain(corner, folder, args.signoff)
+    except (spice.SimulationError, ChainError, lane.LaneError, OSError, ValueError) as error:
+        print(f"chain failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
