@@ -98,8 +98,10 @@ def settle(setup, codes):
 def transient(setup, codes, name, bits, swing, trim):
     tstop = SETTLE + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
+    # Without KLU: under it the transient's operating point fails at ff_m20c.
+    control = [line for line in lane.tran_lines(tstop, PROBES, table) if line != lane.TRAN_OPTIONS]
     deck = body(codes, photocurrent(bits, SETTLE, swing), lane.clock_sources(0.0),
-                f".ic v({TRIM_NODE})={trim:.6g}", *lane.tran_lines(tstop, PROBES, table))
+                f".ic v({TRIM_NODE})={trim:.6g}", *control)
     spice.run(setup.deck(name, deck))
     return lane.read_table(table, PROBES, tstop, name)
 

@@ -39,6 +39,8 @@ xw1 vss vdd vdd weight1 INVx1_ASAP7_75t_R
 xw0 vss vdd vdd weight0 INVx1_ASAP7_75t_R
 .ends vga_stage
 
+* 1 GOhm on every node, or the operating point fails at ss_m20c on singular inner nodes
+.options rshunt=1e9
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xen vss vdd vss en INVx1_ASAP7_75t_R
@@ -55,6 +57,7 @@ set noaskquit
 let gains = vector(32)
 let widths = vector(32)
 let peaks = vector(32)
+let lifts = vector(32)
 let code = 0
 while code < 32
   alterparam code = $&code
@@ -65,7 +68,12 @@ while code < 32
   let index = vector(points)
   let logf = log10(real(frequency))
   let gain = response[0]
-  let peak = vecmax(response)
+  * 40 points a decade from 100 MHz: 8 GHz lies between two points, and point 88 is 16 GHz
+  let position = 40 * log10(8g / 100meg)
+  let below8 = floor(position)
+  let at8 = response[below8] + (position - below8) * (response[below8 + 1] - response[below8])
+  let inband = response[0, 88]
+  let peak = vecmax(inband)
   let below = response lt (gain - 3)
   let first = points - vecmax(below * (points - index))
   let bw = real(frequency[points - 1])
@@ -77,6 +85,7 @@ while code < 32
   let gains[code] = gain
   let widths[code] = bw
   let peaks[code] = peak - gain
+  let lifts[code] = at8 - gain
   destroy $curplot
   let code = code + 1
 end
@@ -88,7 +97,9 @@ let step_max_db = vecmax(steps)
 let bw_top_ghz = widths[31] / 1e9
 let bw_min_ghz = vecmin(widths) / 1e9
 let peaking_max_db = vecmax(peaks)
-print gain_min_db gain_max_db step_min_db step_max_db bw_top_ghz bw_min_ghz peaking_max_db
+let lift_8g_bottom_db = lifts[0]
+let lift_8g_top_db = lifts[31]
+print gain_min_db gain_max_db step_min_db step_max_db bw_top_ghz bw_min_ghz peaking_max_db lift_8g_bottom_db lift_8g_top_db
 .endc
 
 .end
