@@ -123,7 +123,7 @@ def swing(time, volts, start):
 
 def compression_db(large, small, ratio=REFERENCE_RATIO):
     """Gain lost by the large swing against the small one scaled by ratio, in dB (positive when compressed)."""
-    if large <= 0 or small <= 0 or ratio <= 0:
+    if not all(np.isfinite([large, small, ratio])) or large <= 0 or small <= 0 or ratio <= 0:
         raise ValueError("swings and ratio must be positive")
     return float(20 * np.log10(ratio * small / large))
 

@@ -56,13 +56,13 @@ C {lab_pin.sym} 380 400 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 420 430 0 0 {name=l23 lab=srcn}
 C {lab_pin.sym} 420 400 0 0 {name=l24 lab=vss}
 T {matches N8} 440 330 0 0 0.2 0.2 {}
-C {nfet.sym} 800 400 0 0 {name=N10 model=nmos_lvt l=21n nfin=50}
+C {nfet.sym} 800 400 0 0 {name=N10 model=nmos_lvt l=21n nfin=100}
 C {lab_pin.sym} 820 370 0 0 {name=l25 lab=srcp}
 C {lab_pin.sym} 780 400 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 820 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l28 lab=vss}
-T {12 x 20 uA, split tail so the degeneration carries no DC} 840 330 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 400 0 0 {name=N11 model=nmos_lvt l=21n nfin=50}
+T {25 x 20 uA, split tail so the degeneration carries no DC} 840 330 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 400 0 0 {name=N11 model=nmos_lvt l=21n nfin=100}
 C {lab_pin.sym} 1220 370 0 0 {name=l29 lab=srcn}
 C {lab_pin.sym} 1180 400 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 1220 430 0 0 {name=l31 lab=vss}
@@ -81,7 +81,7 @@ C {res.sym} 0 1100 0 0 {name=R3 value="\{1.4k*rscale\}"}
 C {lab_pin.sym} 0 1070 0 0 {name=l37 lab=srcp}
 C {lab_pin.sym} 0 1130 0 0 {name=l38 lab=srcn}
 T {degeneration at code 0} 20 1030 0 0 0.2 0.2 {}
-C {res.sym} 400 1100 0 0 {name=R4 value="\{6k*rscale/2\}"}
+C {res.sym} 400 1100 0 0 {name=R4 value="\{7k*rscale/2\}"}
 C {lab_pin.sym} 400 1070 0 0 {name=l39 lab=srcp}
 C {lab_pin.sym} 400 1130 0 0 {name=l40 lab=degp0}
 T {half of the gain0 branch} 420 1030 0 0 0.2 0.2 {}
@@ -91,11 +91,11 @@ C {lab_pin.sym} 780 1100 0 0 {name=l42 lab=gain0}
 C {lab_pin.sym} 820 1130 0 0 {name=l43 lab=degn0}
 C {lab_pin.sym} 820 1100 0 0 {name=l44 lab=vss}
 T {switch a tenth of its branch} 840 1030 0 0 0.2 0.2 {}
-C {res.sym} 1200 1100 0 0 {name=R5 value="\{6k*rscale/2\}"}
+C {res.sym} 1200 1100 0 0 {name=R5 value="\{7k*rscale/2\}"}
 C {lab_pin.sym} 1200 1070 0 0 {name=l45 lab=degn0}
 C {lab_pin.sym} 1200 1130 0 0 {name=l46 lab=srcn}
 T {half of the gain0 branch} 1220 1030 0 0 0.2 0.2 {}
-C {res.sym} 1600 1100 0 0 {name=R6 value="\{6k*rscale/4\}"}
+C {res.sym} 1600 1100 0 0 {name=R6 value="\{7k*rscale/4\}"}
 C {lab_pin.sym} 1600 1070 0 0 {name=l47 lab=srcp}
 C {lab_pin.sym} 1600 1130 0 0 {name=l48 lab=degp1}
 T {half of the gain1 branch} 1620 1030 0 0 0.2 0.2 {}
@@ -105,11 +105,11 @@ C {lab_pin.sym} 1980 1100 0 0 {name=l50 lab=gain1}
 C {lab_pin.sym} 2020 1130 0 0 {name=l51 lab=degn1}
 C {lab_pin.sym} 2020 1100 0 0 {name=l52 lab=vss}
 T {switch scaled with the gain1 weight} 2040 1030 0 0 0.2 0.2 {}
-C {res.sym} 0 1400 0 0 {name=R7 value="\{6k*rscale/4\}"}
+C {res.sym} 0 1400 0 0 {name=R7 value="\{7k*rscale/4\}"}
 C {lab_pin.sym} 0 1370 0 0 {name=l53 lab=degn1}
 C {lab_pin.sym} 0 1430 0 0 {name=l54 lab=srcn}
 T {half of the gain1 branch} 20 1330 0 0 0.2 0.2 {}
-C {res.sym} 400 1400 0 0 {name=R8 value="\{6k*rscale/8\}"}
+C {res.sym} 400 1400 0 0 {name=R8 value="\{7k*rscale/8\}"}
 C {lab_pin.sym} 400 1370 0 0 {name=l55 lab=srcp}
 C {lab_pin.sym} 400 1430 0 0 {name=l56 lab=degp2}
 T {half of the gain2 branch} 420 1330 0 0 0.2 0.2 {}
@@ -119,11 +119,11 @@ C {lab_pin.sym} 780 1400 0 0 {name=l58 lab=gain2}
 C {lab_pin.sym} 820 1430 0 0 {name=l59 lab=degn2}
 C {lab_pin.sym} 820 1400 0 0 {name=l60 lab=vss}
 T {switch scaled with the gain2 weight} 840 1330 0 0 0.2 0.2 {}
-C {res.sym} 1200 1400 0 0 {name=R9 value="\{6k*rscale/8\}"}
+C {res.sym} 1200 1400 0 0 {name=R9 value="\{7k*rscale/8\}"}
 C {lab_pin.sym} 1200 1370 0 0 {name=l61 lab=degn2}
 C {lab_pin.sym} 1200 1430 0 0 {name=l62 lab=srcn}
 T {half of the gain2 branch} 1220 1330 0 0 0.2 0.2 {}
-C {res.sym} 1600 1400 0 0 {name=R10 value="\{6k*rscale/16\}"}
+C {res.sym} 1600 1400 0 0 {name=R10 value="\{7k*rscale/16\}"}
 C {lab_pin.sym} 1600 1370 0 0 {name=l63 lab=srcp}
 C {lab_pin.sym} 1600 1430 0 0 {name=l64 lab=degp3}
 T {half of the gain3 branch} 1620 1330 0 0 0.2 0.2 {}
@@ -133,11 +133,11 @@ C {lab_pin.sym} 1980 1400 0 0 {name=l66 lab=gain3}
 C {lab_pin.sym} 2020 1430 0 0 {name=l67 lab=degn3}
 C {lab_pin.sym} 2020 1400 0 0 {name=l68 lab=vss}
 T {switch scaled with the gain3 weight} 2040 1330 0 0 0.2 0.2 {}
-C {res.sym} 0 1700 0 0 {name=R11 value="\{6k*rscale/16\}"}
+C {res.sym} 0 1700 0 0 {name=R11 value="\{7k*rscale/16\}"}
 C {lab_pin.sym} 0 1670 0 0 {name=l69 lab=degn3}
 C {lab_pin.sym} 0 1730 0 0 {name=l70 lab=srcn}
 T {half of the gain3 branch} 20 1630 0 0 0.2 0.2 {}
-C {res.sym} 400 1700 0 0 {name=R12 value="\{6k*rscale/32\}"}
+C {res.sym} 400 1700 0 0 {name=R12 value="\{7k*rscale/32\}"}
 C {lab_pin.sym} 400 1670 0 0 {name=l71 lab=srcp}
 C {lab_pin.sym} 400 1730 0 0 {name=l72 lab=degp4}
 T {half of the gain4 branch} 420 1630 0 0 0.2 0.2 {}
@@ -147,12 +147,12 @@ C {lab_pin.sym} 780 1700 0 0 {name=l74 lab=gain4}
 C {lab_pin.sym} 820 1730 0 0 {name=l75 lab=degn4}
 C {lab_pin.sym} 820 1700 0 0 {name=l76 lab=vss}
 T {switch scaled with the gain4 weight} 840 1630 0 0 0.2 0.2 {}
-C {res.sym} 1200 1700 0 0 {name=R13 value="\{6k*rscale/32\}"}
+C {res.sym} 1200 1700 0 0 {name=R13 value="\{7k*rscale/32\}"}
 C {lab_pin.sym} 1200 1670 0 0 {name=l77 lab=degn4}
 C {lab_pin.sym} 1200 1730 0 0 {name=l78 lab=srcn}
 T {half of the gain4 branch} 1220 1630 0 0 0.2 0.2 {}
 T {shunt bank across the outputs, conductance falls with the code} -20 2270 0 0 0.3 0.3 {}
-C {res.sym} 0 2400 0 0 {name=R14 value="\{4.2k*rscale/2\}"}
+C {res.sym} 0 2400 0 0 {name=R14 value="\{4k*rscale/2\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 0 2430 0 0 {name=l80 lab=shp0}
 T {half of the gain0 shunt} 20 2330 0 0 0.2 0.2 {}
@@ -162,11 +162,11 @@ C {lab_pin.sym} 380 2400 0 0 {name=l82 lab=gain0}
 C {lab_pin.sym} 420 2430 0 0 {name=l83 lab=shn0}
 C {lab_pin.sym} 420 2400 0 0 {name=l84 lab=vdd}
 T {on at 0, a tenth of its branch} 440 2330 0 0 0.2 0.2 {}
-C {res.sym} 800 2400 0 0 {name=R15 value="\{4.2k*rscale/2\}"}
+C {res.sym} 800 2400 0 0 {name=R15 value="\{4k*rscale/2\}"}
 C {lab_pin.sym} 800 2370 0 0 {name=l85 lab=shn0}
 C {lab_pin.sym} 800 2430 0 0 {name=l86 lab=outn}
 T {half of the gain0 shunt} 820 2330 0 0 0.2 0.2 {}
-C {res.sym} 1200 2400 0 0 {name=R16 value="\{4.2k*rscale/4\}"}
+C {res.sym} 1200 2400 0 0 {name=R16 value="\{4k*rscale/4\}"}
 C {lab_pin.sym} 1200 2370 0 0 {name=l87 lab=outp}
 C {lab_pin.sym} 1200 2430 0 0 {name=l88 lab=shp1}
 T {half of the gain1 shunt} 1220 2330 0 0 0.2 0.2 {}
@@ -176,11 +176,11 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l90 lab=gain1}
 C {lab_pin.sym} 1620 2430 0 0 {name=l91 lab=shn1}
 C {lab_pin.sym} 1620 2400 0 0 {name=l92 lab=vdd}
 T {switch scaled with the gain1 weight} 1640 2330 0 0 0.2 0.2 {}
-C {res.sym} 2000 2400 0 0 {name=R17 value="\{4.2k*rscale/4\}"}
+C {res.sym} 2000 2400 0 0 {name=R17 value="\{4k*rscale/4\}"}
 C {lab_pin.sym} 2000 2370 0 0 {name=l93 lab=shn1}
 C {lab_pin.sym} 2000 2430 0 0 {name=l94 lab=outn}
 T {half of the gain1 shunt} 2020 2330 0 0 0.2 0.2 {}
-C {res.sym} 0 2700 0 0 {name=R18 value="\{4.2k*rscale/8\}"}
+C {res.sym} 0 2700 0 0 {name=R18 value="\{4k*rscale/8\}"}
 C {lab_pin.sym} 0 2670 0 0 {name=l95 lab=outp}
 C {lab_pin.sym} 0 2730 0 0 {name=l96 lab=shp2}
 T {half of the gain2 shunt} 20 2630 0 0 0.2 0.2 {}
@@ -190,11 +190,11 @@ C {lab_pin.sym} 380 2700 0 0 {name=l98 lab=gain2}
 C {lab_pin.sym} 420 2730 0 0 {name=l99 lab=shn2}
 C {lab_pin.sym} 420 2700 0 0 {name=l100 lab=vdd}
 T {switch scaled with the gain2 weight} 440 2630 0 0 0.2 0.2 {}
-C {res.sym} 800 2700 0 0 {name=R19 value="\{4.2k*rscale/8\}"}
+C {res.sym} 800 2700 0 0 {name=R19 value="\{4k*rscale/8\}"}
 C {lab_pin.sym} 800 2670 0 0 {name=l101 lab=shn2}
 C {lab_pin.sym} 800 2730 0 0 {name=l102 lab=outn}
 T {half of the gain2 shunt} 820 2630 0 0 0.2 0.2 {}
-C {res.sym} 1200 2700 0 0 {name=R20 value="\{4.2k*rscale/16\}"}
+C {res.sym} 1200 2700 0 0 {name=R20 value="\{4k*rscale/16\}"}
 C {lab_pin.sym} 1200 2670 0 0 {name=l103 lab=outp}
 C {lab_pin.sym} 1200 2730 0 0 {name=l104 lab=shp3}
 T {half of the gain3 shunt} 1220 2630 0 0 0.2 0.2 {}
@@ -204,11 +204,11 @@ C {lab_pin.sym} 1580 2700 0 0 {name=l106 lab=gain3}
 C {lab_pin.sym} 1620 2730 0 0 {name=l107 lab=shn3}
 C {lab_pin.sym} 1620 2700 0 0 {name=l108 lab=vdd}
 T {switch scaled with the gain3 weight} 1640 2630 0 0 0.2 0.2 {}
-C {res.sym} 2000 2700 0 0 {name=R21 value="\{4.2k*rscale/16\}"}
+C {res.sym} 2000 2700 0 0 {name=R21 value="\{4k*rscale/16\}"}
 C {lab_pin.sym} 2000 2670 0 0 {name=l109 lab=shn3}
 C {lab_pin.sym} 2000 2730 0 0 {name=l110 lab=outn}
 T {half of the gain3 shunt} 2020 2630 0 0 0.2 0.2 {}
-C {res.sym} 0 3000 0 0 {name=R22 value="\{4.2k*rscale/32\}"}
+C {res.sym} 0 3000 0 0 {name=R22 value="\{4k*rscale/32\}"}
 C {lab_pin.sym} 0 2970 0 0 {name=l111 lab=outp}
 C {lab_pin.sym} 0 3030 0 0 {name=l112 lab=shp4}
 T {half of the gain4 shunt} 20 2930 0 0 0.2 0.2 {}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 380 3000 0 0 {name=l114 lab=gain4}
 C {lab_pin.sym} 420 3030 0 0 {name=l115 lab=shn4}
 C {lab_pin.sym} 420 3000 0 0 {name=l116 lab=vdd}
 T {switch scaled with the gain4 weight} 440 2930 0 0 0.2 0.2 {}
-C {res.sym} 800 3000 0 0 {name=R23 value="\{4.2k*rscale/32\}"}
+C {res.sym} 800 3000 0 0 {name=R23 value="\{4k*rscale/32\}"}
 C {lab_pin.sym} 800 2970 0 0 {name=l117 lab=shn4}
 C {lab_pin.sym} 800 3030 0 0 {name=l118 lab=outn}
 T {half of the gain4 shunt} 820 2930 0 0 0.2 0.2 {}
