@@ -27,13 +27,15 @@ COUNTED = 127
 TOP = 31
 BOTTOM = 0
 
-# Each case is (name, photocurrent in Ap-p, gain code). The compression reference is a tenth of the
-# large input at the same code, scaled back up by ten.
+# Each case is (name, photocurrent in Ap-p, gain code, clocked). The compression reference is a tenth
+# of the large input at the same code, scaled back up by ten. The compression pair runs with the clock
+# pair held, so the slicers stay put as a load: a clocked slicer kicks back about 1 mVpp whatever its
+# input, which the tenfold reference reads as 1.3 dB of compression at ff_105c.
 CASES = [
-    ("top60", 60e-6, TOP),
-    ("top15", 15e-6, TOP),
-    ("bottom160", 160e-6, BOTTOM),
-    ("bottom16", 16e-6, BOTTOM),
+    ("top60", 60e-6, TOP, True),
+    ("top15", 15e-6, TOP, True),
+    ("bottom160", 160e-6, BOTTOM, False),
+    ("bottom16", 16e-6, BOTTOM, False),
 ]
 REFERENCE_RATIO = 10.0
 TRIM_NODE = "xfront.xs2d.trim"
@@ -95,12 +97,13 @@ def settle(setup, codes):
     return float(found[1])
 
 
-def transient(setup, codes, name, bits, swing, trim):
+def transient(setup, codes, name, bits, swing, trim, clocked=True):
     tstop = SETTLE + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
     # Without KLU: under it the transient's operating point fails at ff_m20c.
     control = [line for line in lane.tran_lines(tstop, PROBES, table) if line != lane.TRAN_OPTIONS]
-    deck = body(codes, photocurrent(bits, SETTLE, swing), lane.clock_sources(0.0),
+    clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"
+    deck = body(codes, photocurrent(bits, SETTLE, swing), clocks,
                 f".ic v({TRIM_NODE})={trim:.6g}", *control)
     spice.run(setup.deck(name, deck))
     return lane.read_table(table, PROBES, tstop, name)
@@ -135,8 +138,8 @@ def chain(corner, folder, signoff):
     bits = prbs.prbs(7, PREAMBLE + COUNTED)
     start = SETTLE + PREAMBLE * UNIT
     swings, inner = {}, {}
-    for name, current, gain in CASES:
-        wave = transient(setup, dict(codes, gain=gain), name, bits, current, trim)
+    for name, current, gain, clocked in CASES:
+        wave = transient(setup, dict(codes, gain=gain), name, bits, current, trim, clocked)
         swings[name] = swing(wave["time"], wave["v(ctle_outp)"] - wave["v(ctle_outn)"], start)
         inner[name] = [swing(wave["time"], wave[f"v(xfront.{node}p)"] - wave[f"v(xfront.{node}n)"], start)
                        for node in ("vga_out", "s2d_out")]

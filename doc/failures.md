@@ -23,6 +23,9 @@ Each entry gives what failed, the cause and the fix.
 - **Level shift backwards.** A misread sign starved the second tail (0.07 V at ss_m20c). The shift was raised.
 - **Uneven steps.** A bank that is linear in conductance gave dB steps varying 4:1. Two opposing banks now move together, which keeps the steps within 2:1.
 - **Bias enable switch.** A 1-fin switch pushed the NMOS copy of iref into triode and the outputs fell 6 to 11 % low. It is 4 fins.
+- **Top-code gain following the corner.** The Cherry-Hooper VGA gave +8.4 dB at code 31 at ff_105c and +16.3 dB at ss_m20c, because its top gain was the first pair's gm times a transimpedance that rested on the second pair's loop gain and the loads' output conductance. In the chain bench 15 uApp at code 31 gave 587 mVppd at the CTLE output at ss_m20c, far over the slope window. The VGA is now one degenerated pair with resistor loads, so the gain is RL / (Rs/2 + 1/gm) and the top code moves 1.4 dB over the five corners (vga_ac).
+- **Gain lift at low codes.** With the degeneration switches at 6 fins a unit, their gate and junction capacitance at the branch midpoints shunted the 2 kOhm code-0 degeneration at high frequency, and code 0 rose 2.0 to 2.9 dB at 8 GHz at tt_25c. The switches went to 4 fins a unit, and more of the range moved to the output shunt bank (code-0 degeneration 1.4 kOhm instead of 2 kOhm), whose midpoints are a virtual ground. That left a lift of 0.8 to 1.7 dB at code 0 and none from code 12 up.
+- **Operating point at ss_m20c.** vga_ac's operating point failed at ss_m20c on singular nodes inside the kit inverters. The VGA decks set `.options rshunt=1e9`, as the lane does.
 
 ## CTLE
 
