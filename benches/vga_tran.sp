@@ -1,9 +1,9 @@
 vga_tran: VGA at 16 Gb/s PRBS7, s2d source impedance, bias cell, CTLE load
 
 .include ../spice/ctle.spice
-.include ctle_load.spice
 
-* VGA with its own supply, from the s2d's output impedance into the CTLE and its lane load
+* VGA with its own supply, from the s2d's output impedance into the CTLE. The CTLE's own load is left
+* off to keep four copies affordable, and vga_ac has it.
 .subckt vga_stage sp sn outp outn en vddvga vdd vss code=0
 rsp sp inp {800*rscale}
 rsn sn inn {800*rscale}
@@ -12,7 +12,8 @@ xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2
 xvga inp inn outp outn gain4 gain3 gain2 gain1 gain0 en ibias_vga vddvga vss vga
 xctle outp outn ctlep ctlen weight5 weight4 weight3 weight2 weight1 weight0 one
 + ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix vdd vss ctle
-xload ctlep ctlen vss vss one vdd vss ctle_load
+cwcp ctlep vss {0.15f*wire_scale}
+cwcn ctlen vss {0.15f*wire_scale}
 xone vss vdd vss one INVx1_ASAP7_75t_R
 cwip inp vss {0.15f*wire_scale}
 cwin inn vss {0.15f*wire_scale}
@@ -64,7 +65,7 @@ X_idle sp sn op_idle on_idle off vdd_idle vdd vss vga_stage code=31
 
 .control
 set noaskquit
-tran 0.5p 8937.5p
+tran 0.5p 8937.5p 0 2p
 meas tran supply avg i(vsupply_nominal)
 meas tran idle avg i(vsupply_idle)
 let supply_ma = -supply * 1000

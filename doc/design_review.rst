@@ -92,3 +92,38 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
      - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
      - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
+
+Lane review
+-----------
+
+The first lane was rerun on a clean clone and its cells and benches read. The rows below are the findings on the VGA and the chain around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L7
+     - serious
+     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so 60 uApp was thought to reach only about 172 mVppd at the CTLE output.
+     - The VGA's top gain is now mostly a resistor ratio. The chain bench measures the CTLE output from the photodiode, and the hot corner's shortfall lies in the s2d and CTLE gain spread, which the VGA alone cannot absorb (VGA notes, chain results).
+     - rows chain_swing_60u and chain_compression (chain at every corner)
+   * - L10
+     - serious
+     - vga_ac and vga_tran drove the VGA from ideal sources with an ideal bias and lumped loads.
+     - Both benches feed the VGA through the s2d's output impedance, bias it from the bias cell and load it with the CTLE and its lane load.
+     - vga_ac, vga_tran
+   * - L12
+     - moderate
+     - vga_ac held 32 hand copies of one block.
+     - One bench-local subcircuit and an alterparam loop over the codes.
+     - vga_ac
+   * - L13
+     - serious
+     - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
+     - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
+     - row chain_swing_15u (chain at every corner); vga_ac gain_max_db
