@@ -30,7 +30,7 @@ BOTTOM = 0
 # Each case is (name, photocurrent in Ap-p, gain code, clocked). The compression reference is a tenth
 # of the large input at the same code, scaled back up by ten. The compression pair runs with the clock
 # pair held, so the slicers stay put as a load: a clocked slicer kicks back about 1 mVpp whatever its
-# input, which the tenfold reference reads as 1.3 dB of compression at ff_105c.
+# input, which the tenfold reference read as 1.4 dB of extra compression at ff_105c.
 CASES = [
     ("top60", 60e-6, TOP, True),
     ("top15", 15e-6, TOP, True),

@@ -2,59 +2,95 @@
 
 ## VGA
 
-The VGA is a Cherry-Hooper pair of stages. The first is an nmos_slvt differential pair with split tails, so the degeneration between its sources carries no DC current. Its drains (midp, midn) feed a second nmos_slvt pair whose feedback resistors (5 kOhm) run from each output back to the opposite-phase middle node, which makes it a transimpedance stage. Both stages invert, so outp follows inp. The output loads are 158 Ohm to vdd, which gives the 0.16 V drop to the output common mode.
+The VGA is one differential pair with resistor loads and switched degeneration. Each half sees a gain of RL / (Rs/2 + 1/gm), where RL is the 320 Ohm load in parallel with half of the output shunt and Rs is the degeneration between the two sources. The tails are split, so the degeneration carries no DC and the code never moves a bias point. Both stages of the old Cherry-Hooper are gone: its top gain rested on the second pair's loop gain and on the output conductance of the PMOS loads, and it moved 7.9 dB over the corners.
 
-The middle nodes need a DC supply for the first stage that does not load them differentially. We use stacked pmos_lvt loads whose gates sit on cmid, the midpoint of two 8 kOhm sense resistors between midp and midn. A 50 uA sink on cmid puts 0.2 V across each sense resistor, so the middle common mode settles about 0.2 V above the load gates, near vdd - 0.2 V. This self-biased load is stiff for common mode and light for the signal. The stacking halves the load's output conductance at 0.2 V across it, and that conductance sets the top gain because it is in parallel with the transimpedance stage's input.
+The pair is wide (160 slvt fins a side at 3.1 uA a fin) so that gm/I is high and 1/gm stays small against the top-code degeneration. At code 31 about half of the denominator is resistor and half is 1/gm. gm moves less than we feared over the corners, and the top gain moves 1.4 dB in all (vga_ac below). The tails carry 0.5 mA a side, 25 times the 20 uA at ibias, and iref follows 1/rscale, so the drop across the loads is 0.16 V at every corner and the CTLE input common mode stays at vdd - 0.16 V as before.
 
-The gain code moves two switched banks, each binary weighted with resistor and switch scaled together:
+The gain code moves two binary-weighted banks, each with resistors and switches scaled together:
 
-| Bank | Where | Switch | Effect of a higher code |
-|---|---|---|---|
-| Degeneration | between srcp and srcn, 0.8 kOhm fixed plus 4 kOhm / weight | nmos_lvt, 4 fins x weight, gate = gain bit | more conductance, more gm |
-| Shunt | between midp and midn, 6 kOhm / weight | pmos_lvt, 1 fin x weight, gate = gain bit (on at 0) | less conductance, less signal lost |
+| Bank | Where | Resistance | Switch | Effect of a higher code |
+|---|---|---|---|---|
+| Degeneration | between srcp and srcn | 1.4 kOhm fixed, plus 7 kOhm / weight in two halves | nmos_lvt, 4 fins x weight, on when the bit is 1 | more conductance, more gain |
+| Shunt | between outp and outn | 4 kOhm / weight in two halves | pmos_lvt, 4 fins x weight, on when the bit is 0 | less conductance, more gain |
 
-Each bank alone is linear in conductance, which would give dB steps shrinking (degeneration) or growing (shunt) by about 4:1 across the range. Together they multiply, so the steps are smallest mid-range and grow about twofold toward either end. Both banks move the gain the same way for every bit, so the gain is monotonic at every code.
+At code 31 only the degeneration bank is on (about 190 Ohm between the sources), and at code 0 only the fixed 1.4 kOhm degenerates while the whole shunt (129 Ohm) loads the outputs. Each bank alone is linear in conductance, so its dB steps shrink or grow along the code. The two banks move the gain the same way for every bit and their uneven steps fall at opposite ends, so the gain is monotonic and the steps stay within about 2:1.
 
-Every tail mirrors the 20 uA at ibias, sunk by a 4-fin nmos_lvt diode (pin at 0.34 V at tt). With en low an inverter drives the tail gates to vss and a PMOS pulls cmid to vdd, so only leakage remains.
+The switches sit between the two halves of their branch. For the shunt bank that point is a virtual ground for the signal. For the degeneration bank it is not quite, because the off switches' gate and junction capacitance load the branch midpoints, and at high frequency they shunt part of the code-0 degeneration. This gives code 0 about 1 dB of lift at 8 GHz, with none from code 12 up (see the failure log). We kept the switches at 4 fins a unit, where their on-resistance is still a small part of each branch, so the top-code ratio holds.
+
+The range is lower than the plan's -3 to +9 dB, because the chain bench showed far more gain around the VGA than the budget assumed. At tt_25c the s2d gives about 1.6 mV/uA and the CTLE at the lane's weight code another 12 dB in peak-to-peak terms. The top code is set so that 15 uApp stays under the slope window and 60 uApp reaches 250 mVppd, and the bottom code so that 160 uApp does not compress the CTLE.
+
+With en low the inverter grounds the tail gates through ibias, and the outputs go to vdd.
 
 | Device | Size | Current at tt |
 |---|---|---|
-| Input pair | nmos_slvt, 120 fins | 0.72 mA each |
-| First-stage tails | nmos_lvt, 150 fins | 0.72 mA each |
-| Stacked loads | pmos_lvt, 2 x 250 fins a side | 0.73 mA each |
-| Second pair | nmos_slvt, 120 fins | 1.0 mA each |
-| Second-stage tail | nmos_lvt, 440 fins | 2.0 mA |
+| Input pair (N8, N9) | nmos_slvt, 160 fins | 0.5 mA each |
+| Tails (N10, N11) | nmos_lvt, 100 fins | 0.5 mA each |
+| Loads (R26, R27) | 320 Ohm x rscale | 0.5 mA each |
+| ibias diode (N1) | nmos_lvt, 4 fins | 20 uA |
 
-The slvt pairs buy the tails about 70 mV of headroom. At ss_m20c the second-stage tail still sits at only 0.13 V, which is the tightest node in the cell.
+### Benches
+
+The VGA benches no longer drive the cell from ideal sources. vga_ac and vga_tran hold one bench-local subcircuit, vga_stage, with the bias cell fed from iref (0.35 V / 17.5 kOhm x rscale), the s2d's output impedance (800 Ohm x rscale a side, at the s2d output common mode of vdd - 0.16 V), and the real CTLE at weight code 40 loaded by benches/ctle_load.spice with the slicers in precharge. vga_ac loops over the 32 codes with alterparam. The chain bench (benches/chain.py) runs the whole analog path from the photodiode, described below.
 
 ### Results
 
-The benches load the outputs with the inputs of one ctle_flat and one ctle_boost cell (the first stage of each CTLE path, each with its own 20 uA and 6 fF on its outputs), and drive the inputs through 250 Ohm per side at vdd - 0.16 V. Codes and en come from kit inverters.
+Gain at 100 MHz and bandwidth over all 32 codes, from vga_ac (signoff sim, schematic with junction areas):
 
-Gain at 100 MHz and bandwidth, from benches/vga_ac.sp (all 32 codes):
-
-| Corner | Gain at code 0 (dB) | Gain at code 31 (dB) | Smallest step (dB) | Largest step (dB) | -3 dB bandwidth at code 31 (GHz) |
-|---|---|---|---|---|---|
-| tt_25c | -4.5 | 13.7 | 0.49 | 0.91 | 15.6 |
-| ss_105c | -5.7 | 9.2 | 0.41 | 0.79 | 17.4 |
-| ss_m20c | -2.6 | 16.3 | 0.51 | 0.91 | 11.9 |
-| ff_m20c | -4.1 | 15.8 | 0.53 | 0.96 | 16.1 |
-| ff_105c | -7.4 | 8.4 | 0.42 | 0.84 | 23.6 |
-
-The bandwidth is lowest at code 31 at every corner, and no code peaks by more than 0.02 dB. The range is wide at tt because the gain moves by about 7 dB with temperature at the top code and about 4 dB at the bottom code (gm/I and the load conductance both fall when hot). It is sized so that the hot corners still reach +9 dB and the cold corners come close to -3 dB. Note that ff_105c reaches only +8.4 dB at code 31.
-
-16 Gb/s PRBS7 (127 bits after 16 settling bits, 20 ps edges), 225 mVppd in, from benches/vga_tran.sp. The eye is the worst-case vertical opening at the best phase, and compression compares the swing with ten times that of a 22.5 mVppd copy at the same code:
-
-| Corner | Code 12 swing (mVppd) | Code 12 eye (mV) | Code 14 swing (mVppd) | Code 14 eye (mV) | Compression at code 12 (dB) | Supply (mA) | Supply with en low (uA) |
+| Corner | Code 0 (dB) | Code 31 (dB) | Smallest step (dB) | Largest step (dB) | Bandwidth at code 31 (GHz) | Code 0 at 8 GHz (dB above DC) | Code 31 at 8 GHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt_25c | 304 | 303 | 334 | 332 | 0.69 | 3.52 | 0.67 |
-| ss_105c | 239 | 238 | 260 | 259 | 0.56 | 2.84 | 5.7 |
-| ss_m20c | 375 | 374 | 410 | 409 | 0.87 | 2.79 | 0.05 |
-| ff_m20c | 335 | 334 | 370 | 369 | 0.70 | 4.47 | 0.15 |
+| tt_25c | -19.6 | 2.24 | 0.58 | 1.11 | 15.1 | 1.24 | -1.01 |
+| ss_105c | -19.1 | 1.32 | 0.54 | 1.02 | 13.5 | 1.60 | -1.25 |
+| ss_m20c | -19.3 | 2.64 | 0.58 | 1.11 | 13.0 | 1.68 | -1.33 |
+| ff_105c | -19.8 | 1.31 | 0.56 | 1.06 | 18.2 | 0.82 | -0.69 |
+| ff_m20c | -19.9 | 2.72 | 0.59 | 1.14 | 17.6 | 0.85 | -0.73 |
 
-The eye is within 1 mV of the swing at every corner, so the VGA adds almost no ISI at 16 Gb/s. The compression of 0.6 to 0.9 dB near 300 to 400 mVppd is the weak point. It did not improve with 25 % more first-stage current or with more headroom on the loads, so it most likely comes from the second pair, whose current swings by about half its bias at these levels. At ff_m20c the supply is above 4 mA only because iref is 25 uA there.
+Code 31 moves 1.4 dB over the five corners, against 7.9 dB for the old cell (+8.4 to +16.3 dB). The largest steps are at code 0, where the degeneration bank dominates. The low codes rise towards 16 GHz (2.5 to 4.4 dB above DC at most, peaking_max_db), and code 12 is within 0.1 dB of its DC gain at 8 GHz.
 
-The input common mode was also moved, in copies of benches/vga_ac.sp with a 6 fF load and a fixed common mode, at ss_105c and ss_m20c only. At 0.45 V the gain rises about 0.5 dB. At 0.60 V, which lies above the slow-corner vdd - 0.16 V, the first pair nears triode and the whole curve drops 2.5 to 2.7 dB while staying monotonic.
+16 Gb/s PRBS7 from vga_tran: 225 mVppd through the s2d's output impedance, 127 bits after 16 settling bits, 20 ps edges. The eye is the worst vertical opening at the best phase, the swing is the mean of the 1s less the mean of the 0s there, and compression compares code 16 with ten times a 22.5 mVppd copy.
+
+VGA_TRAN_ROWS
+
+## Chain
+
+benches/chain.py drives the whole analog path as the lane has it: the photocurrent (PRBS7 at 16 Gb/s, 150 uA average, 15 ps optical edges) into the low-bias photodiode model, then rx_front (bias, TIA, tia_ref, s2d, VGA, CTLE) with benches/ctle_load.spice on the CTLE output, clocked by the clkbuf from an 8 GHz pair through 50 Ohm. The offset and weight codes are the lane's for each corner (CODES in benches/lane.py), and the trim capacitor starts from an operating point with the light at its average. Each case runs 16 preamble bits and 127 counted bits.
+
+The swing is the span from the 1st to the 99th percentile of the differential CTLE output over the counted bits, so it includes the overshoot that the CTLE's boost leaves on the edges. The compression figure compares the swing at 160 uApp with ten times the swing at 16 uApp, both at gain code 0. Those two cases run with the clock pair held, because the slicers kick back about 1 mVpp into the CTLE output whatever its level, and at ff_105c that alone read as 1.4 dB of compression against the tenfold reference.
+
+| Corner | Weight code | 60 uApp, code 31 (mVppd, at least 250) | 15 uApp, code 31 (mVppd, at most 150) | Compression at 160 uApp, code 0 (dB, at most 1) |
+|---|---|---|---|---|
+| tt_25c | 40 | 407 | 123 | 0.18 |
+| ss_105c | 44 | 302 | 85 | 0.35 |
+| ss_m20c | 44 | 569 | **222** | 0.58 |
+| ff_105c | 40 | **178** | 46 | 0.12 |
+| ff_m20c | 36 | 397 | 115 | 0.15 |
+
+The same bench with the old VGA gave 601, 483, 689, 319 and 626 mVppd at 60 uApp and 366, 195, 587, 94 and 398 mVppd at 15 uApp, in the order of the table, so the 15 uApp row failed at four corners. Its compression figures (2.66, 1.78, 6.66, 0.56 and 2.19 dB) were taken with the clocks running.
+
+Two rows are still open, chain_swing_15u at ss_m20c and chain_swing_60u at ff_105c. The split of the top-code gain shows why. The s2d figure is its small-signal output per uApp, and the VGA and CTLE figures are the ratios of their percentile swings at 15 uApp:
+
+| Corner | s2d (mV/uA) | VGA at code 31 (dB) | CTLE at the lane's weight (dB) | Chain (mV/uA) |
+|---|---|---|---|---|
+| tt_25c | 1.60 | 2.2 | 12.0 | 8.2 |
+| ss_105c | 1.58 | 1.2 | 9.8 | 5.6 |
+| ss_m20c | 1.93 | 2.6 | 15.1 | 14.8 |
+| ff_105c | 1.13 | 1.4 | 7.4 | 3.1 |
+| ff_m20c | 1.44 | 2.7 | 11.9 | 7.7 |
+
+Both rows can hold together only if the chain's top-code gain stays between 4.2 and 10 mV/uA, a spread of 7.6 dB. The chain moves 13.6 dB, of which the CTLE takes 7.7 dB and the s2d 4.6 dB. The VGA's top code sits in the middle of the window, so ss_m20c is 3.4 dB over and ff_105c 3.0 dB under. Raising or lowering it only moves the failure from one corner to the other.
+
+## Eye of the analog path
+
+The VGA's range moved down, so the lane's gain codes no longer suit it. `python3 benches/lane.py --front GAIN,WEIGHT --corner C` gives the eye at the slicer input over 127 bits:
+
+| Corner | Old VGA, lane codes | New VGA, lane codes | New VGA, gain 31 and lane weight | Best found with the new VGA |
+|---|---|---|---|---|
+| tt_25c (12, 40) | 320 mV, 0.71 UI, 539 mVppd | 76 mV, 0.68 UI, 193 mVppd | 292 mV, 0.68 UI, 520 mVppd | 31, 52: 323 mV, 0.65 UI, 595 mVppd |
+| ss_105c (14, 44) | 143 mV, 0.63 UI, 431 mVppd | 49 mV, 0.65 UI, 166 mVppd | 135 mV, 0.65 UI, 420 mVppd | 31, 56: 152 mV, 0.60 UI, 483 mVppd |
+| ss_m20c (10, 44) | 434 mV, 0.68 UI, 641 mVppd | 103 mV, 0.63 UI, 292 mVppd | 372 mV, 0.65 UI, 630 mVppd | 31, 50: 400 mV, 0.63 UI, 666 mVppd |
+| ff_105c (24, 40) | 176 mV, 0.70 UI, 358 mVppd | 71 mV, 0.71 UI, 167 mVppd | 126 mV, 0.70 UI, 278 mVppd | 31, 52: 135 mV, 0.67 UI, 340 mVppd |
+| ff_m20c (10, 36) | no result | no result | 288 mV, 0.78 UI, 518 mVppd | 31, 36 |
+
+At ff_m20c the front-eye run at the lane's codes stops in the transient's operating point (timestep too small, under KLU), with the old VGA and with the new one. At ss_m20c and ff_105c the weights we tried at gain 31 (44 and 50 at ss_m20c, 34 to 52 at ff_105c) did not bring back the old eye height, because the old lane codes there put more gain in the path than the new top code gives. That is the price of the 15 uApp row.
 
 ## Bias
 
