@@ -131,8 +131,18 @@ def compression_db(large, small, ratio=REFERENCE_RATIO):
     return float(20 * np.log10(ratio * small / large))
 
 
+def corner_codes(corner):
+    """The lane's codes; a crossed corner takes those of its process and temperature, with the offset
+    code that follows the sink DAC's step (round(75 x rscale))."""
+    if corner in lane.CODES:
+        return lane.CODES[corner]
+    entry = spice.corner(corner)
+    base = f"{entry['process']}_{'m20c' if entry['temp'] < 25 else '105c'}"
+    return dict(lane.CODES[base], offset=round(75 * entry["params"]["rscale"]))
+
+
 def chain(corner, folder, signoff):
-    codes = lane.CODES[corner]
+    codes = corner_codes(corner)
     setup = lane.Setup(corner, folder, signoff)
     trim = settle(setup, dict(codes, gain=TOP))
     bits = prbs.prbs(7, PREAMBLE + COUNTED)

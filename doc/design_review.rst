@@ -109,8 +109,8 @@ The first lane was rerun on a clean clone and its cells and benches read. The ro
      - Test or run that covers it
    * - L7
      - serious
-     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so 60 uApp was thought to reach only about 172 mVppd at the CTLE output.
-     - The VGA's top gain is now mostly a resistor ratio. The chain bench measures the CTLE output from the photodiode, and the hot corner's shortfall lies in the s2d and CTLE gain spread, which the VGA alone cannot absorb (VGA notes, chain results).
+     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so block figures put 60 uApp at about 172 mVppd at the CTLE output.
+     - The chain bench now measures it from the photodiode (319 mVppd with the old VGA at weight code 40). With the new VGA, whose top code is bounded for L13, ff_105c gives 178 mVppd. The shortfall lies in the spread of the s2d and CTLE gain, which the VGA alone cannot absorb (VGA notes, Chain).
      - rows chain_swing_60u and chain_compression (chain at every corner)
    * - L10
      - serious

@@ -62,3 +62,11 @@ def test_photocurrent_levels():
     numbers = [float(word) for word in inner.replace(",", " ").split()]
     currents = {round(value * 1e6) for value in numbers[1::2]}
     assert currents == {120, 150, 180}
+
+
+def test_crossed_corner_codes():
+    assert chain.corner_codes("ss_m20c") == chain.lane.CODES["ss_m20c"]
+    crossed = chain.corner_codes("ss_m20c_fastrc")
+    assert crossed["weight"] == chain.lane.CODES["ss_m20c"]["weight"]
+    assert crossed["offset"] == 60
+    assert chain.corner_codes("ff_105c_slowrc")["offset"] == 90

@@ -46,6 +46,18 @@ Gain at 100 MHz and bandwidth over all 32 codes, from vga_ac (signoff sim, schem
 
 Code 31 moves 1.4 dB over the five corners, against 7.9 dB for the old cell (+8.4 to +16.3 dB). The largest steps are at code 0, where the degeneration bank dominates. The low codes rise towards 16 GHz (2.5 to 4.4 dB above DC at most, peaking_max_db), and code 12 is within 0.1 dB of its DC gain at 8 GHz.
 
+The same deck at the crossed corners (rx/spice.py, outside signoff) ran clean at all five:
+
+| Corner | Code 0 (dB) | Code 31 (dB) | Largest step (dB) | Bandwidth at code 31 (GHz) |
+|---|---|---|---|---|
+| ff_105c_lowv | -19.3 | 1.24 | 1.02 | 18.2 |
+| ss_m20c_fastrc | -18.5 | 1.40 | 0.98 | 19.8 |
+| ss_105c_fastrc | -18.1 | **0.07** | 0.89 | 20.3 |
+| ff_m20c_slowrc | -20.4 | **3.75** | 1.23 | 11.7 |
+| ff_105c_slowrc | -20.4 | 2.30 | 1.15 | 12.1 |
+
+Note that the passive spread moves code 31 more than the locked corners do (3.7 dB from ss_105c_fastrc to ff_m20c_slowrc), and two crossed corners fall outside the 0.7 to 3.7 dB of the vga_top_gain row. The load and the degeneration follow rscale together, but the tail current follows 1/rscale, and 1/gm is still about half of the top-code denominator, so gm x RL goes with the resistor spread.
+
 16 Gb/s PRBS7 from vga_tran: 225 mVppd through the s2d's output impedance, 127 bits after 16 settling bits, 20 ps edges. The eye is the worst vertical opening at the best phase, the swing is the mean of the 1s less the mean of the 0s there, and compression compares code 16 with ten times a 22.5 mVppd copy.
 
 VGA_TRAN_ROWS
