@@ -60,7 +60,15 @@ Note that the passive spread moves code 31 more than the locked corners do (3.7 
 
 16 Gb/s PRBS7 from vga_tran: 225 mVppd through the s2d's output impedance, 127 bits after 16 settling bits, 20 ps edges. The eye is the worst vertical opening at the best phase, the swing is the mean of the 1s less the mean of the 0s there, and compression compares code 16 with ten times a 22.5 mVppd copy.
 
-VGA_TRAN_ROWS
+| Corner | Code 16 swing (mVppd) | Code 16 eye (mV) | Code 31 swing (mVppd) | Code 31 eye (mV) | Compression at code 16 (dB) | Supply (mA) | Supply with en low (uA) |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 88.6 | 88.5 | 281 | 278 | 0.10 | 0.98 | 0.20 |
+| ss_105c | 86.8 | 86.6 | 250 | 247 | 0.12 | 0.81 | 1.57 |
+| ss_m20c | 92.5 | 92.3 | 293 | 289 | 0.10 | 0.77 | 0.04 |
+| ff_105c | 82.4 | 82.2 | 250 | 249 | 0.13 | 1.32 | 4.02 |
+| ff_m20c | 89.6 | 89.4 | 299 | 298 | 0.09 | 1.26 | 0.07 |
+
+The eye is within 4 mV of the swing at every corner, so the VGA adds almost no ISI at 16 Gb/s, and it compresses little at these levels. The supply follows iref, which is 16.7 uA at the slow corners and 25 uA at the fast ones. The cell draws about a quarter of the 4 mA that the plan allows.
 
 ## Chain
 
