@@ -15,7 +15,7 @@ The gain code moves two binary-weighted banks, each with resistors and switches 
 
 At code 31 only the degeneration bank is on (about 190 Ohm between the sources), and at code 0 only the fixed 1.4 kOhm degenerates while the whole shunt (129 Ohm) loads the outputs. Each bank alone is linear in conductance, so its dB steps shrink or grow along the code. The two banks move the gain the same way for every bit and their uneven steps fall at opposite ends, so the gain is monotonic and the steps stay within about 2:1.
 
-The switches sit between the two halves of their branch. For the shunt bank that point is a virtual ground for the signal. For the degeneration bank it is not quite, because the off switches' gate and junction capacitance load the branch midpoints, and at high frequency they shunt part of the code-0 degeneration. This gives code 0 about 1 dB of lift at 8 GHz, with none from code 12 up (see the failure log). We kept the switches at 4 fins a unit, where their on-resistance is still a small part of each branch, so the top-code ratio holds.
+The switches sit between the two halves of their branch. For the shunt bank that point is a virtual ground for the signal. For the degeneration bank it is not quite, because the off switches' gate and junction capacitance load the branch midpoints, and at high frequency they shunt part of the code-0 degeneration. This gives code 0 between 0.8 and 1.7 dB of lift at 8 GHz, while code 12 is flat there (see the failure log). We kept the switches at 4 fins a unit, where their on-resistance is still a small part of each branch, so the top-code ratio holds.
 
 The range is lower than the plan's -3 to +9 dB, because the chain bench showed far more gain around the VGA than the budget assumed. At tt_25c the s2d gives about 1.6 mV/uA and the CTLE at the lane's weight code another 12 dB in peak-to-peak terms. The top code is set so that 15 uApp stays under the slope window and 60 uApp reaches 250 mVppd, and the bottom code so that 160 uApp does not compress the CTLE.
 
@@ -97,6 +97,18 @@ Two rows are still open, chain_swing_15u at ss_m20c and chain_swing_60u at ff_10
 | ff_m20c | 1.44 | 2.7 | 11.9 | 7.7 |
 
 Both rows can hold together only if the chain's top-code gain stays between 4.2 and 10 mV/uA, a spread of 7.6 dB. The chain moves 13.6 dB, of which the CTLE takes 7.7 dB and the s2d 4.6 dB. The VGA's top code sits in the middle of the window, so ss_m20c is 3.4 dB over and ff_105c 3.0 dB under. Raising or lowering it only moves the failure from one corner to the other.
+
+At the crossed corners the chain bench takes the weight code of the locked corner with the same process and temperature, and the offset code round(75 x rscale). These runs are outside signoff:
+
+| Crossed corner | Offset, weight | 60 uApp, code 31 (mVppd) | 15 uApp, code 31 (mVppd) | Compression (dB) | s2d at 16 uApp (mV/uA) |
+|---|---|---|---|---|---|
+| ff_105c_lowv | 60, 40 | **159** | 41 | 0.13 | 1.07 |
+| ss_m20c_fastrc | 60, 44 | **220** | 119 | **15.7** | 11.7 |
+| ss_105c_fastrc | 60, 44 | **71** | 18 | 0.01 | 0.76 |
+| ff_m20c_slowrc | 90, 36 | 632 | **412** | **1.11** | 2.82 |
+| ff_105c_slowrc | 90, 40 | 454 | **171** | 0.57 | 2.18 |
+
+At ss_m20c_fastrc the s2d output already swings 187 mVppd at 16 uApp, so the offset code from the rule leaves the s2d out of balance there and these figures measure the offset loop rather than the VGA. At the other crossed corners the s2d's gain per uA moves 3.7:1 with the resistor spread, since the TIA's transimpedance follows the absolute resistor value, and the chain's top-code gain moves with it.
 
 ## Eye of the analog path
 
