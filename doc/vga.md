@@ -108,7 +108,7 @@ At the crossed corners the chain bench takes the weight code of the locked corne
 | ff_m20c_slowrc | 90, 36 | 632 | **412** | **1.11** | 2.82 |
 | ff_105c_slowrc | 90, 40 | 454 | **171** | 0.57 | 2.18 |
 
-At ss_m20c_fastrc the s2d output already swings 187 mVppd at 16 uApp, so the offset code from the rule leaves the s2d out of balance there and these figures measure the offset loop rather than the VGA. At the other crossed corners the s2d's gain per uA moves 3.7:1 with the resistor spread, since the TIA's transimpedance follows the absolute resistor value, and the chain's top-code gain moves with it.
+At ss_m20c_fastrc the s2d output already swings 187 mVppd at 16 uApp, so the offset code from the rule leaves the s2d out of balance there and these figures measure the offset loop rather than the VGA. At the other crossed corners the s2d's gain per uA moves 3.7:1 with the resistor spread, which we take to be mostly the TIA's transimpedance, set by an absolute resistor value, and the chain's top-code gain moves with it.
 
 ## Eye of the analog path
 
@@ -119,10 +119,10 @@ The VGA's range moved down, so the lane's gain codes no longer suit it. `python3
 | tt_25c (12, 40) | 320 mV, 0.71 UI, 539 mVppd | 76 mV, 0.68 UI, 193 mVppd | 292 mV, 0.68 UI, 520 mVppd | 31, 52: 323 mV, 0.65 UI, 595 mVppd |
 | ss_105c (14, 44) | 143 mV, 0.63 UI, 431 mVppd | 49 mV, 0.65 UI, 166 mVppd | 135 mV, 0.65 UI, 420 mVppd | 31, 56: 152 mV, 0.60 UI, 483 mVppd |
 | ss_m20c (10, 44) | 434 mV, 0.68 UI, 641 mVppd | 103 mV, 0.63 UI, 292 mVppd | 372 mV, 0.65 UI, 630 mVppd | 31, 50: 400 mV, 0.63 UI, 666 mVppd |
-| ff_105c (24, 40) | 176 mV, 0.70 UI, 358 mVppd | 71 mV, 0.71 UI, 167 mVppd | 126 mV, 0.70 UI, 278 mVppd | 31, 52: 135 mV, 0.67 UI, 340 mVppd |
-| ff_m20c (10, 36) | no result | no result | 288 mV, 0.78 UI, 518 mVppd | 31, 36 |
+| ff_105c (24, 40) | 176 mV, 0.70 UI, 358 mVppd | 71 mV, 0.71 UI, 167 mVppd | 126 mV, 0.70 UI, 278 mVppd | 31, 58: 140 mV, 0.67 UI, 368 mVppd |
+| ff_m20c (10, 36) | no result | no result | 288 mV, 0.78 UI, 518 mVppd | 31, 36 (31, 30 gives 277 mV, 0.81 UI) |
 
-At ff_m20c the front-eye run at the lane's codes stops in the transient's operating point (timestep too small, under KLU), with the old VGA and with the new one. At ss_m20c and ff_105c the weights we tried at gain 31 (44 and 50 at ss_m20c, 34 to 52 at ff_105c) did not bring back the old eye height, because the old lane codes there put more gain in the path than the new top code gives. That is the price of the 15 uApp row.
+At ff_m20c the front-eye run at the lane's codes stops in the transient's operating point (timestep too small, under KLU), with the old VGA and with the new one, and so do the new VGA's runs at 31, 56 (ss_m20c) and 31, 44 (ff_m20c). The chain bench met the same failure at ff_m20c and runs its transients without KLU. At ss_m20c and ff_105c the weights we tried at gain 31 (44 and 50 at ss_m20c, 34 to 58 at ff_105c) did not bring back the old eye height, because the old lane codes there put more gain in the path than the new top code gives. That is the price of the 15 uApp row.
 
 ## Bias
 
