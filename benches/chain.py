@@ -63,7 +63,7 @@ def photocurrent(bits, start, swing):
     return "bph light 0 i = " + lane.pwl_expression(points)
 
 
-def front(codes):
+def front():
     ports = ["pad", "iref", *lane.code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
     return "\n".join([
         "xfront " + " ".join(ports) + " rx_front",
@@ -80,7 +80,7 @@ def body(codes, *lines):
         lane.supplies(codes),
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
-        front(codes),
+        front(),
         lane.enables(None),
         *lines,
     ])
