@@ -98,6 +98,8 @@ Two rows are still open, chain_swing_15u at ss_m20c and chain_swing_60u at ff_10
 
 Both rows can hold together only if the chain's top-code gain stays between 4.2 and 10 mV/uA, a spread of 7.6 dB. The chain moves 13.6 dB, of which the CTLE takes 7.7 dB and the s2d 4.6 dB. The VGA's top code sits in the middle of the window, so ss_m20c is 3.4 dB over and ff_105c 3.0 dB under. Raising or lowering it only moves the failure from one corner to the other.
 
+The weight code moves the percentile swing too, but not enough. With the chain's functions run by hand at other weights, 15 uApp at ss_m20c gives 167 mVppd at weight 32, and 60 uApp at ff_105c gives 223 mVppd at weight 52.
+
 At the crossed corners the chain bench takes the weight code of the locked corner with the same process and temperature, and the offset code round(75 x rscale). These runs are outside signoff:
 
 | Crossed corner | Offset, weight | 60 uApp, code 31 (mVppd) | 15 uApp, code 31 (mVppd) | Compression (dB) | s2d at 16 uApp (mV/uA) |
