@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=srcp}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vss}
-T {wide for gm/I, so 1/gm is under half the top-code degeneration} 40 330 0 0 0.2 0.2 {}
+T {wide for a high gm/I against the top-code degeneration} 40 330 0 0 0.2 0.2 {}
 C {nfet.sym} 400 400 0 0 {name=N9 model=nmos_slvt l=21n nfin=160}
 C {lab_pin.sym} 420 370 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 380 400 0 0 {name=l22 lab=inn}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 820 1070 0 0 {name=l41 lab=degp0}
 C {lab_pin.sym} 780 1100 0 0 {name=l42 lab=gain0}
 C {lab_pin.sym} 820 1130 0 0 {name=l43 lab=degn0}
 C {lab_pin.sym} 820 1100 0 0 {name=l44 lab=vss}
-T {switch a tenth of its branch} 840 1030 0 0 0.2 0.2 {}
+T {switch scaled with the gain0 weight} 840 1030 0 0 0.2 0.2 {}
 C {res.sym} 1200 1100 0 0 {name=R5 value="\{7k*rscale/2\}"}
 C {lab_pin.sym} 1200 1070 0 0 {name=l45 lab=degn0}
 C {lab_pin.sym} 1200 1130 0 0 {name=l46 lab=srcn}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 420 2370 0 0 {name=l81 lab=shp0}
 C {lab_pin.sym} 380 2400 0 0 {name=l82 lab=gain0}
 C {lab_pin.sym} 420 2430 0 0 {name=l83 lab=shn0}
 C {lab_pin.sym} 420 2400 0 0 {name=l84 lab=vdd}
-T {on at 0, a tenth of its branch} 440 2330 0 0 0.2 0.2 {}
+T {on when gain0 is low, scaled with its weight} 440 2330 0 0 0.2 0.2 {}
 C {res.sym} 800 2400 0 0 {name=R15 value="\{4k*rscale/2\}"}
 C {lab_pin.sym} 800 2370 0 0 {name=l85 lab=shn0}
 C {lab_pin.sym} 800 2430 0 0 {name=l86 lab=outn}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1620 2370 0 0 {name=l89 lab=shp1}
 C {lab_pin.sym} 1580 2400 0 0 {name=l90 lab=gain1}
 C {lab_pin.sym} 1620 2430 0 0 {name=l91 lab=shn1}
 C {lab_pin.sym} 1620 2400 0 0 {name=l92 lab=vdd}
-T {switch scaled with the gain1 weight} 1640 2330 0 0 0.2 0.2 {}
+T {on when gain1 is low, scaled with its weight} 1640 2330 0 0 0.2 0.2 {}
 C {res.sym} 2000 2400 0 0 {name=R17 value="\{4k*rscale/4\}"}
 C {lab_pin.sym} 2000 2370 0 0 {name=l93 lab=shn1}
 C {lab_pin.sym} 2000 2430 0 0 {name=l94 lab=outn}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 420 2670 0 0 {name=l97 lab=shp2}
 C {lab_pin.sym} 380 2700 0 0 {name=l98 lab=gain2}
 C {lab_pin.sym} 420 2730 0 0 {name=l99 lab=shn2}
 C {lab_pin.sym} 420 2700 0 0 {name=l100 lab=vdd}
-T {switch scaled with the gain2 weight} 440 2630 0 0 0.2 0.2 {}
+T {on when gain2 is low, scaled with its weight} 440 2630 0 0 0.2 0.2 {}
 C {res.sym} 800 2700 0 0 {name=R19 value="\{4k*rscale/8\}"}
 C {lab_pin.sym} 800 2670 0 0 {name=l101 lab=shn2}
 C {lab_pin.sym} 800 2730 0 0 {name=l102 lab=outn}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1620 2670 0 0 {name=l105 lab=shp3}
 C {lab_pin.sym} 1580 2700 0 0 {name=l106 lab=gain3}
 C {lab_pin.sym} 1620 2730 0 0 {name=l107 lab=shn3}
 C {lab_pin.sym} 1620 2700 0 0 {name=l108 lab=vdd}
-T {switch scaled with the gain3 weight} 1640 2630 0 0 0.2 0.2 {}
+T {on when gain3 is low, scaled with its weight} 1640 2630 0 0 0.2 0.2 {}
 C {res.sym} 2000 2700 0 0 {name=R21 value="\{4k*rscale/16\}"}
 C {lab_pin.sym} 2000 2670 0 0 {name=l109 lab=shn3}
 C {lab_pin.sym} 2000 2730 0 0 {name=l110 lab=outn}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 420 2970 0 0 {name=l113 lab=shp4}
 C {lab_pin.sym} 380 3000 0 0 {name=l114 lab=gain4}
 C {lab_pin.sym} 420 3030 0 0 {name=l115 lab=shn4}
 C {lab_pin.sym} 420 3000 0 0 {name=l116 lab=vdd}
-T {switch scaled with the gain4 weight} 440 2930 0 0 0.2 0.2 {}
+T {on when gain4 is low, scaled with its weight} 440 2930 0 0 0.2 0.2 {}
 C {res.sym} 800 3000 0 0 {name=R23 value="\{4k*rscale/32\}"}
 C {lab_pin.sym} 800 2970 0 0 {name=l117 lab=shn4}
 C {lab_pin.sym} 800 3030 0 0 {name=l118 lab=outn}
