@@ -56,7 +56,7 @@ The same deck at the crossed corners (rx/spice.py, outside signoff) ran clean at
 | ff_m20c_slowrc | -20.4 | **3.75** | 1.23 | 11.7 |
 | ff_105c_slowrc | -20.4 | 2.30 | 1.15 | 12.1 |
 
-Note that the passive spread moves code 31 more than the locked corners do (3.7 dB from ss_105c_fastrc to ff_m20c_slowrc), and two crossed corners fall outside the 0.7 to 3.7 dB of the vga_top_gain row. The load and the degeneration follow rscale together, but the tail current follows 1/rscale, and 1/gm is still about half of the top-code denominator, so gm x RL goes with the resistor spread.
+Note that the passive spread moves code 31 more than the locked corners do (3.7 dB from ss_105c_fastrc to ff_m20c_slowrc), and two crossed corners fall outside the 0.7 to 3.7 dB of the vga_top_gain row. The load and the degeneration follow rscale together, so their ratio does not move. What moves is the rest of the top-code denominator: 1/gm, whose tail current follows 1/rscale, and the switches' on-resistance, which does not follow rscale at all. A pair twice as wide (320 fins) kept the same 3.7 dB and lost a third of the bandwidth, so we did not take it.
 
 16 Gb/s PRBS7 from vga_tran: 225 mVppd through the s2d's output impedance, 127 bits after 16 settling bits, 20 ps edges. The eye is the worst vertical opening at the best phase, the swing is the mean of the 1s less the mean of the 0s there, and compression compares code 16 with ten times a 22.5 mVppd copy.
 
