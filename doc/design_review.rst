@@ -94,7 +94,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
 
 Lane review
-===========
+-----------
 
 The first transistor lane was reviewed after it landed: CI was rerun on a clean clone, every cell and bench was read, and the lane's own waveforms were replayed through the cells. Each finding below came with the failing case that was seen. Figures in the last column are from the CI run named in the README's results table unless the row names another run.
 
@@ -122,3 +122,23 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
      - ss_105c: the clock phase was put at the tallest point of the eye, but the slicer decides 18.8 ps after ck0 there, 0.9 ps past the eye's right edge, which gave 17 errors in 512 bits.
      - The lane replays its phase run's slicer input through clkbuf and both slicers and bisects for the range of clock delay over which the slicers decide every probe bit right, then runs at its middle. The slicer's own clock gate was removed. The failure log and the README no longer blame the demux.
      - lane prints clock_delay_ps and the error-free range at every corner; row slicer_aperture (aperture bench at every corner); tests/test_lane.py (decision_errors with a shifted clock)
+   * - L7
+     - serious
+     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so block figures put 60 uApp at about 172 mVppd at the CTLE output.
+     - The chain bench now measures it from the photodiode (319 mVppd with the old VGA at weight code 40). With the new VGA, whose top code is bounded for L13, ff_105c gives 178 mVppd. The shortfall lies in the spread of the s2d and CTLE gain, which the VGA alone cannot absorb (VGA notes, Chain).
+     - rows chain_swing_60u and chain_compression (chain at every corner)
+   * - L10
+     - serious
+     - vga_ac and vga_tran drove the VGA from ideal sources with an ideal bias and lumped loads.
+     - Both benches feed the VGA through the s2d's output impedance, bias it from the bias cell and load it with the CTLE and its lane load.
+     - vga_ac, vga_tran
+   * - L12
+     - moderate
+     - vga_ac held 32 hand copies of one block.
+     - One bench-local subcircuit and an alterparam loop over the codes.
+     - vga_ac
+   * - L13
+     - serious
+     - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
+     - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
+     - row chain_swing_15u (chain at every corner); vga_ac gain_max_db
