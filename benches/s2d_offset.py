@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Offset code of the s2d found on the real front end, and the trim loop's margin at that code."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx import offset, spice  # noqa: E402
+
+AVERAGE = 150e-6
+STEP = 4e-6
+DRIVER = "INVx1_ASAP7_75t_R"
+LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "bias"]
+LEVELS = ["spice/ctle.spice", "spice/rx_afe.spice"]
+TRIM = "xfront.xs2d.trim"
+REFERENCE = "xfront.xs2d.vtr"
+
+# VGA and CTLE codes as the lane runs them; they only load the s2d here
+LOAD_CODES = {"tt_25c": (12, 40), "ss_105c": (14, 44), "ss_m20c": (10, 44), "ff_105c": (24, 40), "ff_m20c": (10, 36)}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setup:
+    def __init__(self, corner, folder, signoff):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if signoff:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.header = spice.header(corner)
+            self.cells = spice.cell_netlist(LEAVES) + spice.kit_cells([DRIVER])
+        (self.folder / "header.spice").write_text(self.header)
+        (self.folder / "cells.spice").write_text(self.cells)
+        self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
+
+    def run(self, name, body):
+        includes = [self.folder / "header.spice", self.folder / "cells.spice", ROOT / "channel" / "photodiode.spice",
+                    *(ROOT / level for level in LEVELS)]
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"* {name} at {self.corner}\n" + "".join(f".include {item}\n" for item in includes)
+                        + body + "\n.end\n")
+        return spice.run(path)
+
+
+def bits(value, width):
+    return [(value >> position) & 1 for position in reversed(range(width))]
+
+
+def front(code, gain, weight, hold):
+    """rx_front on the low-bias photodiode with the slicers and clock buffer as its load, codes through kit inverters."""
+    lines = [".options rshunt=1e9", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
+             "iref vdd iref {0.35/(17.5k*rscale)}", f"iph light 0 dc {AVERAGE}", "xpd light pad 0 photodiode_low"]
+    codes = [("offset_code", code, 7), ("gain", gain, 5), ("weight", weight, 6), ("trim_even", 0, 5), ("trim_odd", 0, 5)]
+    for name, value, width in codes:
+        for position, bit in zip(reversed(range(width)), bits(value, width)):
+            lines.append(f"xd_{name}{position} 0 vdrv {'0' if bit else 'vdrv'} {name}{position} {DRIVER}")
+    lines += ["venb enb 0 0", f"vholdb holdb 0 {'0' if hold else '{vdd}'}"]
+    lines += [f"xd_{name} 0 vdrv enb {name} {DRIVER}" for name in ("en_bias", "en_fe", "en_eq", "en_clk")]
+    lines.append(f"xd_hold 0 vdrv holdb hold {DRIVER}")
+    ports = ["pad", "iref", *(f"offset_code{n}" for n in reversed(range(7))), *(f"gain{n}" for n in reversed(range(5))),
+             *(f"weight{n}" for n in reversed(range(6))), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
+             "vdd", "0"]
+    trims = lambda side: " ".join(f"trim_{side}{n}" for n in reversed(range(5)))
+    lines += ["xfront " + " ".join(ports) + " rx_front",
+              "vckp ckp 0 0", "vckn ckn 0 0",
+              "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
+              f"xeven ctle_outp ctle_outn ck0 d0 d0b {trims('even')} vdd 0 slicer",
+              f"xodd ctle_outp ctle_outn ck180 d180 d180b {trims('odd')} vdd 0 slicer"]
+    return "\n".join(lines)
+
+
+OFFSET = "(v(xfront.s2d_outp)-v(xfront.s2d_outn))*1000"
+
+
+def held_offset(setup, code, gain, weight):
+    """s2d offset in mV with the trim loop held and its capacitor at the trim pair's reference."""
+    body = "\n".join([front(code, gain, weight, hold=True), f"etrim {TRIM} 0 {REFERENCE} 0 1",
+                      ".control", "op", f"let held_mv = {OFFSET}", 'echo "held_mv = $&held_mv"', ".endc"])
+    found = spice.measures(setup.run(f"held_{code}", body))
+    if "held_mv" not in found:
+        raise BenchError(f"code {code}: the held run printed no offset")
+    return found["held_mv"]
+
+
+def closed_loop(setup, code, gain, weight):
+    """Settled offset and trim voltage with the loop closed, at the average light and 4 uA above it."""
+    body = "\n".join([front(code, gain, weight, hold=False), ".control",
+                      "op",
+                      f"let settled_mv = {OFFSET}", f"let trim_v = v({TRIM})", f"let reference_v = v({REFERENCE})",
+                      'echo "settled_mv = $&settled_mv"', 'echo "trim_v = $&trim_v"', 'echo "reference_v = $&reference_v"',
+                      f"alter iph dc = {AVERAGE + STEP}", "op",
+                      f"let stepped_mv = {OFFSET}", 'echo "stepped_mv = $&stepped_mv"',
+                      ".endc"])
+    found = spice.measures(setup.run("closed", body))
+    missing = {"settled_mv", "trim_v", "reference_v", "stepped_mv"} - found.keys()
+    if missing:
+        raise BenchError(f"the closed-loop run printed no {', '.join(sorted(missing))}")
+    return found
+
+
+def trim_sweep(setup, code, gain, weight, light):
+    """Held offset against the trim node's voltage, rail to rail in 2 mV steps."""
+    table = setup.folder / f"sweep_{round(light * 1e7)}.txt"
+    body = "\n".join([front(code, gain, weight, hold=True), f"vtrim {TRIM} 0 0",
+                      ".control", f"alter iph dc = {light}", f"dc vtrim 0 {setup.vdd} 2m",
+                      f"let held = {OFFSET}", "set wr_singlescale", f"wrdata {table} held", ".endc"])
+    setup.run(f"sweep_{round(light * 1e7)}", body)
+    data = np.loadtxt(table)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise BenchError(f"the trim sweep at {light * 1e6:.0f} uA is short")
+    return data[:, 0], data[:, 1]
+
+
+def measure(corner, folder, signoff):
+    setup = Setup(corner, folder, signoff)
+    gain, weight = LOAD_CODES[corner]
+    code, seen = offset.search(lambda code: held_offset(setup, code, gain, weight))
+    loop = closed_loop(setup, code, gain, weight)
+    voltages, offsets = trim_sweep(setup, code, gain, weight, AVERAGE)
+    _, stepped = trim_sweep(setup, code, gain, weight, AVERAGE + STEP)
+    low_end, high_end = offset.range_ends(list(voltages), list(offsets))
+    trim = loop["trim_v"]
+    held_change = np.interp(trim, voltages, stepped) - np.interp(trim, voltages, offsets)
+    closed_change = loop["stepped_mv"] - loop["settled_mv"]
+    return {
+        "offset_code": code,
+        "held_offset_mv": seen[code],
+        "s2d_offset_mv": abs(loop["settled_mv"]),
+        "trim_v": trim,
+        "trim_reference_v": loop["reference_v"],
+        "trim_low_end_v": low_end,
+        "trim_high_end_v": high_end,
+        "trim_margin_mv": min(trim - low_end, high_end - trim) * 1e3,
+        "step_rejection_db": 20 * np.log10(abs(held_change) / max(abs(closed_change), 1e-6)),
+        "codes_run": len(seen),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
+    folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "s2d_offset" / corner)
+    try:
+        figures = measure(corner, folder, args.signoff)
+    except (spice.SimulationError, BenchError, offset.SearchError, OSError, ValueError) as error:
+        print(f"s2d_offset failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
