@@ -1,23 +1,113 @@
-TIA input-referred noise current to 12 GHz with the low-bias photodiode channel at its input
+TIA input-referred noise current to 12 GHz, whole front end on the low-bias photodiode channel
 
 .include channel/photodiode.spice
+.include ../spice/ctle.spice
+.include ../spice/rx_afe.spice
 
+.options rshunt=1e9
 vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-
-* 150 uA of light, returned by a bench sink that stands in for the s2d offset DAC
+iref vdd iref {0.35/(17.5k*rscale)}
 Iph light 0 dc 150u ac 1
-Xpd light in 0 photodiode_low
-Isink in 0 dc 150u
+Xpd light pad 0 photodiode_low
 
-Xtia in out en vdd 0 tia
+* offset code from the search below, gain and weight at mid range
+.param code=64 gain=16 weight=32
+.param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+.param g4={floor(gain/16)} g3={floor(gain/8)-2*floor(gain/16)} g2={floor(gain/4)-2*floor(gain/8)}
+.param g1={floor(gain/2)-2*floor(gain/4)} g0={gain-2*floor(gain/2)}
+.param w5={floor(weight/32)} w4={floor(weight/16)-2*floor(weight/32)} w3={floor(weight/8)-2*floor(weight/16)}
+.param w2={floor(weight/4)-2*floor(weight/8)} w1={floor(weight/2)-2*floor(weight/4)} w0={weight-2*floor(weight/2)}
+Xc6 0 vdd c6n c6 INVx1_ASAP7_75t_R
+Xc5 0 vdd c5n c5 INVx1_ASAP7_75t_R
+Xc4 0 vdd c4n c4 INVx1_ASAP7_75t_R
+Xc3 0 vdd c3n c3 INVx1_ASAP7_75t_R
+Xc2 0 vdd c2n c2 INVx1_ASAP7_75t_R
+Xc1 0 vdd c1n c1 INVx1_ASAP7_75t_R
+Xc0 0 vdd c0n c0 INVx1_ASAP7_75t_R
+V6 c6n 0 {vdd*(1-b6)}
+V5 c5n 0 {vdd*(1-b5)}
+V4 c4n 0 {vdd*(1-b4)}
+V3 c3n 0 {vdd*(1-b3)}
+V2 c2n 0 {vdd*(1-b2)}
+V1 c1n 0 {vdd*(1-b1)}
+V0 c0n 0 {vdd*(1-b0)}
+Xg4 0 vdd g4n g4 INVx1_ASAP7_75t_R
+Xg3 0 vdd g3n g3 INVx1_ASAP7_75t_R
+Xg2 0 vdd g2n g2 INVx1_ASAP7_75t_R
+Xg1 0 vdd g1n g1 INVx1_ASAP7_75t_R
+Xg0 0 vdd g0n g0 INVx1_ASAP7_75t_R
+Vg4 g4n 0 {vdd*(1-g4)}
+Vg3 g3n 0 {vdd*(1-g3)}
+Vg2 g2n 0 {vdd*(1-g2)}
+Vg1 g1n 0 {vdd*(1-g1)}
+Vg0 g0n 0 {vdd*(1-g0)}
+Xw5 0 vdd w5n w5 INVx1_ASAP7_75t_R
+Xw4 0 vdd w4n w4 INVx1_ASAP7_75t_R
+Xw3 0 vdd w3n w3 INVx1_ASAP7_75t_R
+Xw2 0 vdd w2n w2 INVx1_ASAP7_75t_R
+Xw1 0 vdd w1n w1 INVx1_ASAP7_75t_R
+Xw0 0 vdd w0n w0 INVx1_ASAP7_75t_R
+Vw5 w5n 0 {vdd*(1-w5)}
+Vw4 w4n 0 {vdd*(1-w4)}
+Vw3 w3n 0 {vdd*(1-w3)}
+Vw2 w2n 0 {vdd*(1-w2)}
+Vw1 w1n 0 {vdd*(1-w1)}
+Vw0 w0n 0 {vdd*(1-w0)}
+Xen 0 vdd lo en INVx1_ASAP7_75t_R
+Xhold 0 vdd hi hold INVx1_ASAP7_75t_R
+Vlo lo 0 0
+Vhi hi 0 {vdd}
 
-* s2d follower gate and wiring
-Cload out 0 4f
+Xfront pad iref c6 c5 c4 c3 c2 c1 c0 g4 g3 g2 g1 g0 w5 w4 w3 w2 w1 w0
++ en en en hold ctle_outp ctle_outn vdd 0 rx_front
+
+* slicer inputs and their clock buffer as the CTLE load, clocks parked low
+Vckp ckp 0 0
+Vckn ckn 0 0
+Xclk ckp ckn ck0 ck180 ckdiv en vdd 0 clkbuf
+Xeven ctle_outp ctle_outn ck0 d0 d0b 0 0 0 0 0 vdd 0 slicer
+Xodd ctle_outp ctle_outn ck180 d180 d180b 0 0 0 0 0 vdd 0 slicer
 
 .control
+* Offset code by bisection: the trim loop is closed, and a trim above its reference means
+* the DAC sinks too little.
+* vectors made before the first analysis live in the constants plot and outlast every op
+let low = 0
+let high = 127
+let low_error = 0
+let high_error = 0
+let offset_code = 0
+while high - low > 1
+  let middle = floor((low + high)/2)
+  alterparam code = $&middle
+  reset
+  op
+  if v(xfront.xs2d.trim) > v(xfront.xs2d.vtr)
+    let low = middle
+  else
+    let high = middle
+  end
+end
+alterparam code = $&low
+reset
+op
+let low_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+alterparam code = $&high
+reset
+op
+let high_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+let offset_code = high
+if low_error < high_error
+  let offset_code = low
+  alterparam code = $&low
+  reset
+end
+echo "offset_code = $&offset_code"
+
 * The channel's 1 kOhm section resistors are parts of its response model, not physical
-* resistors, so their noise is switched off. The photodiode shot noise is not included.
+* resistors, so their noise is switched off.
 alter r.xpd.rdrift noisy=0
 alter r.xpd.rtail1 noisy=0
 alter r.xpd.rtail2 noisy=0
@@ -25,15 +115,23 @@ alter r.xpd.rtail3 noisy=0
 
 ac dec 100 1e6 12e9
 let ijunction = 1e-3*(v(xpd.drift) + v(xpd.tail1) + v(xpd.tail2) + v(xpd.tail3))
-let zt = mag(v(out)/ijunction)
+let zt = mag((v(xfront.s2d_outp) - v(xfront.s2d_outn))/ijunction)
+let zt_dc_ohm = zt[0]
+echo "zt_dc_ohm = $&zt_dc_ohm"
+set acplot = $curplot
 
-noise v(out) Iph dec 100 1e6 12e9
-setplot noise1
-let density = onoise_spectrum/ac1.zt
+* the search's operating points take plot numbers, so the plots are found by name
+noise v(xfront.s2d_outp, xfront.s2d_outn) Iph dec 100 1e6 12e9
+setplot previous
+let density = onoise_spectrum/{$acplot}.zt
 let power = integ(density*density)
 let in_rms_ua = sqrt(power[length(power) - 1])*1e6
 echo "in_rms_ua = $&in_rms_ua"
-let zt_dc_ohm = ac1.zt[0]
-echo "zt_dc_ohm = $&zt_dc_ohm"
+
+* photodiode shot noise at 150 uA, white at the junction, to 12 GHz
+let shot_rms_ua = sqrt(2*1.602e-19*150e-6*12e9)*1e6
+echo "shot_rms_ua = $&shot_rms_ua"
+let total_rms_ua = sqrt(in_rms_ua^2 + shot_rms_ua^2)
+echo "total_rms_ua = $&total_rms_ua"
 .endc
 .end
