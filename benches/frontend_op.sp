@@ -1,21 +1,31 @@
-Front end operating point and small-signal response: tia, tia_ref and s2d on the photodiode channel
+Front end operating point and small-signal response on the whole analog path, 150 uA of light
 
 .include channel/photodiode.spice
+.include ../spice/ctle.spice
+.include ../spice/rx_afe.spice
 
+.options rshunt=1e9
 vdd vdd 0 {vdd}
-Iibias vdd ibias {0.35/(17.5k*rscale)}
-
-* low-bias photodiode channel
+iref vdd iref {0.35/(17.5k*rscale)}
 Iph light 0 dc 150u ac 1
-Xpd light in 0 photodiode_low
+Xpd light pad 0 photodiode_low
 
-* controls, and the offset code that carries 150 uA: the DAC step follows iref, so 75 at tt, 90 at ss and 60 at ff
-.param code={floor(75*rscale+0.5)}
+* offset code from the search below, gain and weight at mid range
+.param code=64 gain=16 weight=32
 .param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
-Vhi hi 0 {vdd}
-Vlo lo 0 0
+.param g4={floor(gain/16)} g3={floor(gain/8)-2*floor(gain/16)} g2={floor(gain/4)-2*floor(gain/8)}
+.param g1={floor(gain/2)-2*floor(gain/4)} g0={gain-2*floor(gain/2)}
+.param w5={floor(weight/32)} w4={floor(weight/16)-2*floor(weight/32)} w3={floor(weight/8)-2*floor(weight/16)}
+.param w2={floor(weight/4)-2*floor(weight/8)} w1={floor(weight/2)-2*floor(weight/4)} w0={weight-2*floor(weight/2)}
+Xc6 0 vdd c6n c6 INVx1_ASAP7_75t_R
+Xc5 0 vdd c5n c5 INVx1_ASAP7_75t_R
+Xc4 0 vdd c4n c4 INVx1_ASAP7_75t_R
+Xc3 0 vdd c3n c3 INVx1_ASAP7_75t_R
+Xc2 0 vdd c2n c2 INVx1_ASAP7_75t_R
+Xc1 0 vdd c1n c1 INVx1_ASAP7_75t_R
+Xc0 0 vdd c0n c0 INVx1_ASAP7_75t_R
 V6 c6n 0 {vdd*(1-b6)}
 V5 c5n 0 {vdd*(1-b5)}
 V4 c4n 0 {vdd*(1-b4)}
@@ -23,36 +33,96 @@ V3 c3n 0 {vdd*(1-b3)}
 V2 c2n 0 {vdd*(1-b2)}
 V1 c1n 0 {vdd*(1-b1)}
 V0 c0n 0 {vdd*(1-b0)}
-Xen vss_k vdd lo en INVx1_ASAP7_75t_R
-Xhold vss_k vdd hi hold INVx1_ASAP7_75t_R
-Xc6 vss_k vdd c6n c6 INVx1_ASAP7_75t_R
-Xc5 vss_k vdd c5n c5 INVx1_ASAP7_75t_R
-Xc4 vss_k vdd c4n c4 INVx1_ASAP7_75t_R
-Xc3 vss_k vdd c3n c3 INVx1_ASAP7_75t_R
-Xc2 vss_k vdd c2n c2 INVx1_ASAP7_75t_R
-Xc1 vss_k vdd c1n c1 INVx1_ASAP7_75t_R
-Xc0 vss_k vdd c0n c0 INVx1_ASAP7_75t_R
-Vvssk vss_k 0 0
+Xg4 0 vdd g4n g4 INVx1_ASAP7_75t_R
+Xg3 0 vdd g3n g3 INVx1_ASAP7_75t_R
+Xg2 0 vdd g2n g2 INVx1_ASAP7_75t_R
+Xg1 0 vdd g1n g1 INVx1_ASAP7_75t_R
+Xg0 0 vdd g0n g0 INVx1_ASAP7_75t_R
+Vg4 g4n 0 {vdd*(1-g4)}
+Vg3 g3n 0 {vdd*(1-g3)}
+Vg2 g2n 0 {vdd*(1-g2)}
+Vg1 g1n 0 {vdd*(1-g1)}
+Vg0 g0n 0 {vdd*(1-g0)}
+Xw5 0 vdd w5n w5 INVx1_ASAP7_75t_R
+Xw4 0 vdd w4n w4 INVx1_ASAP7_75t_R
+Xw3 0 vdd w3n w3 INVx1_ASAP7_75t_R
+Xw2 0 vdd w2n w2 INVx1_ASAP7_75t_R
+Xw1 0 vdd w1n w1 INVx1_ASAP7_75t_R
+Xw0 0 vdd w0n w0 INVx1_ASAP7_75t_R
+Vw5 w5n 0 {vdd*(1-w5)}
+Vw4 w4n 0 {vdd*(1-w4)}
+Vw3 w3n 0 {vdd*(1-w3)}
+Vw2 w2n 0 {vdd*(1-w2)}
+Vw1 w1n 0 {vdd*(1-w1)}
+Vw0 w0n 0 {vdd*(1-w0)}
+Xen 0 vdd lo en INVx1_ASAP7_75t_R
+Xhold 0 vdd hi hold INVx1_ASAP7_75t_R
+Vlo lo 0 0
+Vhi hi 0 {vdd}
 
-Xtia in out en vdd 0 tia
-Xref inref hold en vdd 0 tia_ref
-Xs2d out inref outp outn in c6 c5 c4 c3 c2 c1 c0 hold en ibias vdd 0 s2d
+Xfront pad iref c6 c5 c4 c3 c2 c1 c0 g4 g3 g2 g1 g0 w5 w4 w3 w2 w1 w0
++ en en en hold ctle_outp ctle_outn vdd 0 rx_front
 
-* VGA input stand-in
-Cloadp outp 0 4f
-Cloadn outn 0 4f
+* slicer inputs and their clock buffer as the CTLE load, clocks parked low
+Vckp ckp 0 0
+Vckn ckn 0 0
+Xclk ckp ckn ck0 ck180 ckdiv en vdd 0 clkbuf
+Xeven ctle_outp ctle_outn ck0 d0 d0b 0 0 0 0 0 vdd 0 slicer
+Xodd ctle_outp ctle_outn ck180 d180 d180b 0 0 0 0 0 vdd 0 slicer
 
 .control
+* Offset code by bisection: the trim loop is closed, and a trim above its reference means
+* the DAC sinks too little.
+* vectors made before the first analysis live in the constants plot and outlast every op
+let low = 0
+let high = 127
+let low_error = 0
+let high_error = 0
+let offset_code = 0
+while high - low > 1
+  let middle = floor((low + high)/2)
+  alterparam code = $&middle
+  reset
+  op
+  if v(xfront.xs2d.trim) > v(xfront.xs2d.vtr)
+    let low = middle
+  else
+    let high = middle
+  end
+end
+alterparam code = $&low
+reset
 op
-let vcm = (v(outp) + v(outn))/2
-let voff = (v(outp) - v(outn))*1000
-print v(in) v(out) v(inref) v(xs2d.trim) v(xs2d.vtr) vcm voff v(xs2d.sp) v(xs2d.sr) v(xs2d.tail) v(ibias)
-print i(vdd) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+let low_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+alterparam code = $&high
+reset
+op
+let high_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+let offset_code = high
+if low_error < high_error
+  let offset_code = low
+  alterparam code = $&low
+  reset
+end
+echo "offset_code = $&offset_code"
+
+op
+let s2d_cm_mv = (v(xfront.s2d_outp) + v(xfront.s2d_outn))*500
+let s2d_offset_mv = abs(v(xfront.s2d_outp) - v(xfront.s2d_outn))*1000
+let trim_from_reference_mv = (v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))*1000
+let ref_minus_input_mv = (v(xfront.ref_out) - v(pad))*1000
+echo "s2d_cm_mv = $&s2d_cm_mv"
+echo "s2d_offset_mv = $&s2d_offset_mv"
+echo "trim_from_reference_mv = $&trim_from_reference_mv"
+echo "ref_minus_input_mv = $&ref_minus_input_mv"
+let supply_ma = -i(vdd)*1000
+echo "supply_ma = $&supply_ma"
+
 ac dec 40 1e5 1e11
 * responses to the current at the junction, so the photodiode's own roll-off is left out
 let ijunction = 1e-3*(v(xpd.drift) + v(xpd.tail1) + v(xpd.tail2) + v(xpd.tail3))
-let zt = mag(v(out)/ijunction)
-let zd = mag((v(outp) - v(outn))/ijunction)
+let zt = mag(v(xfront.tia_out)/ijunction)
+let zd = mag((v(xfront.s2d_outp) - v(xfront.s2d_outn))/ijunction)
 meas ac zt_ohm find zt at=1e8
 meas ac s2d_ohm find zd at=1e8
 let z3 = zt_ohm/sqrt(2)
@@ -60,5 +130,11 @@ meas ac bw_tia_hz when zt=z3 fall=1
 let zd3 = s2d_ohm/sqrt(2)
 meas ac bw_s2d_hz when zd=zd3 fall=1
 meas ac f_loop_hz when zd=zd3 rise=1
+let bw_tia_ghz = bw_tia_hz/1e9
+let bw_s2d_ghz = bw_s2d_hz/1e9
+let f_loop_mhz = f_loop_hz/1e6
+echo "bw_tia_ghz = $&bw_tia_ghz"
+echo "bw_s2d_ghz = $&bw_s2d_ghz"
+echo "f_loop_mhz = $&f_loop_mhz"
 .endc
 .end

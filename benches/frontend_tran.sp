@@ -1,10 +1,12 @@
-Front end transient: PRBS7 photocurrent of 100 uApp on 150 uA through the low-bias photodiode into tia, tia_ref and s2d
+Front end transient: PRBS7 photocurrent of 100 uApp on 150 uA through the low-bias photodiode into the whole analog path
 
 .include channel/photodiode.spice
+.include ../spice/ctle.spice
+.include ../spice/rx_afe.spice
 
+.options rshunt=1e9
 vdd vdd 0 {vdd}
-Iibias vdd ibias {0.35/(17.5k*rscale)}
-
+iref vdd iref {0.35/(17.5k*rscale)}
 * PRBS7 at 16 Gb/s, held at its 150 uA average for the first nanosecond
 Iph light 0 pwl(
 + 0.0p 150u 1000.0p 150u 1000.0p 150u 1015.0p 100u 1375.0p 100u 1390.0p 200u
@@ -21,15 +23,24 @@ Iph light 0 pwl(
 + 5375.0p 200u 5390.0p 100u 5500.0p 100u 5515.0p 200u 5625.0p 200u 5640.0p 100u
 + 5687.5p 100u 5702.5p 200u 5812.5p 200u 5827.5p 100u 5875.0p 100u 5890.0p 200u
 + 5937.5p 200u 5952.5p 100u )
-Xpd light in 0 photodiode_low
+Xpd light pad 0 photodiode_low
 
-* controls, and the offset code that carries 150 uA: the DAC step follows iref, so 75 at tt, 90 at ss and 60 at ff
-.param code={floor(75*rscale+0.5)}
+* offset code from the search below, gain and weight at mid range
+.param code=64 gain=16 weight=32
 .param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
-Vhi hi 0 {vdd}
-Vlo lo 0 0
+.param g4={floor(gain/16)} g3={floor(gain/8)-2*floor(gain/16)} g2={floor(gain/4)-2*floor(gain/8)}
+.param g1={floor(gain/2)-2*floor(gain/4)} g0={gain-2*floor(gain/2)}
+.param w5={floor(weight/32)} w4={floor(weight/16)-2*floor(weight/32)} w3={floor(weight/8)-2*floor(weight/16)}
+.param w2={floor(weight/4)-2*floor(weight/8)} w1={floor(weight/2)-2*floor(weight/4)} w0={weight-2*floor(weight/2)}
+Xc6 0 vdd c6n c6 INVx1_ASAP7_75t_R
+Xc5 0 vdd c5n c5 INVx1_ASAP7_75t_R
+Xc4 0 vdd c4n c4 INVx1_ASAP7_75t_R
+Xc3 0 vdd c3n c3 INVx1_ASAP7_75t_R
+Xc2 0 vdd c2n c2 INVx1_ASAP7_75t_R
+Xc1 0 vdd c1n c1 INVx1_ASAP7_75t_R
+Xc0 0 vdd c0n c0 INVx1_ASAP7_75t_R
 V6 c6n 0 {vdd*(1-b6)}
 V5 c5n 0 {vdd*(1-b5)}
 V4 c4n 0 {vdd*(1-b4)}
@@ -37,50 +48,102 @@ V3 c3n 0 {vdd*(1-b3)}
 V2 c2n 0 {vdd*(1-b2)}
 V1 c1n 0 {vdd*(1-b1)}
 V0 c0n 0 {vdd*(1-b0)}
-Xen vss_k vdd lo en INVx1_ASAP7_75t_R
-Xhold vss_k vdd hi hold INVx1_ASAP7_75t_R
-Xc6 vss_k vdd c6n c6 INVx1_ASAP7_75t_R
-Xc5 vss_k vdd c5n c5 INVx1_ASAP7_75t_R
-Xc4 vss_k vdd c4n c4 INVx1_ASAP7_75t_R
-Xc3 vss_k vdd c3n c3 INVx1_ASAP7_75t_R
-Xc2 vss_k vdd c2n c2 INVx1_ASAP7_75t_R
-Xc1 vss_k vdd c1n c1 INVx1_ASAP7_75t_R
-Xc0 vss_k vdd c0n c0 INVx1_ASAP7_75t_R
-Vvssk vss_k 0 0
+Xg4 0 vdd g4n g4 INVx1_ASAP7_75t_R
+Xg3 0 vdd g3n g3 INVx1_ASAP7_75t_R
+Xg2 0 vdd g2n g2 INVx1_ASAP7_75t_R
+Xg1 0 vdd g1n g1 INVx1_ASAP7_75t_R
+Xg0 0 vdd g0n g0 INVx1_ASAP7_75t_R
+Vg4 g4n 0 {vdd*(1-g4)}
+Vg3 g3n 0 {vdd*(1-g3)}
+Vg2 g2n 0 {vdd*(1-g2)}
+Vg1 g1n 0 {vdd*(1-g1)}
+Vg0 g0n 0 {vdd*(1-g0)}
+Xw5 0 vdd w5n w5 INVx1_ASAP7_75t_R
+Xw4 0 vdd w4n w4 INVx1_ASAP7_75t_R
+Xw3 0 vdd w3n w3 INVx1_ASAP7_75t_R
+Xw2 0 vdd w2n w2 INVx1_ASAP7_75t_R
+Xw1 0 vdd w1n w1 INVx1_ASAP7_75t_R
+Xw0 0 vdd w0n w0 INVx1_ASAP7_75t_R
+Vw5 w5n 0 {vdd*(1-w5)}
+Vw4 w4n 0 {vdd*(1-w4)}
+Vw3 w3n 0 {vdd*(1-w3)}
+Vw2 w2n 0 {vdd*(1-w2)}
+Vw1 w1n 0 {vdd*(1-w1)}
+Vw0 w0n 0 {vdd*(1-w0)}
+Xen 0 vdd lo en INVx1_ASAP7_75t_R
+Xhold 0 vdd hi hold INVx1_ASAP7_75t_R
+Vlo lo 0 0
+Vhi hi 0 {vdd}
 
-Xtia in out en vdd 0 tia
-Xref inref hold en vdd 0 tia_ref
-Xs2d out inref outp outn in c6 c5 c4 c3 c2 c1 c0 hold en ibias vdd 0 s2d
+Xfront pad iref c6 c5 c4 c3 c2 c1 c0 g4 g3 g2 g1 g0 w5 w4 w3 w2 w1 w0
++ en en en hold ctle_outp ctle_outn vdd 0 rx_front
 
-* VGA input stand-in
-Cloadp outp 0 4f
-Cloadn outn 0 4f
+* slicer inputs and their clock buffer as the CTLE load, clocks parked low
+Vckp ckp 0 0
+Vckn ckn 0 0
+Xclk ckp ckn ck0 ck180 ckdiv en vdd 0 clkbuf
+Xeven ctle_outp ctle_outn ck0 d0 d0b 0 0 0 0 0 vdd 0 slicer
+Xodd ctle_outp ctle_outn ck180 d180 d180b 0 0 0 0 0 vdd 0 slicer
 
 .control
+* Offset code by bisection: the trim loop is closed, and a trim above its reference means
+* the DAC sinks too little.
+* vectors made before the first analysis live in the constants plot and outlast every op
+let low = 0
+let high = 127
+let low_error = 0
+let high_error = 0
+let offset_code = 0
+while high - low > 1
+  let middle = floor((low + high)/2)
+  alterparam code = $&middle
+  reset
+  op
+  if v(xfront.xs2d.trim) > v(xfront.xs2d.vtr)
+    let low = middle
+  else
+    let high = middle
+  end
+end
+alterparam code = $&low
+reset
 op
-let trim_op = v(xs2d.trim)
-tran 0.5p 6n
-let vd = v(outp) - v(outn)
-let vc = (v(outp) + v(outn))/2
-meas tran tia_max max v(out) from=1.5n to=6n
-meas tran tia_min min v(out) from=1.5n to=6n
+let low_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+alterparam code = $&high
+reset
+op
+let high_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
+let offset_code = high
+if low_error < high_error
+  let offset_code = low
+  alterparam code = $&low
+  reset
+end
+echo "offset_code = $&offset_code"
+
+op
+let trim_op_v = v(xfront.xs2d.trim)
+echo "trim_op_v = $&trim_op_v"
+tran 1p 6n 0 2p
+let vd = v(xfront.s2d_outp) - v(xfront.s2d_outn)
+let vc = (v(xfront.s2d_outp) + v(xfront.s2d_outn))/2
+meas tran tia_max max v(xfront.tia_out) from=1.5n to=6n
+meas tran tia_min min v(xfront.tia_out) from=1.5n to=6n
 meas tran s2d_max max vd from=1.5n to=6n
 meas tran s2d_min min vd from=1.5n to=6n
 meas tran s2d_cm_v avg vc from=1.5n to=6n
 meas tran s2d_offset_v avg vd from=0.2n to=1n
-meas tran trim_start_v find v(xs2d.trim) at=0
-meas tran trim_end_v find v(xs2d.trim) at=6n
+meas tran trim_start_v find v(xfront.xs2d.trim) at=0
+meas tran trim_end_v find v(xfront.xs2d.trim) at=6n
 let tia_pp_mv = (tia_max - tia_min)*1000
 let s2d_ppd_mv = (s2d_max - s2d_min)*1000
 let s2d_cm_mv = s2d_cm_v*1000
-let s2d_offset_mv = s2d_offset_v*1000
+let s2d_offset_mv = abs(s2d_offset_v)*1000
 let trim_drift_mv = (trim_end_v - trim_start_v)*1000
 echo "tia_pp_mv = $&tia_pp_mv"
 echo "s2d_ppd_mv = $&s2d_ppd_mv"
 echo "s2d_cm_mv = $&s2d_cm_mv"
 echo "s2d_offset_mv = $&s2d_offset_mv"
-let trim_op_v = op1.trim_op
-echo "trim_op_v = $&trim_op_v"
 echo "trim_drift_mv = $&trim_drift_mv"
 .endc
 .end

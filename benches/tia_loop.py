@@ -27,38 +27,42 @@ class BenchError(RuntimeError):
 def broken_tia(cells, injection):
     """The netlist's own tia with the first stage's gates moved to node gate and a source across the break.
 
-    With injection "voltage" the break carries 1 V of AC from in to gate; with "current" it is a
-    0 V source and 1 A of AC goes into gate.
+    With injection "voltage" the break carries 1 V of AC from the gates' own node to gate; with
+    "current" it is a 0 V source and 1 A of AC goes into gate. Returns the netlist and the node.
     """
     found = re.search(r"(?ims)^\.subckt\s+tia\s.*?^\.ends", cells)
     if not found:
         raise BenchError("the netlist holds no tia")
-    lines, moved = [], []
+    lines, moved, nodes = [], [], set()
     for line in found[0].split("\n"):
         words = line.split()
         if words and words[0] in FIRST_STAGE:
-            if words[2] != "in":
-                raise BenchError(f"{words[0]} has its gate on {words[2]}, not in")
+            nodes.add(words[2])
             words[2] = "gate"
             moved.append(words[0])
             line = " ".join(words)
         lines.append(line)
     if sorted(moved) != sorted(FIRST_STAGE):
         raise BenchError(f"the tia has no first-stage devices {', '.join(FIRST_STAGE)}")
-    source = "vbreak in gate dc 0 ac 1" if injection == "voltage" else "vbreak in gate dc 0\niinject 0 gate dc 0 ac 1"
+    if len(nodes) != 1:
+        raise BenchError(f"the first stage's gates sit on {', '.join(sorted(nodes))}, not on one node")
+    node = nodes.pop()
+    source = f"vbreak {node} gate dc 0 ac 1" if injection == "voltage" else f"vbreak {node} gate dc 0\niinject 0 gate dc 0 ac 1"
     lines.insert(-1, source)
-    return cells.replace(found[0], "\n".join(lines))
+    return cells.replace(found[0], "\n".join(lines)), node
 
 
 def response(setup, code, gain, weight, injection):
-    cells = broken_tia(setup.cells, injection)
+    cells, node = broken_tia(setup.cells, injection)
+    # a port of the tia takes the name of the net it is wired to in rx_front
+    driver = "v(pad)" if node == "in" else f"v(xfront.xtia.{node})"
     (setup.folder / f"cells_{injection}.spice").write_text(cells)
     table = setup.folder / f"loop_{injection}.txt"
-    probes = "v(pad) v(xfront.xtia.gate) i(v.xfront.xtia.vbreak)"
+    probes = f"{driver} v(xfront.xtia.gate) i(v.xfront.xtia.vbreak)"
     body = "\n".join([
         s2d_offset.front(code, gain, weight, hold=False),
         ".control", f"ac dec {POINTS} {START:g} {STOP:g}",
-        "let x_re = real(v(pad))", "let x_im = imag(v(pad))",
+        f"let x_re = real({driver})", f"let x_im = imag({driver})",
         "let y_re = real(v(xfront.xtia.gate))", "let y_im = imag(v(xfront.xtia.gate))",
         "let i_re = real(i(v.xfront.xtia.vbreak))", "let i_im = imag(i(v.xfront.xtia.vbreak))",
         "set wr_singlescale", f"wrdata {table} x_re x_im y_re y_im i_re i_im", ".endc"])

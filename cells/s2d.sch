@@ -396,12 +396,12 @@ C {lab_pin.sym} 1180 3900 0 0 {name=l278 lab=en_b}
 C {lab_pin.sym} 1220 3930 0 0 {name=l279 lab=vss}
 C {lab_pin.sym} 1220 3900 0 0 {name=l280 lab=vss}
 T {trim loop gm cell} -20 4170 0 0 0.3 0.3 {}
-C {nfet.sym} 0 4300 0 0 {name=Ngtail model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 0 4300 0 0 {name=Ngtail model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 4270 0 0 {name=l281 lab=gtail}
 C {lab_pin.sym} -20 4300 0 0 {name=l282 lab=ibias}
 C {lab_pin.sym} 20 4330 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 20 4300 0 0 {name=l284 lab=vss}
-T {8 uA sets Gm near 100 uS} 40 4230 0 0 0.2 0.2 {}
+T {2 uA, so the loop stays under 1 MHz with the stronger trim pair} 40 4230 0 0 0.2 0.2 {}
 C {nfet.sym} 400 4300 0 0 {name=Ngp model=nmos_rvt l=21n nfin=8}
 C {lab_pin.sym} 420 4270 0 0 {name=l285 lab=gd}
 C {lab_pin.sym} 380 4300 0 0 {name=l286 lab=outp}
@@ -411,9 +411,9 @@ T {rvt keeps the tail low so gout can reach the trim range} 440 4230 0 0 0.2 0.2
 C {nfet.sym} 800 4300 0 0 {name=Ngp2 model=nmos_rvt l=21n nfin=8}
 C {lab_pin.sym} 820 4270 0 0 {name=l289 lab=gps}
 C {lab_pin.sym} 780 4300 0 0 {name=l290 lab=outp}
-C {lab_pin.sym} 820 4330 0 0 {name=l291 lab=gtail}
+C {lab_pin.sym} 820 4330 0 0 {name=l291 lab=gps2}
 C {lab_pin.sym} 820 4300 0 0 {name=l292 lab=vss}
-T {two in series for output resistance} 840 4230 0 0 0.2 0.2 {}
+T {four in series for output resistance and loop gain} 840 4230 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 4300 0 0 {name=Ngn model=nmos_rvt l=21n nfin=8}
 C {lab_pin.sym} 1220 4270 0 0 {name=l293 lab=gout}
 C {lab_pin.sym} 1180 4300 0 0 {name=l294 lab=outn}
@@ -422,7 +422,7 @@ C {lab_pin.sym} 1220 4300 0 0 {name=l296 lab=vss}
 C {nfet.sym} 1600 4300 0 0 {name=Ngn2 model=nmos_rvt l=21n nfin=8}
 C {lab_pin.sym} 1620 4270 0 0 {name=l297 lab=gns}
 C {lab_pin.sym} 1580 4300 0 0 {name=l298 lab=outn}
-C {lab_pin.sym} 1620 4330 0 0 {name=l299 lab=gtail}
+C {lab_pin.sym} 1620 4330 0 0 {name=l299 lab=gns2}
 C {lab_pin.sym} 1620 4300 0 0 {name=l300 lab=vss}
 C {pfet.sym} 2000 4300 0 0 {name=Ngdiode model=pmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 2020 4270 0 0 {name=l301 lab=gdm}
@@ -430,7 +430,7 @@ C {lab_pin.sym} 1980 4300 0 0 {name=l302 lab=gd}
 C {lab_pin.sym} 2020 4330 0 0 {name=l303 lab=gd}
 C {lab_pin.sym} 2020 4300 0 0 {name=l304 lab=vdd}
 C {pfet.sym} 0 4600 0 0 {name=Ngdiode2 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 20 4570 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 20 4570 0 0 {name=l305 lab=gdm2}
 C {lab_pin.sym} -20 4600 0 0 {name=l306 lab=gd}
 C {lab_pin.sym} 20 4630 0 0 {name=l307 lab=gdm}
 C {lab_pin.sym} 20 4600 0 0 {name=l308 lab=vdd}
@@ -440,10 +440,50 @@ C {lab_pin.sym} 380 4600 0 0 {name=l310 lab=gd}
 C {lab_pin.sym} 420 4630 0 0 {name=l311 lab=gout}
 C {lab_pin.sym} 420 4600 0 0 {name=l312 lab=vdd}
 C {pfet.sym} 800 4600 0 0 {name=Ngmirror2 model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 820 4570 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 820 4570 0 0 {name=l313 lab=gom2}
 C {lab_pin.sym} 780 4600 0 0 {name=l314 lab=gd}
 C {lab_pin.sym} 820 4630 0 0 {name=l315 lab=gom}
 C {lab_pin.sym} 820 4600 0 0 {name=l316 lab=vdd}
+C {nfet.sym} 1200 4600 0 0 {name=Ngp3 model=nmos_rvt l=21n nfin=8}
+C {lab_pin.sym} 1220 4570 0 0 {name=l525 lab=gps2}
+C {lab_pin.sym} 1180 4600 0 0 {name=l526 lab=outp}
+C {lab_pin.sym} 1220 4630 0 0 {name=l527 lab=gps3}
+C {lab_pin.sym} 1220 4600 0 0 {name=l528 lab=vss}
+C {nfet.sym} 1600 4600 0 0 {name=Ngp4 model=nmos_rvt l=21n nfin=8}
+C {lab_pin.sym} 1620 4570 0 0 {name=l529 lab=gps3}
+C {lab_pin.sym} 1580 4600 0 0 {name=l530 lab=outp}
+C {lab_pin.sym} 1620 4630 0 0 {name=l531 lab=gtail}
+C {lab_pin.sym} 1620 4600 0 0 {name=l532 lab=vss}
+C {nfet.sym} 2000 4600 0 0 {name=Ngn3 model=nmos_rvt l=21n nfin=8}
+C {lab_pin.sym} 2020 4570 0 0 {name=l533 lab=gns2}
+C {lab_pin.sym} 1980 4600 0 0 {name=l534 lab=outn}
+C {lab_pin.sym} 2020 4630 0 0 {name=l535 lab=gns3}
+C {lab_pin.sym} 2020 4600 0 0 {name=l536 lab=vss}
+C {nfet.sym} 2400 4300 0 0 {name=Ngn4 model=nmos_rvt l=21n nfin=8}
+C {lab_pin.sym} 2420 4270 0 0 {name=l537 lab=gns3}
+C {lab_pin.sym} 2380 4300 0 0 {name=l538 lab=outn}
+C {lab_pin.sym} 2420 4330 0 0 {name=l539 lab=gtail}
+C {lab_pin.sym} 2420 4300 0 0 {name=l540 lab=vss}
+C {pfet.sym} 2400 4600 0 0 {name=Ngdiode3 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 2420 4570 0 0 {name=l541 lab=gdm3}
+C {lab_pin.sym} 2380 4600 0 0 {name=l542 lab=gd}
+C {lab_pin.sym} 2420 4630 0 0 {name=l543 lab=gdm2}
+C {lab_pin.sym} 2420 4600 0 0 {name=l544 lab=vdd}
+C {pfet.sym} 2800 4300 0 0 {name=Ngdiode4 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 2820 4270 0 0 {name=l545 lab=vdd}
+C {lab_pin.sym} 2780 4300 0 0 {name=l546 lab=gd}
+C {lab_pin.sym} 2820 4330 0 0 {name=l547 lab=gdm3}
+C {lab_pin.sym} 2820 4300 0 0 {name=l548 lab=vdd}
+C {pfet.sym} 2800 4600 0 0 {name=Ngmirror3 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 2820 4570 0 0 {name=l549 lab=gom3}
+C {lab_pin.sym} 2780 4600 0 0 {name=l550 lab=gd}
+C {lab_pin.sym} 2820 4630 0 0 {name=l551 lab=gom2}
+C {lab_pin.sym} 2820 4600 0 0 {name=l552 lab=vdd}
+C {pfet.sym} 3200 4300 0 0 {name=Ngmirror4 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 3220 4270 0 0 {name=l553 lab=vdd}
+C {lab_pin.sym} 3180 4300 0 0 {name=l554 lab=gd}
+C {lab_pin.sym} 3220 4330 0 0 {name=l555 lab=gom3}
+C {lab_pin.sym} 3220 4300 0 0 {name=l556 lab=vdd}
 T {hold switch and buffered middle} -20 4870 0 0 0.3 0.3 {}
 C {nfet.sym} 0 5000 0 0 {name=Nt1n model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 4970 0 0 {name=l317 lab=mid}
@@ -525,39 +565,39 @@ T {trim reference near 0.63 vdd, mid range of the gm cell} 420 5930 0 0 0.2 0.2 
 C {res.sym} 800 6000 0 0 {name=Rvt2 value="\{310k*rscale\}"}
 C {lab_pin.sym} 800 5970 0 0 {name=l371 lab=vtr}
 C {lab_pin.sym} 800 6030 0 0 {name=l372 lab=vss}
-C {nfet.sym} 1200 6000 0 0 {name=Ntt1 model=nmos_lvt l=21n nfin=5}
+C {nfet.sym} 1200 6000 0 0 {name=Ntt1 model=nmos_lvt l=21n nfin=12}
 C {lab_pin.sym} 1220 5970 0 0 {name=l373 lab=tt1}
 C {lab_pin.sym} 1180 6000 0 0 {name=l374 lab=ibias}
 C {lab_pin.sym} 1220 6030 0 0 {name=l375 lab=vss}
 C {lab_pin.sym} 1220 6000 0 0 {name=l376 lab=vss}
-T {two in series give about 5 uA} 1240 5930 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 6000 0 0 {name=Ntt2 model=nmos_lvt l=21n nfin=5}
+T {two in series give about 12 uA, twice the old gm for loop gain} 1240 5930 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 6000 0 0 {name=Ntt2 model=nmos_lvt l=21n nfin=12}
 C {lab_pin.sym} 1620 5970 0 0 {name=l377 lab=ttail}
 C {lab_pin.sym} 1580 6000 0 0 {name=l378 lab=ibias}
 C {lab_pin.sym} 1620 6030 0 0 {name=l379 lab=tt1}
 C {lab_pin.sym} 1620 6000 0 0 {name=l380 lab=vss}
-C {nfet.sym} 2000 6000 0 0 {name=Nta model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 2000 6000 0 0 {name=Nta model=nmos_lvt l=21n nfin=10}
 C {lab_pin.sym} 2020 5970 0 0 {name=l381 lab=isink}
 C {lab_pin.sym} 1980 6000 0 0 {name=l382 lab=trim}
 C {lab_pin.sym} 2020 6030 0 0 {name=l383 lab=ttail}
 C {lab_pin.sym} 2020 6000 0 0 {name=l384 lab=vss}
 T {more trim voltage, more sink} 2040 5930 0 0 0.2 0.2 {}
-C {nfet.sym} 0 6300 0 0 {name=Ntb model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 0 6300 0 0 {name=Ntb model=nmos_lvt l=21n nfin=10}
 C {lab_pin.sym} 20 6270 0 0 {name=l385 lab=tb}
 C {lab_pin.sym} -20 6300 0 0 {name=l386 lab=vtr}
 C {lab_pin.sym} 20 6330 0 0 {name=l387 lab=ttail}
 C {lab_pin.sym} 20 6300 0 0 {name=l388 lab=vss}
-C {pfet.sym} 400 6300 0 0 {name=Ntbd model=pmos_lvt l=21n nfin=2}
+C {pfet.sym} 400 6300 0 0 {name=Ntbd model=pmos_lvt l=21n nfin=5}
 C {lab_pin.sym} 420 6270 0 0 {name=l389 lab=vdd}
 C {lab_pin.sym} 380 6300 0 0 {name=l390 lab=tb}
 C {lab_pin.sym} 420 6330 0 0 {name=l391 lab=tb}
 C {lab_pin.sym} 420 6300 0 0 {name=l392 lab=vdd}
-C {pfet.sym} 800 6300 0 0 {name=Ntbm model=pmos_lvt l=21n nfin=2}
+C {pfet.sym} 800 6300 0 0 {name=Ntbm model=pmos_lvt l=21n nfin=5}
 C {lab_pin.sym} 820 6270 0 0 {name=l393 lab=vdd}
 C {lab_pin.sym} 780 6300 0 0 {name=l394 lab=tb}
 C {lab_pin.sym} 820 6330 0 0 {name=l395 lab=isink}
 C {lab_pin.sym} 820 6300 0 0 {name=l396 lab=vdd}
-T {returns side b so the trim is +-5 uA about zero} 840 6230 0 0 0.2 0.2 {}
+T {returns side b so the trim is +-12 uA about zero} 840 6230 0 0 0.2 0.2 {}
 T {enable and hold inverters} -20 6570 0 0 0.3 0.3 {}
 C {pfet.sym} 0 6700 0 0 {name=NIenp model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 20 6670 0 0 {name=l397 lab=vdd}
@@ -748,3 +788,27 @@ C {lab_pin.sym} 640 7930 0 0 {name=l522 lab=vss}
 C {capa.sym} 800 7900 0 0 {name=Cw56 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 800 7870 0 0 {name=l523 lab=isink}
 C {lab_pin.sym} 800 7930 0 0 {name=l524 lab=vss}
+C {capa.sym} 960 7900 0 0 {name=Cw57 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 960 7870 0 0 {name=l557 lab=gps2}
+C {lab_pin.sym} 960 7930 0 0 {name=l558 lab=vss}
+C {capa.sym} 1120 7900 0 0 {name=Cw58 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1120 7870 0 0 {name=l559 lab=gps3}
+C {lab_pin.sym} 1120 7930 0 0 {name=l560 lab=vss}
+C {capa.sym} 1280 7900 0 0 {name=Cw59 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1280 7870 0 0 {name=l561 lab=gns2}
+C {lab_pin.sym} 1280 7930 0 0 {name=l562 lab=vss}
+C {capa.sym} 1440 7900 0 0 {name=Cw60 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1440 7870 0 0 {name=l563 lab=gns3}
+C {lab_pin.sym} 1440 7930 0 0 {name=l564 lab=vss}
+C {capa.sym} 1600 7900 0 0 {name=Cw61 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1600 7870 0 0 {name=l565 lab=gdm2}
+C {lab_pin.sym} 1600 7930 0 0 {name=l566 lab=vss}
+C {capa.sym} 1760 7900 0 0 {name=Cw62 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1760 7870 0 0 {name=l567 lab=gdm3}
+C {lab_pin.sym} 1760 7930 0 0 {name=l568 lab=vss}
+C {capa.sym} 1920 7900 0 0 {name=Cw63 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1920 7870 0 0 {name=l569 lab=gom2}
+C {lab_pin.sym} 1920 7930 0 0 {name=l570 lab=vss}
+C {capa.sym} 2080 7900 0 0 {name=Cw64 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 2080 7870 0 0 {name=l571 lab=gom3}
+C {lab_pin.sym} 2080 7930 0 0 {name=l572 lab=vss}

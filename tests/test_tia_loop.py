@@ -75,12 +75,15 @@ def test_broken_tia_moves_only_the_first_stage_gates():
     cells = "\n".join([".subckt tia in out en vdd vss", "N1n o1 in vss vss nmos_slvt l=21n nfin=176",
                        "N1p o1 in vp vdd pmos_slvt l=21n nfin=176", "Nshunt in en_b vss vss nmos_slvt l=21n nfin=24",
                        "RF out in 1.6k", ".ends", ".subckt other a", "N1n x in y y nmos_lvt", ".ends"])
-    text = tia_loop.broken_tia(cells, "voltage")
+    text, node = tia_loop.broken_tia(cells, "voltage")
+    assert node == "in"
     assert "N1n o1 gate vss vss" in text and "N1p o1 gate vp vdd" in text
     assert "Nshunt in en_b" in text and "RF out in" in text
     assert "vbreak in gate dc 0 ac 1" in text
     assert "N1n x in y y" in text
     with pytest.raises(tia_loop.BenchError):
         tia_loop.broken_tia(cells.replace("N1p o1 in", "N1p o1 o2"), "current")
+    text, node = tia_loop.broken_tia(cells.replace("o1 in", "o1 g"), "current")
+    assert node == "g" and "vbreak g gate dc 0\niinject 0 gate dc 0 ac 1" in text
     with pytest.raises(tia_loop.BenchError):
         tia_loop.broken_tia(".subckt vga a b\n.ends", "current")
