@@ -118,7 +118,7 @@ echo "ref_minus_input_mv = $&ref_minus_input_mv"
 let supply_ma = -i(vdd)*1000
 echo "supply_ma = $&supply_ma"
 
-ac dec 40 1e5 1e11
+ac dec 40 1e3 1e11
 * responses to the current at the junction, so the photodiode's own roll-off is left out
 let ijunction = 1e-3*(v(xpd.drift) + v(xpd.tail1) + v(xpd.tail2) + v(xpd.tail3))
 let zt = mag(v(xfront.tia_out)/ijunction)

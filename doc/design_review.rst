@@ -92,3 +92,33 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
      - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
      - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
+
+Lane review
+-----------
+
+The first lane was rerun and its cells read. The rows below are the front end's part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L4
+     - serious
+     - ff_105c with the bias cell feeding the s2d: at the lane's offset code 60 the trim sits at the end of its range and the s2d offset is -9.2 mV; a 4 uA light step is rejected only about 3 times.
+     - The offset code is found by bisection on the real front end, never from a formula (74, 89, 93, 56 and 59 over the five corners). The trim loop's gain was raised with a four-high gm cell and a 12 uA trim pair. The DAC's drain voltage is not matched to its diode yet, which the search absorbs as a gain error of the DAC.
+     - rows s2d_offset_found, trim_margin and trim_step_rejection (s2d_offset at every corner)
+   * - L5
+     - serious
+     - The TIA loop crosses unity again near 36 GHz, at the bond wire and pad antiresonance, with 8 to 23 degrees of margin.
+     - A 100 Ohm and 80 fF series RC from the TIA input to vss damps the antiresonance.
+     - row tia_loop_margin (tia_loop at every corner)
+   * - L10
+     - serious
+     - Front-end benches stood an ideal sink, an ideal bias current and 4 fF in place of the s2d's DAC, the bias cell and the VGA, so tia_noise read 1.48 uA rms where the real neighbours give more; the wake rows were held at ff_105c only.
+     - Every front-end deck runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers as the CTLE's load) on the photodiode and finds its offset code first. tia_noise prints the photodiode's shot noise beside the TIA figure. The wake rows also hold at ss_m20c.
+     - tia_noise, frontend_op, frontend_tran, frontend_idle, frontend_wake

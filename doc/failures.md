@@ -14,7 +14,10 @@ Each entry gives what failed, the cause and the fix.
 - **Trim range at ff.** The high s2d common mode lifted the gm cell's tail, so its output could not reach the trim range and the offset reached 9 mV. The gm cell moved to an rvt pair with two devices in series a side.
 - **Trim reference in idle.** The trim reference floated to vdd in idle and drew about 60 uA through the trim pair into isink. Its enable switch moved to the top of the divider.
 - **Trim loop too fast.** The loop's unity-gain frequency reached 1.55 MHz at ff_m20c. The trim capacitor went to 7 pF and the pair to 28 fins a side.
-- **Offset code per corner.** The sink DAC's step follows iref, which scales as 1/rscale, so code 75 carries 150 uA only at tt and leaves 25 to 37 uA at the other corners, far beyond the trim range. The lane uses round(75 x rscale): 75, 90 and 60.
+- **Offset code per corner.** The sink DAC's step follows iref, which scales as 1/rscale, so code 75 carries 150 uA only at tt and leaves 25 to 37 uA at the other corners, far beyond the trim range. The lane first used round(75 x rscale): 75, 90 and 60.
+- **Offset code from a formula.** With the bias cell feeding the s2d, round(75 x rscale) was wrong by 3 to 4 codes at ss_m20c and ff_105c, because the bias outputs and the DAC's drain voltage move with the corner as well as with rscale. At ff_105c code 60 put the trim at the end of its range with about 9 mV of s2d offset. The code is now found by bisection on the real front end (s2d_offset, rx/offset.py), which gives 74, 89, 93, 56 and 59 for tt_25c, ss_105c, ss_m20c, ff_105c and ff_m20c. Every front-end deck runs the same search before it measures.
+- **Weak trim loop.** The trim loop's DC gain was only 2 to 8 (a 4 uA light step was rejected by 10 to 19 dB), because the gm cell's gain was about 18 and the trim pair's 5 uA tail gave about 54 uS. Stacking four devices a side in the gm cell alone moved it by less than 1 dB. The gm cell is now four high at 1 uA a side and the trim pair has a 12 uA tail, which gives 21 to 31 dB with the loop still under 1 MHz.
+- **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but halved the bandwidth at ss_105c. A series RC of 100 Ohm and 80 fF from the input to vss now damps the antiresonance, at the cost of some bandwidth at 8 GHz and about 0.5 uA rms of input noise at ss_105c.
 
 ## VGA and bias
 
