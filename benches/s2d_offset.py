@@ -30,6 +30,14 @@ class BenchError(RuntimeError):
     pass
 
 
+def load_codes(corner):
+    """The lane's gain and weight at a corner; a crossed corner takes those of the corner it starts with."""
+    for name, codes in LOAD_CODES.items():
+        if corner.startswith(name):
+            return codes
+    raise BenchError(f"no VGA and CTLE codes for {corner}")
+
+
 class Setup:
     def __init__(self, corner, folder, signoff):
         self.corner = corner
@@ -125,7 +133,7 @@ def trim_sweep(setup, code, gain, weight, light):
 
 def measure(corner, folder, signoff):
     setup = Setup(corner, folder, signoff)
-    gain, weight = LOAD_CODES[corner]
+    gain, weight = load_codes(corner)
     code, seen = offset.search(lambda code: held_offset(setup, code, gain, weight))
     loop = closed_loop(setup, code, gain, weight)
     voltages, offsets = trim_sweep(setup, code, gain, weight, AVERAGE)

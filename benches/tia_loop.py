@@ -116,7 +116,7 @@ def crossings(frequency, gain):
 
 def measure(corner, folder, signoff):
     setup = s2d_offset.Setup(corner, folder, signoff)
-    gain, weight = s2d_offset.LOAD_CODES[corner]
+    gain, weight = s2d_offset.load_codes(corner)
     code, _ = offset.search(lambda code: s2d_offset.held_offset(setup, code, gain, weight))
     frequency, loop = loop_gain(response(setup, code, gain, weight, "voltage"),
                                 response(setup, code, gain, weight, "current"))

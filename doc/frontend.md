@@ -20,7 +20,9 @@ Each of the three stages is an nmos_slvt and pmos_slvt inverter with equal fin c
 | 2 | 64 | 16 | small, to keep the pole at o1 high |
 | 3 | 88 | 20 | drives R_F, the s2d follower and the wiring |
 
-R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. A 4 fF C_F across R_F damps the loop at the fast corners. The 0.3 nH bond wire and the 100 fF junction resonate near 31 GHz, and that peak (2.4 dB at ff_m20c) is left alone because it sits at twice the bit rate.
+R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. A 4 fF C_F across R_F damps the loop at the fast corners.
+
+The 0.3 nH bond wire sits between the 100 fF junction and the 150 fF pad. Above its series resonance the bond wire and junction look inductive from the pad, and near 36 GHz they resonate with the pad capacitance. At that antiresonance the pad no longer loads the TIA input, the feedback factor jumps by about 20 dB, and the amplifier, which still has a gain of about 9 there, takes the loop back above unity (tia_loop). C_F and extra capacitance on the stages barely move that peak. A series RC from the input to vss damps it, but it also removes the in-band peaking that the low-bias photodiode's eye depends on, so the TIA is left undamped for now (see Open points).
 
 An 800-fin pmos_lvt header (gate en_b) cuts every stage off when en = 0. A 24-fin nmos_slvt switch then shorts the input to vss, because light may stay on in idle and 150 uA into the input capacitance would otherwise lift it above vdd within a nanosecond. With the header off and the input grounded, no path from vdd remains, so R_F carries nothing. A footer does not work here: the diode loads pull the middle node up, the last stage drives out high, and R_F then feeds up to 280 uA into the grounded input. The header is lvt because an slvt switch of this size leaks about 200 uA at ff_105c. The output DC equals the input DC, which is the trip point of the first stage less the header drop (0.30 to 0.33 V over corners).
 
@@ -43,13 +45,22 @@ The TIA output sits near the inverter trip point, 0.30 V at ss_105c. At 0.665 V 
 
 The coarse DAC mirrors the 20 uA ibias from a 10-fin nmos_lvt diode into binary-weighted sinks of 1 to 64 fins (2 uA a fin). Each segment has an nmos_slvt series switch of equal fins, driven by offset_code AND en, which also acts as a cascode. The DAC gate line is filtered (50 kOhm, 0.4 pF) so that the diode's noise, mirrored with a gain of up to 12.7, does not reach the TIA input.
 
-The trim loop senses outp and outn with a 5-transistor gm cell (nmos_rvt pair, two devices in series on each side for output resistance, 8 uA tail). Its output charges Ctrim (7 pF, node xs2d.trim) through a T-switch. The trim voltage drives a pair with a 5 uA tail against a reference at 0.63 vdd, and side b is mirrored back, so the current into isink spans +-5 uA about zero. The rvt pair keeps the gm cell's tail low enough for its output to reach the trim range at ff, where the s2d common mode is highest.
+The trim loop senses outp and outn with a 5-transistor gm cell whose every device is a stack of four (nmos_rvt pair and pmos_lvt mirror), with a 2 uA tail. Its output charges Ctrim (7 pF, node xs2d.trim) through a T-switch. The trim voltage drives a pair with a 12 uA tail against a reference at 0.63 vdd, and side b is mirrored back, so the current into isink spans +-12 uA about zero. The stacks and the low tail current raise the gm cell's gain, and the larger trim pair doubles its gm, which together take the rejection of a 4 uA light step from 10 to 19 dB up to 21 to 31 dB. The lower gm of the gm cell keeps the loop's unity-gain frequency under 1 MHz. The rvt pair keeps the gm cell's tail low enough for its output to reach the trim range at ff, where the s2d common mode is highest.
 
 With hold = 1 both switches of the T open, and a unity-gain buffer (nmos pair, 2 fins, about 0.4 uA from a 1 MOhm resistor) drives the middle node to the trim voltage, so the switch next to Ctrim sees no voltage. The buffer runs only while hold is high and needs no ibias, because the bias cell may be off in idle.
 
 ## Offset code and corners
 
-The DAC step follows iref, so it is 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff. Code 75 carries 150 uA only at tt, and the codes that carry it at ss and ff are 90 and 60. The benches use round(75 x rscale), which is what the offset search would land on. With code 75 at ss or ff the error (25 to 37 uA) is far outside the +-5 uA trim. The DAC also sinks slightly more than its nominal current, because its segments run at a higher drain voltage than the diode, and the trim takes up the difference (about 1 uA at tt, settling 16 mV below the trim reference).
+The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff, but the bias outputs and the DAC's own drain voltage also move with the corner. The segments sit at the TIA input voltage and the diode at its own gate voltage, and these differ by 14 mV at tt_25c, 67 mV at ff_105c and -16 mV at ss_m20c. A formula such as round(75 x rscale) therefore misses by up to 4 codes, which is more than the trim can carry. We never set the code from a formula. It is found on the real front end by bisection, as the training logic will do with the slicers' ones density.
+
+benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers and clock buffer on the CTLE) on the low-bias photodiode at 150 uA. For each trial code it holds the trim loop with the trim capacitor forced to the trim pair's reference, reads the s2d offset from an operating point, and rx/offset.py bisects on its sign over the 7-bit code. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail, and its ends are where the offset comes within 5 % of its swing of either extreme. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
+
+The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same bisection in their control blocks with the loop closed, on the sign of the trim voltage less its reference, so each one measures at its corner's own code. That criterion can land one code away from s2d_offset's (90 against 89 at ss_105c).
+
+| Corner | tt_25c | ss_105c | ss_m20c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| Offset code found (s2d_offset) | 74 | 89 | 93 | 56 | 59 |
+| Code of round(75 x rscale) | 75 | 90 | 90 | 60 | 60 |
 
 ## Results
 
