@@ -23,12 +23,16 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.70 UI at ss_105c; 0.73 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW); 0.91 at ff_105c | tt_25c, ff_105c | lane, 512 bits |
 | Idle power (<= 10 % of active) | 0.69 %; 0.82 % at ff_105c; 2.3 % at ss_105c | tt_25c, ff_105c, ss_105c | lane, idle with the light on |
-| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.48 and 1.02 uA rms | ss_105c, ss_m20c | tia_noise, schematic .noise, in signoff |
+| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.89 and 1.39 uA rms, with 0.76 uA rms of photodiode shot noise beside it | ss_105c, ss_m20c | tia_noise on the whole analog path, schematic .noise, in signoff |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
 | Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
 | CTLE DC gain spread over the weight codes | 0.0003 dB at worst | all five | eq_ac, in signoff |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
-| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns | ff_105c | frontend_wake |
+| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns; 4.8 and 8.0 ns | ff_105c; ss_m20c | frontend_wake |
+| s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
+| Trim margin at that code (own row, >= 40 mV) | 72 to 116 mV | all five | s2d_offset |
+| Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
+| TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 7.9 degrees at ss_m20c (open) | all five | tia_loop |
 | Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |
 | Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
 | Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
@@ -47,7 +51,7 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 2. A short run of the analog path with the clock buffer and the slicers finds the delay of the slicer input behind the light and the centre of its eye, and from that the phase of the clock.
 3. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 568 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and 512 bits of the 2 GHz word, sampled at the rising edge of clk_2g, are compared with those sent. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
 
-The training logic does not exist yet, so the codes are fixed for each corner. The offset code follows the sink DAC's step, which scales with iref (round(75 x rscale)); the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`).
+The training logic does not exist yet, so the codes are fixed for each corner. The offset code follows the sink DAC's step, which scales with iref (round(75 x rscale)), but the search on the real front end (benches/s2d_offset.py) finds 74, 89, 93, 56 and 59 at tt_25c, ss_105c, ss_m20c, ff_105c and ff_m20c, which the lane should take; the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`).
 
 | Corner | offset_code | gain | weight | slicer trims |
 |---|---|---|---|---|

@@ -62,43 +62,64 @@ The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same
 | Offset code found (s2d_offset) | 74 | 89 | 93 | 56 | 59 |
 | Code of round(75 x rscale) | 75 | 90 | 90 | 60 | 60 |
 
+## Benches
+
+Every bench but frontend_wake runs the whole analog path of the lane, rx_front, on the low-bias photodiode channel: the bias cell from a 20 uA reference, tia, tia_ref, s2d, the VGA and the CTLE, with the two data slicers and the clock buffer (clocks parked low) on the CTLE output. Codes and enables come through kit inverters, and the VGA and CTLE codes are the lane's. Each finds its own offset code before it measures, as described above.
+
+| Bench | Kind | Measures | Figures |
+|---|---|---|---|
+| s2d_offset | command | offset search with the trim held, then the closed loop at the code found | offset_code, s2d_offset_mv, trim_margin_mv, step_rejection_db |
+| tia_loop | command | loop gain by Middlebrook's double injection, broken at the first stage's gates | pm_min_deg, unity_crossings, pm_first_deg, f_unity_ghz, peak_after_unity_db |
+| tia_noise | deck | .noise at the s2d output, referred to the junction current, to 12 GHz | in_rms_ua, shot_rms_ua, total_rms_ua |
+| frontend_op | deck | operating point and AC response | zt_ohm, bw_tia_ghz, s2d_ohm, bw_s2d_ghz, f_loop_mhz, s2d_cm_mv |
+| frontend_tran | deck | 80 bits of PRBS7, 100 uApp on 150 uA | tia_pp_mv, s2d_ppd_mv, trim_drift_mv |
+| frontend_idle | deck | idle entry with the light on | in_idle_end_v, idle_current_ua, trim_idle_drift_mv |
+| frontend_wake | deck | tia_ref alone, wake from a filter capacitor at either rail | wake_low_ns, wake_high_ns |
+
+tia_loop takes the tia from the netlist under test and moves the gates of N1n and N1p to a new node, with a 0 V source across the break. One run puts 1 V of AC in that source and gives Tv = -v(in)/v(gate). The other injects 1 A into the gate node and gives Ti as the current into the driving side over the current into the gates. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which equals the return ratio for a single loop (tests/test_tia_loop.py checks it against a known driver and load). The margin at a crossing is 180 degrees plus the unwrapped phase of T there, and pm_min_deg is the smallest over every crossing.
+
+The photodiode's shot noise is white at the junction, so shot_rms_ua is sqrt(2 q I B) at 150 uA and 12 GHz (0.76 uA rms). in_rms_ua is the front end's own noise, including the sink DAC, the trim pair and tia_ref. The channel's 1 kOhm section resistors only shape its response, so their noise is switched off.
+
+tools/crossed_frontend.py runs frontend_op, frontend_wake, bias_dc, s2d_offset and tia_loop at the crossed corners of rx/spice.py, outside signoff.
+
 ## Results
 
-All figures are from schematic simulation (pre-layout, with wire loads). The photodiode is the low-bias channel model. Transimpedance and bandwidth are referred to the current at the junction, so the photodiode's own roll-off is left out.
+All figures are from schematic simulation (pre-layout, with junction areas and wire loads) of the cells as committed. s2d_offset and tia_loop are from the benches run outside signoff (`python3 benches/NAME.py --corner C`), and the decks from `signoff sim signoff/rx.toml NAME --corner C`. Transimpedance and bandwidth are referred to the current at the junction, so the photodiode's own roll-off is left out.
 
-| Figure | tt_25c | ss_105c | ss_m20c | ff_m20c | ff_105c | Bench |
+| Figure | tt_25c | ss_105c | ss_m20c | ff_105c | ff_m20c | Bench |
 |---|---|---|---|---|---|---|
-| Offset code for 150 uA | 75 | 90 | 90 | 60 | 60 | all |
-| TIA input-referred noise to 12 GHz (uA rms) | 1.08 | 1.48 | 1.02 | | | tia_noise |
-| TIA transimpedance (Ohm) | 1550 | 1846 | 1869 | 1242 | 1225 | frontend_op |
-| TIA bandwidth (GHz) | 20.3 | 10.1 | 15.3 | 41.8 | 20.7 | frontend_op |
-| s2d output per input current (Ohm) | 2233 | 2220 | 2690 | 1997 | 1585 | frontend_op |
-| s2d gain (V/V) | 1.44 | 1.20 | 1.44 | 1.61 | 1.29 | frontend_op |
-| s2d bandwidth (GHz) | 15.8 | 9.2 | 12.6 | 39.8 | 17.0 | frontend_op |
-| Trim loop corner (MHz) | 0.34 | 0.15 | 0.29 | 0.73 | 0.33 | frontend_op |
-| s2d output common mode (mV) | 543 | 511 | 510 | 576 | 576 | frontend_op |
-| Settled trim voltage (V) | 0.421 | 0.405 | 0.425 | 0.441 | 0.425 | frontend_op |
-| Residual s2d offset (mV) | 0.72 | 0.36 | 1.79 | 0.77 | -1.94 | frontend_op |
-| tia_ref output minus tia input (mV) | 0.04 | 0.87 | -0.03 | -0.01 | 1.18 | frontend_op |
-| Supply current of the three cells and bench inverters (mA) | 4.74 | 3.47 | 3.02 | 6.83 | 7.24 | frontend_op |
-| TIA swing, PRBS7 (mVpp) | 111 | 132 | 134 | 90 | | frontend_tran |
-| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 141 | | frontend_tran |
-| s2d common mode, PRBS7 (mV) | 543 | 511 | 510 | 576 | | frontend_tran |
-| Trim drift over the 6 ns transient (mV) | -0.87 | -0.51 | -0.71 | -1.41 | | frontend_tran |
-| Supply current of the three cells, active (mA) | 4.72 | | | | 7.22 | frontend_idle |
-| Supply current of the three cells, idle (uA) | 1.6 | | | | 8.6 | frontend_idle |
-| TIA input in idle with 150 uA of light (mV) | 32 | | | | 29 | frontend_idle |
-| Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | | | 2.5, 3.0 | frontend_wake |
-| Step at out when hold falls (mV) | | | | | 0.74 | frontend_wake |
+| Offset code found | 74 | 89 | 93 | 56 | 59 | s2d_offset |
+| s2d offset, settled at that code (mV) | 0.24 | 0.45 | 0.57 | 1.09 | 0.26 | s2d_offset |
+| Trim range (V) | 0.349 to 0.539 | 0.304 to 0.538 | 0.338 to 0.503 | 0.348 to 0.594 | 0.383 to 0.549 | s2d_offset |
+| Settled trim voltage (V) | 0.440 | 0.421 | 0.414 | 0.469 | 0.455 | s2d_offset |
+| Trim margin (mV) | 91 | 116 | 76 | 121 | 72 | s2d_offset |
+| Rejection of a 4 uA light step (dB) | 28.3 | 21.7 | 30.9 | 21.0 | 31.1 | s2d_offset |
+| First unity crossing of the TIA loop (GHz) | 9.5 | 6.8 | 9.2 | 8.9 | 11.9 | tia_loop |
+| Phase margin there (degrees) | 59.8 | 61.2 | 56.2 | 63.9 | 59.5 | tia_loop |
+| Loop gain peak near 36 GHz (dB) | 11.1 | 6.2 | 9.7 | 10.7 | 15.0 | tia_loop |
+| Worst margin over all three crossings (degrees) | 16.0 | 11.2 | 8.0 | 21.3 | 23.5 | tia_loop |
+| TIA input-referred noise to 12 GHz (uA rms) | | 1.89 | 1.39 | | | tia_noise |
+| Photodiode shot noise to 12 GHz (uA rms) | | 0.76 | 0.76 | | | tia_noise |
+| TIA transimpedance (Ohm) | 1550 | 1846 | 1868 | 1224 | 1242 | frontend_op |
+| TIA bandwidth (GHz) | 17.7 | 11.5 | 15.6 | 18.0 | 41.8 | frontend_op |
+| s2d output per input current (Ohm) | 2233 | 2216 | 2687 | 1592 | 2000 | frontend_op |
+| s2d bandwidth (GHz) | 15.0 | 10.2 | 13.3 | 15.5 | 21.8 | frontend_op |
+| Trim loop corner (MHz) | 0.25 | 0.10 | 0.20 | 0.27 | 0.57 | frontend_op |
+| s2d output common mode (mV) | 542 | 510 | 514 | 568 | 574 | frontend_op |
+| Supply current of the analog path, slicers and clock buffer (mA) | 13.6 | 10.8 | 10.0 | 19.2 | 18.2 | frontend_op |
+| TIA swing, PRBS7 (mVpp) | 112 | 133 | 136 | 88 | 89 | frontend_tran |
+| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 113 | 141 | frontend_tran |
+| Trim drift over the 6 ns transient (mV) | -0.25 | -0.14 | -0.18 | -0.28 | -0.41 | frontend_tran |
+| Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | 4.8, 8.0 | 2.5, 3.0 | | frontend_wake |
 
-At ff_m20c the response stays flat up to the 31 GHz channel resonance, so the bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail. The trim drift over the transient comes from the unbalanced ones density of the 80-bit pattern.
+The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
 
-At tt the active current splits as about 3.1 mA in tia, 0.8 mA in tia_ref and 0.6 mA in s2d, against budgets of 5 mA and 2 mA. When en falls the TIA input briefly reaches 0.33 V, its active level, and then settles near 30 mV on the input switch. The frontend_tran rows at ss and ff were run before the enable switch of the trim reference moved from the bottom to the top of its divider, which shifts the trim reference by about 10 mV and changes neither swing nor common mode. The tt row was rerun after the change.
+IDLE_PLACEHOLDER
 
 ## Open points
 
-- The trim loop's DC gain is modest (a 5-transistor gm cell), which leaves up to 2 mV of offset at the s2d output. A cascoded gm cell would cut it.
-- The s2d gain falls to 1.2 at ss_105c, where the followers and the pair have the least overdrive. The VGA range covers it.
-- The loop corner spreads from 0.15 MHz (ss_105c) to 0.73 MHz (ff_m20c), because the gm cell runs in weak inversion. Ctrim is set by the fast corner.
-- The sink DAC's own noise at the TIA input (150 uA of sink current in weak inversion, about 0.7 uA rms to 12 GHz) and the photodiode shot noise are not in the tia_noise figure, which uses an ideal bench sink.
-- tia_noise was run at tt_25c and both slow corners only, frontend_tran at four corners (not ff_105c), frontend_idle at tt_25c and ff_105c, and frontend_wake at ff_105c only. Droop of the held trim and filter capacitors over a long idle was not simulated with the final cells.
+- The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending). Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
+- The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 67 mV at ff_105c, -16 mV at ss_m20c). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. A cascode cannot hold the segments at the diode's voltage, because at ss_m20c the TIA input sits at that same voltage, so the fix needs a regulated reference with its own amplifier.
+- The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
+- The stronger trim pair adds its own noise at the TIA input, and the figure at ss_105c rose from 1.85 to 1.89 uA rms. Both are above the 1.5 uA design target.
+- With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
