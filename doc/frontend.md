@@ -114,12 +114,31 @@ All figures are from schematic simulation (pre-layout, with junction areas and w
 
 The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
 
-IDLE_PLACEHOLDER
+In idle with 150 uA of light still on, the TIA input settles at 25 to 43 mV over the five corners, and the held trim moves by less than 0.04 mV in the 39 ns of the run (frontend_idle). The analog path with its slicers and clock buffer draws 10.0 to 19.2 mA when active and 18 to 44 uA in idle.
+
+### Crossed corners
+
+These are single runs of `python3 tools/crossed_frontend.py CORNER`, outside signoff, with the VGA and CTLE codes of the locked corner each one starts with. The rows' limits are applied by hand.
+
+| Figure | ff_105c_lowv | ss_m20c_fastrc | ss_105c_fastrc | ff_m20c_slowrc | ff_105c_slowrc |
+|---|---|---|---|---|---|
+| Offset code found | 59 | 64 | 62 | 85 | 81 |
+| s2d offset at that code (mV) | 0.88 | 0.74 | 0.06 | 0.15 | 1.65 |
+| Trim margin (mV) | 109 | 82 | 121 | 70 | 112 |
+| Rejection of a 4 uA step (dB) | 20.9 | 26.6 | 17.9 (fails) | 34.5 | 23.7 |
+| TIA loop, margin at the first crossing (degrees) | 58.5 | 37.3 | 44.2 | 78.6 | 80.5 |
+| TIA loop, worst margin (degrees) | 14.7 (fails) | -7.8 (fails) | -1.2 (fails) | 39.3 (fails) | 36.4 (fails) |
+| s2d output per input current (Ohm) | 1490 | 1229 | 1029 | 4009 | 3177 |
+| tia_ref wake from vss and from vdd (ns) | 2.7, 3.3 | 3.1, 6.1 | 3.7, 5.7 | 3.0, 4.0 | 3.7, 4.4 |
+| Largest bias output error over 0.2 to 0.45 V (%) | 2.5 | -6.6 | -7.1 | 5.0 | 8.5 |
+
+The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the first crossing moves up with less margin, and at the 36 GHz crossing the phase has passed -180 degrees. The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
+
 
 ## Open points
 
 - The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending). Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
-- The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 67 mV at ff_105c, -16 mV at ss_m20c). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. A cascode cannot hold the segments at the diode's voltage, because at ss_m20c the TIA input sits at that same voltage, so the fix needs a regulated reference with its own amplifier.
+- The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
 - The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
 - The stronger trim pair adds its own noise at the TIA input, and the figure at ss_105c rose from 1.85 to 1.89 uA rms. Both are above the 1.5 uA design target.
 - With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
