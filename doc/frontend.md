@@ -135,6 +135,20 @@ These are single runs of `python3 tools/crossed_frontend.py CORNER`, outside sig
 The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the first crossing moves up with less margin, and at the 36 GHz crossing the phase has passed -180 degrees. The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
 
 
+## Effect on the lane
+
+The lane still runs the offset codes of round(75 x rscale). With the stronger trim pair, code 60 at ff_105c now leaves the trim 48 mV below its reference with -3.5 mV of s2d offset, where the earlier s2d sat at the end of its range with -9.5 mV. The lane should take the codes found above.
+
+The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, lane's offset codes) before and after the s2d change is below. At ff_m20c the run failed before the change (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. At ss_105c and ss_m20c the eye lost 0.6 mV and one sample of width, and the codes in the last column bring both back.
+
+| Corner | Codes (gain, weight) | Before: height (mVppd), width (UI), swing (mVppd) | After | After, with the codes shown |
+|---|---|---|---|---|
+| tt_25c | 12, 40 | 319.7, 0.714, 539 | 320.0, 0.714, 539 | |
+| ss_105c | 14, 44 | 142.8, 0.635, 431 | 142.2, 0.635, 431 | 147.0, 0.651, 440 at 15, 44 |
+| ss_m20c | 10, 44 | 433.7, 0.683, 641 | 434.0, 0.667, 641 | 446.4, 0.683, 645 at 11, 44 |
+| ff_105c | 24, 40 | 175.8, 0.698, 358 | 177.0, 0.746, 359 | |
+| ff_m20c | 10, 36 | failed | 293.4, 0.794, 525 | |
+
 ## Open points
 
 - The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending). Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
