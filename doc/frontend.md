@@ -132,7 +132,7 @@ These are single runs of `python3 tools/crossed_frontend.py CORNER`, outside sig
 | tia_ref wake from vss and from vdd (ns) | 2.7, 3.3 | 3.1, 6.1 | 3.7, 5.7 | 3.0, 4.0 | 3.7, 4.4 |
 | Largest bias output error over 0.2 to 0.45 V (%) | 2.5 | -6.6 | -7.1 | 5.0 | 8.5 |
 
-The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the first crossing moves up with less margin, and at the 36 GHz crossing the phase has passed -180 degrees. The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
+The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the first crossing moves up with less margin, and at the 36 GHz crossing the phase has passed -180 degrees. At ss_m20c_fastrc the TIA really oscillates: a short kick at its input rings at 37 GHz and grows (Design failures). The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
 
 
 ## Effect on the lane
@@ -151,7 +151,7 @@ The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT -
 
 ## Open points
 
-- The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending). Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
+- The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending), and it oscillates at ss_m20c_fastrc. Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
 - The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
 - The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
 - The stronger trim pair adds its own noise at the TIA input, and the figure at ss_105c rose from 1.85 to 1.89 uA rms. Both are above the 1.5 uA design target.
