@@ -30,7 +30,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns; 4.8 and 8.0 ns | ff_105c; ss_m20c | frontend_wake |
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
-| Trim margin at that code (own row, >= 40 mV) | 72 to 116 mV | all five | s2d_offset |
+| Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
 | Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
 | TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 7.9 degrees at ss_m20c (open) | all five | tia_loop |
 | Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |

@@ -51,7 +51,7 @@ With hold = 1 both switches of the T open, and a unity-gain buffer (nmos pair, 2
 
 ## Offset code and corners
 
-The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff, but the bias outputs and the DAC's own drain voltage also move with the corner. The segments sit at the TIA input voltage and the diode at its own gate voltage, and these differ by 14 mV at tt_25c, 67 mV at ff_105c and -16 mV at ss_m20c. A formula such as round(75 x rscale) therefore misses by up to 4 codes, which is more than the trim can carry. We never set the code from a formula. It is found on the real front end by bisection, as the training logic will do with the slicers' ones density.
+The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff, but the bias outputs and the DAC's own drain voltage also move with the corner. The segments' drains sit just below the TIA input voltage and the diode's at its own gate voltage, and these differ by 14 mV at tt_25c, 49 mV at ff_105c and -16 mV at ss_m20c. A formula such as round(75 x rscale) therefore misses by up to 4 codes, which is more than the trim can carry. We never set the code from a formula. It is found on the real front end by bisection, as the training logic will do with the slicers' ones density.
 
 benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers and clock buffer on the CTLE) on the low-bias photodiode at 150 uA. For each trial code it holds the trim loop with the trim capacitor forced to the trim pair's reference, reads the s2d offset from an operating point, and rx/offset.py bisects on its sign over the 7-bit code. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail, and its ends are where the offset comes within 5 % of its swing of either extreme. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
 
@@ -64,7 +64,7 @@ The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same
 
 ## Benches
 
-Every bench but frontend_wake runs the whole analog path of the lane, rx_front, on the low-bias photodiode channel: the bias cell from a 20 uA reference, tia, tia_ref, s2d, the VGA and the CTLE, with the two data slicers and the clock buffer (clocks parked low) on the CTLE output. Codes and enables come through kit inverters, and the VGA and CTLE codes are the lane's. Each finds its own offset code before it measures, as described above.
+Every bench but frontend_wake runs the whole analog path of the lane, rx_front, on the low-bias photodiode channel: the bias cell from a 20 uA reference, tia, tia_ref, s2d, the VGA and the CTLE, with the two data slicers and the clock buffer (clocks parked low) on the CTLE output. Codes and enables come through kit inverters. s2d_offset and tia_loop set the VGA and CTLE to the lane's codes, and the decks to mid range (gain 16, weight 32). Each finds its own offset code before it measures, as described above.
 
 | Bench | Kind | Measures | Figures |
 |---|---|---|---|
