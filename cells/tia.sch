@@ -84,10 +84,14 @@ C {res.sym} 0 600 0 0 {name=RF value="\{1.6k*rscale\}"}
 C {lab_pin.sym} 0 570 0 0 {name=l49 lab=out}
 C {lab_pin.sym} 0 630 0 0 {name=l50 lab=in}
 T {feedback resistor, 1.6k keeps Z_T above 1.2k at the fast corners} 20 530 0 0 0.2 0.2 {}
-C {capa.sym} 400 600 0 0 {name=CF value="\{4f*cscale\}"}
-C {lab_pin.sym} 400 570 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 400 630 0 0 {name=l52 lab=in}
-T {damps the loop at ff, where the stages are fastest} 420 530 0 0 0.2 0.2 {}
+C {res.sym} 400 600 0 0 {name=RD value="\{70*rscale\}"}
+C {lab_pin.sym} 400 570 0 0 {name=l51 lab=in}
+C {lab_pin.sym} 400 630 0 0 {name=l52 lab=damp}
+T {series RC to vss damps the bond wire and pad antiresonance near 36 GHz} 420 530 0 0 0.2 0.2 {}
+C {capa.sym} 800 600 0 0 {name=CD value="\{100f*cscale\}"}
+C {lab_pin.sym} 800 570 0 0 {name=l79 lab=damp}
+C {lab_pin.sym} 800 630 0 0 {name=l80 lab=vss}
+T {no C_F: with the damper in place it only took in-band peaking away from the slow corners} 820 530 0 0 0.2 0.2 {}
 T {idle} -20 870 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1000 0 0 {name=Nhead model=pmos_lvt l=21n nfin=800}
 C {lab_pin.sym} 20 970 0 0 {name=l53 lab=vdd}
@@ -127,3 +131,6 @@ C {lab_pin.sym} 480 1430 0 0 {name=l76 lab=vss}
 C {capa.sym} 640 1400 0 0 {name=Cw5 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 640 1370 0 0 {name=l77 lab=en_b}
 C {lab_pin.sym} 640 1430 0 0 {name=l78 lab=vss}
+C {capa.sym} 800 1400 0 0 {name=Cw6 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 800 1370 0 0 {name=l81 lab=damp}
+C {lab_pin.sym} 800 1430 0 0 {name=l82 lab=vss}
