@@ -115,8 +115,8 @@ The first lane was rerun and its cells read. The rows below are the front end's 
    * - L5
      - serious
      - The TIA loop crosses unity again near 36 GHz, at the bond wire and pad antiresonance, with 8 to 23 degrees of margin.
-     - Not fixed. A series RC from the TIA input to vss damps the antiresonance (100 Ohm and 80 fF give at least 55 degrees), but it costs the eye at ss_105c (143 to 83 mVppd), so the TIA is left as it was and the row stays open. Undamped, the TIA oscillates at 37 GHz at the crossed corner ss_m20c_fastrc.
-     - row tia_loop_margin (tia_loop at every corner), pending
+     - A 70 Ohm and 100 fF series RC from the TIA input to vss damps the antiresonance. C_F was removed, because with the damper it only took in-band peaking away and cost the eye at ss_105c.
+     - row tia_loop_margin (tia_loop at every corner)
    * - L10
      - serious
      - Front-end benches stood an ideal sink, an ideal bias current and 4 fF in place of the s2d's DAC, the bias cell and the VGA, so tia_noise read 1.48 uA rms where the real neighbours give more; the wake rows were held at ff_105c only.

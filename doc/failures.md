@@ -17,8 +17,7 @@ Each entry gives what failed, the cause and the fix.
 - **Offset code per corner.** The sink DAC's step follows iref, which scales as 1/rscale, so code 75 carries 150 uA only at tt and leaves 25 to 37 uA at the other corners, far beyond the trim range. The lane first used round(75 x rscale): 75, 90 and 60.
 - **Offset code from a formula.** With the bias cell feeding the s2d, round(75 x rscale) was wrong by 3 to 4 codes at ss_m20c and ff_105c, because the bias outputs and the DAC's drain voltage move with the corner as well as with rscale. At ff_105c code 60 put the trim 110 mV below its reference, at the end of its range, with -9.5 mV of s2d offset (closed loop at code 60 in s2d_offset's deck, cells before the change). The code is now found by bisection on the real front end (s2d_offset, rx/offset.py), which gives 74, 89, 93, 56 and 59 for tt_25c, ss_105c, ss_m20c, ff_105c and ff_m20c. Every front-end deck runs the same search before it measures.
 - **Weak trim loop.** The trim loop's DC gain was only 2 to 8 (a 4 uA light step was rejected by 10 to 19 dB), because the gm cell's gain was about 18 and the trim pair's 5 uA tail gave about 54 uS. Stacking four devices a side in the gm cell alone moved it by less than 1 dB. The gm cell is now four high at 1 uA a side and the trim pair has a 12 uA tail, which gives 21 to 31 dB with the loop still under 1 MHz.
-- **Second unity crossing of the TIA loop (open).** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crosses unity twice more with 8 to 23 degrees of margin (tia_loop). A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it well (100 Ohm and 80 fF gave at least 55 degrees at every corner), but it also takes away the in-band peaking that the low-bias photodiode needs: the eye of the analog path at ss_105c fell from 143 to 83 mVppd, and more CTLE boost did not bring it back. With 50 fF the eye kept 103 mVppd and the margin at ff_m20c was 42 degrees. The TIA is left undamped, so the row tia_loop_margin stays open.
-- **TIA oscillation at ss_m20c_fastrc (open).** At the crossed corner with slow devices, fast passives and -20 C the margin at the 36 GHz crossing is -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rings at 37 GHz and grows from 6.8 to 19.3 mVpp over 1.5 ns (own run of rx_front). At ss_m20c the same kick decays from 6.8 to 0.9 mVpp. Either series RC at the input stops it (80 fF decays to 0.007 mVpp, 50 fF to 0.12 mVpp by 1.5 ns), but with 50 fF the eye of the analog path at ss_105c is 103 mVppd at the lane's codes and 122 mVppd at gain 17 and weight 56, against 143 undamped. The cause is the same antiresonance as above, and it stays open with it.
+- **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). At the crossed corner ss_m20c_fastrc the margin there was -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rang at 37 GHz and grew from 6.8 to 19.3 mVpp over 1.5 ns. A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it (100 Ohm and 80 fF gave at least 55 degrees), but together with the 4 fF C_F it took the eye of the analog path at ss_105c from 143 to 83 mVppd, and more CTLE boost did not bring it back. Without C_F the in-band peaking returns. The TIA now has RD (70 Ohm) and CD (100 fF) from its input to vss and no C_F.
 
 ## VGA and bias
 

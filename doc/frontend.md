@@ -20,9 +20,11 @@ Each of the three stages is an nmos_slvt and pmos_slvt inverter with equal fin c
 | 2 | 64 | 16 | small, to keep the pole at o1 high |
 | 3 | 88 | 20 | drives R_F, the s2d follower and the wiring |
 
-R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. A 4 fF C_F across R_F damps the loop at the fast corners.
+R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. There is no C_F across it.
 
-The 0.3 nH bond wire sits between the 100 fF junction and the 150 fF pad. Above its series resonance the bond wire and junction look inductive from the pad, and near 36 GHz they resonate with the pad capacitance. At that antiresonance the pad no longer loads the TIA input, the feedback factor jumps by about 20 dB, and the amplifier, which still has a gain of about 9 there, takes the loop back above unity (tia_loop). C_F and extra capacitance on the stages barely move that peak. A series RC from the input to vss damps it, but it also removes the in-band peaking that the low-bias photodiode's eye depends on, so the TIA is left undamped for now (see Open points).
+The 0.3 nH bond wire sits between the 100 fF junction and the 150 fF pad. Above its series resonance the bond wire and junction look inductive from the pad, and near 36 GHz they resonate with the pad capacitance. At that antiresonance the pad no longer loads the TIA input, the feedback factor jumps by about 20 dB, and the amplifier, which still has a gain of about 9 there, took the loop back above unity with as little as 8 degrees of margin (tia_loop). It oscillated at 37 GHz at the crossed corner ss_m20c_fastrc. C_F and extra capacitance on the stages barely move that peak, so we damp the resonance itself with RD (70 Ohm) and CD (100 fF) in series from the input to vss. CD keeps RD out of the DC path.
+
+The damper also takes some in-band peaking away, which the low-bias photodiode's eye needs at ss_105c. With the 4 fF C_F that the TIA used to have, the eye of the analog path at ss_105c fell from 143 to 83 mVppd. C_F lowered the feedback impedance at high frequency, so removing it gives that peaking back (144 mVppd at ss_105c), and the damper alone keeps the loop stable.
 
 An 800-fin pmos_lvt header (gate en_b) cuts every stage off when en = 0. A 24-fin nmos_slvt switch then shorts the input to vss, because light may stay on in idle and 150 uA into the input capacitance would otherwise lift it above vdd within a nanosecond. With the header off and the input grounded, no path from vdd remains, so R_F carries nothing. A footer does not work here: the diode loads pull the middle node up, the last stage drives out high, and R_F then feeds up to 280 uA into the grounded input. The header is lvt because an slvt switch of this size leaks about 200 uA at ff_105c. The output DC equals the input DC, which is the trip point of the first stage less the header drop (0.30 to 0.33 V over corners).
 
