@@ -23,7 +23,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.70 UI at ss_105c; 0.73 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW); 0.91 at ff_105c | tt_25c, ff_105c | lane, 512 bits |
 | Idle power (<= 10 % of active) | 0.69 %; 0.82 % at ff_105c; 2.3 % at ss_105c | tt_25c, ff_105c, ss_105c | lane, idle with the light on |
-| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.89 and 1.39 uA rms, with 0.76 uA rms of photodiode shot noise beside it | ss_105c, ss_m20c | tia_noise on the whole analog path, schematic .noise, in signoff |
+| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, with 0.76 uA rms of photodiode shot noise beside it | ss_105c, ss_m20c | tia_noise on the whole analog path, schematic .noise, in signoff |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
 | Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
 | CTLE DC gain spread over the weight codes | 0.0003 dB at worst | all five | eq_ac, in signoff |
@@ -32,7 +32,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
 | Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
 | Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
-| TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 7.9 degrees at ss_m20c (open) | all five | tia_loop |
+| TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 50.5 to 61.4 degrees | all five | tia_loop |
 | Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |
 | Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
 | Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
