@@ -96,25 +96,25 @@ All figures are from schematic simulation (pre-layout, with junction areas and w
 | Settled trim voltage (V) | 0.440 | 0.421 | 0.414 | 0.469 | 0.455 | s2d_offset |
 | Trim margin (mV) | 91 | 116 | 76 | 121 | 72 | s2d_offset |
 | Rejection of a 4 uA light step (dB) | 28.3 | 21.7 | 30.9 | 21.0 | 31.1 | s2d_offset |
-| First unity crossing of the TIA loop (GHz) | 9.5 | 6.8 | 9.2 | 8.9 | 11.9 | tia_loop |
-| Phase margin there (degrees) | 59.8 | 61.2 | 56.2 | 63.9 | 59.5 | tia_loop |
-| Loop gain peak near 36 GHz (dB) | 11.1 | 6.2 | 9.7 | 10.7 | 15.0 | tia_loop |
-| Worst margin over all three crossings (degrees) | 16.0 | 11.2 | 8.0 | 21.3 | 23.5 | tia_loop |
-| TIA input-referred noise to 12 GHz (uA rms) | | 1.89 | 1.39 | | | tia_noise |
+| First unity crossing of the TIA loop (GHz) | 7.5 | 5.1 | 7.0 | 7.3 | 10.0 | tia_loop |
+| Phase margin there (degrees) | 55.1 | 58.8 | 50.5 | 61.4 | 54.2 | tia_loop |
+| Unity crossings | 1 | 1 | 1 | 1 | 3 | tia_loop |
+| Worst margin over every crossing (degrees) | 55.1 | 58.8 | 50.5 | 61.4 | 51.4 | tia_loop |
+| TIA input-referred noise to 12 GHz (uA rms) | | 2.39 | 1.72 | | | tia_noise |
 | Photodiode shot noise to 12 GHz (uA rms) | | 0.76 | 0.76 | | | tia_noise |
 | TIA transimpedance (Ohm) | 1550 | 1846 | 1868 | 1224 | 1242 | frontend_op |
-| TIA bandwidth (GHz) | 17.7 | 11.5 | 15.6 | 18.0 | 41.8 | frontend_op |
+| TIA bandwidth (GHz) | 16.4 | 10.5 | 14.6 | 16.3 | 39.5 | frontend_op |
 | s2d output per input current (Ohm) | 2233 | 2216 | 2687 | 1592 | 2000 | frontend_op |
-| s2d bandwidth (GHz) | 15.0 | 10.2 | 13.3 | 15.5 | 21.8 | frontend_op |
+| s2d bandwidth (GHz) | 14.4 | 9.6 | 13.0 | 14.4 | 20.7 | frontend_op |
 | Trim loop corner (MHz) | 0.25 | 0.10 | 0.20 | 0.27 | 0.57 | frontend_op |
 | s2d output common mode (mV) | 542 | 510 | 514 | 568 | 574 | frontend_op |
 | Supply current of the analog path, slicers and clock buffer (mA) | 13.6 | 10.8 | 10.0 | 19.2 | 18.2 | frontend_op |
-| TIA swing, PRBS7 (mVpp) | 112 | 133 | 136 | 88 | 89 | frontend_tran |
-| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 113 | 141 | frontend_tran |
+| TIA swing, PRBS7 (mVpp) | 112 | 132 | 135 | 88 | 90 | frontend_tran |
+| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 112 | 141 | frontend_tran |
 | Trim drift over the 6 ns transient (mV) | -0.25 | -0.14 | -0.18 | -0.28 | -0.41 | frontend_tran |
 | Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | 4.8, 8.0 | 2.5, 3.0 | | frontend_wake |
 
-The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
+The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. There the loop touches unity again at 34 to 35 GHz (0.6 dB above it) with 51 degrees of margin. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
 
 In idle with 150 uA of light still on, the TIA input settles at 25 to 43 mV over the five corners, and the held trim moves by less than 0.04 mV in the 39 ns of the run (frontend_idle). The analog path with its slicers and clock buffer draws 10.0 to 19.2 mA when active and 18 to 44 uA in idle.
 
@@ -141,20 +141,20 @@ The slow process with fast passives is the hard case for the TIA. R_F is 20 % lo
 
 The lane still runs the offset codes of round(75 x rscale). With the stronger trim pair, code 60 at ff_105c now leaves the trim 48 mV below its reference with -3.5 mV of s2d offset, where the earlier s2d sat at the end of its range with -9.5 mV. The lane should take the codes found above.
 
-The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, lane's offset codes) before and after the s2d change is below. At ff_m20c the run failed before the change (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. At ss_105c and ss_m20c the eye lost 0.6 mV and one sample of width, and the codes in the last column bring both back.
+The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, lane's offset codes) before and after the changes to tia and s2d is below. At ff_m20c the run failed before (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. Every eye is at least as tall as before. At ss_105c the eye is one sample (1/63 UI) narrower, and of the codes tried there (15,44; 14,46; 14,42; 14,40; 13,44) none gave back both height and width: 14,40 gives 0.635 UI at 138.3 mVppd, and 15,44 gives 149.0 mVppd at 0.603 UI.
 
-| Corner | Codes (gain, weight) | Before: height (mVppd), width (UI), swing (mVppd) | After | After, with the codes shown |
-|---|---|---|---|---|
-| tt_25c | 12, 40 | 319.7, 0.714, 539 | 320.0, 0.714, 539 | |
-| ss_105c | 14, 44 | 142.8, 0.635, 431 | 142.2, 0.635, 431 | 147.0, 0.651, 440 at 15, 44 |
-| ss_m20c | 10, 44 | 433.7, 0.683, 641 | 434.0, 0.667, 641 | 446.4, 0.683, 645 at 11, 44 |
-| ff_105c | 24, 40 | 175.8, 0.698, 358 | 177.0, 0.746, 359 | |
-| ff_m20c | 10, 36 | failed | 293.4, 0.794, 525 | |
+| Corner | Codes (gain, weight) | Before: height (mVppd), width (UI), swing (mVppd) | After |
+|---|---|---|---|
+| tt_25c | 12, 40 | 319.7, 0.714, 539 | 321.2, 0.714, 546 |
+| ss_105c | 14, 44 | 142.8, 0.635, 431 | 144.2, 0.619, 437 |
+| ss_m20c | 10, 44 | 433.7, 0.683, 641 | 477.5, 0.683, 642 |
+| ff_105c | 24, 40 | 175.8, 0.698, 358 | 177.2, 0.730, 364 |
+| ff_m20c | 10, 36 | failed | 293.5, 0.794, 531 |
 
 ## Open points
 
-- The TIA loop crosses unity again near 36 GHz with 8 to 23 degrees of margin, against the 45 of its row (tia_loop_margin, pending), and it oscillates at ss_m20c_fastrc. Damping with a series RC at the input meets the row but costs the slow-corner eye (Design failures), so a damping that leaves 4 to 12 GHz alone is still to be found.
 - The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
 - The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
-- The stronger trim pair adds its own noise at the TIA input, and the figure at ss_105c rose from 1.85 to 1.89 uA rms. Both are above the 1.5 uA design target.
+- The damper and the stronger trim pair raised the input noise from 1.85 to 2.39 uA rms at ss_105c and from 1.34 to 1.72 at ss_m20c. Both are under the 3 uA row but above the 1.5 uA design target.
 - With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
+- The s2d's gain follows its load resistors while its tail follows iref, so it spreads by four times over the crossed corners, and with fast passives at ss the trim loop's rejection falls under 20 dB.
