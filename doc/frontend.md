@@ -128,14 +128,12 @@ These are single runs of `python3 tools/crossed_frontend.py CORNER`, outside sig
 | s2d offset at that code (mV) | 0.88 | 0.74 | 0.06 | 0.15 | 1.65 |
 | Trim margin (mV) | 109 | 82 | 121 | 70 | 112 |
 | Rejection of a 4 uA step (dB) | 20.9 | 26.6 | 17.9 (fails) | 34.5 | 23.7 |
-| TIA loop, margin at the first crossing (degrees) | 58.5 | 37.3 | 44.2 | 78.6 | 80.5 |
-| TIA loop, worst margin (degrees) | 14.7 (fails) | -7.8 (fails) | -1.2 (fails) | 39.3 (fails) | 36.4 (fails) |
+| TIA loop, margin at its only unity crossing (degrees) | 56.3 | 34.9 (fails) | 44.3 (fails) | 68.4 | 73.8 |
 | s2d output per input current (Ohm) | 1490 | 1229 | 1029 | 4009 | 3177 |
 | tia_ref wake from vss and from vdd (ns) | 2.7, 3.3 | 3.1, 6.1 | 3.7, 5.7 | 3.0, 4.0 | 3.7, 4.4 |
 | Largest bias output error over 0.2 to 0.45 V (%) | 2.5 | -6.6 | -7.1 | 5.0 | 8.5 |
 
-The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the first crossing moves up with less margin, and at the 36 GHz crossing the phase has passed -180 degrees. At ss_m20c_fastrc the TIA really oscillates: a short kick at its input rings at 37 GHz and grows (Design failures). The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
-
+The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the loop's only crossing moves up and its margin falls to 35 degrees at ss_m20c_fastrc and 44 degrees at ss_105c_fastrc. The 36 GHz crossing is gone at every crossed corner. At ss_m20c_fastrc a 20 uA, 5 ps kick at the TIA input decays from 6.0 to 0.03 mVpp within 1.5 ns, where the TIA without the damper rang at 37 GHz and grew (Design failures). The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
 
 ## Effect on the lane
 
@@ -158,3 +156,4 @@ The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT -
 - The damper and the stronger trim pair raised the input noise from 1.85 to 2.39 uA rms at ss_105c and from 1.34 to 1.72 at ss_m20c. Both are under the 3 uA row but above the 1.5 uA design target.
 - With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
 - The s2d's gain follows its load resistors while its tail follows iref, so it spreads by four times over the crossed corners, and with fast passives at ss the trim loop's rejection falls under 20 dB.
+- With fast passives at ss the TIA loop keeps only 35 to 44 degrees, under the 45 of its row, which holds at the locked corners only.
