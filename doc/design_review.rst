@@ -142,3 +142,18 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
      - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
      - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
      - row chain_swing_15u (chain at every corner); vga_ac gain_max_db
+   * - L4
+     - serious
+     - ff_105c with the bias cell feeding the s2d: at the lane's offset code 60 the trim sits at the end of its range and the s2d offset is -9.2 mV; a 4 uA light step is rejected only about 3 times.
+     - The offset code is found by bisection on the real front end, never from a formula (74, 89, 93, 56 and 59 over the five corners). The trim loop's gain was raised with a four-high gm cell and a 12 uA trim pair. The DAC's drain voltage is not matched to its diode yet, which the search absorbs as a gain error of the DAC.
+     - rows s2d_offset_found, trim_margin and trim_step_rejection (s2d_offset at every corner)
+   * - L5
+     - serious
+     - The TIA loop crosses unity again near 36 GHz, at the bond wire and pad antiresonance, with 8 to 23 degrees of margin.
+     - A 70 Ohm and 100 fF series RC from the TIA input to vss damps the antiresonance. C_F was removed, because with the damper it only took in-band peaking away and cost the eye at ss_105c.
+     - row tia_loop_margin (tia_loop at every corner)
+   * - L10
+     - serious
+     - Front-end benches stood an ideal sink, an ideal bias current and 4 fF in place of the s2d's DAC, the bias cell and the VGA, so tia_noise read 1.48 uA rms where the real neighbours give more; the wake rows were held at ff_105c only.
+     - Every front-end deck runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers as the CTLE's load) on the photodiode and finds its offset code first. tia_noise prints the photodiode's shot noise beside the TIA figure. The wake rows also hold at ss_m20c.
+     - tia_noise, frontend_op, frontend_tran, frontend_idle, frontend_wake

@@ -20,7 +20,11 @@ Each of the three stages is an nmos_slvt and pmos_slvt inverter with equal fin c
 | 2 | 64 | 16 | small, to keep the pole at o1 high |
 | 3 | 88 | 20 | drives R_F, the s2d follower and the wiring |
 
-R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. A 4 fF C_F across R_F damps the loop at the fast corners. The 0.3 nH bond wire and the 100 fF junction resonate near 31 GHz, and that peak (2.4 dB at ff_m20c) is left alone because it sits at twice the bit rate.
+R_F is 1.6 kOhm rather than 1.5 kOhm. At ff it drops to 1.28 kOhm, and with a loop gain of 25 the transimpedance is still above 1.2 kOhm, which 1.5 kOhm could never give. There is no C_F across it.
+
+The 0.3 nH bond wire sits between the 100 fF junction and the 150 fF pad. Above its series resonance the bond wire and junction look inductive from the pad, and near 36 GHz they resonate with the pad capacitance. At that antiresonance the pad no longer loads the TIA input, the feedback factor jumps by about 20 dB, and the amplifier, which still has a gain of about 9 there, took the loop back above unity with as little as 8 degrees of margin (tia_loop). It oscillated at 37 GHz at the crossed corner ss_m20c_fastrc. C_F and extra capacitance on the stages barely move that peak, so we damp the resonance itself with RD (70 Ohm) and CD (100 fF) in series from the input to vss. CD keeps RD out of the DC path.
+
+The damper also takes some in-band peaking away, which the low-bias photodiode's eye needs at ss_105c. With the 4 fF C_F that the TIA used to have, the eye of the analog path at ss_105c fell from 143 to 83 mVppd. C_F lowered the feedback impedance at high frequency, so removing it gives that peaking back (144 mVppd at ss_105c), and the damper alone keeps the loop stable.
 
 An 800-fin pmos_lvt header (gate en_b) cuts every stage off when en = 0. A 24-fin nmos_slvt switch then shorts the input to vss, because light may stay on in idle and 150 uA into the input capacitance would otherwise lift it above vdd within a nanosecond. With the header off and the input grounded, no path from vdd remains, so R_F carries nothing. A footer does not work here: the diode loads pull the middle node up, the last stage drives out high, and R_F then feeds up to 280 uA into the grounded input. The header is lvt because an slvt switch of this size leaks about 200 uA at ff_105c. The output DC equals the input DC, which is the trip point of the first stage less the header drop (0.30 to 0.33 V over corners).
 
@@ -43,51 +47,113 @@ The TIA output sits near the inverter trip point, 0.30 V at ss_105c. At 0.665 V 
 
 The coarse DAC mirrors the 20 uA ibias from a 10-fin nmos_lvt diode into binary-weighted sinks of 1 to 64 fins (2 uA a fin). Each segment has an nmos_slvt series switch of equal fins, driven by offset_code AND en, which also acts as a cascode. The DAC gate line is filtered (50 kOhm, 0.4 pF) so that the diode's noise, mirrored with a gain of up to 12.7, does not reach the TIA input.
 
-The trim loop senses outp and outn with a 5-transistor gm cell (nmos_rvt pair, two devices in series on each side for output resistance, 8 uA tail). Its output charges Ctrim (7 pF, node xs2d.trim) through a T-switch. The trim voltage drives a pair with a 5 uA tail against a reference at 0.63 vdd, and side b is mirrored back, so the current into isink spans +-5 uA about zero. The rvt pair keeps the gm cell's tail low enough for its output to reach the trim range at ff, where the s2d common mode is highest.
+The trim loop senses outp and outn with a 5-transistor gm cell whose every device is a stack of four (nmos_rvt pair and pmos_lvt mirror), with a 2 uA tail. Its output charges Ctrim (7 pF, node xs2d.trim) through a T-switch. The trim voltage drives a pair with a 12 uA tail against a reference at 0.63 vdd, and side b is mirrored back, so the current into isink spans +-12 uA about zero. The stacks and the low tail current raise the gm cell's gain, and the larger trim pair doubles its gm, which together take the rejection of a 4 uA light step from 10 to 19 dB up to 21 to 31 dB. The lower gm of the gm cell keeps the loop's unity-gain frequency under 1 MHz. The rvt pair keeps the gm cell's tail low enough for its output to reach the trim range at ff, where the s2d common mode is highest.
 
 With hold = 1 both switches of the T open, and a unity-gain buffer (nmos pair, 2 fins, about 0.4 uA from a 1 MOhm resistor) drives the middle node to the trim voltage, so the switch next to Ctrim sees no voltage. The buffer runs only while hold is high and needs no ibias, because the bias cell may be off in idle.
 
 ## Offset code and corners
 
-The DAC step follows iref, so it is 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff. Code 75 carries 150 uA only at tt, and the codes that carry it at ss and ff are 90 and 60. The benches use round(75 x rscale), which is what the offset search would land on. With code 75 at ss or ff the error (25 to 37 uA) is far outside the +-5 uA trim. The DAC also sinks slightly more than its nominal current, because its segments run at a higher drain voltage than the diode, and the trim takes up the difference (about 1 uA at tt, settling 16 mV below the trim reference).
+The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff, but the bias outputs and the DAC's own drain voltage also move with the corner. The segments' drains sit just below the TIA input voltage and the diode's at its own gate voltage, and these differ by 14 mV at tt_25c, 49 mV at ff_105c and -16 mV at ss_m20c. A formula such as round(75 x rscale) therefore misses by up to 4 codes, which is more than the trim can carry. We never set the code from a formula. It is found on the real front end by bisection, as the training logic will do with the slicers' ones density.
+
+benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers and clock buffer on the CTLE) on the low-bias photodiode at 150 uA. For each trial code it holds the trim loop with the trim capacitor forced to the trim pair's reference, reads the s2d offset from an operating point, and rx/offset.py bisects on its sign over the 7-bit code. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail, and its ends are where the offset comes within 5 % of its swing of either extreme. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
+
+The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same bisection in their control blocks with the loop closed, on the sign of the trim voltage less its reference, so each one measures at its corner's own code. That criterion can land one code away from s2d_offset's (90 against 89 at ss_105c).
+
+| Corner | tt_25c | ss_105c | ss_m20c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| Offset code found (s2d_offset) | 74 | 89 | 93 | 56 | 59 |
+| Code of round(75 x rscale) | 75 | 90 | 90 | 60 | 60 |
+
+## Benches
+
+Every bench but frontend_wake runs the whole analog path of the lane, rx_front, on the low-bias photodiode channel: the bias cell from a 20 uA reference, tia, tia_ref, s2d, the VGA and the CTLE, with the two data slicers and the clock buffer (clocks parked low) on the CTLE output. Codes and enables come through kit inverters. s2d_offset and tia_loop set the VGA and CTLE to the lane's codes, and the decks to mid range (gain 16, weight 32). Each finds its own offset code before it measures, as described above.
+
+| Bench | Kind | Measures | Figures |
+|---|---|---|---|
+| s2d_offset | command | offset search with the trim held, then the closed loop at the code found | offset_code, s2d_offset_mv, trim_margin_mv, step_rejection_db |
+| tia_loop | command | loop gain by Middlebrook's double injection, broken at the first stage's gates | pm_min_deg, unity_crossings, pm_first_deg, f_unity_ghz, peak_after_unity_db |
+| tia_noise | deck | .noise at the s2d output, referred to the junction current, to 12 GHz | in_rms_ua, shot_rms_ua, total_rms_ua |
+| frontend_op | deck | operating point and AC response | zt_ohm, bw_tia_ghz, s2d_ohm, bw_s2d_ghz, f_loop_mhz, s2d_cm_mv |
+| frontend_tran | deck | 80 bits of PRBS7, 100 uApp on 150 uA | tia_pp_mv, s2d_ppd_mv, trim_drift_mv |
+| frontend_idle | deck | idle entry with the light on | in_idle_end_v, idle_current_ua, trim_idle_drift_mv |
+| frontend_wake | deck | tia_ref alone, wake from a filter capacitor at either rail | wake_low_ns, wake_high_ns |
+
+tia_loop takes the tia from the netlist under test and moves the gates of N1n and N1p to a new node, with a 0 V source across the break. One run puts 1 V of AC in that source and gives Tv = -v(in)/v(gate). The other injects 1 A into the gate node and gives Ti as the current into the driving side over the current into the gates. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which equals the return ratio for a single loop (tests/test_tia_loop.py checks it against a known driver and load). The margin at a crossing is 180 degrees plus the unwrapped phase of T there, and pm_min_deg is the smallest over every crossing.
+
+The photodiode's shot noise is white at the junction, so shot_rms_ua is sqrt(2 q I B) at 150 uA and 12 GHz (0.76 uA rms). in_rms_ua is the front end's own noise, including the sink DAC, the trim pair and tia_ref. The channel's 1 kOhm section resistors only shape its response, so their noise is switched off.
+
+tools/crossed_frontend.py runs frontend_op, frontend_wake, bias_dc, s2d_offset and tia_loop at the crossed corners of rx/spice.py, outside signoff.
 
 ## Results
 
-All figures are from schematic simulation (pre-layout, with wire loads). The photodiode is the low-bias channel model. Transimpedance and bandwidth are referred to the current at the junction, so the photodiode's own roll-off is left out.
+All figures are from schematic simulation (pre-layout, with junction areas and wire loads) of the cells as committed. s2d_offset and tia_loop are from the benches run outside signoff (`python3 benches/NAME.py --corner C`), and the decks from `signoff sim signoff/rx.toml NAME --corner C`. Transimpedance and bandwidth are referred to the current at the junction, so the photodiode's own roll-off is left out.
 
-| Figure | tt_25c | ss_105c | ss_m20c | ff_m20c | ff_105c | Bench |
+| Figure | tt_25c | ss_105c | ss_m20c | ff_105c | ff_m20c | Bench |
 |---|---|---|---|---|---|---|
-| Offset code for 150 uA | 75 | 90 | 90 | 60 | 60 | all |
-| TIA input-referred noise to 12 GHz (uA rms) | 1.08 | 1.48 | 1.02 | | | tia_noise |
-| TIA transimpedance (Ohm) | 1550 | 1846 | 1869 | 1242 | 1225 | frontend_op |
-| TIA bandwidth (GHz) | 20.3 | 10.1 | 15.3 | 41.8 | 20.7 | frontend_op |
-| s2d output per input current (Ohm) | 2233 | 2220 | 2690 | 1997 | 1585 | frontend_op |
-| s2d gain (V/V) | 1.44 | 1.20 | 1.44 | 1.61 | 1.29 | frontend_op |
-| s2d bandwidth (GHz) | 15.8 | 9.2 | 12.6 | 39.8 | 17.0 | frontend_op |
-| Trim loop corner (MHz) | 0.34 | 0.15 | 0.29 | 0.73 | 0.33 | frontend_op |
-| s2d output common mode (mV) | 543 | 511 | 510 | 576 | 576 | frontend_op |
-| Settled trim voltage (V) | 0.421 | 0.405 | 0.425 | 0.441 | 0.425 | frontend_op |
-| Residual s2d offset (mV) | 0.72 | 0.36 | 1.79 | 0.77 | -1.94 | frontend_op |
-| tia_ref output minus tia input (mV) | 0.04 | 0.87 | -0.03 | -0.01 | 1.18 | frontend_op |
-| Supply current of the three cells and bench inverters (mA) | 4.74 | 3.47 | 3.02 | 6.83 | 7.24 | frontend_op |
-| TIA swing, PRBS7 (mVpp) | 111 | 132 | 134 | 90 | | frontend_tran |
-| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 141 | | frontend_tran |
-| s2d common mode, PRBS7 (mV) | 543 | 511 | 510 | 576 | | frontend_tran |
-| Trim drift over the 6 ns transient (mV) | -0.87 | -0.51 | -0.71 | -1.41 | | frontend_tran |
-| Supply current of the three cells, active (mA) | 4.72 | | | | 7.22 | frontend_idle |
-| Supply current of the three cells, idle (uA) | 1.6 | | | | 8.6 | frontend_idle |
-| TIA input in idle with 150 uA of light (mV) | 32 | | | | 29 | frontend_idle |
-| Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | | | 2.5, 3.0 | frontend_wake |
-| Step at out when hold falls (mV) | | | | | 0.74 | frontend_wake |
+| Offset code found | 74 | 89 | 93 | 56 | 59 | s2d_offset |
+| s2d offset, settled at that code (mV) | 0.24 | 0.45 | 0.57 | 1.09 | 0.26 | s2d_offset |
+| Trim range (V) | 0.349 to 0.539 | 0.304 to 0.538 | 0.338 to 0.503 | 0.348 to 0.594 | 0.383 to 0.549 | s2d_offset |
+| Settled trim voltage (V) | 0.440 | 0.421 | 0.414 | 0.469 | 0.455 | s2d_offset |
+| Trim margin (mV) | 91 | 116 | 76 | 121 | 72 | s2d_offset |
+| Rejection of a 4 uA light step (dB) | 28.3 | 21.7 | 30.9 | 21.0 | 31.1 | s2d_offset |
+| First unity crossing of the TIA loop (GHz) | 7.5 | 5.1 | 7.0 | 7.3 | 10.0 | tia_loop |
+| Phase margin there (degrees) | 55.1 | 58.8 | 50.5 | 61.4 | 54.2 | tia_loop |
+| Unity crossings | 1 | 1 | 1 | 1 | 3 | tia_loop |
+| Worst margin over every crossing (degrees) | 55.1 | 58.8 | 50.5 | 61.4 | 51.4 | tia_loop |
+| TIA input-referred noise to 12 GHz (uA rms) | | 2.39 | 1.72 | | | tia_noise |
+| Photodiode shot noise to 12 GHz (uA rms) | | 0.76 | 0.76 | | | tia_noise |
+| TIA transimpedance (Ohm) | 1550 | 1846 | 1868 | 1224 | 1242 | frontend_op |
+| TIA bandwidth (GHz) | 16.4 | 10.5 | 14.6 | 16.3 | 39.5 | frontend_op |
+| s2d output per input current (Ohm) | 2233 | 2216 | 2687 | 1592 | 2000 | frontend_op |
+| s2d bandwidth (GHz) | 14.4 | 9.6 | 13.0 | 14.4 | 20.7 | frontend_op |
+| Trim loop corner (MHz) | 0.25 | 0.10 | 0.20 | 0.27 | 0.57 | frontend_op |
+| s2d output common mode (mV) | 542 | 510 | 514 | 568 | 574 | frontend_op |
+| Supply current of the analog path, slicers and clock buffer (mA) | 13.6 | 10.8 | 10.0 | 19.2 | 18.2 | frontend_op |
+| TIA swing, PRBS7 (mVpp) | 112 | 132 | 135 | 88 | 90 | frontend_tran |
+| s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 112 | 141 | frontend_tran |
+| Trim drift over the 6 ns transient (mV) | -0.25 | -0.14 | -0.18 | -0.28 | -0.41 | frontend_tran |
+| Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | 4.8, 8.0 | 2.5, 3.0 | | frontend_wake |
 
-At ff_m20c the response stays flat up to the 31 GHz channel resonance, so the bandwidth figure lies beyond it. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail. The trim drift over the transient comes from the unbalanced ones density of the 80-bit pattern.
+The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. There the loop touches unity again at 34 to 35 GHz (0.6 dB above it) with 51 degrees of margin. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
 
-At tt the active current splits as about 3.1 mA in tia, 0.8 mA in tia_ref and 0.6 mA in s2d, against budgets of 5 mA and 2 mA. When en falls the TIA input briefly reaches 0.33 V, its active level, and then settles near 30 mV on the input switch. The frontend_tran rows at ss and ff were run before the enable switch of the trim reference moved from the bottom to the top of its divider, which shifts the trim reference by about 10 mV and changes neither swing nor common mode. The tt row was rerun after the change.
+In idle with 150 uA of light still on, the TIA input settles at 25 to 43 mV over the five corners, and the held trim moves by less than 0.04 mV in the 39 ns of the run (frontend_idle). The analog path with its slicers and clock buffer draws 10.0 to 19.2 mA when active and 18 to 44 uA in idle.
+
+### Crossed corners
+
+These are single runs of `python3 tools/crossed_frontend.py CORNER`, outside signoff, with the VGA and CTLE codes of the locked corner each one starts with. The rows' limits are applied by hand.
+
+| Figure | ff_105c_lowv | ss_m20c_fastrc | ss_105c_fastrc | ff_m20c_slowrc | ff_105c_slowrc |
+|---|---|---|---|---|---|
+| Offset code found | 59 | 64 | 62 | 85 | 81 |
+| s2d offset at that code (mV) | 0.88 | 0.74 | 0.06 | 0.15 | 1.65 |
+| Trim margin (mV) | 109 | 82 | 121 | 70 | 112 |
+| Rejection of a 4 uA step (dB) | 20.9 | 26.6 | 17.9 (fails) | 34.5 | 23.7 |
+| TIA loop, margin at its only unity crossing (degrees) | 56.3 | 34.9 (fails) | 44.3 (fails) | 68.4 | 73.8 |
+| s2d output per input current (Ohm) | 1490 | 1229 | 1029 | 4009 | 3177 |
+| tia_ref wake from vss and from vdd (ns) | 2.7, 3.3 | 3.1, 6.1 | 3.7, 5.7 | 3.0, 4.0 | 3.7, 4.4 |
+| Largest bias output error over 0.2 to 0.45 V (%) | 2.5 | -6.6 | -7.1 | 5.0 | 8.5 |
+
+The slow process with fast passives is the hard case for the TIA. R_F is 20 % low while the amplifier is slow, so the loop's only crossing moves up and its margin falls to 35 degrees at ss_m20c_fastrc and 44 degrees at ss_105c_fastrc. The 36 GHz crossing is gone at every crossed corner. At ss_m20c_fastrc a 20 uA, 5 ps kick at the TIA input decays from 6.0 to 0.03 mVpp within 1.5 ns, where the TIA without the damper rang at 37 GHz and grew (Design failures). The s2d's gain also follows its load resistors while its tail follows iref, so it spreads by four times between the crossed corners. At ss_105c_fastrc that low gain takes the trim loop's rejection under 20 dB. The bias cell's outputs are 7 % low with fast passives at ss and 8.5 % high with slow passives at ff_105c (bias_dc).
+
+## Effect on the lane
+
+The lane still runs the offset codes of round(75 x rscale). With the stronger trim pair, code 60 at ff_105c now leaves the trim 48 mV below its reference with -3.5 mV of s2d offset, where the earlier s2d sat at the end of its range with -9.5 mV. The lane should take the codes found above.
+
+The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, lane's offset codes) before and after the changes to tia and s2d is below. At ff_m20c the run failed before (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. Every eye is at least as tall as before. At ss_105c the eye is one sample (1/63 UI) narrower at the lane's codes, and gain 15 with weight 40 gives back both (143.1 mVppd, 0.635 UI, 421 mVppd of swing). Of the other codes tried there, 15,44 gives 149.0 mVppd at 0.603 UI and 14,40 gives 0.635 UI at 138.3 mVppd.
+
+| Corner | Codes (gain, weight) | Before: height (mVppd), width (UI), swing (mVppd) | After |
+|---|---|---|---|
+| tt_25c | 12, 40 | 319.7, 0.714, 539 | 321.2, 0.714, 546 |
+| ss_105c | 14, 44 | 142.8, 0.635, 431 | 144.2, 0.619, 437 |
+| ss_m20c | 10, 44 | 433.7, 0.683, 641 | 477.5, 0.683, 642 |
+| ff_105c | 24, 40 | 175.8, 0.698, 358 | 177.2, 0.730, 364 |
+| ff_m20c | 10, 36 | failed | 293.5, 0.794, 531 |
 
 ## Open points
 
-- The trim loop's DC gain is modest (a 5-transistor gm cell), which leaves up to 2 mV of offset at the s2d output. A cascoded gm cell would cut it.
-- The s2d gain falls to 1.2 at ss_105c, where the followers and the pair have the least overdrive. The VGA range covers it.
-- The loop corner spreads from 0.15 MHz (ss_105c) to 0.73 MHz (ff_m20c), because the gm cell runs in weak inversion. Ctrim is set by the fast corner.
-- The sink DAC's own noise at the TIA input (150 uA of sink current in weak inversion, about 0.7 uA rms to 12 GHz) and the photodiode shot noise are not in the tia_noise figure, which uses an ideal bench sink.
-- tia_noise was run at tt_25c and both slow corners only, frontend_tran at four corners (not ff_105c), frontend_idle at tt_25c and ff_105c, and frontend_wake at ff_105c only. Droop of the held trim and filter capacitors over a long idle was not simulated with the final cells.
+- The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
+- The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
+- The damper and the stronger trim pair raised the input noise from 1.85 to 2.39 uA rms at ss_105c and from 1.34 to 1.72 at ss_m20c. Both are under the 3 uA row but above the 1.5 uA design target.
+- With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
+- The s2d's gain follows its load resistors while its tail follows iref, so it spreads by four times over the crossed corners, and with fast passives at ss the trim loop's rejection falls under 20 dB.
+- With fast passives at ss the TIA loop keeps only 35 to 44 degrees, under the 45 of its row, which holds at the locked corners only.
