@@ -1,45 +1,66 @@
-ctle_swing: CTLE DC transfer at weight codes 0 and 63, compression at 300 mVppd in
+ctle_swing: CTLE DC transfer behind the VGA, compression at 400 mVppd out
 
-.include ../spice/ctle.spice
+.include ctle_chain.spice
 
-* supply and input
+.param weight_code=0
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
+* s2d-like drive, swept differentially about the common mode
 Vcm cm 0 {vdd-0.16}
-Vdiff inp inn 0
-Rsplitp inp cm 1
-Rsplitn cm inn 1
+Vdiff srcp srcn 0
+Rsplitp srcp cm 1
+Rsplitn cm srcn 1
 
-* codes and enable from kit inverters
 Xen vss vdd vss en INVx1_ASAP7_75t_R
-Xzero vss vdd vdd zero INVx1_ASAP7_75t_R
-Xone vss vdd vss one INVx1_ASAP7_75t_R
+Bweight5 weight_in5 0 v = vdd*(1 - code_bit(weight_code, 5))
+Bweight4 weight_in4 0 v = vdd*(1 - code_bit(weight_code, 4))
+Bweight3 weight_in3 0 v = vdd*(1 - code_bit(weight_code, 3))
+Bweight2 weight_in2 0 v = vdd*(1 - code_bit(weight_code, 2))
+Bweight1 weight_in1 0 v = vdd*(1 - code_bit(weight_code, 1))
+Bweight0 weight_in0 0 v = vdd*(1 - code_bit(weight_code, 0))
+Xweight5 vss vdd weight_in5 weight5 INVx1_ASAP7_75t_R
+Xweight4 vss vdd weight_in4 weight4 INVx1_ASAP7_75t_R
+Xweight3 vss vdd weight_in3 weight3 INVx1_ASAP7_75t_R
+Xweight2 vss vdd weight_in2 weight2 INVx1_ASAP7_75t_R
+Xweight1 vss vdd weight_in1 weight1 INVx1_ASAP7_75t_R
+Xweight0 vss vdd weight_in0 weight0 INVx1_ASAP7_75t_R
 
-X0 inp inn outp0 outn0 zero zero zero zero zero zero en f1a f2a b1a b2a mxa vdd vss ctle
-X63 inp inn outp63 outn63 one one one one one one en f1b f2b b1b b2b mxb vdd vss ctle
-Iflat1a vdd f1a {0.35/(17.5k*rscale)}
-Iflat2a vdd f2a {0.35/(17.5k*rscale)}
-Iboost1a vdd b1a {0.35/(17.5k*rscale)}
-Iboost2a vdd b2a {0.35/(17.5k*rscale)}
-Imixa vdd mxa {0.35/(17.5k*rscale)}
-Iflat1b vdd f1b {0.35/(17.5k*rscale)}
-Iflat2b vdd f2b {0.35/(17.5k*rscale)}
-Iboost1b vdd b1b {0.35/(17.5k*rscale)}
-Iboost2b vdd b2b {0.35/(17.5k*rscale)}
-Imixb vdd mxb {0.35/(17.5k*rscale)}
+Xchain srcp srcn vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss ctle_chain
 
-* Every vector is kept, because with only the measured ones saved the operating point
-* of the OSDI devices fails to converge.
-.save all
-.dc Vdiff -0.3 0.3 0.005
-.meas dc p0_small find v(outp0) at=0.01
-.meas dc n0_small find v(outn0) at=0.01
-.meas dc p0_peak find v(outp0) at=0.15
-.meas dc n0_peak find v(outn0) at=0.15
-.meas dc p63_small find v(outp63) at=0.01
-.meas dc n63_small find v(outn63) at=0.01
-.meas dc p63_peak find v(outp63) at=0.15
-.meas dc n63_peak find v(outn63) at=0.15
-.meas dc compression0_db param='20*log10((p0_peak-n0_peak)/(15*(p0_small-n0_small)))'
-.meas dc compression63_db param='20*log10((p63_peak-n63_peak)/(15*(p63_small-n63_small)))'
+* The CTLE's own transfer, VGA output to CTLE output, on the positive half of the sweep. The linear
+* swing is twice the output at which the large-signal gain falls 1 dB below the small-signal gain.
+* Where the VGA runs out of swing first, the largest output reached is printed and the input's own
+* largest swing says so.
+.control
+set worst = 1e9
+foreach code 0 63
+  alterparam weight_code = $code
+  reset
+  dc Vdiff 0.002 0.5 0.002
+  let input = v(vga_outp) - v(vga_outn)
+  let output = v(outp) - v(outn)
+  meas dc in_small find input at=0.01
+  meas dc out_small find output at=0.01
+  meas dc in_max max input
+  meas dc out_max max output
+  let ratio = output*in_small/(input*out_small)
+  meas dc ratio_low min ratio
+  let linear = out_max
+  if ratio_low < 0.8913
+    meas dc out_1db find output when ratio=0.8913 fall=1
+    let linear = out_1db
+  end
+  let linear_mvppd = 2e3*linear
+  let input_mvppd = 2e3*in_max
+  echo "vga_swing_mvppd_code$code = $&input_mvppd"
+  echo "linear_swing_mvppd_code$code = $&linear_mvppd"
+  if linear_mvppd < $worst
+    set worst = $&linear_mvppd
+  end
+  destroy all
+end
+echo "linear_swing_mvppd = $worst"
+.endc
 .end

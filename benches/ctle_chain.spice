@@ -1,0 +1,58 @@
+* CTLE between its real neighbours: bias cell, VGA ahead and the lane's comparators behind
+
+.include ../spice/ctle.spice
+.include ctle_load.spice
+
+* Gain code of the lane at each corner (CODES in benches/lane.py), picked by temperature and supply
+* because a deck is not told its corner's name. The crossed corners take the code of their own
+* process side and temperature.
+.func lane_gain() {temper > 60 ? (vdd < 0.7 ? 14 : 24) : (temper < 0 ? 10 : 12)}
+.func code_bit(code, position) {floor(code/pow(2, position)) - 2*floor(code/pow(2, position + 1))}
+
+.subckt ctle_chain srcp srcn vga_outp vga_outn outp outn
++ weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss
+
+* reference current and bias cell
+Iref vdd iref {0.35/(17.5k*rscale)}
+xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix en vdd vss bias
+Ns2d ibias_s2d ibias_s2d vss vss nmos_lvt l=21n nfin=5 asej='8.91e-16*5 ' adej='8.91e-16*5 ' psej='9.3e-8*5 ' pdej='9.3e-8*5 '
+
+* s2d-like source impedance
+Rsrcp srcp vga_inp {250*rscale}
+Rsrcn srcn vga_inn {250*rscale}
+
+* gain code from kit inverters
+Bgain4 gain_in4 vss v = v(vdd)*(1 - code_bit(lane_gain(), 4))
+Bgain3 gain_in3 vss v = v(vdd)*(1 - code_bit(lane_gain(), 3))
+Bgain2 gain_in2 vss v = v(vdd)*(1 - code_bit(lane_gain(), 2))
+Bgain1 gain_in1 vss v = v(vdd)*(1 - code_bit(lane_gain(), 1))
+Bgain0 gain_in0 vss v = v(vdd)*(1 - code_bit(lane_gain(), 0))
+xgain4 vss vdd gain_in4 gain4 INVx1_ASAP7_75t_R
+xgain3 vss vdd gain_in3 gain3 INVx1_ASAP7_75t_R
+xgain2 vss vdd gain_in2 gain2 INVx1_ASAP7_75t_R
+xgain1 vss vdd gain_in1 gain1 INVx1_ASAP7_75t_R
+xgain0 vss vdd gain_in0 gain0 INVx1_ASAP7_75t_R
+
+xvga vga_inp vga_inn vga_outp vga_outn gain4 gain3 gain2 gain1 gain0 en ibias_vga vdd vss vga
+* the CTLE's supply current is read through Vctle
+Vctle vdd vdd_ctle 0
+xctle vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en
++ ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix vdd_ctle vss ctle
+
+* Slicer clocks are held static, ck0 evaluating and ck180 in reset, as half the time in the lane.
+xck0 vss vdd vss ck0 INVx1_ASAP7_75t_R
+xck180 vss vdd vdd ck180 INVx1_ASAP7_75t_R
+xload outp outn ck0 ck180 en vdd vss ctle_load
+
+* wire loads between blocks
+cw_vgap vga_outp vss {0.15f*wire_scale}
+cw_vgan vga_outn vss {0.15f*wire_scale}
+cw_outp outp vss {0.15f*wire_scale}
+cw_outn outn vss {0.15f*wire_scale}
+cw_bvga ibias_vga vss {0.15f*wire_scale}
+cw_bf1 ibias_flat1 vss {0.15f*wire_scale}
+cw_bf2 ibias_flat2 vss {0.15f*wire_scale}
+cw_bb1 ibias_boost1 vss {0.15f*wire_scale}
+cw_bb2 ibias_boost2 vss {0.15f*wire_scale}
+cw_bmix ibias_mix vss {0.15f*wire_scale}
+.ends ctle_chain
