@@ -9,6 +9,10 @@
 .func lane_gain() {temper > 60 ? (vdd < 0.7 ? 14 : 24) : (temper < 0 ? 10 : 12)}
 .func code_bit(code, position) {floor(code/pow(2, position)) - 2*floor(code/pow(2, position + 1))}
 
+* At ss_m20c the slicers in reset leave nodes that only leakage holds, and the operating point
+* diverges. A 1 GOhm shunt on every node lets it converge and draws under 1 nA a node.
+.options rshunt=1e9
+
 .subckt ctle_chain srcp srcn vga_outp vga_outn outp outn
 + weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss
 
@@ -39,10 +43,10 @@ Vctle vdd vdd_ctle 0
 xctle vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en
 + ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix vdd_ctle vss ctle
 
-* Slicer clocks are held static, ck0 evaluating and ck180 in reset, as half the time in the lane.
-xck0 vss vdd vss ck0 INVx1_ASAP7_75t_R
-xck180 vss vdd vdd ck180 INVx1_ASAP7_75t_R
-xload outp outn ck0 ck180 en vdd vss ctle_load
+* Slicer clocks held low (reset), their SR latches started on one side
+xck vss vdd vdd ck_low INVx1_ASAP7_75t_R
+xload outp outn ck_low ck_low en vdd vss ctle_load
+.nodeset v(xload.d0)=0 v(xload.d0b)=0.6 v(xload.d180)=0 v(xload.d180b)=0.6 v(xload.lq)=0 v(xload.lqb)=0.6
 
 * wire loads between blocks
 cw_vgap vga_outp vss {0.15f*wire_scale}
