@@ -24,9 +24,10 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW); 0.91 at ff_105c | tt_25c, ff_105c | lane, 512 bits |
 | Idle power (<= 10 % of active) | 0.69 %; 0.82 % at ff_105c; 2.3 % at ss_105c | tt_25c, ff_105c, ss_105c | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.48 and 1.02 uA rms | ss_105c, ss_m20c | tia_noise, schematic .noise, in signoff |
-| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
-| Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
-| CTLE DC gain spread over the weight codes | 0.0003 dB at worst | all five | eq_ac, in signoff |
+| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.2 and 17.4 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, AC behind the VGA, in signoff |
+| Boost at the flat code (<= 1.0 dB) | +0.31 dB at worst; -1.52 dB at ff_m20c against the own row's -1 dB (open) | all five | eq_ac, in signoff |
+| CTLE DC gain spread over the weight codes | 0.0012 dB at worst | all five | eq_ac, in signoff |
+| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 13.4 to 17.7 mV | all five | ctle_step, in signoff |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns | ff_105c | frontend_wake |
 | Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |

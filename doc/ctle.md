@@ -20,13 +20,17 @@ Note that ctle_flat is not undegenerated. It carries the same 1.33 kOhm between 
 
 ## Mix
 
-ctle_mix has six binary-weighted segments (1 to 32 units). Each segment holds a flat pair on fp/fn and a boost pair on bp/bn, both with 4 slvt fins a unit. Each pair has its own tail of 8 fins a unit (32 uA a unit at tt). A local inverter makes the complement of each weight bit. Two 2-fin NMOS switches per tail either pass the mirror bias to its gate or ground it, so one tail conducts and the other is off. A segment's whole current moves from the flat pair to the boost pair. The total current (2.02 mA at tt) and the current density of every conducting pair are the same at every code. As a result the DC gain and the output common mode do not move with the code.
+ctle_mix has six binary-weighted segments (1 to 32 units). Each segment has one tail of 8 lvt fins a unit (32 uA a unit at tt), a flat pair on fp/fn and a boost pair on bp/bn of 4 slvt fins a unit each, and two slvt switches of 4 fins a unit between the tail's drain and the two pairs' sources. The tail gates sit on the bias node at every code, and the weight bit only decides which switch conducts. A segment's whole current therefore moves from the flat pair to the boost pair, the total current (2.02 mA at tt) and the current density of every conducting pair are the same at every code, and neither the DC gain nor the output common mode moves with the code.
+
+A code step must not disturb the output common mode, because the slope loop steps the code while data is running. Two things can take current away from the loads during a step. If both switches of a segment are off for a moment, the tail's current has no path. If the incoming switch closes quickly, the idle pair's source node (about 0.25 V above its working level) discharges through the tail in a few picoseconds, and that charge is missing at the outputs. Each switch is therefore driven by its own rvt inverter with one pull-up fin against three pull-down fins in series. A switch turns on over some 100 ps in segment 5 and turns off about three times slower, so the two switches always overlap and the idle node discharges gently. The weight bit drives the flat switch's inverter and, through a small local inverter, the boost switch's inverter. The drivers have no feedback, because a cross-coupled version left the lane without an operating point under KLU (see the design failures).
+
+A 200 fF capacitor on the bias node keeps the tail gates still while segments switch. For example, from code 31 to 32 at ss_105c the bias node moves by less than 3 mV.
 
 Without help the mix gain would be limited to gm/Id x 160 mV, about 2. A PMOS bleed (178 fins a side, mirrored from a 40 uA diode) supplies about 70 % of the tail current. The 420 Ohm loads then carry only the remainder and still drop 160 mV, and the mix gain is about 12 dB at tt. This compensates the roughly -6 dB of each stage.
 
 ## Bias and enable
 
-Every cell sinks its own 20 uA ibias in a 5-fin nmos_lvt diode (4 uA a fin, the density of every tail). An NMOS switch on en passes the diode voltage to the mirror gates, and a pull-down on en's complement grounds them. With en low every tail and the bleed are off, and the outputs go to vdd.
+Every cell sinks its own 20 uA ibias in a 5-fin nmos_lvt diode (4 uA a fin, the density of every tail). An NMOS switch on en passes the diode voltage to the mirror gates, and a pull-down on en's complement grounds them. With en low every tail and the bleed are off, and the outputs go to vdd. The mix's bias node charges its 200 fF from the 20 uA input in about 3 ns after en rises.
 
 | Port of ctle | Use |
 |---|---|
@@ -37,37 +41,61 @@ Every cell sinks its own 20 uA ibias in a 5-fin nmos_lvt diode (4 uA a fin, the 
 | ibias_flat1, ibias_flat2, ibias_boost1, ibias_boost2, ibias_mix | 20 uA each, sourced into the pin |
 | vdd, vss | supply |
 
+## Benches
+
+Every CTLE bench places the CTLE between its real neighbours through benches/ctle_chain.spice. The bias cell feeds every block from the bench's iref, the VGA runs at the lane's gain code for the corner (CODES in benches/lane.py) behind a 250 Ohm source a side like the s2d, and ctle_load (the two data slicers, the level slicer and the slope detector's preamp stand-ins) loads the output. The slicer clocks are held low. Gains are taken from the VGA output to the CTLE output, so the VGA's own response drops out.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| eq_ac | AC at codes 0, 8, ... 56 and 63 | boost_span_db (code 63's 8 GHz gain over its own DC gain), flat_boost_db (the same for code 0), dc_gain_db (code 0), dc_spread_db, path_delay_ui |
+| ctle_step | one transient a step, 7/8, 15/16, 31/32 and 47/48 in both directions, codes from kit inverters | cm_step_mv, the largest distance of the output common mode from its level before the step, over 2 ns after it |
+| ctle_swing | DC sweep at codes 0 and 63 | linear_swing_mvppd, the output swing at which the CTLE's large-signal gain is 1 dB below its small-signal gain |
+| ctle_op | operating point at codes 0 and 63 and with en low | common modes, supply current of the CTLE alone |
+
+The path delay is the phase difference of the flat path and the boost path at the mix inputs at 8 GHz, divided by 2 pi x 8 GHz and taken as a magnitude. The boost path carries its zeros' own phase as well, so this is the misalignment that the mix sees at the Nyquist frequency rather than a pure delay.
+
 ## Results
 
-The benches load each output with 8 fF in place of the two slicers, the slope detector and the level slicer. The gain figures are from inp/inn to outp/outn, and the boost of a code is its gain at 8 GHz less its own DC gain. ff_105c was run as well.
+Figures from the benches above, run by `signoff sim signoff/rx.toml BENCH --corner C` on the steered mix:
 
-Figures from benches/eq_ac.sp:
+| Corner | boost_span_db | flat_boost_db | dc_gain_db | path_delay_ui | cm_step_mv | linear_swing_mvppd |
+|---|---|---|---|---|---|---|
+| tt_25c | 17.67 | -0.93 | -0.06 | 0.136 | 16.0 | 363 |
+| ss_105c | 16.20 | +0.31 | -2.80 | 0.209 | 13.4 | 303 |
+| ss_m20c | 17.37 | -0.35 | +1.17 | 0.221 | 17.4 | 404 |
+| ff_105c | 17.24 | -0.87 | -2.75 | 0.038 | 13.4 | 278 |
+| ff_m20c | 18.40 | -1.52 | +1.45 | 0.026 | 17.7 | 388 |
 
-| Corner | boost_span_db | flat_boost_db | dc_spread_db | DC gain (dB) | Boost at code 63 (dB) |
-|---|---|---|---|---|---|
-| tt_25c | 19.94 | -0.46 | 0.0001 | +0.15 | 19.48 |
-| ss_105c | 17.84 | +0.24 | 0.0003 | -2.49 | 18.08 |
-| ss_m20c | 19.84 | -0.22 | 0.0003 | +1.67 | 19.62 |
-| ff_m20c | 20.60 | -0.63 | 0.0001 | +1.55 | 19.97 |
-| ff_105c | 18.63 | -0.26 | 0.0001 | -2.90 | 18.37 |
+| Row | Limit | Met at |
+|---|---|---|
+| eq_boost_span (specification) | at least 13 dB at both slow corners | both |
+| eq_flat (specification) | at most 1.0 dB | all five |
+| eq_flat_droop | -1 to +1 dB | all but ff_m20c (pending) |
+| eq_dc_gain | -1 to +1 dB | tt_25c only (pending) |
+| eq_path_delay | at most 0.05 UI | ff_105c and ff_m20c (pending) |
+| ctle_code_step | at most 20 mV | all five |
+| ctle_linear_swing | at least 400 mVppd | ss_m20c only (pending) |
 
-The specification's limits are a boost span of at least 13 dB at both slow corners and a flat boost of at most 1.0 dB. The boost rises monotonically with the code. At ss_105c the boost is 5.6, 8.9, 11.3, 13.2, 14.8, 16.1, 17.2 and 18.1 dB at codes 8 to 63. Boost does not rise linearly in dB, because the two paths add as amplitudes.
+The same benches on the former mix, whose tail gates were switched, gave a step of 150 to 167 mV at every corner (159.1 mV at tt_25c). Its DC gain was 0.19 to 0.31 dB higher, its other AC figures were within 0.1 dB of these and its linear swing 2 to 7 mVppd lower. The steered mix loses that bit of DC gain because the switches sit between the tails and the pairs, so the tails run with less drain voltage and carry about 1 % less current.
 
-Figures from benches/ctle_op.sp (supply current without the five 20 uA bias inputs) and benches/ctle_swing.sp (DC gain at 150 mV differential input, against the small-signal gain):
+Figures from ctle_op (supply current without the five 20 uA bias inputs):
 
-| Corner | Output common mode (V) | Stage common mode (V) | Supply (mA) | Supply with en low (uA) | Compression at 300 mVppd (dB) |
-|---|---|---|---|---|---|
-| tt_25c | 0.540 | 0.543 | 5.16 | 0.22 | -0.58 |
-| ss_105c | 0.504 | 0.510 | 4.25 | 2.16 | -0.44 |
-| ss_m20c | 0.510 | 0.512 | 4.18 | 0.02 | -0.64 |
-| ff_m20c | 0.573 | 0.576 | 6.52 | 0.05 | -0.71 |
-| ff_105c | 0.569 | 0.573 | 6.63 | 5.39 | -0.54 |
+| Corner | Output common mode (V) | Stage common mode (V) | Supply (mA) | Supply with en low (uA) |
+|---|---|---|---|---|
+| tt_25c | 0.546 | 0.542 | 5.13 | 0.31 |
+| ss_105c | 0.513 | 0.509 | 4.22 | 1.72 |
+| ss_m20c | 0.520 | 0.516 | 4.04 | 0.15 |
+| ff_105c | 0.572 | 0.567 | 6.84 | 4.09 |
+| ff_m20c | 0.578 | 0.574 | 6.54 | 0.19 |
 
 The output common mode and the supply current are the same at codes 0 and 63 to within 1 uV and 30 nA.
 
+CROSSED
+
 ## Open points
 
-- The DC gain is flat over the code to 0.0003 dB, but it moves with temperature, from -2.9 dB (hot) to +1.7 dB (cold). It is within 1 dB of 0 dB at tt only. Most of this drift comes from the mix, whose gain is gm R with the gm/Id of weak inversion. The gain loop takes it up through the VGA. Degenerating the mix segments would cut it roughly in half, but this needs about twice the load resistance, and at 0.665 V the bleed's output resistance already limits that.
-- The 8 fF loads are only stand-ins. The slope detector's 72-fin input pairs add load at the output (R10 of the design review), so eq_ac should be rerun once those cells and the slicer are final.
+- The DC gain is flat over the code, but it moves with temperature, from -2.80 dB at ss_105c to +1.45 dB at ff_m20c. Most of the drift comes from the mix, whose gain is gm R with the gm/Id of weak inversion. The gain loop takes it up through the VGA, which costs VGA range at the hot corners. A mix gain set by a resistor ratio (a constant-gm bias for the mix tails, with the bleed taking the difference so the load still drops 160 mV) would cut it, and is not built.
+- The flat code droops up to 1.52 dB at 8 GHz (ff_m20c) behind the real comparators, which are heavier than the 8 fF the first benches assumed. A larger zero capacitor in ctle_flat cannot center it, because that zero follows cscale: 7.5 fF gave -1.20 dB at ff_m20c but +1.28 dB at ss_105c.
+- The flat and boost paths are misaligned by 0.21 to 0.22 UI at the slow corners and 0.03 to 0.04 UI at the fast ones. The boost path's phase at 8 GHz follows its RC sections, which move with rscale x cscale, while the flat path has only one small zero. Matching them at every corner needs the flat path to carry a matching RC phase, and is not built.
+- The first stages set the linear swing. A ctle_flat or ctle_boost stage keeps its input linear to about (I/2) x Rs, 213 mV at ff_105c, and with the CTLE's gain below 0 dB at the hot corners a 400 mVppd output needs more than that at the input.
 - Every bench keeps `.save all`. With only the measured vectors saved, ngspice 45 fails to converge on the operating point with these OSDI devices ("Too many iterations without convergence").
-- No transient run through the ctle has been made. The compression figure is from a DC sweep.
