@@ -27,7 +27,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells, no
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.2 and 17.4 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, AC behind the VGA, in signoff |
 | Boost at the flat code (<= 1.0 dB) | +0.31 dB at worst; -1.52 dB at ff_m20c against the own row's -1 dB (open) | all five | eq_ac, in signoff |
 | CTLE DC gain spread over the weight codes | 0.0012 dB at worst | all five | eq_ac, in signoff |
-| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 13.4 to 17.7 mV | all five | ctle_step, in signoff |
+| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.3 mV | all five | ctle_step, in signoff |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns | ff_105c | frontend_wake |
 | Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |

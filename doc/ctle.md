@@ -22,9 +22,9 @@ Note that ctle_flat is not undegenerated. It carries the same 1.33 kOhm between 
 
 ctle_mix has six binary-weighted segments (1 to 32 units). Each segment has one tail of 8 lvt fins a unit (32 uA a unit at tt), a flat pair on fp/fn and a boost pair on bp/bn of 4 slvt fins a unit each, and two slvt switches of 4 fins a unit between the tail's drain and the two pairs' sources. The tail gates sit on the bias node at every code, and the weight bit only decides which switch conducts. A segment's whole current therefore moves from the flat pair to the boost pair, the total current (2.02 mA at tt) and the current density of every conducting pair are the same at every code, and neither the DC gain nor the output common mode moves with the code.
 
-A code step must not disturb the output common mode, because the slope loop steps the code while data is running. Two things can take current away from the loads during a step. If both switches of a segment are off for a moment, the tail's current has no path. If the incoming switch closes quickly, the idle pair's source node (about 0.25 V above its working level) discharges through the tail in a few picoseconds, and that charge is missing at the outputs. Each switch is therefore driven by its own rvt inverter with one pull-up fin against three pull-down fins in series. In segment 5 at ss_105c a switch's gate rises over 230 ps (10 to 90 %) and the other's falls over 360 ps, so the two switches always overlap and the idle node discharges gently. The weight bit drives the flat switch's inverter and, through a small local inverter, the boost switch's inverter. The drivers have no feedback, because a cross-coupled version left the lane without an operating point under KLU (see the design failures).
+A code step must not disturb the output common mode, because the slope loop steps the code while data is running. Two things can take current away from the loads during a step. If both switches of a segment are off for a moment, the tail's current has no path. If the incoming switch closes quickly, the idle pair's source node (about 0.25 V above its working level) discharges through the tail in a few picoseconds, and that charge is missing at the outputs. Each switch is therefore driven by its own rvt inverter with two pull-up fins in series against four pull-down fins in series. In segment 5 at ss_105c a switch's gate rises over 420 ps (10 to 90 %) and the other's falls over 490 ps, so the two switches always overlap and the idle node discharges gently. The weight bit drives the flat switch's inverter and, through a small local inverter, the boost switch's inverter. The drivers have no feedback, because a cross-coupled version left the lane without an operating point under KLU (see the design failures).
 
-A 200 fF capacitor on the bias node keeps the tail gates still while segments switch. From code 31 to 32 at ss_105c the bias node moves by 0.2 mV.
+A 200 fF capacitor on the bias node keeps the tail gates still while segments switch. From code 31 to 32 at ss_105c the bias node moves by 0.6 mV.
 
 Without help the mix gain would be limited to gm/Id x 160 mV, about 2. A PMOS bleed (178 fins a side, mirrored from a 40 uA diode) supplies about 70 % of the tail current. The 420 Ohm loads then carry only the remainder and still drop 160 mV, and the mix gain is about 12 dB at tt. This compensates the roughly -6 dB of each stage.
 
@@ -98,8 +98,8 @@ The eye of the analog path alone comes from `python3 benches/lane.py --front GAI
 |---|---|---|---|---|---|
 | tt_25c | 12, 40 | 319.7, 0.714 | 313.5, 0.698 | 13, 40 | 326.0, 0.714 |
 | ss_105c | 14, 44 | 142.8, 0.635 | 139.9, 0.651 | 15, 44 | 144.5, 0.651 |
-| ss_m20c | 10, 44 | 433.7, 0.683 | 426.9, 0.667 | 11, 44 | 439.4, 0.683 |
-| ff_105c | 24, 40 | 175.8, 0.698 | 172.6, 0.698 | 25, 40 | 179.8, 0.698 |
+| ss_m20c | 10, 44 | 433.7, 0.683 | 427.0, 0.667 | 11, 44 | 439.4, 0.683 |
+| ff_105c | 24, 40 | 175.8, 0.698 | 172.5, 0.698 | 25, 40 | 179.8, 0.698 |
 | ff_m20c | 10, 36 | no operating point | 287.7, 0.794 | | |
 
 ### Crossed corners
