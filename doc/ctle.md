@@ -60,11 +60,11 @@ Figures from the benches above, run by `signoff sim signoff/rx.toml BENCH --corn
 
 | Corner | boost_span_db | flat_boost_db | dc_gain_db | path_delay_ui | cm_step_mv | linear_swing_mvppd |
 |---|---|---|---|---|---|---|
-| tt_25c | 17.67 | -0.93 | -0.06 | 0.136 | 16.0 | 363 |
-| ss_105c | 16.20 | +0.31 | -2.80 | 0.209 | 13.4 | 303 |
-| ss_m20c | 17.37 | -0.35 | +1.17 | 0.221 | 17.4 | 404 |
-| ff_105c | 17.24 | -0.87 | -2.75 | 0.038 | 13.4 | 278 |
-| ff_m20c | 18.40 | -1.52 | +1.45 | 0.026 | 17.7 | 388 |
+| tt_25c | 17.67 | -0.93 | -0.06 | 0.136 | 15.7 | 363 |
+| ss_105c | 16.20 | +0.31 | -2.80 | 0.209 | 14.5 | 303 |
+| ss_m20c | 17.37 | -0.35 | +1.17 | 0.221 | 19.3 | 404 |
+| ff_105c | 17.24 | -0.87 | -2.75 | 0.038 | 10.7 | 278 |
+| ff_m20c | 18.40 | -1.52 | +1.45 | 0.026 | 15.8 | 388 |
 
 | Row | Limit | Met at |
 |---|---|---|
@@ -82,11 +82,11 @@ Figures from ctle_op (supply current without the five 20 uA bias inputs):
 
 | Corner | Output common mode (V) | Stage common mode (V) | Supply (mA) | Supply with en low (uA) |
 |---|---|---|---|---|
-| tt_25c | 0.546 | 0.542 | 5.13 | 0.31 |
-| ss_105c | 0.513 | 0.509 | 4.22 | 1.72 |
-| ss_m20c | 0.520 | 0.516 | 4.04 | 0.15 |
-| ff_105c | 0.572 | 0.567 | 6.84 | 4.09 |
-| ff_m20c | 0.578 | 0.574 | 6.54 | 0.19 |
+| tt_25c | 0.546 | 0.542 | 5.13 | 0.32 |
+| ss_105c | 0.513 | 0.509 | 4.22 | 1.73 |
+| ss_m20c | 0.520 | 0.516 | 4.04 | 0.16 |
+| ff_105c | 0.572 | 0.567 | 6.84 | 4.10 |
+| ff_m20c | 0.578 | 0.574 | 6.54 | 0.21 |
 
 The output common mode and the supply current are the same at codes 0 and 63 to within 1 uV and 30 nA.
 
@@ -108,13 +108,13 @@ The crossed corners of rx/spice.py pair a process with the other supply or the o
 
 | Corner | boost_span_db | flat_boost_db | dc_gain_db | path_delay_ui | cm_step_mv | linear_swing_mvppd | Output common mode (V) |
 |---|---|---|---|---|---|---|---|
-| ff_105c_lowv | 16.82 | -0.84 | -2.93 | 0.037 | 11.9 | 272 | 0.511 |
-| ss_m20c_fastrc | 16.65 | -0.84 | -2.32 | 0.046 | 14.5 | 358 | 0.523 |
-| ss_105c_fastrc | 15.18 | -0.49 | -6.19 | 0.049 | 11.1 | 215 | 0.517 |
-| ff_m20c_slowrc | 18.55 | -1.38 | +4.31 | 0.220 | 23.1 | 393 | 0.577 |
-| ff_105c_slowrc | 17.69 | -0.34 | +0.02 | 0.214 | 16.3 | 289 | 0.573 |
+| ff_105c_lowv | 16.82 | -0.84 | -2.93 | 0.037 | 10.1 | 272 | 0.511 |
+| ss_m20c_fastrc | 16.65 | -0.84 | -2.32 | 0.046 | 18.1 | 358 | 0.523 |
+| ss_105c_fastrc | 15.18 | -0.49 | -6.19 | 0.049 | 15.3 | 215 | 0.517 |
+| ff_m20c_slowrc | 18.55 | -1.38 | +4.31 | 0.220 | 19.1 | 393 | 0.577 |
+| ff_105c_slowrc | 17.69 | -0.34 | +0.02 | 0.214 | 12.3 | 289 | 0.573 |
 
-Every run converged. The boost span holds at least 15.2 dB everywhere. The code step exceeds 20 mV at ff_m20c_slowrc (23.1 mV), where the larger load resistors turn the same switching charge into a larger common-mode swing. The path delay follows rscale x cscale rather than the process (0.22 UI with slow passives, 0.05 UI with fast ones), and the DC gain spreads from -6.19 dB (ss_105c_fastrc) to +4.31 dB (ff_m20c_slowrc).
+Every run converged. The boost span holds at least 15.2 dB everywhere. The code step stays within 20 mV, with its least margin at ff_m20c_slowrc (19.1 mV), where the larger load resistors turn the same switching charge into a larger common-mode swing. The flat code droops past -1 dB at ff_m20c_slowrc (-1.38 dB) as at ff_m20c, and the linear swing is smallest at ss_105c_fastrc (215 mVppd). The path delay follows rscale x cscale rather than the process (0.22 UI with slow passives, 0.05 UI with fast ones), and the DC gain spreads from -6.19 dB (ss_105c_fastrc) to +4.31 dB (ff_m20c_slowrc).
 
 ## Open points
 

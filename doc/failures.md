@@ -30,7 +30,7 @@ Each entry gives what failed, the cause and the fix.
 - **Flat path drifting from the boost path.** An undegenerated flat stage would drift about 1.5 dB a stage from the degenerated boost stage between tt and ss, which is the DC bulge the segmented mix avoids. ctle_flat carries the same source resistor as ctle_boost, with 6 fF across it to keep code 0 flat at 8 GHz.
 - **Mix collapsing on a one-code step.** Each segment had a flat tail and a boost tail whose gates were switched between vss and the shared bias node, so a newly enabled gate took its charge from that node. From code 31 to 32 at ss_105c the output common mode rose 157 mV (ctle_step), and it rose 150 to 167 mV at the other corners. Each segment now has one tail whose gate is always biased, and two switches at its drain steer the current to the flat or the boost pair. The bias node has 200 fF to vss.
 - **Steering switches both off.** In the first steered mix a 2-fin local inverter drove the 128-fin switch of segment 5, and the outgoing switch was off about 100 ps before the incoming one conducted. The step still gave 80 mV at ss_105c. A pair of cross-coupled NAND gates, in which a switch turns off only once its partner is on, brought it to 23 mV, and 1-fin pull-ups to 13.5 mV. The pull-ups matter because the source node of an idle pair sits about 0.25 V above its working level and must discharge through the tail when its switch closes, and a slow turn-on spreads that charge.
-- **Cross-coupled drivers and KLU.** With the cross-coupled NAND gates the lane's analog-path run (lane.py --front) found no operating point at ss_m20c under KLU, while the same deck converged without KLU and with the former mix. The drivers were replaced by plain rvt inverters with one pull-up fin against three pull-down fins in series, so a switch still turns on before its partner turns off but no loop is left. That gave 17.7 mV at ff_m20c but 23.1 mV at the crossed corner ff_m20c_slowrc, whose larger load resistors turn the same charge into more common mode. Two pull-up fins in series against four pull-down fins in series slow both edges further and FINAL_STEP.
+- **Cross-coupled drivers and KLU.** With the cross-coupled NAND gates the lane's analog-path run (lane.py --front) found no operating point at ss_m20c under KLU, while the same deck converged without KLU and with the former mix. The drivers were replaced by plain rvt inverters with one pull-up fin against three pull-down fins in series, so a switch still turns on before its partner turns off but no loop is left. That gave 17.7 mV at ff_m20c but 23.1 mV at the crossed corner ff_m20c_slowrc, whose larger load resistors turn the same charge into more common mode. Two pull-up fins in series against four pull-down fins in series slow both edges further and give 10.7 to 19.3 mV at the five corners and at most 19.1 mV at the crossed ones.
 - **Operating point at ss_m20c behind the comparators.** With ctle_load behind the CTLE, eq_ac found no operating point at ss_m20c, because the slicers in reset leave nodes that only leakage holds. The benches' chain sets `.options rshunt=1e9`, as the lane does.
 
 ## Slicer and clock buffer
