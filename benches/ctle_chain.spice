@@ -3,10 +3,8 @@
 .include ../spice/ctle.spice
 .include ctle_load.spice
 
-* Gain code of the lane at each corner (CODES in benches/lane.py), picked by temperature and supply
-* because a deck is not told its corner's name. The crossed corners take the code of their own
-* process side and temperature.
-.func lane_gain() {temper > 60 ? (vdd < 0.7 ? 14 : 24) : (temper < 0 ? 10 : 12)}
+* The lane runs the VGA at its top code at every corner (CODES in benches/lane.py)
+.func lane_gain() {31}
 .func code_bit(code, position) {floor(code/pow(2, position)) - 2*floor(code/pow(2, position + 1))}
 
 * At ss_m20c the slicers in reset leave nodes that only leakage holds, and the operating point

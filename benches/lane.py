@@ -47,13 +47,14 @@ LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix",
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
 DRIVER = "INVx1_ASAP7_75t_R"
 
-# Fixed codes until the training logic sets them
+# Fixed codes until the training logic sets them: offset from the s2d_offset search, gain and weight
+# from the eye of the analog path alone (--front)
 CODES = {
-    "tt_25c": {"offset": 75, "gain": 12, "weight": 40},
-    "ss_105c": {"offset": 90, "gain": 14, "weight": 44},
-    "ss_m20c": {"offset": 90, "gain": 10, "weight": 44},
-    "ff_105c": {"offset": 60, "gain": 24, "weight": 40},
-    "ff_m20c": {"offset": 60, "gain": 10, "weight": 36},
+    "tt_25c": {"offset": 74, "gain": 31, "weight": 52},
+    "ss_105c": {"offset": 89, "gain": 31, "weight": 56},
+    "ss_m20c": {"offset": 93, "gain": 31, "weight": 44},
+    "ff_105c": {"offset": 56, "gain": 31, "weight": 58},
+    "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
 TRIM_NODE = "xafe.xfront.xs2d.trim"
 FRONT_TRIM_NODE = "xafe.xs2d.trim"

@@ -2,6 +2,7 @@
 """Offset code of the s2d found on the real front end, and the trim loop's margin at that code."""
 
 import argparse
+import importlib.util
 import os
 import re
 import sys
@@ -22,8 +23,10 @@ LEVELS = ["spice/ctle.spice", "spice/rx_afe.spice"]
 TRIM = "xfront.xs2d.trim"
 REFERENCE = "xfront.xs2d.vtr"
 
-# VGA and CTLE codes as the lane runs them; they only load the s2d here
-LOAD_CODES = {"tt_25c": (12, 40), "ss_105c": (14, 44), "ss_m20c": (10, 44), "ff_105c": (24, 40), "ff_m20c": (10, 36)}
+# the lane's codes; here the VGA and CTLE only load the s2d
+_spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lane)
 
 
 class BenchError(RuntimeError):
@@ -32,9 +35,9 @@ class BenchError(RuntimeError):
 
 def load_codes(corner):
     """The lane's gain and weight at a corner; a crossed corner takes those of the corner it starts with."""
-    for name, codes in LOAD_CODES.items():
+    for name, codes in lane.CODES.items():
         if corner.startswith(name):
-            return codes
+            return codes["gain"], codes["weight"]
     raise BenchError(f"no VGA and CTLE codes for {corner}")
 
 

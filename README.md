@@ -50,21 +50,16 @@ The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from
 
 ## The lane bench
 
-benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has three steps:
+benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has four steps:
 
 1. An operating point of the whole lane with the photocurrent at its average gives the trim capacitor's starting voltage.
-2. A short run of the analog path with the clock buffer and the slicers finds the delay of the slicer input behind the light and the centre of its eye, and from that the phase of the clock.
-3. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 568 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and 512 bits of the 2 GHz word, sampled at the rising edge of clk_2g, are compared with those sent. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
+2. A short run of the analog path with the clock buffer and the two data slicers (64 bits) records the slicer input.
+3. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
+4. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
 
-The training logic does not exist yet, so the codes are fixed for each corner. The offset code follows the sink DAC's step, which scales with iref (round(75 x rscale)), but the search on the real front end (benches/s2d_offset.py) finds 74, 89, 93, 56 and 59 at tt_25c, ss_105c, ss_m20c, ff_105c and ff_m20c, which the lane should take; the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`).
+The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints. A run at tt_25c costs about 500 CPU s, and .ci/run prints each lane run's CPU time.
 
-| Corner | offset_code | gain | weight | slicer trims |
-|---|---|---|---|---|
-| tt_25c | 75 | 12 | 40 | 0, 0 |
-| ss_105c | 90 | 14 | 44 | 0, 0 |
-| ss_m20c | 90 | 10 | 44 | 0, 0 |
-| ff_105c | 60 | 24 | 40 | 0, 0 |
-| ff_m20c | 60 | 10 | 36 | 0, 0 |
+The training logic does not exist yet, so the codes are fixed for each corner. CODES_TABLE
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 
