@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
 Lane review
 -----------
 
-The first transistor lane was reviewed after it landed: CI was rerun on a clean clone, every cell and bench was read, and the lane's own waveforms were replayed through the cells. Each finding below came with the failing case that was seen. Figures in the last column are from the CI run named in the README's results table unless the row names another run.
+The first transistor lane was reviewed after it landed: CI was rerun on a clean clone, every cell and bench was read, and the lane's own waveforms were replayed through the cells. Each finding below came with the failing case that was seen. Figures in the fix column come from the runs named in the block notes, and the rows' figures at every corner from the CI run named in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -122,26 +122,6 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
      - ss_105c: the clock phase was put at the tallest point of the eye, but the slicer decides 18.8 ps after ck0 there, 0.9 ps past the eye's right edge, which gave 17 errors in 512 bits.
      - The lane replays its phase run's slicer input through clkbuf and both slicers and bisects for the range of clock delay over which the slicers decide every probe bit right, then runs at its middle. The slicer's own clock gate was removed. The failure log and the README no longer blame the demux.
      - lane prints clock_delay_ps and the error-free range at every corner; row slicer_aperture (aperture bench at every corner); tests/test_lane.py (decision_errors with a shifted clock)
-   * - L7
-     - serious
-     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so block figures put 60 uApp at about 172 mVppd at the CTLE output.
-     - The chain bench now measures it from the photodiode (319 mVppd with the old VGA at weight code 40). With the new VGA, whose top code is bounded for L13, ff_105c gives 178 mVppd. The shortfall lies in the spread of the s2d and CTLE gain, which the VGA alone cannot absorb (VGA notes, Chain).
-     - rows chain_swing_60u and chain_compression (chain at every corner)
-   * - L10
-     - serious
-     - vga_ac and vga_tran drove the VGA from ideal sources with an ideal bias and lumped loads.
-     - Both benches feed the VGA through the s2d's output impedance, bias it from the bias cell and load it with the CTLE and its lane load.
-     - vga_ac, vga_tran
-   * - L12
-     - moderate
-     - vga_ac held 32 hand copies of one block.
-     - One bench-local subcircuit and an alterparam loop over the codes.
-     - vga_ac
-   * - L13
-     - serious
-     - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
-     - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
-     - row chain_swing_15u (chain at every corner); vga_ac gain_max_db
    * - L4
      - serious
      - ff_105c with the bias cell feeding the s2d: at the lane's offset code 60 the trim sits at the end of its range and the s2d offset is -9.2 mV; a 4 uA light step is rejected only about 3 times.
@@ -152,8 +132,43 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
      - The TIA loop crosses unity again near 36 GHz, at the bond wire and pad antiresonance, with 8 to 23 degrees of margin.
      - A 70 Ohm and 100 fF series RC from the TIA input to vss damps the antiresonance. C_F was removed, because with the damper it only took in-band peaking away and cost the eye at ss_105c.
      - row tia_loop_margin (tia_loop at every corner)
+   * - L6
+     - serious
+     - No cell gave asej, adej, psej or pdej, so every device simulated without source and drain junctions; a sensitivity run moved the TIA bandwidth from 10.1 to 11.4 GHz and cut the TIA loop's margins.
+     - The project's nfet and pfet symbols write the junction areas and perimeters of every device from its fin count by one rule, stated once on the interfaces page with the kit figures it rests on. Every row was rerun with them in the CI run of the results table.
+     - tests/test_netlists.py checks every netlisted device against the rule; every signoff row
+   * - L7
+     - serious
+     - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so block figures put 60 uApp at about 172 mVppd at the CTLE output.
+     - The chain bench now measures it from the photodiode (319 mVppd with the old VGA at weight code 40). With the new VGA, whose top code is bounded for L13, ff_105c gives 178 mVppd. The shortfall lies in the spread of the s2d and CTLE gain, which the VGA alone cannot absorb (VGA notes, Chain).
+     - rows chain_swing_60u and chain_compression (chain at every corner)
+   * - L8
+     - serious
+     - ss_105c, weight code 31 to 32: each mix tail gate was switched between vss and the shared diode node, so a newly enabled gate took charge from it. The bias node fell from 317 to 82 mV and the output common mode rose 159 mV for about 25 UI.
+     - Every mix tail stays biased and the current is steered at its drains by slvt switches whose drivers turn on slowly and off more slowly, so the two sides always overlap; 200 fF decouples the bias node. The step fell from 150 to 167 mV to 10.7 to 19.3 mV.
+     - row ctle_code_step (ctle_step at every corner, eight steps across the top-bit boundaries)
+   * - L9
+     - moderate
+     - boost_span_db was code 63 less code 0 at 8 GHz, so a drooping code 0 added to the span, and the CTLE was driven by ideal sources. The delay between the flat and boost paths (7.2 ps, 0.11 UI) was unstated.
+     - boost_span_db is code 63's gain at 8 GHz over its own DC gain. Own rows hold code 0 within 1 dB of flat in both signs, the DC gain at 0 +-1 dB and the flat-to-boost path delay at 0.05 UI. The CTLE is driven by the real VGA with the bias cell and loaded by the lane's comparators. The DC gain (weak-inversion gm R that follows temperature), the path delay (it follows the RC product, not the process) and code 0's droop at ff_m20c are not met and stand in signoff/pending with their best figures.
+     - rows eq_boost_span, eq_flat, eq_flat_droop, eq_dc_gain, eq_path_delay (eq_ac at every corner)
    * - L10
      - serious
-     - Front-end benches stood an ideal sink, an ideal bias current and 4 fF in place of the s2d's DAC, the bias cell and the VGA, so tia_noise read 1.48 uA rms where the real neighbours give more; the wake rows were held at ff_105c only.
-     - Every front-end deck runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers as the CTLE's load) on the photodiode and finds its offset code first. tia_noise prints the photodiode's shot noise beside the TIA figure. The wake rows also hold at ss_m20c.
-     - tia_noise, frontend_op, frontend_tran, frontend_idle, frontend_wake
+     - Benches stood ideal parts in for neighbouring blocks: tia_noise an ideal sink and 4 fF for the s2d's DAC and load (1.48 uA rms where the real neighbours give 1.65 at ss_105c); eq_ac, ctle_op, vga_ac and vga_tran ideal drive and bias and lumped comparators; the front-end decks an ideal bias and 4 fF for the VGA; demux_words ideal delayed sources for the slicers; frontend_wake at ff_105c only.
+     - Every front-end deck runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE with the slicers as the CTLE's load) on the photodiode and finds its offset code first; tia_noise prints the photodiode's shot noise beside the TIA figure. The CTLE benches drive the CTLE from the real VGA with the bias cell and load it with the lane's comparators; vga_ac and vga_tran feed the VGA through the s2d's output impedance and load it with the CTLE. The wake rows also hold at ss_m20c. demux_words takes its data from the real slicers.
+     - tia_noise, frontend_op, frontend_tran, frontend_idle, frontend_wake, eq_ac, ctle_op, ctle_swing, ctle_step, vga_ac, vga_tran, demux_words
+   * - L11
+     - moderate
+     - The README's analog-path eye row was printed by no run, and its lane figures came from runs outside signoff; flat boost was quoted as 0.24 dB while CI read -0.63 dB; the CTLE's DC gain was -2.5 to -2.9 dB hot against the interfaces page; lane.bits always equalled the requested count; energy, idle, spice.errors and sample_words had no known-answer tests; pending stated an unshown cause for the ss_105c errors.
+     - The README's results come from one clean-clone CI run, which it names, and the analog-path eye row was dropped. lane.bits counts only the bits that came out inside the counted window. Known-answer tests cover the power arithmetic, compare_bits, spice.errors and sample_words with changing data. The DC gain is an own row, open with its figures. The pending list was rewritten from that CI run.
+     - tests/test_lane.py, tests/test_spice.py, tests/test_wave.py; the README's results table
+   * - L12
+     - moderate
+     - Every cell was written by a generator as a grid of unwired devices with a label on each pin; vga_ac was 32 hand copies of one block in 962 lines; demux28 carried unused ck0 and ck180 ports.
+     - The .sch files are the sources and are edited in xschem; the generator and its regeneration test were deleted, and the Makefile fails on a device whose symbol is missing. New cells (dff, div2) are drawn with wires. vga_ac is one bench-local subcircuit and a loop over the codes. demux28 lost ck0 and ck180. Redrawing the older cells with wires follows with the wire-load work (pending: cells_wired).
+     - make netlists; vga_ac; tests/test_netlists.py
+   * - L13
+     - serious
+     - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
+     - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
+     - row chain_swing_15u (chain at every corner); vga_ac gain_max_db

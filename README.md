@@ -59,7 +59,15 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints. A run at tt_25c costs about 500 CPU s, and .ci/run prints each lane run's CPU time.
 
-The training logic does not exist yet, so the codes are fixed for each corner. CODES_TABLE
+The training logic does not exist yet, so the codes are fixed for each corner. The offset code is the one that the s2d_offset bench finds by bisection on the real front end at that corner, and the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`). The VGA runs at its top code at every corner.
+
+| Corner | offset_code | gain | weight | slicer trims |
+|---|---|---|---|---|
+| tt_25c | 74 | 31 | 52 | 0, 0 |
+| ss_105c | 89 | 31 | 56 | 0, 0 |
+| ss_m20c | 93 | 31 | 44 | 0, 0 |
+| ff_105c | 56 | 31 | 58 | 0, 0 |
+| ff_m20c | 59 | 31 | 44 | 0, 0 |
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 
