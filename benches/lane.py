@@ -50,10 +50,10 @@ DRIVER = "INVx1_ASAP7_75t_R"
 # Fixed codes until the training logic sets them: offset from the s2d_offset search, gain and weight
 # from the eye of the analog path alone (--front)
 CODES = {
-    "tt_25c": {"offset": 74, "gain": 31, "weight": 52},
+    "tt_25c": {"offset": 74, "gain": 31, "weight": 44},
     "ss_105c": {"offset": 89, "gain": 31, "weight": 56},
     "ss_m20c": {"offset": 93, "gain": 31, "weight": 44},
-    "ff_105c": {"offset": 56, "gain": 31, "weight": 58},
+    "ff_105c": {"offset": 56, "gain": 31, "weight": 62},
     "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
 TRIM_NODE = "xafe.xfront.xs2d.trim"
