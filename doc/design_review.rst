@@ -140,7 +140,7 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
    * - L7
      - serious
      - ff_105c: the VGA's top code gave +8.35 dB and the CTLE compressed, so block figures put 60 uApp at about 172 mVppd at the CTLE output.
-     - The chain bench now measures it from the photodiode (319 mVppd with the old VGA at weight code 40). With the new VGA, whose top code is bounded for L13, ff_105c gives 178 mVppd. The shortfall lies in the spread of the s2d and CTLE gain, which the VGA alone cannot absorb (VGA notes, Chain).
+     - The chain bench measures it from the photodiode (319 mVppd with the old VGA at weight code 40, so the 172 mVppd was not reproduced). The new VGA's top code is bounded for L13, and at weight code 40 ff_105c gave 178 mVppd. The lane's weight code there was raised to 62, which gives 263 mVppd with the eye still open (141 mVppd, 0.68 UI). Compression at 160 uApp is 0.17 to 0.45 dB. The chain's spread lies in the s2d and the CTLE, which the VGA alone cannot absorb (VGA notes, Chain).
      - rows chain_swing_60u and chain_compression (chain at every corner)
    * - L8
      - serious
@@ -170,5 +170,5 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
    * - L13
      - serious
      - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
-     - Degenerated pair with resistor loads; the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d.
+     - Degenerated pair with resistor loads, so the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d, so 15 uApp gives 219 mVppd at ss_m20c (open, in signoff/pending) and 70 to 141 mVppd at the other corners.
      - row chain_swing_15u (chain at every corner); vga_ac gain_max_db

@@ -14,39 +14,43 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells, no extraction) in ngspice 45 with the kit's BSIM-CMG models, except where the table says otherwise. The statistical eye model, the slope detector and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models. All of them come from one run of `.ci/run` on a clean clone of commit 9601ae2 on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md, verdict SIGNOFF OPEN). The statistical eye model, the slope detector and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
 
-| Row (specification's limit) | Figure | Corner | Run |
+| Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
-| PRBS7 errors, transistor lane (0) | 0 in 512 bits; 0 in 512 at ff_105c; 17 in 512 at ss_105c (open) | tt_25c | `make lane` and the same bench at the other corners |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 180 mVppd at ss_105c; 330 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
-| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.70 UI at ss_105c; 0.73 at tt_25c | ss_105c, tt_25c | lane, 512 bits |
-| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.62 pJ/bit (9.9 mW); 0.91 at ff_105c | tt_25c, ff_105c | lane, 512 bits |
-| Idle power (<= 10 % of active) | 0.69 %; 0.82 % at ff_105c; 2.3 % at ss_105c | tt_25c, ff_105c, ss_105c | lane, idle with the light on |
-| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, with 0.76 uA rms of photodiode shot noise beside it | ss_105c, ss_m20c | tia_noise on the whole analog path, schematic .noise, in signoff |
-| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 17.8 and 19.8 dB | ss_105c, ss_m20c | eq_ac, AC, in signoff |
-| Boost at the flat code (<= 1.0 dB) | 0.24 dB at worst | all five | eq_ac, in signoff |
-| CTLE DC gain spread over the weight codes | 0.0003 dB at worst | all five | eq_ac, in signoff |
-| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 1.48 and 1.02 uA rms | ss_105c, ss_m20c | tia_noise, schematic .noise, in signoff |
-| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.2 and 17.4 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, AC behind the VGA, in signoff |
-| Boost at the flat code (<= 1.0 dB) | +0.31 dB at worst; -1.52 dB at ff_m20c against the own row's -1 dB (open) | all five | eq_ac, in signoff |
-| CTLE DC gain spread over the weight codes | 0.0012 dB at worst | all five | eq_ac, in signoff |
-| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.3 mV | all five | ctle_step, in signoff |
-| TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
-| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 and 3.0 ns; 4.8 and 8.0 ns | ff_105c; ss_m20c | frontend_wake |
+| PRBS7 errors, transistor lane (0) | 0 in 512 bits at each of the five corners and both doubled-wire runs | all five | lane |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 145 and 412 mVppd; 141 and 405 with doubled wire loads | ss_105c, ss_m20c | lane |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.57 and 0.65 UI | ss_105c, ss_m20c | lane |
+| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.36 to 0.77 pJ/bit (0.52 at tt_25c, 8.3 mW) | all five | lane |
+| Idle power (<= 10 % of active) | 0.86 to 3.4 % | all five | lane, idle with the light on |
+| TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
+| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.2 and 17.4 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
+| Boost at the flat code (<= 1.0 dB) | -1.52 to +0.31 dB | all five | eq_ac |
+| Flat code within 1 dB in both signs (own row) | -1.52 dB at ff_m20c (open) | all five | eq_ac |
+| CTLE DC gain 0 +-1 dB (own row) | -2.80 to +1.43 dB (open) | all five | eq_ac |
+| Flat to boost path delay (own row, <= 0.05 UI) | 0.026 to 0.221 UI (open) | all five | eq_ac |
+| CTLE linear output swing (own row, >= 400 mVppd) | 273 to 403 mVppd (open) | all five | ctle_swing |
+| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.5 mV | all five | ctle_step |
+| Chain: 60 uApp at the top gain code (own row, >= 250 mVppd) | 263 to 566 mVppd | all five | chain |
+| Chain: 15 uApp at the top gain code (own row, <= 150 mVppd) | 70 to 141 mVppd; 219 at ss_m20c (open) | all five | chain |
+| Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.17 to 0.45 dB | all five | chain |
+| VGA top-code gain, steps (own rows) | 1.31 to 2.72 dB; steps 0.54 to 1.14 dB | all five | vga_ac |
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
 | Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
 | Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
 | TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 50.5 to 61.4 degrees | all five | tia_loop |
-| Eye of the analog path, 48 bits | 179 to 489 mVppd, 0.70 to 0.84 UI | all five | the lane's sampling-phase run, in signoff |
+| TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
+| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 to 8.0 ns | ff_105c, ss_m20c | frontend_wake |
+| Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.8 ps | all five | slicer_aperture |
+| Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 45 ps or more of margin at every rank | all five | demux_words |
 | Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
 | Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
 
-The lane figures are from runs of benches/lane.py outside signoff at tt_25c, ss_105c and ff_105c, 512 bits each; CI's `signoff run` repeats them at all five corners and leaves its table in build/signoff/rx/spec/table.md. One lane run took about 3,700 CPU s, which is why the lane's time-out in signoff/rx.toml is 110 minutes. At ss_105c the slicer input's eye is wide open but 17 of 512 bits come out wrong, so the slicer-to-demux timing at the slow hot corner is still open.
+In the same run each lane cost 456 to 530 CPU s (504 at tt_25c), 3,479 CPU s for the seven, and the whole of .ci/run took 1,390 s of wall time on 8 cores. The lane's clock delay came from its own slicers at every corner, with error-free ranges of 27 to 48 ps (0.43 to 0.77 UI) around it.
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
-The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the tt_25c lane run's waveform file.
+The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of that CI run's tt_25c lane.
 
 ## The lane bench
 

@@ -43,7 +43,7 @@ Every cell sinks its own 20 uA ibias in a 5-fin nmos_lvt diode (4 uA a fin, the 
 
 ## Benches
 
-Every CTLE bench places the CTLE between its real neighbours through benches/ctle_chain.spice. The bias cell feeds every block from the bench's iref, the VGA runs at the lane's gain code for the corner (CODES in benches/lane.py) behind a 250 Ohm source a side like the s2d, and ctle_load (the two data slicers, the level slicer and the slope detector's preamp stand-ins) loads the output. The slicer clocks are held low. Gains are taken from the VGA output to the CTLE output, so the VGA's own response drops out.
+Every CTLE bench places the CTLE between its real neighbours through benches/ctle_chain.spice. The bias cell feeds every block from the bench's iref, the VGA runs at its top gain code, as the lane does at every corner (CODES in benches/lane.py), behind a 250 Ohm source a side like the s2d, and ctle_load (the two data slicers, the level slicer and the slope detector's preamp stand-ins) loads the output. The slicer clocks are held low. Gains are taken from the VGA output to the CTLE output, so the VGA's own response drops out.
 
 | Bench | What it runs | Figures |
 |---|---|---|

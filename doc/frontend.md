@@ -137,9 +137,9 @@ The slow process with fast passives is the hard case for the TIA. R_F is 20 % lo
 
 ## Effect on the lane
 
-The lane still runs the offset codes of round(75 x rscale). With the stronger trim pair, code 60 at ff_105c now leaves the trim 48 mV below its reference with -3.5 mV of s2d offset, where the earlier s2d sat at the end of its range with -9.5 mV. The lane should take the codes found above.
+The lane now takes the codes found above (74, 89, 93, 56 and 59). Before, it ran round(75 x rscale), and with the stronger trim pair code 60 at ff_105c left the trim 48 mV below its reference with -3.5 mV of s2d offset, where the earlier s2d sat at the end of its range with -9.5 mV.
 
-The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, lane's offset codes) before and after the changes to tia and s2d is below. At ff_m20c the run failed before (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. Every eye is at least as tall as before. At ss_105c the eye is one sample (1/63 UI) narrower at the lane's codes, and gain 15 with weight 40 gives back both (143.1 mVppd, 0.635 UI, 421 mVppd of swing). Of the other codes tried there, 15,44 gives 149.0 mVppd at 0.603 UI and 14,40 gives 0.635 UI at 138.3 mVppd.
+The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT --corner C`, the formula's offset codes, the earlier VGA and mix) before and after the changes to tia and s2d is below. The lane's present codes and eyes are in the README. At ff_m20c the run failed before (the transient's operating point did not converge under KLU with the trim's initial condition) and runs now. Every eye is at least as tall as before. At ss_105c the eye is one sample (1/63 UI) narrower at the lane's codes, and gain 15 with weight 40 gives back both (143.1 mVppd, 0.635 UI, 421 mVppd of swing). Of the other codes tried there, 15,44 gives 149.0 mVppd at 0.603 UI and 14,40 gives 0.635 UI at 138.3 mVppd.
 
 | Corner | Codes (gain, weight) | Before: height (mVppd), width (UI), swing (mVppd) | After |
 |---|---|---|---|

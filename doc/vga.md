@@ -78,15 +78,17 @@ The swing is the span from the 1st to the 99th percentile of the differential CT
 
 | Corner | Weight code | 60 uApp, code 31 (mVppd, at least 250) | 15 uApp, code 31 (mVppd, at most 150) | Compression at 160 uApp, code 0 (dB, at most 1) |
 |---|---|---|---|---|
-| tt_25c | 40 | 407 | 123 | 0.18 |
-| ss_105c | 44 | 302 | 85 | 0.35 |
-| ss_m20c | 44 | 569 | **222** | 0.58 |
-| ff_105c | 40 | **178** | 46 | 0.12 |
-| ff_m20c | 36 | 397 | 115 | 0.15 |
+| tt_25c | 44 | 439 | 135 | 0.26 |
+| ss_105c | 56 | 362 | 105 | 0.35 |
+| ss_m20c | 44 | 566 | **219** | 0.45 |
+| ff_105c | 62 | 263 | 70 | 0.17 |
+| ff_m20c | 44 | 464 | 141 | 0.17 |
+
+These are the signoff runs of the chain bench on the final front end and mix, with the lane's final codes. The first runs, at the weights the lane had then (40, 44, 44, 40 and 36), gave 407, 302, 569, 178 and 397 mVppd at 60 uApp and 123, 85, 222, 46 and 115 mVppd at 15 uApp, so the lane's weight at ff_105c was raised to 62 and at tt_25c set to 44, where both rows hold and the eye stays open.
 
 The same bench with the old VGA gave 601, 483, 689, 319 and 626 mVppd at 60 uApp and 366, 195, 587, 94 and 398 mVppd at 15 uApp, in the order of the table, so the 15 uApp row failed at four corners. Its compression figures (2.66, 1.78, 6.66, 0.56 and 2.19 dB) were taken with the clocks running.
 
-Two rows are still open, chain_swing_15u at ss_m20c and chain_swing_60u at ff_105c. The split of the top-code gain shows why. The s2d figure is its small-signal output per uApp, and the VGA and CTLE figures are the ratios of their percentile swings at 15 uApp:
+One row is still open, chain_swing_15u at ss_m20c, and ff_105c holds its 60 uApp row only through a high weight code. The split of the top-code gain, from the first runs, shows why. The s2d figure is its small-signal output per uApp, and the VGA and CTLE figures are the ratios of their percentile swings at 15 uApp:
 
 | Corner | s2d (mV/uA) | VGA at code 31 (dB) | CTLE at the lane's weight (dB) | Chain (mV/uA) |
 |---|---|---|---|---|
@@ -114,7 +116,7 @@ At ss_m20c_fastrc the s2d output already swings 187 mVppd at 16 uApp, so the off
 
 ## Eye of the analog path
 
-The VGA's range moved down, so the lane's gain codes no longer suit it. `python3 benches/lane.py --front GAIN,WEIGHT --corner C` gives the eye at the slicer input over 127 bits:
+The VGA's range moved down, so the lane's gain codes no longer suited it. The lane now runs gain code 31 at every corner with weights 44, 56, 44, 62 and 44 (tt_25c, ss_105c, ss_m20c, ff_105c, ff_m20c), which give 300, 150, 423, 141 and 296 mVppd of eye at 0.68, 0.57, 0.67, 0.68 and 0.78 UI on the final cells. The table below is from the runs before the front end and mix were merged. `python3 benches/lane.py --front GAIN,WEIGHT --corner C` gives the eye at the slicer input over 127 bits:
 
 | Corner | Old VGA, lane codes | New VGA, lane codes | New VGA, gain 31 and lane weight | Best found with the new VGA |
 |---|---|---|---|---|
