@@ -64,11 +64,13 @@ def photocurrent(bits, start, swing):
 
 
 def front():
-    ports = ["pad", "iref", *lane.code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
+    ports = ["pad", "iref", *lane.code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
+             "ibias_slope", "ibias_ladder", "vdd", "0"]
     return "\n".join([
         "xfront " + " ".join(ports) + " rx_front",
         "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
-        "xload ctle_outp ctle_outn ck0 ck180 en_eq vdd 0 ctle_load",
+        "xload ctle_outp ctle_outn ck0 ck180 ck_word ibias_slope ibias_ladder en_eq vdd 0 ctle_load",
+        lane.word_clock(),
         "cw_ck0 ck0 0 {0.15f*wire_scale}",
         "cw_ck180 ck180 0 {0.15f*wire_scale}",
     ])

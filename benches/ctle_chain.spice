@@ -43,8 +43,8 @@ xctle vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight
 
 * Slicer clocks held low (reset), their SR latches started on one side
 xck vss vdd vdd ck_low INVx1_ASAP7_75t_R
-xload outp outn ck_low ck_low en vdd vss ctle_load
-.nodeset v(xload.d0)=0 v(xload.d0b)=0.6 v(xload.d180)=0 v(xload.d180b)=0.6 v(xload.lq)=0 v(xload.lqb)=0.6
+xload outp outn ck_low ck_low ck_low ibias_slope ibias_ladder en vdd vss ctle_load
+.nodeset v(xload.d0)=0 v(xload.d0b)=0.6 v(xload.d180)=0 v(xload.d180b)=0.6 v(xload.lv)=0 v(xload.lvb)=0.6
 
 * wire loads between blocks
 cw_vgap vga_outp vss {0.15f*wire_scale}

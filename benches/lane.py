@@ -43,7 +43,8 @@ GUESS_APERTURE = 6e-12
 SEARCH_REACH = 0.6 * UNIT
 SEARCH_STEPS = 5
 
-LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
+LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "level_slicer", "ref_ladder",
+          "slope_det", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
 DRIVER = "INVx1_ASAP7_75t_R"
 
@@ -56,6 +57,10 @@ CODES = {
     "ff_105c": {"offset": 56, "gain": 31, "weight": 62},
     "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
+# The slope detector's reference code at 16 Gb/s, one code at every corner
+SREF = 0
+WORD = 16 * CLOCK
+
 TRIM_NODE = "xafe.xfront.xs2d.trim"
 FRONT_TRIM_NODE = "xafe.xs2d.trim"
 
@@ -72,7 +77,8 @@ def drivers(codes, vdd_node="vdrv"):
     """Kit inverters that drive every static code; a driver's input is tied to the opposite rail."""
     lines = ["* static codes"]
     pins = [("offset_code", codes["offset"], 7), ("gain", codes["gain"], 5), ("weight", codes["weight"], 6),
-            ("trim_even", codes.get("trim_even", 0), 5), ("trim_odd", codes.get("trim_odd", 0), 5)]
+            ("trim_even", codes.get("trim_even", 0), 5), ("trim_odd", codes.get("trim_odd", 0), 5),
+            ("sref", codes.get("sref", SREF), 4)]
     for name, value, width in pins:
         for position, bit in zip(reversed(range(width)), bits_of(value, width)):
             tie = "0" if bit else vdd_node
@@ -151,13 +157,20 @@ def trim_ports(side):
     return [f"trim_{side}{n}" for n in reversed(range(5))]
 
 
+def sref_ports():
+    return [f"sref{n}" for n in reversed(range(4))]
+
+
 def afe_instance():
-    ports = ["pad", "iref", "ckp", "ckn", *code_ports(), *trim_ports("even"), *trim_ports("odd")]
+    ports = ["pad", "iref", "ckp", "ckn", *code_ports(), *trim_ports("even"), *trim_ports("odd"), *sref_ports()]
     ports += ["en_bias", "en_fe", "en_eq", "en_clk", "hold"]
-    ports += [f"data{n}" for n in reversed(range(8))] + ["clk_2g", "clk_500m", "vdd", "0"]
+    ports += [f"data{n}" for n in reversed(range(8))] + [f"level{n}" for n in reversed(range(4))]
+    ports += ["up", "clk_2g", "clk_500m", "vdd", "0"]
     return "\n".join([
         "xafe " + " ".join(ports) + " rx_afe",
         *(f"cl_data{n} data{n} 0 2f" for n in range(8)),
+        *(f"cl_level{n} level{n} 0 2f" for n in range(4)),
+        "cl_up up 0 2f",
         "cl_clk2g clk_2g 0 5f",
         "cl_clk500m clk_500m 0 5f",
     ])
@@ -172,10 +185,26 @@ def slicers(prefix=""):
     ])
 
 
+def detector(ck_word="ck_word"):
+    """The references, the level slicer and the slope detector on ctle_outp and ctle_outn, as rx_afe has them."""
+    return "\n".join([
+        "xladder ibias_ladder vhp vhn vlp vln refp refn en_eq vdd 0 ref_ladder",
+        "xlevel ctle_outp ctle_outn refp refn ck0 lv lvb en_clk vdd 0 level_slicer",
+        f"xslope ctle_outp ctle_outn vhp vhn vlp vln {ck_word} " + " ".join(sref_ports()) + " up en_eq ibias_slope vdd 0 slope_det",
+    ])
+
+
+def word_clock():
+    """ck_word for runs without the demux: 500 MHz from the bench, low through the operating point."""
+    period = f"{WORD:.6e}"
+    return f"vck_word ck_word 0 pulse(0 {{vdd}} {WORD / 2:.6e} 20p 20p {WORD / 2 - 20e-12:.6e} {period})"
+
+
 def front_instance():
-    """The analog path with the clock buffer and both slicers, but no demux: the short run for the sampling phase."""
-    front = ["pad", "iref", *code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn", "vdd", "0"]
-    return "\n".join(["xafe " + " ".join(front) + " rx_front", slicers()])
+    """The analog path with the clock buffer, both slicers and the detector, but no demux: the short run for the sampling phase."""
+    front = ["pad", "iref", *code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
+             "ibias_slope", "ibias_ladder", "vdd", "0"]
+    return "\n".join(["xafe " + " ".join(front) + " rx_front", slicers(), detector(), word_clock()])
 
 
 class Setup:
@@ -259,7 +288,8 @@ def settle(setup, codes):
 def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole=True):
     if whole:
         probes = ["v(xafe.ctle_outp)", "v(xafe.ctle_outn)", "v(xafe.xfront.s2d_outp)", "v(xafe.xfront.s2d_outn)",
-                  "v(xafe.ck0)", "v(clk_2g)", "v(pad)", *(f"v(data{n})" for n in range(8)), "i(vsup)"]
+                  "v(xafe.ck0)", "v(clk_2g)", "v(clk_500m)", "v(pad)", *(f"v(data{n})" for n in range(8)),
+                  *(f"v(level{n})" for n in range(4)), "v(up)", "i(vsup)"]
         instance, trim_node = afe_instance(), TRIM_NODE
     else:
         probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
@@ -439,6 +469,28 @@ def compare_bits(received, sent, first, count, lags):
     return errors, int(counted.sum()), lag
 
 
+def detector_decisions(wave, vdd, word_edges, received, start, stop):
+    """Counts of the level bits and slope decisions that the demux and the detector gave while the bits were counted.
+
+    level[k] is paired with data[2k], the ck0 bit of the same word, and a level bit can only be set on a 1.
+    up is read at each rising edge of clk_500m, where the logic takes it.
+    """
+    level, _ = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(level{n})"] for n in range(4)],
+                                  vdd / 2, word_edges[0] - 1e-13, word_edges[-1] + 1e-13)
+    inside = (word_edges > start) & (word_edges < stop)
+    level = level.reshape(-1, 4)[: inside.size][inside]
+    data = np.asarray(received).reshape(-1, 8)[: inside.size][inside][:, 0::2]
+    words = waves.rising_edges(wave["time"], wave["v(clk_500m)"], vdd / 2, start, stop)
+    up = np.interp(words, wave["time"], wave["v(up)"]) > vdd / 2
+    return {
+        "level_bits": int(level.size),
+        "level_ones": int(level.sum()),
+        "level_on_zero": int(np.count_nonzero(level & (data == 0))),
+        "slope_words": int(words.size),
+        "slope_up_words": int(up.sum()),
+    }
+
+
 def causal_lags(first_edge, bit_zero):
     """Lags that let the first sampled word carry a bit sent at most 126 bits before it."""
     newest = int(math.floor((first_edge - bit_zero) / UNIT))
@@ -472,6 +524,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
     lags = causal_lags(edges[0], SETTLE + delay)
     errors, compared, lag = compare_bits(received, bits, PREAMBLE, counted, lags)
+    seen = detector_decisions(wave, setup.vdd, edges, received, first, first + counted * UNIT)
     active = average_power(wave["time"], wave["i(vsup)"], setup.vdd, first, first + counted * UNIT)
     idle = average_power(wave["time"], wave["i(vsup)"], setup.vdd, idle_at + 1.2e-9, tstop)
     quiet = wave["time"] > idle_at + 1.2e-9
@@ -499,6 +552,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "probe_eye_width_ui": search["eye_width_probe_ui"],
         "clock_buffer_delay_ps": search["buffer_delay_ps"],
         "replays": search["replays"],
+        **seen,
         "cpu_seconds": clock.process_time() - started + children_cpu(),
     }
 

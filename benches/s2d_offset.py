@@ -82,7 +82,7 @@ def front(code, gain, weight, hold):
     lines.append(f"xd_hold 0 vdrv holdb hold {DRIVER}")
     ports = ["pad", "iref", *(f"offset_code{n}" for n in reversed(range(7))), *(f"gain{n}" for n in reversed(range(5))),
              *(f"weight{n}" for n in reversed(range(6))), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
-             "vdd", "0"]
+             "ibias_slope", "ibias_ladder", "vdd", "0"]
     trims = lambda side: " ".join(f"trim_{side}{n}" for n in reversed(range(5)))
     lines += ["xfront " + " ".join(ports) + " rx_front",
               "vckp ckp 0 0", "vckn ckn 0 0",

@@ -14,7 +14,7 @@ xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2
 xvga inp inn outp outn gain4 gain3 gain2 gain1 gain0 en ibias_vga vdd vss vga
 xctle outp outn ctlep ctlen weight5 weight4 weight3 weight2 weight1 weight0 en
 + ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix vdd vss ctle
-xload ctlep ctlen vss vss en vdd vss ctle_load
+xload ctlep ctlen vss vss vss ibias_slope ibias_ladder en vdd vss ctle_load
 cwip inp vss {0.15f*wire_scale}
 cwin inn vss {0.15f*wire_scale}
 cwvp outp vss {0.15f*wire_scale}

@@ -5,22 +5,29 @@
 + weight5 weight4 weight3 weight2 weight1 weight0
 + trim_even4 trim_even3 trim_even2 trim_even1 trim_even0
 + trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0
++ sref3 sref2 sref1 sref0
 + en_bias en_fe en_eq en_clk hold
-+ data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss
++ data7 data6 data5 data4 data3 data2 data1 data0 level3 level2 level1 level0 up clk_2g clk_500m vdd vss
 
 xfront in iref
 + offset_code6 offset_code5 offset_code4 offset_code3 offset_code2 offset_code1 offset_code0
 + gain4 gain3 gain2 gain1 gain0
 + weight5 weight4 weight3 weight2 weight1 weight0
-+ en_bias en_fe en_eq hold ctle_outp ctle_outn vdd vss rx_front
++ en_bias en_fe en_eq hold ctle_outp ctle_outn ibias_slope ibias_ladder vdd vss rx_front
 
 * clocks and slicers
 xclk ckp ckn ck0 ck180 ckdiv en_clk vdd vss clkbuf
 xeven ctle_outp ctle_outn ck0 d0 d0b trim_even4 trim_even3 trim_even2 trim_even1 trim_even0 vdd vss slicer
 xodd ctle_outp ctle_outn ck180 d180 d180b trim_odd4 trim_odd3 trim_odd2 trim_odd1 trim_odd0 vdd vss slicer
 
-* demux
-xdemux d0 d180 ckdiv en_clk data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss demux28
+* level slicer, window and level references, slope detector
+xladder ibias_ladder vhp vhn vlp vln refp refn en_eq vdd vss ref_ladder
+xlevel ctle_outp ctle_outn refp refn ck0 lv lvb en_clk vdd vss level_slicer
+xslope ctle_outp ctle_outn vhp vhn vlp vln ck_word sref3 sref2 sref1 sref0 up en_eq ibias_slope vdd vss slope_det
+
+* demux, with the level bits beside the ck0 data bits
+xdemux d0 d180 lv ckdiv en_clk data7 data6 data5 data4 data3 data2 data1 data0 level3 level2 level1 level0
++ clk_2g clk_500m ck_word vdd vss demux28
 
 * wire loads between blocks
 cw_ctlep ctle_outp vss {0.15f*wire_scale}
@@ -32,6 +39,17 @@ cw_d0 d0 vss {0.15f*wire_scale}
 cw_d0b d0b vss {0.15f*wire_scale}
 cw_d180 d180 vss {0.15f*wire_scale}
 cw_d180b d180b vss {0.15f*wire_scale}
+cw_lv lv vss {0.15f*wire_scale}
+cw_lvb lvb vss {0.15f*wire_scale}
+cw_vhp vhp vss {0.15f*wire_scale}
+cw_vhn vhn vss {0.15f*wire_scale}
+cw_vlp vlp vss {0.15f*wire_scale}
+cw_vln vln vss {0.15f*wire_scale}
+cw_refp refp vss {0.15f*wire_scale}
+cw_refn refn vss {0.15f*wire_scale}
+cw_ck_word ck_word vss {0.15f*wire_scale}
+cw_ibias_slope ibias_slope vss {0.15f*wire_scale}
+cw_ibias_ladder ibias_ladder vss {0.15f*wire_scale}
 .ends rx_afe
 
 * Analog path, TIA input to the slicer inputs
@@ -39,10 +57,11 @@ cw_d180b d180b vss {0.15f*wire_scale}
 + offset_code6 offset_code5 offset_code4 offset_code3 offset_code2 offset_code1 offset_code0
 + gain4 gain3 gain2 gain1 gain0
 + weight5 weight4 weight3 weight2 weight1 weight0
-+ en_bias en_fe en_eq hold ctle_outp ctle_outn vdd vss
++ en_bias en_fe en_eq hold ctle_outp ctle_outn ibias_slope ibias_ladder vdd vss
 
 * bias
-xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix en_bias vdd vss bias
+xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix ibias_slope ibias_ladder
++ en_bias vdd vss bias
 
 * front end
 xtia in tia_out en_fe vdd vss tia

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Slope detector decisions on the transistor analog path, under-, near- and over-equalised."""
+
+import argparse
+import os
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lane  # noqa: E402
+from rx import prbs, spice, wave as waves  # noqa: E402
+
+# weight codes: none, the lane's own, all boost
+UNDER = 0
+OVER = 63
+SETTLE_WORDS = 4
+COUNTED_WORDS = 6
+
+
+def weights(corner):
+    return {"under": UNDER, "near": lane.CODES[corner]["weight"], "over": OVER}
+
+
+def run(setup, codes, name):
+    """Up decisions of the slope detector on the analog path, read at the rising edges of ck_word."""
+    words = SETTLE_WORDS + COUNTED_WORDS
+    tstop = lane.SETTLE + (words + 0.25) * lane.WORD
+    count = int(np.ceil((tstop - lane.SETTLE) / lane.UNIT)) + 1
+    bits = prbs.prbs(7, count)
+    probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck_word)", "v(up)"]
+    table = setup.folder / f"{name}.txt"
+    body = "\n".join([
+        lane.common(codes, lane.front_instance()), lane.photocurrent(bits, lane.SETTLE), lane.clock_sources(0.0),
+        lane.enables(None), f".ic v({lane.FRONT_TRIM_NODE})={codes['trim']:.6g}",
+        *lane.tran_lines(tstop, probes, table),
+    ])
+    spice.run(setup.deck(name, body))
+    wave = lane.read_table(table, probes, tstop, name)
+    edges = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2,
+                               lane.SETTLE + (SETTLE_WORDS - 0.5) * lane.WORD)
+    if edges.size != COUNTED_WORDS:
+        raise lane.LaneError(f"{name}: {edges.size} word edges counted, {COUNTED_WORDS} expected")
+    # up is read half a word after the edge that decided it
+    up = np.interp(edges + lane.WORD / 2, wave["time"], wave["v(up)"]) > setup.vdd / 2
+    diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
+    counted = wave["time"] > lane.SETTLE + SETTLE_WORDS * lane.WORD - lane.WORD / 2
+    grid = np.arange(wave["time"][counted][0], wave["time"][-1], 0.5e-12)
+    inside = np.abs(np.interp(grid, wave["time"], diff)) < 0.075
+    return int(up.sum()), float(inside.mean())
+
+
+def sign(corner, folder, signoff):
+    setup = lane.Setup(corner, folder, signoff)
+    codes = dict(lane.CODES[corner])
+    codes["trim"] = lane.settle(setup, codes)
+    cases = weights(corner)
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        found = dict(zip(cases, pool.map(lambda item: run(setup, dict(codes, weight=item[1]), item[0]),
+                                         cases.items())))
+    figures = {}
+    for case, (up, share) in found.items():
+        figures[f"up_words_{case}"] = up
+        figures[f"up_share_{case}"] = up / COUNTED_WORDS
+        figures[f"window_share_{case}"] = share
+        figures[f"weight_{case}"] = cases[case]
+    figures["words"] = COUNTED_WORDS
+    figures["sign_flips"] = int(found["under"][0] > COUNTED_WORDS / 2 and found["over"][0] < COUNTED_WORDS / 2)
+    figures["sref"] = lane.SREF
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
+    folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "slope_sign" / corner)
+    started = clock.time()
+    try:
+        figures = sign(corner, folder, args.signoff)
+    except (spice.SimulationError, lane.LaneError, OSError, ValueError) as error:
+        print(f"slope_sign failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    figures["wall_seconds"] = clock.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
