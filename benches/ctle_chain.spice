@@ -16,7 +16,7 @@
 
 * reference current and bias cell
 Iref vdd iref {0.35/(17.5k*rscale)}
-xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix en vdd vss bias
+xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix ibias_slope ibias_ladder en vdd vss bias
 Ns2d ibias_s2d ibias_s2d vss vss nmos_lvt l=21n nfin=5 asej='8.91e-16*5 ' adej='8.91e-16*5 ' psej='9.3e-8*5 ' pdej='9.3e-8*5 '
 
 * s2d-like source impedance

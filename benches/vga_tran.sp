@@ -8,7 +8,7 @@ vga_tran: VGA at 16 Gb/s PRBS7, s2d source impedance, bias cell, CTLE load
 rsp sp inp {800*rscale}
 rsn sn inn {800*rscale}
 iref vdd iref {0.35/(17.5k*rscale)}
-xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix one vdd vss bias
+xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix ibias_slope ibias_ladder one vdd vss bias
 xvga inp inn outp outn gain4 gain3 gain2 gain1 gain0 en ibias_vga vddvga vss vga
 xctle outp outn ctlep ctlen weight5 weight4 weight3 weight2 weight1 weight0 one
 + ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix vdd vss ctle

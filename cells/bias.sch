@@ -13,9 +13,11 @@ C {opin.sym} -600 80 0 0 {name=p5 lab=ibias_flat2}
 C {opin.sym} -600 100 0 0 {name=p6 lab=ibias_boost1}
 C {opin.sym} -600 120 0 0 {name=p7 lab=ibias_boost2}
 C {opin.sym} -600 140 0 0 {name=p8 lab=ibias_mix}
-C {ipin.sym} -600 160 0 0 {name=p9 lab=en}
-C {iopin.sym} -600 180 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -600 200 0 0 {name=p11 lab=vss}
+C {opin.sym} -600 160 0 0 {name=p12 lab=ibias_slope}
+C {opin.sym} -600 180 0 0 {name=p13 lab=ibias_ladder}
+C {ipin.sym} -600 200 0 0 {name=p9 lab=en}
+C {iopin.sym} -600 220 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -600 240 0 0 {name=p11 lab=vss}
 T {reference and its copies} -20 -130 0 0 0.3 0.3 {}
 C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
@@ -163,6 +165,30 @@ C {lab_pin.sym} 380 1400 0 0 {name=l94 lab=pcas}
 C {lab_pin.sym} 420 1430 0 0 {name=l95 lab=ibias_mix}
 C {lab_pin.sym} 420 1400 0 0 {name=l96 lab=vdd}
 T {matches M7, holds 20 uA from 0.2 to 0.45 V} 440 1330 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1400 0 0 {name=N25 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 820 1370 0 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 780 1400 0 0 {name=l136 lab=pgate}
+C {lab_pin.sym} 820 1430 0 0 {name=l137 lab=mid_slope}
+C {lab_pin.sym} 820 1400 0 0 {name=l138 lab=vdd}
+T {matches M6} 840 1330 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1400 0 0 {name=N26 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1220 1370 0 0 {name=l139 lab=mid_slope}
+C {lab_pin.sym} 1180 1400 0 0 {name=l140 lab=pcas}
+C {lab_pin.sym} 1220 1430 0 0 {name=l141 lab=ibias_slope}
+C {lab_pin.sym} 1220 1400 0 0 {name=l142 lab=vdd}
+T {matches M7, holds 20 uA from 0.2 to 0.45 V} 1240 1330 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 1400 0 0 {name=N27 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1620 1370 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 1580 1400 0 0 {name=l144 lab=pgate}
+C {lab_pin.sym} 1620 1430 0 0 {name=l145 lab=mid_ladder}
+C {lab_pin.sym} 1620 1400 0 0 {name=l146 lab=vdd}
+T {matches M6} 1640 1330 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 1400 0 0 {name=N28 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 2020 1370 0 0 {name=l147 lab=mid_ladder}
+C {lab_pin.sym} 1980 1400 0 0 {name=l148 lab=pcas}
+C {lab_pin.sym} 2020 1430 0 0 {name=l149 lab=ibias_ladder}
+C {lab_pin.sym} 2020 1400 0 0 {name=l150 lab=vdd}
+T {matches M7; the ladder's stacked diode holds this pin near 0.48 V} 2040 1330 0 0 0.2 0.2 {}
 T {wire loads} -20 1670 0 0 0.3 0.3 {}
 C {capa.sym} 0 1800 0 0 {name=CW1 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 0 1770 0 0 {name=l97 lab=sinka}
@@ -221,3 +247,15 @@ C {lab_pin.sym} 1120 1990 0 0 {name=l132 lab=vss}
 C {capa.sym} 1280 1960 0 0 {name=CW19 value="\{0.15f*wire_scale\}"}
 C {lab_pin.sym} 1280 1930 0 0 {name=l133 lab=ibias_mix}
 C {lab_pin.sym} 1280 1990 0 0 {name=l134 lab=vss}
+C {capa.sym} 1440 1960 0 0 {name=CW20 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 1440 1930 0 0 {name=l151 lab=mid_slope}
+C {lab_pin.sym} 1440 1990 0 0 {name=l152 lab=vss}
+C {capa.sym} 0 2120 0 0 {name=CW21 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 0 2090 0 0 {name=l153 lab=mid_ladder}
+C {lab_pin.sym} 0 2150 0 0 {name=l154 lab=vss}
+C {capa.sym} 160 2120 0 0 {name=CW22 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 160 2090 0 0 {name=l155 lab=ibias_slope}
+C {lab_pin.sym} 160 2150 0 0 {name=l156 lab=vss}
+C {capa.sym} 320 2120 0 0 {name=CW23 value="\{0.15f*wire_scale\}"}
+C {lab_pin.sym} 320 2090 0 0 {name=l157 lab=ibias_ladder}
+C {lab_pin.sym} 320 2150 0 0 {name=l158 lab=vss}

@@ -42,7 +42,7 @@ cw_d180b d180b vss {0.15f*wire_scale}
 + en_bias en_fe en_eq hold ctle_outp ctle_outn vdd vss
 
 * bias
-xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix en_bias vdd vss bias
+xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix ibias_slope ibias_ladder en_bias vdd vss bias
 
 * front end
 xtia in tia_out en_fe vdd vss tia
