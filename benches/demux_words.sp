@@ -19,58 +19,87 @@ ven_b en_b 0 pwl(0 0 7.5n 0 7.52n {vdd})
 xen vss vdd en_b en INVx1_ASAP7_75t_R
 xzero vss vdd vdd zero INVx1_ASAP7_75t_R
 
-* PRBS7 from the all-ones state, 150 mVppd, 15 ps edges on the clock crossings at the sources.
-* It reaches the slicers through the CTLE's 420 Ohm loads.
+* PRBS7 from the all-ones state on four levels with 15 ps edges on the clock crossings at the
+* sources. data is the sign, and a bit is at +-225 mV where the PRBS7 64 bits later is a 1, so
+* the level bits follow a pattern of their own. It reaches the slicers through the CTLE's
+* 420 Ohm loads.
+* begin generated sources
+* written by tools/demux_words_pwl.py: 136 bits, +-75 and +-225 mV differential
 vdatap datap common_p pwl(
-+ 0.000p -0.075 475.000p -0.075 493.750p +0.075 537.500p +0.075 556.250p -0.075 850.000p -0.075
-+ 868.750p +0.075 975.000p +0.075 993.750p -0.075 1225.000p -0.075 1243.750p +0.075 1287.500p +0.075
-+ 1306.250p -0.075 1350.000p -0.075 1368.750p +0.075 1412.500p +0.075 1431.250p -0.075 1600.000p -0.075
-+ 1618.750p +0.075 1850.000p +0.075 1868.750p -0.075 1975.000p -0.075 1993.750p +0.075 2037.500p +0.075
-+ 2056.250p -0.075 2225.000p -0.075 2243.750p +0.075 2287.500p +0.075 2306.250p -0.075 2350.000p -0.075
-+ 2368.750p +0.075 2475.000p +0.075 2493.750p -0.075 2600.000p -0.075 2618.750p +0.075 2787.500p +0.075
-+ 2806.250p -0.075 2850.000p -0.075 2868.750p +0.075 2912.500p +0.075 2931.250p -0.075 2975.000p -0.075
-+ 2993.750p +0.075 3037.500p +0.075 3056.250p -0.075 3162.500p -0.075 3181.250p +0.075 3475.000p +0.075
-+ 3493.750p -0.075 3537.500p -0.075 3556.250p +0.075 3600.000p +0.075 3618.750p -0.075 3850.000p -0.075
-+ 3868.750p +0.075 4037.500p +0.075 4056.250p -0.075 4225.000p -0.075 4243.750p +0.075 4287.500p +0.075
-+ 4306.250p -0.075 4412.500p -0.075 4431.250p +0.075 4475.000p +0.075 4493.750p -0.075 4600.000p -0.075
-+ 4618.750p +0.075 4725.000p +0.075 4743.750p -0.075 4787.500p -0.075 4806.250p +0.075 4912.500p +0.075
-+ 4931.250p -0.075 4975.000p -0.075 4993.750p +0.075 5037.500p +0.075 5056.250p -0.075 5100.000p -0.075
-+ 5118.750p +0.075 5225.000p +0.075 5243.750p -0.075 5287.500p -0.075 5306.250p +0.075 5537.500p +0.075
-+ 5556.250p -0.075 5600.000p -0.075 5618.750p +0.075 5725.000p +0.075 5743.750p -0.075 5912.500p -0.075
-+ 5931.250p +0.075 6037.500p +0.075 6056.250p -0.075 6100.000p -0.075 6118.750p +0.075 6162.500p +0.075
-+ 6181.250p -0.075 6287.500p -0.075 6306.250p +0.075 6350.000p +0.075 6368.750p -0.075 6412.500p -0.075
-+ 6431.250p +0.075 6600.000p +0.075 6618.750p -0.075 6662.500p -0.075 6681.250p +0.075 6850.000p +0.075
-+ 6868.750p -0.075 6975.000p -0.075 6993.750p +0.075 7100.000p +0.075 7118.750p -0.075 7225.000p -0.075
-+ 7243.750p +0.075 7287.500p +0.075 7306.250p -0.075 7350.000p -0.075 7368.750p +0.075 7412.500p +0.075
-+ 7431.250p -0.075 7475.000p -0.075 7493.750p +0.075 7537.500p +0.075 7556.250p -0.075 7600.000p -0.075
-+ 7618.750p +0.075 8037.500p +0.075 8056.250p -0.075 8412.500p -0.075 8431.250p +0.075 8475.000p +0.075
-+ 8493.750p -0.075
++ 0.000p -0.0375 225.000p -0.0375 243.750p -0.1125 287.500p -0.1125 306.250p -0.0375 412.500p -0.0375
++ 431.250p -0.1125 475.000p -0.1125 493.750p +0.0375 537.500p +0.0375 556.250p -0.0375 600.000p -0.0375
++ 618.750p -0.1125 725.000p -0.1125 743.750p -0.0375 787.500p -0.0375 806.250p -0.1125 850.000p -0.1125
++ 868.750p +0.1125 912.500p +0.1125 931.250p +0.0375 975.000p +0.0375 993.750p -0.1125 1037.500p -0.1125
++ 1056.250p -0.0375 1100.000p -0.0375 1118.750p -0.1125 1225.000p -0.1125 1243.750p +0.0375 1287.500p +0.0375
++ 1306.250p -0.1125 1350.000p -0.1125 1368.750p +0.1125 1412.500p +0.1125 1431.250p -0.1125 1537.500p -0.1125
++ 1556.250p -0.0375 1600.000p -0.0375 1618.750p +0.1125 1725.000p +0.1125 1743.750p +0.0375 1850.000p +0.0375
++ 1868.750p -0.0375 1912.500p -0.0375 1931.250p -0.1125 1975.000p -0.1125 1993.750p +0.1125 2037.500p +0.1125
++ 2056.250p -0.0375 2100.000p -0.0375 2118.750p -0.1125 2162.500p -0.1125 2181.250p -0.0375 2225.000p -0.0375
++ 2243.750p +0.0375 2287.500p +0.0375 2306.250p -0.1125 2350.000p -0.1125 2368.750p +0.0375 2412.500p +0.0375
++ 2431.250p +0.1125 2475.000p +0.1125 2493.750p -0.1125 2600.000p -0.1125 2618.750p +0.0375 2662.500p +0.0375
++ 2681.250p +0.1125 2787.500p +0.1125 2806.250p -0.1125 2850.000p -0.1125 2868.750p +0.0375 2912.500p +0.0375
++ 2931.250p -0.0375 2975.000p -0.0375 2993.750p +0.1125 3037.500p +0.1125 3056.250p -0.1125 3100.000p -0.1125
++ 3118.750p -0.0375 3162.500p -0.0375 3181.250p +0.0375 3225.000p +0.0375 3243.750p +0.1125 3287.500p +0.1125
++ 3306.250p +0.0375 3350.000p +0.0375 3368.750p +0.1125 3412.500p +0.1125 3431.250p +0.0375 3475.000p +0.0375
++ 3493.750p -0.1125 3537.500p -0.1125 3556.250p +0.0375 3600.000p +0.0375 3618.750p -0.1125 3850.000p -0.1125
++ 3868.750p +0.1125 4037.500p +0.1125 4056.250p -0.0375 4225.000p -0.0375 4243.750p +0.0375 4287.500p +0.0375
++ 4306.250p -0.0375 4412.500p -0.0375 4431.250p +0.1125 4475.000p +0.1125 4493.750p -0.0375 4600.000p -0.0375
++ 4618.750p +0.0375 4725.000p +0.0375 4743.750p -0.0375 4787.500p -0.0375 4806.250p +0.1125 4912.500p +0.1125
++ 4931.250p -0.0375 4975.000p -0.0375 4993.750p +0.0375 5037.500p +0.0375 5056.250p -0.0375 5100.000p -0.0375
++ 5118.750p +0.0375 5162.500p +0.0375 5181.250p +0.1125 5225.000p +0.1125 5243.750p -0.0375 5287.500p -0.0375
++ 5306.250p +0.1125 5350.000p +0.1125 5368.750p +0.0375 5537.500p +0.0375 5556.250p -0.1125 5600.000p -0.1125
++ 5618.750p +0.1125 5725.000p +0.1125 5743.750p -0.1125 5787.500p -0.1125 5806.250p -0.0375 5912.500p -0.0375
++ 5931.250p +0.1125 5975.000p +0.1125 5993.750p +0.0375 6037.500p +0.0375 6056.250p -0.0375 6100.000p -0.0375
++ 6118.750p +0.0375 6162.500p +0.0375 6181.250p -0.1125 6225.000p -0.1125 6243.750p -0.0375 6287.500p -0.0375
++ 6306.250p +0.1125 6350.000p +0.1125 6368.750p -0.1125 6412.500p -0.1125 6431.250p +0.0375 6537.500p +0.0375
++ 6556.250p +0.1125 6600.000p +0.1125 6618.750p -0.1125 6662.500p -0.1125 6681.250p +0.1125 6725.000p +0.1125
++ 6743.750p +0.0375 6787.500p +0.0375 6806.250p +0.1125 6850.000p +0.1125 6868.750p -0.0375 6912.500p -0.0375
++ 6931.250p -0.1125 6975.000p -0.1125 6993.750p +0.0375 7100.000p +0.0375 7118.750p -0.1125 7225.000p -0.1125
++ 7243.750p +0.1125 7287.500p +0.1125 7306.250p -0.1125 7350.000p -0.1125 7368.750p +0.1125 7412.500p +0.1125
++ 7431.250p -0.0375 7475.000p -0.0375 7493.750p +0.1125 7537.500p +0.1125 7556.250p -0.0375 7600.000p -0.0375
++ 7618.750p +0.0375 7787.500p +0.0375 7806.250p +0.1125 7975.000p +0.1125 7993.750p +0.0375 8037.500p +0.0375
++ 8056.250p -0.0375 8162.500p -0.0375 8181.250p -0.1125 8225.000p -0.1125 8243.750p -0.0375 8350.000p -0.0375
++ 8368.750p -0.1125 8412.500p -0.1125 8431.250p +0.0375 8475.000p +0.0375 8493.750p -0.0375 8537.500p -0.0375
++ 8556.250p -0.1125
 + )
 vdatan datan common_n pwl(
-+ 0.000p +0.075 475.000p +0.075 493.750p -0.075 537.500p -0.075 556.250p +0.075 850.000p +0.075
-+ 868.750p -0.075 975.000p -0.075 993.750p +0.075 1225.000p +0.075 1243.750p -0.075 1287.500p -0.075
-+ 1306.250p +0.075 1350.000p +0.075 1368.750p -0.075 1412.500p -0.075 1431.250p +0.075 1600.000p +0.075
-+ 1618.750p -0.075 1850.000p -0.075 1868.750p +0.075 1975.000p +0.075 1993.750p -0.075 2037.500p -0.075
-+ 2056.250p +0.075 2225.000p +0.075 2243.750p -0.075 2287.500p -0.075 2306.250p +0.075 2350.000p +0.075
-+ 2368.750p -0.075 2475.000p -0.075 2493.750p +0.075 2600.000p +0.075 2618.750p -0.075 2787.500p -0.075
-+ 2806.250p +0.075 2850.000p +0.075 2868.750p -0.075 2912.500p -0.075 2931.250p +0.075 2975.000p +0.075
-+ 2993.750p -0.075 3037.500p -0.075 3056.250p +0.075 3162.500p +0.075 3181.250p -0.075 3475.000p -0.075
-+ 3493.750p +0.075 3537.500p +0.075 3556.250p -0.075 3600.000p -0.075 3618.750p +0.075 3850.000p +0.075
-+ 3868.750p -0.075 4037.500p -0.075 4056.250p +0.075 4225.000p +0.075 4243.750p -0.075 4287.500p -0.075
-+ 4306.250p +0.075 4412.500p +0.075 4431.250p -0.075 4475.000p -0.075 4493.750p +0.075 4600.000p +0.075
-+ 4618.750p -0.075 4725.000p -0.075 4743.750p +0.075 4787.500p +0.075 4806.250p -0.075 4912.500p -0.075
-+ 4931.250p +0.075 4975.000p +0.075 4993.750p -0.075 5037.500p -0.075 5056.250p +0.075 5100.000p +0.075
-+ 5118.750p -0.075 5225.000p -0.075 5243.750p +0.075 5287.500p +0.075 5306.250p -0.075 5537.500p -0.075
-+ 5556.250p +0.075 5600.000p +0.075 5618.750p -0.075 5725.000p -0.075 5743.750p +0.075 5912.500p +0.075
-+ 5931.250p -0.075 6037.500p -0.075 6056.250p +0.075 6100.000p +0.075 6118.750p -0.075 6162.500p -0.075
-+ 6181.250p +0.075 6287.500p +0.075 6306.250p -0.075 6350.000p -0.075 6368.750p +0.075 6412.500p +0.075
-+ 6431.250p -0.075 6600.000p -0.075 6618.750p +0.075 6662.500p +0.075 6681.250p -0.075 6850.000p -0.075
-+ 6868.750p +0.075 6975.000p +0.075 6993.750p -0.075 7100.000p -0.075 7118.750p +0.075 7225.000p +0.075
-+ 7243.750p -0.075 7287.500p -0.075 7306.250p +0.075 7350.000p +0.075 7368.750p -0.075 7412.500p -0.075
-+ 7431.250p +0.075 7475.000p +0.075 7493.750p -0.075 7537.500p -0.075 7556.250p +0.075 7600.000p +0.075
-+ 7618.750p -0.075 8037.500p -0.075 8056.250p +0.075 8412.500p +0.075 8431.250p -0.075 8475.000p -0.075
-+ 8493.750p +0.075
++ 0.000p +0.0375 225.000p +0.0375 243.750p +0.1125 287.500p +0.1125 306.250p +0.0375 412.500p +0.0375
++ 431.250p +0.1125 475.000p +0.1125 493.750p -0.0375 537.500p -0.0375 556.250p +0.0375 600.000p +0.0375
++ 618.750p +0.1125 725.000p +0.1125 743.750p +0.0375 787.500p +0.0375 806.250p +0.1125 850.000p +0.1125
++ 868.750p -0.1125 912.500p -0.1125 931.250p -0.0375 975.000p -0.0375 993.750p +0.1125 1037.500p +0.1125
++ 1056.250p +0.0375 1100.000p +0.0375 1118.750p +0.1125 1225.000p +0.1125 1243.750p -0.0375 1287.500p -0.0375
++ 1306.250p +0.1125 1350.000p +0.1125 1368.750p -0.1125 1412.500p -0.1125 1431.250p +0.1125 1537.500p +0.1125
++ 1556.250p +0.0375 1600.000p +0.0375 1618.750p -0.1125 1725.000p -0.1125 1743.750p -0.0375 1850.000p -0.0375
++ 1868.750p +0.0375 1912.500p +0.0375 1931.250p +0.1125 1975.000p +0.1125 1993.750p -0.1125 2037.500p -0.1125
++ 2056.250p +0.0375 2100.000p +0.0375 2118.750p +0.1125 2162.500p +0.1125 2181.250p +0.0375 2225.000p +0.0375
++ 2243.750p -0.0375 2287.500p -0.0375 2306.250p +0.1125 2350.000p +0.1125 2368.750p -0.0375 2412.500p -0.0375
++ 2431.250p -0.1125 2475.000p -0.1125 2493.750p +0.1125 2600.000p +0.1125 2618.750p -0.0375 2662.500p -0.0375
++ 2681.250p -0.1125 2787.500p -0.1125 2806.250p +0.1125 2850.000p +0.1125 2868.750p -0.0375 2912.500p -0.0375
++ 2931.250p +0.0375 2975.000p +0.0375 2993.750p -0.1125 3037.500p -0.1125 3056.250p +0.1125 3100.000p +0.1125
++ 3118.750p +0.0375 3162.500p +0.0375 3181.250p -0.0375 3225.000p -0.0375 3243.750p -0.1125 3287.500p -0.1125
++ 3306.250p -0.0375 3350.000p -0.0375 3368.750p -0.1125 3412.500p -0.1125 3431.250p -0.0375 3475.000p -0.0375
++ 3493.750p +0.1125 3537.500p +0.1125 3556.250p -0.0375 3600.000p -0.0375 3618.750p +0.1125 3850.000p +0.1125
++ 3868.750p -0.1125 4037.500p -0.1125 4056.250p +0.0375 4225.000p +0.0375 4243.750p -0.0375 4287.500p -0.0375
++ 4306.250p +0.0375 4412.500p +0.0375 4431.250p -0.1125 4475.000p -0.1125 4493.750p +0.0375 4600.000p +0.0375
++ 4618.750p -0.0375 4725.000p -0.0375 4743.750p +0.0375 4787.500p +0.0375 4806.250p -0.1125 4912.500p -0.1125
++ 4931.250p +0.0375 4975.000p +0.0375 4993.750p -0.0375 5037.500p -0.0375 5056.250p +0.0375 5100.000p +0.0375
++ 5118.750p -0.0375 5162.500p -0.0375 5181.250p -0.1125 5225.000p -0.1125 5243.750p +0.0375 5287.500p +0.0375
++ 5306.250p -0.1125 5350.000p -0.1125 5368.750p -0.0375 5537.500p -0.0375 5556.250p +0.1125 5600.000p +0.1125
++ 5618.750p -0.1125 5725.000p -0.1125 5743.750p +0.1125 5787.500p +0.1125 5806.250p +0.0375 5912.500p +0.0375
++ 5931.250p -0.1125 5975.000p -0.1125 5993.750p -0.0375 6037.500p -0.0375 6056.250p +0.0375 6100.000p +0.0375
++ 6118.750p -0.0375 6162.500p -0.0375 6181.250p +0.1125 6225.000p +0.1125 6243.750p +0.0375 6287.500p +0.0375
++ 6306.250p -0.1125 6350.000p -0.1125 6368.750p +0.1125 6412.500p +0.1125 6431.250p -0.0375 6537.500p -0.0375
++ 6556.250p -0.1125 6600.000p -0.1125 6618.750p +0.1125 6662.500p +0.1125 6681.250p -0.1125 6725.000p -0.1125
++ 6743.750p -0.0375 6787.500p -0.0375 6806.250p -0.1125 6850.000p -0.1125 6868.750p +0.0375 6912.500p +0.0375
++ 6931.250p +0.1125 6975.000p +0.1125 6993.750p -0.0375 7100.000p -0.0375 7118.750p +0.1125 7225.000p +0.1125
++ 7243.750p -0.1125 7287.500p -0.1125 7306.250p +0.1125 7350.000p +0.1125 7368.750p -0.1125 7412.500p -0.1125
++ 7431.250p +0.0375 7475.000p +0.0375 7493.750p -0.1125 7537.500p -0.1125 7556.250p +0.0375 7600.000p +0.0375
++ 7618.750p -0.0375 7787.500p -0.0375 7806.250p -0.1125 7975.000p -0.1125 7993.750p -0.0375 8037.500p -0.0375
++ 8056.250p +0.0375 8162.500p +0.0375 8181.250p +0.1125 8225.000p +0.1125 8243.750p +0.0375 8350.000p +0.0375
++ 8368.750p +0.1125 8412.500p +0.1125 8431.250p -0.0375 8475.000p -0.0375 8493.750p +0.0375 8537.500p +0.0375
++ 8556.250p +0.1125
 + )
+* end generated sources
 vcommon_p common_p 0 {vcm}
 vcommon_n common_n 0 {vcm}
 rctlep datap inp {420*rscale}
@@ -78,18 +107,26 @@ rctlen datan inn {420*rscale}
 cw_inp inp 0 {0.15f*wire_scale}
 cw_inn inn 0 {0.15f*wire_scale}
 
-* clock buffer and slicers; a third slicer on ck0 stands in for the level slicer's load
+* Level target from ideal sources 75 mV either side of the CTLE output common mode, where the
+* reference ladder will sit
+vrefp refp 0 {vcm+0.075}
+vrefn refn 0 {vcm-0.075}
+
+* clock buffer, data slicers and the level slicer
 xbuf ckp ckn ck0 ck180 ckdiv en supply_clock vss clkbuf
 xeven inp inn ck0 d0 d0b zero zero zero zero zero supply_slicer vss slicer
 xodd inp inn ck180 d180 d180b zero zero zero zero zero supply_slicer vss slicer
-xlevel inp inn ck0 level levelb zero zero zero zero zero supply_slicer vss slicer
+xlevel inp inn refp refn ck0 lv lvb en supply_slicer vss level_slicer
 cw_ck0 ck0 0 {0.15f*wire_scale}
 cw_ck180 ck180 0 {0.15f*wire_scale}
 cw_ckdiv ckdiv 0 {0.15f*wire_scale}
 cw_d0 d0 0 {0.15f*wire_scale}
 cw_d180 d180 0 {0.15f*wire_scale}
+cw_lv lv 0 {0.15f*wire_scale}
+cw_lvb lvb 0 {0.15f*wire_scale}
 
-x1 d0 d180 ckdiv en data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m supply_demux vss demux28
+x1 d0 d180 lv ckdiv en data7 data6 data5 data4 data3 data2 data1 data0
++ level3 level2 level1 level0 clk_2g clk_500m ck_word supply_demux vss demux28
 
 * next stage: logic input pins
 xl0 vss vdd data0 l0 INVx1_ASAP7_75t_R
@@ -102,11 +139,16 @@ xl6 vss vdd data6 l6 INVx1_ASAP7_75t_R
 xl7 vss vdd data7 l7 INVx1_ASAP7_75t_R
 xl2g vss vdd clk_2g l2g INVx1_ASAP7_75t_R
 xl500m vss vdd clk_500m l500m INVx1_ASAP7_75t_R
+xlevel0 vss vdd level0 m0 INVx1_ASAP7_75t_R
+xlevel1 vss vdd level1 m1 INVx1_ASAP7_75t_R
+xlevel2 vss vdd level2 m2 INVx1_ASAP7_75t_R
+xlevel3 vss vdd level3 m3 INVx1_ASAP7_75t_R
+xckword vss vdd ck_word mword INVx1_ASAP7_75t_R
 vground vss 0 0
 
 * Start from zero as at power-up, with the slicers' latches set, because their operating point
 * is metastable.
-.ic v(d0)=0 v(d0b)={vdd} v(d180)=0 v(d180b)={vdd} v(level)=0 v(levelb)={vdd}
+.ic v(d0)=0 v(d0b)={vdd} v(d180)=0 v(d180b)={vdd} v(lv)=0 v(lvb)={vdd}
 
 .control
 tran 1p 10n 0 2p uic
@@ -126,6 +168,15 @@ while b < 136
   let b = b + 1
 end
 
+* level bits: a 1 is a bit at +225 mV
+let level_pattern = vector(136)*0
+let b = 0
+while b < 136
+  let shifted = (b + 64) % 127
+  let level_pattern[b] = pattern[b]*pattern[shifted]
+  let b = b + 1
+end
+
 * words at clk_2g rising edges from 2 ns to 7.5 ns
 let words = 0
 let word_errors = 0
@@ -134,6 +185,9 @@ let first = -1
 let start = -1
 let latency = 0
 let word = vector(8)*0
+let level_word = vector(4)*0
+let level_bits = 0
+let level_errors = 0
 let out_setup = 1
 let out_hold = 1
 let fall_to_data_max = 0
@@ -165,6 +219,12 @@ while edge <= 20
       end
       let i = i + 1
     end
+    let k = 0
+    foreach out level0 level1 level2 level3
+      meas tran level_out find v($out) at=$&tw
+      let level_word[k] = level_out gt half
+      let k = k + 1
+    end
     let words = words + 1
     if first < 0
       let s = 0
@@ -193,6 +253,19 @@ while edge <= 20
         let bit_errors = bit_errors + miss
       end
     end
+    * level[k] belongs to data[2k]
+    if first >= 0
+      let s = first + 8*(words - start)
+      let k = 0
+      while k < 4
+        let index = s + 2*k
+        let level_bits = level_bits + 1
+        if level_word[k] ne level_pattern[index]
+          let level_errors = level_errors + 1
+        end
+        let k = k + 1
+      end
+    end
   end
   end
   let edge = edge + 1
@@ -209,6 +282,8 @@ echo "bits = $&bits"
 echo "word_errors = $&word_errors"
 echo "bit_errors = $&bit_errors"
 echo "first_bit_odd = $&first_bit_odd"
+echo "level_bits = $&level_bits"
+echo "level_errors = $&level_errors"
 echo "latency_ps = $&latency_ps"
 echo "out_setup_ps = $&out_setup_ps"
 echo "out_hold_ps = $&out_hold_ps"
@@ -252,9 +327,22 @@ meas tran t0 when v(clk_2g)=$&half rise=LAST from=$&from to=$&t1
 let clk_500m_lag_ps = (t1 - t0)*1e12
 echo "clk_500m_lag_ps = $&clk_500m_lag_ps"
 
+* ck_word rising against clk_500m rising and falling
+meas tran t0 when v(clk_500m)=$&half rise=2
+meas tran t1 when v(ck_word)=$&half rise=1 from=$&t0
+meas tran t2 when v(clk_500m)=$&half fall=1 from=$&t0
+let ck_word_after_clk_500m_ps = (t1 - t0)*1e12
+let ck_word_skew_ps = (t1 - t2)*1e12
+echo "ck_word_after_clk_500m_ps = $&ck_word_after_clk_500m_ps"
+echo "ck_word_skew_ps = $&ck_word_skew_ps"
+
 * each rank: time from the last d change to the ck pin edge, and from it to the next d change
-set dnodes = ( d0 d180 d0 d180 x1.s_c x1.s_e x1.s_a x1.s_b x1.s_c x1.s_e x1.s_a x1.s_b x1.t_c1 x1.t_e1 x1.t_a0 x1.t_b0 x1.t_c0 x1.t_e0 )
-set cknodes = ( x1.ck_a x1.ck_b x1.ck_c x1.ck_e x1.ck_375 x1.ck_375 x1.ck_0 x1.ck_0 x1.ck_125 x1.ck_125 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 )
+* Pairs 19 to 27 are the level branch, ranks 1, 2 and 3 in turn.
+set dnodes = ( d0 d180 d0 d180 x1.s_c x1.s_e x1.s_a x1.s_b x1.s_c x1.s_e x1.s_a x1.s_b x1.t_c1 x1.t_e1 x1.t_a0 x1.t_b0 x1.t_c0 x1.t_e0 lv lv x1.lv_c x1.lv_a x1.lv_c x1.lv_a x1.lv_c1 x1.lv_a0 x1.lv_c0 )
+set cknodes = ( x1.ck_a x1.ck_b x1.ck_c x1.ck_e x1.ck_375 x1.ck_375 x1.ck_0 x1.ck_0 x1.ck_125 x1.ck_125 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_a x1.ck_c x1.ck_375 x1.ck_0 x1.ck_125 x1.ck_250 x1.ck_250 x1.ck_250 x1.ck_250 )
+set ranks = ( 1 1 1 1 2 2 2 2 2 2 2 2 3 3 3 3 3 3 1 1 2 2 2 2 3 3 3 )
+let level_setup = 1
+let level_hold = 1
 let setup1 = 1
 let hold1 = 1
 let setup2 = 1
@@ -262,14 +350,15 @@ let hold2 = 1
 let setup3 = 1
 let hold3 = 1
 let pair = 1
-while pair <= 18
+while pair <= 27
   set dnode = $dnodes[$&pair]
   set cknode = $cknodes[$&pair]
+  let rank = $ranks[$&pair]
   let window = 120p
-  if pair > 4
+  if rank = 2
     let window = 245p
   end
-  if pair > 12
+  if rank = 3
     let window = 495p
   end
   let tc = 0
@@ -292,19 +381,22 @@ while pair <= 18
       meas tran tnext when v($dnode)=$&half cross=1 from=$&tc to=$&after
       let behind = tnext - tc
     end
-    if pair <= 4
-      let setup1 = min(setup1, ahead)
-      let hold1 = min(hold1, behind)
-    end
-    if pair > 4
-    if pair <= 12
-      let setup2 = min(setup2, ahead)
-      let hold2 = min(hold2, behind)
-    end
-    end
-    if pair > 12
-      let setup3 = min(setup3, ahead)
-      let hold3 = min(hold3, behind)
+    if pair > 18
+      let level_setup = min(level_setup, ahead)
+      let level_hold = min(level_hold, behind)
+    else
+      if rank = 1
+        let setup1 = min(setup1, ahead)
+        let hold1 = min(hold1, behind)
+      end
+      if rank = 2
+        let setup2 = min(setup2, ahead)
+        let hold2 = min(hold2, behind)
+      end
+      if rank = 3
+        let setup3 = min(setup3, ahead)
+        let hold3 = min(hold3, behind)
+      end
     end
     let from = tc + 20p
   end
@@ -322,5 +414,9 @@ echo "rank2_setup_window_ps = $&rank2_setup_window_ps"
 echo "rank2_hold_window_ps = $&rank2_hold_window_ps"
 echo "rank3_setup_window_ps = $&rank3_setup_window_ps"
 echo "rank3_hold_window_ps = $&rank3_hold_window_ps"
+let level_setup_window_ps = level_setup*1e12
+let level_hold_window_ps = level_hold*1e12
+echo "level_setup_window_ps = $&level_setup_window_ps"
+echo "level_hold_window_ps = $&level_hold_window_ps"
 .endc
 .end

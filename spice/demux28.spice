@@ -1,6 +1,7 @@
 * 2:8 demux with its 8 -> 4 -> 2 GHz dividers and the 500 MHz word clock
 
-.subckt demux28 d0 d180 ckdiv en data7 data6 data5 data4 data3 data2 data1 data0 clk_2g clk_500m vdd vss
+.subckt demux28 d0 d180 lv ckdiv en data7 data6 data5 data4 data3 data2 data1 data0
++ level3 level2 level1 level0 clk_2g clk_500m ck_word vdd vss
 
 * dividers, never gated
 * qm of a div2 follows q by half an input period, so c4m is c4 delayed by 62.5 ps and c2m is
@@ -17,6 +18,8 @@ xjohnson2 j1 c2 j2 j2b vdd vss dff
 * word clocks, through the same gate as the data clocks to match their delay
 xout2g c2 vdd clk_2g vdd vss demux_ckgate
 xout500m j2 vdd clk_500m vdd vss demux_ckgate
+* ck_word is the Johnson counter's other output through the same gate, half a word from clk_500m
+xoutword j2b vdd ck_word vdd vss demux_ckgate
 
 * first rank at 4 GHz
 * d0 changes shortly after a ck0 edge, so it is sampled on c4m and c4mb, half an 8 GHz period
@@ -55,6 +58,19 @@ xout2 t_a0 ck_250 data2 data2b vdd vss dff
 xout3 t_b0 ck_250 data3 data3b vdd vss dff
 xout4 t_c0 ck_250 data4 data4b vdd vss dff
 xout5 t_e0 ck_250 data5 data5b vdd vss dff
+
+* level branch
+* The level slicer sits on ck0, so lv takes the d0 path on the same clocks: level0 to level3
+* come out beside data0, data2, data4 and data6, the ck0 bits they were decided with.
+xlrank1_a lv ck_a lv_a lv_ab vdd vss dff
+xlrank1_c lv ck_c lv_c lv_cb vdd vss dff
+xlrank2_c1 lv_c ck_375 lv_c1 lv_c1b vdd vss dff
+xlrank2_a0 lv_a ck_0 lv_a0 lv_a0b vdd vss dff
+xlrank2_c0 lv_c ck_125 lv_c0 lv_c0b vdd vss dff
+xlrank2_a1 lv_a ck_250 level3 level3b vdd vss dff
+xlout0 lv_c1 ck_250 level0 level0b vdd vss dff
+xlout1 lv_a0 ck_250 level1 level1b vdd vss dff
+xlout2 lv_c0 ck_250 level2 level2b vdd vss dff
 
 * wire loads
 cw_c4 c4 vss {0.15f*wire_scale}
@@ -96,4 +112,14 @@ cw_data6 data6 vss {0.15f*wire_scale}
 cw_data7 data7 vss {0.15f*wire_scale}
 cw_clk_2g clk_2g vss {0.15f*wire_scale}
 cw_clk_500m clk_500m vss {0.15f*wire_scale}
+cw_ck_word ck_word vss {0.15f*wire_scale}
+cw_lv_a lv_a vss {0.15f*wire_scale}
+cw_lv_c lv_c vss {0.15f*wire_scale}
+cw_lv_c1 lv_c1 vss {0.15f*wire_scale}
+cw_lv_a0 lv_a0 vss {0.15f*wire_scale}
+cw_lv_c0 lv_c0 vss {0.15f*wire_scale}
+cw_level0 level0 vss {0.15f*wire_scale}
+cw_level1 level1 vss {0.15f*wire_scale}
+cw_level2 level2 vss {0.15f*wire_scale}
+cw_level3 level3 vss {0.15f*wire_scale}
 .ends demux28
