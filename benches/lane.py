@@ -58,10 +58,11 @@ CODES = {
     "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
 # The slope detector's reference code at 16 Gb/s, one code at every corner
-SREF = 0
+SREF = 9
 WORD = 16 * CLOCK
 
 TRIM_NODE = "xafe.xfront.xs2d.trim"
+SLOPE_PATH = "xafe.xslope"
 FRONT_TRIM_NODE = "xafe.xs2d.trim"
 
 
@@ -273,19 +274,33 @@ def read_table(path, probes, tstop, name):
     return {"time": table[:, 0], **{probe: table[:, index + 1] for index, probe in enumerate(probes)}}
 
 
-def settle(setup, codes):
-    """Operating point of the front end with the photocurrent at its average: the trim capacitor's start."""
+def settle(setup, codes, detector=False):
+    """Operating point with the photocurrent at its average: the trim capacitor's start and, with detector,
+    the middle of the slope detector's two integrator nodes."""
+    nodes = [TRIM_NODE] + ([f"{SLOPE_PATH}.sum_a", f"{SLOPE_PATH}.sum_b"] if detector else [])
     body = "\n".join([common(codes, afe_instance()), f"iph light 0 {AVERAGE}", enables(None),
                       "vckp ckp 0 0", "vckn ckn 0 0",
-                      ".control", "op", f"print v({TRIM_NODE})", ".endc"])
+                      ".control", "op", *(f"print v({node})" for node in nodes), ".endc"])
     text = spice.run(setup.deck("settle", body))
-    found = re.search(rf"(?m)^v\({re.escape(TRIM_NODE)}\)\s*=\s*(\S+)", text)
-    if not found:
-        raise LaneError("the settling run printed no trim voltage")
-    return float(found[1])
+    values = []
+    for node in nodes:
+        found = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*(\S+)", text)
+        if not found:
+            raise LaneError(f"the settling run printed no voltage of {node}")
+        values.append(float(found[1]))
+    return (values[0], (values[1] + values[2]) / 2) if detector else values[0]
 
 
-def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole=True):
+def detector_start(path, middle):
+    """Both integrator nodes of the slope detector start at the middle of their operating points.
+
+    The operating point has the light at its average, so the signal sits inside the window and the detector
+    would start from a full up; from the middle, its first decisions already follow the data.
+    """
+    return f".ic v({path}.sum_a)={middle:.6g} v({path}.sum_b)={middle:.6g}"
+
+
+def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole=True, integrator=None):
     if whole:
         probes = ["v(xafe.ctle_outp)", "v(xafe.ctle_outn)", "v(xafe.xfront.s2d_outp)", "v(xafe.xfront.s2d_outn)",
                   "v(xafe.ck0)", "v(clk_2g)", "v(clk_500m)", "v(pad)", *(f"v(data{n})" for n in range(8)),
@@ -298,6 +313,7 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
     body = "\n".join([
         common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
         f".ic v({trim_node})={trim:.6g}",
+        detector_start(SLOPE_PATH if whole else "xslope", integrator) if integrator is not None else "",
         *tran_lines(tstop, probes, table),
     ])
     spice.run(setup.deck(name, body))
@@ -473,14 +489,16 @@ def detector_decisions(wave, vdd, word_edges, received, start, stop):
     """Counts of the level bits and slope decisions that the demux and the detector gave while the bits were counted.
 
     level[k] is paired with data[2k], the ck0 bit of the same word, and a level bit can only be set on a 1.
-    up is read at each rising edge of clk_500m, where the logic takes it.
+    up is read at each rising edge of clk_500m, where the logic takes it, from four words into the count.
     """
     level, _ = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(level{n})"] for n in range(4)],
                                   vdd / 2, word_edges[0] - 1e-13, word_edges[-1] + 1e-13)
     inside = (word_edges > start) & (word_edges < stop)
     level = level.reshape(-1, 4)[: inside.size][inside]
     data = np.asarray(received).reshape(-1, 8)[: inside.size][inside][:, 0::2]
-    words = waves.rising_edges(wave["time"], wave["v(clk_500m)"], vdd / 2, start, stop)
+    # The light sits at its average for the first nanosecond, inside the window, which leans the first
+    # decisions to up: slope decisions are counted from four words later.
+    words = waves.rising_edges(wave["time"], wave["v(clk_500m)"], vdd / 2, start + 4 * WORD, stop)
     up = np.interp(words, wave["time"], wave["v(up)"]) > vdd / 2
     return {
         "level_bits": int(level.size),
@@ -501,7 +519,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     codes = CODES[corner]
     setup = Setup(corner, folder, signoff, wire_scale)
     started = clock.process_time()
-    trim = settle(setup, codes)
+    trim, integrator = settle(setup, codes, detector=True)
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
     probe_bits = prbs.prbs(7, PROBE + 16)
@@ -515,7 +533,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     bits = prbs.prbs(7, PREAMBLE + counted + TAIL)
     idle_at = SETTLE + len(bits) * UNIT
     tstop = idle_at + IDLE
-    wave = transient(setup, codes, "lane", bits, search["clock_delay"], trim, idle_at, tstop)
+    wave = transient(setup, codes, "lane", bits, search["clock_delay"], trim, idle_at, tstop, integrator=integrator)
     first = SETTLE + PREAMBLE * UNIT + delay
     diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])

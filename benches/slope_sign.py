@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,8 +17,11 @@ from rx import prbs, spice, wave as waves  # noqa: E402
 # weight codes: none, the lane's own, all boost
 UNDER = 0
 OVER = 63
-SETTLE_WORDS = 4
-COUNTED_WORDS = 6
+SETTLE_WORDS = 1
+COUNTED_WORDS = 5
+# The bits start almost at once: with the light at its average the signal sits inside the window, and every
+# nanosecond of that drives the integrators toward up.
+BITS_START = 0.1e-9
 
 
 def weights(corner):
@@ -27,28 +29,27 @@ def weights(corner):
 
 
 def run(setup, codes, name):
-    """Up decisions of the slope detector on the analog path, read at the rising edges of ck_word."""
-    words = SETTLE_WORDS + COUNTED_WORDS
-    tstop = lane.SETTLE + (words + 0.25) * lane.WORD
-    count = int(np.ceil((tstop - lane.SETTLE) / lane.UNIT)) + 1
-    bits = prbs.prbs(7, count)
+    """Up decisions of the slope detector on the analog path, read half a word after each rising edge of ck_word."""
+    first = int(np.ceil((BITS_START + SETTLE_WORDS * lane.WORD) / lane.WORD - 0.5))
+    edges = (np.arange(first, first + COUNTED_WORDS) + 0.5) * lane.WORD
+    tstop = edges[-1] + lane.WORD / 2 + 0.1e-9
+    bits = prbs.prbs(7, int(np.ceil((tstop - BITS_START) / lane.UNIT)) + 1)
     probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck_word)", "v(up)"]
     table = setup.folder / f"{name}.txt"
     body = "\n".join([
-        lane.common(codes, lane.front_instance()), lane.photocurrent(bits, lane.SETTLE), lane.clock_sources(0.0),
+        lane.common(codes, lane.front_instance()), lane.photocurrent(bits, BITS_START), lane.clock_sources(0.0),
         lane.enables(None), f".ic v({lane.FRONT_TRIM_NODE})={codes['trim']:.6g}",
+        lane.detector_start("xslope", codes["integrator"]),
         *lane.tran_lines(tstop, probes, table),
     ])
     spice.run(setup.deck(name, body))
     wave = lane.read_table(table, probes, tstop, name)
-    edges = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2,
-                               lane.SETTLE + (SETTLE_WORDS - 0.5) * lane.WORD)
-    if edges.size != COUNTED_WORDS:
-        raise lane.LaneError(f"{name}: {edges.size} word edges counted, {COUNTED_WORDS} expected")
-    # up is read half a word after the edge that decided it
+    found = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2, edges[0] - lane.WORD / 4)
+    if found.size != COUNTED_WORDS or np.max(np.abs(found - edges)) > lane.WORD / 4:
+        raise lane.LaneError(f"{name}: ck_word rose at {found}, not at the {COUNTED_WORDS} edges expected")
     up = np.interp(edges + lane.WORD / 2, wave["time"], wave["v(up)"]) > setup.vdd / 2
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
-    counted = wave["time"] > lane.SETTLE + SETTLE_WORDS * lane.WORD - lane.WORD / 2
+    counted = wave["time"] > edges[0] - lane.WORD / 2
     grid = np.arange(wave["time"][counted][0], wave["time"][-1], 0.5e-12)
     inside = np.abs(np.interp(grid, wave["time"], diff)) < 0.075
     return int(up.sum()), float(inside.mean())
@@ -57,7 +58,7 @@ def run(setup, codes, name):
 def sign(corner, folder, signoff):
     setup = lane.Setup(corner, folder, signoff)
     codes = dict(lane.CODES[corner])
-    codes["trim"] = lane.settle(setup, codes)
+    codes["trim"], codes["integrator"] = lane.settle(setup, codes, detector=True)
     cases = weights(corner)
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         found = dict(zip(cases, pool.map(lambda item: run(setup, dict(codes, weight=item[1]), item[0]),
@@ -82,13 +83,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
     folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "slope_sign" / corner)
-    started = clock.time()
     try:
         figures = sign(corner, folder, args.signoff)
     except (spice.SimulationError, lane.LaneError, OSError, ValueError) as error:
         print(f"slope_sign failed at {corner}: {error}", file=sys.stderr)
         return 1
-    figures["wall_seconds"] = clock.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

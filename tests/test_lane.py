@@ -130,7 +130,8 @@ def test_drivers_tie_each_inverter_input_to_the_opposite_rail():
     assert re.search(r"(?m)^xd_offset_code0 0 vdrv 0 offset_code0 INVx1_ASAP7_75t_R$", text)
     assert re.search(r"(?m)^xd_offset_code1 0 vdrv vdrv offset_code1 ", text)
     assert re.search(r"(?m)^xd_weight5 0 vdrv 0 weight5 ", text)
-    assert len(re.findall(r"(?m)^xd_", text)) == 7 + 5 + 6 + 5 + 5
+    assert re.search(rf"(?m)^xd_sref0 0 vdrv {'0' if lane.SREF & 1 else 'vdrv'} sref0 ", text)
+    assert len(re.findall(r"(?m)^xd_", text)) == 7 + 5 + 6 + 5 + 5 + 4
 
 
 def test_every_corner_has_codes():
