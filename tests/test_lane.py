@@ -147,3 +147,26 @@ def test_decision_errors_keep_each_clock_edge_on_its_bit_when_the_clock_moves():
     later = np.append(bits[1:], bits[-1])
     assert lane.decision_errors(moved, later, bits, 1e-9, 0.0, 0.8 * lane.UNIT)[0] > 5
     assert lane.decision_errors(moved, bits.copy(), bits, 1e-9, 0.0, 0.8 * lane.UNIT) == (0, 40)
+
+
+def test_detector_decisions_count_level_bits_and_slope_words():
+    vdd = 0.7
+    time = np.arange(0, 30e-9, 1e-12)
+    square = lambda period, phase: np.where(((time - phase) % period) < period / 2, vdd, 0.0)
+    signals = {"time": time, "v(clk_2g)": square(0.5e-9, 0.2e-9), "v(clk_500m)": square(2e-9, 0.9e-9)}
+    # every ck0 data bit is 1 except data4; level0 and level2 are set, so level2 sits on a 0
+    for n in range(8):
+        signals[f"v(data{n})"] = np.full(time.size, 0.0 if n == 4 else vdd)
+    for n in range(4):
+        signals[f"v(level{n})"] = np.full(time.size, vdd if n in (0, 2) else 0.0)
+    signals["v(up)"] = np.where(time > 20e-9, vdd, 0.0)
+    received, edges = wave.sample_words(time, signals["v(clk_2g)"], [signals[f"v(data{n})"] for n in range(8)],
+                                         vdd / 2, 0.0, 30e-9)
+    seen = lane.detector_decisions(signals, vdd, edges, received, 2e-9, 28e-9)
+    inside = np.count_nonzero((edges > 2e-9) & (edges < 28e-9))
+    assert seen["level_bits"] == 4 * inside
+    assert seen["level_ones"] == 2 * inside
+    assert seen["level_on_zero"] == inside
+    # clk_500m rises at 0.9 + 2k ns; counted from 2 + 4 words = 10 ns to 28 ns: 10.9 ... 26.9
+    assert seen["slope_words"] == 9
+    assert seen["slope_up_words"] == 4
