@@ -65,7 +65,7 @@ C {lab_pin.sym} 380 60 2 0 {name=l25 lab=vss}
 C {lab_pin.sym} 340 60 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 380 90 0 0 {name=l27 lab=vss}
 T {one tail switch a pair, 24 fins each, 48 in all as in the data slicer. Each pair then keeps its own current when the inputs are kicked and the references are not} -60 520 0 0 0.15 0.15 {}
-T {RN and RP copy the CTLE's 420 Ohm output loads, so the reference gates are kicked like the input gates. refp and refn must come from a source that is held by capacitors at the ladder} -60 545 0 0 0.15 0.15 {}
+T {RN and RP of 1 kOhm let the reference gates be kicked as much as the input gates, which hang on the CTLE's 420 Ohm together with the even data slicer's 64-fin pair. Without them the trip point was 20 mV high. refp and refn must be held by capacitors at the ladder} -60 545 0 0 0.15 0.15 {}
 N 170 -270 170 -240 {lab=outn}
 N 170 -240 220 -240 {lab=outn}
 N 220 -240 280 -240 {lab=outn}
@@ -124,12 +124,12 @@ C {nfet.sym} 360 180 0 0 {name=NR0 model=nmos_lvt l=21n nfin=24}
 C {lab_pin.sym} 380 180 2 0 {name=l34 lab=vss}
 C {lab_pin.sym} 340 180 0 0 {name=l35 lab=ck}
 C {lab_pin.sym} 380 210 0 0 {name=l36 lab=vss}
-C {res.sym} 60 30 0 0 {name=RN value="\{420*rscale\}"}
+C {res.sym} 60 30 0 0 {name=RN value="\{1k*rscale\}"}
 C {lab_pin.sym} 60 60 0 0 {name=l37 lab=refn}
 N 80 -60 60 -60 {lab=refn_gate}
 N 60 -60 60 0 {lab=refn_gate}
 C {lab_wire.sym} 60 -30 0 0 {name=l38 lab=refn_gate}
-C {res.sym} 700 30 0 0 {name=RP value="\{420*rscale\}"}
+C {res.sym} 700 30 0 0 {name=RP value="\{1k*rscale\}"}
 C {lab_pin.sym} 700 60 0 0 {name=l39 lab=refp}
 N 680 -60 700 -60 {lab=refp_gate}
 N 700 -60 700 0 {lab=refp_gate}
