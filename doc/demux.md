@@ -1,17 +1,20 @@
 # 2:8 demux and dividers
 
-The demux takes the two 8 Gb/s slicer streams (d0 from the ck0 slicer, d180 from the ck180 slicer) and hands the logic an eight-bit word at 2 GHz, with data0 the earliest bit and data7 the latest. It also divides ckdiv down to the two word clocks, clk_2g and clk_500m. It is built from three leaf cells, a true single-phase clock (TSPC) flip-flop (dff), a TSPC divider (div2) and a clock gate (demux_ckgate), and the level above them is spice/demux28.spice.
+The demux takes the two 8 Gb/s slicer streams (d0 from the ck0 slicer, d180 from the ck180 slicer) and hands the logic an eight-bit word at 2 GHz, with data0 the earliest bit and data7 the latest. Beside the word it hands over four level bits from the level slicer on ck0, each next to the data bit it was decided with. It also divides ckdiv down to the two word clocks, clk_2g and clk_500m, and gives the slope detector its clock, ck_word. It is built from three leaf cells, a true single-phase clock (TSPC) flip-flop (dff), a TSPC divider (div2) and a clock gate (demux_ckgate), and the level above them is spice/demux28.spice.
 
 | Port | Direction | Function |
 |---|---|---|
 | d0, d180 | in | slicer outputs, each an 8 Gb/s stream |
+| lv | in | q of the level slicer on ck0, an 8 Gb/s stream |
 | ckdiv | in | 8 GHz from the clkbuf, always running |
 | en | in | 1 = data flip-flops clocked. With en = 0 every data clock is parked low |
 | data7 to data0 | out | the word, changing on the falling edge of clk_2g |
+| level3 to level0 | out | level decisions of the bits on data6, data4, data2 and data0, changing with the word |
 | clk_2g, clk_500m | out | word clocks, never stopped |
+| ck_word | out | complement of clk_500m for the slope detector's comparator, never stopped |
 | vdd, vss | supply | |
 
-The level holds 332 devices: 20 flip-flops of 11, two dividers of 26 and ten clock gates of 6. The first version, with static transmission-gate flip-flops of 26 devices, held 688, more than half of the lane. The simulation cost follows the device count, since BSIM-CMG evaluation dominates: the same 4 ns transient of three slicers, the clkbuf and the demux at tt_25c took 198.2 CPU s with the old cells and 121.3 CPU s with the new ones (the two decks run side by side, 1 ps steps, KLU).
+The level holds 437 devices: 29 flip-flops of 11, two dividers of 26 and eleven clock gates of 6. Before the level branch it held 332. The first version, with static transmission-gate flip-flops of 26 devices, held 688, more than half of the lane. The simulation cost follows the device count, since BSIM-CMG evaluation dominates: the same 4 ns transient of three slicers, the clkbuf and the demux at tt_25c took 198.2 CPU s with the old cells and 121.3 CPU s with the new ones (the two decks run side by side, 1 ps steps, KLU).
 
 ## Leaf cells
 
@@ -30,6 +33,8 @@ Note that qb of a dff is a dynamic node. While ck is low it is held only by its 
 Two dividers in series give 4 GHz and 2 GHz from ckdiv. xdiv4 runs on ckdiv, so c4 changes after ckdiv rises and c4m after it falls. xdiv2 runs on c4mb, which rises 62.5 ps ahead of c4. That gives four phases of 4 GHz spaced by 62.5 ps and four phases of 2 GHz spaced by 125 ps, all at a fixed phase to each other from power-up.
 
 clk_500m comes from a two-stage Johnson counter on c2, so its rising edge follows a clk_2g rising edge by about one flip-flop delay (13 to 22 ps over the corners). Both word clocks leave through the same gate cell as the data clocks, with en tied high. The dividers and the Johnson counter are never gated, so the word clocks and the word alignment survive idle.
+
+ck_word is the Johnson counter's other output (j2b) through one more gate cell with en tied high, so it is the complement of clk_500m. Its rising edge comes half a word (1000 ps) after the rising edge of clk_500m, on which the logic captures, so the slope detector's decision can change while the logic is not looking. j2b is the flip-flop's internal node and clk_500m sits one inverter further on, so ck_word rises 4 to 9 ps before clk_500m falls (see the results).
 
 ## Data path
 
@@ -58,19 +63,36 @@ The pair taken on ck_250 already changes on the output edge, so xrank2_a1 and xr
 
 Every word starts on a d0 bit, so data0, data2, data4 and data6 always come from the ck0 slicer, and the level bits of the ck0 slicer can be paired with them. Which d0 bit starts a word depends on the state in which the dividers power up, and the logic finds the word boundary.
 
+## Level branch
+
+The level slicer decides on the same ck0 edges as the even data slicer, so its output lv is split and retimed exactly like d0, by nine more flip-flops on the same clock nets:
+
+| Output | Flip-flops | Pairs with |
+|---|---|---|
+| level0 | xlrank1_c on ck_c, xlrank2_c1 on ck_375, xlout0 on ck_250 | data0 |
+| level1 | xlrank1_a on ck_a, xlrank2_a0 on ck_0, xlout1 on ck_250 | data2 |
+| level2 | xlrank1_c on ck_c, xlrank2_c0 on ck_125, xlout2 on ck_250 | data4 |
+| level3 | xlrank1_a on ck_a, xlrank2_a1 on ck_250 | data6 |
+
+level[k] is therefore the level decision of the bit on data[2k], and the four level bits change on the same clk_2g falling edge as the word. The gain loop uses a level bit only when its data bit is a 1 equal to the two bits before it.
+
+The branch adds a flip-flop clock pin to ck_a, ck_c, ck_375, ck_0 and ck_125, and four to ck_250, which now drives twelve pins against the ten that the gate cell was sized for. The slower ck_250 edge costs less than 2 ps at rank 3 and at the output (see the results), so the gate was kept.
+
 en is not synchronised to the clocks, so a clock pulse can be cut short as en changes. This is harmless for the same reason as the lost bits above.
 
 ## Interface timing for the logic
 
-The logic samples data7 to data0 on the rising edge of clk_2g. The word changes 20 to 48 ps after clk_2g falls, which leaves the logic at least 193 ps of setup and 275 ps of hold at its pins (the results give each corner). clk_500m rises 13 to 22 ps after a clk_2g rising edge.
+The logic samples data7 to data0 and level3 to level0 on the rising edge of clk_2g. The word changes 20 to 48 ps after clk_2g falls, which leaves the logic at least 193 ps of setup and 275 ps of hold at its pins (the results give each corner). clk_500m rises 13 to 22 ps after a clk_2g rising edge.
 
 ## Testbenches
 
-benches/demux_words.sp drives the demux from the real slicers and the real clkbuf. A PRBS7 stream of 150 mVppd with 15 ps edges reaches the slicers through the CTLE's 420 Ohm loads, ckp and ckn come through 50 Ohm with 15 ps edges, a third slicer on ck0 stands for the level slicer's clock load, and every output drives a kit inverter (INVx1_ASAP7_75t_R) as the logic's input pin. The run starts from zero with the slicer latches set. en falls at 7.5 ns and the run ends at 10 ns. The deck compares every bit of every word at a clk_2g rising edge from 2 to 7.5 ns with the pattern (the alignment is taken from the first word), measures the supply currents, checks that both word clocks keep their period in idle, and at every flip-flop of each rank records the time from the last d change to the ck edge (setup window) and from the ck edge to the next d change (hold window).
+benches/demux_words.sp drives the demux from the real data slicers, the real level slicer and the real clkbuf. The input is PRBS7 on four levels, +-75 and +-225 mV differential with 15 ps edges, through the CTLE's 420 Ohm loads. The sign of a bit is the data, and a bit is at +-225 mV where the PRBS7 64 bits later is a 1, so the level bits follow a pattern of their own. The sources are written by tools/demux_words_pwl.py. refp and refn come from ideal sources 75 mV either side of the CTLE output common mode, where the reference ladder will sit. ckp and ckn come through 50 Ohm with 15 ps edges, and every output drives a kit inverter (INVx1_ASAP7_75t_R) as the logic's input pin. The run starts from zero with the slicer latches set. en falls at 7.5 ns and the run ends at 10 ns.
+
+The deck compares every bit of every word at a clk_2g rising edge from 2 to 7.5 ns with the pattern (the alignment is taken from the first word), and checks level[k] against the bit sent as data[2k], which must be a 1 at +225 mV for level[k] = 1. It measures the supply currents, checks that both word clocks keep their period in idle, times ck_word against clk_500m, and at every flip-flop of each rank records the time from the last d change to the ck edge (setup window) and from the ck edge to the next d change (hold window). The nine flip-flops of the level branch are timed the same way and reported apart from the data ranks.
 
 benches/demux_dff.sp sweeps a data edge across the clock edge at the pins of one dff, both polarities, with the clock and data arriving through demux_ckgate. Setup is the earliest data time that still gives a clean capture (clock-to-q within 10 % of its settled value), and hold is the latest time at which a data change still disturbs q.
 
-benches/demux_idle.sp takes the operating point of the level with every clock held and en = 0, which is where the parked dynamic nodes end after a long idle, and prints the supply current and how far the worst parked node sits from its rail. It runs at ff_105c only and is not in signoff, because the operating point does not converge at tt_25c and ss_m20c.
+benches/demux_idle.sp takes the operating point of the level (level branch included) with every clock held and en = 0, which is where the parked dynamic nodes end after a long idle, and prints the supply current and how far the worst parked node sits from its rail. It runs at ff_105c only and is not in signoff, because the operating point does not converge at tt_25c and ss_m20c.
 
 benches/demux_div2.sp drives a div2 from the clkbuf's ckdiv, loaded by the next divider and four clock gates, at 8, 10, 12 and 14 GHz and reports the highest clock at which q divides by two and qm lags q by half a clock period.
 

@@ -33,6 +33,7 @@ Because every tail current follows iref and every load resistor follows rscale, 
 | s2d outp/outn | differential CML | 225 mVppd for 100 uApp; outp - outn = A (inref - inp), so more light gives a positive output |
 | vga, ctle outputs | differential CML | common mode vdd - 0.16 V (0.45 to 0.60 V over corners); every CML input accepts that range |
 | ctle out (slicer input) | differential CML | 300 mVppd target; DC gain of the CTLE 0 dB +-1 dB at every weight code |
+| refp, refn (ref_ladder to level slicer) | differential voltage | refp - refn = +150 mV, 75 mV either side of the CTLE output common mode. The level slicer has 420 Ohm x rscale in series with each gate, so the ladder must hold both nodes with capacitors |
 | isink (s2d to tia in) | current | coarse sink 2 uA x offset_code plus the +-5 uA trim, drawn from the TIA input to vss |
 
 Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn all the way to the slicers, and q = 1.
@@ -46,7 +47,10 @@ Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn a
 | ckdiv | rail to rail from clkbuf, in phase with ckp, always on |
 | slicer q, qb | rail to rail; the StrongARM evaluates while ck is high, and its SR latch holds q for the whole 125 ps |
 | slicer trim4 to trim0 | each slicer's own offset trim: trim4 the sign, trim3 to trim0 the magnitude, 1.6 to 2.0 mV a step (slicer_offset, mean step over the five corners) |
+| level slicer q (lv) | rail to rail on ck0 and held for the whole 125 ps like a data slicer's q. q = 1 when inp - inn > refp - refn, and q = 0 with en = 0 |
 | data7 to data0 | rail to rail at 2 GHz, data0 the earliest bit of the eight; they change on the falling edge of clk_2g so the logic captures on its rising edge |
+| level3 to level0 | rail to rail at 2 GHz with the word. level[k] is the level decision of the ck0 bit on data[2k] |
 | clk_2g, clk_500m | divided from ckdiv, never stopped in idle |
+| ck_word | complement of clk_500m from the demux, rising 1000 ps after clk_500m rises. It clocks the slope detector's comparator and never stops |
 
-The slicer on ck0 takes the even bits and the slicer on ck180 the odd ones, so each slicer output is an 8 Gb/s stream.
+The slicer on ck0 takes the even bits and the slicer on ck180 the odd ones, so each slicer output is an 8 Gb/s stream. The level slicer runs on ck0 beside the even data slicer, and the demux carries its decisions beside the even bits of the word.

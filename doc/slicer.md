@@ -1,6 +1,6 @@
 # Slicers and clock buffer
 
-Two slicers take the CTLE output at half rate. The one on ck0 decides the even bits and the one on ck180 the odd bits, each at 8 GHz, so a slicer has 125 ps to evaluate, hand its bit to the demux and precharge. The clock buffer (clkbuf) turns the bench clocks ckp and ckn into the rail-to-rail phases ck0 and ck180 and into ckdiv for the dividers.
+Two slicers take the CTLE output at half rate. The one on ck0 decides the even bits and the one on ck180 the odd bits, each at 8 GHz, so a slicer has 125 ps to evaluate, hand its bit to the demux and precharge. A third comparator, the level slicer, sits on ck0 beside the even slicer and tells the gain loop whether a bit is above the target level. The clock buffer (clkbuf) turns the bench clocks ckp and ckn into the rail-to-rail phases ck0 and ck180 and into ckdiv for the dividers.
 
 ## Slicer
 
@@ -54,6 +54,49 @@ Earlier mechanisms were dropped:
 
 When the tail turns on, the input common mode drops, and at precharge the integrating nodes pull it up again. Most of the kick is common mode and has settled before the next decision. The figures below are for the CTLE's 420 Ohm loads as the source, with no other capacitance on the driving side.
 
+## Level slicer
+
+The level slicer is a StrongARM latch with an SR latch behind it, like the data slicer, but with four inputs and no trim. NN1 (inp) and NR1 (refn) discharge intp, and NN2 (inn) and NR2 (refp) discharge intn, so outn falls and q goes high when inp - inn > refp - refn. The reference ladder sets refp - refn to +150 mV, half of the 300 mVppd that the gain loop holds at the CTLE output. Its SR latch holds q for the whole 125 ps, and the demux takes q on the same clocks as the even data bits (see the demux notes).
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | CTLE output, as for the data slicer |
+| refp, refn | in | level target from the reference ladder, 75 mV either side of the CTLE output common mode. Each gate sits behind 1 kOhm x rscale in the cell, so the ladder must hold both nodes with capacitors |
+| ck | in | ck0 from the clkbuf. The slicer evaluates while ck is high |
+| q, qb | out | q = 1 when inp - inn > refp - refn, rail to rail |
+| en | in | 1 = active. With en = 0, q = 0 and qb = 1 |
+| vdd, vss | supply | |
+
+### Threshold
+
+The two pairs are the same size and sit at the same common mode, so their currents balance exactly at inp - inn = refp - refn, whatever the shape of the devices' curves. That holds only while all four gates see the same disturbance during integration, and they do not. The input gates hang on the CTLE's 420 Ohm loads, so the tail and integrating nodes of this slicer, and of the even data slicer that decides on the same ck0 edge, pull them around while the reference gates sit on a stiff source. The first version, with one tail and the reference gates straight on the pins, tripped at about 172 mV at tt_25c (see the failure notes). Two things bring it back:
+
+- Each pair has its own tail switch (NN0 for the input pair, NR0 for the reference pair, 24 fins each), so the current of a pair follows its own gates.
+- RN and RP, 1 kOhm x rscale in series with the reference gates, let this slicer's own kick reach its reference gates as the inputs' kick reaches the input gates. 420 Ohm, the CTLE's own load, is enough for this slicer alone, but with the data slicers beside it the trip point was 168 mV at ss_105c and above 170 mV at tt_25c, because the input gates also carry the even data slicer's 64-fin pair. 1 kOhm puts it within 2.5 mV of 150 mV at every corner.
+
+Note that this match relies on the even data slicer being on the same inputs and clock, and on refp and refn being stiff at 8 GHz. Other loads on the CTLE output, such as the slope detector's preamps, change the kick on the input gates and will move the trip point.
+
+### Sizes
+
+| Devices | Fins | Reason |
+|---|---|---|
+| input pair NN1, NN2 and reference pair NR1, NR2 | 32 each, lvt | Each device has 31 mV / sqrt(32) = 5.5 mV of threshold sigma, and four of them give 11 mV input-referred. At 3 sigma the level sits within about 1.7 dB of its target. The pair puts half the data slicer's gate load on the CTLE |
+| tails NN0, NR0 | 24 each | 48 in all as in the data slicer, for fast integration at ss with the input common mode at 0.45 V |
+| cross-coupled NN3, NN4 and NP5, NP6 | 16 each | as in the data slicer |
+| precharge NP1 to NP4 | 8 each | as in the data slicer |
+| SR latch inverters NS1 to NS4 | 2 | as in the data slicer |
+| SR latch drivers NS5 to NS8 | 4 | two demux flip-flop inputs and wire |
+| enable devices in series NE3, NE4 | 8 | cost little speed in the q pull-up and the qb pull-down |
+| enable clamps NE1, NE2 | 2 | hold q low and qb high with en = 0 |
+| keepers NK1 to NK4, enable inverter NE5, NE6 | 1 | |
+| RN, RP | 1 kOhm x rscale | see Threshold |
+
+The clock load is the same 80 fins as the data slicer's (four 8-fin precharge devices and 48 fins of tail), so the clkbuf and its bench, which loads ck0 with two data slicers, still hold.
+
+### Idle
+
+With en = 0, NE1 pulls q low and NE2 pulls qb high, and NE3 and NE4 open the drivers that would fight them, so the outputs are defined and no current flows even if ck kept running. In the slice the clkbuf also holds ck0 low, so the latch stays in precharge and draws leakage only.
+
 ## Clock buffer
 
 | Port | Direction | Function |
@@ -77,6 +120,7 @@ Every bench drives the clocks as the lane does (ckp and ckn through 50 Ohm with 
 | benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps steps finds the bracket and a fine run crosses it in 1 ps steps | aperture_ps |
 | benches/slicer_clock_to_q.sp | Slicers at 2 and 10 mV on ck0 and at 150 mV on ck180 whose input changes sign every cycle, and a fourth on ck180 at a steady 10 mV for kickback | ckq2_ps, ckq10_ps, ckq150_ps (worse of q rising and falling, from the slicer's own clock at mid-rail), kickback_diff_mv, kickback_common_mv, slicer_current_ua |
 | benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over the last 12 cycles | offset_CODE_mv, trim_step_mv |
+| benches/level_slicer.sp | Four level slicers, each on its own clkbuf and sharing its inputs with a data slicer on each phase, inputs through the CTLE's 420 Ohm loads, refp and refn from ideal sources at +-75 mV. Two ramps of 0.5 mV a cycle, rising and falling from 138 to 162 mV, give the threshold as the mean of the two trip points, taken from the sources 6 ps after ck0. A third slicer sees 140 and 160 mV in turn, a fourth a steady 160 mV, and a fifth has en = 0 behind a clkbuf with en = 0 | threshold_mv, clock_to_q_ps, hold_ps, steady_droop_mv, current_ua, idle_current_na, idle_q_mv, idle_qb_drop_mv |
 | benches/clkbuf_timing.sp | One clkbuf enabled and one with en = 0, each phase loaded with a data slicer and a level slicer, ckdiv with the first divider | duty_ck0_pct, duty_ck180_pct, skew_ps, rise and fall (20 to 80 %), delays, current_on_ua, current_off_ua, ck0_idle_mv, ckdiv_idle_swing |
 
 The two slicers at 16 Gb/s are checked bit by bit through the demux in benches/demux_words.sp (see the demux notes), which replaced the earlier half-rate deck with ideal sources. The offset bench uses B sources for the servo and the input, on the bench side only.
@@ -132,7 +176,22 @@ From benches/clkbuf_timing.sp (each phase loaded with two slicers, ckdiv with th
 | ck0 with en = 0, highest (mV) | 0.15 | 0.11 | 0.16 | 0.24 | 0.22 |
 | ckdiv swing with en = 0 (V) | 0.70 | 0.71 | 0.74 | 0.77 | 0.77 |
 
-The two paths are identical and no mismatch was applied, so the skew only shows that the bench is symmetric. At 16 Gb/s in benches/demux_words.sp the clkbuf draws 0.30 mA and the three slicers (data, data and the level slicer's stand-in) 0.63 mA at tt_25c, against the 3 mA budget of slicers and clock buffer.
+The two paths are identical and no mismatch was applied, so the skew only shows that the bench is symmetric. At 16 Gb/s in benches/demux_words.sp the clkbuf draws 0.30 mA and the three slicers (two data slicers and the level slicer) 0.56 mA at tt_25c, against the 3 mA budget of slicers and clock buffer.
+
+From signoff's runs of benches/level_slicer.sp (`signoff sim signoff/rx.toml level_slicer --corner C`):
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| threshold, mean of the two ramps (mV) | 151.5 | 152.5 | 152.0 | 149.5 | 149.3 |
+| trip point on the rising / falling ramp (mV) | 149.8 / 153.2 | 151.8 / 153.2 | 151.3 / 152.7 | 148.3 / 150.7 | 148.8 / 149.7 |
+| clock to q at 10 mV overdrive (ps) | 41.1 | 39.7 | 31.4 | 25.5 | 23.1 |
+| shortest time q holds a decision (ps) | 122.9 | 120.8 | 122.0 | 123.9 | 123.6 |
+| dip of q through precharge, steady 1 (mV) | 12.0 | 11.5 | 13.2 | 15.1 | 15.1 |
+| supply current, decisions alternating (uA) | 137.8 | 129.8 | 150.4 | 179.1 | 167.5 |
+| supply current with en = 0 (nA) | 111 | 37 | 47 | 198 | 38 |
+| q with en = 0 (mV) | 0.03 | 0.002 | 0.003 | 0.03 | 0.004 |
+
+The ramps move 0.5 mV a cycle, so each trip point is good to about 0.25 mV. The threshold row allows 150 +- 10 mV, because 10 mV at 150 mV is 0.6 dB of level, about one VGA step. The hold figure is 125 ps less the difference between the rising and falling delays, which differ because the threshold is not exactly in the middle of 140 and 160 mV. No mismatch was applied.
 
 ## Crossed corners
 
@@ -149,6 +208,9 @@ The shortest bench of each block was run once at the crossed corners, outside si
 | ckdiv swing with en = 0 (V), clkbuf_timing | 0.70 | 0.71 | 0.70 | 0.77 | 0.77 |
 
 ## Not done
+
+- The level slicer has not been run with mismatch. Its 11 mV sigma comes from 31 mV / sqrt(nfin), and the gain loop has no trim for it.
+- The level slicer's crossed corners were not run.
 
 - No mismatch was applied. The trim range is sized from the offset sigma above, not from a seeded run.
 - The doubled wire loads were not run.
