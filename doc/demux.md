@@ -26,13 +26,13 @@ The level holds 437 devices: 29 flip-flops of 11, two dividers of 26 and eleven 
 
 The flip-flop has no local clock buffers, so each clock net has exactly one driver, its gate. Its clock pin is 8 fins. The worst setup and hold at its pins are given in the results below.
 
-Note that qb of a dff is a dynamic node. While ck is low it is held only by its own capacitance, so a flip-flop whose clock is parked in idle loses its bit. We accept this because the words after wake are not used until the logic has seen 16 clean ones. After a long idle the node sits where the leakage of its pull-up and pull-down balance. At ff_105c, where leakage is largest, every parked node ends within 13.4 % of vdd of a rail and the whole level draws 6.3 uA with its clocks held (benches/demux_idle.sp), so the output inverters draw no noticeable crowbar current.
+Note that qb of a dff is a dynamic node. While ck is low it is held only by its own capacitance, so a flip-flop whose clock is parked in idle loses its bit. We accept this because the words after wake are not used until the logic has seen 16 clean ones. After a long idle the node sits where the leakage of its pull-up and pull-down balance. At ff_105c, where leakage is largest, every parked node ends within 13.4 % of vdd of a rail and the whole level, level branch included, draws 8.5 uA with its clocks held (benches/demux_idle.sp, 6.3 uA before the branch), so the output inverters draw no noticeable crowbar current.
 
 ## Clocks
 
 Two dividers in series give 4 GHz and 2 GHz from ckdiv. xdiv4 runs on ckdiv, so c4 changes after ckdiv rises and c4m after it falls. xdiv2 runs on c4mb, which rises 62.5 ps ahead of c4. That gives four phases of 4 GHz spaced by 62.5 ps and four phases of 2 GHz spaced by 125 ps, all at a fixed phase to each other from power-up.
 
-clk_500m comes from a two-stage Johnson counter on c2, so its rising edge follows a clk_2g rising edge by about one flip-flop delay (13 to 22 ps over the corners). Both word clocks leave through the same gate cell as the data clocks, with en tied high. The dividers and the Johnson counter are never gated, so the word clocks and the word alignment survive idle.
+clk_500m comes from a two-stage Johnson counter on c2, so its rising edge follows a clk_2g rising edge by about one flip-flop delay (17 to 28 ps over the corners). Both word clocks leave through the same gate cell as the data clocks, with en tied high. The dividers and the Johnson counter are never gated, so the word clocks and the word alignment survive idle.
 
 ck_word is the Johnson counter's other output (j2b) through one more gate cell with en tied high, so it is the complement of clk_500m. Its rising edge comes half a word (1000 ps) after the rising edge of clk_500m, on which the logic captures, so the slope detector's decision can change while the logic is not looking. j2b is the flip-flop's internal node and clk_500m sits one inverter further on, so ck_word rises 4 to 9 ps before clk_500m falls (see the results).
 
@@ -76,13 +76,13 @@ The level slicer decides on the same ck0 edges as the even data slicer, so its o
 
 level[k] is therefore the level decision of the bit on data[2k], and the four level bits change on the same clk_2g falling edge as the word. The gain loop uses a level bit only when its data bit is a 1 equal to the two bits before it.
 
-The branch adds a flip-flop clock pin to ck_a, ck_c, ck_375, ck_0 and ck_125, and four to ck_250, which now drives twelve pins against the ten that the gate cell was sized for. The slower ck_250 edge costs less than 2 ps at rank 3 and at the output (see the results), so the gate was kept.
+The branch adds a flip-flop clock pin to ck_a, ck_c, ck_375, ck_0 and ck_125, and four to ck_250, which now drives twelve pins against the ten that the gate cell was sized for. Every rank still keeps at least 43.8 ps of window and the logic at least 187.9 ps of setup (see the results), so the gate was kept.
 
 en is not synchronised to the clocks, so a clock pulse can be cut short as en changes. This is harmless for the same reason as the lost bits above.
 
 ## Interface timing for the logic
 
-The logic samples data7 to data0 and level3 to level0 on the rising edge of clk_2g. The word changes 20 to 48 ps after clk_2g falls, which leaves the logic at least 193 ps of setup and 275 ps of hold at its pins (the results give each corner). clk_500m rises 13 to 22 ps after a clk_2g rising edge.
+The logic samples data7 to data0 and level3 to level0 on the rising edge of clk_2g. The word and the level bits change 23 to 53 ps after clk_2g falls, which leaves the logic at least 187 ps of setup and 277 ps of hold at its pins (the results give each corner). clk_500m rises 17 to 28 ps after a clk_2g rising edge, and ck_word rises half a word after clk_500m.
 
 ## Testbenches
 
@@ -97,27 +97,30 @@ benches/demux_idle.sp takes the operating point of the level (level branch inclu
 benches/demux_div2.sp drives a div2 from the clkbuf's ckdiv, loaded by the next divider and four clock gates, at 8, 10, 12 and 14 GHz and reports the highest clock at which q divides by two and qm lags q by half a clock period.
 
 ## Results
-All figures come from schematic transistor runs in ngspice, each deck run with `python -m rx.run DECK --corner CORNER` on the cells as they stand. The table below is from benches/demux_words.sp. A window is the smallest over every flip-flop of the rank and every clock edge from 2 to 7 ns.
+All figures come from schematic transistor runs in ngspice. The table below is from signoff's runs of benches/demux_words.sp (`signoff sim signoff/rx.toml demux_words --corner C`) with the four-level input and the level branch. A window is the smallest over every flip-flop of the rank and every clock edge from 2 to 7 ns, and the level branch's windows are the smallest over its three ranks.
 
 | Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
 |---|---|---|---|---|---|
-| bits checked | 88 | 88 | 88 | 88 | 88 |
-| bit errors | 0 | 0 | 0 | 0 | 0 |
+| bits checked / bit errors | 88 / 0 | 88 / 0 | 88 / 0 | 88 / 0 | 88 / 0 |
+| level bits checked / level bit errors | 44 / 0 | 44 / 0 | 44 / 0 | 44 / 0 | 44 / 0 |
 | first bit of a word from d0 | yes | yes | yes | yes | yes |
-| rank 1 setup / hold window (ps) | 57.8 / 45.3 | 57.7 / 48.1 | 58.8 / 50.8 | 59.9 / 52.1 | 60.2 / 53.3 |
-| rank 2 setup / hold window (ps) | 57.1 / 87.6 | 57.6 / 91.8 | 59.0 / 96.4 | 60.1 / 98.8 | 60.5 / 101.6 |
-| rank 3 setup / hold window (ps) | 102.5 / 128.0 | 105.6 / 128.2 | 109.8 / 126.4 | 113.0 / 124.9 | 114.8 / 125.0 |
-| data setup to clk_2g rising (ps) | 193.0 | 199.5 | 207.9 | 213.2 | 217.3 |
-| data hold after clk_2g rising (ps) | 293.4 | 288.9 | 282.3 | 277.9 | 275.1 |
-| clk_2g falling to data change (ps) | 34.5 to 47.7 | 31.3 to 42.6 | 25.9 to 35.5 | 22.4 to 31.0 | 20.3 to 27.6 |
-| newest bit at the slicer input to its sampling clk_2g edge (ps) | 473.8 | 464.5 | 450.5 | 441.6 | 435.2 |
-| clk_500m rising after clk_2g rising (ps) | 22.0 | 20.6 | 16.5 | 13.5 | 12.7 |
+| rank 1 setup / hold window (ps) | 55.6 / 43.8 | 55.6 / 46.8 | 57.3 / 49.6 | 58.7 / 51.2 | 59.2 / 52.3 |
+| rank 2 setup / hold window (ps) | 58.1 / 85.3 | 58.4 / 89.9 | 59.6 / 94.5 | 60.8 / 96.9 | 61.2 / 100.1 |
+| rank 3 setup / hold window (ps) | 104.3 / 125.8 | 107.0 / 126.5 | 111.2 / 124.8 | 114.4 / 123.2 | 116.0 / 123.6 |
+| level branch setup / hold window (ps) | 65.0 / 54.7 | 64.0 / 56.1 | 64.2 / 56.8 | 64.2 / 56.9 | 64.1 / 57.6 |
+| data setup to clk_2g rising (ps) | 187.9 | 195.1 | 204.0 | 209.6 | 214.1 |
+| data hold after clk_2g rising (ps) | 297.8 | 292.9 | 285.8 | 280.9 | 278.0 |
+| clk_2g falling to data change (ps) | 38.6 to 52.9 | 35.1 to 47.1 | 29.1 to 39.4 | 25.2 to 34.7 | 22.9 to 30.8 |
+| newest bit at the slicer input to its sampling clk_2g edge (ps) | 473.9 | 464.7 | 450.7 | 441.9 | 435.5 |
+| clk_500m rising after clk_2g rising (ps) | 27.6 | 25.7 | 21.2 | 18.0 | 16.7 |
+| ck_word rising after clk_500m rising (ps) | 1000.9 | 999.5 | 999.9 | 1000.2 | 999.4 |
+| ck_word rising before clk_500m falling (ps) | 8.5 | 7.5 | 6.0 | 5.1 | 4.4 |
 | clk_2g period in idle (ps) | 499.8 | 499.9 | 499.9 | 499.9 | 499.9 |
-| clk_500m period ending in idle (ps) | 1998.6 | 1998.7 | 1998.8 | 1998.9 | 1999.0 |
-| demux and dividers, en = 1 (mA) | 0.152 | 0.137 | 0.161 | 0.204 | 0.179 |
-| demux and dividers, en = 0 (mA) | 0.073 | 0.053 | 0.070 | 0.104 | 0.071 |
+| clk_500m period ending in idle (ps) | 1998.5 | 1998.7 | 1998.7 | 1998.8 | 1998.9 |
+| demux and dividers, en = 1 (mA) | 0.189 | 0.165 | 0.197 | 0.254 | 0.217 |
+| demux and dividers, en = 0 (mA) | 0.086 | 0.058 | 0.079 | 0.126 | 0.077 |
 
-The word clocks' periods around the step into idle differ from 500 and 2000 ps by up to 1.4 ps, because the supply load changes as the data clocks stop. The level draws about a twentieth of its 3.5 mA budget, because only the 8 GHz divider and the 4 GHz clocks run at high rate.
+The word clocks' periods around the step into idle differ from 500 and 2000 ps by up to 1.5 ps, because the supply load changes as the data clocks stop. The level draws about a fifteenth of its 3.5 mA budget, because only the 8 GHz divider and the 4 GHz clocks run at high rate. Before the level branch, with a two-level input of +-150 mV, the same bench gave 45.3 ps of rank-1 hold and 193.0 ps of output setup at ss_105c. The smaller data symbols of the four-level input reach q later, and together with the extra clock pins they move the data figures by at most 5.1 ps.
 
 Flip-flop figures from benches/demux_dff.sp:
 
@@ -127,13 +130,13 @@ Flip-flop figures from benches/demux_dff.sp:
 | hold (ps) | 6.3 | 4.4 | 4.5 | 4.5 | 2.6 |
 | clock to q into 2 fF (ps) | 38.6 | 34.6 | 28.1 | 23.8 | 21.2 |
 
-The smallest window of any rank, 45.3 ps of hold at rank 1 at ss_105c, leaves 39 ps above the flip-flop's 6.3 ps of hold there, and the smallest setup window, 57.1 ps at rank 2, leaves 41 ps above its 15.8 ps of setup. Rank 1 depends on the slicer delay and on the skew between ckdiv and ck0, since a later ckdiv eats into hold there and an earlier one into setup.
+The smallest window of any rank, 43.8 ps of hold at rank 1 at ss_105c, leaves 37 ps above the flip-flop's 6.3 ps of hold there, and the smallest setup window, 55.6 ps at rank 1, leaves 39 ps above its 15.8 ps of setup. The level branch keeps at least 54.7 ps of hold and 64.0 ps of setup. Rank 1 depends on the slicer delay and on the skew between ckdiv and ck0, since a later ckdiv eats into hold there and an earlier one into setup.
 
 From benches/demux_div2.sp the divider behind the clkbuf divides correctly up to 12 GHz at ss_105c and ss_m20c and up to 14 GHz, the top of the sweep, at tt_25c, ff_105c and ff_m20c.
 
 ## Crossed corners
 
-demux_words, demux_dff and demux_div2 were run once at the crossed corners, outside signoff. Every word came out right and every rank kept its margin.
+demux_words, demux_dff and demux_div2 were run once at the crossed corners, outside signoff, before the level branch and the four-level input. Every word came out right and every rank kept its margin. They were not run again.
 
 | Figure | ff_105c_lowv | ss_m20c_fastrc | ss_105c_fastrc | ff_m20c_slowrc | ff_105c_slowrc |
 |---|---|---|---|---|---|
@@ -147,4 +150,4 @@ demux_words, demux_dff and demux_div2 were run once at the crossed corners, outs
 
 ## Not covered
 
-The 1:4 branch for the level slicer (level[3:0] beside data[7:0]) is not in this level yet. It would copy the d0 path: two rank-1 flip-flops on ck_a and ck_c, four in rank 2 and three more in rank 3. The doubled wire loads were not run, and no mismatch was applied.
+The doubled wire loads were not run, and no mismatch was applied. The lane (spice/rx_afe.spice and benches/lane.py) still instantiates demux28 with its old ports, so it does not run with this level until lv, level3 to level0 and ck_word are wired in.
