@@ -1,4 +1,4 @@
-* 2:8 demux with its 8 -> 4 -> 2 GHz dividers and the 500 MHz word clock
+* 2:8 demux with its level branch, the 8 -> 4 -> 2 GHz dividers and the word clocks
 
 .subckt demux28 d0 d180 lv ckdiv en data7 data6 data5 data4 data3 data2 data1 data0
 + level3 level2 level1 level0 clk_2g clk_500m ck_word vdd vss

@@ -46,16 +46,25 @@ def source(name, plus, minus, sign, values):
     return lines
 
 
-def main():
+def block():
     values = symbols()
-    block = [BEGIN, f"* written by tools/demux_words_pwl.py: {BITS} bits, +-75 and +-225 mV differential"]
-    block += source("vdatap", "datap", "common_p", 0.5, values)
-    block += source("vdatan", "datan", "common_n", -0.5, values)
-    block.append(END)
-    text = DECK.read_text()
+    lines = [BEGIN, f"* written by tools/demux_words_pwl.py: {BITS} bits, +-75 and +-225 mV differential"]
+    lines += source("vdatap", "datap", "common_p", 0.5, values)
+    lines += source("vdatan", "datan", "common_n", -0.5, values)
+    lines.append(END)
+    return "\n".join(lines) + "\n"
+
+
+def split(text):
+    """The deck's text before, inside and after the generated block."""
     head, rest = text.split(BEGIN + "\n", 1)
-    _, tail = rest.split(END + "\n", 1)
-    DECK.write_text(head + "\n".join(block) + "\n" + tail)
+    inside, tail = rest.split(END + "\n", 1)
+    return head, BEGIN + "\n" + inside + END + "\n", tail
+
+
+def main():
+    head, _, tail = split(DECK.read_text())
+    DECK.write_text(head + block() + tail)
 
 
 if __name__ == "__main__":
