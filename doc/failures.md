@@ -49,7 +49,7 @@ Each entry gives what failed, the cause and the fix.
 - **Trim stacks loading one side.** In the first current trim every device of a stack was switched, so an enabled stack added its inner nodes to one integrating node only. At ff_m20c that capacitance almost cancelled the current and code 15 gave 2.8 mV. The upper two devices of each stack now have their gates at vdd, so the inner nodes load both sides with every code.
 - **Heavier ck0 load.** Without the internal gate each slicer puts 80 fins on its clock. The clkbuf's final inverter went from 24/20 to 40/32 fins, with two taper stages (10/8 and 20/16) behind the NAND so that ckp and ckn stay lightly loaded. The taper also delays ck0 about 10 ps behind ckdiv, which the demux's first rank needs (see Demux).
 
-- **Level threshold pulled by kickback.** The first level slicer had one tail for both pairs and its reference gates straight on refp and refn. With ideal reference sources and the inputs through the CTLE's 420 Ohm, it tripped at about 172 mV instead of 150 mV at tt_25c, and at 147.5 to 150 mV with ideal sources on the inputs as well (level slicers at fixed inputs 2.5 to 5 mV apart, in scratch decks that were not kept). When the tail switches on, the falling tail and integrating nodes pull the input gates down through their 420 Ohm, the reference gates stay put, and the input pair runs at less current than the reference pair. Neutralising devices from each input to the opposite integrating node (16 and 32 fins) made it 2 to 5 mV worse, since they add common-mode kick. One tail switch a pair brought it to about 162 mV at tt_25c and ss_105c, and 420 Ohm x rscale in series with each reference gate, which copies the CTLE's output resistance, brought it to 147.5 to 150 mV at both, and 149.9 mV at every corner in the level_slicer bench. Once that bench put a data slicer on each phase on the same inputs, as in the slice, the threshold rose again to 168 mV at ss_105c and beyond the 170 mV end of its ramp at tt_25c, because the even data slicer kicks the input gates at the same ck0 edge. A cross-coupled grouping of the tails (inp with refp, inn with refn) did not help (170 to 175 mV at tt_25c and ff_m20c in the fixed-input deck with data slicers). 840 Ohm gave 155 to 160 mV at tt_25c and 1 kOhm 147.5 to 152.5 mV at tt_25c, ss_105c and ff_m20c. The cell now has 1 kOhm x rscale, and the level_slicer bench finds 149.3 to 152.5 mV over the five corners.
+- **Level threshold pulled by kickback.** The first level slicer had one tail for both pairs and its reference gates straight on refp and refn. With ideal reference sources and the inputs through the CTLE's 420 Ohm it tripped at about 172 mV instead of 150 mV at tt_25c, and at 147.5 to 150 mV with ideal sources on the inputs too (level slicers at fixed inputs, in scratch decks that were not kept). The falling tail and integrating nodes pull the input gates down through their 420 Ohm while the reference gates stay put, so the input pair runs at less current than the reference pair. Neutralising devices from each input to the opposite integrating node made it 2 to 5 mV worse. One tail switch a pair gave about 162 mV, and 420 Ohm x rscale in series with each reference gate then gave 149.9 mV at every corner in the level_slicer bench. With a data slicer on each phase on the same inputs, as in the slice, the threshold rose again to 168 mV at ss_105c and beyond 170 mV at tt_25c, because the even data slicer kicks the input gates at the same ck0 edge. Grouping the tails crosswise (inp with refp, inn with refn) did not help. The reference resistors are now 1 kOhm x rscale, which gives 149.3 to 152.5 mV over the five corners with the data slicers beside it.
 
 ## Demux
 

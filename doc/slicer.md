@@ -95,7 +95,7 @@ The clock load is the same 80 fins as the data slicer's (four 8-fin precharge de
 
 ### Idle
 
-With en = 0, NE1 pulls q low and NE2 pulls qb high, and NE3 and NE4 open the drivers that would fight them, so the outputs are defined and no current flows even if ck kept running. In the slice the clkbuf also holds ck0 low, so the latch stays in precharge and draws leakage only.
+With en = 0, NE1 pulls q low and NE2 pulls qb high, and NE3 and NE4 open the drivers that would fight them, so the outputs are defined and the drivers never fight the clamps, even if ck kept running. In the slice the clkbuf also holds ck0 low, so the latch stays in precharge and draws leakage only.
 
 ## Clock buffer
 
