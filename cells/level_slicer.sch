@@ -58,14 +58,14 @@ C {lab_pin.sym} 480 -60 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 520 -60 2 0 {name=l23 lab=inn}
 C {nfet.sym} 660 -60 0 1 {name=NR2 model=nmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 640 -60 0 0 {name=l24 lab=vss}
-T {input pair NN1, NN2 of 32 fins. Each device of the four has 31 mV / sqrt(32) = 5.5 mV, so the input-referred sigma is 11 mV. That keeps the level within about 1.7 dB at 3 sigma, with half the gate load of a data slicer} -60 470 0 0 0.15 0.15 {}
-T {reference pair NR1, NR2 equal to the input pair. The two pairs then see the same curve at the same common mode, so the trip point is refp - refn without a gain error} -60 495 0 0 0.15 0.15 {}
+T {input pair NN1, NN2 of 32 fins. Each device of the four has 31 mV / sqrt(32) = 5.5 mV, so the input-referred sigma is 11 mV. That keeps the level within about 1.7 dB at 3 sigma, with half the gate load of a data slicer} -60 250 0 0 0.15 0.15 {}
+T {reference pair NR1, NR2 equal to the input pair. The two pairs then see the same curve at the same common mode, so the trip point is refp - refn without a gain error} -60 280 0 0 0.15 0.15 {}
 C {nfet.sym} 360 60 0 0 {name=NN0 model=nmos_lvt l=21n nfin=24}
 C {lab_pin.sym} 380 60 2 0 {name=l25 lab=vss}
 C {lab_pin.sym} 340 60 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 380 90 0 0 {name=l27 lab=vss}
-T {one tail switch a pair, 24 fins each, 48 in all as in the data slicer. Each pair then keeps its own current when the inputs are kicked and the references are not} -60 520 0 0 0.15 0.15 {}
-T {RN and RP of 1 kOhm let the reference gates be kicked as much as the input gates, which hang on the CTLE's 420 Ohm together with the even data slicer's 64-fin pair. Without them the trip point was 20 mV high. refp and refn must be held by capacitors at the ladder} -60 545 0 0 0.15 0.15 {}
+T {one tail switch a pair, 24 fins each, 48 in all as in the data slicer. Each pair then keeps its own current when the inputs are kicked and the references are not} -60 310 0 0 0.15 0.15 {}
+T {RN and RP of 1 kOhm let the reference gates be kicked as much as the input gates, which hang on the CTLE's 420 Ohm together with the even data slicer's 64-fin pair. Without them the trip point was 20 mV high. refp and refn must be held by capacitors at the ladder} -60 340 0 0 0.15 0.15 {}
 N 170 -270 170 -240 {lab=outn}
 N 170 -240 220 -240 {lab=outn}
 N 220 -240 280 -240 {lab=outn}
