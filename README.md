@@ -1,15 +1,17 @@
 # meiopticeqrx: 16 Gb/s optical receive slice
 
-meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which will train the lane and hand a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser is meant to adapt itself by measuring edge slope; the slope detector and the training logic are not built yet.
+meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which will train the lane and hand a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser adapts itself by measuring edge slope: a slope detector on the CTLE output asks once a word for more or less boost, and a level slicer tells the gain loop whether the signal is above its target. The detector, the level slicer and their reference ladder are built in transistors and run in the lane; the training logic and the statistical model are not built yet, so the lane still runs fixed codes.
 
 ```
-            +-----------+   +-----+   +-----+   +-----+   +------+   +---------+   +--------+
- light  --> | photodiode|-->| TIA |-->| S2D |-->| VGA |-->| CTLE |-->| slicers |-->|  2:8   |--> data7..0, clk_2g
- (PRBS7)    | bond, pad |   +-----+   +-----+   +-----+   +------+   | ck0,180 |   | demux  |    clk_500m
-            +-----------+      ^    +-------+ |    ^          ^      +---------+   +--------+
-             (channel)         |    |tia_ref|-+    |          |           ^             ^
-                   isink: 7-bit sink DAC and        gain     weight     clkbuf  <--  ckp, ckn (8 GHz)
-                   +-5 uA trim loop (s2d)
+            +-----------+   +-----+   +-----+   +-----+   +------+    +---------+   +----------+
+ light  --> | photodiode|-->| TIA |-->| S2D |-->| VGA |-->| CTLE |-+->| slicers |-->| 2:8 and  |--> data7..0, level3..0
+ (PRBS7)    | bond, pad |   +-----+   +-----+   +-----+   +------+ |  | ck0,180 |   | 1:4      |    clk_2g, clk_500m
+            +-----------+      ^    +-------+ |    ^          ^    |  +---------+   | demux    |
+             (channel)         |    |tia_ref|-+    |          |    +->  level slicer -->|          |
+                   isink: 7-bit sink DAC and      gain      weight  |    (ck0)          +----------+
+                   +-5 uA trim loop (s2d)                           +->  slope detector --> up, once a word
+                                                                         (sref3..0)   ^ ck_word
+                                  ref_ladder: window +-75 mV, level target +150 mV, around the CTLE output common mode
 ```
 
 ## Results
