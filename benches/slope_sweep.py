@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Up fraction of slope_det against the edge rate of a PRBS7 input, at the 16 and 8 Gb/s sref codes."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx import prbs, slope, spice  # noqa: E402
+from rx.slope import BenchError, Setup, ctle_common_mode  # noqa: E402
+
+DRIVER = "INVx1_ASAP7_75t_R"
+LEAVES = ["slope_det", "ref_ladder", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
+
+# one code per data rate, the same at every corner
+SREF = {"16g": 14, "8g": 7}
+UNIT = {"16g": 62.5e-12, "8g": 125e-12}
+RISES_PS = [10, 20, 30, 40, 55, 70]  # 10 to 90 %
+SWING = 0.3  # V differential, the gain loop's target
+WORD = 2e-9  # ck_word at 500 MHz for both rates
+FIRST_SETTLE = 10  # words before the first point
+SETTLE = 10  # words after each change of edge rate
+COUNT = 10  # words counted at each point
+START = 1e-9  # ck_word's first rising edge; the input starts here too
+MAX_STEP = "4p"
+
+
+def schedule(rate):
+    """Bits, the ramp of each bit and the counted words of every point."""
+    per_word = round(WORD / UNIT[rate])
+    words, ramps, counted = 0, [], []
+    for index, rise in enumerate(RISES_PS):
+        settle = FIRST_SETTLE if index == 0 else SETTLE
+        ramps += [rise * 1e-12 / 0.8] * (settle + COUNT) * per_word
+        counted.append((words + settle, words + settle + COUNT))
+        words += settle + COUNT
+    bits = prbs.prbs(7, words * per_word)
+    return bits, np.array(ramps), counted, words
+
+
+def pwl(name, times, values):
+    pairs = [f"{t:.5e} {v:.5e}" for t, v in zip(times, values)]
+    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"{name} wave 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def deck(setup, rate, code, cm, times, values, stop, table):
+    bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
+    lines = [".options rshunt=1e9",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
+             "iref vdd iref {0.35/(17.5k*rscale)}",
+             f"xen vss vdd vss en {DRIVER}",
+             "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix ibias_slope ibias_ladder en vdd vss bias",
+             "xlad ibias_ladder vhp vhn vlp vln refp refn en vdd_lad vss ref_ladder"]
+    for position, bit in zip((3, 2, 1, 0), bits):
+        lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
+    lines += [f"vckin ckin 0 pulse({{vdd}} 0 {START} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD})",
+              f"xck vss vdd ckin ck_word {DRIVER}",
+              pwl("vwave", times, values),
+              f"vcm cmsrc 0 {cm:.6f}",
+              "ep inp_src cmsrc wave 0 0.5", "en inn_src cmsrc wave 0 -0.5",
+              "rp inp_src inp {420*rscale}", "rn inn_src inn {420*rscale}",
+              "xdet inp inn vhp vhn vlp vln ck_word sref3 sref2 sref1 sref0 up en ibias_slope vdd_det vss slope_det",
+              "cw_inp inp vss {0.15f*wire_scale}", "cw_inn inn vss {0.15f*wire_scale}",
+              "cw_ck ck_word vss {0.15f*wire_scale}", "cw_up up vss {0.15f*wire_scale}",
+              ".ic v(xdet.up)=0 v(xdet.upb)={vdd}",
+              ".control",
+              f"tran 1p {stop:.5e} 0 {MAX_STEP}",
+              "set wr_singlescale",
+              f"wrdata {table} v(up) v(ck_word) v(xdet.sum_a) v(xdet.sum_b)",
+              "let det_ua = -mean(i(vdet)) * 1e6",
+              "let lad_ua = -mean(i(vlad)) * 1e6",
+              'echo "det_ua = $&det_ua"', 'echo "lad_ua = $&lad_ua"',
+              ".endc"]
+    return "\n".join(lines)
+
+
+def decisions(table, words, vdd):
+    """up sampled 1.5 ns after every rising edge of ck_word, as 0 or 1."""
+    data = np.loadtxt(table)
+    if data.ndim != 2 or data.shape[1] < 5:
+        raise BenchError(f"{table.name} holds no waveform")
+    time, up = data[:, 0], data[:, 1]
+    samples = START + np.arange(words) * WORD + 0.75 * WORD
+    if samples[-1] > time[-1]:
+        raise BenchError("the run stopped before its last word")
+    levels = np.interp(samples, time, up)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise BenchError("up sat between the rails at a sample")
+    return (levels > vdd / 2).astype(int)
+
+
+def sweep(setup, rate, code, cm):
+    bits, ramps, counted, words = schedule(rate)
+    unit = UNIT[rate]
+    times, values = slope.ramp_wave(bits, unit, ramps, SWING, start=START)
+    stop = START + words * WORD + 0.1e-9
+    table = setup.folder / f"sweep_{rate}.txt"
+    log = setup.run(f"sweep_{rate}", deck(setup, rate, code, cm, times, values, stop, table))
+    found = spice.measures(log)
+    ups = decisions(table, words, setup.vdd)
+    per_word = round(WORD / unit)
+    rows = []
+    for rise, (first, last) in zip(RISES_PS, counted):
+        span = (START + first * WORD, START + last * WORD)
+        keep = (times >= span[0]) & (times <= span[1])
+        inside = slope.share_inside(times[keep], values[keep], 0.075)
+        edges = slope.crossings(bits[first * per_word:last * per_word])
+        per_crossing = inside * (span[1] - span[0]) / edges
+        rows.append((rise, float(np.mean(ups[first:last])), per_crossing * 1e12, inside))
+    return rows, found
+
+
+def measure(corner, folder, signoff):
+    setup = Setup(corner, folder, signoff, LEAVES, [DRIVER])
+    cm = ctle_common_mode(setup, DRIVER)
+    figures = {"ctle_cm_v": cm}
+    for rate in ("16g", "8g"):
+        rows, found = sweep(setup, rate, SREF[rate], cm)
+        figures[f"sref_{rate}"] = SREF[rate]
+        for rise, up, per_crossing, inside in rows:
+            figures[f"up_{rate}_rise{rise}ps"] = up
+        for rise, up, per_crossing, inside in rows:
+            figures[f"inside_{rate}_rise{rise}ps_ps"] = per_crossing
+        # no crossing leaves the set point unprinted, so its row fails while the up fractions still count
+        point = slope.set_point([row[2] for row in rows], [row[1] for row in rows])
+        if point is None:
+            print(f"the {rate} up fraction never crosses one half", file=sys.stderr)
+        else:
+            figures[f"set_point_{rate}_ps"] = point
+            share = np.interp(point, [row[2] for row in rows], [row[3] for row in rows])
+            figures[f"set_share_{rate}"] = float(share)
+        if rate == "16g":
+            for key in ("det_ua", "lad_ua"):
+                if key not in found:
+                    raise BenchError(f"the 16 Gb/s run printed no {key}")
+                figures[f"{key.split('_')[0]}_supply_ua"] = found[key]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
+    folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "slope_sweep" / corner)
+    try:
+        figures = measure(corner, folder, args.signoff)
+    except (spice.SimulationError, slope.SlopeError, BenchError, OSError, ValueError) as error:
+        print(f"slope_sweep failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+"""The slope detector's benches: run set-up, mismatch copies of cells, window edges, set points, input waves."""
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from rx import spice
+from rx.run import expand
+
+SIGMA_ONE_FIN = 0.031  # V, threshold sigma of one fin at L = 21 nm
+
+
+class SlopeError(RuntimeError):
+    pass
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setup:
+    """Corner header and cells, from signoff or from the project's own netlists, and runs in one folder."""
+
+    def __init__(self, corner, folder, signoff, leaves, kit):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if signoff:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.header = spice.header(corner)
+            self.cells = spice.cell_netlist(leaves) + spice.kit_cells(kit)
+        (self.folder / "header.spice").write_text(self.header)
+        (self.folder / "cells.spice").write_text(self.cells)
+        self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
+
+    def run(self, name, body, extra=""):
+        path = self.folder / f"{name}.sp"
+        includes = "".join(f".include {item}\n" for item in (self.folder / "header.spice", self.folder / "cells.spice"))
+        path.write_text(f"* {name} at {self.corner}\n{includes}{extra}{body}\n.end\n")
+        return spice.run(path)
+
+
+def ctle_common_mode(setup, driver):
+    """Output common mode of the real CTLE behind the VGA, on the real bias cell, at weight code 0.
+
+    The common mode does not move with the weight code (the CTLE's own operating-point bench).
+    """
+    chain = expand(spice.ROOT / "benches" / "ctle_chain.spice")
+    lines = [chain, "vdd vdd 0 {vdd}", "vss vss 0 0", "vcm cm 0 {vdd-0.16}",
+             f"xen vss vdd vss en {driver}", f"xzero vss vdd vdd zero {driver}",
+             "xchain cm cm vga_outp vga_outn outp outn zero zero zero zero zero zero en vdd vss ctle_chain",
+             ".control", "op", "let out_cm = (v(outp) + v(outn)) / 2", 'echo "out_cm = $&out_cm"', ".endc"]
+    found = spice.measures(setup.run("ctle_cm", "\n".join(lines)))
+    if "out_cm" not in found:
+        raise BenchError("the CTLE operating point printed no common mode")
+    return found["out_cm"]
+
+
+def subcircuit(text, name):
+    """The .subckt NAME ... .ends block of a netlist, with continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SlopeError(f"the netlist has no subcircuit {name}")
+    return match[0]
+
+
+def with_mismatch(block, new_name, rng, sigma_one_fin=SIGMA_ONE_FIN):
+    """A copy of a subcircuit under a new name, with delvtrand drawn for every transistor.
+
+    Each device gets sigma_one_fin / sqrt(nfin), in the order the devices appear. Returns the text and
+    {device: delvtrand}.
+    """
+    lines, drawn = [], {}
+    for line in block.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([words[0], new_name, *words[2:]])
+        elif words and words[0][0] in "Nn" and len(words) > 5:
+            fins = re.search(r"\bnfin=(\d+)", line, re.I)
+            if not fins:
+                raise SlopeError(f"{words[0]} has no nfin")
+            value = rng.normal(0.0, sigma_one_fin / np.sqrt(int(fins[1])))
+            drawn[words[0]] = value
+            line = f"{line.rstrip()} delvtrand={value:.6e}"
+        lines.append(line)
+    if not drawn:
+        raise SlopeError(f"{new_name} has no transistors")
+    return "\n".join(lines), drawn
+
+
+def crossing(x, y, level):
+    """The first x at which y passes level, interpolated linearly; None if it never does."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    for index in range(len(y) - 1):
+        if y[index] == 0:
+            return float(x[index])
+        if y[index] * y[index + 1] < 0:
+            return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
+    if len(y) and y[-1] == 0:
+        return float(x[-1])
+    return None
+
+
+def steering_midpoint(levels, current):
+    """Input level at which a gm cell's current is halfway between its two ends over the sweep."""
+    current = np.asarray(current, dtype=float)
+    if len(current) < 3:
+        raise SlopeError("the sweep is too short")
+    middle = (current.max() + current.min()) / 2
+    found = crossing(levels, current, middle)
+    if found is None:
+        raise SlopeError("the current never crosses its midpoint")
+    return found
+
+
+def window(levels, upper_current, lower_current):
+    """(upper edge, lower edge, width, centre) of the window from the two cells' steering curves."""
+    upper = steering_midpoint(levels, upper_current)
+    lower = steering_midpoint(levels, lower_current)
+    return upper, lower, upper - lower, (upper + lower) / 2
+
+
+def set_point(in_window_times, up_fractions, level=0.5):
+    """In-window time per crossing at which the up fraction passes level, interpolated between points.
+
+    The points need not be sorted. None if the fraction never passes the level.
+    """
+    order = np.argsort(in_window_times)
+    return crossing(np.asarray(in_window_times, dtype=float)[order], np.asarray(up_fractions, dtype=float)[order], level)
+
+
+def ramp_wave(bits, unit, ramps, swing, start=0.0):
+    """Differential PWL points of an NRZ pattern whose every transition is a linear ramp.
+
+    ramps is one ramp length for every transition, or one for each bit (the ramp of the transition into
+    that bit). Transitions that overlap add up, as they would through a linear channel, so an edge slower
+    than a bit leaves single bits short of the full swing. The wave starts at the level of the first bit.
+    """
+    bits = np.asarray(bits, dtype=int)
+    ramps = np.broadcast_to(np.asarray(ramps, dtype=float), bits.shape)
+    changes = np.flatnonzero(bits[1:] != bits[:-1]) + 1
+    begins = start + changes * unit
+    lengths = ramps[changes]
+    heights = swing * (bits[changes] - bits[changes - 1])
+    corners = np.unique(np.concatenate([[start, start + len(bits) * unit], begins, begins + lengths]))
+    values = np.full(corners.shape, swing * (bits[0] - 0.5))
+    for first in range(0, len(corners), 2000):
+        chunk = corners[first:first + 2000, None]
+        values[first:first + 2000] += (heights * np.clip((chunk - begins) / lengths, 0.0, 1.0)).sum(axis=1)
+    return corners, values
+
+
+def share_inside(times, values, half_width):
+    """Share of time that a piecewise-linear wave spends within +-half_width, exactly for linear segments."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = 0.0
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if t1 <= t0:
+            continue
+        if v1 == v0:
+            inside += (t1 - t0) if abs(v0) < half_width else 0.0
+            continue
+        low, high = sorted(((-half_width - v0) / (v1 - v0), (half_width - v0) / (v1 - v0)))
+        inside += (t1 - t0) * max(0.0, min(high, 1.0) - max(low, 0.0))
+    return inside / (times[-1] - times[0])
+
+
+def crossings(bits):
+    """Number of transitions in a bit pattern."""
+    bits = np.asarray(bits, dtype=int)
+    return int(np.count_nonzero(bits[1:] != bits[:-1]))

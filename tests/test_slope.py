@@ -1,0 +1,84 @@
+"""Window extraction, set point and input wave of the slope detector's benches, on known answers."""
+
+import numpy as np
+import pytest
+
+from rx import slope
+
+SUBCKT = """* two cells
+.subckt cell a b vdd vss
+N1 a b vss vss nmos_lvt l=21n nfin=4 asej='8.91e-16*4 '
+N2 b a
++ vss vss nmos_lvt l=21n nfin=16
+R1 a vdd {1k*rscale} m=1
+.ends
+.subckt other x vss
+N9 x x vss vss nmos_lvt l=21n nfin=1
+.ends
+"""
+
+
+def test_mismatch_copy_renames_and_draws_per_fin():
+    block = slope.subcircuit(SUBCKT, "cell")
+    assert block.startswith(".subckt cell a b vdd vss") and "N9" not in block
+    text, drawn = slope.with_mismatch(block, "cell_seed3", np.random.default_rng(3), sigma_one_fin=0.031)
+    assert text.split("\n")[0] == ".subckt cell_seed3 a b vdd vss"
+    assert set(drawn) == {"N1", "N2"}
+    again = np.random.default_rng(3)
+    assert drawn["N1"] == pytest.approx(again.normal(0, 0.031 / 2))
+    assert drawn["N2"] == pytest.approx(again.normal(0, 0.031 / 4))
+    assert "R1 a vdd {1k*rscale} m=1" in text
+    assert text.count("delvtrand=") == 2
+
+
+def test_mismatch_sigma_follows_fin_count():
+    block = ".subckt big a\nN1 a a 0 0 nmos_lvt l=21n nfin=64\n.ends"
+    values = [slope.with_mismatch(block, "c", np.random.default_rng(seed))[1]["N1"] for seed in range(2000)]
+    assert np.std(values) == pytest.approx(0.031 / 8, rel=0.05)
+
+
+def test_missing_subcircuit_is_an_error():
+    with pytest.raises(slope.SlopeError):
+        slope.subcircuit(SUBCKT, "absent")
+
+
+def test_crossing_interpolates():
+    assert slope.crossing([0, 1, 2], [0, 10, 20], 15) == pytest.approx(1.5)
+    assert slope.crossing([0, 1, 2], [3, 2, 1], 2.5) == pytest.approx(0.5)
+    assert slope.crossing([0, 1], [0, 1], 5) is None
+
+
+def test_window_from_two_logistic_cells():
+    levels = np.linspace(-0.25, 0.25, 501)
+    upper = 80e-6 / (1 + np.exp((levels - 0.080) / 0.01))
+    lower = 20e-6 + 80e-6 / (1 + np.exp((levels + 0.068) / 0.01))
+    high, low, width, centre = slope.window(levels, upper, lower)
+    assert high == pytest.approx(0.080, abs=1e-4)
+    assert low == pytest.approx(-0.068, abs=1e-4)
+    assert width == pytest.approx(0.148, abs=2e-4)
+    assert centre == pytest.approx(0.006, abs=1e-4)
+
+
+def test_set_point_between_points_in_any_order():
+    times = [40.0, 10.0, 20.0, 30.0]
+    fractions = [1.0, 0.0, 0.25, 0.75]
+    assert slope.set_point(times, fractions) == pytest.approx(25.0)
+    assert slope.set_point([10, 20], [0.0, 0.25]) is None
+
+
+def test_ramp_wave_and_share_inside():
+    bits = [0, 1, 1, 0, 0, 1]
+    times, values = slope.ramp_wave(bits, 1.0, 0.5, 0.3)
+    assert values[0] == pytest.approx(-0.15)
+    assert np.interp(1.25, times, values) == pytest.approx(0.0)
+    assert np.interp(2.0, times, values) == pytest.approx(0.15)
+    # three full transitions, each 0.25 long inside +-75 mV, over six units
+    assert slope.share_inside(times, values, 0.075) == pytest.approx(3 * 0.25 / 6)
+    assert slope.crossings(bits) == 3
+
+
+def test_slow_ramps_overlap():
+    times, values = slope.ramp_wave([0, 1, 0, 0], 1.0, 2.0, 0.3)
+    # the rise reaches half its swing before the fall starts, so the single bit peaks at 0
+    assert values.max() == pytest.approx(0.0)
+    assert values[-1] == pytest.approx(-0.15)
