@@ -19,14 +19,14 @@ DRIVER = "INVx1_ASAP7_75t_R"
 LEAVES = ["slope_det", "ref_ladder", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
 
 # one code per data rate, the same at every corner
-SREF = {"16g": 14, "8g": 7}
+SREF = {"16g": 12, "8g": 6}
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
-RISES_PS = [10, 20, 30, 40, 55, 70]  # 10 to 90 %
+RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
 FIRST_SETTLE = 10  # words before the first point
-SETTLE = 10  # words after each change of edge rate
-COUNT = 10  # words counted at each point
+SETTLE = 8  # words after each change of edge rate
+COUNT = 8  # words counted at each point
 START = 1e-9  # ck_word's first rising edge; the input starts here too
 MAX_STEP = "4p"
 

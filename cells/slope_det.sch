@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {slope_det: edge-slope detector of the slope loop} -600 -1000 0 0 0.4 0.4 {}
-T {Two four-input preamps put the input against the +75 mV and -75 mV thresholds, and a gm cell behind each steers I_g (about 20 uA). The below-threshold current of the upper cell goes to sum_a, and that of the lower cell goes to sum_b together with I_ref = sref / 48 x I_g.} -600 -950 0 0 0.2 0.2 {}
+T {Two four-input preamps put the input against the +75 mV and -75 mV thresholds, and a gm cell behind each steers I_g (about 40 uA). The below-threshold current of the upper cell goes to sum_a, and that of the lower cell goes to sum_b together with I_ref = sref / 48 x I_g.} -600 -950 0 0 0.2 0.2 {}
 T {Their difference is the in-window current, so on equal RC loads sum_a falls under sum_b when the input spends more than I_ref / I_g of its time in the window. The comparator samples that once a word on the rising edge of ck_word, and up = 1 asks for more boost.} -600 -920 0 0 0.2 0.2 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 20 0 0 {name=p2 lab=inn}
@@ -94,7 +94,7 @@ N 1020 -370 1100 -370 {lab=hop}
 N 1100 -370 1500 -370 {lab=hop}
 N 1500 -370 1500 -230 {lab=hop}
 C {res.sym} 1100 -420 0 0 {name=RHP value="\{1.25k*rscale\}" footprint=1206 device=resistor m=1}
-T {1.25 k x 160 uA: 0.2 V drop, a gain of 2.2 at the threshold and about 12 ps of RC with the 72-fin drains. More gain needs more drop than 0.7 V leaves} 1130 -440 0 0 0.15 0.15 {}
+T {1.25 k x 160 uA: 0.2 V drop and a gain of 2.2 at the threshold. More gain needs more drop than 0.7 V leaves} 1130 -440 0 0 0.15 0.15 {}
 N 1100 -390 1100 -370 {lab=hop}
 C {lab_pin.sym} 1100 -450 0 0 {name=l26 lab=vdd}
 C {lab_wire.sym} 1300 -370 0 0 {name=l27 lab=hop}
@@ -205,7 +205,7 @@ T {inp meets vhp and inn meets vhn in separate pairs, so at the threshold each p
 T {gm cells} 2780 -500 0 0 0.25 0.25 {}
 C {nfet.sym} 2800 -200 0 0 {name=NGH1 model=nmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 2820 -200 2 0 {name=l64 lab=vss}
-T {32 fins: the cell's own offset, divided by the preamp gain, adds 3 mV to the window sigma} 2860 -240 0 0 0.15 0.15 {}
+T {32 fins: the cell's own offset, divided by the preamp gain, puts 5 mV sigma on the window} 2860 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 3000 -200 0 0 {name=NGH2 model=nmos_lvt l=21n nfin=32}
 C {lab_pin.sym} 3020 -200 2 0 {name=l65 lab=vss}
 N 2780 -200 2760 -200 {lab=hop}
@@ -220,14 +220,14 @@ N 2820 -170 2820 -150 {lab=gh_tail}
 N 2820 -150 2920 -150 {lab=gh_tail}
 N 3020 -170 3020 -150 {lab=gh_tail}
 N 3020 -150 2920 -150 {lab=gh_tail}
-C {nfet.sym} 2900 -90 0 0 {name=NTGHA model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 2900 -90 0 0 {name=NTGHA model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 2920 -90 2 0 {name=l70 lab=vss}
 T {I_g, four in series: the tail hardly moves when the preamp's output level does} 2960 -130 0 0 0.15 0.15 {}
-C {nfet.sym} 2900 -10 0 0 {name=NTGHB model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 2900 -10 0 0 {name=NTGHB model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 2920 -10 2 0 {name=l71 lab=vss}
-C {nfet.sym} 2900 70 0 0 {name=NTGHC model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 2900 70 0 0 {name=NTGHC model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 2920 70 2 0 {name=l72 lab=vss}
-C {nfet.sym} 2900 150 0 0 {name=NTGHD model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 2900 150 0 0 {name=NTGHD model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 2920 150 2 0 {name=l73 lab=vss}
 N 2920 -60 2920 -40 {lab=gh_tail_mid1}
 C {lab_wire.sym} 2920 -50 0 0 {name=l74 lab=gh_tail_mid1}
@@ -262,14 +262,14 @@ N 3320 -170 3320 -150 {lab=gl_tail}
 N 3320 -150 3420 -150 {lab=gl_tail}
 N 3520 -170 3520 -150 {lab=gl_tail}
 N 3520 -150 3420 -150 {lab=gl_tail}
-C {nfet.sym} 3400 -90 0 0 {name=NTGLA model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 3400 -90 0 0 {name=NTGLA model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 -90 2 0 {name=l86 lab=vss}
 T {I_g, four in series: the tail hardly moves when the preamp's output level does} 3460 -130 0 0 0.15 0.15 {}
-C {nfet.sym} 3400 -10 0 0 {name=NTGLB model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 3400 -10 0 0 {name=NTGLB model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 -10 2 0 {name=l87 lab=vss}
-C {nfet.sym} 3400 70 0 0 {name=NTGLC model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 3400 70 0 0 {name=NTGLC model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 70 2 0 {name=l88 lab=vss}
-C {nfet.sym} 3400 150 0 0 {name=NTGLD model=nmos_lvt l=21n nfin=48}
+C {nfet.sym} 3400 150 0 0 {name=NTGLD model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 150 2 0 {name=l89 lab=vss}
 N 3420 -60 3420 -40 {lab=gl_tail_mid1}
 C {lab_wire.sym} 3420 -50 0 0 {name=l90 lab=gl_tail_mid1}
@@ -290,9 +290,9 @@ C {lab_pin.sym} 3360 -90 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 3420 180 0 0 {name=l95 lab=vss}
 T {Only the below-threshold side of each cell is kept. The other side dumps into vdd.} 2800 330 0 0 0.15 0.15 {}
 T {integrators} 3780 -500 0 0 0.25 0.25 {}
-T {20 k and 0.3 pF: a 6 ns time constant, three words, so the 127 bits of PRBS7 average out} 3800 -470 0 0 0.15 0.15 {}
-C {res.sym} 3800 -300 0 0 {name=RINTA value="\{20k*rscale\}" footprint=1206 device=resistor m=1}
-C {capa.sym} 3900 -300 0 0 {name=CINTA m=1 value="\{0.3p*cscale\}" footprint=1206 device="ceramic capacitor"}
+T {10 k and 0.6 pF: a 6 ns time constant, three words, so the 127 bits of PRBS7 average out} 3800 -470 0 0 0.15 0.15 {}
+C {res.sym} 3800 -300 0 0 {name=RINTA value="\{10k*rscale\}" footprint=1206 device=resistor m=1}
+C {capa.sym} 3900 -300 0 0 {name=CINTA m=1 value="\{0.6p*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3800 -330 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 3900 -330 0 0 {name=l97 lab=vdd}
 N 3800 -270 3800 -240 {lab=sum_a}
@@ -300,8 +300,8 @@ N 3900 -270 3900 -240 {lab=sum_a}
 N 3900 -240 3800 -240 {lab=sum_a}
 N 3800 -240 3800 -200 {lab=sum_a}
 C {lab_pin.sym} 3800 -200 0 0 {name=l98 lab=sum_a}
-C {res.sym} 4100 -300 0 0 {name=RINTB value="\{20k*rscale\}" footprint=1206 device=resistor m=1}
-C {capa.sym} 4200 -300 0 0 {name=CINTB m=1 value="\{0.3p*cscale\}" footprint=1206 device="ceramic capacitor"}
+C {res.sym} 4100 -300 0 0 {name=RINTB value="\{10k*rscale\}" footprint=1206 device=resistor m=1}
+C {capa.sym} 4200 -300 0 0 {name=CINTB m=1 value="\{0.6p*cscale\}" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 -330 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 4200 -330 0 0 {name=l100 lab=vdd}
 N 4100 -270 4100 -240 {lab=sum_b}
@@ -311,17 +311,17 @@ N 4100 -240 4100 -200 {lab=sum_b}
 C {lab_pin.sym} 4100 -200 0 0 {name=l101 lab=sum_b}
 T {I_ref = sref / 48 x I_g} 3780 30 0 0 0.25 0.25 {}
 T {binary columns of four in series like the gm tails, so I_ref / I_g = sref / 48 is a ratio of devices. Each bit switch sits at the top, where it cannot move the column's gate} 3800 60 0 0 0.15 0.15 {}
-C {nfet.sym} 3800 200 0 0 {name=NW0 model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 3800 200 0 0 {name=NW0 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 200 2 0 {name=l102 lab=vss}
 N 3780 200 3760 200 {lab=sref0}
 C {lab_pin.sym} 3760 200 0 0 {name=l103 lab=sref0}
-C {nfet.sym} 3800 300 0 0 {name=NR0A model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 3800 300 0 0 {name=NR0A model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 300 2 0 {name=l104 lab=vss}
-C {nfet.sym} 3800 380 0 0 {name=NR0B model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 3800 380 0 0 {name=NR0B model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 380 2 0 {name=l105 lab=vss}
-C {nfet.sym} 3800 460 0 0 {name=NR0C model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 3800 460 0 0 {name=NR0C model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 460 2 0 {name=l106 lab=vss}
-C {nfet.sym} 3800 540 0 0 {name=NR0D model=nmos_lvt l=21n nfin=1}
+C {nfet.sym} 3800 540 0 0 {name=NR0D model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 540 2 0 {name=l107 lab=vss}
 N 3820 330 3820 350 {lab=ref0_mid1}
 C {lab_wire.sym} 3820 340 0 0 {name=l108 lab=ref0_mid1}
@@ -341,17 +341,17 @@ C {lab_wire.sym} 3820 255 0 0 {name=l111 lab=ref0_top}
 C {lab_pin.sym} 3760 300 0 0 {name=l112 lab=ibias}
 C {lab_pin.sym} 3820 570 0 0 {name=l113 lab=vss}
 N 3820 170 3820 140 {lab=sum_b}
-C {nfet.sym} 4000 200 0 0 {name=NW1 model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 4000 200 0 0 {name=NW1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 200 2 0 {name=l114 lab=vss}
 N 3980 200 3960 200 {lab=sref1}
 C {lab_pin.sym} 3960 200 0 0 {name=l115 lab=sref1}
-C {nfet.sym} 4000 300 0 0 {name=NR1A model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 4000 300 0 0 {name=NR1A model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 300 2 0 {name=l116 lab=vss}
-C {nfet.sym} 4000 380 0 0 {name=NR1B model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 4000 380 0 0 {name=NR1B model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 380 2 0 {name=l117 lab=vss}
-C {nfet.sym} 4000 460 0 0 {name=NR1C model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 4000 460 0 0 {name=NR1C model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 460 2 0 {name=l118 lab=vss}
-C {nfet.sym} 4000 540 0 0 {name=NR1D model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 4000 540 0 0 {name=NR1D model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 540 2 0 {name=l119 lab=vss}
 N 4020 330 4020 350 {lab=ref1_mid1}
 C {lab_wire.sym} 4020 340 0 0 {name=l120 lab=ref1_mid1}
@@ -371,17 +371,17 @@ C {lab_wire.sym} 4020 255 0 0 {name=l123 lab=ref1_top}
 C {lab_pin.sym} 3960 300 0 0 {name=l124 lab=ibias}
 C {lab_pin.sym} 4020 570 0 0 {name=l125 lab=vss}
 N 4020 170 4020 140 {lab=sum_b}
-C {nfet.sym} 4200 200 0 0 {name=NW2 model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 4200 200 0 0 {name=NW2 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 200 2 0 {name=l126 lab=vss}
 N 4180 200 4160 200 {lab=sref2}
 C {lab_pin.sym} 4160 200 0 0 {name=l127 lab=sref2}
-C {nfet.sym} 4200 300 0 0 {name=NR2A model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 4200 300 0 0 {name=NR2A model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 300 2 0 {name=l128 lab=vss}
-C {nfet.sym} 4200 380 0 0 {name=NR2B model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 4200 380 0 0 {name=NR2B model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 380 2 0 {name=l129 lab=vss}
-C {nfet.sym} 4200 460 0 0 {name=NR2C model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 4200 460 0 0 {name=NR2C model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 460 2 0 {name=l130 lab=vss}
-C {nfet.sym} 4200 540 0 0 {name=NR2D model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 4200 540 0 0 {name=NR2D model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 540 2 0 {name=l131 lab=vss}
 N 4220 330 4220 350 {lab=ref2_mid1}
 C {lab_wire.sym} 4220 340 0 0 {name=l132 lab=ref2_mid1}
@@ -401,17 +401,17 @@ C {lab_wire.sym} 4220 255 0 0 {name=l135 lab=ref2_top}
 C {lab_pin.sym} 4160 300 0 0 {name=l136 lab=ibias}
 C {lab_pin.sym} 4220 570 0 0 {name=l137 lab=vss}
 N 4220 170 4220 140 {lab=sum_b}
-C {nfet.sym} 4400 200 0 0 {name=NW3 model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4400 200 0 0 {name=NW3 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 200 2 0 {name=l138 lab=vss}
 N 4380 200 4360 200 {lab=sref3}
 C {lab_pin.sym} 4360 200 0 0 {name=l139 lab=sref3}
-C {nfet.sym} 4400 300 0 0 {name=NR3A model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4400 300 0 0 {name=NR3A model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 300 2 0 {name=l140 lab=vss}
-C {nfet.sym} 4400 380 0 0 {name=NR3B model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4400 380 0 0 {name=NR3B model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 380 2 0 {name=l141 lab=vss}
-C {nfet.sym} 4400 460 0 0 {name=NR3C model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4400 460 0 0 {name=NR3C model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 460 2 0 {name=l142 lab=vss}
-C {nfet.sym} 4400 540 0 0 {name=NR3D model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4400 540 0 0 {name=NR3D model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 540 2 0 {name=l143 lab=vss}
 N 4420 330 4420 350 {lab=ref3_mid1}
 C {lab_wire.sym} 4420 340 0 0 {name=l144 lab=ref3_mid1}
