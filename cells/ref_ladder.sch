@@ -41,7 +41,7 @@ N -180 50 -180 20 {lab=ibias}
 C {lab_pin.sym} -180 20 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} -180 110 0 0 {name=l10 lab=vss}
 T {ladder current, 6 x ibias} 300 -330 0 0 0.25 0.25 {}
-T {Both stacks are four slvt devices in series. The stack acts as one long device, so 20 uA a column of three fins sits near gm/I of 5 with its gate about 0.48 V up at tt.} 300 -300 0 0 0.15 0.15 {}
+T {Both stacks are four slvt devices in series. The stack acts as one long device, so one ibias a column of three fins sits at gm/I of 4.2 to 6.7 over the corners (5.4 at tt), with its gate 0.46 to 0.48 V up.} 300 -300 0 0 0.15 0.15 {}
 C {nfet.sym} 400 0 0 0 {name=ND1 model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 420 0 2 0 {name=l11 lab=vss}
 T {diode for ibias, same stack and fin density as the source} 460 -40 0 0 0.15 0.15 {}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 420 -90 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 420 270 0 0 {name=l19 lab=vss}
 C {nfet.sym} 700 0 0 0 {name=NS1 model=nmos_slvt l=21n nfin=18}
 C {lab_pin.sym} 720 0 2 0 {name=l20 lab=vss}
-T {current source, 72 fins near gm/I of 5, so its own mismatch moves the window by about 2 %} 760 -40 0 0 0.15 0.15 {}
+T {current source, 72 fins: its own mismatch moves the window by about 2 % (sigma)} 760 -40 0 0 0.15 0.15 {}
 C {nfet.sym} 700 80 0 0 {name=NS2 model=nmos_slvt l=21n nfin=18}
 C {lab_pin.sym} 720 80 2 0 {name=l21 lab=vss}
 C {nfet.sym} 700 160 0 0 {name=NS3 model=nmos_slvt l=21n nfin=18}

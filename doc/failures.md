@@ -63,3 +63,9 @@ Each entry gives what failed, the cause and the fix.
 - **Errors at ss_105c.** The 512-bit lane at ss_105c gave 17 errors with a 180 mVppd, 0.70 UI eye at the slicer input. The sampling phase was put at the tallest point of the eye, but the slicer decides some 19 ps after the ck0 edge at ss_105c (14 ps at tt_25c), and there the tallest point lay 17.9 ps before the eye's right edge. The slicer therefore sampled 0.9 ps past the edge, on the single-UI bits that close the eye. Replaying the lane's own slicer input through the clock buffer and the slicers gave exactly those errors, the same replay 19 ps earlier gave none, and the demux output matched the slicer decisions in 512 of 512 bits, so the demux was not at fault. The lane now finds the range of clock delay over which the slicers themselves decide every probe bit right, by bisection on replays of its phase run, and runs at the middle of that range. The slicer's own clock gate, redundant behind the gated clock buffer, was removed (see Slicer and clock buffer).
 - **Clock delay search judged its first guess on the wrong bits.** In the first clean-clone CI run of the search, every corner's lane stopped with 21 errors in 43 probe bits at all three first guesses. The first guess took its bit offset for edges at their own delay, but then subtracted that delay once more as a shift, which moved each edge onto a bit about one UI away. The first guess is now judged at its own delay (no shift), and only the bisection steps shift against it. At tt_25c the search then found a 43.4 ps error-free range centred at 76.3 ps in 13 replays.
 - **Operating point with a clock high or at mid-supply.** A replay whose clock delay put ckp near its midpoint at t = 0 failed its operating point at tt_25c (singular nodes in the slicer latches, then "timestep too small"), and with ckp low and ckn high the phase run failed its operating point at ff_m20c and a replay at ss_m20c. Both clocks now start low, as in the settling run, and blend into the sine over the first 0.1 ns, so every run begins from the same state whatever the delay. The phase run and the delay search then completed at ss_m20c and ff_m20c (error-free ranges of 41.0 and 50.4 ps).
+
+## Slope detector and reference ladder
+
+- **Preamp saturated at its own threshold.** The first four-input preamp had inp and inn on one pair and vhp and vhn on the other. At the threshold both pairs were steered by 75 mV, so the output reached only 28 to 47 mV above the threshold, and at +150 mV 24 to 34 % of the gm cell's current still flowed on the below side (DC sweep of a prototype with ideal tails, tt_25c). The pairs were regrouped so that inp meets vhp and inn meets vhn. Both pairs are then balanced at the threshold, and the leak at +150 mV fell to 0.3 %.
+- **gm tails following the preamp level.** With two devices in series, the gm cell's tail moved by about 1 uA of 78 uA at ss_105c as the preamp's output level changed between the two flat levels of the input, and the sum nodes read that as in-window current. The gm tails and the sref columns are now four devices in series. Together with a smaller I_g (20 instead of 80 uA, later 40 uA), this took the reading at -150 mV from 7.4 % to 3.2 % of I_g at ss_105c (DC sweep).
+- **Edges read as slow.** With 20 uA in each gm cell, a 10 ps edge (6.4 ps inside the window) read as about 29 ps, and the set point moved from 9.5 ps (ss_m20c) to 30 ps (ff_105c) at one code, outside the 12 to 33 ps row. A faster preamp (830 Ohm and 240 uA instead of 1.25 kOhm and 160 uA) changed nothing. Probing the preamp outputs showed their own in-window share only 0.016 above the input's. The excess came from the gm cells: the common source node follows the higher gate, which sits 90 mV lower when the input is above the upper threshold than when it is below, and the node's charge goes through the conducting side on every edge. The cells now carry 40 uA, so that charge weighs half as much, and the spread over three corners fell to about 4.5 ps at one code.

@@ -1,0 +1,115 @@
+# Slope detector and reference ladder
+
+The CTLE adapts on edge slope. slope_det watches the CTLE output and, once a word, tells the slope loop whether the edges are too slow (up = 1, more boost) or fast enough (up = 0). It measures how long the differential signal stays inside a window of +-75 mV on each crossing. That time is dT = 150 mV / slope, so a slow, under-equalised edge spends longer inside. ref_ladder supplies the window thresholds and the level slicer's target as I x R drops below vdd.
+
+## How the window becomes a current
+
+Each threshold has its own four-input preamp. In the upper one, the pair on inp and vhp and the pair on inn and vhn share two 1.25 kOhm loads. Their outputs cross exactly where inp - inn = vhp - vhn = +75 mV, and at that point both pairs are balanced, so the whole gm of the 72-fin devices acts. The lower preamp does the same against vlp - vln = -75 mV.
+
+Behind each preamp, a gm cell of 32 fins steers I_g (about 40 uA). We keep only the side that conducts while the signal is below the cell's threshold:
+
+- the upper cell's below current flows into sum_a,
+- the lower cell's below current flows into sum_b, together with I_ref = sref / 48 x I_g.
+
+Below -75 mV both cells conduct on their below side, and above +75 mV neither does, so the two currents cancel outside the window. Inside it only the upper cell conducts, and sum_a receives the difference I_g. sum_a and sum_b each have 10 kOhm and 0.6 pF to vdd, so each averages its current over 6 ns (three words, which spans the 127 bits of PRBS7 at 16 Gb/s). On average
+
+V(sum_b) - V(sum_a) = R x (I_g x share inside - I_ref),
+
+and up = 1 when the input spends more than I_ref / I_g of its time inside the window. For example, PRBS7 at 16 Gb/s has 0.503 crossings a UI, so sref = 12 (I_ref / I_g = 0.25) would balance an in-window time of 31 ps a crossing if the detector were ideal. The real balance point is lower (see the set points below), because each gm cell moves some charge of its own into its sum node on every edge.
+
+A StrongARM latch with an SR latch behind it, the data slicer without its trims, compares sum_b with sum_a. It evaluates while ck_word is high, so its decision follows the rising edge of ck_word, and the SR latch holds up for the whole word. In the lane ck_word is the complement of the 500 MHz word clock, so up changes half a cycle away from the logic's capture edge.
+
+## Reference ladder
+
+The ladder mirrors ibias six times into a string hung from vdd: 708 Ohm to refp, then four steps of 312.5 Ohm (all x rscale). At tt the string carries 120 uA, so refp sits 85 mV below vdd, the centre 160 mV below vdd, and each step is 37.5 mV. Since ibias scales as 1/rscale, every tap is an I x R drop that holds against the resistor spread, and the centre sits where the CTLE's own I x R common mode does (vdd - 0.16 V). The upper threshold taps each reach their preamp through 1 kOhm and 200 fF to vdd, so the two preamps on one tap do not disturb each other. refp and refn, which the level slicer's StrongARM will read, have 0.5 pF each to vdd.
+
+| Port | Level at tt_25c (slope_op) |
+|---|---|
+| vhp - vhn | +74.3 mV |
+| vlp - vln | -74.3 mV |
+| refp - refn | +148.5 mV |
+| centre | 158.4 mV below vdd |
+| en = 0 | string and both stacks off |
+
+The mirror diode and the current source are four slvt devices in series, three fins each in the diode and 18 fins each in the source (72 fins). A stack of four behaves as one long device, so at one ibias a column it sits near gm/I of 5: 5.4 at tt_25c, 4.2 at ss_105c and 6.7 at ff_m20c (DC sweep of the stack alone), so the review's limit of 5 holds only at the slow corners. With the gate 0.46 to 0.48 V up, the ibias_ladder pin sits above the 0.45 V that the bias cell's outputs are specified to, and the string current comes out 4.3 % low at both ss corners and 2.8 % high at ff_105c (slope_op). The window moves by the same share.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| inp, inn | in | CTLE output |
+| vhp, vhn, vlp, vln | in | thresholds from ref_ladder |
+| ck_word | in | 500 MHz, rail to rail; the comparator evaluates while it is high |
+| sref3 to sref0 | in | reference code, I_ref / I_g = sref / 48 |
+| up | out | 1 = the edges are too slow |
+| en | in | 1 = active; 0 pulls every mirror gate low and opens the comparator's tail |
+| ibias | in | 20 uA from the bias cell (ibias_slope) |
+| vdd, vss | supply | |
+
+The bias cell has two more outputs for these cells, ibias_slope and ibias_ladder, after ibias_mix. bias_dc checks them with the others.
+
+## Sizes
+
+| Devices | Size | Reason |
+|---|---|---|
+| preamp pairs NH1 to NH4, NL1 to NL4 | 72 fins, lvt | Four pairs set the window, so the window sigma is 31 mV / sqrt(72) x 2 = 10.3 mV, against 37.5 mV allowed |
+| preamp loads and tails | 1.25 kOhm, 160 uA a pair | 0.2 V drop and a gain of 2.2 at the threshold. A gain of 4 would need about 0.35 V of drop, which leaves the gm cells no headroom at ss |
+| gm cells NGH, NGL | 32 fins | Their own offset, divided by the preamp gain, puts 5 mV sigma on the window |
+| gm tails | four lvt devices of 96 fins in series | A tail of two in series changed its current with the preamp's output level, and the sum nodes read that as in-window current (see the failure log) |
+| sref columns | four in series, 2 to 16 fins | Same structure as the gm tails, so I_ref / I_g is a ratio of devices |
+| integrators | 10 kOhm, 0.6 pF | 6 ns, three words; about 0.4 V of swing for the whole of I_g |
+| comparator pair NN1, NN2 | 32 fins | 7.7 mV offset sigma, 2 % of share against 0.4 V for a share of 1 |
+
+At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of the bias cell's outputs, 0.90 mA in all against a budget of about 1.2 mA (slope_sweep, 16 Gb/s run at tt_25c; 0.98 and 0.15 mA at ff_105c).
+
+## Set points and sref codes
+
+One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
+
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp, and eight edge rates from 10 to 70 ps (10 to 90 %) follow one another in one run. ck_word runs at 500 MHz at both rates. The run settles for 10 words, then each point settles for 8 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+
+The set point is the in-window time at which the up share passes one half, interpolated between points. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
+
+Up share at 16 Gb/s, sref = 12, by 10 to 90 % rise time (in-window time a crossing: 6.3, 12.6, 15.8, 18.9, 22.1, 25.1, 34.8 and 53.1 ps):
+
+| Corner | 10 ps | 20 ps | 25 ps | 30 ps | 35 ps | 40 ps | 55 ps | 70 ps | Set point (ps) | Share at the set point |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 0 | 0 | 0 | 0 | 0.375 | 1 | 1 | 1 | 22.7 | 0.183 |
+| ss_105c | 0 | 0 | 0 | 0.75 | 1 | 1 | 1 | 1 | 17.9 | 0.144 |
+| ss_m20c | 0 | 0 | 0.25 | 1 | 1 | 1 | 1 | 1 | 16.8 | 0.136 |
+| ff_105c | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 23.6 | 0.190 |
+| ff_m20c | 0 | 0 | 0 | 0 | 0 | 0.25 | 1 | 1 | 28.3 | 0.228 |
+
+Up share at 8 Gb/s, sref = 6 (in-window time a crossing: 6.3, 12.7, 15.7, 18.9, 22.5, 25.4, 34.9 and 44.4 ps):
+
+| Corner | 10 ps | 20 ps | 25 ps | 30 ps | 35 ps | 40 ps | 55 ps | 70 ps | Set point (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 0 | 0 | 0 | 0.125 | 0.5 | 0.625 | 1 | 1 | 22.5 |
+| ss_105c | 0 | 0.75 | 1 | 1 | 1 | 1 | 1 | 1 | 10.6 |
+| ss_m20c | 0 | 0.125 | 0.375 | 1 | 1 | 1 | 1 | 1 | 16.4 |
+| ff_105c | 0 | 0.125 | 0.375 | 1 | 1 | 1 | 1 | 1 | 16.4 |
+| ff_m20c | 0 | 0 | 0 | 0 | 0.25 | 0.375 | 1 | 1 | 27.3 |
+
+All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 16.8 and 28.3 ps. The set point is lowest at the slow corners. At ss_105c the gm cells steer less sharply, and the current they leak at the flat levels of the input counts as time inside the window. At 8 Gb/s the input sits at its flat levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 10.6 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
+
+## Mismatch
+
+slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
+
+MISMATCH_TABLE
+
+## Limits
+
+- The detector reads every edge as slower than it is, because each gm cell's common source node follows the higher of its two gates, and the preamp outputs reach 0.32 V on one side of a threshold but only 0.14 V on the other. On each edge the node moves by about 90 mV, and the charge flows through the side that conducts. The set point absorbs this, and with 40 uA in the cells its spread over the corners is a few picoseconds.
+- The sref columns are four fins in series at the unit, so the set point also carries their mismatch. slope_mismatch does not cover that, nor the comparator's offset.
+- The ladder current depends on the ibias_ladder pin voltage, which lies above the bias cell's specified range (see Reference ladder).
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| slope_op | operating point of both cells on the real bias cell, input at the ladder centre | thresholds, currents, node voltages |
+| slope_mismatch | 30 seeds, DC sweep of the input | window_error_pct, nominal_window_mv, worst_centre_shift_mv, window sigma and range |
+| slope_sweep | PRBS7 at eight edge rates, both rates | up_16g_riseNps and up_8g_riseNps, inside_16g_riseNps_ps and inside_8g_riseNps_ps, set_point_16g_ps, set_point_8g_ps, supply currents |
+
+The fault tests/faults/ladder_thresholds_swapped.patch exchanges the upper threshold taps in ref_ladder. The window then closes, and slope_up_slow_16g fails.
