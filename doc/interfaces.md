@@ -34,6 +34,9 @@ Because every tail current follows iref and every load resistor follows rscale, 
 | vga, ctle outputs | differential CML | common mode vdd - 0.16 V (0.45 to 0.60 V over corners); every CML input accepts that range |
 | ctle out (slicer input) | differential CML | 300 mVppd target; DC gain of the CTLE 0 dB +-1 dB at every weight code |
 | isink (s2d to tia in) | current | coarse sink 2 uA x offset_code plus the +-5 uA trim, drawn from the TIA input to vss |
+| vhp - vhn, vlp - vln | differential reference, ref_ladder to slope_det | +75 and -75 mV, I x R drops below vdd centred at vdd - 0.16 V |
+| refp - refn | differential reference, ref_ladder to the level slicer | +150 mV, same centre, 0.5 pF to vdd on each |
+| up | slope_det to the logic | rail to rail, 1 = edges too slow; changes after the rising edge of ck_word and holds for the word |
 
 Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn all the way to the slicers, and q = 1.
 

@@ -21,7 +21,7 @@ A StrongARM latch with an SR latch behind it, the data slicer without its trims,
 
 ## Reference ladder
 
-The ladder mirrors ibias six times into a string hung from vdd: 708 Ohm to refp, then four steps of 312.5 Ohm (all x rscale). At tt the string carries 120 uA, so refp sits 85 mV below vdd, the centre 160 mV below vdd, and each step is 37.5 mV. Since ibias scales as 1/rscale, every tap is an I x R drop that holds against the resistor spread, and the centre sits where the CTLE's own I x R common mode does (vdd - 0.16 V). The upper threshold taps each reach their preamp through 1 kOhm and 200 fF to vdd, so the two preamps on one tap do not disturb each other. refp and refn, which the level slicer's StrongARM will read, have 0.5 pF each to vdd.
+The ladder mirrors ibias six times into a string hung from vdd: 708 Ohm to refp, then four steps of 312.5 Ohm (all x rscale). At tt the string carries 120 uA, so refp sits 85 mV below vdd, the centre 160 mV below vdd, and each step is 37.5 mV. Since ibias scales as 1/rscale, every tap is an I x R drop that holds against the resistor spread, and the centre sits where the CTLE's own I x R common mode does (vdd - 0.16 V). Each of the four threshold outputs reaches its preamp through 1 kOhm with 200 fF to vdd, so the two preamps on one tap do not disturb each other. refp and refn, which the level slicer's StrongARM will read, have 0.5 pF each to vdd.
 
 | Port | Level at tt_25c (slope_op) |
 |---|---|
@@ -52,10 +52,10 @@ The bias cell has two more outputs for these cells, ibias_slope and ibias_ladder
 
 | Devices | Size | Reason |
 |---|---|---|
-| preamp pairs NH1 to NH4, NL1 to NL4 | 72 fins, lvt | Four pairs set the window, so the window sigma is 31 mV / sqrt(72) x 2 = 10.3 mV, against 37.5 mV allowed |
+| preamp pairs NH1 to NH4, NL1 to NL4 | 72 fins, lvt | Eight devices set the window, so its sigma is 31 mV / sqrt(72) x sqrt(8) = 10.3 mV, against 37.5 mV allowed. inp and inn each carry two of these gates, one in each preamp |
 | preamp loads and tails | 1.25 kOhm, 160 uA a pair | 0.2 V drop and a gain of 2.2 at the threshold. A gain of 4 would need about 0.35 V of drop, which leaves the gm cells no headroom at ss |
 | gm cells NGH, NGL | 32 fins | Their own offset, divided by the preamp gain, puts 5 mV sigma on the window |
-| gm tails | four lvt devices of 96 fins in series | A tail of two in series changed its current with the preamp's output level, and the sum nodes read that as in-window current (see the failure log) |
+| gm tails | four lvt devices of 96 fins in series | A tail of two in series changed its current with the preamp's output level, and the sum nodes read that as in-window current (see Design failures) |
 | sref columns | four in series, 2 to 16 fins | Same structure as the gm tails, so I_ref / I_g is a ratio of devices |
 | integrators | 10 kOhm, 0.6 pF | 6 ns, three words; about 0.4 V of swing for the whole of I_g |
 | comparator pair NN1, NN2 | 32 fins | 7.7 mV offset sigma, 2 % of share against 0.4 V for a share of 1 |
@@ -90,18 +90,26 @@ Up share at 8 Gb/s, sref = 6 (in-window time a crossing: 6.3, 12.7, 15.7, 18.9, 
 | ff_105c | 0 | 0.125 | 0.375 | 1 | 1 | 1 | 1 | 1 | 16.4 |
 | ff_m20c | 0 | 0 | 0 | 0 | 0.25 | 0.375 | 1 | 1 | 27.3 |
 
-All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 16.8 and 28.3 ps. The set point is lowest at the slow corners. At ss_105c the gm cells steer less sharply, and the current they leak at the flat levels of the input counts as time inside the window. At 8 Gb/s the input sits at its flat levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 10.6 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
+All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 16.8 and 28.3 ps. The set point is lowest at the slow corners and highest at ff_m20c. At ss_105c the gm cells steer less sharply, and the current they leak while the input sits at its flat levels counts as time inside the window. At 8 Gb/s the input sits at those levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 10.6 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
 
 ## Mismatch
 
 slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
 
-MISMATCH_TABLE
+| Corner | Nominal window (mV) | Over 30 seeds (mV) | Sigma (mV) | Worst centre shift (mV) | window_error_pct |
+|---|---|---|---|---|---|
+| tt_25c | 148.4 | 128.0 to 179.7 | 13.5 | 14.2 | 19.8 |
+| ss_105c | 142.7 | 121.4 to 167.9 | 13.0 | 14.8 | 19.1 |
+| ss_m20c | 143.5 | 123.4 to 176.3 | 13.6 | 13.7 | 17.7 |
+| ff_105c | 152.8 | 130.9 to 179.7 | 13.4 | 14.5 | 19.8 |
+| ff_m20c | 150.9 | 131.0 to 184.4 | 13.7 | 13.8 | 22.9 |
+
+The window error stays within the 25 % of slope_window at every corner, with the least margin at ff_m20c (34.4 mV against 37.5 mV). The sigma of about 13.5 mV is more than the 10.3 mV of the four preamp pairs alone. The gm cells add about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. The nominal window follows the ladder current, 4.3 % low at the ss corners.
 
 ## Limits
 
-- The detector reads every edge as slower than it is, because each gm cell's common source node follows the higher of its two gates, and the preamp outputs reach 0.32 V on one side of a threshold but only 0.14 V on the other. On each edge the node moves by about 90 mV, and the charge flows through the side that conducts. The set point absorbs this, and with 40 uA in the cells its spread over the corners is a few picoseconds.
-- The sref columns are four fins in series at the unit, so the set point also carries their mismatch. slope_mismatch does not cover that, nor the comparator's offset.
+- The detector reads every edge as slower than it is, because each gm cell's common source node follows the higher of its two gates, and the preamp outputs reach 0.32 V on one side of a threshold but only 0.14 V on the other. On each edge the node moves by about 90 mV, and the charge flows through the side that conducts. The set point absorbs this. With 40 uA in the cells the set point spreads over 11.5 ps at one code (16.8 to 28.3 ps), inside the row's 21 ps.
+- The unit sref column is four devices of two fins in series, so the set point also carries the mismatch of the columns and of the gm tails, and the comparator's offset. slope_mismatch covers the window only.
 - The ladder current depends on the ibias_ladder pin voltage, which lies above the bias cell's specified range (see Reference ladder).
 
 ## Benches
