@@ -264,7 +264,7 @@ N 3520 -170 3520 -150 {lab=gl_tail}
 N 3520 -150 3420 -150 {lab=gl_tail}
 C {nfet.sym} 3400 -90 0 0 {name=NTGLA model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 -90 2 0 {name=l86 lab=vss}
-T {I_g, four in series: the tail hardly moves when the preamp's output level does} 3460 -130 0 0 0.15 0.15 {}
+T {40 uA, so the charge the source node moves on each edge weighs little against I_g} 3460 -130 0 0 0.15 0.15 {}
 C {nfet.sym} 3400 -10 0 0 {name=NTGLB model=nmos_lvt l=21n nfin=96}
 C {lab_pin.sym} 3420 -10 2 0 {name=l87 lab=vss}
 C {nfet.sym} 3400 70 0 0 {name=NTGLC model=nmos_lvt l=21n nfin=96}
