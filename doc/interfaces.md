@@ -35,6 +35,9 @@ Because every tail current follows iref and every load resistor follows rscale, 
 | ctle out (slicer input) | differential CML | 300 mVppd target; DC gain of the CTLE 0 dB +-1 dB at every weight code |
 | refp, refn (ref_ladder to level slicer) | differential voltage | refp - refn = +150 mV, 75 mV either side of the CTLE output common mode. The level slicer has 420 Ohm x rscale in series with each gate, so the ladder must hold both nodes with capacitors |
 | isink (s2d to tia in) | current | coarse sink 2 uA x offset_code plus the +-5 uA trim, drawn from the TIA input to vss |
+| vhp - vhn, vlp - vln | differential reference, ref_ladder to slope_det | +75 and -75 mV, I x R drops below vdd centred at vdd - 0.16 V |
+| refp - refn | differential reference, ref_ladder to the level slicer | +150 mV, same centre, 0.5 pF to vdd on each |
+| up | slope_det to the logic | rail to rail, 1 = edges too slow; changes after the rising edge of ck_word and holds for the word |
 
 Every stage after the s2d is non-inverting: a 1 (more light) gives outp > outn all the way to the slicers, and q = 1.
 
