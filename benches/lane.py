@@ -58,7 +58,7 @@ CODES = {
     "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
 # The slope detector's reference code at 16 Gb/s, one code at every corner
-SREF = 9
+SREF = 12
 WORD = 16 * CLOCK
 
 TRIM_NODE = "xafe.xfront.xs2d.trim"
