@@ -277,8 +277,10 @@ def read_table(path, probes, tstop, name):
 def settle(setup, codes, detector=False):
     """Operating point with the photocurrent at its average: the trim capacitor's start and, with detector,
     the middle of the slope detector's two integrator nodes."""
-    nodes = [TRIM_NODE] + ([f"{SLOPE_PATH}.sum_a", f"{SLOPE_PATH}.sum_b"] if detector else [])
-    body = "\n".join([common(codes, afe_instance()), f"iph light 0 {AVERAGE}", enables(None),
+    # The analog path without the demux: its operating point is the lane's, and the demux's dynamic nodes
+    # make the whole lane's hard to find.
+    nodes = [FRONT_TRIM_NODE] + (["xslope.sum_a", "xslope.sum_b"] if detector else [])
+    body = "\n".join([common(codes, front_instance()), f"iph light 0 {AVERAGE}", enables(None),
                       "vckp ckp 0 0", "vckn ckn 0 0",
                       ".control", "op", *(f"print v({node})" for node in nodes), ".endc"])
     text = spice.run(setup.deck("settle", body))
@@ -314,6 +316,9 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
         f".ic v({trim_node})={trim:.6g}",
         detector_start(SLOPE_PATH if whole else "xslope", integrator) if integrator is not None else "",
+        # ck_word held low for the operating point, where the demux leaves it anyway: with the slope detector's
+        # comparator on it, Newton's gmin and source stepping fail at ss_105c.
+        ".ic v(xafe.ck_word)=0" if whole else "",
         *tran_lines(tstop, probes, table),
     ])
     spice.run(setup.deck(name, body))
