@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rx import eye, prbs, spice, wave as waves  # noqa: E402
+from rx import eye, prbs, slope, spice, wave as waves  # noqa: E402
 
 UNIT = 62.5e-12
 CLOCK = 2 * UNIT
@@ -57,8 +57,7 @@ CODES = {
     "ff_105c": {"offset": 56, "gain": 31, "weight": 62},
     "ff_m20c": {"offset": 59, "gain": 31, "weight": 44},
 }
-# The slope detector's reference code at 16 Gb/s, one code at every corner
-SREF = 12
+SREF = slope.SREF["16g"]
 WORD = 16 * CLOCK
 
 TRIM_NODE = "xafe.xfront.xs2d.trim"
@@ -225,10 +224,13 @@ class Setup:
         (self.folder / "cells.spice").write_text(self.cells)
         self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
 
-    def deck(self, name, body):
+    def deck(self, name, body, folder=None):
+        """The deck's path, in the setup's folder or, for runs made side by side, in a folder of its own."""
         includes = [f".include {self.folder / 'header.spice'}", f".include {self.folder / 'cells.spice'}",
                     f".include {ROOT / 'channel' / 'photodiode.spice'}", *(f".include {ROOT / level}" for level in LEVELS)]
-        path = self.folder / f"{name}.sp"
+        folder = Path(folder) if folder else self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{name}.sp"
         path.write_text(f"* {name} at {self.corner}\n" + "\n".join(includes) + "\n" + body + "\n.end\n")
         return path
 

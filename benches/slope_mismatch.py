@@ -21,7 +21,7 @@ from rx import slope, spice  # noqa: E402
 from rx.slope import BenchError, Setup, ctle_common_mode  # noqa: E402
 
 DRIVER = "INVx1_ASAP7_75t_R"
-LEAVES = ["slope_det", "ref_ladder", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
+LEAVES = ["slope_det", "ref_ladder", "level_slicer", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
 SEEDS = range(1, 31)
 WINDOW = 0.150  # V
 SWEEP = (-0.25, 0.25, 0.001)  # V differential

@@ -35,14 +35,15 @@ def run(setup, codes, name):
     tstop = edges[-1] + lane.WORD / 2 + 0.1e-9
     bits = prbs.prbs(7, int(np.ceil((tstop - BITS_START) / lane.UNIT)) + 1)
     probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck_word)", "v(up)"]
-    table = setup.folder / f"{name}.txt"
+    folder = setup.folder / name
+    table = folder / f"{name}.txt"
     body = "\n".join([
         lane.common(codes, lane.front_instance()), lane.photocurrent(bits, BITS_START), lane.clock_sources(0.0),
         lane.enables(None), f".ic v({lane.FRONT_TRIM_NODE})={codes['trim']:.6g}",
         lane.detector_start("xslope", codes["integrator"]),
         *lane.tran_lines(tstop, probes, table),
     ])
-    spice.run(setup.deck(name, body))
+    spice.run(setup.deck(name, body, folder))
     wave = lane.read_table(table, probes, tstop, name)
     found = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2, edges[0] - lane.WORD / 4)
     if found.size != COUNTED_WORDS or np.max(np.abs(found - edges)) > lane.WORD / 4:

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,32 +17,27 @@ from rx import prbs, slope, spice  # noqa: E402
 from rx.slope import BenchError, Setup, ctle_common_mode  # noqa: E402
 
 DRIVER = "INVx1_ASAP7_75t_R"
-LEAVES = ["slope_det", "ref_ladder", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
+LEAVES = ["slope_det", "ref_ladder", "level_slicer", "bias", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "clkbuf"]
 
-# one code per data rate, the same at every corner
-SREF = {"16g": 12, "8g": 6}
+SREF = slope.SREF
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
-FIRST_SETTLE = 10  # words before the first point
-SETTLE = 8  # words after each change of edge rate
+# Each point is its own run, and both integrators start at the middle of their operating points, so the
+# difference that the comparator reads grows from zero towards its settled sign and needs no long settling.
+SETTLE = 5  # words before the counted ones
 COUNT = 8  # words counted at each point
 START = 1e-9  # ck_word's first rising edge; the input starts here too
 MAX_STEP = "4p"
+WORKERS = 4
 
 
-def schedule(rate):
-    """Bits, the ramp of each bit and the counted words of every point."""
-    per_word = round(WORD / UNIT[rate])
-    words, ramps, counted = 0, [], []
-    for index, rise in enumerate(RISES_PS):
-        settle = FIRST_SETTLE if index == 0 else SETTLE
-        ramps += [rise * 1e-12 / 0.8] * (settle + COUNT) * per_word
-        counted.append((words + settle, words + settle + COUNT))
-        words += settle + COUNT
-    bits = prbs.prbs(7, words * per_word)
-    return bits, np.array(ramps), counted, words
+def schedule(rate, rise):
+    """Bits and the ramp of each bit of one point."""
+    words = SETTLE + COUNT
+    bits = prbs.prbs(7, words * round(WORD / UNIT[rate]))
+    return bits, np.full(bits.size, rise * 1e-12 / 0.8), words
 
 
 def pwl(name, times, values):
@@ -50,7 +46,7 @@ def pwl(name, times, values):
     return f"{name} wave 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def deck(setup, rate, code, cm, times, values, stop, table):
+def deck(code, cm, times, values, control, start=None):
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
     lines = [".options rshunt=1e9",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
@@ -69,16 +65,19 @@ def deck(setup, rate, code, cm, times, values, stop, table):
               "xdet inp inn vhp vhn vlp vln ck_word sref3 sref2 sref1 sref0 up en ibias_slope vdd_det vss slope_det",
               "cw_inp inp vss {0.15f*wire_scale}", "cw_inn inn vss {0.15f*wire_scale}",
               "cw_ck ck_word vss {0.15f*wire_scale}", "cw_up up vss {0.15f*wire_scale}",
-              ".ic v(xdet.up)=0 v(xdet.upb)={vdd}",
-              ".control",
-              f"tran 1p {stop:.5e} 0 {MAX_STEP}",
-              "set wr_singlescale",
-              f"wrdata {table} v(up) v(ck_word) v(xdet.sum_a) v(xdet.sum_b)",
-              "let det_ua = -mean(i(vdet)) * 1e6",
-              "let lad_ua = -mean(i(vlad)) * 1e6",
-              'echo "det_ua = $&det_ua"', 'echo "lad_ua = $&lad_ua"',
-              ".endc"]
-    return "\n".join(lines)
+              ".ic v(xdet.up)=0 v(xdet.upb)={vdd}"]
+    if start is not None:
+        lines.append(f".ic v(xdet.sum_a)={start:.6f} v(xdet.sum_b)={start:.6f}")
+    return "\n".join(lines + [".control", *control, ".endc"])
+
+
+def transient(stop, table):
+    return [f"tran 1p {stop:.5e} 0 {MAX_STEP}",
+            "set wr_singlescale",
+            f"wrdata {table} v(up) v(ck_word) v(xdet.sum_a) v(xdet.sum_b)",
+            "let det_ua = -mean(i(vdet)) * 1e6",
+            "let lad_ua = -mean(i(vlad)) * 1e6",
+            'echo "det_ua = $&det_ua"', 'echo "lad_ua = $&lad_ua"']
 
 
 def decisions(table, words, vdd):
@@ -96,25 +95,53 @@ def decisions(table, words, vdd):
     return (levels > vdd / 2).astype(int)
 
 
-def sweep(setup, rate, code, cm):
-    bits, ramps, counted, words = schedule(rate)
+def integrator_middle(setup, rate, code, cm):
+    """Where every point's run starts both integrator nodes: the mean of their operating points with the input
+    held at either level, which is their common mode under a balanced pattern with few crossings, so the
+    comparator starts with no difference and at its working common mode."""
+    voltages = []
+    for level in (-SWING / 2, SWING / 2):
+        name = f"start_{rate}_{'high' if level > 0 else 'low'}"
+        text = deck(code, cm, [0.0, 1e-9], [level, level], ["op", "print v(xdet.sum_a)", "print v(xdet.sum_b)"])
+        log = setup.run(name, text)
+        for node in ("sum_a", "sum_b"):
+            found = re.search(rf"(?m)^v\(xdet\.{node}\)\s*=\s*(\S+)", log)
+            if not found:
+                raise BenchError(f"{name} printed no voltage of {node}")
+            voltages.append(float(found[1]))
+    return float(np.mean(voltages))
+
+
+def point(setup, rate, code, cm, rise, start):
+    """(rise, up share, in-window time a crossing in ps, share inside, run's printed figures) of one edge rate."""
+    bits, ramps, words = schedule(rate, rise)
     unit = UNIT[rate]
     times, values = slope.ramp_wave(bits, unit, ramps, SWING, start=START)
     stop = START + words * WORD + 0.1e-9
-    table = setup.folder / f"sweep_{rate}.txt"
-    log = setup.run(f"sweep_{rate}", deck(setup, rate, code, cm, times, values, stop, table))
-    found = spice.measures(log)
+    name = f"sweep_{rate}_rise{rise}ps"
+    table = setup.folder / name / f"{name}.txt"
+    log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
     ups = decisions(table, words, setup.vdd)
+    span = (START + SETTLE * WORD, START + words * WORD)
+    keep = (times >= span[0]) & (times <= span[1])
+    inside = slope.share_inside(times[keep], values[keep], 0.075)
     per_word = round(WORD / unit)
-    rows = []
-    for rise, (first, last) in zip(RISES_PS, counted):
-        span = (START + first * WORD, START + last * WORD)
-        keep = (times >= span[0]) & (times <= span[1])
-        inside = slope.share_inside(times[keep], values[keep], 0.075)
-        edges = slope.crossings(bits[first * per_word:last * per_word])
-        per_crossing = inside * (span[1] - span[0]) / edges
-        rows.append((rise, float(np.mean(ups[first:last])), per_crossing * 1e12, inside))
-    return rows, found
+    edges = slope.crossings(bits[SETTLE * per_word:words * per_word])
+    per_crossing = inside * (span[1] - span[0]) / edges
+    return rise, float(np.mean(ups[SETTLE:words])), per_crossing * 1e12, inside, spice.measures(log)
+
+
+def sweep(setup, rate, code, cm):
+    start = integrator_middle(setup, rate, code, cm)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = list(pool.map(lambda rise: point(setup, rate, code, cm, rise, start), RISES_PS))
+    found = {}
+    for key in ("det_ua", "lad_ua"):
+        values = [row[4].get(key) for row in rows]
+        if any(value is None for value in values):
+            raise BenchError(f"a {rate} run printed no {key}")
+        found[key] = float(np.mean(values))
+    return [row[:4] for row in rows], found
 
 
 def measure(corner, folder, signoff):

@@ -11,6 +11,9 @@ from rx.run import expand
 
 SIGMA_ONE_FIN = 0.031  # V, threshold sigma of one fin at L = 21 nm
 
+# slope_det's reference code, one a data rate and the same at every corner
+SREF = {"16g": 12, "8g": 6}
+
 
 class SlopeError(RuntimeError):
     pass
@@ -37,8 +40,11 @@ class Setup:
         (self.folder / "cells.spice").write_text(self.cells)
         self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
 
-    def run(self, name, body, extra=""):
-        path = self.folder / f"{name}.sp"
+    def run(self, name, body, extra="", folder=None):
+        """Runs made side by side each take a folder of their own, with its own ngspice start-up file."""
+        folder = Path(folder) if folder else self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{name}.sp"
         includes = "".join(f".include {item}\n" for item in (self.folder / "header.spice", self.folder / "cells.spice"))
         path.write_text(f"* {name} at {self.corner}\n{includes}{extra}{body}\n.end\n")
         return spice.run(path)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -78,7 +79,7 @@ def environment(folder):
     text = "\n".join(lines) + "\n"
     target = folder / ".spiceinit"
     if not target.is_file() or target.read_text() != text:
-        partial = folder / f".spiceinit.{os.getpid()}"
+        partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         partial.write_text(text)
         os.replace(partial, target)
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
