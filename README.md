@@ -58,21 +58,21 @@ The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from
 
 benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has four steps:
 
-1. An operating point of the whole lane with the photocurrent at its average gives the trim capacitor's starting voltage.
-2. A short run of the analog path with the clock buffer and the two data slicers (64 bits) records the slicer input.
+1. An operating point of the analog path with its loads (both data slicers, the level slicer, the reference ladder and the slope detector) and the photocurrent at its average gives the trim capacitor's starting voltage and the middle of the slope detector's two integrator nodes, where both start.
+2. A short run of the analog path with the clock buffer and the same loads (64 bits) records the slicer input.
 3. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
-4. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
+4. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
 
 The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints. A run at tt_25c costs about 500 CPU s, and .ci/run prints each lane run's CPU time.
 
-The training logic does not exist yet, so the codes are fixed for each corner. The offset code is the one that the s2d_offset bench finds by bisection on the real front end at that corner, and the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`). The VGA runs at its top code at every corner.
+The training logic does not exist yet, so the codes are fixed for each corner. The slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The offset code is the one that the s2d_offset bench finds by bisection on the real front end at that corner, and the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`). The VGA runs at its top code at every corner.
 
 | Corner | offset_code | gain | weight | slicer trims |
 |---|---|---|---|---|
-| tt_25c | 74 | 31 | 52 | 0, 0 |
+| tt_25c | 74 | 31 | 44 | 0, 0 |
 | ss_105c | 89 | 31 | 56 | 0, 0 |
 | ss_m20c | 93 | 31 | 44 | 0, 0 |
-| ff_105c | 56 | 31 | 58 | 0, 0 |
+| ff_105c | 56 | 31 | 62 | 0, 0 |
 | ff_m20c | 59 | 31 | 44 | 0, 0 |
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.

@@ -71,3 +71,6 @@ Each entry gives what failed, the cause and the fix.
 - **Preamp saturated at its own threshold.** The first four-input preamp had inp and inn on one pair and vhp and vhn on the other. At the threshold both pairs were steered by 75 mV, so the output reached only 28 to 47 mV above the threshold, and at +150 mV 24 to 34 % of the gm cell's current still flowed on the below side (DC sweep of a prototype with ideal tails, tt_25c). The pairs were regrouped so that inp meets vhp and inn meets vhn. Both pairs are then balanced at the threshold, and the leak at +150 mV fell to 0.3 %.
 - **gm tails following the preamp level.** With two devices in series, the gm cell's tail moved by about 1 uA of 78 uA at ss_105c as the preamp's output level changed between the two flat levels of the input, and the sum nodes read that as in-window current. The gm tails and the sref columns are now four devices in series. Together with a smaller I_g (20 instead of 80 uA, later 40 uA), this took the reading at -150 mV from 7.4 % to 3.2 % of I_g at ss_105c (DC sweep).
 - **Edges read as slow.** With 20 uA in each gm cell, a 10 ps edge (6.4 ps inside the window) read as about 29 ps, and the set point moved from 9.5 ps (ss_m20c) to 30 ps (ff_105c) at one code, outside the 12 to 33 ps row. A faster preamp (830 Ohm and 240 uA instead of 1.25 kOhm and 160 uA) changed nothing. Probing the preamp outputs showed their own in-window share only 0.016 above the input's. The excess came from the gm cells: the common source node follows the higher gate, which sits 90 mV lower when the input is above the upper threshold than when it is below, and the node's charge goes through the conducting side on every edge. The cells now carry 40 uA, so that charge weighs half as much, and the spread over three corners fell to about 4.5 ps at one code.
+- **Operating point of the whole lane at ss_105c.** With the slope detector in rx_afe, the lane's operating point at ss_105c failed after gmin stepping, source stepping and the transient fallback (the settling run of slope_sign, which then used the whole lane). The same deck converged in seconds with the detector's ck_word tied to ground, and in 5 s as the analog path with ck_word from the bench. Without the detector the whole lane had already needed source stepping there: the demux's dynamic nodes leave the Johnson counter's outputs between the rails with every clock held, and the comparator's latch on ck_word made the homotopy fail. The settling run now uses the analog path with both slicers and the detector, which has the same trim and integrator voltages, and the whole lane's transient holds ck_word low through its operating point with an .ic, where the demux leaves it anyway (3.3e-5 V in the converged run without the detector). The transient's operating point then converged at all five corners in 13 to 53 s.
+- **Slope decisions leaning to up at the start.** The operating point has the light at its average, so the signal sits inside the window and the integrators start from a full up. In slope_sign at tt_25c with the bits from 1 ns, the over-equalised case (weight 63) gave up on its first two words and down after 8 ns, 2 of 5 words up. Both integrator nodes now start at the middle of their operating points and the bits start at 0.1 ns, and the same case gives 0 of 5.
+- **Sweep cost.** slope_sweep ran its eight edge rates one after another in one run, with eight words of settling a point, about 420 CPU s a corner. Each point is now its own run, with both integrators started at the mean of their operating points with the input at either level and five words of settling, and four points run side by side: 244 CPU s at tt_25c. The 16 Gb/s set point there moved from 22.7 to 24.3 ps (23.5 ps with eight words of settling), the 8 Gb/s one from 22.5 to 21.6 ps.

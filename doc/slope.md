@@ -66,7 +66,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
 
-slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp, and eight edge rates from 10 to 70 ps (10 to 90 %) follow one another in one run. ck_word runs at 500 MHz at both rates. The run settles for 10 words, then each point settles for 8 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp, at eight edge rates from 10 to 70 ps (10 to 90 %), each in a run of its own, four side by side. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between points. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
