@@ -76,7 +76,7 @@ Vlo lo 0 0
 Vhi hi 0 {vdd}
 
 Xfront pad iref c6 c5 c4 c3 c2 c1 c0 g4 g3 g2 g1 g0 w5 w4 w3 w2 w1 w0
-+ en en en hold ctle_outp ctle_outn vdd 0 rx_front
++ en en en hold ctle_outp ctle_outn ibias_slope ibias_ladder vdd 0 rx_front
 
 * slicer inputs and their clock buffer as the CTLE load, clocks parked low
 Vckp ckp 0 0
@@ -84,6 +84,10 @@ Vckn ckn 0 0
 Xclk ckp ckn ck0 ck180 ckdiv en vdd 0 clkbuf
 Xeven ctle_outp ctle_outn ck0 d0 d0b 0 0 0 0 0 vdd 0 slicer
 Xodd ctle_outp ctle_outn ck180 d180 d180b 0 0 0 0 0 vdd 0 slicer
+* level slicer, ladder and slope detector as in rx_afe, ck_word and sref parked low
+Xladder ibias_ladder vhp vhn vlp vln refp refn en vdd 0 ref_ladder
+Xlevel ctle_outp ctle_outn refp refn ck0 lv lvb en vdd 0 level_slicer
+Xslope ctle_outp ctle_outn vhp vhn vlp vln 0 0 0 0 0 up en ibias_slope vdd 0 slope_det
 
 .control
 * Offset code by bisection: the trim loop is closed, and a trim above its reference means

@@ -20,13 +20,13 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R2
      - serious
      - ss_105c: a weak-inversion gm cell still passes 12 % of its current at twice its threshold, so the slope loop settles near 8 ps at 105 C and 16 ps at -20 C and rails the weight code.
-     - Four-input preamps of gain about 4 ahead of the gm cells, with the threshold at their input.
-     - slope_det sweep bench at every corner (pending: slope_det)
+     - Four-input preamps ahead of the gm cells, with the threshold at their input and each signal input paired with its own reference input, so both pairs are balanced at the threshold and 0.3 % of I_g leaks at +150 mV. The preamp gain is 2.2, not 4, for headroom at ss (pending: slope_preamp_gain); 40 uA gm cells with four-high tails.
+     - slope_sweep at every corner: the 16 Gb/s set point lies at 17.8 to 29.1 ps with one code (row slope_set_point_16g, 12 to 33 ps), up share 1 at 70 ps and 0 at 10 ps edges at both rates; slope_sign on the transistor analog path at tt_25c and both slow corners
    * - R3
      - serious
      - ss_m20c: the level slicer's StrongARM output holds only 20 to 25 ps and reaches the logic unretimed, so the gain loop walks the VGA to its top.
-     - SR latch on every slicer (built on the data slicers); a 1:4 level branch in the demux beside the data; outputs launched half a cycle from the capture edge (built on the data word).
-     - slicer benches at ss and ff; level branch (pending: level_slicer, demux_level_branch)
+     - SR latch on every slicer, the level slicer included; a 1:4 level branch in the demux on the clocks of the ck0 data path, so level[k] leaves with data[2k]; outputs launched half a cycle from the capture edge, and the slope decision on ck_word, the complement of clk_500m.
+     - level_slicer at every corner (q held 120.8 ps or more of each 125 ps, threshold 149.3 to 152.5 mV); demux_words at every corner (0 errors in 44 level bits, each checked against its own ck0 bit); the lane's lane_level_pairing row
    * - R4
      - serious
      - Every corner: the lane's operating point balances the offset loop against the bit at t = 0, leaving 50 uA of error that decays only 21 % over 600 bits.
@@ -60,8 +60,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R10
      - serious
      - Every corner: four pairs set the slope window, and at 32 fins the 37.5 mV limit is 2.4 sigma, so one seed in three fails.
-     - Window input and reference devices of 72 fins or more; the ladder's current source of 64 fins at a gm/I of 5 or less.
-     - slope_mismatch, 30 seeds (pending: slope_det, ref_ladder)
+     - Window input and reference devices of 72 fins; the ladder's current source is a four-high stack of 18-fin devices (72 fins), whose gm/I is 4.2 to 6.7 over the corners (pending: ladder_gm_over_i).
+     - slope_mismatch, 30 seeds at every corner: worst window error 17.7 to 22.9 % of 150 mV (limit 25 %)
    * - R11
      - serious
      - CI: a circuit fault caught by a lane row reruns five lane decks, so two such faults break the 30-minute aim.
@@ -80,8 +80,8 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - S3
      - serious
      - sref chosen per corner from a sweep: a part does not know its corner, so with one written value the slope loop settles at the wrong weight at the outer corners.
-     - One sref code per data rate at every corner, in the lane, the model and the logic; a replica-tracked reference if no single code serves (Training and adaptation, slope reference).
-     - slope loop at every corner with one code (pending: sref_fixed)
+     - One sref code per data rate at every corner (12 at 16 Gb/s, 6 at 8 Gb/s), in slope_sweep, slope_sign and the lane; one code served, so no replica reference was built. The model and the logic will take the same table.
+     - slope_sweep at every corner and slope_sign at three, with the one code; the slope loop itself waits for the logic (pending: logic)
    * - S4
      - serious
      - Idle with the light on: every tail is off, so 150 uA charges about 250 fF at 0.6 V/ns and the TIA input rises above vdd until a junction conducts.
