@@ -223,6 +223,7 @@ class Setup:
         (self.folder / "header.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.cells)
         self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
+        self.retries = []
 
     def deck(self, name, body, folder=None):
         """The deck's path, in the setup's folder or, for runs made side by side, in a folder of its own."""
@@ -254,12 +255,12 @@ def common(codes, instance):
     ])
 
 
-def tran_lines(tstop, probes, table):
+def tran_lines(tstop, probes, table, max_step=MAX_STEP):
     return [
         TRAN_OPTIONS,
         ".save " + " ".join(probes),
         ".control",
-        f"tran {OUTPUT_STEP:.3e} {tstop:.6e} 0 {MAX_STEP:.3e}",
+        f"tran {OUTPUT_STEP:.3e} {tstop:.6e} 0 {max_step:.3e}",
         "rusage traniter trantime tranpoints",
         f"linearize {' '.join(probes)}",
         "set wr_singlescale", "set wr_vecnames",
@@ -314,16 +315,27 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
     table = setup.folder / f"{name}.txt"
-    body = "\n".join([
-        common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
-        f".ic v({trim_node})={trim:.6g}",
-        detector_start(SLOPE_PATH if whole else "xslope", integrator) if integrator is not None else "",
-        # ck_word held low for the operating point, where the demux leaves it anyway: with the slope detector's
-        # comparator on it, Newton's gmin and source stepping fail at ss_105c.
-        ".ic v(xafe.ck_word)=0" if whole else "",
-        *tran_lines(tstop, probes, table),
-    ])
-    spice.run(setup.deck(name, body))
+    # A run that ngspice aborts with "timestep too small" is run again once with half the largest step:
+    # at ff_m20c the whole lane aborted at 24.8 ns with 4 ps and ran to the end with 2 ps.
+    for max_step in (MAX_STEP, MAX_STEP / 2):
+        body = "\n".join([
+            common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
+            f".ic v({trim_node})={trim:.6g}",
+            detector_start(SLOPE_PATH if whole else "xslope", integrator) if integrator is not None else "",
+            # ck_word held low for the operating point, where the demux leaves it anyway: with the slope detector's
+            # comparator on it, Newton's gmin and source stepping fail at ss_105c.
+            ".ic v(xafe.ck_word)=0" if whole else "",
+            *tran_lines(tstop, probes, table, max_step),
+        ])
+        try:
+            spice.run(setup.deck(name, body))
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
+                raise
+            setup.retries.append(f"{name}: {error}")
+            print(f"{name} at {setup.corner}: {error}; run again with a {max_step / 2 * 1e12:.0f} ps largest step",
+                  file=sys.stderr)
     return read_table(table, probes, tstop, name)
 
 
@@ -578,6 +590,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "clock_buffer_delay_ps": search["buffer_delay_ps"],
         "replays": search["replays"],
         **seen,
+        "step_retries": len(setup.retries),
         "cpu_seconds": clock.process_time() - started + children_cpu(),
     }
 

@@ -100,7 +100,7 @@ cw_qb_idle qb_idle 0 {0.15f*wire_scale}
 + v(d180_down)=0 v(d180b_down)={vdd} v(d0_alt)=0 v(d0b_alt)={vdd} v(d180_alt)=0 v(d180b_alt)={vdd}
 
 .control
-tran 1p 6.6n 0 1p uic
+tran 1p 6.6n 0 2p uic
 rusage totcputime
 let half = v(vdd)[0]/2
 

@@ -170,3 +170,50 @@ def test_detector_decisions_count_level_bits_and_slope_words():
     # clk_500m rises at 0.9 + 2k ns; counted from 2 + 4 words = 10 ns to 28 ns: 10.9 ... 26.9
     assert seen["slope_words"] == 9
     assert seen["slope_up_words"] == 4
+
+
+class StubSetup:
+    corner = "tt_25c"
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.retries = []
+        self.decks = []
+
+    def deck(self, name, body):
+        self.decks.append(body)
+        return self.folder / f"{name}.sp"
+
+
+def test_transient_runs_again_with_half_the_step_only_after_a_timestep_abort(tmp_path, monkeypatch):
+    setup = StubSetup(tmp_path)
+    calls = []
+
+    def run(path):
+        calls.append(path)
+        if len(calls) == 1:
+            raise lane.spice.SimulationError("lane.sp: doAnalyses: TRAN:  Timestep too small; time = 2.48e-08")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane, "read_table", lambda *args: "table")
+    codes = {"offset": 74, "gain": 31, "weight": 44}
+    assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
+    assert len(calls) == 2 and len(setup.retries) == 1
+    assert f"0 {lane.MAX_STEP:.3e}" in setup.decks[0] and f"0 {lane.MAX_STEP / 2:.3e}" in setup.decks[1]
+
+    # any other failure, or a second abort, is not retried
+    def fail(path):
+        raise lane.spice.SimulationError("lane.sp: Timestep too small")
+
+    monkeypatch.setattr(lane.spice, "run", fail)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.transient(StubSetup(tmp_path), codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
+    def crash(path):
+        raise lane.spice.SimulationError("lane.sp: exit code 1")
+
+    monkeypatch.setattr(lane.spice, "run", crash)
+    stub = StubSetup(tmp_path)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.transient(stub, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
+    assert len(stub.decks) == 1

@@ -74,3 +74,5 @@ Each entry gives what failed, the cause and the fix.
 - **Operating point of the whole lane at ss_105c.** With the slope detector in rx_afe, the lane's operating point at ss_105c failed after gmin stepping, source stepping and the transient fallback (the settling run of slope_sign, which then used the whole lane). The same deck converged in seconds with the detector's ck_word tied to ground, and in 5 s as the analog path with ck_word from the bench. Without the detector the whole lane had already needed source stepping there: the demux's dynamic nodes leave the Johnson counter's outputs between the rails with every clock held, and the comparator's latch on ck_word made the homotopy fail. The settling run now uses the analog path with both slicers and the detector, which has the same trim and integrator voltages, and the whole lane's transient holds ck_word low through its operating point with an .ic, where the demux leaves it anyway (3.3e-5 V in the converged run without the detector). The transient's operating point then converged at all five corners in 13 to 53 s.
 - **Slope decisions leaning to up at the start.** The operating point has the light at its average, so the signal sits inside the window and the integrators start from a full up. In slope_sign at tt_25c with the bits from 1 ns, the over-equalised case (weight 63) gave up on its first two words and down after 8 ns, 2 of 5 words up. Both integrator nodes now start at the middle of their operating points and the bits start at 0.1 ns, and the same case gives 0 of 5.
 - **Sweep cost.** slope_sweep ran its eight edge rates one after another in one run, with eight words of settling a point, about 420 CPU s a corner. Each point is now its own run, with both integrators started at the mean of their operating points with the input at either level and five words of settling, and four points run side by side: 244 CPU s at tt_25c. The 16 Gb/s set point there moved from 22.7 to 24.3 ps (23.5 ps with eight words of settling), the 8 Gb/s one from 22.5 to 21.6 ps.
+- **Lane aborted at ff_m20c.** With the new cells on the CTLE output and in the demux, the whole lane at ff_m20c aborted at 24.8 ns with "timestep too small" at a ck0 edge (the node that ngspice named was inside a static code driver). The same deck without KLU aborted at the same instant; with Gear integration it aborted at 14.3 ns (KLU) and 36.1 ns (without); with a 2 ps largest step it ran to the end. A 2 ps step for every run would double the lane's cost, so a run that aborts this way is run once more with a 2 ps largest step, and the lane prints step_retries.
+- **Level slicer bench cost.** The level_slicer deck ran 6.6 ns with a 1 ps largest step, 494 s a corner in CI beside the other runs. With 2 ps it took 139 CPU s at tt_25c and gave a threshold of 151.0 mV (152.0 with 1 ps), clock to q of 30.6 ps (31.4) and a hold of 122.8 ps (122.0). A 20 ps largest step in frontend_idle aborted at 0.22 ns, so that deck keeps its 2 ps.
