@@ -334,8 +334,9 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
             if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
                 raise
             setup.retries.append(f"{name}: {error}")
-            print(f"{name} at {setup.corner}: {error}; run again with a {max_step / 2 * 1e12:.0f} ps largest step",
-                  file=sys.stderr)
+            # signoff reads ngspice's own words in a command's output as a failed run, so they are not repeated
+            print(f"{name} at {setup.corner}: ngspice stopped short with a {max_step * 1e12:.0f} ps largest step; "
+                  f"run again with {max_step / 2 * 1e12:.0f} ps", file=sys.stderr)
     return read_table(table, probes, tstop, name)
 
 

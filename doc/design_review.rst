@@ -21,12 +21,12 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - ss_105c: a weak-inversion gm cell still passes 12 % of its current at twice its threshold, so the slope loop settles near 8 ps at 105 C and 16 ps at -20 C and rails the weight code.
      - Four-input preamps ahead of the gm cells, with the threshold at their input and each signal input paired with its own reference input, so both pairs are balanced at the threshold and 0.3 % of I_g leaks at +150 mV. The preamp gain is 2.2, not 4, for headroom at ss (pending: slope_preamp_gain); 40 uA gm cells with four-high tails.
-     - slope_sweep at every corner: the 16 Gb/s set point lies at 17.8 to 29.1 ps with one code (row slope_set_point_16g, 12 to 33 ps), up share 1 at 70 ps and 0 at 10 ps edges at both rates; slope_sign on the transistor analog path at tt_25c and both slow corners
+     - slope_sweep at every corner: the 16 Gb/s set point lies at 17.8 to 29.1 ps with one code (row slope_set_point_16g, 12 to 33 ps), up share 1 at 70 ps and 0 at 10 ps edges at both rates; slope_sign on the transistor analog path at tt_25c and both slow corners (up on 5 of 5 words at weight code 0, 0 of 5 at 63); figures from the clean-clone CI run of e9d4ecd
    * - R3
      - serious
      - ss_m20c: the level slicer's StrongARM output holds only 20 to 25 ps and reaches the logic unretimed, so the gain loop walks the VGA to its top.
      - SR latch on every slicer, the level slicer included; a 1:4 level branch in the demux on the clocks of the ck0 data path, so level[k] leaves with data[2k]; outputs launched half a cycle from the capture edge, and the slope decision on ck_word, the complement of clk_500m.
-     - level_slicer at every corner (q held 120.8 ps or more of each 125 ps, threshold 149.3 to 152.5 mV); demux_words at every corner (0 errors in 44 level bits, each checked against its own ck0 bit); the lane's lane_level_pairing row
+     - level_slicer at every corner (q held 121.3 ps or more of each 125 ps, threshold 147.2 to 152.0 mV); demux_words at every corner (0 errors in 44 level bits, each checked against its own ck0 bit); the lane's lane_level_pairing row (0 of 256 level bits set on a 0 at every corner); figures from the clean-clone CI run of e9d4ecd
    * - R4
      - serious
      - Every corner: the lane's operating point balances the offset loop against the bit at t = 0, leaving 50 uA of error that decays only 21 % over 600 bits.
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - Every corner: four pairs set the slope window, and at 32 fins the 37.5 mV limit is 2.4 sigma, so one seed in three fails.
      - Window input and reference devices of 72 fins; the ladder's current source is a four-high stack of 18-fin devices (72 fins), whose gm/I is 4.2 to 6.7 over the corners (pending: ladder_gm_over_i).
-     - slope_mismatch, 30 seeds at every corner: worst window error 17.7 to 22.9 % of 150 mV (limit 25 %)
+     - slope_mismatch, 30 seeds at every corner: worst window error 17.7 to 22.9 % of 150 mV (limit 25 %, clean-clone CI run of e9d4ecd)
    * - R11
      - serious
      - CI: a circuit fault caught by a lane row reruns five lane decks, so two such faults break the 30-minute aim.

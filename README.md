@@ -16,39 +16,44 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models. All of them come from one run of `.ci/run` on a clean clone of commit 9601ae2 on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md, verdict SIGNOFF OPEN). The statistical eye model, the slope detector and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models. All of them come from one run of `.ci/run` on a clean clone of commit e9d4ecd on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). That run ended in SIGNOFF FAIL for one reason: the ff_m20c lane, which ran to the end on its second attempt, had repeated ngspice's abort message in its output, and signoff took that for a failed run; the next commit words the message differently and changes nothing else. The statistical eye model and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
 | PRBS7 errors, transistor lane (0) | 0 in 512 bits at each of the five corners and both doubled-wire runs | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 145 and 412 mVppd; 141 and 405 with doubled wire loads | ss_105c, ss_m20c | lane |
-| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.57 and 0.65 UI | ss_105c, ss_m20c | lane |
-| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.36 to 0.77 pJ/bit (0.52 at tt_25c, 8.3 mW) | all five | lane |
-| Idle power (<= 10 % of active) | 0.86 to 3.4 % | all five | lane, idle with the light on |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 133 and 395 mVppd; 129 and 390 with doubled wire loads | ss_105c, ss_m20c | lane |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.56 and 0.65 UI | ss_105c, ss_m20c | lane |
+| Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
+| Idle power (<= 10 % of active) | 0.83 to 3.3 % | all five | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
-| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.2 and 17.4 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
-| Boost at the flat code (<= 1.0 dB) | -1.52 to +0.31 dB | all five | eq_ac |
-| Flat code within 1 dB in both signs (own row) | -1.52 dB at ff_m20c (open) | all five | eq_ac |
+| Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
+| Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
+| Slope-window error before trim (<= 25 % of 150 mV) | 17.7 to 22.9 %, worst of 30 seeds | all five | slope_mismatch |
+| Slope decisions on the transistor analog path (own rows) | up on 5 of 5 words at weight code 0 and on 0 of 5 at code 63 | tt_25c, ss_105c, ss_m20c | slope_sign |
+| Slope set point at 16 Gb/s with one sref code (own row, 12 to 33 ps) | 17.8 to 29.1 ps in the window a crossing; up on every word with 70 ps edges and on none with 10 ps edges at 16 and 8 Gb/s | all five | slope_sweep |
+| Window thresholds and level target (own rows, within 10 %) | +-71.8 to +-77.1 mV; 143.6 to 154.3 mV | all five | slope_op |
+| Level slicer threshold at a 150 mV target (own row, 140 to 160 mV) | 147.2 to 152.0 mV; clock to q 22 to 41 ps; q held 121.3 ps or more | all five | level_slicer |
+| Level bits beside their data bits (own rows) | 0 errors in 44 level bits; in the lane 0 level bits set on a 0 in 256 | all five | demux_words, lane |
+| Flat code within 1 dB in both signs (own row) | -1.13 dB at ff_m20c (open) | all five | eq_ac |
 | CTLE DC gain 0 +-1 dB (own row) | -2.80 to +1.43 dB (open) | all five | eq_ac |
-| Flat to boost path delay (own row, <= 0.05 UI) | 0.026 to 0.221 UI (open) | all five | eq_ac |
+| Flat to boost path delay (own row, <= 0.05 UI) | 0.025 to 0.221 UI (open) | all five | eq_ac |
 | CTLE linear output swing (own row, >= 400 mVppd) | 273 to 403 mVppd (open) | all five | ctle_swing |
-| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.5 mV | all five | ctle_step |
-| Chain: 60 uApp at the top gain code (own row, >= 250 mVppd) | 263 to 566 mVppd | all five | chain |
-| Chain: 15 uApp at the top gain code (own row, <= 150 mVppd) | 70 to 141 mVppd; 219 at ss_m20c (open) | all five | chain |
-| Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.17 to 0.45 dB | all five | chain |
+| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.4 mV | all five | ctle_step |
+| Chain: 60 uApp at the top gain code (own row, >= 250 mVppd) | 265 to 565 mVppd | all five | chain |
+| Chain: 15 uApp at the top gain code (own row, <= 150 mVppd) | 71 to 145 mVppd; 222 at ss_m20c (open) | all five | chain |
+| Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.18 to 0.57 dB | all five | chain |
 | VGA top-code gain, steps (own rows) | 1.31 to 2.72 dB; steps 0.54 to 1.14 dB | all five | vga_ac |
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
 | Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
 | Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
 | TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 50.5 to 61.4 degrees | all five | tia_loop |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
-| tia_ref back within 2 mV after wake from a rail (own row, <= 10 ns) | 2.5 to 8.0 ns | ff_105c, ss_m20c | frontend_wake |
 | Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.8 ps | all five | slicer_aperture |
-| Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 45 ps or more of margin at every rank | all five | demux_words |
+| Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 54 ps or more of margin on the level branch | all five | demux_words |
 | Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
-| Slope window error, logic bench, time-out, reset, slack, routing | open | | slope detector and logic not built |
+| Logic bench, time-out, reset, slack, routing | open | | the logic is not built |
 
-In the same run each lane cost 456 to 530 CPU s (504 at tt_25c), 3,479 CPU s for the seven, and the whole of .ci/run took 1,390 s of wall time on 8 cores. The lane's clock delay came from its own slicers at every corner, with error-free ranges of 27 to 48 ps (0.43 to 0.77 UI) around it.
+In the same run each lane cost 711 to 798 CPU s (756 at tt_25c), and 1,616 CPU s at ff_m20c, whose whole run ngspice stopped at 24.8 ns with a 4 ps largest step and then completed with 2 ps; 6,055 CPU s for the seven. The whole of .ci/run took 2,535 s of wall time on 8 cores and 19,286 CPU s, so on a 2-core machine it would need about 160 minutes, more than the 120 it has (signoff/pending, ci_two_cores). These CPU times were taken with every core busy; a tt_25c lane run earlier beside fewer other runs took 711 CPU s. In the lane the slope detector asked for more boost on 12 of 12 words at ff_105c and 6 of 12 at ss_105c, the two 105 C corners, and on none at the other three.
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
@@ -63,7 +68,7 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 3. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
 4. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
 
-The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints. A run at tt_25c costs about 500 CPU s, and .ci/run prints each lane run's CPU time.
+The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints; a run that ngspice stops with too small a time step is run once more with 2 ps, and the lane prints step_retries. A run at tt_25c costs about 710 to 760 CPU s, and .ci/run prints each lane run's CPU time and the CPU time of the whole run.
 
 The training logic does not exist yet, so the codes are fixed for each corner. The slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The offset code is the one that the s2d_offset bench finds by bisection on the real front end at that corner, and the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`). The VGA runs at its top code at every corner.
 
