@@ -80,8 +80,57 @@ Up share at 16 Gb/s, sref = 12, by 10 to 90 % rise time (in-window time a crossi
 | ff_105c | 0 | 0 | 0 | 0 | 0 | 0.5 | 1 | 1 | 25.1 | 0.202 |
 | ff_m20c | 0 | 0 | 0 | 0 | 0 | 0.125 | 1 | 1 | 29.1 | 0.235 |
 
+Up share at 8 Gb/s, sref = 6 (in-window time a crossing: 6.3, 12.7, 15.9, 19.0, 22.2, 25.4, 34.9 and 44.4 ps), same run:
+
+| Corner | 10 ps | 20 ps | 25 ps | 30 ps | 35 ps | 40 ps | 55 ps | 70 ps | Set point (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 0 | 0 | 0 | 0 | 0.625 | 0.625 | 1 | 1 | 21.6 |
+| ss_105c | 0 | 0.625 | 0.875 | 1 | 1 | 1 | 1 | 1 | 11.4 |
+| ss_m20c | 0 | 0 | 0.375 | 0.625 | 0.875 | 1 | 1 | 1 | 17.5 |
+| ff_105c | 0 | 0 | 0.625 | 0.625 | 1 | 1 | 1 | 1 | 15.2 |
+| ff_m20c | 0 | 0 | 0 | 0 | 0 | 0.5 | 1 | 1 | 25.4 |
+
+All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 17.8 and 29.1 ps. The set point is lowest at the slow corners and highest at ff_m20c. At ss_105c the gm cells steer less sharply, and the current they leak while the input sits at its flat levels counts as time inside the window. At 8 Gb/s the input sits at those levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 11.4 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
+
+## Mismatch
+
+slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
+
+| Corner | Nominal window (mV) | Over 30 seeds (mV) | Sigma (mV) | Worst centre shift (mV) | window_error_pct |
+|---|---|---|---|---|---|
+| tt_25c | 148.4 | 128.0 to 179.7 | 13.5 | 14.2 | 19.8 |
+| ss_105c | 142.7 | 121.4 to 167.9 | 13.0 | 14.8 | 19.1 |
+| ss_m20c | 143.5 | 123.4 to 176.3 | 13.6 | 13.7 | 17.7 |
+| ff_105c | 152.8 | 130.9 to 179.7 | 13.4 | 14.5 | 19.8 |
+| ff_m20c | 150.9 | 131.0 to 184.4 | 13.7 | 13.8 | 22.9 |
+
+The window error stays within the 25 % of slope_window at every corner, with the least margin at ff_m20c (34.4 mV against 37.5 mV). The sigma of about 13.5 mV is more than the 10.3 mV of the four preamp pairs alone. The gm cells add about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. The nominal window follows the ladder current, 4.3 % low at the ss corners.
+
+## Limits
+
+- The detector reads every edge as slower than it is, because each gm cell's common source node follows the higher of its two gates, and the preamp outputs reach 0.32 V on one side of a threshold but only 0.14 V on the other. On each edge the node moves by about 90 mV, and the charge flows through the side that conducts. The set point absorbs this. With 40 uA in the cells the set point spreads over 11.3 ps at one code (17.8 to 29.1 ps), inside the row's 21 ps.
+- The unit sref column is four devices of two fins in series, so the set point also carries the mismatch of the columns and of the gm tails, and the comparator's offset. slope_mismatch covers the window only.
+- The ladder current depends on the ibias_ladder pin voltage, which lies above the bias cell's specified range (see Reference ladder).
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| slope_op | operating point of both cells on the real bias cell, input at the ladder centre | thresholds, currents, node voltages |
+| slope_mismatch | 30 seeds, DC sweep of the input | window_error_pct, nominal_window_mv, worst_centre_shift_mv, window sigma and range |
+| slope_sweep | PRBS7 at eight edge rates, both rates | up_16g_riseNps and up_8g_riseNps, inside_16g_riseNps_ps and inside_8g_riseNps_ps, set_point_16g_ps, set_point_8g_ps, supply currents |
+| slope_sign | the transistor analog path at weight codes 0, the lane's and 63 | up_share_under, up_share_near, up_share_over, window_share_* |
+
 The fault tests/faults/ladder_thresholds_swapped.patch exchanges the upper threshold taps in ref_ladder. The upper threshold then sits at -74 mV, and the ladder row ladder_window_high on slope_op fails; the window closes too, and in the sweep the up share at 70 ps edges falls from 1 to 0. The fault aims at slope_op because an operating point costs seconds at each of the five corners.
 
 ## Decisions on the transistor analog path
 
 slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Each run starts the integrators at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
+
+| Corner | Code 0: up words, share inside | Lane's code: up words, share inside | Code 63: up words, share inside |
+|---|---|---|---|
+| tt_25c | 5 of 5, 0.85 | 0 of 5 (code 44), 0.100 | 0 of 5, 0.077 |
+| ss_105c | 5 of 5, 1.00 | 3 of 5 (code 56), 0.178 | 0 of 5, 0.160 |
+| ss_m20c | 5 of 5, 0.51 | 0 of 5 (code 44), 0.077 | 0 of 5, 0.059 |
+
+These are from the clean-clone CI run of e9d4ecd. The detector flips between code 0 and code 63 at all three corners, and at ss_105c the lane's own code sits near its set point.
