@@ -178,7 +178,7 @@ From benches/clkbuf_timing.sp (each phase loaded with two slicers, ckdiv with th
 
 The two paths are identical and no mismatch was applied, so the skew only shows that the bench is symmetric. At 16 Gb/s in benches/demux_words.sp the clkbuf draws 0.30 mA and the three slicers (two data slicers and the level slicer) 0.56 mA at tt_25c, against the 3 mA budget of slicers and clock buffer.
 
-From signoff's runs of benches/level_slicer.sp (`signoff sim signoff/rx.toml level_slicer --corner C`):
+From signoff's runs of benches/level_slicer.sp (`signoff sim signoff/rx.toml level_slicer --corner C`) on the cells of commit ea223b6, with the deck's largest step at 1 ps:
 
 | Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
 |---|---|---|---|---|---|
@@ -192,6 +192,8 @@ From signoff's runs of benches/level_slicer.sp (`signoff sim signoff/rx.toml lev
 | q with en = 0 (mV) | 0.03 | 0.002 | 0.003 | 0.03 | 0.004 |
 
 The ramps move 0.5 mV a cycle, so each trip point is good to about 0.25 mV. The threshold row allows 150 +- 10 mV, because 10 mV at 150 mV is 0.6 dB of level, about one VGA step. The hold figure is 125 ps less the difference between the rising and falling delays, which differ because the threshold is not exactly in the middle of 140 and 160 mV. No mismatch was applied.
+
+The deck now runs with a 2 ps largest step, which costs a third as much. In the clean-clone CI run of e9d4ecd it gave thresholds of 151.0, 152.0, 151.0, 148.2 and 147.2 mV (ss_105c, ss_m20c, tt_25c, ff_105c, ff_m20c), clock to q of 21.9 to 40.8 ps and a hold of 121.3 ps or more.
 
 ## Crossed corners
 
