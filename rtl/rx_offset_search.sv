@@ -1,0 +1,74 @@
+// Coarse search of offset_code on the ones density of both data slicers, with the analog trim loop
+// held. The density search settles on the middle of the codes where the density stays at one half.
+// Hold is then released and the trim loop gets TRIM_SETTLE words to remove what the code leaves.
+module rx_offset_search #(
+  parameter int WORDS       = 16,
+  parameter int SETTLE      = 8,
+  parameter int TRIM_SETTLE = 320
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [31:0] word,
+  input  logic        word_valid,
+  output logic [6:0]  offset_code,
+  output logic        hold,
+  output logic        done
+);
+
+  localparam int COUNT_WIDTH = $clog2(TRIM_SETTLE + 1);
+
+  typedef enum logic [1:0] {IDLE, SEARCH, TRIM_WAIT} state_t;
+
+  state_t                 state;
+  logic [5:0]             ones;
+  logic [6:0]             search_code;
+  logic                   search_busy;
+  logic                   search_done;
+  logic [COUNT_WIDTH-1:0] settle_words;
+
+  always_comb begin
+    ones = '0;
+    for (int i = 0; i < 32; i++)
+      ones = ones + {5'b0, word[i]};
+  end
+
+  rx_density_search #(.WIDTH(7), .BITS(32), .WORDS(WORDS), .SETTLE(SETTLE)) search (
+    .clk, .rst_n, .start, .word_valid, .ones,
+    .code(search_code), .busy(search_busy), .done(search_done)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      offset_code  <= 7'd64;
+      hold         <= 1'b1;
+      done         <= 1'b0;
+      settle_words <= '0;
+    end else if (start) begin
+      state <= SEARCH;
+      hold  <= 1'b1;
+      done  <= 1'b0;
+    end else begin
+      case (state)
+        SEARCH: begin
+          offset_code <= search_code;
+          if (search_done && !search_busy) begin
+            state        <= TRIM_WAIT;
+            hold         <= 1'b0;
+            settle_words <= '0;
+          end
+        end
+        TRIM_WAIT: begin
+          settle_words <= settle_words + COUNT_WIDTH'(1);
+          if (settle_words == COUNT_WIDTH'(TRIM_SETTLE - 1)) begin
+            state <= IDLE;
+            done  <= 1'b1;
+          end
+        end
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,85 @@
+// PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker on 32-bit words. It loads its state from
+// the last 31 received bits of one word, then runs its own generator and compares every later word
+// against it, so one channel error counts once. Three words in a row with more than eight errors
+// each mean the lock is lost, and the checker loads again.
+module rx_prbs_check (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [31:0] word,
+  input  logic        word_valid,
+  input  logic        prbs31,
+  input  logic        restart,
+  input  logic        clear_count,
+  output logic        locked,
+  output logic [15:0] error_count,
+  output logic [15:0] clean_words
+);
+
+  logic [30:0] history;
+  logic [31:0] expected;
+  logic [5:0]  errors;
+  logic [1:0]  bad_words;
+
+  // next 32 bits of the reference, in time order
+  always_comb begin
+    logic [62:0] sequence_bits;
+    sequence_bits = {32'b0, history};
+    for (int t = 31; t < 63; t++) begin
+      if (prbs31)
+        sequence_bits[t] = sequence_bits[t - 31] ^ sequence_bits[t - 28];
+      else
+        sequence_bits[t] = sequence_bits[t - 7] ^ sequence_bits[t - 6];
+    end
+    expected = sequence_bits[62:31];
+  end
+
+  always_comb begin
+    errors = '0;
+    for (int i = 0; i < 32; i++)
+      errors = errors + {5'b0, expected[i] ^ word[i]};
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      history     <= '0;
+      locked      <= 1'b0;
+      bad_words   <= '0;
+      error_count <= '0;
+      clean_words <= '0;
+    end else begin
+      if (restart || !word_valid) begin
+        locked      <= 1'b0;
+        bad_words   <= '0;
+        clean_words <= '0;
+      end else if (!locked) begin
+        history <= word[31:1];
+        locked  <= 1'b1;
+      end else begin
+        history <= expected[31:1];
+
+        if (errors > 6'd8) begin
+          if (bad_words == 2'd2) begin
+            locked    <= 1'b0;
+            bad_words <= '0;
+          end else begin
+            bad_words <= bad_words + 2'd1;
+          end
+        end else begin
+          bad_words <= '0;
+        end
+
+        if (errors != '0)
+          clean_words <= '0;
+        else if (clean_words != 16'hffff)
+          clean_words <= clean_words + 16'd1;
+      end
+
+      // saturating bit-error count
+      if (restart || clear_count)
+        error_count <= '0;
+      else if (word_valid && locked)
+        error_count <= (error_count > 16'hffff - {10'b0, errors}) ? 16'hffff : error_count + {10'b0, errors};
+    end
+  end
+
+endmodule

@@ -1,0 +1,248 @@
+// Training sequencer. After power-up it runs the offset search with the trim loop held, trains the
+// slicer trims at gain and weight 0, then alternates gain and slope passes from mid codes until a
+// round moves neither code by more than one (three rounds at most), and checks 256 words of PRBS.
+// Every phase has its own time-out in words. Only the last gain pass can end training in the weak
+// input flag. After a wake the trained codes are kept and ready returns after 16 clean words.
+module rx_sequencer #(
+  parameter int OFFSET_TIMEOUT  = 1024,
+  parameter int TRIM_TIMEOUT    = 768,
+  parameter int GAIN_TIMEOUT    = 1024,
+  parameter int SLOPE_TIMEOUT   = 1024,
+  parameter int CHECK_WORDS     = 256,
+  parameter int RECHECK_TIMEOUT = 512,
+  parameter int ROUNDS          = 3,
+  parameter int CLEAN_WORDS     = 16,
+  parameter logic [4:0] SEARCH_GAIN = 5'd31,
+  parameter logic [4:0] START_GAIN  = 5'd16,
+  parameter logic [5:0] MID_WEIGHT  = 6'd32
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        awake,
+  input  logic        retrain,
+  input  logic        word_valid,
+
+  output logic        offset_start,
+  input  logic        offset_hold,
+  input  logic        offset_done,
+  output logic        trim_start,
+  input  logic        trim_done,
+
+  output logic        gain_load,
+  output logic [4:0]  gain_value,
+  output logic        gain_start,
+  input  logic [4:0]  gain,
+  input  logic        gain_done,
+  input  logic        gain_pushed_top,
+
+  output logic        weight_load,
+  output logic [5:0]  weight_value,
+  output logic        slope_start,
+  input  logic [5:0]  weight,
+  input  logic        slope_done,
+
+  output logic        check_restart,
+  input  logic        check_locked,
+  input  logic [15:0] clean_words,
+
+  output logic [3:0]  phase,
+  output logic [1:0]  round,
+  output logic        hold,
+  output logic        ready,
+  output logic        weak_input_timeout,
+  output logic        train_timeout,
+  output logic [15:0] train_words
+);
+
+  typedef enum logic [3:0] {
+    POWER   = 4'd0,
+    OFFSET  = 4'd1,
+    TRIM    = 4'd2,
+    GAIN    = 4'd3,
+    SLOPE   = 4'd4,
+    CHECK   = 4'd5,
+    READY   = 4'd6,
+    WEAK    = 4'd7,
+    TIMEOUT = 4'd8,
+    SLEEP   = 4'd9,
+    RECHECK = 4'd10
+  } state_t;
+
+  state_t      state;
+  logic [10:0] phase_words;
+  logic [4:0]  pass_gain;
+  logic [5:0]  pass_weight;
+  logic        gain_moved;
+  logic        last_pushed_top;
+  logic        counting;
+  logic [10:0] limit;
+
+  assign phase = state;
+  assign ready = state == READY;
+  assign hold  = state == POWER || (state == OFFSET && offset_hold);
+
+  // time-out of the present phase
+  always_comb begin
+    case (state)
+      OFFSET:  limit = 11'(OFFSET_TIMEOUT);
+      TRIM:    limit = 11'(TRIM_TIMEOUT);
+      GAIN:    limit = 11'(GAIN_TIMEOUT);
+      SLOPE:   limit = 11'(SLOPE_TIMEOUT);
+      CHECK:   limit = 11'(CHECK_WORDS);
+      RECHECK: limit = 11'(RECHECK_TIMEOUT);
+      default: limit = 11'h7ff;
+    endcase
+  end
+
+  // a code moved if it ended more than one step from where the pass began
+  function automatic logic moved(input logic [5:0] first, input logic [5:0] last);
+    return (last > first) ? (last - first > 6'd1) : (first - last > 6'd1);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state              <= POWER;
+      phase_words        <= '0;
+      round              <= '0;
+      pass_gain          <= '0;
+      pass_weight        <= '0;
+      gain_moved         <= 1'b0;
+      last_pushed_top    <= 1'b0;
+      weak_input_timeout <= 1'b0;
+      train_timeout      <= 1'b0;
+      counting           <= 1'b1;
+      train_words        <= '0;
+      offset_start       <= 1'b0;
+      trim_start         <= 1'b0;
+      gain_load          <= 1'b0;
+      gain_value         <= START_GAIN;
+      gain_start         <= 1'b0;
+      weight_load        <= 1'b0;
+      weight_value       <= MID_WEIGHT;
+      slope_start        <= 1'b0;
+      check_restart      <= 1'b0;
+    end else begin
+      offset_start  <= 1'b0;
+      trim_start    <= 1'b0;
+      gain_load     <= 1'b0;
+      gain_start    <= 1'b0;
+      weight_load   <= 1'b0;
+      slope_start   <= 1'b0;
+      check_restart <= 1'b0;
+
+      // words from the start of training to ready
+      if (counting && train_words != 16'hffff)
+        train_words <= train_words + 16'd1;
+
+      if (word_valid)
+        phase_words <= phase_words + 11'd1;
+
+      if (retrain) begin
+        state              <= POWER;
+        weak_input_timeout <= 1'b0;
+        train_timeout      <= 1'b0;
+        counting           <= 1'b1;
+        train_words        <= '0;
+      end else if (!awake) begin
+        // asleep: a trained slice keeps its codes, an untrained one starts again on wake
+        case (state)
+          READY, SLEEP, RECHECK: state <= SLEEP;
+          WEAK, TIMEOUT:         ;
+          default:               state <= POWER;
+        endcase
+      end else if (phase_words >= limit && (state == OFFSET || state == TRIM || state == GAIN
+                                          || state == SLOPE || state == RECHECK)) begin
+        state         <= TIMEOUT;
+        train_timeout <= 1'b1;
+        counting      <= 1'b0;
+      end else begin
+        case (state)
+          POWER: begin
+            state        <= OFFSET;
+            phase_words  <= '0;
+            offset_start <= 1'b1;
+            gain_load    <= 1'b1;
+            gain_value   <= SEARCH_GAIN;
+            weight_load  <= 1'b1;
+            weight_value <= MID_WEIGHT;
+          end
+
+          OFFSET: if (offset_done && !offset_start) begin
+            state        <= TRIM;
+            phase_words  <= '0;
+            trim_start   <= 1'b1;
+            gain_load    <= 1'b1;
+            gain_value   <= '0;
+            weight_load  <= 1'b1;
+            weight_value <= '0;
+          end
+
+          TRIM: if (trim_done && !trim_start) begin
+            state        <= GAIN;
+            phase_words  <= '0;
+            round        <= 2'd1;
+            gain_load    <= 1'b1;
+            gain_value   <= START_GAIN;
+            weight_load  <= 1'b1;
+            weight_value <= MID_WEIGHT;
+            gain_start   <= 1'b1;
+            pass_gain    <= START_GAIN;
+          end
+
+          GAIN: if (gain_done && !gain_start) begin
+            state           <= SLOPE;
+            phase_words     <= '0;
+            gain_moved      <= moved({1'b0, pass_gain}, {1'b0, gain});
+            last_pushed_top <= gain_pushed_top;
+            slope_start     <= 1'b1;
+            pass_weight     <= weight;
+          end
+
+          SLOPE: if (slope_done && !slope_start) begin
+            phase_words <= '0;
+            if ((!gain_moved && !moved(pass_weight, weight)) || round == 2'(ROUNDS)) begin
+              if (last_pushed_top) begin
+                state              <= WEAK;
+                weak_input_timeout <= 1'b1;
+                counting           <= 1'b0;
+              end else begin
+                state         <= CHECK;
+                check_restart <= 1'b1;
+              end
+            end else begin
+              state      <= GAIN;
+              round      <= round + 2'd1;
+              gain_start <= 1'b1;
+              pass_gain  <= gain;
+            end
+          end
+
+          // 256 words of checking; the last 16 must be clean
+          CHECK: if (phase_words >= limit) begin
+            phase_words <= '0;
+            if (check_locked && clean_words >= 16'(CLEAN_WORDS)) begin
+              state    <= READY;
+              counting <= 1'b0;
+            end else begin
+              state         <= TIMEOUT;
+              train_timeout <= 1'b1;
+              counting      <= 1'b0;
+            end
+          end
+
+          SLEEP: begin
+            state         <= RECHECK;
+            phase_words   <= '0;
+            check_restart <= 1'b1;
+          end
+
+          RECHECK: if (!check_restart && check_locked && clean_words >= 16'(CLEAN_WORDS))
+            state <= READY;
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
