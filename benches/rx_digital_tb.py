@@ -1,0 +1,429 @@
+"""cocotb harness of rx_digital closed around the lane model, one model word a clk_500m cycle."""
+
+import importlib
+import json
+import os
+import sys
+
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+CONTROLS = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref",
+            "en_bias", "en_fe", "en_eq", "en_clk", "hold"]
+CODES = ["offset_code", "gain", "weight", "trim_even", "trim_odd"]
+PHASES = {0: "power", 1: "offset", 2: "trim", 3: "gain", 4: "slope", 5: "check", 6: "ready", 7: "weak",
+          8: "timeout", 9: "sleep", 10: "recheck"}
+TAPS = {"prbs7": (7, 6), "prbs31": (31, 28)}
+
+# registers
+CONTROL, STATUS, ERRORS = 0, 1, 8
+PRBS31_BIT, RATE_8G_BIT = 1 << 1, 1 << 2
+
+# limits of the run, in words of model time and in microseconds
+TRAIN_LIMIT_US = 25.0
+COLD_LIMIT_US = 20.0
+WAKE_LIMIT_NS = 200.0
+IDLE_US = 100.0
+CHECK_WORDS = 300
+RESET_WORDS = 8
+
+
+def bits_of(value, count):
+    return [(value >> i) & 1 for i in range(count)]
+
+
+def recurrence_errors(bits, pattern):
+    """Bits that break the PRBS recurrence, counted over bits whose taps lie inside the list."""
+    first, second = TAPS[pattern]
+    return sum(1 for n in range(first, len(bits)) if bits[n] != bits[n - first] ^ bits[n - second])
+
+
+class Bench:
+    def __init__(self, dut, settings):
+        self.dut = dut
+        self.settings = settings
+        module = importlib.import_module(os.environ.get("RX_MODEL_MODULE", "rx.model"))
+        self.model = module.LaneModel.load(os.environ["RX_MODEL_PARAMS"], bias=settings["bias"],
+                                           swing_uapp=settings["swing_uapp"], rate=settings["rate"],
+                                           pattern=settings["pattern"], seed=settings["seed"])
+        self.word_ns = 2.0 if settings["rate"] == "16g" else 4.0
+        self.failures = []
+        self.trace = []
+        self.count = 0
+        self.model_bits = []
+        self.rtl_words = []
+        self.levels = []
+        self.ups = []
+        self.last = {}
+        self.control_word = RATE_8G_BIT if settings["rate"] == "8g" else 0
+        if settings["pattern"] == "prbs31":
+            self.control_word |= PRBS31_BIT
+
+    def fail(self, text):
+        self.dut._log.error(text)
+        self.failures.append(text)
+
+    def read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.fail(f"{name} unknown at word {self.count}")
+            return 0
+        return int(value)
+
+    async def step(self):
+        """One word: the RTL's outputs go to the model, and its word goes back in."""
+        await FallingEdge(self.dut.clk_500m)
+        state = {name: self.read(name) for name in CONTROLS}
+        for name in ["ready", "weak_input_timeout", "train_timeout", "word_valid", "word", "reg_rdata"]:
+            state[name] = self.read(name)
+        state["phase"] = int(self.dut.dut.sequencer.state.value)
+        data, level, up = self.model.word({name: state[name] for name in CONTROLS})
+        self.dut.model_data.value = data
+        self.dut.model_level.value = level
+        self.dut.up.value = up
+        self.model_bits.extend(bits_of(data, 32))
+        self.levels.append((data, level))
+        self.ups.append(up)
+        self.rtl_words.append((state["word"], state["word_valid"]))
+        self.count += 1
+        state["time_ns"] = round(self.model.time_ns, 3)
+        self.trace.append({"time_ns": state["time_ns"], "phase": PHASES.get(state["phase"], str(state["phase"])),
+                           **{name: state[name] for name in CODES},
+                           "en": "".join(str(state[name]) for name in ["en_bias", "en_clk", "en_fe", "en_eq"]),
+                           "hold": state["hold"]})
+        self.last = state
+        return state
+
+    async def write_register(self, address, value):
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = value
+        self.dut.reg_we.value = 1
+        await self.step()
+        self.dut.reg_we.value = 0
+        await self.step()
+
+    async def read_register(self, address):
+        self.dut.reg_addr.value = address
+        await self.step()
+        await self.step()
+        return self.last["reg_rdata"]
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        for _ in range(RESET_WORDS):
+            state = await self.step()
+        self.check_reset_state(state)
+        self.dut.rst_n.value = 1
+        start = self.model.time_ns
+        await self.write_register(CONTROL, self.control_word)
+        return start
+
+    def check_reset_state(self, state):
+        for name in ["en_bias", "en_clk", "en_fe", "en_eq", "ready", "weak_input_timeout", "train_timeout"]:
+            if state[name] != 0:
+                self.fail(f"{name} is {state[name]} in reset")
+        if state["hold"] != 1:
+            self.fail("hold is low in reset")
+
+    async def train(self, start_ns):
+        """Runs words until ready or a flag; returns the time to that point in us."""
+        residual_checked = False
+        while self.model.time_ns - start_ns < TRAIN_LIMIT_US * 1000:
+            state = await self.step()
+            if not residual_checked and PHASES.get(state["phase"]) == "trim":
+                residual_checked = True
+                self.check_offset_residual()
+            if state["ready"] or state["weak_input_timeout"] or state["train_timeout"]:
+                return (self.model.time_ns - start_ns) / 1000
+        self.fail(f"neither ready nor a flag within {TRAIN_LIMIT_US} us")
+        return None
+
+    def check_offset_residual(self):
+        # only where the model states the offset that the coarse code leaves
+        residual = getattr(self.model, "offset_residual_ua", None)
+        if callable(residual):
+            value = residual()
+            if abs(value) > 5.0:
+                self.fail(f"offset search leaves {value:.2f} uA, outside the +-5 uA of the trim")
+
+    def check_phase_order(self, end):
+        seen = []
+        for entry in self.trace:
+            if not seen or seen[-1] != entry["phase"]:
+                seen.append(entry["phase"])
+        order = ["power", "offset", "trim", "gain", "slope"]
+        if seen[:len(order)] != order:
+            self.fail(f"training phases ran as {seen[:8]}")
+        if seen[-1] != end:
+            self.fail(f"training ended in {seen[-1]}, not {end}")
+        if "offset" in seen and any(entry["hold"] != 1 for entry in self.trace if entry["phase"] == "power"):
+            self.fail("hold fell before the offset search")
+        return seen
+
+    def check_wake_order(self, entries):
+        """Enables rise bias, clocks, front end, equaliser, and hold falls last."""
+        rises = {}
+        hold_fall = None
+        previous = entries[0]
+        for index, entry in enumerate(entries[1:], 1):
+            for bit, name in enumerate(["bias", "clk", "fe", "eq"]):
+                if entry["en"][bit] == "1" and previous["en"][bit] == "0" and name not in rises:
+                    rises[name] = index
+            if entry["hold"] == 0 and previous["hold"] == 1 and hold_fall is None:
+                hold_fall = index
+            previous = entry
+        order = [rises.get(name) for name in ["bias", "clk", "fe", "eq"]] + [hold_fall]
+        if None in order or order != sorted(order) or len(set(order)) != len(order):
+            self.fail(f"wake order (bias, clk, fe, eq rising, hold falling at word) is {order}")
+
+    async def check_trained(self, words=CHECK_WORDS):
+        """Errors, gearbox, gain target and slope decisions over words after ready."""
+        errors_before = await self.read_register(ERRORS)
+        first = self.count
+        for _ in range(words):
+            state = await self.step()
+            if not state["ready"]:
+                self.fail(f"ready fell at word {self.count} after training")
+                break
+        errors_after = await self.read_register(ERRORS)
+        if errors_after != errors_before:
+            self.fail(f"the PRBS checker counted {errors_after - errors_before} errors over {words} words after ready")
+        received = self.model_bits[32 * first:32 * self.count]
+        broken = recurrence_errors(received, self.settings["pattern"])
+        if broken:
+            self.fail(f"{broken} bits of the model's output break the {self.settings['pattern']} recurrence after ready")
+        self.check_gearbox(first)
+        self.check_level_balance(first)
+        return errors_after - errors_before
+
+    def check_gearbox(self, first):
+        """The RTL words must be the model's bit stream at one fixed lag."""
+        words = [(index, value) for index, (value, valid) in enumerate(self.rtl_words) if valid and index >= first]
+        if len(words) < 16:
+            self.fail("fewer than 16 valid words after ready")
+            return
+        lag = None
+        index, value = words[0]
+        for candidate in range(32, 32 * 6):
+            start = 32 * index - candidate
+            if start >= 0 and sum(self.model_bits[start + i] << i for i in range(32)) == value:
+                lag = candidate
+                break
+        if lag is None:
+            self.fail("no lag of the model's stream matches the RTL word")
+            return
+        wrong = 0
+        for index, value in words:
+            start = 32 * index - lag
+            if sum(self.model_bits[start + i] << i for i in range(32)) != value:
+                wrong += 1
+        if wrong:
+            self.fail(f"{wrong} RTL words differ from the model's stream at a lag of {lag} bits")
+
+    def check_level_balance(self, first):
+        """The gain loop settles where a settled 1 is above the target half the time."""
+        above = counted = 0
+        previous = [0, 0]
+        for data, level in self.levels[first:]:
+            bits = previous + bits_of(data, 32)
+            for k in range(16):
+                if bits[2 * k + 2] and bits[2 * k + 1] and bits[2 * k]:
+                    counted += 1
+                    above += (level >> k) & 1
+            previous = bits[-2:]
+        share = above / counted if counted else 0.0
+        if not 0.1 <= share <= 0.9:
+            self.fail(f"a settled 1 is above the level target in {share:.2f} of {counted} cases after training")
+        ups = self.ups[first:]
+        weight = self.last["weight"]
+        up_share = sum(ups) / len(ups) if ups else 0.0
+        if 0 < weight < 63 and not 0.05 <= up_share <= 0.95:
+            self.fail(f"slope_det says up in {up_share:.2f} of the words after training at weight {weight}")
+
+    def codes(self):
+        return {name: self.last[name] for name in CODES}
+
+
+async def cold(bench, result):
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    last = bench.last
+    result["weak_input_timeout"] = last["weak_input_timeout"]
+    result["train_timeout"] = last["train_timeout"]
+    if not last["ready"]:
+        bench.fail(f"training ended without ready (weak {last['weak_input_timeout']}, "
+                   f"time-out {last['train_timeout']}, phase {PHASES.get(last['phase'])})")
+        return
+    result["ready"] = 1
+    result["cold_training_us"] = time_us
+    if time_us > COLD_LIMIT_US:
+        bench.fail(f"cold training took {time_us:.2f} us, more than {COLD_LIMIT_US}")
+    bench.check_phase_order("ready")
+    bench.check_wake_order(bench.trace[RESET_WORDS - 1:])
+    await bench.check_trained()
+
+
+async def weak(bench, result):
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    last = bench.last
+    result["weak_input_timeout"] = last["weak_input_timeout"]
+    result["train_timeout"] = last["train_timeout"]
+    result["flag_us"] = time_us
+    if last["ready"] or not last["weak_input_timeout"] or last["train_timeout"]:
+        bench.fail(f"15 uApp ended with ready {last['ready']}, weak {last['weak_input_timeout']}, "
+                   f"time-out {last['train_timeout']}")
+    if last["gain"] != 31:
+        bench.fail(f"weak input flagged at gain {last['gain']}, not the top code")
+    seen = bench.check_phase_order("weak")
+    if "check" in seen:
+        bench.fail("the PRBS check ran before the weak-input flag")
+    # the flag holds and nothing else moves
+    for _ in range(64):
+        state = await bench.step()
+        if not state["weak_input_timeout"] or state["ready"]:
+            bench.fail("the weak-input flag did not hold")
+            break
+
+
+async def reset_mid(bench, result):
+    start = await bench.reset()
+    gain_words = 0
+    while bench.model.time_ns - start < TRAIN_LIMIT_US * 1000:
+        state = await bench.step()
+        if PHASES.get(state["phase"]) == "gain":
+            gain_words += 1
+            if gain_words == 40:
+                break
+    if gain_words < 40:
+        bench.fail("training never reached its gain pass before the reset")
+    result["reset_at_ns"] = bench.model.time_ns
+    first = len(bench.trace)
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    last = bench.last
+    result["weak_input_timeout"] = last["weak_input_timeout"]
+    result["train_timeout"] = last["train_timeout"]
+    if not last["ready"]:
+        bench.fail("training after the reset in the middle ended without ready")
+        return
+    result["ready"] = 1
+    result["cold_training_us"] = time_us
+    phases = [entry["phase"] for entry in bench.trace[first:]]
+    if "offset" not in phases:
+        bench.fail("training did not start again from the offset search after the reset")
+    await bench.check_trained()
+
+
+async def idle(bench, result):
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    if not bench.last["ready"]:
+        bench.fail("training ended without ready before idle")
+        return
+    result["cold_training_us"] = time_us
+    trained = bench.codes()
+
+    # idle on the pin, only the word clocks running
+    bench.dut.idle_req.value = 1
+    idle_start = bench.model.time_ns
+    while bench.model.time_ns - idle_start < IDLE_US * 1000:
+        state = await bench.step()
+        if bench.model.time_ns - idle_start > 5 * bench.word_ns:
+            if any(state[name] for name in ["en_bias", "en_clk", "en_fe", "en_eq", "ready"]) or not state["hold"]:
+                bench.fail(f"idle at {bench.model.time_ns - idle_start:.0f} ns: enables {bench.trace[-1]['en']}, "
+                           f"hold {state['hold']}, ready {state['ready']}")
+                break
+        if bench.codes() != trained:
+            bench.fail(f"codes changed in idle: {bench.codes()} from {trained}")
+            break
+
+    bench.dut.idle_req.value = 0
+    wake_start = bench.model.time_ns
+    first = len(bench.trace)
+    while bench.model.time_ns - wake_start < 2000:
+        state = await bench.step()
+        if state["ready"] or state["train_timeout"]:
+            break
+    if not bench.last["ready"]:
+        bench.fail("no ready within 2 us of the wake")
+        return
+    wake_ns = bench.model.time_ns - wake_start
+    result["wake_ns"] = wake_ns
+    result["ready"] = 1
+    if wake_ns > WAKE_LIMIT_NS:
+        bench.fail(f"wake took {wake_ns:.0f} ns, more than {WAKE_LIMIT_NS:.0f}")
+    bench.check_wake_order(bench.trace[first - 1:])
+    if bench.codes() != trained:
+        bench.fail(f"codes after the wake {bench.codes()} differ from the trained {trained}")
+    if "offset" in [entry["phase"] for entry in bench.trace[first:]]:
+        bench.fail("the wake retrained")
+
+    # the 16 words that made ready, taken from the RTL's own words
+    rtl_bits = []
+    for value, valid in bench.rtl_words[-17:-1]:
+        rtl_bits.extend(bits_of(value, 32))
+    broken = recurrence_errors(rtl_bits, bench.settings["pattern"])
+    if broken:
+        bench.fail(f"{broken} bits of the 16 words before ready after the wake break the PRBS recurrence")
+    await bench.check_trained()
+
+
+async def prbs31(bench, result):
+    if bench.settings["pattern"] != "prbs31":
+        bench.fail("the prbs31 case needs the model's PRBS31 pattern")
+        return
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    if not bench.last["ready"]:
+        bench.fail("training on PRBS31 ended without ready")
+        return
+    result["ready"] = 1
+    result["cold_training_us"] = time_us
+    if not (await bench.read_register(CONTROL)) & PRBS31_BIT:
+        bench.fail("the control register does not hold the PRBS31 selection")
+    result["prbs31_errors"] = await bench.check_trained(max(CHECK_WORDS, 256))
+
+
+CASES = {"cold": cold, "weak": weak, "reset_mid": reset_mid, "idle": idle, "prbs31": prbs31}
+
+
+@cocotb.test()
+async def run(dut):
+    settings = json.loads(os.environ["RX_CASE"])
+    folder = Path(settings["folder"])
+    dut.rst_n.value = 0
+    dut.model_data.value = 0
+    dut.model_level.value = 0
+    dut.up.value = 0
+    dut.idle_req.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    await RisingEdge(dut.clk_500m)
+
+    bench = Bench(dut, settings)
+    result = {"case": settings["case"], "ready": 0, "cold_training_us": None, "weak_input_timeout": 0,
+              "train_timeout": 0, "codes": {}, "failures": [], "trace": [], "wake_ns": None}
+    if settings["case"] not in CASES:
+        bench.fail(f"no case {settings['case']}; there are {sorted(CASES)}")
+    else:
+        try:
+            await CASES[settings["case"]](bench, result)
+        except Exception as error:  # a crash is a failure of the case, still written out
+            bench.fail(f"harness error at word {bench.count}: {type(error).__name__}: {error}")
+    if bench.last:
+        result["codes"] = bench.codes()
+        result["weak_input_timeout"] = bench.last["weak_input_timeout"]
+        result["train_timeout"] = bench.last["train_timeout"]
+    result["words"] = bench.count
+    result["failures"] = bench.failures
+    result["trace"] = bench.trace
+    with open(folder / "result.json", "w") as handle:
+        json.dump(result, handle, separators=(",", ":"))
+    assert not bench.failures, "; ".join(bench.failures)

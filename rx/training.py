@@ -1,0 +1,70 @@
+"""Runs of the training logic: the cocotb cases closed around the lane model, and the Icarus reset test."""
+
+import json
+import os
+import re
+import subprocess
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "benches"
+CASES = ("cold", "weak", "reset_mid", "idle", "prbs31")
+HALF_PERIOD_PS = {"16g": 250, "8g": 500}
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
+    """One cocotb case on Icarus in its own build folder under folder; returns the harness's result."""
+    from cocotb_tools.runner import get_runner
+
+    if case not in CASES:
+        raise ValueError(f"no case {case}; there are {CASES}")
+    if rate not in HALF_PERIOD_PS:
+        raise ValueError(f"no rate {rate}; there are {sorted(HALF_PERIOD_PS)}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build = folder / "build"
+    result_path = folder / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+
+    settings = {"case": case, "bias": bias, "swing_uapp": float(swing_uapp), "rate": rate, "pattern": pattern,
+                "seed": int(seed), "folder": str(folder)}
+    runner = get_runner("icarus")
+    runner.build(sources=[*RTL, BENCHES / "rx_digital_bench.sv"], hdl_toplevel="rx_digital_bench",
+                 parameters={"HALF_PS": HALF_PERIOD_PS[rate]}, build_dir=build, timescale=("1ps", "1ps"),
+                 always=True, log_file=build / "build.log")
+    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    runner.test(test_module="rx_digital_tb", hdl_toplevel="rx_digital_bench", test_dir=BENCHES, build_dir=build,
+                seed=int(seed), results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log",
+                extra_env={"RX_CASE": json.dumps(settings), "RX_MODEL_PARAMS": str(params_path),
+                           "PYTHONPATH": path})
+
+    if not result_path.exists():
+        return {"case": case, "ready": 0, "cold_training_us": None, "weak_input_timeout": 0, "train_timeout": 0,
+                "codes": {}, "failures": [f"the harness wrote no result; see {folder / 'cocotb.log'}"],
+                "trace": [], "wake_ns": None}
+    with open(result_path) as handle:
+        return json.load(handle)
+
+
+def reset_test(folder):
+    """Icarus reset test; returns the number of output bits still unknown with reset asserted."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "rx_digital_reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, RTL),
+                               str(BENCHES / "rx_digital_reset.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LogicError(f"iverilog failed:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    (folder / "rx_digital_reset.log").write_text(run.stdout + run.stderr)
+    match = re.search(r"^reset_unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or match is None:
+        raise LogicError(f"the reset test printed no count:\n{run.stdout}{run.stderr}")
+    return int(match.group(1))
