@@ -17,7 +17,7 @@ CONTROLS = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref",
             "en_bias", "en_fe", "en_eq", "en_clk", "hold"]
 CODES = ["offset_code", "gain", "weight", "trim_even", "trim_odd"]
 PHASES = {0: "power", 1: "offset", 2: "trim", 3: "gain", 4: "slope", 5: "check", 6: "ready", 7: "weak",
-          8: "timeout", 9: "sleep", 10: "recheck"}
+          8: "timeout", 9: "sleep", 10: "recheck", 11: "refine"}
 TAPS = {"prbs7": (7, 6), "prbs31": (31, 28)}
 
 # registers
@@ -47,10 +47,7 @@ class Bench:
     def __init__(self, dut, settings):
         self.dut = dut
         self.settings = settings
-        module = importlib.import_module(os.environ.get("RX_MODEL_MODULE", "rx.model"))
-        self.model = module.LaneModel.load(os.environ["RX_MODEL_PARAMS"], bias=settings["bias"],
-                                           swing_uapp=settings["swing_uapp"], rate=settings["rate"],
-                                           pattern=settings["pattern"], seed=settings["seed"])
+        self.model = None
         self.word_ns = 2.0 if settings["rate"] == "16g" else 4.0
         self.failures = []
         self.trace = []
@@ -60,9 +57,16 @@ class Bench:
         self.levels = []
         self.ups = []
         self.last = {}
+        self.residuals = {}
         self.control_word = RATE_8G_BIT if settings["rate"] == "8g" else 0
         if settings["pattern"] == "prbs31":
             self.control_word |= PRBS31_BIT
+
+    def load_model(self):
+        module = importlib.import_module(os.environ.get("RX_MODEL_MODULE", "rx.model"))
+        self.model = module.LaneModel.load(os.environ["RX_MODEL_PARAMS"], bias=self.settings["bias"],
+                                           swing_uapp=self.settings["swing_uapp"], rate=self.settings["rate"],
+                                           pattern=self.settings["pattern"], seed=self.settings["seed"])
 
     def fail(self, text):
         self.dut._log.error(text)
@@ -120,6 +124,9 @@ class Bench:
         self.check_reset_state(state)
         self.dut.rst_n.value = 1
         start = self.model.time_ns
+        # the register block leaves reset two clk_500m edges after rst_n
+        for _ in range(3):
+            await self.step()
         await self.write_register(CONTROL, self.control_word)
         return start
 
@@ -132,37 +139,44 @@ class Bench:
 
     async def train(self, start_ns):
         """Runs words until ready or a flag; returns the time to that point in us."""
-        residual_checked = False
+        previous = None
         while self.model.time_ns - start_ns < TRAIN_LIMIT_US * 1000:
             state = await self.step()
-            if not residual_checked and PHASES.get(state["phase"]) == "trim":
-                residual_checked = True
-                self.check_offset_residual()
+            phase = PHASES.get(state["phase"])
+            # the code has stood through the trims, and through the trim settle after the refining search
+            if previous == "trim" and phase == "refine":
+                self.offset_residual("first_search")
+            if previous == "refine" and phase == "gain":
+                self.offset_residual("refined", limit=5.0)
+            previous = phase
             if state["ready"] or state["weak_input_timeout"] or state["train_timeout"]:
                 return (self.model.time_ns - start_ns) / 1000
         self.fail(f"neither ready nor a flag within {TRAIN_LIMIT_US} us")
         return None
 
-    def check_offset_residual(self):
+    def offset_residual(self, name, limit=None):
         # only where the model states the offset that the coarse code leaves
         residual = getattr(self.model, "offset_residual_ua", None)
-        if callable(residual):
-            value = residual()
-            if abs(value) > 5.0:
-                self.fail(f"offset search leaves {value:.2f} uA, outside the +-5 uA of the trim")
+        if not callable(residual):
+            return
+        value = float(residual())
+        self.residuals[name] = round(value, 3)
+        if limit is not None and abs(value) > limit:
+            self.fail(f"the offset search leaves {value:.2f} uA, outside the +-{limit:.0f} uA of the trim loop")
 
     def check_phase_order(self, end):
         seen = []
         for entry in self.trace:
             if not seen or seen[-1] != entry["phase"]:
                 seen.append(entry["phase"])
-        order = ["power", "offset", "trim", "gain", "slope"]
+        order = ["power", "offset", "trim", "refine", "gain", "slope"]
         if seen[:len(order)] != order:
             self.fail(f"training phases ran as {seen[:8]}")
         if seen[-1] != end:
             self.fail(f"training ended in {seen[-1]}, not {end}")
-        if "offset" in seen and any(entry["hold"] != 1 for entry in self.trace if entry["phase"] == "power"):
-            self.fail("hold fell before the offset search")
+        held = [entry["hold"] for entry in self.trace if entry["phase"] in ("power", "offset", "trim")]
+        if any(value != 1 for value in held):
+            self.fail("hold fell before the second offset search")
         return seen
 
     def check_wake_order(self, entries):
@@ -199,6 +213,9 @@ class Bench:
             self.fail(f"{broken} bits of the model's output break the {self.settings['pattern']} recurrence after ready")
         self.check_gearbox(first)
         self.check_level_balance(first)
+        sref = 6 if self.settings["rate"] == "8g" else 12
+        if self.last["sref"] != sref:
+            self.fail(f"sref is {self.last['sref']} at {self.settings['rate']}, not {sref}")
         return errors_after - errors_before
 
     def check_gearbox(self, first):
@@ -414,6 +431,7 @@ async def run(dut):
         bench.fail(f"no case {settings['case']}; there are {sorted(CASES)}")
     else:
         try:
+            bench.load_model()
             await CASES[settings["case"]](bench, result)
         except Exception as error:  # a crash is a failure of the case, still written out
             bench.fail(f"harness error at word {bench.count}: {type(error).__name__}: {error}")
@@ -422,6 +440,7 @@ async def run(dut):
         result["weak_input_timeout"] = bench.last["weak_input_timeout"]
         result["train_timeout"] = bench.last["train_timeout"]
     result["words"] = bench.count
+    result["offset_residual_ua"] = bench.residuals
     result["failures"] = bench.failures
     result["trace"] = bench.trace
     with open(folder / "result.json", "w") as handle:

@@ -53,6 +53,8 @@ module rx_digital (
   logic        train_hold;
 
   logic        offset_start;
+  logic        offset_refine;
+  logic        offset_first_done;
   logic        offset_hold;
   logic        offset_done;
   logic        trim_start;
@@ -112,8 +114,8 @@ module rx_digital (
   );
 
   rx_offset_search offset_search (
-    .clk(clk_500m), .rst_n(rst_500m_n), .start(offset_start), .word, .word_valid,
-    .offset_code, .hold(offset_hold), .done(offset_done)
+    .clk(clk_500m), .rst_n(rst_500m_n), .start(offset_start), .refine(offset_refine), .word, .word_valid,
+    .offset_code, .hold(offset_hold), .first_done(offset_first_done), .done(offset_done)
   );
 
   rx_trim_train trim_train (
@@ -135,7 +137,7 @@ module rx_digital (
 
   rx_sequencer sequencer (
     .clk(clk_500m), .rst_n(rst_500m_n), .awake, .retrain, .word_valid,
-    .offset_start, .offset_hold, .offset_done, .trim_start, .trim_done,
+    .offset_start, .offset_refine, .offset_hold, .offset_first_done, .offset_done, .trim_start, .trim_done,
     .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top,
     .weight_load, .weight_value, .slope_start, .weight, .slope_done,
     .check_restart, .check_locked(locked), .clean_words,

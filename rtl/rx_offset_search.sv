@@ -1,24 +1,28 @@
-// Coarse search of offset_code on the ones density of both data slicers, with the analog trim loop
-// held. The density search settles on the middle of the codes where the density stays at one half.
-// Hold is then released and the trim loop gets TRIM_SETTLE words to remove what the code leaves.
+// Search of offset_code on the ones density of both data slicers, with the analog trim loop held.
+// The search settles on the middle of the codes where the density stays at one half, at the top gain
+// code. The slicers' own offsets, referred back through the chain, still bias it, so the sequencer
+// repeats it (refine) once the slicer trims are in place. Hold is then released and the trim loop
+// gets TRIM_SETTLE words before training goes on.
 module rx_offset_search #(
-  parameter int WORDS       = 16,
+  parameter int WORDS       = 12,
   parameter int SETTLE      = 8,
-  parameter int TRIM_SETTLE = 320
+  parameter int TRIM_SETTLE = 128
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        refine,
   input  logic [31:0] word,
   input  logic        word_valid,
   output logic [6:0]  offset_code,
   output logic        hold,
+  output logic        first_done,
   output logic        done
 );
 
   localparam int COUNT_WIDTH = $clog2(TRIM_SETTLE + 1);
 
-  typedef enum logic [1:0] {IDLE, SEARCH, TRIM_WAIT} state_t;
+  typedef enum logic [1:0] {IDLE, FIRST, SECOND, TRIM_WAIT} state_t;
 
   state_t                 state;
   logic [5:0]             ones;
@@ -34,7 +38,7 @@ module rx_offset_search #(
   end
 
   rx_density_search #(.WIDTH(7), .BITS(32), .WORDS(WORDS), .SETTLE(SETTLE)) search (
-    .clk, .rst_n, .start, .word_valid, .ones,
+    .clk, .rst_n, .start(start || refine), .word_valid, .ones,
     .code(search_code), .busy(search_busy), .done(search_done)
   );
 
@@ -43,15 +47,27 @@ module rx_offset_search #(
       state        <= IDLE;
       offset_code  <= 7'd64;
       hold         <= 1'b1;
+      first_done   <= 1'b0;
       done         <= 1'b0;
       settle_words <= '0;
-    end else if (start) begin
-      state <= SEARCH;
-      hold  <= 1'b1;
-      done  <= 1'b0;
+    end else if (start || refine) begin
+      if (start)
+        state <= FIRST;
+      else
+        state <= SECOND;
+      hold       <= 1'b1;
+      first_done <= first_done && !start;
+      done       <= 1'b0;
     end else begin
       case (state)
-        SEARCH: begin
+        FIRST: begin
+          offset_code <= search_code;
+          if (search_done && !search_busy) begin
+            state      <= IDLE;
+            first_done <= 1'b1;
+          end
+        end
+        SECOND: begin
           offset_code <= search_code;
           if (search_done && !search_busy) begin
             state        <= TRIM_WAIT;

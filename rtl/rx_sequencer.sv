@@ -1,11 +1,13 @@
 // Training sequencer. After power-up it runs the offset search with the trim loop held, trains the
-// slicer trims at gain and weight 0, then alternates gain and slope passes from mid codes until a
-// round moves neither code by more than one (three rounds at most), and checks 256 words of PRBS.
+// slicer trims at gain and weight 0, repeats the offset search with the trims in place and releases
+// the trim loop, then alternates gain and slope passes from mid codes until a round moves neither
+// code by more than one (three rounds at most), and checks 256 words of PRBS.
 // Every phase has its own time-out in words. Only the last gain pass can end training in the weak
 // input flag. After a wake the trained codes are kept and ready returns after 16 clean words.
 module rx_sequencer #(
-  parameter int OFFSET_TIMEOUT  = 1024,
-  parameter int TRIM_TIMEOUT    = 768,
+  parameter int OFFSET_TIMEOUT  = 512,
+  parameter int TRIM_TIMEOUT    = 512,
+  parameter int REFINE_TIMEOUT  = 512,
   parameter int GAIN_TIMEOUT    = 1024,
   parameter int SLOPE_TIMEOUT   = 1024,
   parameter int CHECK_WORDS     = 256,
@@ -23,7 +25,9 @@ module rx_sequencer #(
   input  logic        word_valid,
 
   output logic        offset_start,
+  output logic        offset_refine,
   input  logic        offset_hold,
+  input  logic        offset_first_done,
   input  logic        offset_done,
   output logic        trim_start,
   input  logic        trim_done,
@@ -65,7 +69,8 @@ module rx_sequencer #(
     WEAK    = 4'd7,
     TIMEOUT = 4'd8,
     SLEEP   = 4'd9,
-    RECHECK = 4'd10
+    RECHECK = 4'd10,
+    REFINE  = 4'd11
   } state_t;
 
   state_t      state;
@@ -79,13 +84,14 @@ module rx_sequencer #(
 
   assign phase = state;
   assign ready = state == READY;
-  assign hold  = state == POWER || (state == OFFSET && offset_hold);
+  assign hold  = state == POWER || state == OFFSET || state == TRIM || (state == REFINE && offset_hold);
 
   // time-out of the present phase
   always_comb begin
     case (state)
       OFFSET:  limit = 11'(OFFSET_TIMEOUT);
       TRIM:    limit = 11'(TRIM_TIMEOUT);
+      REFINE:  limit = 11'(REFINE_TIMEOUT);
       GAIN:    limit = 11'(GAIN_TIMEOUT);
       SLOPE:   limit = 11'(SLOPE_TIMEOUT);
       CHECK:   limit = 11'(CHECK_WORDS);
@@ -113,6 +119,7 @@ module rx_sequencer #(
       counting           <= 1'b1;
       train_words        <= '0;
       offset_start       <= 1'b0;
+      offset_refine      <= 1'b0;
       trim_start         <= 1'b0;
       gain_load          <= 1'b0;
       gain_value         <= START_GAIN;
@@ -123,6 +130,7 @@ module rx_sequencer #(
       check_restart      <= 1'b0;
     end else begin
       offset_start  <= 1'b0;
+      offset_refine <= 1'b0;
       trim_start    <= 1'b0;
       gain_load     <= 1'b0;
       gain_start    <= 1'b0;
@@ -150,7 +158,7 @@ module rx_sequencer #(
           WEAK, TIMEOUT:         ;
           default:               state <= POWER;
         endcase
-      end else if (phase_words >= limit && (state == OFFSET || state == TRIM || state == GAIN
+      end else if (phase_words >= limit && (state == OFFSET || state == TRIM || state == REFINE || state == GAIN
                                           || state == SLOPE || state == RECHECK)) begin
         state         <= TIMEOUT;
         train_timeout <= 1'b1;
@@ -167,7 +175,7 @@ module rx_sequencer #(
             weight_value <= MID_WEIGHT;
           end
 
-          OFFSET: if (offset_done && !offset_start) begin
+          OFFSET: if (offset_first_done && !offset_start) begin
             state        <= TRIM;
             phase_words  <= '0;
             trim_start   <= 1'b1;
@@ -178,6 +186,16 @@ module rx_sequencer #(
           end
 
           TRIM: if (trim_done && !trim_start) begin
+            state         <= REFINE;
+            phase_words   <= '0;
+            offset_refine <= 1'b1;
+            gain_load     <= 1'b1;
+            gain_value    <= SEARCH_GAIN;
+            weight_load   <= 1'b1;
+            weight_value  <= MID_WEIGHT;
+          end
+
+          REFINE: if (offset_done && !offset_refine) begin
             state        <= GAIN;
             phase_words  <= '0;
             round        <= 2'd1;

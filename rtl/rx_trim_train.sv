@@ -3,7 +3,7 @@
 // ISI and noise spread the slicer input about the eye's centre and a density of one half marks it.
 // The searches run on an offset-binary code; trim bit 4 is the sign, 1 moving the trip point up.
 module rx_trim_train #(
-  parameter int WORDS  = 32,
+  parameter int WORDS  = 24,
   parameter int SETTLE = 4
 ) (
   input  logic        clk,

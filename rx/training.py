@@ -42,7 +42,7 @@ def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g"
     path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
     runner.test(test_module="rx_digital_tb", hdl_toplevel="rx_digital_bench", test_dir=BENCHES, build_dir=build,
                 seed=int(seed), results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log",
-                extra_env={"RX_CASE": json.dumps(settings), "RX_MODEL_PARAMS": str(params_path),
+                extra_env={"RX_CASE": json.dumps(settings), "RX_MODEL_PARAMS": str(Path(params_path).resolve()),
                            "PYTHONPATH": path})
 
     if not result_path.exists():
