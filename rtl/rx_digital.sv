@@ -136,7 +136,7 @@ module rx_digital (
   );
 
   rx_sequencer sequencer (
-    .clk(clk_500m), .rst_n(rst_500m_n), .awake, .retrain, .word_valid,
+    .clk(clk_500m), .rst_n(rst_500m_n), .awake, .retrain,
     .offset_start, .offset_refine, .offset_hold, .offset_first_done, .offset_done, .trim_start, .trim_done,
     .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top,
     .weight_load, .weight_value, .slope_start, .weight, .slope_done,

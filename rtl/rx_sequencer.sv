@@ -22,7 +22,6 @@ module rx_sequencer #(
   input  logic        rst_n,
   input  logic        awake,
   input  logic        retrain,
-  input  logic        word_valid,
 
   output logic        offset_start,
   output logic        offset_refine,
@@ -142,7 +141,8 @@ module rx_sequencer #(
       if (counting && train_words != 16'hffff)
         train_words <= train_words + 16'd1;
 
-      if (word_valid)
+      // words in the present phase, whether or not the slicers deliver them
+      if (phase_words != 11'h7ff)
         phase_words <= phase_words + 11'd1;
 
       if (retrain) begin

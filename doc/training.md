@@ -1,15 +1,17 @@
 # Training and adaptation
 
-The logic that trains the lane is not built yet. This page holds the rules that it must follow, so that the blocks built now leave room for them. Until the logic exists, the lane runs with fixed codes per corner, listed in the README.
+The logic in rtl/ trains the lane by itself after reset. This page gives the rules that the training follows and how the logic meets them. The logic note (Training) gives the phases in detail, with their lengths and time-outs. The lane still runs with the fixed codes per corner listed in the README, because the lane model that the training closes around is not on this branch yet.
 
 ## Order
 
 Training runs in this order, each phase with its own time-out counter:
 
-1. Coarse search of offset_code with the trim loop held at mid range, then trim settle.
-2. Weight code to mid range.
-3. Gain and slope passes, alternating until neither code moves (three rounds at most).
-4. A PRBS check of 256 words. Ready is asserted after 16 error-free words in a row.
+1. Search of offset_code on the data slicers' ones density with the trim loop held at mid range, at the top gain code.
+2. Slicer trims at gain 0 and weight 0, the trim loop still held.
+3. The offset search again with the trims in place, then hold released and the trim settle.
+4. Gain code to 16 and weight code to mid range (32).
+5. Gain and slope passes, alternating until neither code moves by more than one step (three rounds at most).
+6. A PRBS check of 256 words. Ready is asserted when the last 16 of them, or more, were error-free.
 
 Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag.
 
@@ -19,9 +21,13 @@ The ones density of the data slicers stays at one half while the slicing thresho
 
 The search must therefore find both codes at which the density leaves one half, one from each side, and settle on their midpoint. The remaining offset must lie within the trim range (+-5 uA). The logic bench must show this with the high-bias photodiode.
 
+As built, two successive-approximation searches run over the seven bits of the code. The first finds the last code where the density is above 9/16, the second the last code where it is still at least 7/16, and the code is set to the midpoint between the first code below 9/16 and that last code. Each step settles for 8 words and counts 12 words (384 bits). The search runs at the top gain code, where the slicers' and the equaliser's own offsets are smallest referred to the TIA input. It runs a second time after the slicer trims, because a mean slicer offset of 15 mV still moves the first result by about 5 uA at 3 mV/uA. The cocotb bench checks the offset that the second search leaves against +-5 uA wherever the model states it.
+
 ## Slicer offsets
 
-Each data slicer has its own 5-bit offset trim (sign and four magnitude bits, about 1.5 mV a step), because the two slicers' offsets are independent and a shared offset_code can null only their mean. The logic trains each trim on its own slicer's ones density with the input held at the eye's centre level. The model's error-rate estimate must subtract whatever offset remains after trim from the half eye, taken from fixed-seed mismatch runs of the VGA, the CTLE and the slicers.
+Each data slicer has its own 5-bit offset trim (sign and four magnitude bits, about 1.5 mV a step), because the two slicers' offsets are independent and a shared offset_code can null only their mean. The logic trains each trim on its own slicer's ones density, the even bits of the word for the ck0 slicer and the odd bits for the ck180 slicer. The model's error-rate estimate must subtract whatever offset remains after trim from the half eye, taken from fixed-seed mismatch runs of the VGA, the CTLE and the slicers.
+
+The analog path has no input short, so the trims are trained at gain code 0 and weight code 0. There, ISI and noise spread the slicer input about the eye's centre, and a density of one half marks the centre. Both trims are searched at once with the same pair of searches as the offset code, over an offset-binary code from -15 to +15, with 4 words of settling and 24 words (384 bits a slicer) a step. If the eye is still open at weight 0, as it can be through the high-bias photodiode, the pair lands in its middle. The trim loop stays held through the trims, so whatever offset the first offset search left ends up in the trims, scaled by the chain's gain at code 0.
 
 ## Slope reference
 
@@ -32,3 +38,5 @@ A manufactured part does not know its corner, so the slope reference code sref i
 In idle the slicers, their clock drivers, the demux data flip-flops and every analog block are off. The trim capacitor and the tia_ref filter capacitor are isolated, and every code is kept. The TIA input is shunted to vss while the TIA is disabled, because the light may stay on and would otherwise pull the input above vdd. The divider feed and the divider chain keep running, so clk_2g and clk_500m never stop.
 
 Wake runs bias, then the clock drivers and the demux, then tia, tia_ref and s2d, then vga and ctle, and releases hold last. While the blocks are on and hold is still asserted, tia_ref bypasses its filter resistor, so a filter capacitor that leaked during a long idle recharges in a few nanoseconds. The wake bench starts both held capacitors at their worst leaked voltages after the longest stated idle at ff_105c.
+
+In the logic, the enables rise 10, 2, 4 and 4 words apart (20, 4, 8 and 8 ns at 16 Gb/s), and hold falls with the last of those waits. Entering idle, hold rises one word before the enables fall. After a wake the codes are not trained again, and ready returns after 16 error-free words in a row.

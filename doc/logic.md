@@ -1,0 +1,157 @@
+# Logic
+
+The logic, rx_digital, takes the demux's eight data bits and four level bits at clk_2g, hands the core a 32-bit word at clk_500m, and trains the analog path on its own after reset: offset_code, the two slicer trims, the VGA gain and the CTLE weight. It also runs idle and wake, checks PRBS7 or PRBS31, and holds a small register block. It is synthesisable SystemVerilog in rtl/, one module a file, with every flop reset asynchronously by rst_n.
+
+Everything but the gearbox's capture register runs on clk_500m, which never stops, so the idle and wake state machine keeps running while the analog path is off. Each clock domain releases its reset through its own two-flop synchroniser. All counts below are in words (clk_500m cycles), 2 ns at 16 Gb/s and 4 ns at 8 Gb/s, so every time in the 8 Gb/s mode is twice the one given.
+
+## Modules
+
+| Module | Function |
+|---|---|
+| rx_digital | top, with the ports below |
+| rx_gearbox | 8 data and 4 level bits a clk_2g cycle into 32 and 16 at clk_500m; word_valid four words after en_clk rises |
+| rx_prbs_check | PRBS7 or PRBS31 checker, self-synchronising, with a saturating bit-error count and a count of error-free words in a row |
+| rx_density_search | two successive-approximation searches of a code on the ones density, shared by the offset and trim searches |
+| rx_offset_search | offset_code search with hold, then the trim-settle wait |
+| rx_trim_train | trim_even and trim_odd, each on its own slicer's density |
+| rx_gain_loop, rx_slope_loop | gain and weight loops, each over blocks of 16 words |
+| rx_code_stepper | the bang-bang code register and pass end shared by both loops |
+| rx_sequencer | training order, time-outs, flags and ready |
+| rx_power_fsm | idle and wake, the four enables and hold |
+| rx_regs | register block |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_2g | in | 1 | byte clock; data and level are captured on its rising edge |
+| clk_500m | in | 1 | word clock, rising with every fourth rising edge of clk_2g |
+| rst_n | in | 1 | asynchronous reset, active low; training starts by itself on release |
+| data | in | 8 | demux word, data[0] the earliest bit and always from the ck0 slicer |
+| level | in | 4 | level decisions, level[k] beside data[2k]; 1 = above +150 mV |
+| up | in | 1 | slope_det, 1 = edges too slow; taken on the rising edge of clk_500m |
+| idle_req | in | 1 | 1 = idle; synchronised, ORed with the control register's idle bit |
+| reg_addr, reg_wdata, reg_we | in | 4, 16, 1 | register write on the rising edge of clk_500m |
+| word | out | 32 | received word, word[0] the earliest bit |
+| word_valid | out | 1 | word holds slicer data |
+| ready | out | 1 | trained (or awake again) and 16 error-free words seen |
+| weak_input_timeout | out | 1 | the last gain pass wanted more than the top gain code |
+| train_timeout | out | 1 | a training phase ran out of time, or the check failed |
+| reg_rdata | out | 16 | register read data, one clock after the address |
+| offset_code | out | 7 | sink DAC code, 64 after reset |
+| gain | out | 5 | VGA code |
+| weight | out | 6 | CTLE weight code |
+| trim_even, trim_odd | out | 5 | slicer trims, bit 4 the sign (1 moves the trip point up), bits 3 to 0 the magnitude |
+| sref | out | 4 | slope reference from the register of the selected rate |
+| en_bias, en_clk, en_fe, en_eq | out | 1 | enables: bias; clkbuf drivers and demux; tia, tia_ref and s2d; vga and ctle |
+| hold | out | 1 | 1 freezes the trim loop and bypasses tia_ref's filter |
+
+## Gearbox
+
+Each rising edge of clk_2g shifts the new byte into the top of a 32-bit register, and each rising edge of clk_500m copies that register into word. The word therefore holds the four bytes captured before that edge. Which bit of the stream begins a word depends on the dividers' power-up state. Neither the checker nor the loops care, because they read the stream across word boundaries. clk_500m rises 17 to 28 ps after the clk_2g edge on which the shift register changes, so the copy is a one-cycle path of clk_2g whose hold the flow must close with that skew.
+
+## Training
+
+The sequencer runs the phases below in order. Each phase has a time-out in words (a phase counter restarted on entry), and a phase that reaches it ends training with train_timeout. The lengths are fixed by the parameters of the modules, except those of the gain and slope passes, which end on the loops' own decisions.
+
+| Phase | Codes while it runs | Length in words (us at 16 Gb/s) | Time-out in words (us) |
+|---|---|---|---|
+| power | all enables rise in the wake order, hold = 1 | 21 (0.04) | none, the power machine ends it |
+| offset | gain 31, weight 32, hold = 1 | 294 (0.59) | 512 (1.02) |
+| trim | gain 0, weight 0, hold = 1 | 290 (0.58) | 512 (1.02) |
+| refine | gain 31, weight 32; hold = 1, then 0 for the trim settle | 294 + 128 (0.84) | 512 (1.02) |
+| gain pass | weight held | 19 a decision, about 4 to 20 decisions | 1024 (2.05) |
+| slope pass | gain held | 19 a decision, about 4 to 35 decisions | 1024 (2.05) |
+| check | trained codes | 256 (0.51) | its own length |
+
+The fixed phases take 1,283 words (2.57 us). The first round of passes starts from gain 16 and weight 32, so it takes at most about 20 and 35 decisions, and the worst case of three full rounds is about 3,100 words. The longest training that ends in ready is therefore about 8.8 us at 16 Gb/s and 17.7 us at 8 Gb/s, both inside the specification's 20 us.
+
+### Offset search
+
+With hold = 1 the trim loop stays where it is (at mid range after power-up), and offset_code is searched on the ones density of all 32 bits. A higher code sinks more current and gives fewer ones. Inside an open eye the density stays at one half over many codes (through the high-bias photodiode some 15 codes), so a search that stops at the first code with a density of one half can end at the edge of the eye. We therefore run two searches of seven steps each. The first finds the last code with a density above 9/16, the second the last code with a density of at least 7/16, and the result is the midpoint between the first code below 9/16 and that last code. Each step waits 8 words for the code to settle and then counts 12 words (384 bits).
+
+We search at the top gain code, because there the slicers' and the equaliser's own offsets are smallest when referred to the TIA input. They still bias the result. For example, a mean slicer offset of 15 mV at 3 mV/uA moves it by 5 uA, the whole trim range. So the search runs a second time (refine) once the slicer trims are in place, which divides that error by the ratio of the chain's gain at the top code to its gain at code 0, about four. Only then is hold released, and the trim loop gets 128 words before the gain pass. It keeps settling through the passes, which need no better than a few uA.
+
+### Slicer trims
+
+Each slicer's trim is trained on its own ones density, the even bits of the word for the ck0 slicer and the odd bits for the ck180 slicer, both at once. The path has no input short, so the trims are trained at gain 0 and weight 0, where ISI and noise spread the slicer input about the eye's centre and a density of one half marks it. The search is the same pair of searches as for the offset code, five steps each over an offset-binary code (0 to 31 for -15 to +15, sign and magnitude at the output), 4 words of settling and 24 words (384 bits a slicer) a step. If the eye is still open at weight 0, the pair lands in the middle of it rather than at its edge. Hold stays at 1 through the trims, so the trim loop does not move between the two offset searches.
+
+### Gain and slope passes
+
+The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. The slope loop takes one up decision a word and steps the weight up on a majority of ups over 16 words, and down on a majority of downs. A tie leaves either code where it is. Each block is preceded by 3 skipped words that were made with the previous code.
+
+A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31, training ends in weak_input_timeout. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
+
+### Check and ready
+
+The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
+
+## Idle and wake
+
+In idle every enable is low and hold is high. Every code is kept, and the power machine keeps running on clk_500m. On idle, hold rises one word before the enables fall, so the trim capacitor is isolated while its loop is still on. Wake raises the enables in order and releases hold last:
+
+| Step | Wait after it, words (ns at 16 Gb/s) |
+|---|---|
+| en_bias | 10 (20) |
+| en_clk (clkbuf drivers, demux) | 2 (4) |
+| en_fe (tia, tia_ref, s2d), with hold still 1 so that tia_ref's filter recharges through its bypass | 4 (8) |
+| en_eq (vga, ctle) | 4 (8) |
+| hold released | none |
+
+After a wake, a trained slice does not train again. The checker restarts, and ready returns after 16 error-free words in a row, or train_timeout is set after 512 words. The same power-up sequence runs after reset, but hold then stays at 1 into the offset search. An idle request in the middle of training stops it, and training starts again from the offset search on wake.
+
+## Registers
+
+Registers are written on the rising edge of clk_500m with reg_we = 1. Read data follows the address one clock later.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | control | read/write | 0 idle, 1 PRBS31 (0 = PRBS7), 2 rate 8 Gb/s (0 = 16 Gb/s); on write only: 8 retrain, 9 clear the error count |
+| 1 | status | read | 0 ready, 1 weak_input_timeout, 2 train_timeout, 3 checker locked, 4 awake, 11 to 8 phase, 13 to 12 round |
+| 2 | offset | read | 6 to 0 offset_code |
+| 3 | gain | read | 4 to 0 gain |
+| 4 | weight | read | 5 to 0 weight |
+| 5 | trims | read | 4 to 0 trim_even, 12 to 8 trim_odd |
+| 6 | sref 16g | read/write | 3 to 0, 12 after reset |
+| 7 | sref 8g | read/write | 3 to 0, 6 after reset |
+| 8 | errors | read | PRBS bit errors, saturating at 65535 |
+| 9 | clean | read | error-free words in a row, saturating |
+| 10 | training time | read | words from reset release or retrain to the end of training, saturating |
+
+The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 check, 6 ready, 7 weak input, 8 time-out, 9 idle and 10 check after wake. Retrain clears both flags and starts from the power phase.
+
+## Testbenches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| tests/test_logic.py | Yosys synthesis with `check -assert` (no latches allowed), and the reset test, also with a register left unreset to show that it counts | pass or fail |
+| benches/logic_reset.py | Icarus: every input unknown, reset asserted with the clocks unknown, then with the clocks running and the data unknown; counts output bits that are X or Z | reset_unknown_outputs |
+| benches/rx_digital_tb.py | cocotb on Icarus, the loops closed around the lane model, one model word a clk_500m cycle | the result of each case |
+
+The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface.
+
+| Case | Run | Checks |
+|---|---|---|
+| cold | reset, then training | ready within 20 us, phases in order with hold high until the refining search, wake order, offset left within +-5 uA where the model states it, then 300 words of checking |
+| weak | as cold at 15 uApp | weak_input_timeout, no ready, no train_timeout, gain at 31, no PRBS check before the flag, flag held |
+| reset_mid | reset in the 40th word of the first gain pass | training starts again from the offset search and reaches ready, then the same checks as cold |
+| idle | trained, 100 us of idle on idle_req, wake | enables low and hold high in idle, codes unchanged, wake order, no retraining, 16 clean words, wake_ns within 200 ns |
+| prbs31 | training and checking on PRBS31 | the PRBS31 bit is set, then the checks of cold |
+
+The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), up in 5 to 95 % of words unless the weight is at an end, and sref at the rate's code. Every failed check is a line in failures.
+
+To run the fast checks and one case:
+
+```
+python3 -m pytest -q tests/test_logic.py
+python3 benches/logic_reset.py --folder build/logic_reset
+python3 -c "from rx import training; print(training.run_case('cold', PARAMS, 'build/logic_cold')['failures'])"
+```
+
+The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gain loop. With it, training still reaches ready, but the gain runs to code 0, and the cold case reports that a settled 1 is never above the level target.
+
+## Results
+
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,226 generic cells, of which 488 are flip-flops.
+
+The lane model is not on this branch, so no case has run on it yet. The cases were run on a linear stand-in eye outside the project, and those times are not figures of the design. The training times, wake time and final codes on the model come from the model bench.
