@@ -86,7 +86,7 @@ class Bench:
         for name in ["ready", "weak_input_timeout", "train_timeout", "word_valid", "word", "reg_rdata"]:
             state[name] = self.read(name)
         state["phase"] = int(self.dut.dut.sequencer.state.value)
-        data, level, up = self.model.word({name: state[name] for name in CONTROLS})
+        data, level, up = (int(value) for value in self.model.word({name: state[name] for name in CONTROLS}))
         self.dut.model_data.value = data
         self.dut.model_level.value = level
         self.dut.up.value = up
