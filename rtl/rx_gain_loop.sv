@@ -24,8 +24,8 @@ module rx_gain_loop #(
 
   logic [1:0]            previous;
   logic [33:0]           stream;
-  logic [3:0]            counted;
-  logic [3:0]            counted_above;
+  logic [4:0]            counted;
+  logic [4:0]            counted_above;
   logic [10:0]           total;
   logic [10:0]           above;
   logic [10:0]           total_now;
@@ -43,16 +43,16 @@ module rx_gain_loop #(
     counted_above = '0;
     for (int k = 0; k < 16; k++) begin
       if (stream[2*k+2] && stream[2*k+1] && stream[2*k]) begin
-        counted = counted + 4'd1;
+        counted = counted + 5'd1;
         if (word_level[k])
-          counted_above = counted_above + 4'd1;
+          counted_above = counted_above + 5'd1;
       end
     end
   end
 
   // block sums with this word
-  assign total_now = total + ((words >= WORD_WIDTH'(SKIP)) ? {7'b0, counted} : 11'd0);
-  assign above_now = above + ((words >= WORD_WIDTH'(SKIP)) ? {7'b0, counted_above} : 11'd0);
+  assign total_now = total + ((words >= WORD_WIDTH'(SKIP)) ? {6'b0, counted} : 11'd0);
+  assign above_now = above + ((words >= WORD_WIDTH'(SKIP)) ? {6'b0, counted_above} : 11'd0);
 
   assign decide  = active && word_valid && words == WORD_WIDTH'(SKIP + BLOCK - 1) && total_now != '0
                    && (above_now << 1) != total_now;

@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Logic bench: the cocotb cases closed around the lane model and the Icarus reset test.
+
+Prints failures (failed checks over every case), weak_input_timeout (the 15 uApp case's flag) and
+reset_unknown_outputs. The model's parameters come from --params or RX_MODEL_PARAMS.
+"""
+
+import argparse
+import json
+import os
+import sys
+
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx import training  # noqa: E402
+
+RUNS = {
+    "cold_low": dict(case="cold", bias="low"),
+    "cold_high": dict(case="cold", bias="high"),
+    "weak": dict(case="weak", bias="low", swing_uapp=15.0),
+    "reset_mid": dict(case="reset_mid", bias="low"),
+    "idle": dict(case="idle", bias="low"),
+    "prbs31": dict(case="prbs31", bias="low", pattern="prbs31"),
+}
+
+
+def run(name, params, folder, rate, seed):
+    settings = dict(RUNS[name])
+    case = settings.pop("case")
+    result = training.run_case(case, params, Path(folder) / name, rate=rate, seed=seed, **settings)
+    result.pop("trace", None)
+    return name, result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--params", default=os.environ.get("RX_MODEL_PARAMS"), help="model parameter file")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--rate", default="16g", choices=sorted(training.HALF_PERIOD_PS))
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=len(RUNS))
+    args = parser.parse_args()
+    if not args.params or not Path(args.params).is_file():
+        print(f"logic failed: no model parameter file ({args.params})", file=sys.stderr)
+        return 1
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        unknown = training.reset_test(folder / "reset")
+        with ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(run, name, args.params, folder, args.rate, args.seed) for name in RUNS]
+            results = dict(future.result() for future in futures)
+    except Exception as error:  # a case that cannot run is a failed bench, not a figure
+        print(f"logic failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    for name, result in results.items():
+        failures += len(result["failures"])
+        print(f"{name}: ready {result['ready']}, cold_training_us {result['cold_training_us']}, "
+              f"wake_ns {result['wake_ns']}, codes {result['codes']}", file=sys.stderr)
+        for failure in result["failures"]:
+            print(f"{name}: {failure}", file=sys.stderr)
+    (folder / "summary.json").write_text(json.dumps(results, indent=1))
+
+    print(f"failures = {failures}")
+    print(f"weak_input_timeout = {results['weak']['weak_input_timeout']}")
+    print(f"reset_unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -127,6 +127,7 @@ The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 c
 | tests/test_logic.py | Yosys synthesis with `check -assert` (no latches allowed), and the reset test, also with a register left unreset to show that it counts | pass or fail |
 | benches/logic_reset.py | Icarus: every input unknown, reset asserted with the clocks unknown, then with the clocks running and the data unknown; counts output bits that are X or Z | reset_unknown_outputs |
 | benches/rx_digital_tb.py | cocotb on Icarus, the loops closed around the lane model, one model word a clk_500m cycle | the result of each case |
+| benches/logic.py | the reset test, then cold through both photodiode biases, weak, reset_mid, idle and prbs31 side by side, each in a folder of its own; details go to stderr and summary.json | failures, weak_input_timeout, reset_unknown_outputs |
 
 The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface.
 
@@ -152,6 +153,6 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 ## Results
 
-reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,226 generic cells, of which 488 are flip-flops.
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,258 generic cells, of which 488 are flip-flops.
 
 The lane model is not on this branch, so no case has run on it yet. The cases were run on a linear stand-in eye outside the project, and those times are not figures of the design. The training times, wake time and final codes on the model come from the model bench.
