@@ -136,7 +136,7 @@ The cocotb harness is run through `rx.training.run_case(case, params_path, folde
 | cold | reset, then training | ready within 20 us, phases in order with hold high until the refining search, wake order, offset left within +-5 uA where the model states it, then 300 words of checking |
 | weak | as cold at 15 uApp | weak_input_timeout, no ready, no train_timeout, gain at 31, no PRBS check before the flag, flag held |
 | reset_mid | reset in the 40th word of the first gain pass | training starts again from the offset search and reaches ready, then the same checks as cold |
-| idle | trained, 100 us of idle on idle_req, wake | enables low and hold high in idle, codes unchanged, wake order, no retraining, 16 clean words, wake_ns within 200 ns |
+| idle | trained, 100 us of idle on idle_req, wake | enables low and hold high in idle, codes unchanged, wake order, no retraining, 16 clean words, wake_ns within 200 ns, then the checks after ready without the two balance checks, because the trim loop may still be taking out its droop |
 | prbs31 | training and checking on PRBS31 | the PRBS31 bit is set, then the checks of cold |
 
 The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), up in 5 to 95 % of words unless the weight is at an end, and sref at the rate's code. Every failed check is a line in failures.
