@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the cocotb cases closed around the lane model and the Icarus reset test.
-
-Prints failures (failed checks over every case), weak_input_timeout (the 15 uApp case's flag) and
-reset_unknown_outputs. The model's parameters come from --params or RX_MODEL_PARAMS.
-"""
+"""Logic bench: the cocotb cases closed around the lane model and the Icarus reset test."""
 
 import argparse
 import json
@@ -37,7 +33,7 @@ def run(name, params, folder, rate, seed):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=os.environ.get("RX_MODEL_PARAMS"), help="model parameter file")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--rate", default="16g", choices=sorted(training.HALF_PERIOD_PS))

@@ -1,9 +1,8 @@
 // Training sequencer. After power-up it runs the offset search with the trim loop held, trains the
 // slicer trims at gain and weight 0, repeats the offset search with the trims in place and releases
-// the trim loop, then alternates gain and slope passes from mid codes until a round moves neither
-// code by more than one (three rounds at most), and checks 256 words of PRBS.
-// Every phase has its own time-out in words. Only the last gain pass can end training in the weak
-// input flag. After a wake the trained codes are kept and ready returns after 16 clean words.
+// the trim loop, then alternates gain and slope passes until a round moves neither code by more than
+// one (three rounds at most), and checks 256 words of PRBS. Each phase has a time-out in words, and
+// only the last gain pass can end training in the weak-input flag. A wake keeps the trained codes.
 module rx_sequencer #(
   parameter int OFFSET_TIMEOUT  = 512,
   parameter int TRIM_TIMEOUT    = 512,
@@ -235,7 +234,7 @@ module rx_sequencer #(
             end
           end
 
-          // 256 words of checking; the last 16 must be clean
+          // the last 16 of the 256 words must be clean
           CHECK: if (phase_words >= limit) begin
             phase_words <= '0;
             if (check_locked && clean_words >= 16'(CLEAN_WORDS)) begin
