@@ -64,7 +64,7 @@ The sequencer runs the phases below in order. Each phase has a time-out in words
 | slope pass | gain held | 19 a decision, about 4 to 35 decisions | 1024 (2.05) |
 | check | trained codes | 256 (0.51) | its own length |
 
-The fixed phases take 1,283 words (2.57 us). The first round of passes starts from gain 16 and weight 32, so it takes at most about 20 and 35 decisions, and the worst case of three full rounds is about 3,100 words. The longest training that ends in ready is therefore about 8.8 us at 16 Gb/s and 17.7 us at 8 Gb/s, both inside the specification's 20 us.
+The fixed phases take 1,283 words (2.57 us), and the passes add 19 words a decision. From gain 16 and weight 32 the first round needs at most about 20 and 35 decisions (1,045 words), and later rounds move each code only as far as the other code's change asks, usually a few decisions. Every pass is bounded by its time-out, so training at 16 Gb/s ends in ready or a flag within 7,427 words (14.9 us) whatever the loops do. At 8 Gb/s that bound doubles, so there the specification's 20 us rests on the rounds converging as described.
 
 ### Offset search
 
