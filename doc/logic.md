@@ -155,4 +155,4 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,258 generic cells, of which 488 are flip-flops.
 
-The lane model is not on this branch, so no case has run on it yet. The cases were run on a linear stand-in eye outside the project, and those times are not figures of the design. The training times, wake time and final codes on the model come from the model bench.
+The lane model is not built yet, so no case has run on it. The cases were run on a linear stand-in eye outside the project, and those times are not figures of the design. The training times, wake time and final codes on the model come from the model bench.

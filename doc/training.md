@@ -1,6 +1,6 @@
 # Training and adaptation
 
-The logic in rtl/ trains the lane by itself after reset. This page gives the rules that the training follows and how the logic meets them. The logic note (Training) gives the phases in detail, with their lengths and time-outs. The lane still runs with the fixed codes per corner listed in the README, because the lane model that the training closes around is not on this branch yet.
+The logic in rtl/ trains the lane by itself after reset. This page gives the rules that the training follows and how the logic meets them. The logic note (Training) gives the phases in detail, with their lengths and time-outs. The lane still runs with the fixed codes per corner listed in the README, because the lane model that the training closes around is not built yet.
 
 ## Order
 
