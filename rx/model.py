@@ -1,0 +1,670 @@
+"""Statistical eye and lane model of the receive slice, from block runs made at one corner."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import log_ndtr, logsumexp
+
+from rx import blocks, channel, eye, prbs, slope, spice
+
+UNIT = {"16g": 62.5e-12, "8g": 125e-12}
+WORD_BITS = 32
+SAMPLES = 32  # a unit interval
+SPAN = 64e-9  # FFT period, 80 of the slowest photodiode time constants
+PRE = 4  # pre-cursors kept
+POST = 400  # post-cursors kept, 25 ns at 16 Gb/s
+AVERAGE = 150e-6
+SWING = 100e-6
+OPTICAL_RISE = 15e-12
+SHOT = 2 * 1.602e-19 * AVERAGE  # A^2/Hz at the junction
+JITTER_UI = 0.01  # random jitter, rms
+TRIM_RANGE = 5e-6
+WINDOW = 0.075
+LEVEL_TARGET = 0.15
+ISI_BIN = 0.05e-3
+GAIN_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+WEIGHT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TRIM_CODES = 15
+PARAMS = "params.npz"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# parameters
+
+def characterise(corner, folder, signoff):
+    """Run every block at the corner, each run in its own folder under folder, and write the parameter file there."""
+    runs = blocks.Runs(corner, folder, signoff)
+    before = os.times()
+    rngs = [np.random.default_rng(blocks.SEED_BASE + seed) for seed in range(blocks.SEEDS)]
+    slicer_rngs = [np.random.default_rng(blocks.SEED_BASE + 100 + seed) for seed in range(4)]
+
+    with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
+        held = pool.submit(blocks.offset_runs, runs)
+        equaliser = pool.submit(blocks.equaliser_offset_run, runs, rngs)
+        slicers = pool.submit(blocks.slicer_offset_run, runs, slicer_rngs)
+        level = pool.submit(blocks.level_threshold_run, runs)
+
+        offsets, trimmed, cm, trim_reference = held.result()
+        (low_code, high_code) = sorted(offsets)
+        volts_per_code = (offsets[high_code] - offsets[low_code]) / (high_code - low_code)
+        balance = low_code - offsets[low_code] / volts_per_code
+        code = int(round(min(max(balance, 0), 127)))
+
+        sweep = pool.submit(blocks.slope_sweep, runs, cm, pool)
+        loop = pool.submit(blocks.trim_loop_run, runs, code)
+        pairs = list(zip(GAIN_CODES, WEIGHT_CODES))
+        transfers = [pool.submit(blocks.transfer_run, runs, index, code, gain, weight, index == len(pairs) - 1)
+                     for index, (gain, weight) in enumerate(pairs)]
+        transfers = [job.result() for job in transfers]
+        loop_frequency, closed, settled = loop.result()
+        leak = pool.submit(blocks.idle_leak_run, runs, code, settled["trim_v"], settled["filter_v"]).result()
+
+        # worst leaked voltages after the longest idle, the extrapolation clamped to the rails
+        vdd = runs.vdd
+        trim_start = float(np.clip(settled["trim_v"] + leak["trim"] * blocks.IDLE_LENGTH, 0, vdd))
+        filter_start = float(np.clip(settled["filter_v"] + leak["filter"] * blocks.IDLE_LENGTH, 0, vdd))
+        wake = pool.submit(blocks.wake_run, runs, code, trim_start, filter_start)
+        slope_table = sweep.result()
+        wake_time, wake_offset = wake.result()
+        equaliser_offsets = equaliser.result()
+        slicer_trips, trim_step = slicers.result()
+        level_threshold = level.result()
+
+    frequency = transfers[0]["frequency"]
+    front = transfers[0]["s2d"]
+    dc_gain = float(front[0].real)
+    step = -volts_per_code / dc_gain
+    trim_per_volt = -(trimmed - offsets[low_code]) / 0.02 / dc_gain
+    corner_hz = trim_corner(loop_frequency, closed, dc_gain)
+    noisy = transfers[-1]
+
+    # residual offset of each slicer after its own trim, against the equaliser's offset of the same seed
+    effective = slicer_trips - equaliser_offsets[: len(slicer_trips)]
+    codes = np.clip(np.round(-effective / trim_step), -TRIM_CODES, TRIM_CODES)
+    residual = effective + codes * trim_step
+
+    cpu = os.times()
+    cpu_seconds = (cpu.children_user + cpu.children_system) - (before.children_user + before.children_system)
+    params = {
+        "corner": corner, "vdd": vdd, "cpu_seconds": cpu_seconds,
+        "frequency": frequency, "front": front,
+        "gain_codes": np.array(GAIN_CODES), "vga": np.array([t["vga"] / t["s2d"] for t in transfers]),
+        "weight_codes": np.array(WEIGHT_CODES), "ctle": np.array([t["ctle"] / t["vga"] for t in transfers]),
+        "noise_frequency": noisy["noise_frequency"], "s2d_noise": noisy["s2d_noise"],
+        "pad_noise": noisy["pad_noise"],
+        "balance_code": balance, "step": step, "dc_gain": dc_gain, "search_code": code,
+        "trim_per_volt": trim_per_volt, "trim_corner_hz": corner_hz, "trim_tau": 1 / (2 * math.pi * corner_hz),
+        "trim_v": settled["trim_v"], "trim_reference_v": settled["reference_v"], "filter_v": settled["filter_v"],
+        "trim_held_reference_v": trim_reference,
+        "ctle_cm": cm,
+        "equaliser_offsets": equaliser_offsets, "slicer_trips": slicer_trips, "trim_step": trim_step,
+        "residual_offsets": residual,
+        "level_threshold": level_threshold,
+        "slope_16g": slope_table["16g"], "slope_8g": slope_table["8g"],
+        "idle_length": blocks.IDLE_LENGTH, "leak_trim": leak["trim"], "leak_filter": leak["filter"],
+        "trim_start_v": trim_start, "filter_start_v": filter_start,
+        "wake_time": wake_time, "wake_offset": wake_offset,
+        "wake_settled": settled["settled"] - trim_per_volt * (trim_start - settled["trim_v"]) * dc_gain,
+    }
+    path = Path(folder) / PARAMS
+    save(params, path)
+    return path
+
+
+def trim_corner(frequency, closed, dc_gain):
+    """Low -3 dB corner of the s2d response with the trim loop closed, against the open-loop DC gain."""
+    ratio = np.abs(closed) / abs(dc_gain)
+    above = np.flatnonzero(ratio >= 1 / math.sqrt(2))
+    if above.size == 0 or above[0] == 0:
+        raise ModelError("the closed-loop s2d response has no low corner inside the sweep")
+    k = above[0]
+    x = np.log(frequency[k - 1:k + 1])
+    y = ratio[k - 1:k + 1]
+    return float(np.exp(np.interp(1 / math.sqrt(2), y, x)))
+
+
+def save(params, path):
+    arrays = {key: np.asarray(value) for key, value in params.items() if key != "corner"}
+    np.savez(path, corner=np.array(params["corner"]), **arrays)
+
+
+def load(path):
+    with np.load(path, allow_pickle=False) as data:
+        params = {key: data[key] for key in data.files}
+    for key, value in params.items():
+        if value.ndim == 0:
+            params[key] = value.item()
+    return params
+
+
+def noise_at(params_path, codes, folder=None, signoff=False):
+    """.noise of the whole analog path at the CTLE output at (offset, gain, weight), stored in the parameter file."""
+    params_path = Path(params_path)
+    params = load(params_path)
+    runs = blocks.Runs(params["corner"], folder or params_path.parent, signoff)
+    before = os.times()
+    offset_code, gain, weight = codes
+    name = f"chain_noise_g{gain}_w{weight}"
+    frequency, density = blocks.chain_noise_run(runs, offset_code, gain, weight, name)
+    after = os.times()
+    params[f"chain_noise_{gain}_{weight}"] = np.vstack([frequency, density])
+    params["noise_cpu_seconds"] = (after.children_user + after.children_system) - (before.children_user
+                                                                                   + before.children_system)
+    save(params, params_path)
+    return params
+
+
+# frequency responses
+
+def interpolate(frequency, response, grid):
+    """A measured response on another grid: log magnitude and unwrapped phase, linear in frequency; zero above the sweep."""
+    magnitude = np.log(np.maximum(np.abs(response), 1e-30))
+    phase = np.unwrap(np.angle(response))
+    inside = np.clip(grid, frequency[0], frequency[-1])
+    result = np.exp(np.interp(inside, frequency, magnitude) + 1j * np.interp(inside, frequency, phase))
+    return np.where(grid <= frequency[-1], result, 0)
+
+
+def between_codes(codes, responses, code, linear):
+    """Response at a code from the measured codes either side of it."""
+    codes = np.asarray(codes)
+    if not codes[0] <= code <= codes[-1]:
+        raise ModelError(f"code {code} lies outside the measured {codes[0]} to {codes[-1]}")
+    upper = int(np.searchsorted(codes, code))
+    if codes[upper] == code:
+        return responses[upper]
+    lower = upper - 1
+    share = (code - codes[lower]) / (codes[upper] - codes[lower])
+    if linear:
+        return (1 - share) * responses[lower] + share * responses[upper]
+    a, b = responses[lower], responses[upper]
+    magnitude = (1 - share) * np.log(np.abs(a)) + share * np.log(np.abs(b))
+    phase_a, phase_b = np.unwrap(np.angle(a)), np.unwrap(np.angle(b))
+    return np.exp(magnitude + 1j * ((1 - share) * phase_a + share * phase_b))
+
+
+def photodiode(bias, frequency):
+    """Norton current at the pad for a unit photocurrent, from the photodiode's scikit-rf network.
+
+    The network's port 2 is referred to a resistive termination, so the current into a short is
+    S21 (1 + z0 Y22).
+    """
+    frequency = np.maximum(np.asarray(frequency, dtype=float), 1.0)
+    network = channel.network(channel.read_parameters(bias), frequency)
+    z0 = network.z0[:, 1].real
+    return network.s[:, 1, 0] * (1 + z0 * network.y[:, 1, 1])
+
+
+def junction_to_pad(bias, frequency):
+    """Norton current at the pad for a unit current at the junction (shot noise): the bond wire against cj."""
+    params = channel.read_parameters(bias)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / (1 + s * s * params["lbond"] * params["cj"])
+
+
+def equaliser(params, gain, weight, frequency):
+    """VGA and CTLE at their codes, node to node, on a frequency grid."""
+    vga = between_codes(params["gain_codes"], params["vga"], gain, linear=False)
+    ctle = between_codes(params["weight_codes"], params["ctle"], weight, linear=True)
+    return interpolate(params["frequency"], vga * ctle, frequency)
+
+
+def cascade(params, gain, weight, bias, frequency):
+    """Light to slicer input (V per A of photocurrent): photodiode, TIA and s2d, VGA, CTLE."""
+    front = interpolate(params["frequency"], params["front"], frequency)
+    return photodiode(bias, frequency) * front * equaliser(params, gain, weight, frequency)
+
+
+def dc_gain(params, gain, weight):
+    """Slicer volts per ampere of DC current into the TIA input."""
+    return float(np.real(cascade(params, gain, weight, "low", np.array([params["frequency"][0]]))[0]))
+
+
+def pulse_response(params, gain, weight, bias, rate="16g"):
+    """(time step, response to one bit of 1 A of photocurrent) at the slicer input, by an IFFT of the cascade.
+
+    The bit starts PRE + 2 unit intervals into the response.
+    """
+    unit = UNIT[rate]
+    step = unit / SAMPLES
+    count = int(2 ** math.ceil(math.log2(SPAN / step)))
+    frequency = np.fft.rfftfreq(count, step)
+    # the light pulse starts a few bits in, so the pre-cursors do not wrap to the end of the period
+    spectrum = cascade(params, gain, weight, bias, frequency) * channel.pulse_spectrum(
+        frequency, (PRE + 2) * unit, unit, OPTICAL_RISE)
+    return step, np.fft.irfft(spectrum, count) / step
+
+
+def cursors(response, phase):
+    """Cursors -PRE .. POST at sample index phase of the main cursor, one unit interval apart."""
+    index = phase + SAMPLES * np.arange(-PRE, POST + 1)
+    index = index[(index >= 0) & (index < response.size)]
+    return response[index]
+
+
+def best_phase(response):
+    """Sample index of the main cursor where the noise-free eye is highest."""
+    peak = int(np.argmax(response))
+    phases = np.arange(max(peak - SAMPLES // 2, PRE * SAMPLES), peak + SAMPLES // 2)
+    heights = [opening(cursors(response, phase)) for phase in phases]
+    return int(phases[int(np.argmax(heights))])
+
+
+def opening(taps):
+    """Worst-case eye height, as a share of the swing, of cursors whose main cursor sits at index PRE."""
+    return taps[PRE] - (np.sum(np.abs(taps)) - abs(taps[PRE]))
+
+
+def eye_height(params, codes, bias, rate="16g", swing=SWING):
+    """Noise-free eye height at the slicer input in mVppd: the worst case of every bit pattern, at the best phase."""
+    _, gain, weight = codes
+    _, response = pulse_response(params, gain, weight, bias, rate)
+    return 1e3 * swing * opening(cursors(response, best_phase(response)))
+
+
+def isi_distribution(taps, swing, bin_width=ISI_BIN):
+    """(levels, probabilities) of the ISI at the slicer: every cursor but the main one, each +-swing/2 with equal odds."""
+    others = np.delete(taps, PRE) * swing / 2
+    shifts = np.rint(np.abs(others) / bin_width).astype(int)
+    shifts = shifts[shifts > 0]
+    reach = int(shifts.sum())
+    pmf = np.zeros(2 * reach + 1)
+    pmf[reach] = 1.0
+    for shift in shifts:
+        moved = np.zeros_like(pmf)
+        moved[shift:] += pmf[:-shift] / 2
+        moved[:-shift] += pmf[shift:] / 2
+        pmf = moved
+    levels = (np.arange(pmf.size) - reach) * bin_width
+    keep = pmf > 1e-300
+    return levels[keep], pmf[keep]
+
+
+def noise_density(params, gain, weight, bias):
+    """(frequency, output noise in V^2/Hz at the slicer input) at these codes, photodiode shot noise included.
+
+    The run of the whole path at these codes is taken when the parameter file has one; otherwise the s2d
+    output noise is carried through the VGA and CTLE, which leaves their own noise out.
+    """
+    key = f"chain_noise_{gain}_{weight}"
+    if key in params:
+        frequency, density = params[key]
+        circuit = density ** 2
+        source = "chain"
+    else:
+        frequency = params["noise_frequency"]
+        circuit = params["s2d_noise"] ** 2 * np.abs(equaliser(params, gain, weight, frequency)) ** 2
+        source = "s2d"
+    transfer = interpolate(params["frequency"], params["front"], frequency) * equaliser(params, gain, weight, frequency)
+    shot = SHOT * np.abs(junction_to_pad(bias, frequency) * transfer) ** 2
+    return frequency, circuit + shot, source
+
+
+def noise_rms(params, gain, weight, bias):
+    frequency, density, source = noise_density(params, gain, weight, bias)
+    return math.sqrt(np.trapezoid(density, frequency)), source
+
+
+def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI):
+    """Estimate of log10 of the bit error rate at the slicer, with what it assumed.
+
+    The ISI distribution from the pulse response, Gaussian noise from the .noise runs, the worst residual
+    slicer offset after trim plus any DC offset that the trim cannot reach at this offset code, and
+    Gaussian random jitter averaged over phase.
+    """
+    offset_code, gain, weight = codes
+    step, response = pulse_response(params, gain, weight, bias, rate)
+    phase = best_phase(response)
+    sigma, source = noise_rms(params, gain, weight, bias)
+    untrimmed = abs(params["step"] * (params["balance_code"] - offset_code))
+    dc_offset = max(untrimmed - TRIM_RANGE, 0) * abs(dc_gain(params, gain, weight))
+    offset = float(np.max(np.abs(params["residual_offsets"]))) + dc_offset
+    time = np.arange(response.size)
+    jitter = jitter_ui * SAMPLES
+    shifts = np.linspace(-3, 3, 13)
+    weights = np.exp(-shifts ** 2 / 2)
+    weights /= weights.sum()
+    terms = []
+    for shift, share in zip(shifts, weights):
+        taps = cursors(np.interp(time + shift * jitter, time, response), phase)
+        levels, pmf = isi_distribution(taps, swing)
+        main = swing / 2 * taps[PRE]
+        # both signs of the offset hurt one of the two symbols; the worse one is kept
+        for sign in (1, -1):
+            ones = log_ndtr(-(main + levels - sign * offset) / sigma)
+            zeros = log_ndtr(-(main - levels + sign * offset) / sigma)
+            terms.append((sign, math.log(share) + logsumexp(np.concatenate([ones, zeros]),
+                                                            b=np.concatenate([pmf, pmf]) / 2)))
+    worst = max(logsumexp([value for sign, value in terms if sign == s]) for s in (1, -1))
+    return {"log10_ber": worst / math.log(10), "noise_rms_mv": sigma * 1e3, "noise_source": source,
+            "jitter_ui": jitter_ui, "offset_mv": offset * 1e3, "eye_height_mv": 1e3 * swing * opening(
+                cursors(response, phase))}
+
+
+def waveform(params, gain, weight, bits, bias, rate="16g", swing=SWING, lead=16):
+    """(time, slicer input) of a bit pattern through the linear model, after lead unit intervals at the average."""
+    step, response = pulse_response(params, gain, weight, bias, rate)
+    symbols = np.zeros((lead + len(bits)) * SAMPLES)
+    symbols[lead * SAMPLES::SAMPLES] = (np.asarray(bits, dtype=float) - 0.5) * swing
+    volts = fftconvolve(symbols, response)[: symbols.size]
+    return np.arange(symbols.size) * step, volts, response
+
+
+def pattern_eye(params, codes, bits, bias, rate="16g", swing=SWING, preamble=16):
+    """Eye height in mVppd of a bit pattern through the linear model, measured as the lane measures its own."""
+    _, gain, weight = codes
+    bits = np.asarray(bits, dtype=int)
+    time, volts, response = waveform(params, gain, weight, bits, bias, rate, swing)
+    unit = UNIT[rate]
+    # bit k's eye centre sits at the peak of the pulse response, so the fold starts half a bit before it
+    delay = (int(np.argmax(response)) / SAMPLES - 0.5) * unit
+    start = (16 + preamble) * unit + delay
+    counted = bits[preamble:]
+    while start + len(counted) * unit > time[-1]:
+        counted = counted[:-1]
+    height, width, _ = eye.measure(time, volts, start, unit, counted)
+    return height * 1e3, width
+
+
+# training as the logic does it, for the model's own figures
+
+def level_of(params, gain, weight, bias, rate="16g", swing=SWING):
+    """Mean slicer input of a 1 after two 1s, as the gain loop sees it."""
+    _, response = pulse_response(params, gain, weight, bias, rate)
+    taps = cursors(response, best_phase(response))
+    return swing / 2 * (taps[PRE] + taps[PRE + 1] + taps[PRE + 2])
+
+
+def in_window(samples, crossings, offset=0.0):
+    """In-window time a crossing (in unit intervals) of a waveform sorted by value, shifted by offset."""
+    inside = np.searchsorted(samples, WINDOW - offset) - np.searchsorted(samples, -WINDOW - offset)
+    return inside / SAMPLES / max(crossings, 1)
+
+
+def up_share(params, rate, window_time, sref=None):
+    """Up share from the slope detector's sweep at an in-window time a crossing (s); the set point scales with sref."""
+    table = params[f"slope_{rate}"]
+    if sref:
+        window_time = window_time * slope.SREF[rate] / sref
+    return float(np.interp(window_time, table[:, 0], table[:, 1]))
+
+
+def equalised_samples(params, gain, weight, bias, rate="16g", swing=SWING, count=508):
+    """(sorted samples, crossings) of PRBS7 at the slicer input through the linear model."""
+    bits = prbs.prbs(7, count)
+    _, volts, _ = waveform(params, gain, weight, bits, bias, rate, swing, lead=0)
+    kept = volts[254 * SAMPLES:]
+    return np.sort(kept), slope.crossings(bits[254:])
+
+
+def trained_codes(params, bias, rate="16g", swing=SWING, rounds=3):
+    """(gain, weight) that the gain and slope loops settle on through the linear model: the level nearest
+    +150 mV, and the weight at which the detector's up share falls through one half."""
+    gain, weight = 31, 32
+    unit = UNIT[rate]
+    for _ in range(rounds):
+        gain = min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
+        shares = []
+        for code in range(64):
+            samples, crossings = equalised_samples(params, gain, code, bias, rate, swing)
+            shares.append(up_share(params, rate, in_window(samples, crossings) * unit))
+        below = [code for code, share in enumerate(shares) if share < 0.5]
+        weight = below[0] if below else 63
+    return gain, weight
+
+
+# lane model for the logic's benches
+
+class PatternSource:
+    """PRBS7 or PRBS31 from an all-ones register, one word at a time."""
+
+    def __init__(self, pattern):
+        orders = {"prbs7": 7, "prbs31": 31}
+        if pattern not in orders:
+            raise ModelError(f"pattern must be prbs7 or prbs31, not {pattern!r}")
+        self.order = orders[pattern]
+        self.first, self.second = prbs.TAPS[self.order]
+        self.state = (1 << self.order) - 1
+
+    def take(self, count):
+        bits = np.empty(count, dtype=np.uint8)
+        state, mask = self.state, (1 << self.order) - 1
+        for index in range(count):
+            new = ((state >> (self.first - 1)) ^ (state >> (self.second - 1))) & 1
+            state = ((state << 1) | new) & mask
+            bits[index] = new
+        self.state = state
+        return bits
+
+
+def trim_value(code):
+    """Signed trim steps of a slicer's 5-bit code: bit 4 the sign (1 moves the trip point positive)."""
+    magnitude = code & 15
+    return magnitude if code & 16 else -magnitude
+
+
+class LaneModel:
+    """The slice at the word level: sent pattern, analog path, trim loop, wake, slicers, level slicer and slope detector."""
+
+    def __init__(self, params, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
+        if rate not in UNIT:
+            raise ModelError(f"rate must be 16g or 8g, not {rate!r}")
+        if bias not in channel.BIASES:
+            raise ModelError(f"bias must be low or high, not {bias!r}")
+        self.params = params
+        self.bias = bias
+        self.swing = swing_uapp * 1e-6
+        self.rate = rate
+        self.unit = UNIT[rate]
+        self.word_time = WORD_BITS * self.unit
+        self.source = PatternSource(pattern)
+        self.rng = np.random.default_rng(seed)
+        self.time_ns = 0.0
+        self.trim = 0.0
+        self.on_since = None
+        self.was_on = False
+        self.woke_once = False
+        self.sent = []
+        self.lookahead = self.source.take(PRE)
+        self.history = np.zeros(POST, dtype=float)
+        self.paths = {}
+
+        wake_time, wake_offset = params["wake_time"], params["wake_offset"]
+        # the wake term is the s2d offset less its settled value; past the run it decays at the rate of its last part
+        self.wake_time = wake_time
+        self.wake_term = wake_offset - params["wake_settled"] if "wake_settled" in params else wake_offset
+        tail = (wake_time > wake_time[-1] * 0.75) & (np.abs(self.wake_term) > 1e-6)
+        self.wake_tau = 0.0
+        if tail.sum() > 4 and np.all(np.sign(self.wake_term[tail]) == np.sign(self.wake_term[tail][0])):
+            slope_fit = np.polyfit(wake_time[tail], np.log(np.abs(self.wake_term[tail])), 1)[0]
+            self.wake_tau = -1 / slope_fit if slope_fit < 0 else 0.0
+        self.leaked_trim = params["trim_per_volt"] * (params["trim_start_v"] - params["trim_v"])
+        self.thresholds = np.asarray(params["slicer_trips"], dtype=float)[:2] - params["equaliser_offsets"][:2]
+
+    @classmethod
+    def load(cls, params_path, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
+        return cls(load(params_path), bias, swing_uapp, rate, pattern, seed)
+
+    # per-code quantities, computed once
+
+    def path(self, gain, weight):
+        key = (gain, weight)
+        if key not in self.paths:
+            _, response = pulse_response(self.params, gain, weight, self.bias, self.rate)
+            phase = best_phase(response)
+            taps = cursors(response, phase)
+            taps = np.pad(taps, (0, PRE + POST + 1 - taps.size))
+            sigma, _ = noise_rms(self.params, gain, weight, self.bias)
+            equaliser_dc = float(np.real(equaliser(self.params, gain, weight, self.params["frequency"][:1])[0]))
+            samples, crossings = equalised_samples(self.params, gain, weight, self.bias, self.rate, self.swing)
+            self.paths[key] = {"taps": taps * self.swing / 2, "sigma": sigma, "dc": dc_gain(self.params, gain, weight),
+                               "equaliser_dc": equaliser_dc, "samples": samples, "crossings": crossings}
+        return self.paths[key]
+
+    # the word
+
+    def wake(self, since):
+        if since <= self.wake_time[-1]:
+            return float(np.interp(since, self.wake_time, self.wake_term))
+        if self.wake_tau <= 0:
+            return 0.0
+        return float(self.wake_term[-1] * math.exp(-(since - self.wake_time[-1]) / self.wake_tau))
+
+    def word(self, controls):
+        params = self.params
+        bits = np.concatenate([self.lookahead, self.source.take(WORD_BITS)])
+        sent, self.lookahead = bits[:WORD_BITS], bits[WORD_BITS:]
+        self.sent.append(sent)
+        symbols = 2.0 * bits - 1.0
+        now = self.time_ns * 1e-9
+
+        on = all(int(controls[name]) for name in ("en_bias", "en_fe", "en_eq"))
+        if on and not self.was_on:
+            self.on_since = now
+            if self.woke_once:
+                self.trim = float(np.clip(self.trim + self.leaked_trim, -TRIM_RANGE, TRIM_RANGE))
+            self.woke_once = True
+        self.was_on = on
+
+        gain, weight = int(controls["gain"]), int(controls["weight"])
+        path = self.path(gain, weight)
+        error = params["step"] * (params["balance_code"] - int(controls["offset_code"]))
+
+        if on:
+            # the past bits and this word's bits with their pre-cursors, newest last
+            stream = np.concatenate([self.history, symbols])
+            signal = np.convolve(stream, path["taps"], mode="valid")[: WORD_BITS]
+            settling = self.wake(now - self.on_since) * path["equaliser_dc"]
+            level = signal + (error - self.trim) * path["dc"] + settling
+            level = level + self.rng.normal(0.0, path["sigma"], WORD_BITS)
+        else:
+            level = np.zeros(WORD_BITS)
+        self.history = np.concatenate([self.history, symbols[:WORD_BITS]])[-POST:]
+
+        # trim loop, first order, frozen while hold is high
+        if on and int(controls["en_fe"]) and not int(controls["hold"]):
+            settled = float(np.clip(error, -TRIM_RANGE, TRIM_RANGE))
+            self.trim = settled + (self.trim - settled) * math.exp(-self.word_time / params["trim_tau"])
+
+        self.time_ns += self.word_time * 1e9
+        if not int(controls["en_clk"]):
+            return 0, 0, 0
+
+        thresholds = self.thresholds + params["trim_step"] * np.array(
+            [trim_value(int(controls["trim_even"])), trim_value(int(controls["trim_odd"]))])
+        decided = level > np.tile(thresholds, WORD_BITS // 2)
+        levels = level[0::2] > params["level_threshold"]
+        data = int(np.dot(decided.astype(np.int64), 1 << np.arange(WORD_BITS, dtype=np.int64)))
+        level_word = int(np.dot(levels.astype(np.int64), 1 << np.arange(WORD_BITS // 2, dtype=np.int64)))
+
+        up = 0
+        if on:
+            shift = (error - self.trim) * path["dc"]
+            window_time = in_window(path["samples"], path["crossings"], shift) * self.unit
+            share = up_share(params, self.rate, window_time, int(controls.get("sref", slope.SREF[self.rate])))
+            up = int(self.rng.random() < share)
+        return data, level_word, up
+
+    def sent_bits(self, count=None):
+        """The bits sent so far, the first first; data bit i of word m decides sent bit 32 m + i."""
+        bits = np.concatenate(self.sent) if self.sent else np.zeros(0, dtype=np.uint8)
+        return bits if count is None else bits[:count]
+
+    @property
+    def reference(self):
+        return self.sent_bits()
+
+
+# command line
+
+LANE_CODES = {"tt_25c": (74, 31, 44), "ss_105c": (89, 31, 56), "ss_m20c": (93, 31, 44), "ff_105c": (56, 31, 62),
+              "ff_m20c": (59, 31, 44)}
+WAKE_TOLERANCE = 2e-3
+
+
+def wake_settle(params):
+    """Time after the enables rise from which the s2d offset stays within 2 mV of its settled value (s)."""
+    error = np.abs(params["wake_offset"] - params["wake_settled"])
+    outside = np.flatnonzero(error > WAKE_TOLERANCE)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == error.size - 1:
+        return math.inf
+    return float(params["wake_time"][outside[-1] + 1])
+
+
+def figures(params, codes):
+    offset_code, gain, weight = codes
+    found = {"offset_code": offset_code, "gain": gain, "weight": weight}
+    lane_bits = prbs.prbs(7, 16 + 512)
+    for bias in channel.BIASES:
+        found[f"eye_height_{bias}_bias_mv"] = eye_height(params, codes, bias)
+        found[f"pattern_eye_{bias}_bias_mv"] = pattern_eye(params, codes, lane_bits, bias)[0]
+    estimate = log10_ber(params, codes, "low")
+    found["log10_ber"] = estimate["log10_ber"]
+    found["log10_ber_high_bias"] = log10_ber(params, codes, "high")["log10_ber"]
+    found["noise_rms_mv"] = estimate["noise_rms_mv"]
+    found["noise_from_chain_run"] = int(estimate["noise_source"] == "chain")
+    found["jitter_rms_ui"] = estimate["jitter_ui"]
+    found["residual_offset_mv"] = estimate["offset_mv"]
+    for bias in channel.BIASES:
+        trained = trained_codes(params, bias)
+        found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = trained
+        found[f"eye_height_{bias}_bias_trained_mv"] = eye_height(params, (offset_code, *trained), bias)
+    found["eye_height_8g_low_bias_mv"] = eye_height(params, codes, "low", "8g")
+    found["front_dc_ohm"] = params["dc_gain"]
+    found["offset_step_ua"] = params["step"] * 1e6
+    found["balance_code"] = params["balance_code"]
+    found["trim_tau_us"] = params["trim_tau"] * 1e6
+    found["slicer_trim_step_mv"] = params["trim_step"] * 1e3
+    found["equaliser_offset_sigma_mv"] = float(np.std(params["equaliser_offsets"])) * 1e3
+    found["slicer_offset_sigma_mv"] = float(np.std(params["slicer_trips"])) * 1e3
+    found["level_threshold_mv"] = params["level_threshold"] * 1e3
+    found["idle_length_us"] = params["idle_length"] * 1e6
+    found["trim_leak_mv"] = (params["trim_start_v"] - params["trim_v"]) * 1e3
+    found["filter_leak_mv"] = (params["filter_start_v"] - params["filter_v"]) * 1e3
+    found["wake_settle_ns"] = wake_settle(params) * 1e9
+    found["cpu_seconds"] = params["cpu_seconds"]
+    found["noise_cpu_seconds"] = params.get("noise_cpu_seconds", 0.0)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner")
+    parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT", help="codes of the figures (the lane's by default)")
+    parser.add_argument("--folder")
+    parser.add_argument("--signoff", action="store_true", help="take header and cells from signoff")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or spice.BUILD / "model" / args.corner)
+    try:
+        if args.codes:
+            codes = tuple(int(value) for value in args.codes.split(","))
+        else:
+            codes = LANE_CODES[args.corner]
+        if len(codes) != 3:
+            parser.error("--codes takes three numbers")
+        path = characterise(args.corner, folder, args.signoff)
+        params = noise_at(path, codes)
+        found = figures(params, codes)
+    except (spice.SimulationError, blocks.BlockError, slope.SlopeError, ModelError, OSError, ValueError,
+            KeyError) as error:
+        print(f"model failed at {args.corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

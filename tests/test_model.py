@@ -1,0 +1,196 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from rx import channel, model, prbs
+
+CASE = Path(__file__).parent / "cases" / "model_synthetic.npz"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return model.load(CASE)
+
+
+def controls(**changes):
+    base = {"offset_code": 74, "gain": 16, "weight": 32, "trim_even": 0, "trim_odd": 0, "sref": 12,
+            "en_bias": 1, "en_fe": 1, "en_eq": 1, "en_clk": 1, "hold": 1}
+    return base | changes
+
+
+def bits_of(value, width):
+    return np.array([(value >> index) & 1 for index in range(width)], dtype=np.uint8)
+
+
+# statistical eye
+
+def test_two_cursor_isi_has_four_equal_levels():
+    taps = np.zeros(model.PRE + model.POST + 1)
+    taps[model.PRE] = 1.0
+    taps[model.PRE + 1] = 0.2
+    taps[model.PRE - 1] = 0.1
+    levels, pmf = model.isi_distribution(taps, swing=0.2, bin_width=1e-4)
+    assert np.allclose(sorted(levels), [-0.03, -0.01, 0.01, 0.03], atol=1e-9)
+    assert np.allclose(pmf, 0.25)
+
+
+def test_worst_case_opening_takes_every_other_cursor():
+    taps = np.zeros(model.PRE + model.POST + 1)
+    taps[model.PRE] = 1.0
+    taps[model.PRE + 1] = -0.2
+    taps[model.PRE + 5] = 0.05
+    assert model.opening(taps) == pytest.approx(0.75)
+
+
+def test_ber_of_a_clean_pulse_is_the_gaussian_tail(params, monkeypatch):
+    # with one cursor and no jitter or offset the estimate is Q(main / sigma)
+    taps = np.zeros(model.PRE * model.SAMPLES + 400)
+    response = taps.copy()
+    peak = model.PRE * model.SAMPLES + 40
+    response[peak - 8:peak + 9] = 1000.0
+    monkeypatch.setattr(model, "pulse_response", lambda *args, **kwargs: (1e-12, response))
+    monkeypatch.setattr(model, "noise_rms", lambda *args: (0.01, "s2d"))
+    quiet = dict(params, residual_offsets=np.zeros(1), balance_code=74.0)
+    found = model.log10_ber(quiet, (74, 16, 32), "low", jitter_ui=0.0)
+    main = model.SWING / 2 * 1000.0
+    expected = math.log10(0.5 * math.erfc(main / 0.01 / math.sqrt(2)))
+    assert found["log10_ber"] == pytest.approx(expected, abs=0.01)
+    assert found["noise_rms_mv"] == pytest.approx(10.0)
+
+
+# cascade and pulse response
+
+def test_photodiode_norton_current_matches_its_elements():
+    frequency = np.array([1e8, 3e9, 8e9, 20e9])
+    params = channel.read_parameters("low")
+    s = 2j * np.pi * frequency
+    expected = channel.intrinsic_response(params, frequency) / (1 + s * s * params["lbond"] * params["cj"])
+    assert np.allclose(model.photodiode("low", frequency), expected, rtol=1e-9)
+
+
+def test_cascade_of_flat_blocks_is_the_photodiode_times_the_gains(params):
+    flat = dict(params, front=np.full(params["frequency"].size, 1500.0 + 0j),
+                vga=np.ones_like(params["vga"]) * 2.0)
+    frequency = np.array([1e6, 1e9, 8e9])
+    found = model.cascade(flat, 16, 32, "high", frequency)
+    assert np.allclose(found, model.photodiode("high", frequency) * 1500.0 * 2.0, rtol=1e-6)
+
+
+def test_interpolation_is_zero_above_the_sweep(params):
+    grid = np.array([5e3, 1e9, 2e11])
+    found = model.interpolate(params["frequency"], params["front"], grid)
+    assert found[0] == pytest.approx(params["front"][0])
+    assert found[2] == 0
+
+
+def test_pulse_response_matches_a_time_domain_filter(params, monkeypatch):
+    # the photodiode left out, the front end's one pole alone: its pulse response from lsim
+    monkeypatch.setattr(model, "photodiode", lambda bias, frequency: np.ones(len(frequency)))
+    flat = dict(params, vga=np.ones_like(params["vga"]))
+    step, response = model.pulse_response(flat, 15, 32, "low")
+    tau = 1 / (2 * np.pi * 15e9)
+    time = np.arange(4000) * step
+    ramp = model.OPTICAL_RISE / 0.8
+    begin = (model.PRE + 2) * model.UNIT["16g"]
+    light = np.interp(time, np.array([0, ramp, model.UNIT["16g"], model.UNIT["16g"] + ramp]) + begin, [0, 1, 1, 0])
+    _, expected, _ = signal.lsim(([2000.0], [tau, 1.0]), light, time)
+    assert np.max(np.abs(response[:4000] - expected)) < 0.01 * expected.max()
+
+
+def test_pattern_eye_of_a_wide_channel_is_the_whole_swing(params, monkeypatch):
+    monkeypatch.setattr(model, "photodiode", lambda bias, frequency: np.ones(len(frequency)))
+    wide = dict(params, front=np.full(params["frequency"].size, 2000.0 + 0j), vga=np.ones_like(params["vga"]))
+    height, width = model.pattern_eye(wide, (74, 15, 32), prbs.prbs(7, 16 + 127), "low")
+    assert height == pytest.approx(200.0, rel=0.02)
+    assert width > 0.6
+
+
+# lane model
+
+@pytest.fixture
+def ideal_photodiode(monkeypatch):
+    """A photodiode without its diffusion tail, so the synthetic path has an open eye."""
+    monkeypatch.setattr(model, "photodiode", lambda bias, frequency: np.ones(len(frequency)))
+
+def test_prbs_source_matches_the_project_generator():
+    source = model.PatternSource("prbs7")
+    bits = np.concatenate([source.take(32) for _ in range(8)])
+    assert np.array_equal(bits, prbs.prbs(7, 256))
+
+
+def test_trim_codes_are_sign_and_magnitude():
+    assert model.trim_value(0b10011) == 3
+    assert model.trim_value(0b00011) == -3
+    assert model.trim_value(0b10000) == 0
+
+
+def settled_lane(**options):
+    """A lane model past its wake settling (100 words, 200 ns) at the balanced code."""
+    lane = model.LaneModel.load(CASE, **options)
+    for _ in range(100):
+        lane.word(controls())
+    return lane
+
+
+def test_decisions_follow_the_sent_bits_at_the_balanced_code(ideal_photodiode):
+    lane = settled_lane(seed=3)
+    decided = np.concatenate([bits_of(lane.word(controls())[0], 32) for _ in range(20)])
+    assert np.array_equal(decided, lane.sent_bits()[-decided.size:])
+
+
+def test_ones_density_falls_as_the_offset_code_rises(ideal_photodiode):
+    densities = []
+    for code in (40, 74, 110):
+        lane = settled_lane(seed=1)
+        ones = sum(bin(lane.word(controls(offset_code=code))[0]).count("1") for _ in range(16))
+        densities.append(ones / (16 * 32))
+    assert densities[0] == 1.0
+    assert 0.4 < densities[1] < 0.6
+    assert densities[2] == 0.0
+
+
+def test_level_bits_appear_as_the_gain_rises(ideal_photodiode):
+    shares = []
+    for gain in (0, 31):
+        lane = settled_lane(seed=1)
+        ones = sum(bin(lane.word(controls(gain=gain))[1]).count("1") for _ in range(16))
+        shares.append(ones / (16 * 16))
+    assert shares[0] == 0.0
+    assert shares[1] > 0.3
+
+
+def test_trim_loop_settles_with_hold_low_and_freezes_with_hold_high(ideal_photodiode):
+    lane = model.LaneModel.load(CASE)
+    for _ in range(5):
+        lane.word(controls(offset_code=73, hold=1))
+    assert lane.trim == 0.0
+    words = int(3 * lane.params["trim_tau"] / lane.word_time)
+    for _ in range(words):
+        lane.word(controls(offset_code=73, hold=0))
+    target = lane.params["step"] * (lane.params["balance_code"] - 73)
+    assert lane.trim == pytest.approx(target, rel=0.06)
+
+
+def test_clock_off_gives_zeros_and_time_runs():
+    lane = model.LaneModel.load(CASE, rate="8g")
+    assert lane.word(controls(en_clk=0)) == (0, 0, 0)
+    assert lane.time_ns == pytest.approx(4.0)
+
+
+def test_wake_term_leans_on_the_first_words(ideal_photodiode):
+    lane = model.LaneModel.load(CASE, seed=2)
+    early = sum(bin(lane.word(controls())[0]).count("1") for _ in range(2))
+    for _ in range(100):
+        lane.word(controls())
+    late = sum(bin(lane.word(controls())[0]).count("1") for _ in range(2))
+    assert early > late
+
+
+def test_up_share_follows_the_sweep_and_sref(params):
+    assert model.up_share(params, "16g", 10e-12) == 0.0
+    assert model.up_share(params, "16g", 40e-12) == 1.0
+    # a larger sref code asks for slower edges before it says up
+    assert model.up_share(params, "16g", 28e-12, sref=24) == 0.0
