@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists channel lane test unit signoff clean
+.PHONY: all netlists channel lane model test unit signoff clean
 
 all: netlists
 
@@ -41,3 +41,7 @@ test: unit
 
 clean:
 	rm -rf build
+
+# Statistical model at one corner, from block runs in build/model/$(CORNER)
+model: netlists
+	$(PYTHON) -m rx.model $(CORNER)

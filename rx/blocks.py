@@ -29,7 +29,7 @@ SEED_BASE = 2026
 IDLE_CORNER = "ff_105c"
 IDLE_LENGTH = 100e-6
 TRIM_CODE_STEP_UA = 0.02
-WORKERS = 8
+WORKERS = 4
 
 
 class BlockError(RuntimeError):
@@ -266,9 +266,9 @@ def equaliser_offset_run(runs, rngs, gain=31, weight=32):
     return np.array([found[f"offset_{k}"] for k in range(len(rngs))])
 
 
-SERVO_FAST = 14
-SERVO_SLOW = 10
-SERVO_AVERAGE = 8
+SERVO_FAST = 12
+SERVO_SLOW = 8
+SERVO_AVERAGE = 6
 CYCLE = 125e-12
 
 
@@ -317,13 +317,13 @@ def slicer_offset_run(runs, rngs, trim_code=15):
 
 
 LEVEL_SPAN = (0.138, 0.162)
-LEVEL_STEPS = 12
+LEVEL_STEPS = 8
 
 
 def level_threshold_run(runs):
     """Trip point of the level slicer, beside both data slicers on its inputs, against a +150 mV reference.
 
-    The input rises across the reference 2 mV a cycle and falls back. The threshold is the mean of the two
+    The input rises across the reference 3 mV a cycle and falls back. The threshold is the mean of the two
     trip points, each halfway between the last input on one side and the first on the other.
     """
     name = "level_threshold"
@@ -372,21 +372,22 @@ def level_threshold_run(runs):
 
 # slope detector: up share against the in-window time of the edges
 
-SLOPE_SETTLE = 2
-SLOPE_COUNT = 3
+SLOPE_SETTLE = 1
+SLOPE_COUNT = 2
 SLOPE_RISES = {"16g": (25, 40, 55), "8g": (20, 40, 55)}
 SLOPE_SWING = 0.3
 SLOPE_UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 SLOPE_WORD = 2e-9
 SLOPE_START = 1e-9
-SLOPE_LEAVES = ["slope_det", "ref_ladder", "bias"]
+SLOPE_STEP = "8p"
 
 
 def slope_deck(code, cm, times, values, control, start=None):
     """slope_det and ref_ladder on the bias cell, the input a differential PWL through 420 Ohm at the CTLE's common mode."""
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
-    pairs = [f"{t:.5e} {v:.5e}" for t, v in zip(times, values)]
-    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    # a B source's pwl() sets no breakpoints, where a PWL source stops the step at every corner of every edge
+    pairs = [f"{t:.5e},{v:.5e}" for t, v in zip(times, values)] + [f"{times[-1] + 1:.5e},{values[-1]:.5e}"]
+    rows = [",".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     lines = [".options rshunt=1e9",
              "vdd vdd 0 {vdd}", "vss vss 0 0",
              "iref vdd iref {0.35/(17.5k*rscale)}",
@@ -397,7 +398,7 @@ def slope_deck(code, cm, times, values, control, start=None):
         lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
     lines += [f"vckin ckin 0 pulse({{vdd}} 0 {SLOPE_START} 20p 20p {SLOPE_WORD / 2 - 20e-12:.4e} {SLOPE_WORD})",
               f"xck vss vdd ckin ck_word {DRIVER}",
-              "vwave wave 0 pwl(\n+ " + "\n+ ".join(rows) + ")",
+              "bwave wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")",
               f"vcm cmsrc 0 {cm:.6f}",
               "ep inp_src cmsrc wave 0 0.5", "en inn_src cmsrc wave 0 -0.5",
               "rp inp_src inp {420*rscale}", "rn inn_src inn {420*rscale}",
@@ -433,7 +434,7 @@ def slope_point(runs, rate, code, cm, rise, start):
     stop = SLOPE_START + words * SLOPE_WORD + 0.1e-9
     name = f"slope_{rate}_rise{rise}ps"
     table = runs.folder / name / f"{name}.txt"
-    control = [f"tran 1p {stop:.5e} 0 4p", "set wr_singlescale", f"wrdata {table} v(up)"]
+    control = [f"tran 1p {stop:.5e} 0 {SLOPE_STEP}", "set wr_singlescale", f"wrdata {table} v(up)"]
     runs.run(name, slope_deck(code, cm, times, values, control, start))
     data = runs.table(name, f"{name}.txt", 2)
     samples = SLOPE_START + np.arange(words) * SLOPE_WORD + 0.75 * SLOPE_WORD
@@ -516,7 +517,7 @@ def wake_run(runs, code, trim_start, filter_start):
         f".ic v(xs2d.trim)={trim_start:.6f} v(ref_out)={filter_start:.6f}",
         # the trapezoidal rule stopped on a too small step just after the enables rose at tt_25c
         ".options method=gear",
-        ".control", f"tran 10p {WAKE_STOP:.3e} 0 100p", f"let offset = v(s2d_outp)-v(s2d_outn)",
+        ".control", f"tran 10p {WAKE_STOP:.3e} 0 200p", f"let offset = v(s2d_outp)-v(s2d_outn)",
         "linearize offset", "set wr_singlescale", f"wrdata {table} offset", ".endc"])
     runs.run(name, body)
     data = runs.table(name, f"{name}.txt", 2)

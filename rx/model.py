@@ -29,8 +29,9 @@ TRIM_RANGE = 5e-6
 WINDOW = 0.075
 LEVEL_TARGET = 0.15
 ISI_BIN = 0.05e-3
-GAIN_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-WEIGHT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+EYE_PROBABILITY = 1e-12
+GAIN_CODES = (0, 5, 10, 16, 21, 26, 31)
+WEIGHT_CODES = (0, 10, 21, 32, 42, 53, 63)
 TRIM_CODES = 15
 PARAMS = "params.npz"
 
@@ -200,9 +201,16 @@ def photodiode(bias, frequency):
     S21 (1 + z0 Y22).
     """
     frequency = np.maximum(np.asarray(frequency, dtype=float), 1.0)
-    network = channel.network(channel.read_parameters(bias), frequency)
-    z0 = network.z0[:, 1].real
-    return network.s[:, 1, 0] * (1 + z0 * network.y[:, 1, 1])
+    key = (bias, frequency.size, frequency[0], frequency[-1])
+    if key not in _NORTON:
+        network = channel.network(channel.read_parameters(bias), frequency)
+        z0 = network.z0[:, 1].real
+        _NORTON[key] = network.s[:, 1, 0] * (1 + z0 * network.y[:, 1, 1])
+    return _NORTON[key]
+
+
+# the FFT grids repeat, so each bias's Norton current is built once a grid
+_NORTON = {}
 
 
 def junction_to_pad(bias, frequency):
@@ -265,11 +273,30 @@ def opening(taps):
     return taps[PRE] - (np.sum(np.abs(taps)) - abs(taps[PRE]))
 
 
-def eye_height(params, codes, bias, rate="16g", swing=SWING):
-    """Noise-free eye height at the slicer input in mVppd: the worst case of every bit pattern, at the best phase."""
+def eye_height(params, codes, bias, rate="16g", swing=SWING, probability=EYE_PROBABILITY):
+    """Noise-free statistical eye height at the slicer input in mVppd, at the best phase.
+
+    Each eye edge is where the ISI distribution of random data reaches probability. The worst case of every
+    pattern (eye_height_worst) is far lower with the photodiode's long tail, because it needs hundreds of
+    bits to line up.
+    """
+    _, gain, weight = codes
+    _, response = pulse_response(params, gain, weight, bias, rate)
+    return 1e3 * statistical_height(cursors(response, best_phase(response)), swing, probability)
+
+
+def eye_height_worst(params, codes, bias, rate="16g", swing=SWING):
+    """Noise-free eye height in mVppd of the worst bit pattern, at the best phase."""
     _, gain, weight = codes
     _, response = pulse_response(params, gain, weight, bias, rate)
     return 1e3 * swing * opening(cursors(response, best_phase(response)))
+
+
+def statistical_height(taps, swing, probability=EYE_PROBABILITY):
+    """Eye height (V) between the inner edges of the 1s and 0s, each at the given ISI probability."""
+    levels, pmf = isi_distribution(taps, swing)
+    lowest = levels[np.searchsorted(np.cumsum(pmf), probability)]
+    return swing * taps[PRE] + 2 * lowest
 
 
 def isi_distribution(taps, swing, bin_width=ISI_BIN):
@@ -347,8 +374,8 @@ def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI)
                                                             b=np.concatenate([pmf, pmf]) / 2)))
     worst = max(logsumexp([value for sign, value in terms if sign == s]) for s in (1, -1))
     return {"log10_ber": worst / math.log(10), "noise_rms_mv": sigma * 1e3, "noise_source": source,
-            "jitter_ui": jitter_ui, "offset_mv": offset * 1e3, "eye_height_mv": 1e3 * swing * opening(
-                cursors(response, phase))}
+            "jitter_ui": jitter_ui, "offset_mv": offset * 1e3,
+            "eye_height_mv": 1e3 * statistical_height(cursors(response, phase), swing)}
 
 
 def waveform(params, gain, weight, bits, bias, rate="16g", swing=SWING, lead=16):
@@ -609,6 +636,7 @@ def figures(params, codes):
     lane_bits = prbs.prbs(7, 16 + 512)
     for bias in channel.BIASES:
         found[f"eye_height_{bias}_bias_mv"] = eye_height(params, codes, bias)
+        found[f"eye_height_worst_{bias}_bias_mv"] = eye_height_worst(params, codes, bias)
         found[f"pattern_eye_{bias}_bias_mv"] = pattern_eye(params, codes, lane_bits, bias)[0]
     estimate = log10_ber(params, codes, "low")
     found["log10_ber"] = estimate["log10_ber"]
@@ -621,6 +649,7 @@ def figures(params, codes):
         trained = trained_codes(params, bias)
         found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = trained
         found[f"eye_height_{bias}_bias_trained_mv"] = eye_height(params, (offset_code, *trained), bias)
+        found[f"log10_ber_{bias}_bias_trained"] = log10_ber(params, (offset_code, *trained), bias)["log10_ber"]
     found["eye_height_8g_low_bias_mv"] = eye_height(params, codes, "low", "8g")
     found["front_dc_ohm"] = params["dc_gain"]
     found["offset_step_ua"] = params["step"] * 1e6

@@ -1,0 +1,105 @@
+# Statistical model
+
+The model is a linear picture of the analog path, built from short transistor runs of each block at one corner. It gives the statistical eye and an error-rate estimate at the slicer input, and it stands in for the analog path under the logic's cocotb benches, where a transistor lane would take hours. rx/blocks.py holds the block runs and rx/model.py the equations, the lane model and the command:
+
+```
+python -m rx.model CORNER [--codes OFFSET,GAIN,WEIGHT] [--folder DIR] [--signoff]
+```
+
+It characterises the corner in build/model/CORNER (every run in a folder of its own, the parameters in params.npz there), runs the noise of the whole path at the codes given (the lane's codes of the corner by default), and prints its figures as `name = value`. With --signoff the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+## Cascade
+
+The photocurrent reaches the slicer input through
+
+    H(f) = I_N(f, bias) x Z_T(f) x A_V(gain, f) x A_C(weight, f)
+
+| Term | Meaning | Source |
+|---|---|---|
+| I_N | Norton current at the pad for 1 A of photocurrent, S21 (1 + z0 Y22) of the photodiode's scikit-rf network (rx.channel.network), low or high bias | channel/photodiode.toml |
+| Z_T | s2d differential output per ampere injected at the pad, with the photodiode's junction, bond wire and pad on the pad, hold = 1 and the trim node forced to its reference, so the trim loop is open | AC run |
+| A_V | VGA output over VGA input, node to node, with the real CTLE as its load | AC run |
+| A_C | CTLE output over CTLE input, node to node, with the lane's comparators as its load (ctle_load) | AC run |
+
+Because each ratio is taken node to node in the same run, the product holds as long as the blocks do not load their drivers differently from the run, which they do not since the run has the real neighbours. Z_T does not depend on the bias, because both biases share cj, the bond wire and the pad.
+
+The AC runs cover 10 kHz to 100 GHz at 20 points a decade, at seven (gain, weight) pairs: (0, 0), (5, 10), (10, 21), (16, 32), (21, 42), (26, 53) and (31, 63). A VGA code between two measured ones takes the log magnitude and the unwrapped phase linearly between them. A CTLE code takes the complex response linearly between its neighbours, because the mix steers each segment's current from the flat pair to the boost pair, so the output is linear in the weight code. Every response is zero above 100 GHz and flat below 10 kHz.
+
+The pulse response p(t) is the inverse FFT of H(f) P(f), where P(f) is the spectrum of one optical bit of 62.5 ps (125 ps at 8 Gb/s) with 15 ps edges, the lane's light source. The grid has 32 samples a unit interval and a period of 64 ns, 80 times the photodiode's slowest time constant, so the tail does not wrap.
+
+## Statistical eye
+
+The cursors are h_k = p(t0 + kT) for k = -4 to 400, and the sampling instant t0 is the phase at which the worst-case eye h_0 - sum |h_k| (k not 0) is widest. A bit contributes (b - 1/2) I_pp h_k, where I_pp is the modulation (100 uApp), so each cursor is a two-point distribution of +-I_pp h_k / 2 with equal odds. The ISI distribution is their convolution on a 0.05 mV grid.
+
+| Function | Figure |
+|---|---|
+| eye_height(params, codes, bias) | noise-free eye in mVppd between the 1e-12 points of the ISI distribution of the 1s and of the 0s |
+| eye_height_worst(params, codes, bias) | I_pp (h_0 - sum of the other cursors' magnitudes), the worst pattern of all |
+| pattern_eye(params, codes, bits, bias) | the waveform of the given pattern through the cascade, measured by rx/eye.py as the lane measures its transistor eye (16 bits of preamble after the light at its average) |
+| log10_ber(params, codes, bias) | error-rate estimate below, with the noise, jitter and offset it assumed |
+
+The worst-case eye is much lower than the other two through the low-bias photodiode, because its 800 ps tail lets hundreds of bits add up, which random data does with negligible probability and PRBS7 never does.
+
+The error-rate estimate takes each symbol's ISI distribution, Gaussian noise of rms sigma and an offset theta of the slicing level:
+
+    BER = sum over ISI levels x of P(x) [Q((h_0 I_pp/2 + x - theta) / sigma) + Q((h_0 I_pp/2 - x + theta) / sigma)] / 2
+
+It is averaged over the sampling instant with 0.01 UI rms of Gaussian random jitter (13 points over +-3 sigma), and the worse sign of theta is kept.
+
+| Assumption | Value and origin |
+|---|---|
+| Noise | sigma^2 is the integral from 10 kHz to 100 GHz of the .noise output density of the whole analog path at the codes (noise_at), plus the photodiode's shot noise 2 q I (150 uA) at the junction, carried to the pad by 1 / (1 + s^2 L cj) and through Z_T A_V A_C. Without a chain run at the codes, the s2d output noise is carried through A_V A_C, which leaves the VGA's and CTLE's own noise out; the figure noise_from_chain_run says which |
+| Random jitter | 0.01 UI rms, stated, not simulated |
+| Offset | the largest residual slicer offset over the mismatch seeds after each slicer's own trim, plus the DC offset that the trim loop cannot remove at the offset code (the part of step (c_0 - code) beyond 5 uA, times the DC gain) |
+
+## Lane model
+
+LaneModel follows the contract between the model and the logic. It sends PRBS7 or PRBS31 from an all-ones register and, for bit n of each 32-bit word, forms the slicer input
+
+    v_n = (I_pp / 2) sum_k h_k s_(n-k) + G_DC (step (c_0 - code) - I_trim) + A_V(0) A_C(0) w(t - t_on) + e_n
+
+where s = +-1 are the symbols (0 before the first bit, the light at its average), G_DC is the DC gain of the cascade at the present codes, I_trim is the trim loop's current, w is the wake term and e_n is Gaussian noise of the rms above from a generator seeded by seed. The even bits go to the slicer on ck0 and the odd ones to the slicer on ck180. Each slicer decides 1 when v_n exceeds its trip point, the trip point being the slicer's own mismatch offset less the equaliser's output offset of the same seed (seeds 0 and 1), moved by its trim code (sign bit 4, magnitude bits 3 to 0) times the measured trim step. The level bit beside each even bit is 1 when that v_n exceeds the level slicer's measured threshold.
+
+The trim loop is first order with the time constant of the measured loop corner. While the enables are high and hold is low, I_trim moves towards step (c_0 - code), limited to +-5 uA. While hold is high it stays where it is. After the analog enables (en_bias, en_fe, en_eq) rise, the wake term w(t) is the s2d offset of the wake run less its settled value, continued past the run by an exponential fitted to its last quarter. On every wake but the first, I_trim also takes the step that the trim capacitor's worst leak over the longest idle gives.
+
+The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code, with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the codes' pulse responses are cached (10,000 words in 2.1 s at tt_25c).
+
+## Parameters and the runs that measure them
+
+Every run is at the corner's header and cells, except the idle leak, which the specification places at ff_105c.
+
+| Parameter | Run | What is measured |
+|---|---|---|
+| Z_T, A_V, A_C | ac_NN_gG_wW, seven runs | rx_front on the low-bias photodiode (Iph at 150 uA, no AC) with a 1 A AC source into the pad, hold = 1, the trim node forced to its reference by a VCVS, the CTLE on ctle_load with its clocks parked, codes through kit inverters, offset code from the runs below |
+| s2d output noise | the last ac run | .noise at the s2d output against the pad source, the photodiode's section resistors noiseless |
+| Chain noise | chain_noise_gG_wW (noise_at) | .noise at the CTLE output of the same deck at the figures' codes |
+| Offset step, balance code c_0 | offset_60, offset_84 | held s2d offset at two offset codes, 150 uA of light, trim at its reference; the step is the offset per code over Z_T(DC) |
+| Trim current per volt | offset_60_trim | the same with the trim node 20 mV above its reference |
+| Trim loop time constant | trim_loop | AC with hold = 0, the low -3 dB corner of the s2d response against the open-loop gain; tau = 1 / (2 pi f_c). Its operating point gives the settled trim and filter voltages |
+| Equaliser offsets | equaliser_mismatch | eight chains of bias cell, VGA and CTLE, each VGA and CTLE cell a copy with delvtrand on every device (31 mV / sqrt(nfin), seeds 2026 to 2033), inputs shorted through 250 Ohm at vdd - 0.16 V, gain 31, weight 32, one operating point |
+| Slicer offsets, trim step | slicer_mismatch | four mismatched slicers (seeds 2126 to 2129) and one matched slicer at trim +15, each in a servo that moves its input 2 mV a cycle for 12 cycles and 0.5 mV for 8, trip point the mean input over the last 6 cycles; the matched slicer sits at zero at trim 0 by symmetry, so its trip point over 15 is the step |
+| Level threshold | level_threshold | level slicer with both data slicers on its inputs through 420 Ohm, reference +-75 mV from ideal sources, input rising from 138 to 162 mV in 3 mV steps, one a clock cycle, and falling back; the mean of the two trip points |
+| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20, 40 and 55 ps at 8 Gb/s (sref 6), one settling word and two counted, 8 ps largest step |
+| Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
+| Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
+| Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
+
+characterise prints nothing and caches nothing. Its CPU time, counted from os.times() over the ngspice children, is written to the parameter file and printed as cpu_seconds. The chain noise of noise_at is a separate call with its own noise_cpu_seconds.
+
+## Figures at tt_25c
+
+From `python -m rx.model tt_25c` on the cells as committed, at the lane's codes 74, 31, 44 unless stated otherwise.
+
+FIGURES_TABLE
+
+## What the model leaves out
+
+- Every block is linear. The CTLE's first stages stay within 1 dB of linear only to about 360 mVppd at tt_25c (ctle_swing), while the linear model swings 935 mVppd (1st to 99th percentile) at gain 31 and weight 44. Its edges are therefore steeper than the transistor path's, so in the model the slope loop's set point falls near weight code 12 where the transistor path's best eye was at 44, and the level bits come more readily at high gain.
+- The sampling instant is the best phase of each code's pulse response, an ideal clock placement. The lane fixes one delay for the whole run.
+- A code change takes effect at the next word, with no analog settling of the VGA or CTLE.
+- The slope decision knows nothing of the detector's own mismatch, and the level slicer has no offset of its own.
+- The equaliser's offsets are measured at gain 31 and weight 32 only.
+- Jitter enters the error-rate estimate only, and the lane model's noise is white from bit to bit.
+- The trim loop is first order and clamped at +-5 uA, where the trim pair spans about +-12 uA.
+- The wake leak is the worst case after 100 us, whatever the idle's length.
+- The slope sweep has three edge rates a rate and two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps of rise apart.
