@@ -1,13 +1,11 @@
 """Block runs that give the statistical model its parameters, each in a run folder of its own."""
 
-import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from rx import prbs, slope, spice
+from rx import prbs, slope, spice, wave
 from rx.run import expand
 
 ROOT = spice.ROOT
@@ -115,11 +113,7 @@ def front(code, gain, weight, hold, light="dc 150u"):
     return lines
 
 
-def node_list(names):
-    return " ".join(names)
-
-
-def ac_table(run, name, folder, probes):
+def ac_table(name, folder, probes):
     """wrdata of the real and imaginary parts of each probe, for an AC run."""
     path = folder / name / f"{name}_ac.txt"
     columns = " ".join(f"real({probe}) imag({probe})" for probe in probes)
@@ -159,7 +153,7 @@ def transfer_run(runs, index, code, gain, weight, noise=False):
     name = f"ac_{index:02d}_g{gain}_w{weight}"
     probes = [f"v(xfront.s2d_outp)-v(xfront.s2d_outn)", f"v(xfront.vga_outp)-v(xfront.vga_outn)",
               "v(ctle_outp)-v(ctle_outn)", "v(pad)"]
-    path, write = ac_table(runs, name, runs.folder, [f"({probe})" for probe in probes])
+    _, write = ac_table(name, runs.folder, [f"({probe})" for probe in probes])
     control = [".control", f"ac {AC}", *write]
     if noise:
         noise_path = runs.folder / name / f"{name}_noise.txt"
@@ -185,7 +179,7 @@ def trim_loop_run(runs, code):
     """AC with the trim loop closed (hold=0): the low corner of the s2d response is the loop's corner."""
     name = "trim_loop"
     probes = [f"({S2D})"]
-    path, write = ac_table(runs, name, runs.folder, probes)
+    _, write = ac_table(name, runs.folder, probes)
     body = "\n".join(front(code, 31, 32, hold=False) + [
         "ipad 0 pad dc 0 ac 1", ".control", "ac dec 20 1e3 1e9", *write,
         "op", f"let settled = {S2D}", f"let trim_v = v({TRIM})", f"let reference_v = v({REFERENCE})",
@@ -354,7 +348,6 @@ def level_threshold_run(runs):
     runs.run(name, body)
     data = runs.table(name, f"{name}.txt", 4)
     time, ck0, q, diff = data.T
-    from rx import wave
     edges = wave.rising_edges(time, ck0, runs.vdd / 2, start - 0.2e-9, stop - 110e-12)
     inputs = np.interp(edges + 6e-12, time, diff)
     decided = np.interp(edges + 100e-12, time, q) > runs.vdd / 2
@@ -372,9 +365,9 @@ def level_threshold_run(runs):
 
 # slope detector: up share against the in-window time of the edges
 
-SLOPE_SETTLE = 1
+SLOPE_SETTLE = 3
 SLOPE_COUNT = 2
-SLOPE_RISES = {"16g": (25, 40, 55), "8g": (20, 40, 55)}
+SLOPE_RISES = {"16g": (25, 40, 55), "8g": (20, 55)}
 SLOPE_SWING = 0.3
 SLOPE_UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 SLOPE_WORD = 2e-9

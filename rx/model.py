@@ -1,7 +1,6 @@
 """Statistical eye and lane model of the receive slice, from block runs made at one corner."""
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -159,8 +158,8 @@ def noise_at(params_path, codes, folder=None, signoff=False):
     frequency, density = blocks.chain_noise_run(runs, offset_code, gain, weight, name)
     after = os.times()
     params[f"chain_noise_{gain}_{weight}"] = np.vstack([frequency, density])
-    params["noise_cpu_seconds"] = (after.children_user + after.children_system) - (before.children_user
-                                                                                   + before.children_system)
+    spent = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    params["noise_cpu_seconds"] = params.get("noise_cpu_seconds", 0.0) + spent
     save(params, params_path)
     return params
 
@@ -423,7 +422,8 @@ def up_share(params, rate, window_time, sref=None):
     table = params[f"slope_{rate}"]
     if sref:
         window_time = window_time * slope.SREF[rate] / sref
-    return float(np.interp(window_time, table[:, 0], table[:, 1]))
+    # slower edges never ask for less boost, so the few counted words are made monotonic
+    return float(np.interp(window_time, table[:, 0], np.maximum.accumulate(table[:, 1])))
 
 
 def equalised_samples(params, gain, weight, bias, rate="16g", swing=SWING, count=508):
@@ -648,6 +648,7 @@ def figures(params, codes):
     for bias in channel.BIASES:
         trained = trained_codes(params, bias)
         found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = trained
+        found[f"noise_rms_{bias}_bias_trained_mv"] = noise_rms(params, *trained, bias)[0] * 1e3
         found[f"eye_height_{bias}_bias_trained_mv"] = eye_height(params, (offset_code, *trained), bias)
         found[f"log10_ber_{bias}_bias_trained"] = log10_ber(params, (offset_code, *trained), bias)["log10_ber"]
     found["eye_height_8g_low_bias_mv"] = eye_height(params, codes, "low", "8g")
@@ -684,7 +685,12 @@ def main(argv=None):
         if len(codes) != 3:
             parser.error("--codes takes three numbers")
         path = characterise(args.corner, folder, args.signoff)
-        params = noise_at(path, codes)
+        params = noise_at(path, codes, signoff=args.signoff)
+        # the whole path's noise at the codes that the loops settle on in the model, too
+        for bias in channel.BIASES:
+            gain, weight = trained_codes(params, bias)
+            if f"chain_noise_{gain}_{weight}" not in params:
+                params = noise_at(path, (codes[0], gain, weight), signoff=args.signoff)
         found = figures(params, codes)
     except (spice.SimulationError, blocks.BlockError, slope.SlopeError, ModelError, OSError, ValueError,
             KeyError) as error:

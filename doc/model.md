@@ -62,7 +62,7 @@ where s = +-1 are the symbols (0 before the first bit, the light at its average)
 
 The trim loop is first order with the time constant of the measured loop corner. While the enables are high and hold is low, I_trim moves towards step (c_0 - code), limited to +-5 uA. While hold is high it stays where it is. After the analog enables (en_bias, en_fe, en_eq) rise, the wake term w(t) is the s2d offset of the wake run less its settled value, continued past the run by an exponential fitted to its last quarter. On every wake but the first, I_trim also takes the step that the trim capacitor's worst leak over the longest idle gives.
 
-The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code, with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the codes' pulse responses are cached (10,000 words in 2.1 s at tt_25c).
+The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the codes' pulse responses are cached (10,000 words in 2.1 s at tt_25c).
 
 ## Parameters and the runs that measure them
 
@@ -79,7 +79,7 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Equaliser offsets | equaliser_mismatch | eight chains of bias cell, VGA and CTLE, each VGA and CTLE cell a copy with delvtrand on every device (31 mV / sqrt(nfin), seeds 2026 to 2033), inputs shorted through 250 Ohm at vdd - 0.16 V, gain 31, weight 32, one operating point |
 | Slicer offsets, trim step | slicer_mismatch | four mismatched slicers (seeds 2126 to 2129) and one matched slicer at trim +15, each in a servo that moves its input 2 mV a cycle for 12 cycles and 0.5 mV for 8, trip point the mean input over the last 6 cycles; the matched slicer sits at zero at trim 0 by symmetry, so its trip point over 15 is the step |
 | Level threshold | level_threshold | level slicer with both data slicers on its inputs through 420 Ohm, reference +-75 mV from ideal sources, input rising from 138 to 162 mV in 3 mV steps, one a clock cycle, and falling back; the mean of the two trip points |
-| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20, 40 and 55 ps at 8 Gb/s (sref 6), one settling word and two counted, 8 ps largest step |
+| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
 | Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
@@ -102,4 +102,4 @@ FIGURES_TABLE
 - Jitter enters the error-rate estimate only, and the lane model's noise is white from bit to bit.
 - The trim loop is first order and clamped at +-5 uA, where the trim pair spans about +-12 uA.
 - The wake leak is the worst case after 100 us, whatever the idle's length.
-- The slope sweep has three edge rates a rate and two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps of rise apart.
+- The slope sweep has three edge rates at 16 Gb/s and two at 8 Gb/s, with two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps (35 ps at 8 Gb/s) of rise apart.
