@@ -90,7 +90,38 @@ characterise prints nothing and caches nothing. Its CPU time, counted from os.ti
 
 From `python -m rx.model tt_25c` on the cells as committed, at the lane's codes 74, 31, 44 unless stated otherwise.
 
-FIGURES_TABLE
+| Figure | Value |
+|---|---|
+| Statistical eye (1e-12, noise-free), low and high bias | 234.0 and 198.6 mVppd |
+| Worst-pattern eye, low and high bias | 147.6 and 19.2 mVppd |
+| PRBS7 eye through the linear model (pattern_eye), low and high bias | 343.5 and 348.2 mVppd |
+| Statistical eye at 8 Gb/s, low bias, same codes | 205.9 mVppd |
+| Noise at the slicer input, rms | 33.6 mV (whole-path .noise at 31, 44 with shot noise) |
+| log10 of the error rate, low and high bias | -7.04 and -7.19 |
+| Residual slicer offset assumed | 10.1 mV |
+| Codes the model's gain and slope loops settle on, low bias | gain 31, weight 13: eye 186.2 mVppd, noise 14.1 mV rms, log10 BER -14.5 |
+| The same, high bias | gain 31, weight 4: eye 173.5 mVppd, noise 8.9 mV rms, log10 BER -27.3 |
+| TIA and s2d DC transimpedance (Z_T at 10 kHz, hold = 1) | 2223 Ohm |
+| Offset step, balance code | 2.036 uA, 74.78 |
+| Trim loop corner, time constant | 245 kHz, 0.651 us |
+| Trim current per volt of the trim node | 168 uA/V |
+| Equaliser output offset over 8 seeds (gain 31, weight 32) | -26.8 to +35.4 mV, sigma 24.6 mV |
+| Slicer offset over 4 seeds, trim step | -5.1 to +1.8 mV, sigma 3.1 mV; 1.87 mV a step |
+| Level slicer threshold | 150.0 mV (3 mV steps) |
+| Idle leak after 100 us at ff_105c, trim and filter capacitors | -0.05 and +2.39 mV |
+| s2d offset after the enables rise (hold high) | 234 mV at 5 ns, 257 mV at 20 ns, 111 mV at 60 ns, 18.8 mV at 100 ns, 2.25 mV at 150 ns |
+| Wake settling to within 2 mV of the settled s2d offset | 152 ns |
+| CPU time of characterise, of the three chain .noise runs | 205 s, 20 s |
+
+At the lane's codes the linear model's PRBS7 eye is 343.5 mVppd, where the transistor analog path gave 300 mVppd over 127 bits (lane.py --front, the VGA note), so the model reads about 14 % high there, which fits the compression that it leaves out. Three results matter for the design:
+
+- The noise at the slicer is large at weight 44. The input-referred density of the front end is 8.8 pA/sqrt(Hz) at 1 GHz and 19.5 pA/sqrt(Hz) at 8 GHz (from the ac run's .noise), and the CTLE lifts it with the signal's high frequencies, so the error rate at the lane's codes is about 1e-7. At the lower weights that the loops settle on in the model the estimate is below 1e-14.
+- The equaliser's output offset at the top gain code spreads with a sigma of 24.6 mV, and the trim loop holds only the s2d output, so the data slicers' own trims must absorb it. Their range is 15 steps of 1.87 mV, 28 mV, which two of the four seeds exceed, leaving 10.1 mV and 6.8 mV.
+- After the enables rise, the s2d offset takes 152 ns to come within 2 mV, much longer than the 60 ns that the wake budget allows the TIA and s2d. The leak itself is negligible, so the slow part comes from the blocks starting up with the light on. We have not yet found which node sets it; the sink DAC's gate filter (50 kOhm with 0.4 pF) is the first candidate.
+
+## Circuit fault
+
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree with the patch applied) the CTLE then gives 22.9 dB at 8 GHz at weight code 0 and 17.9 dB at 63, a lower code boosts more, and the loops settle on gain 13 and weight 0 through the high-bias photodiode. The eye there is -52.9 mVppd, closed, against 173.5 mVppd at gain 31 and weight 4 without the patch.
 
 ## What the model leaves out
 
