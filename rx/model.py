@@ -671,11 +671,16 @@ def figures(params, codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner")
+    parser.add_argument("corner", nargs="?", help="the corner (with --signoff, $SIGNOFF_CORNER)")
     parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT", help="codes of the figures (the lane's by default)")
     parser.add_argument("--folder")
     parser.add_argument("--signoff", action="store_true", help="take header and cells from signoff")
     args = parser.parse_args(argv)
+    if args.signoff:
+        args.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+        args.folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not args.corner:
+        parser.error("name a corner")
     folder = Path(args.folder or spice.BUILD / "model" / args.corner)
     try:
         if args.codes:

@@ -62,7 +62,7 @@ where s = +-1 are the symbols (0 before the first bit, the light at its average)
 
 The trim loop is first order with the time constant of the measured loop corner. While the enables are high and hold is low, I_trim moves towards step (c_0 - code), limited to +-5 uA. While hold is high it stays where it is. After the analog enables (en_bias, en_fe, en_eq) rise, the wake term w(t) is the s2d offset of the wake run less its settled value, continued past the run by an exponential fitted to its last quarter. On every wake but the first, I_trim also takes the step that the trim capacitor's worst leak over the longest idle gives.
 
-The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the codes' pulse responses are cached (10,000 words in 2.1 s at tt_25c).
+The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the pulse responses of its codes are cached (10,000 words took 1.5 to 2.1 s at tt_25c).
 
 ## Parameters and the runs that measure them
 
@@ -118,6 +118,21 @@ At the lane's codes the linear model's PRBS7 eye is 343.5 mVppd, where the trans
 - The noise at the slicer is large at weight 44. The input-referred density of the front end is 8.8 pA/sqrt(Hz) at 1 GHz and 19.5 pA/sqrt(Hz) at 8 GHz (from the ac run's .noise), and the CTLE lifts it with the signal's high frequencies, so the error rate at the lane's codes is about 1e-7. At the lower weights that the loops settle on in the model the estimate is below 1e-14.
 - The equaliser's output offset at the top gain code spreads with a sigma of 24.6 mV, and the trim loop holds only the s2d output, so the data slicers' own trims must absorb it. Their range is 15 steps of 1.87 mV, 28 mV, which two of the four seeds exceed, leaving 10.1 mV and 6.8 mV.
 - After the enables rise, the s2d offset takes 152 ns to come within 2 mV, much longer than the 60 ns that the wake budget allows the TIA and s2d. The leak itself is negligible, so the slow part comes from the blocks starting up with the light on. We have not yet found which node sets it; the sink DAC's gate filter (50 kOhm with 0.4 pF) is the first candidate.
+
+## Word-level behaviour
+
+`python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
+
+| Setting | Low bias | High bias |
+|---|---|---|
+| Ones density at offset codes 30, 50, 58 | 0.716, 0.523, 0.506 | 0.591, 0.509, 0.505 |
+| Ones density from code 66 to 98 | 0.504 (PRBS7's own) | 0.504 |
+| Ones density at offset codes 106, 118, 126 | 0.498, 0.447, 0.367 | 0.502, 0.476, 0.444 |
+| Level bits set at gain 16, 24, 31 | 0.005, 0.351, 0.498 | 0.232, 0.442, 0.502 |
+| Up share at weight 0, 8, 12, 16, 24 | 1, 1, 0.61, 0.30, 0 | 1, 0.09, 0, 0, 0 |
+| Errors at 74, 31, 44 | 0 in 2048 bits | 0 in 2048 bits |
+
+The density leaves one half at about code 58 below and 104 above, so the midpoint is near 81 where the balance code is 74.8. The shift of about 6 codes (12 uA) comes from the equaliser offsets of seeds 0 and 1 (33 and 35 mV at the slicers' inputs), which the untrimmed slicers see. An offset search made before the slicer trims are trained would therefore land beyond the trim loop's 5 uA in this model.
 
 ## Circuit fault
 
