@@ -119,6 +119,18 @@ At the lane's codes the linear model's PRBS7 eye is 343.5 mVppd, where the trans
 - The equaliser's output offset at the top gain code spreads with a sigma of 24.6 mV, and the trim loop holds only the s2d output, so the data slicers' own trims must absorb it. Their range is 15 steps of 1.87 mV, 28 mV, which two of the four seeds exceed, leaving 10.1 mV and 6.8 mV.
 - After the enables rise, the s2d offset takes 152 ns to come within 2 mV, much longer than the 60 ns that the wake budget allows the TIA and s2d. The leak itself is negligible, so the slow part comes from the blocks starting up with the light on. We have not yet found which node sets it; the sink DAC's gate filter (50 kOhm with 0.4 pF) is the first candidate.
 
+Several parameters can be set beside the block benches' own figures at tt_25c (their notes):
+
+| Quantity | Model's run | Block bench |
+|---|---|---|
+| TIA and s2d DC gain | 2223 Ohm | 2233 Ohm (frontend_op) |
+| Trim loop corner | 245 kHz | 0.25 MHz (frontend_op) |
+| Balance code | 74.78 | 74 (s2d_offset's bisection) |
+| VGA top-code gain | 2.22 dB | 2.24 dB (vga_ac) |
+| CTLE at code 63, 8 GHz over DC | 17.96 dB | 17.67 dB (eq_ac) |
+| Level slicer threshold | 150.0 mV | 147.2 to 152.0 mV over the corners (level_slicer) |
+| Slicer trim step | 1.87 mV | 1.6 to 2.0 mV over the corners (slicer_offset) |
+
 ## Word-level behaviour
 
 `python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
