@@ -148,7 +148,7 @@ The density leaves one half at about code 58 below and 104 above, so the midpoin
 
 ## Circuit fault
 
-tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree with the patch applied) the CTLE then gives 22.9 dB at 8 GHz at weight code 0 and 17.9 dB at 63, a lower code boosts more, and the loops settle on gain 13 and weight 0 through the high-bias photodiode. The eye there is -52.9 mVppd, closed, against 173.5 mVppd at gain 31 and weight 4 without the patch.
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, a lower code boosts more, and the loops settle on gain 13 and weight 0 through the high-bias photodiode. The eye there is -52.9 mVppd, closed, against 173.5 mVppd at gain 31 and weight 4 without the patch.
 
 ## What the model leaves out
 
