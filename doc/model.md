@@ -62,7 +62,7 @@ where s = +-1 are the symbols (0 before the first bit, the light at its average)
 
 The trim loop is first order with the time constant of the measured loop corner. While the enables are high and hold is low, I_trim moves towards step (c_0 - code), limited to +-5 uA. While hold is high it stays where it is. After the analog enables (en_bias, en_fe, en_eq) rise, the wake term w(t) is the s2d offset of the wake run less its settled value, continued past the run by an exponential fitted to its last quarter. On every wake but the first, I_trim also takes the step that the trim capacitor's worst leak over the longest idle gives.
 
-The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code, with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the codes' pulse responses are cached (10,000 words in 2.1 s at tt_25c).
+The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the pulse responses of its codes are cached (10,000 words took 1.5 to 2.1 s at tt_25c).
 
 ## Parameters and the runs that measure them
 
@@ -79,7 +79,7 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Equaliser offsets | equaliser_mismatch | eight chains of bias cell, VGA and CTLE, each VGA and CTLE cell a copy with delvtrand on every device (31 mV / sqrt(nfin), seeds 2026 to 2033), inputs shorted through 250 Ohm at vdd - 0.16 V, gain 31, weight 32, one operating point |
 | Slicer offsets, trim step | slicer_mismatch | four mismatched slicers (seeds 2126 to 2129) and one matched slicer at trim +15, each in a servo that moves its input 2 mV a cycle for 12 cycles and 0.5 mV for 8, trip point the mean input over the last 6 cycles; the matched slicer sits at zero at trim 0 by symmetry, so its trip point over 15 is the step |
 | Level threshold | level_threshold | level slicer with both data slicers on its inputs through 420 Ohm, reference +-75 mV from ideal sources, input rising from 138 to 162 mV in 3 mV steps, one a clock cycle, and falling back; the mean of the two trip points |
-| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20, 40 and 55 ps at 8 Gb/s (sref 6), one settling word and two counted, 8 ps largest step |
+| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
 | Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
@@ -90,7 +90,65 @@ characterise prints nothing and caches nothing. Its CPU time, counted from os.ti
 
 From `python -m rx.model tt_25c` on the cells as committed, at the lane's codes 74, 31, 44 unless stated otherwise.
 
-FIGURES_TABLE
+| Figure | Value |
+|---|---|
+| Statistical eye (1e-12, noise-free), low and high bias | 234.0 and 198.6 mVppd |
+| Worst-pattern eye, low and high bias | 147.6 and 19.2 mVppd |
+| PRBS7 eye through the linear model (pattern_eye), low and high bias | 343.5 and 348.2 mVppd |
+| Statistical eye at 8 Gb/s, low bias, same codes | 205.9 mVppd |
+| Noise at the slicer input, rms | 33.6 mV (whole-path .noise at 31, 44 with shot noise) |
+| log10 of the error rate, low and high bias | -7.04 and -7.19 |
+| Residual slicer offset assumed | 10.1 mV |
+| Codes the model's gain and slope loops settle on, low bias | gain 31, weight 13: eye 186.2 mVppd, noise 14.1 mV rms, log10 BER -14.5 |
+| The same, high bias | gain 31, weight 4: eye 173.5 mVppd, noise 8.9 mV rms, log10 BER -27.3 |
+| TIA and s2d DC transimpedance (Z_T at 10 kHz, hold = 1) | 2223 Ohm |
+| Offset step, balance code | 2.036 uA, 74.78 |
+| Trim loop corner, time constant | 245 kHz, 0.651 us |
+| Trim current per volt of the trim node | 168 uA/V |
+| Equaliser output offset over 8 seeds (gain 31, weight 32) | -26.8 to +35.4 mV, sigma 24.6 mV |
+| Slicer offset over 4 seeds, trim step | -5.1 to +1.8 mV, sigma 3.1 mV; 1.87 mV a step |
+| Level slicer threshold | 150.0 mV (3 mV steps) |
+| Idle leak after 100 us at ff_105c, trim and filter capacitors | -0.05 and +2.39 mV |
+| s2d offset after the enables rise (hold high) | 234 mV at 5 ns, 257 mV at 20 ns, 111 mV at 60 ns, 18.8 mV at 100 ns, 2.25 mV at 150 ns |
+| Wake settling to within 2 mV of the settled s2d offset | 152 ns |
+| CPU time of characterise, of the three chain .noise runs | 205 s, 20 s |
+
+At the lane's codes the linear model's PRBS7 eye is 343.5 mVppd, where the transistor analog path gave 300 mVppd over 127 bits (lane.py --front, the VGA note), so the model reads about 14 % high there, which fits the compression that it leaves out. Three results matter for the design:
+
+- The noise at the slicer is large at weight 44. The input-referred density of the front end is 8.8 pA/sqrt(Hz) at 1 GHz and 19.5 pA/sqrt(Hz) at 8 GHz (from the ac run's .noise), and the CTLE lifts it with the signal's high frequencies, so the error rate at the lane's codes is about 1e-7. At the lower weights that the loops settle on in the model the estimate is below 1e-14.
+- The equaliser's output offset at the top gain code spreads with a sigma of 24.6 mV, and the trim loop holds only the s2d output, so the data slicers' own trims must absorb it. Their range is 15 steps of 1.87 mV, 28 mV, which two of the four seeds exceed, leaving 10.1 mV and 6.8 mV.
+- After the enables rise, the s2d offset takes 152 ns to come within 2 mV, much longer than the 60 ns that the wake budget allows the TIA and s2d. The leak itself is negligible, so the slow part comes from the blocks starting up with the light on. We have not yet found which node sets it; the sink DAC's gate filter (50 kOhm with 0.4 pF) is the first candidate.
+
+Several parameters can be set beside the block benches' own figures at tt_25c (their notes):
+
+| Quantity | Model's run | Block bench |
+|---|---|---|
+| TIA and s2d DC gain | 2223 Ohm | 2233 Ohm (frontend_op) |
+| Trim loop corner | 245 kHz | 0.25 MHz (frontend_op) |
+| Balance code | 74.78 | 74 (s2d_offset's bisection) |
+| VGA top-code gain | 2.22 dB | 2.24 dB (vga_ac) |
+| CTLE at code 63, 8 GHz over DC | 17.96 dB | 17.67 dB (eq_ac) |
+| Level slicer threshold | 150.0 mV | 147.2 to 152.0 mV over the corners (level_slicer) |
+| Slicer trim step | 1.87 mV | 1.6 to 2.0 mV over the corners (slicer_offset) |
+
+## Word-level behaviour
+
+`python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
+
+| Setting | Low bias | High bias |
+|---|---|---|
+| Ones density at offset codes 30, 50, 58 | 0.716, 0.523, 0.506 | 0.591, 0.509, 0.505 |
+| Ones density from code 66 to 98 | 0.504 (PRBS7's own) | 0.504 |
+| Ones density at offset codes 106, 118, 126 | 0.498, 0.447, 0.367 | 0.502, 0.476, 0.444 |
+| Level bits set at gain 16, 24, 31 | 0.005, 0.351, 0.498 | 0.232, 0.442, 0.502 |
+| Up share at weight 0, 8, 12, 16, 24 | 1, 1, 0.61, 0.30, 0 | 1, 0.09, 0, 0, 0 |
+| Errors at 74, 31, 44 | 0 in 2048 bits | 0 in 2048 bits |
+
+The density leaves one half at about code 58 below and 104 above, so the midpoint is near 81 where the balance code is 74.8. The shift of about 6 codes (12 uA) comes from the equaliser offsets of seeds 0 and 1 (33 and 35 mV at the slicers' inputs), which the untrimmed slicers see. An offset search made before the slicer trims are trained would therefore land beyond the trim loop's 5 uA in this model.
+
+## Circuit fault
+
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, a lower code boosts more, and the loops settle on gain 13 and weight 0 through the high-bias photodiode. The eye there is -52.9 mVppd, closed, against 173.5 mVppd at gain 31 and weight 4 without the patch.
 
 ## What the model leaves out
 
@@ -102,4 +160,4 @@ FIGURES_TABLE
 - Jitter enters the error-rate estimate only, and the lane model's noise is white from bit to bit.
 - The trim loop is first order and clamped at +-5 uA, where the trim pair spans about +-12 uA.
 - The wake leak is the worst case after 100 us, whatever the idle's length.
-- The slope sweep has three edge rates a rate and two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps of rise apart.
+- The slope sweep has three edge rates at 16 Gb/s and two at 8 Gb/s, with two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps (35 ps at 8 Gb/s) of rise apart.
