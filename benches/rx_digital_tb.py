@@ -66,7 +66,8 @@ class Bench:
         module = importlib.import_module(os.environ.get("RX_MODEL_MODULE", "rx.model"))
         self.model = module.LaneModel.load(os.environ["RX_MODEL_PARAMS"], bias=self.settings["bias"],
                                            swing_uapp=self.settings["swing_uapp"], rate=self.settings["rate"],
-                                           pattern=self.settings["pattern"], seed=self.settings["seed"])
+                                           pattern=self.settings["pattern"], seed=self.settings["seed"],
+                                           mismatch=self.settings.get("mismatch", True))
 
     def fail(self, text):
         self.dut._log.error(text)
@@ -155,9 +156,9 @@ class Bench:
         return None
 
     def offset_residual(self, name, limit=None):
-        # only where the model states the offset that the coarse code leaves
         residual = getattr(self.model, "offset_residual_ua", None)
         if not callable(residual):
+            self.fail("the model states no offset residual, so the offset search cannot be checked")
             return
         value = float(residual())
         self.residuals[name] = round(value, 3)
@@ -244,7 +245,8 @@ class Bench:
             self.fail(f"{wrong} RTL words differ from the model's stream at a lag of {lag} bits")
 
     def check_level_balance(self, first):
-        """The gain loop settles where a settled 1 is above the target half the time."""
+        """The gain loop settles where a settled 1 is above the target half the time, or rests at the end
+        of its range on the side that the level asks for."""
         above = counted = 0
         previous = [0, 0]
         for data, level in self.levels[first:]:
@@ -255,7 +257,9 @@ class Bench:
                     above += (level >> k) & 1
             previous = bits[-2:]
         share = above / counted if counted else 0.0
-        if not 0.1 <= share <= 0.9:
+        gain = self.last["gain"]
+        at_end = (gain == 31 and share < 0.1) or (gain == 0 and share > 0.9)
+        if not counted or not (0.1 <= share <= 0.9 or at_end):
             self.fail(f"a settled 1 is above the level target in {share:.2f} of {counted} cases after training")
         ups = self.ups[first:]
         weight = self.last["weight"]

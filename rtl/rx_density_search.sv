@@ -15,6 +15,7 @@ module rx_density_search #(
   input  logic                      word_valid,
   input  logic [$clog2(BITS+1)-1:0] ones,
   output logic [WIDTH-1:0]          code,
+  output logic [WIDTH-1:0]          span,
   output logic                      busy,
   output logic                      done
 );
@@ -61,6 +62,7 @@ module rx_density_search #(
       result     <= '0;
       lower_edge <= '0;
       code       <= '0;
+      span       <= '0;
       busy       <= 1'b0;
       done       <= 1'b0;
     end else if (start) begin
@@ -94,6 +96,8 @@ module rx_density_search #(
           code       <= WIDTH'(1) << (WIDTH - 1);
         end else begin
           result <= kept;
+          // codes over which the density stays near one half: the eye's opening in codes
+          span   <= (kept > lower_edge) ? kept - lower_edge : '0;
           code   <= (midpoint > (WIDTH+2)'((1 << WIDTH) - 1)) ? {WIDTH{1'b1}} : midpoint[WIDTH-1:0];
           busy   <= 1'b0;
           done   <= 1'b1;

@@ -57,6 +57,7 @@ module rx_digital (
   logic        offset_first_done;
   logic        offset_hold;
   logic        offset_done;
+  logic        eye_narrow;
   logic        trim_start;
   logic        trim_done;
   logic        gain_load;
@@ -115,7 +116,7 @@ module rx_digital (
 
   rx_offset_search offset_search (
     .clk(clk_500m), .rst_n(rst_500m_n), .start(offset_start), .refine(offset_refine), .word, .word_valid,
-    .offset_code, .hold(offset_hold), .first_done(offset_first_done), .done(offset_done)
+    .offset_code, .hold(offset_hold), .first_done(offset_first_done), .done(offset_done), .narrow(eye_narrow)
   );
 
   rx_trim_train trim_train (
@@ -138,7 +139,7 @@ module rx_digital (
   rx_sequencer sequencer (
     .clk(clk_500m), .rst_n(rst_500m_n), .awake, .retrain,
     .offset_start, .offset_refine, .offset_hold, .offset_first_done, .offset_done, .trim_start, .trim_done,
-    .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top,
+    .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top, .eye_narrow,
     .weight_load, .weight_value, .slope_start, .weight, .slope_done,
     .check_restart, .check_locked(locked), .clean_words,
     .phase, .round, .hold(train_hold), .ready, .weak_input_timeout, .train_timeout, .train_words

@@ -2,8 +2,10 @@
 // The search settles on the middle of the codes where the density stays at one half, at the top gain
 // code. The slicers' own offsets, referred back through the chain, still bias it, so the sequencer
 // repeats it (refine) once the slicer trims are in place. Hold is then released and the trim loop
-// gets TRIM_SETTLE words before training goes on.
+// gets TRIM_SETTLE words before training goes on. The refining search also tells whether the eye spans
+// fewer than NARROW codes at the top gain code, which marks an input too weak for the gain loop.
 module rx_offset_search #(
+  parameter int NARROW      = 10,
   parameter int WORDS       = 12,
   parameter int SETTLE      = 8,
   parameter int TRIM_SETTLE = 128
@@ -17,7 +19,8 @@ module rx_offset_search #(
   output logic [6:0]  offset_code,
   output logic        hold,
   output logic        first_done,
-  output logic        done
+  output logic        done,
+  output logic        narrow
 );
 
   localparam int COUNT_WIDTH = $clog2(TRIM_SETTLE + 1);
@@ -27,6 +30,7 @@ module rx_offset_search #(
   state_t                 state;
   logic [5:0]             ones;
   logic [6:0]             search_code;
+  logic [6:0]             search_span;
   logic                   search_busy;
   logic                   search_done;
   logic [COUNT_WIDTH-1:0] settle_words;
@@ -39,7 +43,7 @@ module rx_offset_search #(
 
   rx_density_search #(.WIDTH(7), .BITS(32), .WORDS(WORDS), .SETTLE(SETTLE)) search (
     .clk, .rst_n, .start(start || refine), .word_valid, .ones,
-    .code(search_code), .busy(search_busy), .done(search_done)
+    .code(search_code), .span(search_span), .busy(search_busy), .done(search_done)
   );
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,6 +53,7 @@ module rx_offset_search #(
       hold         <= 1'b1;
       first_done   <= 1'b0;
       done         <= 1'b0;
+      narrow       <= 1'b0;
       settle_words <= '0;
     end else if (start || refine) begin
       if (start)
@@ -72,6 +77,7 @@ module rx_offset_search #(
           if (search_done && !search_busy) begin
             state        <= TRIM_WAIT;
             hold         <= 1'b0;
+            narrow       <= search_span < 7'(NARROW);
             settle_words <= '0;
           end
         end

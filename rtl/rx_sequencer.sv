@@ -36,6 +36,7 @@ module rx_sequencer #(
   input  logic [4:0]  gain,
   input  logic        gain_done,
   input  logic        gain_pushed_top,
+  input  logic        eye_narrow,
 
   output logic        weight_load,
   output logic [5:0]  weight_value,
@@ -218,7 +219,8 @@ module rx_sequencer #(
           SLOPE: if (slope_done && !slope_start) begin
             phase_words <= '0;
             if ((!gain_moved && !moved(pass_weight, weight)) || round == 2'(ROUNDS)) begin
-              if (last_pushed_top) begin
+              // out of VGA range on an eye that spanned fewer than NARROW offset codes at the top gain
+              if (last_pushed_top && eye_narrow) begin
                 state              <= WEAK;
                 weak_input_timeout <= 1'b1;
                 counting           <= 1'b0;

@@ -37,12 +37,12 @@ module rx_trim_train #(
 
   rx_density_search #(.WIDTH(5), .BITS(16), .WORDS(WORDS), .SETTLE(SETTLE)) search_even (
     .clk, .rst_n, .start, .word_valid, .ones(ones_even),
-    .code(code_even), .busy(busy_even), .done(done_even)
+    .code(code_even), .span(), .busy(busy_even), .done(done_even)
   );
 
   rx_density_search #(.WIDTH(5), .BITS(16), .WORDS(WORDS), .SETTLE(SETTLE)) search_odd (
     .clk, .rst_n, .start, .word_valid, .ones(ones_odd),
-    .code(code_odd), .busy(busy_odd), .done(done_odd)
+    .code(code_odd), .span(), .busy(busy_odd), .done(done_odd)
   );
 
   // offset binary 0..31 (-16..+15, -16 taken as -15) to sign and magnitude

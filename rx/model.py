@@ -483,7 +483,7 @@ def trim_value(code):
 class LaneModel:
     """The slice at the word level: sent pattern, analog path, trim loop, wake, slicers, level slicer and slope detector."""
 
-    def __init__(self, params, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
+    def __init__(self, params, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1, mismatch=True):
         if rate not in UNIT:
             raise ModelError(f"rate must be 16g or 8g, not {rate!r}")
         if bias not in channel.BIASES:
@@ -516,11 +516,21 @@ class LaneModel:
             slope_fit = np.polyfit(wake_time[tail], np.log(np.abs(self.wake_term[tail])), 1)[0]
             self.wake_tau = -1 / slope_fit if slope_fit < 0 else 0.0
         self.leaked_trim = params["trim_per_volt"] * (params["trim_start_v"] - params["trim_v"])
-        self.thresholds = np.asarray(params["slicer_trips"], dtype=float)[:2] - params["equaliser_offsets"][:2]
+        # without mismatch the slicers trip at zero, as the lane's transistor deck has them
+        self.thresholds = np.zeros(2)
+        if mismatch:
+            self.thresholds = np.asarray(params["slicer_trips"], dtype=float)[:2] - params["equaliser_offsets"][:2]
+        self.offset_code = None
 
     @classmethod
-    def load(cls, params_path, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
-        return cls(load(params_path), bias, swing_uapp, rate, pattern, seed)
+    def load(cls, params_path, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1, mismatch=True):
+        return cls(load(params_path), bias, swing_uapp, rate, pattern, seed, mismatch)
+
+    def offset_residual_ua(self):
+        """Average photocurrent less the sink DAC's current at the present offset_code, which the trim loop must carry (uA)."""
+        if self.offset_code is None:
+            raise ModelError("no word has been made yet")
+        return self.params["step"] * (self.params["balance_code"] - self.offset_code) * 1e6
 
     # per-code quantities, computed once
 
@@ -565,7 +575,8 @@ class LaneModel:
 
         gain, weight = int(controls["gain"]), int(controls["weight"])
         path = self.path(gain, weight)
-        error = params["step"] * (params["balance_code"] - int(controls["offset_code"]))
+        self.offset_code = int(controls["offset_code"])
+        error = params["step"] * (params["balance_code"] - self.offset_code)
 
         if on:
             # the past bits and this word's bits with their pre-cursors, newest last

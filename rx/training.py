@@ -18,7 +18,8 @@ class LogicError(RuntimeError):
     pass
 
 
-def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1):
+def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g", pattern="prbs7", seed=1,
+             mismatch=True):
     """One cocotb case on Icarus in its own build folder under folder; returns the harness's result."""
     from cocotb_tools.runner import get_runner
 
@@ -34,7 +35,7 @@ def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g"
         result_path.unlink()
 
     settings = {"case": case, "bias": bias, "swing_uapp": float(swing_uapp), "rate": rate, "pattern": pattern,
-                "seed": int(seed), "folder": str(folder)}
+                "seed": int(seed), "mismatch": bool(mismatch), "folder": str(folder)}
     runner = get_runner("icarus")
     runner.build(sources=[*RTL, BENCHES / "rx_digital_bench.sv"], hdl_toplevel="rx_digital_bench",
                  parameters={"HALF_PS": HALF_PERIOD_PS[rate]}, build_dir=build, timescale=("1ps", "1ps"),
