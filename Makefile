@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists channel lane model test unit signoff clean
+.PHONY: all netlists channel lane model wake half logic test unit signoff clean
 
 all: netlists
 
@@ -28,6 +28,21 @@ channel:
 lane: netlists
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
+# The statistical eye on block runs at CORNER and the training RTL closed around it
+model: netlists
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Wake from idle on the model, with the front end's settling from the worst leaked trim at ff_105c
+wake: netlists
+	$(PYTHON) benches/model.py --corner ff_105c --wake
+
+# 8 Gb/s in the model
+half: netlists
+	$(PYTHON) benches/model.py --corner $(CORNER) --rate 8g
+
+logic: netlists
+	$(PYTHON) benches/logic.py
+
 unit: netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -41,7 +56,3 @@ test: unit
 
 clean:
 	rm -rf build
-
-# Statistical model at one corner, from block runs in build/model/$(CORNER)
-model: netlists
-	$(PYTHON) -m rx.model $(CORNER)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Transistor lane: PRBS7 at 16 Gb/s through the low-bias photodiode to the 2 GHz data word."""
+"""Transistor lane: block runs, the model and the training RTL on it, then PRBS7 at 16 Gb/s through the
+low-bias photodiode to the 2 GHz data word with the codes that the training found."""
 
 import argparse
 import math
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rx import eye, prbs, slope, spice, wave as waves  # noqa: E402
+from rx import eye, model, prbs, slope, spice, training, wave as waves  # noqa: E402
 
 UNIT = 62.5e-12
 CLOCK = 2 * UNIT
@@ -48,8 +49,8 @@ LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix",
 LEVELS = ["spice/ctle.spice", "spice/demux28.spice", "spice/rx_afe.spice"]
 DRIVER = "INVx1_ASAP7_75t_R"
 
-# Fixed codes until the training logic sets them: offset from the s2d_offset search, gain and weight
-# from the eye of the analog path alone (--front)
+# Codes of the analog path's eye alone (--front), from the s2d_offset search and the eye of the path;
+# the lane itself runs the codes that the training RTL finds on the corner's model
 CODES = {
     "tt_25c": {"offset": 74, "gain": 31, "weight": 44},
     "ss_105c": {"offset": 89, "gain": 31, "weight": 56},
@@ -535,10 +536,23 @@ def causal_lags(first_edge, bit_zero):
     return range(newest - 126, newest + 1)
 
 
+def trained_codes(corner, folder, signoff):
+    """Block runs at the corner, the model, and the training RTL on it through the low-bias photodiode."""
+    params = model.characterise(corner, Path(folder) / "blocks", signoff)
+    # the lane's transistor deck has no mismatch, so neither has the model that trains it
+    result = training.run_case("cold", params, Path(folder) / "training", bias="low", mismatch=False)
+    if not result["ready"] or result["failures"]:
+        raise LaneError(f"training on the model did not end ready: {'; '.join(result['failures']) or 'not ready'}")
+    found = result["codes"]
+    codes = {"offset": found["offset_code"], "gain": found["gain"], "weight": found["weight"],
+             "trim_even": found["trim_even"], "trim_odd": found["trim_odd"], "sref": found["sref"]}
+    return params, codes, result["cold_training_us"]
+
+
 def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
-    codes = CODES[corner]
-    setup = Setup(corner, folder, signoff, wire_scale)
     started = clock.process_time()
+    setup = Setup(corner, folder, signoff, wire_scale)
+    params, codes, training_us = trained_codes(corner, folder, signoff)
     trim, integrator = settle(setup, codes, detector=True)
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
@@ -557,6 +571,8 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     first = SETTLE + PREAMBLE * UNIT + delay
     diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])
+    modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
+                                    bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
@@ -574,12 +590,20 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "bits": compared,
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
+        "model_eye_height_mv": modelled,
+        "model_error_pct": 100 * abs(modelled - height * 1e3) / (height * 1e3),
         "energy_pj_per_bit": active / 16e9 * 1e12,
         "idle_power_pct": 100 * idle / active,
         "s2d_offset_mv": s2d[period].mean() * 1e3,
         "active_power_mw": active * 1e3,
         "idle_pad_v": wave["v(pad)"][quiet].max(),
         "word_lag_bits": lag,
+        "offset_code": codes["offset"],
+        "gain_code": codes["gain"],
+        "weight_code": codes["weight"],
+        "trim_even_code": codes["trim_even"],
+        "trim_odd_code": codes["trim_odd"],
+        "training_us": training_us,
         "trim_start_v": trim,
         "clock_delay_ps": search["clock_delay"] * 1e12,
         "clock_delay_early_ps": search["early_ps"],
@@ -637,7 +661,7 @@ def main(argv=None):
         parser.error("--bits must be a multiple of 8")
     try:
         figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits)
-    except (spice.SimulationError, LaneError, OSError, ValueError) as error:
+    except (spice.SimulationError, LaneError, training.LogicError, model.ModelError, OSError, ValueError) as error:
         print(f"lane failed at {corner}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

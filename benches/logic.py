@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the cocotb cases closed around the lane model and the Icarus reset test."""
+"""Logic bench: the cocotb cases closed around the typical corner's model, and the Icarus reset test."""
 
 import argparse
 import json
@@ -12,7 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rx import training  # noqa: E402
+from rx import model, training  # noqa: E402
+
+# The logic bench has no corner of its own, so it characterises the typical corner's blocks itself.
+CORNER = "tt_25c"
 
 RUNS = {
     "cold_low": dict(case="cold", bias="low"),
@@ -34,22 +37,23 @@ def run(name, params, folder, rate, seed):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default=os.environ.get("RX_MODEL_PARAMS"), help="model parameter file")
+    parser.add_argument("--params", help="a model parameter file; without it the bench makes its own at tt_25c")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--rate", default="16g", choices=sorted(training.HALF_PERIOD_PS))
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--jobs", type=int, default=len(RUNS))
     args = parser.parse_args()
-    if not args.params or not Path(args.params).is_file():
-        print(f"logic failed: no model parameter file ({args.params})", file=sys.stderr)
+    if args.params and not Path(args.params).is_file():
+        print(f"logic failed: no model parameter file {args.params}", file=sys.stderr)
         return 1
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
+        params = args.params or model.characterise(CORNER, folder / "blocks", False)
         unknown = training.reset_test(folder / "reset")
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(run, name, args.params, folder, args.rate, args.seed) for name in RUNS]
+            futures = [pool.submit(run, name, params, folder, args.rate, args.seed) for name in RUNS]
             results = dict(future.result() for future in futures)
     except Exception as error:  # a case that cannot run is a failed bench, not a figure
         print(f"logic failed: {type(error).__name__}: {error}", file=sys.stderr)

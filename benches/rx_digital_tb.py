@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 CONTROLS = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref",
             "en_bias", "en_fe", "en_eq", "en_clk", "hold"]
-CODES = ["offset_code", "gain", "weight", "trim_even", "trim_odd"]
+CODES = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref"]
 PHASES = {0: "power", 1: "offset", 2: "trim", 3: "gain", 4: "slope", 5: "check", 6: "ready", 7: "weak",
           8: "timeout", 9: "sleep", 10: "recheck", 11: "refine"}
 TAPS = {"prbs7": (7, 6), "prbs31": (31, 28)}

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the statistical eye, and the RTL training on that corner's model."""
+
+import argparse
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rx import model, spice, training  # noqa: E402
+
+
+def children_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def measured_time(result, name):
+    if result.get(name) is None:
+        raise model.ModelError(f"the {result['case']} case gave no {name}: {'; '.join(result['failures'])}")
+    return result[name]
+
+
+def slowest(*results):
+    return max(measured_time(result, "cold_training_us") for result in results)
+
+
+def wake(corner, folder, signoff, rate):
+    """Training, then idle and wake on the model, with the front end's own settling after wake."""
+    started = clock.process_time()
+    params = model.characterise(corner, folder / "blocks", signoff)
+    result = training.run_case("idle", params, folder / "idle", bias="low", rate=rate)
+    return result["failures"], {"wake_ns": measured_time(result, "wake_ns"), "training_failures": len(result["failures"]),
+                                "cpu_seconds": clock.process_time() - started + children_cpu()}
+
+
+def run(corner, folder, signoff, rate):
+    started = clock.process_time()
+    params = model.characterise(corner, folder / "blocks", signoff)
+
+    # training through both photodiode biases, the weak input and the idle case
+    cases = {
+        "cold_low": training.run_case("cold", params, folder / "cold_low", bias="low", rate=rate),
+        "cold_high": training.run_case("cold", params, folder / "cold_high", bias="high", rate=rate),
+        "weak": training.run_case("weak", params, folder / "weak", bias="low", swing_uapp=15.0, rate=rate),
+        "idle": training.run_case("idle", params, folder / "idle", bias="low", rate=rate),
+    }
+    failures = [f"{name}: {text}" for name in ("cold_low", "cold_high", "idle") for text in cases[name]["failures"]]
+
+    # eyes and error rate at the codes that training found, with the noise of the whole path at those codes
+    figures = {}
+    worst = None
+    for bias in ("low", "high"):
+        found = cases[f"cold_{bias}"]["codes"]
+        if not found:
+            raise model.ModelError(f"training through the {bias}-bias photodiode left no codes")
+        codes = (found["offset_code"], found["gain"], found["weight"])
+        for name, value in found.items():
+            figures[f"{name}_{bias}_bias"] = value
+        figures[f"eye_height_{bias}_bias_mv"] = model.eye_height(model.load(params), codes, bias, rate=rate)
+        measured = model.noise_at(params, codes, folder / f"noise_{bias}", signoff)
+        estimate = model.log10_ber(measured, codes, bias, rate=rate)
+        figures[f"log10_ber_{bias}_bias"] = estimate["log10_ber"]
+        figures[f"noise_{bias}_bias_mv_rms"] = estimate["noise_rms_mv"]
+        figures[f"residual_offset_{bias}_bias_mv"] = estimate["offset_mv"]
+        figures["jitter_ui_rms"] = estimate["jitter_ui"]
+        if worst is None or estimate["log10_ber"] > worst:
+            worst = estimate["log10_ber"]
+
+    return failures, {
+        "cold_training_us": slowest(cases["cold_low"], cases["cold_high"]),
+        "cold_training_low_bias_us": slowest(cases["cold_low"]),
+        "cold_training_high_bias_us": slowest(cases["cold_high"]),
+        "wake_ns": measured_time(cases["idle"], "wake_ns"),
+        "log10_ber": worst,
+        **figures,
+        "weak_input_timeout": int(cases["weak"]["weak_input_timeout"]),
+        "weak_gain": cases["weak"]["codes"]["gain"],
+        "training_failures": len(failures),
+        "cpu_seconds": clock.process_time() - started + children_cpu(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
+    parser.add_argument("--rate", choices=["16g", "8g"], default="16g")
+    parser.add_argument("--wake", action="store_true", help="only the idle and wake case")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"] if args.signoff else args.corner
+    folder = Path(os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "model" / f"{corner}_{args.rate}{'_wake' if args.wake else ''}"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        failures, figures = (wake if args.wake else run)(corner, folder, args.signoff, args.rate)
+    except (spice.SimulationError, training.LogicError, model.ModelError, OSError, ValueError, KeyError) as error:
+        print(f"model bench failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    for text in failures:
+        print(f"check failed: {text}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
