@@ -546,6 +546,8 @@ def trained_codes(corner, folder, signoff):
     found = result["codes"]
     codes = {"offset": found["offset_code"], "gain": found["gain"], "weight": found["weight"],
              "trim_even": found["trim_even"], "trim_odd": found["trim_odd"], "sref": found["sref"]}
+    # the trained codes' gain for the lane's modulation, for the model's eye
+    model.large_signal(params, codes["gain"], codes["weight"], "low", Path(folder) / "blocks", signoff)
     return params, codes, result["cold_training_us"]
 
 
@@ -591,6 +593,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "model_eye_height_mv": modelled,
+        "model_large_signal_gain": model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])],
         "model_error_pct": 100 * abs(modelled - height * 1e3) / (height * 1e3),
         "energy_pj_per_bit": active / 16e9 * 1e12,
         "idle_power_pct": 100 * idle / active,

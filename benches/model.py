@@ -19,13 +19,15 @@ def children_cpu():
 
 
 def measured_time(result, name):
+    """A case's time, or None where the case never got there; its row then has no figure and fails."""
     if result.get(name) is None:
-        raise model.ModelError(f"the {result['case']} case gave no {name}: {'; '.join(result['failures'])}")
-    return result[name]
+        print(f"the {result['case']} case gave no {name}: {'; '.join(result['failures'])}", file=sys.stderr)
+    return result.get(name)
 
 
 def slowest(*results):
-    return max(measured_time(result, "cold_training_us") for result in results)
+    times = [measured_time(result, "cold_training_us") for result in results]
+    return None if None in times else max(times)
 
 
 def wake(corner, folder, signoff, rate):
@@ -60,7 +62,11 @@ def run(corner, folder, signoff, rate):
         codes = (found["offset_code"], found["gain"], found["weight"])
         for name, value in found.items():
             figures[f"{name}_{bias}_bias"] = value
-        figures[f"eye_height_{bias}_bias_mv"] = model.eye_height(model.load(params), codes, bias, rate=rate)
+        # the trained codes' own AC run and their gain for the modulation, then the chain's noise there
+        model.add_codes(params, found["gain"], found["weight"], folder / f"codes_{bias}", signoff)
+        measured = model.large_signal(params, found["gain"], found["weight"], bias, folder / f"codes_{bias}", signoff)
+        figures[f"large_signal_gain_{bias}_bias"] = measured[model.large_signal_key(bias, found["gain"], found["weight"])]
+        figures[f"eye_height_{bias}_bias_mv"] = model.eye_height(measured, codes, bias, rate=rate)
         measured = model.noise_at(params, codes, folder / f"noise_{bias}", signoff)
         estimate = model.log10_ber(measured, codes, bias, rate=rate)
         figures[f"log10_ber_{bias}_bias"] = estimate["log10_ber"]
@@ -103,7 +109,8 @@ def main(argv=None):
     for text in failures:
         print(f"check failed: {text}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -5,7 +5,7 @@
 // gets TRIM_SETTLE words before training goes on. The refining search also tells whether the eye spans
 // fewer than NARROW codes at the top gain code, which marks an input too weak for the gain loop.
 module rx_offset_search #(
-  parameter int NARROW      = 10,
+  parameter int NARROW      = 16,
   parameter int WORDS       = 12,
   parameter int SETTLE      = 8,
   parameter int TRIM_SETTLE = 128

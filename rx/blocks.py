@@ -1,5 +1,6 @@
 """Block runs that give the statistical model its parameters, each in a run folder of its own."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -173,6 +174,54 @@ def transfer_run(runs, index, code, gain, weight, noise=False):
         result["s2d_noise"] = data[:, 1]
         result["pad_noise"] = data[:, 2]
     return result
+
+
+def transfer_curve_run(runs, code, gain, weight, reach=80e-6, points=41):
+    """Large-signal transfer of the VGA and CTLE at their codes: a DC sweep of the current at the pad about the
+    average (hold=1, trim at its reference), s2d output against CTLE output."""
+    name = f"curve_g{gain}_w{weight}"
+    path = runs.folder / name / f"{name}_dc.txt"
+    control = [".control", f"dc ipad {-reach:.4e} {reach:.4e} {2 * reach / (points - 1):.4e}", "set wr_singlescale",
+               f"wrdata {path} v(xfront.s2d_outp)-v(xfront.s2d_outn) v(ctle_outp)-v(ctle_outn)", ".endc"]
+    body = "\n".join(front(code, gain, weight, hold=True) + [
+        "ipad 0 pad dc 0", "etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control])
+    runs.run(name, body)
+    data = runs.table(name, f"{name}_dc.txt")
+    return data[:, 1], data[:, 2]
+
+
+def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequency=2e9):
+    """Gain from the light to the CTLE output for a sine of the lane's modulation, over the small-signal gain.
+
+    rx_front on the photodiode of the given bias (hold=1, trim at its reference, the lane's comparators as the
+    CTLE's load, clocks parked) first takes an AC run and then a transient with the sine on the average light.
+    The CTLE's boost stages swing more inside than at its output, so the ratio falls below 1 where the output's
+    DC sweep is still linear.
+    """
+    name = f"large_signal_{bias}_g{gain}_w{weight}"
+    folder = runs.folder / name
+    ac_path, tran_path = folder / f"{name}_ac.txt", folder / f"{name}_tran.txt"
+    light = f"dc 150u ac 1 sin(150u {swing / 2:.4e} {frequency:.4e} 0.1n)"
+    lines = [line.replace("photodiode_low", f"photodiode_{bias}") for line in front(code, gain, weight, True, light)]
+    period = 1 / frequency
+    # one period is fitted, from 0.45 ns, where the front end has settled from the sine's start
+    start = 0.45e-9
+    stop = start + period
+    control = [".options klu", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
+               f"wrdata {ac_path} real(v(ctle_outp)-v(ctle_outn)) imag(v(ctle_outp)-v(ctle_outn))",
+               f"tran 1p {stop:.4e} 0 2p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]
+    runs.run(name, "\n".join(lines + ["etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control]))
+    small = runs.table(name, ac_path.name)[0]
+    small_gain = abs(complex(small[1], small[2]))
+    table = runs.table(name, tran_path.name)
+    time = table[:, 0]
+    late = time >= start
+    if late.sum() < 20:
+        raise BlockError(f"{name}: the transient holds too few points after {start * 1e9:.2f} ns")
+    basis = np.vstack([np.sin(2 * np.pi * frequency * time[late]), np.cos(2 * np.pi * frequency * time[late]),
+                       np.ones(late.sum())]).T
+    fit = np.linalg.lstsq(basis, table[late, 1], rcond=None)[0]
+    return math.hypot(fit[0], fit[1]) / (small_gain * swing / 2)
 
 
 def trim_loop_run(runs, code):

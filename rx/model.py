@@ -164,6 +164,53 @@ def noise_at(params_path, codes, folder=None, signoff=False):
     return params
 
 
+def add_codes(params_path, gain, weight, folder=None, signoff=False):
+    """One more AC run at exactly (gain, weight), written into the parameter file, so that the trained codes'
+    responses are measured rather than taken between the characterised pairs."""
+    params_path = Path(params_path)
+    params = load(params_path)
+    runs = blocks.Runs(params["corner"], folder or params_path.parent, signoff)
+    before = os.times()
+    run = blocks.transfer_run(runs, 90, int(params["search_code"]), int(gain), int(weight))
+    after = os.times()
+    if run["frequency"].size != params["frequency"].size or not np.allclose(run["frequency"], params["frequency"]):
+        raise ModelError("the added AC run has another frequency grid")
+    for codes_key, table_key, code, response in (("gain_codes", "vga", int(gain), run["vga"] / run["s2d"]),
+                                                 ("weight_codes", "ctle", int(weight), run["ctle"] / run["vga"])):
+        codes, table = list(params[codes_key]), list(params[table_key])
+        if code in codes:
+            table[codes.index(code)] = response
+        else:
+            position = int(np.searchsorted(codes, code))
+            codes.insert(position, code)
+            table.insert(position, response)
+        params[codes_key], params[table_key] = np.array(codes), np.array(table)
+    spent = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    params["noise_cpu_seconds"] = params.get("noise_cpu_seconds", 0.0) + spent
+    save(params, params_path)
+    return params
+
+
+def large_signal(params_path, gain, weight, bias, folder=None, signoff=False):
+    """The equaliser's gain for the lane's modulation over its small-signal gain at (gain, weight), measured
+    on the photodiode of that bias and written into the parameter file; pulse_response applies it."""
+    params_path = Path(params_path)
+    params = load(params_path)
+    runs = blocks.Runs(params["corner"], folder or params_path.parent, signoff)
+    before = os.times()
+    factor = blocks.large_signal_run(runs, int(params["search_code"]), int(gain), int(weight), bias, SWING)
+    after = os.times()
+    params[large_signal_key(bias, gain, weight)] = factor
+    spent = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    params["noise_cpu_seconds"] = params.get("noise_cpu_seconds", 0.0) + spent
+    save(params, params_path)
+    return params
+
+
+def large_signal_key(bias, gain, weight):
+    return f"large_signal_{bias}_{int(gain)}_{int(weight)}"
+
+
 # frequency responses
 
 def interpolate(frequency, response, grid):
@@ -249,7 +296,9 @@ def pulse_response(params, gain, weight, bias, rate="16g"):
     # the light pulse starts a few bits in, so the pre-cursors do not wrap to the end of the period
     spectrum = cascade(params, gain, weight, bias, frequency) * channel.pulse_spectrum(
         frequency, (PRE + 2) * unit, unit, OPTICAL_RISE)
-    return step, np.fft.irfft(spectrum, count) / step
+    # the large-signal gain of these codes where it has been measured, else the small-signal cascade alone
+    factor = float(params.get(large_signal_key(bias, gain, weight), 1.0))
+    return step, factor * np.fft.irfft(spectrum, count) / step
 
 
 def cursors(response, phase):

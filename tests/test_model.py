@@ -194,3 +194,15 @@ def test_up_share_follows_the_sweep_and_sref(params):
     assert model.up_share(params, "16g", 40e-12) == 1.0
     # a larger sref code asks for slower edges before it says up
     assert model.up_share(params, "16g", 28e-12, sref=24) == 0.0
+
+
+def test_large_signal_gain_scales_the_pulse_response_of_its_codes_only(params):
+    measured = dict(params)
+    measured[model.large_signal_key("low", 31, 12)] = 0.8
+    _, plain = model.pulse_response(params, 31, 12, "low")
+    _, scaled = model.pulse_response(measured, 31, 12, "low")
+    _, other = model.pulse_response(measured, 31, 13, "low")
+    _, reference = model.pulse_response(params, 31, 13, "low")
+    assert np.allclose(scaled, 0.8 * plain)
+    assert np.allclose(other, reference)
+    assert np.allclose(model.pulse_response(measured, 31, 12, "high")[1], model.pulse_response(params, 31, 12, "high")[1])

@@ -35,7 +35,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | word | out | 32 | received word, word[0] the earliest bit |
 | word_valid | out | 1 | word holds slicer data |
 | ready | out | 1 | trained (or awake again) and 16 error-free words seen |
-| weak_input_timeout | out | 1 | the last gain pass wanted more than the top gain code |
+| weak_input_timeout | out | 1 | the last gain pass wanted more than the top gain code on a density span under 16 offset codes |
 | train_timeout | out | 1 | a training phase ran out of time, or the check failed |
 | reg_rdata | out | 16 | register read data, one clock after the address |
 | offset_code | out | 7 | sink DAC code, 64 after reset |
@@ -80,7 +80,7 @@ Each slicer's trim is trained on its own ones density, the even bits of the word
 
 The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. The slope loop takes one up decision a word and steps the weight up on a majority of ups over 16 words, and down on a majority of downs. A tie leaves either code where it is. Each block is preceded by 3 skipped words that were made with the previous code.
 
-A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31, training ends in weak_input_timeout. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
+A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer than 16 codes (parameter NARROW of rx_offset_search, the span between the two codes where the density leaves one half), training ends in weak_input_timeout. A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its density span is 61 codes or more in the tt_25c model, against 6 or fewer for 15 uApp (Training and adaptation, Order), so training goes on to the check. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
 
 ### Check and ready
 

@@ -13,7 +13,7 @@ Training runs in this order, each phase with its own time-out counter:
 5. Gain and slope passes, alternating until neither code moves by more than one step (three rounds at most).
 6. A PRBS check of 256 words. Ready is asserted when the last 16 of them, or more, were error-free.
 
-Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag.
+Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer than 16 offset codes at the top gain code. In the tt_25c model at gain 31 and weight 32 that span is 61 codes (low bias) and 70 (high bias) with 100 uApp, and 3 and 6 with 15 uApp, counted over 12 words a code with the slicers matched.
 
 ## Offset search
 
