@@ -541,20 +541,23 @@ def trained_codes(corner, folder, signoff):
     params = model.characterise(corner, Path(folder) / "blocks", signoff)
     # the lane's transistor deck has no mismatch, so neither has the model that trains it
     result = training.run_case("cold", params, Path(folder) / "training", bias="low", mismatch=False)
-    if not result["ready"] or result["failures"]:
+    if not result["ready"]:
         raise LaneError(f"training on the model did not end ready: {'; '.join(result['failures']) or 'not ready'}")
+    # checks of the training that failed although it ended ready are printed, and the logic bench holds them
+    for text in result["failures"]:
+        print(f"training check failed: {text}", file=sys.stderr)
     found = result["codes"]
     codes = {"offset": found["offset_code"], "gain": found["gain"], "weight": found["weight"],
              "trim_even": found["trim_even"], "trim_odd": found["trim_odd"], "sref": found["sref"]}
     # the trained codes' gain for the lane's modulation, for the model's eye
     model.large_signal(params, codes["gain"], codes["weight"], "low", Path(folder) / "blocks", signoff)
-    return params, codes, result["cold_training_us"]
+    return params, codes, result["cold_training_us"], len(result["failures"])
 
 
 def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     started = clock.process_time()
     setup = Setup(corner, folder, signoff, wire_scale)
-    params, codes, training_us = trained_codes(corner, folder, signoff)
+    params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
     trim, integrator = settle(setup, codes, detector=True)
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
@@ -607,6 +610,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "trim_even_code": codes["trim_even"],
         "trim_odd_code": codes["trim_odd"],
         "training_us": training_us,
+        "training_failures": training_failures,
         "trim_start_v": trim,
         "clock_delay_ps": search["clock_delay"] * 1e12,
         "clock_delay_early_ps": search["early_ps"],

@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - ss_105c: the trained CTLE lifts TIA noise about 2.5 times above a few GHz, so 2 uA rms at the TIA becomes about 5 uA at the slicer, and a 100 mVppd eye gives a Q of about 3.
      - Noise is budgeted at the slicer. The TIA is designed for 1.5 uA rms and the noise-free eye for 170 mVppd; the model integrates the TIA's noise spectrum through the trained VGA and CTLE.
-     - tia_noise at both slow corners; the model's log10_ber (pending: model)
+     - tia_noise at both slow corners; the model bench's log10_ber at both slow corners, with the whole path's .noise at the trained codes
    * - R2
      - serious
      - ss_105c: a weak-inversion gm cell still passes 12 % of its current at twice its threshold, so the slope loop settles near 8 ps at 105 C and 16 ps at -20 C and rails the weight code.
@@ -40,23 +40,23 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R6
      - serious
      - tt and ff, cold start through the low-bias photodiode: with a flat weight the gain loop asks 7 to 8 dB above nominal, clamps and raises the time-out on a good input.
-     - Level decisions only on 1s equal to their two predecessors; weight starts at mid code; gain and slope passes alternate; only the last gain pass raises the time-out (Training and adaptation).
-     - logic bench at both photodiode biases and 15 uApp (pending: logic)
+     - Level decisions only on 1s equal to their two predecessors; weight starts at mid code; gain and slope passes alternate; only the last gain pass raises the time-out (Training and adaptation). The chain still needs the top code for 100 uApp at every corner, so the flag also needs the offset search's density span to be under 16 codes (Design failures, model and logic).
+     - logic bench: cold training through both photodiode biases and the 15 uApp case on the tt_25c model; model bench: the same at every corner (rows cold_training, weak_input_timeout, model_weak_timeout, model_training_checks)
    * - R7
      - serious
      - ss corners, cold start: the offset loop starts 150 uA out of balance and takes about 5 us to settle against a 1 us phase.
      - A 7-bit coarse sink DAC in the s2d carries the average photocurrent; the analog loop only trims +-5 uA (built). The offset phase gets 2 us and its own time-out.
-     - front-end benches; logic offset phase and wake bench (pending: logic, model)
+     - front-end benches; the offset and trim phases of every cold case, whose residual after the refining search the harness holds to 5 uA; wake rows of the model bench
    * - R8
      - serious
      - Every corner: idle dropped the clock buffer, which stops clk_2g and clk_500m, so the slice never wakes.
      - clkbuf keeps a small always-on divider feed (ckdiv); the divider chain runs in idle, and only the slicer drivers and the demux data flip-flops are gated.
-     - lane idle_power_pct at ff_105c; logic idle case (pending: logic)
+     - lane idle_power_pct at ff_105c; the logic bench's idle case, 100 us with only clk_2g and clk_500m running
    * - R9
      - serious
      - ff_105c: 1 nA of leakage on the trim capacitor uses up the offset budget in 22 us of idle; one clean word at a high error rate can declare ready.
      - offset_code is kept digitally, so droop moves only the +-5 uA trim; the trim capacitor sits behind a T-switch with a buffered middle node; the tia_ref filter is isolated too; ready needs 16 clean words.
-     - wake bench from the worst drooped trim at ff_105c (pending: model, make_wake)
+     - the model's wake run of bias, TIA, tia_ref, s2d and VGA started from the trim and filter voltages leaked over 100 us at ff_105c, and the RTL's wake on it (row wake, make wake)
    * - R10
      - serious
      - Every corner: four pairs set the slope window, and at 32 fins the 37.5 mV limit is 2.4 sigma, so one seed in three fails.
@@ -71,17 +71,17 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - High-bias photodiode: the eye is open by about 30 uA before equalisation, so the ones density stays at one half over about 15 codes and the offset search can stop 15 uA from centre, leaving 10 uA that the trim cannot remove.
      - The search takes the midpoint of the two codes at which the density leaves one half, and the remaining offset must lie within the trim range (Training and adaptation, offset search).
-     - logic bench with the high-bias photodiode (pending: offset_search_midpoint)
+     - the cold case through the high-bias photodiode in the logic bench and at every corner's model, with the residual after the refining search held to 5 uA
    * - S2
      - serious
      - A 64-fin slicer pair has 5.5 mV of offset sigma, 16 mV at 3 sigma, which takes the Q of a 170 mVppd eye from 7 to 5.7. Two slicers have independent offsets, which one shared code cannot null.
-     - Each data slicer has its own 5-bit offset trim (built). Its training, the fixed-seed mismatch runs and the offset term in log10_ber are not built.
-     - slicer trim bench (built); training and mismatch (pending: slicer_offset_training)
+     - Each data slicer has its own 5-bit offset trim, trained on its own ones density at gain and weight code 0. The model's slicer and equaliser offsets come from fixed-seed mismatch runs, and log10_ber takes the worst residual after trim.
+     - slicer_offset; the trim phase of every cold case; the model's mismatch runs (4 slicer and 8 equaliser seeds) and log10_ber. The equaliser's offset sigma (24.6 mV at tt_25c) exceeds what the trims reach for some seeds (signoff/pending, ber_estimate)
    * - S3
      - serious
      - sref chosen per corner from a sweep: a part does not know its corner, so with one written value the slope loop settles at the wrong weight at the outer corners.
-     - One sref code per data rate at every corner (12 at 16 Gb/s, 6 at 8 Gb/s), in slope_sweep, slope_sign and the lane; one code served, so no replica reference was built. The model and the logic will take the same table.
-     - slope_sweep at every corner and slope_sign at three, with the one code; the slope loop itself waits for the logic (pending: logic)
+     - One sref code per data rate at every corner (12 at 16 Gb/s, 6 at 8 Gb/s), in slope_sweep, slope_sign and the lane; one code served, so no replica reference was built. The model and the logic take the same table.
+     - slope_sweep at every corner and slope_sign at three, with the one code; the slope loop in the logic and model benches with sref 12, and at 8 Gb/s with 6 (make half)
    * - S4
      - serious
      - Idle with the light on: every tail is off, so 150 uA charges about 250 fF at 0.6 V/ns and the TIA input rises above vdd until a junction conducts.
@@ -91,7 +91,7 @@ The plan was reviewed before design by reviewers who had only the requirements a
      - serious
      - After 10 ms of idle at ff_105c the tia_ref filter capacitor has leaked to a rail, and recovery through the filter takes longer than the 60 ns allowance.
      - tia_ref bypasses its filter resistor while enabled with hold still asserted, so the capacitor recharges in the wake window.
-     - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the wake bench of the whole front end (pending: model, make_wake)
+     - rows ref_wake_from_vss and ref_wake_from_vdd (frontend_wake at ff_105c); the model's wake run and the wake row
 
 Lane review
 -----------

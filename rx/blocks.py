@@ -421,7 +421,7 @@ SLOPE_SWING = 0.3
 SLOPE_UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 SLOPE_WORD = 2e-9
 SLOPE_START = 1e-9
-SLOPE_STEP = "8p"
+SLOPE_STEPS = ("8p", "4p", "2p")
 
 
 def slope_deck(code, cm, times, values, control, start=None):
@@ -476,8 +476,16 @@ def slope_point(runs, rate, code, cm, rise, start):
     stop = SLOPE_START + words * SLOPE_WORD + 0.1e-9
     name = f"slope_{rate}_rise{rise}ps"
     table = runs.folder / name / f"{name}.txt"
-    control = [f"tran 1p {stop:.5e} 0 {SLOPE_STEP}", "set wr_singlescale", f"wrdata {table} v(up)"]
-    runs.run(name, slope_deck(code, cm, times, values, control, start))
+    # ngspice stopped the 55 ps point at ff_m20c with too small a time step (bias cell's iref) at 8 ps; a run
+    # so stopped is made again with half the largest step, down to 2 ps
+    for largest in SLOPE_STEPS:
+        control = [f"tran 1p {stop:.5e} 0 {largest}", "set wr_singlescale", f"wrdata {table} v(up)"]
+        try:
+            runs.run(name, slope_deck(code, cm, times, values, control, start))
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or largest == SLOPE_STEPS[-1]:
+                raise
     data = runs.table(name, f"{name}.txt", 2)
     samples = SLOPE_START + np.arange(words) * SLOPE_WORD + 0.75 * SLOPE_WORD
     levels = np.interp(samples, data[:, 0], data[:, 1])

@@ -1,6 +1,6 @@
 # meiopticeqrx: 16 Gb/s optical receive slice
 
-meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which will train the lane and hand a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser adapts itself by measuring edge slope: a slope detector on the CTLE output asks once a word for more or less boost, and a level slicer tells the gain loop whether the signal is above its target. The detector, the level slicer and their reference ladder are built in transistors and run in the lane; the training logic and the statistical model are not built yet, so the lane still runs fixed codes.
+meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which trains the lane and hands a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser adapts itself by measuring edge slope: a slope detector on the CTLE output asks once a word for more or less boost, and a level slicer tells the gain loop whether the signal is above its target. The detector, the level slicer and their reference ladder are built in transistors and run in the lane. The training logic (SystemVerilog, rx_digital) is closed in cocotb around a statistical eye model whose parameters come from block runs at the same corner, and the transistor lane at each corner runs the codes that the logic found on that corner's model.
 
 ```
             +-----------+   +-----+   +-----+   +-----+   +------+    +---------+   +----------+
@@ -11,6 +11,8 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
                    isink: 7-bit sink DAC and      gain      weight  |    (ck0)          +----------+
                    +-5 uA trim loop (s2d)                           +->  slope detector --> up, once a word
                                                                          (sref3..0)   ^ ck_word
+ data, level, up --> rx_digital: gearbox, PRBS7/31 checker, offset search, slicer trims, gain and slope loops,
+                     sequencer, idle and wake, registers --> word31..0 at 500 MHz; codes and enables back to the slice
                                   ref_ladder: window +-75 mV, level target +150 mV, around the CTLE output common mode
 ```
 
@@ -61,12 +63,13 @@ The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from
 
 ## The lane bench
 
-benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has four steps:
+benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has five steps:
 
-1. An operating point of the analog path with its loads (both data slicers, the level slicer, the reference ladder and the slope detector) and the photocurrent at its average gives the trim capacitor's starting voltage and the middle of the slope detector's two integrator nodes, where both start.
-2. A short run of the analog path with the clock buffer and the same loads (64 bits) records the slicer input.
-3. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
-4. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on.
+1. The block runs of the statistical model at the corner (rx/blocks.py), the model, and the training RTL closed around it in cocotb on Icarus, through the low-bias photodiode and with the slicers matched, as the transistor deck has them. The codes that training ends on are the lane's, and a one-period transient of a 100 uApp sine at those codes gives the model its large-signal gain there.
+2. An operating point of the analog path with its loads (both data slicers, the level slicer, the reference ladder and the slope detector) and the photocurrent at its average gives the trim capacitor's starting voltage and the middle of the slope detector's two integrator nodes, where both start.
+3. A short run of the analog path with the clock buffer and the same loads (64 bits) records the slicer input.
+4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
+5. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
 
 The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints; a run that ngspice stops with too small a time step is run once more with 2 ps, and the lane prints step_retries. A run at tt_25c costs about 710 to 760 CPU s, and .ci/run prints each lane run's CPU time and the CPU time of the whole run.
 
@@ -91,7 +94,14 @@ On a fresh machine, from the project's root:
 | Run the lane at the typical corner | `make lane` |
 | Pass the tests | `make test` |
 
-Both need ngspice, xschem, the ASAP7 kit under `PDK_ROOT`, and a Python with the packages of requirements.txt (.ci/run makes a virtual environment and installs them). `make test` runs the unit tests, then `signoff run signoff/rx.toml`, then prints the open items.
+Both need ngspice, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `PDK_ROOT`, and a Python with the packages of requirements.txt (.ci/run installs the tools it lacks, makes a virtual environment and installs the packages). `make test` runs the unit tests, then `signoff run signoff/rx.toml`, then prints the open items. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make model CORNER=C` | block runs at C, the statistical eye and the training RTL on it (benches/model.py) |
+| `make wake` | training then idle and wake on the ff_105c model, whose front end starts from the worst leaked trim |
+| `make half CORNER=C` | the model bench at 8 Gb/s |
+| `make logic` | the cocotb cases and the Icarus reset test around the tt_25c model (benches/logic.py) |
 
 The project needs `signoff`, the team's sign-off command, which is installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
 
@@ -102,9 +112,10 @@ The project needs `signoff`, the team's sign-off command, which is installed on 
 | cells/ | xschem leaf cells, one block a file, drawn and edited as the sources; the project's nfet and pfet symbols |
 | spice/ | the levels above the leaves: ctle, demux28 and rx_afe |
 | channel/ | the photodiode channel, generated from photodiode.toml by `make channel` |
-| benches/ | ngspice decks and the lane bench |
-| rx/ | Python: corner headers, the channel's network, PRBS, eye and waveform measurements |
+| benches/ | ngspice decks, the lane, model and logic benches, the cocotb harness and the Icarus reset test |
+| rtl/ | the training logic, SystemVerilog, one module a file, top rx_digital |
+| rx/ | Python: corner headers, the channel's network, PRBS, eye and waveform measurements, the block runs and the statistical model, the runs of the logic's benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds inputs written for them |
-| tools/ | the eye plot and the CI's lane CPU report |
+| tools/ | the eye and training-trace plots, the model's word sweep and the CI's lane CPU report |
 | doc/ | block notes, the interfaces, training rules, the design review table and the failure log |

@@ -76,3 +76,9 @@ Each entry gives what failed, the cause and the fix.
 - **Sweep cost.** slope_sweep ran its eight edge rates one after another in one run, with eight words of settling a point, about 420 CPU s a corner. Each point is now its own run, with both integrators started at the mean of their operating points with the input at either level and five words of settling, and four points run side by side: 244 CPU s at tt_25c. The 16 Gb/s set point there moved from 22.7 to 24.3 ps (23.5 ps with eight words of settling), the 8 Gb/s one from 22.5 to 21.6 ps.
 - **Lane aborted at ff_m20c.** With the new cells on the CTLE output and in the demux, the whole lane at ff_m20c aborted at 24.8 ns with "timestep too small" at a ck0 edge (the node that ngspice named was inside a static code driver). The same deck without KLU aborted at the same instant; with Gear integration it aborted at 14.3 ns (KLU) and 36.1 ns (without); with a 2 ps largest step it ran to the end. A 2 ps step for every run would double the lane's cost, so a run that aborts this way is run once more with a 2 ps largest step, and the lane prints step_retries.
 - **Level slicer bench cost.** The level_slicer deck ran 6.6 ns with a 1 ps largest step, 494 s a corner in CI beside the other runs. With 2 ps it took 139 CPU s at tt_25c and gave a threshold of 151.0 mV (152.0 with 1 ps), clock to q of 30.6 ps (31.4) and a hold of 122.8 ps (122.0). A 20 ps largest step in frontend_idle aborted at 0.22 ns, so that deck keeps its 2 ps.
+
+## Model and logic
+
+- **Weak-input flag on a good input.** The first sequencer raised weak_input_timeout whenever the last gain pass pushed past code 31. In the tt_25c model, 100 uApp through the low-bias photodiode needs the top code (the chain gives about 284 mVppd at DC there, under the 300 mVppd target), and the slope loop settles near weight 12, where a settled 1 reaches the level target on only 6 % of its samples. Training through the high-bias photodiode therefore ended in the flag. The flag now also needs the refining offset search to find the ones density near one half over fewer than 16 codes: 61 and 70 codes with 100 uApp, 3 and 6 with 15 uApp (tt_25c model, logic cases run on the model of d619c6e's tree).
+- **Offset search biased by the equaliser.** Searched before the slicer trims, the offset code took in the equaliser's and the slicers' own offsets, referred back through the chain, and left up to 35 uA that the trim loop cannot carry (the first search's residual in the high-bias cold case). The search now runs again once the trims are in place; the refined residual was -2.5 uA (low bias) and -4.5 uA (high bias) in the same runs.
+- **Model eye 30 % over the transistor lane.** The linear model gave 220.6 mVppd for the lane's PRBS7 at 76, 31, 12 where the transistor lane at tt_25c gave 169.1 mVppd (lane run of d619c6e's tree). The s2d waveform of the lane matched the model within 2.4 %, and the CTLE output was 0.83 of it across 0.5 to 12 GHz with 8 mV rms left over, so the error was a gain, not a shape. The equaliser's DC sweep at the same codes was within 3 % of linear at the lane's swing, and slicer clocks running or parked changed a 2 GHz sine by 0.2 %, but a 2 GHz sine of 100 uApp came out 12 % under the AC prediction where 10 uApp matched it within 0.6 %: the boost stages swing more inside than at the CTLE output. The model now takes the equaliser's large-signal gain at the trained codes from a one-period transient of a 100 uApp sine (0.878 at tt_25c), which takes its eye to 193.8 mVppd, 14.6 % over the lane.

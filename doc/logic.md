@@ -155,11 +155,11 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,258 generic cells, of which 488 are flip-flops.
 
-The lane model is not built yet, so no case has run on it. The cases were run on a linear stand-in eye outside the project, and those times are not figures of the design. The training times, wake time and final codes on the model come from the model bench.
+The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
 
 ## Limits
 
 - If the eye at gain 0 and weight 0 is open wider than the trim range, both density edges of a slicer lie outside it and its trim lands near 0. This can happen at 8 Gb/s, where there is less ISI to spread the input.
 - Each step of the offset search waits 8 words for the code to settle. A front end that settles more slowly biases the search in the direction it steps, so SETTLE of rx_offset_search must follow the model's settling.
-- The cocotb bench checks the offset left by the search only if the model has an offset_residual_ua() method that returns it in uA.
+- The cocotb bench checks the offset that the refining search leaves (the model's offset_residual_ua()) against the trim loop's 5 uA. A model without that method fails the check.
 - The register block has no overrides of the trained codes.

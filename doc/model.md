@@ -64,6 +64,14 @@ The trim loop is first order with the time constant of the measured loop corner.
 
 The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the pulse responses of its codes are cached (10,000 words took 1.5 to 2.1 s at tt_25c).
 
+## Large-signal gain
+
+The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stages swing more inside than at its output, and the transistor lane's CTLE output came out 0.83 of the linear model's across 0.5 to 12 GHz while its s2d output matched within 2.4 % (lane at tt_25c, codes 76, 31, 12, of d619c6e's tree; Design failures, model and logic). The equaliser's DC sweep at those codes stays within 3 % of linear at that swing, so the loss is not a static curve. Once training has found its codes, large_signal runs rx_front on the photodiode of the bias in question with a 2 GHz sine of 100 uApp on the average light, first as an AC run and then as a transient fitted over one period, and the ratio of the two amplitudes scales that bias's pulse response at those codes:
+
+    p_LS(t) = k_LS(bias, gain, weight) p(t),   k_LS = |v_ctle,tran| / (|H_ac(2 GHz)| I_pp / 2)
+
+k_LS was 0.878 at tt_25c at 76, 31, 12 through the low-bias photodiode (94 CPU s), and with it the model's eye for the lane's 512 bits went from 220.6 to 193.8 mVppd against the lane's 169.1, 14.6 % over it. Training itself runs on the small-signal model, and the noise is not scaled. The eyes, the error-rate estimate and the lane's model eye are taken with k_LS.
+
 ## Parameters and the runs that measure them
 
 Every run is at the corner's header and cells, except the idle leak, which the specification places at ff_105c.
@@ -82,6 +90,8 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
+| Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 2 GHz, then a 100 uApp sine at 2 GHz on 150 uA, fitted from 0.45 ns over one period |
+| Exact responses at the trained codes | ac_90_gG_wW (add_codes) | the AC run above at the trained (gain, weight), which replaces the interpolated responses of those codes |
 | Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
 
 characterise prints nothing and caches nothing. Its CPU time, counted from os.times() over the ngspice children, is written to the parameter file and printed as cpu_seconds. The chain noise of noise_at is a separate call with its own noise_cpu_seconds.
@@ -99,7 +109,7 @@ From `python -m rx.model tt_25c` on the cells as committed, at the lane's codes 
 | Noise at the slicer input, rms | 33.6 mV (whole-path .noise at 31, 44 with shot noise) |
 | log10 of the error rate, low and high bias | -7.04 and -7.19 |
 | Residual slicer offset assumed | 10.1 mV |
-| Codes the model's gain and slope loops settle on, low bias | gain 31, weight 13: eye 186.2 mVppd, noise 14.1 mV rms, log10 BER -14.5 |
+| Codes that the command's own emulation of the gain and slope loops settles on (not the RTL), low bias | gain 31, weight 13: eye 186.2 mVppd, noise 14.1 mV rms, log10 BER -14.5 |
 | The same, high bias | gain 31, weight 4: eye 173.5 mVppd, noise 8.9 mV rms, log10 BER -27.3 |
 | TIA and s2d DC transimpedance (Z_T at 10 kHz, hold = 1) | 2223 Ohm |
 | Offset step, balance code | 2.036 uA, 74.78 |
@@ -152,7 +162,7 @@ tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's ro
 
 ## What the model leaves out
 
-- Every block is linear. The CTLE's first stages stay within 1 dB of linear only to about 360 mVppd at tt_25c (ctle_swing), while the linear model swings 935 mVppd (1st to 99th percentile) at gain 31 and weight 44. Its edges are therefore steeper than the transistor path's, so in the model the slope loop's set point falls near weight code 12 where the transistor path's best eye was at 44, and the level bits come more readily at high gain.
+- Every block is linear, apart from the one large-signal gain k_LS at the trained codes. The CTLE's first stages stay within 1 dB of linear only to about 360 mVppd at tt_25c (ctle_swing), while the linear model swings 935 mVppd (1st to 99th percentile) at gain 31 and weight 44. Its edges are therefore steeper than the transistor path's, so in the model the slope loop's set point falls near weight code 12 where the transistor path's best eye was at 44, and the level bits come more readily at high gain.
 - The sampling instant is the best phase of each code's pulse response, an ideal clock placement. The lane fixes one delay for the whole run.
 - A code change takes effect at the next word, with no analog settling of the VGA or CTLE.
 - The slope decision knows nothing of the detector's own mismatch, and the level slicer has no offset of its own.

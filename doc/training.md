@@ -1,6 +1,6 @@
 # Training and adaptation
 
-The logic in rtl/ trains the lane by itself after reset. This page gives the rules that the training follows and how the logic meets them. The logic note (Training) gives the phases in detail, with their lengths and time-outs. The lane still runs with the fixed codes per corner listed in the README, because the lane model that the training closes around is not built yet.
+The logic in rtl/ trains the lane by itself after reset. This page gives the rules that the training follows and how the logic meets them. The logic note (Training) gives the phases in detail, with their lengths and time-outs. The training runs on the statistical model in the logic and model benches, and the transistor lane at each corner runs the codes that it finds there.
 
 ## Order
 
