@@ -237,19 +237,19 @@ class Setup:
         return path
 
 
-def supplies(codes):
+def supplies(codes, shunt=1e9):
     # Every node gets 1 GOhm to ground: without it the operating point fails at ss_m20c (singular internal nodes).
     return "\n".join([
-        ".options rshunt=1e9",
+        f".options rshunt={shunt:.0e}",
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
         drivers(codes),
     ])
 
 
-def common(codes, instance):
+def common(codes, instance, shunt=1e9):
     return "\n".join([
-        supplies(codes),
+        supplies(codes, shunt),
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
         instance,
@@ -317,10 +317,14 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
     table = setup.folder / f"{name}.txt"
     # A run that ngspice aborts with "timestep too small" is run again once with half the largest step:
-    # at ff_m20c the whole lane aborted at 24.8 ns with 4 ps and ran to the end with 2 ps.
-    for max_step in (MAX_STEP, MAX_STEP / 2):
+    # at ff_m20c the whole lane aborted at 24.8 ns with 4 ps and ran to the end with 2 ps. A whole lane whose
+    # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
+    # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
+    # another weight code let it converge.
+    max_step, shunt = MAX_STEP, 1e9
+    while True:
         body = "\n".join([
-            common(codes, instance), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
+            common(codes, instance, shunt), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
             f".ic v({trim_node})={trim:.6g}",
             detector_start(SLOPE_PATH if whole else "xslope", integrator) if integrator is not None else "",
             # ck_word held low for the operating point, where the demux leaves it anyway: with the slope detector's
@@ -332,12 +336,19 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
             spice.run(setup.deck(name, body))
             break
         except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step < MAX_STEP:
+            text = str(error).lower()
+            if "op failed" in text and shunt > 1e8:
+                shunt = 1e8
+                note = "its operating point did not converge with 1 GOhm on every node; run again with 100 MOhm"
+            elif "timestep too small" in text and "op failed" not in text and max_step == MAX_STEP:
+                max_step = MAX_STEP / 2
+                note = (f"ngspice stopped short with a {MAX_STEP * 1e12:.0f} ps largest step; "
+                        f"run again with {max_step * 1e12:.0f} ps")
+            else:
                 raise
             setup.retries.append(f"{name}: {error}")
             # signoff reads ngspice's own words in a command's output as a failed run, so they are not repeated
-            print(f"{name} at {setup.corner}: ngspice stopped short with a {max_step * 1e12:.0f} ps largest step; "
-                  f"run again with {max_step / 2 * 1e12:.0f} ps", file=sys.stderr)
+            print(f"{name} at {setup.corner}: {note}", file=sys.stderr)
     return read_table(table, probes, tstop, name)
 
 

@@ -217,3 +217,32 @@ def test_transient_runs_again_with_half_the_step_only_after_a_timestep_abort(tmp
     with pytest.raises(lane.spice.SimulationError):
         lane.transient(stub, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
     assert len(stub.decks) == 1
+
+
+def test_transient_runs_again_with_stronger_node_shunts_only_after_a_failed_operating_point(tmp_path, monkeypatch):
+    calls = []
+
+    def run(path):
+        calls.append(path)
+        if len(calls) == 1:
+            raise lane.spice.SimulationError("lane.sp: Error: Transient op failed, timestep too small")
+        return ""
+
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane, "read_table", lambda *args: "table")
+    setup = StubSetup(tmp_path)
+    codes = {"offset": 74, "gain": 31, "weight": 44}
+    assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
+    assert len(calls) == 2 and len(setup.retries) == 1
+    assert ".options rshunt=1e+09" in setup.decks[0] and ".options rshunt=1e+08" in setup.decks[1]
+    assert f"0 {lane.MAX_STEP:.3e}" in setup.decks[1]
+
+    # a second failed operating point is not retried
+    def fail(path):
+        raise lane.spice.SimulationError("lane.sp: Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(lane.spice, "run", fail)
+    stub = StubSetup(tmp_path)
+    with pytest.raises(lane.spice.SimulationError):
+        lane.transient(stub, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
+    assert len(stub.decks) == 2
