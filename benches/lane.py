@@ -549,7 +549,8 @@ def causal_lags(first_edge, bit_zero):
 
 def trained_codes(corner, folder, signoff):
     """Block runs at the corner, the model, and the training RTL on it through the low-bias photodiode."""
-    params = model.characterise(corner, Path(folder) / "blocks", signoff)
+    # the transistor deck has no mismatch and runs at 16 Gb/s, so the model's seeded runs and 8 Gb/s sweep are left out
+    params = model.characterise(corner, Path(folder) / "blocks", signoff, mismatch=False, rates=("16g",))
     # the lane's transistor deck has no mismatch, so neither has the model that trains it
     result = training.run_case("cold", params, Path(folder) / "training", bias="low", mismatch=False)
     if not result["ready"]:

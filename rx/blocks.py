@@ -190,7 +190,7 @@ def transfer_curve_run(runs, code, gain, weight, reach=80e-6, points=41):
     return data[:, 1], data[:, 2]
 
 
-def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequency=2e9):
+def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequency=4e9):
     """Gain from the light to the CTLE output for a sine of the lane's modulation, over the small-signal gain.
 
     rx_front on the photodiode of the given bias (hold=1, trim at its reference, the lane's comparators as the
@@ -499,13 +499,13 @@ def slope_point(runs, rate, code, cm, rise, start):
     return float(np.mean(ups)), inside * (span[1] - span[0]) / crossings
 
 
-def slope_sweep(runs, cm, pool):
+def slope_sweep(runs, cm, pool, rates=tuple(SLOPE_RISES)):
     """Up share and in-window time a crossing at each rate's sref code, a few edge rates each."""
-    starts = {rate: pool.submit(slope_middle, runs, rate, slope.SREF[rate], cm) for rate in SLOPE_RISES}
+    starts = {rate: pool.submit(slope_middle, runs, rate, slope.SREF[rate], cm) for rate in rates}
     jobs = {(rate, rise): pool.submit(slope_point, runs, rate, slope.SREF[rate], cm, rise, starts[rate].result())
-            for rate in SLOPE_RISES for rise in SLOPE_RISES[rate]}
+            for rate in rates for rise in SLOPE_RISES[rate]}
     table = {}
-    for rate in SLOPE_RISES:
+    for rate in rates:
         rows = sorted(jobs[(rate, rise)].result()[::-1] for rise in SLOPE_RISES[rate])
         table[rate] = np.array(rows)
     return table

@@ -41,16 +41,21 @@ class ModelError(RuntimeError):
 
 # parameters
 
-def characterise(corner, folder, signoff):
-    """Run every block at the corner, each run in its own folder under folder, and write the parameter file there."""
+def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
+    """Run every block at the corner, each run in its own folder under folder, and write the parameter file there.
+
+    Without mismatch the seeded runs of the slicers and the equaliser are left out (the slicer run keeps its
+    matched copy at a trim code, which gives the trim step), for a model whose slicers trip at zero, as the
+    transistor lane's do; rates limits the slope detector's sweep to the rates that the model will run.
+    """
     runs = blocks.Runs(corner, folder, signoff)
     before = os.times()
-    rngs = [np.random.default_rng(blocks.SEED_BASE + seed) for seed in range(blocks.SEEDS)]
-    slicer_rngs = [np.random.default_rng(blocks.SEED_BASE + 100 + seed) for seed in range(4)]
+    rngs = [np.random.default_rng(blocks.SEED_BASE + seed) for seed in range(blocks.SEEDS)] if mismatch else []
+    slicer_rngs = [np.random.default_rng(blocks.SEED_BASE + 100 + seed) for seed in range(4)] if mismatch else []
 
     with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
         held = pool.submit(blocks.offset_runs, runs)
-        equaliser = pool.submit(blocks.equaliser_offset_run, runs, rngs)
+        equaliser = pool.submit(blocks.equaliser_offset_run, runs, rngs) if mismatch else None
         slicers = pool.submit(blocks.slicer_offset_run, runs, slicer_rngs)
         level = pool.submit(blocks.level_threshold_run, runs)
 
@@ -60,7 +65,7 @@ def characterise(corner, folder, signoff):
         balance = low_code - offsets[low_code] / volts_per_code
         code = int(round(min(max(balance, 0), 127)))
 
-        sweep = pool.submit(blocks.slope_sweep, runs, cm, pool)
+        sweep = pool.submit(blocks.slope_sweep, runs, cm, pool, tuple(rates))
         loop = pool.submit(blocks.trim_loop_run, runs, code)
         pairs = list(zip(GAIN_CODES, WEIGHT_CODES))
         transfers = [pool.submit(blocks.transfer_run, runs, index, code, gain, weight, index == len(pairs) - 1)
@@ -76,8 +81,10 @@ def characterise(corner, folder, signoff):
         wake = pool.submit(blocks.wake_run, runs, code, trim_start, filter_start)
         slope_table = sweep.result()
         wake_time, wake_offset = wake.result()
-        equaliser_offsets = equaliser.result()
+        equaliser_offsets = equaliser.result() if mismatch else np.zeros(2)
         slicer_trips, trim_step = slicers.result()
+        if not mismatch:
+            slicer_trips = np.zeros(2)
         level_threshold = level.result()
 
     frequency = transfers[0]["frequency"]
@@ -110,7 +117,7 @@ def characterise(corner, folder, signoff):
         "equaliser_offsets": equaliser_offsets, "slicer_trips": slicer_trips, "trim_step": trim_step,
         "residual_offsets": residual,
         "level_threshold": level_threshold,
-        "slope_16g": slope_table["16g"], "slope_8g": slope_table["8g"],
+        **{f"slope_{rate}": table for rate, table in slope_table.items()},
         "idle_length": blocks.IDLE_LENGTH, "leak_trim": leak["trim"], "leak_filter": leak["filter"],
         "trim_start_v": trim_start, "filter_start_v": filter_start,
         "wake_time": wake_time, "wake_offset": wake_offset,
@@ -468,6 +475,8 @@ def in_window(samples, crossings, offset=0.0):
 
 def up_share(params, rate, window_time, sref=None):
     """Up share from the slope detector's sweep at an in-window time a crossing (s); the set point scales with sref."""
+    if f"slope_{rate}" not in params:
+        raise ModelError(f"the parameter file holds no slope detector sweep at {rate}")
     table = params[f"slope_{rate}"]
     if sref:
         window_time = window_time * slope.SREF[rate] / sref

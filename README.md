@@ -65,7 +65,7 @@ The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from
 
 benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has five steps:
 
-1. The block runs of the statistical model at the corner (rx/blocks.py), the model, and the training RTL closed around it in cocotb on Icarus, through the low-bias photodiode and with the slicers matched, as the transistor deck has them. The codes that training ends on are the lane's, and a one-period transient of a 100 uApp sine at those codes gives the model its large-signal gain there.
+1. The block runs of the statistical model at the corner (rx/blocks.py), the model, and the training RTL closed around it in cocotb on Icarus, through the low-bias photodiode and with the slicers matched, as the transistor deck has them. The lane's block runs leave out the seeded mismatch runs and the 8 Gb/s sweep, which a matched 16 Gb/s model does not use. The codes that training ends on are the lane's, and a one-period transient of a 100 uApp sine at those codes gives the model its large-signal gain there.
 2. An operating point of the analog path with its loads (both data slicers, the level slicer, the reference ladder and the slope detector) and the photocurrent at its average gives the trim capacitor's starting voltage and the middle of the slope detector's two integrator nodes, where both start.
 3. A short run of the analog path with the clock buffer and the same loads (64 bits) records the slicer input.
 4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.

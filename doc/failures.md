@@ -81,5 +81,5 @@ Each entry gives what failed, the cause and the fix.
 
 - **Weak-input flag on a good input.** The first sequencer raised weak_input_timeout whenever the last gain pass pushed past code 31. In the tt_25c model, 100 uApp through the low-bias photodiode needs the top code (the chain gives about 284 mVppd at DC there, under the 300 mVppd target), and the slope loop settles near weight 12, where a settled 1 reaches the level target on only 6 % of its samples. Training through the high-bias photodiode therefore ended in the flag. The flag now also needs the refining offset search to find the ones density near one half over fewer than 16 codes: 61 and 70 codes with 100 uApp, 3 and 6 with 15 uApp (tt_25c model, logic cases run on the model of d619c6e's tree).
 - **Offset search biased by the equaliser.** Searched before the slicer trims, the offset code took in the equaliser's and the slicers' own offsets, referred back through the chain, and left up to 35 uA that the trim loop cannot carry (the first search's residual in the high-bias cold case). The search now runs again once the trims are in place; the refined residual was -2.5 uA (low bias) and -4.5 uA (high bias) in the same runs.
-- **Model eye 30 % over the transistor lane.** The linear model gave 220.6 mVppd for the lane's PRBS7 at 76, 31, 12 where the transistor lane at tt_25c gave 169.1 mVppd (lane run of d619c6e's tree). The s2d waveform of the lane matched the model within 2.4 %, and the CTLE output was 0.83 of it across 0.5 to 12 GHz with 8 mV rms left over, so the error was a gain, not a shape. The equaliser's DC sweep at the same codes was within 3 % of linear at the lane's swing, and slicer clocks running or parked changed a 2 GHz sine by 0.2 %, but a 2 GHz sine of 100 uApp came out 12 % under the AC prediction where 10 uApp matched it within 0.6 %: the boost stages swing more inside than at the CTLE output. The model now takes the equaliser's large-signal gain at the trained codes from a one-period transient of a 100 uApp sine (0.878 at tt_25c), which takes its eye to 193.8 mVppd, 14.6 % over the lane.
+- **Model eye 30 % over the transistor lane.** The linear model gave 220.6 mVppd for the lane's PRBS7 at 76, 31, 12 where the transistor lane at tt_25c gave 169.1 mVppd (lane run of d619c6e's tree). The s2d waveform of the lane matched the model within 2.4 %, and the CTLE output was 0.83 of it across 0.5 to 12 GHz with 8 mV rms left over, so the error was a gain, not a shape. The equaliser's DC sweep at the same codes was within 3 % of linear at the lane's swing, and slicer clocks running or parked changed a 2 GHz sine by 0.2 %, but a 2 GHz sine of 100 uApp came out 12 % under the AC prediction where 10 uApp matched it within 0.6 %: the boost stages swing more inside than at the CTLE output. The model now takes the equaliser's large-signal gain at the trained codes from a one-period transient of a 100 uApp sine (0.878 at 2 GHz, 0.873 at 4 GHz at tt_25c), which takes its eye to 193.8 and 192.7 mVppd, 14.6 and 13.9 % over the lane.
 - **Lane operating point with the trained codes.** In the clean-clone CI run of 08a8ac6 the whole lane at ss_105c (codes 90, 27, 63, trims 1 and 1) and at ff_105c (56, 31, 57, trims 16 and 16) failed its operating point: gmin and source stepping failed, and halving the largest step does not touch the operating point. The same decks converged with the trims at 0, with weight code 56, or with 100 MOhm rather than 1 GOhm on every node (operating points of the CI's own decks). A whole lane whose operating point fails is now run again once with 100 MOhm shunts, and the lane prints step_retries.

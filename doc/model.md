@@ -66,11 +66,11 @@ The slope decision uses the sweep of slope_det. For the present codes the model 
 
 ## Large-signal gain
 
-The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stages swing more inside than at its output, and the transistor lane's CTLE output came out 0.83 of the linear model's across 0.5 to 12 GHz while its s2d output matched within 2.4 % (lane at tt_25c, codes 76, 31, 12, of d619c6e's tree; Design failures, model and logic). The equaliser's DC sweep at those codes stays within 3 % of linear at that swing, so the loss is not a static curve. Once training has found its codes, large_signal runs rx_front on the photodiode of the bias in question with a 2 GHz sine of 100 uApp on the average light, first as an AC run and then as a transient fitted over one period, and the ratio of the two amplitudes scales that bias's pulse response at those codes:
+The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stages swing more inside than at its output, and the transistor lane's CTLE output came out 0.83 of the linear model's across 0.5 to 12 GHz while its s2d output matched within 2.4 % (lane at tt_25c, codes 76, 31, 12, of d619c6e's tree; Design failures, model and logic). The equaliser's DC sweep at those codes stays within 3 % of linear at that swing, so the loss is not a static curve. Once training has found its codes, large_signal runs rx_front on the photodiode of the bias in question with a 4 GHz sine of 100 uApp on the average light, first as an AC run and then as a transient fitted over one period from 0.45 ns, and the ratio of the two amplitudes scales that bias's pulse response at those codes:
 
-    p_LS(t) = k_LS(bias, gain, weight) p(t),   k_LS = |v_ctle,tran| / (|H_ac(2 GHz)| I_pp / 2)
+    p_LS(t) = k_LS(bias, gain, weight) p(t),   k_LS = |v_ctle,tran| / (|H_ac(4 GHz)| I_pp / 2)
 
-k_LS was 0.878 at tt_25c at 76, 31, 12 through the low-bias photodiode (94 CPU s), and with it the model's eye for the lane's 512 bits went from 220.6 to 193.8 mVppd against the lane's 169.1, 14.6 % over it. Training itself runs on the small-signal model, and the noise is not scaled. The eyes, the error-rate estimate and the lane's model eye are taken with k_LS.
+At tt_25c at 76, 31, 12 through the low-bias photodiode k_LS is 0.873 at 4 GHz and 0.878 at 2 GHz (large_signal runs on the lane's parameters at tt_25c), so the frequency of the sine matters little. With it the model's eye for the lane's 512 bits goes from 220.6 to 192.7 mVppd against the lane's 169.1, 13.9 % over it. The clean-clone CI run of 861363d took k_LS at 2 GHz and printed a model error of 14.5 % at tt_25c. Training itself runs on the small-signal model, and the noise is not scaled. The eyes, the error-rate estimate and the lane's model eye are taken with k_LS.
 
 ## Parameters and the runs that measure them
 
@@ -90,7 +90,7 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
-| Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 2 GHz, then a 100 uApp sine at 2 GHz on 150 uA, fitted from 0.45 ns over one period |
+| Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 4 GHz, then a 100 uApp sine at 4 GHz on 150 uA, fitted from 0.45 ns over one period |
 | Exact responses at the trained codes | ac_90_gG_wW (add_codes) | the AC run above at the trained (gain, weight), which replaces the interpolated responses of those codes |
 | Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
 
@@ -98,7 +98,7 @@ characterise prints nothing and caches nothing. Its CPU time, counted from os.ti
 
 ## Figures at tt_25c
 
-From `python -m rx.model tt_25c` on the cells as committed, at the lane's codes 74, 31, 44 unless stated otherwise.
+From `python -m rx.model tt_25c` on the tree of b60215c, small-signal (before the large-signal gain was added), at the lane's former fixed codes 74, 31, 44 unless stated otherwise.
 
 | Figure | Value |
 |---|---|
@@ -141,6 +141,22 @@ Several parameters can be set beside the block benches' own figures at tt_25c (t
 | Level slicer threshold | 150.0 mV | 147.2 to 152.0 mV over the corners (level_slicer) |
 | Slicer trim step | 1.87 mV | 1.6 to 2.0 mV over the corners (slicer_offset) |
 
+## Training on the model
+
+The model bench (benches/model.py, `make model`) characterises the corner, runs the training RTL on it through both photodiode biases, the 15 uApp case and the idle case, and then takes the eyes and the error-rate estimate at the codes that training found, after their own AC run and large-signal gain. The figures below are from the clean-clone CI run of 861363d.
+
+| Corner | Cold training, low and high bias (us) | Wake (ns) | Codes found, low bias (offset, gain, weight) | Codes found, high bias | Eye, high bias (mVppd) | log10 BER, low bias | Noise, low bias (mV rms) | Failed checks |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c | 4.63, 5.05 | 150 | 76, 31, 12 | 77, 31, 3 | 136.3 | -11.8 | 13.3 | 0 |
+| ss_105c | 5.43, 4.25 | 168 | 91, 27, 63 | 87, 31, 24 | 118.2 | -3.97 | 18.8 | 0 |
+| ss_m20c | 3.56, 4.02 | 172 | 90, 20, 32 | 85, 22, 14 | 126.0 | -6.52 | 16.3 | 3 |
+| ff_105c | 4.77, 3.98 | 114 | 58, 31, 56 | 57, 31, 37 | 56.3 | -4.32 | 20.8 | 0 |
+| ff_m20c | 4.86, 5.31 | 130 | 61, 31, 8 | 62, 31, 2 | 86.1 | -8.71 | 13.3 | 3 |
+
+The 15 uApp case ends in weak_input_timeout at every corner. The failed checks at ss_m20c and ff_m20c are the offset that the refining search leaves for the trim loop (5.0 to 13.6 uA against 5 uA), because both slicer trims end at or next to their limits against the equaliser's offset of the seeds that the model's slicers take. The error-rate estimate misses the specification's 1e-12 at both slow corners: the weight trains to its top at ss_105c, where the eye of the low-bias photodiode at 1e-12 is only 25.6 mVppd, and at ss_m20c 14.0 mV of residual offset and 16.3 mV rms of noise stand against a 117.5 mVppd eye. At ff_105c the weight trains high through the high-bias photodiode, and that eye is 56.3 mVppd. These rows wait in signoff/pending with their figures.
+
+`make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
+
 ## Word-level behaviour
 
 `python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
@@ -158,7 +174,7 @@ The density leaves one half at about code 58 below and 104 above, so the midpoin
 
 ## Circuit fault
 
-tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, a lower code boosts more, and the loops settle on gain 13 and weight 0 through the high-bias photodiode. The eye there is -52.9 mVppd, closed, against 173.5 mVppd at gain 31 and weight 4 without the patch.
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed, so the row high_bias_eye fails.
 
 ## What the model leaves out
 

@@ -15,6 +15,10 @@ Training runs in this order, each phase with its own time-out counter:
 
 Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer than 16 offset codes at the top gain code. In the tt_25c model at gain 31 and weight 32 that span is 61 codes (low bias) and 70 (high bias) with 100 uApp, and 3 and 6 with 15 uApp, counted over 12 words a code with the slicers matched.
 
+The plot below is the cold case through the low-bias photodiode on the tt_25c model, from the logic bench of the clean-clone CI run of 861363d, drawn by `python3 tools/plot_training.py RESULT doc/training_trace.png` from that case's result.json. The offset search runs twice around the trims, the trims end at their limits against the equaliser's offset of the model's seeds, and the gain rises back to its top while the weight falls to 12.
+
+![Cold training on the tt_25c model](training_trace.png)
+
 ## Offset search
 
 The ones density of the data slicers stays at one half while the slicing threshold lies anywhere inside an open eye. Through the high-bias photodiode the eye is open by about 30 uA before equalisation, so some 15 codes of 2 uA look alike, and a search that stops at the first code with a density of one half can end 15 uA from the centre, three times what the trim loop can remove.
