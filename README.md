@@ -18,15 +18,15 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models. All of them come from one run of `.ci/run` on a clean clone of commit e9d4ecd on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). That run ended in SIGNOFF FAIL for one reason: the ff_m20c lane, which ran to the end on its second attempt, had repeated ngspice's abort message in its output, and signoff took that for a failed run; the next commit words the message differently and changes nothing else. The statistical eye model and the logic are not built, so their rows are open. signoff/pending lists every open row and part with its reason.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 861363d on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed and every other one on the pending list, but .ci/run fails on that run, because the tt_25c lane, which now makes its own block runs and training, took 1,246.6 CPU s against the 1,200 that tools/lane_cpu.py holds it to. Later commits take runs out of the lane's block runs; no CI run has been made of them. signoff/pending lists every open row and part with its reason.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
-| PRBS7 errors, transistor lane (0) | 0 in 512 bits at each of the five corners and both doubled-wire runs | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 133 and 395 mVppd; 129 and 390 with doubled wire loads | ss_105c, ss_m20c | lane |
-| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.56 and 0.65 UI | ss_105c, ss_m20c | lane |
+| PRBS7 errors, transistor lane at the trained codes (0) | 0 in 512 bits at each of the five corners | all five | lane |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 111.6 and 169.4 mVppd (169.1 at tt_25c) | ss_105c, ss_m20c | lane |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.54 and 0.68 UI | ss_105c, ss_m20c | lane |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
-| Idle power (<= 10 % of active) | 0.83 to 3.3 % | all five | lane, idle with the light on |
+| Idle power (<= 10 % of active) | 0.87 to 3.4 % | all five | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
 | Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
@@ -52,10 +52,16 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.8 ps | all five | slicer_aperture |
 | Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 54 ps or more of margin on the level branch | all five | demux_words |
-| Model agreement, wake, cold training, high-bias eye, error-rate estimate | open | | the model is not built |
-| Logic bench, time-out, reset, slack, routing | open | | the logic is not built |
+| Model eye against the transistor lane's (<= 20 %) | 14.5, 10.9, 7.2 and 3.6 %; 37.9 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
+| Wake from idle with retained codes (<= 200 ns) | 114 to 172 ns | all five | model, RTL on the model |
+| Cold training (<= 20 us) | 3.56 to 5.43 us through both photodiode biases | all five | model, RTL on the model |
+| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 118.2 to 136.3 mVppd; 56.3 at ff_105c and 86.1 at ff_m20c (open) | all five | model |
+| Error-rate estimate (log10 <= -12 at ss) | -3.97 and -6.52, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
+| 15 uApp ends in the weak-input time-out (own row) | flag set at every corner | all five | model |
+| Logic bench failures (0), weak-input flag (1), outputs unknown after reset (0) | 0, 1, 0 | tt_25c model | logic |
+| Slack and routing of the logic | open | | the flow script is not built |
 
-In the same run each lane cost 711 to 798 CPU s (756 at tt_25c), and 1,616 CPU s at ff_m20c, whose whole run ngspice stopped at 24.8 ns with a 4 ps largest step and then completed with 2 ps; 6,055 CPU s for the seven. The whole of .ci/run took 2,535 s of wall time on 8 cores and 19,286 CPU s, so on a 2-core machine it would need about 160 minutes, more than the 120 it has (signoff/pending, ci_two_cores). These CPU times were taken with every core busy; a tt_25c lane run earlier beside fewer other runs took 711 CPU s. In the lane the slope detector asked for more boost on 12 of 12 words at ff_105c and 6 of 12 at ss_105c, the two 105 C corners, and on none at the other three.
+In the same run each lane, with its block runs, training and large-signal run, cost 1,179 to 1,310 CPU s (1,246.6 at tt_25c), where the transistor deck alone had cost 711 to 798 CPU s in the run of e9d4ecd. The whole lanes at ss_105c and ff_105c needed 100 MOhm node shunts for their operating points. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights.
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
@@ -73,15 +79,17 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 The lane runs with a 4 ps largest step, KLU and only its probes saved, and its light and clock sources set no breakpoints; a run that ngspice stops with too small a time step is run once more with 2 ps, and the lane prints step_retries. A run at tt_25c costs about 710 to 760 CPU s, and .ci/run prints each lane run's CPU time and the CPU time of the whole run.
 
-The training logic does not exist yet, so the codes are fixed for each corner. The slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The offset code is the one that the s2d_offset bench finds by bisection on the real front end at that corner, and the gain and weight codes were chosen from the eye of the analog path alone (`python3 benches/lane.py --corner C --front GAIN,WEIGHT`). The VGA runs at its top code at every corner.
+The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 861363d, with the lane's eye and the model's eye for the same bits.
 
-| Corner | offset_code | gain | weight | slicer trims |
-|---|---|---|---|---|
-| tt_25c | 74 | 31 | 44 | 0, 0 |
-| ss_105c | 89 | 31 | 56 | 0, 0 |
-| ss_m20c | 93 | 31 | 44 | 0, 0 |
-| ff_105c | 56 | 31 | 62 | 0, 0 |
-| ff_m20c | 59 | 31 | 44 | 0, 0 |
+| Corner | offset_code | gain | weight | trims (even, odd) | training (us) | eye (mVppd) | model eye (mVppd) |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 76 | 31 | 12 | 2, 2 | 4.63 | 169.1 | 193.7 |
+| ss_105c | 90 | 27 | 63 | 1, 1 | 5.43 | 111.6 | 123.7 |
+| ss_m20c | 90 | 20 | 32 | 5, 5 | 3.56 | 169.4 | 181.6 |
+| ff_105c | 56 | 31 | 56 | 16, 16 | 4.77 | 139.7 | 134.6 |
+| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.86 | 130.7 | 180.3 |
+
+A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). At ss_105c and ff_105c the whole lane's operating point needed 100 MOhm node shunts (step_retries = 1).
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 
