@@ -65,7 +65,7 @@ In the same run each lane, with its block runs, training and large-signal run, c
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
-The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of that CI run's tt_25c lane.
+The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of that CI run's tt_25c lane, at the trained codes 76, 31, 12.
 
 ## The lane bench
 
