@@ -174,7 +174,7 @@ The density leaves one half at about code 58 below and 104 above, so the midpoin
 
 ## Circuit fault
 
-tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed, so the row high_bias_eye fails.
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed. Because high_bias_eye is open at the ff corners without the patch, the fault is aimed at cold_training, which the time-outs leave with no figure.
 
 ## What the model leaves out
 
