@@ -18,7 +18,7 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 861363d on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed and every other one on the pending list, but .ci/run fails on that run, because the tt_25c lane, which now makes its own block runs and training, took 1,246.6 CPU s against the 1,200 that tools/lane_cpu.py holds it to. Later commits take runs out of the lane's block runs; no CI run has been made of them. signoff/pending lists every open row and part with its reason.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 861363d on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed and every other one on the pending list, but the run ended in SIGNOFF FAIL and exit status 1 for two reasons: the CTLE fault was aimed at high_bias_eye, which is open at the ff corners without it, and the tt_25c lane, which now makes its own block runs and training, took 1,246.6 CPU s against the 1,200 that tools/lane_cpu.py holds it to. Later commits aim the fault at cold_training and take runs out of the lane's block runs; no CI run has been made of them. signoff/pending lists every open row and part with its reason.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
