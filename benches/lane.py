@@ -38,6 +38,9 @@ REPLAY_STEP = 2e-12
 # input within 5 mV of it with the same decisions.
 MAX_STEP = 4e-12
 TRAN_OPTIONS = ".options klu"
+# The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
+# 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
+LANE_STEP = 6e-12
 
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
@@ -74,13 +77,16 @@ def bits_of(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def drivers(codes, vdd_node="vdrv"):
-    """Kit inverters that drive every static code; a driver's input is tied to the opposite rail."""
+def drivers(codes, vdd_node="vdrv", names=None):
+    """Kit inverters that drive every static code, or only the codes named; a driver's input is tied to the
+    opposite rail."""
     lines = ["* static codes"]
     pins = [("offset_code", codes["offset"], 7), ("gain", codes["gain"], 5), ("weight", codes["weight"], 6),
             ("trim_even", codes.get("trim_even", 0), 5), ("trim_odd", codes.get("trim_odd", 0), 5),
             ("sref", codes.get("sref", SREF), 4)]
     for name, value, width in pins:
+        if names is not None and name not in names:
+            continue
         for position, bit in zip(reversed(range(width)), bits_of(value, width)):
             tie = "0" if bit else vdd_node
             lines.append(f"xd_{name}{position} 0 {vdd_node} {tie} {name}{position} {DRIVER}")
@@ -237,13 +243,13 @@ class Setup:
         return path
 
 
-def supplies(codes, shunt=1e9):
+def supplies(codes, shunt=1e9, names=None):
     # Every node gets 1 GOhm to ground: without it the operating point fails at ss_m20c (singular internal nodes).
     return "\n".join([
         f".options rshunt={shunt:.0e}",
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
-        drivers(codes),
+        drivers(codes, names=names),
     ])
 
 
@@ -317,11 +323,12 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
     table = setup.folder / f"{name}.txt"
     # A run that ngspice aborts with "timestep too small" is run again once with half the largest step:
-    # at ff_m20c the whole lane aborted at 24.8 ns with 4 ps and ran to the end with 2 ps. A whole lane whose
+    # at ff_m20c the whole lane once aborted at 24.8 ns with 4 ps and ran to the end with 2 ps. A whole lane whose
     # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
     # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
     # another weight code let it converge.
-    max_step, shunt = MAX_STEP, 1e9
+    first_step = LANE_STEP if whole else MAX_STEP
+    max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
             common(codes, instance, shunt), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
@@ -340,9 +347,9 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
             if "op failed" in text and shunt > 1e8:
                 shunt = 1e8
                 note = "its operating point did not converge with 1 GOhm on every node; run again with 100 MOhm"
-            elif "timestep too small" in text and "op failed" not in text and max_step == MAX_STEP:
-                max_step = MAX_STEP / 2
-                note = (f"ngspice stopped short with a {MAX_STEP * 1e12:.0f} ps largest step; "
+            elif "timestep too small" in text and "op failed" not in text and max_step == first_step:
+                max_step = first_step / 2
+                note = (f"ngspice stopped short with a {first_step * 1e12:.0f} ps largest step; "
                         f"run again with {max_step * 1e12:.0f} ps")
             else:
                 raise
@@ -395,8 +402,10 @@ def replay(setup, codes, name, window, clock_delay):
     tstop = time[-1] - shift
     probes = ["v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
     table = setup.folder / f"{name}.txt"
+    # Only the trims have pins here: the 22 drivers of the other codes would load nothing and took half
+    # of a replay's CPU time (15.9 against 7.1 s at tt_25c, the same decisions).
     body = "\n".join([
-        supplies(codes), *sources, clock_sources(clock_delay - shift), "venb enb 0 0",
+        supplies(codes, names=("trim_even", "trim_odd")), *sources, clock_sources(clock_delay - shift), "venb enb 0 0",
         f"xd_en_clk 0 vdrv enb en_clk {DRIVER}", slicers(),
         *tran_lines(tstop, probes, table),
     ])

@@ -204,12 +204,14 @@ def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequen
     light = f"dc 150u ac 1 sin(150u {swing / 2:.4e} {frequency:.4e} 0.1n)"
     lines = [line.replace("photodiode_low", f"photodiode_{bias}") for line in front(code, gain, weight, True, light)]
     period = 1 / frequency
-    # one period is fitted, from 0.45 ns, where the front end has settled from the sine's start
+    # one period is fitted, from 0.45 ns, where the front end has settled from the sine's start; a 4 ps
+    # largest step (about 60 points a period) gave the fitted amplitude of a 2 ps step to 0.02 % at tt_25c
+    # (gain 31, weight 12) in 47 rather than 121 CPU s
     start = 0.45e-9
     stop = start + period
     control = [".options klu", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
                f"wrdata {ac_path} real(v(ctle_outp)-v(ctle_outn)) imag(v(ctle_outp)-v(ctle_outn))",
-               f"tran 1p {stop:.4e} 0 2p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]
+               f"tran 1p {stop:.4e} 0 4p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]
     runs.run(name, "\n".join(lines + ["etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control]))
     small = runs.table(name, ac_path.name)[0]
     small_gain = abs(complex(small[1], small[2]))

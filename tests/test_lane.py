@@ -200,7 +200,7 @@ def test_transient_runs_again_with_half_the_step_only_after_a_timestep_abort(tmp
     codes = {"offset": 74, "gain": 31, "weight": 44}
     assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
     assert len(calls) == 2 and len(setup.retries) == 1
-    assert f"0 {lane.MAX_STEP:.3e}" in setup.decks[0] and f"0 {lane.MAX_STEP / 2:.3e}" in setup.decks[1]
+    assert f"0 {lane.LANE_STEP:.3e}" in setup.decks[0] and f"0 {lane.LANE_STEP / 2:.3e}" in setup.decks[1]
 
     # any other failure, or a second abort, is not retried
     def fail(path):
@@ -235,7 +235,7 @@ def test_transient_runs_again_with_stronger_node_shunts_only_after_a_failed_oper
     assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
     assert len(calls) == 2 and len(setup.retries) == 1
     assert ".options rshunt=1e+09" in setup.decks[0] and ".options rshunt=1e+08" in setup.decks[1]
-    assert f"0 {lane.MAX_STEP:.3e}" in setup.decks[1]
+    assert f"0 {lane.LANE_STEP:.3e}" in setup.decks[1]
 
     # a second failed operating point is not retried
     def fail(path):
