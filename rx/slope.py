@@ -67,12 +67,59 @@ def ctle_common_mode(setup, driver):
 
 
 def subcircuit(text, name):
-    """The .subckt NAME ... .ends block of a netlist, with continuation lines joined."""
+    """The .subckt NAME ... .ends block of a netlist, with continuation lines joined and every instance of a
+    subcircuit that the text also defines expanded in place, so a mismatch copy draws for each device."""
     text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
+    blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text)}
+    if name.lower() not in blocks:
         raise SlopeError(f"the netlist has no subcircuit {name}")
-    return match[0]
+    return flattened(blocks, name.lower())
+
+
+def flattened(blocks, name, prefix="", nets=None, values=None):
+    """Body of one subcircuit with its X instances of blocks expanded; nets maps the ports and values the
+    parameters (a unit cell's fin count) when nested."""
+    lines = blocks[name].split("\n")
+    header, body = lines[0], lines[1:-1]
+    defaults = dict(word.split("=", 1) for word in header.split()[2:] if "=" in word)
+    values = {**defaults, **(values or {})}
+    nets = nets or {}
+
+    def net(node):
+        if node.lower() in ("0", "gnd") or not prefix:
+            return node
+        return nets.get(node.lower(), f"{prefix}{node}")
+
+    out = [] if prefix else [header]
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            if not prefix:
+                out.append(line)
+            continue
+        kind = words[0][0].lower()
+        nodes = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        if kind == "x" and nodes and nodes[-1].lower() in blocks:
+            child = nodes[-1].lower()
+            child_ports = [word for word in blocks[child].split("\n")[0].split()[2:] if "=" not in word]
+            if len(child_ports) != len(nodes) - 1:
+                raise SlopeError(f"{words[0]} has {len(nodes) - 1} nodes for the {len(child_ports)} ports of {child}")
+            mapping = {port.lower(): net(node) for port, node in zip(child_ports, nodes[:-1])}
+            given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            out += flattened(blocks, child, f"{prefix}{words[0]}_", mapping, given).split("\n")
+            continue
+        if prefix:
+            count = {"n": 4, "m": 4, "r": 2, "c": 2}.get(kind)
+            if count is None:
+                raise SlopeError(f"{words[0]} inside {name} is of a kind that is not expanded")
+            words = [words[0][0] + prefix + words[0][1:], *map(net, words[1:1 + count]), *words[1 + count:]]
+            line = " ".join(words)
+            for parameter, value in values.items():
+                line = re.sub(rf"\b{re.escape(parameter)}\b(?!=)", value.strip("{}'"), line)
+        out.append(line)
+    if not prefix:
+        out.append(lines[-1])
+    return "\n".join(out)
 
 
 def with_mismatch(block, new_name, rng, sigma_one_fin=SIGMA_ONE_FIN):

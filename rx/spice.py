@@ -90,8 +90,8 @@ def environment(folder):
 def for_ngspice(text):
     """The kit's devices as OSDI instances: names start with N, no w, no layout coordinates.
 
-    The project's own cells already netlist in this form (cells/nfet.sym, cells/pfet.sym); the kit's
-    standard-cell netlist does not.
+    Only the kit's standard-cell netlist needs this: the project's cells netlist in this form
+    (cells/nfet.sym, cells/pfet.sym).
     """
     lines = []
     for line in text.split("\n"):
@@ -125,13 +125,14 @@ def kit_cells(names):
 
 
 def cell_netlist(names, folder=BUILD / "cells"):
-    """The leaf cells as xschem netlisted them (make netlists), ready for ngspice."""
+    """The leaf cells as xschem netlisted them (make netlists); the project's transistor symbols already
+    write the kit's OSDI form, so the text is read as it is."""
     parts = []
     for name in names:
         path = Path(folder) / f"{name}.spice"
         if not path.is_file():
             raise SimulationError(f"{path} is missing: run make netlists")
-        parts.append(for_ngspice(path.read_text()))
+        parts.append(path.read_text())
     return "\n".join(parts) + "\n"
 
 

@@ -1,5 +1,7 @@
 """Window extraction, set point and input wave of the slope detector's benches, on known answers."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -82,3 +84,20 @@ def test_slow_ramps_overlap():
     # the rise reaches half its swing before the fall starts, so the single bit peaks at 0
     assert values.max() == pytest.approx(0.0)
     assert values[-1] == pytest.approx(-0.15)
+
+
+def test_subcircuit_expands_unit_cells_for_mismatch():
+    text = (Path(__file__).resolve().parent / "cases" / "netlist_match" / "unit.spice").read_text()
+    block = slope.subcircuit(text, "dac")
+    assert "dac_unit2" not in block
+    assert "Nxbit1_sw out b1 xbit1_node vss" in block
+    _, drawn = slope.with_mismatch(block, "dac_seed0", np.random.default_rng(1))
+    assert len(drawn) == 4
+
+
+def test_subcircuit_gives_unit_cells_their_fin_count():
+    text = (Path(__file__).resolve().parent / "cases" / "netlist_match" / "param.spice").read_text()
+    block = slope.subcircuit(text, "dac")
+    assert "Nxbit1_src xbit1_node bias vss vss nmos_lvt l=21n nfin=2" in block
+    _, drawn = slope.with_mismatch(block, "dac_seed0", np.random.default_rng(1))
+    assert len(drawn) == 4

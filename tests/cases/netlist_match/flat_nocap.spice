@@ -1,0 +1,7 @@
+* two-bit current DAC, drawn flat, without the wire load
+.subckt dac out b1 b0 bias vss
+Nsrc1 mid1 bias vss vss nmos_lvt l=21n nfin=2
+Nsw1 out b1 mid1 vss nmos_lvt l=21n nfin=2
+Nsrc0 mid0 bias vss vss nmos_lvt l=21n nfin=1
+Nsw0 out b0 mid0 vss nmos_lvt l=21n nfin=1
+.ends
