@@ -14,6 +14,9 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# a cell's netlist holds the unit cells that it places, so every drawing and symbol is a prerequisite
+$(NETLISTS): $(wildcard cells/*.sch cells/*.sym)
+
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
