@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists channel lane model wake half logic test unit signoff clean
+.PHONY: all netlists channel lane model wake half logic wireload test unit signoff clean
 
 all: netlists
 
@@ -27,6 +27,11 @@ build/cells/%.spice: cells/%.sch
 channel:
 	$(PYTHON) -m rx.channel spice
 	$(PYTHON) -m rx.channel plot
+
+# Margins with every wire load doubled (about 20,000 CPU s): doc/wireload.md and doc/wireload_scan.png
+JOBS ?= 4
+wireload: netlists
+	$(PYTHON) tools/wireload.py run --jobs $(JOBS) --label "$(or $(LABEL),the working tree)"
 
 lane: netlists
 	$(PYTHON) benches/lane.py --corner $(CORNER)
