@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 CORNER ?= tt_25c
-CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+# a drawing with a symbol beside it is a unit cell, netlisted inside the cells that place it
+UNITS := $(basename $(notdir $(wildcard cells/*.sym)))
+CELLS := $(filter-out $(UNITS),$(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 # xschem wants a writable ~/.xschem, which an empty HOME lacks

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = sorted((ROOT / "build" / "cells").glob("*.spice"))
-CELLS = sorted((ROOT / "cells").glob("*.sch"))
+CELLS = sorted(p for p in (ROOT / "cells").glob("*.sch") if not p.with_suffix(".sym").exists())
 DEVICE = re.compile(r"^N\S+ \S+ \S+ \S+ \S+ [np]mos_\w+ ")
 
 
