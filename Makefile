@@ -30,8 +30,8 @@ channel:
 	$(PYTHON) -m rx.channel spice
 	$(PYTHON) -m rx.channel plot
 
-# Margins with every wire load doubled (about 20,000 CPU s): doc/wireload.md and doc/wireload_scan.png
-JOBS ?= 4
+# Margins with every wire load doubled (about 20,000 CPU s, three sims of JOBS runs each): doc/wireload.md and doc/wireload_scan.png
+JOBS ?= 3
 wireload: netlists
 	$(PYTHON) tools/wireload.py run --jobs $(JOBS) --label "$(or $(LABEL),the working tree)"
 

@@ -31,13 +31,18 @@ def runs(out, jobs):
     """Every signoff sim of the table, each in its own folder; the exit codes, keyed by folder."""
     plan = [(f"x{scale}", BLOCKS, CORNERS, scale) for scale in SCALES]
     plan.append(("lane", ["lane"], SLOW, ",".join(LANE_SCALES)))
-    codes = {}
+    # the three sims run side by side, each with its own folder and jobs
+    started = {}
     for folder, benches, corners, scales in plan:
         command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--at", f"wire_scale={scales}",
                    "-j", str(jobs), "--out", str(out / folder)]
         print(" ".join(command), flush=True)
-        with open(out / f"{folder}.log", "w") as log:
-            codes[folder] = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+        log = open(out / f"{folder}.log", "w")
+        started[folder] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log)
+    codes = {}
+    for folder, (process, log) in started.items():
+        codes[folder] = process.wait()
+        log.close()
     (out / "exit_codes.txt").write_text("".join(f"{folder} {code}\n" for folder, code in codes.items()))
     return codes
 
