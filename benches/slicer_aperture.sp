@@ -63,6 +63,15 @@ xla q 0 la lab vdd 0 dff
 xlb q 0 lc lcb vdd 0 dff
 xlc qb 0 ld ldb vdd 0 dff
 xld qb 0 le leb vdd 0 dff
+
+* wire loads between blocks, as rx_afe has them
+cw_inp inp 0 {0.15f*wire_scale}
+cw_inn inn 0 {0.15f*wire_scale}
+cw_ck0 ck0 0 {0.15f*wire_scale}
+cw_ck180 ck180 0 {0.15f*wire_scale}
+cw_ckdiv ckdiv 0 {0.15f*wire_scale}
+cw_q q 0 {0.15f*wire_scale}
+cw_qb qb 0 {0.15f*wire_scale}
 .ic v(q)=0 v(qb)={vdd} v(level)=0 v(levelb)={vdd} v(odd)=0 v(oddb)={vdd}
 
 .control
