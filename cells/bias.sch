@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 620 130 0 0 {name=l23 lab=vss}
 T {reference diode, same fins as every client diode} -320 190 0 0 0.15 0.15 {}
 T {copy of iref for the PMOS mirror} 110 100 0 0 0.15 0.15 {}
-T {enable, its drop brings M2 near the diode's drain voltage} -440 -20 0 0 0.15 0.15 {}
+T {enable, its drop brings N2 near the diode's drain voltage} -440 -20 0 0 0.15 0.15 {}
 T {copy of iref for the cascode bias} 710 100 0 0 0.15 0.15 {}
 T {enable} 710 0 0 0 0.15 0.15 {}
 B 4 880 -540 3620 60 {dash=5 fill=false}
@@ -72,64 +72,64 @@ C {lab_pin.sym} 920 -300 2 0 {name=l24 lab=vdd}
 C {pfet.sym} 900 -200 0 0 {name=N12 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 920 -200 2 0 {name=l25 lab=vdd}
 C {lab_wire.sym} 920 -240 0 0 {name=l26 lab=mid_s2d}
-T {matches M6} 925 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 880 5 0 0 0.15 0.15 {}
+T {matches N6} 925 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 880 5 0 0 0.15 0.15 {}
 C {pfet.sym} 1180 -300 0 0 {name=N13 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1200 -300 2 0 {name=l27 lab=vdd}
 C {pfet.sym} 1180 -200 0 0 {name=N14 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1200 -200 2 0 {name=l28 lab=vdd}
 C {lab_wire.sym} 1200 -240 0 0 {name=l29 lab=mid_vga}
-T {matches M6} 1205 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 1160 -20 0 0 0.15 0.15 {}
+T {matches N6} 1205 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 1160 -20 0 0 0.15 0.15 {}
 C {pfet.sym} 1460 -300 0 0 {name=N15 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1480 -300 2 0 {name=l30 lab=vdd}
 C {pfet.sym} 1460 -200 0 0 {name=N16 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1480 -200 2 0 {name=l31 lab=vdd}
 C {lab_wire.sym} 1480 -240 0 0 {name=l32 lab=mid_flat1}
-T {matches M6} 1485 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 1440 5 0 0 0.15 0.15 {}
+T {matches N6} 1485 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 1440 5 0 0 0.15 0.15 {}
 C {pfet.sym} 1740 -300 0 0 {name=N17 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1760 -300 2 0 {name=l33 lab=vdd}
 C {pfet.sym} 1740 -200 0 0 {name=N18 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1760 -200 2 0 {name=l34 lab=vdd}
 C {lab_wire.sym} 1760 -240 0 0 {name=l35 lab=mid_flat2}
-T {matches M6} 1765 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 1720 -20 0 0 0.15 0.15 {}
+T {matches N6} 1765 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 1720 -20 0 0 0.15 0.15 {}
 C {pfet.sym} 2020 -300 0 0 {name=N19 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2040 -300 2 0 {name=l36 lab=vdd}
 C {pfet.sym} 2020 -200 0 0 {name=N20 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2040 -200 2 0 {name=l37 lab=vdd}
 C {lab_wire.sym} 2040 -240 0 0 {name=l38 lab=mid_boost1}
-T {matches M6} 2045 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 2000 5 0 0 0.15 0.15 {}
+T {matches N6} 2045 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 2000 5 0 0 0.15 0.15 {}
 C {pfet.sym} 2300 -300 0 0 {name=N21 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2320 -300 2 0 {name=l39 lab=vdd}
 C {pfet.sym} 2300 -200 0 0 {name=N22 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2320 -200 2 0 {name=l40 lab=vdd}
 C {lab_wire.sym} 2320 -240 0 0 {name=l41 lab=mid_boost2}
-T {matches M6} 2325 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 2280 -20 0 0 0.15 0.15 {}
+T {matches N6} 2325 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 2280 -20 0 0 0.15 0.15 {}
 C {pfet.sym} 2580 -300 0 0 {name=N23 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2600 -300 2 0 {name=l42 lab=vdd}
 C {pfet.sym} 2580 -200 0 0 {name=N24 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2600 -200 2 0 {name=l43 lab=vdd}
 C {lab_wire.sym} 2600 -240 0 0 {name=l44 lab=mid_mix}
-T {matches M6} 2605 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 2560 5 0 0 0.15 0.15 {}
+T {matches N6} 2605 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 2560 5 0 0 0.15 0.15 {}
 C {pfet.sym} 2860 -300 0 0 {name=N25 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2880 -300 2 0 {name=l45 lab=vdd}
 C {pfet.sym} 2860 -200 0 0 {name=N26 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 2880 -200 2 0 {name=l46 lab=vdd}
 C {lab_wire.sym} 2880 -240 0 0 {name=l47 lab=mid_slope}
-T {matches M6} 2885 -275 0 0 0.15 0.15 {}
-T {matches M7, holds 20 uA from 0.2 to 0.45 V} 2840 -20 0 0 0.15 0.15 {}
+T {matches N6} 2885 -275 0 0 0.15 0.15 {}
+T {matches N7, holds 20 uA from 0.2 to 0.45 V} 2840 -20 0 0 0.15 0.15 {}
 C {pfet.sym} 3140 -300 0 0 {name=N27 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 3160 -300 2 0 {name=l48 lab=vdd}
 C {pfet.sym} 3140 -200 0 0 {name=N28 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 3160 -200 2 0 {name=l49 lab=vdd}
 C {lab_wire.sym} 3160 -240 0 0 {name=l50 lab=mid_ladder}
-T {matches M6} 3165 -275 0 0 0.15 0.15 {}
-T {matches M7; the ladder's stacked diode holds this pin near 0.48 V} 3120 5 0 0 0.15 0.15 {}
+T {matches N6} 3165 -275 0 0 0.15 0.15 {}
+T {matches N7; the ladder's stacked diode holds this pin near 0.48 V} 3120 5 0 0 0.15 0.15 {}
 B 4 -460 500 1700 880 {dash=5 fill=false}
 T {wire loads} -450 508 0 0 0.25 0.25 {}
 C {capa.sym} -340 610 0 0 {name=CW1 value="\{0.15f*wire_scale\}"}

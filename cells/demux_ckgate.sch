@@ -17,13 +17,13 @@ C {lab_pin.sym} 20 -170 2 0 {name=l1 lab=vdd}
 T {ck device at the output end of the stack for speed} 40 -270 0 0 0.15 0.15 {}
 C {pfet.sym} 160 -170 0 0 {name=NBP model=pmos_lvt l=21n nfin=3}
 C {lab_pin.sym} 180 -170 2 0 {name=l2 lab=vdd}
-T {as MAP} 200 -240 0 0 0.15 0.15 {}
+T {as NAP} 200 -240 0 0 0.15 0.15 {}
 C {nfet.sym} 0 -40 0 0 {name=NAN model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 -40 2 0 {name=l3 lab=vss}
 T {stacked pull-down sized up to match the pull-up} 40 10 0 0 0.15 0.15 {}
 C {nfet.sym} 0 60 0 0 {name=NBN model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 60 2 0 {name=l4 lab=vss}
-T {as MAN} 40 110 0 0 0.15 0.15 {}
+T {as NAN} 40 110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 -220 0 0 {name=l5 lab=vdd}
 C {lab_wire.sym} 20 0 0 0 {name=l6 lab=stack}
 C {lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}

@@ -86,7 +86,7 @@ C {lab_pin.sym} 2200 -240 2 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 2160 -240 0 0 {name=l36 lab=iso_b}
 C {lab_pin.sym} 2200 -270 0 0 {name=l37 lab=vdd}
 T {T-switch, in the wake path too} 1880 -340 0 0 0.15 0.15 {}
-T {lifts the middle node in idle so Mt2 sees a negative gate drive} 2100 -150 0 0 0.15 0.15 {}
+T {lifts the middle node in idle so Nt2 sees a negative gate drive} 2100 -150 0 0 0.15 0.15 {}
 C {capa.sym} 2400 -240 0 0 {name=Chold value="\{0.5p*cscale\}"}
 C {lab_pin.sym} 2400 -210 0 0 {name=l38 lab=vss}
 T {filter and hold capacitor} 2420 -200 0 0 0.15 0.15 {}
