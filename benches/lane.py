@@ -402,8 +402,8 @@ def replay(setup, codes, name, window, clock_delay):
     tstop = time[-1] - shift
     probes = ["v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
     table = setup.folder / f"{name}.txt"
-    # Only the trims have pins here: the 22 drivers of the other codes would load nothing and took half
-    # of a replay's CPU time (15.9 against 7.1 s at tt_25c, the same decisions).
+    # Only the trims have pins here: the 22 drivers of the other codes would load nothing and took a third
+    # to a half of a replay's CPU time at tt_25c, with the same decisions.
     body = "\n".join([
         supplies(codes, names=("trim_even", "trim_odd")), *sources, clock_sources(clock_delay - shift), "venb enb 0 0",
         f"xd_en_clk 0 vdrv enb en_clk {DRIVER}", slicers(),

@@ -51,7 +51,7 @@ def limits():
     """{row: (figure, min, max, unit, corners, at)} from the locked limits and each area's file."""
     rows = {}
     config = tomllib.loads((ROOT / CONFIG).read_text())
-    for name in config.get("include", []):
+    for name in [CONFIG, *config.get("include", [])]:
         for spec in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             rows[spec["name"]] = (spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
                                   spec.get("corners"), spec.get("at"), spec.get("stretch", False))
@@ -71,6 +71,20 @@ def values(folder):
                 raise WireloadError(f"{path}: unread place {entry['where']!r}")
             found[(entry["row"], where[1], float(where[2]))] = float(entry["value"])
     return found
+
+
+def printed(out, folder, figure, corner, scale):
+    """A figure from one run's own printout, for a row that signoff sim gave no value because another
+    corner's run of the bench failed; None when that run printed none either."""
+    bench, name = figure.split(".", 1)
+    run = out / folder / "spec" / bench / f"{corner}_wire_scale_{scale:.1f}"
+    for log in ("command.log", "run.log"):
+        path = run / log
+        if path.is_file():
+            found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+            if found:
+                return float(found[-1])
+    return None
 
 
 def statuses(folder):
@@ -153,15 +167,29 @@ def table(out, label):
     ]
     named = sorted({row for row, _, _ in found})
     for row in named:
-        figure, low, high, unit, corners, _, stretch = rows.get(row, ("", None, None, "", None, None, False))
+        if row not in rows:
+            raise WireloadError(f"row {row} of the sims is in no limits file")
+        figure, low, high, unit, corners, _, stretch = rows[row]
         for corner in CORNERS:
-            one, two = found.get((row, corner, 1.0)), found.get((row, corner, 2.0))
-            if one is None and two is None:
+            text = []
+            for scale in (1.0, 2.0):
+                value = found.get((row, corner, scale))
+                if value is not None:
+                    text.append(f"{value:.4g}")
+                    continue
+                value = printed(out, f"x{scale:g}", figure, corner, scale)
+                text.append(f"{value:.4g} (run's own printout)" if value is not None else "no value")
+            if text == ["no value", "no value"]:
                 continue
-            text = [f"{value:.4g}" if value is not None else "not run" for value in (one, two)]
             title = f"{row} (stretch)" if stretch else row
             lines.append(f"| {title} | {corner} | {limit_text(low, high)} | {unit} | {text[0]} | {text[1]} |")
-    lines += ["", "Exit codes of the sims: " + ", ".join(f"{folder} {code}" for folder, code in codes.items()) + ".", ""]
+    lines += ["", "Exit codes of the sims: " + ", ".join(f"{folder} {code}" for folder, code in codes.items()) + ".",
+              "Runs that gave no value, in the sims' own words:", ""]
+    for folder in codes:
+        for line in (out / f"{folder}.log").read_text(errors="replace").splitlines():
+            if line.startswith("row ") and "not measured" in line:
+                lines.append(f"- {line[4:]}")
+    lines.append("")
     lines += ["| Row (signoff's words) | wire_scale 1 | wire_scale 2 |", "|---|---|---|"]
     for description in sorted(set(status["1"]) | set(status["2"])):
         lines.append(f"| {description} | {status['1'].get(description, 'not run')} | {status['2'].get(description, 'not run')} |")
