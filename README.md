@@ -67,6 +67,19 @@ In the same run each lane, with its block runs, training and large-signal run, c
 
 The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of that CI run's tt_25c lane, at the trained codes 76, 31, 12.
 
+## Wire loads
+
+Nothing analog is drawn on this kit, so every local net carries an estimated wire load of 0.15 fF times wire_scale. `make wireload` runs the block rows (tia_noise, tia_loop, eq_ac, chain, slope_sweep, slicer_aperture) and the model bench at every corner with wire_scale 1 and 2, and the transistor lane at both slow corners with 1, 1.5 and 2, all through `signoff sim`, and writes doc/wireload.md and doc/wireload_scan.png. Its one run so far was made on the tree of b67e8f4 (the cells as now drawn).
+
+| Lane at the slicer input | wire_scale 1 | 1.5 | 2 |
+|---|---|---|---|
+| ss_105c eye height, width | 111.0 mVppd, 0.54 UI | 109.3, 0.54 | 107.8, 0.54 |
+| ss_m20c eye height, width | 167.8 mVppd, 0.68 UI | 164.9, 0.68 | 171.8, 0.68 |
+
+The lanes stay error-free, and the stretch row (eye of at least 100 mVppd at the slow corners with doubled loads) is met at both. Every other row has the status with doubled loads that it has without them, with two exceptions, both on the pending list: the tt_25c model's training has one failed check (its high-bias offset search leaves 6.55 uA for the trim loop), and slicer_aperture at ss_105c gave no figure because the deck's fine pass found no change of decision. In that run the chain bench at ff_m20c with wire_scale 1 passed its 20-minute limit beside the other runs, so that figure is missing from the table.
+
+![Eye against wire load at the slow corners](doc/wireload_scan.png)
+
 ## The lane bench
 
 benches/lane.py is the transistor lane. Every block of the data path is a transistor cell, and only the bench drives it: the photocurrent (PRBS7, 100 uApp on 150 uA, with a 15 ps optical rise from 10 to 90 %) into the low-bias photodiode channel, the 8 GHz clock pair through 50 Ohm with 15 ps edges, the 20 uA reference, and kit inverters (INVx1_ASAP7_75t_R) on every code and enable. A run has five steps:
@@ -110,6 +123,7 @@ Both need ngspice, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `PDK_ROOT`
 | `make wake` | training then idle and wake on the ff_105c model, whose front end starts from the worst leaked trim |
 | `make half CORNER=C` | the model bench at 8 Gb/s |
 | `make logic` | the cocotb cases and the Icarus reset test around the tt_25c model (benches/logic.py) |
+| `make wireload` | the block rows, the model and the slow-corner lanes with every wire load doubled (about 20,000 CPU s) |
 
 The project needs `signoff`, the team's sign-off command, which is installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
 
@@ -117,7 +131,7 @@ The project needs `signoff`, the team's sign-off command, which is installed on 
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, one block a file, drawn and edited as the sources; the project's nfet and pfet symbols |
+| cells/ | xschem leaf cells, one block a file, drawn with wires and edited as the sources; unit cells of the binary-weighted arrays; the project's nfet and pfet symbols (doc/cells.md) |
 | spice/ | the levels above the leaves: ctle, demux28 and rx_afe |
 | channel/ | the photodiode channel, generated from photodiode.toml by `make channel` |
 | benches/ | ngspice decks, the lane, model and logic benches, the cocotb harness and the Icarus reset test |
@@ -125,5 +139,5 @@ The project needs `signoff`, the team's sign-off command, which is installed on 
 | rx/ | Python: corner headers, the channel's network, PRBS, eye and waveform measurements, the block runs and the statistical model, the runs of the logic's benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds inputs written for them |
-| tools/ | the eye and training-trace plots, the model's word sweep and the CI's lane CPU report |
+| tools/ | the eye and training-trace plots, the model's word sweep, the CI's lane CPU report, the wire-load table and the netlist comparison of a redrawn cell |
 | doc/ | block notes, the interfaces, training rules, the design review table and the failure log |
