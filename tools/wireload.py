@@ -182,6 +182,8 @@ def table(out, label):
             if text == ["no value", "no value"]:
                 continue
             title = f"{row} (stretch)" if stretch else row
+            if corners and corner not in corners:
+                title += " (not bound at this corner)"
             lines.append(f"| {title} | {corner} | {limit_text(low, high)} | {unit} | {text[0]} | {text[1]} |")
     lines += ["", "Exit codes of the sims: " + ", ".join(f"{folder} {code}" for folder, code in codes.items()) + ".",
               "Runs that gave no value, in the sims' own words:", ""]

@@ -76,7 +76,7 @@ Nothing analog is drawn on this kit, so every local net carries an estimated wir
 | ss_105c eye height, width | 111.0 mVppd, 0.54 UI | 109.3, 0.54 | 107.8, 0.54 |
 | ss_m20c eye height, width | 167.8 mVppd, 0.68 UI | 164.9, 0.68 | 171.8, 0.68 |
 
-The lanes stay error-free, and the stretch row (eye of at least 100 mVppd at the slow corners with doubled loads) is met at both. Every other row has the status with doubled loads that it has without them, with two exceptions, both on the pending list: the tt_25c model's training has one failed check (its high-bias offset search leaves 6.55 uA for the trim loop), and slicer_aperture at ss_105c gave no figure because the deck's fine pass found no change of decision. In that run the chain bench at ff_m20c with wire_scale 1 passed its 20-minute limit beside the other runs, so that figure is missing from the table.
+The lanes stay error-free, and the stretch row (eye of at least 100 mVppd at the slow corners with doubled loads) is met at both. Every other row has the status with doubled loads that it has without them at the corners where the specification binds it, with two exceptions, both on the pending list: the tt_25c model's training has one failed check (its high-bias offset search leaves 6.55 uA for the trim loop), and slicer_aperture at ss_105c gave no figure because the deck's fine pass found no change of decision. The error-rate estimate at tt_25c, which binds only at the slow corners, moves from log10 -12.2 to -11.5. In that run the chain bench at ff_m20c with wire_scale 1 passed its 20-minute limit beside the other runs, so that figure is missing from the table.
 
 ![Eye against wire load at the slow corners](doc/wireload_scan.png)
 

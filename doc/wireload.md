@@ -7,11 +7,11 @@ over all five corners. The lanes ran at the slow corners only, at wire_scale 1, 
 
 | Row | Corner | Limit | Unit | wire_scale 1 | wire_scale 2 |
 |---|---|---|---|---|---|
-| ber_estimate | tt_25c | at most -12 | log10 | -12.22 | -11.5 |
+| ber_estimate (not bound at this corner) | tt_25c | at most -12 | log10 | -12.22 | -11.5 |
 | ber_estimate | ss_105c | at most -12 | log10 | -4.006 | -3.98 |
 | ber_estimate | ss_m20c | at most -12 | log10 | -5.088 | -4.941 |
-| ber_estimate | ff_105c | at most -12 | log10 | -4.301 | -4.453 |
-| ber_estimate | ff_m20c | at most -12 | log10 | -9.198 | -7.731 |
+| ber_estimate (not bound at this corner) | ff_105c | at most -12 | log10 | -4.301 | -4.453 |
+| ber_estimate (not bound at this corner) | ff_m20c | at most -12 | log10 | -9.198 | -7.731 |
 | chain_compression | tt_25c | -1 to 1 | dB | 0.3102 (run's own printout) | 0.3142 |
 | chain_compression | ss_105c | -1 to 1 | dB | 0.3636 (run's own printout) | 0.3622 |
 | chain_compression | ss_m20c | -1 to 1 | dB | 0.5704 (run's own printout) | 0.5491 |
@@ -34,11 +34,11 @@ over all five corners. The lanes ran at the slow corners only, at wire_scale 1, 
 | cold_training | ff_m20c | at most 20 | us | 5.314 | 5.2 |
 | energy | ss_105c | at most 2.4 | pJ/bit | 0.4306 | 0.4339 |
 | energy | ss_m20c | at most 2.4 | pJ/bit | 0.4007 | 0.404 |
-| eq_boost_span | tt_25c | at least 13 | dB | 17.96 | 17.92 |
+| eq_boost_span (not bound at this corner) | tt_25c | at least 13 | dB | 17.96 | 17.92 |
 | eq_boost_span | ss_105c | at least 13 | dB | 16.39 | 16.35 |
 | eq_boost_span | ss_m20c | at least 13 | dB | 17.62 | 17.57 |
-| eq_boost_span | ff_105c | at least 13 | dB | 17.51 | 17.49 |
-| eq_boost_span | ff_m20c | at least 13 | dB | 18.79 | 18.76 |
+| eq_boost_span (not bound at this corner) | ff_105c | at least 13 | dB | 17.51 | 17.49 |
+| eq_boost_span (not bound at this corner) | ff_m20c | at least 13 | dB | 18.79 | 18.76 |
 | eq_dc_gain | tt_25c | -1 to 1 | dB | -0.07555 | -0.07555 |
 | eq_dc_gain | ss_105c | -1 to 1 | dB | -2.799 | -2.799 |
 | eq_dc_gain | ss_m20c | -1 to 1 | dB | 1.172 | 1.172 |
@@ -92,8 +92,8 @@ over all five corners. The lanes ran at the slow corners only, at wire_scale 1, 
 | prbs_bits | ss_m20c | at least 508 | bits | 512 | 512 |
 | prbs_corners | ss_105c | at most 0 | bits | 0 | 0 |
 | prbs_corners | ss_m20c | at most 0 | bits | 0 | 0 |
-| prbs_typical | ss_105c | at most 0 | bits | 0 | 0 |
-| prbs_typical | ss_m20c | at most 0 | bits | 0 | 0 |
+| prbs_typical (not bound at this corner) | ss_105c | at most 0 | bits | 0 | 0 |
+| prbs_typical (not bound at this corner) | ss_m20c | at most 0 | bits | 0 | 0 |
 | slicer_aperture | tt_25c | at most 12.5 | ps | 6.053 | 6.104 (run's own printout) |
 | slicer_aperture | ss_105c | at most 12.5 | ps | 7.227 | no value |
 | slicer_aperture | ss_m20c | at most 12.5 | ps | 7.75 | 7.532 (run's own printout) |
@@ -129,11 +129,11 @@ over all five corners. The lanes ran at the slow corners only, at wire_scale 1, 
 | tia_loop_margin | ss_m20c | at least 45 | deg | 50.5 | 50.23 |
 | tia_loop_margin | ff_105c | at least 45 | deg | 61.38 | 61.22 |
 | tia_loop_margin | ff_m20c | at least 45 | deg | 51.43 | 52.74 |
-| tia_noise | tt_25c | at most 3 | uA rms | 1.789 | 1.779 |
+| tia_noise (not bound at this corner) | tt_25c | at most 3 | uA rms | 1.789 | 1.779 |
 | tia_noise | ss_105c | at most 3 | uA rms | 2.392 | 2.391 |
 | tia_noise | ss_m20c | at most 3 | uA rms | 1.723 | 1.717 |
-| tia_noise | ff_105c | at most 3 | uA rms | 2.048 | 2.035 |
-| tia_noise | ff_m20c | at most 3 | uA rms | 1.55 | 1.531 |
+| tia_noise (not bound at this corner) | ff_105c | at most 3 | uA rms | 2.048 | 2.035 |
+| tia_noise (not bound at this corner) | ff_m20c | at most 3 | uA rms | 1.55 | 1.531 |
 | wake | tt_25c | at most 200 | ns | 146 | 144 |
 | wake | ss_105c | at most 200 | ns | 168 | 166 |
 | wake | ss_m20c | at most 200 | ns | 172 | 162 |
