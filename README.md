@@ -18,19 +18,20 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 861363d on 2026-12-20 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed and every other one on the pending list, but the run ended in SIGNOFF FAIL and exit status 1 for two reasons: the CTLE fault was aimed at high_bias_eye, which is open at the ff corners without it, and the tt_25c lane, which now makes its own block runs and training, took 1,246.6 CPU s against the 1,200 that tools/lane_cpu.py holds it to. Later commits aim the fault at cold_training and take runs out of the lane's block runs; no CI run has been made of them. signoff/pending lists every open row and part with its reason.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 7bab16d on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed, and every other one is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0: the three faults were caught, and the tt_25c lane, block runs and training included, took 1,060.2 CPU s against the 1,200 that tools/lane_cpu.py holds it to. The whole run took 5,702 s of wall time and 30,443 CPU s on 8 cores, with make wireload running beside it for its first half.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
 | PRBS7 errors, transistor lane at the trained codes (0) | 0 in 512 bits at each of the five corners | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 111.6 and 169.4 mVppd (169.1 at tt_25c) | ss_105c, ss_m20c | lane |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 111.0 and 167.8 mVppd (167.5 at tt_25c) | ss_105c, ss_m20c | lane |
 | Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.54 and 0.68 UI | ss_105c, ss_m20c | lane |
+| Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 107.8 and 171.8 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
-| Idle power (<= 10 % of active) | 0.87 to 3.4 % | all five | lane, idle with the light on |
+| Idle power (<= 10 % of active) | 0.88 to 3.3 % | all five | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
 | Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
-| Slope-window error before trim (<= 25 % of 150 mV) | 17.7 to 22.9 %, worst of 30 seeds | all five | slope_mismatch |
+| Slope-window error before trim (<= 25 % of 150 mV) | 17.8 to 23.0 %, worst of 30 seeds | all five | slope_mismatch |
 | Slope decisions on the transistor analog path (own rows) | up on 5 of 5 words at weight code 0 and on 0 of 5 at code 63 | tt_25c, ss_105c, ss_m20c | slope_sign |
 | Slope set point at 16 Gb/s with one sref code (own row, 12 to 33 ps) | 17.8 to 29.1 ps in the window a crossing; up on every word with 70 ps edges and on none with 10 ps edges at 16 and 8 Gb/s | all five | slope_sweep |
 | Window thresholds and level target (own rows, within 10 %) | +-71.8 to +-77.1 mV; 143.6 to 154.3 mV | all five | slope_op |
@@ -52,16 +53,16 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.8 ps | all five | slicer_aperture |
 | Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 54 ps or more of margin on the level branch | all five | demux_words |
-| Model eye against the transistor lane's (<= 20 %) | 14.5, 10.9, 7.2 and 3.6 %; 37.9 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
+| Model eye against the transistor lane's (<= 20 %) | 14.9, 12.3, 7.9 and 4.8 %; 33.9 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
 | Wake from idle with retained codes (<= 200 ns) | 114 to 172 ns | all five | model, RTL on the model |
 | Cold training (<= 20 us) | 3.56 to 5.43 us through both photodiode biases | all five | model, RTL on the model |
-| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 118.2 to 136.3 mVppd; 56.3 at ff_105c and 86.1 at ff_m20c (open) | all five | model |
-| Error-rate estimate (log10 <= -12 at ss) | -3.97 and -6.52, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
+| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 133.0 and 116.4 mVppd; 54.6 at ff_105c, 79.9 at ss_m20c and 82.7 at ff_m20c (open) | tt_25c, ss_105c; the others | model |
+| Error-rate estimate (log10 <= -12 at ss) | -4.01 and -5.09, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
 | 15 uApp ends in the weak-input time-out (own row) | flag set at every corner | all five | model |
 | Logic bench failures (0), weak-input flag (1), outputs unknown after reset (0) | 0, 1, 0 | tt_25c model | logic |
 | Slack and routing of the logic | open | | the flow script is not built |
 
-In the same run each lane, with its block runs, training and large-signal run, cost 1,179 to 1,310 CPU s (1,246.6 at tt_25c), where the transistor deck alone had cost 711 to 798 CPU s in the run of e9d4ecd. The whole lanes at ss_105c and ff_105c needed 100 MOhm node shunts for their operating points. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights.
+In the same run each lane, with its block runs, training and large-signal run, cost 972 to 1,434 CPU s (1,060.2 at tt_25c, with the machine's load near 30 while make wireload ran beside it). The whole lane at ff_m20c needed a second run with a 3 ps step. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights.
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
@@ -92,17 +93,17 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time, block runs and training included, and fails if the tt_25c run takes more than 1,200 CPU s.
 
-The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 861363d, with the lane's eye and the model's eye for the same bits.
+The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 7bab16d, with the lane's eye and the model's eye for the same bits.
 
 | Corner | offset_code | gain | weight | trims (even, odd) | training (us) | eye (mVppd) | model eye (mVppd) |
 |---|---|---|---|---|---|---|---|
-| tt_25c | 76 | 31 | 12 | 2, 2 | 4.63 | 169.1 | 193.7 |
-| ss_105c | 90 | 27 | 63 | 1, 1 | 5.43 | 111.6 | 123.7 |
-| ss_m20c | 90 | 20 | 32 | 5, 5 | 3.56 | 169.4 | 181.6 |
-| ff_105c | 56 | 31 | 56 | 16, 16 | 4.77 | 139.7 | 134.6 |
-| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.86 | 130.7 | 180.3 |
+| tt_25c | 76 | 31 | 12 | 2, 2 | 4.63 | 167.5 | 192.6 |
+| ss_105c | 90 | 27 | 63 | 1, 1 | 5.43 | 111.0 | 124.6 |
+| ss_m20c | 90 | 20 | 32 | 5, 5 | 3.56 | 167.8 | 181.0 |
+| ff_105c | 56 | 31 | 56 | 16, 16 | 4.77 | 138.8 | 132.2 |
+| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.86 | 131.5 | 176.1 |
 
-A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). At ss_105c and ff_105c the whole lane's operating point needed 100 MOhm node shunts (step_retries = 1).
+A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). In the CI run of 861363d the whole lane's operating point at ss_105c and ff_105c needed 100 MOhm node shunts; in that of 7bab16d none did, and the lane at ff_m20c ran again with a 3 ps step (step_retries = 1 there).
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 
