@@ -83,6 +83,7 @@ Each entry gives what failed, the cause and the fix.
 - **Offset search biased by the equaliser.** Searched before the slicer trims, the offset code took in the equaliser's and the slicers' own offsets, referred back through the chain, and left up to 35 uA that the trim loop cannot carry (the first search's residual in the high-bias cold case). The search now runs again once the trims are in place; the refined residual was -2.5 uA (low bias) and -4.5 uA (high bias) in the same runs.
 - **Model eye 30 % over the transistor lane.** The linear model gave 220.6 mVppd for the lane's PRBS7 at 76, 31, 12 where the transistor lane at tt_25c gave 169.1 mVppd (lane run of d619c6e's tree). The s2d waveform of the lane matched the model within 2.4 %, and the CTLE output was 0.83 of it across 0.5 to 12 GHz with 8 mV rms left over, so the error was a gain, not a shape. The equaliser's DC sweep at the same codes was within 3 % of linear at the lane's swing, and slicer clocks running or parked changed a 2 GHz sine by 0.2 %, but a 2 GHz sine of 100 uApp came out 12 % under the AC prediction where 10 uApp matched it within 0.6 %: the boost stages swing more inside than at the CTLE output. The model now takes the equaliser's large-signal gain at the trained codes from a one-period transient of a 100 uApp sine (0.878 at 2 GHz, 0.873 at 4 GHz at tt_25c), which takes its eye to 193.8 and 192.7 mVppd, 14.6 and 13.9 % over the lane.
 - **Lane operating point with the trained codes.** In the clean-clone CI run of 08a8ac6 the whole lane at ss_105c (codes 90, 27, 63, trims 1 and 1) and at ff_105c (56, 31, 57, trims 16 and 16) failed its operating point: gmin and source stepping failed, and halving the largest step does not touch the operating point. The same decks converged with the trims at 0, with weight code 56, or with 100 MOhm rather than 1 GOhm on every node (operating points of the CI's own decks). A whole lane whose operating point fails is now run again once with 100 MOhm shunts, and the lane prints step_retries.
+- **High-bias eye at ff_105c.** The model bench gives 54.6 mVppd through the high-bias photodiode at ff_105c (trained 57, 31, 37). On the model of the clean-clone CI run of 7bab16d at that corner, a grid of gain codes 7 to 31 and weight codes 0 to 60 (steps of 4) gives at most 76.6 mVppd (gain 31, weight 12) as a noise-free statistical eye without the large-signal loss, so no training can meet the 100 mVppd row there with the present analog path. The same grid reaches 355.6 mVppd at ss_m20c and 134.0 at ff_m20c. No design attempt at the row has been made yet.
 - **Lane over its CPU budget.** Once the lane made its own block runs, training and large-signal run, the tt_25c lane took 1,246.6 CPU s in the clean-clone CI run of 861363d and 1,271 s in that of 87b4456, over the 1,200 s that tools/lane_cpu.py holds it to. Leaving the seeded and 8 Gb/s block runs out was not enough. Three cuts followed. The replays drove all 32 code lines through kit inverters although only the trims have pins there, and those 22 idle drivers cost a third to a half of each replay (15.9 to 18.8 against 7.1 to 13.2 CPU s in three standalone runs of each, same decisions). The large-signal run took 4 ps rather than 2 ps steps, which gave its fitted amplitude to 0.02 % in 47 rather than 121 CPU s. The whole lane took 6 ps rather than 4 ps (a fifth fewer iterations over its first 8 ns, CTLE output within 3.1 mV, every data bit the same). The tt_25c lane then took 939.6 CPU s in a clean-clone CI run of eed21a7 (stopped once its lanes and model benches had run) and 1,060.2 s in that of 7bab16d, which ran beside other simulations with the machine's load near 30, with an eye of 167.5 rather than 169.1 mVppd.
 
 ## Cells as wired drawings
