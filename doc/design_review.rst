@@ -115,7 +115,7 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
    * - L2
      - serious
      - tt_25c: the whole lane took about 103 CPU s per simulated ns, about 4,000 CPU s a run, so seven lane runs cannot finish on a 2-core machine in 120 minutes.
-     - 4 ps largest step with KLU and only the probes saved; clock pair and light as B sources that set no breakpoints; TSPC demux of 332 devices instead of 688; a 32-bit tail. Each lever was measured on a 2.5 ns run against the old deck (same decisions, slicer input within 4.6 mV).
+     - 4 ps largest step with KLU and only the probes saved; clock pair and light as B sources that set no breakpoints; TSPC demux of 332 devices instead of 688; a 32-bit tail. Each lever was measured on a 2.5 ns run against the old deck (same decisions, slicer input within 4.6 mV). Once the lane made its own block runs and training, the replays kept only the trim drivers, the large-signal run took 4 ps and the whole lane 6 ps (1,060.2 CPU s at tt_25c in the clean-clone CI run of 7bab16d).
      - tools/lane_cpu.py in .ci/run prints each lane run's CPU seconds and fails CI if the tt_25c run is missing or above 1,200 s; tests/test_lane_cpu.py
    * - L3
      - serious

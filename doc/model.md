@@ -143,17 +143,19 @@ Several parameters can be set beside the block benches' own figures at tt_25c (t
 
 ## Training on the model
 
-The model bench (benches/model.py, `make model`) characterises the corner, runs the training RTL on it through both photodiode biases, the 15 uApp case and the idle case, and then takes the eyes and the error-rate estimate at the codes that training found, after their own AC run and large-signal gain. The figures below are from the clean-clone CI run of 861363d.
+The model bench (benches/model.py, `make model`) characterises the corner, runs the training RTL on it through both photodiode biases, the 15 uApp case and the idle case, and then takes the eyes and the error-rate estimate at the codes that training found, after their own AC run and large-signal gain. The figures below are from the clean-clone CI run of 7bab16d.
 
 | Corner | Cold training, low and high bias (us) | Wake (ns) | Codes found, low bias (offset, gain, weight) | Codes found, high bias | Eye, high bias (mVppd) | log10 BER, low bias | Noise, low bias (mV rms) | Failed checks |
 |---|---|---|---|---|---|---|---|---|
-| tt_25c | 4.63, 5.05 | 150 | 76, 31, 12 | 77, 31, 3 | 136.3 | -11.8 | 13.3 | 0 |
-| ss_105c | 5.43, 4.25 | 168 | 91, 27, 63 | 87, 31, 24 | 118.2 | -3.97 | 18.8 | 0 |
-| ss_m20c | 3.56, 4.02 | 172 | 90, 20, 32 | 85, 22, 14 | 126.0 | -6.52 | 16.3 | 3 |
-| ff_105c | 4.77, 3.98 | 114 | 58, 31, 56 | 57, 31, 37 | 56.3 | -4.32 | 20.8 | 0 |
-| ff_m20c | 4.86, 5.31 | 130 | 61, 31, 8 | 62, 31, 2 | 86.1 | -8.71 | 13.3 | 3 |
+| tt_25c | 4.63, 5.16 | 146 | 76, 31, 12 | 76, 31, 3 | 133.0 | -12.2 | 13.3 | 0 |
+| ss_105c | 5.43, 4.25 | 168 | 90, 27, 63 | 87, 31, 24 | 116.4 | -4.01 | 18.9 | 0 |
+| ss_m20c | 3.56, 2.87 | 172 | 90, 20, 32 | 84, 15, 31 | 79.9 | -6.86 | 16.3 | 3 |
+| ff_105c | 4.77, 3.98 | 114 | 58, 31, 56 | 57, 31, 37 | 54.6 | -4.30 | 20.8 | 0 |
+| ff_m20c | 4.86, 5.31 | 130 | 61, 31, 8 | 62, 31, 2 | 82.7 | -9.20 | 13.3 | 3 |
 
-The 15 uApp case ends in weak_input_timeout at every corner. The failed checks at ss_m20c and ff_m20c are the offset that the refining search leaves for the trim loop (5.0 to 13.6 uA against 5 uA), because both slicer trims end at or next to their limits against the equaliser's offset of the seeds that the model's slicers take. The error-rate estimate misses the specification's 1e-12 at both slow corners: the weight trains to its top at ss_105c, where the eye of the low-bias photodiode at 1e-12 is only 25.6 mVppd, and at ss_m20c 14.0 mV of residual offset and 16.3 mV rms of noise stand against a 117.5 mVppd eye. At ff_105c the weight trains high through the high-bias photodiode, and that eye is 56.3 mVppd. These rows wait in signoff/pending with their figures.
+The 15 uApp case ends in weak_input_timeout at every corner. The failed checks at ss_m20c and ff_m20c are the offset that the refining search leaves for the trim loop (5.0 to 15.3 uA against 5 uA), because both slicer trims end at or next to their limits against the equaliser's offset of the seeds that the model's slicers take. The error-rate estimate misses the specification's 1e-12 at both slow corners: the weight trains to its top at ss_105c, where the eye of the low-bias photodiode at 1e-12 is only 25.7 mVppd, and at ss_m20c the high-bias case is the worse one (log10 -5.09, 22.8 mV of residual offset against a 79.9 mVppd eye). At ff_105c the weight trains high through the high-bias photodiode, and that eye is 54.6 mVppd; no code pair of the model reaches 100 mVppd there (doc/failures.md). These rows wait in signoff/pending with their figures.
+
+Since the cells were redrawn, vga and slicer list their transistors in another order, so the fixed seeds draw their offsets onto other devices. The figures at ss_m20c moved most: the high-bias eye was 126.0 mVppd in the clean-clone CI run of 861363d.
 
 `make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
 
