@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists channel lane model wake half logic wireload test unit signoff clean
+.PHONY: all netlists channel lane model grid wake half logic wireload test unit signoff clean
 
 all: netlists
 
@@ -41,6 +41,10 @@ lane: netlists
 # The statistical eye on block runs at CORNER and the training RTL closed around it
 model: netlists
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# The model's statistical eye over its code grid, from AC runs at CORNER
+grid: netlists
+	$(PYTHON) benches/model_grid.py --corner $(CORNER)
 
 # Wake from idle on the model, with the front end's settling from the worst leaked trim at ff_105c
 wake: netlists

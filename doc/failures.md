@@ -91,3 +91,7 @@ Each entry gives what failed, the cause and the fix.
 - **Unit cells defined twice.** xschem writes a unit cell's .subckt into the netlist of every cell that places it, and `make netlists` first also netlisted each unit on its own, without the parameter defaults that only the parent's copy carries. The junction test then failed on an undefined nf, and a deck that read every file of build/cells defined the unit twice, which ngspice ignored and then stopped on an undefined parameter. A drawing with a symbol beside it is now a unit cell and is netlisted only inside its parents.
 - **Fault patch against the old drawing.** The CTLE fault is a patch of cells/ctle_flat.sch, whose lines moved with the redraw, so it would no longer apply. It was made again against the wired drawing, with the same capacitor value.
 - **Seeded offsets moved.** vga and slicer list their transistors in another order since the redraw, so the model's fixed seeds draw their offsets onto other devices. At ss_m20c the high-bias eye of the model went from 121.7 to 79.9 mVppd with the same circuit (model bench at wire_scale 1, make wireload on b67e8f4's tree, against the model bench at ss_m20c in the clean-clone CI run of eed21a7), which shows how much that row hangs on the four slicer and eight equaliser seeds.
+
+## Model grid
+
+- **Operating points under the default solver.** The first trial of the grid deck (23 AC runs of the transfer deck in one ngspice process with alterparam and reset, tt_25c, on the tree of 91e2a5a) took 130 CPU s. Every analysis solves the operating point of rx_front with the CTLE load by dynamic gmin stepping, which took 5 to 15 s with the default solver and about 2 s under KLU, with the same responses within 1.4e-5. The bench now runs under KLU, made again with the default solver if KLU fails, and measures five weight codes instead of seventeen, because the CTLE output taken linearly between them stays within 0.84 % (Code grid in the model page). It took 17.7 to 35.5 CPU s a corner (`python -m rx.grid` on the tree of 4715216).

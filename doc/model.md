@@ -159,6 +159,39 @@ Since the cells were redrawn, vga and slicer list their transistors in another o
 
 `make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
 
+## Code grid
+
+The model grid bench (benches/model_grid.py, bench model_grid, `make grid`) gives the model's statistical eye over its own code grid at one corner from AC runs alone, with no transient and no training. It takes the balance offset code from the held s2d offset at codes 60 and 84, as characterise does, and then makes the model's transfer run (rx_front on the low-bias photodiode with a 1 A AC source at the pad, hold = 1, the trim node at its reference) at each of the model's gain codes (0, 5, 10, 16, 21, 26, 31) at weight 0, and at weights 8, 24, 44 and 63 at gain 31. Each of the two decks is one ngspice process under KLU, with alterparam and reset between its analyses.
+
+The cascade is the model's, with one difference. Each CTLE response is the CTLE output at gain 31 over the VGA output of the flat run at that gain, so at gain 31 every measured weight gives the measured cascade, with the CTLE loading the VGA as it did in the run. Weights in between are taken linearly and gains log-linearly, as in the model.
+
+For each weight code from 0 to 60 in steps of 4, and 63, the bench takes the gain code whose settled 1 (level_of) is nearest the 150 mV level target, as the gain loop would, and the noise-free statistical eye at 1e-12 there. The best of these rows through each photodiode is the grid's best eye, the figure that trained codes can be held against at each corner. Note that it leaves out the large-signal gain k_LS, so it reads higher than the model bench's eyes. The eye of weight 0 at the same gain shows what the equaliser adds. The rows are written to grid.csv in the run folder and to the log as comments.
+
+| Figure | Meaning |
+|---|---|
+| grid_eye_BIAS_bias_mv | best eye on the grid (mVppd) |
+| grid_gain_BIAS_bias, grid_weight_BIAS_bias | its codes |
+| flat_eye_BIAS_bias_mv | weight 0 at the same gain |
+| equaliser_opening_BIAS_bias_mv | the best eye less the flat one |
+| balance_code | offset code at which the held s2d offset crosses zero |
+| cpu_seconds | the bench and its ngspice runs |
+
+From `python -m rx.grid --corner CORNER` on the tree of 4715216 (signoff sim at tt_25c gave the same figures):
+
+| Corner | Low bias: best eye (gain, weight) | Low bias: flat | High bias: best eye (gain, weight) | High bias: flat | CPU s |
+|---|---|---|---|---|---|
+| tt_25c | 190.6 (31, 16) | -50.0 | 213.3 (31, 12) | 53.1 | 25 to 35 |
+| ss_105c | 73.5 (31, 12) | -34.7 | 131.5 (31, 24) | 36.0 | 28.9 |
+| ss_m20c | 168.9 (29, 8) | -45.2 | 242.4 (29, 4) | 91.0 | 30.3 |
+| ff_105c | 98.3 (31, 48) | -26.5 | 84.3 (31, 20) | 20.4 | 17.7 |
+| ff_m20c | 191.6 (31, 20) | -66.4 | 161.0 (31, 8) | 31.5 | 34.0 |
+
+The flat code closes the eye of the low-bias photodiode (11 dB at 8 GHz) at every corner, and leaves that of the high-bias photodiode (6 dB) open. At ff_105c the low-bias eye is within 3 mV of its best from weight 28 to 63, so the best weight there is poorly defined, and the settled 1 stays below 150 mV even at gain 31.
+
+The CTLE output is close to linear in the weight code, but not quite. With all 17 weights measured at gain 31 at tt_25c and at ff_105c, the responses taken linearly from the five measured codes were within 0.84 % between 100 MHz and 20 GHz, and every grid figure within 0.5 mV. From codes 0 and 60 alone the error reached 7.8 % at weight 16. The VGA taken log-linearly between codes 26 and 31 was within 1.7 % of its runs at 27 to 30 (tt_25c). The 17 weight runs alone had cost 52 CPU s at tt_25c.
+
+The row model_flat_eye holds the flat code's eye through the high-bias photodiode at the grid's gain at or above zero. The specification's boost span is counted from flat, and a bottom code that already boosts would over-equalise a channel of little loss, with no lower code for the slope loop to reach. The least margin is 20.4 mVppd at ff_105c.
+
 ## Word-level behaviour
 
 `python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
@@ -176,7 +209,7 @@ The density leaves one half at about code 58 below and 104 above, so the midpoin
 
 ## Circuit fault
 
-tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed. Because high_bias_eye is open at the ff corners without the patch, the fault is aimed at cold_training, which the time-outs leave with no figure.
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed. The fault is aimed at model_flat_eye, whose bench costs AC runs only. On a copy of the tree of 4715216 with the patch (signoff sim of model_grid at tt_25c), the flat code's eye through the high-bias photodiode is -45.1 mVppd at gain 20, closed, where the clean tree gives +53.1 at gain 31. The grid's best eyes fall from 190.6 and 213.3 to 105.4 and 67.7 mVppd (low and high bias), both at weight 63, because the boost now falls as the weight rises.
 
 ## What the model leaves out
 
