@@ -10,7 +10,7 @@ import numpy as np
 
 from rx import blocks, channel, model, spice
 
-# the grid of weights, and the codes measured; the rest are taken linearly between them (doc/model.md)
+# the grid of weights, and the codes measured; the rest are taken linearly between them (model page, Code grid)
 GRID_WEIGHTS = (*range(0, 64, 4), 63)
 MEASURED_WEIGHTS = (0, 8, 24, 44, 63)
 GAIN_CODES = model.GAIN_CODES
@@ -74,6 +74,9 @@ def ac_runs(runs, code, pairs, name="grid_ac"):
             control += [f"alterparam gain={gain}", f"alterparam weight={weight}", "reset"]
         files.append(f"{name}_g{gain}_w{weight}.txt")
         control += [f"ac {blocks.AC}", f"wrdata {runs.folder / name / files[-1]} {columns}", "destroy all"]
+    # a table left by an earlier run in the same folder must never stand in for a missing one
+    for file in files:
+        (runs.folder / name / file).unlink(missing_ok=True)
     first_gain, first_weight = pairs[0]
     run_klu(runs, name, [*blocks.front(code, first_gain, first_weight, hold=True), "ipad 0 pad dc 0 ac 1",
                          "etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control, ".endc"])

@@ -87,6 +87,12 @@ def test_ac_runs_without_a_table_fail(tmp_path, mode):
         grid.ac_runs(FakeRuns(tmp_path, mode), 75, [(31, 0), (16, 0)])
 
 
+def test_a_table_from_an_earlier_run_is_not_read(tmp_path):
+    grid.ac_runs(FakeRuns(tmp_path), 75, [(31, 0)])
+    with pytest.raises((blocks.BlockError, OSError)):
+        grid.ac_runs(FakeRuns(tmp_path, "missing"), 75, [(31, 0)])
+
+
 def test_a_deck_that_fails_under_klu_is_made_again_without_it(tmp_path):
     runs = FakeRuns(tmp_path, fail_klu=True)
     found = grid.ac_runs(runs, 75, [(31, 0)])
