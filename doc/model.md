@@ -209,7 +209,7 @@ The density leaves one half at about code 58 below and 104 above, so the midpoin
 
 ## Circuit fault
 
-tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed. The fault is aimed at model_flat_eye, whose bench costs AC runs only. On a copy of the tree of 4715216 with the patch (signoff sim of model_grid at tt_25c), the flat code's eye through the high-bias photodiode is -45.1 mVppd at gain 20, closed, where the clean tree gives +53.1 at gain 31. The grid's best eyes fall from 190.6 and 213.3 to 105.4 and 67.7 mVppd (low and high bias), both at weight 63, because the boost now falls as the weight rises.
+tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's rows. It puts 0.6 pF where ctle_flat has 6 fF across its source resistor, so the flat stages boost from about 0.2 GHz and the flat path peaks more than the boost path. In the model at tt_25c (`python -m rx.model tt_25c` on a copy of the tree of b60215c with the patch applied) the CTLE then lifts 8 GHz by 22.9 dB over its DC gain at weight code 0 and by 18.0 dB at 63, so a lower code boosts more. With the training RTL on the patched model (model bench at tt_25c on a copy of d619c6e's tree with the patch) both cold cases end in a phase time-out, the refining offset search leaving 5.7 and 17.9 uA, and through the high-bias photodiode the codes end at 66, 12, 0, where the eye is -50.5 mVppd, closed. The fault is aimed at model_flat_eye, whose bench costs AC runs only. On a copy of the tree of 4715216 with the patch (signoff sim of model_grid at tt_25c), the flat code's eye through the high-bias photodiode is -45.1 mVppd at gain 20, closed, where the clean tree gives +53.1 at gain 31, and -38.6 at ff_105c (`python3 benches/model_grid.py --corner ff_105c` on the same copy) against +20.4. The grid's best eyes fall from 190.6 and 213.3 to 105.4 and 67.7 mVppd (low and high bias), both at weight 63, because the boost now falls as the weight rises.
 
 ## What the model leaves out
 
