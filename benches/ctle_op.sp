@@ -25,6 +25,9 @@ Xweight0 vss vdd weight_in0 weight0 INVx1_ASAP7_75t_R
 
 Xchain cm cm vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss ctle_chain
 
+* KLU halves the cost of the three operating points
+.options klu
+
 * supply current without the five 20 uA bias inputs, which the bias cell draws
 .control
 foreach code 0 63

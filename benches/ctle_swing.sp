@@ -29,6 +29,8 @@ Xweight0 vss vdd weight_in0 weight0 INVx1_ASAP7_75t_R
 
 Xchain srcp srcn vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss ctle_chain
 
+.options klu
+
 * The CTLE's own transfer, VGA output to CTLE output, on the positive half of the sweep. The linear
 * swing is twice the output at which the large-signal gain falls 1 dB below the small-signal gain.
 * Where the VGA runs out of swing first, the largest output reached is printed and the input's own

@@ -29,8 +29,9 @@ Xweight0 vss vdd weight_in0 weight0 INVx1_ASAP7_75t_R
 
 Xchain srcp srcn vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss ctle_chain
 
-* The boost of a code is its 8 GHz gain over its own DC gain, so boost_span_db is code 63's alone
-* and a drooping code 0 cannot add to it. The gain is taken from the VGA output to the CTLE output.
+* KLU halves the cost of the nine operating points
+.options klu
+
 * The boost of a code is its 8 GHz gain over its own DC gain, so boost_span_db is code 63's alone
 * and a drooping code 0 cannot add to it. The gain is taken from the VGA output to the CTLE output.
 .control
