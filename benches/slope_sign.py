@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,8 @@ UNDER = 0
 OVER = 63
 SETTLE_WORDS = 1
 COUNTED_WORDS = 5
+# The whole lane's 6 ps largest step, which keeps the integrator difference within 0.2 mV of 4 ps
+STEP = 6e-12
 # The bits start almost at once: with the light at its average the signal sits inside the window, and every
 # nanosecond of that drives the integrators toward up.
 BITS_START = 0.1e-9
@@ -41,7 +42,7 @@ def run(setup, codes, name):
         lane.common(codes, lane.front_instance()), lane.photocurrent(bits, BITS_START), lane.clock_sources(0.0),
         lane.enables(None), f".ic v({lane.FRONT_TRIM_NODE})={codes['trim']:.6g}",
         lane.detector_start("xslope", codes["integrator"]),
-        *lane.tran_lines(tstop, probes, table),
+        *lane.tran_lines(tstop, probes, table, max_step=STEP),
     ])
     spice.run(setup.deck(name, body, folder))
     wave = lane.read_table(table, probes, tstop, name)
@@ -61,9 +62,7 @@ def sign(corner, folder, signoff):
     codes = dict(lane.CODES[corner])
     codes["trim"], codes["integrator"] = lane.settle(setup, codes, detector=True)
     cases = weights(corner)
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        found = dict(zip(cases, pool.map(lambda item: run(setup, dict(codes, weight=item[1]), item[0]),
-                                         cases.items())))
+    found = {case: run(setup, dict(codes, weight=weight), case) for case, weight in cases.items()}
     figures = {}
     for case, (up, share) in found.items():
         figures[f"up_words_{case}"] = up

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +28,10 @@ WORD = 2e-9  # ck_word at 500 MHz for both rates
 SETTLE = 5  # words before the counted ones
 COUNT = 8  # words counted at each point
 START = 1e-9  # ck_word's first rising edge; the input starts here too
-MAX_STEP = "4p"
-WORKERS = 4
+# The drive is a B source, which sets no breakpoint at its ramp corners, and the run takes 6 ps steps
+# with KLU. On the 35 ps point at 16 Gb/s and ss_105c the integrator difference at every word stayed
+# within 0.3 mV of a run with the PWL source and 2 ps steps, at a third of its cost. 16 ps steps abort.
+MAX_STEP = "6p"
 
 
 def schedule(rate, rise):
@@ -41,14 +42,14 @@ def schedule(rate, rise):
 
 
 def pwl(name, times, values):
-    pairs = [f"{t:.5e} {v:.5e}" for t, v in zip(times, values)]
-    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-    return f"{name} wave 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
+    pairs = [f"{t:.5e}, {v:.5e}" for t, v in zip(times, values)]
+    rows = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"{name} wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
 
 
 def deck(code, cm, times, values, control, start=None):
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
-    lines = [".options rshunt=1e9",
+    lines = [".options rshunt=1e9 klu",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
              "iref vdd iref {0.35/(17.5k*rscale)}",
              f"xen vss vdd vss en {DRIVER}",
@@ -58,7 +59,7 @@ def deck(code, cm, times, values, control, start=None):
         lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
     lines += [f"vckin ckin 0 pulse({{vdd}} 0 {START} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD})",
               f"xck vss vdd ckin ck_word {DRIVER}",
-              pwl("vwave", times, values),
+              pwl("bwave", times, values),
               f"vcm cmsrc 0 {cm:.6f}",
               "ep inp_src cmsrc wave 0 0.5", "en inn_src cmsrc wave 0 -0.5",
               "rp inp_src inp {420*rscale}", "rn inn_src inn {420*rscale}",
@@ -133,8 +134,7 @@ def point(setup, rate, code, cm, rise, start):
 
 def sweep(setup, rate, code, cm):
     start = integrator_middle(setup, rate, code, cm)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rows = list(pool.map(lambda rise: point(setup, rate, code, cm, rise, start), RISES_PS))
+    rows = [point(setup, rate, code, cm, rise, start) for rise in RISES_PS]
     found = {}
     for key in ("det_ua", "lad_ua"):
         values = [row[4].get(key) for row in rows]
