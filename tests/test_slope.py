@@ -101,3 +101,20 @@ def test_subcircuit_gives_unit_cells_their_fin_count():
     assert "Nxbit1_src xbit1_node bias vss vss nmos_lvt l=21n nfin=2" in block
     _, drawn = slope.with_mismatch(block, "dac_seed0", np.random.default_rng(1))
     assert len(drawn) == 4
+
+
+def test_sweep_drive_is_a_b_source_with_every_corner_in_order():
+    import sys
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import slope_sweep
+
+    times = np.arange(8) * 1e-11
+    values = np.array([-0.15, -0.15, 0.15, 0.15, -0.15, 0.15, 0.15, -0.15])
+    text = slope_sweep.pwl("bwave", times, values)
+    assert text.startswith("bwave wave 0 v = pwl(time,\n+ ")
+    body = text.split("(time,", 1)[1].rstrip(")").replace("\n+ ", " ")
+    numbers = [float(word) for word in body.replace(",", " ").split()]
+    assert numbers[0::2] == pytest.approx(times) and numbers[1::2] == pytest.approx(values)
+    # a continuation line that lost its comma would join two numbers into one argument
+    assert all(line.rstrip().endswith(",") for line in text.split("\n")[1:-1])

@@ -38,6 +38,7 @@ Each entry gives what failed, the cause and the fix.
 - **Steering switches both off.** In the first steered mix a 2-fin local inverter drove the 128-fin switch of segment 5, and the outgoing switch was off about 100 ps before the incoming one conducted. The step still gave 80 mV at ss_105c. A pair of cross-coupled NAND gates, in which a switch turns off only once its partner is on, brought it to 23 mV, and 1-fin pull-ups to 13.5 mV. The pull-ups matter because the source node of an idle pair sits about 0.25 V above its working level and must discharge through the tail when its switch closes, and a slow turn-on spreads that charge.
 - **Cross-coupled drivers and KLU.** With the cross-coupled NAND gates the lane's analog-path run (lane.py --front) found no operating point at ss_m20c under KLU, while the same deck converged without KLU and with the former mix. The drivers were replaced by plain rvt inverters with one pull-up fin against three pull-down fins in series, so a switch still turns on before its partner turns off but no loop is left. That gave 17.7 mV at ff_m20c but 23.1 mV at the crossed corner ff_m20c_slowrc, whose larger load resistors turn the same charge into more common mode. Two pull-up fins in series against four pull-down fins in series slow both edges further and give 10.7 to 19.3 mV at the five corners and at most 19.1 mV at the crossed ones.
 - **Operating point at ss_m20c behind the comparators.** With ctle_load behind the CTLE, eq_ac found no operating point at ss_m20c, because the slicers in reset leave nodes that only leakage holds. The benches' chain sets `.options rshunt=1e9`, as the lane does.
+- **Block bench cost.** ctle_step ran 2 ns after each of its eight steps with a 2 ps largest step, 128.4 CPU s at tt_25c. The peak comes within 0.2 ns at tt_25c and within 0.5 ns at ss_m20c, and from 0.5 ns on the common mode stays within 0.5 mV of its level, so the deck now looks 1 ns past each step with 4 ps steps: 50.0 CPU s, cm_step_mv 15.67 rather than 15.65 mV at tt_25c, and at ss_m20c 19.41 rather than 19.42 mV on the worst boundary (2 ps and 2 ns against 4 ps and 1 ns, same cells). KLU made these transients twice as slow, but it halves the operating points, so eq_ac (20.6 to 9.7 CPU s), ctle_op (7.0 to 3.3) and ctle_swing (10.8 to 6.1) now use it, with every figure within 0.02 %. Runs from signoff sim at the worktree's commits 91e2a5a (before), 6a02c82 and 73501b1.
 
 ## Slicer and clock buffer
 
@@ -76,6 +77,7 @@ Each entry gives what failed, the cause and the fix.
 - **Sweep cost.** slope_sweep ran its eight edge rates one after another in one run, with eight words of settling a point, about 420 CPU s a corner. Each point is now its own run, with both integrators started at the mean of their operating points with the input at either level and five words of settling, and four points run side by side: 244 CPU s at tt_25c. The 16 Gb/s set point there moved from 22.7 to 24.3 ps (23.5 ps with eight words of settling), the 8 Gb/s one from 22.5 to 21.6 ps.
 - **Lane aborted at ff_m20c.** With the new cells on the CTLE output and in the demux, the whole lane at ff_m20c aborted at 24.8 ns with "timestep too small" at a ck0 edge (the node that ngspice named was inside a static code driver). The same deck without KLU aborted at the same instant; with Gear integration it aborted at 14.3 ns (KLU) and 36.1 ns (without); with a 2 ps largest step it ran to the end. A 2 ps step for every run would double the lane's cost, so a run that aborts this way is run once more with a 2 ps largest step, and the lane prints step_retries.
 - **Level slicer bench cost.** The level_slicer deck ran 6.6 ns with a 1 ps largest step, 494 s a corner in CI beside the other runs. With 2 ps it took 139 CPU s at tt_25c and gave a threshold of 151.0 mV (152.0 with 1 ps), clock to q of 30.6 ps (31.4) and a hold of 122.8 ps (122.0). A 20 ps largest step in frontend_idle aborted at 0.22 ns, so that deck keeps its 2 ps.
+- **Block bench cost, second cut.** At tt_25c slope_sweep took 273.9 CPU s and slope_sign 299.6, with four and three runs side by side, which gains nothing when signoff runs eight benches at once and costs more CPU on a loaded machine. Both now make their runs one after another with 6 ps steps. slope_sweep drives the detector from a B source, whose ramp corners set no breakpoints, and solves with KLU: on its 35 ps point at 16 Gb/s and ss_105c the integrator difference stayed within 0.3 mV of a 2 ps run with the PWL source at every word (12.6 against 38.9 CPU s for that run), while 16 ps steps aborted. The bench then took 194.8 and 213.6 CPU s in two runs at tt_25c with every up share and set point unchanged, and 138.6 CPU s at ss_105c (364.4 before), where one decision of the 8 Gb/s 25 ps point moved (0.875 to 1). slope_sign took 206.0 CPU s at tt_25c with the same decisions, and its window shares rose by up to 1.9 % (0.0997 to 0.1016 at the lane's code), an effect of the coarser time points. At ss_105c it took 211.5 CPU s with 5 and 0 up words of 5 at codes 0 and 63, and 4 at the lane's code where the clean-clone CI run of e9d4ecd gave 3 (the old bench was not run on this tree at that corner). slope_mismatch spent 65 of its 90 s in gmin stepping on 31 copies of the cells, which KLU solves in 10.6 s. With a 5 mV grid, which moves no window by more than 0.01 mV, it took 20.3 CPU s. Runs from signoff sim at the worktree's commits 91e2a5a (before), ec240a7 and 35177fa.
 
 ## Model and logic
 

@@ -66,7 +66,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
 
-slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp, at eight edge rates from 10 to 70 ps (10 to 90 %), each in a run of its own, four side by side. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp, at eight edge rates from 10 to 70 ps (10 to 90 %), each in a run of its own, one after another. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between points. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
@@ -94,7 +94,7 @@ All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates
 
 ## Mismatch
 
-slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
+slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
 
 | Corner | Nominal window (mV) | Over 30 seeds (mV) | Sigma (mV) | Worst centre shift (mV) | window_error_pct |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The fault tests/faults/ladder_thresholds_swapped.patch exchanges the upper thres
 
 ## Decisions on the transistor analog path
 
-slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Each run starts the integrators at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
+slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Each run starts the integrators at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. The three runs are made one after another with the whole lane's 6 ps largest step. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
 
 | Corner | Code 0: up words, share inside | Lane's code: up words, share inside | Code 63: up words, share inside |
 |---|---|---|---|
