@@ -41,7 +41,8 @@ def main():
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--rate", default="16g", choices=sorted(training.HALF_PERIOD_PS))
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--jobs", type=int, default=len(RUNS))
+    # signoff runs several benches side by side, so more cases at once would only contend
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     if args.params and not Path(args.params).is_file():
         print(f"logic failed: no model parameter file {args.params}", file=sys.stderr)
@@ -50,7 +51,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        params = args.params or model.characterise(CORNER, folder / "blocks", False)
+        params = args.params or model.characterise(CORNER, folder / "blocks", False, rates=(args.rate,))
         unknown = training.reset_test(folder / "reset")
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             futures = [pool.submit(run, name, params, folder, args.rate, args.seed) for name in RUNS]

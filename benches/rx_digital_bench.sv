@@ -11,6 +11,7 @@ module rx_digital_bench #(
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
+  input  logic        watch,
   output logic        clk_2g,
   output logic        clk_500m,
   output logic [31:0] word,
@@ -29,7 +30,12 @@ module rx_digital_bench #(
   output logic        en_fe,
   output logic        en_eq,
   output logic        en_clk,
-  output logic        hold
+  output logic        hold,
+  output logic        watch_enables,
+  output logic        watch_codes,
+  output logic        watch_unknown,
+  output logic [31:0] watch_words,
+  output logic [31:0] watch_first
 );
 
   logic [7:0]  data;
@@ -61,6 +67,46 @@ module rx_digital_bench #(
         data  = pending_data[8 * ((phase + 2) % 4) +: 8];
         level = pending_level[4 * ((phase + 2) % 4) +: 4];
       end
+    end
+  end
+
+  // Idle watch. While watch is high, every falling edge of clk_500m (where the harness samples) is checked
+  // here, so the harness can let long idle stretches run without a Python call a word. The flags are sticky
+  // and watch_first holds the word of the first fault.
+  logic [31:0] held_codes;
+  logic [31:0] codes_now;
+  logic        enables_now;
+  logic        unknown_now;
+
+  assign codes_now   = {offset_code, gain, weight, trim_even, trim_odd, sref};
+  assign enables_now = (en_bias !== 1'b0) || (en_clk !== 1'b0) || (en_fe !== 1'b0) || (en_eq !== 1'b0)
+                       || (ready !== 1'b0) || (hold !== 1'b1);
+  assign unknown_now = $isunknown({codes_now, word, word_valid, reg_rdata, weak_input_timeout, train_timeout});
+
+  initial begin
+    watch_enables = 1'b0;
+    watch_codes   = 1'b0;
+    watch_unknown = 1'b0;
+    watch_words   = '0;
+    watch_first   = '0;
+  end
+
+  always @(negedge clk_500m) begin
+    if (watch !== 1'b1) begin
+      held_codes    <= codes_now;
+      watch_enables <= 1'b0;
+      watch_codes   <= 1'b0;
+      watch_unknown <= 1'b0;
+      watch_words   <= '0;
+      watch_first   <= '0;
+    end else begin
+      watch_words <= watch_words + 32'd1;
+      if (!(watch_enables || watch_codes || watch_unknown)
+          && (enables_now || codes_now !== held_codes || unknown_now))
+        watch_first <= watch_words;
+      if (enables_now) watch_enables <= 1'b1;
+      if (codes_now !== held_codes) watch_codes <= 1'b1;
+      if (unknown_now) watch_unknown <= 1'b1;
     end
   end
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -29,6 +29,7 @@ TRAIN_LIMIT_US = 25.0
 COLD_LIMIT_US = 20.0
 WAKE_LIMIT_NS = 200.0
 IDLE_US = 100.0
+IDLE_STEPPED = 8
 CHECK_WORDS = 300
 RESET_WORDS = 8
 
@@ -130,6 +131,29 @@ class Bench:
             await self.step()
         await self.write_register(CONTROL, self.control_word)
         return start
+
+    async def watched_words(self, count):
+        """count words left to the wrapper's idle watch, the last one stepped here.
+
+        The model still takes every word, in order, with the controls of the word before the watch began;
+        with the clocks off it sends zeros, which the wrapper already holds.
+        """
+        controls = {name: self.last[name] for name in CONTROLS}
+        self.dut.watch.value = 1
+        await ClockCycles(self.dut.clk_500m, count - 1, rising=False)
+        for _ in range(count - 1):
+            data, level, up = (int(value) for value in self.model.word(controls))
+            self.model_bits.extend(bits_of(data, 32))
+            self.levels.append((data, level))
+            self.ups.append(up)
+            # a watched word keeps no RTL word; only the words after ready are compared
+            self.rtl_words.append((0, 0))
+            self.count += 1
+        state = await self.step()
+        flags = {name: self.read(f"watch_{name}") for name in ("enables", "codes", "unknown")}
+        first = self.read("watch_first")
+        self.dut.watch.value = 0
+        return state, flags, first
 
     def check_reset_state(self, state):
         for name in ["en_bias", "en_clk", "en_fe", "en_eq", "ready", "weak_input_timeout", "train_timeout"]:
@@ -351,19 +375,38 @@ async def idle(bench, result):
     result["cold_training_us"] = time_us
     trained = bench.codes()
 
-    # idle on the pin, only the word clocks running
+    # idle on the pin, only the word clocks running; after the first words the wrapper watches
     bench.dut.idle_req.value = 1
     idle_start = bench.model.time_ns
-    while bench.model.time_ns - idle_start < IDLE_US * 1000:
-        state = await bench.step()
+    idle_words = round(IDLE_US * 1000 / bench.word_ns)
+
+    def idle_fault(state):
         if bench.model.time_ns - idle_start > 5 * bench.word_ns:
             if any(state[name] for name in ["en_bias", "en_clk", "en_fe", "en_eq", "ready"]) or not state["hold"]:
                 bench.fail(f"idle at {bench.model.time_ns - idle_start:.0f} ns: enables {bench.trace[-1]['en']}, "
                            f"hold {state['hold']}, ready {state['ready']}")
-                break
+                return True
         if bench.codes() != trained:
             bench.fail(f"codes changed in idle: {bench.codes()} from {trained}")
+            return True
+        return False
+
+    faulty = False
+    for _ in range(IDLE_STEPPED):
+        faulty = idle_fault(await bench.step())
+        if faulty:
             break
+    if not faulty:
+        state, flags, first = await bench.watched_words(idle_words - IDLE_STEPPED)
+        at_ns = (IDLE_STEPPED + first) * bench.word_ns
+        if flags["enables"]:
+            bench.fail(f"idle at {at_ns:.0f} ns: an enable or ready rose or hold fell")
+        if flags["codes"]:
+            bench.fail(f"codes changed in idle at {at_ns:.0f} ns")
+        if flags["unknown"]:
+            bench.fail(f"an output was unknown in idle at {at_ns:.0f} ns")
+        if not any(flags.values()):
+            idle_fault(state)
 
     bench.dut.idle_req.value = 0
     wake_start = bench.model.time_ns
@@ -429,6 +472,7 @@ async def run(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
+    dut.watch.value = 0
     await RisingEdge(dut.clk_500m)
 
     bench = Bench(dut, settings)

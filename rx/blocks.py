@@ -28,7 +28,8 @@ SEED_BASE = 2026
 IDLE_CORNER = "ff_105c"
 IDLE_LENGTH = 100e-6
 TRIM_CODE_STEP_UA = 0.02
-WORKERS = 4
+# signoff runs several benches side by side, so more ngspice processes here would only contend
+WORKERS = 2
 
 
 class BlockError(RuntimeError):
@@ -129,23 +130,36 @@ def complex_columns(data, count):
 
 # front end: offset relation, transfer, noise and trim loop
 
-def offset_runs(runs, codes=(60, 84), trim_step=TRIM_CODE_STEP_UA):
-    """Held s2d offset at two offset codes, with the trim at its reference and, at the first, 20 mV above it.
+OFFSET_CODES = (60, 84)
+TRIM_DELTA = 0.02
 
-    Returns {code: offset in V}, the offset with the trim moved, and the CTLE output common mode.
-    """
-    def held(code, delta):
-        name = f"offset_{code}" + ("_trim" if delta else "")
-        body = "\n".join(front(code, 31, 32, hold=True) + [
-            "etrim trim_ref 0 xfront.xs2d.vtr 0 1", f"vtrim {TRIM} trim_ref dc {delta}",
-            ".control", "op", f"let held = {S2D}", "let cm = (v(ctle_outp)+v(ctle_outn))/2",
-            f"let trim_v = v({TRIM})", 'echo "held = $&held"', 'echo "cm = $&cm"', 'echo "trim_v = $&trim_v"', ".endc"])
-        return measured(runs.run(name, body), ["held", "cm", "trim_v"], name)
 
-    jobs = [(codes[0], 0.0), (codes[1], 0.0), (codes[0], 0.02)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        found = list(pool.map(lambda job: held(*job), jobs))
+def held_offset_run(runs, code, delta=0.0):
+    """Held s2d offset at one offset code, with the trim node delta above its reference."""
+    name = f"offset_{code}" + ("_trim" if delta else "")
+    body = "\n".join(front(code, 31, 32, hold=True) + [
+        "etrim trim_ref 0 xfront.xs2d.vtr 0 1", f"vtrim {TRIM} trim_ref dc {delta}",
+        ".control", "op", f"let held = {S2D}", "let cm = (v(ctle_outp)+v(ctle_outn))/2",
+        f"let trim_v = v({TRIM})", 'echo "held = $&held"', 'echo "cm = $&cm"', 'echo "trim_v = $&trim_v"', ".endc"])
+    return measured(runs.run(name, body), ["held", "cm", "trim_v"], name)
+
+
+def offset_jobs(codes=OFFSET_CODES):
+    """(code, delta) of the three held runs: both codes at the reference, then the first with the trim moved."""
+    return [(codes[0], 0.0), (codes[1], 0.0), (codes[0], TRIM_DELTA)]
+
+
+def offset_results(found, codes=OFFSET_CODES):
+    """{code: offset in V}, the offset with the trim moved, the CTLE output common mode and the held trim voltage."""
     return {codes[0]: found[0]["held"], codes[1]: found[1]["held"]}, found[2]["held"], found[0]["cm"], found[0]["trim_v"]
+
+
+def offset_runs(runs, codes=OFFSET_CODES, trim_step=TRIM_CODE_STEP_UA):
+    """Held s2d offset at two offset codes, with the trim at its reference and, at the first, 20 mV above it."""
+    jobs = offset_jobs(codes)
+    with ThreadPoolExecutor(max_workers=min(len(jobs), WORKERS)) as pool:
+        found = list(pool.map(lambda job: held_offset_run(runs, *job), jobs))
+    return offset_results(found, codes)
 
 
 def transfer_run(runs, index, code, gain, weight, noise=False):
@@ -209,7 +223,10 @@ def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequen
     # (gain 31, weight 12) in 47 rather than 121 CPU s
     start = 0.45e-9
     stop = start + period
-    control = [".options klu", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
+    # Gear, not the trapezoidal rule: the comparators of the CTLE's load switch on every crossing of the sine,
+    # and with the trapezoidal rule the Newton iterations a time point ran from 11 to 35 with the solver and
+    # the bias (21 to 62 CPU s at tt_25c), where Gear took 11 to 14 (23 to 25 s) for a k_LS 0.1 % apart
+    control = [".options method=gear", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
                f"wrdata {ac_path} real(v(ctle_outp)-v(ctle_outn)) imag(v(ctle_outp)-v(ctle_outn))",
                f"tran 1p {stop:.4e} 0 4p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]
     runs.run(name, "\n".join(lines + ["etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control]))

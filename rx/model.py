@@ -54,22 +54,24 @@ def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
     slicer_rngs = [np.random.default_rng(blocks.SEED_BASE + 100 + seed) for seed in range(4)] if mismatch else []
 
     with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-        held = pool.submit(blocks.offset_runs, runs)
+        # the offset runs first, since every run after them takes the balance code and the common mode
+        held = [pool.submit(blocks.held_offset_run, runs, *job) for job in blocks.offset_jobs()]
         equaliser = pool.submit(blocks.equaliser_offset_run, runs, rngs) if mismatch else None
         slicers = pool.submit(blocks.slicer_offset_run, runs, slicer_rngs)
         level = pool.submit(blocks.level_threshold_run, runs)
 
-        offsets, trimmed, cm, trim_reference = held.result()
+        offsets, trimmed, cm, trim_reference = blocks.offset_results([job.result() for job in held])
         (low_code, high_code) = sorted(offsets)
         volts_per_code = (offsets[high_code] - offsets[low_code]) / (high_code - low_code)
         balance = low_code - offsets[low_code] / volts_per_code
         code = int(round(min(max(balance, 0), 127)))
 
-        sweep = pool.submit(blocks.slope_sweep, runs, cm, pool, tuple(rates))
         loop = pool.submit(blocks.trim_loop_run, runs, code)
         pairs = list(zip(GAIN_CODES, WEIGHT_CODES))
         transfers = [pool.submit(blocks.transfer_run, runs, index, code, gain, weight, index == len(pairs) - 1)
                      for index, (gain, weight) in enumerate(pairs)]
+        # from this thread, not from a worker, which would hold a worker while it waits for its points
+        slope_table = blocks.slope_sweep(runs, cm, pool, tuple(rates))
         transfers = [job.result() for job in transfers]
         loop_frequency, closed, settled = loop.result()
         leak = pool.submit(blocks.idle_leak_run, runs, code, settled["trim_v"], settled["filter_v"]).result()
@@ -79,7 +81,6 @@ def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
         trim_start = float(np.clip(settled["trim_v"] + leak["trim"] * blocks.IDLE_LENGTH, 0, vdd))
         filter_start = float(np.clip(settled["filter_v"] + leak["filter"] * blocks.IDLE_LENGTH, 0, vdd))
         wake = pool.submit(blocks.wake_run, runs, code, trim_start, filter_start)
-        slope_table = sweep.result()
         wake_time, wake_offset = wake.result()
         equaliser_offsets = equaliser.result() if mismatch else np.zeros(2)
         slicer_trips, trim_step = slicers.result()

@@ -39,3 +39,28 @@ def test_reset_test_counts_a_flop_without_reset(tmp_path):
         assert training.reset_test(tmp_path / "run") == 32
     finally:
         training.RTL = original
+
+
+def watch_lines(tmp_path):
+    program = tmp_path / "idle_watch.vvp"
+    sources = [*map(str, training.RTL), str(training.BENCHES / "rx_digital_bench.sv"),
+               str(ROOT / "tests" / "cases" / "idle_watch.sv")]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "idle_watch", "-o", str(program), *sources],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=tmp_path)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {match[1]: {key: int(value) for key, value in re.findall(r"(\w+)=(\d+)", match[2])}
+            for match in re.finditer(r"(?m)^(quiet|code|enable) (.*)$", run.stdout)}
+
+
+def test_idle_watch_flags_a_moved_code_and_a_raised_enable_only(tmp_path):
+    lines = watch_lines(tmp_path)
+    assert set(lines) == {"quiet", "code", "enable"}
+    quiet, code, enable = lines["quiet"], lines["code"], lines["enable"]
+    assert (quiet["enables"], quiet["codes"], quiet["unknown"]) == (0, 0, 0)
+    assert 19 <= quiet["words"] <= 21
+    assert (code["enables"], code["codes"], code["unknown"]) == (0, 1, 0)
+    assert code["first"] in (quiet["words"], quiet["words"] + 1)
+    assert (enable["enables"], enable["codes"]) == (1, 0)
+    assert 5 <= enable["first"] <= 7
