@@ -12,6 +12,9 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "benches"
 CASES = ("cold", "weak", "reset_mid", "idle", "prbs31")
 HALF_PERIOD_PS = {"16g": 250, "8g": 500}
+# cocotb has pytest rewrite the assertions of every module that the harness imports (numpy and scipy
+# among them) unless told otherwise, which cost 11 of the 14 CPU s of a cold case
+REWRITTEN = "rx_digital_tb.py"
 
 
 class LogicError(RuntimeError):
@@ -44,7 +47,7 @@ def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g"
     runner.test(test_module="rx_digital_tb", hdl_toplevel="rx_digital_bench", test_dir=BENCHES, build_dir=build,
                 seed=int(seed), results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log",
                 extra_env={"RX_CASE": json.dumps(settings), "RX_MODEL_PARAMS": str(Path(params_path).resolve()),
-                           "PYTHONPATH": path})
+                           "PYTHONPATH": path, "COCOTB_REWRITE_ASSERTION_FILES": REWRITTEN})
 
     if not result_path.exists():
         return {"case": case, "ready": 0, "cold_training_us": None, "weak_input_timeout": 0, "train_timeout": 0,
