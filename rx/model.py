@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.signal import fftconvolve
+import scipy.fft
 from scipy.special import log_ndtr, logsumexp
 
 from rx import blocks, channel, eye, prbs, slope, spice
@@ -434,12 +434,22 @@ def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI)
             "eye_height_mv": 1e3 * statistical_height(cursors(response, phase), swing)}
 
 
+def fft_convolve(first, second):
+    """Full linear convolution by real FFTs, exactly as scipy.signal.fftconvolve forms it.
+
+    scipy.signal itself is not imported, because its import alone took a second of every cocotb case.
+    """
+    size = first.size + second.size - 1
+    length = scipy.fft.next_fast_len(size, True)
+    return scipy.fft.irfft(scipy.fft.rfft(first, length) * scipy.fft.rfft(second, length), length)[:size]
+
+
 def waveform(params, gain, weight, bits, bias, rate="16g", swing=SWING, lead=16):
     """(time, slicer input) of a bit pattern through the linear model, after lead unit intervals at the average."""
     step, response = pulse_response(params, gain, weight, bias, rate)
     symbols = np.zeros((lead + len(bits)) * SAMPLES)
     symbols[lead * SAMPLES::SAMPLES] = (np.asarray(bits, dtype=float) - 0.5) * swing
-    volts = fftconvolve(symbols, response)[: symbols.size]
+    volts = fft_convolve(symbols, response)[: symbols.size]
     return np.arange(symbols.size) * step, volts, response
 
 

@@ -206,3 +206,11 @@ def test_large_signal_gain_scales_the_pulse_response_of_its_codes_only(params):
     assert np.allclose(scaled, 0.8 * plain)
     assert np.allclose(other, reference)
     assert np.allclose(model.pulse_response(measured, 31, 12, "high")[1], model.pulse_response(params, 31, 12, "high")[1])
+
+
+def test_fft_convolution_matches_the_direct_sum():
+    rng = np.random.default_rng(3)
+    first, second = rng.normal(size=300), rng.normal(size=77)
+    assert np.allclose(model.fft_convolve(first, second), np.convolve(first, second), rtol=0, atol=1e-12)
+    assert np.allclose(model.fft_convolve(second, first), np.convolve(first, second), rtol=0, atol=1e-12)
+    assert model.fft_convolve(np.array([1.0, 2.0]), np.array([3.0, -1.0])) == pytest.approx([3.0, 5.0, -2.0])
