@@ -224,8 +224,9 @@ def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequen
     start = 0.45e-9
     stop = start + period
     # Gear, not the trapezoidal rule: the comparators of the CTLE's load switch on every crossing of the sine,
-    # and with the trapezoidal rule the Newton iterations a time point ran from 11 to 35 with the solver and
-    # the bias (21 to 62 CPU s at tt_25c), where Gear took 11 to 14 (23 to 25 s) for a k_LS 0.1 % apart
+    # and with the trapezoidal rule the Newton iterations a time point ran from 14 to 26 with the solver and
+    # the bias (21 to 62 CPU s at tt_25c), where Gear without KLU took 11 to 14 (23 to 25 s) for a k_LS
+    # 0.1 % apart
     control = [".options method=gear", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
                f"wrdata {ac_path} real(v(ctle_outp)-v(ctle_outn)) imag(v(ctle_outp)-v(ctle_outn))",
                f"tran 1p {stop:.4e} 0 4p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]

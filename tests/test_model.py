@@ -214,3 +214,14 @@ def test_fft_convolution_matches_the_direct_sum():
     assert np.allclose(model.fft_convolve(first, second), np.convolve(first, second), rtol=0, atol=1e-12)
     assert np.allclose(model.fft_convolve(second, first), np.convolve(first, second), rtol=0, atol=1e-12)
     assert model.fft_convolve(np.array([1.0, 2.0]), np.array([3.0, -1.0])) == pytest.approx([3.0, 5.0, -2.0])
+
+
+def test_offset_runs_are_read_in_their_places():
+    from rx import blocks
+
+    found = [{"held": 0.1, "cm": 0.5, "trim_v": 0.4}, {"held": -0.2, "cm": 0.6, "trim_v": 0.3},
+             {"held": 0.05, "cm": 0.7, "trim_v": 0.2}]
+    offsets, trimmed, cm, trim_v = blocks.offset_results(found)
+    assert offsets == {60: 0.1, 84: -0.2}
+    assert (trimmed, cm, trim_v) == (0.05, 0.5, 0.4)
+    assert blocks.offset_jobs() == [(60, 0.0), (84, 0.0), (60, 0.02)]

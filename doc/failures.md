@@ -86,6 +86,12 @@ Each entry gives what failed, the cause and the fix.
 - **High-bias eye at ff_105c.** The model bench gives 54.6 mVppd through the high-bias photodiode at ff_105c (trained 57, 31, 37). On the model of the clean-clone CI run of 7bab16d at that corner, a grid of gain codes 7 to 31 and weight codes 0 to 60 (steps of 4) gives at most 76.6 mVppd (gain 31, weight 12) as a noise-free statistical eye without the large-signal loss, so no training can meet the 100 mVppd row there with the present analog path. The same grid reaches 355.6 mVppd at ss_m20c and 134.0 at ff_m20c. No design attempt at the row has been made yet.
 - **Lane over its CPU budget.** Once the lane made its own block runs, training and large-signal run, the tt_25c lane took 1,246.6 CPU s in the clean-clone CI run of 861363d and 1,271 s in that of 87b4456, over the 1,200 s that tools/lane_cpu.py holds it to. Leaving the seeded and 8 Gb/s block runs out was not enough. Three cuts followed. The replays drove all 32 code lines through kit inverters although only the trims have pins there, and those 22 idle drivers cost a third to a half of each replay (15.9 to 18.8 against 7.1 to 13.2 CPU s in three standalone runs of each, same decisions). The large-signal run took 4 ps rather than 2 ps steps, which gave its fitted amplitude to 0.02 % in 47 rather than 121 CPU s. The whole lane took 6 ps rather than 4 ps (a fifth fewer iterations over its first 8 ns, CTLE output within 3.1 mV, every data bit the same). The tt_25c lane then took 939.6 CPU s in a clean-clone CI run of eed21a7 (stopped once its lanes and model benches had run) and 1,060.2 s in that of 7bab16d, which ran beside other simulations with the machine's load near 30, with an eye of 167.5 rather than 169.1 mVppd.
 
+## Cost of the model and logic benches
+
+- **Large-signal run stuck in Newton iterations.** The large-signal transient took 52 CPU s through the low-bias photodiode and 34 s through the high-bias one at tt_25c for 0.7 ns (model bench on 91e2a5a). ngspice's rusage gave 25 Newton iterations a time point with KLU. The comparators of the CTLE's load switch on every crossing of the sine, and the trapezoidal rule took 14 to 26 iterations a time point depending on the solver and the bias (21 to 62 CPU s in standalone runs of the same decks), Gear with KLU 38. Gear without KLU took 11 to 14 (23 to 25 s), and k_LS moved from 0.8729 to 0.8722 (low bias) and from 0.8685 to 0.8678 (high bias), so the run now uses Gear without KLU. The slicer and level-threshold runs took the same time with or without KLU and with a 4 ps largest step, so they were left as they were.
+- **cocotb rewriting numpy and scipy.** A cold case took 16.4 CPU s, of which 11.7 s went to pytest's assertion rewriting of every module that the harness imported (cProfile of the case on the model of 91e2a5a's tree at tt_25c). cocotb's default pattern is every file, so run_case now names the harness alone, and the case took 7.3 s with the same codes and training time (both with cocotb's profiler on). The import of scipy.signal took a further 1 s a case for one FFT convolution, which the model now does with scipy.fft, bit for bit the same.
+- **Idle stepped word by word.** The idle case stepped 50,000 words of idle through Python, 28 CPU s against 9 to 10 s for a cold case. The wrapper now checks the idle on every clk_500m edge itself after the first 8 words, and the case took 10 s with the same wake time (146 ns), codes and word count (model bench at tt_25c on the tree of 757aeb7).
+
 ## Cells as wired drawings
 
 - **Unit cells defined twice.** xschem writes a unit cell's .subckt into the netlist of every cell that places it, and `make netlists` first also netlisted each unit on its own, without the parameter defaults that only the parent's copy carries. The junction test then failed on an undefined nf, and a deck that read every file of build/cells defined the unit twice, which ngspice ignored and then stopped on an undefined parameter. A drawing with a symbol beside it is now a unit cell and is netlisted only inside its parents.

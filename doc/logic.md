@@ -127,9 +127,9 @@ The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 c
 | tests/test_logic.py | Yosys synthesis with `check -assert` (no latches allowed), and the reset test, also with a register left unreset to show that it counts | pass or fail |
 | benches/logic_reset.py | Icarus: every input unknown, reset asserted with the clocks unknown, then with the clocks running and the data unknown; counts output bits that are X or Z | reset_unknown_outputs |
 | benches/rx_digital_tb.py | cocotb on Icarus, the loops closed around the lane model, one model word a clk_500m cycle | the result of each case |
-| benches/logic.py | the reset test, then cold through both photodiode biases, weak, reset_mid, idle and prbs31 side by side, each in a folder of its own; details go to stderr and summary.json | failures, weak_input_timeout, reset_unknown_outputs |
+| benches/logic.py | the reset test, then cold through both photodiode biases, weak, reset_mid, idle and prbs31 two at a time, each in a folder of its own; details go to stderr and summary.json | failures, weak_input_timeout, reset_unknown_outputs |
 
-The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface.
+The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface. In the idle case the harness steps the first 8 words of idle itself and then hands the rest of the 100 us to the wrapper, which checks every falling edge of clk_500m for a raised enable or ready, a fallen hold, a moved code or an unknown output and keeps sticky flags and the word of the first fault (watch, watch_enables, watch_codes, watch_unknown, watch_first). The model still takes every word of the idle, so the wake sees the same model state as if each word had been stepped. cocotb is told to rewrite the assertions of the harness only (COCOTB_REWRITE_ASSERTION_FILES), because by default pytest rewrites every module imported, numpy and scipy among them, which took most of a case's CPU time.
 
 | Case | Run | Checks |
 |---|---|---|

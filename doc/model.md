@@ -66,7 +66,7 @@ The slope decision uses the sweep of slope_det. For the present codes the model 
 
 ## Large-signal gain
 
-The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stages swing more inside than at its output, and the transistor lane's CTLE output came out 0.83 of the linear model's across 0.5 to 12 GHz while its s2d output matched within 2.4 % (lane at tt_25c, codes 76, 31, 12, of d619c6e's tree; Design failures, model and logic). The equaliser's DC sweep at those codes stays within 3 % of linear at that swing, so the loss is not a static curve. Once training has found its codes, large_signal runs rx_front on the photodiode of the bias in question with a 4 GHz sine of 100 uApp on the average light, first as an AC run and then as a transient fitted over one period from 0.45 ns, and the ratio of the two amplitudes scales that bias's pulse response at those codes:
+The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stages swing more inside than at its output, and the transistor lane's CTLE output came out 0.83 of the linear model's across 0.5 to 12 GHz while its s2d output matched within 2.4 % (lane at tt_25c, codes 76, 31, 12, of d619c6e's tree; Design failures, model and logic). The equaliser's DC sweep at those codes stays within 3 % of linear at that swing, so the loss is not a static curve. Once training has found its codes, large_signal runs rx_front on the photodiode of the bias in question with a 4 GHz sine of 100 uApp on the average light, first as an AC run and then as a transient with Gear integration fitted over one period from 0.45 ns, and the ratio of the two amplitudes scales that bias's pulse response at those codes:
 
     p_LS(t) = k_LS(bias, gain, weight) p(t),   k_LS = |v_ctle,tran| / (|H_ac(4 GHz)| I_pp / 2)
 
@@ -87,14 +87,14 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Equaliser offsets | equaliser_mismatch | eight chains of bias cell, VGA and CTLE, each VGA and CTLE cell a copy with delvtrand on every device (31 mV / sqrt(nfin), seeds 2026 to 2033), inputs shorted through 250 Ohm at vdd - 0.16 V, gain 31, weight 32, one operating point |
 | Slicer offsets, trim step | slicer_mismatch | four mismatched slicers (seeds 2126 to 2129) and one matched slicer at trim +15, each in a servo that moves its input 2 mV a cycle for 12 cycles and 0.5 mV for 8, trip point the mean input over the last 6 cycles; the matched slicer sits at zero at trim 0 by symmetry, so its trip point over 15 is the step |
 | Level threshold | level_threshold | level slicer with both data slicers on its inputs through 420 Ohm, reference +-75 mV from ideal sources, input rising from 138 to 162 mV in 3 mV steps, one a clock cycle, and falling back; the mean of the two trip points |
-| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step |
+| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step; the benches sweep only the rate that they train at |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
-| Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 4 GHz, then a 100 uApp sine at 4 GHz on 150 uA, fitted from 0.45 ns over one period |
+| Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 4 GHz, then a 100 uApp sine at 4 GHz on 150 uA with Gear integration, fitted from 0.45 ns over one period |
 | Exact responses at the trained codes | ac_90_gG_wW (add_codes) | the AC run above at the trained (gain, weight), which replaces the interpolated responses of those codes |
 | Wake term | wake | bias, tia, tia_ref, s2d and the VGA, the light on, both held capacitors started at their leaked voltages, the enables rising at 1 ns with hold high throughout; s2d offset for 160 ns |
 
-characterise prints nothing and caches nothing. Its CPU time, counted from os.times() over the ngspice children, is written to the parameter file and printed as cpu_seconds. The chain noise of noise_at is a separate call with its own noise_cpu_seconds.
+characterise runs at most two ngspice processes at a time (blocks.WORKERS), because signoff already runs several benches side by side. It prints nothing and caches nothing. Its CPU time, counted from os.times() over the ngspice children, is written to the parameter file and printed as cpu_seconds. The chain noise of noise_at is a separate call with its own noise_cpu_seconds.
 
 ## Figures at tt_25c
 
