@@ -157,6 +157,8 @@ The 15 uApp case ends in weak_input_timeout at every corner. The failed checks a
 
 Since the cells were redrawn, vga and slicer list their transistors in another order, so the fixed seeds draw their offsets onto other devices. The figures at ss_m20c moved most: the high-bias eye was 126.0 mVppd in the clean-clone CI run of 861363d.
 
+The bench took 277 and 312 CPU s in two runs of `python3 benches/model.py --corner tt_25c` on the tree of 91e2a5a, and 168 and 221 s on that of bf48434, with the same codes, training times and wake time. The machine was shared with other simulations (load 6 to 8), which moved the CPU time of one and the same run by up to a third. The cuts were the large-signal run with Gear (Design failures, cost of the model and logic benches), the slope detector's sweep at 16 Gb/s only, two ngspice processes at a time, cocotb rewriting the harness's assertions only, the idle watched by the wrapper, and the model's FFT convolution without scipy.signal. The large-signal gains moved from 0.8729 to 0.8722 (low bias) and from 0.8685 to 0.8678 (high bias), the eyes from 156.14 to 156.04 and from 133.03 to 132.87 mVppd, and log10 BER from -12.22 to -12.20 and from -21.63 to -21.60.
+
 `make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
 
 ## Word-level behaviour
