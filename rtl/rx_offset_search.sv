@@ -35,11 +35,7 @@ module rx_offset_search #(
   logic                   search_done;
   logic [COUNT_WIDTH-1:0] settle_words;
 
-  always_comb begin
-    ones = '0;
-    for (int i = 0; i < 32; i++)
-      ones = ones + {5'b0, word[i]};
-  end
+  rx_popcount #(.WIDTH(32)) count_ones (.bits(word), .count(ones));
 
   rx_density_search #(.WIDTH(7), .BITS(32), .WORDS(WORDS), .SETTLE(SETTLE)) search (
     .clk, .rst_n, .start(start || refine), .word_valid, .ones,

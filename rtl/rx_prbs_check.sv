@@ -1,7 +1,8 @@
 // PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) checker on 32-bit words. It loads its state from
 // the last 31 received bits of one word, then runs its own generator and compares every later word
 // against it, so one channel error counts once. Three words in a row with more than eight errors
-// each mean the lock is lost, and the checker loads again.
+// each mean the lock is lost, and the checker loads again. The error count of a word is registered
+// and judged one word later; the word that follows a lost lock is dropped, as the reload took it before.
 module rx_prbs_check (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +19,9 @@ module rx_prbs_check (
   logic [30:0] history;
   logic [31:0] expected;
   logic [5:0]  errors;
+  logic [5:0]  word_errors;
+  logic        checked;
+  logic        lose_lock;
   logic [1:0]  bad_words;
 
   // next 32 bits of the reference, in time order
@@ -33,20 +37,23 @@ module rx_prbs_check (
     expected = sequence_bits[62:31];
   end
 
-  always_comb begin
-    errors = '0;
-    for (int i = 0; i < 32; i++)
-      errors = errors + {5'b0, expected[i] ^ word[i]};
-  end
+  rx_popcount #(.WIDTH(32)) count_errors (.bits(expected ^ word), .count(errors));
+
+  assign lose_lock = checked && word_errors > 6'd8 && bad_words == 2'd2;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       history     <= '0;
       locked      <= 1'b0;
+      checked     <= 1'b0;
+      word_errors <= '0;
       bad_words   <= '0;
       error_count <= '0;
       clean_words <= '0;
     end else begin
+      checked     <= !restart && word_valid && locked && !lose_lock;
+      word_errors <= errors;
+
       if (restart || !word_valid) begin
         locked      <= 1'b0;
         bad_words   <= '0;
@@ -54,21 +61,22 @@ module rx_prbs_check (
       end else if (!locked) begin
         history <= word[31:1];
         locked  <= 1'b1;
+      end else if (lose_lock) begin
+        locked <= 1'b0;
       end else begin
         history <= expected[31:1];
+      end
 
-        if (errors > 6'd8) begin
-          if (bad_words == 2'd2) begin
-            locked    <= 1'b0;
-            bad_words <= '0;
-          end else begin
-            bad_words <= bad_words + 2'd1;
-          end
-        end else begin
+      // the word compared one clock earlier
+      if (checked && !restart && word_valid) begin
+        if (lose_lock)
           bad_words <= '0;
-        end
+        else if (word_errors > 6'd8)
+          bad_words <= bad_words + 2'd1;
+        else
+          bad_words <= '0;
 
-        if (errors != '0)
+        if (word_errors != '0)
           clean_words <= '0;
         else if (clean_words != 16'hffff)
           clean_words <= clean_words + 16'd1;
@@ -77,8 +85,9 @@ module rx_prbs_check (
       // saturating bit-error count
       if (restart || clear_count)
         error_count <= '0;
-      else if (word_valid && locked)
-        error_count <= (error_count > 16'hffff - {10'b0, errors}) ? 16'hffff : error_count + {10'b0, errors};
+      else if (checked)
+        error_count <= (error_count > 16'hffff - {10'b0, word_errors}) ? 16'hffff
+                                                                       : error_count + {10'b0, word_errors};
     end
   end
 

@@ -26,14 +26,16 @@ module rx_trim_train #(
   logic       done_odd;
   logic       running;
 
-  always_comb begin
-    ones_even = '0;
-    ones_odd  = '0;
-    for (int i = 0; i < 16; i++) begin
-      ones_even = ones_even + {4'b0, word[2*i]};
-      ones_odd  = ones_odd + {4'b0, word[2*i+1]};
-    end
+  logic [15:0] even_bits;
+  logic [15:0] odd_bits;
+
+  for (genvar i = 0; i < 16; i++) begin : split
+    assign even_bits[i] = word[2*i];
+    assign odd_bits[i]  = word[2*i+1];
   end
+
+  rx_popcount #(.WIDTH(16)) count_even (.bits(even_bits), .count(ones_even));
+  rx_popcount #(.WIDTH(16)) count_odd (.bits(odd_bits), .count(ones_odd));
 
   rx_density_search #(.WIDTH(5), .BITS(16), .WORDS(WORDS), .SETTLE(SETTLE)) search_even (
     .clk, .rst_n, .start, .word_valid, .ones(ones_even),
