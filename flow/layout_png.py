@@ -29,21 +29,27 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(FLOW_HOME / "platforms/asap7/KLayout/asap7.lyp"))
+    # the kit's layer file names its layers on layout @1, which load_layer_props maps to the one loaded
+    view.load_layer_props(str(FLOW_HOME / "platforms/asap7/KLayout/asap7.lyp"), 0, False)
     view.max_hier()
 
-    # cell interiors and fill hide the routing, so only the metal and via layers are drawn
-    shown = {f"M{index}" for index in range(1, 10)} | {f"V{index}" for index in range(1, 9)}
+    # cell interiors hide the routing, so only the routing metals are drawn, solid, one colour each
+    colours = {"M1": 0x9e9e9e, "M2": 0x1f77b4, "M3": 0xd62728, "M4": 0x2ca02c, "M5": 0xff7f0e,
+               "M6": 0x9467bd, "M7": 0x17becf}
     iterator = view.begin_layers()
     while not iterator.at_end():
         node = iterator.current()
         words = node.name.split()
-        node.visible = (len(words) == 5 and words[3] in shown and words[4] == "drawing") or "BOUNDARY" in words
+        layer = words[3] if len(words) == 5 and words[4] == "drawing" else None
+        node.visible = layer in colours
+        if node.visible:
+            node.fill_color = node.frame_color = colours[layer]
+            node.dither_pattern = 0
         view.set_layer_properties(iterator, node)
         iterator.next()
 
     view.zoom_fit()
-    view.save_image_with_options(args.out, args.pixels, args.pixels, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(args.out, args.pixels, args.pixels, 0, 0, 0, db.DBox(), False)
     print(f"wrote {args.out}")
     return 0
 

@@ -16,6 +16,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | rx_trim_train | trim_even and trim_odd, each on its own slicer's density |
 | rx_gain_loop, rx_slope_loop | gain and weight loops, each over blocks of 16 words |
 | rx_code_stepper | the bang-bang code register and pass end shared by both loops |
+| rx_popcount | number of ones in a vector, as a balanced adder tree |
 | rx_sequencer | training order, time-outs, flags and ready |
 | rx_power_fsm | idle and wake, the four enables and hold |
 | rx_regs | register block |
@@ -80,11 +81,13 @@ Each slicer's trim is trained on its own ones density, the even bits of the word
 
 The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. The slope loop takes one up decision a word and steps the weight up on a majority of ups over 16 words, and down on a majority of downs. A tie leaves either code where it is. Each block is preceded by 3 skipped words that were made with the previous code.
 
+The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. The slope loop's decision is not registered.
+
 A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer than 16 codes (parameter NARROW of rx_offset_search, the span between the two codes where the density leaves one half), training ends in weak_input_timeout. A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its density span is 61 codes or more in the tt_25c model, against 6 or fewer for 15 uApp (Training and adaptation, Order), so training goes on to the check. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
 
 ### Check and ready
 
-The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
+The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The error count of each word is registered and judged a word later, so the bit-error count, the count of error-free words and ready lag the word by one word, and the checker reloads from the second word after the third bad one. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
 
 ## Idle and wake
 
@@ -153,7 +156,9 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 ## Results
 
-reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,258 generic cells, of which 488 are flip-flops.
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,408 generic cells, of which 501 are flip-flops (commit 0672ebb). The 13 flip-flops added to the earlier 488 are the gain loop's decision and the checker's registered error count. The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
+
+`make logic` on commit 0672ebb gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with cold training in 4.90 us (low bias) and 5.21 us (high bias) and a wake of 148 ns, in 192 CPU s.
 
 The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
 
