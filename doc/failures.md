@@ -91,3 +91,9 @@ Each entry gives what failed, the cause and the fix.
 - **Unit cells defined twice.** xschem writes a unit cell's .subckt into the netlist of every cell that places it, and `make netlists` first also netlisted each unit on its own, without the parameter defaults that only the parent's copy carries. The junction test then failed on an undefined nf, and a deck that read every file of build/cells defined the unit twice, which ngspice ignored and then stopped on an undefined parameter. A drawing with a symbol beside it is now a unit cell and is netlisted only inside its parents.
 - **Fault patch against the old drawing.** The CTLE fault is a patch of cells/ctle_flat.sch, whose lines moved with the redraw, so it would no longer apply. It was made again against the wired drawing, with the same capacitor value.
 - **Seeded offsets moved.** vga and slicer list their transistors in another order since the redraw, so the model's fixed seeds draw their offsets onto other devices. At ss_m20c the high-bias eye of the model went from 121.7 to 79.9 mVppd with the same circuit (model bench at wire_scale 1, make wireload on b67e8f4's tree, against the model bench at ss_m20c in the clean-clone CI run of eed21a7), which shows how much that row hangs on the four slicer and eight equaliser seeds.
+
+## Layout flow
+
+- **Setup miss on the gain loop's stepper.** On the RTL of commit 91e2a5a a trial of the stock flow gave -281 ps of setup slack at the slow corner with the 5 % derate, on 15 registers of the stepper: the word went through a serial popcount, the 11-bit block sums and the decision compares into the code register in one clock. The decision and step direction are now registered in rx_gain_loop, the checker's error count is registered, and every popcount is an adder tree (rx_popcount). The flow run of commit c5511ab gave +65.6 ps at the slow corner.
+- **Hold buffers on the gearbox crossing.** clk_500m's tree came out 75 ps deeper than clk_2g's at the fast corner, and the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, port delays from the ports, no balancing). flow/post_cts.tcl now delays the root of clk_2g by five BUFx4 until the mean arrivals agree within 10 ps, and the run of commit c5511ab needed 20 hold buffers.
+- **Recovery on the reset synchroniser.** With rst_n given the core's input delay, the recovery check of the clk_2g synchroniser's first stage failed by 184 ps at the floorplan. rst_n is released through a synchroniser on each clock, so it is now a false path.

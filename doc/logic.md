@@ -162,6 +162,81 @@ reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clo
 
 The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
 
+## Layout
+
+The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLOW_HOME) on the kit's asap7 cells. `python3 flow/run.py` runs every stage from synthesis to the routed, filled layout in build/flow (under signoff, in the run folder that signoff hands over), and prints the figures from the last stage's own reports: setup_slack_ns and hold_slack_ns (the worst of both corners), the same for each corner, route_violations, cells, flops, hold_buffers and cpu_seconds (user and system time of every process it started). The CPU of each stage goes to stderr. A stage that fails, or a report that is missing or cannot be read, ends the script with a message and a non-zero exit. `--to cts` stops after an earlier stage for a quick look at its reports. It sets TMPDIR=/tmp, because Yosys's abc hangs with a long TMPDIR and no TERM, and it runs with an empty HOME.
+
+| Setting (flow/config.mk) | Value | Why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNER | WC | synthesis on the slow Liberty |
+| CORNERS | slow fast, from WC_NLDM_LIB_FILES and BC_NLDM_LIB_FILES | repair and report at both corners in one session |
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | detailed routing reaches 0 violations in six iterations |
+| HOLD_SLACK_MARGIN | 10 ps | |
+| SKIP_LAST_GASP | 1 | no setup path needs it |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
+| DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
+| NUM_CORES | the machine's cores, at most 4 | |
+
+The flow does not run `make lvs`, which fails as installed.
+
+### Constraints
+
+flow/constraint.sdc is in ps and fF, the units of the kit's Liberty.
+
+| Clock | Period | Note |
+|---|---|---|
+| clk_2g | 500 ps | byte clock |
+| clk_500m | 2000 ps | source latency 17 ps early and 28 ps late, the demux dividers' phase against the clk_2g edge it follows |
+
+Every cell and net delay is derated by 5 % (set_timing_derate, early 0.95 and late 1.05). Inputs are driven by BUFx2 and every output carries 2 fF.
+
+| Ports | Delay | From |
+|---|---|---|
+| data, level | 23 ps min, 53 ps max after clk_2g falls | the demux's settle and hold rows |
+| up | 23 ps min, 200 ps max after clk_500m falls | ck_word is the complement of clk_500m; 200 ps is the budget of slope_det's latch |
+| reg_addr, reg_wdata, reg_we, idle_req | 0 min, 660 ps max after clk_500m | a third of the word for the core |
+| word, word_valid, ready, weak_input_timeout, train_timeout, reg_rdata | 0 min, 660 ps max before clk_500m | the same |
+| offset_code, gain, weight, trim_even, trim_odd, sref, en_bias, en_fe, en_eq, en_clk, hold | false path | static |
+
+The codes, trims, enables and hold change only between training phases, tens of words apart, and the analog blocks settle on them for several words, so they are not timed. rst_n is not timed either, because it is released through a two-flop synchroniser on each clock. Once the clock tree is built, every port delay counts from its clock's mean arrival at the registers (at_mean_arrival from signoff's sdc.tcl), as signoff counts port budgets. So the flow skips the stock repair after clock-tree synthesis, and flow/post_cts.tcl sources the SDC again, balances the trees and then repairs.
+
+### Clock trees
+
+clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. In a run of the flow on the RTL of commit 0672ebb, with the port delays counted from the ports and no balancing, clk_500m's mean arrival was 75 ps after clk_2g's at the fast corner. The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew and the dividers' 17 to 28 ps made its hold requirement well over 100 ps, and the repair after the tree put in 469 hold buffers on 78 endpoints. post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps, and the repair then needs 20 hold buffers on 18 endpoints, the core-side inputs whose registers lie early in the tree.
+
+Every step that reads both corners prints 28 STA-1111 warnings, because the kit's FF Liberty has XOR, XNOR and half-adder arcs that its SS Liberty lacks. They come from the kit and do not concern the design.
+
+### Figures
+
+From `python3 flow/run.py --cores 2` on commit c5511ab (the route bound was then 20, and routing ended at iteration six either way), on a loaded machine:
+
+| Figure | Value |
+|---|---|
+| cells after synthesis (Yosys) | 3,569, of them 501 flip-flops |
+| cells in the layout, taps and fillers aside | 3,607, of them 503 tie cells on the flip-flops' unused set pins |
+| setup slack, slow and fast | +65.6 ps, +149.3 ps |
+| hold slack, slow and fast | +38.8 ps, +7.4 ps |
+| hold buffers | 20 |
+| route violations by iteration | 689, 63, 54, 1, 1, 0 |
+| CPU | 1,108 s (658 s wall) |
+
+| Stage | CPU s |
+|---|---|
+| synthesis | 20 |
+| floorplan | 29 |
+| placement | 57 |
+| clock tree and repair | 37 |
+| global route | 92 |
+| detailed route and fill | 826 |
+| final report and GDS | 42 |
+
+doc/logic_layout.png shows the routed metals M1 to M7 of that run, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
+
+On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
+
+The deliberate fault tests/faults/flow_route_iterations.patch cuts detailed routing to its first iteration, and route_violations then ends far above 0.
+
 ## Limits
 
 - If the eye at gain 0 and weight 0 is open wider than the trim range, both density edges of a slicer lie outside it and its trim lands near 0. This can happen at 8 Gb/s, where there is less ISI to spread the input.
