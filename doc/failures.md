@@ -97,3 +97,4 @@ Each entry gives what failed, the cause and the fix.
 - **Setup miss on the gain loop's stepper.** On the RTL of commit 91e2a5a a trial of the stock flow gave -281 ps of setup slack at the slow corner with the 5 % derate, on 15 registers of the stepper: the word went through a serial popcount, the 11-bit block sums and the decision compares into the code register in one clock. The decision and step direction are now registered in rx_gain_loop, the checker's error count is registered, and every popcount is an adder tree (rx_popcount). The flow run of commit c5511ab gave +65.6 ps at the slow corner.
 - **Hold buffers on the gearbox crossing.** clk_500m's tree came out 75 ps deeper than clk_2g's at the fast corner, and the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, port delays from the ports, no balancing). flow/post_cts.tcl now delays the root of clk_2g by five BUFx4 until the mean arrivals agree within 10 ps, and the run of commit c5511ab needed 20 hold buffers.
 - **Recovery on the reset synchroniser.** With rst_n given the core's input delay, the recovery check of the clk_2g synchroniser's first stage failed by 184 ps at the floorplan. rst_n is released through a synchroniser on each clock, so it is now a false path.
+- **Route fault as costly as the flow.** A route bound of 1 still runs two full passes of the detailed router (iterations 0 and 1), which are the costly ones: the faulty flow left 63 violations and took 971 CPU s on a patched copy of commit 8bc5471's tree. The fault now sets the bound to 0, which stops after the first pass with 689 violations in 644 CPU s.

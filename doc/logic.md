@@ -172,7 +172,7 @@ The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLO
 | CORNER | WC | synthesis on the slow Liberty |
 | CORNERS | slow fast, from WC_NLDM_LIB_FILES and BC_NLDM_LIB_FILES | repair and report at both corners in one session |
 | CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | detailed routing reaches 0 violations in six iterations |
-| HOLD_SLACK_MARGIN | 10 ps | |
+| HOLD_SLACK_MARGIN | 10 ps | the routed parasitics take part of it at the fast corner |
 | SKIP_LAST_GASP | 1 | no setup path needs it |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
 | DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
@@ -235,7 +235,7 @@ doc/logic_layout.png shows the routed metals M1 to M7 of that run, drawn by flow
 
 On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
 
-The deliberate fault tests/faults/flow_route_iterations.patch cuts detailed routing to its first iteration, and route_violations then ends far above 0.
+The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit 8bc5471's tree, `python3 flow/run.py --cores 2` then stopped after the first pass with route_violations = 689 (235 rechecks, 201 end-of-line keep-outs, 150 spacing errors, 73 shorts and others), and cost 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
 
 ## Limits
 
