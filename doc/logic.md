@@ -203,7 +203,7 @@ The codes, trims, enables and hold change only between training phases, tens of 
 
 ### Clock trees
 
-clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. In a run of the flow on the RTL of commit 0672ebb, with the port delays counted from the ports and no balancing, clk_500m's mean arrival was 75 ps after clk_2g's at the fast corner. The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew and the dividers' 17 to 28 ps made its hold requirement well over 100 ps, and the repair after the tree put in 469 hold buffers on 78 endpoints. post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps, and the repair then needs 20 hold buffers on 18 endpoints, the core-side inputs whose registers lie early in the tree.
+clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. After clock-tree synthesis its mean arrival at the fast corner is 75.2 ps after clk_2g's (flow run of commit c5511ab, before the balancing below). The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew, with the dividers' 17 to 28 ps on top, has to be made up on every bit of the copy. Without balancing, and with the port delays counted from the ports, the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, stopped during routing). post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps, and the repair then needs 20 hold buffers on 18 endpoints, the core-side inputs whose registers lie early in the tree.
 
 Every step that reads both corners prints 28 STA-1111 warnings, because the kit's FF Liberty has XOR, XNOR and half-adder arcs that its SS Liberty lacks. They come from the kit and do not concern the design.
 
