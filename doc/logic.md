@@ -231,6 +231,8 @@ From `python3 flow/run.py --cores 2` on commit c5511ab (the route bound was then
 | detailed route and fill | 826 |
 | final report and GDS | 42 |
 
+`signoff sim signoff/rx.toml flow` on commit 72f4566, with an empty HOME and four threads, gave the same slack, counts and hold buffers and 0 violations, in 1,364 CPU s (1,127 of them in routing) and 596 s of wall time. The extra threads cost CPU without a different result.
+
 doc/logic_layout.png shows the routed metals M1 to M7 of that run, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
 
 On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
