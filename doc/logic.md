@@ -16,6 +16,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | rx_trim_train | trim_even and trim_odd, each on its own slicer's density |
 | rx_gain_loop, rx_slope_loop | gain and weight loops, each over blocks of 16 words |
 | rx_code_stepper | the bang-bang code register and pass end shared by both loops |
+| rx_popcount | number of ones in a vector, as a balanced adder tree |
 | rx_sequencer | training order, time-outs, flags and ready |
 | rx_power_fsm | idle and wake, the four enables and hold |
 | rx_regs | register block |
@@ -80,11 +81,13 @@ Each slicer's trim is trained on its own ones density, the even bits of the word
 
 The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. The slope loop takes one up decision a word and steps the weight up on a majority of ups over 16 words, and down on a majority of downs. A tie leaves either code where it is. Each block is preceded by 3 skipped words that were made with the previous code.
 
+The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. The slope loop's decision is not registered.
+
 A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer than 16 codes (parameter NARROW of rx_offset_search, the span between the two codes where the density leaves one half), training ends in weak_input_timeout. A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its density span is 61 codes or more in the tt_25c model, against 6 or fewer for 15 uApp (Training and adaptation, Order), so training goes on to the check. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
 
 ### Check and ready
 
-The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
+The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The error count of each word is registered and judged a word later, so the bit-error count, the count of error-free words and ready lag the word by one word, and the checker reloads from the second word after the third bad one. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
 
 ## Idle and wake
 
@@ -153,9 +156,88 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 ## Results
 
-reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,258 generic cells, of which 488 are flip-flops.
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,408 generic cells, of which 501 are flip-flops (commit 0672ebb). The 13 flip-flops added to the earlier 488 are the gain loop's decision and the checker's registered error count. The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
+
+`make logic` on commit 0672ebb gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with cold training in 4.90 us (low bias) and 5.21 us (high bias) and a wake of 148 ns, in 192 CPU s.
 
 The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
+
+## Layout
+
+The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLOW_HOME) on the kit's asap7 cells. `python3 flow/run.py` runs every stage from synthesis to the routed, filled layout in build/flow (under signoff, in the run folder that signoff hands over), and prints the figures from the last stage's own reports: setup_slack_ns and hold_slack_ns (the worst of both corners), the same for each corner, route_violations, cells, flops, hold_buffers and cpu_seconds (user and system time of every process it started). The CPU of each stage goes to stderr. A stage that fails, or a report that is missing or cannot be read, ends the script with a message and a non-zero exit. `--to cts` stops after an earlier stage for a quick look at its reports. It sets TMPDIR=/tmp, because Yosys's abc hangs with a long TMPDIR and no TERM, and it runs with an empty HOME.
+
+| Setting (flow/config.mk) | Value | Why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNER | WC | synthesis on the slow Liberty |
+| CORNERS | slow fast, from WC_NLDM_LIB_FILES and BC_NLDM_LIB_FILES | repair and report at both corners in one session |
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | detailed routing reaches 0 violations in six iterations |
+| HOLD_SLACK_MARGIN | 10 ps | the routed parasitics take part of it at the fast corner |
+| SKIP_LAST_GASP | 1 | no setup path needs it |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
+| DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
+| NUM_CORES | the machine's cores, at most 4 | |
+
+The flow does not run `make lvs`, which fails as installed.
+
+### Constraints
+
+flow/constraint.sdc is in ps and fF, the units of the kit's Liberty.
+
+| Clock | Period | Note |
+|---|---|---|
+| clk_2g | 500 ps | byte clock |
+| clk_500m | 2000 ps | source latency 17 ps early and 28 ps late, the demux dividers' phase against the clk_2g edge it follows |
+
+Every cell and net delay is derated by 5 % (set_timing_derate, early 0.95 and late 1.05). Inputs are driven by BUFx2 and every output carries 2 fF.
+
+| Ports | Delay | From |
+|---|---|---|
+| data, level | 23 ps min, 53 ps max after clk_2g falls | the demux's settle and hold rows |
+| up | 23 ps min, 200 ps max after clk_500m falls | ck_word is the complement of clk_500m; 200 ps is the budget of slope_det's latch |
+| reg_addr, reg_wdata, reg_we, idle_req | 0 min, 660 ps max after clk_500m | a third of the word for the core |
+| word, word_valid, ready, weak_input_timeout, train_timeout, reg_rdata | 0 min, 660 ps max before clk_500m | the same |
+| offset_code, gain, weight, trim_even, trim_odd, sref, en_bias, en_fe, en_eq, en_clk, hold | false path | static |
+
+The codes, trims, enables and hold change only between training phases, tens of words apart, and the analog blocks settle on them for several words, so they are not timed. rst_n is not timed either, because it is released through a two-flop synchroniser on each clock. Once the clock tree is built, every port delay counts from its clock's mean arrival at the registers (at_mean_arrival from signoff's sdc.tcl), as signoff counts port budgets. So the flow skips the stock repair after clock-tree synthesis, and flow/post_cts.tcl sources the SDC again, balances the trees and then repairs.
+
+### Clock trees
+
+clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. After clock-tree synthesis its mean arrival at the fast corner is 75.2 ps after clk_2g's (flow run of commit c5511ab, before the balancing below). The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew, with the dividers' 17 to 28 ps on top, has to be made up on every bit of the copy. Without balancing, and with the port delays counted from the ports, the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, stopped during routing). post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps, and the repair then needs 20 hold buffers on 18 endpoints, the core-side inputs whose registers lie early in the tree.
+
+Every step that reads both corners prints 28 STA-1111 warnings, because the kit's FF Liberty has XOR, XNOR and half-adder arcs that its SS Liberty lacks. They come from the kit and do not concern the design.
+
+### Figures
+
+From `python3 flow/run.py --cores 2` on commit c5511ab (the route bound was then 20, and routing ended at iteration six either way), on a loaded machine:
+
+| Figure | Value |
+|---|---|
+| cells after synthesis (Yosys) | 3,569, of them 501 flip-flops |
+| cells in the layout, taps and fillers aside | 3,607, of them 503 tie cells on the flip-flops' unused set pins |
+| setup slack, slow and fast | +65.6 ps, +149.3 ps |
+| hold slack, slow and fast | +38.8 ps, +7.4 ps |
+| hold buffers | 20 |
+| route violations by iteration | 689, 63, 54, 1, 1, 0 |
+| CPU | 1,108 s (658 s wall) |
+
+| Stage | CPU s |
+|---|---|
+| synthesis | 20 |
+| floorplan | 29 |
+| placement | 57 |
+| clock tree and repair | 37 |
+| global route | 92 |
+| detailed route and fill | 826 |
+| final report and GDS | 42 |
+
+`signoff sim signoff/rx.toml flow` on commit 72f4566, with an empty HOME and four threads, gave the same slack, counts and hold buffers and 0 violations, in 1,364 CPU s (1,127 of them in routing) and 596 s of wall time. The extra threads cost CPU without a different result.
+
+doc/logic_layout.png shows the routed metals M1 to M7 of that run, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
+
+On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
+
+The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit 8bc5471's tree, `python3 flow/run.py --cores 2` then stopped after the first pass with route_violations = 689 (235 rechecks, 201 end-of-line keep-outs, 150 spacing errors, 73 shorts and others), and cost 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
 
 ## Limits
 
