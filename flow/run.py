@@ -138,7 +138,8 @@ def read(path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--to", choices=STAGES, default="finish", help="last stage to run")
-    parser.add_argument("--cores", type=int, default=min(4, os.cpu_count() or 1))
+    # two threads: four cost a quarter more CPU in detailed routing for the same result
+    parser.add_argument("--cores", type=int, default=min(2, os.cpu_count() or 1))
     parser.add_argument("--work", help="flow folder (default $SIGNOFF_DIR/flow or build/flow)")
     parser.add_argument("--keep", action="store_true", help="continue a run in the folder instead of starting afresh")
     parser.add_argument("extra", nargs="*", help="ORFS variables, NAME=VALUE")

@@ -176,7 +176,7 @@ The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLO
 | SKIP_LAST_GASP | 1 | no setup path needs it |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
 | DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
-| NUM_CORES | the machine's cores, at most 4 | |
+| NUM_CORES | 2, or 1 on a one-core machine (four threads cost 1,364 rather than 1,108 CPU s for the same result) | |
 
 The flow does not run `make lvs`, which fails as installed.
 
