@@ -7,7 +7,6 @@ import math
 import os
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -575,19 +574,43 @@ def trained_codes(corner, folder, signoff):
     return params, codes, result["cold_training_us"], len(result["failures"])
 
 
-def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
-    started = clock.process_time()
+class Meter:
+    """CPU seconds of this process and its children, step by step."""
+
+    def __init__(self):
+        self.start = self.last = cpu_now()
+        self.steps = {}
+
+    def lap(self, name):
+        now = cpu_now()
+        self.steps[f"cpu_{name}_seconds"] = now - self.last
+        self.last = now
+
+    def total(self):
+        return self.last - self.start
+
+
+def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
+    meter = Meter()
     setup = Setup(corner, folder, signoff, wire_scale)
-    params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
+    if fixed is None:
+        params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
+    else:
+        params, codes = fixed
+        training_us, training_failures = math.nan, 0
+    meter.lap("model")
     trim, integrator = settle(setup, codes, detector=True)
+    meter.lap("settle")
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
     probe_bits = prbs.prbs(7, PROBE + 16)
     probe_stop = SETTLE + len(probe_bits) * UNIT + 0.3e-9
     wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop, whole=False)
+    meter.lap("phase")
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
     delay = waves.delay(wave["time"], diff, probe_bits[8:], SETTLE + 8 * UNIT, UNIT, 8 * UNIT)
     search = clock_delay_search(setup, codes, wave, probe_bits[8:8 + PROBE], SETTLE + 8 * UNIT + delay)
+    meter.lap("search")
 
     # whole run
     bits = prbs.prbs(7, PREAMBLE + counted + TAIL)
@@ -597,8 +620,12 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     first = SETTLE + PREAMBLE * UNIT + delay
     diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])
-    modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
-                                    bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
+    if params is not None:
+        modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
+                                        bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
+        large_signal = model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])]
+    else:
+        modelled = large_signal = math.nan
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
@@ -610,6 +637,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     quiet = wave["time"] > idle_at + 1.2e-9
     s2d = wave["v(xafe.xfront.s2d_outp)"] - wave["v(xafe.xfront.s2d_outn)"]
     period = (wave["time"] > first) & (wave["time"] < first + 127 * UNIT)
+    meter.lap("whole")
 
     return {
         "errors": errors,
@@ -617,7 +645,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "model_eye_height_mv": modelled,
-        "model_large_signal_gain": model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])],
+        "model_large_signal_gain": large_signal,
         "model_error_pct": 100 * abs(modelled - height * 1e3) / (height * 1e3),
         "energy_pj_per_bit": active / 16e9 * 1e12,
         "idle_power_pct": 100 * idle / active,
@@ -644,7 +672,8 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "replays": search["replays"],
         **seen,
         "step_retries": len(setup.retries),
-        "cpu_seconds": clock.process_time() - started + children_cpu(),
+        **meter.steps,
+        "cpu_seconds": meter.total(),
     }
 
 
@@ -662,9 +691,18 @@ def front_eye(corner, folder, codes, count=127):
             "front_swing_mvppd": (swing[1] - swing[0]) * 1e3}
 
 
-def children_cpu():
+def cpu_now():
     usage = os.times()
-    return usage.children_user + usage.children_system
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def fixed_codes(text, params):
+    """Codes given on the command line, and the parameter file of an earlier run for the model's eye, if any."""
+    values = [int(word) for word in text.split(",")]
+    if len(values) != 5:
+        raise ValueError("--codes takes OFFSET,GAIN,WEIGHT,TRIM_EVEN,TRIM_ODD")
+    codes = dict(zip(("offset", "gain", "weight", "trim_even", "trim_odd"), values), sref=SREF)
+    return (Path(params) if params else None), codes
 
 
 def main(argv=None):
@@ -675,6 +713,10 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=COUNTED)
     parser.add_argument("--folder")
     parser.add_argument("--front", metavar="GAIN,WEIGHT", help="eye of the analog path alone at these codes")
+    parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT,TRIM_EVEN,TRIM_ODD",
+                        help="for development only: skip the block runs and training and run these codes; "
+                             "sign-off runs never take it")
+    parser.add_argument("--params", help="with --codes, the parameter file of an earlier run for the model's eye")
     args = parser.parse_args(argv)
     if args.front:
         gain, weight = map(int, args.front.split(","))
@@ -687,8 +729,11 @@ def main(argv=None):
     folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "lane" / corner)
     if args.bits % 8 or args.bits < 8:
         parser.error("--bits must be a multiple of 8")
+    if args.codes and args.signoff:
+        parser.error("--codes is for development runs, never with --signoff")
     try:
-        figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits)
+        fixed = fixed_codes(args.codes, args.params) if args.codes else None
+        figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits, fixed)
     except (spice.SimulationError, LaneError, training.LogicError, model.ModelError, OSError, ValueError) as error:
         print(f"lane failed at {corner}: {error}", file=sys.stderr)
         return 1
