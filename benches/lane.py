@@ -23,10 +23,10 @@ SWING = 100e-6
 OPTICAL_RISE = 15e-12
 CLOCK_EDGE = 15e-12
 CLOCK_START = 0.1e-9
-SETTLE = 1e-9
+SETTLE = 0.5e-9
 PREAMBLE = 16
 COUNTED = 512
-TAIL = 32
+TAIL = 24
 IDLE = 2.0e-9
 PROBE = 48
 OUTPUT_STEP = 1e-12
@@ -34,17 +34,19 @@ REPLAY_STEP = 2e-12
 
 # Transient settings: a 4 ps largest step with KLU, sources without breakpoints and only the probes
 # saved cost a third of the iterations of a 1 ps step with pulse and PWL sources, and kept the slicer
-# input within 5 mV of it with the same decisions.
+# input within 5 mV of it with the same decisions. The replays keep 4 ps, because with 6 ps one edge of
+# the clock delay range moved by 4.7 ps at tt_25c.
 MAX_STEP = 4e-12
 TRAN_OPTIONS = ".options klu"
-# The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
-# 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
+# The whole lane and the phase run take 6 ps. Over the first 8 ns of the tt_25c lane it needed a fifth
+# fewer iterations than 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept
+# its value; the phase run's slicer input stayed within 3.5 mV (0.8 mV rms) with a quarter fewer iterations.
 LANE_STEP = 6e-12
 
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
 SEARCH_REACH = 0.6 * UNIT
-SEARCH_STEPS = 5
+SEARCH_STEPS = 3
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "level_slicer", "ref_ladder",
           "slope_det", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
@@ -326,7 +328,7 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
     # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
     # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
     # another weight code let it converge.
-    first_step = LANE_STEP if whole else MAX_STEP
+    first_step = LANE_STEP
     max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
@@ -422,6 +424,8 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     GUESS_APERTURE after ck0 at the middle of the eye.
     """
     time = phase_wave["time"]
+    if time[-1] < bit_start + len(bits) * UNIT + 0.2e-9:
+        raise LaneError(f"the phase run ends at {time[-1] * 1e9:.3f} ns, before the probe bits have passed the slicers")
     keep = (time > bit_start - 0.3e-9) & (time < bit_start + len(bits) * UNIT + 0.2e-9)
     window = (time[keep], phase_wave["v(ctle_outp)"][keep], phase_wave["v(ctle_outn)"][keep])
     diff = window[1] - window[2]
@@ -455,17 +459,20 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     position = (edges - bit_start) / UNIT
     offset = float(np.median(np.rint(position + GUESS_APERTURE / UNIT - 0.5) - position))
 
+    # An edge is the middle of its last bracket, so it lies within half a bracket (SEARCH_REACH / 2**(SEARCH_STEPS + 1))
+    # of the true one. The reach lies past the eye's edge in nearly every run, so it is replayed only when every
+    # trial inside it passed.
     def edge(direction):
-        good, bad = start, start + direction * SEARCH_REACH
-        if errors_at(bad, offset, start)[0] == 0:
-            return bad, False
+        good, bad, failed = start, start + direction * SEARCH_REACH, False
         for _ in range(SEARCH_STEPS):
             trial = (good + bad) / 2
             if errors_at(trial, offset, start)[0] == 0:
                 good = trial
             else:
-                bad = trial
-        return good, True
+                bad, failed = trial, True
+        if not failed and errors_at(bad, offset, start)[0] == 0:
+            return bad, False
+        return (good + bad) / 2, True
 
     early, early_found = edge(-1)
     late, late_found = edge(+1)
@@ -536,7 +543,7 @@ def detector_decisions(wave, vdd, word_edges, received, start, stop):
     inside = (word_edges > start) & (word_edges < stop)
     level = level.reshape(-1, 4)[: inside.size][inside]
     data = np.asarray(received).reshape(-1, 8)[: inside.size][inside][:, 0::2]
-    # The light sits at its average for the first nanosecond, inside the window, which leans the first
+    # The light sits at its average for the first half nanosecond, inside the window, which leans the first
     # decisions to up: slope decisions are counted from four words later.
     words = waves.rising_edges(wave["time"], wave["v(clk_500m)"], vdd / 2, start + 4 * WORD, stop)
     up = np.interp(words, wave["time"], wave["v(up)"]) > vdd / 2
@@ -604,7 +611,8 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
     probe_bits = prbs.prbs(7, PROBE + 16)
-    probe_stop = SETTLE + len(probe_bits) * UNIT + 0.3e-9
+    # the replays end 0.2 ns after the last probe bit, which comes out of the path a delay of 0.1 ns or so later
+    probe_stop = SETTLE + (PROBE + 8) * UNIT + 0.5e-9
     wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop, whole=False)
     meter.lap("phase")
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
