@@ -416,6 +416,25 @@ def replay(setup, codes, name, window, clock_delay):
     return wave
 
 
+def bracket_edge(passes, start, reach, steps=None):
+    """(edge, closed): the edge of the passing range from start, which passes, towards start + reach.
+
+    The edge is the middle of the last bracket of a bisection, within reach / 2**(steps + 1) of the true one.
+    The reach lies past the edge in nearly every run, so it is tried only when every trial inside it passed,
+    and if it passes too, the range is not closed on that side.
+    """
+    good, bad, failed = start, start + reach, False
+    for _ in range(SEARCH_STEPS if steps is None else steps):
+        trial = (good + bad) / 2
+        if passes(trial):
+            good = trial
+        else:
+            bad, failed = trial, True
+    if not failed and passes(bad):
+        return bad, False
+    return (good + bad) / 2, True
+
+
 def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     """Middle of the range of clock delay over which both slicers decide every probe bit right.
 
@@ -459,20 +478,8 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     position = (edges - bit_start) / UNIT
     offset = float(np.median(np.rint(position + GUESS_APERTURE / UNIT - 0.5) - position))
 
-    # An edge is the middle of its last bracket, so it lies within half a bracket (SEARCH_REACH / 2**(SEARCH_STEPS + 1))
-    # of the true one. The reach lies past the eye's edge in nearly every run, so it is replayed only when every
-    # trial inside it passed.
     def edge(direction):
-        good, bad, failed = start, start + direction * SEARCH_REACH, False
-        for _ in range(SEARCH_STEPS):
-            trial = (good + bad) / 2
-            if errors_at(trial, offset, start)[0] == 0:
-                good = trial
-            else:
-                bad, failed = trial, True
-        if not failed and errors_at(bad, offset, start)[0] == 0:
-            return bad, False
-        return (good + bad) / 2, True
+        return bracket_edge(lambda delay: errors_at(delay, offset, start)[0] == 0, start, direction * SEARCH_REACH)
 
     early, early_found = edge(-1)
     late, late_found = edge(+1)
@@ -726,6 +733,8 @@ def main(argv=None):
                              "sign-off runs never take it")
     parser.add_argument("--params", help="with --codes, the parameter file of an earlier run for the model's eye")
     args = parser.parse_args(argv)
+    if args.codes and args.signoff:
+        parser.error("--codes is for development runs, never with --signoff")
     if args.front:
         gain, weight = map(int, args.front.split(","))
         codes = dict(CODES[args.corner], gain=gain, weight=weight)
@@ -737,8 +746,6 @@ def main(argv=None):
     folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "lane" / corner)
     if args.bits % 8 or args.bits < 8:
         parser.error("--bits must be a multiple of 8")
-    if args.codes and args.signoff:
-        parser.error("--codes is for development runs, never with --signoff")
     try:
         fixed = fixed_codes(args.codes, args.params) if args.codes else None
         figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits, fixed)

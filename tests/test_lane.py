@@ -246,3 +246,46 @@ def test_transient_runs_again_with_stronger_node_shunts_only_after_a_failed_oper
     with pytest.raises(lane.spice.SimulationError):
         lane.transient(stub, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
     assert len(stub.decks) == 2
+
+
+def test_bracket_edge_lands_within_half_a_bracket_on_either_side():
+    for true_edge, reach in ((13.0e-12, 37.5e-12), (-21.0e-12, -37.5e-12)):
+        trials = []
+
+        def passes(delay):
+            trials.append(delay)
+            return delay <= true_edge if reach > 0 else delay >= true_edge
+
+        edge, closed = lane.bracket_edge(passes, 0.0, reach, steps=3)
+        assert closed and len(trials) == 3
+        assert abs(edge - true_edge) <= abs(reach) / 16 + 1e-15
+    # a range wider than the reach is tried at the reach and left open
+    trials = []
+    edge, closed = lane.bracket_edge(lambda delay: trials.append(delay) or True, 0.0, 37.5e-12, steps=3)
+    assert (edge, closed) == (37.5e-12, False) and len(trials) == 4
+    # a failure at the reach after every trial passed closes the range inside it
+    edge, closed = lane.bracket_edge(lambda delay: delay < 37e-12, 0.0, 37.5e-12, steps=3)
+    assert closed and 32.8e-12 < edge < 37.5e-12
+
+
+def test_meter_gives_each_step_its_own_seconds(monkeypatch):
+    readings = iter([10.0, 12.5, 12.5, 40.0])
+    monkeypatch.setattr(lane, "cpu_now", lambda: next(readings))
+    meter = lane.Meter()
+    meter.lap("model")
+    meter.lap("settle")
+    meter.lap("whole")
+    assert meter.steps == {"cpu_model_seconds": 2.5, "cpu_settle_seconds": 0.0, "cpu_whole_seconds": 27.5}
+    assert meter.total() == 30.0
+
+
+def test_fixed_codes_need_all_five():
+    params, codes = lane.fixed_codes("76,31,12,2,18", None)
+    assert params is None
+    assert codes == {"offset": 76, "gain": 31, "weight": 12, "trim_even": 2, "trim_odd": 18, "sref": lane.SREF}
+    with pytest.raises(ValueError):
+        lane.fixed_codes("76,31,12", None)
+    with pytest.raises(ValueError):
+        lane.fixed_codes("76,31,x,2,2", None)
+    with pytest.raises(SystemExit):
+        lane.main(["--signoff", "--codes", "76,31,12,2,2"])
