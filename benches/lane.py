@@ -511,8 +511,9 @@ def average_power(time, current, vdd, start, stop):
 def compare_bits(received, sent, first, count, lags):
     """(errors, compared bits, lag) of the received stream against sent[first:first + count].
 
-    received[i] is taken as sent[i + lag] at the lag in lags that matches best; lags must span fewer than
-    127 bits, because PRBS7 matches itself again after a period. Only received bits that land in the
+    received[i] is taken as sent[i + lag] at the lag in lags that matches best, among those that overlap sent
+    with at least half of the received bits; lags must span fewer than 127 bits, because PRBS7 matches itself
+    again after a period. Only received bits that land in the
     counted window are compared, so a short or late word stream gives fewer compared bits.
     """
     received = np.asarray(received, dtype=np.uint8)
@@ -525,7 +526,8 @@ def compare_bits(received, sent, first, count, lags):
     for lag in lags:
         index = np.arange(received.size) + lag
         inside = (index >= 0) & (index < sent.size)
-        if not inside.any():
+        # a lag that overlaps the pattern by a few bits could match them by chance
+        if inside.sum() < received.size / 2:
             continue
         mismatch = np.count_nonzero(received[inside] != sent[index[inside]]) / inside.sum()
         if best is None or mismatch < best[0]:

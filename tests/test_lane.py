@@ -86,6 +86,16 @@ def test_compare_bits_takes_the_lag_inside_the_range_given():
         lane.compare_bits(received, sent, 16, 512, range(0, 200))
 
 
+def test_compare_bits_takes_no_lag_that_barely_overlaps_a_short_pattern():
+    sent = prbs.prbs(7, 72)
+    received = sent[:64].copy()
+    # at lag -63 the last received bit overlaps the first sent one, and they agree
+    assert received[63] == sent[0]
+    assert lane.compare_bits(received, sent, 16, 32, range(-112, 15)) == (0, 32, 0)
+    with pytest.raises(lane.LaneError):
+        lane.compare_bits(received, sent, 16, 32, range(-112, -40))
+
+
 def test_causal_lags_span_one_period():
     lags = lane.causal_lags(first_edge=3.01e-9, bit_zero=1e-9)
     assert max(lags) == 32 and min(lags) == 32 - 126

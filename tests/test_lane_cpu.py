@@ -29,3 +29,12 @@ def test_missing_or_failed_typical_run_fails(tmp_path, capsys):
     assert lane_cpu.main(runs(tmp_path, {"tt_25c": None, "ss_105c": 500})) == 1
     assert "printed no CPU time" in capsys.readouterr().out
     assert lane_cpu.main(tmp_path / "nothing") == 1
+
+
+def test_steps_are_listed_beside_the_total(tmp_path, capsys):
+    folder = tmp_path / "spec" / "lane" / "tt_25c"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("errors = 0\ncpu_model_seconds = 110.2\ncpu_whole_seconds = 380.6\n"
+                                        "cpu_seconds = 540\n")
+    assert lane_cpu.main(tmp_path) == 0
+    assert "tt_25c: 540 s (model 110, whole 381)" in capsys.readouterr().out

@@ -16,11 +16,13 @@ def main(folder):
         return 1
     total, status, typical = 0.0, 0, None
     for log in logs:
-        found = re.search(r"(?m)^cpu_seconds = (\S+)", log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        found = re.search(r"(?m)^cpu_seconds = (\S+)", text)
         if found:
             seconds = float(found[1])
             total += seconds
-            print(f"lane CPU: {log.parent.name}: {seconds:.0f} s")
+            steps = ", ".join(f"{name} {float(value):.0f}" for name, value in re.findall(r"(?m)^cpu_(\w+)_seconds = (\S+)", text))
+            print(f"lane CPU: {log.parent.name}: {seconds:.0f} s" + (f" ({steps})" if steps else ""))
             if log.parent.name == "tt_25c":
                 typical = seconds
         else:
