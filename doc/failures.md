@@ -91,3 +91,8 @@ Each entry gives what failed, the cause and the fix.
 - **Unit cells defined twice.** xschem writes a unit cell's .subckt into the netlist of every cell that places it, and `make netlists` first also netlisted each unit on its own, without the parameter defaults that only the parent's copy carries. The junction test then failed on an undefined nf, and a deck that read every file of build/cells defined the unit twice, which ngspice ignored and then stopped on an undefined parameter. A drawing with a symbol beside it is now a unit cell and is netlisted only inside its parents.
 - **Fault patch against the old drawing.** The CTLE fault is a patch of cells/ctle_flat.sch, whose lines moved with the redraw, so it would no longer apply. It was made again against the wired drawing, with the same capacitor value.
 - **Seeded offsets moved.** vga and slicer list their transistors in another order since the redraw, so the model's fixed seeds draw their offsets onto other devices. At ss_m20c the high-bias eye of the model went from 121.7 to 79.9 mVppd with the same circuit (model bench at wire_scale 1, make wireload on b67e8f4's tree, against the model bench at ss_m20c in the clean-clone CI run of eed21a7), which shows how much that row hangs on the four slicer and eight equaliser seeds.
+
+## Lane cost
+
+- **Newton iterations at a 6 ps step.** In 2.5 and 5 ns runs of the whole lane deck of 91e2a5a at tt_25c (codes 76, 31, 12, trims 2 and 2), every time point sat at the 6 ps largest step, none was rejected, and each took 5.2 to 5.4 Newton iterations, with 92 % of the time in the device load. reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, changed the iterations of the 5 ns run by 2 % or less, and method=gear and an 8 ps step both stopped with too small a time step. The whole run's cost therefore follows its simulated time, and the lane's cut came from a shorter settling time (0.5 ns, whose phase run matched the 1 ns one within 0.4 mV at the slicer input), a 24-bit tail, the phase run at 6 ps and three bisection steps an edge.
+- **CPU seconds move with the machine's load.** The same 5 ns deck took 41.0 and 51.5 CPU s in two runs with the same 4,530 iterations, so a lever worth less than about 10 % cannot be seen in seconds on this machine. Two shared drivers for offset_code, gain and weight (32 devices fewer, 2.6 % of the device evaluations) moved the CTLE output by 0.08 mV but showed no saving above that spread, and were not kept.
