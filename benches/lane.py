@@ -34,13 +34,13 @@ REPLAY_STEP = 2e-12
 
 # Transient settings: a 4 ps largest step with KLU, sources without breakpoints and only the probes
 # saved cost a third of the iterations of a 1 ps step with pulse and PWL sources, and kept the slicer
-# input within 5 mV of it with the same decisions. The replays keep 4 ps, because with 6 ps one edge of
-# the clock delay range moved by 4.7 ps at tt_25c.
+# input within 5 mV of it with the same decisions. The phase run and the replays keep 4 ps: with 6 ps
+# the phase run stopped at the first clock edges at ff_m20c, and one edge of the tt_25c delay range moved
+# by 4.7 ps in the replays.
 MAX_STEP = 4e-12
 TRAN_OPTIONS = ".options klu"
-# The whole lane and the phase run take 6 ps. Over the first 8 ns of the tt_25c lane it needed a fifth
-# fewer iterations than 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept
-# its value; the phase run's slicer input stayed within 3.5 mV (0.8 mV rms) with a quarter fewer iterations.
+# The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
+# 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
 LANE_STEP = 6e-12
 
 # Clock delay search on the slicers' own decisions
@@ -328,7 +328,7 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
     # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
     # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
     # another weight code let it converge.
-    first_step = LANE_STEP
+    first_step = LANE_STEP if whole else MAX_STEP
     max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
