@@ -96,4 +96,4 @@ Each entry gives what failed, the cause and the fix.
 
 - **Newton iterations at a 6 ps step.** In 2.5 and 5 ns runs of the whole lane deck of 91e2a5a at tt_25c (codes 76, 31, 12, trims 2 and 2), every time point sat at the 6 ps largest step, none was rejected, and each took 5.2 to 5.4 Newton iterations, with 92 % of the time in the device load. reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, changed the iterations of the 5 ns run by 2 % or less, and method=gear and an 8 ps step both stopped with too small a time step. The whole run's cost therefore follows its simulated time, and the lane's cut came from a shorter settling time (0.5 ns, whose phase run matched the 1 ns one within 0.4 mV at the slicer input), a 24-bit tail and three bisection steps an edge, which take the replays from 13 to 7.
 - **CPU seconds move with the machine's load.** The same 5 ns deck took 41.0 and 51.5 CPU s in two runs with the same 4,530 iterations, so a lever worth less than about 10 % cannot be seen in seconds on this machine. Two shared drivers for offset_code, gain and weight (32 devices fewer, 2.6 % of the device evaluations) moved the CTLE output by 0.08 mV but showed no saving above that spread, and were not kept.
-- **Phase run at 6 ps.** At tt_25c the phase run at 6 ps needed 29 % fewer iterations than at 4 ps and kept the slicer input within 3.5 mV, but at ff_m20c (codes 61, 31, 8, trims 5 and 5) it stopped with too small a time step at 0.15 ns, after 19 CPU s, on the kit inverter that drives offset_code6. With two shared drivers it stopped there on the shared one, and with the codes tied through 1 kOhm instead of inverters it ran to 3.46 ns and stopped on offset_code6 itself, at 18 iterations a point. The phase run therefore keeps 4 ps, with which it completed at ff_m20c.
+- **Phase run at 6 ps.** At tt_25c the phase run at 6 ps needed 16 % fewer iterations than at 4 ps (4,095 against 4,904) and kept the slicer input within 3.5 mV, but at ff_m20c (codes 61, 31, 8, trims 5 and 5) it stopped with too small a time step at 0.15 ns, after 19 CPU s, on the kit inverter that drives offset_code6. With two shared drivers it stopped there on the shared one, and with the codes tied through 1 kOhm instead of inverters it ran to 3.46 ns and stopped on offset_code6 itself, at 18 iterations a point. The phase run therefore keeps 4 ps, with which it completed at ff_m20c.
