@@ -513,8 +513,8 @@ def compare_bits(received, sent, first, count, lags):
 
     received[i] is taken as sent[i + lag] at the lag in lags that matches best, among those that overlap sent
     with at least half of the received bits; lags must span fewer than 127 bits, because PRBS7 matches itself
-    again after a period. Only received bits that land in the
-    counted window are compared, so a short or late word stream gives fewer compared bits.
+    again after a period. Only received bits that land in the counted window are compared, so a short or late
+    word stream gives fewer compared bits.
     """
     received = np.asarray(received, dtype=np.uint8)
     sent = np.asarray(sent, dtype=np.uint8)
@@ -613,7 +613,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
         params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
     else:
         params, codes = fixed
-        training_us, training_failures = math.nan, 0
+        training_us = training_failures = None
     meter.lap("model")
     trim, integrator = settle(setup, codes, detector=True)
     meter.lap("settle")
@@ -642,7 +642,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
                                         bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
         large_signal = model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])]
     else:
-        modelled = large_signal = math.nan
+        modelled = large_signal = None
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
@@ -663,7 +663,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
         "eye_width_ui": width,
         "model_eye_height_mv": modelled,
         "model_large_signal_gain": large_signal,
-        "model_error_pct": 100 * abs(modelled - height * 1e3) / (height * 1e3),
+        "model_error_pct": None if modelled is None else 100 * abs(modelled - height * 1e3) / (height * 1e3),
         "energy_pj_per_bit": active / 16e9 * 1e12,
         "idle_power_pct": 100 * idle / active,
         "s2d_offset_mv": s2d[period].mean() * 1e3,
@@ -754,8 +754,10 @@ def main(argv=None):
     except (spice.SimulationError, LaneError, training.LogicError, model.ModelError, OSError, ValueError) as error:
         print(f"lane failed at {corner}: {error}", file=sys.stderr)
         return 1
+    # a run with fixed codes has no training, and without a parameter file no model figures
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -299,3 +299,16 @@ def test_fixed_codes_need_all_five():
         lane.fixed_codes("76,31,x,2,2", None)
     with pytest.raises(SystemExit):
         lane.main(["--signoff", "--codes", "76,31,12,2,2"])
+
+
+def test_a_run_with_fixed_codes_prints_no_training_or_model_figures(monkeypatch, capsys, tmp_path):
+    seen = {}
+
+    def run(corner, folder, signoff, wire_scale, counted, fixed):
+        seen["fixed"] = fixed
+        return {"errors": 0, "training_us": None, "model_error_pct": None, "cpu_seconds": 12.5}
+
+    monkeypatch.setattr(lane, "lane", run)
+    assert lane.main(["--codes", "76,31,12,2,2", "--folder", str(tmp_path)]) == 0
+    assert seen["fixed"][1]["weight"] == 12
+    assert capsys.readouterr().out == "errors = 0\ncpu_seconds = 12.5\n"
