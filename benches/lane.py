@@ -7,7 +7,6 @@ import math
 import os
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -24,10 +23,10 @@ SWING = 100e-6
 OPTICAL_RISE = 15e-12
 CLOCK_EDGE = 15e-12
 CLOCK_START = 0.1e-9
-SETTLE = 1e-9
+SETTLE = 0.5e-9
 PREAMBLE = 16
 COUNTED = 512
-TAIL = 32
+TAIL = 24
 IDLE = 2.0e-9
 PROBE = 48
 OUTPUT_STEP = 1e-12
@@ -35,7 +34,9 @@ REPLAY_STEP = 2e-12
 
 # Transient settings: a 4 ps largest step with KLU, sources without breakpoints and only the probes
 # saved cost a third of the iterations of a 1 ps step with pulse and PWL sources, and kept the slicer
-# input within 5 mV of it with the same decisions.
+# input within 5 mV of it with the same decisions. The phase run and the replays keep 4 ps: with 6 ps
+# the phase run stopped at the first clock edges at ff_m20c, and one edge of the tt_25c delay range moved
+# by 4.7 ps in the replays.
 MAX_STEP = 4e-12
 TRAN_OPTIONS = ".options klu"
 # The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
@@ -45,7 +46,7 @@ LANE_STEP = 6e-12
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
 SEARCH_REACH = 0.6 * UNIT
-SEARCH_STEPS = 5
+SEARCH_STEPS = 3
 
 LEAVES = ["tia", "tia_ref", "s2d", "vga", "ctle_flat", "ctle_boost", "ctle_mix", "slicer", "level_slicer", "ref_ladder",
           "slope_det", "clkbuf", "dff", "div2", "demux_ckgate", "bias"]
@@ -415,6 +416,25 @@ def replay(setup, codes, name, window, clock_delay):
     return wave
 
 
+def bracket_edge(passes, start, reach, steps=None):
+    """(edge, closed): the edge of the passing range from start, which passes, towards start + reach.
+
+    The edge is the middle of the last bracket of a bisection, within reach / 2**(steps + 1) of the true one.
+    The reach lies past the edge in nearly every run, so it is tried only when every trial inside it passed,
+    and if it passes too, the range is not closed on that side.
+    """
+    good, bad, failed = start, start + reach, False
+    for _ in range(SEARCH_STEPS if steps is None else steps):
+        trial = (good + bad) / 2
+        if passes(trial):
+            good = trial
+        else:
+            bad, failed = trial, True
+    if not failed and passes(bad):
+        return bad, False
+    return (good + bad) / 2, True
+
+
 def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     """Middle of the range of clock delay over which both slicers decide every probe bit right.
 
@@ -423,6 +443,8 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     GUESS_APERTURE after ck0 at the middle of the eye.
     """
     time = phase_wave["time"]
+    if time[-1] < bit_start + len(bits) * UNIT + 0.2e-9:
+        raise LaneError(f"the phase run ends at {time[-1] * 1e9:.3f} ns, before the probe bits have passed the slicers")
     keep = (time > bit_start - 0.3e-9) & (time < bit_start + len(bits) * UNIT + 0.2e-9)
     window = (time[keep], phase_wave["v(ctle_outp)"][keep], phase_wave["v(ctle_outn)"][keep])
     diff = window[1] - window[2]
@@ -457,16 +479,7 @@ def clock_delay_search(setup, codes, phase_wave, bits, bit_start):
     offset = float(np.median(np.rint(position + GUESS_APERTURE / UNIT - 0.5) - position))
 
     def edge(direction):
-        good, bad = start, start + direction * SEARCH_REACH
-        if errors_at(bad, offset, start)[0] == 0:
-            return bad, False
-        for _ in range(SEARCH_STEPS):
-            trial = (good + bad) / 2
-            if errors_at(trial, offset, start)[0] == 0:
-                good = trial
-            else:
-                bad = trial
-        return good, True
+        return bracket_edge(lambda delay: errors_at(delay, offset, start)[0] == 0, start, direction * SEARCH_REACH)
 
     early, early_found = edge(-1)
     late, late_found = edge(+1)
@@ -498,9 +511,10 @@ def average_power(time, current, vdd, start, stop):
 def compare_bits(received, sent, first, count, lags):
     """(errors, compared bits, lag) of the received stream against sent[first:first + count].
 
-    received[i] is taken as sent[i + lag] at the lag in lags that matches best; lags must span fewer than
-    127 bits, because PRBS7 matches itself again after a period. Only received bits that land in the
-    counted window are compared, so a short or late word stream gives fewer compared bits.
+    received[i] is taken as sent[i + lag] at the lag in lags that matches best, among those that overlap sent
+    with at least half of the received bits; lags must span fewer than 127 bits, because PRBS7 matches itself
+    again after a period. Only received bits that land in the counted window are compared, so a short or late
+    word stream gives fewer compared bits.
     """
     received = np.asarray(received, dtype=np.uint8)
     sent = np.asarray(sent, dtype=np.uint8)
@@ -512,7 +526,8 @@ def compare_bits(received, sent, first, count, lags):
     for lag in lags:
         index = np.arange(received.size) + lag
         inside = (index >= 0) & (index < sent.size)
-        if not inside.any():
+        # a lag that overlaps the pattern by a few bits could match them by chance
+        if inside.sum() < received.size / 2:
             continue
         mismatch = np.count_nonzero(received[inside] != sent[index[inside]]) / inside.sum()
         if best is None or mismatch < best[0]:
@@ -537,7 +552,7 @@ def detector_decisions(wave, vdd, word_edges, received, start, stop):
     inside = (word_edges > start) & (word_edges < stop)
     level = level.reshape(-1, 4)[: inside.size][inside]
     data = np.asarray(received).reshape(-1, 8)[: inside.size][inside][:, 0::2]
-    # The light sits at its average for the first nanosecond, inside the window, which leans the first
+    # The light sits at its average for the first half nanosecond, inside the window, which leans the first
     # decisions to up: slope decisions are counted from four words later.
     words = waves.rising_edges(wave["time"], wave["v(clk_500m)"], vdd / 2, start + 4 * WORD, stop)
     up = np.interp(words, wave["time"], wave["v(up)"]) > vdd / 2
@@ -575,19 +590,44 @@ def trained_codes(corner, folder, signoff):
     return params, codes, result["cold_training_us"], len(result["failures"])
 
 
-def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
-    started = clock.process_time()
+class Meter:
+    """CPU seconds of this process and its children, step by step."""
+
+    def __init__(self):
+        self.start = self.last = cpu_now()
+        self.steps = {}
+
+    def lap(self, name):
+        now = cpu_now()
+        self.steps[f"cpu_{name}_seconds"] = now - self.last
+        self.last = now
+
+    def total(self):
+        return self.last - self.start
+
+
+def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
+    meter = Meter()
     setup = Setup(corner, folder, signoff, wire_scale)
-    params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
+    if fixed is None:
+        params, codes, training_us, training_failures = trained_codes(corner, folder, signoff)
+    else:
+        params, codes = fixed
+        training_us = training_failures = None
+    meter.lap("model")
     trim, integrator = settle(setup, codes, detector=True)
+    meter.lap("settle")
 
     # short run of the analog path and slicers, then the clock delay from the slicers' decisions
     probe_bits = prbs.prbs(7, PROBE + 16)
-    probe_stop = SETTLE + len(probe_bits) * UNIT + 0.3e-9
+    # the replays end 0.2 ns after the last probe bit, which comes out of the path a delay of 0.1 ns or so later
+    probe_stop = SETTLE + (PROBE + 8) * UNIT + 0.5e-9
     wave = transient(setup, codes, "phase", probe_bits, 0.0, trim, None, probe_stop, whole=False)
+    meter.lap("phase")
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
     delay = waves.delay(wave["time"], diff, probe_bits[8:], SETTLE + 8 * UNIT, UNIT, 8 * UNIT)
     search = clock_delay_search(setup, codes, wave, probe_bits[8:8 + PROBE], SETTLE + 8 * UNIT + delay)
+    meter.lap("search")
 
     # whole run
     bits = prbs.prbs(7, PREAMBLE + counted + TAIL)
@@ -597,8 +637,12 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     first = SETTLE + PREAMBLE * UNIT + delay
     diff = wave["v(xafe.ctle_outp)"] - wave["v(xafe.ctle_outn)"]
     height, width, _ = eye.measure(wave["time"], diff, first, UNIT, bits[PREAMBLE:PREAMBLE + counted])
-    modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
-                                    bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
+    if params is not None:
+        modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
+                                        bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
+        large_signal = model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])]
+    else:
+        modelled = large_signal = None
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
@@ -610,6 +654,7 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
     quiet = wave["time"] > idle_at + 1.2e-9
     s2d = wave["v(xafe.xfront.s2d_outp)"] - wave["v(xafe.xfront.s2d_outn)"]
     period = (wave["time"] > first) & (wave["time"] < first + 127 * UNIT)
+    meter.lap("whole")
 
     return {
         "errors": errors,
@@ -617,8 +662,8 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "eye_height_mv": height * 1e3,
         "eye_width_ui": width,
         "model_eye_height_mv": modelled,
-        "model_large_signal_gain": model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])],
-        "model_error_pct": 100 * abs(modelled - height * 1e3) / (height * 1e3),
+        "model_large_signal_gain": large_signal,
+        "model_error_pct": None if modelled is None else 100 * abs(modelled - height * 1e3) / (height * 1e3),
         "energy_pj_per_bit": active / 16e9 * 1e12,
         "idle_power_pct": 100 * idle / active,
         "s2d_offset_mv": s2d[period].mean() * 1e3,
@@ -644,7 +689,8 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED):
         "replays": search["replays"],
         **seen,
         "step_retries": len(setup.retries),
-        "cpu_seconds": clock.process_time() - started + children_cpu(),
+        **meter.steps,
+        "cpu_seconds": meter.total(),
     }
 
 
@@ -662,9 +708,18 @@ def front_eye(corner, folder, codes, count=127):
             "front_swing_mvppd": (swing[1] - swing[0]) * 1e3}
 
 
-def children_cpu():
+def cpu_now():
     usage = os.times()
-    return usage.children_user + usage.children_system
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
+def fixed_codes(text, params):
+    """Codes given on the command line, and the parameter file of an earlier run for the model's eye, if any."""
+    values = [int(word) for word in text.split(",")]
+    if len(values) != 5:
+        raise ValueError("--codes takes OFFSET,GAIN,WEIGHT,TRIM_EVEN,TRIM_ODD")
+    codes = dict(zip(("offset", "gain", "weight", "trim_even", "trim_odd"), values), sref=SREF)
+    return (Path(params) if params else None), codes
 
 
 def main(argv=None):
@@ -675,7 +730,13 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=COUNTED)
     parser.add_argument("--folder")
     parser.add_argument("--front", metavar="GAIN,WEIGHT", help="eye of the analog path alone at these codes")
+    parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT,TRIM_EVEN,TRIM_ODD",
+                        help="for development only: skip the block runs and training and run these codes; "
+                             "sign-off runs never take it")
+    parser.add_argument("--params", help="with --codes, the parameter file of an earlier run for the model's eye")
     args = parser.parse_args(argv)
+    if args.codes and args.signoff:
+        parser.error("--codes is for development runs, never with --signoff")
     if args.front:
         gain, weight = map(int, args.front.split(","))
         codes = dict(CODES[args.corner], gain=gain, weight=weight)
@@ -688,12 +749,15 @@ def main(argv=None):
     if args.bits % 8 or args.bits < 8:
         parser.error("--bits must be a multiple of 8")
     try:
-        figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits)
+        fixed = fixed_codes(args.codes, args.params) if args.codes else None
+        figures = lane(corner, folder, args.signoff, args.wire_scale, args.bits, fixed)
     except (spice.SimulationError, LaneError, training.LogicError, model.ModelError, OSError, ValueError) as error:
         print(f"lane failed at {corner}: {error}", file=sys.stderr)
         return 1
+    # a run with fixed codes has no training, and without a parameter file no model figures
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if value is not None:
+            print(f"{name} = {value:.6g}")
     return 0
 
 
