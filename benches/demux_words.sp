@@ -8,9 +8,12 @@ vclock supply_clock 0 {vdd}
 vslicer supply_slicer 0 {vdd}
 vdemux supply_demux 0 {vdd}
 
-* 8 GHz clocks through 50 Ohm, 15 ps edges (10 to 90 %), crossing mid-rail at 109.4 ps
-vckp ckp_source 0 pulse(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 18.75p 18.75p 43.75p 125p)
+* 8 GHz clocks through 50 Ohm, 15 ps edges (10 to 90 %), crossing mid-rail at 109.4 ps. They are
+* B sources because a pulse source stops the step at every corner of every edge.
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 
@@ -25,79 +28,79 @@ xzero vss vdd vdd zero INVx1_ASAP7_75t_R
 * 420 Ohm loads.
 * begin generated sources
 * written by tools/demux_words_pwl.py: 136 bits, +-75 and +-225 mV differential
-vdatap datap common_p pwl(
-+ 0.000p -0.0375 225.000p -0.0375 243.750p -0.1125 287.500p -0.1125 306.250p -0.0375 412.500p -0.0375
-+ 431.250p -0.1125 475.000p -0.1125 493.750p +0.0375 537.500p +0.0375 556.250p -0.0375 600.000p -0.0375
-+ 618.750p -0.1125 725.000p -0.1125 743.750p -0.0375 787.500p -0.0375 806.250p -0.1125 850.000p -0.1125
-+ 868.750p +0.1125 912.500p +0.1125 931.250p +0.0375 975.000p +0.0375 993.750p -0.1125 1037.500p -0.1125
-+ 1056.250p -0.0375 1100.000p -0.0375 1118.750p -0.1125 1225.000p -0.1125 1243.750p +0.0375 1287.500p +0.0375
-+ 1306.250p -0.1125 1350.000p -0.1125 1368.750p +0.1125 1412.500p +0.1125 1431.250p -0.1125 1537.500p -0.1125
-+ 1556.250p -0.0375 1600.000p -0.0375 1618.750p +0.1125 1725.000p +0.1125 1743.750p +0.0375 1850.000p +0.0375
-+ 1868.750p -0.0375 1912.500p -0.0375 1931.250p -0.1125 1975.000p -0.1125 1993.750p +0.1125 2037.500p +0.1125
-+ 2056.250p -0.0375 2100.000p -0.0375 2118.750p -0.1125 2162.500p -0.1125 2181.250p -0.0375 2225.000p -0.0375
-+ 2243.750p +0.0375 2287.500p +0.0375 2306.250p -0.1125 2350.000p -0.1125 2368.750p +0.0375 2412.500p +0.0375
-+ 2431.250p +0.1125 2475.000p +0.1125 2493.750p -0.1125 2600.000p -0.1125 2618.750p +0.0375 2662.500p +0.0375
-+ 2681.250p +0.1125 2787.500p +0.1125 2806.250p -0.1125 2850.000p -0.1125 2868.750p +0.0375 2912.500p +0.0375
-+ 2931.250p -0.0375 2975.000p -0.0375 2993.750p +0.1125 3037.500p +0.1125 3056.250p -0.1125 3100.000p -0.1125
-+ 3118.750p -0.0375 3162.500p -0.0375 3181.250p +0.0375 3225.000p +0.0375 3243.750p +0.1125 3287.500p +0.1125
-+ 3306.250p +0.0375 3350.000p +0.0375 3368.750p +0.1125 3412.500p +0.1125 3431.250p +0.0375 3475.000p +0.0375
-+ 3493.750p -0.1125 3537.500p -0.1125 3556.250p +0.0375 3600.000p +0.0375 3618.750p -0.1125 3850.000p -0.1125
-+ 3868.750p +0.1125 4037.500p +0.1125 4056.250p -0.0375 4225.000p -0.0375 4243.750p +0.0375 4287.500p +0.0375
-+ 4306.250p -0.0375 4412.500p -0.0375 4431.250p +0.1125 4475.000p +0.1125 4493.750p -0.0375 4600.000p -0.0375
-+ 4618.750p +0.0375 4725.000p +0.0375 4743.750p -0.0375 4787.500p -0.0375 4806.250p +0.1125 4912.500p +0.1125
-+ 4931.250p -0.0375 4975.000p -0.0375 4993.750p +0.0375 5037.500p +0.0375 5056.250p -0.0375 5100.000p -0.0375
-+ 5118.750p +0.0375 5162.500p +0.0375 5181.250p +0.1125 5225.000p +0.1125 5243.750p -0.0375 5287.500p -0.0375
-+ 5306.250p +0.1125 5350.000p +0.1125 5368.750p +0.0375 5537.500p +0.0375 5556.250p -0.1125 5600.000p -0.1125
-+ 5618.750p +0.1125 5725.000p +0.1125 5743.750p -0.1125 5787.500p -0.1125 5806.250p -0.0375 5912.500p -0.0375
-+ 5931.250p +0.1125 5975.000p +0.1125 5993.750p +0.0375 6037.500p +0.0375 6056.250p -0.0375 6100.000p -0.0375
-+ 6118.750p +0.0375 6162.500p +0.0375 6181.250p -0.1125 6225.000p -0.1125 6243.750p -0.0375 6287.500p -0.0375
-+ 6306.250p +0.1125 6350.000p +0.1125 6368.750p -0.1125 6412.500p -0.1125 6431.250p +0.0375 6537.500p +0.0375
-+ 6556.250p +0.1125 6600.000p +0.1125 6618.750p -0.1125 6662.500p -0.1125 6681.250p +0.1125 6725.000p +0.1125
-+ 6743.750p +0.0375 6787.500p +0.0375 6806.250p +0.1125 6850.000p +0.1125 6868.750p -0.0375 6912.500p -0.0375
-+ 6931.250p -0.1125 6975.000p -0.1125 6993.750p +0.0375 7100.000p +0.0375 7118.750p -0.1125 7225.000p -0.1125
-+ 7243.750p +0.1125 7287.500p +0.1125 7306.250p -0.1125 7350.000p -0.1125 7368.750p +0.1125 7412.500p +0.1125
-+ 7431.250p -0.0375 7475.000p -0.0375 7493.750p +0.1125 7537.500p +0.1125 7556.250p -0.0375 7600.000p -0.0375
-+ 7618.750p +0.0375 7787.500p +0.0375 7806.250p +0.1125 7975.000p +0.1125 7993.750p +0.0375 8037.500p +0.0375
-+ 8056.250p -0.0375 8162.500p -0.0375 8181.250p -0.1125 8225.000p -0.1125 8243.750p -0.0375 8350.000p -0.0375
-+ 8368.750p -0.1125 8412.500p -0.1125 8431.250p +0.0375 8475.000p +0.0375 8493.750p -0.0375 8537.500p -0.0375
-+ 8556.250p -0.1125
+bdatap datap common_p v = pwl(time,
++ 0.000e-12,-0.0375, 225.000e-12,-0.0375, 243.750e-12,-0.1125, 287.500e-12,-0.1125, 306.250e-12,-0.0375, 412.500e-12,-0.0375,
++ 431.250e-12,-0.1125, 475.000e-12,-0.1125, 493.750e-12,0.0375, 537.500e-12,0.0375, 556.250e-12,-0.0375, 600.000e-12,-0.0375,
++ 618.750e-12,-0.1125, 725.000e-12,-0.1125, 743.750e-12,-0.0375, 787.500e-12,-0.0375, 806.250e-12,-0.1125, 850.000e-12,-0.1125,
++ 868.750e-12,0.1125, 912.500e-12,0.1125, 931.250e-12,0.0375, 975.000e-12,0.0375, 993.750e-12,-0.1125, 1037.500e-12,-0.1125,
++ 1056.250e-12,-0.0375, 1100.000e-12,-0.0375, 1118.750e-12,-0.1125, 1225.000e-12,-0.1125, 1243.750e-12,0.0375, 1287.500e-12,0.0375,
++ 1306.250e-12,-0.1125, 1350.000e-12,-0.1125, 1368.750e-12,0.1125, 1412.500e-12,0.1125, 1431.250e-12,-0.1125, 1537.500e-12,-0.1125,
++ 1556.250e-12,-0.0375, 1600.000e-12,-0.0375, 1618.750e-12,0.1125, 1725.000e-12,0.1125, 1743.750e-12,0.0375, 1850.000e-12,0.0375,
++ 1868.750e-12,-0.0375, 1912.500e-12,-0.0375, 1931.250e-12,-0.1125, 1975.000e-12,-0.1125, 1993.750e-12,0.1125, 2037.500e-12,0.1125,
++ 2056.250e-12,-0.0375, 2100.000e-12,-0.0375, 2118.750e-12,-0.1125, 2162.500e-12,-0.1125, 2181.250e-12,-0.0375, 2225.000e-12,-0.0375,
++ 2243.750e-12,0.0375, 2287.500e-12,0.0375, 2306.250e-12,-0.1125, 2350.000e-12,-0.1125, 2368.750e-12,0.0375, 2412.500e-12,0.0375,
++ 2431.250e-12,0.1125, 2475.000e-12,0.1125, 2493.750e-12,-0.1125, 2600.000e-12,-0.1125, 2618.750e-12,0.0375, 2662.500e-12,0.0375,
++ 2681.250e-12,0.1125, 2787.500e-12,0.1125, 2806.250e-12,-0.1125, 2850.000e-12,-0.1125, 2868.750e-12,0.0375, 2912.500e-12,0.0375,
++ 2931.250e-12,-0.0375, 2975.000e-12,-0.0375, 2993.750e-12,0.1125, 3037.500e-12,0.1125, 3056.250e-12,-0.1125, 3100.000e-12,-0.1125,
++ 3118.750e-12,-0.0375, 3162.500e-12,-0.0375, 3181.250e-12,0.0375, 3225.000e-12,0.0375, 3243.750e-12,0.1125, 3287.500e-12,0.1125,
++ 3306.250e-12,0.0375, 3350.000e-12,0.0375, 3368.750e-12,0.1125, 3412.500e-12,0.1125, 3431.250e-12,0.0375, 3475.000e-12,0.0375,
++ 3493.750e-12,-0.1125, 3537.500e-12,-0.1125, 3556.250e-12,0.0375, 3600.000e-12,0.0375, 3618.750e-12,-0.1125, 3850.000e-12,-0.1125,
++ 3868.750e-12,0.1125, 4037.500e-12,0.1125, 4056.250e-12,-0.0375, 4225.000e-12,-0.0375, 4243.750e-12,0.0375, 4287.500e-12,0.0375,
++ 4306.250e-12,-0.0375, 4412.500e-12,-0.0375, 4431.250e-12,0.1125, 4475.000e-12,0.1125, 4493.750e-12,-0.0375, 4600.000e-12,-0.0375,
++ 4618.750e-12,0.0375, 4725.000e-12,0.0375, 4743.750e-12,-0.0375, 4787.500e-12,-0.0375, 4806.250e-12,0.1125, 4912.500e-12,0.1125,
++ 4931.250e-12,-0.0375, 4975.000e-12,-0.0375, 4993.750e-12,0.0375, 5037.500e-12,0.0375, 5056.250e-12,-0.0375, 5100.000e-12,-0.0375,
++ 5118.750e-12,0.0375, 5162.500e-12,0.0375, 5181.250e-12,0.1125, 5225.000e-12,0.1125, 5243.750e-12,-0.0375, 5287.500e-12,-0.0375,
++ 5306.250e-12,0.1125, 5350.000e-12,0.1125, 5368.750e-12,0.0375, 5537.500e-12,0.0375, 5556.250e-12,-0.1125, 5600.000e-12,-0.1125,
++ 5618.750e-12,0.1125, 5725.000e-12,0.1125, 5743.750e-12,-0.1125, 5787.500e-12,-0.1125, 5806.250e-12,-0.0375, 5912.500e-12,-0.0375,
++ 5931.250e-12,0.1125, 5975.000e-12,0.1125, 5993.750e-12,0.0375, 6037.500e-12,0.0375, 6056.250e-12,-0.0375, 6100.000e-12,-0.0375,
++ 6118.750e-12,0.0375, 6162.500e-12,0.0375, 6181.250e-12,-0.1125, 6225.000e-12,-0.1125, 6243.750e-12,-0.0375, 6287.500e-12,-0.0375,
++ 6306.250e-12,0.1125, 6350.000e-12,0.1125, 6368.750e-12,-0.1125, 6412.500e-12,-0.1125, 6431.250e-12,0.0375, 6537.500e-12,0.0375,
++ 6556.250e-12,0.1125, 6600.000e-12,0.1125, 6618.750e-12,-0.1125, 6662.500e-12,-0.1125, 6681.250e-12,0.1125, 6725.000e-12,0.1125,
++ 6743.750e-12,0.0375, 6787.500e-12,0.0375, 6806.250e-12,0.1125, 6850.000e-12,0.1125, 6868.750e-12,-0.0375, 6912.500e-12,-0.0375,
++ 6931.250e-12,-0.1125, 6975.000e-12,-0.1125, 6993.750e-12,0.0375, 7100.000e-12,0.0375, 7118.750e-12,-0.1125, 7225.000e-12,-0.1125,
++ 7243.750e-12,0.1125, 7287.500e-12,0.1125, 7306.250e-12,-0.1125, 7350.000e-12,-0.1125, 7368.750e-12,0.1125, 7412.500e-12,0.1125,
++ 7431.250e-12,-0.0375, 7475.000e-12,-0.0375, 7493.750e-12,0.1125, 7537.500e-12,0.1125, 7556.250e-12,-0.0375, 7600.000e-12,-0.0375,
++ 7618.750e-12,0.0375, 7787.500e-12,0.0375, 7806.250e-12,0.1125, 7975.000e-12,0.1125, 7993.750e-12,0.0375, 8037.500e-12,0.0375,
++ 8056.250e-12,-0.0375, 8162.500e-12,-0.0375, 8181.250e-12,-0.1125, 8225.000e-12,-0.1125, 8243.750e-12,-0.0375, 8350.000e-12,-0.0375,
++ 8368.750e-12,-0.1125, 8412.500e-12,-0.1125, 8431.250e-12,0.0375, 8475.000e-12,0.0375, 8493.750e-12,-0.0375, 8537.500e-12,-0.0375,
++ 8556.250e-12,-0.1125, 9556.250e-12,-0.1125
 + )
-vdatan datan common_n pwl(
-+ 0.000p +0.0375 225.000p +0.0375 243.750p +0.1125 287.500p +0.1125 306.250p +0.0375 412.500p +0.0375
-+ 431.250p +0.1125 475.000p +0.1125 493.750p -0.0375 537.500p -0.0375 556.250p +0.0375 600.000p +0.0375
-+ 618.750p +0.1125 725.000p +0.1125 743.750p +0.0375 787.500p +0.0375 806.250p +0.1125 850.000p +0.1125
-+ 868.750p -0.1125 912.500p -0.1125 931.250p -0.0375 975.000p -0.0375 993.750p +0.1125 1037.500p +0.1125
-+ 1056.250p +0.0375 1100.000p +0.0375 1118.750p +0.1125 1225.000p +0.1125 1243.750p -0.0375 1287.500p -0.0375
-+ 1306.250p +0.1125 1350.000p +0.1125 1368.750p -0.1125 1412.500p -0.1125 1431.250p +0.1125 1537.500p +0.1125
-+ 1556.250p +0.0375 1600.000p +0.0375 1618.750p -0.1125 1725.000p -0.1125 1743.750p -0.0375 1850.000p -0.0375
-+ 1868.750p +0.0375 1912.500p +0.0375 1931.250p +0.1125 1975.000p +0.1125 1993.750p -0.1125 2037.500p -0.1125
-+ 2056.250p +0.0375 2100.000p +0.0375 2118.750p +0.1125 2162.500p +0.1125 2181.250p +0.0375 2225.000p +0.0375
-+ 2243.750p -0.0375 2287.500p -0.0375 2306.250p +0.1125 2350.000p +0.1125 2368.750p -0.0375 2412.500p -0.0375
-+ 2431.250p -0.1125 2475.000p -0.1125 2493.750p +0.1125 2600.000p +0.1125 2618.750p -0.0375 2662.500p -0.0375
-+ 2681.250p -0.1125 2787.500p -0.1125 2806.250p +0.1125 2850.000p +0.1125 2868.750p -0.0375 2912.500p -0.0375
-+ 2931.250p +0.0375 2975.000p +0.0375 2993.750p -0.1125 3037.500p -0.1125 3056.250p +0.1125 3100.000p +0.1125
-+ 3118.750p +0.0375 3162.500p +0.0375 3181.250p -0.0375 3225.000p -0.0375 3243.750p -0.1125 3287.500p -0.1125
-+ 3306.250p -0.0375 3350.000p -0.0375 3368.750p -0.1125 3412.500p -0.1125 3431.250p -0.0375 3475.000p -0.0375
-+ 3493.750p +0.1125 3537.500p +0.1125 3556.250p -0.0375 3600.000p -0.0375 3618.750p +0.1125 3850.000p +0.1125
-+ 3868.750p -0.1125 4037.500p -0.1125 4056.250p +0.0375 4225.000p +0.0375 4243.750p -0.0375 4287.500p -0.0375
-+ 4306.250p +0.0375 4412.500p +0.0375 4431.250p -0.1125 4475.000p -0.1125 4493.750p +0.0375 4600.000p +0.0375
-+ 4618.750p -0.0375 4725.000p -0.0375 4743.750p +0.0375 4787.500p +0.0375 4806.250p -0.1125 4912.500p -0.1125
-+ 4931.250p +0.0375 4975.000p +0.0375 4993.750p -0.0375 5037.500p -0.0375 5056.250p +0.0375 5100.000p +0.0375
-+ 5118.750p -0.0375 5162.500p -0.0375 5181.250p -0.1125 5225.000p -0.1125 5243.750p +0.0375 5287.500p +0.0375
-+ 5306.250p -0.1125 5350.000p -0.1125 5368.750p -0.0375 5537.500p -0.0375 5556.250p +0.1125 5600.000p +0.1125
-+ 5618.750p -0.1125 5725.000p -0.1125 5743.750p +0.1125 5787.500p +0.1125 5806.250p +0.0375 5912.500p +0.0375
-+ 5931.250p -0.1125 5975.000p -0.1125 5993.750p -0.0375 6037.500p -0.0375 6056.250p +0.0375 6100.000p +0.0375
-+ 6118.750p -0.0375 6162.500p -0.0375 6181.250p +0.1125 6225.000p +0.1125 6243.750p +0.0375 6287.500p +0.0375
-+ 6306.250p -0.1125 6350.000p -0.1125 6368.750p +0.1125 6412.500p +0.1125 6431.250p -0.0375 6537.500p -0.0375
-+ 6556.250p -0.1125 6600.000p -0.1125 6618.750p +0.1125 6662.500p +0.1125 6681.250p -0.1125 6725.000p -0.1125
-+ 6743.750p -0.0375 6787.500p -0.0375 6806.250p -0.1125 6850.000p -0.1125 6868.750p +0.0375 6912.500p +0.0375
-+ 6931.250p +0.1125 6975.000p +0.1125 6993.750p -0.0375 7100.000p -0.0375 7118.750p +0.1125 7225.000p +0.1125
-+ 7243.750p -0.1125 7287.500p -0.1125 7306.250p +0.1125 7350.000p +0.1125 7368.750p -0.1125 7412.500p -0.1125
-+ 7431.250p +0.0375 7475.000p +0.0375 7493.750p -0.1125 7537.500p -0.1125 7556.250p +0.0375 7600.000p +0.0375
-+ 7618.750p -0.0375 7787.500p -0.0375 7806.250p -0.1125 7975.000p -0.1125 7993.750p -0.0375 8037.500p -0.0375
-+ 8056.250p +0.0375 8162.500p +0.0375 8181.250p +0.1125 8225.000p +0.1125 8243.750p +0.0375 8350.000p +0.0375
-+ 8368.750p +0.1125 8412.500p +0.1125 8431.250p -0.0375 8475.000p -0.0375 8493.750p +0.0375 8537.500p +0.0375
-+ 8556.250p +0.1125
+bdatan datan common_n v = pwl(time,
++ 0.000e-12,0.0375, 225.000e-12,0.0375, 243.750e-12,0.1125, 287.500e-12,0.1125, 306.250e-12,0.0375, 412.500e-12,0.0375,
++ 431.250e-12,0.1125, 475.000e-12,0.1125, 493.750e-12,-0.0375, 537.500e-12,-0.0375, 556.250e-12,0.0375, 600.000e-12,0.0375,
++ 618.750e-12,0.1125, 725.000e-12,0.1125, 743.750e-12,0.0375, 787.500e-12,0.0375, 806.250e-12,0.1125, 850.000e-12,0.1125,
++ 868.750e-12,-0.1125, 912.500e-12,-0.1125, 931.250e-12,-0.0375, 975.000e-12,-0.0375, 993.750e-12,0.1125, 1037.500e-12,0.1125,
++ 1056.250e-12,0.0375, 1100.000e-12,0.0375, 1118.750e-12,0.1125, 1225.000e-12,0.1125, 1243.750e-12,-0.0375, 1287.500e-12,-0.0375,
++ 1306.250e-12,0.1125, 1350.000e-12,0.1125, 1368.750e-12,-0.1125, 1412.500e-12,-0.1125, 1431.250e-12,0.1125, 1537.500e-12,0.1125,
++ 1556.250e-12,0.0375, 1600.000e-12,0.0375, 1618.750e-12,-0.1125, 1725.000e-12,-0.1125, 1743.750e-12,-0.0375, 1850.000e-12,-0.0375,
++ 1868.750e-12,0.0375, 1912.500e-12,0.0375, 1931.250e-12,0.1125, 1975.000e-12,0.1125, 1993.750e-12,-0.1125, 2037.500e-12,-0.1125,
++ 2056.250e-12,0.0375, 2100.000e-12,0.0375, 2118.750e-12,0.1125, 2162.500e-12,0.1125, 2181.250e-12,0.0375, 2225.000e-12,0.0375,
++ 2243.750e-12,-0.0375, 2287.500e-12,-0.0375, 2306.250e-12,0.1125, 2350.000e-12,0.1125, 2368.750e-12,-0.0375, 2412.500e-12,-0.0375,
++ 2431.250e-12,-0.1125, 2475.000e-12,-0.1125, 2493.750e-12,0.1125, 2600.000e-12,0.1125, 2618.750e-12,-0.0375, 2662.500e-12,-0.0375,
++ 2681.250e-12,-0.1125, 2787.500e-12,-0.1125, 2806.250e-12,0.1125, 2850.000e-12,0.1125, 2868.750e-12,-0.0375, 2912.500e-12,-0.0375,
++ 2931.250e-12,0.0375, 2975.000e-12,0.0375, 2993.750e-12,-0.1125, 3037.500e-12,-0.1125, 3056.250e-12,0.1125, 3100.000e-12,0.1125,
++ 3118.750e-12,0.0375, 3162.500e-12,0.0375, 3181.250e-12,-0.0375, 3225.000e-12,-0.0375, 3243.750e-12,-0.1125, 3287.500e-12,-0.1125,
++ 3306.250e-12,-0.0375, 3350.000e-12,-0.0375, 3368.750e-12,-0.1125, 3412.500e-12,-0.1125, 3431.250e-12,-0.0375, 3475.000e-12,-0.0375,
++ 3493.750e-12,0.1125, 3537.500e-12,0.1125, 3556.250e-12,-0.0375, 3600.000e-12,-0.0375, 3618.750e-12,0.1125, 3850.000e-12,0.1125,
++ 3868.750e-12,-0.1125, 4037.500e-12,-0.1125, 4056.250e-12,0.0375, 4225.000e-12,0.0375, 4243.750e-12,-0.0375, 4287.500e-12,-0.0375,
++ 4306.250e-12,0.0375, 4412.500e-12,0.0375, 4431.250e-12,-0.1125, 4475.000e-12,-0.1125, 4493.750e-12,0.0375, 4600.000e-12,0.0375,
++ 4618.750e-12,-0.0375, 4725.000e-12,-0.0375, 4743.750e-12,0.0375, 4787.500e-12,0.0375, 4806.250e-12,-0.1125, 4912.500e-12,-0.1125,
++ 4931.250e-12,0.0375, 4975.000e-12,0.0375, 4993.750e-12,-0.0375, 5037.500e-12,-0.0375, 5056.250e-12,0.0375, 5100.000e-12,0.0375,
++ 5118.750e-12,-0.0375, 5162.500e-12,-0.0375, 5181.250e-12,-0.1125, 5225.000e-12,-0.1125, 5243.750e-12,0.0375, 5287.500e-12,0.0375,
++ 5306.250e-12,-0.1125, 5350.000e-12,-0.1125, 5368.750e-12,-0.0375, 5537.500e-12,-0.0375, 5556.250e-12,0.1125, 5600.000e-12,0.1125,
++ 5618.750e-12,-0.1125, 5725.000e-12,-0.1125, 5743.750e-12,0.1125, 5787.500e-12,0.1125, 5806.250e-12,0.0375, 5912.500e-12,0.0375,
++ 5931.250e-12,-0.1125, 5975.000e-12,-0.1125, 5993.750e-12,-0.0375, 6037.500e-12,-0.0375, 6056.250e-12,0.0375, 6100.000e-12,0.0375,
++ 6118.750e-12,-0.0375, 6162.500e-12,-0.0375, 6181.250e-12,0.1125, 6225.000e-12,0.1125, 6243.750e-12,0.0375, 6287.500e-12,0.0375,
++ 6306.250e-12,-0.1125, 6350.000e-12,-0.1125, 6368.750e-12,0.1125, 6412.500e-12,0.1125, 6431.250e-12,-0.0375, 6537.500e-12,-0.0375,
++ 6556.250e-12,-0.1125, 6600.000e-12,-0.1125, 6618.750e-12,0.1125, 6662.500e-12,0.1125, 6681.250e-12,-0.1125, 6725.000e-12,-0.1125,
++ 6743.750e-12,-0.0375, 6787.500e-12,-0.0375, 6806.250e-12,-0.1125, 6850.000e-12,-0.1125, 6868.750e-12,0.0375, 6912.500e-12,0.0375,
++ 6931.250e-12,0.1125, 6975.000e-12,0.1125, 6993.750e-12,-0.0375, 7100.000e-12,-0.0375, 7118.750e-12,0.1125, 7225.000e-12,0.1125,
++ 7243.750e-12,-0.1125, 7287.500e-12,-0.1125, 7306.250e-12,0.1125, 7350.000e-12,0.1125, 7368.750e-12,-0.1125, 7412.500e-12,-0.1125,
++ 7431.250e-12,0.0375, 7475.000e-12,0.0375, 7493.750e-12,-0.1125, 7537.500e-12,-0.1125, 7556.250e-12,0.0375, 7600.000e-12,0.0375,
++ 7618.750e-12,-0.0375, 7787.500e-12,-0.0375, 7806.250e-12,-0.1125, 7975.000e-12,-0.1125, 7993.750e-12,-0.0375, 8037.500e-12,-0.0375,
++ 8056.250e-12,0.0375, 8162.500e-12,0.0375, 8181.250e-12,0.1125, 8225.000e-12,0.1125, 8243.750e-12,0.0375, 8350.000e-12,0.0375,
++ 8368.750e-12,0.1125, 8412.500e-12,0.1125, 8431.250e-12,-0.0375, 8475.000e-12,-0.0375, 8493.750e-12,0.0375, 8537.500e-12,0.0375,
++ 8556.250e-12,0.1125, 9556.250e-12,0.1125
 + )
 * end generated sources
 vcommon_p common_p 0 {vcm}
@@ -150,8 +153,15 @@ vground vss 0 0
 * is metastable.
 .ic v(d0)=0 v(d0b)={vdd} v(d180)=0 v(d180b)={vdd} v(lv)=0 v(lvb)={vdd}
 
+* probes only
+.save vdd clk_2g clk_500m ck_word data0 data1 data2 data3 data4 data5 data6 data7
++ level0 level1 level2 level3 d0 d180 lv vdemux#branch vslicer#branch vclock#branch
++ x1.s_a x1.s_b x1.s_c x1.s_e x1.t_a0 x1.t_b0 x1.t_c0 x1.t_e0 x1.t_c1 x1.t_e1
++ x1.lv_a x1.lv_c x1.lv_a0 x1.lv_c0 x1.lv_c1
++ x1.ck_a x1.ck_b x1.ck_c x1.ck_e x1.ck_0 x1.ck_125 x1.ck_250 x1.ck_375
+
 .control
-tran 1p 10n 0 2p uic
+tran 1p 10n 0 4p uic
 rusage totcputime
 let half = v(vdd)[0]/2
 let ui = 62.5e-12

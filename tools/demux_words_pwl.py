@@ -34,14 +34,16 @@ def points(values, sign):
             middle = CROSSING + index * UI
             pairs.append((middle - EDGE / 2, values[index - 1]))
             pairs.append((middle + EDGE / 2, values[index]))
-    return [f"{time:.3f}p {sign * value:+.4f}" for time, value in pairs]
+    pairs.append((pairs[-1][0] + 1000.0, values[-1]))
+    return [f"{time:.3f}e-12,{sign * value:.4f}" for time, value in pairs]
 
 
 def source(name, plus, minus, sign, values):
+    # A B source's pwl() sets no breakpoints, where a PWL source stops the step at every corner.
     items = points(values, sign)
-    lines = [f"{name} {plus} {minus} pwl("]
+    lines = [f"{name} {plus} {minus} v = pwl(time,"]
     for start in range(0, len(items), 6):
-        lines.append("+ " + " ".join(items[start:start + 6]))
+        lines.append("+ " + ", ".join(items[start:start + 6]) + ("," if start + 6 < len(items) else ""))
     lines.append("+ )")
     return lines
 
@@ -49,8 +51,8 @@ def source(name, plus, minus, sign, values):
 def block():
     values = symbols()
     lines = [BEGIN, f"* written by tools/demux_words_pwl.py: {BITS} bits, +-75 and +-225 mV differential"]
-    lines += source("vdatap", "datap", "common_p", 0.5, values)
-    lines += source("vdatan", "datan", "common_n", -0.5, values)
+    lines += source("bdatap", "datap", "common_p", 0.5, values)
+    lines += source("bdatan", "datan", "common_n", -0.5, values)
     lines.append(END)
     return "\n".join(lines) + "\n"
 
