@@ -7,9 +7,12 @@ vdd_clock supply_clock 0 {vdd}
 vdd_alt supply_alt 0 {vdd}
 vdd_idle supply_idle 0 {vdd}
 
-* 8 GHz clocks through 50 Ohm with 15 ps edges
-vckp ckp_source 0 pulse(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 18.75p 18.75p 43.75p 125p)
+* 8 GHz clocks through 50 Ohm with 15 ps edges, from B sources because a pulse source stops the
+* step at every corner of every edge
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 
@@ -37,13 +40,13 @@ cw_ck180_alt ck180_alt 0 {0.15f*wire_scale}
 vrefp refp 0 {vcm+0.075}
 vrefn refn 0 {vcm-0.075}
 
-* Ramps of 0.5 mV a cycle from 138 to 162 mV, one rising and one falling. The mean of the two
+* Ramps of 1 mV a cycle from 138 to 162 mV, one rising and one falling. The mean of the two
 * cancels the lag of the ramp behind the decisions. A threshold outside the ramps is not found
 * and prints 0.
-vup_p up_p 0 pwl(0 {vcm+0.069} 0.5n {vcm+0.069} 6.5n {vcm+0.081})
-vup_n up_n 0 pwl(0 {vcm-0.069} 0.5n {vcm-0.069} 6.5n {vcm-0.081})
-vdown_p down_p 0 pwl(0 {vcm+0.081} 0.5n {vcm+0.081} 6.5n {vcm+0.069})
-vdown_n down_n 0 pwl(0 {vcm-0.081} 0.5n {vcm-0.081} 6.5n {vcm-0.069})
+vup_p up_p 0 pwl(0 {vcm+0.069} 0.5n {vcm+0.069} 3.5n {vcm+0.081})
+vup_n up_n 0 pwl(0 {vcm-0.069} 0.5n {vcm-0.069} 3.5n {vcm-0.081})
+vdown_p down_p 0 pwl(0 {vcm+0.081} 0.5n {vcm+0.081} 3.5n {vcm+0.069})
+vdown_n down_n 0 pwl(0 {vcm-0.081} 0.5n {vcm-0.081} 3.5n {vcm-0.069})
 rup_p up_p inp_up {420*rscale}
 rup_n up_n inn_up {420*rscale}
 rdown_p down_p inp_down {420*rscale}
@@ -56,7 +59,8 @@ xdown_even inp_down inn_down ck0_down d0_down d0b_down zero zero zero zero zero 
 xdown_odd inp_down inn_down ck180_down d180_down d180b_down zero zero zero zero zero vdd 0 slicer
 
 * 150 +- 10 mV, changing every cycle half a period from ck0, for clock to q and hold
-vdiff_alt alt 0 pulse(0.14 0.16 170p 15p 15p 110p 250p)
+balt alt 0 v = time < 170e-12 ? 0.14 : pwl(time - 170e-12 - 250e-12*floor((time - 170e-12)/250e-12),
++ 0,0.14, 15e-12,0.16, 125e-12,0.16, 140e-12,0.14, 250e-12,0.14)
 balt_p alt_p 0 v={vcm} + v(alt)/2
 balt_n alt_n 0 v={vcm} - v(alt)/2
 ralt_p alt_p inp_alt {420*rscale}
@@ -99,8 +103,12 @@ cw_qb_idle qb_idle 0 {0.15f*wire_scale}
 + v(d0_up)=0 v(d0b_up)={vdd} v(d180_up)=0 v(d180b_up)={vdd} v(d0_down)=0 v(d0b_down)={vdd}
 + v(d180_down)=0 v(d180b_down)={vdd} v(d0_alt)=0 v(d0b_alt)={vdd} v(d180_alt)=0 v(d180b_alt)={vdd}
 
+* probes only
+.save vdd ck0_up ck0_alt up_p up_n down_p down_n q_up q_down q_alt q_steady q_idle qb_idle
++ vdd_alt#branch vdd_idle#branch
+
 .control
-tran 1p 6.6n 0 2p uic
+tran 1p 3.6n 0 2p uic
 rusage totcputime
 let half = v(vdd)[0]/2
 
@@ -118,7 +126,7 @@ let found_down = 0
 let vdiff_up = v(up_p) - v(up_n)
 let vdiff_down = v(down_p) - v(down_n)
 let from = 500p
-while from < 6.3n
+while from < 3.3n
   meas tran t0 when v(ck0_up)=$&half rise=1 from=$&from
   let sample = t0 + 6p
   let settled = t0 + 100p
@@ -174,15 +182,17 @@ echo "clock_to_q_ps = $&clock_to_q_ps"
 echo "hold_ps = $&hold_ps"
 
 * q of the steady slicer through every precharge
-meas tran steady_low min v(q_steady) from=1n to=6.5n
+meas tran steady_low min v(q_steady) from=1n to=3.5n
 let steady_droop_mv = (v(vdd)[0] - steady_low)*1e3
 echo "steady_droop_mv = $&steady_droop_mv"
 
-* current of the working slicer, and the idle one's current and outputs
-meas tran current_alt avg i(vdd_alt) from=1n to=4n
-meas tran current_idle avg i(vdd_idle) from=5n to=6.5n
-meas tran idle_q_max max v(q_idle) from=5n to=6.5n
-meas tran idle_qb_min min v(qb_idle) from=5n to=6.5n
+* current of the working slicer, and the idle one's current and outputs. The idle tails still
+* charge through the input pairs from the zero start, a current that falls as 1/t, so the idle
+* figure reads above the leakage alone.
+meas tran current_alt avg i(vdd_alt) from=1n to=3.5n
+meas tran current_idle avg i(vdd_idle) from=2.5n to=3.5n
+meas tran idle_q_max max v(q_idle) from=2.5n to=3.5n
+meas tran idle_qb_min min v(qb_idle) from=2.5n to=3.5n
 let current_ua = -current_alt*1e6
 let idle_current_na = -current_idle*1e9
 let idle_q_mv = idle_q_max*1e3

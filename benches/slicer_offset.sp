@@ -8,8 +8,11 @@
 * KLU, because the sparse solver finds no operating point at ss_m20c
 .options klu
 vdd vdd 0 {vdd}
-vckp ckp_source 0 pulse(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 18.75p 18.75p 43.75p 125p)
+* clocks from B sources, because a pulse source stops the step at every corner of every edge
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn ck0 ck180 ckdiv one vdd 0 clkbuf
@@ -85,6 +88,9 @@ xloadn_p15 qb_p15 0 loadn_p15 loadnb_p15 vdd 0 dff
 .ic v(q_m15)=0 v(qb_m15)={vdd} v(q_m1)=0 v(qb_m1)={vdd} v(q_p0)=0 v(qb_p0)={vdd} v(q_p1)=0 v(qb_p1)={vdd}
 + v(q_p15)=0 v(qb_p15)={vdd}
 .tran 0.5p 4.6n 0 1p uic
+
+* probes only
+.save vin_m15 vin_m1 vin_p0 vin_p1 vin_p15
 
 .control
 run
