@@ -10,8 +10,11 @@ vdd_off supply_off 0 {vdd}
 
 * complementary 8 GHz clocks through 50 Ohm
 * ckn starts low so that no slicer evaluates at the operating point, which fails to converge at ss_m20c.
-vckp ckp_source 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 15p 15p 47.5p 125p)
+* They are B sources, because a pulse source stops the step at every corner of every edge.
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 15e-12,1, 62.5e-12,1, 77.5e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 15e-12,1, 62.5e-12,1, 77.5e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 
@@ -46,7 +49,10 @@ rinn inn_source inn {420*rscale}
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
 * Every figure is taken after 475 ps, long after the start has settled.
 .ic v(qd0)=0 v(qbd0)={vdd} v(ql0)=0 v(qbl0)={vdd} v(qd1)=0 v(qbd1)={vdd} v(ql1)=0 v(qbl1)={vdd}
-.tran 0.5p 1.1n uic
+.tran 0.5p 1.1n 0 1p uic
+
+* probes only
+.save vdd ckp ckn ck0 ck180 ckdiv ck0_off ckdiv_off vdd_on#branch vdd_off#branch
 
 .control
 run
