@@ -10,9 +10,12 @@ vdd vdd 0 {vdd}
 vdd_clock supply_clock 0 {vdd}
 vdd_150 supply_150 0 {vdd}
 
-* clocks, 8 GHz through 50 Ohm with 15 ps edges
-vckp ckp_source 0 pulse(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 18.75p 18.75p 43.75p 125p)
+* clocks, 8 GHz through 50 Ohm with 15 ps edges, from B sources because a pulse source stops the
+* step at every corner of every edge
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn ck0 ck180 ckdiv one supply_clock 0 clkbuf
@@ -25,8 +28,10 @@ xone 0 vdd low one INVx1_ASAP7_75t_R
 xzero 0 vdd high zero INVx1_ASAP7_75t_R
 
 * 2 mV on ck0
-vp2 sp2 0 pulse({vcm-0.001} {vcm+0.001} 170p 15p 15p 110p 250p)
-vn2 sn2 0 pulse({vcm+0.001} {vcm-0.001} 170p 15p 15p 110p 250p)
+bsign2 sign2 0 v = time < 170e-12 ? -1 : pwl(time - 170e-12 - 250e-12*floor((time - 170e-12)/250e-12),
++ 0,-1, 15e-12,1, 125e-12,1, 140e-12,-1, 250e-12,-1)
+bp2 sp2 0 v = {vcm} + 0.001*v(sign2)
+bn2 sn2 0 v = {vcm} - 0.001*v(sign2)
 rp2 sp2 inp2 {420*rscale}
 rn2 sn2 inn2 {420*rscale}
 x2 inp2 inn2 ck0 q2 qb2 zero zero zero zero zero vdd 0 slicer
@@ -36,8 +41,10 @@ xlc2 qb2 0 ld2 ldb2 vdd 0 dff
 xld2 qb2 0 le2 leb2 vdd 0 dff
 
 * 10 mV on ck0
-vp10 sp10 0 pulse({vcm-0.005} {vcm+0.005} 170p 15p 15p 110p 250p)
-vn10 sn10 0 pulse({vcm+0.005} {vcm-0.005} 170p 15p 15p 110p 250p)
+bsign10 sign10 0 v = time < 170e-12 ? -1 : pwl(time - 170e-12 - 250e-12*floor((time - 170e-12)/250e-12),
++ 0,-1, 15e-12,1, 125e-12,1, 140e-12,-1, 250e-12,-1)
+bp10 sp10 0 v = {vcm} + 0.005*v(sign10)
+bn10 sn10 0 v = {vcm} - 0.005*v(sign10)
 rp10 sp10 inp10 {420*rscale}
 rn10 sn10 inn10 {420*rscale}
 x10 inp10 inn10 ck0 q10 qb10 zero zero zero zero zero vdd 0 slicer
@@ -47,8 +54,10 @@ xlc10 qb10 0 ld10 ldb10 vdd 0 dff
 xld10 qb10 0 le10 leb10 vdd 0 dff
 
 * 150 mV on ck180, with its own supply
-vp150 sp150 0 pulse({vcm-0.075} {vcm+0.075} 232.5p 15p 15p 110p 250p)
-vn150 sn150 0 pulse({vcm+0.075} {vcm-0.075} 232.5p 15p 15p 110p 250p)
+bsign150 sign150 0 v = time < 232.5e-12 ? -1 : pwl(time - 232.5e-12 - 250e-12*floor((time - 232.5e-12)/250e-12),
++ 0,-1, 15e-12,1, 125e-12,1, 140e-12,-1, 250e-12,-1)
+bp150 sp150 0 v = {vcm} + 0.075*v(sign150)
+bn150 sn150 0 v = {vcm} - 0.075*v(sign150)
 rp150 sp150 inp150 {420*rscale}
 rn150 sn150 inn150 {420*rscale}
 x150 inp150 inn150 ck180 q150 qb150 zero zero zero zero zero supply_150 0 slicer
@@ -71,7 +80,10 @@ xldk qbk 0 lek lebk vdd 0 dff
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
 * Every figure is taken after 475 ps, long after the start has settled.
 .ic v(q2)=0 v(qb2)={vdd} v(q10)=0 v(qb10)={vdd} v(q150)=0 v(qb150)={vdd} v(qk)=0 v(qbk)={vdd}
-.tran 0.5p 1.2n uic
+.tran 0.5p 1.2n 0 1p uic
+
+* probes only
+.save vdd ck0 ck180 q2 q10 q150 inpk innk spk snk vdd_150#branch
 
 .control
 run
