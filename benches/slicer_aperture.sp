@@ -12,8 +12,11 @@
 vdd vdd 0 {vdd}
 
 * clocks as in the lane: 8 GHz through 50 Ohm with 15 ps edges, into the clkbuf
-vckp ckp_source 0 pulse(0 {vdd} 100p 18.75p 18.75p 43.75p 125p)
-vckn ckn_source 0 pulse(0 {vdd} 162.5p 18.75p 18.75p 43.75p 125p)
+* They are B sources, because a pulse source stops the step at every corner of every edge.
+bckp ckp_source 0 v = time < 100e-12 ? 0 : {vdd}*pwl(time - 100e-12 - 125e-12*floor((time - 100e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
+bckn ckn_source 0 v = time < 162.5e-12 ? 0 : {vdd}*pwl(time - 162.5e-12 - 125e-12*floor((time - 162.5e-12)/125e-12),
++ 0,0, 18.75e-12,1, 62.5e-12,1, 81.25e-12,0, 125e-12,0)
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn ck0 ck180 ckdiv one vdd 0 clkbuf
@@ -26,31 +29,31 @@ xone 0 vdd low one INVx1_ASAP7_75t_R
 xzero 0 vdd high zero INVx1_ASAP7_75t_R
 
 * steps through the CTLE's 420 Ohm loads; the step of cycle n crosses zero near 484 ps + n x 125 ps + on
-vstepp stepp 0 pwl(
-+ 0 {vcm-swing/4} {484.375p+o0-5p} {vcm-swing/4} {484.375p+o0+5p} {vcm+swing/4} {564.375p} {vcm+swing/4}
-+ {574.375p} {vcm-swing/4} {609.375p+o1-5p} {vcm-swing/4} {609.375p+o1+5p} {vcm+swing/4} {689.375p} {vcm+swing/4}
-+ {699.375p} {vcm-swing/4} {734.375p+o2-5p} {vcm-swing/4} {734.375p+o2+5p} {vcm+swing/4} {814.375p} {vcm+swing/4}
-+ {824.375p} {vcm-swing/4} {859.375p+o3-5p} {vcm-swing/4} {859.375p+o3+5p} {vcm+swing/4} {939.375p} {vcm+swing/4}
-+ {949.375p} {vcm-swing/4} {984.375p+o4-5p} {vcm-swing/4} {984.375p+o4+5p} {vcm+swing/4} {1064.375p} {vcm+swing/4}
-+ {1074.375p} {vcm-swing/4} {1109.375p+o5-5p} {vcm-swing/4} {1109.375p+o5+5p} {vcm+swing/4} {1189.375p} {vcm+swing/4}
-+ {1199.375p} {vcm-swing/4} {1234.375p+o6-5p} {vcm-swing/4} {1234.375p+o6+5p} {vcm+swing/4} {1314.375p} {vcm+swing/4}
-+ {1324.375p} {vcm-swing/4} {1359.375p+o7-5p} {vcm-swing/4} {1359.375p+o7+5p} {vcm+swing/4} {1439.375p} {vcm+swing/4}
-+ {1449.375p} {vcm-swing/4} {1484.375p+o8-5p} {vcm-swing/4} {1484.375p+o8+5p} {vcm+swing/4} {1564.375p} {vcm+swing/4}
-+ {1574.375p} {vcm-swing/4} {1609.375p+o9-5p} {vcm-swing/4} {1609.375p+o9+5p} {vcm+swing/4} {1689.375p} {vcm+swing/4}
-+ {1699.375p} {vcm-swing/4}
+bstepp stepp 0 v = pwl(time,
++ 0,{vcm-swing/4}, {484.375p+o0-5p},{vcm-swing/4}, {484.375p+o0+5p},{vcm+swing/4}, {564.375p},{vcm+swing/4},
++ {574.375p},{vcm-swing/4}, {609.375p+o1-5p},{vcm-swing/4}, {609.375p+o1+5p},{vcm+swing/4}, {689.375p},{vcm+swing/4},
++ {699.375p},{vcm-swing/4}, {734.375p+o2-5p},{vcm-swing/4}, {734.375p+o2+5p},{vcm+swing/4}, {814.375p},{vcm+swing/4},
++ {824.375p},{vcm-swing/4}, {859.375p+o3-5p},{vcm-swing/4}, {859.375p+o3+5p},{vcm+swing/4}, {939.375p},{vcm+swing/4},
++ {949.375p},{vcm-swing/4}, {984.375p+o4-5p},{vcm-swing/4}, {984.375p+o4+5p},{vcm+swing/4}, {1064.375p},{vcm+swing/4},
++ {1074.375p},{vcm-swing/4}, {1109.375p+o5-5p},{vcm-swing/4}, {1109.375p+o5+5p},{vcm+swing/4}, {1189.375p},{vcm+swing/4},
++ {1199.375p},{vcm-swing/4}, {1234.375p+o6-5p},{vcm-swing/4}, {1234.375p+o6+5p},{vcm+swing/4}, {1314.375p},{vcm+swing/4},
++ {1324.375p},{vcm-swing/4}, {1359.375p+o7-5p},{vcm-swing/4}, {1359.375p+o7+5p},{vcm+swing/4}, {1439.375p},{vcm+swing/4},
++ {1449.375p},{vcm-swing/4}, {1484.375p+o8-5p},{vcm-swing/4}, {1484.375p+o8+5p},{vcm+swing/4}, {1564.375p},{vcm+swing/4},
++ {1574.375p},{vcm-swing/4}, {1609.375p+o9-5p},{vcm-swing/4}, {1609.375p+o9+5p},{vcm+swing/4}, {1689.375p},{vcm+swing/4},
++ {1699.375p},{vcm-swing/4}
 + )
-vstepn stepn 0 pwl(
-+ 0 {vcm+swing/4} {484.375p+o0-5p} {vcm+swing/4} {484.375p+o0+5p} {vcm-swing/4} {564.375p} {vcm-swing/4}
-+ {574.375p} {vcm+swing/4} {609.375p+o1-5p} {vcm+swing/4} {609.375p+o1+5p} {vcm-swing/4} {689.375p} {vcm-swing/4}
-+ {699.375p} {vcm+swing/4} {734.375p+o2-5p} {vcm+swing/4} {734.375p+o2+5p} {vcm-swing/4} {814.375p} {vcm-swing/4}
-+ {824.375p} {vcm+swing/4} {859.375p+o3-5p} {vcm+swing/4} {859.375p+o3+5p} {vcm-swing/4} {939.375p} {vcm-swing/4}
-+ {949.375p} {vcm+swing/4} {984.375p+o4-5p} {vcm+swing/4} {984.375p+o4+5p} {vcm-swing/4} {1064.375p} {vcm-swing/4}
-+ {1074.375p} {vcm+swing/4} {1109.375p+o5-5p} {vcm+swing/4} {1109.375p+o5+5p} {vcm-swing/4} {1189.375p} {vcm-swing/4}
-+ {1199.375p} {vcm+swing/4} {1234.375p+o6-5p} {vcm+swing/4} {1234.375p+o6+5p} {vcm-swing/4} {1314.375p} {vcm-swing/4}
-+ {1324.375p} {vcm+swing/4} {1359.375p+o7-5p} {vcm+swing/4} {1359.375p+o7+5p} {vcm-swing/4} {1439.375p} {vcm-swing/4}
-+ {1449.375p} {vcm+swing/4} {1484.375p+o8-5p} {vcm+swing/4} {1484.375p+o8+5p} {vcm-swing/4} {1564.375p} {vcm-swing/4}
-+ {1574.375p} {vcm+swing/4} {1609.375p+o9-5p} {vcm+swing/4} {1609.375p+o9+5p} {vcm-swing/4} {1689.375p} {vcm-swing/4}
-+ {1699.375p} {vcm+swing/4}
+bstepn stepn 0 v = pwl(time,
++ 0,{vcm+swing/4}, {484.375p+o0-5p},{vcm+swing/4}, {484.375p+o0+5p},{vcm-swing/4}, {564.375p},{vcm-swing/4},
++ {574.375p},{vcm+swing/4}, {609.375p+o1-5p},{vcm+swing/4}, {609.375p+o1+5p},{vcm-swing/4}, {689.375p},{vcm-swing/4},
++ {699.375p},{vcm+swing/4}, {734.375p+o2-5p},{vcm+swing/4}, {734.375p+o2+5p},{vcm-swing/4}, {814.375p},{vcm-swing/4},
++ {824.375p},{vcm+swing/4}, {859.375p+o3-5p},{vcm+swing/4}, {859.375p+o3+5p},{vcm-swing/4}, {939.375p},{vcm-swing/4},
++ {949.375p},{vcm+swing/4}, {984.375p+o4-5p},{vcm+swing/4}, {984.375p+o4+5p},{vcm-swing/4}, {1064.375p},{vcm-swing/4},
++ {1074.375p},{vcm+swing/4}, {1109.375p+o5-5p},{vcm+swing/4}, {1109.375p+o5+5p},{vcm-swing/4}, {1189.375p},{vcm-swing/4},
++ {1199.375p},{vcm+swing/4}, {1234.375p+o6-5p},{vcm+swing/4}, {1234.375p+o6+5p},{vcm-swing/4}, {1314.375p},{vcm-swing/4},
++ {1324.375p},{vcm+swing/4}, {1359.375p+o7-5p},{vcm+swing/4}, {1359.375p+o7+5p},{vcm-swing/4}, {1439.375p},{vcm-swing/4},
++ {1449.375p},{vcm+swing/4}, {1484.375p+o8-5p},{vcm+swing/4}, {1484.375p+o8+5p},{vcm-swing/4}, {1564.375p},{vcm-swing/4},
++ {1574.375p},{vcm+swing/4}, {1609.375p+o9-5p},{vcm+swing/4}, {1609.375p+o9+5p},{vcm-swing/4}, {1689.375p},{vcm-swing/4},
++ {1699.375p},{vcm+swing/4}
 + )
 rinp stepp inp {420*rscale}
 rinn stepn inn {420*rscale}
@@ -73,6 +76,9 @@ cw_ckdiv ckdiv 0 {0.15f*wire_scale}
 cw_q q 0 {0.15f*wire_scale}
 cw_qb qb 0 {0.15f*wire_scale}
 .ic v(q)=0 v(qb)={vdd} v(level)=0 v(levelb)={vdd} v(odd)=0 v(oddb)={vdd}
+
+* probes only
+.save vdd ck0 inp inn q
 
 .control
 set names = ( o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 )
