@@ -35,12 +35,35 @@ foreach polarity 1 0
   let worst = max($clock_to_q_ps, nominal*1e12)
   set clock_to_q_ps = "$&worst"
 
-  * sweep: first offset that is not a clean capture, last offset that disturbs q
+  * Data offsets run from -90 ps to +28 ps in 2 ps steps. A capture is clean early and not clean
+  * late, and q moves early and not late, so each edge of the grid is found by bisection: both ends
+  * first, then the middle of each open bracket until the bracket is one step wide. Every probe
+  * narrows both brackets.
   set first_bad = 1
   set last_moved = -1
-  let step = 0
-  set step = 0
-  while $step < 60
+  set clean_low = 0
+  set clean_high = 59
+  set clean_high_delta = 1
+  set clean_search = 1
+  set moved_low = 0
+  set moved_high = 59
+  set moved_low_delta = -1
+  set moved_search = 1
+  set probes = 0
+  set busy = 1
+  while $busy > 0
+    let step = 0
+    if $probes = 1
+      let step = 59
+    end
+    if $probes > 1
+      if $clean_search > 0
+        let step = floor(($clean_low + $clean_high)/2)
+      else
+        let step = floor(($moved_low + $moved_high)/2)
+      end
+    end
+    set step = "$&step"
     let offset = -90e-12 + $step*2e-12
     alterparam skew = $&offset
     reset
@@ -56,6 +79,7 @@ foreach polarity 1 0
       meas tran tq when v(q)=$half cross=1 from=$&tck to=$&late
     end
     let delta = td - tck
+    set delta = "$&delta"
     let captured = (final gt $half) eq $polarity
     let clean = 0
     if captured
@@ -63,16 +87,67 @@ foreach polarity 1 0
         let clean = 1
       end
     end
-    if clean < 1
-      let value = min($first_bad, delta)
-      set first_bad = "$&value"
+    let moved = tq lt 1
+
+    * both ends of the grid
+    if $probes = 0
+      if clean < 1
+        set first_bad = $delta
+        set clean_search = 0
+      end
+      if moved < 1
+        set moved_search = 0
+      else
+        set moved_low_delta = $delta
+      end
     end
-    if tq < 1
-      let value = max($last_moved, delta)
-      set last_moved = "$&value"
+    if $probes = 1
+      if clean > 0
+        set clean_search = 0
+      else
+        set clean_high_delta = $delta
+      end
+      if moved > 0
+        set last_moved = $delta
+        set moved_search = 0
+      end
     end
-    let next = $step + 1
-    set step = "$&next"
+
+    * a probe inside a bracket narrows it
+    if $probes > 1
+      if ($clean_search > 0) and ($step > $clean_low) and ($step < $clean_high)
+        if clean > 0
+          set clean_low = $step
+        else
+          set clean_high = $step
+          set clean_high_delta = $delta
+        end
+      end
+      if ($moved_search > 0) and ($step > $moved_low) and ($step < $moved_high)
+        if moved > 0
+          set moved_low = $step
+          set moved_low_delta = $delta
+        else
+          set moved_high = $step
+        end
+      end
+    end
+    let next = $probes + 1
+    set probes = "$&next"
+
+    * a bracket one step wide gives its edge
+    if $probes > 1
+      if ($clean_search > 0) and ($clean_high - $clean_low < 2)
+        set first_bad = $clean_high_delta
+        set clean_search = 0
+      end
+      if ($moved_search > 0) and ($moved_high - $moved_low < 2)
+        set last_moved = $moved_low_delta
+        set moved_search = 0
+      end
+    end
+    let open = ($probes lt 2) + $clean_search + $moved_search
+    set busy = "$&open"
   end
   let value = max($setup_ps, (2e-12 - $first_bad)*1e12)
   set setup_ps = "$&value"
