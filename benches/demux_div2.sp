@@ -7,9 +7,16 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 ven en 0 {vdd}
 
-* complementary clocks through 50 Ohm with 15 ps edges (10 to 90 %), into the clkbuf's ckdiv path
-vckp ckp_source 0 pulse(0 {vdd} 0 18.75p 18.75p {tper/2-18.75p} {tper})
-vckn ckn_source 0 pulse(0 {vdd} {tper/2} 18.75p 18.75p {tper/2-18.75p} {tper})
+* complementary clocks through 50 Ohm with 15 ps edges (10 to 90 %), into the clkbuf's ckdiv path.
+* They are B sources, because a pulse source stops the step at every corner of every edge.
+* Each is a trapezoid of the time into its own period, x, because pwl() takes no parameters.
+.param edge=18.75p
+bckp ckp_source 0 v = {vdd}*max(0, min(1, min(
++ (time - {tper}*floor(time/{tper}))/{edge},
++ ({tper/2+edge} - (time - {tper}*floor(time/{tper})))/{edge})))
+bckn ckn_source 0 v = time < {tper/2} ? 0 : {vdd}*max(0, min(1, min(
++ (time - {tper/2} - {tper}*floor((time - {tper/2})/{tper}))/{edge},
++ ({tper/2+edge} - (time - {tper/2} - {tper}*floor((time - {tper/2})/{tper})))/{edge})))
 rckp ckp_source ckp 50
 rckn ckn_source ckn 50
 xbuf ckp ckn ck0 ck180 ck en vdd vss clkbuf
@@ -21,6 +28,9 @@ xg1 qb en g1 vdd vss demux_ckgate
 xg2 qm en g2 vdd vss demux_ckgate
 xg3 qmb en g3 vdd vss demux_ckgate
 
+* probes only
+.save vdd q qm
+
 .control
 * highest clock of the sweep at which q divides by two and qm lags q by half a clock period
 let fmax = 0
@@ -29,7 +39,7 @@ foreach f 8e9 10e9 12e9 14e9
   if failed < 1
     alterparam freq = $f
     reset
-    tran 0.5p 2n uic
+    tran 0.5p 2n 0 1p uic
     let half = v(vdd)[0]/2
     let period = 1/$f
     let tq1 = 0
