@@ -99,7 +99,7 @@ while pass <= 2
     let k = k + 1
   end
   reset
-  tran 0.5p 1.75n 0 2p uic
+  tran 0.5p 1.75n 0 1p uic
   let half = v(vdd)[0]/2
   let diff = v(inp) - v(inn)
   let k = 0
