@@ -86,15 +86,15 @@ The logic samples data7 to data0 and level3 to level0 on the rising edge of clk_
 
 ## Testbenches
 
-benches/demux_words.sp drives the demux from the real data slicers, the real level slicer and the real clkbuf. The input is PRBS7 on four levels, +-75 and +-225 mV differential with 15 ps edges, through the CTLE's 420 Ohm loads. The sign of a bit is the data, and a bit is at +-225 mV where the PRBS7 64 bits later is a 1, so the level bits follow a pattern of their own. The sources are written by tools/demux_words_pwl.py. refp and refn come from ideal sources 75 mV either side of the CTLE output common mode, where the reference ladder will sit. ckp and ckn come through 50 Ohm with 15 ps edges, and every output drives a kit inverter (INVx1_ASAP7_75t_R) as the logic's input pin. The run starts from zero with the slicer latches set. en falls at 7.5 ns and the run ends at 10 ns.
+benches/demux_words.sp drives the demux from the real data slicers, the real level slicer and the real clkbuf. The input is PRBS7 on four levels, +-75 and +-225 mV differential with 15 ps edges, through the CTLE's 420 Ohm loads. The sign of a bit is the data, and a bit is at +-225 mV where the PRBS7 64 bits later is a 1, so the level bits follow a pattern of their own. The sources are written by tools/demux_words_pwl.py. refp and refn come from ideal sources 75 mV either side of the CTLE output common mode, where the reference ladder will sit. ckp and ckn come through 50 Ohm with 15 ps edges, and every output drives a kit inverter (INVx1_ASAP7_75t_R) as the logic's input pin. The run starts from zero with the slicer latches set. en falls at 7.5 ns and the run ends at 10 ns. The clocks and the data are B sources, whose pwl() sets no breakpoints, and the deck saves only the nodes it measures. With that the run keeps its figures at a 4 ps largest step: against 2 ps every window moved by 0.6 ps or less and the currents by 1 % or less (tt_25c and ss_105c). A 6 ps step aborted at 32 ps.
 
 The deck compares every bit of every word at a clk_2g rising edge from 2 to 7.5 ns with the pattern (the alignment is taken from the first word), and checks level[k] against the bit sent as data[2k], which must be a 1 at +225 mV for level[k] = 1. It measures the supply currents, checks that both word clocks keep their period in idle, times ck_word against clk_500m, and at every flip-flop of each rank records the time from the last d change to the ck edge (setup window) and from the ck edge to the next d change (hold window). The nine flip-flops of the level branch are timed the same way and reported apart from the data ranks.
 
-benches/demux_dff.sp sweeps a data edge across the clock edge at the pins of one dff, both polarities, with the clock and data arriving through demux_ckgate. Setup is the earliest data time that still gives a clean capture (clock-to-q within 10 % of its settled value), and hold is the latest time at which a data change still disturbs q.
+benches/demux_dff.sp moves a data edge across the clock edge at the pins of one dff, both polarities, with the clock and data arriving through demux_ckgate. Setup is the earliest data time that still gives a clean capture (clock-to-q within 10 % of its settled value), and hold is the latest time at which a data change still disturbs q. Both are found on a 2 ps grid from -90 to +28 ps by bisection, which takes 9 transients a polarity instead of the 60 of a full sweep. The bisection assumes that a capture turns from clean to not clean once along the grid, and that q stops moving once. tests/test_demux_dff.py runs the deck on an ideal flip-flop of known setup and hold and checks it against the full sweep, which is kept in tests/cases.
 
 benches/demux_idle.sp takes the operating point of the level (level branch included) with every clock held and en = 0, which is where the parked dynamic nodes end after a long idle, and prints the supply current and how far the worst parked node sits from its rail. It runs at ff_105c only and is not in signoff, because the operating point does not converge at tt_25c and ss_m20c.
 
-benches/demux_div2.sp drives a div2 from the clkbuf's ckdiv, loaded by the next divider and four clock gates, at 8, 10, 12 and 14 GHz and reports the highest clock at which q divides by two and qm lags q by half a clock period.
+benches/demux_div2.sp drives a div2 from the clkbuf's ckdiv, loaded by the next divider and four clock gates, at 8, 10, 12 and 14 GHz and reports the highest clock at which q divides by two and qm lags q by half a clock period. Its clocks are B sources (a trapezoid of the time within the period) and its largest step is 1 ps.
 
 ## Results
 All figures come from schematic transistor runs in ngspice. The table below is from signoff's runs of benches/demux_words.sp (`signoff sim signoff/rx.toml demux_words --corner C`) with the four-level input and the level branch. A window is the smallest over every flip-flop of the rank and every clock edge from 2 to 7 ns, and the level branch's windows are the smallest over its three ranks.

@@ -115,12 +115,14 @@ ckdiv is two inverters (3/2 and 8/6 fins) with no enable, because clk_2g and clk
 
 Every bench drives the clocks as the lane does (ckp and ckn through 50 Ohm with 15 ps edges into the real clkbuf), feeds the slicer inputs through the CTLE's 420 Ohm loads (x rscale) at its output common mode, and loads q and qb with the flip-flops of the demux's first rank.
 
+The bench clocks are B sources that give the same trapezoid as a function of the time within the period, because a pulse source stops the time step at every corner of every edge. Every deck saves only the nodes it measures. Largest steps are 1 ps (slicer_aperture, slicer_clock_to_q, slicer_offset, clkbuf_timing) and 2 ps (level_slicer).
+
 | Deck | What it does | Figures |
 |---|---|---|
 | benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps steps finds the bracket and a fine run crosses it in 1 ps steps | aperture_ps |
 | benches/slicer_clock_to_q.sp | Slicers at 2 and 10 mV on ck0 and at 150 mV on ck180 whose input changes sign every cycle, and a fourth on ck180 at a steady 10 mV for kickback | ckq2_ps, ckq10_ps, ckq150_ps (worse of q rising and falling, from the slicer's own clock at mid-rail), kickback_diff_mv, kickback_common_mv, slicer_current_ua |
 | benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over the last 12 cycles | offset_CODE_mv, trim_step_mv |
-| benches/level_slicer.sp | Four level slicers, each on its own clkbuf and sharing its inputs with a data slicer on each phase, inputs through the CTLE's 420 Ohm loads, refp and refn from ideal sources at +-75 mV. Two ramps of 0.5 mV a cycle, rising and falling from 138 to 162 mV, give the threshold as the mean of the two trip points, taken from the sources 6 ps after ck0. A third slicer sees 140 and 160 mV in turn, a fourth a steady 160 mV, and a fifth has en = 0 behind a clkbuf with en = 0 | threshold_mv, clock_to_q_ps, hold_ps, steady_droop_mv, current_ua, idle_current_na, idle_q_mv, idle_qb_drop_mv |
+| benches/level_slicer.sp | Four level slicers, each on its own clkbuf and sharing its inputs with a data slicer on each phase, inputs through the CTLE's 420 Ohm loads, refp and refn from ideal sources at +-75 mV. Two ramps of 1 mV a cycle, rising and falling from 138 to 162 mV, give the threshold as the mean of the two trip points, taken from the sources 6 ps after ck0. A third slicer sees 140 and 160 mV in turn, a fourth a steady 160 mV, and a fifth has en = 0 behind a clkbuf with en = 0 | threshold_mv, clock_to_q_ps, hold_ps, steady_droop_mv, current_ua, idle_current_na, idle_q_mv, idle_qb_drop_mv |
 | benches/clkbuf_timing.sp | One clkbuf enabled and one with en = 0, each phase loaded with a data slicer and a level slicer, ckdiv with the first divider | duty_ck0_pct, duty_ck180_pct, skew_ps, rise and fall (20 to 80 %), delays, current_on_ua, current_off_ua, ck0_idle_mv, ckdiv_idle_swing |
 
 The two slicers at 16 Gb/s are checked bit by bit through the demux in benches/demux_words.sp (see the demux notes), which replaced the earlier half-rate deck with ideal sources. The offset bench uses B sources for the servo and the input, on the bench side only.
@@ -159,7 +161,7 @@ The trip point of each trim code, from benches/slicer_offset.sp (input-referred,
 | +15 (mV) | 24.61 | 29.64 | 29.41 | 26.76 | 28.37 |
 | mean step (mV) | 1.60 | 2.01 | 1.95 | 1.81 | 1.90 |
 
-The range covers the 22 mV that 4 sigma of the pair's offset needs at every corner, and the mean step stays between 1.6 and 2.0 mV, so a trained code leaves at most about 1 mV. The servo settles in 0.5 mV steps, so a single code's trip point is good to about 0.3 mV, and the small steps around code 0 at ss_105c (0.5 and 0.8 mV) are within that and the stack's own nonlinearity.
+The range covers the 22 mV that 4 sigma of the pair's offset needs at every corner, and the mean step stays between 1.6 and 2.0 mV, so a trained code leaves at most about 1 mV. The servo settles in 0.5 mV steps, but its answer also depends on the path it took. Near its trip point a slicer tends to alternate its decisions, so the servo can alternate over a band of input about 1 mV wide and drift through it only slowly. Started at 2 mV a code instead of 0 and given 8 instead of 20 coarse cycles, the servo ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, so a single code's trip point is good to about 1 mV at tt_25c and less at ss_105c (variants of the deck run through `signoff sim` on the tree of ef0c535, not kept). The small steps around code 0 at ss_105c (0.5 and 0.8 mV) are within that.
 
 From benches/clkbuf_timing.sp (each phase loaded with two slicers, ckdiv with the first divider). Skew is the ckn-to-ck180 delay less the ckp-to-ck0 delay, and rise and fall run from 20 to 80 % of vdd:
 
@@ -191,9 +193,19 @@ From signoff's runs of benches/level_slicer.sp (`signoff sim signoff/rx.toml lev
 | supply current with en = 0 (nA) | 111 | 37 | 47 | 198 | 38 |
 | q with en = 0 (mV) | 0.03 | 0.002 | 0.003 | 0.03 | 0.004 |
 
-The ramps move 0.5 mV a cycle, so each trip point is good to about 0.25 mV. The threshold row allows 150 +- 10 mV, because 10 mV at 150 mV is 0.6 dB of level, about one VGA step. The hold figure is 125 ps less the difference between the rising and falling delays, which differ because the threshold is not exactly in the middle of 140 and 160 mV. No mismatch was applied.
+In those runs the ramps moved 0.5 mV a cycle, so each trip point was good to about 0.25 mV. The threshold row allows 150 +- 10 mV, because 10 mV at 150 mV is 0.6 dB of level, about one VGA step. The hold figure is 125 ps less the difference between the rising and falling delays, which differ because the threshold is not exactly in the middle of 140 and 160 mV. No mismatch was applied.
 
 The deck now runs with a 2 ps largest step, which costs a third as much. In the clean-clone CI run of e9d4ecd it gave thresholds of 151.0, 152.0, 151.0, 148.2 and 147.2 mV (ss_105c, ss_m20c, tt_25c, ff_105c, ff_m20c), clock to q of 21.9 to 40.8 ps and a hold of 121.3 ps or more.
+
+To save CPU time the deck now runs 3.6 ns with ramps of 1 mV a cycle, so each trip point is good to about 0.5 mV. The idle figures are taken from 2.5 to 3.5 ns instead of 5 to 6.5 ns. The idle current is not leakage alone in either window: the idle slicer's tails still charge through its input pairs from the zero start, and that current falls as 1/t (132 nA from 1.5 to 2.5 ns and 88 nA from 2.5 to 3.5 ns in a variant of the deck with extra measures on the tree of 51454a0, and 47 nA from 5 to 6.5 ns in the 6.6 ns deck, all at tt_25c). signoff's runs (`signoff sim signoff/rx.toml level_slicer --corner C`) on the tree of 1bc9ed6 gave:
+
+| Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
+|---|---|---|---|---|---|
+| threshold, mean of the two ramps (mV) | 151.0 | 152.5 | 151.5 | 148.5 | 148.5 |
+| clock to q at 10 mV overdrive (ps) | 40.8 | 39.2 | 30.6 | 24.8 | 22.0 |
+| shortest time q holds a decision (ps) | 123.2 | 121.3 | 122.8 | 124.6 | 124.7 |
+| dip of q through precharge, steady 1 (mV) | 12.0 | 11.5 | 13.2 | 15.1 | 15.0 |
+| supply current with en = 0, 2.5 to 3.5 ns (nA) | 160 | 71 | 88 | 237 | 72 |
 
 ## Crossed corners
 
