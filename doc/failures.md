@@ -91,3 +91,9 @@ Each entry gives what failed, the cause and the fix.
 - **Unit cells defined twice.** xschem writes a unit cell's .subckt into the netlist of every cell that places it, and `make netlists` first also netlisted each unit on its own, without the parameter defaults that only the parent's copy carries. The junction test then failed on an undefined nf, and a deck that read every file of build/cells defined the unit twice, which ngspice ignored and then stopped on an undefined parameter. A drawing with a symbol beside it is now a unit cell and is netlisted only inside its parents.
 - **Fault patch against the old drawing.** The CTLE fault is a patch of cells/ctle_flat.sch, whose lines moved with the redraw, so it would no longer apply. It was made again against the wired drawing, with the same capacitor value.
 - **Seeded offsets moved.** vga and slicer list their transistors in another order since the redraw, so the model's fixed seeds draw their offsets onto other devices. At ss_m20c the high-bias eye of the model went from 121.7 to 79.9 mVppd with the same circuit (model bench at wire_scale 1, make wireload on b67e8f4's tree, against the model bench at ss_m20c in the clean-clone CI run of eed21a7), which shows how much that row hangs on the four slicer and eight equaliser seeds.
+
+## Bench cost of the slicers, clock buffer and demux
+
+- **Group over its CPU share.** The eight benches of signoff/clocking.toml took 446 CPU s at tt_25c together (`signoff sim` of each, one at a time, tree of 91e2a5a), about 2,200 s over the five corners against a share of 700. The cuts below kept every figure within its tolerance. Saving only the measured nodes took demux_words from 83 to 45 CPU s with the same figures to the last digit. Clocks and data from B sources, whose trapezoid or pwl() sets no breakpoints, let the step grow between edges, and demux_words then kept its windows within 0.6 ps at a 4 ps largest step (a 6 ps step aborted at 32 ps). demux_dff found its setup and hold edges by bisection on the sweep's 2 ps grid (20 transients instead of 122, 40 to 6 CPU s, same figures). level_slicer's ramps went from 0.5 to 1 mV a cycle and its run from 6.6 to 3.6 ns. The group then took 272 CPU s at tt_25c (tree of 60f1bd0, run right after the 446 s above) and about 1,500 s over the five corners (runs of 1bc9ed6 beside other simulations with the load near 7, and slicer_aperture's runs of 8c45d31), about twice the share. slicer_offset (65 to 85 s a corner) could not be cut without moving its figures (below).
+- **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
+- **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
