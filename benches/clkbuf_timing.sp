@@ -49,7 +49,7 @@ rinn inn_source inn {420*rscale}
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
 * Every figure is taken after 475 ps, long after the start has settled.
 .ic v(qd0)=0 v(qbd0)={vdd} v(ql0)=0 v(qbl0)={vdd} v(qd1)=0 v(qbd1)={vdd} v(ql1)=0 v(qbl1)={vdd}
-.tran 0.5p 1.1n 0 1p uic
+.tran 0.5p 1n 0 1p uic
 
 * probes only
 .save vdd ckp ckn ck0 ck180 ckdiv ck0_off ckdiv_off vdd_on#branch vdd_off#branch

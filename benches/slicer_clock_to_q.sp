@@ -80,7 +80,7 @@ xldk qbk 0 lek lebk vdd 0 dff
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
 * Every figure is taken after 475 ps, long after the start has settled.
 .ic v(q2)=0 v(qb2)={vdd} v(q10)=0 v(qb10)={vdd} v(q150)=0 v(qb150)={vdd} v(qk)=0 v(qbk)={vdd}
-.tran 0.5p 1.2n 0 1p uic
+.tran 0.5p 1.05n 0 1p uic
 
 * probes only
 .save vdd ck0 ck180 q2 q10 q150 inpk innk spk snk vdd_150#branch
