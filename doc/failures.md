@@ -116,3 +116,9 @@ Each entry gives what failed, the cause and the fix.
 - **Newton iterations at a 6 ps step.** In 2.5 and 5 ns runs of the whole lane deck of 91e2a5a at tt_25c (codes 76, 31, 12, trims 2 and 2), every time point sat at the 6 ps largest step, none was rejected, and each took 5.2 to 5.4 Newton iterations, with 92 % of the time in the device load. reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, changed the iterations of the 5 ns run by 2 % or less, and method=gear and an 8 ps step both stopped with too small a time step. The whole run's cost therefore follows its simulated time, and the lane's cut came from a shorter settling time (0.5 ns, whose phase run matched the 1 ns one within 0.4 mV at the slicer input), a 24-bit tail and three bisection steps an edge, which take the replays from 13 to 7.
 - **CPU seconds move with the machine's load.** The same 5 ns deck took 41.0 and 51.5 CPU s in two runs with the same 4,530 iterations, so a lever worth less than about 10 % cannot be seen in seconds on this machine. Two shared drivers for offset_code, gain and weight (32 devices fewer, 2.6 % of the device evaluations) moved the CTLE output by 0.08 mV but showed no saving above that spread, and were not kept.
 - **Phase run at 6 ps.** At tt_25c the phase run at 6 ps needed 16 % fewer iterations than at 4 ps (4,095 against 4,904) and kept the slicer input within 3.5 mV, but at ff_m20c (codes 61, 31, 8, trims 5 and 5) it stopped with too small a time step at 0.15 ns, after 19 CPU s, on the kit inverter that drives offset_code6. With two shared drivers it stopped there on the shared one, and with the codes tied through 1 kOhm instead of inverters it ran to 3.46 ns and stopped on offset_code6 itself, at 18 iterations a point. The phase run therefore keeps 4 ps, with which it completed at ff_m20c.
+
+## Bench cost of the slicers, clock buffer and demux
+
+- **Group over its CPU share.** The eight benches of signoff/clocking.toml took 446 CPU s at tt_25c together (`signoff sim` of each, one at a time, tree of 91e2a5a), about 2,200 s over the five corners against a share of 700. The cuts below kept every figure within its tolerance. Saving only the measured nodes took demux_words from 83 to 45 CPU s with the same figures to the last digit. Clocks and data from B sources, whose trapezoid or pwl() sets no breakpoints, let the step grow between edges, and demux_words then kept its windows within 0.6 ps at a 4 ps largest step (a 6 ps step aborted at 32 ps). demux_dff found its setup and hold edges by bisection on the sweep's 2 ps grid (20 transients instead of 122, 40 to 6 CPU s, same figures). level_slicer's ramps went from 0.5 to 1 mV a cycle and its run from 6.6 to 3.6 ns. The group then took 272 CPU s at tt_25c (tree of 60f1bd0, run right after the 446 s above) and about 1,500 s over the five corners (runs of 1bc9ed6 beside other simulations with the load near 7, and slicer_aperture's runs of 8c45d31), about twice the share. slicer_offset (65 to 85 s a corner) could not be cut without moving its figures (below).
+- **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
+- **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
