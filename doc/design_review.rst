@@ -172,3 +172,33 @@ The first transistor lane was reviewed after it landed: CI was rerun on a clean 
      - ss_m20c: 15 uApp at the top code swung far beyond the slope window, so training would never time out.
      - Degenerated pair with resistor loads, so the top code moves 1.4 dB over the corners instead of 7.9 dB. The chain still moves about 13 dB at the top code, mostly in the CTLE and the s2d, so 15 uApp gives 219 mVppd at ss_m20c (open, in signoff/pending) and 70 to 141 mVppd at the other corners.
      - row chain_swing_15u (chain at every corner); vga_ac gain_max_db
+
+Trained-lane review
+-------------------
+
+The lane as trained by its own logic was reviewed after it landed, against the clean-clone CI run of 91e2a5a: the trained codes were held against the model's own code grid, the logic was taken through the kit's stock flow, and CI's CPU was counted bench by bench. Each finding below came with the failing case that was seen. The rows of the slope loop and the equaliser are added here as that work lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T8
+     - serious
+     - A trial of the stock flow on rx_digital at the slow corner with the 5 % derate: -281 ps of setup slack (TNS -3.38 ns over 15 endpoints, all in the gain loop's stepper) on the path from the gearbox word through a serial popcount, the 11-bit sums and the decision compares into the code register; 280 hold buffers, because clk_500m's tree sat about 100 ps deeper than clk_2g's.
+     - rx_gain_loop registers its decision and step direction (the step lands on the first of the three skipped words, so every counted word is still wholly at the new code), the checker registers its error count, and every popcount is an adder tree (rx_popcount). Port budgets count from each clock's mean arrival, and flow/post_cts.tcl delays clk_2g's root by five buffers until the two trees agree within 10 ps. The flow run of c5511ab gave +65.6 ps (slow) and +149.3 ps (fast) of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 route violations (doc/logic.md, Layout).
+     - rows setup_slack, hold_slack and route_violations (the flow bench, flow/run.py); the layout fault flow_route_iterations (route_violations)
+   * - T9
+     - serious
+     - The clean-clone CI run of 91e2a5a took 30,878 CPU s and 77 minutes on 8 cores, against the specification's aim of 30 minutes and about 257 minutes of a 2-core machine's 120; the flow adds about 2,000 CPU s more.
+     - CI_CUT_TEXT
+     - .ci/run prints CI's CPU by bench and fault (tools/ci_cpu.py, which samples /proc beside the run) and fails above 12,000 CPU s; tests/test_ci_cpu.py
+   * - P5
+     - serious
+     - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
+     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. ALLOC_TEXT
+     - CI's CPU printout (tools/ci_cpu.py report); signoff/pending lists each share that is missed
