@@ -10,7 +10,7 @@ NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem wants a writable ~/.xschem, which an empty HOME lacks
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 
-.PHONY: all netlists channel lane model grid wake half logic wireload test unit signoff clean
+.PHONY: all netlists channel lane model grid wake half logic flow wireload test unit signoff clean
 
 all: netlists
 
@@ -56,6 +56,10 @@ half: netlists
 
 logic: netlists
 	$(PYTHON) benches/logic.py
+
+# The logic through the kit's stock OpenROAD flow, routed, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 unit: netlists
 	$(PYTHON) -m pytest -q tests
