@@ -87,9 +87,9 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 1. The block runs of the statistical model at the corner (rx/blocks.py), the model, and the training RTL closed around it in cocotb on Icarus, through the low-bias photodiode and with the slicers matched, as the transistor deck has them. The lane's block runs leave out the seeded mismatch runs and the 8 Gb/s sweep, which a matched 16 Gb/s model does not use. The codes that training ends on are the lane's, and a one-period transient of a 100 uApp sine at those codes gives the model its large-signal gain there.
 2. An operating point of the analog path with its loads (both data slicers, the level slicer, the reference ladder and the slope detector) and the photocurrent at its average gives the trim capacitor's starting voltage and the middle of the slope detector's two integrator nodes, where both start.
-3. A short run of the analog path with the clock buffer and the same loads (64 bits) records the slicer input.
-4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. A bisection finds the earliest and latest delay at which both slicers still decide all 48 probe bits right, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
-5. The whole run holds the photocurrent at its average for the operating point and the first nanosecond, then sends 560 bits. The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
+3. A short run of the analog path with the clock buffer and the same loads (48 probe bits and their settling) records the slicer input.
+4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. From a guess of the slicer's aperture, three bisection steps an edge find the earliest and latest delay at which both slicers still decide all 48 probe bits right (each edge is the middle of its last bracket, within 2.3 ps), seven replays in all, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
+5. The whole run holds the photocurrent at its average for the operating point and the first half nanosecond, then sends 552 bits (a 24-bit tail after the counted ones). The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
 
 The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time, block runs and training included, and fails if the tt_25c run takes more than 1,200 CPU s.
 
