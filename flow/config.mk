@@ -15,17 +15,25 @@ export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.45
 
 # repair
 export HOLD_SLACK_MARGIN = 10
 export SKIP_LAST_GASP    = 1
 
-# routing: 6 iterations reach 0 violations; the bound stops a layout that will not converge
+# routing: 4 iterations reach 0 violations; the bound stops a layout that will not converge
 export DETAILED_ROUTE_END_ITERATION = 10
+
+# The router reuses the access points that global route computed, because nothing moves a cell
+# in between once the repair after global route is skipped (it found nothing to repair).
+export SKIP_INCREMENTAL_REPAIR = 1
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -no_pin_access -verbose 1 -drc_report_iter_step 5
+
+# the stock metrics reports are not read, and each stage would time both corners again for them
+export SKIP_REPORT_METRICS = 1
 
 # per-corner slack, cell and flop counts for flow/run.py
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_figures.tcl
