@@ -171,14 +171,19 @@ The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLO
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
 | CORNER | WC | synthesis on the slow Liberty |
 | CORNERS | slow fast, from WC_NLDM_LIB_FILES and BC_NLDM_LIB_FILES | repair and report at both corners in one session |
-| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | detailed routing reaches 0 violations in six iterations |
+| CORE_UTILIZATION, PLACE_DENSITY | 30 %, 0.45 | detailed routing reaches 0 violations in four iterations (six at 45 % and 0.60) |
 | HOLD_SLACK_MARGIN | 10 ps | the routed parasitics take part of it at the fast corner |
 | SKIP_LAST_GASP | 1 | no setup path needs it |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
 | DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
+| SKIP_INCREMENTAL_REPAIR | 1 | the repair after global route found nothing to do, see below |
+| DETAILED_ROUTE_ARGS | the stock arguments with -no_pin_access | the router reuses global route's access points |
+| SKIP_REPORT_METRICS | 1 | the stock metrics are not read, and each stage would time both corners again for them |
 | NUM_CORES | 2, or 1 on a one-core machine (four threads cost 1,364 rather than 1,108 CPU s for the same result) | |
 
 The flow does not run `make lvs`, which fails as installed.
+
+Global route computes the access points to every pin (87 CPU s in the run below), and the detailed router computed them again (74 CPU s) unless told to reuse them. Reuse is only safe when no cell moves in between, and only the repair after global route moves cells. In the run at 30 % and 0.45 (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) that repair changed nothing, neither sizes nor buffers nor a placement, so it is skipped, and the router takes -no_pin_access. Both runs below routed identically (758, 31, 7 and 0 violations). The filler cells stay, because a real layout needs the wells and implants continuous, and they cost 6 CPU s.
 
 ### Constraints
 
@@ -203,41 +208,46 @@ The codes, trims, enables and hold change only between training phases, tens of 
 
 ### Clock trees
 
-clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. After clock-tree synthesis its mean arrival at the fast corner is 75.2 ps after clk_2g's (flow run of commit c5511ab, before the balancing below). The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew, with the dividers' 17 to 28 ps on top, has to be made up on every bit of the copy. Without balancing, and with the port delays counted from the ports, the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, stopped during routing). post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps, and the repair then needs 20 hold buffers on 18 endpoints, the core-side inputs whose registers lie early in the tree.
+clk_500m clocks about ten times the registers of clk_2g, so its tree comes out deeper. After clock-tree synthesis its mean arrival at the fast corner is 75.2 ps after clk_2g's (flow run of commit c5511ab, before the balancing below). The gearbox's copy of its shift register is a clk_2g path into clk_500m registers, so that skew, with the dividers' 17 to 28 ps on top, has to be made up on every bit of the copy. Without balancing, and with the port delays counted from the ports, the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, stopped during routing). post_cts.tcl now puts BUFx4 buffers at the root of clk_2g, one at a time, until clk_500m arrives less than 10 ps after clk_2g at the fast corner. Five buffers take the difference from 75.2 ps to -5.1 ps (78.6 ps to -1.1 ps on the sparser floorplan of commit 2e823a9), and the repair then needs 20 hold buffers on 18 endpoints (54 on 51 at commit 2e823a9), the core-side inputs whose registers lie early in the tree.
 
 Every step that reads both corners prints 28 STA-1111 warnings, because the kit's FF Liberty has XOR, XNOR and half-adder arcs that its SS Liberty lacks. They come from the kit and do not concern the design.
 
 ### Figures
 
-From `python3 flow/run.py --cores 2` on commit c5511ab (the route bound was then 20, and routing ended at iteration six either way), on a loaded machine:
+From `python3 flow/run.py` (two threads) on commit 2e823a9, on a loaded machine:
 
 | Figure | Value |
 |---|---|
 | cells after synthesis (Yosys) | 3,569, of them 501 flip-flops |
-| cells in the layout, taps and fillers aside | 3,607, of them 503 tie cells on the flip-flops' unused set pins |
-| setup slack, slow and fast | +65.6 ps, +149.3 ps |
-| hold slack, slow and fast | +38.8 ps, +7.4 ps |
-| hold buffers | 20 |
-| route violations by iteration | 689, 63, 54, 1, 1, 0 |
-| CPU | 1,108 s (658 s wall) |
+| cells in the layout, taps and fillers aside | 3,655 |
+| setup slack, slow and fast | +65.7 ps, +149.0 ps |
+| hold slack, slow and fast | +42.2 ps, +11.8 ps |
+| hold buffers | 54 |
+| route violations by iteration | 758, 31, 7, 0 |
+| CPU | 880 s |
 
-| Stage | CPU s |
-|---|---|
-| synthesis | 20 |
-| floorplan | 29 |
-| placement | 57 |
-| clock tree and repair | 37 |
-| global route | 92 |
-| detailed route and fill | 826 |
-| final report and GDS | 42 |
+The CPU of each stage is compared below with the run of commit c5511ab (45 % and 0.60, stock pin access, repair after global route and metrics), which gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0), and with the run at 30 % and 0.45 alone (commit 85e0738 with CORE_UTILIZATION=30 PLACE_DENSITY=0.45 on the command line), which gave the same slack and routing as commit 2e823a9.
 
-`signoff sim signoff/rx.toml flow` on commit 72f4566, with an empty HOME and four threads, gave the same slack, counts and hold buffers and 0 violations, in 1,364 CPU s (1,127 of them in routing) and 596 s of wall time. The extra threads cost CPU without a different result.
+| Stage | c5511ab | 85e0738 at 30 % | 2e823a9 |
+|---|---|---|---|
+| synthesis | 20 | 17 | 19 |
+| floorplan | 29 | 26 | 29 |
+| placement | 57 | 64 | 54 |
+| clock tree and repair | 37 | 44 | 34 |
+| global route | 92 | 117 | 80 |
+| detailed route and fill | 826 | 628 | 619 |
+| final report and GDS | 42 | 41 | 39 |
+| total | 1,108 | 942 | 880 |
 
-doc/logic_layout.png shows the routed metals M1 to M7 of that run, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
+Nearly all of the detailed route's cost is its first two passes (269 and 273 CPU s at commit 2e823a9), which rip up and route every net. The design uses 7 % of the routing resources, and the first pass's violations are end-of-line, spacing and short markers at the pins on M1 to M3, not congestion, so a sparser floorplan shortens the later passes but not the first two. On a machine loaded by other jobs the same pass varied by about 20 % between runs (223 and 269 CPU s).
+
+`signoff sim signoff/rx.toml flow` on commit 72f4566, with an empty HOME and four threads, gave the same slack, counts and hold buffers as the run of commit c5511ab and 0 violations, in 1,364 CPU s (1,127 of them in routing) and 596 s of wall time. The extra threads cost CPU without a different result.
+
+doc/logic_layout.png shows the routed metals M1 to M7 of the run of commit 2e823a9, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
 
 On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
 
-The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit 8bc5471's tree, `python3 flow/run.py --cores 2` then stopped after the first pass with route_violations = 689 (235 rechecks, 201 end-of-line keep-outs, 150 spacing errors, 73 shorts and others), and cost 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
+The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit 2e823a9's tree, `python3 flow/run.py` then stopped after the first pass with route_violations = 758 and cost 574 CPU s (388 of them in routing), with the slack of the clean run. On commit 8bc5471's floorplan (45 % and 0.60) the same fault left 689 violations in 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
 
 ## Limits
 
