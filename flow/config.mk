@@ -20,6 +20,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
 
+# Signals route on M2 to M5 and leave M6 and M7 to the slice's top level. Global route put nothing
+# on them anyway, and the detailed router then searches two layers fewer.
+export MAX_ROUTING_LAYER = M5
+
 # repair
 export HOLD_SLACK_MARGIN = 10
 export SKIP_LAST_GASP    = 1
