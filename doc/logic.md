@@ -176,6 +176,7 @@ The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLO
 | SKIP_LAST_GASP | 1 | no setup path needs it |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | port budgets and tree balance before repair, see below |
 | DETAILED_ROUTE_END_ITERATION | 10 | a bound for a layout that does not converge |
+| MAX_ROUTING_LAYER | M5 | global route used nothing above M5, and M6 and M7 are left to the slice's top level |
 | SKIP_INCREMENTAL_REPAIR | 1 | the repair after global route found nothing to do, see below |
 | DETAILED_ROUTE_ARGS | the stock arguments with -no_pin_access | the router reuses global route's access points |
 | SKIP_REPORT_METRICS | 1 | the stock metrics are not read, and each stage would time both corners again for them |
@@ -214,36 +215,36 @@ Every step that reads both corners prints 28 STA-1111 warnings, because the kit'
 
 ### Figures
 
-From `python3 flow/run.py` (two threads) on commit 2e823a9, on a loaded machine:
+From `python3 flow/run.py MAX_ROUTING_LAYER=M5` (two threads) on commit 6a0d3f3, whose settings are those of commit bafc109, on a loaded machine:
 
 | Figure | Value |
 |---|---|
 | cells after synthesis (Yosys) | 3,569, of them 501 flip-flops |
-| cells in the layout, taps and fillers aside | 3,655 |
-| setup slack, slow and fast | +65.7 ps, +149.0 ps |
-| hold slack, slow and fast | +42.2 ps, +11.8 ps |
-| hold buffers | 54 |
-| route violations by iteration | 758, 31, 7, 0 |
-| CPU | 880 s |
+| cells in the layout, taps and fillers aside | 3,657 |
+| setup slack, slow and fast | +64.5 ps, +148.8 ps |
+| hold slack, slow and fast | +42.9 ps, +11.9 ps |
+| hold buffers | 55 |
+| route violations by iteration | 801, 52, 4, 0 |
+| CPU | 762 s |
 
-The CPU of each stage is compared below with the run of commit c5511ab (45 % and 0.60, stock pin access, repair after global route and metrics), which gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0), and with the run at 30 % and 0.45 alone (commit 85e0738 with CORE_UTILIZATION=30 PLACE_DENSITY=0.45 on the command line), which gave the same slack and routing as commit 2e823a9.
+The CPU of each stage is compared below with three earlier runs. The run of commit c5511ab (45 % and 0.60, routing up to M7, stock pin access, repair after global route and metrics) gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0). The run at 30 % and 0.45 alone (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) and the run of commit 2e823a9 (`python3 flow/run.py`, which added the reuse of pin access and skipped the repair after global route and the metrics) both gave +65.7 and +149.0 ps of setup slack, +42.2 and +11.8 ps of hold slack, 54 hold buffers and 0 violations after four iterations (758, 31, 7, 0).
 
-| Stage | c5511ab | 85e0738 at 30 % | 2e823a9 |
-|---|---|---|---|
-| synthesis | 20 | 17 | 19 |
-| floorplan | 29 | 26 | 29 |
-| placement | 57 | 64 | 54 |
-| clock tree and repair | 37 | 44 | 34 |
-| global route | 92 | 117 | 80 |
-| detailed route and fill | 826 | 628 | 619 |
-| final report and GDS | 42 | 41 | 39 |
-| total | 1,108 | 942 | 880 |
+| Stage (CPU s) | c5511ab | 85e0738 at 30 % | 2e823a9 | bafc109 settings |
+|---|---|---|---|---|
+| synthesis | 20 | 17 | 19 | 19 |
+| floorplan | 29 | 26 | 29 | 29 |
+| placement | 57 | 64 | 54 | 52 |
+| clock tree and repair | 37 | 44 | 34 | 32 |
+| global route | 92 | 117 | 80 | 81 |
+| detailed route and fill | 826 | 633 | 624 | 520 |
+| final report and GDS | 42 | 41 | 39 | 29 |
+| total | 1,108 | 942 | 880 | 762 |
 
-Nearly all of the detailed route's cost is its first two passes (269 and 273 CPU s at commit 2e823a9), which rip up and route every net. The design uses 7 % of the routing resources, and the first pass's violations are end-of-line, spacing and short markers at the pins on M1 to M3, not congestion, so a sparser floorplan shortens the later passes but not the first two. On a machine loaded by other jobs the same pass varied by about 20 % between runs (223 and 269 CPU s).
+Nearly all of the detailed route's cost is its first two passes (231 and 214 CPU s with the settings of commit bafc109), which rip up and route every net. The design uses 7 % of the routing resources, and the first pass's violations are end-of-line, spacing and short markers at the pins on M1 to M3, not congestion, so a sparser floorplan shortens the later passes but not the first two. Leaving M6 and M7 out took them from 269 and 273 to 231 and 214 CPU s. On a machine loaded by other jobs the same first pass took 223 and 269 CPU s in two runs, and the final report, which no setting above changes, took 29 to 42 CPU s, so part of the last column's saving is a lighter load.
 
 `signoff sim signoff/rx.toml flow` on commit 72f4566, with an empty HOME and four threads, gave the same slack, counts and hold buffers as the run of commit c5511ab and 0 violations, in 1,364 CPU s (1,127 of them in routing) and 596 s of wall time. The extra threads cost CPU without a different result.
 
-doc/logic_layout.png shows the routed metals M1 to M7 of the run of commit 2e823a9, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
+doc/logic_layout.png shows the routed metals M1 to M5 of the run of commit 6a0d3f3 with MAX_ROUTING_LAYER=M5, drawn by flow/layout_png.py from its GDS (run with $PYTHON_EXE, which has klayout).
 
 On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
 
