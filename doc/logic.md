@@ -184,7 +184,7 @@ The logic is placed and routed by the stock OpenROAD flow scripts (ORFS, at $FLO
 
 The flow does not run `make lvs`, which fails as installed.
 
-Global route computes the access points to every pin (87 CPU s in the run below), and the detailed router computed them again (74 CPU s) unless told to reuse them. Reuse is only safe when no cell moves in between, and only the repair after global route moves cells. In the run at 30 % and 0.45 (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) that repair changed nothing, neither sizes nor buffers nor a placement, so it is skipped, and the router takes -no_pin_access. Both runs below routed identically (758, 31, 7 and 0 violations). The filler cells stay, because a real layout needs the wells and implants continuous, and they cost 6 CPU s.
+Global route computes the access points to every pin, and the detailed router computed them again unless told to reuse them. In the run at 30 % and 0.45 (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) that took 87 and 74 CPU s. Reuse is only safe when no cell moves in between, and only the repair after global route moves cells. In that run the repair changed nothing, neither sizes nor buffers nor a placement, so it is skipped and the router takes -no_pin_access. The run of commit 2e823a9, which reuses the points, routed exactly like that one (758, 31, 7 and 0 violations). The filler cells stay, because a real layout needs the wells and implants continuous, and they cost 6 CPU s.
 
 ### Constraints
 
