@@ -248,7 +248,7 @@ doc/logic_layout.png shows the routed metals M1 to M5 of the run of commit 6a0d3
 
 On the RTL of commit 91e2a5a, before the gain loop's decision and the checker's error count were registered and the popcounts became trees, a trial of the stock flow gave -281 ps of setup slack at the slow corner, on the gain loop's stepper. The failing path ran from the word through the serial popcount of the counted bits, the 11-bit block sums and the decision compares into the code register.
 
-The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit 2e823a9's tree, `python3 flow/run.py` then stopped after the first pass with route_violations = 758 and cost 574 CPU s (388 of them in routing), with the slack of the clean run. On commit 8bc5471's floorplan (45 % and 0.60) the same fault left 689 violations in 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
+The deliberate fault tests/faults/flow_route_iterations.patch sets the route bound to 0, which the router takes as its last iteration. On a patched copy of commit bafc109's tree, `python3 flow/run.py` then stopped after the first pass with route_violations = 801 and cost 475 CPU s (314 of them in routing), with the slack of the clean run. On commit 2e823a9's tree (routing up to M7) it left 758 violations in 574 CPU s. On commit 8bc5471's floorplan (45 % and 0.60) the same fault left 689 violations in 644 CPU s. With a bound of 1 the router ran two passes, left 63 violations and cost 971 CPU s, nearly the clean flow, because the first two passes are the costly ones.
 
 ## Limits
 
