@@ -110,7 +110,7 @@ Each entry gives what failed, the cause and the fix.
 - **Hold buffers on the gearbox crossing.** clk_500m's tree came out 75 ps deeper than clk_2g's at the fast corner, and the repair after the tree put in 469 hold buffers on 78 endpoints (flow run on the RTL of commit 0672ebb, port delays from the ports, no balancing). flow/post_cts.tcl now delays the root of clk_2g by five BUFx4 until the mean arrivals agree within 10 ps, and the run of commit c5511ab needed 20 hold buffers.
 - **Recovery on the reset synchroniser.** With rst_n given the core's input delay, the recovery check of the clk_2g synchroniser's first stage failed by 184 ps at the floorplan. rst_n is released through a synchroniser on each clock, so it is now a false path.
 - **Route fault as costly as the flow.** A route bound of 1 still runs two full passes of the detailed router (iterations 0 and 1), which are the costly ones: the faulty flow left 63 violations and took 971 CPU s on a patched copy of commit 8bc5471's tree. The fault now sets the bound to 0, which stops after the first pass with 689 violations in 644 CPU s.
-- **Routing cost.** The flow took 1,108 CPU s on commit c5511ab, 826 of them in detailed routing. Of that, 74 s went to computing the pin access points a second time (global route had computed them already), and the rest to six iterations from 689 violations. The design uses 7 % of the routing resources, so the first pass's violations are pin and end-of-line markers on M1 to M3, not congestion. A core utilisation of 30 % with a placement density of 0.45 ends routing after four iterations (758, 31, 7, 0). The repair after global route found nothing to change, so it is skipped and the router reuses global route's access points. The stock metrics reports are skipped too. The flow then took 880 CPU s with the same setup slack and more hold slack (run of commit 2e823a9), and the route fault 574 CPU s. Routing signals on M2 to M5 only, where global route had put every wire, brought the flow to 762 CPU s with +64.5 ps of setup slack (`python3 flow/run.py MAX_ROUTING_LAYER=M5` on commit 6a0d3f3), though part of that is a lighter load, and the route fault to 475 CPU s with 801 violations (patched copy of commit bafc109's tree). The first two passes of the router still cost about 450 CPU s, so the flow stays above 600 CPU s.
+- **Routing cost.** The flow took 1,108 CPU s on commit c5511ab, 826 of them in detailed routing. The router computed the pin access points again after global route had done so (74 CPU s in the run at 30 % below), and then ran six iterations from 689 violations. The design uses 7 % of the routing resources, so the first pass's violations are pin and end-of-line markers on M1 to M3, not congestion. A core utilisation of 30 % with a placement density of 0.45 ends routing after four iterations (758, 31, 7, 0). The repair after global route found nothing to change, so it is skipped and the router reuses global route's access points. The stock metrics reports are skipped too. The flow then took 880 CPU s with the same setup slack and more hold slack (run of commit 2e823a9), and the route fault 574 CPU s. Routing signals on M2 to M5 only, where global route had put every wire, brought the flow to 762 CPU s with +64.5 ps of setup slack (`python3 flow/run.py MAX_ROUTING_LAYER=M5` on commit 6a0d3f3), though part of that is a lighter load, and the route fault to 475 CPU s with 801 violations (patched copy of commit bafc109's tree). The first two passes of the router still cost about 450 CPU s, so the flow stays above 600 CPU s.
 
 ## Lane cost
 
