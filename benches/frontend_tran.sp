@@ -4,7 +4,9 @@ Front end transient: PRBS7 photocurrent of 100 uApp on 150 uA through the low-bi
 .include ../spice/ctle.spice
 .include ../spice/rx_afe.spice
 
-.options rshunt=1e9
+* The first Newton pass from zero never converges on this path, so every op goes straight to gmin
+* stepping rather than spend its iterations on that pass first.
+.options rshunt=1e9 noopiter
 vdd vdd 0 {vdd}
 iref vdd iref {0.35/(17.5k*rscale)}
 * PRBS7 at 16 Gb/s, held at its 150 uA average for the first nanosecond
@@ -27,6 +29,7 @@ Xpd light pad 0 photodiode_low
 
 * offset code from the search below, gain and weight at mid range
 .param code=64 gain=16 weight=32
+.csparam supply={vdd}
 .param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
 .param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
@@ -89,39 +92,85 @@ Xladder ibias_ladder vhp vhn vlp vln refp refn en vdd 0 ref_ladder
 Xlevel ctle_outp ctle_outn refp refn ck0 lv lvb en vdd 0 level_slicer
 Xslope ctle_outp ctle_outn vhp vhn vlp vln 0 0 0 0 0 up en ibias_slope vdd 0 slope_det
 
+* only the probed nodes are kept
+.save v(xfront.tia_out) v(xfront.s2d_outp) v(xfront.s2d_outn) v(xfront.xs2d.trim) v(xfront.xs2d.vtr)
+
 .control
 * Offset code by bisection: the trim loop is closed, and a trim above its reference means
-* the DAC sinks too little.
+* the DAC sinks too little. The code sources are altered, not reparsed, and every op keeps the
+* error at its code, so an end of the range is run only if the bisection never reached it.
 * vectors made before the first analysis live in the constants plot and outlast every op
 let low = 0
 let high = 127
-let low_error = 0
-let high_error = 0
+let low_error = -1
+let high_error = -1
+let error = 0
 let offset_code = 0
-while high - low > 1
-  let middle = floor((low + high)/2)
-  alterparam code = $&middle
-  reset
-  op
-  if v(xfront.xs2d.trim) > v(xfront.xs2d.vtr)
-    let low = middle
+let code = 0
+let bits = vector(7)
+let level = vector(7)
+let level6 = 0
+let level5 = 0
+let level4 = 0
+let level3 = 0
+let level2 = 0
+let level1 = 0
+let level0 = 0
+let done = 0
+while done = 0
+  if high - low > 1
+    let code = floor((low + high)/2)
   else
-    let high = middle
+    if low_error < 0
+      let code = low
+    else
+      if high_error < 0
+        let code = high
+      else
+        let offset_code = high
+        if low_error < high_error
+          let offset_code = low
+        end
+        let code = offset_code
+        let done = 1
+      end
+    end
   end
-end
-alterparam code = $&low
-reset
-op
-let low_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
-alterparam code = $&high
-reset
-op
-let high_error = abs(v(xfront.xs2d.trim) - v(xfront.xs2d.vtr))
-let offset_code = high
-if low_error < high_error
-  let offset_code = low
-  alterparam code = $&low
-  reset
+  let bits = floor(code/(2^vector(7))) - 2*floor(code/(2^(vector(7) + 1)))
+  let level = supply*(1 - bits)
+  let level6 = level[6]
+  let level5 = level[5]
+  let level4 = level[4]
+  let level3 = level[3]
+  let level2 = level[2]
+  let level1 = level[1]
+  let level0 = level[0]
+  alter V6 dc = $&level6
+  alter V5 dc = $&level5
+  alter V4 dc = $&level4
+  alter V3 dc = $&level3
+  alter V2 dc = $&level2
+  alter V1 dc = $&level1
+  alter V0 dc = $&level0
+  if done = 0
+    op
+    let error = v(xfront.xs2d.trim) - v(xfront.xs2d.vtr)
+    if code = low
+      let low_error = abs(error)
+    end
+    if code = high
+      let high_error = abs(error)
+    end
+    if high - low > 1
+      if error > 0
+        let low = code
+        let low_error = abs(error)
+      else
+        let high = code
+        let high_error = abs(error)
+      end
+    end
+  end
 end
 echo "offset_code = $&offset_code"
 

@@ -14,8 +14,11 @@ Xlow outlow hold en vdd 0 tia_ref
 Xhigh outhigh hold en vdd 0 tia_ref
 .ic v(outlow)=0 v(outhigh)={vdd}
 
+* only the two outputs are probed
+.save v(outlow) v(outhigh)
+
 .control
-tran 1p 80n uic
+tran 1p 80n 0 5p uic
 meas tran final_v avg v(outlow) from=70n to=80n
 let errlow = abs(v(outlow) - final_v)
 let errhigh = abs(v(outhigh) - final_v)

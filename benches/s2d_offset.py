@@ -70,13 +70,21 @@ def bits(value, width):
 
 
 def front(code, gain, weight, hold):
-    """rx_front on the low-bias photodiode with the slicers and clock buffer as its load, codes through kit inverters."""
-    lines = [".options rshunt=1e9", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
+    """rx_front on the low-bias photodiode with the slicers and clock buffer as its load, codes through kit inverters.
+
+    The offset code's inverters are driven from sources voffset6 to voffset0, which a search alters.
+    """
+    # the first Newton pass from zero never converges here, so every op starts with gmin stepping
+    lines = [".options rshunt=1e9 noopiter", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
              "iref vdd iref {0.35/(17.5k*rscale)}", f"iph light 0 dc {AVERAGE}", "xpd light pad 0 photodiode_low"]
     codes = [("offset_code", code, 7), ("gain", gain, 5), ("weight", weight, 6), ("trim_even", 0, 5), ("trim_odd", 0, 5)]
     for name, value, width in codes:
         for position, bit in zip(reversed(range(width)), bits(value, width)):
-            lines.append(f"xd_{name}{position} 0 vdrv {'0' if bit else 'vdrv'} {name}{position} {DRIVER}")
+            if name == "offset_code":
+                lines.append(f"voffset{position} offset_in{position} 0 {'0' if bit else '{vdd}'}")
+                lines.append(f"xd_{name}{position} 0 vdrv offset_in{position} {name}{position} {DRIVER}")
+            else:
+                lines.append(f"xd_{name}{position} 0 vdrv {'0' if bit else 'vdrv'} {name}{position} {DRIVER}")
     lines += ["venb enb 0 0", f"vholdb holdb 0 {'0' if hold else '{vdd}'}"]
     lines += [f"xd_{name} 0 vdrv enb {name} {DRIVER}" for name in ("en_bias", "en_fe", "en_eq", "en_clk")]
     lines.append(f"xd_hold 0 vdrv holdb hold {DRIVER}")
@@ -95,14 +103,118 @@ def front(code, gain, weight, hold):
 OFFSET = "(v(xfront.s2d_outp)-v(xfront.s2d_outn))*1000"
 
 
-def held_offset(setup, code, gain, weight):
-    """s2d offset in mV with the trim loop held and its capacitor at the trim pair's reference."""
-    body = "\n".join([front(code, gain, weight, hold=True), f"etrim {TRIM} 0 {REFERENCE} 0 1",
-                      ".control", "op", f"let held_mv = {OFFSET}", 'echo "held_mv = $&held_mv"', ".endc"])
-    found = spice.measures(setup.run(f"held_{code}", body))
-    if "held_mv" not in found:
-        raise BenchError(f"code {code}: the held run printed no offset")
-    return found["held_mv"]
+# The search of rx/offset.py written in the control language, so that every code is an alter and an
+# op in one run rather than a run of its own: both ends first, then bisection on the sign of code 0.
+SEARCH = """\
+.csparam supply={vdd}
+.control
+let low = 0
+let high = 127
+let low_sign = 1
+let sign = 1
+let value = 0
+let code = 0
+let stage = 0
+let bits = vector(7)
+let level = vector(7)
+let level6 = 0
+let level5 = 0
+let level4 = 0
+let level3 = 0
+let level2 = 0
+let level1 = 0
+let level0 = 0
+let done = 0
+while done = 0
+  if stage = 0
+    let code = low
+  else
+    if stage = 1
+      let code = high
+    else
+      let code = floor((low + high)/2)
+    end
+  end
+  let bits = floor(code/(2^vector(7))) - 2*floor(code/(2^(vector(7) + 1)))
+  let level = supply*(1 - bits)
+  let level6 = level[6]
+  let level5 = level[5]
+  let level4 = level[4]
+  let level3 = level[3]
+  let level2 = level[2]
+  let level1 = level[1]
+  let level0 = level[0]
+  alter voffset6 dc = $&level6
+  alter voffset5 dc = $&level5
+  alter voffset4 dc = $&level4
+  alter voffset3 dc = $&level3
+  alter voffset2 dc = $&level2
+  alter voffset1 dc = $&level1
+  alter voffset0 dc = $&level0
+  op
+  let value = OFFSET
+  echo "held $&code $&value"
+  let sign = 1
+  if value < 0
+    let sign = -1
+  end
+  if value = 0
+    let done = 1
+  end
+  if stage = 2
+    if sign = low_sign
+      let low = code
+    else
+      let high = code
+    end
+    if high - low < 2
+      let done = 1
+    end
+  end
+  if stage = 1
+    let stage = 2
+    if sign = low_sign
+      let done = 1
+    end
+  end
+  if stage = 0
+    let low_sign = sign
+    let stage = 1
+  end
+end
+.endc
+"""
+
+
+def held_offsets(setup, gain, weight):
+    """{code: s2d offset in mV} over the search, with the trim loop held and its capacitor at the trim pair's reference."""
+    body = "\n".join([front(0, gain, weight, hold=True), f"etrim {TRIM} 0 {REFERENCE} 0 1",
+                      SEARCH.replace("OFFSET", OFFSET)])
+    text = setup.run("held", body)
+    seen = {}
+    for code, value in re.findall(r"(?m)^held (\S+) (\S+)\s*$", text):
+        try:
+            seen[int(float(code))] = float(value)
+        except ValueError:
+            raise BenchError(f"the held run printed {code} {value}") from None
+    if not seen:
+        raise BenchError("the held run printed no offset")
+    return seen
+
+
+def search_code(setup, gain, weight):
+    """Offset code and {code: held offset} from rx/offset.py, on the offsets of the held run's own search."""
+    seen = held_offsets(setup, gain, weight)
+
+    def lookup(code):
+        if code not in seen:
+            raise BenchError(f"the held run's search never ran code {code}")
+        return seen[code]
+
+    code, asked = offset.search(lookup)
+    if asked.keys() != seen.keys():
+        raise BenchError(f"the held run ran codes {sorted(seen)}, the search asked for {sorted(asked)}")
+    return code, asked
 
 
 def closed_loop(setup, code, gain, weight):
@@ -121,26 +233,31 @@ def closed_loop(setup, code, gain, weight):
     return found
 
 
-def trim_sweep(setup, code, gain, weight, light):
-    """Held offset against the trim node's voltage, rail to rail in 2 mV steps."""
-    table = setup.folder / f"sweep_{round(light * 1e7)}.txt"
-    body = "\n".join([front(code, gain, weight, hold=True), f"vtrim {TRIM} 0 0",
-                      ".control", f"alter iph dc = {light}", f"dc vtrim 0 {setup.vdd} 2m",
-                      f"let held = {OFFSET}", "set wr_singlescale", f"wrdata {table} held", ".endc"])
-    setup.run(f"sweep_{round(light * 1e7)}", body)
-    data = np.loadtxt(table)
-    if data.ndim != 2 or data.shape[0] < 100:
-        raise BenchError(f"the trim sweep at {light * 1e6:.0f} uA is short")
-    return data[:, 0], data[:, 1]
+def trim_sweeps(setup, code, gain, weight, lights):
+    """Held offset against the trim node's voltage, rail to rail in 2 mV steps, at each light in one run."""
+    tables = [setup.folder / f"sweep_{round(light * 1e7)}.txt" for light in lights]
+    control = [".control", "set wr_singlescale"]
+    for light, table in zip(lights, tables):
+        control += [f"alter iph dc = {light}", f"dc vtrim 0 {setup.vdd} 2m", f"let held = {OFFSET}", f"wrdata {table} held"]
+    body = "\n".join([front(code, gain, weight, hold=True), f"vtrim {TRIM} 0 0", *control, ".endc"])
+    for table in tables:
+        table.unlink(missing_ok=True)
+    setup.run("sweep", body)
+    sweeps = []
+    for light, table in zip(lights, tables):
+        data = np.loadtxt(table) if table.is_file() else np.empty(0)
+        if data.ndim != 2 or data.shape[0] < 100:
+            raise BenchError(f"the trim sweep at {light * 1e6:.0f} uA is short")
+        sweeps.append((data[:, 0], data[:, 1]))
+    return sweeps
 
 
 def measure(corner, folder, signoff):
     setup = Setup(corner, folder, signoff)
     gain, weight = load_codes(corner)
-    code, seen = offset.search(lambda code: held_offset(setup, code, gain, weight))
+    code, seen = search_code(setup, gain, weight)
     loop = closed_loop(setup, code, gain, weight)
-    voltages, offsets = trim_sweep(setup, code, gain, weight, AVERAGE)
-    _, stepped = trim_sweep(setup, code, gain, weight, AVERAGE + STEP)
+    (voltages, offsets), (_, stepped) = trim_sweeps(setup, code, gain, weight, [AVERAGE, AVERAGE + STEP])
     low_end, high_end = offset.range_ends(list(voltages), list(offsets))
     trim = loop["trim_v"]
     held_change = np.interp(trim, voltages, stepped) - np.interp(trim, voltages, offsets)

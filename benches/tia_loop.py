@@ -28,7 +28,8 @@ def broken_tia(cells, injection):
     """The netlist's own tia with the first stage's gates moved to node gate and a source across the break.
 
     With injection "voltage" the break carries 1 V of AC from the gates' own node to gate; with
-    "current" it is a 0 V source and 1 A of AC goes into gate. Returns the netlist and the node.
+    "current" it is a 0 V source and 1 A of AC goes into gate. "both" holds both sources with the
+    current at 0 A, for a run that alters them between its two analyses. Returns the netlist and the node.
     """
     found = re.search(r"(?ims)^\.subckt\s+tia\s.*?^\.ends", cells)
     if not found:
@@ -47,39 +48,44 @@ def broken_tia(cells, injection):
     if len(nodes) != 1:
         raise BenchError(f"the first stage's gates sit on {', '.join(sorted(nodes))}, not on one node")
     node = nodes.pop()
-    source = f"vbreak {node} gate dc 0 ac 1" if injection == "voltage" else f"vbreak {node} gate dc 0\niinject 0 gate dc 0 ac 1"
+    source = {"voltage": f"vbreak {node} gate dc 0 ac 1", "current": f"vbreak {node} gate dc 0\niinject 0 gate dc 0 ac 1",
+              "both": f"vbreak {node} gate dc 0 ac 1\niinject 0 gate dc 0 ac 0"}[injection]
     lines.insert(-1, source)
     return cells.replace(found[0], "\n".join(lines)), node
 
 
-def response(setup, code, gain, weight, injection):
-    cells, node = broken_tia(setup.cells, injection)
+def responses(setup, code, gain, weight):
+    """The voltage and the current injection, one after the other in one run: frequency, x, y and current of each."""
+    cells, node = broken_tia(setup.cells, "both")
     # a port of the tia takes the name of the net it is wired to in rx_front
     driver = "v(pad)" if node == "in" else f"v(xfront.xtia.{node})"
-    (setup.folder / f"cells_{injection}.spice").write_text(cells)
-    table = setup.folder / f"loop_{injection}.txt"
+    (setup.folder / "cells_loop.spice").write_text(cells)
+    tables = {injection: setup.folder / f"loop_{injection}.txt" for injection in ("voltage", "current")}
     probes = f"{driver} v(xfront.xtia.gate) i(v.xfront.xtia.vbreak)"
-    body = "\n".join([
-        s2d_offset.front(code, gain, weight, hold=False),
-        ".control", f"ac dec {POINTS} {START:g} {STOP:g}",
-        f"let x_re = real({driver})", f"let x_im = imag({driver})",
-        "let y_re = real(v(xfront.xtia.gate))", "let y_im = imag(v(xfront.xtia.gate))",
-        "let i_re = real(i(v.xfront.xtia.vbreak))", "let i_im = imag(i(v.xfront.xtia.vbreak))",
-        "set wr_singlescale", f"wrdata {table} x_re x_im y_re y_im i_re i_im", ".endc"])
-    includes = [setup.folder / "header.spice", setup.folder / f"cells_{injection}.spice",
+    control = [".control", "set wr_singlescale"]
+    for injection, table in tables.items():
+        if injection == "current":
+            control += ["alter v.xfront.xtia.vbreak acmag = 0", "alter i.xfront.xtia.iinject acmag = 1"]
+        control += [f"ac dec {POINTS} {START:g} {STOP:g}",
+                    f"let x_re = real({driver})", f"let x_im = imag({driver})",
+                    "let y_re = real(v(xfront.xtia.gate))", "let y_im = imag(v(xfront.xtia.gate))",
+                    "let i_re = real(i(v.xfront.xtia.vbreak))", "let i_im = imag(i(v.xfront.xtia.vbreak))",
+                    f"wrdata {table} x_re x_im y_re y_im i_re i_im"]
+        table.unlink(missing_ok=True)
+    body = "\n".join([s2d_offset.front(code, gain, weight, hold=False), *control, ".endc"])
+    includes = [setup.folder / "header.spice", setup.folder / "cells_loop.spice",
                 ROOT / "channel" / "photodiode.spice", *(ROOT / level for level in s2d_offset.LEVELS)]
-    path = setup.folder / f"loop_{injection}.sp"
-    path.write_text(f"* tia loop, {injection} injection, at {setup.corner}\n"
+    path = setup.folder / "loop.sp"
+    path.write_text(f"* tia loop, voltage then current injection, at {setup.corner}\n"
                     + "".join(f".include {item}\n" for item in includes) + body + "\n.end\n")
     spice.run(path)
-    data = np.loadtxt(table)
-    if data.ndim != 2 or data.shape[1] != 7 or data.shape[0] < 100:
-        raise BenchError(f"the {injection} run wrote no usable table ({probes})")
-    frequency = data[:, 0]
-    x = data[:, 1] + 1j * data[:, 2]
-    y = data[:, 3] + 1j * data[:, 4]
-    current = data[:, 5] + 1j * data[:, 6]
-    return frequency, x, y, current
+    runs = []
+    for injection, table in tables.items():
+        data = np.loadtxt(table) if table.is_file() else np.empty(0)
+        if data.ndim != 2 or data.shape[1] != 7 or data.shape[0] < 100:
+            raise BenchError(f"the {injection} injection wrote no usable table ({probes})")
+        runs.append((data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]))
+    return runs
 
 
 def loop_gain(voltage_run, current_run):
@@ -117,9 +123,8 @@ def crossings(frequency, gain):
 def measure(corner, folder, signoff):
     setup = s2d_offset.Setup(corner, folder, signoff)
     gain, weight = s2d_offset.load_codes(corner)
-    code, _ = offset.search(lambda code: s2d_offset.held_offset(setup, code, gain, weight))
-    frequency, loop = loop_gain(response(setup, code, gain, weight, "voltage"),
-                                response(setup, code, gain, weight, "current"))
+    code, _ = s2d_offset.search_code(setup, gain, weight)
+    frequency, loop = loop_gain(*responses(setup, code, gain, weight))
     found = crossings(frequency, loop)
     worst = min(found, key=lambda item: item[1])
     figures = {

@@ -3,7 +3,7 @@ vga_ac: VGA gain and bandwidth at every gain code, s2d source impedance, bias ce
 .include ../spice/ctle.spice
 .include ctle_load.spice
 
-.param code=0
+.csparam supply={vdd}
 
 * VGA from the s2d's output impedance into the CTLE and its lane load, with the slicers in precharge
 .subckt vga_stage sp sn outp outn en vdd vss
@@ -20,12 +20,12 @@ cwin inn vss {0.15f*wire_scale}
 cwvp outp vss {0.15f*wire_scale}
 cwvn outn vss {0.15f*wire_scale}
 
-* gain code from the code parameter, weight code 40, through kit inverters
-vc4 c4 vss {vdd*(1-(floor(code/16)-2*floor(code/32)))}
-vc3 c3 vss {vdd*(1-(floor(code/8)-2*floor(code/16)))}
-vc2 c2 vss {vdd*(1-(floor(code/4)-2*floor(code/8)))}
-vc1 c1 vss {vdd*(1-(floor(code/2)-2*floor(code/4)))}
-vc0 c0 vss {vdd*(1-(code-2*floor(code/2)))}
+* gain code set by the control block, weight code 40, through kit inverters
+vc4 c4 vss {vdd}
+vc3 c3 vss {vdd}
+vc2 c2 vss {vdd}
+vc1 c1 vss {vdd}
+vc0 c0 vss {vdd}
 xg4 vss vdd c4 gain4 INVx1_ASAP7_75t_R
 xg3 vss vdd c3 gain3 INVx1_ASAP7_75t_R
 xg2 vss vdd c2 gain2 INVx1_ASAP7_75t_R
@@ -39,8 +39,9 @@ xw1 vss vdd vdd weight1 INVx1_ASAP7_75t_R
 xw0 vss vdd vdd weight0 INVx1_ASAP7_75t_R
 .ends vga_stage
 
-* 1 GOhm on every node, or the operating point fails at ss_m20c on singular inner nodes
-.options rshunt=1e9
+* 1 GOhm on every node, or the operating point fails at ss_m20c on singular inner nodes. The first
+* Newton pass from zero never converges here, so every op goes straight to gmin stepping.
+.options rshunt=1e9 noopiter
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xen vss vdd vss en INVx1_ASAP7_75t_R
@@ -59,9 +60,21 @@ let widths = vector(32)
 let peaks = vector(32)
 let lifts = vector(32)
 let code = 0
+let level = vector(5)
+* The code drivers are altered rather than reparsed, so each operating point starts from the last
+* code's solution instead of a fresh gmin stepping.
 while code < 32
-  alterparam code = $&code
-  reset
+  let level = supply*(1 - (floor(code/(2^vector(5))) - 2*floor(code/(2^(vector(5) + 1)))))
+  let level4 = level[4]
+  let level3 = level[3]
+  let level2 = level[2]
+  let level1 = level[1]
+  let level0 = level[0]
+  alter v.xdut.vc4 dc = $&level4
+  alter v.xdut.vc3 dc = $&level3
+  alter v.xdut.vc2 dc = $&level2
+  alter v.xdut.vc1 dc = $&level1
+  alter v.xdut.vc0 dc = $&level0
   ac dec 40 100meg 200g
   let response = db(v(outp) - v(outn))
   let points = length(response)
