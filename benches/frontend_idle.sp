@@ -160,7 +160,7 @@ while done = 0
 end
 echo "offset_code = $&offset_code"
 
-tran 2p 40n 0 10p
+tran 2p 40n 0 5p
 meas tran active_ma avg i(vdd) from=0.1n to=0.4n
 meas tran idle_ua avg i(vdd) from=30n to=40n
 meas tran in_idle_max_v max v(pad) from=1.1n to=40n

@@ -233,20 +233,29 @@ def closed_loop(setup, code, gain, weight):
     return found
 
 
-def trim_sweeps(setup, code, gain, weight, lights):
-    """Held offset against the trim node's voltage, rail to rail in 2 mV steps, at each light in one run."""
-    tables = [setup.folder / f"sweep_{round(light * 1e7)}.txt" for light in lights]
+SWEEP_STEP = 2e-3
+NEAR = 5
+
+
+def trim_sweeps(setup, code, gain, weight, trim):
+    """Held offset against the trim node's voltage in 2 mV steps: rail to rail at the average light, and
+    with the 4 uA step only over the NEAR steps either side of the settled trim, on the same grid."""
+    first = (np.floor(trim / SWEEP_STEP) - NEAR) * SWEEP_STEP
+    last = (np.ceil(trim / SWEEP_STEP) + NEAR) * SWEEP_STEP
+    runs = [(AVERAGE, 0.0, setup.vdd, 100), (AVERAGE + STEP, max(first, 0.0), min(last, setup.vdd), 2 * NEAR)]
+    tables = [setup.folder / f"sweep_{round(light * 1e7)}.txt" for light, *_ in runs]
     control = [".control", "set wr_singlescale"]
-    for light, table in zip(lights, tables):
-        control += [f"alter iph dc = {light}", f"dc vtrim 0 {setup.vdd} 2m", f"let held = {OFFSET}", f"wrdata {table} held"]
+    for (light, low, high, _), table in zip(runs, tables):
+        control += [f"alter iph dc = {light}", f"dc vtrim {low:.6g} {high:.6g} {SWEEP_STEP:g}", f"let held = {OFFSET}",
+                    f"wrdata {table} held"]
     body = "\n".join([front(code, gain, weight, hold=True), f"vtrim {TRIM} 0 0", *control, ".endc"])
     for table in tables:
         table.unlink(missing_ok=True)
     setup.run("sweep", body)
     sweeps = []
-    for light, table in zip(lights, tables):
+    for (light, _, _, least), table in zip(runs, tables):
         data = np.loadtxt(table) if table.is_file() else np.empty(0)
-        if data.ndim != 2 or data.shape[0] < 100:
+        if data.ndim != 2 or data.shape[0] < least:
             raise BenchError(f"the trim sweep at {light * 1e6:.0f} uA is short")
         sweeps.append((data[:, 0], data[:, 1]))
     return sweeps
@@ -257,10 +266,12 @@ def measure(corner, folder, signoff):
     gain, weight = load_codes(corner)
     code, seen = search_code(setup, gain, weight)
     loop = closed_loop(setup, code, gain, weight)
-    (voltages, offsets), (_, stepped) = trim_sweeps(setup, code, gain, weight, [AVERAGE, AVERAGE + STEP])
-    low_end, high_end = offset.range_ends(list(voltages), list(offsets))
     trim = loop["trim_v"]
-    held_change = np.interp(trim, voltages, stepped) - np.interp(trim, voltages, offsets)
+    (voltages, offsets), (near, stepped) = trim_sweeps(setup, code, gain, weight, trim)
+    low_end, high_end = offset.range_ends(list(voltages), list(offsets))
+    if not near[0] <= trim <= near[-1]:
+        raise BenchError(f"the stepped sweep from {near[0]:.4g} to {near[-1]:.4g} V misses the trim at {trim:.4g} V")
+    held_change = np.interp(trim, near, stepped) - np.interp(trim, voltages, offsets)
     closed_change = loop["stepped_mv"] - loop["settled_mv"]
     return {
         "offset_code": code,

@@ -85,5 +85,7 @@ def test_broken_tia_moves_only_the_first_stage_gates():
         tia_loop.broken_tia(cells.replace("N1p o1 in", "N1p o1 o2"), "current")
     text, node = tia_loop.broken_tia(cells.replace("o1 in", "o1 g"), "current")
     assert node == "g" and "vbreak g gate dc 0\niinject 0 gate dc 0 ac 1" in text
+    text, node = tia_loop.broken_tia(cells, "both")
+    assert node == "in" and "vbreak in gate dc 0 ac 1\niinject 0 gate dc 0 ac 0" in text
     with pytest.raises(tia_loop.BenchError):
         tia_loop.broken_tia(".subckt vga a b\n.ends", "current")
