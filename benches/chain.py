@@ -21,11 +21,7 @@ _spec.loader.exec_module(lane)
 
 UNIT = lane.UNIT
 AVERAGE = lane.AVERAGE
-# The operating point already holds the light at its average and the trim at its settled value, so
-# the bits start once the clock pair has ramped up (0.1 ns) and a little more, not after the lane's 1 ns.
-SETTLE = 0.2e-9
-# the lane's own largest step
-MAX_STEP = lane.LANE_STEP
+SETTLE = lane.SETTLE
 PREAMBLE = 16
 COUNTED = 127
 TOP = 31
@@ -84,8 +80,6 @@ def body(codes, *lines):
     return "\n".join([
         f".include {ROOT / 'benches' / 'ctle_load.spice'}",
         lane.supplies(codes),
-        # the first Newton pass from zero never converges on this path, so each op starts with gmin stepping
-        ".options noopiter",
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
         front(),
@@ -109,7 +103,7 @@ def transient(setup, codes, name, bits, swing, trim, clocked=True):
     tstop = SETTLE + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
     # Without KLU: under it the transient's operating point fails at ff_m20c.
-    control = [line for line in lane.tran_lines(tstop, PROBES, table, MAX_STEP) if line != lane.TRAN_OPTIONS]
+    control = [line for line in lane.tran_lines(tstop, PROBES, table) if line != lane.TRAN_OPTIONS]
     clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"
     deck = body(codes, photocurrent(bits, SETTLE, swing), clocks,
                 f".ic v({TRIM_NODE})={trim:.6g}", *control)

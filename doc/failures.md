@@ -18,6 +18,7 @@ Each entry gives what failed, the cause and the fix.
 - **Offset code from a formula.** With the bias cell feeding the s2d, round(75 x rscale) was wrong by 3 to 4 codes at ss_m20c and ff_105c, because the bias outputs and the DAC's drain voltage move with the corner as well as with rscale. At ff_105c code 60 put the trim 110 mV below its reference, at the end of its range, with -9.5 mV of s2d offset (closed loop at code 60 in s2d_offset's deck, cells before the change). The code is now found by bisection on the real front end (s2d_offset, rx/offset.py), which gives 74, 89, 93, 56 and 59 for tt_25c, ss_105c, ss_m20c, ff_105c and ff_m20c. Every front-end deck runs the same search before it measures.
 - **Weak trim loop.** The trim loop's DC gain was only 2 to 8 (a 4 uA light step was rejected by 10 to 19 dB), because the gm cell's gain was about 18 and the trim pair's 5 uA tail gave about 54 uS. Stacking four devices a side in the gm cell alone moved it by less than 1 dB. The gm cell is now four high at 1 uA a side and the trim pair has a 12 uA tail, which gives 21 to 31 dB with the loop still under 1 MHz.
 - **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). At the crossed corner ss_m20c_fastrc the margin there was -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rang at 37 GHz and grew from 6.8 to 19.3 mVpp over 1.5 ns. A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it (100 Ohm and 80 fF gave at least 55 degrees), but together with the 4 fF C_F it took the eye of the analog path at ss_105c from 143 to 83 mVppd, and more CTLE boost did not bring it back. Without C_F the in-band peaking returns. The TIA now has RD (70 Ohm) and CD (100 fF) from its input to vss and no C_F.
+- **Bench cost.** At tt_25c (`signoff sim signoff/rx.toml BENCH --corner tt_25c` on 91e2a5a, machine load 8 to 18) frontend_idle took 290 CPU s, frontend_wake 107, s2d_offset 77, tia_loop 48 and tia_noise 32. Every operating point of the front end needed about 390 Newton iterations, because the first pass from zero never converged and gmin stepping followed, and the searches ran 9 or 10 of them, s2d_offset and tia_loop each in a run of its own. frontend_idle ran 40 ns at a 2 ps largest step (20,020 points) and frontend_wake 80 ns at 1 ps (80,024 points). The ops now skip the first pass, the decks alter the code sources without reparsing, and the held search of s2d_offset and tia_loop and tia_loop's two injections run in one ngspice run each. frontend_idle takes a 5 ps largest step, because 10 ps aborted at 59 ps at ff_m20c (timestep too small at iref) and 20 ps at 0.53 ns at tt_25c, and frontend_wake takes 5 ps with only its two outputs saved. With these changes (5be7a7c and abbdaa3) the same tt_25c runs took 132, 13, 47, 39 and 32 CPU s with a load of 3 to 10. Every offset code stayed the same and every figure moved by at most 0.2 %, except frontend_wake's hold_release_step_mv (0.179 to 0.176 mV) and frontend_idle's trim_idle_drift_mv (0.0211 to 0.0213 mV). A DC sweep over the 128 offset codes, which should have let each op start from the last, fell back to gmin stepping at every point and took tia_noise to 572 CPU s.
 
 ## VGA and bias
 
@@ -29,6 +30,7 @@ Each entry gives what failed, the cause and the fix.
 - **Top-code gain following the corner.** The Cherry-Hooper VGA gave +8.4 dB at code 31 at ff_105c and +16.3 dB at ss_m20c, because its top gain was the first pair's gm times a transimpedance that rested on the second pair's loop gain and the loads' output conductance. In the chain bench 15 uApp at code 31 gave 587 mVppd at the CTLE output at ss_m20c, far over the slope window. The VGA is now one degenerated pair with resistor loads, so the gain is RL / (Rs/2 + 1/gm) and the top code moves 1.4 dB over the five corners (vga_ac).
 - **Gain lift at low codes.** With the degeneration switches at 6 fins a unit, their gate and junction capacitance at the branch midpoints shunted the 2 kOhm code-0 degeneration at high frequency, and code 0 rose 2.0 to 2.9 dB at 8 GHz at tt_25c. The switches went to 4 fins a unit, and more of the range moved to the output shunt bank (code-0 degeneration 1.4 kOhm instead of 2 kOhm), whose midpoints are a virtual ground. That left a lift of 0.8 to 1.7 dB at code 0 and none from code 12 up.
 - **Operating point at ss_m20c.** vga_ac's operating point failed at ss_m20c on singular nodes inside the kit inverters. The VGA decks set `.options rshunt=1e9`, as the lane does.
+- **Bench cost.** vga_ac reparsed the deck for each of its 32 codes, and each operating point ran a first Newton pass that never converged before gmin stepping (89 CPU s at tt_25c on 91e2a5a). It now alters the code sources and skips that pass: 65 CPU s on 5be7a7c with the same figures to the last digit. The chain bench runs four 10.1 ns transients at a 4 ps largest step, every one at the step limit (2,604 points, 34,053 iterations, 252 CPU s at tt_25c), and was left as it was. The lane's 6 ps aborted at ff_m20c at 0.15 ns (timestep too small in a code driver). Starting the bits at 0.2 ns rather than 1 ns, with the operating point already at the average light, cut the iterations by 8 %, but it took the 15 uApp swing at ff_m20c from 145.0 to 146.5 mVppd, towards its 150 mVppd limit (chain at ff_m20c, 91e2a5a against the trial), and skipping the first Newton pass saved nothing there.
 
 ## CTLE
 
