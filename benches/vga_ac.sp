@@ -61,8 +61,7 @@ let peaks = vector(32)
 let lifts = vector(32)
 let code = 0
 let level = vector(5)
-* The code drivers are altered rather than reparsed, so each operating point starts from the last
-* code's solution instead of a fresh gmin stepping.
+* code sources altered, not reparsed
 while code < 32
   let level = supply*(1 - (floor(code/(2^vector(5))) - 2*floor(code/(2^(vector(5) + 1)))))
   let level4 = level[4]
