@@ -30,7 +30,7 @@ With en low the inverter grounds the tail gates through ibias, and the outputs g
 
 ### Benches
 
-The VGA benches no longer drive the cell from ideal sources. vga_ac and vga_tran hold one bench-local subcircuit, vga_stage, with the bias cell fed from iref (0.35 V / 17.5 kOhm x rscale), the s2d's output impedance (800 Ohm x rscale a side, at the s2d output common mode of vdd - 0.16 V), and the real CTLE at weight code 40 loaded by benches/ctle_load.spice with the slicers in precharge. vga_ac loops over the 32 codes with alterparam. The chain bench (benches/chain.py) runs the whole analog path from the photodiode, described below.
+The VGA benches no longer drive the cell from ideal sources. vga_ac and vga_tran hold one bench-local subcircuit, vga_stage, with the bias cell fed from iref (0.35 V / 17.5 kOhm x rscale), the s2d's output impedance (800 Ohm x rscale a side, at the s2d output common mode of vdd - 0.16 V), and the real CTLE at weight code 40 loaded by benches/ctle_load.spice with the slicers in precharge. vga_ac loops over the 32 codes by altering the five code sources, without reparsing the deck, and its operating points skip the first Newton pass, which never converged here. The chain bench (benches/chain.py) runs the whole analog path from the photodiode, described below.
 
 ### Results
 
