@@ -141,7 +141,7 @@ def held_offset_run(runs, code, delta=0.0):
         "etrim trim_ref 0 xfront.xs2d.vtr 0 1", f"vtrim {TRIM} trim_ref dc {delta}",
         ".control", "op", f"let held = {S2D}", "let cm = (v(ctle_outp)+v(ctle_outn))/2",
         f"let trim_v = v({TRIM})", 'echo "held = $&held"', 'echo "cm = $&cm"', 'echo "trim_v = $&trim_v"', ".endc"])
-    return measured(runs.run(name, body), ["held", "cm", "trim_v"], name)
+    return measured(run_klu(runs, name, [body]), ["held", "cm", "trim_v"], name)
 
 
 def offset_jobs(codes=OFFSET_CODES):
@@ -162,6 +162,14 @@ def offset_runs(runs, codes=OFFSET_CODES, trim_step=TRIM_CODE_STEP_UA):
     return offset_results(found, codes)
 
 
+def run_klu(runs, name, lines):
+    """A deck under KLU, made again with the default solver where KLU fails."""
+    try:
+        return runs.run(name, "\n".join([".options klu", *lines]))
+    except spice.SimulationError:
+        return runs.run(name, "\n".join(lines))
+
+
 def transfer_run(runs, index, code, gain, weight, noise=False):
     """AC from a current at the pad (photodiode passive, hold=1, trim at its reference) to the s2d, VGA and
     CTLE outputs; with noise, the s2d output noise too."""
@@ -176,9 +184,13 @@ def transfer_run(runs, index, code, gain, weight, noise=False):
                     "alter r.xpd.rtail3 noisy=0",
                     f"noise v(xfront.s2d_outp, xfront.s2d_outn) ipad {AC}", "setplot noise1",
                     "set wr_singlescale", f"wrdata {noise_path} onoise_spectrum inoise_spectrum"]
-    body = "\n".join(front(code, gain, weight, hold=True) + [
-        "ipad 0 pad dc 0 ac 1", "etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control, ".endc"])
-    runs.run(name, body)
+    lines = front(code, gain, weight, hold=True) + [
+        "ipad 0 pad dc 0 ac 1", "etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control, ".endc"]
+    # KLU takes about a third off the operating point, but breaks .noise and can fail an operating point
+    if noise:
+        runs.run(name, "\n".join(lines))
+    else:
+        run_klu(runs, name, lines)
     frequency, columns = complex_columns(runs.table(name, f"{name}_ac.txt", 9), 4)
     result = {"frequency": frequency, "s2d": columns[0], "vga": columns[1], "ctle": columns[2], "pad": columns[3],
               "gain": gain, "weight": weight}
@@ -255,7 +267,7 @@ def trim_loop_run(runs, code):
         f"let filter_v = v({FILTER})",
         'echo "settled = $&settled"', 'echo "trim_v = $&trim_v"', 'echo "reference_v = $&reference_v"',
         'echo "filter_v = $&filter_v"', ".endc"])
-    found = measured(runs.run(name, body), ["settled", "trim_v", "reference_v", "filter_v"], name)
+    found = measured(run_klu(runs, name, [body]), ["settled", "trim_v", "reference_v", "filter_v"], name)
     frequency, (closed,) = complex_columns(runs.table(name, f"{name}_ac.txt", 3), 1)
     return frequency, closed, found
 

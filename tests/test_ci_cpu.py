@@ -81,3 +81,17 @@ def test_watch_sees_a_busy_child(tmp_path):
     watcher.wait(timeout=30)
     rows = ci_cpu.read_samples(out)
     assert any(folder == "rx/spec/busy/tt_25c" and 1.2 < seconds < 2.0 for seconds, folder in rows)
+
+
+def test_over_budget_is_open_only_with_its_pending_row(tmp_path, capsys):
+    over = times(tmp_path, "0m0.000s 0m0.000s\n210m0.000s 0m0.000s\n")
+    rows = samples(tmp_path, [(1.0, "rx/spec/eq_ac/tt_25c")])
+    listed = tmp_path / "pending"
+    listed.write_text("# open items\nrx:spec:eq_dc_gain   -2.8 dB\nci_two_cores   12,600 CPU s in the last run\n")
+    assert ci_cpu.report(rows, over, pending=listed) == 0
+    assert "open in the pending list (ci_two_cores): 12,600 CPU s in the last run" in capsys.readouterr().out
+    unlisted = tmp_path / "pending_without"
+    unlisted.write_text("rx:spec:eq_dc_gain   -2.8 dB\nci_two_cores_old   a row of another name\n")
+    assert ci_cpu.report(rows, over, pending=unlisted) == 1
+    # a pending list that can't be read holds nothing open
+    assert ci_cpu.main(["report", str(rows), str(over), "--pending", str(tmp_path / "missing")]) == 1

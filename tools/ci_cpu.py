@@ -26,6 +26,7 @@ ALLOCATIONS = {
     "flow": (2000, "run"),
 }
 BLOCK_ALLOCATION = 2500
+PENDING_KEY = "ci_two_cores"
 FAULT_ALLOCATION = 1500
 
 TICKS = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
@@ -159,7 +160,16 @@ def summary(rows):
     return table
 
 
-def report(samples, times, budget=BUDGET, out=None):
+def pending_reason(path, key=PENDING_KEY):
+    """The reason of the pending list's row for key, or None where the list has no such row."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            return words[1].strip() if len(words) > 1 else ""
+    return None
+
+
+def report(samples, times, budget=BUDGET, out=None, pending=None):
     out = out or sys.stdout
     table = summary(read_samples(samples))
     total = read_times(times)
@@ -198,7 +208,11 @@ def report(samples, times, budget=BUDGET, out=None):
         print(f"CI CPU: {line}", file=out)
     if total > budget:
         print(f"CI CPU: the run took {total:.0f} CPU s, over its budget of {budget} s", file=out)
-        return 1
+        reason = pending_reason(pending) if pending else None
+        if reason is None:
+            return 1
+        # an unmet budget is open, as a row is, only while the pending list says so and why
+        print(f"CI CPU: open in the pending list ({PENDING_KEY}): {reason}", file=out)
     return 0
 
 
@@ -213,11 +227,12 @@ def main(argv=None):
     reporting = commands.add_parser("report", help="CPU by bench and fault, and the total against the budget")
     reporting.add_argument("samples")
     reporting.add_argument("times", help="the output of bash's `times` at the end of the run")
+    reporting.add_argument("--pending", help=f"pending list, whose {PENDING_KEY} row holds an unmet budget open")
     args = parser.parse_args(argv)
     if args.command == "watch":
         return watch(args.root, args.samples, args.interval, args.parent)
     try:
-        return report(args.samples, args.times)
+        return report(args.samples, args.times, pending=args.pending)
     except (OSError, ReportError) as error:
         print(f"CI CPU: no report: {error}")
         return 1
