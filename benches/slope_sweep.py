@@ -21,6 +21,10 @@ LEAVES = ["slope_det", "ref_ladder", "level_slicer", "bias", "vga", "ctle_flat",
 SREF = slope.SREF
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
+# The up share rises with the edge time, so a search over the grid finds the two points on either side
+# of one half in three runs between the end points, where a full sweep takes six. The set point is then
+# interpolated between exactly the points that the full sweep would have used.
+HALF = 0.5
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
 # Each point is its own run, and both integrators start at the middle of their operating points, so the
@@ -74,6 +78,7 @@ def deck(code, cm, times, values, control, start=None):
 
 def transient(stop, table):
     return [f"tran 1p {stop:.5e} 0 {MAX_STEP}",
+            "rusage traniter tranpoints",
             "set wr_singlescale",
             f"wrdata {table} v(up) v(ck_word) v(xdet.sum_a) v(xdet.sum_b)",
             "let det_ua = -mean(i(vdet)) * 1e6",
@@ -113,35 +118,76 @@ def integrator_middle(setup, rate, code, cm):
     return float(np.mean(voltages))
 
 
-def point(setup, rate, code, cm, rise, start):
-    """(rise, up share, in-window time a crossing in ps, share inside, run's printed figures) of one edge rate."""
+def in_window(rate, rise):
+    """(in-window time a crossing in ps, share inside) of the drive wave over the counted words."""
     bits, ramps, words = schedule(rate, rise)
     unit = UNIT[rate]
     times, values = slope.ramp_wave(bits, unit, ramps, SWING, start=START)
-    stop = START + words * WORD + 0.1e-9
-    name = f"sweep_{rate}_rise{rise}ps"
-    table = setup.folder / name / f"{name}.txt"
-    log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
-    ups = decisions(table, words, setup.vdd)
     span = (START + SETTLE * WORD, START + words * WORD)
     keep = (times >= span[0]) & (times <= span[1])
     inside = slope.share_inside(times[keep], values[keep], 0.075)
     per_word = round(WORD / unit)
     edges = slope.crossings(bits[SETTLE * per_word:words * per_word])
-    per_crossing = inside * (span[1] - span[0]) / edges
-    return rise, float(np.mean(ups[SETTLE:words])), per_crossing * 1e12, inside, spice.measures(log)
+    return inside * (span[1] - span[0]) / edges * 1e12, inside
+
+
+def point(setup, rate, code, cm, rise, start):
+    """(up share, run's printed figures) of one edge rate."""
+    bits, ramps, words = schedule(rate, rise)
+    times, values = slope.ramp_wave(bits, UNIT[rate], ramps, SWING, start=START)
+    stop = START + words * WORD + 0.1e-9
+    name = f"sweep_{rate}_rise{rise}ps"
+    table = setup.folder / name / f"{name}.txt"
+    log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
+    ups = decisions(table, words, setup.vdd)
+    figures = spice.measures(log)
+    for key, label in (("tranpoints", "timepoints"), ("traniter", "iterations")):
+        found = re.search(rf"(?m)^Transient {label} = (\d+)", log)
+        if found:
+            figures[key] = int(found[1])
+    return float(np.mean(ups[SETTLE:words])), figures
+
+
+def search(rises, share):
+    """{rise: up share} at both ends of the grid and at the points that bracket HALF, by bisection.
+
+    share(rise) runs one point. The ends are always run. When they do not bracket HALF, nothing else is.
+    """
+    found = {rises[0]: share(rises[0]), rises[-1]: share(rises[-1])}
+    low, high = 0, len(rises) - 1
+    if found[rises[low]] >= HALF or found[rises[high]] < HALF:
+        return found
+    while high - low > 1:
+        middle = (low + high) // 2
+        found[rises[middle]] = share(rises[middle])
+        if found[rises[middle]] >= HALF:
+            high = middle
+        else:
+            low = middle
+    return found
 
 
 def sweep(setup, rate, code, cm):
     start = integrator_middle(setup, rate, code, cm)
-    rows = [point(setup, rate, code, cm, rise, start) for rise in RISES_PS]
+    printed = {}
+
+    def share(rise):
+        up, printed[rise] = point(setup, rate, code, cm, rise, start)
+        return up
+
+    ups = search(RISES_PS, share)
     found = {}
     for key in ("det_ua", "lad_ua"):
-        values = [row[4].get(key) for row in rows]
+        values = [figures.get(key) for figures in printed.values()]
         if any(value is None for value in values):
             raise BenchError(f"a {rate} run printed no {key}")
         found[key] = float(np.mean(values))
-    return [row[:4] for row in rows], found
+    for key in ("tranpoints", "traniter"):
+        values = [figures.get(key) for figures in printed.values()]
+        if any(value is None for value in values):
+            raise BenchError(f"a {rate} run printed no {key}")
+        found[key] = int(sum(values))
+    return ups, found
 
 
 def measure(corner, folder, signoff):
@@ -149,25 +195,30 @@ def measure(corner, folder, signoff):
     cm = ctle_common_mode(setup, DRIVER)
     figures = {"ctle_cm_v": cm}
     for rate in ("16g", "8g"):
-        rows, found = sweep(setup, rate, SREF[rate], cm)
+        ups, found = sweep(setup, rate, SREF[rate], cm)
+        windows = {rise: in_window(rate, rise) for rise in RISES_PS}
         figures[f"sref_{rate}"] = SREF[rate]
-        for rise, up, per_crossing, inside in rows:
-            figures[f"up_{rate}_rise{rise}ps"] = up
-        for rise, up, per_crossing, inside in rows:
-            figures[f"inside_{rate}_rise{rise}ps_ps"] = per_crossing
+        figures[f"points_{rate}"] = len(ups)
+        for rise in sorted(ups):
+            figures[f"up_{rate}_rise{rise}ps"] = ups[rise]
+        for rise in RISES_PS:
+            figures[f"inside_{rate}_rise{rise}ps_ps"] = windows[rise][0]
         # no crossing leaves the set point unprinted, so its row fails while the up fractions still count
-        point = slope.set_point([row[2] for row in rows], [row[1] for row in rows])
+        run = sorted(ups)
+        point = slope.set_point([windows[rise][0] for rise in run], [ups[rise] for rise in run], HALF)
         if point is None:
             print(f"the {rate} up fraction never crosses one half", file=sys.stderr)
         else:
             figures[f"set_point_{rate}_ps"] = point
-            share = np.interp(point, [row[2] for row in rows], [row[3] for row in rows])
+            share = np.interp(point, [windows[rise][0] for rise in RISES_PS], [windows[rise][1] for rise in RISES_PS])
             figures[f"set_share_{rate}"] = float(share)
         if rate == "16g":
             for key in ("det_ua", "lad_ua"):
                 if key not in found:
                     raise BenchError(f"the 16 Gb/s run printed no {key}")
                 figures[f"{key.split('_')[0]}_supply_ua"] = found[key]
+        figures[f"time_points_{rate}"] = found["tranpoints"]
+        figures[f"iterations_{rate}"] = found["traniter"]
     return figures
 
 

@@ -118,3 +118,57 @@ def test_sweep_drive_is_a_b_source_with_every_corner_in_order():
     assert numbers[0::2] == pytest.approx(times) and numbers[1::2] == pytest.approx(values)
     # a continuation line that lost its comma would join two numbers into one argument
     assert all(line.rstrip().endswith(",") for line in text.split("\n")[1:-1])
+
+
+def sweep_bench():
+    import sys
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import slope_sweep
+
+    return slope_sweep
+
+
+def test_search_runs_at_most_five_points_and_finds_the_full_sweeps_set_point():
+    bench = sweep_bench()
+    rises = bench.RISES_PS
+    times = [6.3, 12.5, 15.7, 18.8, 22.0, 25.1, 34.5, 53.2]
+    rng = np.random.default_rng(5)
+    for _ in range(200):
+        shares = np.sort(rng.integers(0, 9, len(rises))) / 8
+        shares[0], shares[-1] = 0.0, 1.0
+        table = dict(zip(rises, shares))
+        runs = []
+        found = bench.search(rises, lambda rise: runs.append(rise) or table[rise])
+        assert len(runs) == len(set(runs)) and len(runs) in (4, 5) and {10, 70} <= set(runs)
+        run = sorted(found)
+        expected = slope.set_point(times, shares)
+        assert slope.set_point([times[rises.index(rise)] for rise in run], [found[rise] for rise in run]) == pytest.approx(expected)
+
+
+def test_search_on_the_tt_sweep():
+    bench = sweep_bench()
+    table = {10: 0, 20: 0, 25: 0, 30: 0, 35: 0.125, 40: 0.625, 55: 1, 70: 1}
+    found = bench.search(bench.RISES_PS, table.get)
+    assert sorted(found) == [10, 30, 35, 40, 70]
+    times = {35: 21.96, 40: 25.10}
+    # one half lies 3/4 of the way from 35 to 40 ps
+    assert slope.set_point([times[35], times[40]], [found[35], found[40]]) == pytest.approx(24.315, abs=1e-3)
+
+
+def test_search_stops_at_the_ends_when_they_do_not_bracket_one_half():
+    bench = sweep_bench()
+    for ends in ((0.0, 0.25), (0.5, 1.0), (1.0, 0.0)):
+        runs = []
+        found = bench.search([10, 40, 70], lambda rise: runs.append(rise) or {10: ends[0], 70: ends[1]}.get(rise))
+        assert runs == [10, 70] and sorted(found) == [10, 70]
+
+
+def test_sweep_in_window_time_of_a_full_swing_edge():
+    bench = sweep_bench()
+    # a full-swing linear edge spends 150 / 300 of its 10 to 90 % time / 0.8 inside +-75 mV
+    for rate in ("16g", "8g"):
+        per_crossing, share = bench.in_window(rate, 20)
+        assert per_crossing == pytest.approx(20 / 0.8 / 2, rel=0.02)
+        assert 0 < share < 1
+    assert bench.in_window("16g", 10)[1] == pytest.approx(bench.in_window("16g", 20)[1] / 2, rel=0.02)
