@@ -23,6 +23,11 @@ STEP = 6e-12
 # The bits start almost at once: with the light at its average the signal sits inside the window, and every
 # nanosecond of that drives the integrators toward up.
 BITS_START = 0.1e-9
+# up is read this long after each rising edge of ck_word, and the run ends just after the last reading.
+# The SR latch holds up for the whole word and settles about 65 ps after the edge at tt_25c, so the rest
+# of the last word serves no figure.
+READ = 0.25e-9
+TAIL = 0.05e-9
 
 
 def weights(corner):
@@ -30,10 +35,10 @@ def weights(corner):
 
 
 def run(setup, codes, name):
-    """Up decisions of the slope detector on the analog path, read half a word after each rising edge of ck_word."""
+    """Up decisions of the slope detector on the analog path, read READ after each rising edge of ck_word."""
     first = int(np.ceil((BITS_START + SETTLE_WORDS * lane.WORD) / lane.WORD - 0.5))
     edges = (np.arange(first, first + COUNTED_WORDS) + 0.5) * lane.WORD
-    tstop = edges[-1] + lane.WORD / 2 + 0.1e-9
+    tstop = edges[-1] + READ + TAIL
     bits = prbs.prbs(7, int(np.ceil((tstop - BITS_START) / lane.UNIT)) + 1)
     probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck_word)", "v(up)"]
     folder = setup.folder / name
@@ -49,7 +54,10 @@ def run(setup, codes, name):
     found = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2, edges[0] - lane.WORD / 4)
     if found.size != COUNTED_WORDS or np.max(np.abs(found - edges)) > lane.WORD / 4:
         raise lane.LaneError(f"{name}: ck_word rose at {found}, not at the {COUNTED_WORDS} edges expected")
-    up = np.interp(edges + lane.WORD / 2, wave["time"], wave["v(up)"]) > setup.vdd / 2
+    levels = np.interp(edges + READ, wave["time"], wave["v(up)"])
+    if np.any((levels > 0.2 * setup.vdd) & (levels < 0.8 * setup.vdd)):
+        raise lane.LaneError(f"{name}: up sat between the rails at a reading")
+    up = levels > setup.vdd / 2
     diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
     counted = wave["time"] > edges[0] - lane.WORD / 2
     grid = np.arange(wave["time"][counted][0], wave["time"][-1], 0.5e-12)
