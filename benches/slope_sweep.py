@@ -32,6 +32,10 @@ WORD = 2e-9  # ck_word at 500 MHz for both rates
 SETTLE = 5  # words before the counted ones
 COUNT = 8  # words counted at each point
 START = 1e-9  # ck_word's first rising edge; the input starts here too
+# up is read this long after each rising edge of ck_word, and each run ends just after its last reading.
+# The SR latch settled within 89 ps of the edge at ss_105c, and it holds up for the rest of the word.
+READ = 0.25e-9
+TAIL = 0.05e-9
 # The drive is a B source, which sets no breakpoint at its ramp corners, and the run takes 6 ps steps
 # with KLU. On the 35 ps point at 16 Gb/s and ss_105c the integrator difference at every word stayed
 # within 0.3 mV of a run with the PWL source and 2 ps steps, at a third of its cost. 16 ps steps abort.
@@ -87,12 +91,12 @@ def transient(stop, table):
 
 
 def decisions(table, words, vdd):
-    """up sampled 1.5 ns after every rising edge of ck_word, as 0 or 1."""
+    """up sampled READ after every rising edge of ck_word, as 0 or 1."""
     data = np.loadtxt(table)
     if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError(f"{table.name} holds no waveform")
     time, up = data[:, 0], data[:, 1]
-    samples = START + np.arange(words) * WORD + 0.75 * WORD
+    samples = START + np.arange(words) * WORD + READ
     if samples[-1] > time[-1]:
         raise BenchError("the run stopped before its last word")
     levels = np.interp(samples, time, up)
@@ -135,7 +139,7 @@ def point(setup, rate, code, cm, rise, start):
     """(up share, run's printed figures) of one edge rate."""
     bits, ramps, words = schedule(rate, rise)
     times, values = slope.ramp_wave(bits, UNIT[rate], ramps, SWING, start=START)
-    stop = START + words * WORD + 0.1e-9
+    stop = START + (words - 1) * WORD + READ + TAIL
     name = f"sweep_{rate}_rise{rise}ps"
     table = setup.folder / name / f"{name}.txt"
     log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
