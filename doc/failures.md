@@ -78,7 +78,16 @@ Each entry gives what failed, the cause and the fix.
 - **Lane aborted at ff_m20c.** With the new cells on the CTLE output and in the demux, the whole lane at ff_m20c aborted at 24.8 ns with "timestep too small" at a ck0 edge (the node that ngspice named was inside a static code driver). The same deck without KLU aborted at the same instant; with Gear integration it aborted at 14.3 ns (KLU) and 36.1 ns (without); with a 2 ps largest step it ran to the end. A 2 ps step for every run would double the lane's cost, so a run that aborts this way is run once more with a 2 ps largest step, and the lane prints step_retries.
 - **Level slicer bench cost.** The level_slicer deck ran 6.6 ns with a 1 ps largest step, 494 s a corner in CI beside the other runs. With 2 ps it took 139 CPU s at tt_25c and gave a threshold of 151.0 mV (152.0 with 1 ps), clock to q of 30.6 ps (31.4) and a hold of 122.8 ps (122.0). A 20 ps largest step in frontend_idle aborted at 0.22 ns, so that deck keeps its 2 ps.
 - **Block bench cost, second cut.** At tt_25c slope_sweep took 273.9 CPU s and slope_sign 299.6, with four and three runs side by side, which gains nothing when signoff runs eight benches at once and costs more CPU on a loaded machine. Both now make their runs one after another with 6 ps steps. slope_sweep drives the detector from a B source, whose ramp corners set no breakpoints, and solves with KLU: on its 35 ps point at 16 Gb/s and ss_105c the integrator difference stayed within 0.3 mV of a 2 ps run with the PWL source at every word (12.6 against 38.9 CPU s for that run), while 16 ps steps aborted. The bench then took 194.8 and 213.6 CPU s in two runs at tt_25c with every up share and set point unchanged, and 138.6 CPU s at ss_105c (364.4 before), where one decision of the 8 Gb/s 25 ps point moved (0.875 to 1). slope_sign took 206.0 CPU s at tt_25c with the same decisions, and its window shares rose by up to 1.9 % (0.0997 to 0.1016 at the lane's code), an effect of the coarser time points. At ss_105c it took 211.5 CPU s with 5 and 0 up words of 5 at codes 0 and 63, and 4 at the lane's code where the clean-clone CI run of e9d4ecd gave 3 (the old bench was not run on this tree at that corner). slope_mismatch spent 65 of its 90 s in gmin stepping on 31 copies of the cells, which KLU solves in 10.6 s. With a 5 mV grid, which moves no window by more than 0.01 mV, it took 20.3 CPU s. Runs from signoff sim at the worktree's commits 91e2a5a (before), ec240a7 and 35177fa.
-- **Block bench cost, third cut.** slope_sweep ran all eight edge rates at both data rates, although only the 10 and 70 ps points feed rows and the set point rests on the two points on either side of one half. It now runs the two end points and bisects the grid between them, four or five runs a rate instead of eight, and the set point comes from the same two points as before. At tt_25c the bench took 104.5 CPU s with 46,710 time points (129,226 iterations) against 199.7 s and 74,736 time points, and at ss_105c 80.7 s with 42,039 time points against 162.9 s and 74,736. Every point that both ran gave the same up share, and the set points stayed at 24.31 and 21.58 ps (tt_25c) and 19.87 and 11.43 ps (ss_105c). Each point's run costs the same as before (4,671 time points), because we left the settling and counted words alone. In slope_sign nearly all the time goes into the three transients (the settling operating point took 4 s of 154 s at ss_105c), and their time points are spread evenly at the 6 ps largest step. The runs went on for 1.1 ns after the last counted edge only to read up half a word after it. up is now read 0.25 ns after each edge and each run ends 0.3 ns after the last one, 11.3 rather than 12.1 ns. At tt_25c this took the bench from 203.9 to 177.8 CPU s and from 6,273 to 5,859 time points (32,035 to 29,934 iterations), with the same decisions at all three codes. The window shares rose by 0.4 to 2 % (0.1016 to 0.1036 at the lane's code) because their span is shorter. At ss_105c it took 154.5 against 188.3 CPU s and 5,859 against 6,273 time points (25,724 against 27,547 iterations), with 5, 4 and 0 up words of 5 in both. The word of settling before the first counted edge is about a quarter of each run, but it shapes the first counted decision and was left in place. Runs from signoff sim at the worktree's commits f4c6071 (slope_sweep from ce7e00b) and a7ed18e (before), one at a time.
+- **Block bench cost, third cut.** slope_sweep ran all eight edge rates at both data rates, although only the 10 and 70 ps points feed rows and the set point rests on the two points on either side of one half. It now runs the two end points and bisects the grid between them, four or five runs a rate instead of eight, and the set point comes from the same two points as before. Both benches also went on for about a word after their last counted edge only to read up late in it. They now read up 0.25 ns after each edge, where the SR latch has settled (within 89 ps at ss_105c), and end 0.3 ns after the last one, which took 6.6 % of the time points of every run. CPU seconds swung widely with the machine's load during these runs, so the time points and Newton iterations that ngspice counted are the better measure. The old slope_sweep printed no iteration count, so its time points come from its waveform tables.
+
+| Bench and corner | Before | Search only | Final |
+|---|---|---|---|
+| slope_sweep, tt_25c | 199.7 CPU s, 74,736 points | 104.5 s, 46,710 points, 129,226 iterations | 114.0 s, 43,610 points, 120,390 iterations |
+| slope_sweep, ss_105c | 162.9 s, 74,736 points | 80.7 s, 42,039 points, 113,261 iterations | 110.7 s, 39,249 points, 105,569 iterations |
+| slope_sign, tt_25c | 203.9 s, 6,273 points, 32,035 iterations | | 177.8 s, 5,859 points, 29,934 iterations |
+| slope_sign, ss_105c | 188.3 s, 6,273 points, 27,547 iterations | | 154.5 s, 5,859 points, 25,724 iterations |
+
+Every point that both versions of slope_sweep ran gave the same up share, and the set points stayed at 24.31 and 21.58 ps (tt_25c) and 19.87 and 11.43 ps (ss_105c). slope_sign gave the same up words at all three codes (5, 0 and 0 of 5 at tt_25c, 5, 4 and 0 at ss_105c), and its window shares rose by 0.4 to 2 % (0.1016 to 0.1036 at the lane's code at tt_25c) because their span is shorter. In slope_sign nearly all the time goes into the three transients, whose time points sit evenly at the 6 ps largest step, while the settling operating point took 4 s at ss_105c. The word of settling before the first counted edge is about a quarter of each run, but it shapes the first counted decision and was left in place, as were slope_sweep's 5 words of settling and 8 counted words. Runs from signoff sim, one at a time, with the benches of a7ed18e (before), ce7e00b (search only), and 79f4845 (final; slope_sign is the same at f4c6071).
 
 ## Model and logic
 

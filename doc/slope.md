@@ -66,7 +66,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
 
-slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between the two points that the search found. These are the points that a full sweep interpolates between as long as the share does not fall anywhere along the grid, so the set point comes out the same. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
@@ -92,7 +92,7 @@ Up share at 8 Gb/s, sref = 6 (in-window time a crossing: 6.3, 12.7, 15.9, 19.0, 
 
 All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 17.8 and 29.1 ps. The set point is lowest at the slow corners and highest at ff_m20c. At ss_105c the gm cells steer less sharply, and the current they leak while the input sits at its flat levels counts as time inside the window. At 8 Gb/s the input sits at those levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 11.4 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
 
-With the search, the bench ran 10, 30, 35, 40 and 70 ps at both rates at tt_25c, and the set points came out at 24.31 ps (16 Gb/s) and 21.58 ps (8 Gb/s), as in the tables. At ss_105c it ran the same five points at 16 Gb/s and 10, 20, 30 and 70 ps at 8 Gb/s, for 19.87 and 11.43 ps (`signoff sim signoff/rx.toml slope_sweep` at each corner, commit ce7e00b).
+With the search, the bench ran 10, 30, 35, 40 and 70 ps at both rates at tt_25c, and the set points came out at 24.31 ps (16 Gb/s) and 21.58 ps (8 Gb/s), as in the tables. At ss_105c it ran the same five points at 16 Gb/s and 10, 20, 30 and 70 ps at 8 Gb/s, for 19.87 and 11.43 ps (`signoff sim signoff/rx.toml slope_sweep` at each corner, commits ce7e00b and 79f4845, which gave the same shares and set points).
 
 ## Mismatch
 
