@@ -22,7 +22,7 @@ SREF = slope.SREF
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
 # The up share rises with the edge time, so a search over the grid finds the two points on either side
-# of one half in three runs between the end points, where a full sweep takes six. The set point is then
+# of one half in two or three runs between the end points, where a full sweep takes six. The set point is then
 # interpolated between exactly the points that the full sweep would have used.
 HALF = 0.5
 SWING = 0.3  # V differential, the gain loop's target
