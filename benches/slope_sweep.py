@@ -40,6 +40,7 @@ TAIL = 0.05e-9
 # with KLU. On the 35 ps point at 16 Gb/s and ss_105c the integrator difference at every word stayed
 # within 0.3 mV of a run with the PWL source and 2 ps steps, at a third of its cost. 16 ps steps abort.
 MAX_STEP = "6p"
+RETRY_STEP = "3p"
 
 
 def schedule(rate, rise):
@@ -80,8 +81,8 @@ def deck(code, cm, times, values, control, start=None):
     return "\n".join(lines + [".control", *control, ".endc"])
 
 
-def transient(stop, table):
-    return [f"tran 1p {stop:.5e} 0 {MAX_STEP}",
+def transient(stop, table, max_step=MAX_STEP):
+    return [f"tran 1p {stop:.5e} 0 {max_step}",
             "rusage traniter tranpoints",
             "set wr_singlescale",
             f"wrdata {table} v(up) v(ck_word) v(xdet.sum_a) v(xdet.sum_b)",
@@ -142,13 +143,23 @@ def point(setup, rate, code, cm, rise, start):
     stop = START + (words - 1) * WORD + READ + TAIL
     name = f"sweep_{rate}_rise{rise}ps"
     table = setup.folder / name / f"{name}.txt"
-    log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
+    try:
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
+        retried = 0
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        # 6 ps stopped on a too small step at one point at ff_m20c; that point is run again at half the step
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start),
+                        folder=setup.folder / name)
+        retried = 1
     ups = decisions(table, words, setup.vdd)
     figures = spice.measures(log)
     for key, label in (("tranpoints", "timepoints"), ("traniter", "iterations")):
         found = re.search(rf"(?m)^Transient {label} = (\d+)", log)
         if found:
             figures[key] = int(found[1])
+    figures["step_retries"] = retried
     return float(np.mean(ups[SETTLE:words])), figures
 
 
@@ -191,6 +202,7 @@ def sweep(setup, rate, code, cm):
         if any(value is None for value in values):
             raise BenchError(f"a {rate} run printed no {key}")
         found[key] = int(sum(values))
+    found["step_retries"] = sum(figures["step_retries"] for figures in printed.values())
     return ups, found
 
 
@@ -223,6 +235,7 @@ def measure(corner, folder, signoff):
                 figures[f"{key.split('_')[0]}_supply_ua"] = found[key]
         figures[f"time_points_{rate}"] = found["tranpoints"]
         figures[f"iterations_{rate}"] = found["traniter"]
+        figures[f"step_retries_{rate}"] = found["step_retries"]
     return figures
 
 

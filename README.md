@@ -116,7 +116,7 @@ On a fresh machine, from the project's root:
 | Run the lane at the typical corner | `make lane` |
 | Pass the tests | `make test` |
 
-Both need ngspice, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `PDK_ROOT`, and a Python with the packages of requirements.txt (.ci/run installs the tools it lacks, makes a virtual environment and installs the packages). `make test` runs the unit tests, then `signoff run signoff/rx.toml`, then prints the open items. Other targets:
+Both need ngspice, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `PDK_ROOT`, and a Python with the packages of requirements.txt (.ci/run installs the tools it lacks, makes a virtual environment and installs the packages). `make test` also needs OpenROAD, KLayout and the OpenROAD flow scripts under `FLOW_HOME` (/opt/orfs/flow here), which no Debian package carries, so .ci/run only checks for them. `make test` runs the unit tests, then `signoff run signoff/rx.toml`, then prints the open items. Other targets:
 
 | Target | What it runs |
 |---|---|
@@ -124,6 +124,8 @@ Both need ngspice, xschem, Icarus Verilog, Yosys, the ASAP7 kit under `PDK_ROOT`
 | `make wake` | training then idle and wake on the ff_105c model, whose front end starts from the worst leaked trim |
 | `make half CORNER=C` | the model bench at 8 Gb/s |
 | `make logic` | the cocotb cases and the Icarus reset test around the tt_25c model (benches/logic.py) |
+| `make grid CORNER=C` | the model's statistical eye over its code grid from AC runs at C (benches/model_grid.py) |
+| `make flow` | the logic through the kit's stock OpenROAD flow, routed, in build/flow (flow/run.py); `$PYTHON_EXE flow/layout_png.py` then draws doc/logic_layout.png |
 | `make wireload` | the block rows, the model and the slow-corner lanes with every wire load doubled (about 20,000 CPU s) |
 
 The project needs `signoff`, the team's sign-off command, which is installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, signoff/pending, which CI prints.
@@ -137,8 +139,9 @@ The project needs `signoff`, the team's sign-off command, which is installed on 
 | channel/ | the photodiode channel, generated from photodiode.toml by `make channel` |
 | benches/ | ngspice decks, the lane, model and logic benches, the cocotb harness and the Icarus reset test |
 | rtl/ | the training logic, SystemVerilog, one module a file, top rx_digital |
+| flow/ | the OpenROAD flow of the logic: its settings, SDC, clock-tree balancing, final reports and layout plot |
 | rx/ | Python: corner headers, the channel's network, PRBS, eye and waveform measurements, the block runs and the statistical model, the runs of the logic's benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds inputs written for them |
-| tools/ | the eye and training-trace plots, the model's word sweep, the CI's lane CPU report, the wire-load table and the netlist comparison of a redrawn cell |
+| tools/ | the eye and training-trace plots, the model's word sweep, the CI's lane and whole-run CPU reports, the wire-load table and the netlist comparison of a redrawn cell |
 | doc/ | block notes, the interfaces, training rules, the design review table and the failure log |

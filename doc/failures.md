@@ -135,3 +135,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Group over its CPU share.** The eight benches of signoff/clocking.toml took 446 CPU s at tt_25c together (`signoff sim` of each, one at a time, tree of 91e2a5a), about 2,200 s over the five corners against a share of 700. The cuts below kept every figure within its tolerance. Saving only the measured nodes took demux_words from 83 to 45 CPU s with the same figures to the last digit. Clocks and data from B sources, whose trapezoid or pwl() sets no breakpoints, let the step grow between edges, and demux_words then kept its windows within 0.6 ps at a 4 ps largest step (a 6 ps step aborted at 32 ps). demux_dff found its setup and hold edges by bisection on the sweep's 2 ps grid (20 transients instead of 122, 40 to 6 CPU s, same figures). level_slicer's ramps went from 0.5 to 1 mV a cycle and its run from 6.6 to 3.6 ns. The group then took 272 CPU s at tt_25c (tree of 60f1bd0, run right after the 446 s above) and about 1,500 s over the five corners (runs of 1bc9ed6 beside other simulations with the load near 7, and slicer_aperture's runs of 8c45d31), about twice the share. slicer_offset (65 to 85 s a corner) could not be cut without moving its figures (below).
 - **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
 - **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
+
+## Slope sweep at ff_m20c
+
+- **Too small a step at one point.** In the clean-clone CI run of 2c01420 the 8 Gb/s point with 30 ps edges stopped at ff_m20c on a too small time step at 23.0 ns (node iref), at the 6 ps largest step that the B-source drive allows elsewhere, and slope_sweep gave no figures there. The same deck ran to its end with a 3 ps largest step (14.2 CPU s, standalone). A point that stops this way is now run once more at 3 ps, and the bench prints step_retries_16g and step_retries_8g.
