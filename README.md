@@ -18,55 +18,61 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, or from the statistical model built from such runs at the same corner where the bench is model. They come from one run of `.ci/run` on a clean clone of commit 7bab16d on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 78 of 90 items passed, and every other one is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0: the three faults were caught, and the tt_25c lane, block runs and training included, took 1,060.2 CPU s against the 1,200 that tools/lane_cpu.py holds it to. The whole run took 5,702 s of wall time and 30,443 CPU s on 8 cores, with make wireload running beside it for its first half.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from one run of `.ci/run` on a clean clone of commit 2c01420 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md), except the slope sweep at ff_m20c. That run's spec check passed 77 of 91 items. Nine failed and are on the pending list, signoff/pending, with their reasons. The other five were slope_sweep's rows at ff_m20c, where one point stopped on a too small time step and the bench gave no figures, so the run ended in SIGNOFF FAIL. The point is now run again at half the step, and `signoff sim signoff/rx.toml slope_sweep --corner ff_m20c` on fbbf21e met every row there. All four faults were caught. The whole run took 2,144 s of wall time and 14,052 CPU s on 8 cores, over the 12,000 CPU s that CI is held to (signoff/pending, ci_two_cores).
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
 | PRBS7 errors, transistor lane at the trained codes (0) | 0 in 512 bits at each of the five corners | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 111.0 and 167.8 mVppd (167.5 at tt_25c) | ss_105c, ss_m20c | lane |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 103.1 and 173.2 mVppd (167.8 at tt_25c) | ss_105c, ss_m20c | lane |
 | Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.54 and 0.68 UI | ss_105c, ss_m20c | lane |
-| Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 107.8 and 171.8 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
+| Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 101.6 and 168.6 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
-| Idle power (<= 10 % of active) | 0.88 to 3.3 % | all five | lane, idle with the light on |
+| Idle power (<= 10 % of active) | 0.91 to 3.4 % | all five | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
 | Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
-| Slope-window error before trim (<= 25 % of 150 mV) | 17.8 to 23.0 %, worst of 30 seeds | all five | slope_mismatch |
+| Slope-window error before trim (<= 25 % of 150 mV) | 17.7 to 22.9 %, worst of 30 seeds | all five | slope_mismatch |
 | Slope decisions on the transistor analog path (own rows) | up on 5 of 5 words at weight code 0 and on 0 of 5 at code 63 | tt_25c, ss_105c, ss_m20c | slope_sign |
-| Slope set point at 16 Gb/s with one sref code (own row, 12 to 33 ps) | 17.8 to 29.1 ps in the window a crossing; up on every word with 70 ps edges and on none with 10 ps edges at 16 and 8 Gb/s | all five | slope_sweep |
+| Slope set point at 16 Gb/s with one sref code (own row, 12 to 33 ps) | 17.3 to 29.1 ps in the window a crossing; up on every word with 70 ps edges and on none with 10 ps edges at 16 and 8 Gb/s | all five | slope_sweep |
 | Window thresholds and level target (own rows, within 10 %) | +-71.8 to +-77.1 mV; 143.6 to 154.3 mV | all five | slope_op |
-| Level slicer threshold at a 150 mV target (own row, 140 to 160 mV) | 147.2 to 152.0 mV; clock to q 22 to 41 ps; q held 121.3 ps or more | all five | level_slicer |
+| Level slicer threshold at a 150 mV target (own row, 140 to 160 mV) | 148.5 to 152.5 mV; clock to q 22 to 41 ps; q held 121.3 ps or more | all five | level_slicer |
 | Level bits beside their data bits (own rows) | 0 errors in 44 level bits; in the lane 0 level bits set on a 0 in 256 | all five | demux_words, lane |
 | Flat code within 1 dB in both signs (own row) | -1.13 dB at ff_m20c (open) | all five | eq_ac |
 | CTLE DC gain 0 +-1 dB (own row) | -2.80 to +1.43 dB (open) | all five | eq_ac |
 | Flat to boost path delay (own row, <= 0.05 UI) | 0.025 to 0.221 UI (open) | all five | eq_ac |
 | CTLE linear output swing (own row, >= 400 mVppd) | 273 to 403 mVppd (open) | all five | ctle_swing |
-| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.7 to 19.4 mV | all five | ctle_step |
+| CTLE common-mode step on a one-code weight change (own row, <= 20 mV) | 10.6 to 19.4 mV | all five | ctle_step |
 | Chain: 60 uApp at the top gain code (own row, >= 250 mVppd) | 265 to 565 mVppd | all five | chain |
 | Chain: 15 uApp at the top gain code (own row, <= 150 mVppd) | 71 to 145 mVppd; 222 at ss_m20c (open) | all five | chain |
-| Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.18 to 0.57 dB | all five | chain |
+| Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.19 to 0.57 dB | all five | chain |
 | VGA top-code gain, steps (own rows) | 1.31 to 2.72 dB; steps 0.54 to 1.14 dB | all five | vga_ac |
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
 | Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
 | Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
 | TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 50.5 to 61.4 degrees | all five | tia_loop |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
-| Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.8 ps | all five | slicer_aperture |
+| Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.7 ps | all five | slicer_aperture |
 | Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 54 ps or more of margin on the level branch | all five | demux_words |
-| Model eye against the transistor lane's (<= 20 %) | 14.9, 12.3, 7.9 and 4.8 %; 33.9 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
-| Wake from idle with retained codes (<= 200 ns) | 114 to 172 ns | all five | model, RTL on the model |
-| Cold training (<= 20 us) | 3.56 to 5.43 us through both photodiode biases | all five | model, RTL on the model |
-| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 133.0 and 116.4 mVppd; 54.6 at ff_105c, 79.9 at ss_m20c and 82.7 at ff_m20c (open) | tt_25c, ss_105c; the others | model |
-| Error-rate estimate (log10 <= -12 at ss) | -4.01 and -5.09, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
+| Model eye against the transistor lane's (<= 20 %) | 14.7, 14.6, 6.1 and 5.6 %; 34.8 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
+| Flat code's eye through the high-bias photodiode on the model's code grid (own row, >= 0 mVppd) | 20.4 to 91.0 mVppd, noise-free and small-signal | all five | model_grid |
+| Wake from idle with retained codes (<= 200 ns) | 118 to 168 ns | all five | model, RTL on the model |
+| Cold training (<= 20 us) | 3.95 to 5.36 us through both photodiode biases | all five | model, RTL on the model |
+| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 150.8 and 116.3 mVppd; 54.3 at ff_105c, 79.8 at ss_m20c and 82.6 at ff_m20c (open) | tt_25c, ss_105c; the others | model |
+| Error-rate estimate (log10 <= -12 at ss) | -4.14 and -5.09, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
 | 15 uApp ends in the weak-input time-out (own row) | flag set at every corner | all five | model |
 | Logic bench failures (0), weak-input flag (1), outputs unknown after reset (0) | 0, 1, 0 | tt_25c model | logic |
-| Slack and routing of the logic | open | | the flow script is not built |
+| Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +64.5 ps setup, +11.9 ps hold (worst of both corners) | SS and FF Liberty | flow |
+| Detailed-route violations of the logic (0) | 0 | | flow |
 
-In the same run each lane, with its block runs, training and large-signal run, cost 972 to 1,434 CPU s (1,060.2 at tt_25c, with the machine's load near 30 while make wireload ran beside it). The whole lane at ff_m20c needed a second run with a 3 ps step. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights.
+In the same run each lane, with its block runs, training and large-signal run, cost 523 to 827 CPU s (531 at tt_25c). The whole lane at ff_105c and ff_m20c needed a second run with a 3 ps step, which took those two to 812 and 827 CPU s. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In this run the lanes took 4,291 CPU s, the model benches 1,049, the logic bench 163, the flow 914, the faults 877 and the block benches 6,382, of which chain took 1,625.
+
+The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 914 CPU s in that run.
+
+![Routed rx_digital](doc/logic_layout.png)
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
-The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of that CI run's tt_25c lane, at the trained codes 76, 31, 12.
+The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of the tt_25c lane in the clean-clone CI run of 2c01420, at the trained codes 76, 31, 12.
 
 ## Wire loads
 
@@ -91,19 +97,19 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. From a guess of the slicer's aperture, three bisection steps an edge find the earliest and latest delay at which both slicers still decide all 48 probe bits right (each edge is the middle of its last bracket, within 2.3 ps), seven replays in all, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
 5. The whole run holds the photocurrent at its average for the operating point and the first half nanosecond, then sends 552 bits (a 24-bit tail after the counted ones). The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
 
-The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time, block runs and training included, and fails if the tt_25c run takes more than 1,200 CPU s.
+The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
 
-The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 7bab16d, with the lane's eye and the model's eye for the same bits.
+The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 2c01420, with the lane's eye and the model's eye for the same bits.
 
 | Corner | offset_code | gain | weight | trims (even, odd) | training (us) | eye (mVppd) | model eye (mVppd) |
 |---|---|---|---|---|---|---|---|
-| tt_25c | 76 | 31 | 12 | 2, 2 | 4.63 | 167.5 | 192.6 |
-| ss_105c | 90 | 27 | 63 | 1, 1 | 5.43 | 111.0 | 124.6 |
-| ss_m20c | 90 | 20 | 32 | 5, 5 | 3.56 | 167.8 | 181.0 |
-| ff_105c | 56 | 31 | 56 | 16, 16 | 4.77 | 138.8 | 132.2 |
-| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.86 | 131.5 | 176.1 |
+| tt_25c | 76 | 31 | 12 | 2, 2 | 4.90 | 167.8 | 192.4 |
+| ss_105c | 90 | 26 | 63 | 1, 1 | 5.36 | 103.1 | 118.2 |
+| ss_m20c | 90 | 21 | 30 | 5, 5 | 3.95 | 173.2 | 183.7 |
+| ff_105c | 56 | 31 | 56 | 16, 16 | 4.78 | 139.9 | 132.1 |
+| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.83 | 130.6 | 176.0 |
 
-A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). In the CI run of 861363d the whole lane's operating point at ss_105c and ff_105c needed 100 MOhm node shunts; in that of 7bab16d none did, and the lane at ff_m20c ran again with a 3 ps step (step_retries = 1 there).
+A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. Since the clean-clone CI run of 7bab16d the gain loop's decision is registered and its steps land a word later (doc/logic.md), and the training at ss_105c now ends on gain 26 rather than 27, where the lane's eye is 103.1 rather than 111.0 mVppd. Which change moved that code was not isolated. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). The lanes at ff_105c and ff_m20c ran again with a 3 ps step (step_retries = 1 there).
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 
