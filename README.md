@@ -66,7 +66,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 
 In the same run each lane, with its block runs, training and large-signal run, cost 523 to 827 CPU s (531 at tt_25c). The whole lane at ff_105c and ff_m20c needed a second run with a 3 ps step, which took those two to 812 and 827 CPU s. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In this run the lanes took 4,291 CPU s, the model benches 1,049, the logic bench 163, the flow 914, the faults 877 and the block benches 6,382, of which chain took 1,625.
 
-The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 914 CPU s in that run.
+The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 948 CPU s by its own count in that run.
 
 ![Routed rx_digital](doc/logic_layout.png)
 

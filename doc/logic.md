@@ -227,6 +227,8 @@ From `python3 flow/run.py MAX_ROUTING_LAYER=M5` (two threads) on commit 6a0d3f3,
 | route violations by iteration | 801, 52, 4, 0 |
 | CPU | 762 s |
 
+In the clean-clone CI run of 2c01420 signoff's flow bench gave the same slack and 0 violations (setup_slack_ns = 0.0645, hold_slack_ns = 0.0119, route_violations = 0) in 948 CPU s by its own count, and the layout fault was caught by route_violations.
+
 The CPU of each stage is compared below with three earlier runs. The run of commit c5511ab (45 % and 0.60, routing up to M7, stock pin access, repair after global route and metrics) gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0). The run at 30 % and 0.45 alone (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) and the run of commit 2e823a9 (`python3 flow/run.py`, which added the reuse of pin access and skipped the repair after global route and the metrics) both gave +65.7 and +149.0 ps of setup slack, +42.2 and +11.8 ps of hold slack, 54 hold buffers and 0 violations after four iterations (758, 31, 7, 0).
 
 | Stage (CPU s) | c5511ab | 85e0738 at 30 % | 2e823a9 | bafc109 settings |
