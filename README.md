@@ -18,7 +18,7 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from one run of `.ci/run` on a clean clone of commit 2c01420 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md), except the slope sweep at ff_m20c. That run's spec check passed 77 of 91 items. Nine failed and are on the pending list, signoff/pending, with their reasons. The other five were slope_sweep's rows at ff_m20c, where one point stopped on a too small time step and the bench gave no figures, so the run ended in SIGNOFF FAIL. The point is now run again at half the step, and `signoff sim signoff/rx.toml slope_sweep --corner ff_m20c` on fbbf21e met every row there. All four faults were caught. The whole run took 2,144 s of wall time and 14,052 CPU s on 8 cores, over the 12,000 CPU s that CI is held to (signoff/pending, ci_two_cores).
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from one run of `.ci/run` on a clean clone of commit c743641 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 82 of 91 items passed, and every other one is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 2,122 s of wall time and 14,194 CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of 2c01420 before it gave the same figures, but slope_sweep's 8 Gb/s point with 30 ps edges stopped on a too small step at ff_m20c there; that point now runs again at half the step.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
@@ -64,9 +64,9 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +64.5 ps setup, +11.9 ps hold (worst of both corners) | SS and FF Liberty | flow |
 | Detailed-route violations of the logic (0) | 0 | | flow |
 
-In the same run each lane, with its block runs, training and large-signal run, cost 523 to 827 CPU s (531 at tt_25c). The whole lane at ff_105c and ff_m20c needed a second run with a 3 ps step, which took those two to 812 and 827 CPU s. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In this run the lanes took 4,291 CPU s, the model benches 1,049, the logic bench 163, the flow 914, the faults 877 and the block benches 6,382, of which chain took 1,625.
+In the same run each lane, with its block runs, training and large-signal run, cost 535 to 945 CPU s (623 at tt_25c). The whole lane at ff_105c and ff_m20c needed a second run with a 3 ps step, which took those two to 945 and 934 CPU s. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In this run the lanes took 4,857 CPU s, the model benches 1,277, the logic bench 156, the flow 905, the faults 738 and the block benches 5,883, of which chain took 1,382. The same code took 14,052 CPU s in the run of 2c01420, with the lanes at 4,291, so a bench's CPU moves by a tenth or more from run to run on this machine.
 
-The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 948 CPU s by its own count in that run.
+The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 940 CPU s by its own count in that run.
 
 ![Routed rx_digital](doc/logic_layout.png)
 
@@ -99,7 +99,7 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
 
-The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of 2c01420, with the lane's eye and the model's eye for the same bits.
+The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of c743641 (the run of 2c01420 gave the same), with the lane's eye and the model's eye for the same bits.
 
 | Corner | offset_code | gain | weight | trims (even, odd) | training (us) | eye (mVppd) | model eye (mVppd) |
 |---|---|---|---|---|---|---|---|
