@@ -24,6 +24,9 @@ RUNS = {
     "reset_mid": dict(case="reset_mid", bias="low"),
     "idle": dict(case="idle", bias="low"),
     "prbs31": dict(case="prbs31", bias="low", pattern="prbs31"),
+    "retrain_mid": dict(case="retrain_mid", bias="low"),
+    "idle_mid": dict(case="idle_mid", bias="low"),
+    "idle_word": dict(case="idle_word", bias="low"),
 }
 
 
@@ -53,6 +56,7 @@ def main():
     try:
         params = args.params or model.characterise(CORNER, folder / "blocks", False, rates=(args.rate,))
         unknown = training.reset_test(folder / "reset")
+        directed = training.directed_test(folder / "directed")
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
             futures = [pool.submit(run, name, params, folder, args.rate, args.seed) for name in RUNS]
             results = dict(future.result() for future in futures)
@@ -61,12 +65,20 @@ def main():
         return 1
 
     failures = 0
+    for name, passed, line in directed:
+        if not passed:
+            failures += 1
+            print(f"directed: {line}", file=sys.stderr)
+    print(f"directed: {sum(passed for _, passed, _ in directed)} of {len(directed)} checks of the PRBS checker "
+          f"and the control register held", file=sys.stderr)
     for name, result in results.items():
         failures += len(result["failures"])
         print(f"{name}: ready {result['ready']}, cold_training_us {result['cold_training_us']}, "
-              f"wake_ns {result['wake_ns']}, codes {result['codes']}", file=sys.stderr)
+              f"wake_ns {result['wake_ns']}, codes {result['codes']}, eye span {result.get('eye_span_codes')} "
+              f"against {result.get('eye_threshold_codes')} codes", file=sys.stderr)
         for failure in result["failures"]:
             print(f"{name}: {failure}", file=sys.stderr)
+    results["directed"] = {name: passed for name, passed, _ in directed}
     (folder / "summary.json").write_text(json.dumps(results, indent=1))
 
     print(f"failures = {failures}")

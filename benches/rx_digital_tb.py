@@ -21,8 +21,8 @@ PHASES = {0: "power", 1: "offset", 2: "trim", 3: "gain", 4: "slope", 5: "check",
 TAPS = {"prbs7": (7, 6), "prbs31": (31, 28)}
 
 # registers
-CONTROL, STATUS, ERRORS = 0, 1, 8
-PRBS31_BIT, RATE_8G_BIT = 1 << 1, 1 << 2
+CONTROL, STATUS, ERRORS, EYE = 0, 1, 8, 11
+IDLE_BIT, PRBS31_BIT, RATE_8G_BIT, RETRAIN_BIT = 1, 1 << 1, 1 << 2, 1 << 8
 
 # limits of the run, in words of model time and in microseconds
 TRAIN_LIMIT_US = 25.0
@@ -32,6 +32,10 @@ IDLE_US = 100.0
 IDLE_STEPPED = 8
 CHECK_WORDS = 300
 RESET_WORDS = 8
+# interruptions of the first gain pass, with every level bit above the target from its start
+INTERRUPT_WORD = 120
+INTERRUPT_IDLE_WORDS = 40
+SEARCH_GAIN, MID_WEIGHT = 31, 32
 
 
 def bits_of(value, count):
@@ -59,6 +63,7 @@ class Bench:
         self.ups = []
         self.last = {}
         self.residuals = {}
+        self.level_high = False
         self.control_word = RATE_8G_BIT if settings["rate"] == "8g" else 0
         if settings["pattern"] == "prbs31":
             self.control_word |= PRBS31_BIT
@@ -89,6 +94,8 @@ class Bench:
             state[name] = self.read(name)
         state["phase"] = int(self.dut.dut.sequencer.state.value)
         data, level, up = (int(value) for value in self.model.word({name: state[name] for name in CONTROLS}))
+        if self.level_high:
+            level = 0xFFFF
         self.dut.model_data.value = data
         self.dut.model_level.value = level
         self.dut.up.value = up
@@ -294,6 +301,28 @@ class Bench:
     def codes(self):
         return {name: self.last[name] for name in CODES}
 
+    async def record_eye(self, result):
+        """The refining search's eye span and the weak-input threshold, both in offset codes."""
+        value = await self.read_register(EYE)
+        result["eye_span_codes"] = value & 0x7F
+        result["eye_threshold_codes"] = (value >> 8) & 0x7F
+
+    async def wait_ready(self, limit_ns, what):
+        start = self.model.time_ns
+        while self.model.time_ns - start < limit_ns:
+            state = await self.step()
+            if state["ready"] or state["train_timeout"]:
+                break
+        if not self.last["ready"]:
+            self.fail(f"no ready within {limit_ns / 1000:.0f} us of {what} (phase {PHASES.get(self.last['phase'])}, "
+                      f"time-out {self.last['train_timeout']}, enables {self.trace[-1]['en']})")
+            return None
+        return self.model.time_ns - start
+
+    def check_awake(self, what):
+        if self.trace[-1]["en"] != "1111" or self.last["hold"] != 0:
+            self.fail(f"after {what} the enables are {self.trace[-1]['en']} and hold is {self.last['hold']}")
+
 
 async def cold(bench, result):
     start = await bench.reset()
@@ -311,6 +340,7 @@ async def cold(bench, result):
         bench.fail(f"cold training took {time_us:.2f} us, more than {COLD_LIMIT_US}")
     bench.check_phase_order("ready")
     bench.check_wake_order(bench.trace[RESET_WORDS - 1:])
+    await bench.record_eye(result)
     await bench.check_trained()
 
 
@@ -335,6 +365,7 @@ async def weak(bench, result):
         if not state["weak_input_timeout"] or state["ready"]:
             bench.fail("the weak-input flag did not hold")
             break
+    await bench.record_eye(result)
 
 
 async def reset_mid(bench, result):
@@ -454,10 +485,134 @@ async def prbs31(bench, result):
     result["cold_training_us"] = time_us
     if not (await bench.read_register(CONTROL)) & PRBS31_BIT:
         bench.fail("the control register does not hold the PRBS31 selection")
+    await bench.record_eye(result)
     result["prbs31_errors"] = await bench.check_trained(max(CHECK_WORDS, 256))
 
 
-CASES = {"cold": cold, "weak": weak, "reset_mid": reset_mid, "idle": idle, "prbs31": prbs31}
+async def interrupted(bench, result, how):
+    """Retrain or idle at a word of the first gain pass, with the gain loop walking down. The next
+    offset searches must run at the search codes, and training must end trained and error-free."""
+    start = await bench.reset()
+    gain_words = 0
+    while bench.model.time_ns - start < TRAIN_LIMIT_US * 1000:
+        state = await bench.step()
+        if PHASES.get(state["phase"]) == "gain":
+            bench.level_high = True
+            gain_words += 1
+            if gain_words == INTERRUPT_WORD:
+                break
+    if gain_words < INTERRUPT_WORD:
+        bench.fail(f"training never reached word {INTERRUPT_WORD} of its gain pass")
+        return
+    result["interrupt_gain"] = bench.last["gain"]
+    if bench.last["gain"] >= 16:
+        bench.fail(f"the gain loop had not stepped down by word {INTERRUPT_WORD} (gain {bench.last['gain']})")
+    result["interrupt_at_ns"] = bench.model.time_ns
+    first = len(bench.trace)
+    if how == "retrain":
+        await bench.write_register(CONTROL, bench.control_word | RETRAIN_BIT)
+    else:
+        bench.dut.idle_req.value = 1
+        for _ in range(INTERRUPT_IDLE_WORDS):
+            await bench.step()
+        bench.dut.idle_req.value = 0
+
+    # The searches after the interruption, the level still forced. The sequencer's load lands one word
+    # into a phase, so each phase's first word is not checked.
+    restart_ns = bench.model.time_ns
+    seen = [PHASES.get(bench.last["phase"])]
+    moved = None
+    while bench.model.time_ns - restart_ns < TRAIN_LIMIT_US * 1000:
+        state = await bench.step()
+        phase = PHASES.get(state["phase"])
+        entered = seen[-1] != phase
+        if entered:
+            seen.append(phase)
+        if phase in ("offset", "refine") and not entered \
+                and (state["gain"], state["weight"]) != (SEARCH_GAIN, MID_WEIGHT):
+            if moved is None:
+                moved = f"gain {state['gain']} and weight {state['weight']} in the {phase} phase at word {bench.count}"
+        if phase == "trim":
+            bench.level_high = False
+        if phase == "gain" or state["ready"] or state["train_timeout"] or state["weak_input_timeout"]:
+            break
+    if moved:
+        bench.fail(f"after the {how} the searches ran at {moved}, not at {SEARCH_GAIN} and {MID_WEIGHT}")
+    if seen[:4] != ["power", "offset", "trim", "refine"]:
+        bench.fail(f"after the {how} the phases ran as {seen[:6]}")
+    bench.level_high = False
+
+    time_us = await bench.train(restart_ns)
+    last = bench.last
+    result["weak_input_timeout"] = last["weak_input_timeout"]
+    result["train_timeout"] = last["train_timeout"]
+    if not last["ready"]:
+        bench.fail(f"training after the {how} ended without ready")
+        return
+    result["ready"] = 1
+    result["cold_training_us"] = time_us
+    await bench.record_eye(result)
+    await bench.check_trained()
+
+
+async def retrain_mid(bench, result):
+    await interrupted(bench, result, "retrain")
+
+
+async def idle_mid(bench, result):
+    await interrupted(bench, result, "idle")
+
+
+async def idle_word(bench, result):
+    """A trained slice idled for one word, on the pin and then through the register, must wake by itself."""
+    start = await bench.reset()
+    time_us = await bench.train(start)
+    if not bench.last["ready"]:
+        bench.fail("training ended without ready before the one-word idles")
+        return
+    result["cold_training_us"] = time_us
+    trained = bench.codes()
+    wakes = {}
+
+    for source in ("pin", "register"):
+        first = len(bench.trace)
+        if source == "pin":
+            # one sample of the synchroniser
+            bench.dut.idle_req.value = 1
+            await bench.step()
+            bench.dut.idle_req.value = 0
+        else:
+            # 0x0001 and then 0x0000 on the next clk_500m edge
+            bench.dut.reg_addr.value = CONTROL
+            bench.dut.reg_wdata.value = bench.control_word | IDLE_BIT
+            bench.dut.reg_we.value = 1
+            await bench.step()
+            bench.dut.reg_wdata.value = bench.control_word
+            await bench.step()
+            bench.dut.reg_we.value = 0
+        for _ in range(16):
+            if not bench.last["ready"]:
+                break
+            await bench.step()
+        if bench.last["ready"]:
+            bench.fail(f"a one-word idle on the {source} left ready high")
+            return
+        wake_ns = await bench.wait_ready(2000, f"a one-word idle on the {source}")
+        if wake_ns is None:
+            return
+        wakes[source] = round(wake_ns, 3)
+        bench.check_awake(f"a one-word idle on the {source}")
+        if bench.codes() != trained:
+            bench.fail(f"codes after a one-word idle on the {source} {bench.codes()} differ from the trained {trained}")
+        if "offset" in [entry["phase"] for entry in bench.trace[first:]]:
+            bench.fail(f"a one-word idle on the {source} retrained")
+        await bench.check_trained(words=64 if source == "pin" else CHECK_WORDS, balance=False)
+    result["ready"] = 1
+    result["one_word_wake_ns"] = wakes
+
+
+CASES = {"cold": cold, "weak": weak, "reset_mid": reset_mid, "idle": idle, "prbs31": prbs31,
+         "retrain_mid": retrain_mid, "idle_mid": idle_mid, "idle_word": idle_word}
 
 
 @cocotb.test()

@@ -1,12 +1,14 @@
 // Bang-bang code register for the gain and slope passes. Each decision steps the code by one. A pass
 // ends after the second reversal of direction, or after LIMIT decisions in a row that push past an
-// end of the range; pushed_top then tells that the loop wanted more than the top code.
+// end of the range; pushed_top then tells that the loop wanted more than the top code. Abort ends a
+// pass at once without pass_done, and a load always wins over a step of the same clock.
 module rx_code_stepper #(
   parameter int WIDTH = 5,
   parameter int LIMIT = 4
 ) (
   input  logic             clk,
   input  logic             rst_n,
+  input  logic             abort,
   input  logic             load,
   input  logic [WIDTH-1:0] load_value,
   input  logic             start,
@@ -39,10 +41,14 @@ module rx_code_stepper #(
       reversals  <= '0;
       pushes     <= '0;
     end else begin
-      if (load)
-        code <= load_value;
-
-      if (start) begin
+      if (abort) begin
+        active     <= 1'b0;
+        pass_done  <= 1'b0;
+        pushed_top <= 1'b0;
+        stepped    <= 1'b0;
+        reversals  <= '0;
+        pushes     <= '0;
+      end else if (start) begin
         active     <= 1'b1;
         pass_done  <= 1'b0;
         pushed_top <= 1'b0;
@@ -73,6 +79,9 @@ module rx_code_stepper #(
           end
         end
       end
+
+      if (load)
+        code <= load_value;
     end
   end
 

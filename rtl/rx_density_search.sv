@@ -11,6 +11,7 @@ module rx_density_search #(
 ) (
   input  logic                      clk,
   input  logic                      rst_n,
+  input  logic                      abort,
   input  logic                      start,
   input  logic                      word_valid,
   input  logic [$clog2(BITS+1)-1:0] ones,
@@ -65,6 +66,11 @@ module rx_density_search #(
       span       <= '0;
       busy       <= 1'b0;
       done       <= 1'b0;
+    end else if (abort) begin
+      ones_sum <= '0;
+      words    <= '0;
+      busy     <= 1'b0;
+      done     <= 1'b0;
     end else if (start) begin
       ones_sum   <= '0;
       words      <= '0;

@@ -49,8 +49,8 @@ module rx_digital (
   logic        clear_count;
 
   logic        awake;
-  logic        wake_hold;
-  logic        train_hold;
+  logic        abort;
+  logic        hold_request;
 
   logic        offset_start;
   logic        offset_refine;
@@ -58,6 +58,8 @@ module rx_digital (
   logic        offset_hold;
   logic        offset_done;
   logic        eye_narrow;
+  logic [6:0]  eye_span;
+  logic [6:0]  eye_threshold;
   logic        trim_start;
   logic        trim_done;
   logic        gain_load;
@@ -102,7 +104,6 @@ module rx_digital (
   end
 
   assign idle = idle_sync[1] || reg_idle;
-  assign hold = wake_hold || train_hold;
 
   rx_gearbox gearbox (
     .clk_2g, .clk_500m, .rst_2g_n, .rst_500m_n, .data, .level,
@@ -115,46 +116,48 @@ module rx_digital (
   );
 
   rx_offset_search offset_search (
-    .clk(clk_500m), .rst_n(rst_500m_n), .start(offset_start), .refine(offset_refine), .word, .word_valid,
-    .offset_code, .hold(offset_hold), .first_done(offset_first_done), .done(offset_done), .narrow(eye_narrow)
+    .clk(clk_500m), .rst_n(rst_500m_n), .abort, .start(offset_start), .refine(offset_refine), .word,
+    .word_valid, .offset_code, .hold(offset_hold), .first_done(offset_first_done), .done(offset_done),
+    .narrow(eye_narrow), .eye_span, .eye_threshold
   );
 
   rx_trim_train trim_train (
-    .clk(clk_500m), .rst_n(rst_500m_n), .start(trim_start), .word, .word_valid,
+    .clk(clk_500m), .rst_n(rst_500m_n), .abort, .start(trim_start), .word, .word_valid,
     .trim_even, .trim_odd, .done(trim_done)
   );
 
   rx_gain_loop gain_loop (
-    .clk(clk_500m), .rst_n(rst_500m_n), .load(gain_load), .load_value(gain_value),
+    .clk(clk_500m), .rst_n(rst_500m_n), .abort, .load(gain_load), .load_value(gain_value),
     .start(gain_start), .word, .word_level, .word_valid,
     .gain, .pass_done(gain_done), .pushed_top(gain_pushed_top)
   );
 
   rx_slope_loop slope_loop (
-    .clk(clk_500m), .rst_n(rst_500m_n), .load(weight_load), .load_value(weight_value),
+    .clk(clk_500m), .rst_n(rst_500m_n), .abort, .load(weight_load), .load_value(weight_value),
     .start(slope_start), .up, .word_valid,
     .weight, .pass_done(slope_done), .pushed_top(slope_pushed_top)
   );
 
   rx_sequencer sequencer (
-    .clk(clk_500m), .rst_n(rst_500m_n), .awake, .retrain,
+    .clk(clk_500m), .rst_n(rst_500m_n), .idle, .awake, .retrain, .abort,
     .offset_start, .offset_refine, .offset_hold, .offset_first_done, .offset_done, .trim_start, .trim_done,
     .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top, .eye_narrow,
     .weight_load, .weight_value, .slope_start, .weight, .slope_done,
     .check_restart, .check_locked(locked), .clean_words,
-    .phase, .round, .hold(train_hold), .ready, .weak_input_timeout, .train_timeout, .train_words
+    .phase, .round, .hold_request, .ready, .weak_input_timeout, .train_timeout, .train_words
   );
 
   rx_power_fsm power (
-    .clk(clk_500m), .rst_n(rst_500m_n), .idle,
-    .en_bias, .en_clk, .en_fe, .en_eq, .hold(wake_hold), .awake
+    .clk(clk_500m), .rst_n(rst_500m_n), .idle, .hold_request,
+    .en_bias, .en_clk, .en_fe, .en_eq, .hold, .awake
   );
 
   rx_regs registers (
     .clk(clk_500m), .rst_n(rst_500m_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .idle(reg_idle), .prbs31, .rate_8g, .retrain, .clear_count, .sref,
     .ready, .weak_input_timeout, .train_timeout, .check_locked(locked), .awake, .phase, .round,
-    .offset_code, .gain, .weight, .trim_even, .trim_odd, .error_count, .clean_words, .train_words
+    .offset_code, .gain, .weight, .trim_even, .trim_odd, .error_count, .clean_words, .train_words,
+    .eye_span, .eye_threshold
   );
 
 endmodule

@@ -10,6 +10,7 @@ module rx_gain_loop #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        abort,
   input  logic        load,
   input  logic [4:0]  load_value,
   input  logic        start,
@@ -58,13 +59,13 @@ module rx_gain_loop #(
                    && (above_now << 1) != total_now;
   assign step_up = (above_now << 1) < total_now;
 
-  // A decision of the last word of a pass that a restart ends is dropped.
+  // A decision of the last word of a pass that a restart or an abort ends is dropped.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       decide_taken  <= 1'b0;
       step_up_taken <= 1'b0;
     end else begin
-      decide_taken  <= decide && !start;
+      decide_taken  <= decide && !start && !abort;
       step_up_taken <= step_up;
     end
   end
@@ -79,7 +80,7 @@ module rx_gain_loop #(
       if (word_valid)
         previous <= word[31:30];
 
-      if (start || !active) begin
+      if (start || abort || !active) begin
         total <= '0;
         above <= '0;
         words <= '0;
@@ -98,7 +99,7 @@ module rx_gain_loop #(
   end
 
   rx_code_stepper #(.WIDTH(5), .LIMIT(LIMIT)) stepper (
-    .clk, .rst_n, .load, .load_value, .start, .decide(decide_taken), .step_up(step_up_taken),
+    .clk, .rst_n, .abort, .load, .load_value, .start, .decide(decide_taken), .step_up(step_up_taken),
     .code(gain), .active, .pass_done, .pushed_top
   );
 

@@ -10,7 +10,7 @@ module rx_popcount #(
   localparam int SUM_WIDTH = $clog2(WIDTH + 1);
 
   // heap order: node k adds nodes 2k+1 and 2k+2, the leaves are the bits
-  logic [2*WIDTH-2:0][SUM_WIDTH-1:0] node;
+  logic [SUM_WIDTH-1:0] node [2*WIDTH-1];
 
   for (genvar i = 0; i < WIDTH; i++) begin : leaves
     assign node[WIDTH-1+i] = SUM_WIDTH'(bits[i]);

@@ -1,5 +1,6 @@
 // Register block on clk_500m, 4-bit address and 16-bit data. Read data is registered, so it follows
-// the address one clock later. Retrain and clear-count are self-clearing bits of the control word.
+// the address one clock later. Retrain and clear-count are self-clearing strobes of the control word,
+// and a write that sets either leaves idle, prbs31 and rate_8g as they were.
 module rx_regs #(
   parameter logic [3:0] SREF_16G = 4'd12,
   parameter logic [3:0] SREF_8G  = 4'd6
@@ -32,7 +33,9 @@ module rx_regs #(
   input  logic [4:0]  trim_odd,
   input  logic [15:0] error_count,
   input  logic [15:0] clean_words,
-  input  logic [15:0] train_words
+  input  logic [15:0] train_words,
+  input  logic [6:0]  eye_span,
+  input  logic [6:0]  eye_threshold
 );
 
   localparam logic [3:0] CONTROL = 4'd0;
@@ -46,6 +49,7 @@ module rx_regs #(
   localparam logic [3:0] ERRORS  = 4'd8;
   localparam logic [3:0] CLEAN   = 4'd9;
   localparam logic [3:0] TRAINED = 4'd10;
+  localparam logic [3:0] EYE     = 4'd11;
 
   logic [3:0] sref_16g;
   logic [3:0] sref_8g;
@@ -68,11 +72,13 @@ module rx_regs #(
       if (reg_we) begin
         case (reg_addr)
           CONTROL: begin
-            idle        <= reg_wdata[0];
-            prbs31      <= reg_wdata[1];
-            rate_8g     <= reg_wdata[2];
             retrain     <= reg_wdata[8];
             clear_count <= reg_wdata[9];
+            if (reg_wdata[9:8] == 2'b00) begin
+              idle    <= reg_wdata[0];
+              prbs31  <= reg_wdata[1];
+              rate_8g <= reg_wdata[2];
+            end
           end
           SREF16: sref_16g <= reg_wdata[3:0];
           SREF8:  sref_8g  <= reg_wdata[3:0];
@@ -100,6 +106,7 @@ module rx_regs #(
         ERRORS:  reg_rdata <= error_count;
         CLEAN:   reg_rdata <= clean_words;
         TRAINED: reg_rdata <= train_words;
+        EYE:     reg_rdata <= {1'b0, eye_threshold, 1'b0, eye_span};
         default: reg_rdata <= '0;
       endcase
     end

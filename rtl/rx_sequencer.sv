@@ -3,10 +3,14 @@
 // the trim loop, then alternates gain and slope passes until a round moves neither code by more than
 // one (three rounds at most), and checks 256 words of PRBS. Each phase has a time-out in words, and
 // only the last gain pass can end training in the weak-input flag. A wake keeps the trained codes.
+// Entering POWER, TIMEOUT or WEAK aborts every search and loop, so none of them moves a code after
+// its phase.
 module rx_sequencer #(
+  parameter int POWER_TIMEOUT   = 64,
   parameter int OFFSET_TIMEOUT  = 512,
   parameter int TRIM_TIMEOUT    = 512,
-  parameter int REFINE_TIMEOUT  = 512,
+  // the refining search (294 words) and the trim settle (1024)
+  parameter int REFINE_TIMEOUT  = 1536,
   parameter int GAIN_TIMEOUT    = 1024,
   parameter int SLOPE_TIMEOUT   = 1024,
   parameter int CHECK_WORDS     = 256,
@@ -19,8 +23,11 @@ module rx_sequencer #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        idle,
   input  logic        awake,
   input  logic        retrain,
+
+  output logic        abort,
 
   output logic        offset_start,
   output logic        offset_refine,
@@ -50,7 +57,7 @@ module rx_sequencer #(
 
   output logic [3:0]  phase,
   output logic [1:0]  round,
-  output logic        hold,
+  output logic        hold_request,
   output logic        ready,
   output logic        weak_input_timeout,
   output logic        train_timeout,
@@ -82,8 +89,9 @@ module rx_sequencer #(
   logic [10:0] limit;
 
   assign phase = state;
-  assign ready = state == READY;
-  assign hold  = state == POWER || state == OFFSET || state == TRIM || (state == REFINE && offset_hold);
+
+  // registered by the power machine, together with its own hold
+  assign hold_request = state == POWER || state == OFFSET || state == TRIM || (state == REFINE && offset_hold);
 
   // time-out of the present phase
   always_comb begin
@@ -109,6 +117,8 @@ module rx_sequencer #(
       state              <= POWER;
       phase_words        <= '0;
       round              <= '0;
+      ready              <= 1'b0;
+      abort              <= 1'b0;
       pass_gain          <= '0;
       pass_weight        <= '0;
       gain_moved         <= 1'b0;
@@ -128,6 +138,7 @@ module rx_sequencer #(
       slope_start        <= 1'b0;
       check_restart      <= 1'b0;
     end else begin
+      abort         <= 1'b0;
       offset_start  <= 1'b0;
       offset_refine <= 1'b0;
       trim_start    <= 1'b0;
@@ -147,20 +158,38 @@ module rx_sequencer #(
 
       if (retrain) begin
         state              <= POWER;
+        phase_words        <= '0;
+        abort              <= 1'b1;
+        ready              <= 1'b0;
         weak_input_timeout <= 1'b0;
         train_timeout      <= 1'b0;
         counting           <= 1'b1;
         train_words        <= '0;
       end else if (!awake) begin
-        // asleep: a trained slice keeps its codes, an untrained one starts again on wake
-        case (state)
-          READY, SLEEP, RECHECK: state <= SLEEP;
-          WEAK, TIMEOUT:         ;
-          default:               state <= POWER;
-        endcase
+        // Asleep: a trained slice keeps its codes, an untrained one starts again on wake. Once idle is
+        // released the power machine must wake the slice within POWER_TIMEOUT words.
+        ready <= 1'b0;
+        if (state == WEAK || state == TIMEOUT) begin
+          ;
+        end else if (!idle && phase_words >= 11'(POWER_TIMEOUT) && (state == POWER || state == SLEEP)) begin
+          state         <= TIMEOUT;
+          abort         <= 1'b1;
+          train_timeout <= 1'b1;
+          counting      <= 1'b0;
+        end else begin
+          if (idle || (state != POWER && state != SLEEP))
+            phase_words <= '0;
+          if (state == READY || state == SLEEP || state == RECHECK) begin
+            state <= SLEEP;
+          end else begin
+            state <= POWER;
+            abort <= 1'b1;
+          end
+        end
       end else if (phase_words >= limit && (state == OFFSET || state == TRIM || state == REFINE || state == GAIN
                                           || state == SLOPE || state == RECHECK)) begin
         state         <= TIMEOUT;
+        abort         <= 1'b1;
         train_timeout <= 1'b1;
         counting      <= 1'b0;
       end else begin
@@ -222,6 +251,7 @@ module rx_sequencer #(
               // out of VGA range on an eye that spanned fewer than NARROW offset codes at the top gain
               if (last_pushed_top && eye_narrow) begin
                 state              <= WEAK;
+                abort              <= 1'b1;
                 weak_input_timeout <= 1'b1;
                 counting           <= 1'b0;
               end else begin
@@ -241,9 +271,11 @@ module rx_sequencer #(
             phase_words <= '0;
             if (check_locked && clean_words >= 16'(CLEAN_WORDS)) begin
               state    <= READY;
+              ready    <= 1'b1;
               counting <= 1'b0;
             end else begin
               state         <= TIMEOUT;
+              abort         <= 1'b1;
               train_timeout <= 1'b1;
               counting      <= 1'b0;
             end
@@ -255,8 +287,10 @@ module rx_sequencer #(
             check_restart <= 1'b1;
           end
 
-          RECHECK: if (!check_restart && check_locked && clean_words >= 16'(CLEAN_WORDS))
+          RECHECK: if (!check_restart && check_locked && clean_words >= 16'(CLEAN_WORDS)) begin
             state <= READY;
+            ready <= 1'b1;
+          end
 
           default: ;
         endcase

@@ -8,6 +8,7 @@ module rx_slope_loop #(
 ) (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       abort,
   input  logic       load,
   input  logic [5:0] load_value,
   input  logic       start,
@@ -46,7 +47,7 @@ module rx_slope_loop #(
     if (!rst_n) begin
       ups   <= '0;
       words <= '0;
-    end else if (start || !active) begin
+    end else if (start || abort || !active) begin
       ups   <= '0;
       words <= '0;
     end else if (word_valid) begin
@@ -60,7 +61,7 @@ module rx_slope_loop #(
   end
 
   rx_code_stepper #(.WIDTH(6), .LIMIT(LIMIT)) stepper (
-    .clk, .rst_n, .load, .load_value, .start, .decide, .step_up,
+    .clk, .rst_n, .abort, .load, .load_value, .start, .decide, .step_up,
     .code(weight), .active, .pass_done, .pushed_top
   );
 

@@ -8,6 +8,7 @@ module rx_trim_train #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        abort,
   input  logic        start,
   input  logic [31:0] word,
   input  logic        word_valid,
@@ -38,12 +39,12 @@ module rx_trim_train #(
   rx_popcount #(.WIDTH(16)) count_odd (.bits(odd_bits), .count(ones_odd));
 
   rx_density_search #(.WIDTH(5), .BITS(16), .WORDS(WORDS), .SETTLE(SETTLE)) search_even (
-    .clk, .rst_n, .start, .word_valid, .ones(ones_even),
+    .clk, .rst_n, .abort, .start, .word_valid, .ones(ones_even),
     .code(code_even), .span(), .busy(busy_even), .done(done_even)
   );
 
   rx_density_search #(.WIDTH(5), .BITS(16), .WORDS(WORDS), .SETTLE(SETTLE)) search_odd (
-    .clk, .rst_n, .start, .word_valid, .ones(ones_odd),
+    .clk, .rst_n, .abort, .start, .word_valid, .ones(ones_odd),
     .code(code_odd), .span(), .busy(busy_odd), .done(done_odd)
   );
 
@@ -63,6 +64,9 @@ module rx_trim_train #(
       trim_odd  <= '0;
       running   <= 1'b0;
       done      <= 1'b0;
+    end else if (abort) begin
+      running <= 1'b0;
+      done    <= 1'b0;
     end else if (start) begin
       running <= 1'b1;
       done    <= 1'b0;

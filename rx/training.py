@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "benches"
-CASES = ("cold", "weak", "reset_mid", "idle", "prbs31")
+CASES = ("cold", "weak", "reset_mid", "idle", "prbs31", "retrain_mid", "idle_mid", "idle_word")
 HALF_PERIOD_PS = {"16g": 250, "8g": 500}
 # cocotb has pytest rewrite the assertions of every module that the harness imports (numpy and scipy
 # among them) unless told otherwise, which cost 11 of the 14 CPU s of a cold case
@@ -55,6 +55,27 @@ def run_case(case, params_path, folder, bias="low", swing_uapp=100.0, rate="16g"
                 "trace": [], "wake_ns": None}
     with open(result_path) as handle:
         return json.load(handle)
+
+
+def directed_test(folder, rtl=None):
+    """Icarus directed tests of the PRBS checker and the control register; returns (name, passed, line)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = {path.name: path for path in (rtl or RTL)}
+    program = folder / "rx_directed_bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                               *(str(sources[name]) for name in ("rx_popcount.sv", "rx_prbs_check.sv", "rx_regs.sv")),
+                               str(BENCHES / "rx_directed_bench.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LogicError(f"iverilog failed:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
+    (folder / "rx_directed_bench.log").write_text(run.stdout + run.stderr)
+    checks = [(match[1], match[2] == "pass", match[0])
+              for match in re.finditer(r"(?m)^check (\w+) (pass|fail) .*$", run.stdout)]
+    done = re.search(r"^checks done (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or done is None or int(done.group(1)) != len(checks) or not checks:
+        raise LogicError(f"the directed bench did not finish its checks:\n{run.stdout[-2000:]}{run.stderr}")
+    return checks
 
 
 def reset_test(folder):

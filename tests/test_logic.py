@@ -64,3 +64,51 @@ def test_idle_watch_flags_a_moved_code_and_a_raised_enable_only(tmp_path):
     assert code["first"] in (quiet["words"], quiet["words"] + 1)
     assert (enable["enables"], enable["codes"]) == (1, 0)
     assert 5 <= enable["first"] <= 7
+
+
+def test_directed_checks_of_the_checker_and_the_register_hold(tmp_path):
+    checks = training.directed_test(tmp_path)
+    assert len(checks) == 30
+    assert [line for _, passed, line in checks if not passed] == []
+
+
+def test_directed_bench_sees_a_checker_that_counts_nothing(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in training.RTL:
+        (rtl / source.name).write_text(source.read_text())
+    patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "prbs_count_tied.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    checks = training.directed_test(tmp_path / "run", rtl=sorted(rtl.glob("*.sv")))
+    failed = {name for name, passed, _ in checks if not passed}
+    assert {"count_prbs7", "count_prbs31", "count_after_clear", "saturation", "switch_count"} <= failed
+
+
+def one_word_idle(tmp_path, patch=None):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in training.RTL:
+        (rtl / source.name).write_text(source.read_text())
+    if patch:
+        patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / patch)], cwd=tmp_path,
+                                 capture_output=True, text=True)
+        assert patched.returncode == 0, patched.stdout + patched.stderr
+    program = tmp_path / "one_word_idle.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, sorted(rtl.glob("*.sv"))),
+                               str(ROOT / "tests" / "cases" / "one_word_idle.sv")], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=tmp_path)
+    match = re.search(r"^idle asleep=(\d+) awake_at=(-?\d+) timeout_at=(-?\d+)$", run.stdout, re.MULTILINE)
+    assert run.returncode == 0 and match, run.stdout + run.stderr
+    return tuple(int(value) for value in match.groups())
+
+
+def test_one_word_idle_wakes_again(tmp_path):
+    asleep, awake_at, timeout_at = one_word_idle(tmp_path)
+    assert asleep == 1 and 0 <= awake_at <= 30 and timeout_at == -1
+
+
+def test_wake_time_out_ends_a_power_machine_that_never_wakes(tmp_path):
+    asleep, awake_at, timeout_at = one_word_idle(tmp_path, "power_leaving_stuck.patch")
+    assert awake_at == -1 and 0 <= timeout_at <= 80
