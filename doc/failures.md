@@ -99,6 +99,14 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Lane operating point with the trained codes.** In the clean-clone CI run of 08a8ac6 the whole lane at ss_105c (codes 90, 27, 63, trims 1 and 1) and at ff_105c (56, 31, 57, trims 16 and 16) failed its operating point: gmin and source stepping failed, and halving the largest step does not touch the operating point. The same decks converged with the trims at 0, with weight code 56, or with 100 MOhm rather than 1 GOhm on every node (operating points of the CI's own decks). A whole lane whose operating point fails is now run again once with 100 MOhm shunts, and the lane prints step_retries.
 - **High-bias eye at ff_105c.** The model bench gives 54.6 mVppd through the high-bias photodiode at ff_105c (trained 57, 31, 37). On the model of the clean-clone CI run of 7bab16d at that corner, a grid of gain codes 7 to 31 and weight codes 0 to 60 (steps of 4) gives at most 76.6 mVppd (gain 31, weight 12) as a noise-free statistical eye without the large-signal loss, so no training can meet the 100 mVppd row there with the present analog path. The same grid reaches 355.6 mVppd at ss_m20c and 134.0 at ff_m20c. No design attempt at the row has been made yet.
 - **Lane over its CPU budget.** Once the lane made its own block runs, training and large-signal run, the tt_25c lane took 1,246.6 CPU s in the clean-clone CI run of 861363d and 1,271 s in that of 87b4456, over the 1,200 s that tools/lane_cpu.py holds it to. Leaving the seeded and 8 Gb/s block runs out was not enough. Three cuts followed. The replays drove all 32 code lines through kit inverters although only the trims have pins there, and those 22 idle drivers cost a third to a half of each replay (15.9 to 18.8 against 7.1 to 13.2 CPU s in three standalone runs of each, same decisions). The large-signal run took 4 ps rather than 2 ps steps, which gave its fitted amplitude to 0.02 % in 47 rather than 121 CPU s. The whole lane took 6 ps rather than 4 ps (a fifth fewer iterations over its first 8 ns, CTLE output within 3.1 mV, every data bit the same). The tt_25c lane then took 939.6 CPU s in a clean-clone CI run of eed21a7 (stopped once its lanes and model benches had run) and 1,060.2 s in that of 7bab16d, which ran beside other simulations with the machine's load near 30, with an eye of 167.5 rather than 169.1 mVppd.
+- **Loops running on after their phase.** The sequencer started and loaded the searches and loops but never stopped them, so a block still in its pass when training left the phase went on moving its code. With every level bit forced above the target from the start of the first gain pass (gain 10 by its 120th word) and a retrain there, the gain stepper kept stepping down, and the next offset search ran at gain 30 from its second word instead of 31. A 40-word idle at the same word did the same (retrain_mid and idle_mid on the RTL of d10d880 and the tt_25c model). The code stepper also let a step of the same clock overwrite a load. Every search and loop now has an abort input, which the sequencer drives on entering POWER, TIMEOUT or WEAK, and a load wins over a step. Both cases then kept 31 and 32 through both searches and ended trained with no failed check.
+- **PRBS checker counting a wrong seed as a burst.** The checker locked on the word it loaded from, so a wrong bit among the loaded ones set a wrong generator, and the errors of the first compared word were counted. No bench could see it, because every check expected zero errors and a checker that counts nothing passed them all. In the directed bench on the checker of d10d880, a wrong bit at each position of the loaded or the next word left errors counted or no lock at 126 of 128 points under PRBS31 and 78 under PRBS7, and a PRBS7 checker on a PRBS31 stream stayed locked for 51 of 64 words and counted 646 errors. The checker now locks only after a trial word that matches exactly and otherwise loads again, and a change of pattern unlocks it. The directed bench's 30 checks all held, and with the counting removed (tests/cases/prbs_count_tied.patch) its count checks fail.
+- **One-word idle leaving the slice asleep.** The power machine left LEAVING only while idle was still asserted, so a one-word idle on idle_req or through the control register left every enable on with hold = 1 and awake = 0, and the sequencer waited in POWER or SLEEP with no time-out. The idle_word case on the RTL of d10d880 gave no ready within 2 us of the idle, in the sleep phase with the enables at 1111, through either path. LEAVING now always goes on to OFF with the enables low, and the sequencer ends in train_timeout if the slice is not awake 64 words after idle is released. idle_word then woke in 142 ns after each idle with the codes kept.
+- **Decoded hold and ready.** hold was the OR of the power machine's flop and a decode of the sequencer's state, and ready was a decode of the state, so either could glitch into the trim loop, tia_ref's bypass or the core. Both are now flops, as the enables were. The training's part of hold reaches the pin one word after the sequencer's state.
+- **Retrain write clearing the mode bits.** Retrain and clear-count were bits of a control write that also wrote idle, PRBS31 and the rate, so a bare 0x0100 dropped PRBS31 mode. A control write with either strobe set now leaves the other fields as they were, which the directed bench checks.
+- **Gain pass on a moving offset.** The trim settle after the refining search was 128 words (256 ns), 0.39 of the trim loop's 0.651 us time constant at tt_25c, so the gain pass began while the offset still moved. It is now 1,024 words (2.05 us, 3.1 time constants). In the logic bench on the tt_25c model cold training took 6.39 and 6.81 us (low and high bias) rather than 4.90 and 5.21, and the weight ended on 14 and 3 rather than 12 and 5, with the offset code and the trims unchanged. With the settle left at 128 words and every other change in, the cold cases and the PRBS31 case gave the codes and training times of d10d880's RTL exactly.
+- **Weak-input span in fixed codes.** The weak-input flag compared the density span with 16 offset codes, worth 43 uA at ff_105c and 26 uA at ss_m20c because the code step moves with the corner. The threshold is now a quarter of the offset code found, whose ratio to the span is the modulation depth. On the tt_25c model the spans were 61 and 77 codes with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp.
+- **Popcount slow in Icarus.** The adder tree of rx_popcount was one packed vector written by many continuous assignments, and Icarus evaluated it again for every part. The directed bench took 12.9 s. As an unpacked array it took 2.3 s, and the logic bench's nine cases took 43 CPU s where its six cases had taken 54 before (both with the model file made once at tt_25c). Yosys gives 3,403 generic cells for the RTL of d10d880 with the new popcount, against 3,408.
 
 ## Cost of the model and logic benches
 

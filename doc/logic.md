@@ -10,15 +10,15 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 |---|---|
 | rx_digital | top, with the ports below |
 | rx_gearbox | 8 data and 4 level bits a clk_2g cycle into 32 and 16 at clk_500m; word_valid four words after en_clk rises |
-| rx_prbs_check | PRBS7 or PRBS31 checker, self-synchronising, with a saturating bit-error count and a count of error-free words in a row |
+| rx_prbs_check | PRBS7 or PRBS31 checker, self-synchronising and locked only after an exact trial word, with a saturating bit-error count and a count of error-free words in a row |
 | rx_density_search | two successive-approximation searches of a code on the ones density, shared by the offset and trim searches |
 | rx_offset_search | offset_code search with hold, then the trim-settle wait |
 | rx_trim_train | trim_even and trim_odd, each on its own slicer's density |
 | rx_gain_loop, rx_slope_loop | gain and weight loops, each over blocks of 16 words |
 | rx_code_stepper | the bang-bang code register and pass end shared by both loops |
 | rx_popcount | number of ones in a vector, as a balanced adder tree |
-| rx_sequencer | training order, time-outs, flags and ready |
-| rx_power_fsm | idle and wake, the four enables and hold |
+| rx_sequencer | training order, time-outs, flags, ready and the abort of the searches and loops |
+| rx_power_fsm | idle and wake, the four enables and hold, each a flop |
 | rx_regs | register block |
 
 ## Ports
@@ -36,7 +36,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | word | out | 32 | received word, word[0] the earliest bit |
 | word_valid | out | 1 | word holds slicer data |
 | ready | out | 1 | trained (or awake again) and 16 error-free words seen |
-| weak_input_timeout | out | 1 | the last gain pass wanted more than the top gain code on a density span under 16 offset codes |
+| weak_input_timeout | out | 1 | the last gain pass wanted more than the top gain code on a density span under a quarter of the offset code |
 | train_timeout | out | 1 | a training phase ran out of time, or the check failed |
 | reg_rdata | out | 16 | register read data, one clock after the address |
 | offset_code | out | 7 | sink DAC code, 64 after reset |
@@ -45,7 +45,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | trim_even, trim_odd | out | 5 | slicer trims, bit 4 the sign (1 moves the trip point up), bits 3 to 0 the magnitude |
 | sref | out | 4 | slope reference from the register of the selected rate |
 | en_bias, en_clk, en_fe, en_eq | out | 1 | enables: bias; clkbuf drivers and demux; tia, tia_ref and s2d; vga and ctle |
-| hold | out | 1 | 1 freezes the trim loop and bypasses tia_ref's filter |
+| hold | out | 1 | 1 freezes the trim loop and bypasses tia_ref's filter; the training's hold reaches it one word after the sequencer's state |
 
 ## Gearbox
 
@@ -57,21 +57,21 @@ The sequencer runs the phases below in order. Each phase has a time-out in words
 
 | Phase | Codes while it runs | Length in words (us at 16 Gb/s) | Time-out in words (us) |
 |---|---|---|---|
-| power | all enables rise in the wake order, hold = 1 | 21 (0.04) | none, the power machine ends it |
+| power | all enables rise in the wake order, hold = 1 | 21 (0.04) | 64 (0.13) once idle is released |
 | offset | gain 31, weight 32, hold = 1 | 294 (0.59) | 512 (1.02) |
 | trim | gain 0, weight 0, hold = 1 | 290 (0.58) | 512 (1.02) |
-| refine | gain 31, weight 32; hold = 1, then 0 for the trim settle | 294 + 128 (0.84) | 512 (1.02) |
+| refine | gain 31, weight 32; hold = 1, then 0 for the trim settle | 294 + 1024 (2.64) | 1536 (3.07) |
 | gain pass | weight held | 19 a decision, about 4 to 20 decisions | 1024 (2.05) |
 | slope pass | gain held | 19 a decision, about 4 to 35 decisions | 1024 (2.05) |
 | check | trained codes | 256 (0.51) | its own length |
 
-The fixed phases take 1,283 words (2.57 us), and the passes add 19 words a decision. From gain 16 and weight 32 the first round needs at most about 20 and 35 decisions (1,045 words), and later rounds move each code only as far as the other code's change asks, usually a few decisions. Every pass is bounded by its time-out, so training at 16 Gb/s ends in ready or a flag within 7,427 words (14.9 us) whatever the loops do. At 8 Gb/s that bound doubles, so there the specification's 20 us rests on the rounds converging as described.
+The fixed phases take 2,179 words (4.36 us), and the passes add 19 words a decision. From gain 16 and weight 32 the first round needs at most about 20 and 35 decisions (1,045 words), and later rounds move each code only as far as the other code's change asks, usually a few decisions. Every pass is bounded by its time-out, so training at 16 Gb/s ends in ready or a flag within 8,323 words (16.6 us) whatever the loops do. At 8 Gb/s that bound doubles, so there the specification's 20 us rests on the rounds converging as described.
 
 ### Offset search
 
 With hold = 1 the trim loop stays where it is (at mid range after power-up), and offset_code is searched on the ones density of all 32 bits. A higher code sinks more current and gives fewer ones. Inside an open eye the density stays at one half over many codes (through the high-bias photodiode some 15 codes), so a search that stops at the first code with a density of one half can end at the edge of the eye. We therefore run two searches of seven steps each. The first finds the last code with a density above 9/16, the second the last code with a density of at least 7/16, and the result is the midpoint between the first code below 9/16 and that last code. Each step waits 8 words for the code to settle and then counts 12 words (384 bits).
 
-We search at the top gain code, because there the slicers' and the equaliser's own offsets are smallest when referred to the TIA input. They still bias the result. For example, a mean slicer offset of 15 mV at 3 mV/uA moves it by 5 uA, the whole trim range. So the search runs a second time (refine) once the slicer trims are in place, which divides that error by the ratio of the chain's gain at the top code to its gain at code 0, about four. Only then is hold released, and the trim loop gets 128 words before the gain pass. It keeps settling through the passes, which need no better than a few uA.
+We search at the top gain code, because there the slicers' and the equaliser's own offsets are smallest when referred to the TIA input. They still bias the result. For example, a mean slicer offset of 15 mV at 3 mV/uA moves it by 5 uA, the whole trim range. So the search runs a second time (refine) once the slicer trims are in place, which divides that error by the ratio of the chain's gain at the top code to its gain at code 0, about four. Only then is hold released, and the trim loop gets 1,024 words (2.05 us) before the gain pass. That is 3.1 of the loop's time constants at tt_25c (0.651 us in the model of that corner), so the gain pass starts on an offset that has stopped moving. At ss_105c, where the time constant is about 1.6 us (Front end), the loop still settles through the first gain pass, which needs no better than a few uA.
 
 ### Slicer trims
 
@@ -83,11 +83,11 @@ The gain loop counts only the even bits that are a 1 after two 1s, reading the b
 
 The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. The slope loop's decision is not registered.
 
-A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer than 16 codes (parameter NARROW of rx_offset_search, the span between the two codes where the density leaves one half), training ends in weak_input_timeout. A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its density span is 61 codes or more in the tt_25c model, against 6 or fewer for 15 uApp (Training and adaptation, Order), so training goes on to the check. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
+A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer codes than a quarter of the offset code it found, training ends in weak_input_timeout. The span is the distance between the two codes where the density leaves one half, and the threshold is offset_code x NARROW_SIXTEENTHS / 16 (parameter of rx_offset_search, 4). Both are kept and can be read in the eye register. The offset code is the average photocurrent in codes, so the ratio of the two is the modulation depth, which does not move with the DAC's code step the way a fixed count of codes does (16 codes were worth 43 uA at ff_105c and 26 uA at ss_m20c). A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its span was 61 codes (low bias) and 77 (high bias) against a threshold of 19 in the logic bench on the tt_25c model, and that of 15 uApp 3 against 18, so training goes on to the check only with the good input. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
 
 ### Check and ready
 
-The checker loads itself from the last 31 bits of one word and then compares each later word with its own generator, so a channel error counts once. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The error count of each word is registered and judged a word later, so the bit-error count, the count of error-free words and ready lag the word by one word, and the checker reloads from the second word after the third bad one. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
+The checker loads itself from the last 31 bits of one word and takes the next word as a trial. It locks only if that word matches its generator exactly, and otherwise loads again from the trial word, so a wrong bit among the loaded ones costs a reload rather than a burst of counted errors. Errors in the loaded and the trial word are never counted. Once locked it compares each later word with its own generator, so a channel error counts once. A change of the PRBS31 bit unlocks it like a restart. Three words in a row with more than eight errors mean the lock is lost, and it loads again. The error count of each word is registered and judged a word later, so the bit-error count, the count of error-free words and ready lag the word by one word, and the checker reloads from the second word after the third bad one. The check phase restarts the checker and runs for 256 words. Ready is asserted at its end if the last 16 words or more were error-free, and train_timeout otherwise. The bit-error count keeps running after ready and can be read and cleared through the registers.
 
 ## Idle and wake
 
@@ -103,13 +103,21 @@ In idle every enable is low and hold is high. Every code is kept, and the power 
 
 After a wake, a trained slice does not train again. The checker restarts, and ready returns after 16 error-free words in a row, or train_timeout is set after 512 words. The same power-up sequence runs after reset, but hold then stays at 1 into the offset search. An idle request in the middle of training stops it, and training starts again from the offset search on wake.
 
+An idle that is gone before the enables fall still ends in OFF, one word after hold rose, and the wake then starts by itself. A one-word idle on idle_req (one sample of its synchroniser) or through the control register (0x0001 and then 0x0000 on the next edge) therefore costs one wake, and ready came back 142 ns after it fell in the logic bench on the tt_25c model. If the power machine does not wake the slice within 64 words of idle being released, the sequencer ends in train_timeout rather than waiting.
+
+The enables, hold and ready are flops, so no decoding glitch of the state reaches the blocks' headers, tia_ref's bypass or the trim loop. The enables and the power machine's part of hold are set from its next state and keep their timing. The sequencer's hold request is registered by the power machine, so hold follows the training phases one word late.
+
+## Aborts
+
+Every search and loop has an abort input, which the sequencer drives for one word when it enters POWER (after reset, retrain or an idle in mid-training), TIMEOUT or WEAK. An abort ends a pass without pass_done and clears the block's counts, so no block goes on moving a code after its phase. The codes themselves stay where they are, and the sequencer loads the ones of the next phase. Without it, a retrain in the middle of a gain pass that was stepping down left the gain stepper running, and it walked the gain down from 31 through the next offset search. The code stepper also gives a load priority over a step of the same clock, which was lost before.
+
 ## Registers
 
 Registers are written on the rising edge of clk_500m with reg_we = 1. Read data follows the address one clock later.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | control | read/write | 0 idle, 1 PRBS31 (0 = PRBS7), 2 rate 8 Gb/s (0 = 16 Gb/s); on write only: 8 retrain, 9 clear the error count |
+| 0 | control | read/write | 0 idle, 1 PRBS31 (0 = PRBS7), 2 rate 8 Gb/s (0 = 16 Gb/s); on write only: 8 retrain, 9 clear the error count, strobes of one clock |
 | 1 | status | read | 0 ready, 1 weak_input_timeout, 2 train_timeout, 3 checker locked, 4 awake, 11 to 8 phase, 13 to 12 round |
 | 2 | offset | read | 6 to 0 offset_code |
 | 3 | gain | read | 4 to 0 gain |
@@ -120,19 +128,21 @@ Registers are written on the rising edge of clk_500m with reg_we = 1. Read data 
 | 8 | errors | read | PRBS bit errors, saturating at 65535 |
 | 9 | clean | read | error-free words in a row, saturating |
 | 10 | training time | read | words from reset release or retrain to the end of training, saturating |
+| 11 | eye | read | 6 to 0 the refining search's density span, 14 to 8 the weak-input threshold, both in offset codes |
 
-The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 check, 6 ready, 7 weak input, 8 time-out, 9 idle and 10 check after wake. Retrain clears both flags and starts from the power phase.
+The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 check, 6 ready, 7 weak input, 8 time-out, 9 idle and 10 check after wake. Retrain clears both flags and starts from the power phase. A control write with bit 8 or 9 set only fires those strobes and leaves bits 2 to 0 as they were, so a bare 0x0100 retrains in the PRBS31 mode it was in. Idle, PRBS31 and the rate are written by a control write with bits 9 and 8 clear.
 
 ## Testbenches
 
 | Bench | What it does | Figures |
 |---|---|---|
-| tests/test_logic.py | Yosys synthesis with `check -assert` (no latches allowed), and the reset test, also with a register left unreset to show that it counts | pass or fail |
+| tests/test_logic.py | Yosys synthesis with `check -assert` (no latches allowed), and the reset test, also with a register left unreset to show that it counts; the directed bench, also on a copy with the deliberate bug tests/cases/prbs_count_tied.patch (no error ever counted), whose count checks must fail; a one-word idle of the untrained slice through the register (tests/cases/one_word_idle.sv), which must wake, and on a copy with tests/cases/power_leaving_stuck.patch (the power machine kept in LEAVING), which must end in train_timeout | pass or fail |
 | benches/logic_reset.py | Icarus: every input unknown, reset asserted with the clocks unknown, then with the clocks running and the data unknown; counts output bits that are X or Z | reset_unknown_outputs |
+| benches/rx_directed_bench.sv | Icarus, no model: 30 directed checks of the PRBS checker (lock, injected errors counted exactly, loss of lock, clear, saturation, pattern switch, a wrong bit at each position of the loaded and the trial word under both patterns) and of the control register's strobes | each check, pass or fail |
 | benches/rx_digital_tb.py | cocotb on Icarus, the loops closed around the lane model, one model word a clk_500m cycle | the result of each case |
-| benches/logic.py | the reset test, then cold through both photodiode biases, weak, reset_mid, idle and prbs31 two at a time, each in a folder of its own; details go to stderr and summary.json | failures, weak_input_timeout, reset_unknown_outputs |
+| benches/logic.py | the reset test and the directed bench, then cold through both photodiode biases, weak, reset_mid, idle, prbs31, retrain_mid, idle_mid and idle_word two at a time, each in a folder of its own; details go to stderr and summary.json | failures (failed checks of the cases and of the directed bench), weak_input_timeout, reset_unknown_outputs |
 
-The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface. In the idle case the harness steps the first 8 words of idle itself and then hands the rest of the 100 us to the wrapper, which checks every falling edge of clk_500m for a raised enable or ready, a fallen hold, a moved code or an unknown output and keeps sticky flags and the word of the first fault (watch, watch_enables, watch_codes, watch_unknown, watch_first). The model still takes every word of the idle, so the wake sees the same model state as if each word had been stepped. cocotb is told to rewrite the assertions of the harness only (COCOTB_REWRITE_ASSERTION_FILES), because by default pytest rewrites every module imported, numpy and scipy among them, which took most of a case's CPU time.
+The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface. In the idle case the harness steps the first 8 words of idle itself and then hands the rest of the 100 us to the wrapper, which checks every falling edge of clk_500m for a raised enable or ready, a fallen hold, a moved code or an unknown output and keeps sticky flags and the word of the first fault (watch, watch_enables, watch_codes, watch_unknown, watch_first). The model still takes every word of the idle, so the wake sees the same model state as if each word had been stepped. The cases that train to the end read the eye register afterwards and return eye_span_codes and eye_threshold_codes, so the model bench can print both at every corner. `rx.training.directed_test(folder)` runs the directed bench and returns each check's name, result and line. cocotb is told to rewrite the assertions of the harness only (COCOTB_REWRITE_ASSERTION_FILES), because by default pytest rewrites every module imported, numpy and scipy among them, which took most of a case's CPU time.
 
 | Case | Run | Checks |
 |---|---|---|
@@ -141,6 +151,9 @@ The cocotb harness is run through `rx.training.run_case(case, params_path, folde
 | reset_mid | reset in the 40th word of the first gain pass | training starts again from the offset search and reaches ready, then the same checks as cold |
 | idle | trained, 100 us of idle on idle_req, wake | enables low and hold high in idle, codes unchanged, wake order, no retraining, 16 clean words, wake_ns within 200 ns, then the checks after ready without the two balance checks, because the trim loop may still be taking out its droop |
 | prbs31 | training and checking on PRBS31 | the PRBS31 bit is set, then the checks of cold |
+| retrain_mid | every level bit forced above the target from the start of the first gain pass, so the gain steps down, then retrain (control 0x0100) at its 120th word with the gain at 10 | gain 31 and weight 32 through the next offset and refining searches (the first word of each phase aside, where the load lands), phases from power again, then ready and the checks of cold |
+| idle_mid | the same, with 40 words of idle on idle_req at the 120th word | the same as retrain_mid |
+| idle_word | trained, then a one-word idle on idle_req, then one through the control register | ready falls, comes back within 2 us with every enable high, hold low and the codes unchanged and without retraining, then the checks after ready without the balance checks (64 words after the first, 300 after the second) |
 
 The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), up in 5 to 95 % of words unless the weight is at an end, and sref at the rate's code. Every failed check is a line in failures.
 
@@ -156,9 +169,23 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 ## Results
 
-reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,408 generic cells, of which 501 are flip-flops (commit 0672ebb). The 13 flip-flops added to the earlier 488 are the gain loop's decision and the checker's registered error count. The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,537 generic cells, of which 524 are flip-flops (commit 573a8fc). Of the 23 flip-flops added to the 501 of commit 0672ebb, 14 hold the eye span and threshold, and the others are ready, the abort, the checker's trial and pattern state and the registered hold. The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
 
-`make logic` on commit 0672ebb gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with cold training in 4.90 us (low bias) and 5.21 us (high bias) and a wake of 148 ns, in 192 CPU s.
+`python3 benches/logic.py` on commit 573a8fc gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with all 30 directed checks held, in 191 CPU s (the characterisation of the tt_25c blocks included) on a machine loaded by other runs. The cases gave:
+
+| Case | Training (us) | offset_code, gain, weight | trims (even, odd) | Other |
+|---|---|---|---|---|
+| cold, low bias | 6.39 | 76, 31, 14 | 31, 23 | eye span 61 against 19 codes |
+| cold, high bias | 6.81 | 76, 31, 3 | 30, 22 | span 77 against 19 |
+| weak | flag at 6.25 | 75, 31, 63 | 31, 25 | span 3 against 18 |
+| reset_mid | 6.43 after the reset | 76, 31, 11 | 31, 23 | |
+| idle | 6.39 | 76, 31, 14 | 31, 23 | wake 150 ns |
+| prbs31 | 6.62 | 77, 31, 13 | 31, 24 | span 64 against 19 |
+| retrain_mid | 6.34 after the retrain | 76, 31, 12 | 31, 26 | gain 10 at the retrain |
+| idle_mid | 6.43 after the idle | 77, 31, 12 | 31, 23 | gain 10 at the idle |
+| idle_word | 6.39 | 76, 31, 14 | 31, 23 | ready back 142 ns after it fell, both times |
+
+On commit 0672ebb the cold cases had taken 4.90 and 5.21 us with weights 12 and 5 and a wake of 148 ns. The longer trim settle accounts for the times and the weights (Design failures, Model and logic), and the checker's trial word for the 2 ns of the wake.
 
 The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
 
@@ -228,6 +255,8 @@ From `python3 flow/run.py MAX_ROUTING_LAYER=M5` (two threads) on commit 6a0d3f3,
 | CPU | 762 s |
 
 In the clean-clone CI run of 2c01420 signoff's flow bench gave the same slack and 0 violations (setup_slack_ns = 0.0645, hold_slack_ns = 0.0119, route_violations = 0) in 948 CPU s by its own count, and the layout fault was caught by route_violations.
+
+On the RTL of commit 573a8fc (the aborts, the checker's trial word, the registered hold and ready, the eye register), `python3 flow/run.py` gave 3,734 cells after synthesis with 524 flip-flops, 3,812 cells in the layout, +65.0 and +149.2 ps of setup slack (slow and fast), +47.7 and +13.8 ps of hold slack, 25 hold buffers and 0 violations after four iterations (882, 65, 24, 0), in 1,053 CPU s on a machine loaded by other runs (872 of them in routing).
 
 The CPU of each stage is compared below with three earlier runs. The run of commit c5511ab (45 % and 0.60, routing up to M7, stock pin access, repair after global route and metrics) gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0). The run at 30 % and 0.45 alone (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) and the run of commit 2e823a9 (`python3 flow/run.py`, which added the reuse of pin access and skipped the repair after global route and the metrics) both gave +65.7 and +149.0 ps of setup slack, +42.2 and +11.8 ps of hold slack, 54 hold buffers and 0 violations after four iterations (758, 31, 7, 0).
 

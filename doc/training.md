@@ -8,12 +8,12 @@ Training runs in this order, each phase with its own time-out counter:
 
 1. Search of offset_code on the data slicers' ones density with the trim loop held at mid range, at the top gain code.
 2. Slicer trims at gain 0 and weight 0, the trim loop still held.
-3. The offset search again with the trims in place, then hold released and the trim settle.
+3. The offset search again with the trims in place, then hold released and the trim settle of 1,024 words (2.05 us, three of the trim loop's time constants at tt_25c).
 4. Gain code to 16 and weight code to mid range (32).
 5. Gain and slope passes, alternating until neither code moves by more than one step (three rounds at most).
 6. A PRBS check of 256 words. Ready is asserted when the last 16 of them, or more, were error-free.
 
-Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer than 16 offset codes at the top gain code. In the tt_25c model at gain 31 and weight 32 that span is 61 codes (low bias) and 70 (high bias) with 100 uApp, and 3 and 6 with 15 uApp, counted over 12 words a code with the slicers matched.
+Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer offset codes than a quarter of the offset code it found, at the top gain code. The offset code stands for the average photocurrent, so the ratio is the input's modulation depth and holds at every corner, where a fixed number of codes would be worth 26 to 43 uA. In the logic bench on the tt_25c model, at gain 31 and weight 32, the span was 61 codes (low bias) and 77 (high bias) with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp, counted over 12 words a code.
 
 The plot below is the cold case through the low-bias photodiode on the tt_25c model, from the logic bench of the clean-clone CI run of 861363d, drawn by `python3 tools/plot_training.py RESULT doc/training_trace.png` from that case's result.json. The offset search runs twice around the trims, the trims end at their limits against the equaliser's offset of the model's seeds, and the gain rises back to its top while the weight falls to 12.
 
@@ -43,4 +43,4 @@ In idle the slicers, their clock drivers, the demux data flip-flops and every an
 
 Wake runs bias, then the clock drivers and the demux, then tia, tia_ref and s2d, then vga and ctle, and releases hold last. While the blocks are on and hold is still asserted, tia_ref bypasses its filter resistor, so a filter capacitor that leaked during a long idle recharges in a few nanoseconds. The wake bench starts both held capacitors at their worst leaked voltages after the longest stated idle at ff_105c.
 
-In the logic, the enables rise 10, 2, 4 and 4 words apart (20, 4, 8 and 8 ns at 16 Gb/s), and hold falls with the last of those waits. Entering idle, hold rises one word before the enables fall. After a wake the codes are not trained again, and ready returns after 16 error-free words in a row.
+In the logic, the enables rise 10, 2, 4 and 4 words apart (20, 4, 8 and 8 ns at 16 Gb/s), and hold falls with the last of those waits. Entering idle, hold rises one word before the enables fall, and the enables fall even if the idle request has gone by then, so a one-word idle costs one ordinary wake. After a wake the codes are not trained again, and ready returns after 16 error-free words in a row. An idle or a retrain in the middle of training aborts every search and loop, and training starts again from the offset search.
