@@ -47,9 +47,10 @@ rinp inp_source inp {420*rscale}
 rinn inn_source inn {420*rscale}
 
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
-* Every figure is taken after 475 ps, long after the start has settled.
+* Every figure is taken after 475 ps, long after the start has settled. From there the dividers
+* repeat every 250 ps, so the averages and extremes are taken over one such period.
 .ic v(qd0)=0 v(qbd0)={vdd} v(ql0)=0 v(qbl0)={vdd} v(qd1)=0 v(qbd1)={vdd} v(ql1)=0 v(qbl1)={vdd}
-.tran 0.5p 1n 0 1p uic
+.tran 0.5p 0.73n 0 1p uic
 
 * probes only
 .save vdd ckp ckn ck0 ck180 ckdiv ck0_off ckdiv_off vdd_on#branch vdd_off#branch
@@ -74,10 +75,10 @@ meas tran rise_ck0 trig v(ck0) val=$&low20 rise=1 td=475p targ v(ck0) val=$&high
 meas tran fall_ck0 trig v(ck0) val=$&high80 fall=1 td=475p targ v(ck0) val=$&low20 fall=1 td=475p
 meas tran rise_ck180 trig v(ck180) val=$&low20 rise=1 td=475p targ v(ck180) val=$&high80 rise=1 td=475p
 meas tran fall_ck180 trig v(ck180) val=$&high80 fall=1 td=475p targ v(ck180) val=$&low20 fall=1 td=475p
-meas tran current_on avg i(vdd_on) from=475p to=975p
-meas tran current_off avg i(vdd_off) from=475p to=975p
-meas tran ck0_idle_max max v(ck0_off) from=475p to=975p
-meas tran ckdiv_idle_swing pp v(ckdiv_off) from=475p to=975p
+meas tran current_on avg i(vdd_on) from=475p to=725p
+meas tran current_off avg i(vdd_off) from=475p to=725p
+meas tran ck0_idle_max max v(ck0_off) from=475p to=725p
+meas tran ckdiv_idle_swing pp v(ckdiv_off) from=475p to=725p
 let duty_ck0_pct = high_ck0/125e-12*100
 let duty_ck180_pct = high_ck180/125e-12*100
 let skew_ps = (delay_ck180-delay_ck0)*1e12

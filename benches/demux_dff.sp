@@ -15,6 +15,9 @@ xff d ck q qb vdd vss dff
 * comes at 200 ps, and setup and hold are taken at its second.
 cq q 0 2f
 
+* probes only
+.save vdd ck d q
+
 .control
 * results are kept in shell variables, because every tran starts a new plot
 set setup_ps = -1000

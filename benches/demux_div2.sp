@@ -39,9 +39,11 @@ foreach f 8e9 10e9 12e9 14e9
   if failed < 1
     alterparam freq = $f
     reset
-    tran 0.5p 2n 0 1p uic
-    let half = v(vdd)[0]/2
     let period = 1/$f
+    * q's sixth rising edge comes near 1.17 ns at 8 GHz and 0.68 ns at 14 GHz
+    let stop = 0.4n + 9*period
+    tran 0.5p $&stop 0 1p uic
+    let half = v(vdd)[0]/2
     let tq1 = 0
     let tq2 = 0
     let tm = 0

@@ -5,6 +5,8 @@
 * q = 0, measured at the slicer pins against ck0 at mid-rail. A coarse run finds the bracket and
 * a fine run steps by 1 ps from 1 ps before the bracket to 1 ps after it, so that a decision that
 * differs between runs at the bracket's edge cannot leave the fine run without a change.
+* The coarse run takes 2 ps steps, which move the sampling instant by up to 1 ps. If the fine run
+* then finds no bracket, both runs are made again with a coarse run at 1 ps.
 .param vcm={vdd-0.16}
 .param swing=0.1
 .param o0=0 o1=0 o2=0 o3=0 o4=0 o5=0 o6=0 o7=0 o8=0 o9=0
@@ -88,6 +90,8 @@ let decisions = vector(10)
 let base = -5p
 let step = 7p
 let pass = 1
+let coarse_step = 2p
+let coarse_retries = 0
 while pass <= 2
   let k = 0
   while k < 10
@@ -99,7 +103,11 @@ while pass <= 2
     let k = k + 1
   end
   reset
-  tran 0.5p 1.75n 0 1p uic
+  let largest = 1p
+  if pass = 1
+    let largest = coarse_step
+  end
+  tran 0.5p 1.75n 0 $&largest uic
   let half = v(vdd)[0]/2
   let diff = v(inp) - v(inn)
   let k = 0
@@ -129,17 +137,31 @@ while pass <= 2
     end
     let k = k - 1
   end
+  let retry = 0
   if first < 1
-    echo "no bracket in pass $&pass"
-    quit 1
+    if (pass = 2) and (coarse_step > 1.5p)
+      let retry = 1
+    else
+      echo "no bracket in pass $&pass"
+      quit 1
+    end
   end
-  let before = first - 1
-  let aperture = (crossings[before] + crossings[first])/2
-  let base = offsets[before] - 1p
-  let step = 1p
-  let pass = pass + 1
+  if retry > 0
+    let coarse_step = 1p
+    let coarse_retries = coarse_retries + 1
+    let base = -5p
+    let step = 7p
+    let pass = 1
+  else
+    let before = first - 1
+    let aperture = (crossings[before] + crossings[first])/2
+    let base = offsets[before] - 1p
+    let step = 1p
+    let pass = pass + 1
+  end
 end
 let aperture_ps = aperture*1e12
 echo "aperture_ps = $&aperture_ps"
+echo "coarse_retries = $&coarse_retries"
 .endc
 .end

@@ -78,9 +78,10 @@ xlck qbk 0 ldk ldbk vdd 0 dff
 xldk qbk 0 lek lebk vdd 0 dff
 
 * Start from zero instead of an operating point, which fails at the -20 C corners even with KLU.
-* Every figure is taken after 475 ps, long after the start has settled.
+* Every figure is taken after 475 ps, long after the start has settled. From there the inputs
+* repeat every 250 ps, so one period of the pattern gives each edge once.
 .ic v(q2)=0 v(qb2)={vdd} v(q10)=0 v(qb10)={vdd} v(q150)=0 v(qb150)={vdd} v(qk)=0 v(qbk)={vdd}
-.tran 0.5p 1.05n 0 1p uic
+.tran 0.5p 0.76n 0 1p uic
 
 * probes only
 .save vdd ck0 ck180 q2 q10 q150 inpk innk spk snk vdd_150#branch
@@ -94,7 +95,7 @@ let worst2 = 0
 let worst10 = 0
 let worst150 = 0
 let edge = 1
-while edge <= 4
+while edge <= 2
   let from = 475p + (edge - 1)*125p
   meas tran tck0 when v(ck0)=$&half rise=1 from=$&from
   meas tran tck180 when v(ck180)=$&half rise=1 from=$&from
@@ -110,13 +111,13 @@ let ckq2_ps = worst2*1e12
 let ckq10_ps = worst10*1e12
 let ckq150_ps = worst150*1e12
 
-meas tran current_150 avg i(vdd_150) from=475p to=975p
+meas tran current_150 avg i(vdd_150) from=475p to=725p
 let kick_diff = (v(inpk)-v(innk))-(v(spk)-v(snk))
 let kick_common = (v(inpk)+v(innk))/2-(v(spk)+v(snk))/2
-meas tran kick_diff_max max kick_diff from=475p to=975p
-meas tran kick_diff_min min kick_diff from=475p to=975p
-meas tran kick_common_max max kick_common from=475p to=975p
-meas tran kick_common_min min kick_common from=475p to=975p
+meas tran kick_diff_max max kick_diff from=475p to=725p
+meas tran kick_diff_min min kick_diff from=475p to=725p
+meas tran kick_common_max max kick_common from=475p to=725p
+meas tran kick_common_min min kick_common from=475p to=725p
 let kickback_diff_mv = max(kick_diff_max, -kick_diff_min)*1e3
 let kickback_common_mv = max(kick_common_max, -kick_common_min)*1e3
 let slicer_current_ua = -current_150*1e6
