@@ -12,7 +12,8 @@ vd d_source 0 pwl(0 {(1-rising)*vdd} 1p {(1-rising)*vdd} 16p {rising*vdd}) td={4
 xdgate d_source vdd d vdd vss demux_ckgate
 xff d ck q qb vdd vss dff
 * Runs start from zero, because the operating point fails at ss_m20c. The clock's first edge
-* comes at 200 ps, and setup and hold are taken at its second.
+* comes at 200 ps, and setup and hold are taken at its second, near 470 ps. q is read 150 ps
+* after that edge, well inside the 700 ps run.
 cq q 0 2f
 
 * probes only
@@ -28,7 +29,7 @@ foreach polarity 1 0
   alterparam rising = $polarity
   alterparam skew = -150p
   reset
-  tran 0.5p 800p 0 1p uic
+  tran 0.5p 700p 0 1p uic
   let half = v(vdd)[0]/2
   set half = "$&half"
   meas tran tck when v(ck)=$half rise=2
@@ -70,7 +71,7 @@ foreach polarity 1 0
     let offset = -90e-12 + $step*2e-12
     alterparam skew = $&offset
     reset
-    tran 0.5p 800p 0 1p uic
+    tran 0.5p 700p 0 1p uic
     meas tran tck when v(ck)=$half rise=2
     meas tran td when v(d)=$half cross=1 from=300p
     let late = tck + 150p
