@@ -136,6 +136,25 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
 - **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
 
+- **Second cut of the group.** Over five corners the eight benches took about 1,500 CPU s in the last clean-clone CI runs against a share of 700. slicer_clock_to_q and clkbuf_timing ran 1.05 and 1 ns, though after 475 ps every input and divider repeats every 250 ps, so they now end after one such period (0.76 and 0.73 ns). slicer_aperture's coarse run only places the bracket for the fine run, so it now takes 2 ps steps, and a fine run that finds no bracket makes both runs again with the coarse run at 1 ps. demux_div2 ends each run 0.4 ns plus nine clock periods after the start, about 0.35 ns past q's sixth rising edge, instead of at 2 ns, and demux_dff saves only its probes and ends at 700 ps rather than 800 ps. Every timing figure stayed the same to the last printed digit, and the currents moved by at most 0.42 % (clkbuf_timing's current_off_ua at ff_m20c). The table gives the time points that ngspice counted and the CPU seconds of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, on d10d880 (before, except demux_dff at ss_105c on 4d9ba6e, whose deck differed only in saving its probes) and with the benches of 4df51e3 (after). The machine's load went from 0 to about 9 during these runs, so the points are the better measure.
+
+| Bench and corner | Before | After |
+|---|---|---|
+| slicer_aperture, tt_25c | 3,532 points, 39.4 CPU s | 2,659 points, 25.5 s |
+| slicer_aperture, ss_105c | 3,526 points, 25.2 s | 2,653 points, 19.8 s |
+| slicer_aperture, ff_105c | 3,528 points, 28.6 s | 2,654 points, 23.1 s |
+| slicer_clock_to_q, tt_25c | 1,063 points, 14.6 s | 773 points, 8.3 s |
+| slicer_clock_to_q, ss_105c | 1,063 points, 13.3 s | 773 points, 12.3 s |
+| clkbuf_timing, tt_25c | 1,013 points, 22.7 s | 743 points, 12.1 s |
+| clkbuf_timing, ff_m20c | 1,014 points, 18.8 s | 744 points, 16.5 s |
+| demux_div2, tt_25c | 8,052 points, 18.3 s | 5,070 points, 10.7 s |
+| demux_div2, ss_105c | 8,052 points, 13.9 s | 5,070 points, 8.0 s |
+| demux_dff, tt_25c | 17,021 points, 9.9 s | 14,901 points, 6.6 s |
+| demux_dff, ss_105c | 17,869 points, 10.2 s | 15,643 points, 6.6 s |
+
+- **What the three large benches cost.** At tt_25c demux_words took 77.2 CPU s, slicer_offset 61.8 and level_slicer 53.7, two thirds of the group's 298 s. In each of them nearly every time point sits at the largest step (2,531 points of 4 ps over 10 ns, 4,617 of 1 ps over 4.6 ns), and device evaluation is 91 to 92 % of the run: demux_words spent 72.0 of 78.4 s loading devices over 11,387 Newton iterations, and its control section, with its thousands of measures, took less than a second. slicer_offset without KLU gave the same offsets to six digits, with 1.2 s in the solver, so the solver is no lever. None of the three was cut. demux_words needs its 11 words, because fewer would take bits toward the 80 of its row. slicer_offset's servo depends on its path (above). level_slicer's ramps run until 3.5 ns, and so must the idle window from 2.5 ns, because the idle tails still charge from the zero start.
+- **Larger step in demux_words.** With a 5 ps largest step (2,032 points, 9,971 iterations, scratch copy of the tt_25c deck of d10d880) rank2_setup_window_ps fell from 59.54 to 58.81 ps, out_setup_ps from 203.59 to 202.75 and rank1_setup_window_ps from 57.20 to 56.61, each more than 0.5 ps toward its limit. At 6 ps the run stopped at 32 ps with too small a time step at ckp. The deck keeps 4 ps.
+
 ## Slope sweep at ff_m20c
 
 - **Too small a step at one point.** In the clean-clone CI run of 2c01420 the 8 Gb/s point with 30 ps edges stopped at ff_m20c on a too small time step at 23.0 ns (node iref), at the 6 ps largest step that the B-source drive allows elsewhere, and slope_sweep gave no figures there. The same deck ran to its end with a 3 ps largest step (14.2 CPU s, standalone). A point that stops this way is now run once more at 3 ps, and the bench prints step_retries_16g and step_retries_8g.

@@ -115,11 +115,11 @@ ckdiv is two inverters (3/2 and 8/6 fins) with no enable, because clk_2g and clk
 
 Every bench drives the clocks as the lane does (ckp and ckn through 50 Ohm with 15 ps edges into the real clkbuf), feeds the slicer inputs through the CTLE's 420 Ohm loads (x rscale) at its output common mode, and loads q and qb with the flip-flops of the demux's first rank.
 
-The bench clocks are B sources that give the same trapezoid as a function of the time within the period, because a pulse source stops the time step at every corner of every edge. Every deck saves only the nodes it measures. Largest steps are 1 ps (slicer_aperture, slicer_clock_to_q, slicer_offset, clkbuf_timing) and 2 ps (level_slicer).
+The bench clocks are B sources that give the same trapezoid as a function of the time within the period, because a pulse source stops the time step at every corner of every edge. Every deck saves only the nodes it measures. Largest steps are 1 ps (slicer_aperture, slicer_clock_to_q, slicer_offset, clkbuf_timing) and 2 ps (level_slicer and the coarse run of slicer_aperture). slicer_clock_to_q and clkbuf_timing take their figures over one 250 ps period after 475 ps of settling, because from there every input and divider repeats with that period. A second period gave the same timing figures and currents within 0.5 %.
 
 | Deck | What it does | Figures |
 |---|---|---|
-| benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps steps finds the bracket and a fine run crosses it in 1 ps steps | aperture_ps |
+| benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps offsets and a 2 ps largest step finds the bracket, and a fine run at 1 ps crosses it in 1 ps offsets. If the fine run finds no bracket, both runs are made again with the coarse run at 1 ps, and coarse_retries counts such repeats | aperture_ps |
 | benches/slicer_clock_to_q.sp | Slicers at 2 and 10 mV on ck0 and at 150 mV on ck180 whose input changes sign every cycle, and a fourth on ck180 at a steady 10 mV for kickback | ckq2_ps, ckq10_ps, ckq150_ps (worse of q rising and falling, from the slicer's own clock at mid-rail), kickback_diff_mv, kickback_common_mv, slicer_current_ua |
 | benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over the last 12 cycles | offset_CODE_mv, trim_step_mv |
 | benches/level_slicer.sp | Four level slicers, each on its own clkbuf and sharing its inputs with a data slicer on each phase, inputs through the CTLE's 420 Ohm loads, refp and refn from ideal sources at +-75 mV. Two ramps of 1 mV a cycle, rising and falling from 138 to 162 mV, give the threshold as the mean of the two trip points, taken from the sources 6 ps after ck0. A third slicer sees 140 and 160 mV in turn, a fourth a steady 160 mV, and a fifth has en = 0 behind a clkbuf with en = 0 | threshold_mv, clock_to_q_ps, hold_ps, steady_droop_mv, current_ua, idle_current_na, idle_q_mv, idle_qb_drop_mv |
