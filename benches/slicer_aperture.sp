@@ -139,9 +139,12 @@ while pass <= 2
   end
   let retry = 0
   if first < 1
-    if (pass = 2) and (coarse_step > 1.5p)
-      let retry = 1
-    else
+    if pass = 2
+      if coarse_step > 1.5p
+        let retry = 1
+      end
+    end
+    if retry < 1
       echo "no bracket in pass $&pass"
       quit 1
     end
