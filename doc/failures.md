@@ -149,6 +149,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 | clkbuf_timing, ff_m20c | 1,014 points, 18.8 s | 744 points, 16.5 s |
 | demux_div2, tt_25c | 8,052 points, 18.3 s | 5,070 points, 10.7 s |
 | demux_div2, ss_105c | 8,052 points, 13.9 s | 5,070 points, 8.0 s |
+| demux_div2, ss_m20c | 8,052 points, 26.1 s | 5,070 points, 17.5 s |
 | demux_dff, tt_25c | 17,021 points, 9.9 s | 14,901 points, 6.6 s |
 | demux_dff, ss_105c | 17,869 points, 10.2 s | 15,643 points, 6.6 s |
 
