@@ -136,7 +136,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
 - **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
 
-- **Second cut of the group.** Over five corners the eight benches took about 1,500 CPU s in the last clean-clone CI runs against a share of 700. slicer_clock_to_q and clkbuf_timing ran 1.05 and 1 ns, though after 475 ps every input and divider repeats every 250 ps, so they now end after one such period (0.76 and 0.73 ns). slicer_aperture's coarse run only places the bracket for the fine run, so it now takes 2 ps steps, and a fine run that finds no bracket makes both runs again with the coarse run at 1 ps (a scratch copy whose first fine run was pushed 30 ps off its bracket took that path and gave the same 6.024 ps at tt_25c). demux_div2 ends each run 0.4 ns plus nine clock periods after the start, about 0.35 ns past q's sixth rising edge, instead of at 2 ns, and demux_dff saves only its probes and ends at 700 ps rather than 800 ps. Every timing and kickback figure stayed within 0.0001 of its value before, and the currents moved by at most 0.42 % (clkbuf_timing's current_off_ua at ff_m20c). The table gives the time points that ngspice counted and the CPU seconds of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, on d10d880 (before, except demux_dff at ss_105c on 4d9ba6e, whose deck differed only in saving its probes) and with the benches of 4df51e3 (after). The machine's load went from 0 to about 9 during these runs, so the points are the better measure.
+- **Second cut of the group.** Over five corners the eight benches took about 1,500 CPU s in the last clean-clone CI runs against a share of 700. slicer_clock_to_q and clkbuf_timing ran 1.05 and 1 ns, though after 475 ps every input and divider repeats every 250 ps, so they now end after one such period (0.76 and 0.73 ns). slicer_aperture's coarse run only places the bracket for the fine run, so it now takes 2 ps steps, and a fine run that finds no bracket makes both runs again with the coarse run at 1 ps (a scratch copy whose first fine run was pushed 30 ps off its bracket took that path and gave the same 6.024 ps at tt_25c). demux_div2 ends each run 0.4 ns plus nine clock periods after the start, about 0.35 ns past q's sixth rising edge, instead of at 2 ns, and demux_dff saves only its probes and ends at 700 ps rather than 800 ps. Every timing and kickback figure stayed within 0.0001 of its value before, and the currents moved by at most 0.42 % (clkbuf_timing's current_off_ua at ff_m20c). The table gives the time points that ngspice counted and the CPU seconds of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, on d10d880 (before, except demux_dff at ss_105c on 4d9ba6e, whose deck differed only in saving its probes) and with the benches of 4df51e3 (after; slicer_aperture ran again at tt_25c on e184957 with the same points and figure). The machine's load went from 0 to about 9 during these runs, so the points are the better measure.
 
 | Bench and corner | Before | After |
 |---|---|---|
