@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rx import model, spice, training  # noqa: E402
+from rx import grid, model, spice, training  # noqa: E402
 
 
 def children_cpu():
@@ -39,6 +39,10 @@ def wake(corner, folder, signoff, rate):
                                 "cpu_seconds": clock.process_time() - started + children_cpu()}
 
 
+def codes_of(found):
+    return found["offset_code"], found["gain"], found["weight"]
+
+
 def run(corner, folder, signoff, rate):
     started = clock.process_time()
     # the slope detector's sweep only at the rate that training runs
@@ -53,29 +57,55 @@ def run(corner, folder, signoff, rate):
     }
     failures = [f"{name}: {text}" for name in ("cold_low", "cold_high", "idle") for text in cases[name]["failures"]]
 
-    # eyes and error rate at the codes that training found, with the noise of the whole path at those codes
+    # the trained codes' own AC run and their gain for the modulation, then the chain's noise there
+    trained = {}
     figures = {}
-    worst = None
     for bias in ("low", "high"):
         found = cases[f"cold_{bias}"]["codes"]
-        if not found:
-            raise model.ModelError(f"training through the {bias}-bias photodiode left no codes")
-        codes = (found["offset_code"], found["gain"], found["weight"])
+        missing = [name for name in ("offset_code", "gain", "weight", "trim_even", "trim_odd") if name not in found]
+        if missing:
+            raise model.ModelError(f"training through the {bias}-bias photodiode left no {', '.join(missing)}")
+        trained[bias] = found
         for name, value in found.items():
             figures[f"{name}_{bias}_bias"] = value
-        # the trained codes' own AC run and their gain for the modulation, then the chain's noise there
         model.add_codes(params, found["gain"], found["weight"], folder / f"codes_{bias}", signoff)
         measured = model.large_signal(params, found["gain"], found["weight"], bias, folder / f"codes_{bias}", signoff)
         figures[f"large_signal_gain_{bias}_bias"] = measured[model.large_signal_key(bias, found["gain"], found["weight"])]
+        measured = model.noise_at(params, codes_of(found), folder / f"noise_{bias}", signoff)
+
+    # eyes and error rate at the trained codes and trims, and the code grid at the same offset code and trims
+    started_figures = clock.process_time()
+    worst = None
+    for bias in ("low", "high"):
+        found = trained[bias]
+        codes, trims = codes_of(found), (found["trim_even"], found["trim_odd"])
         figures[f"eye_height_{bias}_bias_mv"] = model.eye_height(measured, codes, bias, rate=rate)
-        measured = model.noise_at(params, codes, folder / f"noise_{bias}", signoff)
-        estimate = model.log10_ber(measured, codes, bias, rate=rate)
+        estimate = model.log10_ber(measured, codes, bias, rate=rate, trims=trims)
         figures[f"log10_ber_{bias}_bias"] = estimate["log10_ber"]
         figures[f"noise_{bias}_bias_mv_rms"] = estimate["noise_rms_mv"]
+        figures[f"wander_{bias}_bias_mv_rms"] = estimate["wander_rms_mv"]
         figures[f"residual_offset_{bias}_bias_mv"] = estimate["offset_mv"]
+        figures[f"slicer_offset_even_{bias}_bias_mv"], figures[f"slicer_offset_odd_{bias}_bias_mv"] = estimate["offsets_mv"]
         figures["jitter_ui_rms"] = estimate["jitter_ui"]
         if worst is None or estimate["log10_ber"] > worst:
             worst = estimate["log10_ber"]
+        rows = grid.judged_rows(measured, bias, codes, trims, rate=rate)
+        for row in rows:
+            print(f"# {bias} bias grid, weight {row['weight']:2d}, gain {row['gain']:2d}: eye {row['eye_mv']:6.1f} mVppd, "
+                  f"log10 BER {row['log10_ber']:6.2f}, noise {row['noise_mv']:5.2f} mV rms ({row['noise_source']})")
+        compared = grid.against_grid(rows, figures[f"eye_height_{bias}_bias_mv"], estimate["log10_ber"], bias)
+        if compared[f"trained_eye_share_{bias}_bias_pct"] is None:
+            print(f"no open eye on the grid or at the trained codes through the {bias}-bias photodiode", file=sys.stderr)
+        figures |= compared
+
+    # the lane's pattern over a long run, with the trim loop's wander, through the low-bias photodiode
+    long_run = model.prbs31_eye(measured, codes_of(trained["low"]), "low", rate=rate)
+    figures |= {"prbs31_eye_mv": long_run["eye_mv"], "prbs31_width_ui": long_run["width_ui"],
+                "prbs31_noise_free_eye_mv": long_run["noise_free_eye_mv"],
+                "prbs31_noise_free_width_ui": long_run["noise_free_width_ui"],
+                "prbs31_no_wander_eye_mv": long_run["no_wander_eye_mv"], "prbs31_bits": long_run["bits"],
+                "prbs31_fold": long_run["fold"], "trim_corner_khz": measured["trim_corner_hz"] * 1e-3,
+                "figures_cpu_seconds": clock.process_time() - started_figures}
 
     return failures, {
         "cold_training_us": slowest(cases["cold_low"], cases["cold_high"]),

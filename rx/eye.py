@@ -42,14 +42,17 @@ def _open_span(samples, bits, threshold, best):
     return low, high
 
 
-def measure(time, volts, start, unit, bits, threshold=0.0):
+def measure(time, volts, start, unit, bits, threshold=0.0, margin=0.0):
     """(height, width in UI, best phase in UI) of the eye of volts, bit k starting at start + k * unit.
 
     The height is taken at the best phase. The width is the share of the unit interval over which every 1
     lies above the threshold and every 0 below it, counted around the best phase. The window does not wrap,
-    so start should put the eye's centre well inside the unit interval.
+    so start should put the eye's centre well inside the unit interval. A margin moves every 1 down and
+    every 0 up by that much before the eye is measured.
     """
     samples = fold(time, volts, start, unit, bits)
+    if margin:
+        samples = samples - margin * (2 * np.asarray(bits, dtype=float) - 1)[:, None]
     heights = opening(samples, bits)
     phases = heights.size
     best = int(np.argmax(heights))

@@ -125,7 +125,7 @@ def parameters(transfers, gains=GAIN_CODES, weights=MEASURED_WEIGHTS, top=TOP_GA
 
 # the grid
 
-def settled_gain(params, weight, bias, target=model.LEVEL_TARGET):
+def settled_gain(params, weight, bias, target=model.LEVEL_TARGET, rate="16g"):
     """Gain code whose settled 1 (model.level_of) is nearest the level target at this weight.
 
     The level rises with the gain code, so a bisection finds the first code at or above the target.
@@ -136,7 +136,7 @@ def settled_gain(params, weight, bias, target=model.LEVEL_TARGET):
 
     def level(code):
         if code not in levels:
-            levels[code] = model.level_of(params, code, weight, bias)
+            levels[code] = model.level_of(params, code, weight, bias, rate)
         return levels[code]
 
     if level(high) <= target:
@@ -179,9 +179,55 @@ def summary(params, rows, bias):
             f"equaliser_opening_{bias}_bias_mv": best["eye_mv"] - flat}
 
 
+# the trained codes against the grid, on the model bench's own figures
+
+def judged_rows(params, bias, codes, trims, rate="16g", weights=GRID_WEIGHTS):
+    """The grid at the trained offset code and slicer trims: each weight at its settled gain, with the
+    model bench's eye (1e-12) and error-rate estimate there.
+
+    The gain is chosen on the small-signal model, as training chooses it. The eyes and estimates then take
+    the large-signal gain measured at the trained codes, the only one the bench measures, so that the grid
+    and the trained codes are held on one footing.
+    """
+    offset_code, gain, weight = codes
+    factor = float(params.get(model.large_signal_key(bias, gain, weight), 1.0))
+    small = {key: value for key, value in params.items() if not key.startswith("large_signal_")}
+    rows = []
+    for grid_weight in weights:
+        grid_gain, level = settled_gain(small, grid_weight, bias, rate=rate)
+        scaled = dict(small, **{model.large_signal_key(bias, grid_gain, grid_weight): factor})
+        point = (offset_code, grid_gain, grid_weight)
+        estimate = model.log10_ber(scaled, point, bias, rate=rate, trims=trims)
+        rows.append({"bias": bias, "weight": grid_weight, "gain": grid_gain, "level_mv": level * 1e3,
+                     "eye_mv": model.eye_height(scaled, point, bias, rate=rate),
+                     "log10_ber": estimate["log10_ber"], "noise_mv": estimate["noise_rms_mv"],
+                     "noise_source": estimate["noise_source"]})
+    return rows
+
+
+def against_grid(rows, eye_mv, log10_ber, bias):
+    """The grid's best eye and best estimate with their codes, and the trained codes held against them.
+
+    The share and the gap are taken against the better of the grid's best and the trained codes themselves,
+    so a trained point that beats the grid reads 100 % and 0 decades. With no open eye on the grid or at the
+    trained codes the share has no value.
+    """
+    best_eye = best_of(rows)
+    best_ber = min(rows, key=lambda row: (row["log10_ber"], row["weight"]))
+    widest = max(best_eye["eye_mv"], eye_mv)
+    return {
+        f"grid_best_eye_{bias}_bias_mv": best_eye["eye_mv"], f"grid_best_eye_gain_{bias}_bias": best_eye["gain"],
+        f"grid_best_eye_weight_{bias}_bias": best_eye["weight"],
+        f"grid_best_log10_ber_{bias}_bias": best_ber["log10_ber"], f"grid_best_ber_gain_{bias}_bias": best_ber["gain"],
+        f"grid_best_ber_weight_{bias}_bias": best_ber["weight"],
+        f"trained_eye_share_{bias}_bias_pct": 100 * eye_mv / widest if widest > 0 else None,
+        f"ber_gap_{bias}_bias_decades": log10_ber - min(best_ber["log10_ber"], log10_ber),
+    }
+
+
 def write_table(rows, path):
     with open(path, "w", newline="") as file:
-        writer = csv.DictWriter(file, fieldnames=["bias", "weight", "gain", "level_mv", "eye_mv"])
+        writer = csv.DictWriter(file, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
             writer.writerow({key: (f"{value:.3f}" if isinstance(value, float) else value) for key, value in row.items()})

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import scipy.fft
-from scipy.special import log_ndtr, logsumexp
+from scipy.special import log_ndtr, logsumexp, ndtri
 
 from rx import blocks, channel, eye, prbs, slope, spice
 
@@ -32,6 +32,7 @@ EYE_PROBABILITY = 1e-12
 GAIN_CODES = (0, 5, 10, 16, 21, 26, 31)
 WEIGHT_CODES = (0, 10, 21, 32, 42, 53, 63)
 TRIM_CODES = 15
+PRBS31_BITS = 16384
 PARAMS = "params.npz"
 
 
@@ -374,10 +375,12 @@ def isi_distribution(taps, swing, bin_width=ISI_BIN):
 
 
 def noise_density(params, gain, weight, bias):
-    """(frequency, output noise in V^2/Hz at the slicer input) at these codes, photodiode shot noise included.
+    """(frequency, output noise in V^2/Hz at the slicer input, source) at these codes, shot noise included.
 
-    The run of the whole path at these codes is taken when the parameter file has one; otherwise the s2d
-    output noise is carried through the VGA and CTLE, which leaves their own noise out.
+    The run of the whole path at these codes is taken when the parameter file has one (source "chain").
+    Otherwise, where it holds runs at other codes, the VGA and CTLE's own noise is referred to the s2d output
+    in each of them, taken linearly in the gain code between them, and carried through the equaliser at these
+    codes ("interpolated"). With no run at all the s2d output noise alone is carried through ("s2d").
     """
     key = f"chain_noise_{gain}_{weight}"
     if key in params:
@@ -385,12 +388,53 @@ def noise_density(params, gain, weight, bias):
         circuit = density ** 2
         source = "chain"
     else:
-        frequency = params["noise_frequency"]
-        circuit = params["s2d_noise"] ** 2 * np.abs(equaliser(params, gain, weight, frequency)) ** 2
-        source = "s2d"
+        runs = chain_runs(params)
+        if runs:
+            frequency = runs[0][2]
+            own = equaliser_own_noise(params, runs, gain, weight, frequency)
+            source = "interpolated"
+        else:
+            frequency = params["noise_frequency"]
+            own = 0.0
+            source = "s2d"
+        s2d = np.interp(frequency, params["noise_frequency"], params["s2d_noise"]) ** 2
+        circuit = (s2d + own) * np.abs(equaliser(params, gain, weight, frequency)) ** 2
     transfer = interpolate(params["frequency"], params["front"], frequency) * equaliser(params, gain, weight, frequency)
     shot = SHOT * np.abs(junction_to_pad(bias, frequency) * transfer) ** 2
     return frequency, circuit + shot, source
+
+
+def chain_runs(params):
+    """(gain, weight, frequency, density) of every whole-path noise run in the parameter file, by gain code."""
+    found = []
+    for key in params:
+        if key.startswith("chain_noise_") and key.count("_") == 3:
+            gain, weight = (int(part) for part in key.split("_")[2:])
+            frequency, density = params[key]
+            found.append((gain, weight, frequency, density))
+    return sorted(found, key=lambda run: (run[0], run[1]))
+
+
+def equaliser_own_noise(params, runs, gain, weight, frequency):
+    """The VGA and CTLE's own noise referred to the s2d output (V^2/Hz), linear in the gain code between the
+    runs either side of gain, the nearest run's beyond them; of runs at one gain, the nearest weight."""
+    referred = {}
+    for run_gain, run_weight, run_frequency, density in runs:
+        carried = np.abs(equaliser(params, run_gain, run_weight, run_frequency)) ** 2
+        s2d = np.interp(run_frequency, params["noise_frequency"], params["s2d_noise"]) ** 2
+        own = np.interp(frequency, run_frequency, np.maximum(density ** 2 / carried - s2d, 0.0))
+        # the run nearest in weight stands for its gain code
+        if run_gain not in referred or abs(run_weight - weight) < referred[run_gain][0]:
+            referred[run_gain] = (abs(run_weight - weight), own)
+    gains = sorted(referred)
+    if gain <= gains[0]:
+        return referred[gains[0]][1]
+    if gain >= gains[-1]:
+        return referred[gains[-1]][1]
+    upper = next(code for code in gains if code >= gain)
+    lower = max(code for code in gains if code < gain)
+    share = (gain - lower) / (upper - lower)
+    return (1 - share) * referred[lower][1] + share * referred[upper][1]
 
 
 def noise_rms(params, gain, weight, bias):
@@ -398,39 +442,75 @@ def noise_rms(params, gain, weight, bias):
     return math.sqrt(np.trapezoid(density, frequency)), source
 
 
-def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI):
+def wander_rms(params, gain, weight, bias, rate="16g", swing=SWING):
+    """Baseline wander (V rms) at the slicer input from the trim loop's high-pass on random data.
+
+    The data's spectrum near DC is A^2 T_b with A the slicer's long-run level of a 1, so a first-order
+    high-pass at f_c removes sigma = A sqrt(pi f_c T_b).
+    """
+    step, response = pulse_response(params, gain, weight, bias, rate)
+    unit = UNIT[rate]
+    level = swing / 2 * abs(float(np.sum(response)) * step / unit)
+    return level * math.sqrt(math.pi * params["trim_corner_hz"] * unit)
+
+
+def slicer_offsets(params, codes, trims):
+    """Trip points (V) of the lane's two data slicers at their trained trim codes, against the signal at the
+    slicer input, less the DC offset that the trim loop cannot take out at the offset code.
+
+    The slicers are those of the lane model: seeds 0 and 1, each against the equaliser's offset of its seed.
+    """
+    offset_code, gain, weight = codes
+    error = params["step"] * (params["balance_code"] - offset_code)
+    beyond = (error - float(np.clip(error, -TRIM_RANGE, TRIM_RANGE))) * dc_gain(params, gain, weight)
+    trips = np.asarray(params["slicer_trips"], dtype=float)[:2] - np.asarray(params["equaliser_offsets"])[:2]
+    steps = np.array([trim_value(int(code)) for code in trims])
+    return trips + params["trim_step"] * steps - beyond
+
+
+def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI, trims=None):
     """Estimate of log10 of the bit error rate at the slicer, with what it assumed.
 
-    The ISI distribution from the pulse response, Gaussian noise from the .noise runs, the worst residual
-    slicer offset after trim plus any DC offset that the trim cannot reach at this offset code, and
-    Gaussian random jitter averaged over phase.
+    The ISI distribution from the pulse response, Gaussian noise from the .noise runs with the baseline wander
+    added in power, and Gaussian random jitter averaged over phase. With trims (the even and odd slicers'
+    trained trim codes) each slicer takes its own trip point from slicer_offsets and the rate is the mean of
+    the two. Without them the offset is the largest residual over the seeds after an ideal trim, plus any DC
+    offset that the trim cannot reach at this offset code, with the worse sign.
     """
     offset_code, gain, weight = codes
     step, response = pulse_response(params, gain, weight, bias, rate)
     phase = best_phase(response)
-    sigma, source = noise_rms(params, gain, weight, bias)
-    untrimmed = abs(params["step"] * (params["balance_code"] - offset_code))
-    dc_offset = max(untrimmed - TRIM_RANGE, 0) * abs(dc_gain(params, gain, weight))
-    offset = float(np.max(np.abs(params["residual_offsets"]))) + dc_offset
+    noise, source = noise_rms(params, gain, weight, bias)
+    wander = wander_rms(params, gain, weight, bias, rate, swing)
+    sigma = math.hypot(noise, wander)
+    if trims is None:
+        untrimmed = abs(params["step"] * (params["balance_code"] - offset_code))
+        dc_offset = max(untrimmed - TRIM_RANGE, 0) * abs(dc_gain(params, gain, weight))
+        offset = float(np.max(np.abs(params["residual_offsets"]))) + dc_offset
+        thetas, combine = [offset, -offset], "worse"
+    else:
+        thetas, combine = list(slicer_offsets(params, codes, trims)), "mean"
     time = np.arange(response.size)
     jitter = jitter_ui * SAMPLES
     shifts = np.linspace(-3, 3, 13)
     weights = np.exp(-shifts ** 2 / 2)
     weights /= weights.sum()
-    terms = []
+    terms = [[] for _ in thetas]
     for shift, share in zip(shifts, weights):
         taps = cursors(np.interp(time + shift * jitter, time, response), phase)
         levels, pmf = isi_distribution(taps, swing)
         main = swing / 2 * taps[PRE]
-        # both signs of the offset hurt one of the two symbols; the worse one is kept
-        for sign in (1, -1):
-            ones = log_ndtr(-(main + levels - sign * offset) / sigma)
-            zeros = log_ndtr(-(main - levels + sign * offset) / sigma)
-            terms.append((sign, math.log(share) + logsumexp(np.concatenate([ones, zeros]),
-                                                            b=np.concatenate([pmf, pmf]) / 2)))
-    worst = max(logsumexp([value for sign, value in terms if sign == s]) for s in (1, -1))
-    return {"log10_ber": worst / math.log(10), "noise_rms_mv": sigma * 1e3, "noise_source": source,
-            "jitter_ui": jitter_ui, "offset_mv": offset * 1e3,
+        for index, theta in enumerate(thetas):
+            ones = log_ndtr(-(main + levels - theta) / sigma)
+            zeros = log_ndtr(-(main - levels + theta) / sigma)
+            terms[index].append(math.log(share) + logsumexp(np.concatenate([ones, zeros]),
+                                                            b=np.concatenate([pmf, pmf]) / 2))
+    each = [logsumexp(values) for values in terms]
+    # an unknown sign keeps the worse one; the two trained slicers take alternate bits
+    total = max(each) if combine == "worse" else logsumexp(each) - math.log(len(each))
+    return {"log10_ber": total / math.log(10), "noise_rms_mv": noise * 1e3, "noise_source": source,
+            "wander_rms_mv": wander * 1e3, "jitter_ui": jitter_ui,
+            "offset_mv": float(np.max(np.abs(thetas))) * 1e3, "offsets_mv": [theta * 1e3 for theta in thetas],
             "eye_height_mv": 1e3 * statistical_height(cursors(response, phase), swing)}
 
 
@@ -444,20 +524,35 @@ def fft_convolve(first, second):
     return scipy.fft.irfft(scipy.fft.rfft(first, length) * scipy.fft.rfft(second, length), length)[:size]
 
 
-def waveform(params, gain, weight, bits, bias, rate="16g", swing=SWING, lead=16):
-    """(time, slicer input) of a bit pattern through the linear model, after lead unit intervals at the average."""
+def waveform(params, gain, weight, bits, bias, rate="16g", swing=SWING, lead=16, wander=False):
+    """(time, slicer input) of a bit pattern through the linear model, after lead unit intervals at the average.
+
+    With wander the trim loop's first-order high-pass (time constant trim_tau) is applied as well, its state
+    settled on the average light before the first bit.
+    """
     step, response = pulse_response(params, gain, weight, bias, rate)
     symbols = np.zeros((lead + len(bits)) * SAMPLES)
     symbols[lead * SAMPLES::SAMPLES] = (np.asarray(bits, dtype=float) - 0.5) * swing
     volts = fft_convolve(symbols, response)[: symbols.size]
+    if wander:
+        volts = volts - low_pass(volts, step, params["trim_tau"])
     return np.arange(symbols.size) * step, volts, response
 
 
-def pattern_eye(params, codes, bits, bias, rate="16g", swing=SWING, preamble=16):
-    """Eye height in mVppd of a bit pattern through the linear model, measured as the lane measures its own."""
+def low_pass(values, step, tau):
+    """First-order low-pass by the exact discrete pole, started at zero."""
+    from scipy.signal import lfilter  # here, because its import costs every cocotb case a second
+
+    pole = math.exp(-step / tau)
+    return lfilter([1 - pole], [1, -pole], values)
+
+
+def pattern_eye(params, codes, bits, bias, rate="16g", swing=SWING, preamble=16, wander=False, margin=0.0):
+    """(height in mVppd, width in UI) of a bit pattern's eye through the linear model, measured as the lane
+    measures its own; margin (V) is taken off every 1 and added to every 0 before the eye is measured."""
     _, gain, weight = codes
     bits = np.asarray(bits, dtype=int)
-    time, volts, response = waveform(params, gain, weight, bits, bias, rate, swing)
+    time, volts, response = waveform(params, gain, weight, bits, bias, rate, swing, wander=wander)
     unit = UNIT[rate]
     # bit k's eye centre sits at the peak of the pulse response, so the fold starts half a bit before it
     delay = (int(np.argmax(response)) / SAMPLES - 0.5) * unit
@@ -465,8 +560,29 @@ def pattern_eye(params, codes, bits, bias, rate="16g", swing=SWING, preamble=16)
     counted = bits[preamble:]
     while start + len(counted) * unit > time[-1]:
         counted = counted[:-1]
-    height, width, _ = eye.measure(time, volts, start, unit, counted)
+    height, width, _ = eye.measure(time, volts, start, unit, counted, margin=margin)
     return height * 1e3, width
+
+
+def prbs31_eye(params, codes, bias, rate="16g", swing=SWING, bits=PRBS31_BITS, noise=None, jitter_ui=JITTER_UI):
+    """PRBS31 eye over bits counted bits with the trim loop's wander, and with the noise and jitter folded in.
+
+    The noise (V rms, the whole path's at the codes unless given) is taken off each side of the eye, and the
+    jitter off each side of its width, at the level that one of the counted bits would reach, Q^-1(1 / bits)
+    times the rms.
+    """
+    _, gain, weight = codes
+    if noise is None:
+        noise, _ = noise_rms(params, gain, weight, bias)
+    pattern = prbs.prbs(31, 16 + bits)
+    fold = float(-ndtri(1 / bits))
+    height, width = pattern_eye(params, codes, pattern, bias, rate, swing, wander=True, margin=fold * noise)
+    clean_height, clean_width = pattern_eye(params, codes, pattern, bias, rate, swing, wander=True)
+    still_height, still_width = pattern_eye(params, codes, pattern, bias, rate, swing)
+    return {"eye_mv": height, "width_ui": max(width - 2 * fold * jitter_ui, 0.0) if width else 0.0,
+            "noise_free_eye_mv": clean_height, "noise_free_width_ui": clean_width,
+            "no_wander_eye_mv": still_height, "no_wander_width_ui": still_width,
+            "noise_rms_mv": noise * 1e3, "jitter_ui": jitter_ui, "fold": fold, "bits": bits}
 
 
 # training as the logic does it, for the model's own figures
@@ -694,8 +810,6 @@ class LaneModel:
 
 # command line
 
-LANE_CODES = {"tt_25c": (74, 31, 44), "ss_105c": (89, 31, 56), "ss_m20c": (93, 31, 44), "ff_105c": (56, 31, 62),
-              "ff_m20c": (59, 31, 44)}
 WAKE_TOLERANCE = 2e-3
 
 
@@ -710,7 +824,8 @@ def wake_settle(params):
     return float(params["wake_time"][outside[-1] + 1])
 
 
-def figures(params, codes):
+def figures(params, codes, trained):
+    """The command's figures at codes, and at the (gain, weight) of each bias in trained."""
     offset_code, gain, weight = codes
     found = {"offset_code": offset_code, "gain": gain, "weight": weight}
     lane_bits = prbs.prbs(7, 16 + 512)
@@ -723,14 +838,19 @@ def figures(params, codes):
     found["log10_ber_high_bias"] = log10_ber(params, codes, "high")["log10_ber"]
     found["noise_rms_mv"] = estimate["noise_rms_mv"]
     found["noise_from_chain_run"] = int(estimate["noise_source"] == "chain")
+    found["wander_rms_mv"] = estimate["wander_rms_mv"]
     found["jitter_rms_ui"] = estimate["jitter_ui"]
     found["residual_offset_mv"] = estimate["offset_mv"]
+    long_run = prbs31_eye(params, codes, "low")
+    found["prbs31_eye_mv"], found["prbs31_width_ui"] = long_run["eye_mv"], long_run["width_ui"]
+    found["prbs31_noise_free_eye_mv"] = long_run["noise_free_eye_mv"]
+    found["prbs31_noise_free_width_ui"] = long_run["noise_free_width_ui"]
     for bias in channel.BIASES:
-        trained = trained_codes(params, bias)
-        found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = trained
-        found[f"noise_rms_{bias}_bias_trained_mv"] = noise_rms(params, *trained, bias)[0] * 1e3
-        found[f"eye_height_{bias}_bias_trained_mv"] = eye_height(params, (offset_code, *trained), bias)
-        found[f"log10_ber_{bias}_bias_trained"] = log10_ber(params, (offset_code, *trained), bias)["log10_ber"]
+        pair = trained[bias]
+        found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = pair
+        found[f"noise_rms_{bias}_bias_trained_mv"] = noise_rms(params, *pair, bias)[0] * 1e3
+        found[f"eye_height_{bias}_bias_trained_mv"] = eye_height(params, (offset_code, *pair), bias)
+        found[f"log10_ber_{bias}_bias_trained"] = log10_ber(params, (offset_code, *pair), bias)["log10_ber"]
     found["eye_height_8g_low_bias_mv"] = eye_height(params, codes, "low", "8g")
     found["front_dc_ohm"] = params["dc_gain"]
     found["offset_step_ua"] = params["step"] * 1e6
@@ -752,7 +872,9 @@ def figures(params, codes):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", help="the corner (with --signoff, $SIGNOFF_CORNER)")
-    parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT", help="codes of the figures (the lane's by default)")
+    parser.add_argument("--codes", metavar="OFFSET,GAIN,WEIGHT",
+                        help="codes of the figures (by default the balance code and the gain and weight that the "
+                             "loops settle on through the low-bias photodiode)")
     parser.add_argument("--folder")
     parser.add_argument("--signoff", action="store_true", help="take header and cells from signoff")
     args = parser.parse_args(argv)
@@ -762,21 +884,25 @@ def main(argv=None):
     if not args.corner:
         parser.error("name a corner")
     folder = Path(args.folder or spice.BUILD / "model" / args.corner)
-    try:
-        if args.codes:
+    codes = None
+    if args.codes:
+        try:
             codes = tuple(int(value) for value in args.codes.split(","))
-        else:
-            codes = LANE_CODES[args.corner]
+        except ValueError:
+            parser.error("--codes takes three whole numbers")
         if len(codes) != 3:
             parser.error("--codes takes three numbers")
+    try:
         path = characterise(args.corner, folder, args.signoff)
-        params = noise_at(path, codes, signoff=args.signoff)
-        # the whole path's noise at the codes that the loops settle on in the model, too
-        for bias in channel.BIASES:
-            gain, weight = trained_codes(params, bias)
-            if f"chain_noise_{gain}_{weight}" not in params:
-                params = noise_at(path, (codes[0], gain, weight), signoff=args.signoff)
-        found = figures(params, codes)
+        params = load(path)
+        trained = {bias: trained_codes(params, bias) for bias in channel.BIASES}
+        if codes is None:
+            codes = (int(params["search_code"]), *trained["low"])
+        # the whole path's noise at the figures' codes and at the codes that the loops settle on in the model
+        for pair in dict.fromkeys([codes[1:], *trained.values()]):
+            if f"chain_noise_{pair[0]}_{pair[1]}" not in params:
+                params = noise_at(path, (codes[0], *pair), signoff=args.signoff)
+        found = figures(params, codes, trained)
     except (spice.SimulationError, blocks.BlockError, slope.SlopeError, ModelError, OSError, ValueError,
             KeyError) as error:
         print(f"model failed at {args.corner}: {error}", file=sys.stderr)
