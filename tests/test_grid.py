@@ -166,3 +166,30 @@ def test_flat_equaliser_opens_nothing(params):
     assert found["grid_weight_high_bias"] == 0
     assert found["equaliser_opening_high_bias_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["grid_eye_high_bias_mv"] == pytest.approx(model.eye_height(params, (0, rows[0]["gain"], 0), "high"))
+
+
+# the trained codes against the grid
+
+def test_trained_codes_are_held_against_the_better_of_grid_and_trained():
+    rows = [{"weight": 4, "gain": 31, "eye_mv": 80.0, "log10_ber": -9.0},
+            {"weight": 16, "gain": 31, "eye_mv": 100.0, "log10_ber": -8.0}]
+    found = grid.against_grid(rows, 60.0, -5.0, "low")
+    assert (found["grid_best_eye_weight_low_bias"], found["grid_best_ber_weight_low_bias"]) == (16, 4)
+    assert found["trained_eye_share_low_bias_pct"] == pytest.approx(60.0)
+    assert found["ber_gap_low_bias_decades"] == pytest.approx(4.0)
+    better = grid.against_grid(rows, 120.0, -10.0, "low")
+    assert better["trained_eye_share_low_bias_pct"] == pytest.approx(100.0)
+    assert better["ber_gap_low_bias_decades"] == 0.0
+    closed = grid.against_grid([dict(row, eye_mv=-5.0) for row in rows], -10.0, -2.0, "low")
+    assert closed["trained_eye_share_low_bias_pct"] is None
+
+
+def test_judged_grid_takes_the_trained_codes_large_signal_gain(params):
+    trims = (0, 0)
+    plain = grid.judged_rows(params, "high", (74, 31, 32), trims, weights=(0, 32))
+    scaled = grid.judged_rows(dict(params, **{model.large_signal_key("high", 31, 32): 0.5}), "high", (74, 31, 32),
+                              trims, weights=(0, 32))
+    assert [row["gain"] for row in scaled] == [row["gain"] for row in plain]
+    for before, after in zip(plain, scaled):
+        assert after["eye_mv"] == pytest.approx(0.5 * before["eye_mv"], abs=0.2)  # the ISI grid is 0.05 mV
+        assert after["log10_ber"] > before["log10_ber"]

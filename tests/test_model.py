@@ -225,3 +225,106 @@ def test_offset_runs_are_read_in_their_places():
     assert offsets == {60: 0.1, 84: -0.2}
     assert (trimmed, cm, trim_v) == (0.05, 0.5, 0.4)
     assert blocks.offset_jobs() == [(60, 0.0), (84, 0.0), (60, 0.02)]
+
+
+# baseline wander, trained trims and the long pattern
+
+def test_wander_is_the_level_times_the_root_of_pi_fc_tb(params, monkeypatch):
+    unit = model.UNIT["16g"]
+    response = np.zeros(4096)
+    response[200:200 + model.SAMPLES] = 1000.0
+    monkeypatch.setattr(model, "pulse_response", lambda *args, **kwargs: (unit / model.SAMPLES, response))
+    expected = model.SWING / 2 * 1000.0 * math.sqrt(math.pi * params["trim_corner_hz"] * unit)
+    assert model.wander_rms(params, 16, 32, "low") == pytest.approx(expected, rel=1e-9)
+
+
+def test_wander_in_the_waveform_matches_its_rms(params, ideal_photodiode):
+    # a short loop time constant, so that 40,000 random bits hold some 300 of them
+    quick = dict(params, trim_tau=8e-9, trim_corner_hz=1 / (2 * math.pi * 8e-9))
+    bits = np.random.default_rng(5).integers(0, 2, 40000)
+    _, still, _ = model.waveform(quick, 16, 32, bits, "low")
+    _, moved, _ = model.waveform(quick, 16, 32, bits, "low", wander=True)
+    found = np.std((still - moved)[4000 * model.SAMPLES:])
+    assert found == pytest.approx(model.wander_rms(quick, 16, 32, "low"), rel=0.1)
+
+
+def test_trained_trims_set_each_slicers_trip_point(params):
+    lane = dict(params, slicer_trips=np.array([0.004, -0.003, 0.0, 0.0]),
+                equaliser_offsets=np.array([0.010, -0.007, 0.0, 0.0]), trim_step=0.002, balance_code=74.0)
+    # sign bit set moves the trip point up: -6 mV + 3 steps, and +4 mV - 2 steps
+    found = model.slicer_offsets(lane, (74, 16, 32), (0b10011, 0b00010))
+    assert found == pytest.approx([0.0, 0.0], abs=1e-12)
+    found = model.slicer_offsets(lane, (74, 16, 32), (0b10001, 0b00010))
+    assert found == pytest.approx([-0.004, 0.0], abs=1e-12)
+
+
+def test_offset_code_beyond_the_trim_loop_moves_both_trip_points(params):
+    lane = dict(params, slicer_trips=np.zeros(4), equaliser_offsets=np.zeros(8), balance_code=74.0)
+    # 4 codes of 2 uA is 8 uA, 3 uA beyond the trim loop's reach, which raises the slicer input
+    beyond = 3e-6 * model.dc_gain(lane, 16, 32)
+    found = model.slicer_offsets(lane, (70, 16, 32), (0, 0))
+    assert found == pytest.approx([-beyond, -beyond], rel=1e-9)
+
+
+def test_trimmed_slicers_at_zero_give_the_untrimmed_estimate_without_offset(params):
+    quiet = dict(params, slicer_trips=np.zeros(4), equaliser_offsets=np.zeros(8), residual_offsets=np.zeros(4),
+                 balance_code=74.0)
+    trained = model.log10_ber(quiet, (74, 31, 32), "high", trims=(0, 0))
+    untrained = model.log10_ber(quiet, (74, 31, 32), "high")
+    assert trained["log10_ber"] == pytest.approx(untrained["log10_ber"], abs=1e-9)
+    assert trained["wander_rms_mv"] > 0
+
+
+def test_wander_adds_to_the_noise_in_power(params, monkeypatch):
+    taps = np.zeros(model.PRE * model.SAMPLES + 400)
+    response = taps.copy()
+    peak = model.PRE * model.SAMPLES + 40
+    response[peak - 8:peak + 9] = 1000.0
+    monkeypatch.setattr(model, "pulse_response", lambda *args, **kwargs: (1e-12, response))
+    monkeypatch.setattr(model, "noise_rms", lambda *args: (0.006, "s2d"))
+    monkeypatch.setattr(model, "wander_rms", lambda *args: 0.008)
+    quiet = dict(params, residual_offsets=np.zeros(1), balance_code=74.0)
+    found = model.log10_ber(quiet, (74, 16, 32), "low", jitter_ui=0.0)
+    main = model.SWING / 2 * 1000.0
+    assert found["log10_ber"] == pytest.approx(math.log10(0.5 * math.erfc(main / 0.01 / math.sqrt(2))), abs=0.01)
+
+
+def test_margin_closes_the_eye_by_twice_itself():
+    from rx import eye
+
+    unit = 62.5e-12
+    bits = prbs.prbs(7, 127)
+    time = np.arange(127 * 32 + 64) * unit / 32
+    volts = np.interp(time, (np.arange(128) + 0.5) * unit, np.append((bits - 0.5) * 0.2, 0.0))
+    open_height, open_width, _ = eye.measure(time, volts, 0.25 * unit, unit, bits[:120])
+    height, width, _ = eye.measure(time, volts, 0.25 * unit, unit, bits[:120], margin=0.03)
+    assert height == pytest.approx(open_height - 0.06, abs=1e-12)
+    assert width < open_width
+
+
+def test_prbs31_eye_folds_the_noise_at_one_counted_bit(params, ideal_photodiode):
+    found = model.prbs31_eye(params, (74, 16, 32), "high", bits=2048, noise=0.004)
+    assert found["fold"] == pytest.approx(3.2972, abs=1e-3)
+    assert found["eye_mv"] == pytest.approx(found["noise_free_eye_mv"] - 2 * found["fold"] * 4.0, abs=1e-6)
+    assert found["width_ui"] <= found["noise_free_width_ui"] - 2 * found["fold"] * model.JITTER_UI + 1e-12
+
+
+# noise at codes without their own run
+
+def test_noise_between_chain_runs_refers_the_equalisers_own_noise_to_its_input(params):
+    frequency = params["noise_frequency"]
+    s2d = np.interp(frequency, params["noise_frequency"], params["s2d_noise"]) ** 2
+    runs = {}
+    for gain, own in ((16, 1e-16), (31, 3e-16)):
+        carried = np.abs(model.equaliser(params, gain, 32, frequency)) ** 2
+        runs[f"chain_noise_{gain}_32"] = np.vstack([frequency, np.sqrt((s2d + own) * carried)])
+    measured = dict(params, **runs)
+    # at a measured pair the run itself, between them the own noise taken linearly in the gain code
+    at_run = model.noise_density(measured, 16, 32, "low")
+    assert at_run[2] == "chain"
+    between = model.noise_density(measured, 21, 32, "low")
+    assert between[2] == "interpolated"
+    shot = model.noise_density(params, 21, 32, "low")[1] - s2d * np.abs(model.equaliser(params, 21, 32, frequency)) ** 2
+    expected = (s2d + 1e-16 + (21 - 16) / 15 * 2e-16) * np.abs(model.equaliser(params, 21, 32, frequency)) ** 2 + shot
+    assert np.allclose(between[1], expected, rtol=1e-6)
+    assert model.noise_density(params, 21, 32, "low")[2] == "s2d"
