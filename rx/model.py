@@ -506,7 +506,7 @@ def log10_ber(params, codes, bias, rate="16g", swing=SWING, jitter_ui=JITTER_UI,
             terms[index].append(math.log(share) + logsumexp(np.concatenate([ones, zeros]),
                                                             b=np.concatenate([pmf, pmf]) / 2))
     each = [logsumexp(values) for values in terms]
-    # an unknown sign keeps the worse one; the two trained slicers take alternate bits
+    # an unknown sign keeps the worse one, and the two trained slicers take alternate bits
     total = max(each) if combine == "worse" else logsumexp(each) - math.log(len(each))
     return {"log10_ber": total / math.log(10), "noise_rms_mv": noise * 1e3, "noise_source": source,
             "wander_rms_mv": wander * 1e3, "jitter_ui": jitter_ui,

@@ -99,6 +99,11 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Lane operating point with the trained codes.** In the clean-clone CI run of 08a8ac6 the whole lane at ss_105c (codes 90, 27, 63, trims 1 and 1) and at ff_105c (56, 31, 57, trims 16 and 16) failed its operating point: gmin and source stepping failed, and halving the largest step does not touch the operating point. The same decks converged with the trims at 0, with weight code 56, or with 100 MOhm rather than 1 GOhm on every node (operating points of the CI's own decks). A whole lane whose operating point fails is now run again once with 100 MOhm shunts, and the lane prints step_retries.
 - **High-bias eye at ff_105c.** The model bench gives 54.6 mVppd through the high-bias photodiode at ff_105c (trained 57, 31, 37). On the model of the clean-clone CI run of 7bab16d at that corner, a grid of gain codes 7 to 31 and weight codes 0 to 60 (steps of 4) gives at most 76.6 mVppd (gain 31, weight 12) as a noise-free statistical eye without the large-signal loss, so no training can meet the 100 mVppd row there with the present analog path. The same grid reaches 355.6 mVppd at ss_m20c and 134.0 at ff_m20c. No design attempt at the row has been made yet.
 - **Lane over its CPU budget.** Once the lane made its own block runs, training and large-signal run, the tt_25c lane took 1,246.6 CPU s in the clean-clone CI run of 861363d and 1,271 s in that of 87b4456, over the 1,200 s that tools/lane_cpu.py holds it to. Leaving the seeded and 8 Gb/s block runs out was not enough. Three cuts followed. The replays drove all 32 code lines through kit inverters although only the trims have pins there, and those 22 idle drivers cost a third to a half of each replay (15.9 to 18.8 against 7.1 to 13.2 CPU s in three standalone runs of each, same decisions). The large-signal run took 4 ps rather than 2 ps steps, which gave its fitted amplitude to 0.02 % in 47 rather than 121 CPU s. The whole lane took 6 ps rather than 4 ps (a fifth fewer iterations over its first 8 ns, CTLE output within 3.1 mV, every data bit the same). The tt_25c lane then took 939.6 CPU s in a clean-clone CI run of eed21a7 (stopped once its lanes and model benches had run) and 1,060.2 s in that of 7bab16d, which ran beside other simulations with the machine's load near 30, with an eye of 167.5 rather than 169.1 mVppd.
+- **Trained codes far from the grid's best.** At ss_105c the low-bias cold case trained to 90, 26, 63, where the statistical eye is 25.6 mVppd and log10 BER -4.15, while the model's own grid at the same offset code, trims and noise reaches 74.3 mVppd at 31, 16 and -9.39 at 31, 8 (model bench at ss_105c on the tree of 1478ced). The slope loop's set point is one in-window time for every corner and bias, and the weight runs to its top here. The bench now holds the trained codes against the grid (rows model_trained_eye and model_trained_ber for each bias, 34.4 % and 5.24 decades at this corner). At ss_m20c they are 72.7 % and 5.47 decades through the low-bias photodiode and 36.9 % and 10.48 decades through the high-bias one (model bench at ss_m20c on the tree of bfb9566). The rows wait in the pending list until the adaptation is repaired.
+- **Widest eye, not lowest error rate.** In the same run the high-bias codes 87, 31, 24 are exactly the grid's widest eye (116.3 mVppd), but their estimate of -9.99 is 10.29 decades short of the grid's -20.28 at weight 4, because weight 24 lifts the noise from 5.5 to 12.1 mV rms. An adaptation that aims at the widest eye cannot meet the error-rate row, so the repair must weigh the noise that the boost brings.
+- **PRBS7 hides the photodiode's tail.** PRBS7's runs are too short to fill the low-bias photodiode's 800 ps tail. At the ss_105c trained codes the model's PRBS7 eye over 512 bits is 118.2 mVppd and 0.56 UI, but PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI without noise, and -80.8 mVppd with the 17.7 mV rms of noise folded in (model bench at ss_105c on the tree of 1478ced). The model bench now prints the PRBS31 eye with the trim loop's wander and the noise folded in, held by the rows model_prbs31_eye and model_prbs31_width at both slow corners, which wait in the pending list.
+- **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
+- **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
 
 ## Cost of the model and logic benches
 

@@ -6,7 +6,7 @@ The model is a linear picture of the analog path, built from short transistor ru
 python -m rx.model CORNER [--codes OFFSET,GAIN,WEIGHT] [--folder DIR] [--signoff]
 ```
 
-It characterises the corner in build/model/CORNER (every run in a folder of its own, the parameters in params.npz there), runs the noise of the whole path at the codes given (the lane's codes of the corner by default), and prints its figures as `name = value`. With --signoff the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+It characterises the corner in build/model/CORNER (every run in a folder of its own, the parameters in params.npz there), runs the noise of the whole path at the codes given (by default the balance code, with the gain and weight that the command's own emulation of the gain and slope loops settles on through the low-bias photodiode), and prints its figures as `name = value`. With --signoff the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 ## Cascade
 
@@ -36,21 +36,58 @@ The cursors are h_k = p(t0 + kT) for k = -4 to 400, and the sampling instant t0 
 | eye_height(params, codes, bias) | noise-free eye in mVppd between the 1e-12 points of the ISI distribution of the 1s and of the 0s |
 | eye_height_worst(params, codes, bias) | I_pp (h_0 - sum of the other cursors' magnitudes), the worst pattern of all |
 | pattern_eye(params, codes, bits, bias) | the waveform of the given pattern through the cascade, measured by rx/eye.py as the lane measures its transistor eye (16 bits of preamble after the light at its average) |
-| log10_ber(params, codes, bias) | error-rate estimate below, with the noise, jitter and offset it assumed |
+| log10_ber(params, codes, bias, trims=None) | error-rate estimate below, with the noise, wander, jitter and offsets it assumed |
+| wander_rms(params, gain, weight, bias) | baseline wander of random data at the slicer input (Baseline wander, below) |
+| prbs31_eye(params, codes, bias) | PRBS31 eye over 16,384 bits with the wander in the waveform and the noise and jitter folded in (PRBS31 eye, below) |
 
 The worst-case eye is much lower than the other two through the low-bias photodiode, because its 800 ps tail lets hundreds of bits add up, which random data does with negligible probability and PRBS7 never does.
 
-The error-rate estimate takes each symbol's ISI distribution, Gaussian noise of rms sigma and an offset theta of the slicing level:
+The error-rate estimate takes each symbol's ISI distribution, Gaussian noise of rms sigma and the trip point theta_i of each data slicer, referred to the slicer input:
 
-    BER = sum over ISI levels x of P(x) [Q((h_0 I_pp/2 + x - theta) / sigma) + Q((h_0 I_pp/2 - x + theta) / sigma)] / 2
+    BER_i = sum over ISI levels x of P(x) [Q((h_0 I_pp/2 + x - theta_i) / sigma) + Q((h_0 I_pp/2 - x + theta_i) / sigma)] / 2
+    BER = (BER_even + BER_odd) / 2,   sigma^2 = sigma_n^2 + sigma_w^2
 
-It is averaged over the sampling instant with 0.01 UI rms of Gaussian random jitter (13 points over +-3 sigma), and the worse sign of theta is kept.
+The ck0 and ck180 slicers take alternate bits, so the lane's rate is the mean of the two. The estimate is averaged over the sampling instant with 0.01 UI rms of Gaussian random jitter (13 points over +-3 sigma).
 
 | Assumption | Value and origin |
 |---|---|
-| Noise | sigma^2 is the integral from 10 kHz to 100 GHz of the .noise output density of the whole analog path at the codes (noise_at), plus the photodiode's shot noise 2 q I (150 uA) at the junction, carried to the pad by 1 / (1 + s^2 L cj) and through Z_T A_V A_C. Without a chain run at the codes, the s2d output noise is carried through A_V A_C, which leaves the VGA's and CTLE's own noise out; the figure noise_from_chain_run says which |
+| Noise sigma_n | the integral from 10 kHz to 100 GHz of the .noise output density of the whole analog path at the codes (noise_at), plus the photodiode's shot noise 2 q I (150 uA) at the junction, carried to the pad by 1 / (1 + s^2 L cj) and through Z_T A_V A_C. At codes without a chain run of their own, the VGA and CTLE's own noise is referred to the s2d output in each chain run of the parameter file, taken linearly in the gain code between them, and carried through A_V A_C at the codes with the s2d output noise (source "interpolated"). With no chain run at all the s2d output noise alone is carried through, which leaves the VGA's and CTLE's own noise out (source "s2d"). The figure noise_from_chain_run says whether the codes had their own run |
+| Baseline wander sigma_w | A sqrt(pi f_c T_b) from the trim loop's measured corner (Baseline wander, below) |
 | Random jitter | 0.01 UI rms, stated, not simulated |
-| Offset | the largest residual slicer offset over the mismatch seeds after each slicer's own trim, plus the DC offset that the trim loop cannot remove at the offset code (the part of step (c_0 - code) beyond 5 uA, times the DC gain) |
+| Trip points theta_i, with trained trims | the model bench passes the trim codes that training found (trim_even, trim_odd of the cold case's result). Each slicer is one of the lane model's: its mismatch offset (seeds 0 and 1) less the equaliser's output offset of the same seed, plus its trim code times the trim step, less the DC offset that the trim loop cannot remove at the trained offset code (the part of step (c_0 - code) beyond 5 uA, times the DC gain) |
+| Trip points, without trims | the command has no trained trims, so both slicers take the largest residual offset over the four slicer seeds after an ideal trim, plus the same DC offset, with the worse sign |
+
+The model measures the equaliser's offsets at gain 31 and weight 32 only, so the trims that training finds at gain 0 meet the same offsets at every code. The trained trims can still differ from the ideal ones by a step or more: at ss_105c through the high-bias photodiode the ck0 slicer's trim ended at +14 where +15 would have left -1.7 mV, so its trip point is -3.2 mV (model bench at ss_105c on the tree of 1478ced).
+
+## Baseline wander
+
+The trim loop holds the s2d output at its reference, and so it high-passes the data as well, with the low corner f_c of the s2d's response with the loop closed (the trim_loop run, trim_corner_hz in the parameter file). The cascade leaves it out, because Z_T is measured with hold = 1 and every response is flat below 10 kHz, and neither the 64 ns period of the pulse response nor the lane's short transient could show a corner near a microsecond. Near DC random NRZ data of long-run level +-A at the slicer input has a two-sided spectrum of A^2 T_b, and the first-order high-pass removes the part below about f_c, so
+
+    sigma_w = A sqrt(pi f_c T_b),   A = (I_pp / 2) |H(0)|
+
+where H(0) is the cascade's DC gain at the codes, taken as the area of the pulse response (with k_LS) over T_b. For example, at 300 mVppd and a 0.57 MHz corner, sigma_w is 1.6 mV. The slow corners' loop is slower, and the CTLE's boost lowers the DC level against the eye, so sigma_w at the trained codes ranges from 0.24 mV at ss_105c (99.6 kHz) to 1.53 mV at ff_m20c (565 kHz) through the low-bias photodiode (table in PRBS31 eye, below).
+
+The error-rate estimate adds sigma_w to the noise in power. Its ISI distribution holds 25 ns of cursors, far too short for a memory of microseconds, and the wander of random data is a sum over very many bits, which is close to Gaussian. The PRBS31 eye instead applies the high-pass to its own waveform, v_w = v - LP(v), where LP is the first-order low-pass of time constant trim_tau taken by its exact discrete pole and started at the average light. The long pattern then shows the wander that its own bits make, including the slow start of PRBS31 from an all-ones register (28 zeros first), which a Gaussian term for random data would not show.
+
+## PRBS31 eye
+
+prbs31_eye sends 16 + 16,384 bits of PRBS31 from an all-ones register through the cascade with the wander, and measures the eye over the last 16,384 as pattern_eye does. The noise and the jitter are then folded in at the level that one of the N counted bits reaches, k = Q^-1(1 / N), which is 3.84 for 16,384 bits:
+
+    height = H_w - 2 k sigma_n,   width = W_w(k sigma_n) - 2 k sigma_j
+
+H_w is the eye height with the wander, W_w(m) the width measured after every 1 is moved down and every 0 up by m, sigma_n the whole path's noise at the codes (without the wander, which is already in the waveform) and sigma_j the stated 0.01 UI. The model bench takes the eye at the trained codes through the low-bias photodiode, as the lane runs, and prints the eye without the fold (prbs31_noise_free_eye_mv) and without the wander (prbs31_no_wander_eye_mv) beside it.
+
+PRBS7's 127 bits never hold a run long enough to fill the photodiode's 800 ps tail. At the trained codes of ss_105c (90, 26, 63) the model gives the lane's PRBS7 over 512 bits an eye of 118.2 mVppd and 0.56 UI (pattern_eye on the parameter file of the model bench below), while PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI before the fold. At every corner, through the low-bias photodiode at its trained codes:
+
+| Corner | Codes | Noise (mV rms) | Trim loop corner (kHz), wander (mV rms) | PRBS31 before the fold (mVppd, UI) | Without the wander (mVppd) | Noise and jitter folded in (mVppd, UI) |
+|---|---|---|---|---|---|---|
+| tt_25c | 76, 31, 12 | 13.3 | 244, 0.86 | 167.4, 0.78 | 167.8 | 64.9, 0.36 |
+| ss_105c | 90, 26, 63 | 17.7 | 99.6, 0.24 | 55.6, 0.31 | 55.6 | -80.8, 0 |
+| ss_m20c | 90, 21, 30 | 16.5 | 198, 0.50 | 136.7, 0.56 | 136.4 | 10.3, 0 |
+| ff_105c | 58, 31, 56 | 20.8 | 262, 0.45 | 84.5, 0.59 | 84.7 | -75.3, 0 |
+| ff_m20c | 61, 31, 8 | 13.3 | 565, 1.53 | 126.1, 0.75 | 125.5 | 23.9, 0.24 |
+
+The figures are from `signoff sim signoff/rx.toml model --corner CORNER` on the tree of 1478ced (ss_105c) and of bfb9566 (the other corners, the same model and bench). The wander moves the eye by less than 1 mVppd, and in either direction. The fold takes 2 x 3.84 sigma_n off the height, 102 to 160 mVppd, so the rows at the slow corners need a noise-free PRBS31 eye of about 230 mVppd at the present noise.
 
 ## Lane model
 
@@ -159,6 +196,31 @@ Since the cells were redrawn, vga and slicer list their transistors in another o
 
 The bench took 277 and 312 CPU s in two runs of `python3 benches/model.py --corner tt_25c` on the tree of 91e2a5a, and 168 and 221 s on that of bf48434, with the same codes, training times and wake time. The machine was shared with other simulations (load 6 to 8), which moved the CPU time of one and the same run by up to a third. The cuts were the large-signal run with Gear (Design failures, cost of the model and logic benches), the slope detector's sweep at 16 Gb/s only, two ngspice processes at a time, cocotb rewriting the harness's assertions only, the idle watched by the wrapper, and the model's FFT convolution without scipy.signal. The large-signal gains moved from 0.8729 to 0.8722 (low bias) and from 0.8685 to 0.8678 (high bias), the eyes from 156.14 to 156.04 and from 133.03 to 132.87 mVppd, and log10 BER from -12.22 to -12.20 and from -21.63 to -21.60.
 
+### Trained codes against the code grid
+
+The loops do not settle at the best eye at every corner, so the bench holds the trained codes against the best that the model's own code grid gives at the same corner. The grid is that of the model grid bench (Code grid, below): every weight code from 0 to 60 in steps of 4, and 63, each at the gain code whose settled 1 is nearest the 150 mV level target, chosen on the small-signal model as training chooses it. Each point then takes the trained offset code and slicer trims, the large-signal gain measured at the trained codes of that bias, and the same eye (1e-12) and error-rate estimate as the trained codes.
+
+The noise at a grid point is interpolated from the chain runs that the bench made at the two biases' trained codes (Noise sigma_n, above), because a chain run costs about 4 CPU s and the 34 points would add about 140 CPU s to a bench whose share is 300. At ss_105c, chain runs at four grid points gave 6.92, 20.16, 17.27 and 4.93 mV rms at (31, 8), (31, 48), (28, 52) and (31, 0), where the interpolation gave 6.74, 20.56, 17.53 and 4.38 (noise_at on the parameter file of the model bench at ss_105c on the tree of d10d880). The interpolation is therefore within 3 % except at weight 0, and at (31, 8) it reads the estimate 0.36 decades better than the point's own run, which makes the rows stricter rather than looser.
+
+The rows hold the trained eye to at least 80 % of the best and the trained log10 BER to within 1.5 decades of the best. Both are taken against the better of the grid's best and the trained codes themselves, so trained codes that beat the grid read 100 % and 0 decades. The bench prints the grid's best figures and their codes beside the trained ones, and every grid point as a comment line.
+
+| Corner, bias | Trained codes | Trained eye (mVppd), log10 BER | Grid's best eye (gain, weight) | Grid's best log10 BER (gain, weight) | Eye share, BER gap |
+|---|---|---|---|---|---|
+| ss_105c, low | 90, 26, 63 | 25.6, -4.15 | 74.3 (31, 16) | -9.39 (31, 8) | 34.4 %, 5.24 decades |
+| ss_105c, high | 87, 31, 24 | 116.3, -9.99 | 116.3 (31, 24) | -20.28 (31, 4) | 100 %, 10.29 decades |
+| ss_m20c, low | 90, 21, 30 | 121.2, -7.01 | 166.7 (29, 8) | -12.47 (29, 8) | 72.7 %, 5.47 decades |
+| ss_m20c, high | 84, 15, 31 | 79.8, -5.31 | 216.0 (29, 4) | -15.79 (29, 4) | 36.9 %, 10.48 decades |
+| tt_25c, low | 76, 31, 12 | 156.0, -12.36 | 175.0 (31, 16) | -12.36 (31, 12) | 89.2 %, 0 decades |
+| tt_25c, high | 76, 31, 5 | 150.8, -20.82 | 168.9 (31, 12) | -20.98 (31, 4) | 89.3 %, 0.16 decades |
+| ff_105c, low | 58, 31, 56 | 82.5, -4.17 | 84.6 (31, 40) | -8.95 (31, 12) | 97.5 %, 4.78 decades |
+| ff_105c, high | 57, 31, 37 | 54.3, -5.49 | 66.1 (31, 16) | -16.55 (31, 4) | 82.2 %, 11.05 decades |
+| ff_m20c, low | 61, 31, 8 | 110.6, -9.67 | 157.9 (31, 20) | -9.67 (31, 8) | 70.1 %, 0 decades |
+| ff_m20c, high | 62, 31, 2 | 82.6, -14.57 | 120.2 (31, 8) | -16.19 (31, 4) | 68.7 %, 1.62 decades |
+
+The figures are from `signoff sim signoff/rx.toml model --corner CORNER` on the tree of 1478ced (ss_105c) and of bfb9566 (the other corners, the same model and bench). All four rows hold only at tt_25c. At ss_105c the high-bias codes sit exactly at the grid's widest eye, yet their estimate is ten decades short of the grid's best. Weight 24 carries 12.1 mV rms of noise where weight 4 carries 5.5 mV, for 26.7 mVppd more eye, so an adaptation that aims at the widest eye misses the error-rate row wherever the noise rises this fast with the weight.
+
+The grid and the PRBS31 eye cost 6.1 CPU s at ss_105c (figures_cpu_seconds). The whole bench took 194.6 CPU s on the tree of d10d880 and 230.8 s on that of 1478ced at ss_105c, with the same training, codes and ngspice runs, so most of the difference is the machine's load (6 to 9 on 8 cores). On bfb9566 it took 311.0 s at ss_m20c, 311.1 s at ff_105c, 204.4 s at ff_m20c and 239.5 s at tt_25c, at loads of 8 to 9, with the grid and PRBS31 eye at 6.7 to 10.9 s of that.
+
 `make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
 
 ## Code grid
@@ -220,7 +282,8 @@ tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's ro
 - A code change takes effect at the next word, with no analog settling of the VGA or CTLE.
 - The slope decision knows nothing of the detector's own mismatch, and the level slicer has no offset of its own.
 - The equaliser's offsets are measured at gain 31 and weight 32 only.
-- Jitter enters the error-rate estimate only, and the lane model's noise is white from bit to bit.
+- Jitter enters the error-rate estimate and the PRBS31 eye's width only, and the lane model's noise is white from bit to bit.
+- The baseline wander is one first-order high-pass at the corner that the trim_loop run measures. The lane model's own trim loop follows the DC error of the offset code only, so training sees no wander.
 - The trim loop is first order and clamped at +-5 uA, where the trim pair spans about +-12 uA.
 - The wake leak is the worst case after 100 us, whatever the idle's length.
 - The slope sweep has three edge rates at 16 Gb/s and two at 8 Gb/s, with two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps (35 ps at 8 Gb/s) of rise apart.
