@@ -219,7 +219,7 @@ The rows hold the trained eye to at least 80 % of the best and the trained log10
 
 The figures are from `signoff sim signoff/rx.toml model --corner CORNER` on the tree of 1478ced (ss_105c) and of bfb9566 (the other corners, the same model and bench). All four rows hold only at tt_25c. At ss_105c the high-bias codes sit exactly at the grid's widest eye, yet their estimate is ten decades short of the grid's best. Weight 24 carries 12.1 mV rms of noise where weight 4 carries 5.5 mV, for 26.7 mVppd more eye, so an adaptation that aims at the widest eye misses the error-rate row wherever the noise rises this fast with the weight.
 
-The grid and the PRBS31 eye cost 6.1 CPU s at ss_105c (figures_cpu_seconds). The whole bench took 194.6 CPU s on the tree of d10d880 and 230.8 s on that of 1478ced at ss_105c, with the same training, codes and ngspice runs, so most of the difference is the machine's load (6 to 9 on 8 cores). On bfb9566 it took 311.0 s at ss_m20c, 311.1 s at ff_105c, 204.4 s at ff_m20c and 239.5 s at tt_25c, at loads of 8 to 9, with the grid and PRBS31 eye at 6.7 to 10.9 s of that.
+The grid and the PRBS31 eye cost 6.1 CPU s at ss_105c (figures_cpu_seconds). At ss_105c the whole bench took 194.6 CPU s on the tree of d10d880, and 230.8 and 204.1 s in two runs on the trees of 1478ced and c1de607 with the same figures, so the difference is mostly the machine's load (6 to 9 on 8 cores). On bfb9566 it took 311.0 s at ss_m20c, 311.1 s at ff_105c, 204.4 s at ff_m20c and 239.5 s at tt_25c, at loads of 8 to 9, with the grid and PRBS31 eye at 6.7 to 10.9 s of that.
 
 `make half` runs the same bench at 8 Gb/s (sref 6). At tt_25c on the tree of 08a8ac6 it trained in 9.02 and 9.87 us, with eyes of 166.4 and 122.6 mVppd and log10 BER of -10.9 and -17.7 (low and high bias), and it woke in 236 ns. The harness's 200 ns wake check counts that as a failure, although 16 clean words alone take 64 ns at 8 Gb/s.
 
