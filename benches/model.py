@@ -100,9 +100,9 @@ def run(corner, folder, signoff, rate):
 
     # the lane's pattern over a long run, with the trim loop's wander, through the low-bias photodiode
     long_run = model.prbs31_eye(measured, codes_of(trained["low"]), "low", rate=rate)
-    figures |= {"prbs31_eye_mv": long_run["eye_mv"], "prbs31_width_ui": long_run["width_ui"],
-                "prbs31_noise_free_eye_mv": long_run["noise_free_eye_mv"],
-                "prbs31_noise_free_width_ui": long_run["noise_free_width_ui"],
+    figures |= {"prbs31_eye_mv": long_run["noise_free_eye_mv"], "prbs31_width_ui": long_run["noise_free_width_ui"],
+                "prbs31_noise_folded_eye_mv": long_run["eye_mv"],
+                "prbs31_noise_folded_width_ui": long_run["width_ui"],
                 "prbs31_no_wander_eye_mv": long_run["no_wander_eye_mv"], "prbs31_bits": long_run["bits"],
                 "prbs31_fold": long_run["fold"], "trim_corner_khz": measured["trim_corner_hz"] * 1e-3,
                 "figures_cpu_seconds": clock.process_time() - started_figures}

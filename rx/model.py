@@ -842,9 +842,9 @@ def figures(params, codes, trained):
     found["jitter_rms_ui"] = estimate["jitter_ui"]
     found["residual_offset_mv"] = estimate["offset_mv"]
     long_run = prbs31_eye(params, codes, "low")
-    found["prbs31_eye_mv"], found["prbs31_width_ui"] = long_run["eye_mv"], long_run["width_ui"]
-    found["prbs31_noise_free_eye_mv"] = long_run["noise_free_eye_mv"]
-    found["prbs31_noise_free_width_ui"] = long_run["noise_free_width_ui"]
+    found["prbs31_eye_mv"] = long_run["noise_free_eye_mv"]
+    found["prbs31_width_ui"] = long_run["noise_free_width_ui"]
+    found["prbs31_noise_folded_eye_mv"], found["prbs31_noise_folded_width_ui"] = long_run["eye_mv"], long_run["width_ui"]
     for bias in channel.BIASES:
         pair = trained[bias]
         found[f"trained_gain_{bias}_bias"], found[f"trained_weight_{bias}_bias"] = pair

@@ -75,7 +75,7 @@ prbs31_eye sends 16 + 16,384 bits of PRBS31 from an all-ones register through th
 
     height = H_w - 2 k sigma_n,   width = W_w(k sigma_n) - 2 k sigma_j
 
-H_w is the eye height with the wander, W_w(m) the width measured after every 1 is moved down and every 0 up by m, sigma_n the whole path's noise at the codes (without the wander, which is already in the waveform) and sigma_j the stated 0.01 UI. The model bench takes the eye at the trained codes through the low-bias photodiode, as the lane runs, and prints the eye without the fold (prbs31_noise_free_eye_mv) and without the wander (prbs31_no_wander_eye_mv) beside it.
+H_w is the eye height with the wander, W_w(m) the width measured after every 1 is moved down and every 0 up by m, sigma_n the whole path's noise at the codes (without the wander, which is already in the waveform) and sigma_j the stated 0.01 UI. The model bench takes the eye at the trained codes through the low-bias photodiode, as the lane runs. Its rows model_prbs31_eye and model_prbs31_width hold H_w and W_w(0), the eye of the signal with its wander and no noise, as every other eye row of the project is the eye of the signal alone and the noise is judged by the BER estimate. The folded eye is printed beside them (prbs31_noise_folded_eye_mv and prbs31_noise_folded_width_ui), and so is the eye without the wander (prbs31_no_wander_eye_mv).
 
 PRBS7's 127 bits never hold a run long enough to fill the photodiode's 800 ps tail. At the trained codes of ss_105c (90, 26, 63) the model gives the lane's PRBS7 over 512 bits an eye of 118.2 mVppd and 0.56 UI (pattern_eye on the parameter file of the model bench below), while PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI before the fold. At every corner, through the low-bias photodiode at its trained codes:
 
