@@ -107,6 +107,11 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Gain pass on a moving offset.** The trim settle after the refining search was 128 words (256 ns), 0.39 of the trim loop's 0.651 us time constant at tt_25c, so the gain pass began while the offset still moved. It is now 1,024 words (2.05 us, 3.1 time constants). In the logic bench on the tt_25c model cold training took 6.39 and 6.81 us (low and high bias) rather than 4.90 and 5.21, and the weight ended on 14 and 3 rather than 12 and 5, with the offset code and the trims unchanged. With the settle left at 128 words and every other change in, the cold cases and the PRBS31 case gave the codes and training times of d10d880's RTL exactly.
 - **Weak-input span in fixed codes.** The weak-input flag compared the density span with 16 offset codes, worth 43 uA at ff_105c and 26 uA at ss_m20c because the code step moves with the corner. The threshold is now a quarter of the offset code found, whose ratio to the span is the modulation depth. On the tt_25c model the spans were 61 and 77 codes with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp.
 - **Popcount slow in Icarus.** The adder tree of rx_popcount was one packed vector written by many continuous assignments, and Icarus evaluated it again for every part. The directed bench took 12.9 s. As an unpacked array it took 2.3 s, and the logic bench's nine cases took 43 CPU s where its six cases had taken 54 before (both with the model file made once at tt_25c). Yosys gives 3,403 generic cells for the RTL of d10d880 with the new popcount, against 3,408.
+- **Trained codes far from the grid's best.** At ss_105c the low-bias cold case trained to 90, 26, 63, where the statistical eye is 25.6 mVppd and log10 BER -4.15, while the model's own grid at the same offset code, trims and noise reaches 74.3 mVppd at 31, 16 and -9.39 at 31, 8 (model bench at ss_105c on the tree of 1478ced). The slope loop's set point is one in-window time for every corner and bias, and the weight runs to its top here. The bench now holds the trained codes against the grid (rows model_trained_eye and model_trained_ber for each bias, 34.4 % and 5.24 decades at this corner). At ss_m20c they are 72.7 % and 5.47 decades through the low-bias photodiode and 36.9 % and 10.48 decades through the high-bias one (model bench at ss_m20c on the tree of bfb9566). The rows wait in the pending list until the adaptation is repaired.
+- **Widest eye, not lowest error rate.** In the same run the high-bias codes 87, 31, 24 are exactly the grid's widest eye (116.3 mVppd), but their estimate of -9.99 is 10.29 decades short of the grid's -20.28 at weight 4, because weight 24 lifts the noise from 5.5 to 12.1 mV rms. An adaptation that aims at the widest eye cannot meet the error-rate row, so the repair must weigh the noise that the boost brings.
+- **PRBS7 hides the photodiode's tail.** PRBS7's runs are too short to fill the low-bias photodiode's 800 ps tail. At the ss_105c trained codes the model's PRBS7 eye over 512 bits is 118.2 mVppd and 0.56 UI, but PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI without noise, and -80.8 mVppd with the 17.7 mV rms of noise folded in (model bench at ss_105c on the tree of 1478ced). The model bench now prints the PRBS31 eye with the trim loop's wander and the noise folded in, held by the rows model_prbs31_eye and model_prbs31_width at both slow corners, which wait in the pending list.
+- **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
+- **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
 
 ## Cost of the model and logic benches
 
