@@ -3,7 +3,7 @@ ctle_step: output common mode of the CTLE when the weight code steps by one acro
 .include ctle_chain.spice
 
 .param from_code=7 to_code=8
-.param step_at=0.3n edge=20p
+.param step_at=0.02n edge=20p
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -31,10 +31,12 @@ Xweight0 vss vdd weight_in0 weight0 INVx1_ASAP7_75t_R
 
 Xchain cm cm vga_outp vga_outn outp outn weight5 weight4 weight3 weight2 weight1 weight0 en vdd vss ctle_chain
 
-* Each step is its own run from the operating point of the first code. The excursion is the largest
-* distance of the output common mode from its level just before the step, over 1 ns (16 UI) after it.
-* The peak comes within 0.2 ns at tt_25c, and from 0.5 ns on the output stays within 0.5 mV of its
-* level. A 4 ps largest step gives the peak within 0.1 mV of a 2 ps one at half the cost.
+* Each step is its own run from the operating point of the first code, so nothing moves before it and
+* the step comes after 20 ps. The excursion is the largest distance of the output common mode from its
+* level just before the step, over 0.5 ns (8 UI) after it. Every peak came within 0.2 ns of its step at
+* tt_25c and ss_m20c, and a 1 ns window gave the same excursions to the last digit. The step sits on
+* the 4 ps grid: at 50 ps it moved the worst step at ss_m20c by 0.004 mV. A 4 ps largest
+* step gives the peak within 0.1 mV of a 2 ps one at half the cost.
 .control
 set worst = 0
 set worst_step = none
@@ -47,11 +49,11 @@ foreach direction 1 0
   alterparam from_code = $from
   alterparam to_code = $to
   reset
-  tran 1p 1.3n 0 4p
+  tran 1p 0.52n 0 4p
   let common = (v(outp) + v(outn))/2
-  meas tran before find common at=0.29n
-  meas tran high max common from=0.3n to=1.3n
-  meas tran low min common from=0.3n to=1.3n
+  meas tran before find common at=0.01n
+  meas tran high max common from=0.02n to=0.52n
+  meas tran low min common from=0.02n to=0.52n
   let excursion = max(high - before, before - low)*1e3
   echo "step $from to $to: $&excursion mV"
   if excursion > $worst
