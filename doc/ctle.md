@@ -48,7 +48,7 @@ Every CTLE bench places the CTLE between its real neighbours through benches/ctl
 | Bench | What it runs | Figures |
 |---|---|---|
 | eq_ac | AC at codes 0, 8, ... 56 and 63 | boost_span_db (code 63's 8 GHz gain over its own DC gain), flat_boost_db (the same for code 0), dc_gain_db (code 0), dc_spread_db, path_delay_ui |
-| ctle_step | one transient a step, 7/8, 15/16, 31/32 and 47/48 in both directions, codes from kit inverters | cm_step_mv, the largest distance of the output common mode from its level before the step, over 1 ns after it |
+| ctle_step | one transient a step, 7/8, 15/16, 31/32 and 47/48 in both directions, codes from kit inverters | cm_step_mv, the largest distance of the output common mode from its level before the step, over 0.5 ns after it |
 | ctle_swing | DC sweep at codes 0 and 63 | linear_swing_mvppd, the output swing at which the CTLE's large-signal gain is 1 dB below its small-signal gain |
 | ctle_op | operating point at codes 0 and 63 and with en low | common modes, supply current of the CTLE alone |
 

@@ -41,6 +41,7 @@ Each entry gives what failed, the cause and the fix.
 - **Cross-coupled drivers and KLU.** With the cross-coupled NAND gates the lane's analog-path run (lane.py --front) found no operating point at ss_m20c under KLU, while the same deck converged without KLU and with the former mix. The drivers were replaced by plain rvt inverters with one pull-up fin against three pull-down fins in series, so a switch still turns on before its partner turns off but no loop is left. That gave 17.7 mV at ff_m20c but 23.1 mV at the crossed corner ff_m20c_slowrc, whose larger load resistors turn the same charge into more common mode. Two pull-up fins in series against four pull-down fins in series slow both edges further and give 10.7 to 19.3 mV at the five corners and at most 19.1 mV at the crossed ones.
 - **Operating point at ss_m20c behind the comparators.** With ctle_load behind the CTLE, eq_ac found no operating point at ss_m20c, because the slicers in reset leave nodes that only leakage holds. The benches' chain sets `.options rshunt=1e9`, as the lane does.
 - **Block bench cost.** ctle_step ran 2 ns after each of its eight steps with a 2 ps largest step, 128.4 CPU s at tt_25c. The peak comes within 0.2 ns at tt_25c and within 0.5 ns at ss_m20c, and from 0.5 ns on the common mode stays within 0.5 mV of its level, so the deck now looks 1 ns past each step with 4 ps steps: 50.0 CPU s, cm_step_mv 15.67 rather than 15.65 mV at tt_25c, and at ss_m20c 19.41 rather than 19.42 mV on the worst boundary (2 ps and 2 ns against 4 ps and 1 ns, same cells). KLU made these transients twice as slow, but it halves the operating points, so eq_ac (20.6 to 9.7 CPU s), ctle_op (7.0 to 3.3) and ctle_swing (10.8 to 6.1) now use it, with every figure within 0.02 %. Runs from signoff sim at the worktree's commits 91e2a5a (before), 6a02c82 and 73501b1.
+- **Step window.** ctle_step still ran 0.3 ns before each step, although each run starts from the operating point of its first code and nothing moves until the step: the common mode at 0.02 ns equalled its level at 0.29 ns to the last digit at tt_25c. Every peak came within 0.2 ns of its step at tt_25c and ss_m20c, and windows of 0.3 to 1 ns after the step gave the same excursion for all eight steps. The step now comes at 20 ps and the deck looks 0.5 ns past it. At tt_25c it took 23.5 instead of 63.3 CPU s, and at ss_m20c 33.4 instead of 55.4, with every printed figure the same (cm_step_mv 15.672 and 19.407 mV). A step at 50 ps, off the 4 ps grid of time points, gave 19.411 mV at ss_m20c, so the step stays on that grid. The eight operating points are now most of the cost (18.9 CPU s for the eight alone at ss_m20c). Skipping the first Newton pass (noopiter) saved nothing, KLU doubled the cost of the short transients (57.0 against 27.6 CPU s for the whole deck), and B sources that read the codes from altered DC sources failed every operating point, so none of these was kept. Runs from signoff sim on d10d880 (before) and 6df326e, one at a time, and standalone copies of signoff's ss_m20c deck.
 
 ## Slicer and clock buffer
 
