@@ -29,11 +29,8 @@ SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
 # Each point is its own run, and both integrators start at the middle of their operating points, so the
 # difference that the comparator reads grows from zero towards its settled sign and needs no long settling.
-SETTLE = 3  # words before the counted ones
+SETTLE = 5  # words before the counted ones
 COUNT = 8  # words counted at each point
-# The pattern starts two words into the PRBS7, so the counted words carry the same bits as with five
-# words of settling, which every earlier set point was measured on.
-PATTERN_START = 2
 START = 1e-9  # ck_word's first rising edge; the input starts here too
 # up is read this long after each rising edge of ck_word, and each run ends just after its last reading.
 # The SR latch settled within 89 ps of the edge at ss_105c, and it holds up for the rest of the word.
@@ -49,8 +46,7 @@ RETRY_STEP = "3p"
 def schedule(rate, rise):
     """Bits and the ramp of each bit of one point."""
     words = SETTLE + COUNT
-    per_word = round(WORD / UNIT[rate])
-    bits = prbs.prbs(7, (PATTERN_START + words) * per_word)[PATTERN_START * per_word:]
+    bits = prbs.prbs(7, words * round(WORD / UNIT[rate]))
     return bits, np.full(bits.size, rise * 1e-12 / 0.8), words
 
 

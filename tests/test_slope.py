@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rx import prbs, slope
+from rx import slope
 
 SUBCKT = """* two cells
 .subckt cell a b vdd vss
@@ -172,13 +172,3 @@ def test_sweep_in_window_time_of_a_full_swing_edge():
         assert per_crossing == pytest.approx(20 / 0.8 / 2, rel=0.02)
         assert 0 < share < 1
     assert bench.in_window("16g", 10)[1] == pytest.approx(bench.in_window("16g", 20)[1] / 2, rel=0.02)
-
-
-def test_sweep_counts_the_bits_of_five_words_of_settling():
-    bench = sweep_bench()
-    for rate in ("16g", "8g"):
-        per_word = round(bench.WORD / bench.UNIT[rate])
-        bits, ramps, words = bench.schedule(rate, 30)
-        assert bits.size == ramps.size == words * per_word
-        counted = bits[bench.SETTLE * per_word:]
-        assert np.array_equal(counted, prbs.prbs(7, (5 + bench.COUNT) * per_word)[5 * per_word:])

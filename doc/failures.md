@@ -92,14 +92,7 @@ Each entry gives what failed, the cause and the fix.
 
 Every point that both versions of slope_sweep ran gave the same up share, and the set points stayed at 24.31 and 21.58 ps (tt_25c) and 19.87 and 11.43 ps (ss_105c). slope_sign gave the same up words at all three codes (5, 0 and 0 of 5 at tt_25c, 5, 4 and 0 at ss_105c), and its window shares rose by 0.4 to 2 % (0.1016 to 0.1036 at the lane's code at tt_25c) because their span is shorter. In slope_sign nearly all the time goes into the three transients, whose time points sit evenly at the 6 ps largest step, while the settling operating point took 4 s at ss_105c. The word of settling before the first counted edge is about a quarter of each run, but it shapes the first counted decision and was left in place, as were slope_sweep's 5 words of settling and 8 counted words. Runs from signoff sim, one at a time, with the benches of a7ed18e (before), ce7e00b (search only), and 79f4845 (final; slope_sign is the same at f4c6071).
 
-- **Block bench cost, fourth cut.** slope_sweep settled for five words before its eight counted ones. It now settles for three, and its pattern starts two words into the PRBS7, so the counted words carry exactly the bits they carried before. The settling was measured with the bench's own decks on the four points nearest one half at tt_25c (35 and 40 ps at both rates). With three words the integrator difference at the counted edges moved by at most 0.6 mV on the first counted word and by 0.1 mV or less from the fourth on, and every decision of every word stayed the same. Two words changed the up share of three of the four points (0.625 to 0.5 at 16 Gb/s and 40 ps, 0.625 to 0.25 at 8 Gb/s and 35 ps), and two words with the input starting at 0.2 ns instead of 1 ns took the 16 Gb/s 35 ps point from 0.125 to 0.25, so neither was kept. The decisions near one half rest on differences of 0.1 to 0.3 mV, which is why the settling can not be cut further without moving a share. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run.
-
-| Bench and corner | Before | After |
-|---|---|---|
-| slope_sweep, tt_25c | 129.1 CPU s, 43,610 points, 120,390 iterations | 107.5 s, 36,730 points, 101,704 iterations |
-| slope_sweep, ff_m20c | 168.9 s, 47,858 points, 133,532 iterations, one retry at 3 ps | 106.1 s, 36,730 points, 104,885 iterations, no retry |
-
-Every up share, in-window time and set point stayed the same at both corners (24.31 and 21.58 ps at tt_25c, 29.13 and 25.39 ps at ff_m20c), and the supply currents moved by 0.003 % or less. At ff_m20c the 8 Gb/s point with 30 ps edges now runs to its end at 6 ps, where it stopped on a too small step before, and that accounts for part of the saving there. slope_sign spent 220 of its 233 CPU s at tt_25c in its three transients, whose time points sit at the 6 ps step, and was not changed. Runs from signoff sim, one at a time, on d10d880 (before) and on the commit that carries this note.
+- **Three words of settling rejected.** slope_sweep was tried with three words of settling instead of five, with its pattern started two words into the PRBS7 so that the counted words carried the same bits. On the four points nearest one half at tt_25c every decision of every word stayed the same, while two words changed three of those shares, and the whole bench kept every share and set point at tt_25c and ff_m20c with 15 to 21 % fewer Newton iterations (120,390 to 101,704 and 133,532 to 104,885). At ss_105c, however, the 8 Gb/s point with 10 ps edges went from 0 to 0.125, over the 0.1 of its row, the 16 Gb/s 40 ps point from 1 to 0.875, and the 8 Gb/s set point from 11.43 to 11.11 ps. The decisions near one half rest on integrator differences of 0.1 to 0.3 mV, and the residue of the start still weighs about 1 mV on the first counted word, so the five words were kept. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run. Runs from signoff sim, one at a time, on d10d880 and 9d0ca75.
 
 ## Model and logic
 

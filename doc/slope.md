@@ -66,7 +66,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
 
-slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 3 words and counts 8 decisions. The pattern starts two words into the PRBS7, so the counted words carry the same bits as they did with 5 words of settling. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between the two points that the search found. These are the points that a full sweep interpolates between as long as the share does not fall anywhere along the grid, so the set point comes out the same. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
