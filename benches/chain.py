@@ -37,6 +37,15 @@ CASES = [
     ("bottom160", 160e-6, BOTTOM, False),
     ("bottom16", 16e-6, BOTTOM, False),
 ]
+
+# Largest steps. With no latch regenerating, the held pair keeps its swings at 6 ps. A 6 ps step on the
+# clocked pair raised the 15 uApp swing, and 10 ps on the held pair stopped at 0.14 ns with too small a
+# time step in a code driver.
+CLOCKED_STEP = lane.MAX_STEP
+HELD_STEP = 6e-12
+
+# Only these codes have pins on rx_front. Drivers of the trims and sref would load nothing but the solver.
+DRIVEN_CODES = ("offset_code", "gain", "weight")
 REFERENCE_RATIO = 10.0
 TRIM_NODE = "xfront.xs2d.trim"
 PROBES = ["v(ctle_outp)", "v(ctle_outn)", "v(xfront.vga_outp)", "v(xfront.vga_outn)",
@@ -79,7 +88,7 @@ def front():
 def body(codes, *lines):
     return "\n".join([
         f".include {ROOT / 'benches' / 'ctle_load.spice'}",
-        lane.supplies(codes),
+        lane.supplies(codes, names=DRIVEN_CODES),
         "iref vdd iref {0.35/(17.5k*rscale)}",
         "xpd light pad 0 photodiode_low",
         front(),
@@ -103,7 +112,8 @@ def transient(setup, codes, name, bits, swing, trim, clocked=True):
     tstop = SETTLE + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
     # Without KLU: under it the transient's operating point fails at ff_m20c.
-    control = [line for line in lane.tran_lines(tstop, PROBES, table) if line != lane.TRAN_OPTIONS]
+    step = CLOCKED_STEP if clocked else HELD_STEP
+    control = [line for line in lane.tran_lines(tstop, PROBES, table, step) if line != lane.TRAN_OPTIONS]
     clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"
     deck = body(codes, photocurrent(bits, SETTLE, swing), clocks,
                 f".ic v({TRIM_NODE})={trim:.6g}", *control)

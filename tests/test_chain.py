@@ -70,3 +70,30 @@ def test_crossed_corner_codes():
     assert crossed["weight"] == chain.lane.CODES["ss_m20c"]["weight"]
     assert crossed["offset"] == 60
     assert chain.corner_codes("ff_105c_slowrc")["offset"] == 90
+
+
+def test_only_codes_with_pins_are_driven():
+    deck = chain.body(dict(chain.corner_codes("tt_25c"), gain=chain.TOP))
+    for name in ("xd_offset_code6", "xd_gain4", "xd_weight5", "xd_en_eq"):
+        assert name in deck
+    assert "xd_trim" not in deck and "xd_sref" not in deck
+
+
+def test_step_of_each_case(monkeypatch, tmp_path):
+    decks = {}
+
+    class Setup:
+        folder = tmp_path
+
+        def deck(self, name, body):
+            decks[name] = body
+            return tmp_path / f"{name}.sp"
+
+    monkeypatch.setattr(chain.spice, "run", lambda path: "")
+    monkeypatch.setattr(chain.lane, "read_table", lambda *args: {})
+    codes = chain.corner_codes("tt_25c")
+    for name, current, gain, clocked in chain.CASES:
+        chain.transient(Setup(), dict(codes, gain=gain), name, [1, 0, 1, 1], current, 0.44, clocked)
+    steps = {name: float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+)", deck)[1]) for name, deck in decks.items()}
+    assert steps == {"top60": 4e-12, "top15": 4e-12, "bottom160": 6e-12, "bottom16": 6e-12}
+    assert "bckp" in decks["top15"] and "bckp" not in decks["bottom16"]
