@@ -30,7 +30,7 @@ With en low the inverter grounds the tail gates through ibias, and the outputs g
 
 ### Benches
 
-The VGA benches no longer drive the cell from ideal sources. vga_ac and vga_tran hold one bench-local subcircuit, vga_stage, with the bias cell fed from iref (0.35 V / 17.5 kOhm x rscale), the s2d's output impedance (800 Ohm x rscale a side, at the s2d output common mode of vdd - 0.16 V), and the real CTLE at weight code 40 loaded by benches/ctle_load.spice with the slicers in precharge. vga_ac loops over the 32 codes by altering the five code sources, without reparsing the deck, and its operating points skip the first Newton pass, which never converged here. The chain bench (benches/chain.py) runs the whole analog path from the photodiode, described below.
+The VGA benches no longer drive the cell from ideal sources. vga_ac and vga_tran hold one bench-local subcircuit, vga_stage, with the bias cell fed from iref (0.35 V / 17.5 kOhm x rscale), the s2d's output impedance (800 Ohm x rscale a side, at the s2d output common mode of vdd - 0.16 V), and the real CTLE at weight code 40 loaded by benches/ctle_load.spice with the slicers in precharge. vga_ac loops over the 32 codes by altering the five code sources, without reparsing the deck, and its operating points skip the first Newton pass, which never converged here, and are solved under KLU, which took a third off the bench's CPU time. The chain bench (benches/chain.py) runs the whole analog path from the photodiode, described below.
 
 ### Results
 
@@ -72,7 +72,7 @@ The eye is within 4 mV of the swing at every corner, so the VGA adds almost no I
 
 ## Chain
 
-benches/chain.py drives the whole analog path as the lane has it: the photocurrent (PRBS7 at 16 Gb/s, 150 uA average, 15 ps optical edges) into the low-bias photodiode model, then rx_front (bias, TIA, tia_ref, s2d, VGA, CTLE) with benches/ctle_load.spice on the CTLE output, clocked by the clkbuf from an 8 GHz pair through 50 Ohm. The offset and weight codes are the lane's for each corner (CODES in benches/lane.py), and the trim capacitor starts from an operating point with the light at its average. Each case runs 16 preamble bits and 127 counted bits.
+benches/chain.py drives the whole analog path as the lane has it: the photocurrent (PRBS7 at 16 Gb/s, 150 uA average, 15 ps optical edges) into the low-bias photodiode model, then rx_front (bias, TIA, tia_ref, s2d, VGA, CTLE) with benches/ctle_load.spice on the CTLE output, clocked by the clkbuf from an 8 GHz pair through 50 Ohm. The offset and weight codes are the lane's for each corner (CODES in benches/lane.py), and the trim capacitor starts from an operating point with the light at its average. Each case runs 16 preamble bits and 127 counted bits. The clocked cases run at a 4 ps largest step and the held pair at 6 ps, because no latch regenerates there.
 
 The swing is the span from the 1st to the 99th percentile of the differential CTLE output over the counted bits, so it includes the overshoot that the CTLE's boost leaves on the edges. The compression figure compares the swing at 160 uApp with ten times the swing at 16 uApp, both at gain code 0. Those two cases run with the clock pair held, because the slicers kick back about 1 mVpp into the CTLE output whatever its level, and at ff_105c that alone read as 1.4 dB of compression against the tenfold reference.
 
