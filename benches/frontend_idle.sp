@@ -160,7 +160,13 @@ while done = 0
 end
 echo "offset_code = $&offset_code"
 
-tran 2p 40n 0 5p
+* The enables have settled 2 ns after en falls, so the run stops at 3 ns and resumes with
+* nostepsizelimit, which lifts the largest step from tstep to tstop/50 for the idle leakage.
+stop when time > 3n
+tran 5p 40n
+delete all
+set nostepsizelimit
+resume
 meas tran active_ma avg i(vdd) from=0.1n to=0.4n
 meas tran idle_ua avg i(vdd) from=30n to=40n
 meas tran in_idle_max_v max v(pad) from=1.1n to=40n
