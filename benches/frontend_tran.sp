@@ -174,10 +174,10 @@ while done = 0
 end
 echo "offset_code = $&offset_code"
 
-op
-let trim_op_v = v(xfront.xs2d.trim)
+* the transient's first point is its operating point
+tran 1p 6n 0 4p
+let trim_op_v = v(xfront.xs2d.trim)[0]
 echo "trim_op_v = $&trim_op_v"
-tran 1p 6n 0 2p
 let vd = v(xfront.s2d_outp) - v(xfront.s2d_outn)
 let vc = (v(xfront.s2d_outp) + v(xfront.s2d_outn))/2
 meas tran tia_max max v(xfront.tia_out) from=1.5n to=6n
