@@ -84,6 +84,8 @@ tia_loop takes the tia from the netlist under test and moves the gates of N1n an
 
 The photodiode's shot noise is white at the junction, so shot_rms_ua is sqrt(2 q I B) at 150 uA and 12 GHz (0.76 uA rms). in_rms_ua is the front end's own noise, including the sink DAC, the trim pair and tia_ref. The channel's 1 kOhm section resistors only shape its response, so their noise is switched off.
 
+frontend_idle needs fine time steps only while the enables change. Its run stops at 3 ns, 2 ns after en falls, and resumes with `set nostepsizelimit`, so ngspice may take up to tstop/50 (0.8 ns) through the idle leakage that follows. That is about 76 time points where a 5 ps step gave 7,400, with every figure within 0.02 %. frontend_wake stays one run at 5 ps, because tia_ref's output still moves after 30 ns at ss_m20c and a coarse tail shifted its final level. frontend_tran takes a 4 ps largest step, which keeps its swings within 0.5 % of a 2 ps run, and reads trim_op_v from the transient's first point.
+
 tools/crossed_frontend.py runs frontend_op, frontend_wake, bias_dc, s2d_offset and tia_loop at the crossed corners of rx/spice.py, outside signoff.
 
 ## Results
@@ -113,7 +115,7 @@ All figures are from schematic simulation (pre-layout, with junction areas and w
 | Supply current of the analog path, slicers and clock buffer (mA) | 13.6 | 10.8 | 10.0 | 19.2 | 18.2 | frontend_op |
 | TIA swing, PRBS7 (mVpp) | 112 | 132 | 135 | 88 | 90 | frontend_tran |
 | s2d swing, PRBS7 (mVppd) | 155 | 152 | 183 | 112 | 141 | frontend_tran |
-| Trim drift over the 6 ns transient (mV) | -0.25 | -0.14 | -0.18 | -0.28 | -0.41 | frontend_tran |
+| Trim drift over the 6 ns transient (mV) | -0.25 | -0.14 | -0.17 | -0.28 | -0.41 | frontend_tran |
 | Wake recovery of tia_ref to 2 mV, from vss and from vdd (ns) | | | 4.8, 8.0 | 2.5, 3.0 | | frontend_wake |
 
 The decks' own search landed on 90 at ss_105c and 57 at ff_105c, one code from s2d_offset's, which is why their offsets differ slightly from the first rows. At ff_m20c the TIA response stays flat up to the channel's resonance, so its bandwidth figure lies beyond it. There the loop touches unity again at 34 to 35 GHz (0.6 dB above it) with 51 degrees of margin. The trim loop corner is the low -3 dB point of the s2d response, which sits at the loop's unity-gain frequency. The PRBS7 swings are smaller than 100 uApp times the transimpedance, because the low-bias photodiode loses 11 dB at 8 GHz and the runs of PRBS7 are too short for its diffusion tail.
