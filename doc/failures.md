@@ -19,7 +19,7 @@ Each entry gives what failed, the cause and the fix.
 - **Weak trim loop.** The trim loop's DC gain was only 2 to 8 (a 4 uA light step was rejected by 10 to 19 dB), because the gm cell's gain was about 18 and the trim pair's 5 uA tail gave about 54 uS. Stacking four devices a side in the gm cell alone moved it by less than 1 dB. The gm cell is now four high at 1 uA a side and the trim pair has a 12 uA tail, which gives 21 to 31 dB with the loop still under 1 MHz.
 - **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). At the crossed corner ss_m20c_fastrc the margin there was -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rang at 37 GHz and grew from 6.8 to 19.3 mVpp over 1.5 ns. A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it (100 Ohm and 80 fF gave at least 55 degrees), but together with the 4 fF C_F it took the eye of the analog path at ss_105c from 143 to 83 mVppd, and more CTLE boost did not bring it back. Without C_F the in-band peaking returns. The TIA now has RD (70 Ohm) and CD (100 fF) from its input to vss and no C_F.
 - **Bench cost.** At tt_25c (`signoff sim signoff/rx.toml BENCH --corner tt_25c` on 91e2a5a, machine load 8 to 18) frontend_idle took 290 CPU s, frontend_wake 107, s2d_offset 77, tia_loop 48 and tia_noise 32. Every operating point of the front end needed about 390 Newton iterations, because the first pass from zero never converged and gmin stepping followed, and the searches ran 9 or 10 of them, s2d_offset and tia_loop each in a run of its own. frontend_idle ran 40 ns at a 2 ps largest step (20,020 points) and frontend_wake 80 ns at 1 ps (80,024 points). The ops now skip the first pass, the decks alter the code sources without reparsing, and the held search of s2d_offset and tia_loop and tia_loop's two injections run in one ngspice run each. frontend_idle takes a 5 ps largest step, because 10 ps aborted at 59 ps at ff_m20c (timestep too small at iref) and 20 ps at 0.53 ns at tt_25c, and frontend_wake takes 5 ps with only its two outputs saved. With these changes (5be7a7c and abbdaa3) the same tt_25c runs took 132, 13, 47, 39 and 32 CPU s with a load of 3 to 10. Every offset code stayed the same and every figure moved by at most 0.2 %, except frontend_wake's hold_release_step_mv (0.179 to 0.176 mV) and frontend_idle's trim_idle_drift_mv (0.0211 to 0.0213 mV). A DC sweep over the 128 offset codes, which should have let each op start from the last, fell back to gmin stepping at every point and took tia_noise to 572 CPU s.
-- **Bench cost, second cut.** frontend_idle ran all of its 40 ns at the 5 ps largest step (8,021 time points, 16,291 transient iterations, 155.3 CPU s at tt_25c and 131.8 at ff_m20c), although from 3 ns on only leakage moves. The run now stops at 3 ns and resumes with nostepsizelimit set, which lifts the largest step from tstep (5 ps) to tstop/50 (0.8 ns). It then took 676 time points and 1,628 transient iterations, 51.8 CPU s at tt_25c and 39.8 at ff_m20c, and 211 CPU s over the five corners. Every figure kept its printed digits except idle_current_ua (22.710 to 22.709 uA at tt_25c, 27.859 to 27.856 at ff_m20c). frontend_tran ran its 6 ns at a 2 ps largest step. With 4 ps, and trim_op_v read from the transient's first point instead of an op of its own, it took 53.9 rather than 81.8 CPU s at tt_25c, 63.9 rather than 91.5 at ff_m20c and 77.2 rather than 92.3 at ss_m20c, and every figure moved by at most 0.5 % (tia_pp_mv 90.10 to 89.73 mV at ff_m20c). Three levers did not hold. The light as a B source's pwl() at 4 ps took tia_max from 377.8 to 392.4 mV at tt_25c. KLU took frontend_idle from 51.8 to 39.6 CPU s at tt_25c (its search from 4,385 to 2,797 Newton iterations) but only from 39.8 to 36.5 at ff_m20c, and moved trim_idle_drift_mv from 0.0213 to 0.0212 mV at tt_25c. In frontend_op at ff_m20c it saved nothing and moved trim_from_reference_mv from -3.41 to -3.56 mV, because the closed trim loop's op ends wherever the solver's tolerance leaves it. frontend_wake stopped at 30 ns and resumed the same way gave its figures to 0.1 % at tt_25c and ff_105c in 6.6 rather than 15.6 CPU s, but at ss_m20c tia_ref's output still moves after 30 ns, final_v shifted by 60 uV and hold_release_step_mv fell from 0.631 to 0.574 mV, so that deck keeps its single run. Runs from signoff sim, one at a time, with the benches of d10d880 (before), 6f8fe1e and 67f319e, and trial edits of those for KLU and frontend_wake.
+- **Bench cost, second cut.** frontend_idle ran all of its 40 ns at the 5 ps largest step (8,021 time points, 16,291 transient iterations, 155.3 CPU s at tt_25c and 131.8 at ff_m20c), although from 3 ns on only leakage moves. The run now stops at 3 ns and resumes with nostepsizelimit set, which lifts the largest step from tstep (5 ps) to tstop/50 (0.8 ns). It then took 676 time points and 1,628 transient iterations, 51.8 CPU s at tt_25c and 39.8 at ff_m20c, and 211 CPU s over the five corners against 711 before. Every figure stayed within 0.02 % at all five corners, and only active_current_ma and idle_current_ua moved in their printed digits (idle_current_ua 22.710 to 22.709 uA at tt_25c, 18.609 to 18.606 at ss_m20c). frontend_tran ran its 6 ns at a 2 ps largest step. With 4 ps, and trim_op_v read from the transient's first point instead of an op of its own, it took 53.9 rather than 81.8 CPU s at tt_25c, 63.9 rather than 91.5 at ff_m20c and 77.2 rather than 92.3 at ss_m20c, and every figure moved by at most 0.5 % (tia_pp_mv 90.10 to 89.73 mV at ff_m20c). Three levers did not hold. The light as a B source's pwl() at 4 ps took tia_max from 377.8 to 392.4 mV at tt_25c. KLU took frontend_idle from 51.8 to 39.6 CPU s at tt_25c (its search from 4,385 to 2,797 Newton iterations) but only from 39.8 to 36.5 at ff_m20c, and moved trim_idle_drift_mv from 0.0213 to 0.0212 mV at tt_25c. In frontend_op at ff_m20c it saved nothing and moved trim_from_reference_mv from -3.41 to -3.56 mV, because the closed trim loop's op ends wherever the solver's tolerance leaves it. frontend_wake stopped at 30 ns and resumed the same way gave its figures to 0.1 % at tt_25c and ff_105c in 6.6 rather than 15.6 CPU s, but at ss_m20c tia_ref's output still moves after 30 ns, final_v shifted by 60 uV and hold_release_step_mv fell from 0.631 to 0.574 mV, so that deck keeps its single run. Runs from signoff sim, one at a time, with the benches of d10d880 (before), 6f8fe1e and 67f319e, and trial edits of those for KLU and frontend_wake.
 
 ## VGA and bias
 
