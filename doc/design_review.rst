@@ -202,3 +202,48 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
      - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500.
      - CI's CPU printout (tools/ci_cpu.py report); signoff/pending lists each share that is missed
+   * - T2
+     - serious
+     - In every corner's lane the transistor slope detector asked for more boost on 12 of 12 words at the weight that training had found on the model. Its window is soft (0.48 to 0.54 of the gm-cell current counted at +-75 mV, 0.09 to 0.13 at +-100 mV at ff_m20c), while the model counted a hard +-75 mV on the small-signal waveform.
+     - The model's detector is built from the cell's own runs: a DC sweep of the steering curve with both sum nodes held, the waveform taken through the large-signal gain, a charge a crossing fitted to the ramp runs and one run with ISI at 200 and 400 mVppd, and a decision with the comparator's offset sigma (doc/slope.md, Model; doc/model.md). The DC sweep at ff_m20c gives 0.46 to 0.55 at +-75 mV and 0.08 to 0.13 at +-100 mV, and at the weights that the old model trained to the new one asks for more boost with a probability of 0.93 to 1.00, as the transistors did. The rows of slope_sign at the trained weight and six codes either side, and of the lane's up words between 3 and 9 of 12, are not built yet.
+     - the model's block runs (rx/blocks.py) and tests/test_slope_model.py; signoff/pending (model_slope_decisions)
+   * - T3
+     - serious
+     - At the ss_105c trained codes the model's PRBS7 eye over 512 bits was 124.3 mVppd, but its PRBS31 eye over 16,000 bits was 56.7 mVppd and 0.31 UI: PRBS7's runs never fill the low-bias photodiode's 800 ps tail.
+     - The model bench measures the PRBS31 eye over 16,384 bits at the trained codes through the low-bias photodiode, from the model's waveform with the trim loop's high-pass in it (doc/model.md, PRBS31 eye), and prints the eye with the noise folded in beside it. The eye is set by the trained codes and the photodiode's tail, so the row waits on the adaptation (T1) and the equaliser.
+     - own rows model_prbs31_eye and model_prbs31_width at ss_105c and ss_m20c (signoff/pending while unmet)
+   * - T4
+     - serious
+     - At ff_m20c the model gave 176.1 mVppd where the lane gave 131.5 at codes 61, 31, 8: one tone gain (0.90 at 4 GHz, 0.95 at 1 GHz) misses the pattern-dependent compression, which weighs most where the eye is a small residue of large ISI terms.
+     - Not built. The large-signal pulse response fitted to a PRBS7 transient of the analog path at the trained codes remains to be made, and its transient costs CPU that the budget does not hold yet.
+     - model_agreement at every corner (signoff/pending)
+   * - T10
+     - serious
+     - A retrain at the 120th word of the first gain pass, with every level bit above target and the gain at 10: the gain stepper stayed active and walked the gain from 31 to 15 through the next offset search, which must run at gain 31. Idle in mid-training, the trim searches and the slope stepper did the same, and a load on the clock of a decision was lost.
+     - Every search and loop has an abort input, which the sequencer drives for one word when it enters POWER (reset, retrain, idle in mid-training), TIMEOUT or WEAK, and a load wins over a step on the same clock (doc/logic.md).
+     - logic bench cases retrain_mid and idle_mid (each ends trained and error-free with the gain at the search gain through the next offset search)
+   * - T11
+     - serious
+     - No bench check expected a non-zero error count, so a checker with its count tied to 0 passed. One wrong bit in the word that seeded a PRBS31 lock counted 81 to 177 errors, and under PRBS7 an error in the 24 older seed bits was never counted.
+     - The checker locks only after a trial word that matches exactly, and otherwise reloads from that word. A change of the PRBS31 select unlocks it.
+     - the directed bench of the checker and the control register (benches/rx_directed_bench.sv, 30 checks, run by the logic bench): injected errors counted exactly, clear, saturation, a pattern switch and a wrong bit at each of the 64 seed and trial positions; the planted case tests/cases/prbs_count_tied.patch
+   * - T12
+     - serious
+     - CONTROL = 0x0001 then 0x0000 on the next clk_500m edge: rx_power_fsm stayed in LEAVING with every enable on and hold high, and the sequencer waited in POWER with ready low and no time-out.
+     - LEAVING always goes on to OFF with the enables low, and the sequencer ends in its time-out if the slice is not awake 64 words after idle is released.
+     - logic bench case idle_word (a one-word idle on the pin and through the register, each back ready with its codes); the planted case tests/cases/power_leaving_stuck.patch in tests/test_logic.py
+   * - T13
+     - moderate
+     - hold and ready were decoded from the sequencer's state by gates; a write of retrain or clear rewrote idle, prbs31 and rate_8g; the trim settle was 128 words against the trim loop's 0.65 us time constant at tt_25c; the weak-input flag compared the density span with a fixed 16 codes (26 to 43 uA over the corners); the BER estimate took ideal trims at gain 31 and weight 32.
+     - ready and hold are flops; retrain and clear are self-clearing strobes that leave the mode bits; the settle is 1,024 words (3.1 time constants at tt_25c, 1.3 at ss_105c, where the loop still settles within the first gain pass); the flag compares the span with a quarter of the offset code found (eye_span and eye_threshold in register EYE); the estimate takes the trims that training found and gives each slicer its own trip point.
+     - logic bench (all cases); model rows ber_estimate, model_trained_ber_low and model_trained_ber_high. Own rows of the span at both biases and every corner are not built yet
+   * - P2
+     - serious
+     - The gain loop's one-sided level check reads an offset still settling after a slope pass as gain (6.5 mV is about 1.1 dB, three VGA codes), and one VGA code moves the in-window time more than one weight code, so a slope reference taken across a gain step is false.
+     - The gain is frozen through each slope pass (see T1). The two-sided level check, which needs the level slicer's reference sign alternated by the logic and a switch in the level path, is not built.
+     - T1's rows; signoff/pending (level_two_sided)
+   * - P4
+     - serious
+     - The trim loop high-passes the data (0.57 MHz at ff_m20c), so random data wanders by sigma = A sqrt(pi f_c T_b), and neither the pulse response nor the lane's short transient shows it.
+     - The model takes the wander from the trim loop's measured corner at each corner: it adds sigma_w to the noise of the BER estimate and puts the loop's first-order high-pass into the PRBS31 waveform (doc/model.md). The second offset loop of the equaliser is not built, so only the trim loop's corner enters.
+     - model bench: log10_ber and the PRBS31 rows, with wander_low_bias_mv_rms and wander_high_bias_mv_rms printed
