@@ -444,7 +444,7 @@ def level_threshold_run(runs):
     return float(np.mean(trips))
 
 
-# slope detector: up share against the in-window time of the edges
+# slope detector: steering curve, charge a crossing and up share
 
 SLOPE_SETTLE = 3
 SLOPE_COUNT = 2
@@ -454,14 +454,23 @@ SLOPE_UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 SLOPE_WORD = 2e-9
 SLOPE_START = 1e-9
 SLOPE_STEPS = ("8p", "4p", "2p")
+SLOPE_DIFFERENCE = "v(xdet.sum_b)-v(xdet.sum_a)"
+# DC sweep of the differential input, well past both thresholds
+STEERING_SWEEP = (-0.3, 0.3, 0.0025)
+# ISI runs: segments of PRBS7 through one pole, (swing, time constant, words), one after another in one run
+# (the third segment's pole gives 10 ps edges, 10 to 90 %, where the charge a crossing levels off)
+SLOPE_ISI = {"16g": ((0.2, 20e-12, 2), (0.4, 45e-12, 2), (0.3, 4.55e-12, 2)),
+             "8g": ((0.2, 40e-12, 2), (0.4, 90e-12, 2), (0.3, 4.55e-12, 2))}
+SLOPE_ISI_STEP = 2e-12
 
 
-def slope_deck(code, cm, times, values, control, start=None):
-    """slope_det and ref_ladder on the bias cell, the input a differential PWL through 420 Ohm at the CTLE's common mode."""
+def slope_deck(code, cm, times, values, control, start=None, level=None):
+    """slope_det and ref_ladder on the bias cell, the input a differential PWL through 420 Ohm at the CTLE's common mode.
+
+    With level, the input is a DC source of that value instead (for DC sweeps), and the sref bits come from
+    sources vsrefN that alter can change between analyses.
+    """
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
-    # a B source's pwl() sets no breakpoints, where a PWL source stops the step at every corner of every edge
-    pairs = [f"{t:.5e},{v:.5e}" for t, v in zip(times, values)] + [f"{times[-1] + 1:.5e},{values[-1]:.5e}"]
-    rows = [",".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     lines = [".options rshunt=1e9",
              "vdd vdd 0 {vdd}", "vss vss 0 0",
              "iref vdd iref {0.35/(17.5k*rscale)}",
@@ -469,10 +478,18 @@ def slope_deck(code, cm, times, values, control, start=None):
              "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix ibias_slope ibias_ladder en vdd vss bias",
              "xlad ibias_ladder vhp vhn vlp vln refp refn en vdd vss ref_ladder"]
     for position, bit in zip((3, 2, 1, 0), bits):
-        lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
+        lines += [f"vsref{position} sref{position}_in 0 {0 if bit else '{vdd}'}",
+                  f"xs{position} vss vdd sref{position}_in sref{position} {DRIVER}"]
+    if level is None:
+        # a B source's pwl() sets no breakpoints, where a PWL source stops the step at every corner of every edge
+        pairs = [f"{t:.5e},{v:.5e}" for t, v in zip(times, values)] + [f"{times[-1] + 1:.5e},{values[-1]:.5e}"]
+        rows = [",".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+        drive = "bwave wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+    else:
+        drive = f"vwave wave 0 dc {level:.6f}"
     lines += [f"vckin ckin 0 pulse({{vdd}} 0 {SLOPE_START} 20p 20p {SLOPE_WORD / 2 - 20e-12:.4e} {SLOPE_WORD})",
               f"xck vss vdd ckin ck_word {DRIVER}",
-              "bwave wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")",
+              drive,
               f"vcm cmsrc 0 {cm:.6f}",
               "ep inp_src cmsrc wave 0 0.5", "en inn_src cmsrc wave 0 -0.5",
               "rp inp_src inp {420*rscale}", "rn inn_src inn {420*rscale}",
@@ -483,6 +500,39 @@ def slope_deck(code, cm, times, values, control, start=None):
     if start is not None:
         lines.append(f".ic v(xdet.sum_a)={start:.6f} v(xdet.sum_b)={start:.6f}")
     return "\n".join(lines + [".control", *control, ".endc"])
+
+
+def slope_steering_run(runs, rate, code, cm, hold):
+    """DC sweep of the detector's input with both sum nodes held at hold, with sref at 0 and at the rate's code.
+
+    Returns (levels, current into sum_a, current into sum_b at sref 0, the same at the code), each the current
+    that the holding source delivers. Holding the nodes at the voltage where the comparator balances keeps
+    the gm cells and the sref columns at their working drain voltage: left free, the DC drops of the sum
+    nodes reach 0.4 V and the reference share moved from 0.21 to 0.26 over the sweep (tt_25c). ck_word sits
+    low at DC, so the comparator stays in reset.
+    """
+    name = f"slope_steering_{rate}"
+    folder = runs.folder / name
+    files = [folder / f"{name}_sref0.txt", folder / f"{name}_sref{code}.txt"]
+    sweep = " ".join(f"{value:g}" for value in STEERING_SWEEP)
+    control = ["set wr_singlescale", f"dc vwave {sweep}", f"wrdata {files[0]} i(vhold_a) i(vhold_b)"]
+    for position in (3, 2, 1, 0):
+        if (code >> position) & 1:
+            control.append(f"alter vsref{position} dc = 0")
+    control += [f"dc vwave {sweep}", f"wrdata {files[1]} i(vhold_a) i(vhold_b)"]
+    for file in files:
+        file.unlink(missing_ok=True)
+    deck = slope_deck(0, cm, None, None, control, level=0.0).replace(
+        ".control", f"vhold_a xdet.sum_a 0 dc {hold:.6f}\nvhold_b xdet.sum_b 0 dc {hold:.6f}\n.control", 1)
+    try:
+        runs.run(name, ".options klu\n" + deck)
+    except spice.SimulationError:
+        runs.run(name, deck)
+    zero = runs.table(name, files[0].name, 3)
+    coded = runs.table(name, files[1].name, 3)
+    if zero.shape != coded.shape:
+        raise BlockError(f"{name}: the two sweeps differ in length")
+    return zero[:, 0], zero[:, 1], zero[:, 2], coded[:, 2]
 
 
 def slope_middle(runs, rate, code, cm):
@@ -498,8 +548,36 @@ def slope_middle(runs, rate, code, cm):
     return float(np.mean(voltages))
 
 
+def slope_transient(runs, name, code, cm, times, values, stop, start):
+    """One transient of the detector: (time, up, integrator difference), made again with smaller steps where
+    ngspice stops on too small a step."""
+    table = runs.folder / name / f"{name}.txt"
+    # ngspice stopped the 55 ps point at ff_m20c with too small a time step (bias cell's iref) at 8 ps; a run
+    # so stopped is made again with half the largest step, down to 2 ps
+    for largest in SLOPE_STEPS:
+        control = [f"tran 1p {stop:.5e} 0 {largest}", "set wr_singlescale",
+                   f"wrdata {table} v(up) {SLOPE_DIFFERENCE}"]
+        try:
+            runs.run(name, slope_deck(code, cm, times, values, control, start))
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or largest == SLOPE_STEPS[-1]:
+                raise
+    data = runs.table(name, f"{name}.txt", 3)
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def slope_ups(runs, name, time, up, words):
+    """up read three quarters into each word, which must sit at a rail."""
+    samples = SLOPE_START + np.arange(words) * SLOPE_WORD + 0.75 * SLOPE_WORD
+    levels = np.interp(samples, time, up)
+    if np.any((levels > 0.2 * runs.vdd) & (levels < 0.8 * runs.vdd)):
+        raise BlockError(f"{name}: up sat between the rails at a sample")
+    return levels > runs.vdd / 2
+
+
 def slope_point(runs, rate, code, cm, rise, start):
-    """(up share, in-window time a crossing in s) of PRBS7 at one edge rate, 300 mVppd."""
+    """Up share, in-window time a crossing (s) and the run's record of PRBS7 at one edge rate, 300 mVppd."""
     unit = SLOPE_UNIT[rate]
     words = SLOPE_SETTLE + SLOPE_COUNT
     per_word = round(SLOPE_WORD / unit)
@@ -507,40 +585,49 @@ def slope_point(runs, rate, code, cm, rise, start):
     times, values = slope.ramp_wave(bits, unit, np.full(bits.size, rise * 1e-12 / 0.8), SLOPE_SWING, start=SLOPE_START)
     stop = SLOPE_START + words * SLOPE_WORD + 0.1e-9
     name = f"slope_{rate}_rise{rise}ps"
-    table = runs.folder / name / f"{name}.txt"
-    # ngspice stopped the 55 ps point at ff_m20c with too small a time step (bias cell's iref) at 8 ps; a run
-    # so stopped is made again with half the largest step, down to 2 ps
-    for largest in SLOPE_STEPS:
-        control = [f"tran 1p {stop:.5e} 0 {largest}", "set wr_singlescale", f"wrdata {table} v(up)"]
-        try:
-            runs.run(name, slope_deck(code, cm, times, values, control, start))
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or largest == SLOPE_STEPS[-1]:
-                raise
-    data = runs.table(name, f"{name}.txt", 2)
-    samples = SLOPE_START + np.arange(words) * SLOPE_WORD + 0.75 * SLOPE_WORD
-    levels = np.interp(samples, data[:, 0], data[:, 1])
-    if np.any((levels > 0.2 * runs.vdd) & (levels < 0.8 * runs.vdd)):
-        raise BlockError(f"{name}: up sat between the rails at a sample")
-    ups = (levels > runs.vdd / 2)[SLOPE_SETTLE:]
+    time, up, difference = slope_transient(runs, name, code, cm, times, values, stop, start)
+    ups = slope_ups(runs, name, time, up, words)[SLOPE_SETTLE:]
     span = (SLOPE_START + SLOPE_SETTLE * SLOPE_WORD, SLOPE_START + words * SLOPE_WORD)
     keep = (times >= span[0]) & (times <= span[1])
     inside = slope.share_inside(times[keep], values[keep], 0.075)
     crossings = slope.crossings(bits[SLOPE_SETTLE * per_word:])
-    return float(np.mean(ups)), inside * (span[1] - span[0]) / crossings
+    record = {"wave": (times, values), "trace": (time, difference), "ups": ups, "counted_from": span[0]}
+    return float(np.mean(ups)), inside * (span[1] - span[0]) / crossings, record
+
+
+def slope_isi_point(runs, rate, code, cm, start):
+    """The run's record of PRBS7 through one pole at each swing of SLOPE_ISI, one segment after another."""
+    unit = SLOPE_UNIT[rate]
+    per_word = round(SLOPE_WORD / unit)
+    segments = SLOPE_ISI[rate]
+    bits = prbs.prbs(7, sum(words for *_, words in segments) * per_word)
+    swings = np.concatenate([np.full(words * per_word, swing) for swing, _, words in segments])
+    poles = np.concatenate([np.full(words * per_word, pole) for _, pole, words in segments])
+    times, values = slope.pole_wave(bits, unit, poles, swings, SLOPE_ISI_STEP, start=SLOPE_START)
+    words = bits.size // per_word
+    stop = SLOPE_START + words * SLOPE_WORD + 0.1e-9
+    name = f"slope_{rate}_isi"
+    time, up, difference = slope_transient(runs, name, code, cm, times, values, stop, start)
+    ups = slope_ups(runs, name, time, up, words)
+    return {"wave": (times, values), "trace": (time, difference), "ups": ups, "counted_from": SLOPE_START}
 
 
 def slope_sweep(runs, cm, pool, rates=tuple(SLOPE_RISES)):
-    """Up share and in-window time a crossing at each rate's sref code, a few edge rates each."""
+    """At each rate's sref code: the up share table against the in-window time of the ramp points, the DC
+    steering curve, and the records of every transient for the fit of the charge a crossing."""
     starts = {rate: pool.submit(slope_middle, runs, rate, slope.SREF[rate], cm) for rate in rates}
     jobs = {(rate, rise): pool.submit(slope_point, runs, rate, slope.SREF[rate], cm, rise, starts[rate].result())
             for rate in rates for rise in SLOPE_RISES[rate]}
-    table = {}
+    steering = {rate: pool.submit(slope_steering_run, runs, rate, slope.SREF[rate], cm, starts[rate].result())
+                for rate in rates}
+    isi = {rate: pool.submit(slope_isi_point, runs, rate, slope.SREF[rate], cm, starts[rate].result()) for rate in rates}
+    found = {}
     for rate in rates:
-        rows = sorted(jobs[(rate, rise)].result()[::-1] for rise in SLOPE_RISES[rate])
-        table[rate] = np.array(rows)
-    return table
+        points = [jobs[(rate, rise)].result() for rise in SLOPE_RISES[rate]]
+        table = np.array(sorted((window, share) for share, window, _ in points))
+        records = [record for *_, record in points] + [isi[rate].result()]
+        found[rate] = {"table": table, "steering": steering[rate].result(), "records": records}
+    return found
 
 
 # idle leak and wake

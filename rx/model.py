@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,13 +26,20 @@ OPTICAL_RISE = 15e-12
 SHOT = 2 * 1.602e-19 * AVERAGE  # A^2/Hz at the junction
 JITTER_UI = 0.01  # random jitter, rms
 TRIM_RANGE = 5e-6
-WINDOW = 0.075
 LEVEL_TARGET = 0.15
 ISI_BIN = 0.05e-3
 EYE_PROBABILITY = 1e-12
 GAIN_CODES = (0, 5, 10, 16, 21, 26, 31)
 WEIGHT_CODES = (0, 10, 21, 32, 42, 53, 63)
 TRIM_CODES = 15
+# slope detector: integrator, comparator pair (2 x 32 fins) and the codes of the detector's large-signal gain
+INTEGRATOR_OHM = 10e3
+INTEGRATOR_FARAD = 0.6e-12
+INTEGRATOR_SPREAD = tuple(np.arange(0.6, 1.61, 0.05))
+# knee slopes of the charge a crossing, V/s (1 to 64 mV/ps)
+CHARGE_KNEES = tuple(1e9 * 2.0 ** np.arange(0, 6.1, 0.5))
+COMPARATOR_SIGMA = slope.SIGMA_ONE_FIN / math.sqrt(32) * math.sqrt(2)
+DETECTOR_CODES = (31, 32)
 PARAMS = "params.npz"
 
 
@@ -71,7 +79,9 @@ def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
         transfers = [pool.submit(blocks.transfer_run, runs, index, code, gain, weight, index == len(pairs) - 1)
                      for index, (gain, weight) in enumerate(pairs)]
         # from this thread, not from a worker, which would hold a worker while it waits for its points
-        slope_table = blocks.slope_sweep(runs, cm, pool, tuple(rates))
+        # the detector's waveform is scaled by one large-signal gain for every code, measured here
+        detector_gain = pool.submit(blocks.large_signal_run, runs, code, *DETECTOR_CODES, "low", SWING)
+        slope_found = blocks.slope_sweep(runs, cm, pool, tuple(rates))
         transfers = [job.result() for job in transfers]
         loop_frequency, closed, settled = loop.result()
         leak = pool.submit(blocks.idle_leak_run, runs, code, settled["trim_v"], settled["filter_v"]).result()
@@ -87,7 +97,11 @@ def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
         if not mismatch:
             slicer_trips = np.zeros(2)
         level_threshold = level.result()
+        detector_gain = detector_gain.result()
 
+    detector = {}
+    for rate, found in slope_found.items():
+        detector |= detector_parameters(rate, found, runs.setup.header)
     frequency = transfers[0]["frequency"]
     front = transfers[0]["s2d"]
     dc_gain = float(front[0].real)
@@ -118,7 +132,8 @@ def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
         "equaliser_offsets": equaliser_offsets, "slicer_trips": slicer_trips, "trim_step": trim_step,
         "residual_offsets": residual,
         "level_threshold": level_threshold,
-        **{f"slope_{rate}": table for rate, table in slope_table.items()},
+        **{f"slope_{rate}": found["table"] for rate, found in slope_found.items()},
+        **detector, "slope_large_signal": detector_gain,
         "idle_length": blocks.IDLE_LENGTH, "leak_trim": leak["trim"], "leak_filter": leak["filter"],
         "trim_start_v": trim_start, "filter_start_v": filter_start,
         "wake_time": wake_time, "wake_offset": wake_offset,
@@ -478,42 +493,85 @@ def level_of(params, gain, weight, bias, rate="16g", swing=SWING):
     return swing / 2 * (taps[PRE] + taps[PRE + 1] + taps[PRE + 2])
 
 
-def in_window(samples, crossings, offset=0.0):
-    """In-window time a crossing (in unit intervals) of a waveform sorted by value, shifted by offset."""
-    inside = np.searchsorted(samples, WINDOW - offset) - np.searchsorted(samples, -WINDOW - offset)
-    return inside / SAMPLES / max(crossings, 1)
+def detector_parameters(rate, found, header):
+    """The detector model's parameters at one rate from the slope runs (slope detector page, Model)."""
+    levels, share, reference, full, upper, lower = slope.steering(*found["steering"])
+    rscale = float(re.search(r"(?m)^\.param rscale\s*=\s*(\S+)", header)[1])
+    cscale = float(re.search(r"(?m)^\.param cscale\s*=\s*(\S+)", header)[1])
+    full_volts = full * INTEGRATOR_OHM * rscale
+    nominal = INTEGRATOR_OHM * INTEGRATOR_FARAD * rscale * cscale
+    charge, constant, rms, per_run = slope.charge_fit(
+        found["records"], (levels, share), reference, (upper, lower), full_volts,
+        nominal * np.array(INTEGRATOR_SPREAD), CHARGE_KNEES)
+    return {f"slope_steering_{rate}": np.vstack([levels, share]), f"slope_reference_{rate}": reference,
+            f"slope_edges_{rate}": np.array([upper, lower]), f"slope_full_volts_{rate}": full_volts,
+            f"slope_sigma_{rate}": COMPARATOR_SIGMA / full_volts,
+            f"slope_charge_{rate}": np.array(charge), f"slope_integrator_{rate}": constant,
+            f"slope_fit_rms_{rate}": rms, f"slope_fit_runs_{rate}": np.array(per_run)}
 
 
-def up_share(params, rate, window_time, sref=None):
-    """Up share from the slope detector's sweep at an in-window time a crossing (s); the set point scales with sref."""
-    if f"slope_{rate}" not in params:
-        raise ModelError(f"the parameter file holds no slope detector sweep at {rate}")
-    table = params[f"slope_{rate}"]
-    if sref:
-        window_time = window_time * slope.SREF[rate] / sref
-    # slower edges never ask for less boost, so the few counted words are made monotonic
-    return float(np.interp(window_time, table[:, 0], np.maximum.accumulate(table[:, 1])))
+def detector(params, rate):
+    keys = [f"slope_{name}_{rate}" for name in ("steering", "reference", "edges", "sigma", "charge")]
+    missing = [key for key in keys + ["slope_large_signal"] if key not in params]
+    if missing:
+        raise ModelError(f"the parameter file holds no slope detector model at {rate} ({', '.join(missing)})")
+    return [params[key] for key in keys]
 
 
-def equalised_samples(params, gain, weight, bias, rate="16g", swing=SWING, count=508):
-    """(sorted samples, crossings) of PRBS7 at the slicer input through the linear model."""
+def in_window(params, rate, wave, crossings, offset=0.0, scale=1.0):
+    """In-window time a crossing (s) that the detector counts on one period of a wave sampled SAMPLES a unit
+    interval: the steering curve's mean over the wave, plus the charge of every crossing of a window edge."""
+    curve, _, edges, _, charge = detector(params, rate)
+    step = UNIT[rate] / SAMPLES
+    values = scale * np.asarray(wave, dtype=float) + offset
+    inside = float(np.sum(np.interp(values, curve[0], curve[1]))) * step
+    _, slopes = slope.edge_crossings(values, edges, step, periodic=True)
+    inside += 0.5 * float(np.sum(slope.crossing_charge(slopes, charge)))
+    return inside / max(crossings, 1)
+
+
+def up_share(params, rate, window_time, crossing_rate, sref=None):
+    """Probability of up for an in-window time a crossing (s) at crossing_rate crossings a second: the count
+    against the reference share of sref, with the comparator's offset sigma."""
+    _, reference, _, sigma, _ = detector(params, rate)
+    if sref is not None:
+        reference = reference * sref / slope.SREF[rate]
+    return float(0.5 * math.erfc(-(window_time * crossing_rate - reference) / (sigma * math.sqrt(2))))
+
+
+def detector_scale(params, gain, weight, bias):
+    """Large-signal gain for the detector's waveform, unless pulse_response already applies one at these codes."""
+    if large_signal_key(bias, gain, weight) in params:
+        return 1.0
+    if "slope_large_signal" not in params:
+        raise ModelError("the parameter file holds no large-signal gain for the slope detector")
+    return float(params["slope_large_signal"])
+
+
+def equalised_wave(params, gain, weight, bias, rate="16g", swing=SWING, count=508):
+    """(one PRBS7 period sampled at the slicer input in time order, its crossings) through the linear model,
+    after a period of settling."""
     bits = prbs.prbs(7, count)
     _, volts, _ = waveform(params, gain, weight, bits, bias, rate, swing, lead=0)
-    kept = volts[254 * SAMPLES:]
-    return np.sort(kept), slope.crossings(bits[254:])
+    kept = volts[254 * SAMPLES:381 * SAMPLES]
+    return kept, slope.crossings(np.concatenate([bits[254:381], bits[254:255]]))
+
+
+def detector_reading(params, gain, weight, bias, rate="16g", swing=SWING, offset=0.0, sref=None):
+    """(in-window time a crossing in s, up share) of the detector at the codes through the linear model."""
+    wave, crossings = equalised_wave(params, gain, weight, bias, rate, swing)
+    window_time = in_window(params, rate, wave, crossings, offset, detector_scale(params, gain, weight, bias))
+    rate_of_crossings = crossings / (wave.size * UNIT[rate] / SAMPLES)
+    return window_time, up_share(params, rate, window_time, rate_of_crossings, sref)
 
 
 def trained_codes(params, bias, rate="16g", swing=SWING, rounds=3):
     """(gain, weight) that the gain and slope loops settle on through the linear model: the level nearest
     +150 mV, and the weight at which the detector's up share falls through one half."""
     gain, weight = 31, 32
-    unit = UNIT[rate]
     for _ in range(rounds):
         gain = min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
-        shares = []
-        for code in range(64):
-            samples, crossings = equalised_samples(params, gain, code, bias, rate, swing)
-            shares.append(up_share(params, rate, in_window(samples, crossings) * unit))
+        shares = [detector_reading(params, gain, code, bias, rate, swing)[1] for code in range(64)]
         below = [code for code, share in enumerate(shares) if share < 0.5]
         weight = below[0] if below else 63
     return gain, weight
@@ -612,9 +670,11 @@ class LaneModel:
             taps = np.pad(taps, (0, PRE + POST + 1 - taps.size))
             sigma, _ = noise_rms(self.params, gain, weight, self.bias)
             equaliser_dc = float(np.real(equaliser(self.params, gain, weight, self.params["frequency"][:1])[0]))
-            samples, crossings = equalised_samples(self.params, gain, weight, self.bias, self.rate, self.swing)
+            wave, crossings = equalised_wave(self.params, gain, weight, self.bias, self.rate, self.swing)
             self.paths[key] = {"taps": taps * self.swing / 2, "sigma": sigma, "dc": dc_gain(self.params, gain, weight),
-                               "equaliser_dc": equaliser_dc, "samples": samples, "crossings": crossings}
+                               "equaliser_dc": equaliser_dc, "wave": wave, "crossings": crossings,
+                               "crossing_rate": crossings / (wave.size * self.unit / SAMPLES),
+                               "scale": detector_scale(self.params, gain, weight, self.bias)}
         return self.paths[key]
 
     # the word
@@ -677,8 +737,9 @@ class LaneModel:
         up = 0
         if on:
             shift = (error - self.trim) * path["dc"]
-            window_time = in_window(path["samples"], path["crossings"], shift) * self.unit
-            share = up_share(params, self.rate, window_time, int(controls.get("sref", slope.SREF[self.rate])))
+            window_time = in_window(params, self.rate, path["wave"], path["crossings"], shift, path["scale"])
+            share = up_share(params, self.rate, window_time, path["crossing_rate"],
+                             int(controls.get("sref", slope.SREF[self.rate])))
             up = int(self.rng.random() < share)
         return data, level_word, up
 

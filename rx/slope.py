@@ -1,10 +1,12 @@
 """The slope detector's benches: run set-up, mismatch copies of cells, window edges, set points, input waves."""
 
+import math
 import os
 import re
 from pathlib import Path
 
 import numpy as np
+import scipy.signal
 
 from rx import spice
 from rx.run import expand
@@ -229,3 +231,149 @@ def crossings(bits):
     """Number of transitions in a bit pattern."""
     bits = np.asarray(bits, dtype=int)
     return int(np.count_nonzero(bits[1:] != bits[:-1]))
+
+
+def pole_wave(bits, unit, poles, swings, step, start=0.0):
+    """Differential points, step apart, of an NRZ pattern through one pole.
+
+    poles and swings are one value for every bit or one for each bit, so one run can hold segments of
+    different swing and ISI. The wave starts settled at the level of the first bit.
+    """
+    bits = np.asarray(bits, dtype=int)
+    poles = np.broadcast_to(np.asarray(poles, dtype=float), bits.shape)
+    swings = np.broadcast_to(np.asarray(swings, dtype=float), bits.shape)
+    per_bit = int(round(unit / step))
+    phase = np.arange(1, per_bit + 1) * (unit / per_bit)
+    level = swings[0] * (bits[0] - 0.5)
+    values = [np.array([level])]
+    for bit, pole, swing in zip(bits, poles, swings):
+        target = swing * (bit - 0.5)
+        part = target + (level - target) * np.exp(-phase / pole)
+        values.append(part)
+        level = part[-1]
+    times = start + np.arange(bits.size * per_bit + 1) * (unit / per_bit)
+    return times, np.concatenate(values)
+
+
+# the detector as the model sees it
+
+def steering(levels, current_a, current_b, current_b_coded):
+    """The detector's DC sweep, with both sum nodes held at one voltage, as (levels, in-window share,
+    reference share, full gm current in A, upper edge, lower edge).
+
+    The currents are those that the holding sources deliver. The upper cell's below-threshold current is
+    drawn from sum_a and the lower cell's from sum_b, so the share counted as inside is the difference of the
+    two sources' currents over the upper cell's full current, and the reference share is what the coded
+    sweep draws from sum_b in addition.
+    """
+    levels = np.asarray(levels, dtype=float)
+    current_a, current_b, current_b_coded = (np.asarray(values, dtype=float)
+                                             for values in (current_a, current_b, current_b_coded))
+    if levels[0] > -0.2 or levels[-1] < 0.2:
+        raise SlopeError("the steering sweep does not reach past both thresholds")
+    full = current_a[-1] - current_a[0]
+    if full <= 0:
+        raise SlopeError("the upper gm cell draws no more current below the window than above it")
+    share = (current_b - current_a) / full
+    reference = (current_b - current_b_coded) / full
+    if np.ptp(reference) > 0.02 * np.mean(reference):
+        raise SlopeError("the reference current moves with the input level")
+    upper, lower, _, _ = window(levels, current_a[-1] - current_a, current_b[-1] - current_b)
+    return levels, share, float(np.mean(reference)), float(full), upper, lower
+
+
+def edge_crossings(values, edges, step, periodic=False):
+    """(place in samples, slope in V/s) of every crossing of each window edge by a wave sampled step apart.
+
+    A periodic wave also counts the crossing between its last sample and its first.
+    """
+    values = np.asarray(values, dtype=float)
+    following = np.roll(values, -1) if periodic else values[1:]
+    current = values if periodic else values[:-1]
+    places, slopes = [], []
+    for edge in edges:
+        index = np.flatnonzero((current > edge) != (following > edge))
+        rise = following[index] - current[index]
+        places.append(index + (edge - current[index]) / rise)
+        slopes.append(np.abs(rise) / step)
+    return np.concatenate(places), np.concatenate(slopes)
+
+
+def integrator_basis(time, wave_times, wave_values, curve, reference, edges, constant, knee, step=1e-12):
+    """The integrator difference over its full swing at the times given, from zero at the first, split as
+    (static part, part per second of fixed charge a crossing, part per second of the charge that grows with
+    the edge's slope): the steering share less the reference, and half an impulse at each crossing of either
+    window edge, weighted by 1 or by slope / (slope + knee), all through one pole of time constant constant."""
+    grid = np.arange(time[0], time[-1] + step, step)
+    wave = np.interp(grid, wave_times, wave_values)
+    drive = np.interp(wave, *curve) - reference
+    places, slopes = edge_crossings(wave, edges, step)
+    slots = np.clip(np.ceil(places).astype(int), 0, grid.size - 1)
+    fixed, sloped = np.zeros_like(grid), np.zeros_like(grid)
+    np.add.at(fixed, slots, 0.5 / step)
+    np.add.at(sloped, slots, 0.5 * slopes / (slopes + knee) / step)
+    decay = math.exp(-step / constant)
+    return tuple(np.interp(time, grid, one_pole(part, decay)) for part in (drive, fixed, sloped))
+
+
+def crossing_charge(slopes, charge):
+    """Charge of each edge crossing (s of in-window time) for the fitted (fixed, rising part, knee slope)."""
+    fixed, rising, knee = charge
+    return fixed + rising * slopes / (slopes + knee)
+
+
+def charge_fit(records, curve, reference, edges, full_volts, constants, knees, word=2e-9, first=1e-9,
+               before=5e-12):
+    """Charge a crossing and the integrator's time constant that fit the transient runs' integrator
+    difference, read just before each rising edge of ck_word where the comparator decides, with the static
+    part taken from the steering curve. The charge is fixed + rising x slope / (slope + knee): it grows with
+    the edge's slope and levels off for fast edges.
+
+    Returns ((fixed, rising, knee), time constant, rms error in V, [rms error of each run in V]).
+    """
+    best = None
+    for constant in constants:
+        for knee in knees:
+            rows, targets, runs = [], [], []
+            for number, record in enumerate(records):
+                time, difference = record["trace"]
+                instants = first + word * np.arange(1, int((time[-1] - first) / word) + 1) - before
+                static, fixed, sloped = integrator_basis(time, *record["wave"], curve, reference, edges, constant, knee)
+                measured = np.interp(instants, time, difference)
+                # the run starts both nodes at one voltage, so whatever difference there is at its start decays
+                start = difference[0] * np.exp(-(instants - time[0]) / constant)
+                rows += list(zip(np.interp(instants, time, fixed) * full_volts,
+                                 np.interp(instants, time, sloped) * full_volts))
+                targets += list(measured - start - np.interp(instants, time, static) * full_volts)
+                runs += [number] * instants.size
+            rows, targets, runs = np.array(rows), np.array(targets), np.array(runs)
+            solution = non_negative_fit(rows, targets)
+            error = targets - rows @ solution
+            rms = float(np.sqrt(np.mean(error ** 2)))
+            if best is None or rms < best[2]:
+                per_run = [float(np.sqrt(np.mean(error[runs == number] ** 2))) for number in range(len(records))]
+                best = ((float(solution[0]), float(solution[1]), float(knee)), constant, rms, per_run)
+    if best[0][0] + best[0][1] <= 0:
+        raise SlopeError("the fitted charge a crossing is zero")
+    return best
+
+
+def non_negative_fit(rows, targets):
+    """Least squares of two columns with both coefficients at or above zero: where the free fit makes one
+    negative, that one is held at zero and the other fitted alone."""
+    solution = np.linalg.lstsq(rows, targets, rcond=None)[0]
+    if np.all(solution >= 0):
+        return solution
+    trials = []
+    for kept in (0, 1):
+        column = rows[:, kept]
+        value = max(float(column @ targets / (column @ column)), 0.0) if column @ column > 0 else 0.0
+        trial = np.zeros(2)
+        trial[kept] = value
+        trials.append((float(np.sum((targets - rows @ trial) ** 2)), kept, trial))
+    return min(trials, key=lambda item: (item[0], item[1]))[2]
+
+
+def one_pole(drive, decay):
+    """y[k] = decay y[k-1] + (1 - decay) x[k-1], from y[0] = 0."""
+    return scipy.signal.lfilter([0.0, 1 - decay], [1.0, -decay], drive)

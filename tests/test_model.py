@@ -189,13 +189,6 @@ def test_wake_term_leans_on_the_first_words(ideal_photodiode):
     assert early > late
 
 
-def test_up_share_follows_the_sweep_and_sref(params):
-    assert model.up_share(params, "16g", 10e-12) == 0.0
-    assert model.up_share(params, "16g", 40e-12) == 1.0
-    # a larger sref code asks for slower edges before it says up
-    assert model.up_share(params, "16g", 28e-12, sref=24) == 0.0
-
-
 def test_large_signal_gain_scales_the_pulse_response_of_its_codes_only(params):
     measured = dict(params)
     measured[model.large_signal_key("low", 31, 12)] = 0.8

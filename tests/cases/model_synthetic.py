@@ -40,9 +40,24 @@ def parameters():
         "residual_offsets": np.array([1e-3, 0.0, -0.5e-3, 0.0]), "level_threshold": 0.15,
         "slope_16g": np.array([[5e-12, 0.0], [20e-12, 0.0], [30e-12, 1.0], [50e-12, 1.0]]),
         "slope_8g": np.array([[5e-12, 0.0], [20e-12, 0.0], [30e-12, 1.0], [50e-12, 1.0]]),
+        **detector(),
         "idle_length": 100e-6, "leak_trim": 0.0, "leak_filter": 0.0, "trim_start_v": 0.44, "filter_start_v": 0.32,
         "wake_time": wake_time, "wake_offset": 0.2 * np.exp(-wake_time / 20e-9), "wake_settled": 0.0,
     }
+
+
+def detector():
+    """A slope detector with a soft +-75 mV window (logistic edges, 8 mV), a reference share of 0.25 at each
+    rate's code, 2 % of offset sigma and a fixed charge of 3 ps a crossing."""
+    levels = np.linspace(-0.3, 0.3, 241)
+    share = 1 / (1 + np.exp((np.abs(levels) - 0.075) / 0.008))
+    found = {"slope_large_signal": 0.9}
+    for rate in ("16g", "8g"):
+        found |= {f"slope_steering_{rate}": np.vstack([levels, share]), f"slope_reference_{rate}": 0.25,
+                  f"slope_edges_{rate}": np.array([0.075, -0.075]), f"slope_full_volts_{rate}": 0.4,
+                  f"slope_sigma_{rate}": 0.02, f"slope_charge_{rate}": np.array([3e-12, 0.0, 1e10]),
+                  f"slope_integrator_{rate}": 6e-9}
+    return found
 
 
 if __name__ == "__main__":
