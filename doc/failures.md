@@ -91,6 +91,12 @@ Each entry gives what failed, the cause and the fix.
 
 Every point that both versions of slope_sweep ran gave the same up share, and the set points stayed at 24.31 and 21.58 ps (tt_25c) and 19.87 and 11.43 ps (ss_105c). slope_sign gave the same up words at all three codes (5, 0 and 0 of 5 at tt_25c, 5, 4 and 0 at ss_105c), and its window shares rose by 0.4 to 2 % (0.1016 to 0.1036 at the lane's code at tt_25c) because their span is shorter. In slope_sign nearly all the time goes into the three transients, whose time points sit evenly at the 6 ps largest step, while the settling operating point took 4 s at ss_105c. The word of settling before the first counted edge is about a quarter of each run, but it shapes the first counted decision and was left in place, as were slope_sweep's 5 words of settling and 8 counted words. Runs from signoff sim, one at a time, with the benches of a7ed18e (before), ce7e00b (search only), and 79f4845 (final; slope_sign is the same at f4c6071).
 
+- **Hard window in the model.** The model counted the time inside a hard +-75 mV, while the detector's gm cells steer softly: at tt_25c half of I_g counts at 75 mV, a quarter at 90 mV and a tenth at 100 mV (DC sweep with the sum nodes held). ISI holds levels near the window, and the transistor detector counted them. Training on the model also ran on the small-signal waveform, whose edges are faster than the CTLE's. In every corner's lane the transistor detector then asked for more boost on 12 of 12 words at the weight that training found on the model (the review's T2). The model now takes the mean of the DC steering curve over the waveform scaled by the detector's large-signal gain, adds a charge a crossing fitted to the slope runs, and decides with the comparator's offset sigma (slope detector page, Model). At the weights that the former model trained to, the new one asks for more boost with a probability of 0.93 to 1.00 at tt_25c, ss_105c and ff_m20c (`python -m rx.model CORNER` on the tree of db20bfa).
+- **Reference share moving in the DC sweep.** In the first DC sweep for the model the sum nodes were free. Their DC drops reached 0.4 V, the sref columns left saturation, and the reference share of sref 12 moved from 0.21 to 0.26 over the input range (tt_25c). Both nodes are now held by sources at the integrators' starting voltage, and the share stays at 0.2512 over the sweep.
+- **Charge a crossing that grew without limit.** The first fit took the charge a crossing as a fixed part plus a part linear in the edge's slope, from the 25, 40 and 55 ps ramps and ISI runs at 200 and 400 mVppd (1.2 mV rms at tt_25c). It read the 10 ps edges of slope_sweep as 32.8 ps a crossing and asked for more boost on 75 % of words at tt_25c and on every word at ss_105c, where the transistor sweep gives none. A segment with 10 ps edges at 300 mVppd was added to the ISI run, and the rising part now levels off as slope / (slope + slope_k). The 10 ps edges read 24.9 ps with an up share of 0 at tt_25c, and the fit error stayed at 1.2 mV rms.
+- **Large-signal run at weight 16 stopped.** The detector's large-signal gain was first measured at gain 31 and weight 16, nearer the best eyes. At tt_25c that run stopped on a too small time step at 0.34 ps (node etrim#branch), while it ran at ss_105c and ff_m20c (blocks.large_signal_run alone on the model's parameter files of each corner). The detector's gain is measured at weight 32, which ran at all three corners. At weight 16 the gain was 3 to 7 % higher (0.921 against 0.892 at ss_105c, 0.861 against 0.806 at ff_m20c).
+- **Detector runs over their CPU budget.** The detector's additions cost about 9 CPU s a corner (the DC sweep 1.7 s and the ISI run 6.7 to 15.8 s, standalone at each corner), but the large-signal run before training costs 32 to 65 s more on a loaded machine. characterise at tt_25c at 16 Gb/s took 166.6 CPU s against 91.9 s on the tree of d10d880, run one after the other. The same large-signal deck with KLU took 44.5 s where it took 83.7 s without, with its gain 0.006 % apart, so KLU in the large-signal run is the first cut to make. The budget of 20 s is not met.
+
 ## Model and logic
 
 - **Weak-input flag on a good input.** The first sequencer raised weak_input_timeout whenever the last gain pass pushed past code 31. In the tt_25c model, 100 uApp through the low-bias photodiode needs the top code (the chain gives about 284 mVppd at DC there, under the 300 mVppd target), and the slope loop settles near weight 12, where a settled 1 reaches the level target on only 6 % of its samples. Training through the high-bias photodiode therefore ended in the flag. The flag now also needs the refining offset search to find the ones density near one half over fewer than 16 codes: 61 and 70 codes with 100 uApp, 3 and 6 with 15 uApp (tt_25c model, logic cases run on the model of d619c6e's tree).

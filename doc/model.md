@@ -62,7 +62,7 @@ where s = +-1 are the symbols (0 before the first bit, the light at its average)
 
 The trim loop is first order with the time constant of the measured loop corner. While the enables are high and hold is low, I_trim moves towards step (c_0 - code), limited to +-5 uA. While hold is high it stays where it is. After the analog enables (en_bias, en_fe, en_eq) rise, the wake term w(t) is the s2d offset of the wake run less its settled value, continued past the run by an exponential fitted to its last quarter. On every wake but the first, I_trim also takes the step that the trim capacitor's worst leak over the longest idle gives.
 
-The slope decision uses the sweep of slope_det. For the present codes the model keeps the sorted samples of 254 bits of PRBS7 through the cascade. The in-window time a crossing is the share of those samples inside +-75 mV, after the present DC offset, per crossing. Its up share is interpolated from the sweep's table at the rate's own sref code (made non-decreasing in the in-window time), with the in-window time scaled by SREF / sref for any other code, because the reference current follows sref. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.2 ms once the pulse responses of its codes are cached (10,000 words took 1.5 to 2.1 s at tt_25c).
+The slope decision uses the detector model of the slope detector page (Model). For the present codes the lane model keeps one period of PRBS7 through the cascade, 32 samples a unit interval in time order, after a period of settling. Each word it takes the in-window time a crossing of that wave, scaled by the detector's large-signal gain and moved by the present DC offset, and the up share at the word's sref code. The word's decision is 1 with that probability. With en_clk low, data, level and up are 0. A word costs about 0.35 ms once the pulse responses of its codes are cached (Word-level behaviour).
 
 ## Large-signal gain
 
@@ -70,7 +70,7 @@ The cascade is a small-signal one. At the lane's 100 uApp the CTLE's boost stage
 
     p_LS(t) = k_LS(bias, gain, weight) p(t),   k_LS = |v_ctle,tran| / (|H_ac(4 GHz)| I_pp / 2)
 
-At tt_25c at 76, 31, 12 through the low-bias photodiode k_LS is 0.873 at 4 GHz and 0.878 at 2 GHz (large_signal runs on the lane's parameters at tt_25c), so the frequency of the sine matters little. With it the model's eye for the lane's 512 bits goes from 220.6 to 192.7 mVppd against the lane's 169.1, 13.9 % over it. The clean-clone CI run of 861363d took k_LS at 2 GHz and printed a model error of 14.5 % at tt_25c. Training itself runs on the small-signal model, and the noise is not scaled. The eyes, the error-rate estimate and the lane's model eye are taken with k_LS.
+At tt_25c at 76, 31, 12 through the low-bias photodiode k_LS is 0.873 at 4 GHz and 0.878 at 2 GHz (large_signal runs on the lane's parameters at tt_25c), so the frequency of the sine matters little. With it the model's eye for the lane's 512 bits goes from 220.6 to 192.7 mVppd against the lane's 169.1, 13.9 % over it. The clean-clone CI run of 861363d took k_LS at 2 GHz and printed a model error of 14.5 % at tt_25c. Training itself runs on the small-signal model, except for the slope detector, whose waveform takes the large-signal gain of its own run (the slope detector page, Model), and the noise is not scaled. The eyes, the error-rate estimate and the lane's model eye are taken with k_LS.
 
 ## Parameters and the runs that measure them
 
@@ -87,7 +87,9 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 | Equaliser offsets | equaliser_mismatch | eight chains of bias cell, VGA and CTLE, each VGA and CTLE cell a copy with delvtrand on every device (31 mV / sqrt(nfin), seeds 2026 to 2033), inputs shorted through 250 Ohm at vdd - 0.16 V, gain 31, weight 32, one operating point |
 | Slicer offsets, trim step | slicer_mismatch | four mismatched slicers (seeds 2126 to 2129) and one matched slicer at trim +15, each in a servo that moves its input 2 mV a cycle for 12 cycles and 0.5 mV for 8, trip point the mean input over the last 6 cycles; the matched slicer sits at zero at trim 0 by symmetry, so its trip point over 15 is the step |
 | Level threshold | level_threshold | level slicer with both data slicers on its inputs through 420 Ohm, reference +-75 mV from ideal sources, input rising from 138 to 162 mV in 3 mV steps, one a clock cycle, and falling back; the mean of the two trip points |
-| Up share table | slope_start_*, slope_16g_riseNps, slope_8g_riseNps | slope_det and ref_ladder on the bias cell, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step; the benches sweep only the rate that they train at |
+| Detector steering curve and reference share | slope_steering_RATE | slope_det and ref_ladder on the bias cell, both sum nodes held by sources at the integrators' starting voltage, a DC sweep of the differential input from -300 to +300 mV in 2.5 mV steps at sref 0 and again at the rate's code |
+| Up share table, charge a crossing, integrator constant | slope_start_*, slope_RATE_riseNps, slope_RATE_isi | the same cells, 300 mVppd of PRBS7 with linear edges through 420 Ohm at the CTLE's common mode (from the offset runs), rises of 25, 40 and 55 ps at 16 Gb/s (sref 12) and 20 and 55 ps at 8 Gb/s (sref 6), three settling words and two counted, 8 ps largest step; then PRBS7 through one pole, two words each at 200 mVppd, 400 mVppd and 300 mVppd with 10 ps edges; the integrator difference of every run is recorded for the fit; the benches sweep only the rate that they train at |
+| Detector large-signal gain | large_signal_low_g31_w32 | the large-signal run below at gain 31 and weight 32 through the low-bias photodiode, before training |
 | Idle leak | idle_leak | at ff_105c, enables low and hold high with the light on, no shunt resistors; the held trim and filter nodes sit on sources at their settled voltages, and each source's current over its capacitor is the leak rate |
 | Leaked voltages | (from the above) | settled voltage plus rate x 100 us, the longest idle stated, clamped to the rails |
 | Large-signal gain k_LS | large_signal_BIAS_gG_wW | at the trained codes: rx_front on the photodiode of that bias, AC at 4 GHz, then a 100 uApp sine at 4 GHz on 150 uA with Gear integration, fitted from 0.45 ns over one period |
@@ -194,6 +196,50 @@ The CTLE output is close to linear in the weight code, but not quite. With all 1
 
 The row model_flat_eye holds the flat code's eye through the high-bias photodiode at the grid's gain at or above zero. The specification's boost span is counted from flat, and a bottom code that already boosts would over-equalise a channel of little loss, with no lower code for the slope loop to reach. The least margin is 20.4 mVppd at ff_105c.
 
+## Adaptation
+
+The slope loop settles where the detector's up share falls through one half at sref 12. With the detector model of the slope detector page (Model), that point is far from the best eye at some corners, because the in-window time a crossing stops falling with the weight long before the weight reaches the top. Above the best eye the gain loop takes the gain down as the weight rises, to hold the settled 1 at 150 mV, and the edges get no faster. Through the low-bias photodiode at tt_25c the in-window time is 37.2 ps at weight 16, 34.5 ps at 24 and 31 to 34 ps from 32 to 63, so at sref 12 (a balance near 31 ps) the loop drifts to weight 52, where the eye is 120.1 against 209.6 mVppd at weight 19. At ss_105c the best eye through the low-bias photodiode needs 66 ps a crossing, which no code of four sref bits reaches (15/48 balances about 39 ps).
+
+We compared three criteria that keep the edge slope as the measurement that moves the weight, for every weight code at the gain code whose settled 1 is nearest the level target (as the model grid takes it):
+
+- (a) A knee. The weight steps up from 0 while one more step shortens the measured in-window time by at least a set fraction of it. Each reading is a search on sref for the code at which up stops winning the majority, so the detector works as a measurement. A reading at the top of the sref range is no measurement, and the weight always steps past it. The fraction and the step were searched over 2 to 30 % and 2, 4 and 8 codes. With four sref bits every setting was limited to 77 % of the best eye at ss_105c (low bias) by the range, so the table also gives the knee with a fifth sref bit (step 4, fraction 1/8).
+- (b) sref from an outer loop on the level slicer. For each sref code the slope loop settles at its own weight, and the outer loop keeps the code at which the level slicer calls isolated 1s (010) high as often as settled 1s (111), with the model's noise at the codes.
+- (c) A window that scales with the settled 1 (the detector's input taken times 150 mV over the settled 1), sref 12.
+
+| Corner | Bias | Best eye (weight, gain, mVppd) | Grid's best weight | In-window time at the best eye (ps) | Up share there at sref 12 | sref 12 | (a) four sref bits | (a) five sref bits | (b) sref, weight, eye | (c) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | low | 19, 31, 209.6 | 16 | 33.6 | 0.85 | 52, 120.1 | 18, 207.9 | 16, 201.0 | 15, 15, 195.9 | 63, 101.9 |
+| tt_25c | high | 12, 31, 203.9 | 12 | 29.5 | 0.25 | 11, 202.5 | 12, 203.9 | 12, 203.9 | 12, 11, 202.5 | 10, 200.3 |
+| ss_105c | low | 15, 31, 82.3 | 12 | 66.0 | 1.00 | 63, 29.4 | 36, 63.3 | 20, 80.3 | 1, 63, 29.4 | 63, 29.4 |
+| ss_105c | high | 27, 31, 141.4 | 24 | 32.7 | 0.74 | 63, 72.8 | 22, 141.1 | 20, 140.4 | 13, 26, 141.3 | 63, 72.8 |
+| ff_m20c | low | 21, 31, 175.9 | 20 | 24.8 | 0.00 | 14, 164.0 | 16, 169.7 | 16, 169.7 | 14, 12, 157.3 | 10, 144.8 |
+| ff_m20c | high | 8, 31, 135.1 | 8 | 25.9 | 0.01 | 6, 134.3 | 8, 135.1 | 8, 135.1 | 14, 4, 124.6 | 3, 112.8 |
+
+Each criterion's cell gives the weight and the model's noise-free statistical eye there (mVppd). The eyes are small-signal, as the grid's are. The table comes from `python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of db20bfa, and the grid's best weight from `python -m rx.grid --corner CORNER` (its code is that of d10d880). The model's own best weight differs from the grid's by up to 3 codes, because the model takes the CTLE between seven measured weights and the grid between five at gain 31.
+
+The command's own emulation of the loops at sref 12 (trained_codes, in the same runs) settles here:
+
+| Corner | Low bias: gain, weight | In-window time (ps), up share | High bias: gain, weight | In-window time (ps), up share |
+|---|---|---|---|---|
+| tt_25c | 25, 47 | 31.0, 0.47 | 28, 19 | 30.7, 0.42 |
+| ss_105c | 27, 63 | 35.1, 0.95 | 27, 48 | 30.9, 0.46 |
+| ff_m20c | 31, 14 | 30.8, 0.44 | 31, 6 | 28.9, 0.17 |
+
+The knee with five sref bits keeps every corner and bias at 95.9 % of the best eye or more (201.0 of 209.6 mVppd at tt_25c, low bias, is the worst). Its settings are not critical. Steps of 2 codes with a fraction of 5 to 6 %, 4 codes with 10 to 15 %, and 8 codes with 25 to 30 % all kept the worst case at 0.96 of the best eye. Steps of 4 with 1/8 take the fewest readings of those. A fixed sref 12 reaches only 36 % at ss_105c (low bias) and 51 % at ss_105c (high bias). (b) fails wherever the gain loop runs out of range, because with the settled 1 under the level threshold at the top gain code both kinds of 1 are called low and the figure carries no information (ss_105c, low bias, 36 %). Its best code also wanders from 12 to 15 over the other cases. (c) changes nothing, because the gain loop already holds the settled 1 at its target wherever it can.
+
+We recommend (a) with a fifth sref bit. It measures the edge slope, and the decision rests on differences of readings, so the comparator's offset and the sref columns' mismatch, which move every reading by about the same code, cancel to first order, where a fixed set point carries them. The RTL would need:
+
+| Item | Size | Use |
+|---|---|---|
+| sref, now five bits | 5 bits | the search's code; slope_det needs a fifth column (I_ref up to 31/48 of I_g) |
+| reading | 5 bits | the code that the last search returned |
+| previous reading | 5 bits | the reading before the last weight step |
+| word counter | 3 bits | 3 words of settling and 5 counted words a search step |
+| up counter | 3 bits | majority of the counted words |
+| knee state | 3 bits | idle, search, compare, step, done |
+
+A search is a successive approximation over the five bits, 8 words a bit, so a reading takes 40 words (80 ns at 16 Gb/s, 160 ns at 8 Gb/s). A knee pass from weight 0 in steps of 4 took at most 7 readings in the table (ss_105c, low bias, which stops at weight 20 on the reading at 24), so a pass costs up to 280 words (0.56 us at 16 Gb/s) beside the CTLE's own settling after each step. The comparison is a shift and a subtraction: stop when 8 (previous - reading) < previous. Note that the knee was evaluated with the gain at its settled code for each weight, as if the gain loop settled between readings. The review's P2 asks for the gain to be frozen through a slope pass, so the logic should alternate gain passes and knee passes until both settle, and the knee should be checked on the model in that order before it is built. Only 16 Gb/s was evaluated.
+
 ## Word-level behaviour
 
 `python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
@@ -204,8 +250,10 @@ The row model_flat_eye holds the flat code's eye through the high-bias photodiod
 | Ones density from code 66 to 98 | 0.504 (PRBS7's own) | 0.504 |
 | Ones density at offset codes 106, 118, 126 | 0.498, 0.447, 0.367 | 0.502, 0.476, 0.444 |
 | Level bits set at gain 16, 24, 31 | 0.005, 0.351, 0.498 | 0.232, 0.442, 0.502 |
-| Up share at weight 0, 8, 12, 16, 24 | 1, 1, 0.61, 0.30, 0 | 1, 0.09, 0, 0, 0 |
+| Up share at weight 0, 8, 12, 16, 24, 32 (gain 31) | 1, 1, 1, 1, 0.34, 0.03 | 1, 0.97, 0.22, 0.03, 0, 0 |
 | Errors at 74, 31, 44 | 0 in 2048 bits | 0 in 2048 bits |
+
+The up share row is from the detector model of the slope detector page (Model), on the parameter file of `python -m rx.model tt_25c` on the tree of db20bfa, where 10,000 words took 3.1 to 3.6 CPU s.
 
 The density leaves one half at about code 58 below and 104 above, so the midpoint is near 81 where the balance code is 74.8. The shift of about 6 codes (12 uA) comes from the equaliser offsets of seeds 0 and 1 (33 and 35 mV at the slicers' inputs), which the untrimmed slicers see. An offset search made before the slicer trims are trained would therefore land beyond the trim loop's 5 uA in this model.
 
@@ -218,9 +266,9 @@ tests/faults/ctle_degeneration.patch is a deliberate test bug for the model's ro
 - Every block is linear, apart from the one large-signal gain k_LS at the trained codes. The CTLE's first stages stay within 1 dB of linear only to about 360 mVppd at tt_25c (ctle_swing), while the linear model swings 935 mVppd (1st to 99th percentile) at gain 31 and weight 44. Its edges are therefore steeper than the transistor path's, so in the model the slope loop's set point falls near weight code 12 where the transistor path's best eye was at 44, and the level bits come more readily at high gain.
 - The sampling instant is the best phase of each code's pulse response, an ideal clock placement. The lane fixes one delay for the whole run.
 - A code change takes effect at the next word, with no analog settling of the VGA or CTLE.
-- The slope decision knows nothing of the detector's own mismatch, and the level slicer has no offset of its own.
+- The slope decision carries the comparator's offset as a spread of each decision, not as one fixed offset of the part. The window's own mismatch and that of the sref columns are left out, and the level slicer has no offset of its own.
+- The detector's waveform takes one large-signal gain, measured at gain 31 and weight 32, for every code. At weight 16 it was 3 to 7 % higher (Adaptation).
 - The equaliser's offsets are measured at gain 31 and weight 32 only.
 - Jitter enters the error-rate estimate only, and the lane model's noise is white from bit to bit.
 - The trim loop is first order and clamped at +-5 uA, where the trim pair spans about +-12 uA.
 - The wake leak is the worst case after 100 us, whatever the idle's length.
-- The slope sweep has three edge rates at 16 Gb/s and two at 8 Gb/s, with two counted words a point, so its up share moves in halves and its set point is interpolated between points 15 ps (35 ps at 8 Gb/s) of rise apart.

@@ -94,6 +94,56 @@ All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates
 
 With the search, the bench ran 10, 30, 35, 40 and 70 ps at both rates at tt_25c, and the set points came out at 24.31 ps (16 Gb/s) and 21.58 ps (8 Gb/s), as in the tables. At ss_105c it ran the same five points at 16 Gb/s and 10, 20, 30 and 70 ps at 8 Gb/s, for 19.87 and 11.43 ps (`signoff sim signoff/rx.toml slope_sweep` at each corner, commits ce7e00b and 79f4845, which gave the same shares and set points).
 
+## Model
+
+The statistical model reads the detector through a model of its own, built from runs of slope_det and ref_ladder at the corner among the model's block runs. It has a steering curve, a charge a crossing, a reference share and a comparator offset.
+
+The steering curve s(v) is the share of I_g that the detector counts as inside the window when the differential input sits at v. It comes from a DC sweep from -300 to +300 mV with both sum nodes held by sources at the integrators' starting voltage, as s = (I_a - I_b) / I_g, where I_a and I_b are the currents that the upper and lower cells draw from sum_a and sum_b. The nodes must be held. Left free, their DC drops reach 0.4 V, the sref columns leave saturation, and the reference share moved from 0.21 to 0.26 over the sweep at tt_25c. A second sweep at the rate's sref code gives the reference share r as the extra current drawn from sum_b over I_g. It must stay within 2 % over the sweep.
+
+The window is soft. A level that ISI holds at 90 mV still counts a quarter of its time:
+
+| Corner | +-50 mV | +-75 mV | +-90 mV | +-100 mV | +-110 mV | +-150 mV | r at sref 12 |
+|---|---|---|---|---|---|---|---|
+| tt_25c | 0.81 to 0.86 | 0.45 to 0.52 | 0.22 to 0.29 | 0.12 to 0.17 | 0.06 to 0.10 | 0.003 to 0.015 | 0.2512 |
+| ss_105c | 0.69 to 0.75 | 0.43 to 0.49 | 0.27 to 0.34 | 0.19 to 0.25 | 0.13 to 0.17 | 0.02 to 0.04 | 0.2511 |
+| ff_m20c | 0.88 to 0.92 | 0.46 to 0.55 | 0.19 to 0.26 | 0.08 to 0.13 | 0.03 to 0.06 | 0.001 to 0.011 | 0.2512 |
+
+The two figures of each cell are the two sides of the window. From `python -m rx.model CORNER` on the tree of db20bfa.
+
+Over one PRBS7 period of the CTLE output v(t), of length T with N crossings, the detector counts
+
+    D = (1/T) [ integral of s(k v(t) + v_os) dt + sum over edge crossings of q(|dv/dt|) / 2 ]
+    q(slope) = q_0 + q_r slope / (slope + slope_k)
+
+where k is the detector's large-signal gain and v_os the DC offset at the CTLE output. The sum runs over every crossing of either window edge (the midpoints of the two steering curves), so a full transition crosses two edges and adds one q. The in-window time a crossing is D T / N, and the word's decision is up with probability
+
+    P(up) = Phi((D - r sref / SREF) / sigma),   sigma = 7.75 mV / (R I_g)
+
+where 7.75 mV is the comparator pair's offset sigma (32 fins a side) and R I_g, about 0.40 V, is the integrator's full swing. sigma is 0.0194 of share, one sref code (1/48) in round figures.
+
+The charge a crossing is the gm cells' source-node charge of the limits below, and it grows with the edge's slope. It is fitted to the transient runs: the three ramp points of the sweep at 25, 40 and 55 ps and a run of PRBS7 through one pole with two words each at 200 mVppd (20 ps pole), 400 mVppd (45 ps) and 300 mVppd with 10 ps edges. The integrator difference V(sum_b) - V(sum_a) is read 5 ps before each rising edge of ck_word, where the comparator decides, and set against R I_g times one pole of time constant tau applied to s(v) - r plus the charges. tau is searched from 0.6 to 1.6 times the nominal 10 kOhm x 0.6 pF (with rscale and cscale) and slope_k from 1 to 64 mV/ps, and q_0 and q_r follow by least squares, neither below zero. The large-signal gain k comes from the model's large-signal run at gain 31 and weight 32 through the low-bias photodiode.
+
+| Corner | q_0 (ps) | q_r (ps) | slope_k (mV/ps) | tau (ns) | Fit error, each run (mV rms) | k |
+|---|---|---|---|---|---|---|
+| tt_25c | 0.04 | 29.5 | 16 | 5.70 | 0.67, 0.68, 0.81, 1.84 | 0.807 |
+| ss_105c | 0 | 26.6 | 11.3 | 8.64 | 0.51, 0.30, 0.66, 1.22 | 0.892 |
+| ff_m20c | 0.19 | 33.5 | 32 | 3.46 | 1.40, 1.22, 1.34, 2.40 | 0.806 |
+
+The fit error is 0.3 to 2.4 mV against the comparator's 7.75 mV. A 55 ps ramp (4.4 mV/ps at the crossing) adds 4 to 7 ps a crossing, a 10 ps edge (24 mV/ps) 14 to 18 ps. The first fit had a charge linear in the slope and no 10 ps segment in its runs, and it read 10 ps edges as up (Design failures). At 8 Gb/s (sref 6) the same runs gave r = 0.1257, q_r = 33.3 ps and slope_k = 22.6 mV/ps at tt_25c.
+
+The model's up share on the sweep's linear ramps of 300 mVppd follows the transistor sweep of the set points above:
+
+| Corner | 10 ps | 20 ps | 25 ps | 30 ps | 35 ps | 40 ps | 55 ps | 70 ps |
+|---|---|---|---|---|---|---|---|---|
+| tt_25c, model | 0 | 0.01 | 0.06 | 0.20 | 0.50 | 0.82 | 1 | 1 |
+| tt_25c, transistors | 0 | 0 | 0 | 0 | 0.125 | 0.625 | 1 | 1 |
+| ss_105c, model | 0.07 | 0.15 | 0.31 | 0.57 | 0.82 | 0.96 | 1 | 1 |
+| ss_105c, transistors | 0 | 0 | 0 | 0.375 | 0.75 | 1 | 1 | 1 |
+| ff_m20c, model | 0 | 0 | 0 | 0.02 | 0.13 | 0.47 | 1 | 1 |
+| ff_m20c, transistors | 0 | 0 | 0 | 0 | 0 | 0.125 | 1 | 1 |
+
+The model's rows come from the detector model of the runs above on one period of each ramp wave, the transistors' rows from the sweep table above. The model leans slightly towards up at ss_105c. At the weights that training found on the former model with its hard window (tt_25c 12 and 3, ss_105c 63 and 24, ff_m20c 8 and 2, low and high bias, from the training table of the model page), this model asks for more boost with a probability of 1.00, 1.00, 0.95, 0.93, 1.00 and 1.00, as the transistor detector did on 12 of 12 words. At the lane's codes of slope_sign it gives 0.007 at tt_25c (code 44) and 0.43 at ss_105c (code 56), where the transistor path gave 0 and 3 to 4 of 5 up words.
+
 ## Mismatch
 
 slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
