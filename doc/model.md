@@ -225,7 +225,7 @@ The command's own emulation of the loops at sref 12 (trained_codes, in the same 
 | ss_105c | 27, 63 | 35.1, 0.95 | 27, 48 | 30.9, 0.46 |
 | ff_m20c | 31, 14 | 30.8, 0.44 | 31, 6 | 28.9, 0.17 |
 
-The knee with five sref bits keeps every corner and bias at 95.9 % of the best eye or more (201.0 of 209.6 mVppd at tt_25c, low bias, is the worst). Its settings are not critical. Steps of 2 codes with a fraction of 5 to 6 %, 4 codes with 10 to 15 %, and 8 codes with 25 to 30 % all kept the worst case at 0.96 of the best eye. Steps of 4 with 1/8 take the fewest readings of those. A fixed sref 12 reaches only 36 % at ss_105c (low bias) and 51 % at ss_105c (high bias). (b) fails wherever the gain loop runs out of range, because with the settled 1 under the level threshold at the top gain code both kinds of 1 are called low and the figure carries no information (ss_105c, low bias, 36 %). Its best code also wanders from 12 to 15 over the other cases. (c) changes nothing, because the gain loop already holds the settled 1 at its target wherever it can.
+The knee with five sref bits keeps every corner and bias at 95.9 % of the best eye or more (201.0 of 209.6 mVppd at tt_25c, low bias, is the worst). Its settings are not critical. Steps of 2 codes with a fraction of 5 to 6 %, 4 codes with 10 to 15 %, and 8 codes with 25 to 30 % all kept the worst case at 0.96 of the best eye. Steps of 4 with 1/8 take the fewest readings of those. A fixed sref 12 reaches only 36 % at ss_105c (low bias) and 51 % at ss_105c (high bias). (b) fails wherever the gain loop runs out of range, because with the settled 1 under the level threshold at the top gain code both kinds of 1 are called low and the figure carries no information (ss_105c, low bias, 36 %). Its best code also wanders from 12 to 15 over the other cases. (c) does not help, because the gain loop already holds the settled 1 at its target wherever it can, and where it cannot the scaled window only reads the edges as slower still.
 
 We recommend (a) with a fifth sref bit. It measures the edge slope, and the decision rests on differences of readings, so the comparator's offset and the sref columns' mismatch, which move every reading by about the same code, cancel to first order, where a fixed set point carries them. The RTL would need:
 
