@@ -19,6 +19,7 @@ Each entry gives what failed, the cause and the fix.
 - **Weak trim loop.** The trim loop's DC gain was only 2 to 8 (a 4 uA light step was rejected by 10 to 19 dB), because the gm cell's gain was about 18 and the trim pair's 5 uA tail gave about 54 uS. Stacking four devices a side in the gm cell alone moved it by less than 1 dB. The gm cell is now four high at 1 uA a side and the trim pair has a 12 uA tail, which gives 21 to 31 dB with the loop still under 1 MHz.
 - **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). At the crossed corner ss_m20c_fastrc the margin there was -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rang at 37 GHz and grew from 6.8 to 19.3 mVpp over 1.5 ns. A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it (100 Ohm and 80 fF gave at least 55 degrees), but together with the 4 fF C_F it took the eye of the analog path at ss_105c from 143 to 83 mVppd, and more CTLE boost did not bring it back. Without C_F the in-band peaking returns. The TIA now has RD (70 Ohm) and CD (100 fF) from its input to vss and no C_F.
 - **Bench cost.** At tt_25c (`signoff sim signoff/rx.toml BENCH --corner tt_25c` on 91e2a5a, machine load 8 to 18) frontend_idle took 290 CPU s, frontend_wake 107, s2d_offset 77, tia_loop 48 and tia_noise 32. Every operating point of the front end needed about 390 Newton iterations, because the first pass from zero never converged and gmin stepping followed, and the searches ran 9 or 10 of them, s2d_offset and tia_loop each in a run of its own. frontend_idle ran 40 ns at a 2 ps largest step (20,020 points) and frontend_wake 80 ns at 1 ps (80,024 points). The ops now skip the first pass, the decks alter the code sources without reparsing, and the held search of s2d_offset and tia_loop and tia_loop's two injections run in one ngspice run each. frontend_idle takes a 5 ps largest step, because 10 ps aborted at 59 ps at ff_m20c (timestep too small at iref) and 20 ps at 0.53 ns at tt_25c, and frontend_wake takes 5 ps with only its two outputs saved. With these changes (5be7a7c and abbdaa3) the same tt_25c runs took 132, 13, 47, 39 and 32 CPU s with a load of 3 to 10. Every offset code stayed the same and every figure moved by at most 0.2 %, except frontend_wake's hold_release_step_mv (0.179 to 0.176 mV) and frontend_idle's trim_idle_drift_mv (0.0211 to 0.0213 mV). A DC sweep over the 128 offset codes, which should have let each op start from the last, fell back to gmin stepping at every point and took tia_noise to 572 CPU s.
+- **Bench cost, second cut.** frontend_idle ran all of its 40 ns at the 5 ps largest step (8,021 time points, 16,291 transient iterations, 155.3 CPU s at tt_25c and 131.8 at ff_m20c), although from 3 ns on only leakage moves. The run now stops at 3 ns and resumes with nostepsizelimit set, which lifts the largest step from tstep (5 ps) to tstop/50 (0.8 ns). It then took 676 time points and 1,628 transient iterations, 51.8 CPU s at tt_25c and 39.8 at ff_m20c, and 211 CPU s over the five corners against 711 before. Every figure stayed within 0.02 % at all five corners, and only active_current_ma and idle_current_ua moved in their printed digits (idle_current_ua 22.710 to 22.709 uA at tt_25c, 18.609 to 18.606 at ss_m20c). frontend_tran ran its 6 ns at a 2 ps largest step. With 4 ps, and trim_op_v read from the transient's first point instead of an op of its own, it took 53.9 rather than 81.8 CPU s at tt_25c, 63.9 rather than 91.5 at ff_m20c and 77.2 rather than 92.3 at ss_m20c, and every figure moved by at most 0.5 % (tia_pp_mv 90.10 to 89.73 mV at ff_m20c). Three levers did not hold. The light as a B source's pwl() at 4 ps took tia_max from 377.8 to 392.4 mV at tt_25c. KLU took frontend_idle from 51.8 to 39.6 CPU s at tt_25c (its search from 4,385 to 2,797 Newton iterations) but only from 39.8 to 36.5 at ff_m20c, and moved trim_idle_drift_mv from 0.0213 to 0.0212 mV at tt_25c. In frontend_op at ff_m20c it saved nothing and moved trim_from_reference_mv from -3.41 to -3.56 mV, because the closed trim loop's op ends wherever the solver's tolerance leaves it. frontend_wake stopped at 30 ns and resumed the same way gave its figures to 0.1 % at tt_25c and ff_105c in 6.6 rather than 15.6 CPU s, but at ss_m20c tia_ref's output still moves after 30 ns, final_v shifted by 60 uV and hold_release_step_mv fell from 0.631 to 0.574 mV, so that deck keeps its single run. Runs from signoff sim, one at a time, with the benches of d10d880 (before), 6f8fe1e and 67f319e, and trial edits of those for KLU and frontend_wake.
 
 ## VGA and bias
 
@@ -31,6 +32,7 @@ Each entry gives what failed, the cause and the fix.
 - **Gain lift at low codes.** With the degeneration switches at 6 fins a unit, their gate and junction capacitance at the branch midpoints shunted the 2 kOhm code-0 degeneration at high frequency, and code 0 rose 2.0 to 2.9 dB at 8 GHz at tt_25c. The switches went to 4 fins a unit, and more of the range moved to the output shunt bank (code-0 degeneration 1.4 kOhm instead of 2 kOhm), whose midpoints are a virtual ground. That left a lift of 0.8 to 1.7 dB at code 0 and none from code 12 up.
 - **Operating point at ss_m20c.** vga_ac's operating point failed at ss_m20c on singular nodes inside the kit inverters. The VGA decks set `.options rshunt=1e9`, as the lane does.
 - **Bench cost.** vga_ac reparsed the deck for each of its 32 codes, and each operating point ran a first Newton pass that never converged before gmin stepping (89 CPU s at tt_25c on 91e2a5a). It now alters the code sources and skips that pass: 65 CPU s on 5be7a7c with the same figures to the last digit. The chain bench runs four 10.1 ns transients at a 4 ps largest step, every one at the step limit (2,604 points, 34,053 iterations, 252 CPU s at tt_25c), and was left as it was. The lane's 6 ps aborted at ff_m20c at 0.15 ns (timestep too small in a code driver). Starting the bits at 0.2 ns rather than 1 ns, with the operating point already at the average light, cut the iterations by 8 %, but it took the 15 uApp swing at ff_m20c from 145.0 to 146.5 mVppd, towards its 150 mVppd limit (chain at ff_m20c, 91e2a5a against the trial), and skipping the first Newton pass saved nothing there.
+- **Bench cost, second cut.** The chain bench took 297.1 CPU s at tt_25c and 317.6 at ff_m20c (`signoff sim signoff/rx.toml chain` on d10d880, one run at a time). Its clocked pair needs about 4.25 Newton iterations a point and the held pair about 2.2. The held pair now runs at a 6 ps largest step, and the kit inverters that drove the trim and sref lines, which have no pins on rx_front, are gone (28 of 773 devices). The bench then took 223.9 CPU s at tt_25c and 272.1 at ff_m20c (6de5acf), and it ran to its end at ff_105c (229.0 CPU s), with 28,811 rather than 32,335 and 29,849 rather than 33,144 iterations. Both 15 uApp and 60 uApp swings kept every digit, the held swings moved by at most 0.6 % (the VGA output at ff_m20c) and compression by 0.004 dB at tt_25c and 0.016 dB at ff_m20c. An 8 ps step on the held pair moved compression by 0.039 dB at tt_25c, 10 ps stopped at 0.14 ns with too small a time step in the offset_code6 driver, and 10 ps with xmu = 0.45 ran but lost 2.4 % of the 16 uApp swing. A 6 ps step on the clocked pair cut its iterations by a fifth but raised the 15 uApp swing at tt_25c from 136.64 to 136.91 mVppd, so that pair keeps 4 ps, and it holds about two thirds of the bench's CPU. vga_ac under KLU took 48.6 rather than 71.6 CPU s at tt_25c and 37.1 rather than 51.6 at ss_105c, with every figure within 5e-5 dB, and its operating points converged at ss_m20c (27.6 CPU s).
 
 ## CTLE
 
@@ -41,6 +43,7 @@ Each entry gives what failed, the cause and the fix.
 - **Cross-coupled drivers and KLU.** With the cross-coupled NAND gates the lane's analog-path run (lane.py --front) found no operating point at ss_m20c under KLU, while the same deck converged without KLU and with the former mix. The drivers were replaced by plain rvt inverters with one pull-up fin against three pull-down fins in series, so a switch still turns on before its partner turns off but no loop is left. That gave 17.7 mV at ff_m20c but 23.1 mV at the crossed corner ff_m20c_slowrc, whose larger load resistors turn the same charge into more common mode. Two pull-up fins in series against four pull-down fins in series slow both edges further and give 10.7 to 19.3 mV at the five corners and at most 19.1 mV at the crossed ones.
 - **Operating point at ss_m20c behind the comparators.** With ctle_load behind the CTLE, eq_ac found no operating point at ss_m20c, because the slicers in reset leave nodes that only leakage holds. The benches' chain sets `.options rshunt=1e9`, as the lane does.
 - **Block bench cost.** ctle_step ran 2 ns after each of its eight steps with a 2 ps largest step, 128.4 CPU s at tt_25c. The peak comes within 0.2 ns at tt_25c and within 0.5 ns at ss_m20c, and from 0.5 ns on the common mode stays within 0.5 mV of its level, so the deck now looks 1 ns past each step with 4 ps steps: 50.0 CPU s, cm_step_mv 15.67 rather than 15.65 mV at tt_25c, and at ss_m20c 19.41 rather than 19.42 mV on the worst boundary (2 ps and 2 ns against 4 ps and 1 ns, same cells). KLU made these transients twice as slow, but it halves the operating points, so eq_ac (20.6 to 9.7 CPU s), ctle_op (7.0 to 3.3) and ctle_swing (10.8 to 6.1) now use it, with every figure within 0.02 %. Runs from signoff sim at the worktree's commits 91e2a5a (before), 6a02c82 and 73501b1.
+- **Step window.** ctle_step still ran 0.3 ns before each step, although each run starts from the operating point of its first code and nothing moves until the step: the common mode at 0.02 ns equalled its level at 0.29 ns to the last digit at tt_25c. Every peak came within 0.2 ns of its step at tt_25c and ss_m20c, and windows of 0.3 to 1 ns after the step gave the same excursion for all eight steps. The step now comes at 20 ps and the deck looks 0.5 ns past it. At tt_25c it took 23.5 instead of 63.3 CPU s, and at ss_m20c 33.4 instead of 55.4, with every printed figure the same (cm_step_mv 15.672 and 19.407 mV). A step at 50 ps, off the 4 ps grid of time points, gave 19.411 mV at ss_m20c, so the step stays on that grid. The eight operating points are now most of the cost (18.9 CPU s for the eight alone at ss_m20c). Skipping the first Newton pass (noopiter) saved nothing, KLU doubled the cost of the short transients (57.0 against 27.6 CPU s for the whole deck), and B sources that read the codes from altered DC sources failed every operating point, so none of these was kept. Runs from signoff sim on d10d880 (before) and 6df326e, one at a time, and standalone copies of signoff's ss_m20c deck.
 
 ## Slicer and clock buffer
 
@@ -98,6 +101,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Detector runs over their CPU budget.** The detector's additions cost about 9 CPU s a corner (the DC sweep 1.7 s and the ISI run 6.7 to 15.8 s, standalone at each corner), but the large-signal run before training costs 32 to 65 s more on a loaded machine. characterise at tt_25c at 16 Gb/s took 166.6 CPU s against 91.9 s on the tree of d10d880, run one after the other. The same large-signal deck with KLU took 44.5 s where it took 83.7 s without, with its gain 0.006 % apart, so KLU in the large-signal run is the first cut to make. The budget of 20 s is not met.
 
 - **Training off the best eye once the model's detector agrees with the cell.** With the detector model, the training RTL on the model at sref 12 trained the low-bias case at tt_25c to 76, 28, 33 (eye 147.3 mVppd, log10 BER -6.78) where the former model trained to weight 12 (-12.2), and the high-bias case at ss_105c to 87, 28, 43 (89.5 mVppd) where it trained to weight 24 (116.4). The ber_estimate row now misses at tt_25c and high_bias_eye at ss_105c (`signoff sim signoff/rx.toml model` at each corner on the tree of 30301c2). The cause is the fixed set point: above the best eye the gain loop lowers the gain as the weight rises, the in-window time stops falling near 31 ps, and sref 12 balances at about 31 ps, so the loop drifts up. The knee of the model page (Adaptation) settles within 96 % of the best eye on the model at tt_25c, ss_105c and ff_m20c, but it is not built, and the rows wait for it.
+- **Three words of settling rejected.** slope_sweep was tried with three words of settling instead of five, with its pattern started two words into the PRBS7 so that the counted words carried the same bits. On the four points nearest one half at tt_25c every decision of every word stayed the same, while two words changed three of those shares, and the whole bench kept every share and set point at tt_25c and ff_m20c with 15 to 21 % fewer Newton iterations (120,390 to 101,704 and 133,532 to 104,885). At ss_105c, however, the 8 Gb/s point with 10 ps edges went from 0 to 0.125, over the 0.1 of its row, the 16 Gb/s 40 ps point from 1 to 0.875, and the 8 Gb/s set point from 11.43 to 11.11 ps. The decisions near one half rest on integrator differences of 0.1 to 0.3 mV, and the residue of the start still weighs about 1 mV on the first counted word, so the five words were kept. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run. Runs from signoff sim, one at a time, on d10d880 and 9d0ca75.
 
 ## Model and logic
 
@@ -107,6 +111,19 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Lane operating point with the trained codes.** In the clean-clone CI run of 08a8ac6 the whole lane at ss_105c (codes 90, 27, 63, trims 1 and 1) and at ff_105c (56, 31, 57, trims 16 and 16) failed its operating point: gmin and source stepping failed, and halving the largest step does not touch the operating point. The same decks converged with the trims at 0, with weight code 56, or with 100 MOhm rather than 1 GOhm on every node (operating points of the CI's own decks). A whole lane whose operating point fails is now run again once with 100 MOhm shunts, and the lane prints step_retries.
 - **High-bias eye at ff_105c.** The model bench gives 54.6 mVppd through the high-bias photodiode at ff_105c (trained 57, 31, 37). On the model of the clean-clone CI run of 7bab16d at that corner, a grid of gain codes 7 to 31 and weight codes 0 to 60 (steps of 4) gives at most 76.6 mVppd (gain 31, weight 12) as a noise-free statistical eye without the large-signal loss, so no training can meet the 100 mVppd row there with the present analog path. The same grid reaches 355.6 mVppd at ss_m20c and 134.0 at ff_m20c. No design attempt at the row has been made yet.
 - **Lane over its CPU budget.** Once the lane made its own block runs, training and large-signal run, the tt_25c lane took 1,246.6 CPU s in the clean-clone CI run of 861363d and 1,271 s in that of 87b4456, over the 1,200 s that tools/lane_cpu.py holds it to. Leaving the seeded and 8 Gb/s block runs out was not enough. Three cuts followed. The replays drove all 32 code lines through kit inverters although only the trims have pins there, and those 22 idle drivers cost a third to a half of each replay (15.9 to 18.8 against 7.1 to 13.2 CPU s in three standalone runs of each, same decisions). The large-signal run took 4 ps rather than 2 ps steps, which gave its fitted amplitude to 0.02 % in 47 rather than 121 CPU s. The whole lane took 6 ps rather than 4 ps (a fifth fewer iterations over its first 8 ns, CTLE output within 3.1 mV, every data bit the same). The tt_25c lane then took 939.6 CPU s in a clean-clone CI run of eed21a7 (stopped once its lanes and model benches had run) and 1,060.2 s in that of 7bab16d, which ran beside other simulations with the machine's load near 30, with an eye of 167.5 rather than 169.1 mVppd.
+- **Loops running on after their phase.** The sequencer started and loaded the searches and loops but never stopped them, so a block still in its pass when training left the phase went on moving its code. With every level bit forced above the target from the start of the first gain pass (gain 10 by its 120th word) and a retrain there, the gain stepper kept stepping down, and the next offset search ran at gain 30 from its second word instead of 31. A 40-word idle at the same word did the same (retrain_mid and idle_mid on the RTL of d10d880 and the tt_25c model). The code stepper also let a step of the same clock overwrite a load. Every search and loop now has an abort input, which the sequencer drives on entering POWER, TIMEOUT or WEAK, and a load wins over a step. Both cases then kept 31 and 32 through both searches and ended trained with no failed check.
+- **PRBS checker counting a wrong seed as a burst.** The checker locked on the word it loaded from, so a wrong bit among the loaded ones set a wrong generator, and the errors of the first compared word were counted. No bench could see it, because every check expected zero errors and a checker that counts nothing passed them all. In the directed bench on the checker of d10d880, a wrong bit at each position of the loaded or the next word left errors counted or no lock at 126 of 128 points under PRBS31 and 78 under PRBS7, and a PRBS7 checker on a PRBS31 stream stayed locked for 51 of 64 words and counted 646 errors. The checker now locks only after a trial word that matches exactly and otherwise loads again, and a change of pattern unlocks it. The directed bench's 30 checks all held, and with the counting removed (tests/cases/prbs_count_tied.patch) its count checks fail.
+- **One-word idle leaving the slice asleep.** The power machine left LEAVING only while idle was still asserted, so a one-word idle on idle_req or through the control register left every enable on with hold = 1 and awake = 0, and the sequencer waited in POWER or SLEEP with no time-out. The idle_word case on the RTL of d10d880 gave no ready within 2 us of the idle, in the sleep phase with the enables at 1111, through either path. LEAVING now always goes on to OFF with the enables low, and the sequencer ends in train_timeout if the slice is not awake 64 words after idle is released. idle_word then woke in 142 ns after each idle with the codes kept.
+- **Decoded hold and ready.** hold was the OR of the power machine's flop and a decode of the sequencer's state, and ready was a decode of the state, so either could glitch into the trim loop, tia_ref's bypass or the core. Both are now flops, as the enables were. The training's part of hold reaches the pin one word after the sequencer's state.
+- **Retrain write clearing the mode bits.** Retrain and clear-count were bits of a control write that also wrote idle, PRBS31 and the rate, so a bare 0x0100 dropped PRBS31 mode. A control write with either strobe set now leaves the other fields as they were, which the directed bench checks.
+- **Gain pass on a moving offset.** The trim settle after the refining search was 128 words (256 ns), 0.39 of the trim loop's 0.651 us time constant at tt_25c, so the gain pass began while the offset still moved. It is now 1,024 words (2.05 us, 3.1 time constants). In the logic bench on the tt_25c model cold training took 6.39 and 6.81 us (low and high bias) rather than 4.90 and 5.21, and the weight ended on 14 and 3 rather than 12 and 5, with the offset code and the trims unchanged. With the settle left at 128 words and every other change in, the cold cases and the PRBS31 case gave the codes and training times of d10d880's RTL exactly.
+- **Weak-input span in fixed codes.** The weak-input flag compared the density span with 16 offset codes, worth 43 uA at ff_105c and 26 uA at ss_m20c because the code step moves with the corner. The threshold is now a quarter of the offset code found, whose ratio to the span is the modulation depth. On the tt_25c model the spans were 61 and 77 codes with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp.
+- **Popcount slow in Icarus.** The adder tree of rx_popcount was one packed vector written by many continuous assignments, and Icarus evaluated it again for every part. The directed bench took 12.9 s. As an unpacked array it took 2.3 s, and the logic bench's nine cases took 43 CPU s where its six cases had taken 54 before (both with the model file made once at tt_25c). Yosys gives 3,403 generic cells for the RTL of d10d880 with the new popcount, against 3,408.
+- **Trained codes far from the grid's best.** At ss_105c the low-bias cold case trained to 90, 26, 63, where the statistical eye is 25.6 mVppd and log10 BER -4.15, while the model's own grid at the same offset code, trims and noise reaches 74.3 mVppd at 31, 16 and -9.39 at 31, 8 (model bench at ss_105c on the tree of 1478ced). The slope loop's set point is one in-window time for every corner and bias, and the weight runs to its top here. The bench now holds the trained codes against the grid (rows model_trained_eye and model_trained_ber for each bias, 34.4 % and 5.24 decades at this corner). At ss_m20c they are 72.7 % and 5.47 decades through the low-bias photodiode and 36.9 % and 10.48 decades through the high-bias one (model bench at ss_m20c on the tree of bfb9566). The rows wait in the pending list until the adaptation is repaired.
+- **Widest eye, not lowest error rate.** In the same run the high-bias codes 87, 31, 24 are exactly the grid's widest eye (116.3 mVppd), but their estimate of -9.99 is 10.29 decades short of the grid's -20.28 at weight 4, because weight 24 lifts the noise from 5.5 to 12.1 mV rms. An adaptation that aims at the widest eye cannot meet the error-rate row, so the repair must weigh the noise that the boost brings.
+- **PRBS7 hides the photodiode's tail.** PRBS7's runs are too short to fill the low-bias photodiode's 800 ps tail. At the ss_105c trained codes the model's PRBS7 eye over 512 bits is 118.2 mVppd and 0.56 UI, but PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI without noise, and -80.8 mVppd with the 17.7 mV rms of noise folded in (model bench at ss_105c on the tree of 1478ced). The model bench now prints the PRBS31 eye with the trim loop's wander and the noise folded in, held by the rows model_prbs31_eye and model_prbs31_width at both slow corners, which wait in the pending list.
+- **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
+- **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
 
 ## Cost of the model and logic benches
 
@@ -143,6 +160,26 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Group over its CPU share.** The eight benches of signoff/clocking.toml took 446 CPU s at tt_25c together (`signoff sim` of each, one at a time, tree of 91e2a5a), about 2,200 s over the five corners against a share of 700. The cuts below kept every figure within its tolerance. Saving only the measured nodes took demux_words from 83 to 45 CPU s with the same figures to the last digit. Clocks and data from B sources, whose trapezoid or pwl() sets no breakpoints, let the step grow between edges, and demux_words then kept its windows within 0.6 ps at a 4 ps largest step (a 6 ps step aborted at 32 ps). demux_dff found its setup and hold edges by bisection on the sweep's 2 ps grid (20 transients instead of 122, 40 to 6 CPU s, same figures). level_slicer's ramps went from 0.5 to 1 mV a cycle and its run from 6.6 to 3.6 ns. The group then took 272 CPU s at tt_25c (tree of 60f1bd0, run right after the 446 s above) and about 1,500 s over the five corners (runs of 1bc9ed6 beside other simulations with the load near 7, and slicer_aperture's runs of 8c45d31), about twice the share. slicer_offset (65 to 85 s a corner) could not be cut without moving its figures (below).
 - **Largest steps that moved figures.** At 2 ps instead of 1 ps, slicer_offset moved code -15 by 1.0 mV at tt_25c (1.5 ps moved it 0.8 mV), clkbuf_timing's 20 to 80 % edges by up to 5 %, slicer_clock_to_q's common-mode kickback by 3.8 %, and slicer_aperture at ff_105c by one 1 ps offset (4.2 to 5.1 ps). Those decks keep 1 ps.
 - **Offset servo depends on its path.** A servo started at 2 mV a code with 8 coarse cycles instead of 20 ended 0.8 mV away at code +1 at tt_25c and 2.6 mV away at code -15 at ss_105c, where the trim reach is 23.5 mV against the row's 22 mV. The slicer alternates its decisions over a band of input about 1 mV wide near its trip point, and the fine servo drifts through it at about 0.02 mV a cycle, so its end point depends on where it entered. The start was not changed.
+
+- **Second cut of the group.** Over five corners the eight benches took about 1,500 CPU s in the last clean-clone CI runs against a share of 700. slicer_clock_to_q and clkbuf_timing ran 1.05 and 1 ns, though after 475 ps every input and divider repeats every 250 ps, so they now end after one such period (0.76 and 0.73 ns). slicer_aperture's coarse run only places the bracket for the fine run, so it now takes 2 ps steps, and a fine run that finds no bracket makes both runs again with the coarse run at 1 ps (a scratch copy whose first fine run was pushed 30 ps off its bracket took that path and gave the same 6.024 ps at tt_25c). demux_div2 ends each run 0.4 ns plus nine clock periods after the start, about 0.35 ns past q's sixth rising edge, instead of at 2 ns, and demux_dff saves only its probes and ends at 700 ps rather than 800 ps. Every timing and kickback figure stayed within 0.0001 of its value before, and the currents moved by at most 0.42 % (clkbuf_timing's current_off_ua at ff_m20c). The table gives the time points that ngspice counted and the CPU seconds of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, on d10d880 (before, except demux_dff at ss_105c on 4d9ba6e, whose deck differed only in saving its probes) and with the benches of 4df51e3 (after; slicer_aperture ran again at tt_25c on e184957 with the same points and figure). The machine's load went from 0 to about 9 during these runs, so the points are the better measure.
+
+| Bench and corner | Before | After |
+|---|---|---|
+| slicer_aperture, tt_25c | 3,532 points, 39.4 CPU s | 2,659 points, 25.5 s |
+| slicer_aperture, ss_105c | 3,526 points, 25.2 s | 2,653 points, 19.8 s |
+| slicer_aperture, ff_105c | 3,528 points, 28.6 s | 2,654 points, 23.1 s |
+| slicer_clock_to_q, tt_25c | 1,063 points, 14.6 s | 773 points, 8.3 s |
+| slicer_clock_to_q, ss_105c | 1,063 points, 13.3 s | 773 points, 12.3 s |
+| clkbuf_timing, tt_25c | 1,013 points, 22.7 s | 743 points, 12.1 s |
+| clkbuf_timing, ff_m20c | 1,014 points, 18.8 s | 744 points, 16.5 s |
+| demux_div2, tt_25c | 8,052 points, 18.3 s | 5,070 points, 10.7 s |
+| demux_div2, ss_105c | 8,052 points, 13.9 s | 5,070 points, 8.0 s |
+| demux_div2, ss_m20c | 8,052 points, 26.1 s | 5,070 points, 17.5 s |
+| demux_dff, tt_25c | 17,021 points, 9.9 s | 14,901 points, 6.6 s |
+| demux_dff, ss_105c | 17,869 points, 10.2 s | 15,643 points, 6.6 s |
+
+- **What the three large benches cost.** At tt_25c demux_words took 77.2 CPU s, slicer_offset 61.8 and level_slicer 53.7, two thirds of the group's 298 s. In each of them nearly every time point sits at the largest step (2,531 points of 4 ps over 10 ns, 4,617 of 1 ps over 4.6 ns), and device evaluation is 91 to 92 % of the run: demux_words spent 72.0 of 78.4 s loading devices over 11,387 Newton iterations, and its control section, with its thousands of measures, took less than a second. slicer_offset without KLU gave the same offsets to six digits, with 1.2 s in the solver, so the solver is no lever. None of the three was cut. demux_words needs its 11 words, because fewer would take bits toward the 80 of its row. slicer_offset's servo depends on its path (above). level_slicer's ramps run until 3.5 ns, and so must the idle window from 2.5 ns, because the idle tails still charge from the zero start.
+- **Larger step in demux_words.** With a 5 ps largest step (2,032 points, 9,971 iterations, scratch copy of the tt_25c deck of d10d880) rank2_setup_window_ps fell from 59.54 to 58.81 ps, out_setup_ps from 203.59 to 202.75 and rank1_setup_window_ps from 57.20 to 56.61, each more than 0.5 ps toward its limit. At 6 ps the run stopped at 32 ps with too small a time step at ckp. The deck keeps 4 ps.
 
 ## Slope sweep at ff_m20c
 
