@@ -36,6 +36,8 @@ RESET_WORDS = 8
 INTERRUPT_WORD = 120
 INTERRUPT_IDLE_WORDS = 40
 SEARCH_GAIN, MID_WEIGHT = 31, 32
+# the knee pass: compare state of the slope loop, weight step, and the stop at 1/8 of the reading
+KNEE_COMPARE, KNEE_STEP, KNEE_SHIFT = 2, 4, 3
 
 
 def bits_of(value, count):
@@ -61,6 +63,7 @@ class Bench:
         self.rtl_words = []
         self.levels = []
         self.ups = []
+        self.knee_passes = []
         self.last = {}
         self.residuals = {}
         self.level_high = False
@@ -93,6 +96,7 @@ class Bench:
         for name in ["ready", "weak_input_timeout", "train_timeout", "word_valid", "word", "reg_rdata"]:
             state[name] = self.read(name)
         state["phase"] = int(self.dut.dut.sequencer.state.value)
+        self.record_knee()
         data, level, up = (int(value) for value in self.model.word({name: state[name] for name in CONTROLS}))
         if self.level_high:
             level = 0xFFFF
@@ -111,6 +115,34 @@ class Bench:
                            "hold": state["hold"]})
         self.last = state
         return state
+
+    def record_knee(self):
+        """(weight, reading) of each reading of the knee passes, a new list at each pass's first reading."""
+        loop = self.dut.dut.slope_loop
+        if not loop.state.value.is_resolvable or int(loop.state.value) != KNEE_COMPARE:
+            return
+        if int(loop.first.value) or not self.knee_passes:
+            self.knee_passes.append([])
+        self.knee_passes[-1].append((int(loop.weight.value), int(loop.reading.value)))
+
+    def check_knee(self):
+        """The weight must be where the last knee pass's own readings put it: one step back from the first step
+        that shortened the reading by less than 1/8 of it, past any reading at the top sref code."""
+        if not self.knee_passes:
+            self.fail("no knee pass took a reading")
+            return
+        readings = self.knee_passes[-1]
+        top = (1 << len(self.dut.sref)) - 1
+        expected = readings[-1][0]
+        for (weight, previous), (_, reading) in zip(readings, readings[1:]):
+            if previous != top and (previous - reading) << KNEE_SHIFT < previous:
+                expected = weight
+                break
+        weights = [weight for weight, _ in readings]
+        if weights != list(range(0, KNEE_STEP * len(readings), KNEE_STEP)):
+            self.fail(f"the last knee pass read at weights {weights}")
+        if self.last["weight"] != expected:
+            self.fail(f"the weight is {self.last['weight']} where the knee's readings {readings} put it at {expected}")
 
     async def write_register(self, address, value):
         self.dut.reg_addr.value = address
@@ -292,11 +324,7 @@ class Bench:
         at_end = (gain == 31 and share < 0.1) or (gain == 0 and share > 0.9)
         if not counted or not (0.1 <= share <= 0.9 or at_end):
             self.fail(f"a settled 1 is above the level target in {share:.2f} of {counted} cases after training")
-        ups = self.ups[first:]
-        weight = self.last["weight"]
-        up_share = sum(ups) / len(ups) if ups else 0.0
-        if 0 < weight < 63 and not 0.05 <= up_share <= 0.95:
-            self.fail(f"slope_det says up in {up_share:.2f} of the words after training at weight {weight}")
+        self.check_knee()
 
     def codes(self):
         return {name: self.last[name] for name in CODES}
@@ -646,6 +674,7 @@ async def run(dut):
         result["weak_input_timeout"] = bench.last["weak_input_timeout"]
         result["train_timeout"] = bench.last["train_timeout"]
     result["words"] = bench.count
+    result["knee_readings"] = bench.knee_passes
     result["offset_residual_ua"] = bench.residuals
     result["failures"] = bench.failures
     result["trace"] = bench.trace

@@ -36,7 +36,7 @@ module rx_directed_bench;
     .ready(1'b0), .weak_input_timeout(1'b0), .train_timeout(1'b0), .check_locked(1'b0), .awake(1'b0),
     .phase(4'd0), .round(2'd0), .offset_code(7'd0), .gain(5'd0), .weight(6'd0), .trim_even(5'd0),
     .trim_odd(5'd0), .error_count(16'd0), .clean_words(16'd0), .train_words(16'd0), .eye_span(7'd0),
-    .eye_threshold(7'd0)
+    .eye_threshold(7'd0), .slope_reading(4'd0)
   );
 
   always #1000 clk = ~clk;

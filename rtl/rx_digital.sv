@@ -1,6 +1,8 @@
 // Logic of the receive slice: gearbox, PRBS checker, training loops and sequencer, idle and wake,
 // and the register block. Everything but the gearbox's capture runs on clk_500m.
-module rx_digital (
+module rx_digital #(
+  parameter int SREF_BITS = 4
+) (
   input  logic        clk_2g,
   input  logic        clk_500m,
   input  logic        rst_n,
@@ -22,7 +24,7 @@ module rx_digital (
   output logic [5:0]  weight,
   output logic [4:0]  trim_even,
   output logic [4:0]  trim_odd,
-  output logic [3:0]  sref,
+  output logic [SREF_BITS-1:0] sref,
   output logic        en_bias,
   output logic        en_fe,
   output logic        en_eq,
@@ -72,6 +74,8 @@ module rx_digital (
   logic        slope_start;
   logic        slope_done;
   logic        slope_pushed_top;
+  logic [SREF_BITS-1:0] sref_held;
+  logic [SREF_BITS-1:0] slope_reading;
   logic        check_restart;
   logic [3:0]  phase;
   logic [1:0]  round;
@@ -132,13 +136,14 @@ module rx_digital (
     .gain, .pass_done(gain_done), .pushed_top(gain_pushed_top)
   );
 
-  rx_slope_loop slope_loop (
+  rx_slope_loop #(.SREF_BITS(SREF_BITS)) slope_loop (
     .clk(clk_500m), .rst_n(rst_500m_n), .abort, .load(weight_load), .load_value(weight_value),
-    .start(slope_start), .up, .word_valid,
-    .weight, .pass_done(slope_done), .pushed_top(slope_pushed_top)
+    .start(slope_start), .up, .word_valid, .sref_held,
+    .weight, .sref, .reading(slope_reading), .pass_done(slope_done),
+    .pushed_top(slope_pushed_top)
   );
 
-  rx_sequencer sequencer (
+  rx_sequencer #(.SREF_BITS(SREF_BITS)) sequencer (
     .clk(clk_500m), .rst_n(rst_500m_n), .idle, .awake, .retrain, .abort,
     .offset_start, .offset_refine, .offset_hold, .offset_first_done, .offset_done, .trim_start, .trim_done,
     .gain_load, .gain_value, .gain_start, .gain, .gain_done, .gain_pushed_top, .eye_narrow,
@@ -152,12 +157,12 @@ module rx_digital (
     .en_bias, .en_clk, .en_fe, .en_eq, .hold, .awake
   );
 
-  rx_regs registers (
+  rx_regs #(.SREF_BITS(SREF_BITS)) registers (
     .clk(clk_500m), .rst_n(rst_500m_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .idle(reg_idle), .prbs31, .rate_8g, .retrain, .clear_count, .sref,
+    .idle(reg_idle), .prbs31, .rate_8g, .retrain, .clear_count, .sref(sref_held),
     .ready, .weak_input_timeout, .train_timeout, .check_locked(locked), .awake, .phase, .round,
     .offset_code, .gain, .weight, .trim_even, .trim_odd, .error_count, .clean_words, .train_words,
-    .eye_span, .eye_threshold
+    .eye_span, .eye_threshold, .slope_reading
   );
 
 endmodule

@@ -2,8 +2,9 @@
 // the address one clock later. Retrain and clear-count are self-clearing strobes of the control word,
 // and a write that sets either leaves idle, prbs31 and rate_8g as they were.
 module rx_regs #(
-  parameter logic [3:0] SREF_16G = 4'd12,
-  parameter logic [3:0] SREF_8G  = 4'd6
+  parameter int SREF_BITS = 4,
+  parameter logic [SREF_BITS-1:0] SREF_16G = SREF_BITS'(12),
+  parameter logic [SREF_BITS-1:0] SREF_8G  = SREF_BITS'(6)
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -17,7 +18,7 @@ module rx_regs #(
   output logic        rate_8g,
   output logic        retrain,
   output logic        clear_count,
-  output logic [3:0]  sref,
+  output logic [SREF_BITS-1:0] sref,
 
   input  logic        ready,
   input  logic        weak_input_timeout,
@@ -35,7 +36,8 @@ module rx_regs #(
   input  logic [15:0] clean_words,
   input  logic [15:0] train_words,
   input  logic [6:0]  eye_span,
-  input  logic [6:0]  eye_threshold
+  input  logic [6:0]  eye_threshold,
+  input  logic [SREF_BITS-1:0] slope_reading
 );
 
   localparam logic [3:0] CONTROL = 4'd0;
@@ -50,9 +52,10 @@ module rx_regs #(
   localparam logic [3:0] CLEAN   = 4'd9;
   localparam logic [3:0] TRAINED = 4'd10;
   localparam logic [3:0] EYE     = 4'd11;
+  localparam logic [3:0] KNEE    = 4'd12;
 
-  logic [3:0] sref_16g;
-  logic [3:0] sref_8g;
+  logic [SREF_BITS-1:0] sref_16g;
+  logic [SREF_BITS-1:0] sref_8g;
 
   assign sref = rate_8g ? sref_8g : sref_16g;
 
@@ -80,8 +83,8 @@ module rx_regs #(
               rate_8g <= reg_wdata[2];
             end
           end
-          SREF16: sref_16g <= reg_wdata[3:0];
-          SREF8:  sref_8g  <= reg_wdata[3:0];
+          SREF16: sref_16g <= reg_wdata[SREF_BITS-1:0];
+          SREF8:  sref_8g  <= reg_wdata[SREF_BITS-1:0];
           default: ;
         endcase
       end
@@ -101,12 +104,13 @@ module rx_regs #(
         GAIN:    reg_rdata <= {11'b0, gain};
         WEIGHT:  reg_rdata <= {10'b0, weight};
         TRIMS:   reg_rdata <= {3'b0, trim_odd, 3'b0, trim_even};
-        SREF16:  reg_rdata <= {12'b0, sref_16g};
-        SREF8:   reg_rdata <= {12'b0, sref_8g};
+        SREF16:  reg_rdata <= 16'(sref_16g);
+        SREF8:   reg_rdata <= 16'(sref_8g);
         ERRORS:  reg_rdata <= error_count;
         CLEAN:   reg_rdata <= clean_words;
         TRAINED: reg_rdata <= train_words;
         EYE:     reg_rdata <= {1'b0, eye_threshold, 1'b0, eye_span};
+        KNEE:    reg_rdata <= 16'(slope_reading);
         default: reg_rdata <= '0;
       endcase
     end

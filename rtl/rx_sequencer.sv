@@ -1,10 +1,10 @@
 // Training sequencer. After power-up it runs the offset search with the trim loop held, trains the
 // slicer trims at gain and weight 0, repeats the offset search with the trims in place and releases
-// the trim loop, then alternates gain and slope passes until a round moves neither code by more than
-// one (three rounds at most), and checks 256 words of PRBS. Each phase has a time-out in words, and
-// only the last gain pass can end training in the weak-input flag. A wake keeps the trained codes.
-// Entering POWER, TIMEOUT or WEAK aborts every search and loop, so none of them moves a code after
-// its phase.
+// the trim loop, then alternates gain passes and knee passes of the weight, each with the other code
+// frozen, until a round moves neither code (three rounds at most), and checks 256 words of PRBS.
+// Each phase has a time-out in words, and only the last gain pass can end training in the weak-input
+// flag. A wake keeps the trained codes. Entering POWER, TIMEOUT or WEAK aborts every search and loop,
+// so none of them moves a code after its phase.
 module rx_sequencer #(
   parameter int POWER_TIMEOUT   = 64,
   parameter int OFFSET_TIMEOUT  = 512,
@@ -12,14 +12,17 @@ module rx_sequencer #(
   // the refining search (294 words) and the trim settle (1024)
   parameter int REFINE_TIMEOUT  = 1536,
   parameter int GAIN_TIMEOUT    = 1024,
-  parameter int SLOPE_TIMEOUT   = 1024,
+  // sixteen readings of the knee pass at 8 words a search bit, and a word for each compare
+  parameter int SREF_BITS       = 4,
+  parameter int SLOPE_TIMEOUT   = 16 * (8 * SREF_BITS + 1) + 64,
   parameter int CHECK_WORDS     = 256,
   parameter int RECHECK_TIMEOUT = 512,
   parameter int ROUNDS          = 3,
   parameter int CLEAN_WORDS     = 16,
   parameter logic [4:0] SEARCH_GAIN = 5'd31,
   parameter logic [4:0] START_GAIN  = 5'd16,
-  parameter logic [5:0] MID_WEIGHT  = 6'd32
+  parameter logic [5:0] MID_WEIGHT  = 6'd32,
+  parameter logic [5:0] GAIN_WEIGHT = 6'd8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -224,6 +227,8 @@ module rx_sequencer #(
             weight_value  <= MID_WEIGHT;
           end
 
+          // The first gain pass runs low on the knee's path. At weight 32 it left the gain lower than the
+          // knee's first steps want, and the knee then read the top sref code up to weight 20 (tt_25c model).
           REFINE: if (offset_done && !offset_refine) begin
             state        <= GAIN;
             phase_words  <= '0;
@@ -231,7 +236,7 @@ module rx_sequencer #(
             gain_load    <= 1'b1;
             gain_value   <= START_GAIN;
             weight_load  <= 1'b1;
-            weight_value <= MID_WEIGHT;
+            weight_value <= GAIN_WEIGHT;
             gain_start   <= 1'b1;
             pass_gain    <= START_GAIN;
           end

@@ -238,11 +238,11 @@ def large_signal_run(runs, code, gain, weight, bias="low", swing=100e-6, frequen
     # Gear, not the trapezoidal rule: the comparators of the CTLE's load switch on every crossing of the sine,
     # and with the trapezoidal rule the Newton iterations a time point ran from 14 to 26 with the solver and
     # the bias (21 to 62 CPU s at tt_25c), where Gear without KLU took 11 to 14 (23 to 25 s) for a k_LS
-    # 0.1 % apart
+    # 0.1 % apart. KLU comes on top, with the default solver again where its operating point fails.
     control = [".options method=gear", ".control", f"ac lin 1 {frequency:.4e} {frequency:.4e}", "set wr_singlescale",
                f"wrdata {ac_path} real(v(ctle_outp)-v(ctle_outn)) imag(v(ctle_outp)-v(ctle_outn))",
                f"tran 1p {stop:.4e} 0 4p", f"wrdata {tran_path} v(ctle_outp)-v(ctle_outn)", ".endc"]
-    runs.run(name, "\n".join(lines + ["etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control]))
+    run_klu(runs, name, lines + ["etrim xfront.xs2d.trim 0 xfront.xs2d.vtr 0 1", *control])
     small = runs.table(name, ac_path.name)[0]
     small_gain = abs(complex(small[1], small[2]))
     table = runs.table(name, tran_path.name)

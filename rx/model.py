@@ -681,15 +681,56 @@ def detector_reading(params, gain, weight, bias, rate="16g", swing=SWING, offset
     return window_time, up_share(params, rate, window_time, rate_of_crossings, sref)
 
 
-def trained_codes(params, bias, rate="16g", swing=SWING, rounds=3):
-    """(gain, weight) that the gain and slope loops settle on through the linear model: the level nearest
-    +150 mV, and the weight at which the detector's up share falls through one half."""
-    gain, weight = 31, 32
+# the knee pass of the slope loop: weight steps of 4 from 0, and a step pays while it shortens the reading
+# by at least 1/8 of it
+KNEE_STEP = 4
+KNEE_FRACTION = 0.125
+SREF_BITS = 4
+# weight of the first gain pass
+GAIN_WEIGHT = 8
+
+
+def sref_reading(shares):
+    """The code that a search on sref returns from the up shares at codes 1 to the top: how many codes still
+    give up on most words."""
+    return sum(1 for share in shares if share >= 0.5)
+
+
+def knee(reading, top, step=KNEE_STEP, fraction=KNEE_FRACTION):
+    """The weight at which the knee pass stops, reading(weight) being the sref reading there. A reading at the
+    top code is no measurement, so the weight always steps past it."""
+    weight = 0
+    now = reading(weight)
+    while weight + step <= 63:
+        later = reading(weight + step)
+        if now < top and now - later < fraction * now:
+            break
+        weight, now = weight + step, later
+    return weight
+
+
+def knee_reading(params, gain, weight, bias, rate="16g", swing=SWING, sref_bits=SREF_BITS):
+    """The sref reading of the detector at the codes through the linear model."""
+    wave, crossings = equalised_wave(params, gain, weight, bias, rate, swing)
+    window_time = in_window(params, rate, wave, crossings, 0.0, detector_scale(params, gain, weight, bias))
+    rate_of_crossings = crossings / (wave.size * UNIT[rate] / SAMPLES)
+    return sref_reading(up_share(params, rate, window_time, rate_of_crossings, code)
+                        for code in range(1, 2 ** sref_bits))
+
+
+def trained_codes(params, bias, rate="16g", swing=SWING, rounds=3, sref_bits=SREF_BITS):
+    """(gain, weight) that the gain and knee passes settle on through the linear model, in the logic's order:
+    a gain pass to the level nearest +150 mV at the weight held, then a knee pass with that gain held, until
+    a round moves the gain by no more than one code and the weight not at all."""
+    gain, weight = 16, GAIN_WEIGHT
+    top = 2 ** sref_bits - 1
     for _ in range(rounds):
-        gain = min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
-        shares = [detector_reading(params, gain, code, bias, rate, swing)[1] for code in range(64)]
-        below = [code for code, share in enumerate(shares) if share < 0.5]
-        weight = below[0] if below else 63
+        settled = min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
+        found = knee(lambda code: knee_reading(params, settled, code, bias, rate, swing, sref_bits), top)
+        moved = abs(settled - gain) > 1 or found != weight
+        gain, weight = settled, found
+        if not moved:
+            break
     return gain, weight
 
 

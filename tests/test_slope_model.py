@@ -134,3 +134,18 @@ def test_detector_scale_is_left_to_the_pulse_response_where_it_is_measured(param
     assert model.detector_scale(params, 31, 32, "low") == 0.9
     measured = dict(params) | {model.large_signal_key("low", 31, 32): 0.85}
     assert model.detector_scale(measured, 31, 32, "low") == 1.0
+
+
+def test_knee_stops_one_step_back_from_the_first_step_that_does_not_pay():
+    readings = {0: 15, 4: 15, 8: 12, 12: 9, 16: 8, 20: 7}
+    # 12 to 9 pays (3 of 12), 9 to 8 does not (1 is under 9/8)
+    assert model.knee(lambda weight: readings[weight], 15) == 12
+
+
+def test_knee_steps_past_readings_at_the_top_code_and_ends_at_60():
+    assert model.knee(lambda weight: 15, 15) == 60
+    assert model.knee(lambda weight: 31 if weight < 40 else 20, 31) == 40
+
+
+def test_sref_reading_counts_the_codes_that_still_give_up():
+    assert model.sref_reading([1.0, 0.9, 0.6, 0.5, 0.3, 0.0]) == 4

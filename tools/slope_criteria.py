@@ -18,8 +18,8 @@ SREF_CODES = range(1, 16)
 WIDE_CODES = range(1, 32)
 KNEE_STEPS = (2, 4, 8)
 KNEE_FRACTIONS = (0.02, 0.05, 0.0625, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3)
-# the knee of the table's five-bit column: steps of 4 codes, stop below 1/8 (a shift in the logic)
-WIDE_KNEE = (4, 0.125)
+# the knee of the table's five-bit column and of the logic: steps of 4 codes, stop below 1/8 (a shift)
+WIDE_KNEE = (model.KNEE_STEP, model.KNEE_FRACTION)
 
 
 def normal(x):
@@ -76,15 +76,8 @@ def measured(row, codes=SREF_CODES):
 
 
 def knee(rows, step, fraction, codes=SREF_CODES):
-    """Steps the weight up from 0 while one more step shortens the measured time by at least fraction of it;
-    a reading at the top of the sref range is no measurement, so the weight always steps past it."""
-    weight = 0
-    while weight + step <= 63:
-        now, later = measured(rows[weight], codes), measured(rows[weight + step], codes)
-        if now < len(codes) and now - later < fraction * now:
-            break
-        weight += step
-    return weight
+    """The knee pass of the model's own loops (trained_codes) on the readings at each weight's settled gain."""
+    return model.knee(lambda weight: measured(rows[weight], codes), len(codes), step, fraction)
 
 
 def outer_sref(rows):
@@ -135,8 +128,9 @@ def main(argv=None):
             print(f"# worst eye over the best, {name} sref bits, step {each}: {ratios}")
     print("| Corner | Bias | Best eye: weight, gain, mVppd | In-window time at best (ps) | Up share at best (sref 12) "
           "| sref 12: weight, eye | (a) knee: weight, eye | (b) level slicer: sref, weight, eye "
-          "| (a) with five sref bits: weight, eye | (c) window with the level: weight, eye |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+          "| (a) with five sref bits: weight, eye | (c) window with the level: weight, eye "
+          "| (a) as built (four sref bits, step 4, 1/8): weight, eye |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for (corner, bias), rows in cases.items():
         best = max(rows, key=lambda row: (row["eye"], -row["weight"]))
         today = settles(rows, lambda row: row["up"][slope.SREF[RATE]])
@@ -144,16 +138,19 @@ def main(argv=None):
         code, outer = outer_sref(rows)
         scaled = settles(rows, lambda row: row["scaled_up"])
         wide = knee(rows, wide_step, wide_fraction, WIDE_CODES)
+        built = knee(rows, wide_step, wide_fraction)
         print(f"| {corner} | {bias} | {best['weight']}, {best['gain']}, {best['eye']:.1f} "
               f"| {best['window_time'] * 1e12:.1f} | {best['up'][slope.SREF[RATE]]:.2f} "
               f"| {today}, {rows[today]['eye']:.1f} | {knee_weight}, {rows[knee_weight]['eye']:.1f} "
               f"| {code}, {outer}, {rows[outer]['eye']:.1f} | {wide}, {rows[wide]['eye']:.1f} "
-              f"| {scaled}, {rows[scaled]['eye']:.1f} |")
+              f"| {scaled}, {rows[scaled]['eye']:.1f} | {built}, {rows[built]['eye']:.1f} |")
     for (corner, bias), (gain, weight) in trained.items():
         params = model.load(next(path for path in args.params if model.load(path)["corner"] == corner))
         window_time, share = model.detector_reading(params, gain, weight, bias, RATE)
+        eye = model.eye_height(params, (0, gain, weight), bias)
         print(f"# {corner} {bias}: the command's loops settle on gain {gain}, weight {weight}, in-window time "
-              f"{window_time * 1e12:.1f} ps, up share {share:.2f}")
+              f"{window_time * 1e12:.1f} ps, up share {share:.2f}, sref reading "
+              f"{model.knee_reading(params, gain, weight, bias, RATE)}, eye {eye:.1f} mVppd")
     for (corner, bias), rows in cases.items():
         print(f"# {corner} {bias}: weight, gain, in-window time (ps), up share at sref 12, measured sref, "
               "level quality, eye")
