@@ -14,8 +14,9 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | rx_density_search | two successive-approximation searches of a code on the ones density, shared by the offset and trim searches |
 | rx_offset_search | offset_code search with hold, then the trim-settle wait |
 | rx_trim_train | trim_even and trim_odd, each on its own slicer's density |
-| rx_gain_loop, rx_slope_loop | gain and weight loops, each over blocks of 16 words |
-| rx_code_stepper | the bang-bang code register and pass end shared by both loops |
+| rx_gain_loop | gain loop over blocks of 16 words |
+| rx_slope_loop | knee pass of the weight, with its search of sref |
+| rx_code_stepper | the gain loop's bang-bang code register and pass end |
 | rx_popcount | number of ones in a vector, as a balanced adder tree |
 | rx_sequencer | training order, time-outs, flags, ready and the abort of the searches and loops |
 | rx_power_fsm | idle and wake, the four enables and hold, each a flop |
@@ -43,7 +44,7 @@ Everything but the gearbox's capture register runs on clk_500m, which never stop
 | gain | out | 5 | VGA code |
 | weight | out | 6 | CTLE weight code |
 | trim_even, trim_odd | out | 5 | slicer trims, bit 4 the sign (1 moves the trip point up), bits 3 to 0 the magnitude |
-| sref | out | 4 | slope reference from the register of the selected rate |
+| sref | out | SREF_BITS (4) | slope reference: the knee's search code in a knee pass, otherwise the register of the selected rate |
 | en_bias, en_clk, en_fe, en_eq | out | 1 | enables: bias; clkbuf drivers and demux; tia, tia_ref and s2d; vga and ctle |
 | hold | out | 1 | 1 freezes the trim loop and bypasses tia_ref's filter; the training's hold reaches it one word after the sequencer's state |
 
@@ -53,7 +54,7 @@ Each rising edge of clk_2g shifts the new byte into the top of a 32-bit register
 
 ## Training
 
-The sequencer runs the phases below in order. Each phase has a time-out in words (a phase counter restarted on entry), and a phase that reaches it ends training with train_timeout. The lengths are fixed by the parameters of the modules, except those of the gain and slope passes, which end on the loops' own decisions.
+The sequencer runs the phases below in order. Each phase has a time-out in words (a phase counter restarted on entry), and a phase that reaches it ends training with train_timeout. The lengths are fixed by the parameters of the modules, except those of the gain and knee passes, which end on the loops' own decisions.
 
 | Phase | Codes while it runs | Length in words (us at 16 Gb/s) | Time-out in words (us) |
 |---|---|---|---|
@@ -61,11 +62,11 @@ The sequencer runs the phases below in order. Each phase has a time-out in words
 | offset | gain 31, weight 32, hold = 1 | 294 (0.59) | 512 (1.02) |
 | trim | gain 0, weight 0, hold = 1 | 290 (0.58) | 512 (1.02) |
 | refine | gain 31, weight 32; hold = 1, then 0 for the trim settle | 294 + 1024 (2.64) | 1536 (3.07) |
-| gain pass | weight held | 19 a decision, about 4 to 20 decisions | 1024 (2.05) |
-| slope pass | gain held | 19 a decision, about 4 to 35 decisions | 1024 (2.05) |
+| gain pass | weight 8 in the first round, then held | 19 a decision, about 4 to 20 decisions | 1024 (2.05) |
+| knee pass | gain held, weight from 0 in steps of 4 | 33 a reading, 2 to 16 readings | 592 (1.18) |
 | check | trained codes | 256 (0.51) | its own length |
 
-The fixed phases take 2,179 words (4.36 us), and the passes add 19 words a decision. From gain 16 and weight 32 the first round needs at most about 20 and 35 decisions (1,045 words), and later rounds move each code only as far as the other code's change asks, usually a few decisions. Every pass is bounded by its time-out, so training at 16 Gb/s ends in ready or a flag within 8,323 words (16.6 us) whatever the loops do. At 8 Gb/s that bound doubles, so there the specification's 20 us rests on the rounds converging as described.
+The fixed phases take 2,179 words (4.36 us). A gain pass adds 19 words a decision, and from gain 16 the first one needs at most about 20 decisions (380 words). A knee pass adds 33 words a reading (32 words of search and one of compare) and one word to step back, so a knee at weight 20 costs 7 readings (232 words). Every pass is bounded by its time-out, so training at 16 Gb/s ends in ready or a flag within 7,027 words (14.1 us) whatever the loops do. At 8 Gb/s that bound doubles, so there the specification's 20 us rests on the rounds converging as described.
 
 ### Offset search
 
@@ -77,13 +78,23 @@ We search at the top gain code, because there the slicers' and the equaliser's o
 
 Each slicer's trim is trained on its own ones density, the even bits of the word for the ck0 slicer and the odd bits for the ck180 slicer, both at once. The path has no input short, so the trims are trained at gain 0 and weight 0, where ISI and noise spread the slicer input about the eye's centre and a density of one half marks it. The search is the same pair of searches as for the offset code, five steps each over an offset-binary code (0 to 31 for -15 to +15, sign and magnitude at the output), 4 words of settling and 24 words (384 bits a slicer) a step. If the eye is still open at weight 0, the pair lands in the middle of it rather than at its edge. Hold stays at 1 through the trims, so the trim loop does not move between the two offset searches.
 
-### Gain and slope passes
+### Gain and knee passes
 
-The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. The slope loop takes one up decision a word and steps the weight up on a majority of ups over 16 words, and down on a majority of downs. A tie leaves either code where it is. Each block is preceded by 3 skipped words that were made with the previous code.
+The gain loop counts only the even bits that are a 1 after two 1s, reading the bits in time order across word boundaries, so the level is that of a settled 1 and the ISI of an unequalised edge does not pull the gain. A level bit of 1 means the input is above the 150 mV target (300 mVppd). Over a block of 16 words, a majority of 1s steps the gain down and a majority of 0s steps it up. A tie leaves the gain where it is. Each block is preceded by 3 skipped words that were made with the previous code.
 
-The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. The slope loop's decision is not registered.
+The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. A gain pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range.
 
-A pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range. A round is a gain pass followed by a slope pass. Training leaves the rounds when neither code ended its pass more than one step from where the pass began, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer codes than a quarter of the offset code it found, training ends in weak_input_timeout. The span is the distance between the two codes where the density leaves one half, and the threshold is offset_code x NARROW_SIXTEENTHS / 16 (parameter of rx_offset_search, 4). Both are kept and can be read in the eye register. The offset code is the average photocurrent in codes, so the ratio of the two is the modulation depth, which does not move with the DAC's code step the way a fixed count of codes does (16 codes were worth 43 uA at ff_105c and 26 uA at ss_m20c). A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its span was 61 codes (low bias) and 77 (high bias) against a threshold of 19 in the logic bench on the tt_25c model, and that of 15 uApp 3 against 18, so training goes on to the check only with the good input. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, the weight goes to its top, and the second round moves neither code, so training ends in the flag.
+The knee pass (rx_slope_loop) trains the weight on slope_det's up decision, one a word. It loads weight 0 and takes a reading there: a successive-approximation search on sref from the top bit down, in which each trial code settles for 3 words and counts up over 5, and the bit stays set if up won at least 3 of the 5. The reading is the last code at which up still wins, 0 to 15. The pass then compares it with the reading of the weight before, steps the weight up by 4 and reads again. It stops at the first step that shortens the reading by less than an eighth of the reading before, that is when 8 (previous - reading) < previous, and puts the weight back by 4. A reading at the top code never stops the pass, and a pass that reads at weight 60 without stopping ends there with pushed_top. For example, readings of 15, 15, 15, 15, 14 and 13 at weights 0 to 20 stop at 20 (1 is less than 14/8) and leave the weight at 16.
+
+| Knee state | Action |
+|---|---|
+| IDLE | outside a pass; sref follows the register of the selected rate |
+| SEARCH | trial code on sref (registered, so it reaches the pin one word after the trial changes), 3 words of settling and 5 counted a bit |
+| COMPARE | one word: keep the reading, then stop, step back or step up |
+
+The compare is a shift and a subtraction on SREF_BITS + 5 signed bits. sref is a flop: the trial code during SEARCH and the register's code otherwise, so it returns to the register's value for one word at each COMPARE. The skipped words cover that word, the registered sref and the word that the up decision takes to reach the logic. The reading of the last search can be read in the knee register.
+
+A round is a gain pass followed by a knee pass, each with the other code held. The first gain pass runs at weight 8. Training leaves the rounds when the gain ended its pass no more than one step from where the pass began and the knee ended on the weight it started from, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer codes than a quarter of the offset code it found, training ends in weak_input_timeout. The span is the distance between the two codes where the density leaves one half, and the threshold is offset_code x NARROW_SIXTEENTHS / 16 (parameter of rx_offset_search, 4). Both are kept and can be read in the eye register. The offset code is the average photocurrent in codes, so the ratio of the two is the modulation depth, which does not move with the DAC's code step the way a fixed count of codes does (16 codes were worth 43 uA at ff_105c and 26 uA at ss_m20c). A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its span was 61 codes (low bias) and 77 (high bias) against a threshold of 19 in the logic bench on the tt_25c model, and that of 15 uApp 3 against 18, so training goes on to the check only with the good input. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, and training ends in the flag once the rounds end.
 
 ### Check and ready
 
@@ -123,12 +134,13 @@ Registers are written on the rising edge of clk_500m with reg_we = 1. Read data 
 | 3 | gain | read | 4 to 0 gain |
 | 4 | weight | read | 5 to 0 weight |
 | 5 | trims | read | 4 to 0 trim_even, 12 to 8 trim_odd |
-| 6 | sref 16g | read/write | 3 to 0, 12 after reset |
-| 7 | sref 8g | read/write | 3 to 0, 6 after reset |
+| 6 | sref 16g | read/write | 3 to 0, 12 after reset; sref outside the knee pass at 16 Gb/s |
+| 7 | sref 8g | read/write | 3 to 0, 6 after reset; the same at 8 Gb/s |
 | 8 | errors | read | PRBS bit errors, saturating at 65535 |
 | 9 | clean | read | error-free words in a row, saturating |
 | 10 | training time | read | words from reset release or retrain to the end of training, saturating |
 | 11 | eye | read | 6 to 0 the refining search's density span, 14 to 8 the weak-input threshold, both in offset codes |
+| 12 | knee | read | 3 to 0 the last reading of the knee pass, in sref codes |
 
 The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 check, 6 ready, 7 weak input, 8 time-out, 9 idle and 10 check after wake. Retrain clears both flags and starts from the power phase. A control write with bit 8 or 9 set only fires those strobes and leaves bits 2 to 0 as they were, so a bare 0x0100 retrains in the PRBS31 mode it was in. Idle, PRBS31 and the rate are written by a control write with bits 9 and 8 clear.
 
@@ -155,7 +167,7 @@ The cocotb harness is run through `rx.training.run_case(case, params_path, folde
 | idle_mid | the same, with 40 words of idle on idle_req at the 120th word | the same as retrain_mid |
 | idle_word | trained, then a one-word idle on idle_req, then one through the control register | ready falls, comes back within 2 us with every enable high, hold low and the codes unchanged and without retraining, then the checks after ready without the balance checks (64 words after the first, 300 after the second) |
 
-The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), up in 5 to 95 % of words unless the weight is at an end, and sref at the rate's code. Every failed check is a line in failures.
+The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), the weight where the last knee pass's own readings put it (weights 0, 4, 8 and on, and one step back from the first step that did not pay), and sref at the rate's code. Every failed check is a line in failures.
 
 To run the fast checks and one case:
 
@@ -232,7 +244,7 @@ Every cell and net delay is derated by 5 % (set_timing_derate, early 0.95 and la
 | word, word_valid, ready, weak_input_timeout, train_timeout, reg_rdata | 0 min, 660 ps max before clk_500m | the same |
 | offset_code, gain, weight, trim_even, trim_odd, sref, en_bias, en_fe, en_eq, en_clk, hold | false path | static |
 
-The codes, trims, enables and hold change only between training phases, tens of words apart, and the analog blocks settle on them for several words, so they are not timed. rst_n is not timed either, because it is released through a two-flop synchroniser on each clock. Once the clock tree is built, every port delay counts from its clock's mean arrival at the registers (at_mean_arrival from signoff's sdc.tcl), as signoff counts port budgets. So the flow skips the stock repair after clock-tree synthesis, and flow/post_cts.tcl sources the SDC again, balances the trees and then repairs.
+The codes, trims, enables and hold change at most once in 8 words (sref in the knee's search), and every search and loop skips at least 3 words after a change before it counts, so they are not timed. rst_n is not timed either, because it is released through a two-flop synchroniser on each clock. Once the clock tree is built, every port delay counts from its clock's mean arrival at the registers (at_mean_arrival from signoff's sdc.tcl), as signoff counts port budgets. So the flow skips the stock repair after clock-tree synthesis, and flow/post_cts.tcl sources the SDC again, balances the trees and then repairs.
 
 ### Clock trees
 

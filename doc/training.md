@@ -9,8 +9,8 @@ Training runs in this order, each phase with its own time-out counter:
 1. Search of offset_code on the data slicers' ones density with the trim loop held at mid range, at the top gain code.
 2. Slicer trims at gain 0 and weight 0, the trim loop still held.
 3. The offset search again with the trims in place, then hold released and the trim settle of 1,024 words (2.05 us, three of the trim loop's time constants at tt_25c).
-4. Gain code to 16 and weight code to mid range (32).
-5. Gain and slope passes, alternating until neither code moves by more than one step (three rounds at most).
+4. Gain code to 16 and weight code to 8.
+5. Gain passes and knee passes of the weight, alternating until a round moves the gain by no more than one step and the weight not at all (three rounds at most). Each pass holds the other code where the last pass left it.
 6. A PRBS check of 256 words. Ready is asserted when the last 16 of them, or more, were error-free.
 
 Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer offset codes than a quarter of the offset code it found, at the top gain code. The offset code stands for the average photocurrent, so the ratio is the input's modulation depth and holds at every corner, where a fixed number of codes would be worth 26 to 43 uA. In the logic bench on the tt_25c model, at gain 31 and weight 32, the span was 61 codes (low bias) and 77 (high bias) with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp, counted over 12 words a code.
@@ -33,9 +33,15 @@ Each data slicer has its own 5-bit offset trim (sign and four magnitude bits, ab
 
 The analog path has no input short, so the trims are trained at gain code 0 and weight code 0. There, ISI and noise spread the slicer input about the eye's centre, and a density of one half marks the centre. Both trims are searched at once with the same pair of searches as the offset code, over an offset-binary code from -15 to +15, with 4 words of settling and 24 words (384 bits a slicer) a step. If the eye is still open at weight 0, as it can be through the high-bias photodiode, the pair lands in its middle. The trim loop stays held through the trims, so whatever offset the first offset search left ends up in the trims, scaled by the chain's gain at code 0.
 
-## Slope reference
+## Slope reference and the knee
 
-A manufactured part does not know its corner, so the slope reference code sref is one fixed value per data rate (one for 16 Gb/s, one for 8 Gb/s), the same at every corner, in the lane, the model and the logic benches. If no single code serves every corner, the reference current must come from a replica of the in-window gm cell, so that it tracks the window's own spread.
+The slope detector compares the time that the CTLE output spends inside its window around each crossing with a reference set by the 4-bit code sref. A fixed sref is a fixed set point of in-window time, and with the detector model that agrees with the cell the loop that balanced up against down at sref 12 settled far from the best eye (weight 52 at tt_25c through the low-bias photodiode, where the eye is 120.1 against 209.6 mVppd at weight 19). The model's adaptation section compares the criteria.
+
+The weight is therefore trained on the knee of the in-window time. We use the detector as a measurement: a reading is a successive-approximation search on sref, MSB first, for the last code at which up still wins the majority of the counted words. Each search bit settles for 3 words and counts 5, so a reading takes 32 words at four sref bits. The knee pass loads weight 0, takes a reading, steps the weight up by 4 and reads again. A step pays while it shortens the reading by at least an eighth of the reading before it, that is while 8 (previous - reading) >= previous. At the first step that does not pay the pass stops and puts the weight back to the previous step, the last one that paid. A reading at the top code (15) measures nothing, because the edges may be slower still, so the weight always steps past it. A pass that reaches weight 60 with every step paying ends there. The decision rests on a difference of two readings, so the comparator's offset and the sref columns' mismatch, which move both readings alike, cancel to first order.
+
+A knee pass takes at most 16 readings (weights 0 to 60), 528 words with the compares, and its time-out is 592 words. The gain is frozen through it, and the gain pass that follows holds the weight. The first gain pass runs at weight 8, near the knee's own first steps. From weight 32 it left the gain two to four codes under what the knee's weights settle on, the edges read slower at that gain, and on the tt_25c model the knee then ended at 24 and 16 (low and high bias) rather than 20 and 12 (the model's emulation of the loops, trained_codes, on the parameter file of `python -m rx.model tt_25c`).
+
+Outside the knee pass sref returns to the register of the selected rate (12 at 16 Gb/s, 6 at 8 Gb/s), which is also what the lane and the model benches drive when they hold fixed codes. With four bits the reading saturates at ss_105c through the low-bias photodiode, where the best eye needs an in-window time of 66 ps, and the knee ends at weight 36 with 77 % of the best eye. The remaining step is a fifth sref column in slope_det (a reference up to 31/48 of I_g), which the model's evaluation gives as 96 % of the best eye there. The logic takes it as the parameter SREF_BITS = 5 of rx_digital, with no other change.
 
 ## Idle and wake
 
