@@ -103,6 +103,9 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Training off the best eye once the model's detector agrees with the cell.** With the detector model, the training RTL on the model at sref 12 trained the low-bias case at tt_25c to 76, 28, 33 (eye 147.3 mVppd, log10 BER -6.78) where the former model trained to weight 12 (-12.2), and the high-bias case at ss_105c to 87, 28, 43 (89.5 mVppd) where it trained to weight 24 (116.4). The ber_estimate row now misses at tt_25c and high_bias_eye at ss_105c (`signoff sim signoff/rx.toml model` at each corner on the tree of 30301c2). The cause is the fixed set point: above the best eye the gain loop lowers the gain as the weight rises, the in-window time stops falling near 31 ps, and sref 12 balances at about 31 ps, so the loop drifts up. The knee of the model page (Adaptation) settles within 96 % of the best eye on the model at tt_25c, ss_105c and ff_m20c, but it is not built, and the rows wait for it.
 - **Three words of settling rejected.** slope_sweep was tried with three words of settling instead of five, with its pattern started two words into the PRBS7 so that the counted words carried the same bits. On the four points nearest one half at tt_25c every decision of every word stayed the same, while two words changed three of those shares, and the whole bench kept every share and set point at tt_25c and ff_m20c with 15 to 21 % fewer Newton iterations (120,390 to 101,704 and 133,532 to 104,885). At ss_105c, however, the 8 Gb/s point with 10 ps edges went from 0 to 0.125, over the 0.1 of its row, the 16 Gb/s 40 ps point from 1 to 0.875, and the 8 Gb/s set point from 11.43 to 11.11 ps. The decisions near one half rest on integrator differences of 0.1 to 0.3 mV, and the residue of the start still weighs about 1 mV on the first counted word, so the five words were kept. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run. Runs from signoff sim, one at a time, on d10d880 and 9d0ca75.
 
+- **Knee with the gain held.** The knee of the model page (Adaptation) was evaluated with the gain settled at each weight, but the gain is frozen through a slope pass. The slope loop is now the knee pass (four sref bits, weight steps of 4 from 0, stop at 1/8), alternating with gain passes, and the model's trained_codes follows the same order. With the first gain pass at weight 32, as before, the emulation on the tt_25c model ended at weight 24 (183.6 mVppd) and 16 (166.8 mVppd through the high-bias photodiode) where the evaluation gives 16 and 12, because the gain left at weight 32 (27 to 29) reads the edges at the top sref code up to weight 20. The first gain pass now runs at weight 8, and the emulation gives 20 and 12 at tt_25c, 36 and 20 at ss_105c, and 16 and 8 at ff_m20c (`python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of 858d0ec).
+- **Knee cases on the RTL.** The cold cases on the same parameter files trained to gain 30 and weight 20 (194.8 mVppd, 93 % of the best eye) and 30 and 12 (182.5, 90 %) at tt_25c, 30 and 40 (55.3, 67 %) and 31 and 28 (141.6, 100 %) at ss_105c, and 31 and 16 (169.7, 96 %) and 31 and 8 (135.1, 100 %) at ff_m20c (low bias first, noise-free statistical eyes of the model). Two cases miss the evaluation. Through the high-bias photodiode at tt_25c the gain pass ended one code under the level nearest the target, so the eye is smaller by the gain alone. Through the low-bias photodiode at ss_105c the readings sit at 13 to 15 from weight 32 on, so one code of noise in a 5-word majority moves the stop by a step. The fifth sref column of slope_det is the fix for the second, and none is made for the first.
+
 ## Model and logic
 
 - **Weak-input flag on a good input.** The first sequencer raised weak_input_timeout whenever the last gain pass pushed past code 31. In the tt_25c model, 100 uApp through the low-bias photodiode needs the top code (the chain gives about 284 mVppd at DC there, under the 300 mVppd target), and the slope loop settles near weight 12, where a settled 1 reaches the level target on only 6 % of its samples. Training through the high-bias photodiode therefore ended in the flag. The flag now also needs the refining offset search to find the ones density near one half over fewer than 16 codes: 61 and 70 codes with 100 uApp, 3 and 6 with 15 uApp (tt_25c model, logic cases run on the model of d619c6e's tree).
@@ -124,6 +127,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **PRBS7 hides the photodiode's tail.** PRBS7's runs are too short to fill the low-bias photodiode's 800 ps tail. At the ss_105c trained codes the model's PRBS7 eye over 512 bits is 118.2 mVppd and 0.56 UI, but PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI without noise, and -80.8 mVppd with the 17.7 mV rms of noise folded in (model bench at ss_105c on the tree of 1478ced). The model bench now prints the PRBS31 eye with the trim loop's wander and the noise folded in, held by the rows model_prbs31_eye and model_prbs31_width at both slow corners, which wait in the pending list.
 - **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
 - **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
+- **Large-signal run under KLU.** The large-signal run ran with the default solver. It now runs under KLU and again with the default solver if KLU fails. At tt_25c (gain 31, weight 32, low bias, blocks.large_signal_run alone on the parameter file of `python -m rx.model tt_25c` on the tree of 858d0ec) it took 49.3 CPU s under KLU against 61.9 s without, with k_LS 0.807212 against 0.807160.
 
 ## Cost of the model and logic benches
 

@@ -181,23 +181,23 @@ The deliberate fault tests/faults/gain_loop_sign.patch flips the sign of the gai
 
 ## Results
 
-reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,537 generic cells, of which 524 are flip-flops (commit 573a8fc). Of the 23 flip-flops added to the 501 of commit 0672ebb, 14 hold the eye span and threshold, and the others are ready, the abort, the checker's trial and pattern state and the registered hold. The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
+reset_unknown_outputs is 0 (`python3 benches/logic_reset.py`), both with the clocks unknown and with them running. `yosys -p "read_slang rtl/*.sv --top rx_digital; synth -top rx_digital; check -assert; stat"` passes with no latches and gives 3,584 generic cells, of which 531 are flip-flops (commit 858d0ec, against 3,537 and 524 before the knee pass). The popcounts of the checker, the offset search, the trims and the gain loop are balanced adder trees (rx_popcount).
 
-`python3 benches/logic.py` on commit 573a8fc gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with all 30 directed checks held, in 191 CPU s (the characterisation of the tt_25c blocks included) on a machine loaded by other runs. The cases gave:
+`python3 benches/logic.py --params FILE` on commit 858d0ec, with the parameter file of `python -m rx.model tt_25c` on the same tree, gave failures = 0, weak_input_timeout = 1 and reset_unknown_outputs = 0, with all 30 directed checks held, in 71 CPU s. The cases gave:
 
 | Case | Training (us) | offset_code, gain, weight | trims (even, odd) | Other |
 |---|---|---|---|---|
-| cold, low bias | 6.39 | 76, 31, 14 | 31, 23 | eye span 61 against 19 codes |
-| cold, high bias | 6.81 | 76, 31, 3 | 30, 22 | span 77 against 19 |
-| weak | flag at 6.25 | 75, 31, 63 | 31, 25 | span 3 against 18 |
-| reset_mid | 6.43 after the reset | 76, 31, 11 | 31, 23 | |
-| idle | 6.39 | 76, 31, 14 | 31, 23 | wake 150 ns |
-| prbs31 | 6.62 | 77, 31, 13 | 31, 24 | span 64 against 19 |
-| retrain_mid | 6.34 after the retrain | 76, 31, 12 | 31, 26 | gain 10 at the retrain |
-| idle_mid | 6.43 after the idle | 77, 31, 12 | 31, 23 | gain 10 at the idle |
-| idle_word | 6.39 | 76, 31, 14 | 31, 23 | ready back 142 ns after it fell, both times |
+| cold, low bias | 6.16 | 76, 30, 20 | 31, 23 | eye span 61 against 19 codes; knee readings 15, 15, 15, 15, 15, 13, 12 at weights 0 to 24 in the last pass |
+| cold, high bias | 5.90 | 76, 30, 12 | 30, 22 | span 77 against 19; readings 15, 15, 15, 11, 10 at 0 to 16 |
+| weak | flag at 6.88 | 75, 31, 60 | 31, 25 | span 3 against 18; every reading at 15 |
+| reset_mid | 6.79 after the reset | 76, 30, 24 | 31, 23 | three rounds |
+| idle | 6.16 | 76, 30, 20 | 31, 23 | wake 144 ns |
+| prbs31 | 6.16 | 77, 30, 20 | 31, 24 | span 64 against 19 |
+| retrain_mid | 6.16 after the retrain | 77, 30, 20 | 31, 26 | gain 10 at the retrain |
+| idle_mid | 6.24 after the idle | 77, 30, 20 | 31, 23 | gain 10 at the idle |
+| idle_word | 6.16 | 76, 30, 20 | 31, 23 | ready back 142 ns (pin) and 140 ns (register) after it fell |
 
-On commit 0672ebb the cold cases had taken 4.90 and 5.21 us with weights 12 and 5 and a wake of 148 ns. The longer trim settle accounts for the times and the weights (Design failures, Model and logic), and the checker's trial word for the 2 ns of the wake.
+Before the knee pass (commit 573a8fc, on the model of its own tree) the cold cases had taken 6.39 and 6.81 us with weights 14 and 3. The weight of reset_mid differs from the cold case's by one step because the knee's readings carry the model's comparator noise, one code in a 5-word majority.
 
 The cases run on the statistical model in the logic bench at tt_25c and in the model bench at every corner. The training times, wake times and codes found are in the README's results and in the model note.
 

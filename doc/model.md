@@ -279,28 +279,24 @@ We compared three criteria that keep the edge slope as the measurement that move
 
 Each criterion's cell gives the weight and the model's noise-free statistical eye there (mVppd). The eyes are small-signal, as the grid's are. The table comes from `python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of db20bfa, and the grid's best weight from `python -m rx.grid --corner CORNER` (its code is that of d10d880). The model's own best weight differs from the grid's by up to 3 codes, because the model takes the CTLE between seven measured weights and the grid between five at gain 31.
 
-The command's own emulation of the loops at sref 12 (trained_codes, in the same runs) settles here:
-
-| Corner | Low bias: gain, weight | In-window time (ps), up share | High bias: gain, weight | In-window time (ps), up share |
-|---|---|---|---|---|
-| tt_25c | 25, 47 | 31.0, 0.47 | 28, 19 | 30.7, 0.42 |
-| ss_105c | 27, 63 | 35.1, 0.95 | 27, 48 | 30.9, 0.46 |
-| ff_m20c | 31, 14 | 30.8, 0.44 | 31, 6 | 28.9, 0.17 |
+The command's own emulation of the loops (trained_codes) balanced the slope loop at sref 12 in the same runs and settled at weight 47 (tt_25c, low bias), 19 (tt_25c, high), 63 and 48 (ss_105c) and 14 and 6 (ff_m20c). It now follows the logic (below).
 
 The knee with five sref bits keeps every corner and bias at 95.9 % of the best eye or more (201.0 of 209.6 mVppd at tt_25c, low bias, is the worst). Its settings are not critical. Steps of 2 codes with a fraction of 5 to 6 %, 4 codes with 10 to 15 %, and 8 codes with 25 to 30 % all kept the worst case at 0.96 of the best eye. Steps of 4 with 1/8 take the fewest readings of those. A fixed sref 12 reaches only 36 % at ss_105c (low bias) and 51 % at ss_105c (high bias). (b) fails wherever the gain loop runs out of range, because with the settled 1 under the level threshold at the top gain code both kinds of 1 are called low and the figure carries no information (ss_105c, low bias, 36 %). Its best code also wanders from 12 to 15 over the other cases. (c) does not help, because the gain loop already holds the settled 1 at its target wherever it can, and where it cannot the scaled window only reads the edges as slower still.
 
-We recommend (a) with a fifth sref bit. It measures the edge slope, and the decision rests on differences of readings, so the comparator's offset and the sref columns' mismatch, which move every reading by about the same code, cancel to first order, where a fixed set point carries them. The RTL would need:
+We recommend (a) with a fifth sref bit. It measures the edge slope, and the decision rests on differences of readings, so the comparator's offset and the sref columns' mismatch, which move every reading by about the same code, cancel to first order, where a fixed set point carries them.
 
-| Item | Size | Use |
-|---|---|---|
-| sref, now five bits | 5 bits | the search's code; slope_det needs a fifth column (I_ref up to 31/48 of I_g) |
-| reading | 5 bits | the code that the last search returned |
-| previous reading | 5 bits | the reading before the last weight step |
-| word counter | 3 bits | 3 words of settling and 5 counted words a search step |
-| up counter | 3 bits | majority of the counted words |
-| knee state | 3 bits | idle, search, compare, step, done |
+The logic runs (a) with the four sref bits that slope_det has, steps of 4 and a fraction of 1/8 (the training note, Slope reference and the knee). The evaluation takes the gain at its settled code for each weight, as if the gain loop settled between readings. The logic holds the gain through each knee pass and alternates gain passes and knee passes until neither moves, and trained_codes emulates exactly that order: a gain pass to the level nearest the target at the weight held (8 in the first round), then a knee pass from weight 0 with that gain held. On the same parameter files (`python -m rx.model CORNER` on the tree of 858d0ec, `python3 tools/slope_criteria.py` on the three files) it settles here:
 
-A search is a successive approximation over the five bits, 8 words a bit, so a reading takes 40 words (80 ns at 16 Gb/s, 160 ns at 8 Gb/s). A knee pass from weight 0 in steps of 4 took at most 7 readings in the table (ss_105c, low bias, which stops at weight 20 on the reading at 24), so a pass costs up to 280 words (0.56 us at 16 Gb/s) beside the CTLE's own settling after each step. The comparison is a shift and a subtraction: stop when 8 (previous - reading) < previous. Note that the knee was evaluated with the gain at its settled code for each weight, as if the gain loop settled between readings. The review's P2 asks for the gain to be frozen through a slope pass, so the logic should alternate gain passes and knee passes until both settle, and the knee should be checked on the model in that order before it is built. Only 16 Gb/s was evaluated.
+| Corner | Bias | Gain, weight | Eye (mVppd) | Of the best eye | The same setting with the gain settled at each weight: weight, eye |
+|---|---|---|---|---|---|
+| tt_25c | low | 30, 20 | 194.8 | 93 % | 16, 201.0 |
+| tt_25c | high | 31, 12 | 203.9 | 100 % | 12, 203.9 |
+| ss_105c | low | 31, 36 | 63.3 | 77 % | 36, 63.3 |
+| ss_105c | high | 31, 20 | 140.4 | 99 % | 20, 140.4 |
+| ff_m20c | low | 31, 16 | 169.7 | 96 % | 16, 169.7 |
+| ff_m20c | high | 31, 8 | 135.1 | 100 % | 8, 135.1 |
+
+The held gain costs one step at tt_25c through the low-bias photodiode. In the first round the gain pass at weight 8 leaves 31, and at that gain the step from 16 to 20 shortens the reading from 14 to 12, which pays. With the gain settled at each weight the reading at 20 is 13 (gain 30), which does not, and the evaluation stops at 16. The first gain pass at weight 32 was worse: it left the gain at 27 to 29, the readings stayed at the top code up to weight 20, and the knee ended at 24 (183.6 mVppd) and 16 (166.8) at tt_25c. Only 16 Gb/s was evaluated.
 
 ## Word-level behaviour
 

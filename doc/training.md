@@ -15,7 +15,7 @@ Training runs in this order, each phase with its own time-out counter:
 
 Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer offset codes than a quarter of the offset code it found, at the top gain code. The offset code stands for the average photocurrent, so the ratio is the input's modulation depth and holds at every corner, where a fixed number of codes would be worth 26 to 43 uA. In the logic bench on the tt_25c model, at gain 31 and weight 32, the span was 61 codes (low bias) and 77 (high bias) with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp, counted over 12 words a code.
 
-The plot below is the cold case through the low-bias photodiode on the tt_25c model, from the logic bench of the clean-clone CI run of 861363d, drawn by `python3 tools/plot_training.py RESULT doc/training_trace.png` from that case's result.json. The offset search runs twice around the trims, the trims end at their limits against the equaliser's offset of the model's seeds, and the gain rises back to its top while the weight falls to 12.
+The plot below is the cold case through the low-bias photodiode on the tt_25c model, from `python3 benches/logic.py --params FILE` on the tree of 858d0ec with the parameter file of `python -m rx.model tt_25c`, drawn by `python3 tools/plot_training.py RESULT doc/training_trace.png` from that case's result.json. The offset search runs twice around the trims, and the trims end at their limits against the equaliser's offset of the model's seeds. The first gain pass takes the gain from 16 to its top at weight 8, and each knee pass then walks the weight up from 0 in steps of 4, overshoots to 24 and steps back to 20. The second round moves neither code by more than the gain loop's one step.
 
 ![Cold training on the tt_25c model](training_trace.png)
 
