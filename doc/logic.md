@@ -270,6 +270,8 @@ In the clean-clone CI run of 2c01420 signoff's flow bench gave the same slack an
 
 On the RTL of commit 573a8fc (the aborts, the checker's trial word, the registered hold and ready, the eye register), `python3 flow/run.py` gave 3,734 cells after synthesis with 524 flip-flops, 3,812 cells in the layout, +65.0 and +149.2 ps of setup slack (slow and fast), +47.7 and +13.8 ps of hold slack, 25 hold buffers and 0 violations after four iterations (882, 65, 24, 0), in 1,053 CPU s on a machine loaded by other runs (872 of them in routing).
 
+On the RTL of commit 858d0ec (the knee pass), `python3 flow/run.py` gave 3,768 cells in the layout with 533 flip-flops, +65.6 and +149.5 ps of setup slack (slow and fast), +39.9 and +11.0 ps of hold slack, 19 hold buffers and 0 violations after four iterations (817, 58, 25, 0), in 927 CPU s (738 of them in routing).
+
 The CPU of each stage is compared below with three earlier runs. The run of commit c5511ab (45 % and 0.60, routing up to M7, stock pin access, repair after global route and metrics) gave +65.6 and +149.3 ps of setup slack, +38.8 and +7.4 ps of hold slack, 20 hold buffers and 0 violations after six iterations (689, 63, 54, 1, 1, 0). The run at 30 % and 0.45 alone (`python3 flow/run.py CORE_UTILIZATION=30 PLACE_DENSITY=0.45` on commit 85e0738) and the run of commit 2e823a9 (`python3 flow/run.py`, which added the reuse of pin access and skipped the repair after global route and the metrics) both gave +65.7 and +149.0 ps of setup slack, +42.2 and +11.8 ps of hold slack, 54 hold buffers and 0 violations after four iterations (758, 31, 7, 0).
 
 | Stage (CPU s) | c5511ab | 85e0738 at 30 % | 2e823a9 | bafc109 settings |
