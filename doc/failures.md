@@ -104,7 +104,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Three words of settling rejected.** slope_sweep was tried with three words of settling instead of five, with its pattern started two words into the PRBS7 so that the counted words carried the same bits. On the four points nearest one half at tt_25c every decision of every word stayed the same, while two words changed three of those shares, and the whole bench kept every share and set point at tt_25c and ff_m20c with 15 to 21 % fewer Newton iterations (120,390 to 101,704 and 133,532 to 104,885). At ss_105c, however, the 8 Gb/s point with 10 ps edges went from 0 to 0.125, over the 0.1 of its row, the 16 Gb/s 40 ps point from 1 to 0.875, and the 8 Gb/s set point from 11.43 to 11.11 ps. The decisions near one half rest on integrator differences of 0.1 to 0.3 mV, and the residue of the start still weighs about 1 mV on the first counted word, so the five words were kept. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run. Runs from signoff sim, one at a time, on d10d880 and 9d0ca75.
 
 - **Knee with the gain held.** The knee of the model page (Adaptation) was evaluated with the gain settled at each weight, but the gain is frozen through a slope pass. The slope loop is now the knee pass (four sref bits, weight steps of 4 from 0, stop at 1/8), alternating with gain passes, and the model's trained_codes follows the same order. With the first gain pass at weight 32, as before, the emulation on the tt_25c model ended at weight 24 (183.6 mVppd) and 16 (166.8 mVppd through the high-bias photodiode) where the evaluation gives 16 and 12, because the gain left at weight 32 (27 to 29) reads the edges at the top sref code up to weight 20. The first gain pass now runs at weight 8, and the emulation gives 20 and 12 at tt_25c, 36 and 20 at ss_105c, and 16 and 8 at ff_m20c (`python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of 858d0ec).
-- **Knee cases on the RTL.** The cold cases on the same parameter files trained to gain 30 and weight 20 (194.8 mVppd, 93 % of the best eye) and 30 and 12 (182.5, 90 %) at tt_25c, 30 and 40 (55.3, 67 %) and 31 and 28 (141.6, 100 %) at ss_105c, and 31 and 16 (169.7, 96 %) and 31 and 8 (135.1, 100 %) at ff_m20c (low bias first, noise-free statistical eyes of the model). Two cases miss the evaluation. Through the high-bias photodiode at tt_25c the gain pass ended one code under the level nearest the target, so the eye is smaller by the gain alone. Through the low-bias photodiode at ss_105c the readings sit at 13 to 15 from weight 32 on, so one code of noise in a 5-word majority moves the stop by a step. The fifth sref column of slope_det is the fix for the second, and none is made for the first.
+- **Knee cases on the RTL.** The cold cases on the same parameter files trained to gain 30 and weight 20 (194.8 mVppd, 93 % of the best eye) and 30 and 12 (182.5, 90 %) at tt_25c, 30 and 40 (55.3, 67 %) and 31 and 28 (141.6, 100 %) at ss_105c, and 31 and 16 (169.7, 96 %) and 31 and 8 (135.1, 100 %) at ff_m20c (low bias first, noise-free statistical eyes of the model). Two cases miss the evaluation. Through the high-bias photodiode at tt_25c the gain pass ended one code under the level nearest the target, so the eye is smaller by the gain alone. Through the low-bias photodiode at ss_105c the readings sit at 13 to 15 from weight 32 on, so one code of noise in a 5-word majority moves the stop by a step. The fifth sref column of slope_det is the fix for the second, and none is made for the first. The transistor lane at ss_105c, which takes the low-bias cold case's codes (90, 30, 40, trims 1 and 1, trained in 8.01 us), had 0 errors in 512 bits and an eye of 107.5 mVppd and 0.62 UI, with the model's eye 12.1 % over it (`signoff sim signoff/rx.toml lane --corner ss_105c` on the tree of b6ccb96, 685 CPU s).
 
 ## Model and logic
 
