@@ -41,7 +41,7 @@ The weight is therefore trained on the knee of the in-window time. We use the de
 
 A knee pass takes at most 16 readings (weights 0 to 60), 528 words with the compares, and its time-out is 592 words. The gain is frozen through it, and the gain pass that follows holds the weight. The first gain pass runs at weight 8, near the knee's own first steps. From weight 32 it left the gain two to four codes under what the knee's weights settle on, the edges read slower at that gain, and on the tt_25c model the knee then ended at 24 and 16 (low and high bias) rather than 20 and 12 (the model's emulation of the loops, trained_codes, on the parameter file of `python -m rx.model tt_25c`).
 
-Outside the knee pass sref returns to the register of the selected rate (12 at 16 Gb/s, 6 at 8 Gb/s), which is also what the lane and the model benches drive when they hold fixed codes. With four bits the reading saturates at ss_105c through the low-bias photodiode, where the best eye needs an in-window time of 66 ps, and the knee ends at weight 36 with 77 % of the best eye. The remaining step is a fifth sref column in slope_det (a reference up to 31/48 of I_g), which the model's evaluation gives as 96 % of the best eye there. The logic takes it as the parameter SREF_BITS = 5 of rx_digital, with no other change.
+Outside the knee pass sref returns to the register of the selected rate (12 at 16 Gb/s, 6 at 8 Gb/s), which is also what the lane and the model benches drive when they hold fixed codes. With four bits the reading saturates at ss_105c through the low-bias photodiode, where the best eye needs an in-window time of 66 ps, and the knee ends at weight 36 with 77 % of the best eye. The remaining step is a fifth sref column in slope_det (a reference up to 31/48 of I_g), which the model's evaluation gives as 96 % of the best eye there. In the logic it is the parameter SREF_BITS = 5 of rx_digital, which widens the sref port, the sref registers and the search, and lengthens the knee pass's time-out to 720 words (Icarus and Yosys both take the RTL at 5).
 
 ## Idle and wake
 
