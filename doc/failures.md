@@ -94,7 +94,17 @@ Each entry gives what failed, the cause and the fix.
 
 Every point that both versions of slope_sweep ran gave the same up share, and the set points stayed at 24.31 and 21.58 ps (tt_25c) and 19.87 and 11.43 ps (ss_105c). slope_sign gave the same up words at all three codes (5, 0 and 0 of 5 at tt_25c, 5, 4 and 0 at ss_105c), and its window shares rose by 0.4 to 2 % (0.1016 to 0.1036 at the lane's code at tt_25c) because their span is shorter. In slope_sign nearly all the time goes into the three transients, whose time points sit evenly at the 6 ps largest step, while the settling operating point took 4 s at ss_105c. The word of settling before the first counted edge is about a quarter of each run, but it shapes the first counted decision and was left in place, as were slope_sweep's 5 words of settling and 8 counted words. Runs from signoff sim, one at a time, with the benches of a7ed18e (before), ce7e00b (search only), and 79f4845 (final; slope_sign is the same at f4c6071).
 
+- **Hard window in the model.** The model counted the time inside a hard +-75 mV, while the detector's gm cells steer softly: at tt_25c half of I_g counts at 75 mV, a quarter at 90 mV and a tenth at 100 mV (DC sweep with the sum nodes held). ISI holds levels near the window, and the transistor detector counted them. Training on the model also ran on the small-signal waveform, whose edges are faster than the CTLE's. In every corner's lane the transistor detector then asked for more boost on 12 of 12 words at the weight that training found on the model (the review's T2). The model now takes the mean of the DC steering curve over the waveform scaled by the detector's large-signal gain, adds a charge a crossing fitted to the slope runs, and decides with the comparator's offset sigma (slope detector page, Model). At the weights that the former model trained to, the new one asks for more boost with a probability of 0.93 to 1.00 at tt_25c, ss_105c and ff_m20c (`python -m rx.model CORNER` on the tree of db20bfa).
+- **Reference share moving in the DC sweep.** In the first DC sweep for the model the sum nodes were free. Their DC drops reached 0.4 V, the sref columns left saturation, and the reference share of sref 12 moved from 0.21 to 0.26 over the input range (tt_25c). Both nodes are now held by sources at the integrators' starting voltage, and the share stays at 0.2512 over the sweep.
+- **Charge a crossing that grew without limit.** The first fit took the charge a crossing as a fixed part plus a part linear in the edge's slope, from the 25, 40 and 55 ps ramps and ISI runs at 200 and 400 mVppd (1.2 mV rms at tt_25c). It read the 10 ps edges of slope_sweep as 32.8 ps a crossing and asked for more boost on 75 % of words at tt_25c and on every word at ss_105c, where the transistor sweep gives none. A segment with 10 ps edges at 300 mVppd was added to the ISI run, and the rising part now levels off as slope / (slope + slope_k). The 10 ps edges read 24.9 ps with an up share of 0 at tt_25c, and the fit error stayed at 1.2 mV rms.
+- **Large-signal run at weight 16 stopped.** The detector's large-signal gain was first measured at gain 31 and weight 16, nearer the best eyes. At tt_25c that run stopped on a too small time step at 0.34 ps (node etrim#branch), while it ran at ss_105c and ff_m20c (blocks.large_signal_run alone on the model's parameter files of each corner). The detector's gain is measured at weight 32, which ran at all three corners. At weight 16 the gain was 3 to 7 % higher (0.921 against 0.892 at ss_105c, 0.861 against 0.806 at ff_m20c).
+- **Detector runs over their CPU budget.** The detector's additions cost about 9 CPU s a corner (the DC sweep 1.7 s and the ISI run 6.7 to 15.8 s, standalone at each corner), but the large-signal run before training costs 32 to 65 s more on a loaded machine. characterise at tt_25c at 16 Gb/s took 166.6 CPU s against 91.9 s on the tree of d10d880, run one after the other. The same large-signal deck with KLU took 44.5 s where it took 83.7 s without, with its gain 0.006 % apart, so KLU in the large-signal run is the first cut to make. The budget of 20 s is not met.
+
+- **Training off the best eye once the model's detector agrees with the cell.** With the detector model, the training RTL on the model at sref 12 trained the low-bias case at tt_25c to 76, 28, 33 (eye 147.3 mVppd, log10 BER -6.78) where the former model trained to weight 12 (-12.2), and the high-bias case at ss_105c to 87, 28, 43 (89.5 mVppd) where it trained to weight 24 (116.4). The ber_estimate row now misses at tt_25c and high_bias_eye at ss_105c (`signoff sim signoff/rx.toml model` at each corner on the tree of 30301c2). The cause is the fixed set point: above the best eye the gain loop lowers the gain as the weight rises, the in-window time stops falling near 31 ps, and sref 12 balances at about 31 ps, so the loop drifts up. The knee of the model page (Adaptation) settles within 96 % of the best eye on the model at tt_25c, ss_105c and ff_m20c, but it is not built, and the rows wait for it.
 - **Three words of settling rejected.** slope_sweep was tried with three words of settling instead of five, with its pattern started two words into the PRBS7 so that the counted words carried the same bits. On the four points nearest one half at tt_25c every decision of every word stayed the same, while two words changed three of those shares, and the whole bench kept every share and set point at tt_25c and ff_m20c with 15 to 21 % fewer Newton iterations (120,390 to 101,704 and 133,532 to 104,885). At ss_105c, however, the 8 Gb/s point with 10 ps edges went from 0 to 0.125, over the 0.1 of its row, the 16 Gb/s 40 ps point from 1 to 0.875, and the 8 Gb/s set point from 11.43 to 11.11 ps. The decisions near one half rest on integrator differences of 0.1 to 0.3 mV, and the residue of the start still weighs about 1 mV on the first counted word, so the five words were kept. The deck's .ic on xdet.up names no node (up is a port of the detector) and ngspice ignores it with a warning. It was left as it is, because the node that it meant would change the start of every run. Runs from signoff sim, one at a time, on d10d880 and 9d0ca75.
+
+- **Knee with the gain held.** The knee of the model page (Adaptation) was evaluated with the gain settled at each weight, but the gain is frozen through a slope pass. The slope loop is now the knee pass (four sref bits, weight steps of 4 from 0, stop at 1/8), alternating with gain passes, and the model's trained_codes follows the same order. With the first gain pass at weight 32, as before, the emulation on the tt_25c model ended at weight 24 (183.6 mVppd) and 16 (166.8 mVppd through the high-bias photodiode) where the evaluation gives 16 and 12, because the gain left at weight 32 (27 to 29) reads the edges at the top sref code up to weight 20. The first gain pass now runs at weight 8, and the emulation gives 20 and 12 at tt_25c, 36 and 20 at ss_105c, and 16 and 8 at ff_m20c (`python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of 858d0ec).
+- **Knee cases on the RTL.** The cold cases on the same parameter files trained to gain 30 and weight 20 (194.8 mVppd, 93 % of the best eye) and 30 and 12 (182.5, 90 %) at tt_25c, 30 and 40 (55.3, 67 %) and 31 and 28 (141.6, 100 %) at ss_105c, and 31 and 16 (169.7, 96 %) and 31 and 8 (135.1, 100 %) at ff_m20c (low bias first, noise-free statistical eyes of the model). Two cases miss the evaluation. Through the high-bias photodiode at tt_25c the gain pass ended one code under the level nearest the target, so the eye is smaller by the gain alone. Through the low-bias photodiode at ss_105c the readings sit at 13 to 15 from weight 32 on, so one code of noise in a 5-word majority moves the stop by a step. The fifth sref column of slope_det is the fix for the second, and none is made for the first. The transistor lane at ss_105c, which takes the low-bias cold case's codes (90, 30, 40, trims 1 and 1, trained in 8.01 us), had 0 errors in 512 bits and an eye of 107.5 mVppd and 0.62 UI, with the model's eye 12.1 % over it (`signoff sim signoff/rx.toml lane --corner ss_105c` on the tree of b6ccb96, 685 CPU s).
 
 ## Model and logic
 
@@ -117,6 +127,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **PRBS7 hides the photodiode's tail.** PRBS7's runs are too short to fill the low-bias photodiode's 800 ps tail. At the ss_105c trained codes the model's PRBS7 eye over 512 bits is 118.2 mVppd and 0.56 UI, but PRBS31 over 16,384 bits gives 55.6 mVppd and 0.31 UI without noise, and -80.8 mVppd with the 17.7 mV rms of noise folded in (model bench at ss_105c on the tree of 1478ced). The model bench now prints the PRBS31 eye with the trim loop's wander and the noise folded in, held by the rows model_prbs31_eye and model_prbs31_width at both slow corners, which wait in the pending list.
 - **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
 - **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
+- **Large-signal run under KLU.** The large-signal run ran with the default solver. It now runs under KLU and again with the default solver if KLU fails. At tt_25c (gain 31, weight 32, low bias, blocks.large_signal_run alone on the parameter file of `python -m rx.model tt_25c` on the tree of 858d0ec) it took 49.3 CPU s under KLU against 61.9 s without, with k_LS 0.807212 against 0.807160.
 
 ## Cost of the model and logic benches
 
