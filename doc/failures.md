@@ -97,7 +97,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Large-signal run at weight 16 stopped.** The detector's large-signal gain was first measured at gain 31 and weight 16, nearer the best eyes. At tt_25c that run stopped on a too small time step at 0.34 ps (node etrim#branch), while it ran at ss_105c and ff_m20c (blocks.large_signal_run alone on the model's parameter files of each corner). The detector's gain is measured at weight 32, which ran at all three corners. At weight 16 the gain was 3 to 7 % higher (0.921 against 0.892 at ss_105c, 0.861 against 0.806 at ff_m20c).
 - **Detector runs over their CPU budget.** The detector's additions cost about 9 CPU s a corner (the DC sweep 1.7 s and the ISI run 6.7 to 15.8 s, standalone at each corner), but the large-signal run before training costs 32 to 65 s more on a loaded machine. characterise at tt_25c at 16 Gb/s took 166.6 CPU s against 91.9 s on the tree of d10d880, run one after the other. The same large-signal deck with KLU took 44.5 s where it took 83.7 s without, with its gain 0.006 % apart, so KLU in the large-signal run is the first cut to make. The budget of 20 s is not met.
 
-- **Training off the best eye once the model's detector agrees with the cell.** With the detector model, the training RTL on the model at sref 12 trained the low-bias case at tt_25c to 76, 28, 33 (eye 147.3 mVppd, log10 BER -6.78) where the former model trained to weight 12 (-12.2), and the high-bias case at ss_105c to 87, 28, 43 (89.5 mVppd) where it trained to weight 24 (116.4). The ber_estimate row now misses at tt_25c and high_bias_eye at ss_105c (`signoff sim signoff/rx.toml model` at each corner on the tree of 30301c2). The cause is the fixed set point: above the best eye the gain loop lowers the gain as the weight rises, the in-window time stops falling near 31 ps, and sref 12 balances at about 31 ps, so the loop drifts up. The knee of the model page (Adaptation) settles within 96 % of the best eye on the model at tt_25c, ss_105c and ff_m20c, but it is not built, and the rows wait for it.
+- **Training off the best eye once the model's detector agrees with the cell.** With the detector model, the training RTL on the model at sref 12 trained the low-bias case at tt_25c to 76, 28, 33 (eye 147.3 mVppd, log10 BER -6.78) where the former model trained to weight 12 (-12.2), and the high-bias case at ss_105c to 87, 28, 43 (89.5 mVppd) where it trained to weight 24 (116.4). The ber_estimate row now misses at tt_25c and high_bias_eye at ss_105c (`signoff sim signoff/rx.toml model` at each corner on the tree of 30301c2). The cause is the fixed set point: above the best eye the gain loop lowers the gain as the weight rises, the in-window time stops falling near 31 ps, and sref 12 balances at about 31 ps, so the loop drifts up. The knee of the model page (Adaptation) settles at 95.9 % of the best eye or more on the model at tt_25c, ss_105c and ff_m20c, but it is not built, and the rows wait for it.
 
 ## Model and logic
 
