@@ -167,7 +167,7 @@ The cocotb harness is run through `rx.training.run_case(case, params_path, folde
 | idle_mid | the same, with 40 words of idle on idle_req at the 120th word | the same as retrain_mid |
 | idle_word | trained, then a one-word idle on idle_req, then one through the control register | ready falls, comes back within 2 us with every enable high, hold low and the codes unchanged and without retraining, then the checks after ready without the balance checks (64 words after the first, 300 after the second) |
 
-The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), the weight where the last knee pass's own readings put it (weights 0, 4, 8 and on, and one step back from the first step that did not pay), and sref at the rate's code. Every failed check is a line in failures.
+The checks after ready, over 300 words, are: no PRBS errors counted by the RTL checker (read through the registers), no break of the PRBS recurrence in the model's bits, every RTL word equal to the model's bit stream at one fixed lag, a settled 1 above the level target in 10 to 90 % of cases (the gain loop's balance), the weight where the last knee pass's own readings put it (weights 0, 4, 8 and on, and one step back from the first step that did not pay), and sref at the rate's code. Every failed check is a line in failures. Until the knee pass the weight's check was that slope_det said up in 5 to 95 % of the words after training, the balance of a loop on one set point. The knee does not balance up against down at the rate's sref, so that check no longer describes the design and was replaced by the knee's own.
 
 To run the fast checks and one case:
 
