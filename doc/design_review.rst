@@ -202,6 +202,11 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
      - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500.
      - CI's CPU printout (tools/ci_cpu.py report); signoff/pending lists each share that is missed
+   * - T1
+     - serious
+     - On the model of the clean-clone CI run of 91e2a5a the loops settled far from the best eye on the model's own code grid: at ss_105c through the low-bias photodiode the weight railed at 63 (statistical eye 25.7 mVppd, log10 BER -4.1) where the grid gave 82.2 mVppd at weight 16 and -11.6 at weight 8, and at ss_m20c through the high-bias photodiode training gave 79.9 mVppd against 245.7. With the detector model of T2 the old loop at sref 12 went further off (weight 47 at tt_25c, low bias, 120 against 209.6 mVppd).
+     - The weight is trained by a knee pass: each reading is a successive-approximation search on sref for the code at which up stops winning, and the weight steps up by 4 from 0 until one step shortens the reading by less than an eighth of it, then steps back (doc/model.md, Adaptation; doc/training.md). The gain is frozen through each knee pass, and gain and knee passes alternate. On the RTL with the cold cases at tt_25c, ss_105c and ff_m20c the trained eyes are 90 to 100 % of the grid's best, except 67 % at ss_105c through the low-bias photodiode, where the in-window time at the best eye (66 ps) lies past the reach of four sref bits. The fifth sref column in slope_det, which the logic already takes as a parameter, is the remaining step. The BER rows through the high-bias photodiode also need a lower weight than the widest eye, because the noise roughly doubles from weight 4 to 24.
+     - own rows model_trained_eye_low, model_trained_eye_high, model_trained_ber_low and model_trained_ber_high at every corner (model bench); the logic bench's knee check; signoff/pending while unmet
    * - T2
      - serious
      - In every corner's lane the transistor slope detector asked for more boost on 12 of 12 words at the weight that training had found on the model. Its window is soft (0.48 to 0.54 of the gm-cell current counted at +-75 mV, 0.09 to 0.13 at +-100 mV at ff_m20c), while the model counted a hard +-75 mV on the small-signal waveform.
@@ -240,7 +245,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - P2
      - serious
      - The gain loop's one-sided level check reads an offset still settling after a slope pass as gain (6.5 mV is about 1.1 dB, three VGA codes), and one VGA code moves the in-window time more than one weight code, so a slope reference taken across a gain step is false.
-     - The gain is frozen through each slope pass (see T1). The two-sided level check, which needs the level slicer's reference sign alternated by the logic and a switch in the level path, is not built.
+     - The gain is frozen through each knee pass, and the knee's readings are taken at that one gain (see T1). The two-sided level check, which needs the level slicer's reference sign alternated by the logic and a switch in the level path, is not built.
      - T1's rows; signoff/pending (level_two_sided)
    * - P4
      - serious
