@@ -571,6 +571,14 @@ def causal_lags(first_edge, bit_zero):
     return range(newest - 126, newest + 1)
 
 
+def knee_reading(passes, weight):
+    """The last knee pass's reading at weight, or None."""
+    for step, reading in reversed(passes[-1] if passes else []):
+        if step == weight:
+            return int(reading)
+    return None
+
+
 def trained_codes(corner, folder, signoff):
     """Block runs at the corner, the model, and the training RTL on it through the low-bias photodiode."""
     # the transistor deck has no mismatch and runs at 16 Gb/s, so the model's seeded runs and 8 Gb/s sweep are left out
@@ -585,6 +593,15 @@ def trained_codes(corner, folder, signoff):
     found = result["codes"]
     codes = {"offset": found["offset_code"], "gain": found["gain"], "weight": found["weight"],
              "trim_even": found["trim_even"], "trim_odd": found["trim_odd"], "sref": found["sref"]}
+    # The detector is watched at the knee's own reading of the trained weight, where the model's up share is
+    # near one half, so the transistor detector's up words show whether the model's detector agrees with it.
+    reading = knee_reading(result.get("knee_readings"), codes["weight"])
+    if reading is None:
+        print(f"training left no knee reading at weight {codes['weight']}; the detector runs at sref {codes['sref']}",
+              file=sys.stderr)
+    else:
+        codes["sref"] = reading
+    codes["sref_from_knee"] = int(reading is not None)
     # the trained codes' gain for the lane's modulation, for the model's eye
     model.large_signal(params, codes["gain"], codes["weight"], "low", Path(folder) / "blocks", signoff)
     return params, codes, result["cold_training_us"], len(result["failures"])
@@ -641,8 +658,10 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
         modelled, _ = model.pattern_eye(model.load(params), (codes["offset"], codes["gain"], codes["weight"]),
                                         bits[:PREAMBLE + counted], "low", preamble=PREAMBLE)
         large_signal = model.load(params)[model.large_signal_key("low", codes["gain"], codes["weight"])]
+        _, modelled_up = model.detector_reading(model.load(params), codes["gain"], codes["weight"], "low",
+                                                sref=codes["sref"])
     else:
-        modelled = large_signal = None
+        modelled = large_signal = modelled_up = None
 
     received, edges = waves.sample_words(wave["time"], wave["v(clk_2g)"], [wave[f"v(data{n})"] for n in range(8)],
                                          setup.vdd / 2, SETTLE + delay + PREAMBLE * UNIT / 2, idle_at)
@@ -675,6 +694,11 @@ def lane(corner, folder, signoff, wire_scale=None, counted=COUNTED, fixed=None):
         "weight_code": codes["weight"],
         "trim_even_code": codes["trim_even"],
         "trim_odd_code": codes["trim_odd"],
+        "slope_sref_code": codes["sref"],
+        "model_slope_up_share": modelled_up,
+        "slope_up_error_share": (None if modelled_up is None or not seen["slope_words"]
+                                 else abs(seen["slope_up_words"] / seen["slope_words"] - modelled_up)),
+        "slope_sref_from_knee": codes.get("sref_from_knee", 0),
         "training_us": training_us,
         "training_failures": training_failures,
         "trim_start_v": trim,

@@ -43,6 +43,18 @@ def codes_of(found):
     return found["offset_code"], found["gain"], found["weight"]
 
 
+def spans(cases):
+    """The refining search's eye span against the weak-input threshold, both in offset codes, of each case."""
+    found = {}
+    for case, name in (("cold_low", "low_bias"), ("cold_high", "high_bias"), ("weak", "weak")):
+        span, threshold = cases[case].get("eye_span_codes"), cases[case].get("eye_threshold_codes")
+        if span is None or not threshold:
+            raise model.ModelError(f"the {case} case read no eye span or a zero threshold from the eye register")
+        found |= {f"eye_span_{name}_codes": span, f"eye_threshold_{name}_codes": threshold,
+                  f"span_over_threshold_{name}": span / threshold}
+    return found
+
+
 def run(corner, folder, signoff, rate):
     started = clock.process_time()
     # the slope detector's sweep only at the rate that training runs
@@ -114,6 +126,7 @@ def run(corner, folder, signoff, rate):
         "wake_ns": measured_time(cases["idle"], "wake_ns"),
         "log10_ber": worst,
         **figures,
+        **spans(cases),
         "weak_input_timeout": int(cases["weak"]["weak_input_timeout"]),
         "weak_gain": cases["weak"]["codes"]["gain"],
         "training_failures": len(failures),

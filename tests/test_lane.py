@@ -312,3 +312,11 @@ def test_a_run_with_fixed_codes_prints_no_training_or_model_figures(monkeypatch,
     assert lane.main(["--codes", "76,31,12,2,2", "--folder", str(tmp_path)]) == 0
     assert seen["fixed"][1]["weight"] == 12
     assert capsys.readouterr().out == "errors = 0\ncpu_seconds = 12.5\n"
+
+
+def test_knee_reading_takes_the_last_pass_at_the_trained_weight():
+    passes = [[(0, 15), (4, 15)], [(0, 15), (4, 14), (8, 12), (12, 11)]]
+    assert lane.knee_reading(passes, 8) == 12
+    assert lane.knee_reading(passes, 16) is None
+    assert lane.knee_reading([], 8) is None
+    assert lane.knee_reading(None, 8) is None
