@@ -210,8 +210,8 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T2
      - serious
      - In every corner's lane the transistor slope detector asked for more boost on 12 of 12 words at the weight that training had found on the model. Its window is soft (0.48 to 0.54 of the gm-cell current counted at +-75 mV, 0.09 to 0.13 at +-100 mV at ff_m20c), while the model counted a hard +-75 mV on the small-signal waveform.
-     - The model's detector is built from the cell's own runs: a DC sweep of the steering curve with both sum nodes held, the waveform taken through the large-signal gain, a charge a crossing fitted to the ramp runs and one run with ISI at 200 and 400 mVppd, and a decision with the comparator's offset sigma (doc/slope.md, Model; doc/model.md). The DC sweep at ff_m20c gives 0.46 to 0.55 at +-75 mV and 0.08 to 0.13 at +-100 mV, and at the weights that the old model trained to the new one asks for more boost with a probability of 0.93 to 1.00, as the transistors did. The rows of slope_sign at the trained weight and six codes either side, and of the lane's up words between 3 and 9 of 12, are not built yet.
-     - the model's block runs (rx/blocks.py) and tests/test_slope_model.py; signoff/pending (model_slope_decisions)
+     - The model's detector is built from the cell's own runs: a DC sweep of the steering curve with both sum nodes held, the waveform taken through the large-signal gain, a charge a crossing fitted to the ramp runs and one run with ISI at 200 and 400 mVppd, and a decision with the comparator's offset sigma (doc/slope.md, Model; doc/model.md). The DC sweep at ff_m20c gives 0.46 to 0.55 at +-75 mV and 0.08 to 0.13 at +-100 mV, and at the weights that the old model trained to the new one asks for more boost with a probability of 0.93 to 1.00, as the transistors did. The lane now runs slope_det at the trained weight with sref at the knee's own reading there and compares its up share over the counted words with the model detector's up probability at the same codes. The knee leaves no balance of up against down at one set point, so this comparison stands in for the up words between 3 and 9 of 12. slope_sign at the trained weight and six codes either side is not built, because it needs the corner's model and training in that bench.
+     - own row lane_slope_agreement (lane, every corner); the model's block runs (rx/blocks.py) and tests/test_slope_model.py; signoff/pending (model_slope_decisions)
    * - T3
      - serious
      - At the ss_105c trained codes the model's PRBS7 eye over 512 bits was 124.3 mVppd, but its PRBS31 eye over 16,000 bits was 56.7 mVppd and 0.31 UI: PRBS7's runs never fill the low-bias photodiode's 800 ps tail.
@@ -241,7 +241,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - moderate
      - hold and ready were decoded from the sequencer's state by gates; a write of retrain or clear rewrote idle, prbs31 and rate_8g; the trim settle was 128 words against the trim loop's 0.65 us time constant at tt_25c; the weak-input flag compared the density span with a fixed 16 codes (26 to 43 uA over the corners); the BER estimate took ideal trims at gain 31 and weight 32.
      - ready and hold are flops; retrain and clear are self-clearing strobes that leave the mode bits; the settle is 1,024 words (3.1 time constants at tt_25c, 1.3 at ss_105c, where the loop still settles within the first gain pass); the flag compares the span with a quarter of the offset code found (eye_span and eye_threshold in register EYE); the estimate takes the trims that training found and gives each slicer its own trip point.
-     - logic bench (all cases); model rows ber_estimate, model_trained_ber_low and model_trained_ber_high. Own rows of the span at both biases and every corner are not built yet
+     - logic bench (all cases); model rows ber_estimate, model_trained_ber_low and model_trained_ber_high; own rows model_span_low, model_span_high and model_span_weak (span over threshold at least 2 at 100 uApp through both photodiodes, at most 0.5 at 15 uApp, every corner)
    * - P2
      - serious
      - The gain loop's one-sided level check reads an offset still settling after a slope pass as gain (6.5 mV is about 1.1 dB, three VGA codes), and one VGA code moves the in-window time more than one weight code, so a slope reference taken across a gain step is false.
