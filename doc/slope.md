@@ -64,7 +64,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 ## Set points and sref codes
 
-One code per rate serves every corner: sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s. The 8 Gb/s code is half the other because the input crosses half as often.
+The registers hold one code per rate, sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s, and the 8 Gb/s code is half the other because the input crosses half as often. Training no longer settles the weight where the up share passes one half at that code. The knee pass of the logic searches sref at every weight it reads and uses the detector as a measurement of the in-window time (doc/training.md, and the Adaptation section of doc/model.md), because the in-window time at the best eye moves with the corner and the photodiode. The set points below still characterise the detector, and slope_sweep's rows hold them at the register's code.
 
 slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
