@@ -195,12 +195,12 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T9
      - serious
      - The clean-clone CI run of 91e2a5a took 30,878 CPU s and 77 minutes on 8 cores, against the specification's aim of 30 minutes and about 257 minutes of a 2-core machine's 120; the flow adds about 2,000 CPU s more.
-     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. The budget is not met yet and stands in signoff/pending (ci_two_cores), which is the only way the CI's check lets a run over 12,000 CPU s pass.
+     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. A second round cut frontend_idle (709 to 222 CPU s over five corners), frontend_tran, ctle_step, chain's held pair and vga_ac, and five clocking decks, but the slope detector's model and the knee pass then added block runs, a large-signal run and longer training to every lane and model bench, and the clean-clone CI run of b5c801f took 16,262 CPU s and 2,467 s of wall time. The budget is not met and stands in signoff/pending (ci_two_cores), which is the only way the CI's check lets a run over 12,000 CPU s pass.
      - .ci/run prints CI's CPU by bench and fault (tools/ci_cpu.py, which samples /proc beside the run) and fails above 12,000 CPU s unless signoff/pending holds ci_two_cores; tests/test_ci_cpu.py
    * - P5
      - serious
      - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
-     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500.
+     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500. In that of b5c801f the lanes took 6,024 (657 to 1,203 a run), the model benches 1,797 (343 to 394), the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619.
      - CI's CPU printout (tools/ci_cpu.py report); signoff/pending lists each share that is missed
    * - T1
      - serious
@@ -220,8 +220,8 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T4
      - serious
      - At ff_m20c the model gave 176.1 mVppd where the lane gave 131.5 at codes 61, 31, 8: one tone gain (0.90 at 4 GHz, 0.95 at 1 GHz) misses the pattern-dependent compression, which weighs most where the eye is a small residue of large ISI terms.
-     - Not built. The large-signal pulse response fitted to a PRBS7 transient of the analog path at the trained codes remains to be made, and its transient costs CPU that the budget does not hold yet.
-     - model_agreement at every corner (signoff/pending)
+     - The large-signal pulse response fitted to a PRBS7 transient is not built. With the detector model of T2 and the knee of T1 the training leaves weight 8 at ff_m20c for 16, and model_agreement is met at every corner in the clean-clone CI run of b5c801f: 3.6 % at tt_25c, 12.1 % at ss_105c, 3.4 % at ss_m20c, 6.3 % at ff_105c and 6.1 % at ff_m20c (lane eyes 200.9, 107.5, 213.4, 143.2 and 228.3 mVppd). The single large-signal gain stays the model's only compression, so a code far from the trained ones can still disagree.
+     - model_agreement at every corner (lane)
    * - T10
      - serious
      - A retrain at the 120th word of the first gain pass, with every level bit above target and the gain at 10: the gain stepper stayed active and walked the gain from 31 to 15 through the next offset search, which must run at gain 31. Idle in mid-training, the trim searches and the slope stepper did the same, and a load on the clock of a decision was lost.
