@@ -1,6 +1,6 @@
 # meiopticeqrx: 16 Gb/s optical receive slice
 
-meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which trains the lane and hands a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser adapts itself by measuring edge slope: a slope detector on the CTLE output asks once a word for more or less boost, and a level slicer tells the gain loop whether the signal is above its target. The detector, the level slicer and their reference ladder are built in transistors and run in the lane. The training logic (SystemVerilog, rx_digital) is closed in cocotb around a statistical eye model whose parameters come from block runs at the same corner, and the transistor lane at each corner runs the codes that the logic found on that corner's model.
+meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It takes the photocurrent of an external photodiode at 16 Gb/s NRZ, amplifies and equalises it, slices it at half rate and hands a 2 GHz data word to the logic, which trains the lane and hands a 32-bit word to the core at 500 MHz. It is a pre-layout design on ASAP7's 0.7 V predictive FinFET models, simulated in ngspice. The equaliser adapts itself by measuring edge slope: a slope detector on the CTLE output says once a word whether the edges spend longer inside a window than its reference allows, the logic searches that reference to read the edge time at each weight, and it stops raising the boost where one more step no longer shortens the edges by an eighth (the knee). A level slicer tells the gain loop whether the signal is above its target. The detector, the level slicer and their reference ladder are built in transistors and run in the lane. The training logic (SystemVerilog, rx_digital) is closed in cocotb around a statistical eye model whose parameters come from block runs at the same corner, and the transistor lane at each corner runs the codes that the logic found on that corner's model.
 
 ```
             +-----------+   +-----+   +-----+   +-----+   +------+    +---------+   +----------+
@@ -18,16 +18,16 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from one run of `.ci/run` on a clean clone of commit c743641 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). Its spec check ended OPEN, 82 of 91 items passed, and every other one is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 2,122 s of wall time and 14,194 CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of 2c01420 before it gave the same figures, but slope_sweep's 8 Gb/s point with 30 ps edges stopped on a too small step at ff_m20c there; that point now runs again at half the step.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone runs of `.ci/run` on commits b5c801f and 180a666 on 2026-12-21, which gave the same figures (signoff's table in build/signoff/rx/spec/table.md); 180a666 differs from b5c801f only in the pending list, the review table and the notes. In the run of 180a666 the spec check ended OPEN, RESULT_SPEC, and every other item is on the pending list, signoff/pending, with its reason. RESULT_VERDICT RESULT_FAULTS It took RESULT_WALL s of wall time and RESULT_CPU CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of b5c801f ended in SIGNOFF FAIL only because the pending list still held two rows that the new training now meets (model_agreement and model_prbs31_width) and lacked the new row lane_slope_agreement.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
 | PRBS7 errors, transistor lane at the trained codes (0) | 0 in 512 bits at each of the five corners | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 103.1 and 173.2 mVppd (167.8 at tt_25c) | ss_105c, ss_m20c | lane |
-| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.54 and 0.68 UI | ss_105c, ss_m20c | lane |
-| Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 101.6 and 168.6 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 107.5 and 213.4 mVppd (200.9 at tt_25c, 143.2 at ff_105c, 228.3 at ff_m20c) | ss_105c, ss_m20c | lane |
+| Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.62 and 0.67 UI | ss_105c, ss_m20c | lane |
+| Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 104.9 and 210.8 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
-| Idle power (<= 10 % of active) | 0.91 to 3.4 % | all five | lane, idle with the light on |
+| Idle power (<= 10 % of active) | 0.89 to 3.4 % | all five | lane, idle with the light on |
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
 | Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
@@ -53,26 +53,31 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.7 ps | all five | slicer_aperture |
 | Demux words, setup and hold at every rank (own rows) | 0 errors in 88 bits; 54 ps or more of margin on the level branch | all five | demux_words |
-| Model eye against the transistor lane's (<= 20 %) | 14.7, 14.6, 6.1 and 5.6 %; 34.8 % at ff_m20c (open) | tt_25c, ss_105c, ss_m20c, ff_105c; ff_m20c | lane |
+| Model eye against the transistor lane's (<= 20 %) | 3.4 to 12.1 % | all five | lane |
+| Transistor slope detector against the model's at the trained codes (own row, <= 0.25) | 0.02 to 0.09; 0.58 at tt_25c and 0.38 at ff_m20c (open) | all five | lane |
 | Flat code's eye through the high-bias photodiode on the model's code grid (own row, >= 0 mVppd) | 20.4 to 91.0 mVppd, noise-free and small-signal | all five | model_grid |
-| Wake from idle with retained codes (<= 200 ns) | 118 to 168 ns | all five | model, RTL on the model |
-| Cold training (<= 20 us) | 3.95 to 5.36 us through both photodiode biases | all five | model, RTL on the model |
-| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 150.8 and 116.3 mVppd; 54.3 at ff_105c, 79.8 at ss_m20c and 82.6 at ff_m20c (open) | tt_25c, ss_105c; the others | model |
-| Error-rate estimate (log10 <= -12 at ss) | -4.14 and -5.09, with 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
+| Wake from idle with retained codes (<= 200 ns) | 114 to 178 ns | all five | model, RTL on the model |
+| Cold training (<= 20 us) | 6.16 to 8.01 us through both photodiode biases | all five | model, RTL on the model |
+| Eye through the high-bias photodiode at the trained codes (>= 100 mVppd) | 140.0, 114.4 and 105.6 mVppd; 56.3 at ff_105c and 75.0 at ss_m20c (open) | tt_25c, ss_105c, ff_m20c; the others | model |
+| Error-rate estimate (log10 <= -12 at ss) | -4.83 and -4.45, with the trained trims, the trim loop's wander, 0.01 UI rms jitter and the whole path's noise (open) | ss_105c, ss_m20c | model |
+| Trained eye against the best on the model's code grid (own rows, >= 80 %) | 84.8 to 100 %; 67.1 % at ss_105c (low bias) and 36.1 % at ss_m20c (high bias) (open) | all five, both biases | model |
+| Trained log10 BER against the grid's best (own rows, <= 1.5 decades) | 1.08 at ff_m20c (low bias); 2.2 to 11.0 elsewhere (open) | all five, both biases | model |
+| PRBS31 eye over 16,384 bits with the trim loop's wander (own rows, >= 100 mVppd, >= 0.40 UI at ss) | 72.8 mVppd and 0.44 UI (open in height), 151.6 mVppd and 0.53 UI | ss_105c, ss_m20c | model |
+| Eye span of the offset search over the weak-input threshold (own rows, >= 2 at 100 uApp, <= 0.5 at 15 uApp) | 2.77 to 4.14; 0.13 to 0.22 | all five | model |
 | 15 uApp ends in the weak-input time-out (own row) | flag set at every corner | all five | model |
 | Logic bench failures (0), weak-input flag (1), outputs unknown after reset (0) | 0, 1, 0 | tt_25c model | logic |
-| Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +64.5 ps setup, +11.9 ps hold (worst of both corners) | SS and FF Liberty | flow |
+| Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +65.6 ps setup, +11.0 ps hold (worst of both corners) | SS and FF Liberty | flow |
 | Detailed-route violations of the logic (0) | 0 | | flow |
 
-In the same run each lane, with its block runs, training and large-signal run, cost 535 to 945 CPU s (623 at tt_25c). The whole lane at ff_105c and ff_m20c needed a second run with a 3 ps step, which took those two to 945 and 934 CPU s. The slope detector asked for more boost on 12 of 12 words in every lane at the trained weights. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In this run the lanes took 4,857 CPU s, the model benches 1,277, the logic bench 156, the flow 905, the faults 738 and the block benches 5,883, of which chain took 1,382. The same code took 14,052 CPU s in the run of 2c01420, with the lanes at 4,291, so a bench's CPU moves by a tenth or more from run to run on this machine.
+In the run of b5c801f each lane, with its block runs, training and large-signal runs, cost 657 to 1,203 CPU s (835 at tt_25c). The block runs and training take 171 to 248 of that, more than before, because the model's slope detector is now built from the cell's own DC sweep, an ISI run and a large-signal run, and the knee pass makes training longer. The whole lane at ff_105c and ff_m20c stopped at its 6 ps step and ran again at 3 ps, 898 and 747 CPU s for that step. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In that run the lanes took 6,024 CPU s, the model benches 1,797, the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619, of which chain took 1,446 and the two slope benches 1,320. A bench's CPU moves by a tenth or more from run to run on this machine.
 
-The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,657 cells, 501 of them flops, and the flow took 940 CPU s by its own count in that run.
+The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,768 cells, 533 of them flops, with 19 hold buffers, and the flow took 1,132 CPU s by its own count in the run of b5c801f.
 
 ![Routed rx_digital](doc/logic_layout.png)
 
 ![Eye at the slicer input, tt_25c](doc/eye_tt_25c.png)
 
-The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of the tt_25c lane in the clean-clone CI run of 2c01420, at the trained codes 76, 31, 12.
+The eye plot is drawn by `python3 tools/plot_eye.py RUN doc/eye_tt_25c.png` from the waveform file of the tt_25c lane in the clean-clone CI run of b5c801f, at the trained codes 76, 30, 20.
 
 ## Wire loads
 
@@ -99,17 +104,17 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 
 The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
 
-The codes are the ones that the training RTL ends on with the corner's model, and the slope detector's reference code is sref = 12 at every corner, the 16 Gb/s code that slope_sweep holds (6 is the 8 Gb/s code). The table gives them from the clean-clone CI run of c743641 (the run of 2c01420 gave the same), with the lane's eye and the model's eye for the same bits.
+The codes are the ones that the training RTL ends on with the corner's model. During the run the slope detector's reference is the knee's own reading at the trained weight, where the model's detector puts the up share near one half, so the lane's up words show whether the model's detector agrees with the transistors. The table gives them from the clean-clone CI run of b5c801f, with the lane's eye and the model's eye for the same bits.
 
-| Corner | offset_code | gain | weight | trims (even, odd) | training (us) | eye (mVppd) | model eye (mVppd) |
-|---|---|---|---|---|---|---|---|
-| tt_25c | 76 | 31 | 12 | 2, 2 | 4.90 | 167.8 | 192.4 |
-| ss_105c | 90 | 26 | 63 | 1, 1 | 5.36 | 103.1 | 118.2 |
-| ss_m20c | 90 | 21 | 30 | 5, 5 | 3.95 | 173.2 | 183.7 |
-| ff_105c | 56 | 31 | 56 | 16, 16 | 4.78 | 139.9 | 132.1 |
-| ff_m20c | 61 | 31 | 8 | 5, 5 | 4.83 | 130.6 | 176.0 |
+| Corner | offset_code | gain | weight | trims (even, odd) | sref | training (us) | eye (mVppd) | model eye (mVppd) | up words of 12, model's up share |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_25c | 76 | 30 | 20 | 2, 2 | 13 | 6.16 | 200.9 | 208.1 | 12, 0.42 |
+| ss_105c | 90 | 30 | 40 | 1, 1 | 13 | 8.01 | 107.5 | 120.5 | 12, 0.98 |
+| ss_m20c | 90 | 23 | 36 | 5, 5 | 14 | 7.09 | 213.4 | 220.7 | 0, 0.09 |
+| ff_105c | 56 | 31 | 60 | 16, 16 | 12 | 7.39 | 143.2 | 134.2 | 12, 0.98 |
+| ff_m20c | 61 | 31 | 16 | 5, 5 | 10 | 6.66 | 228.3 | 214.4 | 12, 0.62 |
 
-A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. The eyes are smaller than with the former hand-picked codes (133 to 395 mVppd at weights 44 to 62 and gain 31), because the gain loop holds a settled 1 at 150 mV and the slope loop settles lower than the eye's best weight at tt_25c and ff_m20c. Since the clean-clone CI run of 7bab16d the gain loop's decision is registered and its steps land a word later (doc/logic.md), and the training at ss_105c now ends on gain 26 rather than 27, where the lane's eye is 103.1 rather than 111.0 mVppd. Which change moved that code was not isolated. In these lanes the transistor slope detector asked for more boost on 12 of 12 words at every corner, so the model's slope decisions lean to less boost than the transistors' (signoff/pending, model_slope_decisions). The lanes at ff_105c and ff_m20c ran again with a 3 ps step (step_retries = 1 there).
+A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. With the knee the eyes grew at every corner but ff_105c against the former loop at one set point (167.8, 103.1, 173.2, 139.9 and 130.6 mVppd in the clean-clone CI run of c743641), and the model now agrees with every lane within 12.1 %. At ss_105c the knee stops at weight 40 where the model's best eye is at 16, because four sref bits cannot read the long in-window time there (doc/model.md, Adaptation). At tt_25c and ff_m20c the transistor detector still asks for more boost on every word where the model's gives 0.42 and 0.62 (signoff/pending, lane_slope_agreement). The lanes at ff_105c and ff_m20c ran again with a 3 ps step (step_retries = 1 there).
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 

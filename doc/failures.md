@@ -128,6 +128,8 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
 - **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
 - **Large-signal run under KLU.** The large-signal run ran with the default solver. It now runs under KLU and again with the default solver if KLU fails. At tt_25c (gain 31, weight 32, low bias, blocks.large_signal_run alone on the parameter file of `python -m rx.model tt_25c` on the tree of 858d0ec) it took 49.3 CPU s under KLU against 61.9 s without, with k_LS 0.807212 against 0.807160.
+- **Gain and knee passes walking each other up the weight.** In the model bench of the clean-clone CI run of b5c801f at ss_m20c the high-bias cold case trained to 84, 15, 48, 36.1 % of the grid's best eye (207.6 mVppd at 29, 4). The knee passes read the top sref code up to weight 16, then 32, then 44, and each gain pass in between took the gain lower to hold the settled 1 at the higher weight. At a lower gain the edges are smaller and the readings stay at the top code further up, so the two passes drive each other. No fix is built yet. Candidates are a knee that starts from the weight it holds rather than from 0, a gain pass that ends by restoring the level at the weight the knee will start from, or the fifth sref bit that would give the readings room below the top.
+- **Transistor detector still asking for more boost at two corners.** With sref at the knee's own reading of the trained weight the transistor slope_det said up on 12 of 12 words at tt_25c and ff_m20c, where the model's detector gives 0.42 and 0.62 (lanes of the same run). At ss_105c, ss_m20c and ff_105c the two agree within 0.09. The model's charge a crossing is fitted on ramps at one large-signal gain (gain 31, weight 32), and the trained codes at those two corners sit at lower weights (20 and 16), where the detector's gain was measured 3 to 7 % higher. The row lane_slope_agreement holds the comparison open.
 
 ## Cost of the model and logic benches
 
@@ -158,6 +160,8 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Newton iterations at a 6 ps step.** In 2.5 and 5 ns runs of the whole lane deck of 91e2a5a at tt_25c (codes 76, 31, 12, trims 2 and 2), every time point sat at the 6 ps largest step, none was rejected, and each took 5.2 to 5.4 Newton iterations, with 92 % of the time in the device load. reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, changed the iterations of the 5 ns run by 2 % or less, and method=gear and an 8 ps step both stopped with too small a time step. The whole run's cost therefore follows its simulated time, and the lane's cut came from a shorter settling time (0.5 ns, whose phase run matched the 1 ns one within 0.4 mV at the slicer input), a 24-bit tail and three bisection steps an edge, which take the replays from 13 to 7.
 - **CPU seconds move with the machine's load.** The same 5 ns deck took 41.0 and 51.5 CPU s in two runs with the same 4,530 iterations, so a lever worth less than about 10 % cannot be seen in seconds on this machine. Two shared drivers for offset_code, gain and weight (32 devices fewer, 2.6 % of the device evaluations) moved the CTLE output by 0.08 mV but showed no saving above that spread, and were not kept.
 - **Phase run at 6 ps.** At tt_25c the phase run at 6 ps needed 16 % fewer iterations than at 4 ps (4,095 against 4,904) and kept the slicer input within 3.5 mV, but at ff_m20c (codes 61, 31, 8, trims 5 and 5) it stopped with too small a time step at 0.15 ns, after 19 CPU s, on the kit inverter that drives offset_code6. With two shared drivers it stopped there on the shared one, and with the codes tied through 1 kOhm instead of inverters it ran to 3.46 ns and stopped on offset_code6 itself, at 18 iterations a point. The phase run therefore keeps 4 ps, with which it completed at ff_m20c.
+- **Block runs and training heavier with the detector model.** In the clean-clone CI run of b5c801f a lane's block runs and training took 171 to 248 CPU s, against about 147 before. The detector's DC sweep and ISI run add about 9 CPU s a corner, its large-signal run at gain 31 and weight 32 about 40 to 50 even under KLU, and the knee makes training 1.2 to 2.6 us longer. The whole CI took 16,262 CPU s against 14,194 in that of c743641, in spite of the block benches' second cut.
+- **Pending list behind the design.** The same run ended SIGNOFF FAIL although every missed row was known: the knee met model_agreement at every corner (3.4 to 12.1 %) and the PRBS31 width at both slow corners, and signoff fails a pending row under which nothing fails. The rows were removed and the new lane_slope_agreement row was listed, and the next clean-clone run checks the list against the same figures.
 
 ## Bench cost of the slicers, clock buffer and demux
 
