@@ -18,7 +18,7 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone runs of `.ci/run` on commits b5c801f and 180a666 on 2026-12-21, which gave the same figures (signoff's table in build/signoff/rx/spec/table.md); 180a666 differs from b5c801f only in the pending list, the review table and the notes. In the run of 180a666 the spec check ended OPEN, RESULT_SPEC, and every other item is on the pending list, signoff/pending, with its reason. RESULT_VERDICT RESULT_FAULTS It took RESULT_WALL s of wall time and RESULT_CPU CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of b5c801f ended in SIGNOFF FAIL only because the pending list still held two rows that the new training now meets (model_agreement and model_prbs31_width) and lacked the new row lane_slope_agreement.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone runs of `.ci/run` on commits b5c801f and 180a666 on 2026-12-21, which gave the same figures (signoff's table in build/signoff/rx/spec/table.md); 180a666 differs from b5c801f only in the pending list, the review table and the notes. In the run of 180a666 the spec check ended OPEN, 87 of 101 items passed, and every other item is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 2,435 s of wall time and 16,351 CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of b5c801f ended in SIGNOFF FAIL only because the pending list still held two rows that the new training now meets (model_agreement and model_prbs31_width) and lacked the new row lane_slope_agreement.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
