@@ -195,7 +195,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T9
      - serious
      - The clean-clone CI run of 91e2a5a took 30,878 CPU s and 77 minutes on 8 cores, against the specification's aim of 30 minutes and about 257 minutes of a 2-core machine's 120; the flow adds about 2,000 CPU s more.
-     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. A second round cut frontend_idle (709 to 222 CPU s over five corners), frontend_tran, ctle_step, chain's held pair and vga_ac, and five clocking decks, but the slope detector's model and the knee pass then added block runs, a large-signal run and longer training to every lane and model bench, and the clean-clone CI run of b5c801f took 16,262 CPU s and 2,467 s of wall time. The budget is not met and stands in signoff/pending (ci_two_cores), which is the only way the CI's check lets a run over 12,000 CPU s pass.
+     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. A second round cut frontend_idle (709 to 222 CPU s over five corners), frontend_tran, ctle_step, chain's held pair and vga_ac, and five clocking decks, but the slope detector's model and the knee pass then added block runs, a large-signal run and longer training to every lane and model bench, and the clean-clone CI runs of b5c801f and 180a666 took 16,262 and 16,351 CPU s and 2,467 and 2,435 s of wall time. The budget is not met and stands in signoff/pending (ci_two_cores), which is the only way the CI's check lets a run over 12,000 CPU s pass.
      - .ci/run prints CI's CPU by bench and fault (tools/ci_cpu.py, which samples /proc beside the run) and fails above 12,000 CPU s unless signoff/pending holds ci_two_cores; tests/test_ci_cpu.py
    * - P5
      - serious
