@@ -42,10 +42,6 @@ TRAN_OPTIONS = ".options klu"
 # The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
 # 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
 LANE_STEP = 6e-12
-# A whole run that ngspice stops with too small a time step is run again at 5 ps, then at 3 ps. At ff_m20c
-# 6 ps stops at the first clock edges whatever the tolerances, while 5 ps kept the CTLE output within 3.0 mV
-# of 3 ps over the first 4 ns with every data bit the same, at four fifths of the iterations.
-LANE_RETRY_STEPS = (5e-12, 3e-12)
 
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
@@ -327,12 +323,13 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
     table = setup.folder / f"{name}.txt"
-    # A whole run that ngspice aborts with "timestep too small" is run again at each of LANE_RETRY_STEPS in
-    # turn, a short run once at half its step. A whole lane whose operating point fails is run again with
-    # 100 MOhm rather than 1 GOhm on every node: with the trained codes at ss_105c and ff_105c gmin and source
-    # stepping failed, and any of 100 MOhm, other trims or another weight code let it converge.
-    steps = [LANE_STEP, *LANE_RETRY_STEPS] if whole else [MAX_STEP, MAX_STEP / 2]
-    max_step, shunt = steps.pop(0), 1e9
+    # A run that ngspice aborts with "timestep too small" is run again once with half the largest step:
+    # at ff_m20c the whole lane once aborted at 24.8 ns with 4 ps and ran to the end with 2 ps. A whole lane whose
+    # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
+    # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
+    # another weight code let it converge.
+    first_step = LANE_STEP if whole else MAX_STEP
+    max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
             common(codes, instance, shunt), photocurrent(bits, SETTLE), clock_sources(clock_delay), enables(idle_at),
@@ -351,10 +348,10 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
             if "op failed" in text and shunt > 1e8:
                 shunt = 1e8
                 note = "its operating point did not converge with 1 GOhm on every node; run again with 100 MOhm"
-            elif "timestep too small" in text and "op failed" not in text and steps:
-                note = (f"ngspice stopped short with a {max_step * 1e12:.0f} ps largest step; "
-                        f"run again with {steps[0] * 1e12:.0f} ps")
-                max_step = steps.pop(0)
+            elif "timestep too small" in text and "op failed" not in text and max_step == first_step:
+                max_step = first_step / 2
+                note = (f"ngspice stopped short with a {first_step * 1e12:.0f} ps largest step; "
+                        f"run again with {max_step * 1e12:.0f} ps")
             else:
                 raise
             setup.retries.append(f"{name}: {error}")

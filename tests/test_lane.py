@@ -195,13 +195,13 @@ class StubSetup:
         return self.folder / f"{name}.sp"
 
 
-def test_transient_runs_again_at_smaller_steps_only_after_a_timestep_abort(tmp_path, monkeypatch):
+def test_transient_runs_again_with_half_the_step_only_after_a_timestep_abort(tmp_path, monkeypatch):
     setup = StubSetup(tmp_path)
     calls = []
 
     def run(path):
         calls.append(path)
-        if len(calls) <= 2:
+        if len(calls) == 1:
             raise lane.spice.SimulationError("lane.sp: doAnalyses: TRAN:  Timestep too small; time = 2.48e-08")
         return ""
 
@@ -209,32 +209,16 @@ def test_transient_runs_again_at_smaller_steps_only_after_a_timestep_abort(tmp_p
     monkeypatch.setattr(lane, "read_table", lambda *args: "table")
     codes = {"offset": 74, "gain": 31, "weight": 44}
     assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
-    assert len(calls) == 3 and len(setup.retries) == 2
-    for deck, step in zip(setup.decks, [lane.LANE_STEP, *lane.LANE_RETRY_STEPS]):
-        assert f"0 {step:.3e}" in deck
-    assert lane.LANE_STEP > lane.LANE_RETRY_STEPS[0] > lane.LANE_RETRY_STEPS[-1]
+    assert len(calls) == 2 and len(setup.retries) == 1
+    assert f"0 {lane.LANE_STEP:.3e}" in setup.decks[0] and f"0 {lane.LANE_STEP / 2:.3e}" in setup.decks[1]
 
-    # the short runs are run again once, at half their step
-    calls[:] = calls[:1]
-    short = StubSetup(tmp_path)
-    assert lane.transient(short, codes, "phase", [1, 0], 0.0, 0.44, None, 1e-9, whole=False) == "table"
-    assert len(short.decks) == 2
-    assert f"0 {lane.MAX_STEP:.3e}" in short.decks[0] and f"0 {lane.MAX_STEP / 2:.3e}" in short.decks[1]
-
-    # an abort at the last step, or any other failure, is not retried
+    # any other failure, or a second abort, is not retried
     def fail(path):
         raise lane.spice.SimulationError("lane.sp: Timestep too small")
 
     monkeypatch.setattr(lane.spice, "run", fail)
-    stub = StubSetup(tmp_path)
     with pytest.raises(lane.spice.SimulationError):
-        lane.transient(stub, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
-    assert len(stub.decks) == 1 + len(lane.LANE_RETRY_STEPS)
-    stub = StubSetup(tmp_path)
-    with pytest.raises(lane.spice.SimulationError):
-        lane.transient(stub, codes, "phase", [1, 0], 0.0, 0.44, None, 1e-9, whole=False)
-    assert len(stub.decks) == 2
-
+        lane.transient(StubSetup(tmp_path), codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9)
     def crash(path):
         raise lane.spice.SimulationError("lane.sp: exit code 1")
 

@@ -129,7 +129,8 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Newton iterations at a 6 ps step.** In 2.5 and 5 ns runs of the whole lane deck of 91e2a5a at tt_25c (codes 76, 31, 12, trims 2 and 2), every time point sat at the 6 ps largest step, none was rejected, and each took 5.2 to 5.4 Newton iterations, with 92 % of the time in the device load. reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, changed the iterations of the 5 ns run by 2 % or less, and method=gear and an 8 ps step both stopped with too small a time step. The whole run's cost therefore follows its simulated time, and the lane's cut came from a shorter settling time (0.5 ns, whose phase run matched the 1 ns one within 0.4 mV at the slicer input), a 24-bit tail and three bisection steps an edge, which take the replays from 13 to 7.
 - **CPU seconds move with the machine's load.** The same 5 ns deck took 41.0 and 51.5 CPU s in two runs with the same 4,530 iterations, so a lever worth less than about 10 % cannot be seen in seconds on this machine. Two shared drivers for offset_code, gain and weight (32 devices fewer, 2.6 % of the device evaluations) moved the CTLE output by 0.08 mV but showed no saving above that spread, and were not kept.
 - **Phase run at 6 ps.** At tt_25c the phase run at 6 ps needed 16 % fewer iterations than at 4 ps (4,095 against 4,904) and kept the slicer input within 3.5 mV, but at ff_m20c (codes 61, 31, 8, trims 5 and 5) it stopped with too small a time step at 0.15 ns, after 19 CPU s, on the kit inverter that drives offset_code6. With two shared drivers it stopped there on the shared one, and with the codes tied through 1 kOhm instead of inverters it ran to 3.46 ns and stopped on offset_code6 itself, at 18 iterations a point. The phase run therefore keeps 4 ps, with which it completed at ff_m20c.
-- **Whole run at 6 ps at the fast corners.** At ff_m20c (codes 61, 31, 8, trims 5 and 5) the phase deck at 6 ps stopped at 0.148 ns and the whole deck at 0.141 ns, each after ngspice had cut the step down to 7.5e-24 s, so Newton failed however short the step became. The node that ngspice names is only the first node in the netlist's order that fails its convergence test. With the code drivers listed after the instance the same run stopped at the same instant on iref, so the code driver of the earlier notes is not the cause. Both stops fell on slicer clock edges: forcing 2 ps steps over the first 0.4 ns with breakpoints took the phase run past 0.148 ns, and it stopped on a ck180 edge at 1.208 ns. itl4 = 40, abstol = 1e-10, gmin = 1e-10, trtol = 3 or 5, and 1 MOhm from every low code line to vdrv left the stop where it was, and vntol = 1e-5 moved it to 0.708 ns. trtol = 1 ran through, but with 6,191 iterations against 6,135 at 3 ps. At 5 ps the phase deck ran through with 4,814 iterations (5,140 at 4 ps), and over the first 4 ns of the whole deck at 5 ps the CTLE output stayed within 3.0 mV of 3 ps (0.9 mV rms) with the same bits in all 7 words. At ff_105c (56, 31, 56, trims 16 and 16) the phase deck and the first 4 ns of the whole deck ran through at 6 ps, so its stop lies later in the run. No device or node at fault was found. A whole run that stops this way is now run again at 5 ps, then at 3 ps, rather than once at half the step.
+- **Whole run at 6 ps at the fast corners.** At ff_m20c (codes 61, 31, 8, trims 5 and 5) the phase deck at 6 ps stopped at 0.148 ns and the whole deck at 0.141 ns, each after ngspice had cut the step down to 7.5e-24 s, so Newton failed however short the step became. The node that ngspice names is only the first node in the netlist's order that fails its convergence test. With the code drivers listed after the instance the same run stopped at the same instant on iref, so the code driver of the earlier notes is not the cause. Both stops fell on slicer clock edges: forcing 2 ps steps over the first 0.4 ns with breakpoints took the phase run past 0.148 ns, and it stopped on a ck180 edge at 1.208 ns. itl4 = 40, abstol = 1e-10, gmin = 1e-10, trtol = 3 or 5, and 1 MOhm from every low code line to vdrv left the stop where it was, and vntol = 1e-5 moved it to 0.708 ns. trtol = 1 ran through, but with 6,191 iterations against 6,135 at 3 ps. ngspice's transient loop (dctran.c, read) starts the Newton iteration after a cut step from the last iterate of the failed one and bounds no device voltage, which fits a failure that no shorter step clears, but this was not confirmed. No device or node at fault was found.
+- **Retry at 5 ps.** At 5 ps the phase deck ran through at ff_m20c with 4,814 iterations (5,140 at 4 ps, 6,135 at 3 ps), and over the first 4 ns of the whole deck at a clock delay of 60 ps the CTLE output stayed within 3.0 mV of 3 ps (0.9 mV rms) with the same bits in all 7 words. A lane that ran an aborted whole run again at 5 ps, then at 3 ps, was run once at ff_m20c (`signoff sim signoff/rx.toml lane --corner ff_m20c` on commit 7e5b21f). The training ended on the codes above with a clock delay of 70.5 ps. The 6 ps and 5 ps runs both stopped within 110 s of wall time after the last replay, and the 3 ps run ended the lane with step_retries = 2, no errors in 512 bits, an eye of 130.6 mVppd and a model error of 34.8 %, as in the clean-clone CI run of 2c01420. The whole run took 746.9 CPU s (976.6 s for the lane) against 628 s in that CI run, so the 5 ps retry was taken out again and an aborted whole run is run once more at half its step. At ff_105c the phase deck and the first 4 ns of the whole deck ran through at 6 ps (codes 56, 31, 56, trims 16 and 16), so its stop lies later in the run.
 
 ## Bench cost of the slicers, clock buffer and demux
 
