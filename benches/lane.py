@@ -42,6 +42,9 @@ TRAN_OPTIONS = ".options klu"
 # The whole lane takes 6 ps: over its first 8 ns at tt_25c it needed a fifth fewer iterations than with
 # 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
 LANE_STEP = 6e-12
+# At the fast corners the whole lane stopped at 6 ps at a slicer clock edge in every CI run (ff_m20c at
+# 0.14 ns, ff_105c late in the run) and ran to its end at 3 ps, so those corners start at 3 ps.
+FAST_LANE_STEP = 3e-12
 
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
@@ -328,7 +331,9 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
     # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
     # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
     # another weight code let it converge.
-    first_step = LANE_STEP if whole else MAX_STEP
+    first_step = MAX_STEP
+    if whole:
+        first_step = FAST_LANE_STEP if setup.corner.startswith("ff") else LANE_STEP
     max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
@@ -581,8 +586,9 @@ def knee_reading(passes, weight):
 
 def trained_codes(corner, folder, signoff):
     """Block runs at the corner, the model, and the training RTL on it through the low-bias photodiode."""
-    # the transistor deck has no mismatch and runs at 16 Gb/s, so the model's seeded runs and 8 Gb/s sweep are left out
-    params = model.characterise(corner, Path(folder) / "blocks", signoff, mismatch=False, rates=("16g",))
+    # the transistor deck runs at 16 Gb/s, so the 8 Gb/s sweep is left out. The block runs are shared with the
+    # model bench at the corner, and the lane's copy has the seeded offsets at zero.
+    params = model.characterised(corner, Path(folder) / "blocks", signoff, mismatch=False, rates=("16g",))
     # the lane's transistor deck has no mismatch, so neither has the model that trains it
     result = training.run_case("cold", params, Path(folder) / "training", bias="low", mismatch=False)
     if not result["ready"]:

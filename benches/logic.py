@@ -54,7 +54,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        params = args.params or model.characterise(CORNER, folder / "blocks", False, rates=(args.rate,))
+        params = args.params or model.characterised(CORNER, folder / "blocks", False, rates=(args.rate,))
         unknown = training.reset_test(folder / "reset")
         directed = training.directed_test(folder / "directed")
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:

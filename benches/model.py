@@ -33,7 +33,7 @@ def slowest(*results):
 def wake(corner, folder, signoff, rate):
     """Training, then idle and wake on the model, with the front end's own settling after wake."""
     started = clock.process_time()
-    params = model.characterise(corner, folder / "blocks", signoff, rates=(rate,))
+    params = model.characterised(corner, folder / "blocks", signoff, rates=(rate,))
     result = training.run_case("idle", params, folder / "idle", bias="low", rate=rate)
     return result["failures"], {"wake_ns": measured_time(result, "wake_ns"), "training_failures": len(result["failures"]),
                                 "cpu_seconds": clock.process_time() - started + children_cpu()}
@@ -58,7 +58,7 @@ def spans(cases):
 def run(corner, folder, signoff, rate):
     started = clock.process_time()
     # the slope detector's sweep only at the rate that training runs
-    params = model.characterise(corner, folder / "blocks", signoff, rates=(rate,))
+    params = model.characterised(corner, folder / "blocks", signoff, rates=(rate,))
 
     # training through both photodiode biases, the weak input and the idle case
     cases = {

@@ -1,6 +1,8 @@
 """Statistical eye and lane model of the receive slice, from block runs made at one corner."""
 
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -42,6 +44,9 @@ COMPARATOR_SIGMA = slope.SIGMA_ONE_FIN / math.sqrt(32) * math.sqrt(2)
 DETECTOR_CODES = (31, 32)
 PRBS31_BITS = 16384
 PARAMS = "params.npz"
+SHARED = spice.BUILD / "characterised"
+# every file that a block run's deck or its reading comes from, besides the corner's header and cells
+SOURCES = ("rx/*.py", "spice/*.spice", "channel/*", "benches/ctle_load.spice", "benches/ctle_chain.spice")
 
 
 class ModelError(RuntimeError):
@@ -49,6 +54,54 @@ class ModelError(RuntimeError):
 
 
 # parameters
+
+def shared_key(corner, signoff, rates):
+    """Hash of everything that the block runs at a corner depend on: header, cells, sources and rates."""
+    if signoff:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        header = spice.header(corner)
+        cells = spice.cell_netlist(blocks.LEAVES) + spice.kit_cells([blocks.DRIVER])
+    digest = hashlib.sha256()
+    for text in (corner, header, cells, " ".join(sorted(rates))):
+        # signoff names the bench on the netlist's comment lines, which no run reads
+        lines = [line for line in text.splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\0")
+    for pattern in SOURCES:
+        for path in sorted(spice.ROOT.glob(pattern)):
+            digest.update(path.relative_to(spice.ROOT).as_posix().encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def characterised(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
+    """The corner's parameter file in folder, from block runs shared by every bench at the same corner.
+
+    The lane and the model bench at a corner run the same blocks on the same cells, so the first of them to
+    arrive runs them, with mismatch, under build/characterised, and the other waits on the lock and copies
+    the result. A run without mismatch takes the same file with the seeded offsets set to zero, as
+    characterise does. The key hashes the header, cells and sources, so a changed cell or a patched copy
+    never reads another tree's runs.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shared = SHARED / f"{corner}_{shared_key(corner, signoff, rates)}"
+    shared.mkdir(parents=True, exist_ok=True)
+    made = shared / PARAMS
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if made.exists():
+            print(f"block runs at {corner} taken from {shared}", file=sys.stderr)
+            params = load(made)
+            params["cpu_seconds"] = 0.0
+        else:
+            params = load(characterise(corner, shared, signoff, mismatch=True, rates=rates))
+    if not mismatch:
+        params |= {"equaliser_offsets": np.zeros(2), "slicer_trips": np.zeros(2), "residual_offsets": np.zeros(2)}
+    path = folder / PARAMS
+    save(params, path)
+    return path
+
 
 def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
     """Run every block at the corner, each run in its own folder under folder, and write the parameter file there.
@@ -158,8 +211,13 @@ def trim_corner(frequency, closed, dc_gain):
 
 
 def save(params, path):
+    # written aside and renamed, so a bench waiting on the shared runs never reads half a file
+    path = Path(path)
     arrays = {key: np.asarray(value) for key, value in params.items() if key != "corner"}
-    np.savez(path, corner=np.array(params["corner"]), **arrays)
+    partial = path.with_name(path.name + ".part")
+    with open(partial, "wb") as file:
+        np.savez(file, corner=np.array(params["corner"]), **arrays)
+    partial.replace(path)
 
 
 def load(path):

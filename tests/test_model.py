@@ -321,3 +321,56 @@ def test_noise_between_chain_runs_refers_the_equalisers_own_noise_to_its_input(p
     expected = (s2d + 1e-16 + (21 - 16) / 15 * 2e-16) * np.abs(model.equaliser(params, 21, 32, frequency)) ** 2 + shot
     assert np.allclose(between[1], expected, rtol=1e-6)
     assert model.noise_density(params, 21, 32, "low")[2] == "s2d"
+
+
+# block runs shared between benches
+
+def shared_setup(tmp_path, monkeypatch, cells_comment="* The cells of bench lane"):
+    header = tmp_path / "header.spice"
+    cells = tmp_path / "cells.spice"
+    header.write_text("* tt_25c\n.param vdd=0.7 wire_scale=1\n")
+    cells.write_text(f"{cells_comment}\n.subckt inv a y vdd vss\n.ends inv\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setattr(model, "SHARED", tmp_path / "shared")
+    return header, cells
+
+
+def fake_characterise(made):
+    def characterise(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
+        made.append((Path(folder), mismatch))
+        path = Path(folder) / model.PARAMS
+        model.save({"corner": corner, "cpu_seconds": 12.0, "trim_step": 2e-3,
+                    "equaliser_offsets": np.array([1e-3, -2e-3, 3e-3]), "slicer_trips": np.array([4e-3, -5e-3]),
+                    "residual_offsets": np.array([1e-4, -1e-4])}, path)
+        return path
+    return characterise
+
+
+def test_second_bench_takes_the_shared_runs(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch)
+    made = []
+    monkeypatch.setattr(model, "characterise", fake_characterise(made))
+    model_path = model.characterised("tt_25c", tmp_path / "model", True, rates=("16g",))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(shared_setup(tmp_path, monkeypatch, "* The cells of bench model")[1]))
+    lane_path = model.characterised("tt_25c", tmp_path / "lane", True, mismatch=False, rates=("16g",))
+    assert len(made) == 1 and made[0][1] is True
+    with_mismatch, without = model.load(model_path), model.load(lane_path)
+    assert np.allclose(with_mismatch["slicer_trips"], [4e-3, -5e-3])
+    assert np.all(without["slicer_trips"] == 0) and np.all(without["equaliser_offsets"] == 0)
+    assert np.all(without["residual_offsets"] == 0)
+    assert without["trim_step"] == with_mismatch["trim_step"]
+    assert without["cpu_seconds"] == 0.0
+
+
+def test_changed_cells_or_rates_make_their_own_runs(tmp_path, monkeypatch):
+    _, cells = shared_setup(tmp_path, monkeypatch)
+    made = []
+    monkeypatch.setattr(model, "characterise", fake_characterise(made))
+    model.characterised("tt_25c", tmp_path / "a", True, rates=("16g",))
+    model.characterised("tt_25c", tmp_path / "b", True, rates=("8g",))
+    cells.write_text(cells.read_text().replace("inv a y", "inv a y2"))
+    model.characterised("tt_25c", tmp_path / "c", True, rates=("16g",))
+    model.characterised("ss_105c", tmp_path / "d", True, rates=("16g",))
+    assert len(made) == 4
+    assert len({folder for folder, _ in made}) == 4
