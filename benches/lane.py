@@ -43,8 +43,10 @@ TRAN_OPTIONS = ".options klu"
 # 4 ps, the CTLE output stayed within 3.1 mV (0.9 mV rms) and every data bit kept its value.
 LANE_STEP = 6e-12
 # At the fast corners the whole lane stopped at 6 ps at a slicer clock edge in every CI run (ff_m20c at
-# 0.14 ns, ff_105c late in the run) and ran to its end at 3 ps, so those corners start at 3 ps.
-FAST_LANE_STEP = 3e-12
+# 0.14 ns, ff_105c late in the run), and it ran to its end at 4 ps there with the eye within 0.7 % of 3 ps.
+# A whole run that stops is run again at 3 ps.
+FAST_LANE_STEP = 4e-12
+LANE_RETRY_STEP = 3e-12
 
 # Clock delay search on the slicers' own decisions
 GUESS_APERTURE = 6e-12
@@ -326,14 +328,16 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
         probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck0)", "v(ck180)", "v(d0)", "v(d180)"]
         instance, trim_node = front_instance(), FRONT_TRIM_NODE
     table = setup.folder / f"{name}.txt"
-    # A run that ngspice aborts with "timestep too small" is run again once with half the largest step:
-    # at ff_m20c the whole lane once aborted at 24.8 ns with 4 ps and ran to the end with 2 ps. A whole lane whose
+    # A run that ngspice aborts with "timestep too small" is run again once with a smaller largest step (half,
+    # or 3 ps for the whole lane): at ff_m20c the whole lane once aborted at 24.8 ns with 4 ps and ran to the
+    # end with 2 ps, on cells since changed. A whole lane whose
     # operating point fails is run again with 100 MOhm rather than 1 GOhm on every node: with the trained
     # codes at ss_105c and ff_105c gmin and source stepping failed, and any of 100 MOhm, other trims or
     # another weight code let it converge.
-    first_step = MAX_STEP
+    first_step, retry_step = MAX_STEP, MAX_STEP / 2
     if whole:
         first_step = FAST_LANE_STEP if setup.corner.startswith("ff") else LANE_STEP
+        retry_step = LANE_RETRY_STEP
     max_step, shunt = first_step, 1e9
     while True:
         body = "\n".join([
@@ -354,7 +358,7 @@ def transient(setup, codes, name, bits, clock_delay, trim, idle_at, tstop, whole
                 shunt = 1e8
                 note = "its operating point did not converge with 1 GOhm on every node; run again with 100 MOhm"
             elif "timestep too small" in text and "op failed" not in text and max_step == first_step:
-                max_step = first_step / 2
+                max_step = retry_step
                 note = (f"ngspice stopped short with a {first_step * 1e12:.0f} ps largest step; "
                         f"run again with {max_step * 1e12:.0f} ps")
             else:
