@@ -98,6 +98,7 @@ def characterised(corner, folder, signoff, mismatch=True, rates=("16g", "8g")):
             params = load(characterise(corner, shared, signoff, mismatch=True, rates=rates))
     if not mismatch:
         params |= {"equaliser_offsets": np.zeros(2), "slicer_trips": np.zeros(2), "residual_offsets": np.zeros(2)}
+    params["shared_folder"] = str(shared)
     path = folder / PARAMS
     save(params, path)
     return path
@@ -278,11 +279,28 @@ def large_signal(params_path, gain, weight, bias, folder=None, signoff=False):
     on the photodiode of that bias and written into the parameter file; pulse_response applies it."""
     params_path = Path(params_path)
     params = load(params_path)
-    runs = blocks.Runs(params["corner"], folder or params_path.parent, signoff)
+    key = large_signal_key(bias, gain, weight)
     before = os.times()
-    factor = blocks.large_signal_run(runs, int(params["search_code"]), int(gain), int(weight), bias, SWING)
+    shared = Path(params["shared_folder"]) if "shared_folder" in params else None
+    if shared is not None and shared.is_dir():
+        # the lane and the model bench often train to the same codes, so the run is shared as the blocks are
+        with open(shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            made = shared / f"{key}.npy"
+            if made.exists():
+                factor = float(np.load(made))
+            else:
+                # a folder of its own, with its own header and cells, since runs at other codes go on beside it
+                runs = blocks.Runs(params["corner"], shared / key, signoff)
+                factor = blocks.large_signal_run(runs, int(params["search_code"]), int(gain), int(weight), bias, SWING)
+                partial = shared / f"{key}.part.npy"
+                np.save(partial, factor)
+                partial.replace(made)
+    else:
+        runs = blocks.Runs(params["corner"], folder or params_path.parent, signoff)
+        factor = blocks.large_signal_run(runs, int(params["search_code"]), int(gain), int(weight), bias, SWING)
     after = os.times()
-    params[large_signal_key(bias, gain, weight)] = factor
+    params[key] = factor
     spent = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     params["noise_cpu_seconds"] = params.get("noise_cpu_seconds", 0.0) + spent
     save(params, params_path)

@@ -374,3 +374,29 @@ def test_changed_cells_or_rates_make_their_own_runs(tmp_path, monkeypatch):
     model.characterised("ss_105c", tmp_path / "d", True, rates=("16g",))
     assert len(made) == 4
     assert len({folder for folder, _ in made}) == 4
+
+
+def test_large_signal_run_is_shared_at_the_same_codes(tmp_path, monkeypatch):
+    shared_setup(tmp_path, monkeypatch)
+    made = []
+    monkeypatch.setattr(model, "characterise", fake_characterise(made))
+    runs = []
+
+    def large_signal_run(runs_, code, gain, weight, bias, swing):
+        runs.append((runs_.folder, gain, weight, bias))
+        return 0.9 - 0.001 * weight
+
+    monkeypatch.setattr(model.blocks, "large_signal_run", large_signal_run)
+    monkeypatch.setattr(model.blocks, "Runs", lambda corner, folder, signoff: type("R", (), {"folder": Path(folder)})())
+    first = model.characterised("tt_25c", tmp_path / "lane", True, mismatch=False, rates=("16g",))
+    second = model.characterised("tt_25c", tmp_path / "model", True, rates=("16g",))
+    for path in (first, second):
+        params = model.load(path)
+        params["search_code"] = 76
+        model.save(params, path)
+    model.large_signal(first, 30, 20, "low", signoff=True)
+    model.large_signal(second, 30, 20, "low", signoff=True)
+    model.large_signal(second, 30, 12, "high", signoff=True)
+    assert [(gain, weight, bias) for _, gain, weight, bias in runs] == [(30, 20, "low"), (30, 12, "high")]
+    assert model.load(first)[model.large_signal_key("low", 30, 20)] == model.load(second)[model.large_signal_key("low", 30, 20)]
+    assert runs[0][0].parent == Path(model.load(first)["shared_folder"])

@@ -135,7 +135,7 @@ Every run is at the corner's header and cells, except the idle leak, which the s
 
 characterise runs at most two ngspice processes at a time (blocks.WORKERS), because signoff already runs several benches side by side. Its CPU time, counted from os.times() over the ngspice children, is written to the parameter file and printed as cpu_seconds. The chain noise of noise_at is a separate call with its own noise_cpu_seconds.
 
-The lane, model and logic benches call characterised rather than characterise. The lane and the model bench at one corner would otherwise run the same blocks on the same cells twice, so the first bench to arrive runs them, with mismatch, in build/characterised/CORNER_KEY and the other waits on a file lock there and copies the parameter file. The key is a hash of the corner, the header and cells that the bench was given (less their comment lines, where signoff names the bench), the rates, and every source file that a block run reads (rx/*.py, spice/*.spice, channel/* and the two CTLE decks under benches/). A changed cell, a wire load scale or a patched copy of the tree therefore gets runs of its own. A bench that asks for no mismatch (the lane) gets the same file with the seeded slicer and equaliser offsets and the residuals at zero, which is what characterise itself gives without mismatch, except that the trim step then comes from the slicer run that also holds the seeded copies. The copy's cpu_seconds is 0, since the CPU was spent by the bench that ran the blocks. The lane's and the model bench's own runs after that (the exact responses, large-signal gain and noise at the trained codes) stay in their own folders.
+The lane, model and logic benches call characterised rather than characterise. The lane and the model bench at one corner would otherwise run the same blocks on the same cells twice, so the first bench to arrive runs them, with mismatch, in build/characterised/CORNER_KEY and the other waits on a file lock there and copies the parameter file. The key is a hash of the corner, the header and cells that the bench was given (less their comment lines, where signoff names the bench), the rates, and every source file that a block run reads (rx/*.py, spice/*.spice, channel/* and the two CTLE decks under benches/). A changed cell, a wire load scale or a patched copy of the tree therefore gets runs of its own. A bench that asks for no mismatch (the lane) gets the same file with the seeded slicer and equaliser offsets and the residuals at zero, which is what characterise itself gives without mismatch, except that the trim step then comes from the slicer run that also holds the seeded copies. The copy's cpu_seconds is 0, since the CPU was spent by the bench that ran the blocks. The large-signal run at the trained codes is shared the same way (a file lock and a folder of its own under the shared folder for each bias, gain and weight), since the lane and the model bench often train to the same codes through the low-bias photodiode. The exact responses and the noise at the trained codes, which only the model bench runs, stay in its own folders.
 
 ## Figures at tt_25c
 
