@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from rx import model, training  # noqa: E402
 
-# The logic bench has no corner of its own, so it characterises the typical corner's blocks itself.
+# The logic's rows bind at the typical corner only, whose block runs it shares with the lane and model benches.
 CORNER = "tt_25c"
 
 RUNS = {
@@ -41,6 +41,7 @@ def run(name, params, folder, rate, seed):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="a model parameter file; without it the bench makes its own at tt_25c")
+    parser.add_argument("--signoff", action="store_true", help="take corner, header and cells from signoff")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     parser.add_argument("--rate", default="16g", choices=sorted(training.HALF_PERIOD_PS))
     parser.add_argument("--seed", type=int, default=1)
@@ -54,7 +55,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        params = args.params or model.characterised(CORNER, folder / "blocks", False, rates=(args.rate,))
+        corner = os.environ["SIGNOFF_CORNER"] if args.signoff else CORNER
+        params = args.params or model.characterised(corner, folder / "blocks", args.signoff, rates=(args.rate,))
         unknown = training.reset_test(folder / "reset")
         directed = training.directed_test(folder / "directed")
         with ProcessPoolExecutor(max_workers=args.jobs) as pool:
