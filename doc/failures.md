@@ -164,7 +164,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Whole run at 6 ps at the fast corners.** At ff_m20c (codes 61, 31, 8, trims 5 and 5) the phase deck at 6 ps stopped at 0.148 ns and the whole deck at 0.141 ns, each after ngspice had cut the step down to 7.5e-24 s, so Newton failed however short the step became. The node that ngspice names is only the first node in the netlist's order that fails its convergence test. With the code drivers listed after the instance the same run stopped at the same instant on iref, so the code driver of the earlier notes is not the cause. Both stops fell on slicer clock edges: forcing 2 ps steps over the first 0.4 ns with breakpoints took the phase run past 0.148 ns, and it stopped on a ck180 edge at 1.208 ns. itl4 = 40, abstol = 1e-10, gmin = 1e-10, trtol = 3 or 5, and 1 MOhm from every low code line to vdrv left the stop where it was, and vntol = 1e-5 moved it to 0.708 ns. trtol = 1 ran through, but with 6,191 iterations against 6,135 at 3 ps. ngspice's transient loop (dctran.c, read) starts the Newton iteration after a cut step from the last iterate of the failed one and bounds no device voltage, which fits a failure that no shorter step clears, but this was not confirmed. No device or node at fault was found.
 - **Retry at 5 ps.** At 5 ps the phase deck ran through at ff_m20c with 4,814 iterations (5,140 at 4 ps, 6,135 at 3 ps), and over the first 4 ns of the whole deck at a clock delay of 60 ps the CTLE output stayed within 3.0 mV of 3 ps (0.9 mV rms) with the same bits in all 7 words. A lane that ran an aborted whole run again at 5 ps, then at 3 ps, was run once at ff_m20c (`signoff sim signoff/rx.toml lane --corner ff_m20c` on commit 7e5b21f). The training ended on the codes above with a clock delay of 70.5 ps. The 6 ps and 5 ps runs both stopped within 110 s of wall time after the last replay, and the 3 ps run ended the lane with step_retries = 2, no errors in 512 bits, an eye of 130.6 mVppd and a model error of 34.8 %, as in the clean-clone CI run of 2c01420. The whole run took 746.9 CPU s (976.6 s for the lane) against 628 s in that CI run, so the 5 ps retry was taken out again and an aborted whole run is run once more at half its step. At ff_105c the phase deck and the first 4 ns of the whole deck ran through at 6 ps (codes 56, 31, 56, trims 16 and 16), so its stop lies later in the run.
 - **Block runs and training heavier with the detector model.** In the clean-clone CI run of b5c801f a lane's block runs and training took 171 to 248 CPU s, against about 147 before. The detector's DC sweep and ISI run add about 9 CPU s a corner, its large-signal run at gain 31 and weight 32 about 40 to 50 even under KLU, and the knee makes training 1.2 to 2.6 us longer. The whole CI took 16,262 CPU s against 14,194 in that of c743641, in spite of the block benches' second cut.
-- **The same block runs made twice at every corner.** The lane and the model bench at a corner both characterised it, on the same cells and header, so every corner ran its block runs twice (171 to 248 CPU s a lane in the clean-clone CI run of b5c801f). They now share one set (rx/model.py, characterised, doc/model.md). At tt_25c (`signoff sim signoff/rx.toml lane model --corner tt_25c` on commit dde53b3) the lane ran the shared blocks with mismatch and took 637 CPU s in all (cpu_model_seconds 216), the model bench took them from the lane and took 144 CPU s, against 835 and about 295 in the CI run of b5c801f. The lane kept the figures that the README gives for that run, to their printed digits (codes 76, 30, 20, trims 2 and 2, sref 13, eye 200.9 mVppd, model eye 208.1 mVppd, up-share error 0.58, 0 errors in 512 bits), although its trim step now comes from the slicer run with the seeded copies.
+- **The same block runs made twice at every corner.** The lane and the model bench at a corner both characterised it, on the same cells and header, so every corner ran its block runs twice (171 to 248 CPU s a lane in the clean-clone CI run of b5c801f). They now share one set (rx/model.py, characterised, doc/model.md). At tt_25c (`signoff sim signoff/rx.toml lane model --corner tt_25c` on commit dde53b3) the lane ran the shared blocks with mismatch and took 637 CPU s in all (cpu_model_seconds 216), the model bench took them from the lane and took 144 CPU s, against 835 and about 295 in the CI run of b5c801f. The lane kept the figures that the README gives for that run, to their printed digits (codes 76, 30, 20, trims 2 and 2, sref 13, eye 200.9 mVppd, model eye 208.1 mVppd, up-share error 0.58, 0 errors in 512 bits), although its trim step now comes from the slicer run with the seeded copies. The logic bench characterised tt_25c a third time, from the project's own netlists. Its rows bind at tt_25c only, so signoff now runs it there with the lane's cells and it takes the same shared runs. Run alone, making the shared runs itself, it took 128 CPU s (`signoff sim signoff/rx.toml logic --corner tt_25c` on commit e3f796c), with 0 failed checks, the weak-input flag set, no unknown output after reset, and the codes of the model bench's low-bias training at tt_25c (76, 30, 20, trims 31 and 23).
 - **Fast corners started at 6 ps.** The whole lane at ff_105c and ff_m20c stopped at its 6 ps step in every clean-clone CI run since the step was set, and ran again at 3 ps (898 and 747 CPU s for that step in the run of b5c801f, much of it in the stopped run at ff_105c). At 4 ps both ran to their end with the codes of that CI run (`python3 benches/lane.py --corner C --codes ...` with the first step at 4 ps, tree of commit 6a954cc, sref at the bench's default 12): ff_105c took 347.7 CPU s for the whole run, with an eye of 142.8 mVppd against 143.2 at 3 ps in CI, and ff_m20c 447.0 CPU s, with 226.7 against 228.3 mVppd (sref 10 in CI), both with 0 errors in 512 bits and no retry. The fast corners now start the whole run at 4 ps, and a whole run that stops is run again at 3 ps rather than at half its step.
 - **Pending list behind the design.** The same run ended SIGNOFF FAIL although every missed row was known: the knee met model_agreement at every corner (3.4 to 12.1 %) and the PRBS31 width at both slow corners, and signoff fails a pending row under which nothing fails. The rows were removed and the new lane_slope_agreement row was listed, and the next clean-clone run checks the list against the same figures.
 
