@@ -152,7 +152,7 @@ The phase field reads 0 power, 1 offset, 2 trim, 11 refine, 3 gain, 4 slope, 5 c
 | benches/logic_reset.py | Icarus: every input unknown, reset asserted with the clocks unknown, then with the clocks running and the data unknown; counts output bits that are X or Z | reset_unknown_outputs |
 | benches/rx_directed_bench.sv | Icarus, no model: 30 directed checks of the PRBS checker (lock, injected errors counted exactly, loss of lock, clear, saturation, pattern switch, a wrong bit at each position of the loaded and the trial word under both patterns) and of the control register's strobes | each check, pass or fail |
 | benches/rx_digital_tb.py | cocotb on Icarus, the loops closed around the lane model, one model word a clk_500m cycle | the result of each case |
-| benches/logic.py | the reset test and the directed bench, then cold through both photodiode biases, weak, reset_mid, idle, prbs31, retrain_mid, idle_mid and idle_word two at a time, each in a folder of its own; details go to stderr and summary.json | failures (failed checks of the cases and of the directed bench), weak_input_timeout, reset_unknown_outputs |
+| benches/logic.py | signoff runs it at tt_25c, the only corner of its rows, where it takes the model from the block runs that it shares with the lane and model benches; the reset test and the directed bench, then cold through both photodiode biases, weak, reset_mid, idle, prbs31, retrain_mid, idle_mid and idle_word two at a time, each in a folder of its own; details go to stderr and summary.json | failures (failed checks of the cases and of the directed bench), weak_input_timeout, reset_unknown_outputs |
 
 The cocotb harness is run through `rx.training.run_case(case, params_path, folder, bias, swing_uapp, rate, pattern, seed)`. It builds in folder/build, writes folder/result.json and returns the same dictionary. The wrapper benches/rx_digital_bench.sv makes clk_2g (500 ps at 16 Gb/s, 1000 ps at 8 Gb/s) and clk_500m, and sends each model word out a byte on each falling edge of clk_2g. At every falling edge of clk_500m the harness reads the codes and enables, calls the model's word(), and hands the model's word, level bits and up decision back. It imports rx.model unless RX_MODEL_MODULE names another module with the same LaneModel interface. In the idle case the harness steps the first 8 words of idle itself and then hands the rest of the 100 us to the wrapper, which checks every falling edge of clk_500m for a raised enable or ready, a fallen hold, a moved code or an unknown output and keeps sticky flags and the word of the first fault (watch, watch_enables, watch_codes, watch_unknown, watch_first). The model still takes every word of the idle, so the wake sees the same model state as if each word had been stepped. The cases that train to the end read the eye register afterwards and return eye_span_codes and eye_threshold_codes, so the model bench can print both at every corner. `rx.training.directed_test(folder)` runs the directed bench and returns each check's name, result and line. cocotb is told to rewrite the assertions of the harness only (COCOTB_REWRITE_ASSERTION_FILES), because by default pytest rewrites every module imported, numpy and scipy among them, which took most of a case's CPU time.
 
