@@ -108,7 +108,7 @@ cw_qb_idle qb_idle 0 {0.15f*wire_scale}
 + vdd_alt#branch vdd_idle#branch
 
 .control
-tran 1p 3.6n 0 2p uic
+tran 1p 3.5n 0 2p uic
 rusage totcputime
 let half = v(vdd)[0]/2
 

@@ -1,7 +1,9 @@
 * slicer input-referred offset at each trim code
 
 * A servo moves each slicer's differential input against its decisions, 2 mV a cycle for the first
-* 20 cycles and 0.5 mV after, and the trip point is the average input over the last 12 cycles.
+* 20 cycles and 0.5 mV after, and the trip point is the average input over cycles 9 to 12 of the
+* fine phase. The fine servo still drifts by up to 0.02 mV a cycle, so the figures follow the
+* middle of that window, not only its length.
 * Inputs come through the CTLE's 420 Ohm loads at its output common mode, and the clocks
 * through the clkbuf.
 .param vcm={vdd-0.16}
@@ -87,26 +89,26 @@ xloadn_p15 qb_p15 0 loadn_p15 loadnb_p15 vdd 0 dff
 * Start from zero with every latch set, because the operating point fails with these loads.
 .ic v(q_m15)=0 v(qb_m15)={vdd} v(q_m1)=0 v(qb_m1)={vdd} v(q_p0)=0 v(qb_p0)={vdd} v(q_p1)=0 v(qb_p1)={vdd}
 + v(q_p15)=0 v(qb_p15)={vdd}
-.tran 0.5p 4.6n 0 1p uic
+.tran 0.5p 4.1n 0 1p uic
 
 * probes only
 .save vin_m15 vin_m1 vin_p0 vin_p1 vin_p15
 
 .control
 run
-meas tran servo_m15 avg v(vin_m15) from=3.1n to=4.6n
+meas tran servo_m15 avg v(vin_m15) from=3.6n to=4.1n
 let offset_m15_mv = servo_m15*1000
 print offset_m15_mv
-meas tran servo_m1 avg v(vin_m1) from=3.1n to=4.6n
+meas tran servo_m1 avg v(vin_m1) from=3.6n to=4.1n
 let offset_m1_mv = servo_m1*1000
 print offset_m1_mv
-meas tran servo_p0 avg v(vin_p0) from=3.1n to=4.6n
+meas tran servo_p0 avg v(vin_p0) from=3.6n to=4.1n
 let offset_p0_mv = servo_p0*1000
 print offset_p0_mv
-meas tran servo_p1 avg v(vin_p1) from=3.1n to=4.6n
+meas tran servo_p1 avg v(vin_p1) from=3.6n to=4.1n
 let offset_p1_mv = servo_p1*1000
 print offset_p1_mv
-meas tran servo_p15 avg v(vin_p15) from=3.1n to=4.6n
+meas tran servo_p15 avg v(vin_p15) from=3.6n to=4.1n
 let offset_p15_mv = servo_p15*1000
 print offset_p15_mv
 let trim_step_mv = (servo_p15-servo_m15)*1000/30

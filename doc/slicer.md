@@ -121,7 +121,7 @@ The bench clocks are B sources that give the same trapezoid as a function of the
 |---|---|---|
 | benches/slicer_aperture.sp | A 100 mVppd differential step crosses zero at a different time in each of ten cycles. The sampling instant is the middle of the last crossing that still gives q = 1 and the first that gives q = 0, taken at the slicer pins against ck0 at mid-rail. A coarse run with 7 ps offsets and a 2 ps largest step finds the bracket, and a fine run at 1 ps crosses it in 1 ps offsets. If the fine run finds no bracket, both runs are made again with the coarse run at 1 ps, and coarse_retries counts such repeats | aperture_ps |
 | benches/slicer_clock_to_q.sp | Slicers at 2 and 10 mV on ck0 and at 150 mV on ck180 whose input changes sign every cycle, and a fourth on ck180 at a steady 10 mV for kickback | ckq2_ps, ckq10_ps, ckq150_ps (worse of q rising and falling, from the slicer's own clock at mid-rail), kickback_diff_mv, kickback_common_mv, slicer_current_ua |
-| benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over the last 12 cycles | offset_CODE_mv, trim_step_mv |
+| benches/slicer_offset.sp | One slicer for each of the codes -15, -1, 0, +1 and +15 in a servo that steps the input against the decisions (2 mV a cycle, then 0.5 mV) and averages the input over cycles 9 to 12 of the fine phase | offset_CODE_mv, trim_step_mv |
 | benches/level_slicer.sp | Four level slicers, each on its own clkbuf and sharing its inputs with a data slicer on each phase, inputs through the CTLE's 420 Ohm loads, refp and refn from ideal sources at +-75 mV. Two ramps of 1 mV a cycle, rising and falling from 138 to 162 mV, give the threshold as the mean of the two trip points, taken from the sources 6 ps after ck0. A third slicer sees 140 and 160 mV in turn, a fourth a steady 160 mV, and a fifth has en = 0 behind a clkbuf with en = 0 | threshold_mv, clock_to_q_ps, hold_ps, steady_droop_mv, current_ua, idle_current_na, idle_q_mv, idle_qb_drop_mv |
 | benches/clkbuf_timing.sp | One clkbuf enabled and one with en = 0, each phase loaded with a data slicer and a level slicer, ckdiv with the first divider | duty_ck0_pct, duty_ck180_pct, skew_ps, rise and fall (20 to 80 %), delays, current_on_ua, current_off_ua, ck0_idle_mv, ckdiv_idle_swing |
 
@@ -197,7 +197,7 @@ In those runs the ramps moved 0.5 mV a cycle, so each trip point was good to abo
 
 The deck now runs with a 2 ps largest step, which costs a third as much. In the clean-clone CI run of e9d4ecd it gave thresholds of 151.0, 152.0, 151.0, 148.2 and 147.2 mV (ss_105c, ss_m20c, tt_25c, ff_105c, ff_m20c), clock to q of 21.9 to 40.8 ps and a hold of 121.3 ps or more.
 
-To save CPU time the deck now runs 3.6 ns with ramps of 1 mV a cycle, so each trip point is good to about 0.5 mV. The idle figures are taken from 2.5 to 3.5 ns instead of 5 to 6.5 ns. The idle current is not leakage alone in either window: the idle slicer's tails still charge through its input pairs from the zero start, and that current falls as 1/t (132 nA from 1.5 to 2.5 ns and 88 nA from 2.5 to 3.5 ns in a variant of the deck with extra measures on the tree of 51454a0, and 47 nA from 5 to 6.5 ns in the 6.6 ns deck, all at tt_25c). signoff's runs (`signoff sim signoff/rx.toml level_slicer --corner C`) on the tree of 1bc9ed6 gave:
+To save CPU time the deck now runs 3.5 ns, up to its last reading, with ramps of 1 mV a cycle, so each trip point is good to about 0.5 mV. The idle figures are taken from 2.5 to 3.5 ns instead of 5 to 6.5 ns. The idle current is not leakage alone in either window: the idle slicer's tails still charge through its input pairs from the zero start, and that current falls as 1/t (132 nA from 1.5 to 2.5 ns and 88 nA from 2.5 to 3.5 ns in a variant of the deck with extra measures on the tree of 51454a0, and 47 nA from 5 to 6.5 ns in the 6.6 ns deck, all at tt_25c). signoff's runs (`signoff sim signoff/rx.toml level_slicer --corner C`) on the tree of 1bc9ed6 gave:
 
 | Figure | ss_105c | ss_m20c | tt_25c | ff_105c | ff_m20c |
 |---|---|---|---|---|---|
