@@ -69,15 +69,20 @@ def bits(value, width):
     return [(value >> position) & 1 for position in reversed(range(width))]
 
 
-def front(code, gain, weight, hold):
+def front(code, gain, weight, hold, slicers=True):
     """rx_front on the low-bias photodiode with the slicers and clock buffer as its load, codes through kit inverters.
 
-    The offset code's inverters are driven from sources voffset6 to voffset0, which a search alters.
+    The offset code's inverters are driven from sources voffset6 to voffset0, which a search alters. The operating
+    points leave the slicers and clock buffer out (slicers false), because they hang on the CTLE output, move no
+    node ahead of it and cost about a third of each op's time.
     """
-    # the first Newton pass from zero never converges here, so every op starts with gmin stepping
-    lines = [".options rshunt=1e9 noopiter", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
+    # The first Newton pass from zero never converges here, so every op starts with gmin stepping.
+    # KLU factors these matrices in a third of the sparse solver's time.
+    lines = [".options rshunt=1e9 noopiter klu", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
              "iref vdd iref {0.35/(17.5k*rscale)}", f"iph light 0 dc {AVERAGE}", "xpd light pad 0 photodiode_low"]
-    codes = [("offset_code", code, 7), ("gain", gain, 5), ("weight", weight, 6), ("trim_even", 0, 5), ("trim_odd", 0, 5)]
+    codes = [("offset_code", code, 7), ("gain", gain, 5), ("weight", weight, 6)]
+    if slicers:
+        codes += [("trim_even", 0, 5), ("trim_odd", 0, 5)]
     for name, value, width in codes:
         for position, bit in zip(reversed(range(width)), bits(value, width)):
             if name == "offset_code":
@@ -86,17 +91,19 @@ def front(code, gain, weight, hold):
             else:
                 lines.append(f"xd_{name}{position} 0 vdrv {'0' if bit else 'vdrv'} {name}{position} {DRIVER}")
     lines += ["venb enb 0 0", f"vholdb holdb 0 {'0' if hold else '{vdd}'}"]
-    lines += [f"xd_{name} 0 vdrv enb {name} {DRIVER}" for name in ("en_bias", "en_fe", "en_eq", "en_clk")]
+    enables = ("en_bias", "en_fe", "en_eq", "en_clk") if slicers else ("en_bias", "en_fe", "en_eq")
+    lines += [f"xd_{name} 0 vdrv enb {name} {DRIVER}" for name in enables]
     lines.append(f"xd_hold 0 vdrv holdb hold {DRIVER}")
     ports = ["pad", "iref", *(f"offset_code{n}" for n in reversed(range(7))), *(f"gain{n}" for n in reversed(range(5))),
              *(f"weight{n}" for n in reversed(range(6))), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
              "ibias_slope", "ibias_ladder", "vdd", "0"]
     trims = lambda side: " ".join(f"trim_{side}{n}" for n in reversed(range(5)))
-    lines += ["xfront " + " ".join(ports) + " rx_front",
-              "vckp ckp 0 0", "vckn ckn 0 0",
-              "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
-              f"xeven ctle_outp ctle_outn ck0 d0 d0b {trims('even')} vdd 0 slicer",
-              f"xodd ctle_outp ctle_outn ck180 d180 d180b {trims('odd')} vdd 0 slicer"]
+    lines.append("xfront " + " ".join(ports) + " rx_front")
+    if slicers:
+        lines += ["vckp ckp 0 0", "vckn ckn 0 0",
+                  "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
+                  f"xeven ctle_outp ctle_outn ck0 d0 d0b {trims('even')} vdd 0 slicer",
+                  f"xodd ctle_outp ctle_outn ck180 d180 d180b {trims('odd')} vdd 0 slicer"]
     return "\n".join(lines)
 
 
@@ -188,7 +195,7 @@ end
 
 def held_offsets(setup, gain, weight):
     """{code: s2d offset in mV} over the search, with the trim loop held and its capacitor at the trim pair's reference."""
-    body = "\n".join([front(0, gain, weight, hold=True), f"etrim {TRIM} 0 {REFERENCE} 0 1",
+    body = "\n".join([front(0, gain, weight, hold=True, slicers=False), f"etrim {TRIM} 0 {REFERENCE} 0 1",
                       SEARCH.replace("OFFSET", OFFSET)])
     text = setup.run("held", body)
     seen = {}
@@ -219,7 +226,7 @@ def search_code(setup, gain, weight):
 
 def closed_loop(setup, code, gain, weight):
     """Settled offset and trim voltage with the loop closed, at the average light and 4 uA above it."""
-    body = "\n".join([front(code, gain, weight, hold=False), ".control",
+    body = "\n".join([front(code, gain, weight, hold=False, slicers=False), ".control",
                       "op",
                       f"let settled_mv = {OFFSET}", f"let trim_v = v({TRIM})", f"let reference_v = v({REFERENCE})",
                       'echo "settled_mv = $&settled_mv"', 'echo "trim_v = $&trim_v"', 'echo "reference_v = $&reference_v"',
@@ -248,7 +255,7 @@ def trim_sweeps(setup, code, gain, weight, trim):
     for (light, low, high, _), table in zip(runs, tables):
         control += [f"alter iph dc = {light}", f"dc vtrim {low:.6g} {high:.6g} {SWEEP_STEP:g}", f"let held = {OFFSET}",
                     f"wrdata {table} held"]
-    body = "\n".join([front(code, gain, weight, hold=True), f"vtrim {TRIM} 0 0", *control, ".endc"])
+    body = "\n".join([front(code, gain, weight, hold=True, slicers=False), f"vtrim {TRIM} 0 0", *control, ".endc"])
     for table in tables:
         table.unlink(missing_ok=True)
     setup.run("sweep", body)

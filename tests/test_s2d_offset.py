@@ -58,3 +58,12 @@ def test_missing_or_garbled_output_fails():
         s2d_offset.search_code(Printed(["held 0 nan-ish", "held 127 -1"]), 31, 44)
     with pytest.raises(offset.SearchError):
         s2d_offset.search_code(Printed(["held 0 5", "held 127 6"]), 31, 44)
+
+
+def test_operating_points_leave_the_slicers_out():
+    full = s2d_offset.front(74, 31, 44, hold=True)
+    bare = s2d_offset.front(74, 31, 44, hold=True, slicers=False)
+    for line in ("xclk ckp ckn", "xeven ctle_outp", "xodd ctle_outp", "xd_en_clk", "xd_trim_even0"):
+        assert line in full and line not in bare
+    assert "rx_front" in bare and "voffset0" in bare and "xd_hold" in bare
+    assert [line for line in full.split("\n") if line in bare.split("\n")] == bare.split("\n")

@@ -55,7 +55,7 @@ With hold = 1 both switches of the T open, and a unity-gain buffer (nmos pair, 2
 
 The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA at ff, but the bias outputs and the DAC's own drain voltage also move with the corner. The segments' drains sit just below the TIA input voltage and the diode's at its own gate voltage, and these differ by 14 mV at tt_25c, 49 mV at ff_105c and -16 mV at ss_m20c. A formula such as round(75 x rscale) therefore misses by up to 4 codes, which is more than the trim can carry. We never set the code from a formula. It is found on the real front end by bisection, as the training logic will do with the slicers' ones density.
 
-benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE, with the slicers and clock buffer on the CTLE) on the low-bias photodiode at 150 uA. It holds the trim loop with the trim capacitor forced to the trim pair's reference and runs the search of rx/offset.py in the control block of one ngspice run: both ends of the 7-bit code first, then bisection on the sign of the s2d offset, each code being an alter of the code sources and an operating point. rx/offset.py then repeats the search on the offsets that the run printed and must ask for exactly the codes that it ran. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail in 2 mV steps, and its ends are where the offset comes within 5 % of its swing of either extreme. The held offset with the 4 uA step is swept on the same grid only over 10 mV either side of the settled trim, which is all that the rejection reads. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
+benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE) on the low-bias photodiode at 150 uA. Its operating points leave out the slicers and the clock buffer, which hang on the CTLE output and move no node ahead of it, and they solve with KLU. It holds the trim loop with the trim capacitor forced to the trim pair's reference and runs the search of rx/offset.py in the control block of one ngspice run: both ends of the 7-bit code first, then bisection on the sign of the s2d offset, each code being an alter of the code sources and an operating point. rx/offset.py then repeats the search on the offsets that the run printed and must ask for exactly the codes that it ran. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail in 2 mV steps, and its ends are where the offset comes within 5 % of its swing of either extreme. The held offset with the 4 uA step is swept on the same grid only over 10 mV either side of the settled trim, which is all that the rejection reads. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
 
 The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same bisection in their control blocks with the loop closed, on the sign of the trim voltage less its reference, so each one measures at its corner's own code. That criterion can land one code away from s2d_offset's (90 against 89 at ss_105c). The decks alter the code sources rather than reparse the deck, and every operating point keeps its error, so an end of the range is run only if the bisection never reached it.
 
@@ -80,7 +80,7 @@ Every bench but frontend_wake runs the whole analog path of the lane, rx_front, 
 | frontend_idle | deck | idle entry with the light on | in_idle_end_v, idle_current_ua, trim_idle_drift_mv |
 | frontend_wake | deck | tia_ref alone, wake from a filter capacitor at either rail | wake_low_ns, wake_high_ns |
 
-tia_loop takes the tia from the netlist under test and moves the gates of N1n and N1p to a new node, with a 0 V source across the break. One run puts 1 V of AC in that source and gives Tv = -v(in)/v(gate). The other injects 1 A into the gate node and gives Ti as the current into the driving side over the current into the gates. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which equals the return ratio for a single loop (tests/test_tia_loop.py checks it against a known driver and load). The margin at a crossing is 180 degrees plus the unwrapped phase of T there, and pm_min_deg is the smallest over every crossing.
+tia_loop first runs the same held search, and its AC runs keep the slicers and clock buffer on the CTLE. It takes the tia from the netlist under test and moves the gates of N1n and N1p to a new node, with a 0 V source across the break. One run puts 1 V of AC in that source and gives Tv = -v(in)/v(gate). The other injects 1 A into the gate node and gives Ti as the current into the driving side over the current into the gates. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which equals the return ratio for a single loop (tests/test_tia_loop.py checks it against a known driver and load). The margin at a crossing is 180 degrees plus the unwrapped phase of T there, and pm_min_deg is the smallest over every crossing.
 
 The photodiode's shot noise is white at the junction, so shot_rms_ua is sqrt(2 q I B) at 150 uA and 12 GHz (0.76 uA rms). in_rms_ua is the front end's own noise, including the sink DAC, the trim pair and tia_ref. The channel's 1 kOhm section resistors only shape its response, so their noise is switched off.
 
