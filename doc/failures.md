@@ -20,6 +20,17 @@ Each entry gives what failed, the cause and the fix.
 - **Second unity crossing of the TIA loop.** The bond wire resonates with the junction and pad near 36 GHz, where the amplifier still has a gain of about 9, and the loop crossed unity twice more with 8 to 23 degrees of margin (tia_loop). At the crossed corner ss_m20c_fastrc the margin there was -7.8 degrees, and a 20 uA, 5 ps kick at the TIA input rang at 37 GHz and grew from 6.8 to 19.3 mVpp over 1.5 ns. A larger or smaller C_F and extra capacitance on the second stage's output moved the peak by 3 dB at most. A resistor in series with the input damped it but cut the TIA bandwidth at ss_105c from 11.5 to 4.1 GHz. A series RC from the input to vss damps it (100 Ohm and 80 fF gave at least 55 degrees), but together with the 4 fF C_F it took the eye of the analog path at ss_105c from 143 to 83 mVppd, and more CTLE boost did not bring it back. Without C_F the in-band peaking returns. The TIA now has RD (70 Ohm) and CD (100 fF) from its input to vss and no C_F.
 - **Bench cost.** At tt_25c (`signoff sim signoff/rx.toml BENCH --corner tt_25c` on 91e2a5a, machine load 8 to 18) frontend_idle took 290 CPU s, frontend_wake 107, s2d_offset 77, tia_loop 48 and tia_noise 32. Every operating point of the front end needed about 390 Newton iterations, because the first pass from zero never converged and gmin stepping followed, and the searches ran 9 or 10 of them, s2d_offset and tia_loop each in a run of its own. frontend_idle ran 40 ns at a 2 ps largest step (20,020 points) and frontend_wake 80 ns at 1 ps (80,024 points). The ops now skip the first pass, the decks alter the code sources without reparsing, and the held search of s2d_offset and tia_loop and tia_loop's two injections run in one ngspice run each. frontend_idle takes a 5 ps largest step, because 10 ps aborted at 59 ps at ff_m20c (timestep too small at iref) and 20 ps at 0.53 ns at tt_25c, and frontend_wake takes 5 ps with only its two outputs saved. With these changes (5be7a7c and abbdaa3) the same tt_25c runs took 132, 13, 47, 39 and 32 CPU s with a load of 3 to 10. Every offset code stayed the same and every figure moved by at most 0.2 %, except frontend_wake's hold_release_step_mv (0.179 to 0.176 mV) and frontend_idle's trim_idle_drift_mv (0.0211 to 0.0213 mV). A DC sweep over the 128 offset codes, which should have let each op start from the last, fell back to gmin stepping at every point and took tia_noise to 572 CPU s.
 - **Bench cost, second cut.** frontend_idle ran all of its 40 ns at the 5 ps largest step (8,021 time points, 16,291 transient iterations, 155.3 CPU s at tt_25c and 131.8 at ff_m20c), although from 3 ns on only leakage moves. The run now stops at 3 ns and resumes with nostepsizelimit set, which lifts the largest step from tstep (5 ps) to tstop/50 (0.8 ns). It then took 676 time points and 1,628 transient iterations, 51.8 CPU s at tt_25c and 39.8 at ff_m20c, and 211 CPU s over the five corners against 711 before. Every figure stayed within 0.02 % at all five corners, and only active_current_ma and idle_current_ua moved in their printed digits (idle_current_ua 22.710 to 22.709 uA at tt_25c, 18.609 to 18.606 at ss_m20c). frontend_tran ran its 6 ns at a 2 ps largest step. With 4 ps, and trim_op_v read from the transient's first point instead of an op of its own, it took 53.9 rather than 81.8 CPU s at tt_25c, 63.9 rather than 91.5 at ff_m20c and 77.2 rather than 92.3 at ss_m20c, and every figure moved by at most 0.5 % (tia_pp_mv 90.10 to 89.73 mV at ff_m20c). Three levers did not hold. The light as a B source's pwl() at 4 ps took tia_max from 377.8 to 392.4 mV at tt_25c. KLU took frontend_idle from 51.8 to 39.6 CPU s at tt_25c (its search from 4,385 to 2,797 Newton iterations) but only from 39.8 to 36.5 at ff_m20c, and moved trim_idle_drift_mv from 0.0213 to 0.0212 mV at tt_25c. In frontend_op at ff_m20c it saved nothing and moved trim_from_reference_mv from -3.41 to -3.56 mV, because the closed trim loop's op ends wherever the solver's tolerance leaves it. frontend_wake stopped at 30 ns and resumed the same way gave its figures to 0.1 % at tt_25c and ff_105c in 6.6 rather than 15.6 CPU s, but at ss_m20c tia_ref's output still moves after 30 ns, final_v shifted by 60 uV and hold_release_step_mv fell from 0.631 to 0.574 mV, so that deck keeps its single run. Runs from signoff sim, one at a time, with the benches of d10d880 (before), 6f8fe1e and 67f319e, and trial edits of those for KLU and frontend_wake.
+- **Search cost in s2d_offset and tia_loop.** In the clean-clone CI run of b5c801f s2d_offset took 219 CPU s and tia_loop 171 over the five corners, and most of it went into the held search, whose nine operating points each go through gmin stepping. tia_loop's held deck of 9544c62, run alone at tt_25c with `rusage all`, needed 4,308 Newton iterations and 26.0 s, of which 22.0 s went into loading the devices and 3.5 s into the sparse solver's reordering, factoring and solving. Under KLU it needed 4,252 iterations and 1.2 s in the solver. The slicers and the clock buffer hang on the CTLE output and move no node ahead of it, so the operating points and DC sweeps of s2d_offset now leave them out, and the search then needed 3,487 iterations and 10.7 s of loading, with every held offset the same to five digits. tia_loop runs the same search, and its AC runs keep the slicers and clock buffer. The table gives the CPU seconds of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, with the benches of 9544c62 (before) and 7b3ca60 (after).
+
+| Corner | s2d_offset before | s2d_offset after | tia_loop before | tia_loop after |
+|---|---|---|---|---|
+| tt_25c | 38.2 | 15.4 | 24.6 | 18.0 |
+| ss_105c | 25.1 | 13.1 | 22.1 | 20.2 |
+| ss_m20c | 38.4 | 13.1 | 32.6 | 16.9 |
+| ff_105c | 36.0 | 10.8 | 28.4 | 14.2 |
+| ff_m20c | 31.7 | 12.3 | 29.2 | 16.3 |
+
+Every offset code stayed the same. s2d_offset kept every printed digit except trim_high_end_v at ff_105c (0.594 to 0.59399 V), held_offset_mv and s2d_offset_mv at ss_m20c (0.76454 to 0.76453 mV and 0.57323 to 0.57324 mV) and step_rejection_db there (30.913 to 30.912 dB). tia_loop's margins moved by at most 0.001 degree (pm_min_deg 55.088 to 55.087 at tt_25c) and its frequencies kept their digits. Four other levers did not hold. A 4 mV grid for the rail-to-rail trim sweep moved the sweep's own values by up to 0.025 mV, because each DC point starts its Newton iteration further from its answer, and took trim_margin_mv at tt_25c from 91.361 to 91.220 mV, while the same sweep at 2 mV without the slicers and under KLU repeated the old table to the last digit. Source stepping in place of gmin stepping took 37,304 iterations for the search and failed once, gminfactor = 100 fell back to source stepping twice (8,421 iterations), and gminfactor = 3 saved 12 % of the iterations (3,757) but no CPU time that stood out from the machine's spread. 100 AC points a decade in tia_loop, tried on every second point of the ff_m20c run, took the third crossing's margin from 51.43 to 54.19 degrees, so the AC runs keep 200.
 
 ## VGA and bias
 
@@ -191,6 +202,18 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 
 - **What the three large benches cost.** At tt_25c demux_words took 77.2 CPU s, slicer_offset 61.8 and level_slicer 53.7, two thirds of the group's 298 s. In each of them nearly every time point sits at the largest step (2,531 points of 4 ps over 10 ns, 4,617 of 1 ps over 4.6 ns), and device evaluation is 91 to 92 % of the run: demux_words spent 72.0 of 78.4 s loading devices over 11,387 Newton iterations, and its control section, with its thousands of measures, took less than a second. slicer_offset without KLU gave the same offsets to six digits, with 1.2 s in the solver, so the solver is no lever. None of the three was cut. demux_words needs its 11 words, because fewer would take bits toward the 80 of its row. slicer_offset's servo depends on its path (above). level_slicer's ramps run until 3.5 ns, and so must the idle window from 2.5 ns, because the idle tails still charge from the zero start.
 - **Larger step in demux_words.** With a 5 ps largest step (2,032 points, 9,971 iterations, scratch copy of the tt_25c deck of d10d880) rank2_setup_window_ps fell from 59.54 to 58.81 ps, out_setup_ps from 203.59 to 202.75 and rank1_setup_window_ps from 57.20 to 56.61, each more than 0.5 ps toward its limit. At 6 ps the run stopped at 32 ps with too small a time step at ckp. The deck keeps 4 ps.
+- **Offset servo read in the middle of its fine phase.** slicer_offset averaged the servo inputs from 3.1 to 4.6 ns, but the fine servo still drifts there by up to 0.02 mV a cycle (at ss_105c code -15 averaged -23.36 mV over 2.85 to 3.35 ns and -23.54 mV over 4.1 to 4.6 ns), so the figures follow the middle of the window as well as its length. Copies of signoff's deck of 9544c62 at the five corners that also wrote the five servo inputs gave the average over every window of whole cycles. Four cycles from 3.6 to 4.1 ns, centred where the old window was, kept every offset within 0.004 mV of the 12-cycle average at all five corners, and the run now ends at 4.1 ns. At tt_25c it took 4,117 instead of 4,617 time points and 13,177 instead of 14,795 Newton iterations (40.4 against 47.7 CPU s for the standalone copies, one after the other). An earlier window of the same length, 3.1 to 3.6 ns with the run ending at 3.6 ns, moved no offset by more than 0.075 mV, but it took the trim reach at ss_105c from 23.469 to 23.394 mV, toward the 22 mV of its row, so it was not used. The coarse phase was left as it is, because at ss_m20c code -15 first comes within 2 mV of its trip point at 2.23 ns, only three cycles before the coarse phase ends.
+- **Level slicer run past its last reading.** level_slicer ran to 3.6 ns, while its last threshold decision is read 100 ps after the ck0 edge at 3.385 to 3.389 ns and every other window ends at 3.5 ns. The run now ends at 3.5 ns, which took 1,774 instead of 1,827 time points at tt_25c and 6,843 instead of 7,048 iterations (standalone copies), and 1,766 instead of 1,819 points at ss_m20c, with every figure the same to its printed digits at both corners.
+- **Third cut of the group.** The table gives the CPU seconds and the offsets of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, with the benches of 9544c62 (before) and 8082ad8 (after). At tt_25c slicer_offset took more CPU seconds after the cut than before with 11 % fewer iterations, which is the machine's spread.
+
+| Bench and corner | Before | After |
+|---|---|---|
+| slicer_offset, tt_25c | 66.5 CPU s, -29.448, -2.0231, -0.0236, 1.4581 and 29.486 mV, step 1.9645 mV | 72.8 s, -29.449, -2.0223, -0.0236, 1.4606 and 29.484 mV, step 1.9644 mV |
+| slicer_offset, ss_105c | 74.3 s, -23.469, 0.4640, 0.9678, 1.7557 and 24.620 mV, step 1.6030 mV | 63.2 s, -23.470, 0.4639, 0.9678, 1.7559 and 24.620 mV, step 1.6030 mV |
+| level_slicer, tt_25c | 54.3 s, threshold 151.5 mV, clock to q 30.587 ps, hold 122.79 ps | 51.8 s, the same figures |
+| level_slicer, ss_m20c | 56.5 s, threshold 152.5 mV, clock to q 39.154 ps, hold 121.31 ps | 54.6 s, the same figures |
+
+demux_words was not cut. Its last reading, clk_500m's second rising edge after 5.6 ns, comes at 9.52 ns at tt_25c and 9.55 ns at ss_105c, so only a shorter idle-current window (8.5 to 9.5 ns moved idd_idle_ma by 0.12 % in a copy that wrote the currents) could end the run sooner, by about 4 % of its points. A run that ended before that edge would leave the period's measure with its old value, so the run keeps its 10 ns.
 
 ## Slope sweep at ff_m20c
 
