@@ -30,7 +30,7 @@ Each entry gives what failed, the cause and the fix.
 | ff_105c | 36.0 | 10.8 | 28.4 | 14.2 |
 | ff_m20c | 31.7 | 12.3 | 29.2 | 16.3 |
 
-Every offset code stayed the same. s2d_offset kept every printed digit except trim_high_end_v at ff_105c (0.594 to 0.59399 V), held_offset_mv and s2d_offset_mv at ss_m20c (0.76454 to 0.76453 mV and 0.57323 to 0.57324 mV) and step_rejection_db there (30.913 to 30.912 dB). tia_loop's margins moved by at most 0.001 degree (pm_min_deg 55.088 to 55.087 at tt_25c) and its frequencies kept their digits. Four other levers did not hold. A 4 mV grid for the rail-to-rail trim sweep moved the sweep's own values by up to 0.025 mV, because each DC point starts its Newton iteration further from its answer, and took trim_margin_mv at tt_25c from 91.361 to 91.220 mV, while the same sweep at 2 mV without the slicers and under KLU repeated the old table to the last digit. Source stepping in place of gmin stepping took 37,304 iterations for the search and failed once, gminfactor = 100 fell back to source stepping twice (8,421 iterations), and gminfactor = 3 saved 12 % of the iterations (3,757) but no CPU time that stood out from the machine's spread. 100 AC points a decade in tia_loop, tried on every second point of the ff_m20c run, took the third crossing's margin from 51.43 to 54.19 degrees, so the AC runs keep 200.
+A second pair of runs at tt_25c, made one after the other with the machine less loaded, took 24.8 and 15.0 CPU s for s2d_offset and 19.0 and 16.9 for tia_loop. Every offset code stayed the same. s2d_offset kept every printed digit except trim_high_end_v at ff_105c (0.594 to 0.59399 V), held_offset_mv and s2d_offset_mv at ss_m20c (0.76454 to 0.76453 mV and 0.57323 to 0.57324 mV) and step_rejection_db there (30.913 to 30.912 dB). tia_loop's margins moved by at most 0.001 degree (pm_min_deg 55.088 to 55.087 at tt_25c) and its frequencies kept their digits. Four other levers did not hold. A 4 mV grid for the rail-to-rail trim sweep moved the sweep's own values by up to 0.025 mV, because each DC point starts its Newton iteration further from its answer, and took trim_margin_mv at tt_25c from 91.361 to 91.220 mV, while the same sweep at 2 mV without the slicers and under KLU repeated the old table to the last digit. Source stepping in place of gmin stepping took 37,304 iterations for the search and failed once, gminfactor = 100 fell back to source stepping twice (8,421 iterations), and gminfactor = 3 saved 12 % of the iterations (3,757) but no CPU time that stood out from the machine's spread. 100 AC points a decade in tia_loop, tried on every second point of the ff_m20c run, took the third crossing's margin from 51.43 to 54.19 degrees, so the AC runs keep 200.
 
 ## VGA and bias
 
@@ -204,7 +204,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Larger step in demux_words.** With a 5 ps largest step (2,032 points, 9,971 iterations, scratch copy of the tt_25c deck of d10d880) rank2_setup_window_ps fell from 59.54 to 58.81 ps, out_setup_ps from 203.59 to 202.75 and rank1_setup_window_ps from 57.20 to 56.61, each more than 0.5 ps toward its limit. At 6 ps the run stopped at 32 ps with too small a time step at ckp. The deck keeps 4 ps.
 - **Offset servo read in the middle of its fine phase.** slicer_offset averaged the servo inputs from 3.1 to 4.6 ns, but the fine servo still drifts there by up to 0.02 mV a cycle (at ss_105c code -15 averaged -23.36 mV over 2.85 to 3.35 ns and -23.54 mV over 4.1 to 4.6 ns), so the figures follow the middle of the window as well as its length. Copies of signoff's deck of 9544c62 at the five corners that also wrote the five servo inputs gave the average over every window of whole cycles. Four cycles from 3.6 to 4.1 ns, centred where the old window was, kept every offset within 0.004 mV of the 12-cycle average at all five corners, and the run now ends at 4.1 ns. At tt_25c it took 4,117 instead of 4,617 time points and 13,177 instead of 14,795 Newton iterations (40.4 against 47.7 CPU s for the standalone copies, one after the other). An earlier window of the same length, 3.1 to 3.6 ns with the run ending at 3.6 ns, moved no offset by more than 0.075 mV, but it took the trim reach at ss_105c from 23.469 to 23.394 mV, toward the 22 mV of its row, so it was not used. The coarse phase was left as it is, because at ss_m20c code -15 first comes within 2 mV of its trip point at 2.23 ns, only three cycles before the coarse phase ends.
 - **Level slicer run past its last reading.** level_slicer ran to 3.6 ns, while its last threshold decision is read 100 ps after the ck0 edge at 3.385 to 3.389 ns and every other window ends at 3.5 ns. The run now ends at 3.5 ns, which took 1,774 instead of 1,827 time points at tt_25c and 6,843 instead of 7,048 iterations (standalone copies), and 1,766 instead of 1,819 points at ss_m20c, with every figure the same to its printed digits at both corners.
-- **Third cut of the group.** The table gives the CPU seconds and the offsets of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, with the benches of 9544c62 (before) and 8082ad8 (after). At tt_25c slicer_offset took more CPU seconds after the cut than before with 11 % fewer iterations, which is the machine's spread.
+- **Third cut of the group.** The table gives the CPU seconds and the offsets of `signoff sim signoff/rx.toml BENCH --corner CORNER`, one run at a time, with the benches of 9544c62 (before) and 8082ad8 (after). At tt_25c slicer_offset took more CPU seconds after the cut than before with 11 % fewer iterations, which is the machine's spread. A second pair of runs at tt_25c, one right after the other with the machine less loaded, took 40.5 and 37.2 CPU s for slicer_offset and 32.7 and 29.8 for level_slicer, with the same figures as the first.
 
 | Bench and corner | Before | After |
 |---|---|---|
