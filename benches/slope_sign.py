@@ -28,41 +28,140 @@ BITS_START = 0.1e-9
 # of the last word serves no figure.
 READ = 0.25e-9
 TAIL = 0.05e-9
+WIRE = "{0.15f*wire_scale}"
+BIAS_OUTPUTS = ["ibias_s2d", "ibias_vga", "ibias_flat1", "ibias_flat2", "ibias_boost1", "ibias_boost2", "ibias_mix",
+                "ibias_slope", "ibias_ladder"]
 
 
 def weights(corner):
     return {"under": UNDER, "near": lane.CODES[corner]["weight"], "over": OVER}
 
 
-def run(setup, codes, name):
-    """Up decisions of the slope detector on the analog path, read READ after each rising edge of ck_word."""
+def driven(name, value, width, suffix=""):
+    """Kit inverters on one static code, as the lane drives it."""
+    lines = []
+    for position, bit in zip(reversed(range(width)), lane.bits_of(value, width)):
+        tie = "0" if bit else "vdrv"
+        lines.append(f"xd_{name}{position}{suffix} 0 vdrv {tie} {name}{position}{suffix} {lane.DRIVER}")
+    return lines
+
+
+def front(codes):
+    """rx_front up to the VGA output, with its bias cell, codes and enables."""
+    offset = " ".join(f"offset_code{n}" for n in reversed(range(7)))
+    gain = " ".join(f"gain{n}" for n in reversed(range(5)))
+    return "\n".join([
+        ".options rshunt=1e9",
+        "vsup vdd 0 {vdd}",
+        "vdrv vdrv 0 {vdd}",
+        *driven("offset_code", codes["offset"], 7),
+        *driven("gain", codes["gain"], 5),
+        "venb enb 0 0",
+        "vholdb holdb 0 {vdd}",
+        f"xd_en_fe 0 vdrv enb en_fe {lane.DRIVER}",
+        f"xd_hold 0 vdrv holdb hold {lane.DRIVER}",
+        "xpd light pad 0 photodiode_low",
+        "xtia pad tia_out en_fe vdd 0 tia",
+        "xref ref_out hold en_fe vdd 0 tia_ref",
+        f"xs2d tia_out ref_out s2d_outp s2d_outn pad {offset} hold en_fe ibias_s2d vdd 0 s2d",
+        f"xvga s2d_outp s2d_outn vga_outp vga_outn {gain} en_eq_1 ibias_vga vdd 0 vga",
+        *(f"cw_{node} {node} 0 {WIRE}" for node in ("tia_out", "ref_out", "s2d_outp", "s2d_outn", "vga_outp", "vga_outn")),
+        lane.word_clock(),
+    ])
+
+
+def back(index, weight, codes):
+    """One CTLE at its weight with both slicers, the clock buffer, the level slicer, the ladder and the detector,
+    on a bias cell of its own.
+
+    The first hangs on the VGA and shares its bias cell and enables with the front end, exactly as in rx_front.
+    The others take the VGA output through unity sources, so the VGA carries one CTLE, as in the lane.
+    """
+    tag = f"_{index}"
+    first = index == 1
+    bias = [f"{name}{tag}" for name in BIAS_OUTPUTS]
+    if first:
+        bias[:2] = ["ibias_s2d", "ibias_vga"]
+    inputs = "vga_outp vga_outn" if first else f"ctle_inp{tag} ctle_inn{tag}"
+    sref = " ".join(f"sref{n}{tag}" for n in reversed(range(4)))
+    weight_bits = " ".join(f"weight{n}{tag}" for n in reversed(range(6)))
+
+    def trims(side):
+        return " ".join(f"trim_{side}{n}{tag}" for n in reversed(range(5)))
+
+    lines = [
+        f"* weight code {weight}",
+        *driven("weight", weight, 6, tag),
+        *driven("trim_even", codes.get("trim_even", 0), 5, tag),
+        *driven("trim_odd", codes.get("trim_odd", 0), 5, tag),
+        *driven("sref", codes.get("sref", lane.SREF), 4, tag),
+        *(f"xd_{name}{tag} 0 vdrv enb {name}{tag} {lane.DRIVER}" for name in ("en_bias", "en_eq", "en_clk")),
+        f"iref{tag} vdd iref{tag} {{0.35/(17.5k*rscale)}}",
+        f"xbias{tag} iref{tag} {' '.join(bias)} en_bias{tag} vdd 0 bias",
+        *(f"cw_{name.removesuffix(tag)}{tag} {name} 0 {WIRE}" for name in bias[:7]),
+    ]
+    if not first:
+        lines += [f"ectlep{tag} ctle_inp{tag} 0 vga_outp 0 1", f"ectlen{tag} ctle_inn{tag} 0 vga_outn 0 1"]
+    lines += [
+        f"xctle{tag} {inputs} ctle_outp{tag} ctle_outn{tag} {weight_bits} en_eq{tag} {' '.join(bias[2:7])} vdd 0 ctle",
+        f"rckp{tag} ckp_src ckp{tag} 50",
+        f"rckn{tag} ckn_src ckn{tag} 50",
+        f"xclk{tag} ckp{tag} ckn{tag} ck0{tag} ck180{tag} ckdiv{tag} en_clk{tag} vdd 0 clkbuf",
+        f"xeven{tag} ctle_outp{tag} ctle_outn{tag} ck0{tag} d0{tag} d0b{tag} {trims('even')} vdd 0 slicer",
+        f"xodd{tag} ctle_outp{tag} ctle_outn{tag} ck180{tag} d180{tag} d180b{tag} {trims('odd')} vdd 0 slicer",
+        f"xladder{tag} {bias[8]} vhp{tag} vhn{tag} vlp{tag} vln{tag} refp{tag} refn{tag} en_eq{tag} vdd 0 ref_ladder",
+        f"xlevel{tag} ctle_outp{tag} ctle_outn{tag} refp{tag} refn{tag} ck0{tag} lv{tag} lvb{tag} en_clk{tag} vdd 0 "
+        "level_slicer",
+        f"xslope{tag} ctle_outp{tag} ctle_outn{tag} vhp{tag} vhn{tag} vlp{tag} vln{tag} ck_word {sref} up{tag} "
+        f"en_eq{tag} {bias[7]} vdd 0 slope_det",
+    ]
+    return "\n".join(lines)
+
+
+def clocks():
+    """ckp and ckn as the lane makes them; each clock buffer takes them through a 50 Ohm of its own."""
+    return "\n".join(line for line in lane.clock_sources(0.0).split("\n") if line.startswith("b"))
+
+
+def run(setup, codes, cases):
+    """(up words, share inside the window) of every case, up read READ after each rising edge of ck_word.
+
+    Every weight code has its own CTLE and everything behind it, all on one front end in one run. The
+    front end does not depend on the weight, and this costs a quarter less than a whole run for each code.
+    """
     first = int(np.ceil((BITS_START + SETTLE_WORDS * lane.WORD) / lane.WORD - 0.5))
     edges = (np.arange(first, first + COUNTED_WORDS) + 0.5) * lane.WORD
     tstop = edges[-1] + READ + TAIL
     bits = prbs.prbs(7, int(np.ceil((tstop - BITS_START) / lane.UNIT)) + 1)
-    probes = ["v(ctle_outp)", "v(ctle_outn)", "v(ck_word)", "v(up)"]
-    folder = setup.folder / name
-    table = folder / f"{name}.txt"
+    indices = {case: index for index, case in enumerate(cases, start=1)}
+    probes = ["v(ck_word)"]
+    for index in indices.values():
+        probes += [f"v(ctle_outp_{index})", f"v(ctle_outn_{index})", f"v(up_{index})"]
+    table = setup.folder / "weights.txt"
     body = "\n".join([
-        lane.common(codes, lane.front_instance()), lane.photocurrent(bits, BITS_START), lane.clock_sources(0.0),
-        lane.enables(None), f".ic v({lane.FRONT_TRIM_NODE})={codes['trim']:.6g}",
-        lane.detector_start("xslope", codes["integrator"]),
+        front(codes), lane.photocurrent(bits, BITS_START), clocks(),
+        *(back(index, cases[case], codes) for case, index in indices.items()),
+        f".ic v(xs2d.trim)={codes['trim']:.6g}",
+        *(lane.detector_start(f"xslope_{index}", codes["integrator"]) for index in indices.values()),
         *lane.tran_lines(tstop, probes, table, max_step=STEP),
     ])
-    spice.run(setup.deck(name, body, folder))
-    wave = lane.read_table(table, probes, tstop, name)
+    spice.run(setup.deck("weights", body))
+    wave = lane.read_table(table, probes, tstop, "weights")
     found = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2, edges[0] - lane.WORD / 4)
     if found.size != COUNTED_WORDS or np.max(np.abs(found - edges)) > lane.WORD / 4:
-        raise lane.LaneError(f"{name}: ck_word rose at {found}, not at the {COUNTED_WORDS} edges expected")
-    levels = np.interp(edges + READ, wave["time"], wave["v(up)"])
-    if np.any((levels > 0.2 * setup.vdd) & (levels < 0.8 * setup.vdd)):
-        raise lane.LaneError(f"{name}: up sat between the rails at a reading")
-    up = levels > setup.vdd / 2
-    diff = wave["v(ctle_outp)"] - wave["v(ctle_outn)"]
+        raise lane.LaneError(f"ck_word rose at {found}, not at the {COUNTED_WORDS} edges expected")
     counted = wave["time"] > edges[0] - lane.WORD / 2
     grid = np.arange(wave["time"][counted][0], wave["time"][-1], 0.5e-12)
-    inside = np.abs(np.interp(grid, wave["time"], diff)) < 0.075
-    return int(up.sum()), float(inside.mean())
+    results = {}
+    for case, index in indices.items():
+        levels = np.interp(edges + READ, wave["time"], wave[f"v(up_{index})"])
+        if np.any((levels > 0.2 * setup.vdd) & (levels < 0.8 * setup.vdd)):
+            raise lane.LaneError(f"{case}: up sat between the rails at a reading")
+        up = levels > setup.vdd / 2
+        diff = wave[f"v(ctle_outp_{index})"] - wave[f"v(ctle_outn_{index})"]
+        inside = np.abs(np.interp(grid, wave["time"], diff)) < 0.075
+        results[case] = (int(up.sum()), float(inside.mean()))
+    return results
 
 
 def sign(corner, folder, signoff):
@@ -70,7 +169,7 @@ def sign(corner, folder, signoff):
     codes = dict(lane.CODES[corner])
     codes["trim"], codes["integrator"] = lane.settle(setup, codes, detector=True)
     cases = weights(corner)
-    found = {case: run(setup, dict(codes, weight=weight), case) for case, weight in cases.items()}
+    found = run(setup, codes, cases)
     figures = {}
     for case, (up, share) in found.items():
         figures[f"up_words_{case}"] = up

@@ -21,9 +21,11 @@ LEAVES = ["slope_det", "ref_ladder", "level_slicer", "bias", "vga", "ctle_flat",
 SREF = slope.SREF
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
-# The up share rises with the edge time, so a search over the grid finds the two points on either side
-# of one half in two or three runs between the end points, where a full sweep takes six. The set point is then
-# interpolated between exactly the points that the full sweep would have used.
+# The up share rises with the edge time, so the search only looks for the two grid points on either side of
+# one half, and the set point is interpolated between exactly the points that a full sweep would use. The
+# integrator difference at the decisions is nearly linear in the in-window time, so each probe is the grid
+# point nearest to where that difference, interpolated between the bracketing points, crosses zero. That
+# usually takes two runs between the end points, where bisection takes three.
 HALF = 0.5
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
@@ -92,18 +94,19 @@ def transient(stop, table, max_step=MAX_STEP):
 
 
 def decisions(table, words, vdd):
-    """up sampled READ after every rising edge of ck_word, as 0 or 1."""
+    """(up sampled READ after every rising edge of ck_word, as 0 or 1; sum_b - sum_a just before each edge)."""
     data = np.loadtxt(table)
     if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError(f"{table.name} holds no waveform")
     time, up = data[:, 0], data[:, 1]
-    samples = START + np.arange(words) * WORD + READ
-    if samples[-1] > time[-1]:
+    edges = START + np.arange(words) * WORD
+    if edges[-1] + READ > time[-1]:
         raise BenchError("the run stopped before its last word")
-    levels = np.interp(samples, time, up)
+    levels = np.interp(edges + READ, time, up)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise BenchError("up sat between the rails at a sample")
-    return (levels > vdd / 2).astype(int)
+    difference = np.interp(edges, time, data[:, 4] - data[:, 3])
+    return (levels > vdd / 2).astype(int), difference
 
 
 def integrator_middle(setup, rate, code, cm):
@@ -137,7 +140,7 @@ def in_window(rate, rise):
 
 
 def point(setup, rate, code, cm, rise, start):
-    """(up share, run's printed figures) of one edge rate."""
+    """(up share, run's printed figures and mean integrator difference) of one edge rate."""
     bits, ramps, words = schedule(rate, rise)
     times, values = slope.ramp_wave(bits, UNIT[rate], ramps, SWING, start=START)
     stop = START + (words - 1) * WORD + READ + TAIL
@@ -153,28 +156,37 @@ def point(setup, rate, code, cm, rise, start):
         log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start),
                         folder=setup.folder / name)
         retried = 1
-    ups = decisions(table, words, setup.vdd)
+    ups, difference = decisions(table, words, setup.vdd)
     figures = spice.measures(log)
     for key, label in (("tranpoints", "timepoints"), ("traniter", "iterations")):
         found = re.search(rf"(?m)^Transient {label} = (\d+)", log)
         if found:
             figures[key] = int(found[1])
     figures["step_retries"] = retried
+    figures["difference"] = float(np.mean(difference[SETTLE:words]))
     return float(np.mean(ups[SETTLE:words])), figures
 
 
-def search(rises, share):
-    """{rise: up share} at both ends of the grid and at the points that bracket HALF, by bisection.
+def search(rises, times, share):
+    """{rise: up share} at both ends of the grid and at the points that bracket HALF.
 
-    share(rise) runs one point. The ends are always run. When they do not bracket HALF, nothing else is.
+    share(rise) runs one point and gives its up share and mean integrator difference, and times are the
+    in-window times of the grid. The ends are always run. When they do not bracket HALF, nothing else is.
     """
-    found = {rises[0]: share(rises[0]), rises[-1]: share(rises[-1])}
+    found, difference = {}, {}
+    for rise in (rises[0], rises[-1]):
+        found[rise], difference[rise] = share(rise)
     low, high = 0, len(rises) - 1
     if found[rises[low]] >= HALF or found[rises[high]] < HALF:
         return found
     while high - low > 1:
-        middle = (low + high) // 2
-        found[rises[middle]] = share(rises[middle])
+        below, above = difference[rises[low]], difference[rises[high]]
+        if above > below:
+            zero = times[low] + (times[high] - times[low]) * (0 - below) / (above - below)
+        else:
+            zero = (times[low] + times[high]) / 2
+        middle = min(range(low + 1, high), key=lambda index: abs(times[index] - zero))
+        found[rises[middle]], difference[rises[middle]] = share(rises[middle])
         if found[rises[middle]] >= HALF:
             high = middle
         else:
@@ -188,9 +200,10 @@ def sweep(setup, rate, code, cm):
 
     def share(rise):
         up, printed[rise] = point(setup, rate, code, cm, rise, start)
-        return up
+        return up, printed[rise]["difference"]
 
-    ups = search(RISES_PS, share)
+    times = [in_window(rate, rise)[0] for rise in RISES_PS]
+    ups = search(RISES_PS, times, share)
     found = {}
     for key in ("det_ua", "lad_ua"):
         values = [figures.get(key) for figures in printed.values()]

@@ -129,38 +129,54 @@ def sweep_bench():
     return slope_sweep
 
 
-def test_search_runs_at_most_five_points_and_finds_the_full_sweeps_set_point():
+GRID_TIMES = [6.3, 12.5, 15.7, 18.8, 22.0, 25.1, 34.5, 53.2]
+
+
+def test_search_finds_the_full_sweeps_set_point_whatever_the_difference():
     bench = sweep_bench()
     rises = bench.RISES_PS
-    times = [6.3, 12.5, 15.7, 18.8, 22.0, 25.1, 34.5, 53.2]
     rng = np.random.default_rng(5)
-    for _ in range(200):
+    for _ in range(300):
         shares = np.sort(rng.integers(0, 9, len(rises))) / 8
         shares[0], shares[-1] = 0.0, 1.0
-        table = dict(zip(rises, shares))
+        differences = rng.normal(0, 0.02, len(rises))
+        table = dict(zip(rises, zip(shares, differences)))
         runs = []
-        found = bench.search(rises, lambda rise: runs.append(rise) or table[rise])
-        assert len(runs) == len(set(runs)) and len(runs) in (4, 5) and {10, 70} <= set(runs)
+        found = bench.search(rises, GRID_TIMES, lambda rise: runs.append(rise) or table[rise])
+        assert len(runs) == len(set(runs)) and {10, 70} <= set(runs)
         run = sorted(found)
-        expected = slope.set_point(times, shares)
-        assert slope.set_point([times[rises.index(rise)] for rise in run], [found[rise] for rise in run]) == pytest.approx(expected)
+        expected = slope.set_point(GRID_TIMES, shares)
+        assert slope.set_point([GRID_TIMES[rises.index(rise)] for rise in run], [found[rise] for rise in run]) == pytest.approx(expected)
 
 
-def test_search_on_the_tt_sweep():
+def test_search_takes_two_middle_runs_when_the_difference_follows_the_share():
     bench = sweep_bench()
-    table = {10: 0, 20: 0, 25: 0, 30: 0, 35: 0.125, 40: 0.625, 55: 1, 70: 1}
-    found = bench.search(bench.RISES_PS, table.get)
-    assert sorted(found) == [10, 30, 35, 40, 70]
-    times = {35: 21.96, 40: 25.10}
-    # one half lies 3/4 of the way from 35 to 40 ps
-    assert slope.set_point([times[35], times[40]], [found[35], found[40]]) == pytest.approx(24.315, abs=1e-3)
+    rises = bench.RISES_PS
+    for crossing in np.linspace(7, 50, 60):
+        # integrator difference linear in the in-window time, zero where the share passes one half
+        table = {rise: (float(time >= crossing), 2e-3 * (time - crossing)) for rise, time in zip(rises, GRID_TIMES)}
+        runs = []
+        bench.search(rises, GRID_TIMES, lambda rise: runs.append(rise) or table[rise])
+        assert len(runs) <= 4
+
+
+def test_search_on_the_ff_m20c_sweep():
+    bench = sweep_bench()
+    # up shares and mean integrator differences (V) of the 16 Gb/s points at ff_m20c
+    table = {10: (0, -0.0367), 20: (0, -0.030), 25: (0, -0.025), 30: (0, -0.0180), 35: (0, -0.011),
+             40: (0.125, -0.0042), 55: (1, 0.0231), 70: (1, 0.0605)}
+    runs = []
+    found = bench.search(bench.RISES_PS, GRID_TIMES, lambda rise: runs.append(rise) or table[rise])
+    assert runs == [10, 70, 40, 55]
+    assert slope.set_point([GRID_TIMES[5], GRID_TIMES[6]], [found[40], found[55]]) == pytest.approx(29.12, abs=0.01)
 
 
 def test_search_stops_at_the_ends_when_they_do_not_bracket_one_half():
     bench = sweep_bench()
     for ends in ((0.0, 0.25), (0.5, 1.0), (1.0, 0.0)):
         runs = []
-        found = bench.search([10, 40, 70], lambda rise: runs.append(rise) or {10: ends[0], 70: ends[1]}.get(rise))
+        table = {10: (ends[0], -0.01), 70: (ends[1], 0.01)}
+        found = bench.search([10, 40, 70], [6.3, 25.1, 53.2], lambda rise: runs.append(rise) or table[rise])
         assert runs == [10, 70] and sorted(found) == [10, 70]
 
 
@@ -172,3 +188,30 @@ def test_sweep_in_window_time_of_a_full_swing_edge():
         assert per_crossing == pytest.approx(20 / 0.8 / 2, rel=0.02)
         assert 0 < share < 1
     assert bench.in_window("16g", 10)[1] == pytest.approx(bench.in_window("16g", 20)[1] / 2, rel=0.02)
+
+
+def sign_bench():
+    import sys
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import slope_sign
+
+    return slope_sign
+
+
+def test_sign_deck_hangs_one_ctle_on_the_vga_and_the_others_on_unity_sources():
+    bench = sign_bench()
+    codes = {"offset": 74, "gain": 31, "weight": 44}
+    text = "\n".join([bench.front(codes), *(bench.back(index, weight, codes) for index, weight in ((1, 0), (2, 44), (3, 63)))])
+    lines = [line.split() for line in text.split("\n") if line and not line.startswith(("*", "."))]
+    names = [words[0].lower() for words in lines]
+    assert len(names) == len(set(names))
+    assert sum(words[-1] == "vga" for words in lines) == 1
+    ctles = [words for words in lines if words[-1] == "ctle"]
+    assert [words[1:3] for words in ctles] == [["vga_outp", "vga_outn"], ["ctle_inp_2", "ctle_inn_2"], ["ctle_inp_3", "ctle_inn_3"]]
+    assert "ectlep_3 ctle_inp_3 0 vga_outp 0 1" in text and "ectlen_3 ctle_inn_3 0 vga_outn 0 1" in text
+    # weight 44 = 101100, drivers tie a set bit's input low
+    assert [words[3] for words in lines if words[0].startswith("xd_weight") and words[0].endswith("_2")] == \
+        ["0", "vdrv", "0", "0", "vdrv", "vdrv"]
+    assert sum(words[-1] == "bias" for words in lines) == 3
+    assert "xbias_1 iref_1 ibias_s2d ibias_vga ibias_flat1_1" in text
