@@ -58,14 +58,20 @@ def pwl(name, times, values):
     return f"{name} wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
 
 
-def deck(code, cm, times, values, control, start=None):
+def deck(code, cm, times, values, control, start=None, bias=None):
+    """The detector on its ladder, with the real bias cell and a meter on each of its two outputs, or with
+    bias, the (slope, ladder) currents that the cell gave, from ideal sources."""
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
     lines = [".options rshunt=1e9 klu",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
-             "iref vdd iref {0.35/(17.5k*rscale)}",
-             f"xen vss vdd vss en {DRIVER}",
-             "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix ibias_slope ibias_ladder en vdd vss bias",
-             "xlad ibias_ladder vhp vhn vlp vln refp refn en vdd_lad vss ref_ladder"]
+             f"xen vss vdd vss en {DRIVER}"]
+    if bias is None:
+        lines += ["iref vdd iref {0.35/(17.5k*rscale)}",
+                  "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix cell_slope cell_ladder en vdd vss bias",
+                  "vm_slope cell_slope ibias_slope 0", "vm_ladder cell_ladder ibias_ladder 0"]
+    else:
+        lines += [f"islope vdd ibias_slope {bias[0]:.10e}", f"iladder vdd ibias_ladder {bias[1]:.10e}"]
+    lines.append("xlad ibias_ladder vhp vhn vlp vln refp refn en vdd_lad vss ref_ladder")
     for position, bit in zip((3, 2, 1, 0), bits):
         lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
     lines += [f"vckin ckin 0 pulse({{vdd}} 0 {START} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD})",
@@ -110,20 +116,32 @@ def decisions(table, words, vdd):
 
 
 def integrator_middle(setup, rate, code, cm):
-    """Where every point's run starts both integrator nodes: the mean of their operating points with the input
-    held at either level, which is their common mode under a balanced pattern with few crossings, so the
-    comparator starts with no difference and at its working common mode."""
-    voltages = []
+    """(start, bias) of every point's run.
+
+    start is where both integrator nodes begin: the mean of their operating points with the input held at
+    either level, which is their common mode under a balanced pattern with few crossings, so the comparator
+    starts with no difference and at its working common mode. bias holds the currents of the bias cell's
+    slope and ladder outputs, averaged over the same two operating points.
+    """
+    voltages, currents = [], []
     for level in (-SWING / 2, SWING / 2):
         name = f"start_{rate}_{'high' if level > 0 else 'low'}"
-        text = deck(code, cm, [0.0, 1e-9], [level, level], ["op", "print v(xdet.sum_a)", "print v(xdet.sum_b)"])
+        text = deck(code, cm, [0.0, 1e-9], [level, level],
+                    ["op", "print v(xdet.sum_a)", "print v(xdet.sum_b)", "print i(vm_slope)", "print i(vm_ladder)"])
         log = setup.run(name, text)
         for node in ("sum_a", "sum_b"):
             found = re.search(rf"(?m)^v\(xdet\.{node}\)\s*=\s*(\S+)", log)
             if not found:
                 raise BenchError(f"{name} printed no voltage of {node}")
             voltages.append(float(found[1]))
-    return float(np.mean(voltages))
+        pair = []
+        for meter in ("vm_slope", "vm_ladder"):
+            found = re.search(rf"(?m)^i\({meter}\)\s*=\s*(\S+)", log)
+            if not found or not float(found[1]) > 0:
+                raise BenchError(f"{name} printed no current of {meter}")
+            pair.append(float(found[1]))
+        currents.append(pair)
+    return float(np.mean(voltages)), tuple(np.mean(currents, axis=0))
 
 
 def in_window(rate, rise):
@@ -139,7 +157,7 @@ def in_window(rate, rise):
     return inside * (span[1] - span[0]) / edges * 1e12, inside
 
 
-def point(setup, rate, code, cm, rise, start):
+def point(setup, rate, code, cm, rise, start, bias):
     """(up share, run's printed figures and mean integrator difference) of one edge rate."""
     bits, ramps, words = schedule(rate, rise)
     times, values = slope.ramp_wave(bits, UNIT[rate], ramps, SWING, start=START)
@@ -147,13 +165,14 @@ def point(setup, rate, code, cm, rise, start):
     name = f"sweep_{rate}_rise{rise}ps"
     table = setup.folder / name / f"{name}.txt"
     try:
-        log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start, bias),
+                        folder=setup.folder / name)
         retried = 0
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
         # 6 ps stopped on a too small step at one point at ff_m20c; that point is run again at half the step
-        log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start),
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start, bias),
                         folder=setup.folder / name)
         retried = 1
     ups, difference = decisions(table, words, setup.vdd)
@@ -195,11 +214,11 @@ def search(rises, times, share):
 
 
 def sweep(setup, rate, code, cm):
-    start = integrator_middle(setup, rate, code, cm)
+    start, bias = integrator_middle(setup, rate, code, cm)
     printed = {}
 
     def share(rise):
-        up, printed[rise] = point(setup, rate, code, cm, rise, start)
+        up, printed[rise] = point(setup, rate, code, cm, rise, start, bias)
         return up, printed[rise]["difference"]
 
     times = [in_window(rate, rise)[0] for rise in RISES_PS]

@@ -215,3 +215,13 @@ def test_sign_deck_hangs_one_ctle_on_the_vga_and_the_others_on_unity_sources():
         ["0", "vdrv", "0", "0", "vdrv", "vdrv"]
     assert sum(words[-1] == "bias" for words in lines) == 3
     assert "xbias_1 iref_1 ibias_s2d ibias_vga ibias_flat1_1" in text
+
+
+def test_sweep_deck_meters_the_bias_cell_or_takes_its_currents():
+    bench = sweep_bench()
+    metered = bench.deck(12, 0.55, [0.0, 1e-9], [0.15, 0.15], ["op"])
+    assert " bias" in metered and "vm_slope cell_slope ibias_slope 0" in metered and "vm_ladder cell_ladder ibias_ladder 0" in metered
+    ideal = bench.deck(12, 0.55, [0.0, 1e-9], [0.15, 0.15], ["op"], start=0.49, bias=(25.4e-6, 25.1e-6))
+    assert not any(line.split()[-1] == "bias" for line in ideal.split("\n") if line.startswith("x"))
+    assert "islope vdd ibias_slope 2.5400000000e-05" in ideal and "iladder vdd ibias_ladder 2.5100000000e-05" in ideal
+    assert "iref" not in ideal
