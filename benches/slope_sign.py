@@ -65,7 +65,8 @@ def front(codes):
         "xref ref_out hold en_fe vdd 0 tia_ref",
         f"xs2d tia_out ref_out s2d_outp s2d_outn pad {offset} hold en_fe ibias_s2d vdd 0 s2d",
         f"xvga s2d_outp s2d_outn vga_outp vga_outn {gain} en_eq_1 ibias_vga vdd 0 vga",
-        *(f"cw_{node} {node} 0 {WIRE}" for node in ("tia_out", "ref_out", "s2d_outp", "s2d_outn", "vga_outp", "vga_outn")),
+        *(f"cw_{node} {node} 0 {WIRE}"
+          for node in ("tia_out", "ref_out", "s2d_outp", "s2d_outn", "vga_outp", "vga_outn")),
         lane.word_clock(),
     ])
 
@@ -126,8 +127,8 @@ def clocks():
 def run(setup, codes, cases):
     """(up words, share inside the window) of every case, up read READ after each rising edge of ck_word.
 
-    Every weight code has its own CTLE and everything behind it, all on one front end in one run. The
-    front end does not depend on the weight, and this costs a quarter less than a whole run for each code.
+    Every weight code has its own CTLE and everything behind it, all on one front end in one run, because
+    the front end does not depend on the weight.
     """
     first = int(np.ceil((BITS_START + SETTLE_WORDS * lane.WORD) / lane.WORD - 0.5))
     edges = (np.arange(first, first + COUNTED_WORDS) + 0.5) * lane.WORD

@@ -25,7 +25,7 @@ RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
 # one half, and the set point is interpolated between exactly the points that a full sweep would use. The
 # integrator difference at the decisions is nearly linear in the in-window time, so each probe is the grid
 # point nearest to where that difference, interpolated between the bracketing points, crosses zero. That
-# usually takes two runs between the end points, where bisection takes three.
+# usually takes two runs between the end points, where bisection took two or three.
 HALF = 0.5
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
@@ -60,14 +60,19 @@ def pwl(name, times, values):
 
 def deck(code, cm, times, values, control, start=None, bias=None):
     """The detector on its ladder, with the real bias cell and a meter on each of its two outputs, or with
-    bias, the (slope, ladder) currents that the cell gave, from ideal sources."""
+    bias, the (slope, ladder) currents that the cell gave, from ideal sources.
+
+    The transients take the sources: the cell is 28 of the deck's 128 devices, only those two outputs reach
+    the detector, and the integrator difference stayed within 0.012 mV of the cell's at every word.
+    """
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
     lines = [".options rshunt=1e9 klu",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
              f"xen vss vdd vss en {DRIVER}"]
     if bias is None:
         lines += ["iref vdd iref {0.35/(17.5k*rscale)}",
-                  "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix cell_slope cell_ladder en vdd vss bias",
+                  "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix cell_slope cell_ladder en vdd vss "
+                  "bias",
                   "vm_slope cell_slope ibias_slope 0", "vm_ladder cell_ladder ibias_ladder 0"]
     else:
         lines += [f"islope vdd ibias_slope {bias[0]:.10e}", f"iladder vdd ibias_ladder {bias[1]:.10e}"]

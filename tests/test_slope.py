@@ -202,13 +202,15 @@ def sign_bench():
 def test_sign_deck_hangs_one_ctle_on_the_vga_and_the_others_on_unity_sources():
     bench = sign_bench()
     codes = {"offset": 74, "gain": 31, "weight": 44}
-    text = "\n".join([bench.front(codes), *(bench.back(index, weight, codes) for index, weight in ((1, 0), (2, 44), (3, 63)))])
+    backs = [bench.back(index, weight, codes) for index, weight in ((1, 0), (2, 44), (3, 63))]
+    text = "\n".join([bench.front(codes), *backs])
     lines = [line.split() for line in text.split("\n") if line and not line.startswith(("*", "."))]
     names = [words[0].lower() for words in lines]
     assert len(names) == len(set(names))
     assert sum(words[-1] == "vga" for words in lines) == 1
     ctles = [words for words in lines if words[-1] == "ctle"]
-    assert [words[1:3] for words in ctles] == [["vga_outp", "vga_outn"], ["ctle_inp_2", "ctle_inn_2"], ["ctle_inp_3", "ctle_inn_3"]]
+    assert [words[1:3] for words in ctles] == [["vga_outp", "vga_outn"], ["ctle_inp_2", "ctle_inn_2"],
+                                               ["ctle_inp_3", "ctle_inn_3"]]
     assert "ectlep_3 ctle_inp_3 0 vga_outp 0 1" in text and "ectlen_3 ctle_inn_3 0 vga_outn 0 1" in text
     # weight 44 = 101100, drivers tie a set bit's input low
     assert [words[3] for words in lines if words[0].startswith("xd_weight") and words[0].endswith("_2")] == \
@@ -220,7 +222,8 @@ def test_sign_deck_hangs_one_ctle_on_the_vga_and_the_others_on_unity_sources():
 def test_sweep_deck_meters_the_bias_cell_or_takes_its_currents():
     bench = sweep_bench()
     metered = bench.deck(12, 0.55, [0.0, 1e-9], [0.15, 0.15], ["op"])
-    assert " bias" in metered and "vm_slope cell_slope ibias_slope 0" in metered and "vm_ladder cell_ladder ibias_ladder 0" in metered
+    assert "vm_slope cell_slope ibias_slope 0" in metered and "vm_ladder cell_ladder ibias_ladder 0" in metered
+    assert any(line.split()[-1] == "bias" for line in metered.split("\n") if line.startswith("x"))
     ideal = bench.deck(12, 0.55, [0.0, 1e-9], [0.15, 0.15], ["op"], start=0.49, bias=(25.4e-6, 25.1e-6))
     assert not any(line.split()[-1] == "bias" for line in ideal.split("\n") if line.startswith("x"))
     assert "islope vdd ibias_slope 2.5400000000e-05" in ideal and "iladder vdd ibias_ladder 2.5100000000e-05" in ideal

@@ -66,7 +66,7 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 The registers hold one code per rate, sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s, and the 8 Gb/s code is half the other because the input crosses half as often. Training no longer settles the weight where the up share passes one half at that code. The knee pass of the logic searches sref at every weight it reads and uses the detector as a measurement of the in-window time (doc/training.md, and the Adaptation section of doc/model.md), because the in-window time at the best eye moves with the corner and the photodiode. The set points below still characterise the detector, and slope_sweep's rows hold them at the register's code.
 
-slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then bisects the grid between them for the two neighbouring points on either side of one half, which takes two or three more runs a rate instead of six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
+slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then searches the grid between them for the two neighbouring points on either side of one half. The mean integrator difference (sum_b - sum_a at the counted edges of ck_word) is nearly linear in the in-window time, so each probe is the grid point nearest to where that difference, interpolated between the two points that bracket one half so far, crosses zero. At ff_m20c, for example, the 10 and 70 ps points gave -36.7 and +60.5 mV at 16 Gb/s, which puts the zero at 24.0 ps in the window, so the bench runs 40 ps (25.1 ps in the window, up share 0.125) and then 55 ps (share 1), and stops. This usually takes two more runs a rate, where a bisection took two or three and a full sweep six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. The detector and the ladder take their bias currents from ideal sources set to what the bias cell's two outputs gave in the two operating points of the start (below). ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between the two points that the search found. These are the points that a full sweep interpolates between as long as the share does not fall anywhere along the grid, so the set point comes out the same. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
@@ -92,7 +92,7 @@ Up share at 8 Gb/s, sref = 6 (in-window time a crossing: 6.3, 12.7, 15.9, 19.0, 
 
 All five corners meet the rows: up share 0 at 10 ps and 1 at 70 ps at both rates, and the 16 Gb/s set point between 17.8 and 29.1 ps. The set point is lowest at the slow corners and highest at ff_m20c. At ss_105c the gm cells steer less sharply, and the current they leak while the input sits at its flat levels counts as time inside the window. At 8 Gb/s the input sits at those levels twice as long for each crossing, so the same leak moves the 8 Gb/s set point further, to 11.4 ps at ss_105c. The detector is free of noise in these runs, so the up share jumps from 0 to 1 within one or two points.
 
-With the search, the bench ran 10, 30, 35, 40 and 70 ps at both rates at tt_25c, and the set points came out at 24.31 ps (16 Gb/s) and 21.58 ps (8 Gb/s), as in the tables. At ss_105c it ran the same five points at 16 Gb/s and 10, 20, 30 and 70 ps at 8 Gb/s, for 19.87 and 11.43 ps (`signoff sim signoff/rx.toml slope_sweep` at each corner, commits ce7e00b and 79f4845, which gave the same shares and set points).
+With the present search the bench ran 10, 35, 40 and 70 ps at 16 Gb/s and 10, 30, 35 and 70 ps at 8 Gb/s at tt_25c, and the set points came out at 24.31 ps (16 Gb/s) and 21.58 ps (8 Gb/s), as in the tables. At ss_105c it ran 10, 30, 35 and 70 ps at 16 Gb/s and 10, 20 and 70 ps at 8 Gb/s, for 19.87 and 11.43 ps (`signoff sim signoff/rx.toml slope_sweep` at each corner, commit 7db2e99; the former bisection gave the same shares and set points at 9544c62).
 
 ## Model
 
@@ -177,7 +177,7 @@ The fault tests/faults/ladder_thresholds_swapped.patch exchanges the upper thres
 
 ## Decisions on the transistor analog path
 
-slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Each run starts the integrators at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. up is read 0.25 ns after each rising edge of ck_word (the SR latch settles about 65 ps after the edge at tt_25c), and each run ends 0.3 ns after the last counted edge. The share inside the window is taken from half a word before the first counted edge to the end of the run. The three runs are made one after another with the whole lane's 6 ps largest step. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
+slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Every detector's integrators start at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. up is read 0.25 ns after each rising edge of ck_word (the SR latch settles about 65 ps after the edge at tt_25c), and the run ends 0.3 ns after the last counted edge. The share inside the window is taken from half a word before the first counted edge to the end of the run. All weight codes share one run with the whole lane's 6 ps largest step. The front end up to the VGA is there once, and behind it each code has its own CTLE, bias cell, clock buffer, data slicers, level slicer, ladder and detector. The first CTLE hangs on the VGA as in rx_front, and the others take the VGA output through unity-gain sources, so the VGA drives one CTLE as in the lane while every CTLE sees the same input. The CTLE's input stages do not depend on the weight, and at ss_105c each CTLE output stayed within 0.04 mV of a run of its own. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
 
 | Corner | Code 0: up words, share inside | Lane's code: up words, share inside | Code 63: up words, share inside |
 |---|---|---|---|
@@ -187,4 +187,4 @@ slope_sign runs the analog path from the photodiode to the CTLE output, with bot
 
 These are from the clean-clone CI run of e9d4ecd. The detector flips between code 0 and code 63 at all three corners, and at ss_105c the lane's own code sits near its set point.
 
-The present bench, which ends each run 0.3 ns after its last counted edge, gave the same up words at tt_25c with window shares of 0.855, 0.104 and 0.079, and 5, 4 and 0 up words at ss_105c with 1.00, 0.182 and 0.164 (`signoff sim signoff/rx.toml slope_sign` at each corner, commit f4c6071). ss_m20c was not run with it.
+The present bench, with the three codes in one run, gave the same up words at tt_25c with window shares of 0.855, 0.104 and 0.079, 5, 4 and 0 up words at ss_105c with 1.00, 0.182 and 0.164, and 5, 0 and 0 at ss_m20c with 0.518, 0.080 and 0.062 (`signoff sim signoff/rx.toml slope_sign` at each corner, commit 7db2e99). Three runs of their own gave the same figures to these digits at 9544c62.
