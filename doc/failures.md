@@ -105,7 +105,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 
 - **Knee with the gain held.** The knee of the model page (Adaptation) was evaluated with the gain settled at each weight, but the gain is frozen through a slope pass. The slope loop is now the knee pass (four sref bits, weight steps of 4 from 0, stop at 1/8), alternating with gain passes, and the model's trained_codes follows the same order. With the first gain pass at weight 32, as before, the emulation on the tt_25c model ended at weight 24 (183.6 mVppd) and 16 (166.8 mVppd through the high-bias photodiode) where the evaluation gives 16 and 12, because the gain left at weight 32 (27 to 29) reads the edges at the top sref code up to weight 20. The first gain pass now runs at weight 8, and the emulation gives 20 and 12 at tt_25c, 36 and 20 at ss_105c, and 16 and 8 at ff_m20c (`python3 tools/slope_criteria.py` on the parameter files of `python -m rx.model CORNER` on the tree of 858d0ec).
 - **Knee cases on the RTL.** The cold cases on the same parameter files trained to gain 30 and weight 20 (194.8 mVppd, 93 % of the best eye) and 30 and 12 (182.5, 90 %) at tt_25c, 30 and 40 (55.3, 67 %) and 31 and 28 (141.6, 100 %) at ss_105c, and 31 and 16 (169.7, 96 %) and 31 and 8 (135.1, 100 %) at ff_m20c (low bias first, noise-free statistical eyes of the model). Two cases miss the evaluation. Through the high-bias photodiode at tt_25c the gain pass ended one code under the level nearest the target, so the eye is smaller by the gain alone. Through the low-bias photodiode at ss_105c the readings sit at 13 to 15 from weight 32 on, so one code of noise in a 5-word majority moves the stop by a step. The fifth sref column of slope_det is the fix for the second, and none is made for the first. The transistor lane at ss_105c, which takes the low-bias cold case's codes (90, 30, 40, trims 1 and 1, trained in 8.01 us), had 0 errors in 512 bits and an eye of 107.5 mVppd and 0.62 UI, with the model's eye 12.1 % over it (`signoff sim signoff/rx.toml lane --corner ss_105c` on the tree of b6ccb96, 685 CPU s).
-- **Block bench cost, fourth cut.** slope_sign ran the whole analog path once for each weight code, although the TIA, the s2d and the VGA do not depend on the weight. It now makes one run in which the front end appears once and each weight code has its own CTLE, bias cell, clock buffer, data slicers, level slicer, ladder and detector behind the VGA. The first CTLE hangs on the VGA as in rx_front and the others take the VGA output through unity-gain sources, so the VGA still drives a single CTLE. With one weight code this deck gave the former run's CTLE output within 1.4 uV at ss_105c, and with all three each CTLE output stayed within 0.04 mV of its own run. slope_sweep bisected the grid between its end points. Its probes now go where the mean integrator difference at the counted edges, interpolated linearly in the in-window time between the points that bracket one half, crosses zero. That found both neighbours of one half in two runs at both rates and all five corners (one run at 8 Gb/s and ss_105c), where the bisection took two or three, and at ff_m20c it no longer runs the 8 Gb/s 30 ps point whose 6 ps run had stopped on a too small step. The sweep's detector and ladder also take their bias currents from ideal sources set to what the bias cell's two outputs gave in the start's operating points, because the cell was 28 of the deck's 128 devices and only those two outputs reach the detector. Every up share and set point stayed the same at all five corners. At every counted word of every point that both versions ran, the integrator difference moved by at most 0.012 mV (70 ps at 16 Gb/s, ff_m20c), while the closest word sat 0.01 mV from zero (30 ps at 16 Gb/s, ss_m20c) and kept its decision. The supply figures moved by at most 0.005 %, because they average over the points that were run. slope_sign kept every up word at its three corners, and its window shares moved by at most 0.09 % (0.06178 to 0.06183 at code 63, ss_m20c). The machine's load went from about 2 to 5 during these runs, and the same sweep took 0.59 to 1.02 ms an iteration before the cut, so the iterations are the better measure of the saving. Run back to back at a load near 2, slope_sweep took 73.5 CPU s before and 45.1 s after at tt_25c, a fifth fewer iterations from the search and a fifth less time an iteration without the bias cell. slope_sign took 108.1 CPU s before and 104.3 s after in the same back-to-back runs, and standalone copies of its ss_105c decks took 91.6 s as three runs and 84.9 s as one. The shared run evaluates 12 to 15 % fewer devices (1,905 devices over 8,798 iterations at ss_105c against 771 over 25,724), but each evaluation costs about a tenth more in the larger deck, so at a low load it saves only 4 to 7 %, against 26 to 33 % between the runs of the table, which were not made back to back. Runs from `signoff sim signoff/rx.toml BENCH --corner CORNER`, one at a time, on 9544c62 (before), 7db2e99 (slope_sign) and 142d1c3 (slope_sweep).
+- **Block bench cost, fourth cut.** slope_sign ran the whole analog path once for each weight code, although the TIA, the s2d and the VGA do not depend on the weight. It now makes one run in which the front end appears once and each weight code has its own CTLE, bias cell, clock buffer, data slicers, level slicer, ladder and detector behind the VGA. The first CTLE hangs on the VGA as in rx_front and the others take the VGA output through unity-gain sources, so the VGA still drives a single CTLE. With one weight code this deck gave the former run's CTLE output within 1.4 uV at ss_105c, and with all three each CTLE output stayed within 0.04 mV of its own run. slope_sweep bisected the grid between its end points. Its probes now go where the mean integrator difference at the counted edges, interpolated linearly in the in-window time between the points that bracket one half, crosses zero. That found both neighbours of one half in two runs at both rates and all five corners (one run at 8 Gb/s and ss_105c), where the bisection took two or three, and at ff_m20c it no longer runs the 8 Gb/s 30 ps point whose 6 ps run had stopped on a too small step. The sweep's detector and ladder also take their bias currents from ideal sources set to what the bias cell's two outputs gave in the start's operating points, because the cell was 28 of the deck's 128 devices and only those two outputs reach the detector. Every up share and set point stayed the same at all five corners. At every counted word of every point that both versions ran, the integrator difference moved by at most 0.012 mV (70 ps at 16 Gb/s, ff_m20c), while the closest word sat 0.01 mV from zero (30 ps at 16 Gb/s, ss_m20c) and kept its decision. The supply figures moved by at most 0.005 %, because they average over the points that were run. slope_sign kept every up word at its three corners, and its window shares moved by at most 0.09 % (0.06178 to 0.06183 at code 63, ss_m20c). The machine's load went from about 2 to 5 during these runs, and the same sweep took 0.59 to 1.02 ms an iteration before the cut, so the iterations are the better measure of the saving. Run back to back at a load near 2 (9544c62, then 142d1c3), slope_sweep took 73.5 CPU s before and 45.1 s after at tt_25c, a fifth fewer iterations from the search and a fifth less time an iteration without the bias cell. slope_sign took 108.1 CPU s before and 104.3 s after in the same back-to-back runs, and standalone copies of its ss_105c decks took 91.6 s as the three runs of 9544c62 and 84.9 s as the one run of 7db2e99. The shared run evaluates 12 to 15 % fewer devices (1,905 devices over 8,798 iterations at ss_105c against 771 over 25,724), but each evaluation costs about a tenth more in the larger deck, so at a low load it saves only 4 to 7 %, against 26 to 33 % between the runs of the table, which were not made back to back. Runs from `signoff sim signoff/rx.toml BENCH --corner CORNER`, one at a time, on 9544c62 (before), 7db2e99 (slope_sign) and 142d1c3 (slope_sweep).
 
 | Bench and corner | Before | After |
 |---|---|---|
@@ -118,7 +118,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 | slope_sweep, ff_105c | 71.3 s, 43,610 points, 120,608 iterations | 53.2 s, 34,888 points, 96,159 iterations |
 | slope_sweep, ff_m20c | 127.5 s, 47,858 points, 133,532 iterations and a run stopped at 23 ns | 51.2 s, 34,888 points, 99,448 iterations |
 
-- **Larger steps in the slope benches rejected.** An 8 ps largest step in slope_sign's shared run at ss_105c took 20 % less CPU (1,479 points, 7,841 iterations) and kept every decision, but it moved the integrator difference toward up by 0.1 to 0.45 mV at the lane's code and at code 63, where the lane's code decides on differences of 0.1 to 3 mV, and window_share_near rose from 0.1817 to 0.1848. In slope_sweep at ff_m20c (16 Gb/s, 40 ps) 8 ps stopped at 17 ns with too small a step on the en driver's output, and two words before that had decided up where 6 ps decided down, on the same integrator differences. The same sweep run took as long without KLU (11.5 against 11.7 CPU s). The shared run's operating point (5.4 s, 258 iterations of gmin stepping) and the settling run (5.3 s) were left as they are. Standalone copies of the signoff decks at ss_105c of 7db2e99 (slope_sign) and at ff_m20c of 9544c62 with the bias cell's currents from sources (slope_sweep).
+- **Larger steps in the slope benches rejected.** An 8 ps largest step in slope_sign's shared run at ss_105c took 20 % less CPU (1,479 points, 7,841 iterations) and kept every decision, but it moved the integrator difference toward up by 0.1 to 0.45 mV at the lane's code and at code 63, where the lane's code decides on differences of 0.1 to 3 mV, and window_share_near rose from 0.1817 to 0.1848. In slope_sweep at ff_m20c (16 Gb/s, 40 ps) 8 ps stopped at 17 ns with too small a step on the en driver's output, and two words before that had decided up where 6 ps decided down, on the same integrator differences. The same sweep run took as long without KLU (11.5 against 11.7 CPU s). The shared run's operating point (2.8 CPU s at a low load, 258 iterations of gmin stepping) and the settling run (2.2 s) are about 5 % of the bench, and KLU or skipping the first Newton pass saved 0.3 to 0.6 s of each, so both were left as they are. Standalone copies of the signoff decks at ss_105c of 7db2e99 (slope_sign) and at ff_m20c of 9544c62 with the bias cell's currents from sources (slope_sweep).
 
 ## Model and logic
 
