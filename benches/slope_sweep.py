@@ -21,9 +21,11 @@ LEAVES = ["slope_det", "ref_ladder", "level_slicer", "bias", "vga", "ctle_flat",
 SREF = slope.SREF
 UNIT = {"16g": 62.5e-12, "8g": 125e-12}
 RISES_PS = [10, 20, 25, 30, 35, 40, 55, 70]  # 10 to 90 %
-# The up share rises with the edge time, so a search over the grid finds the two points on either side
-# of one half in two or three runs between the end points, where a full sweep takes six. The set point is then
-# interpolated between exactly the points that the full sweep would have used.
+# The up share rises with the edge time, so the search only looks for the two grid points on either side of
+# one half, and the set point is interpolated between exactly the points that a full sweep would use. The
+# integrator difference at the decisions is nearly linear in the in-window time, so each probe is the grid
+# point nearest to where that difference, interpolated between the bracketing points, crosses zero. That
+# usually takes two runs between the end points, where bisection took two or three.
 HALF = 0.5
 SWING = 0.3  # V differential, the gain loop's target
 WORD = 2e-9  # ck_word at 500 MHz for both rates
@@ -56,14 +58,25 @@ def pwl(name, times, values):
     return f"{name} wave 0 v = pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
 
 
-def deck(code, cm, times, values, control, start=None):
+def deck(code, cm, times, values, control, start=None, bias=None):
+    """The detector on its ladder, with the real bias cell and a meter on each of its two outputs, or with
+    bias, the (slope, ladder) currents that the cell gave, from ideal sources.
+
+    The transients take the sources: the cell is 28 of the deck's 128 devices, only those two outputs reach
+    the detector, and the integrator difference stayed within 0.012 mV of the cell's at every word.
+    """
     bits = [(code >> position) & 1 for position in (3, 2, 1, 0)]
     lines = [".options rshunt=1e9 klu",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "vdet vdd_det 0 {vdd}", "vlad vdd_lad 0 {vdd}",
-             "iref vdd iref {0.35/(17.5k*rscale)}",
-             f"xen vss vdd vss en {DRIVER}",
-             "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix ibias_slope ibias_ladder en vdd vss bias",
-             "xlad ibias_ladder vhp vhn vlp vln refp refn en vdd_lad vss ref_ladder"]
+             f"xen vss vdd vss en {DRIVER}"]
+    if bias is None:
+        lines += ["iref vdd iref {0.35/(17.5k*rscale)}",
+                  "xbias iref b_s2d b_vga b_flat1 b_flat2 b_boost1 b_boost2 b_mix cell_slope cell_ladder en vdd vss "
+                  "bias",
+                  "vm_slope cell_slope ibias_slope 0", "vm_ladder cell_ladder ibias_ladder 0"]
+    else:
+        lines += [f"islope vdd ibias_slope {bias[0]:.10e}", f"iladder vdd ibias_ladder {bias[1]:.10e}"]
+    lines.append("xlad ibias_ladder vhp vhn vlp vln refp refn en vdd_lad vss ref_ladder")
     for position, bit in zip((3, 2, 1, 0), bits):
         lines.append(f"xs{position} vss vdd {'vss' if bit else 'vdd'} sref{position} {DRIVER}")
     lines += [f"vckin ckin 0 pulse({{vdd}} 0 {START} 20p 20p {WORD / 2 - 20e-12:.4e} {WORD})",
@@ -92,35 +105,48 @@ def transient(stop, table, max_step=MAX_STEP):
 
 
 def decisions(table, words, vdd):
-    """up sampled READ after every rising edge of ck_word, as 0 or 1."""
+    """(up sampled READ after every rising edge of ck_word, as 0 or 1; sum_b - sum_a just before each edge)."""
     data = np.loadtxt(table)
     if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError(f"{table.name} holds no waveform")
     time, up = data[:, 0], data[:, 1]
-    samples = START + np.arange(words) * WORD + READ
-    if samples[-1] > time[-1]:
+    edges = START + np.arange(words) * WORD
+    if edges[-1] + READ > time[-1]:
         raise BenchError("the run stopped before its last word")
-    levels = np.interp(samples, time, up)
+    levels = np.interp(edges + READ, time, up)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise BenchError("up sat between the rails at a sample")
-    return (levels > vdd / 2).astype(int)
+    difference = np.interp(edges, time, data[:, 4] - data[:, 3])
+    return (levels > vdd / 2).astype(int), difference
 
 
 def integrator_middle(setup, rate, code, cm):
-    """Where every point's run starts both integrator nodes: the mean of their operating points with the input
-    held at either level, which is their common mode under a balanced pattern with few crossings, so the
-    comparator starts with no difference and at its working common mode."""
-    voltages = []
+    """(start, bias) of every point's run.
+
+    start is where both integrator nodes begin: the mean of their operating points with the input held at
+    either level, which is their common mode under a balanced pattern with few crossings, so the comparator
+    starts with no difference and at its working common mode. bias holds the currents of the bias cell's
+    slope and ladder outputs, averaged over the same two operating points.
+    """
+    voltages, currents = [], []
     for level in (-SWING / 2, SWING / 2):
         name = f"start_{rate}_{'high' if level > 0 else 'low'}"
-        text = deck(code, cm, [0.0, 1e-9], [level, level], ["op", "print v(xdet.sum_a)", "print v(xdet.sum_b)"])
+        text = deck(code, cm, [0.0, 1e-9], [level, level],
+                    ["op", "print v(xdet.sum_a)", "print v(xdet.sum_b)", "print i(vm_slope)", "print i(vm_ladder)"])
         log = setup.run(name, text)
         for node in ("sum_a", "sum_b"):
             found = re.search(rf"(?m)^v\(xdet\.{node}\)\s*=\s*(\S+)", log)
             if not found:
                 raise BenchError(f"{name} printed no voltage of {node}")
             voltages.append(float(found[1]))
-    return float(np.mean(voltages))
+        pair = []
+        for meter in ("vm_slope", "vm_ladder"):
+            found = re.search(rf"(?m)^i\({meter}\)\s*=\s*(\S+)", log)
+            if not found or not float(found[1]) > 0:
+                raise BenchError(f"{name} printed no current of {meter}")
+            pair.append(float(found[1]))
+        currents.append(pair)
+    return float(np.mean(voltages)), tuple(np.mean(currents, axis=0))
 
 
 def in_window(rate, rise):
@@ -136,45 +162,55 @@ def in_window(rate, rise):
     return inside * (span[1] - span[0]) / edges * 1e12, inside
 
 
-def point(setup, rate, code, cm, rise, start):
-    """(up share, run's printed figures) of one edge rate."""
+def point(setup, rate, code, cm, rise, start, bias):
+    """(up share, run's printed figures and mean integrator difference) of one edge rate."""
     bits, ramps, words = schedule(rate, rise)
     times, values = slope.ramp_wave(bits, UNIT[rate], ramps, SWING, start=START)
     stop = START + (words - 1) * WORD + READ + TAIL
     name = f"sweep_{rate}_rise{rise}ps"
     table = setup.folder / name / f"{name}.txt"
     try:
-        log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start), folder=setup.folder / name)
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table), start, bias),
+                        folder=setup.folder / name)
         retried = 0
     except spice.SimulationError as error:
         if "Timestep too small" not in str(error):
             raise
         # 6 ps stopped on a too small step at one point at ff_m20c; that point is run again at half the step
-        log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start),
+        log = setup.run(name, deck(code, cm, times, values, transient(stop, table, RETRY_STEP), start, bias),
                         folder=setup.folder / name)
         retried = 1
-    ups = decisions(table, words, setup.vdd)
+    ups, difference = decisions(table, words, setup.vdd)
     figures = spice.measures(log)
     for key, label in (("tranpoints", "timepoints"), ("traniter", "iterations")):
         found = re.search(rf"(?m)^Transient {label} = (\d+)", log)
         if found:
             figures[key] = int(found[1])
     figures["step_retries"] = retried
+    figures["difference"] = float(np.mean(difference[SETTLE:words]))
     return float(np.mean(ups[SETTLE:words])), figures
 
 
-def search(rises, share):
-    """{rise: up share} at both ends of the grid and at the points that bracket HALF, by bisection.
+def search(rises, times, share):
+    """{rise: up share} at both ends of the grid and at the points that bracket HALF.
 
-    share(rise) runs one point. The ends are always run. When they do not bracket HALF, nothing else is.
+    share(rise) runs one point and gives its up share and mean integrator difference, and times are the
+    in-window times of the grid. The ends are always run. When they do not bracket HALF, nothing else is.
     """
-    found = {rises[0]: share(rises[0]), rises[-1]: share(rises[-1])}
+    found, difference = {}, {}
+    for rise in (rises[0], rises[-1]):
+        found[rise], difference[rise] = share(rise)
     low, high = 0, len(rises) - 1
     if found[rises[low]] >= HALF or found[rises[high]] < HALF:
         return found
     while high - low > 1:
-        middle = (low + high) // 2
-        found[rises[middle]] = share(rises[middle])
+        below, above = difference[rises[low]], difference[rises[high]]
+        if above > below:
+            zero = times[low] + (times[high] - times[low]) * (0 - below) / (above - below)
+        else:
+            zero = (times[low] + times[high]) / 2
+        middle = min(range(low + 1, high), key=lambda index: abs(times[index] - zero))
+        found[rises[middle]], difference[rises[middle]] = share(rises[middle])
         if found[rises[middle]] >= HALF:
             high = middle
         else:
@@ -183,14 +219,15 @@ def search(rises, share):
 
 
 def sweep(setup, rate, code, cm):
-    start = integrator_middle(setup, rate, code, cm)
+    start, bias = integrator_middle(setup, rate, code, cm)
     printed = {}
 
     def share(rise):
-        up, printed[rise] = point(setup, rate, code, cm, rise, start)
-        return up
+        up, printed[rise] = point(setup, rate, code, cm, rise, start, bias)
+        return up, printed[rise]["difference"]
 
-    ups = search(RISES_PS, share)
+    times = [in_window(rate, rise)[0] for rise in RISES_PS]
+    ups = search(RISES_PS, times, share)
     found = {}
     for key in ("det_ua", "lad_ua"):
         values = [figures.get(key) for figures in printed.values()]
