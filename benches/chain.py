@@ -22,6 +22,7 @@ _spec.loader.exec_module(lane)
 UNIT = lane.UNIT
 AVERAGE = lane.AVERAGE
 SETTLE = lane.SETTLE
+WORD = lane.WORD
 PREAMBLE = 16
 COUNTED = 127
 TOP = 31
@@ -43,6 +44,12 @@ CASES = [
 # time step in a code driver.
 CLOCKED_STEP = lane.MAX_STEP
 HELD_STEP = 6e-12
+
+# First bit. The clock pair ramps in over its first 0.1 ns and the CTLE output is back within 0.5 mV of
+# its operating point by 0.2 ns, so the clocked cases start two clock periods in, which keeps the bits on
+# the clock phase of the lane's settling time. The held cases sit at their operating point until then.
+CLOCKED_START = 2 * lane.CLOCK
+HELD_START = lane.CLOCK
 
 # Only these codes have pins on rx_front. Drivers of the trims and sref would load nothing but the solver.
 DRIVEN_CODES = ("offset_code", "gain", "weight")
@@ -72,6 +79,12 @@ def photocurrent(bits, start, swing):
     return "bph light 0 i = " + lane.pwl_expression(points)
 
 
+def word_clock(start):
+    """ck_word as the lane has it, moved with the first bit so that its edges keep their place in the bits."""
+    delay = WORD / 2 - (SETTLE - start)
+    return f"vck_word ck_word 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {WORD / 2 - 20e-12:.6e} {WORD:.6e})"
+
+
 def front():
     ports = ["pad", "iref", *lane.code_ports(), "en_bias", "en_fe", "en_eq", "hold", "ctle_outp", "ctle_outn",
              "ibias_slope", "ibias_ladder", "vdd", "0"]
@@ -79,7 +92,6 @@ def front():
         "xfront " + " ".join(ports) + " rx_front",
         "xclk ckp ckn ck0 ck180 ckdiv en_clk vdd 0 clkbuf",
         "xload ctle_outp ctle_outn ck0 ck180 ck_word ibias_slope ibias_ladder en_eq vdd 0 ctle_load",
-        lane.word_clock(),
         "cw_ck0 ck0 0 {0.15f*wire_scale}",
         "cw_ck180 ck180 0 {0.15f*wire_scale}",
     ])
@@ -98,27 +110,53 @@ def body(codes, *lines):
 
 
 def settle(setup, codes):
-    """Trim capacitor voltage at the operating point with the photocurrent at its average."""
-    deck = body(codes, f"iph light 0 {AVERAGE}", "vckp ckp 0 0", "vckn ckn 0 {vdd}",
-                ".control", "op", f"print v({TRIM_NODE})", ".endc")
+    """Trim capacitor voltage at the operating point with the photocurrent at its average, and every node
+    voltage of that point."""
+    # Both clocks low, as the clocked cases start, so that their operating points begin from this one.
+    deck = body(codes, f"iph light 0 {AVERAGE}", "vckp ckp 0 0", "vckn ckn 0 0", "vck_word ck_word 0 0",
+                ".control", "op", "print all", ".endc")
     text = spice.run(setup.deck("settle", deck))
-    found = re.search(rf"(?m)^v\({re.escape(TRIM_NODE)}\)\s*=\s*(\S+)", text)
-    if not found:
+    nodes = {name.lower(): float(value) for name, value in
+             re.findall(r"(?m)^(?:v\()?([^\s()=#]+)\)?\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", text)}
+    if TRIM_NODE not in nodes:
         raise ChainError("the operating point printed no trim voltage")
-    return float(found[1])
+    return nodes[TRIM_NODE], nodes
 
 
-def transient(setup, codes, name, bits, swing, trim, clocked=True):
-    tstop = SETTLE + len(bits) * UNIT + 0.2e-9
+def initial_solution(text):
+    """Node voltages of the transient's operating point, from the table that ngspice prints before the run."""
+    head = text.find("Initial Transient Solution")
+    if head < 0:
+        return {}
+    nodes = {}
+    for line in text[head:].split("\n")[5:]:
+        words = line.split()
+        if len(words) != 2:
+            break
+        if "#" not in words[0]:
+            nodes[words[0].lower()] = float(words[1])
+    return nodes
+
+
+def nodeset(nodes):
+    """A .nodeset of every node but the trim capacitor, which the .ic sets."""
+    entries = [f"+ v({name})={value:.9g}" for name, value in nodes.items() if name != TRIM_NODE]
+    return "\n".join([".nodeset", *entries]) if entries else ""
+
+
+def transient(setup, codes, name, bits, swing, trim, clocked=True, start_nodes=None):
+    """Returns the probes' waveforms and the node voltages of the operating point that the run started from."""
+    start = CLOCKED_START if clocked else HELD_START
+    tstop = start + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
     # Without KLU: under it the transient's operating point fails at ff_m20c.
     step = CLOCKED_STEP if clocked else HELD_STEP
     control = [line for line in lane.tran_lines(tstop, PROBES, table, step) if line != lane.TRAN_OPTIONS]
     clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"
-    deck = body(codes, photocurrent(bits, SETTLE, swing), clocks,
-                f".ic v({TRIM_NODE})={trim:.6g}", *control)
-    spice.run(setup.deck(name, deck))
-    return lane.read_table(table, PROBES, tstop, name)
+    deck = body(codes, photocurrent(bits, start, swing), clocks, word_clock(start),
+                f".ic v({TRIM_NODE})={trim:.6g}", nodeset(start_nodes or {}), *control)
+    text = spice.run(setup.deck(name, deck))
+    return lane.read_table(table, PROBES, tstop, name), initial_solution(text)
 
 
 # measurements
@@ -156,12 +194,14 @@ def corner_codes(corner):
 def chain(corner, folder, signoff):
     codes = corner_codes(corner)
     setup = lane.Setup(corner, folder, signoff)
-    trim = settle(setup, dict(codes, gain=TOP))
+    trim, top_nodes = settle(setup, dict(codes, gain=TOP))
     bits = prbs.prbs(7, PREAMBLE + COUNTED)
-    start = SETTLE + PREAMBLE * UNIT
     swings, inner = {}, {}
+    start_nodes = {TOP: top_nodes}
     for name, current, gain, clocked in CASES:
-        wave = transient(setup, dict(codes, gain=gain), name, bits, current, trim, clocked)
+        wave, start_nodes[gain] = transient(setup, dict(codes, gain=gain), name, bits, current, trim, clocked,
+                                            start_nodes.get(gain))
+        start = (CLOCKED_START if clocked else HELD_START) + PREAMBLE * UNIT
         swings[name] = swing(wave["time"], wave["v(ctle_outp)"] - wave["v(ctle_outn)"], start)
         inner[name] = [swing(wave["time"], wave[f"v(xfront.{node}p)"] - wave[f"v(xfront.{node}n)"], start)
                        for node in ("vga_out", "s2d_out")]

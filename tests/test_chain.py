@@ -97,3 +97,37 @@ def test_step_of_each_case(monkeypatch, tmp_path):
     steps = {name: float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+)", deck)[1]) for name, deck in decks.items()}
     assert steps == {"top60": 4e-12, "top15": 4e-12, "bottom160": 6e-12, "bottom16": 6e-12}
     assert "bckp" in decks["top15"] and "bckp" not in decks["bottom16"]
+
+
+def test_initial_solution_keeps_nodes_only():
+    text = "\n".join([
+        "Initial Transient Solution", "--------------------------", "",
+        "Node                                   Voltage", "----                                   -------",
+        "vdd                                        0.7",
+        "xd_hold.x_pm_invx1_asap7_75t_r%y.16     1.11772e-07",
+        "xfront.xs2d.trim                      0.440089",
+        "vsup#branch                         -0.0119519",
+        "", "", "No. of Data Rows : 2473",
+    ])
+    nodes = chain.initial_solution(text)
+    assert nodes == {"vdd": 0.7, "xd_hold.x_pm_invx1_asap7_75t_r%y.16": 1.11772e-07, "xfront.xs2d.trim": 0.440089}
+    assert chain.initial_solution("no table here") == {}
+
+
+def test_nodeset_leaves_the_trim_to_its_ic():
+    line = chain.nodeset({"vdd": 0.7, chain.TRIM_NODE: 0.44, "ctle_outp": 0.5463})
+    assert line.startswith(".nodeset")
+    assert "v(vdd)=0.7" in line and "v(ctle_outp)=0.5463" in line
+    assert chain.TRIM_NODE not in line
+    assert chain.nodeset({}) == ""
+
+
+def test_word_clock_keeps_its_place_in_the_bits():
+    for start in (chain.CLOCKED_START, chain.HELD_START):
+        delay = float(chain.word_clock(start).split("pulse(")[1].split()[2])
+        assert delay - start == pytest.approx(chain.WORD / 2 - chain.SETTLE)
+
+
+def test_first_bit_on_the_clock_phase():
+    for start in (chain.CLOCKED_START, chain.SETTLE):
+        assert (start / chain.lane.CLOCK) == pytest.approx(round(start / chain.lane.CLOCK))
