@@ -39,15 +39,15 @@ CASES = [
     ("bottom16", 16e-6, BOTTOM, False),
 ]
 
-# Largest steps. With no latch regenerating, the held pair keeps its swings at 6 ps. A 6 ps step on the
-# clocked pair raised the 15 uApp swing, and 10 ps on the held pair stopped at 0.14 ns with too small a
-# time step in a code driver.
+# Largest steps. With no latch regenerating, the held pair keeps its swings and compression at 7 ps (8 ps
+# moved compression by 0.04 dB, and 10 ps stopped at 0.14 ns with too small a time step). A 6 ps step on
+# the clocked pair raised the 15 uApp swing, even with trtol = 1.
 CLOCKED_STEP = lane.MAX_STEP
-HELD_STEP = 6e-12
+HELD_STEP = 7e-12
 
-# First bit. The clock pair ramps in over its first 0.1 ns and the CTLE output is back within 0.5 mV of
-# its operating point by 0.2 ns, so the clocked cases start two clock periods in, which keeps the bits on
-# the clock phase of the lane's settling time. The held cases sit at their operating point until then.
+# First bit. The clock pair ramps in over 0.1 ns and the CTLE output is back within 0.5 mV of its
+# operating point by 0.2 ns, so the clocked cases start their bits two clock periods in, on the same
+# clock phase as before. The held cases have nothing to settle and start after one period.
 CLOCKED_START = 2 * lane.CLOCK
 HELD_START = lane.CLOCK
 
@@ -115,12 +115,17 @@ def settle(setup, codes):
     # Both clocks low, as the clocked cases start, so that their operating points begin from this one.
     deck = body(codes, f"iph light 0 {AVERAGE}", "vckp ckp 0 0", "vckn ckn 0 0", "vck_word ck_word 0 0",
                 ".control", "op", "print all", ".endc")
-    text = spice.run(setup.deck("settle", deck))
-    nodes = {name.lower(): float(value) for name, value in
-             re.findall(r"(?m)^(?:v\()?([^\s()=#]+)\)?\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", text)}
+    nodes = printed_nodes(spice.run(setup.deck("settle", deck)))
     if TRIM_NODE not in nodes:
         raise ChainError("the operating point printed no trim voltage")
     return nodes[TRIM_NODE], nodes
+
+
+def printed_nodes(text):
+    """Node voltages of the lines 'node = value' that print all writes; branch currents and the devices'
+    internal nodes carry a '#' and are left out."""
+    found = re.findall(r"(?m)^([^\s()=#]+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$", text)
+    return {name.lower(): float(value) for name, value in found}
 
 
 def initial_solution(text):
@@ -149,9 +154,10 @@ def transient(setup, codes, name, bits, swing, trim, clocked=True, start_nodes=N
     start = CLOCKED_START if clocked else HELD_START
     tstop = start + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
-    # Without KLU: under it the transient's operating point fails at ff_m20c.
+    # KLU for the clocked pair only. Their operating points start from the settling run's and converge in a
+    # few iterations, while the held pair's first search under KLU failed at ff_m20c.
     step = CLOCKED_STEP if clocked else HELD_STEP
-    control = [line for line in lane.tran_lines(tstop, PROBES, table, step) if line != lane.TRAN_OPTIONS]
+    control = [line for line in lane.tran_lines(tstop, PROBES, table, step) if clocked or line != lane.TRAN_OPTIONS]
     clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"
     deck = body(codes, photocurrent(bits, start, swing), clocks, word_clock(start),
                 f".ic v({TRIM_NODE})={trim:.6g}", nodeset(start_nodes or {}), *control)

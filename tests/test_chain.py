@@ -95,8 +95,9 @@ def test_step_of_each_case(monkeypatch, tmp_path):
     for name, current, gain, clocked in chain.CASES:
         chain.transient(Setup(), dict(codes, gain=gain), name, [1, 0, 1, 1], current, 0.44, clocked)
     steps = {name: float(re.search(r"(?m)^tran \S+ \S+ 0 (\S+)", deck)[1]) for name, deck in decks.items()}
-    assert steps == {"top60": 4e-12, "top15": 4e-12, "bottom160": 6e-12, "bottom16": 6e-12}
+    assert steps == {"top60": 4e-12, "top15": 4e-12, "bottom160": 7e-12, "bottom16": 7e-12}
     assert "bckp" in decks["top15"] and "bckp" not in decks["bottom16"]
+    assert ".options klu" in decks["top15"] and ".options klu" not in decks["bottom160"]
 
 
 def test_initial_solution_keeps_nodes_only():
@@ -131,3 +132,16 @@ def test_word_clock_keeps_its_place_in_the_bits():
 def test_first_bit_on_the_clock_phase():
     for start in (chain.CLOCKED_START, chain.SETTLE):
         assert (start / chain.lane.CLOCK) == pytest.approx(round(start / chain.lane.CLOCK))
+
+
+def test_printed_nodes_of_the_settling_run():
+    text = "\n".join([
+        "ctle_outp = 5.4658054759e-01",
+        "xfront.xs2d.trim = 4.4008902317e-01",
+        "xd_hold.x_pm_invx1_asap7_75t_r%y.16 = 1.1177e-07",
+        "n.xclk.na0#di = 6.9e-01",
+        "vsup#branch = -1.19e-02",
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+    ])
+    assert chain.printed_nodes(text) == {"ctle_outp": 0.54658054759, "xfront.xs2d.trim": 0.44008902317,
+                                         "xd_hold.x_pm_invx1_asap7_75t_r%y.16": 1.1177e-07}
