@@ -45,10 +45,10 @@ CASES = [
 CLOCKED_STEP = lane.MAX_STEP
 HELD_STEP = 7e-12
 
-# First bit. The clock pair ramps in over 0.1 ns and the CTLE output is back within 0.5 mV of its
-# operating point by 0.2 ns, so the clocked cases start their bits two clock periods in, on the same
-# clock phase as before. The held cases have nothing to settle and start after one period.
-CLOCKED_START = 2 * lane.CLOCK
+# First bit. The clocked cases keep the lane's settling time: with their bits two clock periods earlier,
+# on the same clock phase, the 15 uApp swing rose by 0.0005 mV at ss_105c. The held cases have nothing
+# to settle and start after one clock period.
+CLOCKED_START = SETTLE
 HELD_START = lane.CLOCK
 
 # Only these codes have pins on rx_front. Drivers of the trims and sref would load nothing but the solver.
@@ -154,8 +154,8 @@ def transient(setup, codes, name, bits, swing, trim, clocked=True, start_nodes=N
     start = CLOCKED_START if clocked else HELD_START
     tstop = start + len(bits) * UNIT + 0.2e-9
     table = setup.folder / f"{name}.txt"
-    # KLU for the clocked pair only. Their operating points start from the settling run's and converge in a
-    # few iterations, while the held pair's first search under KLU failed at ff_m20c.
+    # KLU for the clocked pair only. Their operating points start from a converged one and take a few
+    # iterations, while a full search under KLU failed at ff_m20c.
     step = CLOCKED_STEP if clocked else HELD_STEP
     control = [line for line in lane.tran_lines(tstop, PROBES, table, step) if clocked or line != lane.TRAN_OPTIONS]
     clocks = lane.clock_sources(0.0) if clocked else "vckp ckp 0 0\nvckn ckn 0 {vdd}"

@@ -129,9 +129,9 @@ def test_word_clock_keeps_its_place_in_the_bits():
         assert delay - start == pytest.approx(chain.WORD / 2 - chain.SETTLE)
 
 
-def test_first_bit_on_the_clock_phase():
-    for start in (chain.CLOCKED_START, chain.SETTLE):
-        assert (start / chain.lane.CLOCK) == pytest.approx(round(start / chain.lane.CLOCK))
+def test_clocked_cases_keep_the_settling_time():
+    assert chain.CLOCKED_START == chain.SETTLE
+    assert chain.word_clock(chain.CLOCKED_START) == chain.lane.word_clock()
 
 
 def test_printed_nodes_of_the_settling_run():
