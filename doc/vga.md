@@ -72,7 +72,7 @@ The eye is within 4 mV of the swing at every corner, so the VGA adds almost no I
 
 ## Chain
 
-benches/chain.py drives the whole analog path as the lane has it: the photocurrent (PRBS7 at 16 Gb/s, 150 uA average, 15 ps optical edges) into the low-bias photodiode model, then rx_front (bias, TIA, tia_ref, s2d, VGA, CTLE) with benches/ctle_load.spice on the CTLE output, clocked by the clkbuf from an 8 GHz pair through 50 Ohm. The offset and weight codes are the lane's for each corner (CODES in benches/lane.py), and the trim capacitor starts from an operating point with the light at its average. Each case runs 16 preamble bits and 127 counted bits. The clocked cases run at a 4 ps largest step and the held pair at 6 ps, because no latch regenerates there.
+benches/chain.py drives the whole analog path as the lane has it: the photocurrent (PRBS7 at 16 Gb/s, 150 uA average, 15 ps optical edges) into the low-bias photodiode model, then rx_front (bias, TIA, tia_ref, s2d, VGA, CTLE) with benches/ctle_load.spice on the CTLE output, clocked by the clkbuf from an 8 GHz pair through 50 Ohm. The offset and weight codes are the lane's for each corner (CODES in benches/lane.py), and the trim capacitor starts from an operating point with the light at its average. Each case runs 16 preamble bits and 127 counted bits. The clocked cases start their bits at 0.5 ns and run at a 4 ps largest step under KLU. The held pair has nothing to settle, so its bits start at 0.125 ns, and it runs at 7 ps because no latch regenerates there. ck_word moves with the first bit, so its edges keep their place in the bit pattern. The settling run takes its operating point with both clocks low, which is where the clocked cases start, and those cases begin their own operating points from it through a .nodeset. The 16 uApp case does the same from the operating point that the 160 uApp case printed, so only two operating points per corner need gmin stepping.
 
 The swing is the span from the 1st to the 99th percentile of the differential CTLE output over the counted bits, so it includes the overshoot that the CTLE's boost leaves on the edges. The compression figure compares the swing at 160 uApp with ten times the swing at 16 uApp, both at gain code 0. Those two cases run with the clock pair held, because the slicers kick back about 1 mVpp into the CTLE output whatever its level, and at ff_105c that alone read as 1.4 dB of compression against the tenfold reference.
 
