@@ -33,7 +33,7 @@ Each entry gives what failed, the cause and the fix.
 - **Operating point at ss_m20c.** vga_ac's operating point failed at ss_m20c on singular nodes inside the kit inverters. The VGA decks set `.options rshunt=1e9`, as the lane does.
 - **Bench cost.** vga_ac reparsed the deck for each of its 32 codes, and each operating point ran a first Newton pass that never converged before gmin stepping (89 CPU s at tt_25c on 91e2a5a). It now alters the code sources and skips that pass: 65 CPU s on 5be7a7c with the same figures to the last digit. The chain bench runs four 10.1 ns transients at a 4 ps largest step, every one at the step limit (2,604 points, 34,053 iterations, 252 CPU s at tt_25c), and was left as it was. The lane's 6 ps aborted at ff_m20c at 0.15 ns (timestep too small in a code driver). Starting the bits at 0.2 ns rather than 1 ns, with the operating point already at the average light, cut the iterations by 8 %, but it took the 15 uApp swing at ff_m20c from 145.0 to 146.5 mVppd, towards its 150 mVppd limit (chain at ff_m20c, 91e2a5a against the trial), and skipping the first Newton pass saved nothing there.
 - **Bench cost, second cut.** The chain bench took 297.1 CPU s at tt_25c and 317.6 at ff_m20c (`signoff sim signoff/rx.toml chain` on d10d880, one run at a time). Its clocked pair needs about 4.25 Newton iterations a point and the held pair about 2.2. The held pair now runs at a 6 ps largest step, and the kit inverters that drove the trim and sref lines, which have no pins on rx_front, are gone (28 of 773 devices). The bench then took 223.9 CPU s at tt_25c and 272.1 at ff_m20c (6de5acf), and it ran to its end at ff_105c (229.0 CPU s), with 28,811 rather than 32,335 and 29,849 rather than 33,144 iterations. Both 15 uApp and 60 uApp swings kept every digit, the held swings moved by at most 0.6 % (the VGA output at ff_m20c) and compression by 0.004 dB at tt_25c and 0.016 dB at ff_m20c. An 8 ps step on the held pair moved compression by 0.039 dB at tt_25c, 10 ps stopped at 0.14 ns with too small a time step in the offset_code6 driver, and 10 ps with xmu = 0.45 ran but lost 2.4 % of the 16 uApp swing. A 6 ps step on the clocked pair cut its iterations by a fifth but raised the 15 uApp swing at tt_25c from 136.64 to 136.91 mVppd, so that pair keeps 4 ps, and it holds about two thirds of the bench's CPU. vga_ac under KLU took 48.6 rather than 71.6 CPU s at tt_25c and 37.1 rather than 51.6 at ss_105c, with every figure within 5e-5 dB, and its operating points converged at ss_m20c (27.6 CPU s).
-- **Bench cost, third cut.** Every one of the chain bench's five runs a corner found its own operating point by dynamic gmin stepping, although top60 and top15 start from the same point, and so do bottom160 and bottom16. At tt_25c that took 1,543 Newton iterations in the settling run, about 750 in each clocked case and 1,260 in each held one, a sixth of the bench's iterations. The settling run now takes its point with both clocks low, where the clocked cases start, and prints every node. top60 starts its own point from those voltages through a .nodeset, top15 from the initial solution that top60 printed, and bottom16 from that of bottom160, and each converges in a few iterations (5 at tt_25c). With the clocks low the trim voltage moved by less than 1e-7 V, so the .ic on the trim is the same. A .nodeset from the settling run did not help bottom160, whose gain code differs, and it still falls back to gmin stepping. The clocked pair now solves under KLU, which in a run of top15 at tt_25c took the factor and solve time from 4.4 to 2.0 s with the same swings to 0.0001 mV. The held pair, which has nothing to settle, starts its bits at 0.125 ns instead of 0.5 ns, with ck_word moved by the same amount, and runs at a 7 ps largest step instead of 6 ps. The table gives the time points and transient iterations that ngspice counted, the number of operating points found by gmin stepping, and the CPU seconds of `signoff sim signoff/rx.toml chain --corner CORNER`, one run at a time, on 9544c62 (before) and 4ef8ac7 (after). The machine's load moved between about 0 and 4 during these runs, so the iterations are the better measure.
+- **Bench cost, third cut.** Every one of the chain bench's five runs a corner found its own operating point by dynamic gmin stepping, although top60 and top15 start from the same point, and so do bottom160 and bottom16. At tt_25c that took 1,543 Newton iterations in the settling run, about 750 in each clocked case and 1,260 in each held one, a sixth of the bench's iterations. The settling run now takes its point with both clocks low, where the clocked cases start, and prints every node. top60 starts its own point from those voltages through a .nodeset, top15 from the initial solution that top60 printed, and bottom16 from that of bottom160, and each converges in a few iterations (5 at tt_25c). With the clocks low the trim voltage moved by less than 1e-7 V, so the .ic on the trim is the same. A .nodeset from the settling run did not help bottom160, whose gain code differs, and it still falls back to gmin stepping. The clocked pair now solves under KLU, which in a run of top15 at tt_25c took the factor and solve time from 4.4 to 2.0 s with the same swings to 0.0001 mV. The held pair, which has nothing to settle, starts its bits at 0.125 ns instead of 0.5 ns, with ck_word moved by the same amount, and runs at a 7 ps largest step instead of 6 ps. The table gives the time points and transient iterations that ngspice counted, the number of operating points found by gmin stepping, and the CPU seconds of `signoff sim signoff/rx.toml chain --corner CORNER`, one run at a time, on 9544c62 (before) and 4ef8ac7 (after). The machine's load moved between about 0 and 4 during these runs, so the iterations are the better measure. Four more runs at tt_25c, before, after, after and before, right after one another, took 123.5, 116.1, 116.8 and 140.2 CPU s, so the cut is about 12 %, and the bench stays well over its share of the block benches' budget.
 
 | Corner | Before | After |
 |---|---|---|
