@@ -195,13 +195,13 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T9
      - serious
      - The clean-clone CI run of 91e2a5a took 30,878 CPU s and 77 minutes on 8 cores, against the specification's aim of 30 minutes and about 257 minutes of a 2-core machine's 120; the flow adds about 2,000 CPU s more.
-     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. A second round cut frontend_idle (709 to 222 CPU s over five corners), frontend_tran, ctle_step, chain's held pair and vga_ac, and five clocking decks, but the slope detector's model and the knee pass then added block runs, a large-signal run and longer training to every lane and model bench, and the clean-clone CI runs of b5c801f and 180a666 took 16,262 and 16,351 CPU s and 2,467 and 2,435 s of wall time. The budget is not met and stands in signoff/pending (ci_two_cores), which is the only way the CI's check lets a run over 12,000 CPU s pass.
-     - .ci/run prints CI's CPU by bench and fault (tools/ci_cpu.py, which samples /proc beside the run) and fails above 12,000 CPU s unless signoff/pending holds ci_two_cores; tests/test_ci_cpu.py
+     - Each bench was cut at its own cost, and a cut was kept only where its figures stayed within a stated tolerance (doc/failures.md names the runs). The lane's phase search takes seven replays instead of thirteen and its run ends sooner (643 to 593 CPU s at tt_25c). The model's block runs use two ngspice workers, sweep the slope detector only at the rate trained, take Gear in the large-signal run and KLU in the AC decks (the model bench from about 295 to about 200 CPU s at tt_25c). The block benches take breakpoint-free sources, save only their probes, alter code sources instead of reparsing, skip the first Newton pass of an operating point, use KLU where it is faster and search instead of sweeping (from about 10,400 CPU s over their corners, estimated from one-corner runs of 91e2a5a, to 6,382 in the clean-clone CI run of 2c01420). The CTLE fault reruns the model grid, AC runs only, instead of the whole model bench at five corners (about 2,500 to 140 CPU s). The flow runs on two threads on a sparser floorplan (762 CPU s, its fault 475). The clean-clone CI runs of 2c01420 and c743641 took 14,052 and 14,194 CPU s and 2,144 and 2,122 s of wall time on 8 cores, against 30,878 CPU s and 77 minutes before. A second round cut frontend_idle (709 to 222 CPU s over five corners), frontend_tran, ctle_step, chain's held pair and vga_ac, and five clocking decks, but the slope detector's model and the knee pass then added block runs, a large-signal run and longer training to every lane and model bench, and the clean-clone CI runs of b5c801f and 180a666 took 16,262 and 16,351 CPU s and 2,467 and 2,435 s of wall time. A third round made the lane, model and logic benches share one set of block runs and the large-signal run at a corner, started the fast corners' whole lane at 4 ps rather than stopping at 6 ps and running again at 3 ps, and cut chain (operating points from a nodeset, KLU on the clocked pair), slope_sign (one run for its three weights), slope_sweep (a search on the integrator difference, ideal bias sources at the bias cell's own currents), slicer_offset, level_slicer, s2d_offset and tia_loop. The clean-clone CI run of 7f4f2a2 then took 6,827 CPU s and 1,129 s of wall time on 8 cores. The machine ran faster in that run (the unchanged flow took 646 rather than 1,097 CPU s), and scaled by that factor the run would have taken about 11,100 CPU s, so the budget is met with a margin of about a tenth at the slower speed.
+     - .ci/run prints CI's CPU by bench and fault (tools/ci_cpu.py, which samples /proc beside the run) and fails above 12,000 CPU s; tests/test_ci_cpu.py; clean-clone CI run of 7f4f2a2
    * - P5
      - serious
      - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
-     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500. In that of b5c801f the lanes took 6,024 (657 to 1,203 a run), the model benches 1,797 (343 to 394), the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619.
-     - CI's CPU printout (tools/ci_cpu.py report); signoff/pending lists each share that is missed
+     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500. In that of b5c801f the lanes took 6,024 (657 to 1,203 a run), the model benches 1,797 (343 to 394), the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619. In that of 7f4f2a2 every share was met: the lanes took 2,701 (343 to 450 a run), the model benches 260 (at most 58 a run, since the lanes made most of the shared block runs), the logic bench 44, the flow 646, the faults 481 and the block benches 2,420.
+     - CI's CPU printout (tools/ci_cpu.py report), which prints each share that is missed; clean-clone CI run of 7f4f2a2
    * - T1
      - serious
      - On the model of the clean-clone CI run of 91e2a5a the loops settled far from the best eye on the model's own code grid: at ss_105c through the low-bias photodiode the weight railed at 63 (statistical eye 25.7 mVppd, log10 BER -4.1) where the grid gave 82.2 mVppd at weight 16 and -11.6 at weight 8, and at ss_m20c through the high-bias photodiode training gave 79.9 mVppd against 245.7. With the detector model of T2 the old loop at sref 12 went further off (weight 47 at tt_25c, low bias, 120 against 209.6 mVppd).

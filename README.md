@@ -18,12 +18,12 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone runs of `.ci/run` on commits b5c801f and 180a666 on 2026-12-21, which gave the same figures (signoff's table in build/signoff/rx/spec/table.md); 180a666 differs from b5c801f only in the pending list, the review table and the notes. In the run of 180a666 the spec check ended OPEN, 87 of 101 items passed, and every other item is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 2,435 s of wall time and 16,351 CPU s on 8 cores, over the 12,000 CPU s that CI is held to, which the pending list holds open (ci_two_cores). The run of b5c801f ended in SIGNOFF FAIL only because the pending list still held two rows that the new training now meets (model_agreement and model_prbs31_width) and lacked the new row lane_slope_agreement.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone run of `.ci/run` on commit 7f4f2a2 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). The spec check ended OPEN, 87 of 101 items passed, and every other item is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 1,129 s of wall time and 6,827 CPU s on 8 cores, against the 12,000 CPU s that CI is held to. Every figure but the eyes of the two fast corners, whose whole lane now runs at a 4 ps rather than a 3 ps step, equals that of the clean-clone runs of b5c801f and 180a666.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
 | PRBS7 errors, transistor lane at the trained codes (0) | 0 in 512 bits at each of the five corners | all five | lane |
-| Vertical eye at the slicer input (>= 100 mVppd at ss) | 107.5 and 213.4 mVppd (200.9 at tt_25c, 143.2 at ff_105c, 228.3 at ff_m20c) | ss_105c, ss_m20c | lane |
+| Vertical eye at the slicer input (>= 100 mVppd at ss) | 107.5 and 213.4 mVppd (200.9 at tt_25c, 142.8 at ff_105c, 226.7 at ff_m20c) | ss_105c, ss_m20c | lane |
 | Horizontal eye at the slicer input (>= 0.40 UI at ss) | 0.62 and 0.67 UI | ss_105c, ss_m20c | lane |
 | Eye with every wire load doubled (stretch, >= 100 mVppd at ss) | 104.9 and 210.8 mVppd | ss_105c, ss_m20c | lane at wire_scale 2 |
 | Energy, clock buffers included (<= 2.4 pJ/bit) | 0.40 to 0.83 pJ/bit (0.57 at tt_25c, 9.1 mW) | all five | lane |
@@ -69,9 +69,9 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +65.6 ps setup, +11.0 ps hold (worst of both corners) | SS and FF Liberty | flow |
 | Detailed-route violations of the logic (0) | 0 | | flow |
 
-In the run of b5c801f each lane, with its block runs, training and large-signal runs, cost 657 to 1,203 CPU s (835 at tt_25c). The block runs and training take 171 to 248 of that, more than before, because the model's slope detector is now built from the cell's own DC sweep, an ISI run and a large-signal run, and the knee pass makes training longer. The whole lane at ff_105c and ff_m20c stopped at its 6 ps step and ran again at 3 ps, 898 and 747 CPU s for that step. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In that run the lanes took 6,024 CPU s, the model benches 1,797, the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619, of which chain took 1,446 and the two slope benches 1,320. A bench's CPU moves by a tenth or more from run to run on this machine.
+In the run of 7f4f2a2 each lane, with its block runs, training and large-signal runs, cost 343 to 450 CPU s (391 at tt_25c). The lane and the model bench at a corner share one set of block runs and the large-signal run at the trained codes (doc/model.md), whichever bench arrives first making them, and the logic bench runs at tt_25c under signoff and shares that corner's. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In that run the lanes took 2,701 CPU s in seven runs, the model benches 260, the logic bench 44, the flow 646, the faults 481 and the block benches 2,420, of which chain took 538 and the two slope benches 529. The flow, which no change touched, took 646 CPU s against 1,097 in the run of b5c801f, so the machine ran about 1.6 times faster than in that run. Scaled by that factor the whole run would have taken about 11,100 CPU s, still under the budget. A bench's CPU moves by a tenth or more from run to run on this machine.
 
-The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,768 cells, 533 of them flops, with 19 hold buffers, and the flow took 1,132 CPU s by its own count in the run of b5c801f.
+The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,768 cells, 533 of them flops, with 19 hold buffers, and the flow took 670 CPU s by its own count in the run of 7f4f2a2.
 
 ![Routed rx_digital](doc/logic_layout.png)
 
@@ -102,19 +102,19 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. From a guess of the slicer's aperture, three bisection steps an edge find the earliest and latest delay at which both slicers still decide all 48 probe bits right (each edge is the middle of its last bracket, within 2.3 ps), seven replays in all, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
 5. The whole run holds the photocurrent at its average for the operating point and the first half nanosecond, then sends 552 bits (a 24-bit tail after the counted ones). The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
 
-The whole lane runs with a 6 ps largest step, and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with half the step, and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
+The whole lane runs with a 6 ps largest step (4 ps at the fast corners, where 6 ps stopped at a slicer clock edge), and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with a smaller step (3 ps for the whole lane, half the step for the others), and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
 
-The codes are the ones that the training RTL ends on with the corner's model. During the run the slope detector's reference is the knee's own reading at the trained weight, where the model's detector puts the up share near one half, so the lane's up words show whether the model's detector agrees with the transistors. The table gives them from the clean-clone CI run of b5c801f, with the lane's eye and the model's eye for the same bits.
+The codes are the ones that the training RTL ends on with the corner's model. During the run the slope detector's reference is the knee's own reading at the trained weight, where the model's detector puts the up share near one half, so the lane's up words show whether the model's detector agrees with the transistors. The table gives them from the clean-clone CI run of 7f4f2a2, with the lane's eye and the model's eye for the same bits.
 
 | Corner | offset_code | gain | weight | trims (even, odd) | sref | training (us) | eye (mVppd) | model eye (mVppd) | up words of 12, model's up share |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_25c | 76 | 30 | 20 | 2, 2 | 13 | 6.16 | 200.9 | 208.1 | 12, 0.42 |
 | ss_105c | 90 | 30 | 40 | 1, 1 | 13 | 8.01 | 107.5 | 120.5 | 12, 0.98 |
 | ss_m20c | 90 | 23 | 36 | 5, 5 | 14 | 7.09 | 213.4 | 220.7 | 0, 0.09 |
-| ff_105c | 56 | 31 | 60 | 16, 16 | 12 | 7.39 | 143.2 | 134.2 | 12, 0.98 |
-| ff_m20c | 61 | 31 | 16 | 5, 5 | 10 | 6.66 | 228.3 | 214.4 | 12, 0.62 |
+| ff_105c | 56 | 31 | 60 | 16, 16 | 12 | 7.39 | 142.8 | 134.2 | 12, 0.98 |
+| ff_m20c | 61 | 31 | 16 | 5, 5 | 10 | 6.66 | 226.7 | 214.4 | 12, 0.62 |
 
-A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. With the knee the eyes grew at every corner but ff_105c against the former loop at one set point (167.8, 103.1, 173.2, 139.9 and 130.6 mVppd in the clean-clone CI run of c743641), and the model now agrees with every lane within 12.1 %. At ss_105c the knee stops at weight 40 where the model's best eye is at 16, because four sref bits cannot read the long in-window time there (doc/model.md, Adaptation). At tt_25c and ff_m20c the transistor detector still asks for more boost on every word where the model's gives 0.42 and 0.62 (signoff/pending, lane_slope_agreement). The lanes at ff_105c and ff_m20c ran again with a 3 ps step (step_retries = 1 there).
+A trim code is sign (bit 4, 1 moves the trip point up) and magnitude, so 16 is +0. With the knee the eyes grew at every corner but ff_105c against the former loop at one set point (167.8, 103.1, 173.2, 139.9 and 130.6 mVppd in the clean-clone CI run of c743641), and the model now agrees with every lane within 12.1 %. At ss_105c the knee stops at weight 40 where the model's best eye is at 16, because four sref bits cannot read the long in-window time there (doc/model.md, Adaptation). At tt_25c and ff_m20c the transistor detector still asks for more boost on every word where the model's gives 0.42 and 0.62 (signoff/pending, lane_slope_agreement). No lane needed a second run (step_retries = 0 at every corner).
 
 ngspice's devices are silent in a transient, so a lane run shows that the bits are decided correctly over the bits it counts. It proves no low error rate.
 

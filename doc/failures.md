@@ -202,6 +202,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **Block runs and training heavier with the detector model.** In the clean-clone CI run of b5c801f a lane's block runs and training took 171 to 248 CPU s, against about 147 before. The detector's DC sweep and ISI run add about 9 CPU s a corner, its large-signal run at gain 31 and weight 32 about 40 to 50 even under KLU, and the knee makes training 1.2 to 2.6 us longer. The whole CI took 16,262 CPU s against 14,194 in that of c743641, in spite of the block benches' second cut.
 - **The same block runs made twice at every corner.** The lane and the model bench at a corner both characterised it, on the same cells and header, so every corner ran its block runs twice (171 to 248 CPU s a lane in the clean-clone CI run of b5c801f). They now share one set (rx/model.py, characterised, doc/model.md). At tt_25c (`signoff sim signoff/rx.toml lane model --corner tt_25c` on commit dde53b3) the lane ran the shared blocks with mismatch and took 637 CPU s in all (cpu_model_seconds 216), the model bench took them from the lane and took 144 CPU s, against 835 and about 295 in the CI run of b5c801f. The lane kept the figures that the README gives for that run, to their printed digits (codes 76, 30, 20, trims 2 and 2, sref 13, eye 200.9 mVppd, model eye 208.1 mVppd, up-share error 0.58, 0 errors in 512 bits), although its trim step now comes from the slicer run with the seeded copies. The logic bench characterised tt_25c a third time, from the project's own netlists. Its rows bind at tt_25c only, so signoff now runs it there with the lane's cells and it takes the same shared runs. Run alone, making the shared runs itself, it took 128 CPU s (`signoff sim signoff/rx.toml logic --corner tt_25c` on commit e3f796c), with 0 failed checks, the weak-input flag set, no unknown output after reset, and the codes of the model bench's low-bias training at tt_25c (76, 30, 20, trims 31 and 23).
 - **Fast corners started at 6 ps.** The whole lane at ff_105c and ff_m20c stopped at its 6 ps step in every clean-clone CI run since the step was set, and ran again at 3 ps (898 and 747 CPU s for that step in the run of b5c801f, much of it in the stopped run at ff_105c). At 4 ps both ran to their end with the codes of that CI run (`python3 benches/lane.py --corner C --codes ...` with the first step at 4 ps, tree of commit 6a954cc, sref at the bench's default 12): ff_105c took 347.7 CPU s for the whole run, with an eye of 142.8 mVppd against 143.2 at 3 ps in CI, and ff_m20c 447.0 CPU s, with 226.7 against 228.3 mVppd (sref 10 in CI), both with 0 errors in 512 bits and no retry. The fast corners now start the whole run at 4 ps, and a whole run that stops is run again at 3 ps rather than at half its step.
+- **CI within its budget, on a faster machine.** The clean-clone CI run of 7f4f2a2, with the shared block runs, the fast corners at 4 ps and the fourth cuts of the block benches, took 6,827 CPU s and 1,129 s of wall time, against 14,490 CPU s for 9544c62. Part of that is the machine: the flow, which nothing changed, took 646 CPU s against 1,054 and 1,097 in the runs of 9544c62 and b5c801f, and the chain bench's own before-and-after runs at tt_25c gave 247.9 and 123.5 CPU s for one and the same bench an hour apart. Scaled by the flow's ratio (1.6 to 1.7), the run would have taken about 11,100 to 11,600 CPU s, under the 12,000 s budget but with little margin. Every lane ran at its first step (step_retries = 0), and every figure but the fast corners' eyes (142.8 and 226.7 mVppd at 4 ps, 143.2 and 228.3 at 3 ps) equals that of the run of b5c801f.
 - **Pending list behind the design.** The same run ended SIGNOFF FAIL although every missed row was known: the knee met model_agreement at every corner (3.4 to 12.1 %) and the PRBS31 width at both slow corners, and signoff fails a pending row under which nothing fails. The rows were removed and the new lane_slope_agreement row was listed, and the next clean-clone run checks the list against the same figures.
 
 ## Bench cost of the slicers, clock buffer and demux
