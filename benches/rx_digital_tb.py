@@ -12,6 +12,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from rx import slope  # noqa: E402
 
 CONTROLS = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref",
             "en_bias", "en_fe", "en_eq", "en_clk", "hold"]
@@ -278,7 +279,7 @@ class Bench:
         self.check_gearbox(first)
         if balance:
             self.check_level_balance(first)
-        sref = 6 if self.settings["rate"] == "8g" else 12
+        sref = slope.SREF[self.settings["rate"]]
         if self.last["sref"] != sref:
             self.fail(f"sref is {self.last['sref']} at {self.settings['rate']}, not {sref}")
         return errors_after - errors_before
