@@ -37,8 +37,8 @@ RESET_WORDS = 8
 INTERRUPT_WORD = 120
 INTERRUPT_IDLE_WORDS = 40
 SEARCH_GAIN, MID_WEIGHT = 31, 32
-# the knee pass: compare state of the slope loop, weight step, and the stop at 1/8 of the reading
-KNEE_COMPARE, KNEE_STEP, KNEE_SHIFT = 2, 4, 3
+# the knee pass: compare state of the slope loop, weight step, and the stop at 3/16 of the reading
+KNEE_COMPARE, KNEE_STEP, KNEE_FRACTION, KNEE_SHIFT = 2, 4, 3, 4
 
 
 def bits_of(value, count):
@@ -128,7 +128,7 @@ class Bench:
 
     def check_knee(self):
         """The weight must be where the last knee pass's own readings put it: one step back from the first step
-        that shortened the reading by less than 1/8 of it, past any reading at the top sref code."""
+        that shortened the reading by less than 3/16 of it, past any reading at the top sref code."""
         if not self.knee_passes:
             self.fail("no knee pass took a reading")
             return
@@ -136,7 +136,7 @@ class Bench:
         top = (1 << len(self.dut.sref)) - 1
         expected = readings[-1][0]
         for (weight, previous), (_, reading) in zip(readings, readings[1:]):
-            if previous != top and (previous - reading) << KNEE_SHIFT < previous:
+            if previous != top and (previous - reading) << KNEE_SHIFT < KNEE_FRACTION * previous:
                 expected = weight
                 break
         weights = [weight for weight, _ in readings]

@@ -758,9 +758,9 @@ def detector_reading(params, gain, weight, bias, rate="16g", swing=SWING, offset
 
 
 # the knee pass of the slope loop: weight steps of 4 from 0, and a step pays while it shortens the reading
-# by at least 1/8 of it
+# by at least 3/16 of it
 KNEE_STEP = 4
-KNEE_FRACTION = 0.125
+KNEE_FRACTION = 0.1875
 SREF_BITS = 4
 # weight of the first gain pass
 GAIN_WEIGHT = 8
