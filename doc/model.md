@@ -300,6 +300,22 @@ The logic runs (a) with the four sref bits that slope_det has, steps of 4 and a 
 
 The held gain costs one step at tt_25c through the low-bias photodiode. In the first round the gain pass at weight 8 leaves 31, and at that gain the step from 16 to 20 shortens the reading from 14 to 12, which pays. With the gain settled at each weight the reading at 20 is 13 (gain 30), which does not, and the evaluation stops at 16. The first gain pass at weight 32 was worse: it left the gain at 27 to 29, the readings stayed at the top code up to weight 20, and the knee ended at 24 (183.6 mVppd) and 16 (166.8) at tt_25c. Only 16 Gb/s was evaluated.
 
+### Reference at sref / 24 and a fraction of 3/16
+
+The model bench of the clean-clone CI run of 7f4f2a2, with the RTL on each corner's model, still ended at 67.1 % of the grid's best eye at ss_105c (low bias, weight 40), where the readings sat at the top code, and at 36.1 % at ss_m20c (high bias), where each gain pass lowered the gain at the higher weight that the knee had found and the readings at the lower gain stayed at the top code further up. slope_det's reference columns now have twice the fins (I_ref = sref / 24 x I_g, registers at 6 and 3, the same currents as 12 and 6 before), and the knee's fraction is 3/16. The fraction was chosen on the emulation of the loops (trained_codes) over the block runs of that CI run, at 1/8, 3/16 and 1/4: the worst case over the five corners and both biases was 62 %, 89 % and 77 % of the best eye. A third round whose knee moves the weight is now followed by one more gain pass (doc/logic.md), which trained_codes also emulates.
+
+The model bench with the RTL (`signoff sim signoff/rx.toml model --corner C` at each corner in turn, commit 2afd963) then gave:
+
+| Corner | Trained eye, low and high bias (% of the grid's best) | log10 BER estimate, worst bias | BER gap to the grid's best, low and high bias (decades) | Eye through the high-bias photodiode (mVppd) |
+|---|---|---|---|---|
+| tt_25c | 100, 96.2 (94.8, 88.1) | -11.21 (-9.81) | 0.65, 2.88 (2.24, 6.73) | 154.1 (140.0) |
+| ss_105c | 99.0, 78.3 (67.1, 100) | -9.58 (-4.83) | 0, 0 (4.36, 10.99) | 101.4 (114.4) |
+| ss_m20c | 100, 57.5 (85.8, 36.1) | -6.64 (-4.45) | 0.70, 7.26 (5.39, 10.22) | 114.7 (75.0) |
+| ff_105c | 95.4, 97.8 (95.3, 84.8) | -7.30 (-4.19) | 1.84, 4.53 (4.66, 10.99) | 70.2 (56.3) |
+| ff_m20c | 90.1, 91.7 (97.1, 100) | -9.19 (-8.07) | 0.05, 0 (1.08, 2.57) | 104.9 (105.6) |
+
+The figures in parentheses are those of the CI run of 7f4f2a2. The high-bias case at ss_m20c still walks up: the readings at weights 0 to 8 stay at the top code once the gain has come down to 23 to 25, and the knee ends at 16 where the best eye is at 4 (gain 29). At ss_105c the high-bias knee now stops at weight 4, one step short of the best.
+
 ## Word-level behaviour
 
 `python3 tools/model_words.py build/model/tt_25c/params.npz [--bias high]` runs the lane model on the parameter file above, with the codes held at 74, 31, 44, the trims at zero and hold high, and counts 64 words after 100 words of wake settling at each setting. 10,000 words took 2.0 CPU s.
