@@ -12,7 +12,6 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rx import slope  # noqa: E402
 
 CONTROLS = ["offset_code", "gain", "weight", "trim_even", "trim_odd", "sref",
             "en_bias", "en_fe", "en_eq", "en_clk", "hold"]
@@ -37,8 +36,8 @@ RESET_WORDS = 8
 INTERRUPT_WORD = 120
 INTERRUPT_IDLE_WORDS = 40
 SEARCH_GAIN, MID_WEIGHT = 31, 32
-# the knee pass: compare state of the slope loop, weight step, and the stop at 3/16 of the reading
-KNEE_COMPARE, KNEE_STEP, KNEE_FRACTION, KNEE_SHIFT = 2, 4, 3, 4
+# the knee pass: compare state of the slope loop, weight step, and the stop at 1/8 of the reading
+KNEE_COMPARE, KNEE_STEP, KNEE_SHIFT = 2, 4, 3
 
 
 def bits_of(value, count):
@@ -128,7 +127,7 @@ class Bench:
 
     def check_knee(self):
         """The weight must be where the last knee pass's own readings put it: one step back from the first step
-        that shortened the reading by less than 3/16 of it, past any reading at the top sref code."""
+        that shortened the reading by less than 1/8 of it, past any reading at the top sref code."""
         if not self.knee_passes:
             self.fail("no knee pass took a reading")
             return
@@ -136,7 +135,7 @@ class Bench:
         top = (1 << len(self.dut.sref)) - 1
         expected = readings[-1][0]
         for (weight, previous), (_, reading) in zip(readings, readings[1:]):
-            if previous != top and (previous - reading) << KNEE_SHIFT < KNEE_FRACTION * previous:
+            if previous != top and (previous - reading) << KNEE_SHIFT < previous:
                 expected = weight
                 break
         weights = [weight for weight, _ in readings]
@@ -279,7 +278,7 @@ class Bench:
         self.check_gearbox(first)
         if balance:
             self.check_level_balance(first)
-        sref = slope.SREF[self.settings["rate"]]
+        sref = 6 if self.settings["rate"] == "8g" else 12
         if self.last["sref"] != sref:
             self.fail(f"sref is {self.last['sref']} at {self.settings['rate']}, not {sref}")
         return errors_after - errors_before

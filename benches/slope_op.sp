@@ -11,9 +11,9 @@ Xen vss vdd vss en INVx1_ASAP7_75t_R
 Xbias iref ibias_s2d ibias_vga ibias_flat1 ibias_flat2 ibias_boost1 ibias_boost2 ibias_mix ibias_slope ibias_ladder
 + en vdd vss bias
 
-* sref = 4 (I_ref = I_g / 6) from kit inverters, ck_word low (precharge)
-Xs3 vss vdd vdd sref3 INVx1_ASAP7_75t_R
-Xs2 vss vdd vss sref2 INVx1_ASAP7_75t_R
+* sref = 8 from kit inverters, ck_word low (precharge)
+Xs3 vss vdd vss sref3 INVx1_ASAP7_75t_R
+Xs2 vss vdd vdd sref2 INVx1_ASAP7_75t_R
 Xs1 vss vdd vdd sref1 INVx1_ASAP7_75t_R
 Xs0 vss vdd vdd sref0 INVx1_ASAP7_75t_R
 Vck ck_word 0 0

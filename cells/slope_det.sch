@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {slope_det: edge-slope detector of the slope loop} -600 -1000 0 0 0.4 0.4 {}
-T {Two four-input preamps put the input against the +75 mV and -75 mV thresholds, and a gm cell behind each steers I_g (about 40 uA). The below-threshold current of the upper cell goes to sum_a, and that of the lower cell goes to sum_b together with I_ref = sref / 24 x I_g.} -600 -950 0 0 0.2 0.2 {}
+T {Two four-input preamps put the input against the +75 mV and -75 mV thresholds, and a gm cell behind each steers I_g (about 40 uA). The below-threshold current of the upper cell goes to sum_a, and that of the lower cell goes to sum_b together with I_ref = sref / 48 x I_g.} -600 -950 0 0 0.2 0.2 {}
 T {Their difference is the in-window current, so on equal RC loads sum_a falls under sum_b when the input spends more than I_ref / I_g of its time in the window. The comparator samples that once a word on the rising edge of ck_word, and up = 1 asks for more boost.} -600 -920 0 0 0.2 0.2 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -600 20 0 0 {name=p2 lab=inn}
@@ -309,19 +309,19 @@ N 4200 -270 4200 -240 {lab=sum_b}
 N 4200 -240 4100 -240 {lab=sum_b}
 N 4100 -240 4100 -200 {lab=sum_b}
 C {lab_pin.sym} 4100 -200 0 0 {name=l101 lab=sum_b}
-T {I_ref = sref / 24 x I_g} 3780 30 0 0 0.25 0.25 {}
-T {binary columns of four in series like the gm tails, so I_ref / I_g = sref / 24 is a ratio of devices. The top code reaches 0.63 I_g, so the knee's search on sref can read in-window times twice as long as sref / 48 allowed, at the same step as the former even codes. Each bit switch sits at the top, where it cannot move the column's gate} 3800 60 0 0 0.15 0.15 {}
-C {nfet.sym} 3800 200 0 0 {name=NW0 model=nmos_lvt l=21n nfin=4}
+T {I_ref = sref / 48 x I_g} 3780 30 0 0 0.25 0.25 {}
+T {binary columns of four in series like the gm tails, so I_ref / I_g = sref / 48 is a ratio of devices. Each bit switch sits at the top, where it cannot move the column's gate} 3800 60 0 0 0.15 0.15 {}
+C {nfet.sym} 3800 200 0 0 {name=NW0 model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 200 2 0 {name=l102 lab=vss}
 N 3780 200 3760 200 {lab=sref0}
 C {lab_pin.sym} 3760 200 0 0 {name=l103 lab=sref0}
-C {nfet.sym} 3800 300 0 0 {name=NR0A model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 3800 300 0 0 {name=NR0A model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 300 2 0 {name=l104 lab=vss}
-C {nfet.sym} 3800 380 0 0 {name=NR0B model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 3800 380 0 0 {name=NR0B model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 380 2 0 {name=l105 lab=vss}
-C {nfet.sym} 3800 460 0 0 {name=NR0C model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 3800 460 0 0 {name=NR0C model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 460 2 0 {name=l106 lab=vss}
-C {nfet.sym} 3800 540 0 0 {name=NR0D model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 3800 540 0 0 {name=NR0D model=nmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 3820 540 2 0 {name=l107 lab=vss}
 N 3820 330 3820 350 {lab=ref0_mid1}
 C {lab_wire.sym} 3820 340 0 0 {name=l108 lab=ref0_mid1}
@@ -341,17 +341,17 @@ C {lab_wire.sym} 3820 255 0 0 {name=l111 lab=ref0_top}
 C {lab_pin.sym} 3760 300 0 0 {name=l112 lab=ibias}
 C {lab_pin.sym} 3820 570 0 0 {name=l113 lab=vss}
 N 3820 170 3820 140 {lab=sum_b}
-C {nfet.sym} 4000 200 0 0 {name=NW1 model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4000 200 0 0 {name=NW1 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 200 2 0 {name=l114 lab=vss}
 N 3980 200 3960 200 {lab=sref1}
 C {lab_pin.sym} 3960 200 0 0 {name=l115 lab=sref1}
-C {nfet.sym} 4000 300 0 0 {name=NR1A model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4000 300 0 0 {name=NR1A model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 300 2 0 {name=l116 lab=vss}
-C {nfet.sym} 4000 380 0 0 {name=NR1B model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4000 380 0 0 {name=NR1B model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 380 2 0 {name=l117 lab=vss}
-C {nfet.sym} 4000 460 0 0 {name=NR1C model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4000 460 0 0 {name=NR1C model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 460 2 0 {name=l118 lab=vss}
-C {nfet.sym} 4000 540 0 0 {name=NR1D model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 4000 540 0 0 {name=NR1D model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 4020 540 2 0 {name=l119 lab=vss}
 N 4020 330 4020 350 {lab=ref1_mid1}
 C {lab_wire.sym} 4020 340 0 0 {name=l120 lab=ref1_mid1}
@@ -371,17 +371,17 @@ C {lab_wire.sym} 4020 255 0 0 {name=l123 lab=ref1_top}
 C {lab_pin.sym} 3960 300 0 0 {name=l124 lab=ibias}
 C {lab_pin.sym} 4020 570 0 0 {name=l125 lab=vss}
 N 4020 170 4020 140 {lab=sum_b}
-C {nfet.sym} 4200 200 0 0 {name=NW2 model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 4200 200 0 0 {name=NW2 model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 200 2 0 {name=l126 lab=vss}
 N 4180 200 4160 200 {lab=sref2}
 C {lab_pin.sym} 4160 200 0 0 {name=l127 lab=sref2}
-C {nfet.sym} 4200 300 0 0 {name=NR2A model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 4200 300 0 0 {name=NR2A model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 300 2 0 {name=l128 lab=vss}
-C {nfet.sym} 4200 380 0 0 {name=NR2B model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 4200 380 0 0 {name=NR2B model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 380 2 0 {name=l129 lab=vss}
-C {nfet.sym} 4200 460 0 0 {name=NR2C model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 4200 460 0 0 {name=NR2C model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 460 2 0 {name=l130 lab=vss}
-C {nfet.sym} 4200 540 0 0 {name=NR2D model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 4200 540 0 0 {name=NR2D model=nmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 4220 540 2 0 {name=l131 lab=vss}
 N 4220 330 4220 350 {lab=ref2_mid1}
 C {lab_wire.sym} 4220 340 0 0 {name=l132 lab=ref2_mid1}
@@ -401,17 +401,17 @@ C {lab_wire.sym} 4220 255 0 0 {name=l135 lab=ref2_top}
 C {lab_pin.sym} 4160 300 0 0 {name=l136 lab=ibias}
 C {lab_pin.sym} 4220 570 0 0 {name=l137 lab=vss}
 N 4220 170 4220 140 {lab=sum_b}
-C {nfet.sym} 4400 200 0 0 {name=NW3 model=nmos_lvt l=21n nfin=32}
+C {nfet.sym} 4400 200 0 0 {name=NW3 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 200 2 0 {name=l138 lab=vss}
 N 4380 200 4360 200 {lab=sref3}
 C {lab_pin.sym} 4360 200 0 0 {name=l139 lab=sref3}
-C {nfet.sym} 4400 300 0 0 {name=NR3A model=nmos_lvt l=21n nfin=32}
+C {nfet.sym} 4400 300 0 0 {name=NR3A model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 300 2 0 {name=l140 lab=vss}
-C {nfet.sym} 4400 380 0 0 {name=NR3B model=nmos_lvt l=21n nfin=32}
+C {nfet.sym} 4400 380 0 0 {name=NR3B model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 380 2 0 {name=l141 lab=vss}
-C {nfet.sym} 4400 460 0 0 {name=NR3C model=nmos_lvt l=21n nfin=32}
+C {nfet.sym} 4400 460 0 0 {name=NR3C model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 460 2 0 {name=l142 lab=vss}
-C {nfet.sym} 4400 540 0 0 {name=NR3D model=nmos_lvt l=21n nfin=32}
+C {nfet.sym} 4400 540 0 0 {name=NR3D model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 4420 540 2 0 {name=l143 lab=vss}
 N 4420 330 4420 350 {lab=ref3_mid1}
 C {lab_wire.sym} 4420 340 0 0 {name=l144 lab=ref3_mid1}

@@ -3,8 +3,8 @@
 // and a write that sets either leaves idle, prbs31 and rate_8g as they were.
 module rx_regs #(
   parameter int SREF_BITS = 4,
-  parameter logic [SREF_BITS-1:0] SREF_16G = SREF_BITS'(6),
-  parameter logic [SREF_BITS-1:0] SREF_8G  = SREF_BITS'(3)
+  parameter logic [SREF_BITS-1:0] SREF_16G = SREF_BITS'(12),
+  parameter logic [SREF_BITS-1:0] SREF_8G  = SREF_BITS'(6)
 ) (
   input  logic        clk,
   input  logic        rst_n,

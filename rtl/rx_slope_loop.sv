@@ -1,15 +1,14 @@
 // CTLE weight loop on slope_det, as a knee search. A pass steps the weight up from 0 in steps of STEP
 // and takes a reading at each weight: a successive-approximation search on sref for the last code at
 // which up still wins the majority of COUNT words. The pass stops at the first step that shortens the
-// reading by less than FRACTION/2^SHIFT of it and leaves the weight one step back, at the last step that paid.
+// reading by less than 1/2^SHIFT of it and leaves the weight one step back, at the last step that paid.
 // A reading at the top sref code measures nothing, so the weight always steps past it.
 module rx_slope_loop #(
   parameter int SREF_BITS = 4,
   parameter int SETTLE    = 3,
   parameter int COUNT     = 5,
   parameter int STEP      = 4,
-  parameter int FRACTION  = 3,
-  parameter int SHIFT     = 4
+  parameter int SHIFT     = 3
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -69,11 +68,11 @@ module rx_slope_loop #(
   assign last_word = word_valid && words == WORD_WIDTH'(SETTLE + COUNT - 1);
   assign found_now = ((ups_now << 1) > UP_WIDTH'(COUNT)) ? trial : found;
 
-  // stop when 2^SHIFT (previous - reading) < FRACTION previous
+  // stop when 2^SHIFT (previous - reading) < previous
   assign previous_wide = {{(DIFF_WIDTH - SREF_BITS){1'b0}}, previous};
   assign reading_wide  = {{(DIFF_WIDTH - SREF_BITS){1'b0}}, reading};
   assign shortened     = (previous_wide - reading_wide) <<< SHIFT;
-  assign stop          = previous != TOP && shortened < DIFF_WIDTH'(FRACTION) * previous_wide;
+  assign stop          = previous != TOP && shortened < previous_wide;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -13,9 +13,8 @@ from rx.run import expand
 
 SIGMA_ONE_FIN = 0.031  # V, threshold sigma of one fin at L = 21 nm
 
-# slope_det's reference code, one a data rate and the same at every corner (I_ref = sref / 24 x I_g, the
-# currents of the former codes 12 and 6 at sref / 48)
-SREF = {"16g": 6, "8g": 3}
+# slope_det's reference code, one a data rate and the same at every corner
+SREF = {"16g": 12, "8g": 6}
 
 
 class SlopeError(RuntimeError):

@@ -84,7 +84,7 @@ The gain loop counts only the even bits that are a 1 after two 1s, reading the b
 
 The gain loop registers its decision, so the gain steps one word after the last word of a block, on the first skipped word. The word then needs a word to reach the model in the testbench and one more through the demux and the gearbox, so the third skipped word holds one byte made with the new gain and the first counted word is wholly made with it. Before the register there was one word to spare. A gain pass ends at the second reversal of its decisions, or after four decisions in a row that push past an end of the code range.
 
-The knee pass (rx_slope_loop) trains the weight on slope_det's up decision, one a word. It loads weight 0 and takes a reading there: a successive-approximation search on sref from the top bit down, in which each trial code settles for 3 words and counts up over 5, and the bit stays set if up won at least 3 of the 5. The reading is the last code at which up still wins, 0 to 15. The pass then compares it with the reading of the weight before, steps the weight up by 4 and reads again. It stops at the first step that shortens the reading by less than 3/16 of the reading before, that is when 16 (previous - reading) < 3 previous (parameters FRACTION and SHIFT of rx_slope_loop), and puts the weight back by 4. A reading at the top code never stops the pass, and a pass that reads at weight 60 without stopping ends there with pushed_top. For example, readings of 15, 15, 15, 15, 14 and 13 at weights 0 to 20 stop at 20 (16 x 1 is less than 3 x 14) and leave the weight at 16.
+The knee pass (rx_slope_loop) trains the weight on slope_det's up decision, one a word. It loads weight 0 and takes a reading there: a successive-approximation search on sref from the top bit down, in which each trial code settles for 3 words and counts up over 5, and the bit stays set if up won at least 3 of the 5. The reading is the last code at which up still wins, 0 to 15. The pass then compares it with the reading of the weight before, steps the weight up by 4 and reads again. It stops at the first step that shortens the reading by less than an eighth of the reading before, that is when 8 (previous - reading) < previous, and puts the weight back by 4. A reading at the top code never stops the pass, and a pass that reads at weight 60 without stopping ends there with pushed_top. For example, readings of 15, 15, 15, 15, 14 and 13 at weights 0 to 20 stop at 20 (1 is less than 14/8) and leave the weight at 16.
 
 | Knee state | Action |
 |---|---|
@@ -92,9 +92,9 @@ The knee pass (rx_slope_loop) trains the weight on slope_det's up decision, one 
 | SEARCH | trial code on sref (registered, so it reaches the pin one word after the trial changes), 3 words of settling and 5 counted a bit |
 | COMPARE | one word: keep the reading, then stop, step back or step up |
 
-The compare is a shift, a subtraction and a product with the constant FRACTION on SREF_BITS + 6 signed bits. sref is a flop: the trial code during SEARCH and the register's code otherwise, so it returns to the register's value for one word at each COMPARE. The skipped words cover that word, the registered sref and the word that the up decision takes to reach the logic. The reading of the last search can be read in the knee register.
+The compare is a shift and a subtraction on SREF_BITS + 5 signed bits. sref is a flop: the trial code during SEARCH and the register's code otherwise, so it returns to the register's value for one word at each COMPARE. The skipped words cover that word, the registered sref and the word that the up decision takes to reach the logic. The reading of the last search can be read in the knee register.
 
-A round is a gain pass followed by a knee pass, each with the other code held. The first gain pass runs at weight 8. Training leaves the rounds when the gain ended its pass no more than one step from where the pass began and the knee ended on the weight it started from, or after the third round. If the third round's knee moved the weight, one more gain pass follows with the weight held, so the gain always fits the weight that training ends on. Without it the idle_mid case ended at weight 12 with the gain of weight 24 and a settled 1 under the level target on every sample (logic bench on the tt_25c model, once sref / 24 let the readings move). If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer codes than a quarter of the offset code it found, training ends in weak_input_timeout. The span is the distance between the two codes where the density leaves one half, and the threshold is offset_code x NARROW_SIXTEENTHS / 16 (parameter of rx_offset_search, 4). Both are kept and can be read in the eye register. The offset code is the average photocurrent in codes, so the ratio of the two is the modulation depth, which does not move with the DAC's code step the way a fixed count of codes does (16 codes were worth 43 uA at ff_105c and 26 uA at ss_m20c). A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its span was 61 codes (low bias) and 77 (high bias) against a threshold of 19 in the logic bench on the tt_25c model, and that of 15 uApp 3 against 18, so training goes on to the check only with the good input. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, and training ends in the flag once the rounds end.
+A round is a gain pass followed by a knee pass, each with the other code held. The first gain pass runs at weight 8. Training leaves the rounds when the gain ended its pass no more than one step from where the pass began and the knee ended on the weight it started from, or after the third round. If the last gain pass ended pushing past code 31 and the refining offset search found the ones density near one half over fewer codes than a quarter of the offset code it found, training ends in weak_input_timeout. The span is the distance between the two codes where the density leaves one half, and the threshold is offset_code x NARROW_SIXTEENTHS / 16 (parameter of rx_offset_search, 4). Both are kept and can be read in the eye register. The offset code is the average photocurrent in codes, so the ratio of the two is the modulation depth, which does not move with the DAC's code step the way a fixed count of codes does (16 codes were worth 43 uA at ff_105c and 26 uA at ss_m20c). A 100 uApp input needs the top code too, because the chain's DC gain at that code leaves it just under the 300 mVppd target, but its span was 61 codes (low bias) and 77 (high bias) against a threshold of 19 in the logic bench on the tt_25c model, and that of 15 uApp 3 against 18, so training goes on to the check only with the good input. An earlier gain pass may push there without a flag, because the weight is not trained yet. With 15 uApp the gain reaches 31 in the first pass and stays there, and training ends in the flag once the rounds end.
 
 ### Check and ready
 
@@ -134,8 +134,8 @@ Registers are written on the rising edge of clk_500m with reg_we = 1. Read data 
 | 3 | gain | read | 4 to 0 gain |
 | 4 | weight | read | 5 to 0 weight |
 | 5 | trims | read | 4 to 0 trim_even, 12 to 8 trim_odd |
-| 6 | sref 16g | read/write | 3 to 0, 6 after reset; sref outside the knee pass at 16 Gb/s |
-| 7 | sref 8g | read/write | 3 to 0, 3 after reset; the same at 8 Gb/s |
+| 6 | sref 16g | read/write | 3 to 0, 12 after reset; sref outside the knee pass at 16 Gb/s |
+| 7 | sref 8g | read/write | 3 to 0, 6 after reset; the same at 8 Gb/s |
 | 8 | errors | read | PRBS bit errors, saturating at 65535 |
 | 9 | clean | read | error-free words in a row, saturating |
 | 10 | training time | read | words from reset release or retrain to the end of training, saturating |

@@ -300,11 +300,11 @@ The logic runs (a) with the four sref bits that slope_det has, steps of 4 and a 
 
 The held gain costs one step at tt_25c through the low-bias photodiode. In the first round the gain pass at weight 8 leaves 31, and at that gain the step from 16 to 20 shortens the reading from 14 to 12, which pays. With the gain settled at each weight the reading at 20 is 13 (gain 30), which does not, and the evaluation stops at 16. The first gain pass at weight 32 was worse: it left the gain at 27 to 29, the readings stayed at the top code up to weight 20, and the knee ended at 24 (183.6 mVppd) and 16 (166.8) at tt_25c. Only 16 Gb/s was evaluated.
 
-### Reference at sref / 24 and a fraction of 3/16
+### A longer reading range, tried and not kept
 
-The model bench of the clean-clone CI run of 7f4f2a2, with the RTL on each corner's model, still ended at 67.1 % of the grid's best eye at ss_105c (low bias, weight 40), where the readings sat at the top code, and at 36.1 % at ss_m20c (high bias), where each gain pass lowered the gain at the higher weight that the knee had found and the readings at the lower gain stayed at the top code further up. slope_det's reference columns now have twice the fins (I_ref = sref / 24 x I_g, registers at 6 and 3, the same currents as 12 and 6 before), and the knee's fraction is 3/16. The fraction was chosen on the emulation of the loops (trained_codes) over the block runs of that CI run, at 1/8, 3/16 and 1/4: the worst case over the five corners and both biases was 62 %, 89 % and 77 % of the best eye. A third round whose knee moves the weight is now followed by one more gain pass (doc/logic.md), which trained_codes also emulates.
+The model bench of the clean-clone CI run of 7f4f2a2, with the RTL on each corner's model, still ended at 67.1 % of the grid's best eye at ss_105c (low bias, weight 40), where the readings sat at the top sref code, and at 36.1 % at ss_m20c (high bias), where each gain pass lowered the gain at the higher weight that the knee had found and the readings at the lower gain stayed at the top code further up. We tried slope_det's reference columns with twice the fins (I_ref = sref / 24 x I_g, registers at 6 and 3, which switch the same fins as 12 and 6 did), a knee fraction of 3/16 and one more gain pass after a third knee that moved the weight. The fraction was chosen on the emulation of the loops (trained_codes) over the block runs of that CI run, at 1/8, 3/16 and 1/4: the worst case over the five corners and both biases was 62 %, 89 % and 77 % of the best eye. With a fourth sref bit's worth of range but the fraction at 1/16 or 3/32, ss_105c (low bias) stopped at weight 28 and ss_m20c (high bias) at 24, with 89 % and 54 %.
 
-The model bench with the RTL (`signoff sim signoff/rx.toml model --corner C` at each corner in turn, commit 2afd963) then gave:
+The model bench with the RTL (`signoff sim signoff/rx.toml model --corner C` at each corner in turn, commit 2afd963) gave:
 
 | Corner | Trained eye, low and high bias (% of the grid's best) | log10 BER estimate, worst bias | BER gap to the grid's best, low and high bias (decades) | Eye through the high-bias photodiode (mVppd) |
 |---|---|---|---|---|
@@ -314,7 +314,7 @@ The model bench with the RTL (`signoff sim signoff/rx.toml model --corner C` at 
 | ff_105c | 95.4, 97.8 (95.3, 84.8) | -7.30 (-4.19) | 1.84, 4.53 (4.66, 10.99) | 70.2 (56.3) |
 | ff_m20c | 90.1, 91.7 (97.1, 100) | -9.19 (-8.07) | 0.05, 0 (1.08, 2.57) | 104.9 (105.6) |
 
-The figures in parentheses are those of the CI run of 7f4f2a2. The high-bias case at ss_m20c still walks up: the readings at weights 0 to 8 stay at the top code once the gain has come down to 23 to 25, and the knee ends at 16 where the best eye is at 4 (gain 29). At ss_105c the high-bias knee now stops at weight 4, one step short of the best.
+The figures in parentheses are those of the CI run of 7f4f2a2. By the model's own measures every corner but the high-bias case at ss_105c got better. The transistor lane disagreed. At ss_105c it trained to 90, 31, 12 and its PRBS7 eye at the slicer input fell to 83.4 mVppd (0.90 UI, 0 errors in 512 bits), against 107.5 mVppd at 90, 30, 40 in the CI run, under the 100 mVppd of the eye row (`python3 benches/lane.py --corner ss_105c` on commit 2afd963). The analog path alone, with 127 bits of PRBS7 at ss_105c (`python3 benches/lane.py --corner ss_105c --front GAIN,WEIGHT`), gave 88.4, 96.8, 101.3 and 112.4 mVppd at weights 12, 20, 24 and 40, while the statistical eye on random data falls over the same weights (75.5 mVppd at 12, 49.1 at 40 in the model bench). The two eyes want different weights at ss_105c, and no weight gives either of them 100 mVppd on random data, so the change was taken out again: a training that moves the weight toward the random-data eye there costs the PRBS7 eye row, which is met today. Widening the random-data eye at ss_105c is a matter of the equaliser.
 
 ## Word-level behaviour
 

@@ -9,13 +9,13 @@ Each threshold has its own four-input preamp. In the upper one, the pair on inp 
 Behind each preamp, a gm cell of 32 fins steers I_g (about 40 uA). We keep only the side that conducts while the signal is below the cell's threshold:
 
 - the upper cell's below current flows into sum_a,
-- the lower cell's below current flows into sum_b, together with I_ref = sref / 24 x I_g.
+- the lower cell's below current flows into sum_b, together with I_ref = sref / 48 x I_g.
 
 Below -75 mV both cells conduct on their below side, and above +75 mV neither does, so the two currents cancel outside the window. Inside it only the upper cell conducts, and sum_a receives the difference I_g. sum_a and sum_b each have 10 kOhm and 0.6 pF to vdd, so each averages its current over 6 ns (three words, which spans the 127 bits of PRBS7 at 16 Gb/s). On average
 
 V(sum_b) - V(sum_a) = R x (I_g x share inside - I_ref),
 
-and up = 1 when the input spends more than I_ref / I_g of its time inside the window. For example, PRBS7 at 16 Gb/s has 0.503 crossings a UI, so sref = 6 (I_ref / I_g = 0.25) would balance an in-window time of 31 ps a crossing if the detector were ideal. The real balance point is lower (see the set points below), because each gm cell moves some charge of its own into its sum node on every edge.
+and up = 1 when the input spends more than I_ref / I_g of its time inside the window. For example, PRBS7 at 16 Gb/s has 0.503 crossings a UI, so sref = 12 (I_ref / I_g = 0.25) would balance an in-window time of 31 ps a crossing if the detector were ideal. The real balance point is lower (see the set points below), because each gm cell moves some charge of its own into its sum node on every edge.
 
 A StrongARM latch with an SR latch behind it, the data slicer without its trims, compares sum_b with sum_a. It evaluates while ck_word is high, so its decision follows the rising edge of ck_word, and the SR latch holds up for the whole word. In the lane ck_word is the complement of the 500 MHz word clock, so up changes half a cycle away from the logic's capture edge.
 
@@ -40,7 +40,7 @@ The mirror diode and the current source are four slvt devices in series, three f
 | inp, inn | in | CTLE output |
 | vhp, vhn, vlp, vln | in | thresholds from ref_ladder |
 | ck_word | in | 500 MHz, rail to rail; the comparator evaluates while it is high |
-| sref3 to sref0 | in | reference code, I_ref / I_g = sref / 24 |
+| sref3 to sref0 | in | reference code, I_ref / I_g = sref / 48 |
 | up | out | 1 = the edges are too slow |
 | en | in | 1 = active; 0 pulls every mirror gate low and opens the comparator's tail |
 | ibias | in | 20 uA from the bias cell (ibias_slope) |
@@ -64,13 +64,13 @@ At tt_25c slope_det draws 0.74 mA and the ladder 0.12 mA from vdd, plus 40 uA of
 
 ## Set points and sref codes
 
-The registers hold one code per rate, sref = 6 at 16 Gb/s and sref = 3 at 8 Gb/s, and the 8 Gb/s code is half the other because the input crosses half as often. The reference columns were first sized for I_ref = sref / 48 x I_g, with codes 12 and 6. The knee pass reads the in-window time as an sref code, and at the slow corners the longest readings then sat at the top code, which measures nothing (Design failures, slope detector). Every column now has twice the fins, so the four bits reach 0.63 I_g, and codes 6 and 3 switch the same two columns, with the same fins, as codes 12 and 6 did before. slope_sweep, slope_sign and the model's calibration therefore see the same currents as before at the registers' codes. Training no longer settles the weight where the up share passes one half at that code. The knee pass of the logic searches sref at every weight it reads and uses the detector as a measurement of the in-window time (doc/training.md, and the Adaptation section of doc/model.md), because the in-window time at the best eye moves with the corner and the photodiode. The set points below still characterise the detector, and slope_sweep's rows hold them at the register's code.
+The registers hold one code per rate, sref = 12 at 16 Gb/s and sref = 6 at 8 Gb/s, and the 8 Gb/s code is half the other because the input crosses half as often. Training no longer settles the weight where the up share passes one half at that code. The knee pass of the logic searches sref at every weight it reads and uses the detector as a measurement of the in-window time (doc/training.md, and the Adaptation section of doc/model.md), because the in-window time at the best eye moves with the corner and the photodiode. The set points below still characterise the detector, and slope_sweep's rows hold them at the register's code.
 
 slope_sweep drives 300 mVppd of PRBS7 through 420 Ohm x rscale at the CTLE output common mode of the corner (from an operating point of the real VGA and CTLE on the real bias cell). Every transition is a linear ramp. The edge rates come from a grid of eight, 10, 20, 25, 30, 35, 40, 55 and 70 ps (10 to 90 %), each point in a run of its own, one after another. The 10 and 70 ps points, which the rows read, are always run. Because the up share rises with the edge time, the bench then searches the grid between them for the two neighbouring points on either side of one half. The mean integrator difference (sum_b - sum_a at the counted edges of ck_word) is nearly linear in the in-window time, so each probe is the grid point nearest to where that difference, interpolated between the two points that bracket one half so far, crosses zero. At ff_m20c, for example, the 10 and 70 ps points gave -36.7 and +60.5 mV at 16 Gb/s, which puts the zero at 24.0 ps in the window, so the bench runs 40 ps (25.1 ps in the window, up share 0.125) and then 55 ps (share 1), and stops. This usually takes two more runs a rate, where a bisection took two or three and a full sweep six. It prints the up share of the points it ran only. The drive is a B source, so its ramp corners set no breakpoints, and the runs take 6 ps steps. The detector and the ladder take their bias currents from ideal sources set to what the bias cell's two outputs gave in the two operating points of the start (below). ck_word runs at 500 MHz at both rates. Each run starts both integrator nodes at the mean of their operating points with the input held at either level, so the comparator starts with no difference at its working common mode, then settles for 5 words and counts 8 decisions. up is read 0.25 ns after each rising edge of ck_word, and each run ends 0.3 ns after its last edge. The in-window time of a point is the exact share of the drive wave inside +-75 mV, divided by its crossings, so for the slowest edges it includes single bits that never reach full swing.
 
 The set point is the in-window time at which the up share passes one half, interpolated between the two points that the search found. These are the points that a full sweep interpolates between as long as the share does not fall anywhere along the grid, so the set point comes out the same. Its row asks for 12 to 33 ps. On the lane's analog path at tt_25c the best eye (weight code 44) spent 0.091 of its time inside the window and an under-equalised code (12) 0.258, at 0.486 crossings a UI, that is 11.7 and 33.2 ps a crossing. A set point between those two pulls the weight code towards the best eye from either side.
 
-Up share at 16 Gb/s, sref = 12 of the former sref / 48 (sref = 6 now), by 10 to 90 % rise time (in-window time a crossing: 6.3, 12.5, 15.7, 18.8, 22.0, 25.1, 34.5 and 53.2 ps), from the clean-clone CI run of e9d4ecd, which ran every point of the grid:
+Up share at 16 Gb/s, sref = 12, by 10 to 90 % rise time (in-window time a crossing: 6.3, 12.5, 15.7, 18.8, 22.0, 25.1, 34.5 and 53.2 ps), from the clean-clone CI run of e9d4ecd, which ran every point of the grid:
 
 | Corner | 10 ps | 20 ps | 25 ps | 30 ps | 35 ps | 40 ps | 55 ps | 70 ps | Set point (ps) | Share at the set point |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ The steering curve s(v) is the share of I_g that the detector counts as inside t
 
 The window is soft. A level that ISI holds at 90 mV still counts a quarter of its time:
 
-| Corner | +-50 mV | +-75 mV | +-90 mV | +-100 mV | +-110 mV | +-150 mV | r at sref 6 (12 of sref / 48) |
+| Corner | +-50 mV | +-75 mV | +-90 mV | +-100 mV | +-110 mV | +-150 mV | r at sref 12 |
 |---|---|---|---|---|---|---|---|
 | tt_25c | 0.81 to 0.86 | 0.45 to 0.52 | 0.22 to 0.29 | 0.12 to 0.17 | 0.06 to 0.10 | 0.003 to 0.015 | 0.2512 |
 | ss_105c | 0.69 to 0.75 | 0.43 to 0.49 | 0.27 to 0.34 | 0.19 to 0.25 | 0.13 to 0.17 | 0.02 to 0.04 | 0.2511 |

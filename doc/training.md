@@ -10,7 +10,7 @@ Training runs in this order, each phase with its own time-out counter:
 2. Slicer trims at gain 0 and weight 0, the trim loop still held.
 3. The offset search again with the trims in place, then hold released and the trim settle of 1,024 words (2.05 us, three of the trim loop's time constants at tt_25c).
 4. Gain code to 16 and weight code to 8.
-5. Gain passes and knee passes of the weight, alternating until a round moves the gain by no more than one step and the weight not at all (three rounds at most, then one more gain pass if the third knee moved the weight). Each pass holds the other code where the last pass left it.
+5. Gain passes and knee passes of the weight, alternating until a round moves the gain by no more than one step and the weight not at all (three rounds at most). Each pass holds the other code where the last pass left it.
 6. A PRBS check of 256 words. Ready is asserted when the last 16 of them, or more, were error-free.
 
 Only the last gain pass may raise the weak-input time-out. With 15 uApp of input the gain loop runs out of VGA range and training must end in that flag. A good 100 uApp input also needs the top gain code at every corner (the chain gives about 284 mVppd at DC at tt_25c, under the 300 mVppd target), so running out of range alone does not mark a weak input. The flag is raised only when the refining offset search also found the ones density near one half (7/16 to 9/16) over fewer offset codes than a quarter of the offset code it found, at the top gain code. The offset code stands for the average photocurrent, so the ratio is the input's modulation depth and holds at every corner, where a fixed number of codes would be worth 26 to 43 uA. In the logic bench on the tt_25c model, at gain 31 and weight 32, the span was 61 codes (low bias) and 77 (high bias) with 100 uApp against a threshold of 19, and 3 against 18 with 15 uApp, counted over 12 words a code.
@@ -35,13 +35,13 @@ The analog path has no input short, so the trims are trained at gain code 0 and 
 
 ## Slope reference and the knee
 
-The slope detector compares the time that the CTLE output spends inside its window around each crossing with a reference set by the 4-bit code sref (I_ref = sref / 24 x I_g). A fixed sref is a fixed set point of in-window time, and with the detector model that agrees with the cell the loop that balanced up against down at sref 12 of the former sref / 48 settled far from the best eye (weight 52 at tt_25c through the low-bias photodiode, where the eye is 120.1 against 209.6 mVppd at weight 19). The model's adaptation section compares the criteria.
+The slope detector compares the time that the CTLE output spends inside its window around each crossing with a reference set by the 4-bit code sref. A fixed sref is a fixed set point of in-window time, and with the detector model that agrees with the cell the loop that balanced up against down at sref 12 settled far from the best eye (weight 52 at tt_25c through the low-bias photodiode, where the eye is 120.1 against 209.6 mVppd at weight 19). The model's adaptation section compares the criteria.
 
-The weight is therefore trained on the knee of the in-window time. We use the detector as a measurement: a reading is a successive-approximation search on sref, MSB first, for the last code at which up still wins the majority of the counted words. Each search bit settles for 3 words and counts 5, so a reading takes 32 words at four sref bits. The knee pass loads weight 0, takes a reading, steps the weight up by 4 and reads again. A step pays while it shortens the reading by at least 3/16 of the reading before it, that is while 16 (previous - reading) >= 3 previous. At the first step that does not pay the pass stops and puts the weight back to the previous step, the last one that paid. A reading at the top code (15) measures nothing, because the edges may be slower still, so the weight always steps past it. A pass that reaches weight 60 with every step paying ends there. The decision rests on a difference of two readings, so the comparator's offset and the sref columns' mismatch, which move both readings alike, cancel to first order.
+The weight is therefore trained on the knee of the in-window time. We use the detector as a measurement: a reading is a successive-approximation search on sref, MSB first, for the last code at which up still wins the majority of the counted words. Each search bit settles for 3 words and counts 5, so a reading takes 32 words at four sref bits. The knee pass loads weight 0, takes a reading, steps the weight up by 4 and reads again. A step pays while it shortens the reading by at least an eighth of the reading before it, that is while 8 (previous - reading) >= previous. At the first step that does not pay the pass stops and puts the weight back to the previous step, the last one that paid. A reading at the top code (15) measures nothing, because the edges may be slower still, so the weight always steps past it. A pass that reaches weight 60 with every step paying ends there. The decision rests on a difference of two readings, so the comparator's offset and the sref columns' mismatch, which move both readings alike, cancel to first order.
 
 A knee pass takes at most 16 readings (weights 0 to 60), 528 words with the compares, and its time-out is 592 words. The gain is frozen through it, and the gain pass that follows holds the weight. The first gain pass runs at weight 8, near the knee's own first steps. From weight 32 it left the gain two to four codes under what the knee's weights settle on, the edges read slower at that gain, and on the tt_25c model the knee then ended at 24 and 16 (low and high bias) rather than 20 and 12 (the model's emulation of the loops, trained_codes, on the parameter file of `python -m rx.model tt_25c`).
 
-Outside the knee pass sref returns to the register of the selected rate (6 at 16 Gb/s, 3 at 8 Gb/s), which is also what the lane and the model benches drive when they hold fixed codes. With the reference at sref / 48 the reading saturated at ss_105c through the low-bias photodiode, where the best eye needs an in-window time of 66 ps, and the knee ended at weight 36 to 40 with 67 to 77 % of the best eye. A fifth sref bit would have widened the port that the architecture fixes at four bits, so the columns were doubled instead: the top code now reads twice as long an in-window time, at the resolution of the former even codes. With the finer steps of sref / 48 gone, a fraction of 1/8 let the knee walk on at ss_m20c, where each gain pass lowered the gain at the higher weight and the readings at the lower gain stayed high, so the fraction is now 3/16. The model's emulation of the loops on the block runs of the clean-clone CI run of 7f4f2a2 kept every corner and bias at 89 % of the best eye or more with 3/16, against 62 % at worst with 1/8 (ss_m20c, high bias). If the third round's knee moves the weight, a last gain pass fits the gain to it.
+Outside the knee pass sref returns to the register of the selected rate (12 at 16 Gb/s, 6 at 8 Gb/s), which is also what the lane and the model benches drive when they hold fixed codes. With four bits the reading saturates at ss_105c through the low-bias photodiode, where the best eye needs an in-window time of 66 ps, and the knee ends at weight 36 with 77 % of the best eye. The remaining step is a fifth sref column in slope_det (a reference up to 31/48 of I_g), which the model's evaluation gives as 96 % of the best eye there. In the logic it is the parameter SREF_BITS = 5 of rx_digital, which widens the sref port, the sref registers and the search, and lengthens the knee pass's time-out to 720 words (Icarus and Yosys both take the RTL at 5).
 
 ## Idle and wake
 
