@@ -1,8 +1,7 @@
 // Training sequencer. After power-up it runs the offset search with the trim loop held, trains the
 // slicer trims at gain and weight 0, repeats the offset search with the trims in place and releases
 // the trim loop, then alternates gain passes and knee passes of the weight, each with the other code
-// frozen, until a round moves neither code (three rounds at most), and checks 256 words of PRBS. A last
-// round whose knee moved the weight is followed by one more gain pass, so the gain always fits the weight.
+// frozen, until a round moves neither code (three rounds at most), and checks 256 words of PRBS.
 // Each phase has a time-out in words, and only the last gain pass can end training in the weak-input
 // flag. A wake keeps the trained codes. Entering POWER, TIMEOUT or WEAK aborts every search and loop,
 // so none of them moves a code after its phase.
@@ -89,7 +88,6 @@ module rx_sequencer #(
   logic [5:0]  pass_weight;
   logic        gain_moved;
   logic        last_pushed_top;
-  logic        final_gain;
   logic        counting;
   logic [10:0] limit;
 
@@ -128,7 +126,6 @@ module rx_sequencer #(
       pass_weight        <= '0;
       gain_moved         <= 1'b0;
       last_pushed_top    <= 1'b0;
-      final_gain         <= 1'b0;
       weak_input_timeout <= 1'b0;
       train_timeout      <= 1'b0;
       counting           <= 1'b1;
@@ -236,7 +233,6 @@ module rx_sequencer #(
             state        <= GAIN;
             phase_words  <= '0;
             round        <= 2'd1;
-            final_gain   <= 1'b0;
             gain_load    <= 1'b1;
             gain_value   <= START_GAIN;
             weight_load  <= 1'b1;
@@ -246,36 +242,17 @@ module rx_sequencer #(
           end
 
           GAIN: if (gain_done && !gain_start) begin
+            state           <= SLOPE;
             phase_words     <= '0;
+            gain_moved      <= moved({1'b0, pass_gain}, {1'b0, gain});
             last_pushed_top <= gain_pushed_top;
-            if (final_gain) begin
-              final_gain <= 1'b0;
-              // out of VGA range on an eye that spanned fewer than NARROW offset codes at the top gain
-              if (gain_pushed_top && eye_narrow) begin
-                state              <= WEAK;
-                abort              <= 1'b1;
-                weak_input_timeout <= 1'b1;
-                counting           <= 1'b0;
-              end else begin
-                state         <= CHECK;
-                check_restart <= 1'b1;
-              end
-            end else begin
-              state       <= SLOPE;
-              gain_moved  <= moved({1'b0, pass_gain}, {1'b0, gain});
-              slope_start <= 1'b1;
-              pass_weight <= weight;
-            end
+            slope_start     <= 1'b1;
+            pass_weight     <= weight;
           end
 
           SLOPE: if (slope_done && !slope_start) begin
             phase_words <= '0;
-            if (round == 2'(ROUNDS) && moved(pass_weight, weight)) begin
-              state      <= GAIN;
-              final_gain <= 1'b1;
-              gain_start <= 1'b1;
-              pass_gain  <= gain;
-            end else if ((!gain_moved && !moved(pass_weight, weight)) || round == 2'(ROUNDS)) begin
+            if ((!gain_moved && !moved(pass_weight, weight)) || round == 2'(ROUNDS)) begin
               // out of VGA range on an eye that spanned fewer than NARROW offset codes at the top gain
               if (last_pushed_top && eye_narrow) begin
                 state              <= WEAK;

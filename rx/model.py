@@ -797,26 +797,16 @@ def knee_reading(params, gain, weight, bias, rate="16g", swing=SWING, sref_bits=
 def trained_codes(params, bias, rate="16g", swing=SWING, rounds=3, sref_bits=SREF_BITS):
     """(gain, weight) that the gain and knee passes settle on through the linear model, in the logic's order:
     a gain pass to the level nearest +150 mV at the weight held, then a knee pass with that gain held, until
-    a round moves the gain by no more than one code and the weight not at all, with one more gain pass where the
-    last round's knee moved the weight."""
+    a round moves the gain by no more than one code and the weight not at all."""
     gain, weight = 16, GAIN_WEIGHT
     top = 2 ** sref_bits - 1
-
-    def settle(weight):
-        return min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
-
     for _ in range(rounds):
-        settled = settle(weight)
+        settled = min(range(32), key=lambda code: abs(level_of(params, code, weight, bias, rate, swing) - LEVEL_TARGET))
         found = knee(lambda code: knee_reading(params, settled, code, bias, rate, swing, sref_bits), top)
         moved = abs(settled - gain) > 1 or found != weight
-        knee_moved = found != weight
         gain, weight = settled, found
         if not moved:
             break
-    else:
-        # the last round's knee moved the weight, so one more gain pass fits the gain to it
-        if knee_moved:
-            gain = settle(weight)
     return gain, weight
 
 
