@@ -205,7 +205,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - T1
      - serious
      - On the model of the clean-clone CI run of 91e2a5a the loops settled far from the best eye on the model's own code grid: at ss_105c through the low-bias photodiode the weight railed at 63 (statistical eye 25.7 mVppd, log10 BER -4.1) where the grid gave 82.2 mVppd at weight 16 and -11.6 at weight 8, and at ss_m20c through the high-bias photodiode training gave 79.9 mVppd against 245.7. With the detector model of T2 the old loop at sref 12 went further off (weight 47 at tt_25c, low bias, 120 against 209.6 mVppd).
-     - The weight is trained by a knee pass: each reading is a successive-approximation search on sref for the code at which up stops winning, and the weight steps up by 4 from 0 until one step shortens the reading by less than an eighth of it, then steps back (doc/model.md, Adaptation; doc/training.md). The gain is frozen through each knee pass, and gain and knee passes alternate. In the model benches of the clean-clone CI run of b5c801f the trained eyes are 84.8 to 100 % of the grid's best at every corner and bias but two: 67.1 % at ss_105c through the low-bias photodiode, where the in-window time at the best eye (66 ps) lies past the reach of four sref bits, and 36.1 % at ss_m20c through the high-bias photodiode, where the gain and knee passes walk each other up the weight (the knee reads the top sref code at the low gain, and each gain pass lowers the gain again at the higher weight). The transistor lanes at the trained codes gave eyes of 107.5 to 228.3 mVppd, against 103.1 to 173.2 before. The fifth sref column in slope_det, which the logic already takes as a parameter, is the remaining step. The BER rows through the high-bias photodiode also need a lower weight than the widest eye, because the noise roughly doubles from weight 4 to 24.
+     - The weight is trained by a knee pass: each reading is a successive-approximation search on sref for the code at which up stops winning, and the weight steps up by 4 from 0 until one step shortens the reading by less than an eighth of it, then steps back (doc/model.md, Adaptation; doc/training.md). The gain is frozen through each knee pass, and gain and knee passes alternate. In the model benches of the clean-clone CI run of b5c801f the trained eyes are 84.8 to 100 % of the grid's best at every corner and bias but two: 67.1 % at ss_105c through the low-bias photodiode, where the in-window time at the best eye (66 ps) lies past the reach of four sref bits, and 36.1 % at ss_m20c through the high-bias photodiode, where the gain and knee passes walk each other up the weight (the knee reads the top sref code at the low gain, and each gain pass lowers the gain again at the higher weight). The transistor lanes at the trained codes gave eyes of 107.5 to 228.3 mVppd, against 103.1 to 173.2 before. A reference at sref / 24 (twice the fins in slope_det's reference columns, the four-bit port kept) with a knee fraction of 3/16 met the trained-eye rows through the low-bias photodiode at every corner and took the worst estimate from -4.83 to -6.64 in the model benches (commit 2afd963), but the transistor lane at ss_105c then trained to weight 12 and its PRBS7 eye fell to 83.4 mVppd, under the eye row's 100, so it was taken out again: at ss_105c the weights that suit random data and PRBS7 are far apart (doc/model.md, Adaptation). The BER rows through the high-bias photodiode also need a lower weight than the widest eye, because the noise roughly doubles from weight 4 to 24.
      - own rows model_trained_eye_low, model_trained_eye_high, model_trained_ber_low and model_trained_ber_high at every corner (model bench); the logic bench's knee check; signoff/pending while unmet
    * - T2
      - serious
