@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slope detector decisions on the transistor analog path, under-, near- and over-equalised."""
+"""Slope detector decisions on the transistor analog path at the trained codes, against the model's detector."""
 
 import argparse
 import os
@@ -11,15 +11,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
-from rx import prbs, spice, wave as waves  # noqa: E402
+from rx import model, prbs, spice, training, wave as waves  # noqa: E402
 
-# weight codes: none, the lane's own, all boost
+# weight codes: none, all boost, and the trained weight with six codes either side
 UNDER = 0
 OVER = 63
+AROUND = 6
+NEAR_CASES = ("below", "near", "above")
 SETTLE_WORDS = 1
 COUNTED_WORDS = 5
-# The whole lane's 6 ps largest step, which keeps the integrator difference within 0.2 mV of 4 ps
-STEP = 6e-12
+# 4 ps, as the lane's fast corners run: at 6 ps the run stopped with too small a time step at tt_25c with the
+# trained trims, 7.2 ns in, on a trim driver beside a slicer clock edge. A run that stops is made again at 3 ps.
+STEP = 4e-12
+RETRY_STEP = 3e-12
 # The bits start almost at once: with the light at its average the signal sits inside the window, and every
 # nanosecond of that drives the integrators toward up.
 BITS_START = 0.1e-9
@@ -33,8 +37,14 @@ BIAS_OUTPUTS = ["ibias_s2d", "ibias_vga", "ibias_flat1", "ibias_flat2", "ibias_b
                 "ibias_slope", "ibias_ladder"]
 
 
-def weights(corner):
-    return {"under": UNDER, "near": lane.CODES[corner]["weight"], "over": OVER}
+def weights(trained):
+    return {"under": UNDER, "below": max(trained - AROUND, 0), "near": trained,
+            "above": min(trained + AROUND, 63), "over": OVER}
+
+
+def disagreements(found, shares, cases=NEAR_CASES):
+    """Cases where the transistor detector's majority of words and the model's up share at one half differ."""
+    return sum((found[case][0] > COUNTED_WORDS / 2) != (shares[case] >= 0.5) for case in cases)
 
 
 def driven(name, value, width, suffix=""):
@@ -139,14 +149,23 @@ def run(setup, codes, cases):
     for index in indices.values():
         probes += [f"v(ctle_outp_{index})", f"v(ctle_outn_{index})", f"v(up_{index})"]
     table = setup.folder / "weights.txt"
-    body = "\n".join([
-        front(codes), lane.photocurrent(bits, BITS_START), clocks(),
-        *(back(index, cases[case], codes) for case, index in indices.items()),
-        f".ic v(xs2d.trim)={codes['trim']:.6g}",
-        *(lane.detector_start(f"xslope_{index}", codes["integrator"]) for index in indices.values()),
-        *lane.tran_lines(tstop, probes, table, max_step=STEP),
-    ])
-    spice.run(setup.deck("weights", body))
+    for step in (STEP, RETRY_STEP):
+        body = "\n".join([
+            front(codes), lane.photocurrent(bits, BITS_START), clocks(),
+            *(back(index, cases[case], codes) for case, index in indices.items()),
+            f".ic v(xs2d.trim)={codes['trim']:.6g}",
+            *(lane.detector_start(f"xslope_{index}", codes["integrator"]) for index in indices.values()),
+            *lane.tran_lines(tstop, probes, table, max_step=step),
+        ])
+        try:
+            spice.run(setup.deck("weights", body))
+            break
+        except spice.SimulationError as error:
+            if step == RETRY_STEP or "timestep too small" not in str(error).lower():
+                raise
+            setup.retries.append(str(error))
+            print(f"weights at {setup.corner}: stopped with a {step * 1e12:.0f} ps largest step; "
+                  f"run again with {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
     wave = lane.read_table(table, probes, tstop, "weights")
     found = waves.rising_edges(wave["time"], wave["v(ck_word)"], setup.vdd / 2, edges[0] - lane.WORD / 4)
     if found.size != COUNTED_WORDS or np.max(np.abs(found - edges)) > lane.WORD / 4:
@@ -166,20 +185,29 @@ def run(setup, codes, cases):
 
 
 def sign(corner, folder, signoff):
+    # the lane's own training on the corner's model, whose block runs the lane and model benches share
+    params, codes, _, _ = lane.trained_codes(corner, folder, signoff)
     setup = lane.Setup(corner, folder, signoff)
-    codes = dict(lane.CODES[corner])
     codes["trim"], codes["integrator"] = lane.settle(setup, codes, detector=True)
-    cases = weights(corner)
+    cases = weights(codes["weight"])
     found = run(setup, codes, cases)
+    measured = model.load(params)
+    shares = {case: model.detector_reading(measured, codes["gain"], cases[case], "low", sref=codes["sref"])[1]
+              for case in NEAR_CASES}
     figures = {}
     for case, (up, share) in found.items():
         figures[f"up_words_{case}"] = up
         figures[f"up_share_{case}"] = up / COUNTED_WORDS
         figures[f"window_share_{case}"] = share
         figures[f"weight_{case}"] = cases[case]
+    for case in NEAR_CASES:
+        figures[f"model_up_share_{case}"] = shares[case]
+    figures["near_disagreements"] = disagreements(found, shares)
     figures["words"] = COUNTED_WORDS
+    figures["step_retries"] = len(setup.retries)
     figures["sign_flips"] = int(found["under"][0] > COUNTED_WORDS / 2 and found["over"][0] < COUNTED_WORDS / 2)
-    figures["sref"] = lane.SREF
+    for name in ("offset", "gain", "sref"):
+        figures[f"{name}_code"] = codes[name]
     return figures
 
 
@@ -193,7 +221,7 @@ def main(argv=None):
     folder = os.environ["SIGNOFF_DIR"] if args.signoff else (args.folder or spice.BUILD / "slope_sign" / corner)
     try:
         figures = sign(corner, folder, args.signoff)
-    except (spice.SimulationError, lane.LaneError, OSError, ValueError) as error:
+    except (spice.SimulationError, lane.LaneError, training.LogicError, model.ModelError, OSError, ValueError) as error:
         print(f"slope_sign failed at {corner}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
