@@ -211,7 +211,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - serious
      - In every corner's lane the transistor slope detector asked for more boost on 12 of 12 words at the weight that training had found on the model. Its window is soft (0.48 to 0.54 of the gm-cell current counted at +-75 mV, 0.09 to 0.13 at +-100 mV at ff_m20c), while the model counted a hard +-75 mV on the small-signal waveform.
      - The model's detector is built from the cell's own runs: a DC sweep of the steering curve with both sum nodes held, the waveform taken through the large-signal gain, a charge a crossing fitted to the ramp runs and one run with ISI at 200 and 400 mVppd, and a decision with the comparator's offset sigma (doc/slope.md, Model; doc/model.md). The DC sweep at ff_m20c gives 0.46 to 0.55 at +-75 mV and 0.08 to 0.13 at +-100 mV, and at the weights that the old model trained to the new one asks for more boost with a probability of 0.93 to 1.00, as the transistors did. The lane now runs slope_det at the trained weight with sref at the knee's own reading there and compares its up share over the counted words with the model detector's up probability at the same codes. The knee leaves no balance of up against down at one set point, so this comparison stands in for the up words between 3 and 9 of 12. slope_sign at the trained weight and six codes either side is not built, because it needs the corner's model and training in that bench.
-     - own row lane_slope_agreement (lane, every corner); the model's block runs (rx/blocks.py) and tests/test_slope_model.py; signoff/pending (model_slope_decisions)
+     - own rows lane_slope_agreement (lane, every corner) and slope_sign_trained (slope_sign at the lane's trained codes, the trained weight and six codes either side against the model's up share, tt_25c and both slow corners: agreement at ss_105c, one code off at tt_25c and ss_m20c); the model's block runs (rx/blocks.py) and tests/test_slope_model.py; signoff/pending while unmet
    * - T3
      - serious
      - At the ss_105c trained codes the model's PRBS7 eye over 512 bits was 124.3 mVppd, but its PRBS31 eye over 16,000 bits was 56.7 mVppd and 0.31 UI: PRBS7's runs never fill the low-bias photodiode's 800 ps tail.

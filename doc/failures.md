@@ -164,6 +164,7 @@ Every point that both versions of slope_sweep ran gave the same up share, and th
 - **No baseline wander in the model.** The cascade is measured with the trim loop held, and every response is flat below 10 kHz, so neither the pulse response nor the lane's short transient showed the loop's high-pass on the data. The model now takes the wander from the loop's measured corner, as a Gaussian term of A sqrt(pi f_c T_b) in the error-rate estimate and as the high-pass itself in the PRBS31 waveform. At ss_105c the corner is 99.6 kHz and the wander 0.24 and 0.33 mV rms at the trained codes (low and high bias), which moved log10 BER by less than 0.01 decades (model bench at ss_105c on the tree of 1478ced).
 - **Error-rate estimate with ideal trims.** The estimate took the largest residual over four slicer seeds after an ideal trim, not the trims that training found. At ss_105c through the high-bias photodiode training left the ck0 slicer's trim at +14 where +15 was ideal, so its trip point is -3.2 mV where the estimate had assumed 1.7 mV, and log10 BER went from -10.11 to -9.99 (model benches at ss_105c on the trees of d10d880 and 1478ced). The bench now passes the cold case's trim codes to the estimate, with each of the lane model's two slicers at its own trip point. At ss_m20c through the high-bias photodiode the trims ended at +15 and +12, which leaves -22.8 and -16.6 mV, and the estimate moved from -5.09 (clean-clone CI run of 2c01420, both slicers taken at 22.8 mV) to -5.31 (model bench at ss_m20c on the tree of bfb9566).
 - **Large-signal run under KLU.** The large-signal run ran with the default solver. It now runs under KLU and again with the default solver if KLU fails. At tt_25c (gain 31, weight 32, low bias, blocks.large_signal_run alone on the parameter file of `python -m rx.model tt_25c` on the tree of 858d0ec) it took 49.3 CPU s under KLU against 61.9 s without, with k_LS 0.807212 against 0.807160.
+- **Trained trims stopping slope_sign at 6 ps.** Once slope_sign took the lane's trained codes, its run of five weight codes stopped with too small a time step at tt_25c, 7.2 ns in, on a trim driver beside a slicer clock edge, as the whole lane does at the fast corners. It now runs at 4 ps and retries at 3 ps, and it cost 441, 410 and 457 CPU s at tt_25c, ss_105c and ss_m20c, each with its own block runs and training (`signoff sim` on commit 441747f and the tree just before it), where CI shares the block runs with the lane and model benches.
 - **Gain and knee passes walking each other up the weight.** In the model bench of the clean-clone CI run of b5c801f at ss_m20c the high-bias cold case trained to 84, 15, 48, 36.1 % of the grid's best eye (207.6 mVppd at 29, 4). The knee passes read the top sref code up to weight 16, then 32, then 44, and each gain pass in between took the gain lower to hold the settled 1 at the higher weight. At a lower gain the edges are smaller and the readings stay at the top code further up, so the two passes drive each other. No fix is built yet. Candidates are a knee that starts from the weight it holds rather than from 0, a gain pass that ends by restoring the level at the weight the knee will start from, or the fifth sref bit that would give the readings room below the top. A reference at sref / 24 with a fraction of 3/16 (model bench at ss_m20c on commit 2afd963) took this case from weight 48 to 16 and from 36.1 to 57.5 % of the best eye, and the low-bias case to the grid's best (weight 12), but it was not kept, because at ss_105c it cost the transistor lane's PRBS7 eye (next note). The readings at weights 0 to 8 still sat at the top code once the gain was down to 23, so the walk was shorter but not gone.
 - **Gain left behind by a third knee.** With the reference at sref / 24 and the fraction still 1/8 (commit e365a91 without its last gain pass), the tt_25c logic bench's idle_mid case ended at weight 12 with the gain of weight 24 and every settled 1 under the level target: the third knee moved the weight and training went to the check with the gain of the round before. The model bench at ss_m20c ended at 78.0 % of the best eye through the low-bias photodiode, against 85.8 % with sref / 48. The tried change therefore added a last gain pass after a third knee that moved the weight. It went out with the rest of the change. The last gain pass alone, with sref / 48 (commit 19f4025), changed the lanes' training on the block runs of the clean-clone CI run of 7f4f2a2 at two corners: ss_105c from gain 30 to 31 and ss_m20c from 23 to 19, both at the same weights (40 and 36). The transistor lane at ss_m20c (`python3 benches/lane.py --corner ss_m20c` on that commit) then had 0 errors in 512 bits but an eye of 166.1 rather than 213.4 mVppd, and its detector's up-share error rose from 0.09 to 0.56, over the 0.25 of lane_slope_agreement. The gain that fits the weight leaves the CTLE output smaller, and the knee's reading was taken at the higher gain of the round before. So the pass was not kept either, and the hazard stays: a third knee that moves the weight leaves the gain of the round before.
 - **Attempts on the error-rate estimate, the high-bias eye and the model's agreement.** Each attempt, its run and its figures. (1) The estimate took the trims that training found, one trip point a slicer, and the trim loop's wander (model benches on the trees of 1478ced and bfb9566): log10 BER -4.15 at ss_105c and -5.31 at ss_m20c, against -4.14 and -5.09 with ideal trims. (2) The model's slope detector was rebuilt from the cell's own runs, with training still on one sref code (model bench at tt_25c and ss_105c on the tree of db20bfa): training went further from the best eye (tt_25c low bias from weight 12 to 33, ss_105c high bias to 43 with 89.5 mVppd), which showed that the one set point had only looked right against the old detector. (3) The knee pass with the gain frozen through it (clean-clone CI run of b5c801f): model_agreement met at every corner (3.4 to 12.1 %, 34.8 % at ff_m20c before); the high-bias eye met at ff_m20c (82.6 to 105.6 mVppd) and stayed under 100 at ff_105c (54.3 to 56.3) and ss_m20c (79.8 to 75.0); the estimate -4.83 at ss_105c and -4.45 at ss_m20c. What is left is outside the loop's reach at ff_105c, where the model's own code grid reaches only 66.3 mVppd through the high-bias photodiode, and at ss_105c, where the grid's best estimate is -9.20: the noise at the slicer (16.1 mV rms against the 12 mV budgeted) and the equaliser's offset against the trims' reach are circuit matters of the equaliser. At ss_m20c the grid gives 207.6 mVppd and -14.67, so there the gain and knee passes (above) are the first repair. (4) slope_det's reference at sref / 24 rather than sref / 48, the knee's fraction at 3/16 rather than 1/8 and a last gain pass after a third knee that moved the weight (model bench at each corner on commit 2afd963, doc/model.md, Adaptation): the estimate -9.58 at ss_105c and -6.64 at ss_m20c, the high-bias eye met at ss_m20c (114.7 mVppd) and still under 100 at ff_105c (70.2). The transistor lane at ss_105c then trained to weight 12, and its PRBS7 eye fell from 107.5 to 83.4 mVppd, under the eye row's 100, so the change was not kept. At ss_105c the weight that suits random data and the one that suits PRBS7 are far apart, and neither reaches 100 mVppd on random data, so the estimate there waits on the equaliser.

@@ -171,13 +171,25 @@ The window error stays within the 25 % of slope_window at every corner, with the
 | slope_op | operating point of both cells on the real bias cell, input at the ladder centre | thresholds, currents, node voltages |
 | slope_mismatch | 30 seeds, DC sweep of the input | window_error_pct, nominal_window_mv, worst_centre_shift_mv, window sigma and range |
 | slope_sweep | PRBS7 at the 10 and 70 ps edge rates and a search between them, both rates | up_16g_riseNps and up_8g_riseNps, inside_16g_riseNps_ps and inside_8g_riseNps_ps (all eight), set_point_16g_ps, set_point_8g_ps, supply currents, time points and iterations |
-| slope_sign | the transistor analog path at weight codes 0, the lane's and 63 | up_share_under, up_share_near, up_share_over, window_share_* |
+| slope_sign | the transistor analog path at the lane's trained codes, at weight codes 0, the trained weight and six codes either side, and 63 | up_share_* and window_share_* of each, model_up_share_below, _near and _above, near_disagreements, step_retries |
 
 The fault tests/faults/ladder_thresholds_swapped.patch exchanges the upper threshold taps in ref_ladder. The upper threshold then sits at -74 mV, and the ladder row ladder_window_high on slope_op fails; the window closes too, and in the sweep the up share at 70 ps edges falls from 1 to 0. The fault aims at slope_op because an operating point costs seconds at each of the five corners.
 
 ## Decisions on the transistor analog path
 
-slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it, at the lane's offset and gain codes and three weight codes: 0 (no boost), the lane's own and 63 (all boost). Every detector's integrators start at the middle of their operating points, starts the bits at 0.1 ns, settles for one word and counts five decisions, with ck_word at 500 MHz from the bench and sref = 12. up is read 0.25 ns after each rising edge of ck_word (the SR latch settles about 65 ps after the edge at tt_25c), and the run ends 0.3 ns after the last counted edge. The share inside the window is taken from half a word before the first counted edge to the end of the run. All weight codes share one run with the whole lane's 6 ps largest step. The front end up to the VGA is there once, and behind it each code has its own CTLE, bias cell, clock buffer, data slicers, level slicer, ladder and detector. The first CTLE hangs on the VGA as in rx_front, and the others take the VGA output through unity-gain sources, so the VGA drives one CTLE as in the lane while every CTLE sees the same input. The CTLE's input stages do not depend on the weight, and at ss_105c each CTLE output stayed within 0.04 mV of a run of its own. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows).
+slope_sign runs the analog path from the photodiode to the CTLE output, with both data slicers, the level slicer, the ladder and the detector on it. It first trains the lane's way (the block runs that it shares with the lane and model benches, then the training RTL on the corner's model through the low-bias photodiode), and takes the trained offset code, gain, trims and sref, which is the knee's own reading at the trained weight. It then runs five weight codes: 0 (no boost), the trained weight, six codes below and above it, and 63 (all boost). Every detector's integrators start at the middle of their operating points, the bits start at 0.1 ns, and each detector settles for one word and counts five decisions, with ck_word at 500 MHz from the bench. up is read 0.25 ns after each rising edge of ck_word (the SR latch settles about 65 ps after the edge at tt_25c), and the run ends 0.3 ns after the last counted edge. The share inside the window is taken from half a word before the first counted edge to the end of the run. All weight codes share one run with a 4 ps largest step. At 6 ps the run with the trained trims stopped with too small a time step at tt_25c, 7.2 ns in, beside a slicer clock edge, as the whole lane does at the fast corners. The front end up to the VGA is there once, and behind it each code has its own CTLE, bias cell, clock buffer, data slicers, level slicer, ladder and detector. The first CTLE hangs on the VGA as in rx_front, and the others take the VGA output through unity-gain sources, so the VGA drives one CTLE as in the lane while every CTLE sees the same input. The CTLE's input stages do not depend on the weight, and at ss_105c each CTLE output stayed within 0.04 mV of a run of its own. The detector must ask for more boost on most words at code 0 and for less on most words at code 63 (rows slope_sign_under and slope_sign_over, at tt_25c and both slow corners, where the specification sets the equaliser's rows). At the three codes around the trained weight the transistor detector's majority must agree with the model's up share against one half, at the same codes and sref (row slope_sign_trained), so that both flip between the same codes.
+
+With the trained codes (`signoff sim signoff/rx.toml slope_sign` at each corner on commit 441747f; at tt_25c on the tree just before it, whose 6 ps run stopped and whose 4 ps retry is the run that 441747f makes):
+
+| Corner | Trained codes (offset, gain, weight), sref | Code 0 | Weight - 6 | Trained weight | Weight + 6 | Code 63 |
+|---|---|---|---|---|---|---|
+| tt_25c | 76, 30, 20; 13 | 5 of 5 | 5 of 5 (model 1.00) | 5 of 5 (model 0.42) | 1 of 5 (model 0.11) | 0 of 5 |
+| ss_105c | 90, 30, 40; 13 | 5 of 5 | 5 of 5 (model 1.00) | 5 of 5 (model 0.98) | 5 of 5 (model 0.77) | 0 of 5 |
+| ss_m20c | 90, 23, 36; 14 | 5 of 5 | 2 of 5 (model 0.96) | 0 of 5 (model 0.09) | 0 of 5 (model 0.29) | 0 of 5 |
+
+The detectors agree at ss_105c. At tt_25c the transistor detector still asks for more boost at the trained weight, where the model's up share is 0.42, so it flips six codes later than the model's, as the lane's up words showed (lane_slope_agreement). At ss_m20c it flips six codes earlier. Both rows stand in signoff/pending.
+
+The bench before the trained codes, at the fixed codes of an older lane and sref = 12, gave:
 
 | Corner | Code 0: up words, share inside | Lane's code: up words, share inside | Code 63: up words, share inside |
 |---|---|---|---|
