@@ -228,3 +228,20 @@ def test_sweep_deck_meters_the_bias_cell_or_takes_its_currents():
     assert not any(line.split()[-1] == "bias" for line in ideal.split("\n") if line.startswith("x"))
     assert "islope vdd ibias_slope 2.5400000000e-05" in ideal and "iladder vdd ibias_ladder 2.5100000000e-05" in ideal
     assert "iref" not in ideal
+
+
+def test_sign_runs_six_codes_either_side_of_the_trained_weight_within_the_code_range():
+    bench = sign_bench()
+    assert bench.weights(20) == {"under": 0, "below": 14, "near": 20, "above": 26, "over": 63}
+    assert bench.weights(3)["below"] == 0 and bench.weights(60)["above"] == 63
+
+
+def test_sign_counts_codes_where_the_majority_and_the_model_disagree():
+    bench = sign_bench()
+    words = bench.COUNTED_WORDS
+    found = {"below": (words, 0.3), "near": (words, 0.2), "above": (1, 0.1)}
+    assert bench.disagreements(found, {"below": 1.0, "near": 0.42, "above": 0.11}) == 1
+    assert bench.disagreements(found, {"below": 0.9, "near": 0.6, "above": 0.2}) == 0
+    # a tie of the model at one half counts as up
+    assert bench.disagreements({"below": (0, 0.1), "near": (0, 0.1), "above": (0, 0.1)},
+                               {"below": 0.5, "near": 0.49, "above": 0.0}) == 1
