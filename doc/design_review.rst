@@ -200,7 +200,7 @@ The lane as trained by its own logic was reviewed after it landed, against the c
    * - P5
      - serious
      - The 12,000 CPU s budget does not add up: the flow, the logic bench, the model's cocotb cases and seven lanes at today's cost take all of it, while everything else costs 21,776 CPU s.
-     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500. In that of b5c801f the lanes took 6,024 (657 to 1,203 a run), the model benches 1,797 (343 to 394), the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619. In that of 7f4f2a2 every share was met: the lanes took 2,701 (343 to 450 a run), the model benches 260 (at most 58 a run, since the lanes made most of the shared block runs), the logic bench 44, the flow 646, the faults 481 and the block benches 2,420.
+     - An allocation: lanes 600 CPU s a run, model benches 300 a run, the logic bench 300, the flow 2,000, the block benches 2,500 together and the faults 1,500 together. tools/ci_cpu.py prints each against its share, and only the total gates. In the clean-clone CI run of 2c01420 the model benches (1,049 CPU s), the logic bench (163), the flow (914) and the faults (877) were within their shares, the lanes took 4,291 in seven runs with the two ff corners over 600 (812 and 827, each after a second whole run at 3 ps), and the block benches took 6,382 against 2,500. In that of b5c801f the lanes took 6,024 (657 to 1,203 a run), the model benches 1,797 (343 to 394), the logic bench 283, the flow 1,097, the faults 1,004 and the block benches 5,619. In that of 7f4f2a2 every share was met: the lanes took 2,701 (343 to 450 a run), the model benches 260 (at most 58 a run, since the lanes made most of the shared block runs), the logic bench 44, the flow 646, the faults 481 and the block benches 2,420. In that of 5ffe27f, where slope_sign trains and runs five weight codes (831 CPU s over three corners, 318 before), the block benches took 3,556 against their 2,500, printed as missed, and the whole run 8,710 CPU s.
      - CI's CPU printout (tools/ci_cpu.py report), which prints each share that is missed; clean-clone CI run of 7f4f2a2
    * - T1
      - serious

@@ -18,7 +18,7 @@ meiopticeqrx is the receive slice of an 850 nm short-reach optical module. It ta
 
 ## Results
 
-Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone run of `.ci/run` on commit 7f4f2a2 on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md). The spec check ended OPEN, 87 of 101 items passed, and every other item is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 1,129 s of wall time and 6,827 CPU s on 8 cores, against the 12,000 CPU s that CI is held to. Every figure but the eyes of the two fast corners, whose whole lane now runs at a 4 ps rather than a 3 ps step, equals that of the clean-clone runs of b5c801f and 180a666.
+Every figure below is from a pre-layout transistor netlist (the xschem cells with junction areas, no extraction) in ngspice 45 with the kit's BSIM-CMG models, from the statistical model built from such runs at the same corner where the bench is model, or from the routed logic where the bench is flow. They come from the clean-clone runs of `.ci/run` on commits 7f4f2a2 and 5ffe27f on 2026-12-21 (signoff's table in build/signoff/rx/spec/table.md), which gave the same figures; 5ffe27f adds the row slope_sign_trained, with slope_sign at the lane's trained codes. In the run of 5ffe27f the spec check ended OPEN, 87 of 102 items passed, and every other item is on the pending list, signoff/pending, with its reason. The run ended in SIGNOFF OPEN with exit status 0, and all four faults were caught. It took 1,504 s of wall time and 8,710 CPU s on 8 cores, against the 12,000 CPU s that CI is held to (7f4f2a2: 1,129 s and 6,827 CPU s). Every figure but the eyes of the two fast corners, whose whole lane now runs at a 4 ps rather than a 3 ps step, equals that of the clean-clone runs of b5c801f and 180a666.
 
 | Row (limit) | Figure | Corner | Bench |
 |---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | Setup and hold slack of the routed logic, slow and fast corners, 5 % derate (>= 0) | +65.6 ps setup, +11.0 ps hold (worst of both corners) | SS and FF Liberty | flow |
 | Detailed-route violations of the logic (0) | 0 | | flow |
 
-In the run of 7f4f2a2 each lane, with its block runs, training and large-signal runs, cost 343 to 450 CPU s (391 at tt_25c). The lane and the model bench at a corner share one set of block runs and the large-signal run at the trained codes (doc/model.md), whichever bench arrives first making them, and the logic bench runs at tt_25c under signoff and shares that corner's. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In that run the lanes took 2,701 CPU s in seven runs, the model benches 260, the logic bench 44, the flow 646, the faults 481 and the block benches 2,420, of which chain took 538 and the two slope benches 529. The flow, which no change touched, took 646 CPU s against 1,097 in the run of b5c801f, so the machine ran about 1.6 times faster than in that run. Scaled by that factor the whole run would have taken about 11,100 CPU s, still under the budget. A bench's CPU moves by a tenth or more from run to run on this machine.
+In the run of 7f4f2a2 each lane, with its block runs, training and large-signal runs, cost 343 to 450 CPU s (391 at tt_25c). The lane and the model bench at a corner share one set of block runs and the large-signal run at the trained codes (doc/model.md), whichever bench arrives first making them, and the logic bench runs at tt_25c under signoff and shares that corner's. .ci/run prints the CPU of every bench and fault against its share of the budget (tools/ci_cpu.py, sampled from /proc beside the run). In that run the lanes took 2,701 CPU s in seven runs, the model benches 260, the logic bench 44, the flow 646, the faults 481 and the block benches 2,420, of which chain took 538 and the two slope benches 529. The flow, which no change touched, took 646 CPU s against 1,097 in the run of b5c801f, so the machine ran about 1.6 times faster than in that run. Scaled by that factor the whole run would have taken about 11,100 CPU s, still under the budget. In the run of 5ffe27f the lanes took 3,246 CPU s, the model benches 289, the logic bench 44, the flow 734, the faults 532 and the block benches 3,556, over their share of 2,500, because slope_sign now trains and runs five weight codes (831 CPU s over its three corners, 318 before). A bench's CPU moves by a tenth or more from run to run on this machine.
 
 The logic goes through the kit's stock OpenROAD flow on two threads (flow/run.py, doc/logic.md). The routed block below holds 3,768 cells, 533 of them flops, with 19 hold buffers, and the flow took 670 CPU s by its own count in the run of 7f4f2a2.
 
