@@ -252,3 +252,8 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - The trim loop high-passes the data (0.57 MHz at ff_m20c), so random data wanders by sigma = A sqrt(pi f_c T_b), and neither the pulse response nor the lane's short transient shows it.
      - The model takes the wander from the trim loop's measured corner at each corner: it adds sigma_w to the noise of the BER estimate and puts the loop's first-order high-pass into the PRBS31 waveform (doc/model.md). The second offset loop of the equaliser is not built, so only the trim loop's corner enters.
      - model bench: log10_ber and the PRBS31 rows, with wander_low_bias_mv_rms and wander_high_bias_mv_rms printed
+   * - T14
+     - moderate
+     - After power-up hold is high, so the trim capacitor sits near 0 V through the cold offset search.
+     - None built; the documents state that the trim rows hold for a search with the trim at its reference.
+     - s2d_offset (trim forced)

@@ -47,8 +47,8 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | Chain: compression at 160 uApp, lowest code (own row, <= 1 dB) | 0.19 to 0.57 dB | all five | chain |
 | VGA top-code gain, steps (own rows) | 1.31 to 2.72 dB; steps 0.54 to 1.14 dB | all five | vga_ac |
 | s2d offset at the searched offset code (own row, <= 2 mV) | 0.24 to 1.09 mV | all five | s2d_offset |
-| Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV | all five | s2d_offset |
-| Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB | all five | s2d_offset |
+| Trim margin at that code (own row, >= 40 mV) | 72 to 121 mV, at the code of a search made with the trim forced to its reference; after a cold training, whose search runs with the trim near 0 V, the loop ends at or past the end of its range and this row fails | all five | s2d_offset |
+| Rejection of a 4 uA light step by the trim loop (own row, >= 20 dB) | 21.0 to 31.1 dB, at the same code; after a cold training the trim sits at or past the end of its range and this row fails | all five | s2d_offset |
 | TIA loop phase margin at its worst unity crossing (own row, >= 45 degrees) | 50.5 to 61.4 degrees | all five | tia_loop |
 | TIA input in idle, light on (own row, <= 0.1 V) | 0.025 to 0.043 V | all five | frontend_idle |
 | Slicer sampling instant after ck0 (own row, <= 12.5 ps) | 4.1 to 7.7 ps | all five | slicer_aperture |

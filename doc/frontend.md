@@ -57,6 +57,8 @@ The DAC step follows iref, so it is about 2 uA at tt, 1.67 uA at ss and 2.5 uA a
 
 benches/s2d_offset.py runs rx_front (bias cell, TIA, tia_ref, s2d, VGA and CTLE) on the low-bias photodiode at 150 uA. Its operating points leave out the slicers and the clock buffer, which hang on the CTLE output and move no node ahead of it, and they solve with KLU. It holds the trim loop with the trim capacitor forced to the trim pair's reference and runs the search of rx/offset.py in the control block of one ngspice run: both ends of the 7-bit code first, then bisection on the sign of the s2d offset, each code being an alter of the code sources and an operating point. rx/offset.py then repeats the search on the offsets that the run printed and must ask for exactly the codes that it ran. It then closes the loop at the code found and prints the settled offset, the trim margin and the rejection of a 4 uA step. The trim range comes from a sweep of the held trim node from rail to rail in 2 mV steps, and its ends are where the offset comes within 5 % of its swing of either extreme. The held offset with the 4 uA step is swept on the same grid only over 10 mV either side of the settled trim, which is all that the rejection reads. For example, at tt_25c the range is 0.349 to 0.539 V and the trim settles at 0.440 V, so the margin is 91 mV.
 
+These figures hold for a code found with the trim forced to its reference. The training logic searches with hold high from reset, and nothing charges the trim capacitor before hold falls, so after power-up the trim sits near 0 V, where the trim pair sources its whole current into the TIA input. A cold training therefore finds a code that balances the chain against that current, and when hold falls the loop starts at or past the end of its range on the side of less sink. There the trim margin and the rejection of a light step both fail their rows. No requirement sets the trim loop's reach, and s2d_offset never sees the power-up state.
+
 The decks (tia_noise, frontend_op, frontend_tran and frontend_idle) run the same bisection in their control blocks with the loop closed, on the sign of the trim voltage less its reference, so each one measures at its corner's own code. That criterion can land one code away from s2d_offset's (90 against 89 at ss_105c). The decks alter the code sources rather than reparse the deck, and every operating point keeps its error, so an end of the range is run only if the bisection never reached it.
 
 Every operating point of these benches skips the first Newton pass (`.options noopiter`). From zero it never converged on this path, and gmin stepping followed anyway. Altering the code between ops did not let an op start from the one before, since each still needed gmin stepping, and a DC sweep over the code fell back to gmin stepping at every one of its 128 points, so the searches keep their separate ops.

@@ -70,7 +70,7 @@ The fixed phases take 2,179 words (4.36 us). A gain pass adds 19 words a decisio
 
 ### Offset search
 
-With hold = 1 the trim loop stays where it is (at mid range after power-up), and offset_code is searched on the ones density of all 32 bits. A higher code sinks more current and gives fewer ones. Inside an open eye the density stays at one half over many codes (through the high-bias photodiode some 15 codes), so a search that stops at the first code with a density of one half can end at the edge of the eye. We therefore run two searches of seven steps each. The first finds the last code with a density above 9/16, the second the last code with a density of at least 7/16, and the result is the midpoint between the first code below 9/16 and that last code. Each step waits 8 words for the code to settle and then counts 12 words (384 bits).
+With hold = 1 the trim loop stays where it is, which after power-up is near 0 V, the end of its range, because hold is high from reset and nothing charges the trim capacitor. The offset code is searched on the ones density of all 32 bits. A higher code sinks more current and gives fewer ones. Inside an open eye the density stays at one half over many codes (through the high-bias photodiode some 15 codes), so a search that stops at the first code with a density of one half can end at the edge of the eye. We therefore run two searches of seven steps each. The first finds the last code with a density above 9/16, the second the last code with a density of at least 7/16, and the result is the midpoint between the first code below 9/16 and that last code. Each step waits 8 words for the code to settle and then counts 12 words (384 bits).
 
 We search at the top gain code, because there the slicers' and the equaliser's own offsets are smallest when referred to the TIA input. They still bias the result. For example, a mean slicer offset of 15 mV at 3 mV/uA moves it by 5 uA, the whole trim range. So the search runs a second time (refine) once the slicer trims are in place, which divides that error by the ratio of the chain's gain at the top code to its gain at code 0, about four. Only then is hold released, and the trim loop gets 1,024 words (2.05 us) before the gain pass. That is 3.1 of the loop's time constants at tt_25c (0.651 us in the model of that corner), so the gain pass starts on an offset that has stopped moving. At ss_105c, where the time constant is about 1.6 us (Front end), the loop still settles through the first gain pass, which needs no better than a few uA.
 

@@ -6,7 +6,7 @@ The logic in rtl/ trains the lane by itself after reset. This page gives the rul
 
 Training runs in this order, each phase with its own time-out counter:
 
-1. Search of offset_code on the data slicers' ones density with the trim loop held at mid range, at the top gain code.
+1. Search of offset_code on the data slicers' ones density with the trim loop held where it is (near 0 V after power-up), at the top gain code.
 2. Slicer trims at gain 0 and weight 0, the trim loop still held.
 3. The offset search again with the trims in place, then hold released and the trim settle of 1,024 words (2.05 us, three of the trim loop's time constants at tt_25c).
 4. Gain code to 16 and weight code to 8.
