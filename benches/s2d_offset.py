@@ -244,12 +244,14 @@ SWEEP_STEP = 2e-3
 NEAR = 5
 
 
-def trim_sweeps(setup, code, gain, weight, trim):
+def trim_sweeps(setup, code, gain, weight, trim, stepped=True):
     """Held offset against the trim node's voltage in 2 mV steps: rail to rail at the average light, and
     with the 4 uA step only over the NEAR steps either side of the settled trim, on the same grid."""
     first = (np.floor(trim / SWEEP_STEP) - NEAR) * SWEEP_STEP
     last = (np.ceil(trim / SWEEP_STEP) + NEAR) * SWEEP_STEP
-    runs = [(AVERAGE, 0.0, setup.vdd, 100), (AVERAGE + STEP, max(first, 0.0), min(last, setup.vdd), 2 * NEAR)]
+    runs = [(AVERAGE, 0.0, setup.vdd, 100)]
+    if stepped:
+        runs.append((AVERAGE + STEP, max(first, 0.0), min(last, setup.vdd), 2 * NEAR))
     tables = [setup.folder / f"sweep_{round(light * 1e7)}.txt" for light, *_ in runs]
     control = [".control", "set wr_singlescale"]
     for (light, low, high, _), table in zip(runs, tables):
@@ -269,18 +271,21 @@ def trim_sweeps(setup, code, gain, weight, trim):
 
 
 def measure(corner, folder, signoff):
-    setup = Setup(corner, folder, signoff)
-    gain, weight = load_codes(corner)
-    code, seen = search_code(setup, gain, weight)
+    return measure_on(Setup(corner, folder, signoff))
+
+
+def measure_on(setup, code=None, seen=None, rejection=True):
+    """Figures at the code that the search finds, or at CODE with SEEN, the held offsets that chose it.
+    Without rejection the 4 uA step is left out, which a trim at its rail would leave no sweep for."""
+    gain, weight = load_codes(setup.corner)
+    if code is None:
+        code, seen = search_code(setup, gain, weight)
     loop = closed_loop(setup, code, gain, weight)
     trim = loop["trim_v"]
-    (voltages, offsets), (near, stepped) = trim_sweeps(setup, code, gain, weight, trim)
+    sweeps = trim_sweeps(setup, code, gain, weight, trim, stepped=rejection)
+    voltages, offsets = sweeps[0]
     low_end, high_end = offset.range_ends(list(voltages), list(offsets))
-    if not near[0] <= trim <= near[-1]:
-        raise BenchError(f"the stepped sweep from {near[0]:.4g} to {near[-1]:.4g} V misses the trim at {trim:.4g} V")
-    held_change = np.interp(trim, near, stepped) - np.interp(trim, voltages, offsets)
-    closed_change = loop["stepped_mv"] - loop["settled_mv"]
-    return {
+    figures = {
         "offset_code": code,
         "held_offset_mv": seen[code],
         "s2d_offset_mv": abs(loop["settled_mv"]),
@@ -289,9 +294,16 @@ def measure(corner, folder, signoff):
         "trim_low_end_v": low_end,
         "trim_high_end_v": high_end,
         "trim_margin_mv": min(trim - low_end, high_end - trim) * 1e3,
-        "step_rejection_db": 20 * np.log10(abs(held_change) / max(abs(closed_change), 1e-6)),
-        "codes_run": len(seen),
     }
+    if rejection:
+        near, stepped = sweeps[1]
+        if not near[0] <= trim <= near[-1]:
+            raise BenchError(f"the stepped sweep from {near[0]:.4g} to {near[-1]:.4g} V misses the trim at {trim:.4g} V")
+        held_change = np.interp(trim, near, stepped) - np.interp(trim, voltages, offsets)
+        closed_change = loop["stepped_mv"] - loop["settled_mv"]
+        figures["step_rejection_db"] = 20 * np.log10(abs(held_change) / max(abs(closed_change), 1e-6))
+    figures["codes_run"] = len(seen)
+    return figures
 
 
 def main(argv=None):

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Slope window of slope_det and ref_ladder over 30 fixed mismatch seeds, before any trim.
 
-Every transistor of both cells gets delvtrand with sigma = 31 mV / sqrt(nfin) (1.2 mV um / sqrt(W L)
-at L = 21 nm). The bias cell stays matched. A DC sweep of the differential input at the CTLE output
-common mode gives each gm cell's steering curve, and the window is the distance between their midpoints.
+Every transistor of slope_det, ref_ladder and the bias cell that feeds them gets delvtrand with
+sigma = 31 mV / sqrt(nfin) (1.2 mV um / sqrt(W L) at L = 21 nm). A DC sweep of the differential input at
+the CTLE output common mode gives each gm cell's steering curve, and the window is the distance between
+their midpoints.
 """
 
 import argparse
@@ -31,17 +32,9 @@ POINTS = round((SWEEP[1] - SWEEP[0]) / SWEEP[2]) + 1
 
 
 def copies(setup):
-    """Subcircuit text of the nominal cells and of one mismatched pair of cells per seed."""
-    detector = slope.subcircuit(setup.cells, "slope_det")
-    ladder = slope.subcircuit(setup.cells, "ref_ladder")
-    parts = []
-    for seed in SEEDS:
-        rng = np.random.default_rng(seed)
-        text, _ = slope.with_mismatch(detector, f"slope_det_seed{seed}", rng)
-        parts.append(text)
-        text, _ = slope.with_mismatch(ladder, f"ref_ladder_seed{seed}", rng)
-        parts.append(text)
-    return "\n".join(parts) + "\n"
+    """Subcircuit text of one mismatched detector, ladder and bias cell per seed."""
+    seeded = slope.seeded_copies(setup.cells, SEEDS)
+    return "\n".join(text for seed in SEEDS for text in seeded[seed].values()) + "\n"
 
 
 def body(cm, table):
@@ -55,7 +48,7 @@ def body(cm, table):
         suffix = "" if seed == 0 else f"_seed{seed}"
         lines += [f"iref{index} vdd iref{index} {{0.35/(17.5k*rscale)}}",
                   f"xbias{index} iref{index} s2d{index} vga{index} flat1_{index} flat2_{index} boost1_{index} boost2_{index} "
-                  f"mix{index} slope{index} ladder{index} en vdd vss bias",
+                  f"mix{index} slope{index} ladder{index} en vdd vss bias{suffix}",
                   f"xlad{index} ladder{index} vhp{index} vhn{index} vlp{index} vln{index} refp{index} refn{index} en vdd vss "
                   f"ref_ladder{suffix}",
                   f"xdet{index} inp inn vhp{index} vhn{index} vlp{index} vln{index} low low low low low up{index} en "

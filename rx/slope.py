@@ -148,6 +148,22 @@ def with_mismatch(block, new_name, rng, sigma_one_fin=SIGMA_ONE_FIN):
     return "\n".join(lines), drawn
 
 
+# The order of the draws fixes which offsets a seed gives each cell, so slope_mismatch and
+# bias_mismatch see the same bias cell for the same seed.
+SEEDED_CELLS = ("slope_det", "ref_ladder", "bias")
+
+
+def seeded_copies(cells, seeds):
+    """{seed: {cell: subcircuit text}} for slope_det, ref_ladder and bias, each copy named CELL_seedN and drawn
+    in that order from numpy's default_rng(seed)."""
+    blocks = {name: subcircuit(cells, name) for name in SEEDED_CELLS}
+    copies = {}
+    for seed in seeds:
+        rng = np.random.default_rng(seed)
+        copies[seed] = {name: with_mismatch(blocks[name], f"{name}_seed{seed}", rng)[0] for name in SEEDED_CELLS}
+    return copies
+
+
 def crossing(x, y, level):
     """The first x at which y passes level, interpolated linearly; None if it never does."""
     x = np.asarray(x, dtype=float)
