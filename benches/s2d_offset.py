@@ -41,11 +41,6 @@ def load_codes(corner):
     raise BenchError(f"no VGA and CTLE codes for {corner}")
 
 
-# The first Newton pass from zero never converges here, so every op starts with gmin stepping.
-# KLU factors these matrices in a third of the sparse solver's time.
-KLU_OPTIONS = ".options rshunt=1e9 noopiter klu"
-
-
 class Setup:
     def __init__(self, corner, folder, signoff):
         self.corner = corner
@@ -62,23 +57,12 @@ class Setup:
         self.vdd = float(re.search(r"(?m)^\.param vdd\s*=\s*(\S+)", self.header)[1])
 
     def run(self, name, body):
-        """A deck under KLU, made again with the default solver where KLU fails an operating point: KLU lost
-        operating points that the default solver found with wider bias stacks under mismatch (Design failures)."""
         includes = [self.folder / "header.spice", self.folder / "cells.spice", ROOT / "channel" / "photodiode.spice",
                     *(ROOT / level for level in LEVELS)]
         path = self.folder / f"{name}.sp"
-        text = f"* {name} at {self.corner}\n" + "".join(f".include {item}\n" for item in includes) + body + "\n.end\n"
-        path.write_text(text)
-        try:
-            return spice.run(path)
-        except spice.SimulationError:
-            if KLU_OPTIONS not in text:
-                raise
-            # signoff reads ngspice's own words in a command's output as a failed run, so they are not repeated
-            print(f"{name} at {self.corner}: no operating point under KLU; made again with the default solver",
-                  file=sys.stderr)
-            path.write_text(text.replace(KLU_OPTIONS, KLU_OPTIONS.replace(" klu", "")))
-            return spice.run(path)
+        path.write_text(f"* {name} at {self.corner}\n" + "".join(f".include {item}\n" for item in includes)
+                        + body + "\n.end\n")
+        return spice.run(path)
 
 
 def bits(value, width):
@@ -92,7 +76,9 @@ def front(code, gain, weight, hold, slicers=True):
     points leave the slicers and clock buffer out (slicers false), because they hang on the CTLE output, move no
     node ahead of it and cost about a third of each op's time.
     """
-    lines = [KLU_OPTIONS, "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
+    # The first Newton pass from zero never converges here, so every op starts with gmin stepping.
+    # KLU factors these matrices in a third of the sparse solver's time.
+    lines = [".options rshunt=1e9 noopiter klu", "vsup vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
              "iref vdd iref {0.35/(17.5k*rscale)}", f"iph light 0 dc {AVERAGE}", "xpd light pad 0 photodiode_low"]
     codes = [("offset_code", code, 7), ("gain", gain, 5), ("weight", weight, 6)]
     if slicers:

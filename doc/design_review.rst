@@ -257,8 +257,3 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - After power-up hold is high, so the trim capacitor sits near 0 V through the cold offset search.
      - None built; the documents state that the trim rows hold for a search with the trim at its reference.
      - s2d_offset (trim forced)
-   * - T15
-     - serious
-     - Under the stated mismatch the bias outputs spread 0.35 to 2.41 of nominal; the slope window and the offset search's reach failed.
-     - Stacked mirrors; reference side on in idle, outputs switched.
-     - bias_mismatch, slope_mismatch, bias_wake

@@ -210,7 +210,7 @@ def test_transient_runs_again_with_half_the_step_only_after_a_timestep_abort(tmp
     codes = {"offset": 74, "gain": 31, "weight": 44}
     assert lane.transient(setup, codes, "lane", [1, 0], 0.0, 0.44, None, 1e-9) == "table"
     assert len(calls) == 2 and len(setup.retries) == 1
-    assert f"0 {lane.LANE_STEP:.3e}" in setup.decks[0] and f"0 {lane.LANE_RETRY_STEP:.3e}" in setup.decks[1]
+    assert f"0 {lane.LANE_STEP:.3e}" in setup.decks[0] and f"0 {lane.LANE_STEP / 2:.3e}" in setup.decks[1]
 
     # any other failure, or a second abort, is not retried
     def fail(path):

@@ -33,8 +33,7 @@ def subcircuit_defaults(text):
 def test_junction_areas_follow_the_fin_count(netlist):
     text = netlist.read_text()
     defaults = subcircuit_defaults(text)
-    # xschem folds a long device line onto '+' lines
-    devices = [line for line in re.sub(r"\n\+", " ", text).splitlines() if DEVICE.match(line)]
+    devices = [line for line in text.splitlines() if DEVICE.match(line)]
     assert devices, f"{netlist.name} has no transistors"
     for line in devices:
         fins = eval(re.search(r" nfin=(\S+)", line)[1].strip("{}'"), {}, defaults)

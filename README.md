@@ -102,7 +102,7 @@ benches/lane.py is the transistor lane. Every block of the data path is a transi
 4. That slicer input is replayed through the clock buffer and the slicers at other clock delays. From a guess of the slicer's aperture, three bisection steps an edge find the earliest and latest delay at which both slicers still decide all 48 probe bits right (each edge is the middle of its last bracket, within 2.3 ps), seven replays in all, and the lane runs at the middle of that range. The phase therefore comes from the slicers' own decisions, aperture included.
 5. The whole run holds the photocurrent at its average for the operating point and the first half nanosecond, then sends 552 bits (a 24-bit tail after the counted ones). The eye is measured at the slicer input over 512 bits after a 16-bit preamble, and the 2 GHz words, sampled at the rising edge of clk_2g, are compared with the bits sent. Only bits that came out inside the counted window are counted, so a short word stream shows in `bits`. The level bits (level3 to level0, each beside the ck0 data bit it was decided with) and the slope detector's decision up, read at the rising edge of clk_500m from four words into the count, are counted and printed. At the end hold is asserted and every block but the dividers goes idle, with the light still on. The model's eye for the same 512 bits at the same codes is printed beside the transistor eye, with their difference as model_error_pct.
 
-The whole lane runs with a 4 ps largest step at every corner (6 ps stopped at a slicer clock edge at the fast corners, and at tt_25c with a stacked bias cell tried on the way to the present one), and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with a smaller step (3 ps for the whole lane, half the step for the others), and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
+The whole lane runs with a 6 ps largest step (4 ps at the fast corners, where 6 ps stopped at a slicer clock edge), and the short runs of steps 3 and 4 with 4 ps; all use KLU and save only their probes, and the light and clock sources set no breakpoints. Over the first 8 ns of the tt_25c lane, 6 ps took a fifth fewer iterations than 4 ps and kept the CTLE output within 3.1 mV with every data bit unchanged. A run that ngspice stops with too small a time step is run once more with a smaller step (3 ps for the whole lane, half the step for the others), and the lane prints step_retries. The replays drive only the slicers' trim codes, which takes a third or more off their cost. .ci/run prints each lane run's CPU time by step (block runs and training, operating point, phase run, delay search, whole run), and fails if the tt_25c run takes more than 1,200 CPU s.
 
 The codes are the ones that the training RTL ends on with the corner's model. During the run the slope detector's reference is the knee's own reading at the trained weight, where the model's detector puts the up share near one half, so the lane's up words show whether the model's detector agrees with the transistors. The table gives them from the clean-clone CI run of 7f4f2a2, with the lane's eye and the model's eye for the same bits.
 

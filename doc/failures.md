@@ -55,11 +55,6 @@ A second pair of runs at tt_25c, made one after the other with the machine less 
 | ff_105c | 124.8 s, 8,276 points, 28,768 iterations, 5 searches | 105.5 s, 7,724 points, 27,459 iterations, 2 searches |
 
 Both top swings kept their printed digits at every corner. Read from the waveform tables, the 15 uApp swing moved by -0.0117 mV at ss_m20c and by 0.00003 mV or less elsewhere (145.08862 to 145.08861 mVppd at ff_m20c, 106.3601717 to 106.3601735 at ss_105c). The held swings moved by at most 0.19 % (the VGA output at 16 uApp at ff_m20c, 2.3399 to 2.3442 mVppd, and the 16 uApp swing at ff_105c, 7.0645 to 7.0519 mVppd), and compression by at most 0.019 dB (0.1963 to 0.1778 dB at ff_105c), nearly all from the 7 ps step: the earlier start alone moved compression at ff_105c by 0.0003 dB. Several levers did not hold. Starting the clocked pair's bits two clock periods earlier, on the same clock phase, raised the 15 uApp swing at ss_105c from 106.3602 to 106.3607 mVppd, so that pair keeps the lane's 0.5 ns. A 6 ps step on the clocked pair with trtol = 1 cut top15's iterations at tt_25c by 8 % but raised its swing from 136.638 to 136.742 mVppd. Ideal sources in place of the kit inverters on the codes and enables would remove 46 of the 427 devices, but they raised top15's swing at tt_25c from 136.6380 to 136.6417 mVppd. ck_word from a B source, which sets no breakpoints, saved 2 % of the time points and moved the 15 uApp swing by 0.03 mV. Read from the tt_25c waveforms over the same 127 bits, a preamble of 14 bits instead of 16 moved the 160 uApp swing by 0.08 %, 12 bits moved the VGA output at 60 uApp by 0.4 % and 10 bits by 3 %, while each pair of bits is only 1.3 % of a run, so the 16 bits stay. Over top15's first 2.5 ns, reltol = 2e-3 saved 1.5 % of the iterations and Gear integration took 2.5 % more.
-- **Bias outputs under mismatch.** With the stated threshold offsets on every device, the former bias cell (4-fin nmos_lvt copies of iref into 16-fin pmos_lvt mirrors under low-voltage cascodes) gave outputs of 0.28 to 1.61 of the matched cell's at tt_25c (sigma 29 %, most of it common to all nine outputs), so the slope window error reached 39.0 to 50.7 % against its 25 % and, on the seeds of lowest ibias_s2d, no offset code balanced the chain at four corners (bias_mismatch and slope_mismatch at each corner on the tree of e53bb1e). At these current densities gm/I is high, so a few mV of offset move a current by tens of percent. Every mirror is now a stack of devices in series (Bias, VGA page). Attempts, each a bias cell dropped into those benches outside signoff:
-  1. Strong-inversion stacks 16 or 32 deep, the reference side gated off in idle as before. 32-deep common stacks gave window errors of 16.0 to 20.8 %, but bias_dc hung in gmin stepping for over ten minutes at ss_m20c on the off stacks of its idle copy, 16-deep stacks hung the same way, and under KLU rx_front's operating point failed at some seeds (trouble with node iref); a clamp from iref to vdd did not cure it.
-  2. Moderate-inversion stacks with the reference side kept on in idle and a switch under each output, so that no stack is ever off. At 1 x iref and 12 x 768 fins the window reached 26.3 % at ff_m20c; 32 x 2048 stacks cut the spread but took 31 to 33 ns to settle after en, because the output stacks kick pgate when their switches close.
-  3. The copy and the PMOS diode at 4 x iref (16 x 8192 and 16 x 4240 fins) settled in 3.0 to 7.0 ns and met every row in the mismatch benches (window 17.7 to 20.9 %), but frontend_tran's operating point failed gmin and source stepping at four corners and its pseudo-transient operating point ran for over ten minutes, and the tt_25c lane stopped at its 6 ps step. In frontend_tran's deck the operating point converged in 3 s with 16 x 2048 or 4 x 2048 stacks at 1 x iref, and failed with 8 x 2048 stacks or with the copy at 2 x iref: the wider and longer the stacks, the less ngspice finds their operating point.
-  4. Kept: 16 x 2048 reference diode and copy, 16 x 1060 PMOS diode, 16 x 1024 for ibias_s2d, ibias_slope and ibias_ladder, 6 x 384 for the rest, all at 1 x iref; 1060 rather than 1024 diode fins take out the 3 % by which the outputs sat above iref. Every deck bench with the bias cell found its operating point at every corner in an OP-only copy, and bias_wake settles in 7.4 to 16.0 ns. Over the 30 seeds the outputs hold within 4.9 to 7.1 %, ibias_ladder within 2.5 to 3.7 %, the window error is 18.4 to 21.9 % and the offset search balances both end seeds at every corner (slope_mismatch, bias_mismatch, bias_dc and bias_wake at each corner on the cells of commit ddce507, outside signoff). s2d_offset makes a deck whose operating point fails under KLU again with the default solver, as the model's block runs do; with the kept cell no deck of bias_mismatch needed it.
 
 ## CTLE
 

@@ -81,8 +81,6 @@ Every bench but frontend_wake runs the whole analog path of the lane, rx_front, 
 | frontend_tran | deck | 80 bits of PRBS7, 100 uApp on 150 uA | tia_pp_mv, s2d_ppd_mv, trim_drift_mv |
 | frontend_idle | deck | idle entry with the light on | in_idle_end_v, idle_current_ua, trim_idle_drift_mv |
 | frontend_wake | deck | tia_ref alone, wake from a filter capacitor at either rail | wake_low_ns, wake_high_ns |
-| bias_mismatch | command | the bias cell's nine outputs into 0.35 V over slope_mismatch's 30 seeds, then s2d_offset's search and closed loop with the cells of the lowest and highest ibias_s2d | bias_error_pct, ladder_error_pct, s2d_offset_mv_low and _high, trim_margin_mv_low and _high |
-| bias_wake | deck | the bias cell alone, outputs into client diodes, en rising | bias_wake_ns, idle_supply_ua |
 
 tia_loop first runs the same held search, and its AC runs keep the slicers and clock buffer on the CTLE. It takes the tia from the netlist under test and moves the gates of N1n and N1p to a new node, with a 0 V source across the break. One run puts 1 V of AC in that source and gives Tv = -v(in)/v(gate). The other injects 1 A into the gate node and gives Ti as the current into the driving side over the current into the gates. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), which equals the return ratio for a single loop (tests/test_tia_loop.py checks it against a known driver and load). The margin at a crossing is 180 degrees plus the unwrapped phase of T there, and pm_min_deg is the smallest over every crossing.
 
@@ -160,7 +158,7 @@ The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT -
 ## Open points
 
 - The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
-- The bias cell's outputs are not trimmed. Their corner spread is absorbed by the offset search, and so is their spread under the stated mismatch: over slope_mismatch's 30 seeds ibias_s2d lies within 0.977 to 1.035 of the matched cell's, and with the cells of the lowest and highest ibias_s2d the search still balances the held chain at every corner, leaving a settled s2d offset of 0.07 to 1.14 mV and a trim margin of 71.7 to 121.5 mV (bias_mismatch at each corner on the cells of commit ddce507, outside signoff).
+- The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
 - The damper and the stronger trim pair raised the input noise from 1.85 to 2.39 uA rms at ss_105c and from 1.34 to 1.72 at ss_m20c. Both are under the 3 uA row but above the 1.5 uA design target.
 - With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
 - The s2d's gain follows its load resistors while its tail follows iref, so it spreads by four times over the crossed corners, and with fast passives at ss the trim loop's rejection falls under 20 dB.

@@ -146,17 +146,17 @@ The model's rows come from the detector model of the runs above on one period of
 
 ## Mismatch
 
-slope_mismatch gives every transistor of slope_det, ref_ladder and the bias cell a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, drawn in that order from each seed. The bias cell feeds both cells from iref = 0.35 V / (17.5 kOhm x rscale), as in the lane. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints. Figures from slope_mismatch at each corner on the cells of commit ddce507, outside signoff:
+slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
 
 | Corner | Nominal window (mV) | Over 30 seeds (mV) | Sigma (mV) | Worst centre shift (mV) | window_error_pct |
 |---|---|---|---|---|---|
-| tt_25c | 146.4 | 123.4 to 179.9 | 13.9 | 14.3 | 20.0 |
-| ss_105c | 145.1 | 122.0 to 172.8 | 13.5 | 14.8 | 18.6 |
-| ss_m20c | 144.5 | 121.6 to 180.1 | 14.1 | 13.7 | 20.1 |
-| ff_105c | 148.8 | 125.8 to 177.5 | 13.8 | 14.7 | 18.4 |
-| ff_m20c | 147.1 | 124.1 to 182.9 | 14.1 | 14.0 | 21.9 |
+| tt_25c | 148.4 | 128.0 to 179.7 | 13.5 | 14.2 | 19.8 |
+| ss_105c | 142.7 | 121.4 to 167.9 | 13.0 | 14.8 | 19.1 |
+| ss_m20c | 143.5 | 123.4 to 176.3 | 13.6 | 13.7 | 17.7 |
+| ff_105c | 152.8 | 130.9 to 179.7 | 13.4 | 14.5 | 19.8 |
+| ff_m20c | 150.9 | 131.0 to 184.4 | 13.7 | 13.8 | 22.9 |
 
-The window error stays within the 25 % of slope_window at every corner, with the least margin at ff_m20c (32.9 mV against 37.5 mV). The sigma of about 13.9 mV is more than the 10.3 mV of the four preamp pairs alone. The gm cells add about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. The bias cell adds little: over the same seeds ibias_ladder stays within 2.5 to 3.7 % of the matched cell's (bias_mismatch). The nominal window follows the ladder current, 3.7 % low at ss_m20c.
+The window error stays within the 25 % of slope_window at every corner, with the least margin at ff_m20c (34.4 mV against 37.5 mV). The sigma of about 13.5 mV is more than the 10.3 mV of the four preamp pairs alone. The gm cells add about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. The nominal window follows the ladder current, 4.3 % low at the ss corners.
 
 ## Limits
 

@@ -130,30 +130,18 @@ At ff_m20c the front-eye run at the lane's codes stops in the transient's operat
 
 ## Bias
 
-Every mirror of the bias cell is a stack of devices in series, which acts as one device as long as the stack. The stated mismatch gives each device a threshold offset of 31 mV / sqrt(nfin), and in a stack these average, so at a given overdrive a current's error falls as one over the stack's length. The former cell, with single 4-fin and 16-fin devices at high gm/I, moved its outputs by 0.35 to 2.4 times nominal over the mismatch seeds (Design failures).
+The reference current at iref is sunk by a 4-fin nmos_lvt diode, the same as every client's diode. Two 4-fin copies of it feed a low-voltage cascode PMOS mirror. One copy runs through the 16-fin mirror and cascode pair, whose cascode drain sets the mirror gate (pgate). The other runs through a 3-fin PMOS diode, which sets the cascode gate (pcas) about one overdrive lower, so the mirror devices keep about 0.1 V across them. Each of the seven outputs is a 16-fin mirror under a 16-fin cascode, which holds its current from 0.2 to 0.45 V at the pin even at 0.665 V.
 
-| Device | Size | Why |
-|---|---|---|
-| reference diode NR | nmos_lvt, 16 in series, 2048 fins each | takes iref at the iref pin, in moderate inversion |
-| copy NC | nmos_lvt, 16 in series, 2048 fins each | iref into pgate, the diode's twin |
-| PMOS diode NP | pmos_lvt, 16 in series, 1060 fins each | sets pgate; 1060 rather than 1024 fins takes out the 3 % that its smaller drop would add to every output |
-| ibias_s2d, ibias_slope, ibias_ladder | pmos_lvt, 16 in series, 1024 fins each | these set the sink DAC's step and the slope window |
-| the six other outputs | pmos_lvt, 6 in series, 384 fins each | the same fins a device-length; their spread is trained out with the gain and weight codes |
-| output switches NSW | pmos_lvt, 8 fins | one under each output, open in idle; about 10 mV across them at 20 uA |
-| en inverter | 2 fins each | drives the output switches |
+With en low the two reference copies are opened by their enable switches and pgate and pcas are pulled to vdd, so every output is off. The iref diode keeps taking iref. The enable switch under the pgate copy is 4 fins, so its drop brings that copy's drain close to the diode's 0.34 V.
 
-Wider or longer stacks match better but lose the operating point in ngspice: with the copy and the PMOS diode at four times iref (16 x 8192 and 16 x 4240 fins), and with 8 x 2048 stacks, gmin and source stepping failed in frontend_tran at tt_25c and the pseudo-transient operating point ran for minutes (Design failures).
+Results from benches/bias_dc.sp. The errors are relative to iref, with six outputs into 4-fin client diodes and ibias_vga swept from 0.2 to 0.45 V:
 
-The reference side (NR, NC and NP) stays on in idle, and en opens only the output switches, so pgate does not have to slew its large gate area on a wake. In bias_wake the outputs come within 1 % of their settled currents 7.4 ns (ff_m20c) to 16.0 ns (ss_105c) after en rises, inside the wake's 20 ns bias step. In idle the cell therefore draws iref plus the copy's iref from vdd.
+| Corner | iref (uA) | Output error into diodes, worst (%) | Swept output error (%) | Supply without iref (uA) | Output leakage with en low (nA) |
+|---|---|---|---|---|---|
+| tt_25c | 20.0 | 0.3 | -0.8 to +1.2 | 180 | 5 |
+| ss_105c | 16.7 | 0.3 | -2.4 to +1.2 | 149 | 120 |
+| ss_m20c | 16.7 | 2.8 | -3.8 to -1.8 | 145 | 0.3 |
+| ff_m20c | 25.0 | 1.3 | +0.4 to +2.4 | 227 | 0.4 |
+| ff_105c | 25.0 | 4.6 | +3.2 to +5.5 | 234 | 192 |
 
-Results from benches/bias_dc.sp at each corner on the cells of commit ddce507. The errors are relative to iref, with eight outputs into 4-fin client diodes and ibias_vga swept from 0.2 to 0.45 V:
-
-| Corner | iref (uA) | Output error into diodes, worst (%) | Swept output error (%) | Supply without iref (uA) | Supply in idle without iref (uA) | Output leakage with en low (nA) |
-|---|---|---|---|---|---|---|
-| tt_25c | 20.0 | 1.8 | -1.9 to +0.4 | 199 | 20 | 8 |
-| ss_105c | 16.7 | 0.7 | -1.9 to +0.7 | 166 | 17 | 172 |
-| ss_m20c | 16.7 | 2.7 | -3.0 to -0.9 | 164 | 17 | 0.4 |
-| ff_m20c | 25.0 | 1.7 | -1.0 to +1.5 | 250 | 25 | 0.7 |
-| ff_105c | 25.0 | 2.2 | +0.5 to +3.1 | 254 | 26 | 300 |
-
-The remaining systematic error comes from the drains of the copy and of the outputs, which do not sit at the diodes' voltages. Under the stated mismatch the outputs hold within 4.9 to 7.1 % of the matched cell's over the 30 seeds of slope_mismatch, and ibias_ladder within 2.5 to 3.7 % (bias_mismatch at each corner on the cells of commit ddce507, outside signoff).
+At tt every output is within 1.3 % of iref. The remaining error at the extreme corners comes from the NMOS copies of iref, whose drains do not sit at exactly the diode's voltage. In idle the cell draws iref (up to 25 uA) plus under 1 uA of leakage.
