@@ -55,6 +55,11 @@ A second pair of runs at tt_25c, made one after the other with the machine less 
 | ff_105c | 124.8 s, 8,276 points, 28,768 iterations, 5 searches | 105.5 s, 7,724 points, 27,459 iterations, 2 searches |
 
 Both top swings kept their printed digits at every corner. Read from the waveform tables, the 15 uApp swing moved by -0.0117 mV at ss_m20c and by 0.00003 mV or less elsewhere (145.08862 to 145.08861 mVppd at ff_m20c, 106.3601717 to 106.3601735 at ss_105c). The held swings moved by at most 0.19 % (the VGA output at 16 uApp at ff_m20c, 2.3399 to 2.3442 mVppd, and the 16 uApp swing at ff_105c, 7.0645 to 7.0519 mVppd), and compression by at most 0.019 dB (0.1963 to 0.1778 dB at ff_105c), nearly all from the 7 ps step: the earlier start alone moved compression at ff_105c by 0.0003 dB. Several levers did not hold. Starting the clocked pair's bits two clock periods earlier, on the same clock phase, raised the 15 uApp swing at ss_105c from 106.3602 to 106.3607 mVppd, so that pair keeps the lane's 0.5 ns. A 6 ps step on the clocked pair with trtol = 1 cut top15's iterations at tt_25c by 8 % but raised its swing from 136.638 to 136.742 mVppd. Ideal sources in place of the kit inverters on the codes and enables would remove 46 of the 427 devices, but they raised top15's swing at tt_25c from 136.6380 to 136.6417 mVppd. ck_word from a B source, which sets no breakpoints, saved 2 % of the time points and moved the 15 uApp swing by 0.03 mV. Read from the tt_25c waveforms over the same 127 bits, a preamble of 14 bits instead of 16 moved the 160 uApp swing by 0.08 %, 12 bits moved the VGA output at 60 uApp by 0.4 % and 10 bits by 3 %, while each pair of bits is only 1.3 % of a run, so the 16 bits stay. Over top15's first 2.5 ns, reltol = 2e-3 saved 1.5 % of the iterations and Gear integration took 2.5 % more.
+- **Bias outputs under mismatch, not yet mended.** With the stated threshold offsets on every device, the bias cell (4-fin nmos_lvt copies of iref into 16-fin pmos_lvt mirrors under low-voltage cascodes) gives outputs of 0.28 to 1.61 of the matched cell's at tt_25c (sigma 29 %, most of it common to all nine outputs), so the slope window error reaches 39.0 to 50.7 % against its 25 % and, on the seeds of lowest ibias_s2d, no offset code balances the chain at four corners (bias_mismatch and slope_mismatch at each corner on the tree of e53bb1e). At these current densities gm/I is high, so a few mV of offset move a current by tens of percent. Attempts at a cell of stacked mirrors (devices in series, which act as one long device, so their offsets average), each dropped into those benches outside signoff:
+  1. Strong-inversion stacks 16 or 32 deep, the reference side gated off in idle as now. 32-deep common stacks gave window errors of 16.0 to 20.8 %, but bias_dc hung in gmin stepping for over ten minutes at ss_m20c on the off stacks of its idle copy, 16-deep stacks hung the same way, and under KLU rx_front's operating point failed at some seeds (trouble with node iref); a clamp from iref to vdd did not cure it.
+  2. Moderate-inversion stacks with the reference side kept on in idle and a switch under each output, so that no stack is ever off. At 1 x iref and 12 x 768 fins the window reached 26.3 % at ff_m20c; 32 x 2048 stacks cut the spread but took 31 to 33 ns to settle after en, past the wake's 20 ns bias step, because the output stacks kick pgate when their switches close.
+  3. The copy and the PMOS diode at 4 x iref (16 x 8192 and 16 x 4240 fins) settled in 3.0 to 7.0 ns and met every mismatch row, but frontend_tran's operating point failed gmin and source stepping at four corners and its pseudo-transient operating point ran for over ten minutes. In an operating-point copy of frontend_tran at tt_25c, 16 x 2048 and 4 x 2048 stacks at 1 x iref converged in 3 s, and 8 x 2048 stacks or the copy at 2 x iref failed: the wider and longer the stacks, the less ngspice finds their operating point.
+  4. Reference diode and copy 16 x 2048 nmos_lvt, PMOS diode 16 x 1060, ibias_s2d, ibias_slope and ibias_ladder 16 x 1024, the other six 6 x 384, all at 1 x iref, the reference side on in idle and a pmos switch under each output (commit ddce507). In the clean-clone CI run of 58ad295 its own rows held at every corner: window error 18.4 to 21.9 %, outputs within 4.9 to 7.1 % of the matched cell's, both end seeds balanced (settled s2d offset 0.07 to 1.14 mV, trim margin 71.7 to 121.5 mV), settling after en 7.4 to 16.0 ns, and the lanes had 0 errors with eyes of 109.7 and 219.5 mVppd at the slow corners. But four rows that the present cell meets failed: logic_bench at tt_25c (the cold high-bias case's offset search left -5.22 uA for the trim loop, over its 5 uA), trim_step_rejection at ff_105c (19.97 dB against 20), slope_up_fast_8g at ss_105c (0.375 up share against 0.1), and chain at ff_m20c stopped on a too small time step. They follow from the new cell's nominal currents (within -3.0 to +3.1 % of iref over the pins' range, bias_dc) and its output resistance without cascodes. The cell was not kept. A next attempt has to hold the present cell's nominal currents and output resistance (a cascode on each stacked output within the 0.2 V pin headroom) while keeping the stacks inside what ngspice converges on.
 
 ## CTLE
 
