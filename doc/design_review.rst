@@ -257,3 +257,8 @@ The lane as trained by its own logic was reviewed after it landed, against the c
      - After power-up hold is high, so the trim capacitor sits near 0 V through the cold offset search.
      - None built; the documents state that the trim rows hold for a search with the trim at its reference.
      - s2d_offset (trim forced)
+   * - T15
+     - serious
+     - Under the stated mismatch the bias outputs spread 0.28 to 1.61 of nominal; the slope window and the offset search's reach fail.
+     - None kept: a stacked cell met both but moved four other rows.
+     - bias_mismatch, slope_mismatch

@@ -31,7 +31,8 @@ Every figure below is from a pre-layout transistor netlist (the xschem cells wit
 | TIA input noise to 12 GHz (<= 3 uA rms at ss) | 2.39 and 1.72 uA rms, beside 0.76 uA rms of photodiode shot noise | ss_105c, ss_m20c | tia_noise, on the whole analog path |
 | Equaliser boost span at 8 GHz (>= 13 dB at ss) | 16.4 and 17.6 dB, code 63 over its own DC gain | ss_105c, ss_m20c | eq_ac, behind the VGA |
 | Boost at the flat code (<= 1.0 dB) | -1.13 to +0.50 dB | all five | eq_ac |
-| Slope-window error before trim (<= 25 % of 150 mV) | 17.7 to 22.9 %, worst of 30 seeds | all five | slope_mismatch |
+| Slope-window error before trim (<= 25 % of 150 mV) | 39.0 to 50.7 %, worst of 30 seeds with the bias cell mismatched too (open; 17.7 to 22.9 % with it matched), clean-clone CI run of 1264112 | all five | slope_mismatch |
+| Bias cell under the stated mismatch (own rows: outputs within 10 %, offset search balanced at the end seeds) | outputs 0.23 to 1.69 of the matched cell's; with the lowest ibias_s2d no offset code balances the chain at four corners (open), clean-clone CI run of 1264112 | all five | bias_mismatch |
 | Slope decisions on the transistor analog path at the trained codes (own rows) | up on 5 of 5 words at weight code 0 and on 0 of 5 at code 63; around the trained weight the transistor and model detectors agree at ss_105c and flip six codes apart at tt_25c and ss_m20c (open) | tt_25c, ss_105c, ss_m20c | slope_sign |
 | Slope set point at 16 Gb/s with one sref code (own row, 12 to 33 ps) | 17.3 to 29.1 ps in the window a crossing; up on every word with 70 ps edges and on none with 10 ps edges at 16 and 8 Gb/s | all five | slope_sweep |
 | Window thresholds and level target (own rows, within 10 %) | +-71.8 to +-77.1 mV; 143.6 to 154.3 mV | all five | slope_op |

@@ -158,7 +158,7 @@ The eye of the analog path alone (`python3 benches/lane.py --front GAIN,WEIGHT -
 ## Open points
 
 - The sink DAC's segments and its diode still see different drain voltages (14 mV at tt_25c, 49 mV at ff_105c, -16 mV at ss_m20c, segment drain minus diode at the found code). The search absorbs the resulting gain error, but a drift of the TIA input after training moves the DAC current. We tried the segment switches as cascodes, with their gates at a replica voltage (an slvt diode on an lvt diode at 2 uA a fin). The errors became -28 mV at tt_25c, -15 mV at ff_105c and -43 mV at ss_m20c, because the TIA input sits too close to the diode's voltage for the switches to saturate, so the change was not kept. A full fix needs a regulated reference with its own amplifier, and that amplifier's compensation must still let the bias settle within the 20 ns of wake.
-- The bias cell's outputs are not trimmed; their corner spread is absorbed by the offset search.
+- The bias cell's outputs are not trimmed. Their corner spread is absorbed by the offset search, but their spread under the stated mismatch is not: over slope_mismatch's 30 seeds ibias_s2d lies between 0.39 and 1.56 of the matched cell's, and with the cell of the lowest ibias_s2d no offset code balances the held chain at tt_25c, ss_105c, ss_m20c and ff_m20c, where the settled s2d offset stays 54.0, 66.1, 107.3 and 19.9 mV off at code 127 with the trim past the end of its range; at ff_105c code 109 leaves 3.1 mV. With the cell of the highest ibias_s2d the search balances at every corner (0.12 to 0.85 mV, trim margin 77.9 to 121.4 mV). bias_mismatch in the clean-clone CI run of 1264112; open in signoff/pending.
 - The damper and the stronger trim pair raised the input noise from 1.85 to 2.39 uA rms at ss_105c and from 1.34 to 1.72 at ss_m20c. Both are under the 3 uA row but above the 1.5 uA design target.
 - With the lower gm of the gm cell the trim loop corner at ss_105c is 0.10 MHz, so the trim settles with a time constant of about 1.6 us. The offset phase of training must allow for it.
 - The s2d's gain follows its load resistors while its tail follows iref, so it spreads by four times over the crossed corners, and with fast passives at ss the trim loop's rejection falls under 20 dB.

@@ -146,17 +146,17 @@ The model's rows come from the detector model of the runs above on one period of
 
 ## Mismatch
 
-slope_mismatch gives every transistor of slope_det and ref_ladder a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, with the bias cell matched. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints.
+slope_mismatch gives every transistor of slope_det, ref_ladder and the bias cell a threshold offset (delvtrand) with sigma = 31 mV / sqrt(nfin), from 30 fixed seeds, drawn in that order from each seed. The bias cell feeds both cells from iref = 0.35 V / (17.5 kOhm x rscale), as in the lane. A DC sweep of the differential input at the CTLE output common mode, from -250 to +250 mV in 5 mV steps, gives each gm cell's steering curve, from the current into its sum node, and the window is the distance between the two midpoints. Figures from the clean-clone CI run of 1264112:
 
 | Corner | Nominal window (mV) | Over 30 seeds (mV) | Sigma (mV) | Worst centre shift (mV) | window_error_pct |
 |---|---|---|---|---|---|
-| tt_25c | 148.4 | 128.0 to 179.7 | 13.5 | 14.2 | 19.8 |
-| ss_105c | 142.7 | 121.4 to 167.9 | 13.0 | 14.8 | 19.1 |
-| ss_m20c | 143.5 | 123.4 to 176.3 | 13.6 | 13.7 | 17.7 |
-| ff_105c | 152.8 | 130.9 to 179.7 | 13.4 | 14.5 | 19.8 |
-| ff_m20c | 150.9 | 131.0 to 184.4 | 13.7 | 13.8 | 22.9 |
+| tt_25c | 148.4 | 83.5 to 206.5 | 36.7 | 33.7 | 44.3 |
+| ss_105c | 142.7 | 89.5 to 180.6 | 28.5 | 16.6 | 40.3 |
+| ss_m20c | 143.5 | 79.2 to 199.0 | 36.5 | 50.5 | 47.2 |
+| ff_105c | 152.8 | 91.6 to 200.2 | 33.6 | 17.5 | 39.0 |
+| ff_m20c | 150.9 | 80.4 to 226.1 | 40.6 | 61.6 | 50.7 |
 
-The window error stays within the 25 % of slope_window at every corner, with the least margin at ff_m20c (34.4 mV against 37.5 mV). The sigma of about 13.5 mV is more than the 10.3 mV of the four preamp pairs alone. The gm cells add about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. The nominal window follows the ladder current, 4.3 % low at the ss corners.
+The window misses the 25 % of slope_window at every corner (open in signoff/pending). The cause is the bias cell: over the same seeds ibias_ladder lies 54 to 66 % from the matched cell's at worst (bias_mismatch), because its mirrors run 4-fin and 16-fin devices at high gm/I. With the bias cell matched (slope_mismatch as it stood before e53bb1e), the detector's and the ladder's own mismatch gave a window sigma of about 13.5 mV and errors of 17.7 to 22.9 %: the four preamp pairs alone give 10.3 mV, the gm cells about 5 mV, and the ladder's mirror about 7 mV, most of it from the 12-fin diode, whose current sigma at gm/I near 5 is about 4.5 %. A cell of stacked mirrors brought the error to 18.4 to 21.9 % but moved other rows and was not kept (Design failures). The nominal window follows the ladder current, 4.3 % low at the ss corners.
 
 ## Limits
 
